@@ -1,0 +1,115 @@
+// wudel <subcommand> --config FILE --out DIR [--jobs N]
+#include <csignal>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <memory>
+#include <filesystem>
+#include <string>
+
+#include "wudel/cli/Command.h"
+#include "wudel/config/Config.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/spice/NgspiceProcess.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+using namespace wudel;
+
+namespace {
+
+void onInterrupt(int) { cancelAllNgspice(); }
+
+void usage(FILE* f) {
+  std::fprintf(f, "usage: wudel <subcommand> [--config FILE] [--out DIR] [--jobs N]\n\nsubcommands:\n");
+  for (auto& c : commands()) std::fprintf(f, "  %-9s %s\n", c.name.c_str(), c.summary.c_str());
+  std::fprintf(f, "  %-9s %s\n", "all", "every subcommand above in order (the main job)");
+  std::fprintf(f, "\ndefaults: --config configs/first_set.yaml --out out --jobs from the config (2)\n");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2 || !std::strcmp(argv[1], "--help") || !std::strcmp(argv[1], "-h")) {
+    usage(argc < 2 ? stderr : stdout);
+    return argc < 2 ? 2 : 0;
+  }
+  std::string sub = argv[1];
+  const Command* cmd = nullptr;
+  for (auto& c : commands())
+    if (c.name == sub) cmd = &c;
+  if (!cmd && sub != "all") {
+    std::fprintf(stderr, "wudel: unknown subcommand '%s' (try wudel --help)\n", sub.c_str());
+    return 2;
+  }
+  std::string configPath = "configs/first_set.yaml", outDir = "out";
+  int jobs = 0;
+  for (int i = 2; i < argc; ++i) {
+    std::string a = argv[i];
+    auto value = [&](const char* opt) -> std::string {
+      if (i + 1 >= argc) {
+        std::fprintf(stderr, "wudel %s: %s needs a value\n", sub.c_str(), opt);
+        std::exit(2);
+      }
+      return argv[++i];
+    };
+    if (a == "--help" || a == "-h") {
+      std::printf("usage: wudel %s [--config FILE] [--out DIR] [--jobs N]\n%s\n", sub.c_str(),
+                  cmd ? (cmd->summary + "\n" + cmd->help).c_str()
+                      : "Runs every subcommand in order; a rerun resumes from the cache.");
+      return 0;
+    } else if (a == "--config") configPath = value("--config");
+    else if (a == "--out") outDir = value("--out");
+    else if (a == "--jobs") {
+      std::string v = value("--jobs");
+      char* end = nullptr;
+      long j = std::strtol(v.c_str(), &end, 10);
+      if (*end || j < 1 || j > 256) {
+        std::fprintf(stderr, "wudel %s: --jobs: %s: must be an integer from 1 to 256\n", sub.c_str(), v.c_str());
+        return 2;
+      }
+      jobs = static_cast<int>(j);
+    } else {
+      std::fprintf(stderr, "wudel %s: unknown option '%s'\n", sub.c_str(), a.c_str());
+      return 2;
+    }
+  }
+
+  try {
+    RunContext ctx;
+    ctx.config = loadConfig(configPath);
+    if (jobs) ctx.config.jobs = jobs;
+    Kit kit(ctx.config.pdkRoot);
+    ctx.kit = &kit;
+    ctx.outDir = outDir;
+    std::unique_ptr<Engine> engine;
+    if (sub != "check") {
+      ngspiceVersion();  // fails early, before any output, when ngspice is missing
+      makeDirs(outDir);
+      std::string cacheDir = ctx.config.cacheDir.empty() ? outDir + "/cache" : ctx.config.cacheDir;
+      makeDirs(cacheDir);
+      // Probe that the output folder takes a write now rather than after an hour of simulation.
+      writeFileAtomic(outDir + "/.wudel-write-probe", "ok\n");
+      std::filesystem::remove(outDir + "/.wudel-write-probe");
+      engine = std::make_unique<Engine>(kit, cacheDir, outDir + "/work", ctx.config.jobs);
+      ctx.engine = engine.get();
+      std::signal(SIGINT, onInterrupt);
+      std::signal(SIGTERM, onInterrupt);
+    }
+    if (cmd) return cmd->run(ctx);
+    for (auto& c : commands()) {
+      if (c.name == "check") continue;
+      std::fprintf(stderr, "wudel all: %s\n", c.name.c_str());
+      int rc = c.run(ctx);
+      if (rc != 0) return rc;
+    }
+    return 0;
+  } catch (const Error& e) {
+    std::fprintf(stderr, "wudel %s: %s\n", sub.c_str(), e.what());
+    return 1;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "wudel %s: internal error: %s\n", sub.c_str(), e.what());
+    return 1;
+  }
+}

@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Installs the Debian packages the build needs (idempotent), then configures and builds WUDEL.
+# Tools used where they lie (not installed here): ngspice 45, OpenSTA (sta), Yosys, the sky130A kit in $PDK_ROOT.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+packages=(cmake g++ libgtest-dev libyaml-cpp-dev libeigen3-dev libssl-dev python3-matplotlib)
+missing=()
+for p in "${packages[@]}"; do
+  dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q 'install ok installed' || missing+=("$p")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  echo "setup: installing ${missing[*]}" >&2
+  sudo_cmd=""; [ "$(id -u)" -ne 0 ] && sudo_cmd="sudo"
+  $sudo_cmd apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive $sudo_cmd apt-get install -y -qq "${missing[@]}" >/dev/null
+fi
+
+for tool in ngspice sta yosys; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; exit 1; }
+done
+: "${PDK_ROOT:=/opt/pdk}"
+[ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: no sky130A kit under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
+
+jobs=$(nproc)
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release >/dev/null
+cmake --build build -j "$jobs"

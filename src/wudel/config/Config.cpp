@@ -1,0 +1,187 @@
+#include "wudel/config/Config.h"
+
+#include <yaml-cpp/yaml.h>
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+std::vector<Corner> Config::corners() const {
+  std::vector<Corner> out;
+  for (auto& p : processes)
+    for (double t : temperatures)
+      for (double v : vdd) out.push_back(Corner{p, t, v});
+  return out;
+}
+
+namespace {
+
+const char* kCellPrefix = "sky130_fd_sc_hd__";
+
+[[noreturn]] void reject(const std::string& src, const std::string& key, const std::string& value,
+                         const std::string& why) {
+  throw Error("config " + src + ": " + key + ": " + value + ": " + why);
+}
+
+std::string show(const YAML::Node& n) {
+  YAML::Emitter e;
+  e.SetMapFormat(YAML::Flow);
+  e.SetSeqFormat(YAML::Flow);
+  e << n;
+  return e.c_str();
+}
+
+double number(const std::string& src, const std::string& key, const YAML::Node& n) {
+  if (!n.IsScalar()) reject(src, key, show(n), "not a number");
+  try {
+    return n.as<double>();
+  } catch (const YAML::Exception&) {
+    reject(src, key, n.Scalar(), "not a number");
+  }
+}
+
+std::vector<double> numberList(const std::string& src, const std::string& key, const YAML::Node& n) {
+  if (!n || !n.IsSequence() || n.size() == 0) reject(src, key, n ? show(n) : "(missing)", "needs a non-empty list");
+  std::vector<double> out;
+  for (auto&& e : n) out.push_back(number(src, key, e));
+  return out;
+}
+
+std::string fmt(double v) {
+  std::ostringstream s;
+  s << v;
+  return s.str();
+}
+
+// Index grids: positive and strictly increasing, as Liberty's index_1/index_2 must be.
+void checkIndexGrid(const std::string& src, const std::string& key, const std::vector<double>& g) {
+  for (size_t i = 0; i < g.size(); ++i) {
+    if (!(g[i] > 0)) reject(src, key, fmt(g[i]), "must be positive");
+    if (i && !(g[i] > g[i - 1])) reject(src, key, fmt(g[i]), "grid must be strictly increasing");
+  }
+}
+
+}  // namespace
+
+Config parseConfig(const std::string& text, const std::string& src) {
+  YAML::Node root;
+  try {
+    root = YAML::Load(text);
+  } catch (const YAML::Exception& e) {
+    throw Error("config " + src + ": malformed YAML at line " + std::to_string(e.mark.line + 1) + ": " + e.msg);
+  }
+  if (!root.IsMap()) throw Error("config " + src + ": malformed YAML: top level must be a mapping");
+
+  static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
+                                              "index_scaling", "monte_carlo", "jobs", "pdk_root", "cache_dir"};
+  for (auto&& kv : root) {
+    auto k = kv.first.as<std::string>();
+    if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
+  }
+
+  Config c;
+  c.sourcePath = src;
+
+  c.pdkRoot = root["pdk_root"] ? root["pdk_root"].as<std::string>() : defaultPdkRoot();
+  Kit kit(c.pdkRoot);
+  try {
+    kit.check();
+  } catch (const Error& e) {
+    reject(src, "pdk_root", c.pdkRoot, e.what());
+  }
+
+  // Processes: sections of the combined model library.
+  auto sections = kit.processSections();
+  if (!root["processes"] || !root["processes"].IsSequence() || root["processes"].size() == 0)
+    reject(src, "processes", root["processes"] ? show(root["processes"]) : "(missing)", "needs a non-empty list");
+  for (auto&& p : root["processes"]) {
+    auto s = p.as<std::string>();
+    if (std::find(sections.begin(), sections.end(), s) == sections.end())
+      reject(src, "processes", s, "unknown corner (combined/sky130.lib.spice has no such section)");
+    c.processes.push_back(s);
+  }
+
+  c.vdd = numberList(src, "vdd", root["vdd"]);
+  for (size_t i = 0; i < c.vdd.size(); ++i) {
+    double v = c.vdd[i];
+    if (!(v > 0)) reject(src, "vdd", fmt(v), "must be above 0 V");
+    if (v > 1.95) reject(src, "vdd", fmt(v), "above 1.95 V, the highest supply the kit characterises");
+  }
+  if (c.vdd.size() > 1) {
+    bool dec = c.vdd[1] < c.vdd[0];
+    for (size_t i = 1; i < c.vdd.size(); ++i)
+      if (dec ? !(c.vdd[i] < c.vdd[i - 1]) : !(c.vdd[i] > c.vdd[i - 1]))
+        reject(src, "vdd", fmt(c.vdd[i]), "grid must be strictly decreasing or strictly increasing");
+  }
+
+  c.temperatures = numberList(src, "temperatures", root["temperatures"]);
+  for (double t : c.temperatures)
+    if (t < -40 || t > 125) reject(src, "temperatures", fmt(t), "outside -40..125 C");
+
+  c.slews = numberList(src, "slews", root["slews"]);
+  checkIndexGrid(src, "slews", c.slews);
+  c.loads = numberList(src, "loads", root["loads"]);
+  checkIndexGrid(src, "loads", c.loads);
+
+  if (auto is = root["index_scaling"]) {
+    if (!is.IsMap()) reject(src, "index_scaling", show(is), "needs mode and reference_vdd");
+    if (is["mode"]) c.indexScaling.mode = is["mode"].as<std::string>();
+    if (c.indexScaling.mode != "fixed" && c.indexScaling.mode != "delay")
+      reject(src, "index_scaling.mode", c.indexScaling.mode, "must be fixed or delay");
+    if (is["reference_vdd"]) c.indexScaling.referenceVdd = number(src, "index_scaling.reference_vdd", is["reference_vdd"]);
+    if (!(c.indexScaling.referenceVdd > 0) || c.indexScaling.referenceVdd > 1.95)
+      reject(src, "index_scaling.reference_vdd", fmt(c.indexScaling.referenceVdd), "must be in (0, 1.95] V");
+  }
+
+  if (auto mc = root["monte_carlo"]) {
+    if (mc["samples"]) {
+      double s = number(src, "monte_carlo.samples", mc["samples"]);
+      if (s < 2 || s != std::floor(s)) reject(src, "monte_carlo.samples", fmt(s), "must be an integer >= 2");
+      c.mc.samples = static_cast<int>(s);
+    }
+    if (mc["seed"]) {
+      double s = number(src, "monte_carlo.seed", mc["seed"]);
+      if (s < 1 || s != std::floor(s)) reject(src, "monte_carlo.seed", fmt(s), "must be a positive integer");
+      c.mc.seed = static_cast<long>(s);
+    }
+  }
+
+  if (root["jobs"]) {
+    double j = number(src, "jobs", root["jobs"]);
+    if (j < 1 || j != std::floor(j)) reject(src, "jobs", fmt(j), "must be a positive integer");
+    c.jobs = static_cast<int>(j);
+  }
+  if (root["cache_dir"]) c.cacheDir = root["cache_dir"].as<std::string>();
+
+  // Cells last: reading the netlist costs a few hundred ms, and the cheaper checks come first.
+  if (!root["cells"] || !root["cells"].IsSequence() || root["cells"].size() == 0)
+    reject(src, "cells", root["cells"] ? show(root["cells"]) : "(missing)", "needs a non-empty list");
+  auto netlist = CellNetlist::readFile(kit.cellNetlist());
+  for (auto&& n : root["cells"]) {
+    auto name = n.as<std::string>();
+    std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
+    if (!netlist.has(full)) reject(src, "cells", name, "unknown cell (not in the kit's sky130_fd_sc_hd netlist)");
+    c.cells.push_back(full);
+  }
+  return c;
+}
+
+Config loadConfig(const std::string& path) {
+  std::string text;
+  try {
+    text = readFile(path);
+  } catch (const Error&) {
+    throw Error("config " + path + ": cannot read the file");
+  }
+  return parseConfig(text, path);
+}
+
+}  // namespace wudel

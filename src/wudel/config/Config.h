@@ -1,0 +1,46 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "wudel/config/Corner.h"
+
+namespace wudel {
+
+// How the slew/load index grids follow VDD. "fixed": the configured grids at every corner.
+// "delay": each corner's grids are the configured ones multiplied by the measured fanout-of-one
+// inverter delay at that corner over the same at the reference VDD (grids stay identical across
+// the corners of one VDD-library, as Liberty merging requires).
+struct IndexScaling {
+  std::string mode = "fixed";
+  double referenceVdd = 1.8;
+};
+
+struct MonteCarlo {
+  int samples = 100;
+  long seed = 1;
+};
+
+struct Config {
+  std::string sourcePath;
+  std::vector<std::string> cells;      // full names, sky130_fd_sc_hd__inv_1
+  std::vector<std::string> processes;  // tt, ss, ff, sf, fs
+  std::vector<double> vdd;             // volts, strictly decreasing or increasing
+  std::vector<double> temperatures;    // degC, within -40 .. 125
+  std::vector<double> slews;           // ns, Liberty slew (between slew thresholds)
+  std::vector<double> loads;           // pF
+  IndexScaling indexScaling;
+  MonteCarlo mc;
+  int jobs = 2;
+  std::string pdkRoot;                 // from the config, else $PDK_ROOT, else /opt/pdk
+  std::string cacheDir;                // empty: <out>/cache
+
+  // Every (process, temperature, VDD) of the configuration, process-major.
+  std::vector<Corner> corners() const;
+};
+
+// Loads and validates; throws wudel::Error with one line naming the key and the value.
+// Validation touches nothing on disk but reads the kit, so a rejected file writes nothing.
+Config loadConfig(const std::string& path);
+Config parseConfig(const std::string& yamlText, const std::string& sourceName);
+
+}  // namespace wudel

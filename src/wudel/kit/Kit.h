@@ -1,0 +1,35 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace wudel {
+
+// Paths into the installed sky130A kit. Nothing here is copied into the project.
+class Kit {
+public:
+  explicit Kit(std::string pdkRoot);
+
+  const std::string& pdkRoot() const { return pdkRoot_; }
+  std::string combinedLib() const;   // libs.tech/combined/sky130.lib.spice (all models go through it)
+  std::string spinit() const;        // libs.tech/combined/spinit, copied as .spiceinit beside a deck
+  std::string cellNetlist() const;   // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  std::string libertyDir() const;    // libs.ref/sky130_fd_sc_hd/lib
+  std::string shippedLiberty(const std::string& cornerName) const;  // may not exist
+  bool hasShippedLiberty(const std::string& cornerName) const;
+  // The process sections of the combined library usable as corners (tt, ss, ff, sf, fs, ...):
+  // the mismatch (_mm) and mc sections are for Monte Carlo, not corners.
+  std::vector<std::string> processSections() const;
+  // All .lib sections, including tt_mm and mc.
+  std::vector<std::string> librarySections() const;
+
+  // Throws wudel::Error naming the first missing file.
+  void check() const;
+
+private:
+  std::string pdkRoot_;
+};
+
+// $PDK_ROOT, else /opt/pdk.
+std::string defaultPdkRoot();
+
+}  // namespace wudel

@@ -1,0 +1,134 @@
+#include "wudel/spice/Engine.h"
+
+#include <unistd.h>
+
+#include <filesystem>
+#include <thread>
+
+#include "wudel/engine/Progress.h"
+#include "wudel/engine/ThreadPool.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/spice/ModelFiles.h"
+#include "wudel/spice/NgspiceProcess.h"
+#include "wudel/spice/RetryPolicy.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+#include "wudel/util/Hash.h"
+
+namespace fs = std::filesystem;
+
+namespace wudel {
+
+Engine::Engine(const Kit& kit, std::string cacheDir, std::string workDir, int workers)
+    : workDir_(std::move(workDir)), cache_(std::move(cacheDir)), workers_(workers < 1 ? 1 : workers) {
+  try {
+    spinitText_ = readFile(kit.spinit());
+  } catch (const Error&) {
+    throw Error("kit: cannot read " + kit.spinit());
+  }
+}
+
+std::string Engine::expand(const DeckJob& job, int attempt) const {
+  const auto& rung = retryLadder().at(static_cast<size_t>(attempt));
+  DeckVars vars = job.vars;
+  vars["OPTIONS"] = rung.options;
+  vars["MAXSTEP_DIVISOR"] = std::to_string(rung.maxstepDivisor);
+  return job.deck.render(vars);
+}
+
+std::string Engine::cacheKey(const std::string& deckText) const {
+  // Relative includes in a deck resolve against its work folder; decks here use absolute paths.
+  auto files = modelFilesRead(deckText, workDir_);
+  return sha256Hex(deckText + "\n--models " + modelFilesHash(files) + "\n--spinit " + sha256Hex(spinitText_) +
+                   "\n--ngspice " + ngspiceVersion());
+}
+
+std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string& text, int attempt,
+                                          DeckResult& result, const std::string& key) {
+  std::string dir = workDir_ + "/" + key.substr(0, 16) + "-" + std::to_string(attempt) + "-" +
+                    std::to_string(::getpid()) + "-" +
+                    std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()) % 100000);
+  makeDirs(dir);
+  writeFileAtomic(dir + "/.spiceinit", spinitText_);
+  writeFileAtomic(dir + "/deck.sp", text);
+  ProcessOutcome po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
+  ++result.ngspiceCalls;
+  ++stats_.ngspiceCalls;
+  result.cpuSeconds += po.cpuSeconds;
+  result.wallSeconds += po.wallSeconds;
+  stats_.cpuMillis += static_cast<long>(po.cpuSeconds * 1000);
+  auto points = parseMeasureLog(po.output, job.points, job.measures);
+  if (po.cancelled) result.cancelled = true;
+  for (auto& p : points) {
+    p.attempt = attempt;
+    if (p.ok) continue;
+    if (po.cancelled) p.reason = "cancelled";
+    else if (po.timedOut) p.reason = "timeout after " + std::to_string(static_cast<int>(job.timeoutSeconds)) + " s; " + p.reason;
+    else if (po.exitCode != 0) p.reason = "ngspice exit " + std::to_string(po.exitCode) + "; " + p.reason;
+  }
+  bool anyFlag = false;
+  for (auto& p : points) anyFlag |= !p.ok;
+  std::error_code ec;
+  if (anyFlag && !po.cancelled) {
+    // Keep the log (text, small; never a waveform) of a failing deck for diagnosis.
+    fs::create_directories(workDir_ + "/flagged", ec);
+    fs::copy_file(dir + "/ngspice.log", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".log",
+                  fs::copy_options::overwrite_existing, ec);
+    fs::copy_file(dir + "/deck.sp", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".sp",
+                  fs::copy_options::overwrite_existing, ec);
+  }
+  fs::remove_all(dir, ec);
+  return points;
+}
+
+DeckResult Engine::run(const DeckJob& job) {
+  DeckResult result;
+  std::string text0 = expand(job, 0);
+  result.key = cacheKey(text0);
+  ++stats_.decks;
+  if (auto hit = cache_.get(result.key); hit && hit->size() == static_cast<size_t>(job.points)) {
+    result.points = std::move(*hit);
+    result.fromCache = true;
+    ++stats_.cacheHits;
+  } else {
+    int attempts = std::min<int>(job.maxAttempts, static_cast<int>(retryLadder().size()));
+    for (int a = 0; a < attempts; ++a) {
+      auto pts = simulate(job, a == 0 ? text0 : expand(job, a), a, result, result.key);
+      if (result.cancelled) { result.points = pts; break; }
+      if (a == 0) result.points = pts;
+      else
+        // A point measured on an earlier rung keeps that value; only flagged points take the retry's.
+        for (size_t i = 0; i < pts.size(); ++i)
+          if (!result.points[i].ok) {
+            std::string prev = result.points[i].reason;
+            result.points[i] = pts[i];
+            if (!pts[i].ok) result.points[i].reason = pts[i].reason + " (after " + std::to_string(a + 1) + " tries; first: " + prev + ")";
+          }
+      bool allOk = true;
+      for (auto& p : result.points) allOk &= p.ok;
+      if (allOk) break;
+    }
+    if (!result.cancelled) cache_.put(result.key, result.points);
+  }
+  for (auto& p : result.points)
+    if (!p.ok) ++stats_.flaggedPoints;
+  return result;
+}
+
+std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const std::string& progressLabel) {
+  std::vector<DeckResult> out(jobs.size());
+  {
+    Progress progress(progressLabel, jobs.size());
+    parallelFor(jobs.size(), workers_, [&](size_t i) {
+      if (ngspiceCancelled()) return;
+      out[i] = run(jobs[i]);
+      bool flagged = false;
+      for (auto& p : out[i].points) flagged |= !p.ok;
+      progress.step(flagged);
+    });
+  }
+  if (ngspiceCancelled()) throw Error("interrupted; finished decks are kept in the cache");
+  return out;
+}
+
+}  // namespace wudel

@@ -1,0 +1,70 @@
+#pragma once
+#include <atomic>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "wudel/spice/DeckTemplate.h"
+#include "wudel/spice/MeasureLog.h"
+#include "wudel/spice/ResultCache.h"
+
+namespace wudel {
+
+class Kit;
+
+// One ngspice deck: a template, its values, and what it must report. A deck holds many points
+// (a .control loop with alter) because loading the model library costs seconds per process.
+struct DeckJob {
+  std::string label;                     // for progress and flagged reasons
+  DeckTemplate deck;
+  DeckVars vars;                         // {{OPTIONS}} and {{MAXSTEP_DIVISOR}} are filled by the engine
+  int points = 1;
+  std::vector<std::string> measures;     // quantities each point must report
+  double timeoutSeconds = 900;
+  int maxAttempts = 3;                   // rungs of retryLadder() to climb
+};
+
+struct DeckResult {
+  std::string key;
+  std::vector<PointResult> points;
+  bool fromCache = false;
+  bool cancelled = false;
+  int ngspiceCalls = 0;
+  double cpuSeconds = 0;
+  double wallSeconds = 0;
+};
+
+struct EngineStats {
+  std::atomic<long> ngspiceCalls{0}, cacheHits{0}, decks{0}, flaggedPoints{0};
+  std::atomic<long> cpuMillis{0};
+};
+
+// The deck runner: cache lookup, ngspice with retries, per-point flags, cache store.
+class Engine {
+public:
+  Engine(const Kit& kit, std::string cacheDir, std::string workDir, int workers);
+
+  DeckResult run(const DeckJob& job);
+  // Runs all jobs on the pool with a progress line; results in job order. Throws wudel::Error
+  // ("interrupted") when cancelled; finished decks are in the cache by then.
+  std::vector<DeckResult> runAll(const std::vector<DeckJob>& jobs, const std::string& progressLabel);
+
+  // The expanded text at retry rung 0 and the cache key it gets.
+  std::string expand(const DeckJob& job, int attempt) const;
+  std::string cacheKey(const std::string& deckText) const;
+
+  const EngineStats& stats() const { return stats_; }
+  int workers() const { return workers_; }
+  const ResultCache& cache() const { return cache_; }
+
+private:
+  std::vector<PointResult> simulate(const DeckJob& job, const std::string& text, int attempt,
+                                    DeckResult& result, const std::string& key);
+  std::string spinitText_;
+  std::string workDir_;
+  ResultCache cache_;
+  int workers_;
+  EngineStats stats_;
+};
+
+}  // namespace wudel

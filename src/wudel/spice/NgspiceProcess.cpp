@@ -1,0 +1,109 @@
+#include "wudel/spice/NgspiceProcess.h"
+
+#include <fcntl.h>
+#include <signal.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstdlib>
+#include <cstring>
+#include <mutex>
+#include <set>
+#include <thread>
+
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+namespace {
+std::atomic<bool> gCancel{false};
+
+bool onPath(const std::string& exe) {
+  const char* path = std::getenv("PATH");
+  if (!path) return false;
+  std::string p(path);
+  size_t b = 0;
+  while (b <= p.size()) {
+    size_t e = p.find(':', b);
+    if (e == std::string::npos) e = p.size();
+    std::string dir = p.substr(b, e - b);
+    if (dir.empty()) dir = ".";
+    if (::access((dir + "/" + exe).c_str(), X_OK) == 0) return true;
+    b = e + 1;
+  }
+  return false;
+}
+}  // namespace
+
+// Only sets a flag, so that a signal handler may call it: each runner polls the flag and ends
+// its own ngspice within 20 ms.
+void cancelAllNgspice() { gCancel = true; }
+bool ngspiceCancelled() { return gCancel; }
+void resetNgspiceCancel() { gCancel = false; }
+
+ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile, double timeoutSeconds) {
+  if (!onPath("ngspice")) throw Error("ngspice is not on PATH");
+  ProcessOutcome out;
+  if (gCancel) { out.cancelled = true; return out; }
+  std::string logPath = workDir + "/ngspice.log";
+  auto t0 = std::chrono::steady_clock::now();
+  pid_t pid = ::fork();
+  if (pid < 0) throw Error(std::string("cannot fork ngspice: ") + std::strerror(errno));
+  if (pid == 0) {
+    ::setpgid(0, 0);
+    if (::chdir(workDir.c_str()) != 0) _exit(126);
+    int fd = ::open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (fd < 0) _exit(126);
+    ::dup2(fd, 1);
+    ::dup2(fd, 2);
+    int nul = ::open("/dev/null", O_RDONLY);
+    if (nul >= 0) ::dup2(nul, 0);
+    ::setenv("OMP_NUM_THREADS", "1", 1);
+    ::execlp("ngspice", "ngspice", "-b", deckFile.c_str(), static_cast<char*>(nullptr));
+    _exit(127);
+  }
+  ::setpgid(pid, pid);
+  int status = 0;
+  struct rusage ru {};
+  while (true) {
+    pid_t r = ::wait4(pid, &status, WNOHANG, &ru);
+    if (r == pid) break;
+    double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    if (gCancel) { out.cancelled = true; ::kill(-pid, SIGKILL); }
+    else if (timeoutSeconds > 0 && el > timeoutSeconds && !out.timedOut) { out.timedOut = true; ::kill(-pid, SIGKILL); }
+    std::this_thread::sleep_for(std::chrono::milliseconds(20));
+  }
+  out.wallSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  out.cpuSeconds = ru.ru_utime.tv_sec + ru.ru_utime.tv_usec * 1e-6 + ru.ru_stime.tv_sec + ru.ru_stime.tv_usec * 1e-6;
+  out.exitCode = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  if (out.exitCode == 127) throw Error("ngspice could not be started");
+  try {
+    out.output = readFile(logPath);
+  } catch (const Error&) {
+  }
+  return out;
+}
+
+const std::string& ngspiceVersion() {
+  static std::once_flag once;
+  static std::string version;
+  std::call_once(once, [] {
+    if (!onPath("ngspice")) return;
+    FILE* p = ::popen("ngspice -v 2>&1", "r");
+    if (!p) return;
+    char buf[512];
+    std::string all;
+    while (std::fgets(buf, sizeof buf, p)) all += buf;
+    ::pclose(p);
+    auto pos = all.find("ngspice-");
+    if (pos != std::string::npos) version = all.substr(pos, all.find('\n', pos) - pos);
+  });
+  if (version.empty()) throw Error("ngspice is not on PATH (or `ngspice -v` printed no version)");
+  return version;
+}
+
+}  // namespace wudel

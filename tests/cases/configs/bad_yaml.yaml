@@ -1,0 +1,2 @@
+cells: [inv_1
+processes: tt: [

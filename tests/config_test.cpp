@@ -1,0 +1,83 @@
+#include <gtest/gtest.h>
+
+#include "TestPaths.h"
+#include "wudel/config/Config.h"
+#include "wudel/util/Error.h"
+
+using namespace wudel;
+using wudel::test::casePath;
+
+TEST(Config, GoodFileLoadsWithFullCellNamesAndCorners) {
+  Config c = loadConfig(casePath("configs/good.yaml"));
+  ASSERT_EQ(c.cells.size(), 2u);
+  EXPECT_EQ(c.cells[0], "sky130_fd_sc_hd__inv_1");
+  EXPECT_EQ(c.cells[1], "sky130_fd_sc_hd__nand3_2");
+  EXPECT_EQ(c.jobs, 3);
+  EXPECT_EQ(c.mc.samples, 100);
+  EXPECT_EQ(c.mc.seed, 7);
+  auto corners = c.corners();
+  ASSERT_EQ(corners.size(), 8u);
+  EXPECT_EQ(corners.front().name(), "tt_n40C_1v80");
+  EXPECT_EQ(corners.back().name(), "ss_025C_0v40");
+}
+
+TEST(Config, DefaultConfigurationIsValid) {
+  Config c = loadConfig(std::string(WUDEL_SOURCE_DIR) + "/configs/first_set.yaml");
+  EXPECT_EQ(c.cells.size(), 10u);
+  EXPECT_DOUBLE_EQ(c.vdd.front(), 1.80);
+  EXPECT_LE(c.vdd.back(), 0.25);
+  EXPECT_EQ(c.jobs, 2);
+}
+
+struct BadCase {
+  const char* file;
+  const char* mustMention;  // the key and the value the one-line error names
+  const char* mustMention2;
+};
+
+class ConfigRejects : public ::testing::TestWithParam<BadCase> {};
+
+TEST_P(ConfigRejects, WithOneLineNamingKeyAndValue) {
+  auto bc = GetParam();
+  try {
+    loadConfig(casePath(std::string("configs/") + bc.file));
+    FAIL() << bc.file << " was accepted";
+  } catch (const Error& e) {
+    std::string msg = e.what();
+    EXPECT_EQ(msg.find('\n'), std::string::npos) << msg;
+    EXPECT_NE(msg.find(bc.mustMention), std::string::npos) << msg;
+    EXPECT_NE(msg.find(bc.mustMention2), std::string::npos) << msg;
+  }
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    AllBadInputs, ConfigRejects,
+    ::testing::Values(BadCase{"bad_temp.yaml", "temperatures", "150"},
+                      BadCase{"bad_temp_low.yaml", "temperatures", "-55"},
+                      BadCase{"bad_cell.yaml", "cells", "nand7_1"},
+                      BadCase{"bad_slew_unsorted.yaml", "slews", "0.01"},
+                      BadCase{"bad_load_nonpositive.yaml", "loads", ": 0:"},
+                      BadCase{"bad_vdd_zero.yaml", "vdd", ": 0:"},
+                      BadCase{"bad_vdd_high.yaml", "vdd", "2"},
+                      BadCase{"bad_vdd_unsorted.yaml", "vdd", "0.6"},
+                      BadCase{"bad_corner.yaml", "processes", "xx"},
+                      BadCase{"bad_kit.yaml", "pdk_root", "/nonexistent/pdk"},
+                      BadCase{"bad_unknown_key.yaml", "vdd_grid", "unknown key"},
+                      BadCase{"bad_yaml.yaml", "malformed YAML", "line"},
+                      BadCase{"does_not_exist.yaml", "does_not_exist.yaml", "cannot read"}),
+    [](const ::testing::TestParamInfo<BadCase>& i) {
+      std::string n = i.param.file;
+      return n.substr(0, n.find('.'));
+    });
+
+TEST(Corner, NamesAsTheKitDoes) {
+  EXPECT_EQ((Corner{"tt", 25, 1.8}).name(), "tt_025C_1v80");
+  EXPECT_EQ((Corner{"ss", -40, 1.6}).name(), "ss_n40C_1v60");
+  EXPECT_EQ((Corner{"ff", 100, 1.95}).name(), "ff_100C_1v95");
+  EXPECT_EQ((Corner{"tt", 125, 0.275}).name(), "tt_125C_0v275");
+  Corner c = parseCornerName("ss_n40C_0v45");
+  EXPECT_EQ(c.process, "ss");
+  EXPECT_DOUBLE_EQ(c.tempC, -40);
+  EXPECT_DOUBLE_EQ(c.vdd, 0.45);
+  EXPECT_THROW(parseCornerName("tt_25C"), Error);
+}
