@@ -35,6 +35,8 @@ struct BadCase {
   const char* mustMention2;
 };
 
+void PrintTo(const BadCase& c, std::ostream* os) { *os << c.file; }
+
 class ConfigRejects : public ::testing::TestWithParam<BadCase> {};
 
 TEST_P(ConfigRejects, WithOneLineNamingKeyAndValue) {

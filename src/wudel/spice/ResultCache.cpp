@@ -46,6 +46,8 @@ std::string ResultCache::serialise(const std::vector<PointResult>& points) {
 }
 
 std::optional<std::vector<PointResult>> ResultCache::deserialise(const std::string& text) {
+  // An entry is whole only when it ends with the end line and its newline.
+  if (text.size() < 4 || text.compare(text.size() - 4, 4, "end\n") != 0) return std::nullopt;
   std::istringstream in(text);
   std::string line;
   if (!std::getline(in, line) || line != kMagic) return std::nullopt;

@@ -1,0 +1,208 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <thread>
+
+#include "TestPaths.h"
+#include "wudel/spice/DeckTemplate.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/spice/MeasureLog.h"
+#include "wudel/spice/ModelFiles.h"
+#include "wudel/spice/ResultCache.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+std::string tempDir(const std::string& tag) {
+  auto d = fs::temp_directory_path() / ("wudel-test-" + tag + "-" + std::to_string(::getpid()));
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d.string();
+}
+}  // namespace
+
+TEST(DeckTemplate, RendersAndNamesMissingPlaceholder) {
+  auto t = DeckTemplate::fromText("V1 a 0 {{VDD}}\n.temp {{TEMP}}\nX {{VDD}}\n", "t.sp");
+  EXPECT_EQ(t.placeholders(), (std::vector<std::string>{"VDD", "TEMP"}));
+  EXPECT_EQ(t.render({{"VDD", "1.8"}, {"TEMP", "25"}}), "V1 a 0 1.8\n.temp 25\nX 1.8\n");
+  try {
+    t.render({{"VDD", "1.8"}});
+    FAIL();
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("{{TEMP}}"), std::string::npos);
+  }
+  EXPECT_THROW(DeckTemplate::fromText("a {{B", "bad.sp"), Error);
+  EXPECT_THROW(DeckTemplate::load("no_such_template.sp"), Error);
+}
+
+TEST(MeasureLog, ParsesValuesAndFlagsFailedMeasures) {
+  std::string log =
+      "tphl = 3.8e-11 targ=...\n"
+      "@@ 0 tphl 3.85679E-11\n"
+      "@@ 0 tplh 6.75E-11\n"
+      "Error: measure  tplh  trig(TRIG) : out of interval\n"
+      " meas tran tplh ... failed!\n"
+      "@@ 1 tphl 1.2E-10\n"
+      "@@ 1 tplh \n"
+      "@@ 2 tphl nan\n";
+  auto pts = parseMeasureLog(log, 4, {"tphl", "tplh"});
+  ASSERT_EQ(pts.size(), 4u);
+  EXPECT_TRUE(pts[0].ok);
+  EXPECT_DOUBLE_EQ(pts[0].values.at("tphl"), 3.85679e-11);
+  EXPECT_FALSE(pts[1].ok);
+  EXPECT_TRUE(pts[1].values.empty()) << "a flagged point carries no value";
+  EXPECT_NE(pts[1].reason.find("tplh"), std::string::npos);
+  EXPECT_NE(pts[1].reason.find("failed"), std::string::npos);
+  EXPECT_FALSE(pts[2].ok);
+  EXPECT_FALSE(pts[3].ok);
+  EXPECT_NE(pts[3].reason.find("not reported"), std::string::npos);
+}
+
+TEST(ModelFiles, FollowsTheCombinedLibrarySection) {
+  auto kit = test::kit();
+  auto files = modelFilesRead(".lib " + kit.combinedLib() + " tt\n.include " + kit.cellNetlist() + "\n", "/tmp");
+  bool fet = false, ttParams = false, ssParams = false;
+  for (auto& f : files) {
+    fet |= f.find("continuous/models_fet.spice") != std::string::npos;
+    ttParams |= f.find("parameters_fet_tt.spice") != std::string::npos;
+    ssParams |= f.find("parameters_fet_ss.spice") != std::string::npos;
+  }
+  EXPECT_TRUE(fet);
+  EXPECT_TRUE(ttParams);
+  EXPECT_FALSE(ssParams) << "only the tt section's files are read";
+  EXPECT_EQ(files[0], kit.combinedLib());
+  EXPECT_EQ(modelFilesHash(files).size(), 64u);
+}
+
+TEST(ResultCache, RoundTripsAndRejectsTruncatedEntries) {
+  std::vector<PointResult> pts(2);
+  pts[0].ok = true;
+  pts[0].values = {{"tphl", 1.2345678901234e-11}};
+  pts[1].ok = false;
+  pts[1].reason = "timestep too small";
+  pts[1].attempt = 2;
+  std::string text = ResultCache::serialise(pts);
+  auto back = ResultCache::deserialise(text);
+  ASSERT_TRUE(back);
+  EXPECT_DOUBLE_EQ(back->at(0).values.at("tphl"), 1.2345678901234e-11);
+  EXPECT_FALSE(back->at(1).ok);
+  EXPECT_EQ(back->at(1).reason, "timestep too small");
+  EXPECT_EQ(back->at(1).attempt, 2);
+  // Any cut of the entry is a miss, never a partial value.
+  for (size_t cut = 0; cut < text.size(); ++cut) EXPECT_FALSE(ResultCache::deserialise(text.substr(0, cut))) << cut;
+
+  std::string dir = tempDir("cache");
+  ResultCache cache(dir);
+  std::string key(64, 'a');
+  EXPECT_FALSE(cache.get(key));
+  cache.put(key, pts);
+  ASSERT_TRUE(cache.get(key));
+  // Atomic write: no temporary file is left behind beside the entry.
+  size_t files = 0;
+  for (auto& e : fs::recursive_directory_iterator(dir))
+    if (e.is_regular_file()) ++files;
+  EXPECT_EQ(files, 1u);
+  // A corrupt entry reads as a miss.
+  { std::ofstream(cache.pathFor(key)) << "wudel-cache 1\npoints 2\nok 0 0 tphl=1\n"; }
+  EXPECT_FALSE(cache.get(key));
+  fs::remove_all(dir);
+}
+
+TEST(ResultCache, ConcurrentWritersNeverLeaveAHalfEntry) {
+  std::string dir = tempDir("cache-conc");
+  ResultCache cache(dir);
+  std::string key(64, 'b');
+  std::vector<PointResult> pts(50);
+  for (auto& p : pts) { p.ok = true; p.values = {{"d", 1.0}, {"s", 2.0}}; }
+  std::atomic<bool> stop{false};
+  std::atomic<int> bad{0};
+  std::thread reader([&] {
+    while (!stop) {
+      auto r = cache.get(key);
+      if (r && r->size() != 50) ++bad;
+    }
+  });
+  std::vector<std::thread> writers;
+  for (int w = 0; w < 4; ++w)
+    writers.emplace_back([&] { for (int i = 0; i < 200; ++i) cache.put(key, pts); });
+  for (auto& t : writers) t.join();
+  stop = true;
+  reader.join();
+  EXPECT_EQ(bad, 0);
+  ASSERT_TRUE(cache.get(key));
+  fs::remove_all(dir);
+}
+
+namespace {
+DeckJob invJob(const std::string& templ, const std::string& loads, int points) {
+  auto kit = test::kit();
+  DeckJob job;
+  job.label = "inv_1 test";
+  job.deck = DeckTemplate::fromText(readFile(test::casePath("decks/" + templ)), templ);
+  job.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"CELL_NETLIST", kit.cellNetlist()}, {"VDD", "1.8"}, {"LOADS", loads}};
+  job.points = points;
+  job.measures = {"tphl", "tplh"};
+  job.timeoutSeconds = 120;
+  return job;
+}
+}  // namespace
+
+// A real ngspice run through the whole engine: render, run, parse, cache; then a hit.
+TEST(Engine, InverterAt1v8MeasuresEveryLoadThenHitsTheCache) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine");
+  Engine engine(kit, dir + "/cache", dir + "/work", 2);
+  auto job = invJob("inv_loads.sp", "1f 5f 50f", 3);
+  auto r = engine.run(job);
+  ASSERT_EQ(r.points.size(), 3u);
+  EXPECT_FALSE(r.fromCache);
+  EXPECT_EQ(r.ngspiceCalls, 1);
+  for (auto& p : r.points) {
+    ASSERT_TRUE(p.ok) << p.reason;
+    // inv_1 at tt, 25 C, 1.8 V: tens of ps at a few fF (the kit ships ~0.04 ns at 5 fF).
+    EXPECT_GT(p.values.at("tphl"), 5e-12);
+    EXPECT_LT(p.values.at("tphl"), 5e-10);
+  }
+  // Delay grows with load.
+  EXPECT_LT(r.points[0].values.at("tphl"), r.points[1].values.at("tphl"));
+  EXPECT_LT(r.points[1].values.at("tphl"), r.points[2].values.at("tphl"));
+  EXPECT_LT(r.points[1].values.at("tphl"), r.points[1].values.at("tplh")) << "the hvt pull-up is the slower edge";
+
+  auto again = engine.run(job);
+  EXPECT_TRUE(again.fromCache);
+  EXPECT_EQ(again.ngspiceCalls, 0);
+  EXPECT_EQ(engine.stats().ngspiceCalls.load(), 1);
+  for (size_t i = 0; i < 3; ++i)
+    EXPECT_DOUBLE_EQ(again.points[i].values.at("tphl"), r.points[i].values.at("tphl"));
+  // A different deck text is a different key.
+  auto other = invJob("inv_loads.sp", "1f 5f 51f", 3);
+  EXPECT_NE(engine.cacheKey(engine.expand(other, 0)), r.key);
+  fs::remove_all(dir);
+}
+
+TEST(Engine, FailingMeasureIsRetriedOnEveryRungThenFlagged) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine-fail");
+  Engine engine(kit, dir + "/cache", dir + "/work", 1);
+  auto job = invJob("inv_never.sp", "5f", 1);
+  auto r = engine.run(job);
+  ASSERT_EQ(r.points.size(), 1u);
+  EXPECT_FALSE(r.points[0].ok);
+  EXPECT_TRUE(r.points[0].values.empty());
+  EXPECT_EQ(r.ngspiceCalls, 3) << "one call per rung of the retry ladder";
+  EXPECT_EQ(r.points[0].attempt, 2);
+  EXPECT_NE(r.points[0].reason.find("tphl"), std::string::npos) << r.points[0].reason;
+  // The rungs really differ: gear and tighter reltol on retries.
+  EXPECT_NE(engine.expand(job, 1).find("method=gear"), std::string::npos);
+  EXPECT_EQ(engine.expand(job, 0).find("method=gear"), std::string::npos);
+  // The flag is cached as a flag: a rerun neither simulates nor invents a value.
+  auto again = engine.run(job);
+  EXPECT_TRUE(again.fromCache);
+  EXPECT_FALSE(again.points[0].ok);
+  EXPECT_TRUE(fs::exists(dir + "/work/flagged"));
+  fs::remove_all(dir);
+}
