@@ -24,9 +24,17 @@ struct Command {
   std::string summary;    // one line for --help
   std::string help;       // what it writes
   std::function<int(RunContext&)> run;
+  int order = 0;          // place in `wudel all`: check 0, device 10, logic 20, char 30,
+                          // compare 40, mc 50, verify 60, report 70
 };
 
-// All subcommands in the order `wudel all` runs them.
+// All registered subcommands in the order `wudel all` runs them.
 const std::vector<Command>& commands();
+
+// Each part registers its subcommand from its own file:
+//   static const CommandRegistrar reg({"logic", "...", "...", runLogic, 20});
+struct CommandRegistrar {
+  explicit CommandRegistrar(Command c);
+};
 
 }  // namespace wudel

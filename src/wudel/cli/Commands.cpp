@@ -1,21 +1,31 @@
+#include <algorithm>
 #include <cstdio>
 
 #include "wudel/cli/Command.h"
-#include "wudel/spice/Engine.h"
 
 namespace wudel {
 
-// Each part registers its subcommand here, in the order `wudel all` runs them.
-const std::vector<Command>& commands() {
-  static const std::vector<Command> list = {
-      {"check", "validate the configuration and the kit, then print the corners",
-       "Writes nothing; prints one line per corner.",
-       [](RunContext& ctx) {
-         for (auto& c : ctx.config.corners()) std::printf("%s\n", c.name().c_str());
-         return 0;
-       }},
-  };
+namespace {
+std::vector<Command>& registry() {
+  static std::vector<Command> list;
   return list;
 }
+
+int runCheck(RunContext& ctx) {
+  for (auto& c : ctx.config.corners()) std::printf("%s\n", c.name().c_str());
+  return 0;
+}
+
+const CommandRegistrar regCheck({"check", "validate the configuration and the kit, then print the corners",
+                                 "Writes nothing; prints one line per corner.", runCheck, 0});
+}  // namespace
+
+CommandRegistrar::CommandRegistrar(Command c) {
+  auto& r = registry();
+  r.push_back(std::move(c));
+  std::stable_sort(r.begin(), r.end(), [](const Command& a, const Command& b) { return a.order < b.order; });
+}
+
+const std::vector<Command>& commands() { return registry(); }
 
 }  // namespace wudel

@@ -1,0 +1,60 @@
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "wudel/config/Corner.h"
+#include "wudel/logic/Arc.h"
+
+namespace wudel {
+
+// A table point is a number only when it was measured; otherwise it is flagged with the reason.
+struct TablePoint {
+  std::optional<double> value;  // library units (ns, pF, nW, ...)
+  std::string flag;             // why there is no value; empty when measured
+};
+
+// An NLDM table: index_1 = input slew (ns), index_2 = output load (pF), values[i1][i2].
+struct NldmTable {
+  std::vector<double> index1, index2;
+  std::vector<std::vector<TablePoint>> values;
+  bool complete() const;
+};
+
+struct ArcTables {
+  Arc arc;
+  // Keys: cell_rise, cell_fall, rise_transition, fall_transition (only the edges the arc has).
+  std::map<std::string, NldmTable> tables;
+  double stopTimeSeconds = 0;   // the settled stop time found by bisection
+};
+
+struct PinCapacitance {
+  std::string pin;
+  std::optional<double> rise, fall;  // pF
+  std::string flag;
+};
+
+struct LeakageState {
+  std::string when;                  // "!A&B"
+  std::optional<double> value;       // library leakage unit (nW)
+  std::string flag;
+};
+
+// Everything measured for one cell at one corner; the Liberty writer turns it into a cell group.
+struct CellData {
+  std::string cell;
+  Corner corner;
+  std::vector<PinFunction> functions;
+  std::vector<ArcTables> arcs;
+  std::vector<PinCapacitance> pinCaps;
+  std::vector<LeakageState> leakage;
+  std::optional<double> cellLeakage;  // nW, mean over states
+  double area = 0;                    // from the shipped Liberty (a layout fact, not a measurement)
+  // Set when the corner's VDD is below the cell's functional floor: nothing is characterised.
+  std::string belowFloor;
+  // Reasons for every flagged point: a cell with any is left out of the merged library.
+  std::vector<std::string> flags() const;
+};
+
+}  // namespace wudel
