@@ -1,0 +1,70 @@
+* The proof's four-cell path (sta/path4.v) at transistor level: nand3_2 -> xor2_1 -> a21oi_2 -> buf_8,
+* each internal net with two inv_1 loads, side inputs held by DC sources (b=c=1, d=0, e=1, f=0).
+* Input a rises at t=0 and falls at t=HALF; the output must be flat over the last 10 % of each half
+* (settled to its own DC level), else HALF doubles and the transient runs again (at most 8 times).
+* Reports per edge the 50 %-to-50 % delay a->y and the 20-80 % slew of y.
+* Run by hand: replace each double-braced placeholder, then  ngspice -b path_chain.sp
+.lib {{COMBINED_LIB}} {{PROCESS}}
+.include {{CELL_NETLIST}}
+.temp {{TEMP}}
+.option {{OPTIONS}}
+VPWR vpwr 0 {{VDD}}
+VGND vgnd 0 0
+VB b 0 {{VDD}}
+VC c 0 {{VDD}}
+VD d 0 0
+VE e 0 {{VDD}}
+VF f 0 0
+* Full-swing ramp {{RAMP}} s: the Liberty slew between the slew thresholds, scaled as the library defines.
+VA a 0 PWL(0 0 {{RAMP}} {{VDD}} 1 {{VDD}})
+{{INSTANCES}}
+CY y 0 {{LOAD}}
+.control
+let vdd = {{VDD}}
+let half = {{HALF_GUESS}}
+let ramp = {{RAMP}}
+let tries = 0
+let settled = 0
+while tries < 8
+  let t1 = half
+  let t2 = half + ramp
+  let tstop = 2 * half
+  alter @va[pwl] = [ 0 0 $&ramp $&vdd $&t1 $&vdd $&t2 0 ]
+  let tstep = tstop / 4000
+  let maxstep = tstop / (400 * {{MAXSTEP_DIVISOR}})
+  tran $&tstep $&tstop 0 $&maxstep
+  let n1 = 0.9 * half
+  let n2 = 1.9 * half
+  meas tran yh1 find v(y) at=$&n1
+  meas tran yh2 find v(y) at=$&t1
+  meas tran yl1 find v(y) at=$&n2
+  meas tran yl2 find v(y) at=$&tstop
+  if abs(yh2 - yh1) < 0.005 * vdd
+    if abs(yl2 - yl1) < 0.005 * vdd
+      let settled = 1
+      break
+    end
+  end
+  let half = 2 * half
+  let tries = tries + 1
+  destroy all
+end
+if settled = 1
+  meas tran tpd_rise trig v(a) val={{VIN_RISE}} rise=1 targ v(y) val={{VOUT_RISE}} rise=1
+  meas tran tpd_fall trig v(a) val={{VIN_FALL}} fall=1 targ v(y) val={{VOUT_FALL}} fall=1
+  meas tran slew_rise trig v(y) val={{SLEW_LO_RISE}} rise=1 targ v(y) val={{SLEW_HI_RISE}} rise=1
+  meas tran slew_fall trig v(y) val={{SLEW_HI_FALL}} fall=1 targ v(y) val={{SLEW_LO_FALL}} fall=1
+  let yhigh = yh2
+  let ylow = yl2
+  echo "@@ 0 tpd_rise $&tpd_rise"
+  echo "@@ 0 tpd_fall $&tpd_fall"
+  echo "@@ 0 slew_rise $&slew_rise"
+  echo "@@ 0 slew_fall $&slew_fall"
+  echo "@@ 0 half $&half"
+  echo "@@ 0 yhigh $&yhigh"
+  echo "@@ 0 ylow $&ylow"
+else
+  echo "not settled after 8 doublings"
+end
+.endc
+.end
