@@ -1,6 +1,9 @@
 #include "wudel/verify/PathCheck.h"
 
+#include <unistd.h>
+
 #include <cmath>
+#include <filesystem>
 #include <cstdio>
 #include <sstream>
 
@@ -10,7 +13,7 @@
 #include "wudel/spice/CellInstance.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
-#include "wudel/util/Subprocess.h"
+#include "wudel/verify/ToolProcess.h"
 
 namespace wudel {
 
@@ -41,9 +44,10 @@ std::string instances(const CellNetlist& nl) {
 }  // namespace
 
 StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf) {
-  auto r = runSubprocess({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/path_delay.tcl"},
-                         {{"WUDEL_LIB", lib}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}},
-                         300);
+  auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/path_delay.tcl"},
+                   (std::filesystem::temp_directory_path() / ("wudel-path4-" + std::to_string(::getpid()))).string(),
+                   {{"WUDEL_LIB", lib}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}},
+                   300);
   StaPathTiming t;
   bool rise = false, fall = false;
   std::istringstream in(r.output);

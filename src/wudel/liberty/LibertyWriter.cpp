@@ -1,0 +1,69 @@
+#include "wudel/liberty/LibertyWriter.h"
+
+#include <algorithm>
+#include <filesystem>
+
+#include "wudel/liberty/LibertyCellWriter.h"
+#include "wudel/liberty/LibertyHeaderWriter.h"
+#include "wudel/liberty/LibertyText.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, const std::vector<CellData>& cells,
+                         const std::string& libraryName) {
+  std::vector<std::pair<size_t, size_t>> sizes;
+  double maxTransition = 0;
+  for (auto& c : cells) {
+    if (c.corner.name() != corner.name())
+      throw Error("liberty: " + c.cell + " was measured at " + c.corner.name() + ", not " + corner.name());
+    for (auto& s : cellTableSizes(c)) sizes.push_back(s);
+    for (auto& a : c.arcs)
+      for (auto& [name, t] : a.tables)
+        if (!t.index1.empty()) maxTransition = std::max(maxTransition, t.index1.back());
+  }
+  std::string out = "/* Written by WUDEL from its own ngspice runs at " + corner.name() +
+                    "; conventions (units, thresholds, derate) from " +
+                    libCommentSafe(std::filesystem::path(shipped.sourcePath).filename().string()) + ". */\n";
+  out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition);
+  for (auto& c : cells) out += writeLibertyCell(c, nullptr);
+  out += "}\n";
+  return out;
+}
+
+std::string mergedLibraryName(const Corner& corner) { return "sky130_fd_sc_hd__wudel_" + corner.name(); }
+
+std::string cellLibraryName(const std::string& cell, const Corner& corner) {
+  return cell + "__wudel_" + corner.name();
+}
+
+void writeCornerLibraries(const std::string& outDir, const LibertyHeader& shipped, const Corner& corner,
+                          const std::vector<CellData>& cells, std::vector<std::string>* leftOut) {
+  std::string cornerDir = outDir + "/lib/" + corner.name();
+  makeDirs(cornerDir);
+  std::vector<CellData> merged;
+  for (auto& c : cells) {
+    std::vector<std::string> omissions;
+    writeLibertyCell(c, &omissions);  // collects what the cell group would leave out
+    std::string path = cornerDir + "/" + c.cell + ".lib";
+    if (c.belowFloor.empty()) {
+      writeFileAtomic(path, writeLibrary(shipped, corner, {c}, cellLibraryName(c.cell, corner)));
+    } else {
+      // A stale file from an earlier run must not pass for this run's result.
+      std::error_code ec;
+      std::filesystem::remove(path, ec);
+    }
+    if (omissions.empty()) {
+      merged.push_back(c);
+    } else if (leftOut) {
+      std::string why;
+      for (auto& o : omissions) why += (why.empty() ? "" : "; ") + o;
+      leftOut->push_back(c.cell + " " + corner.name() + ": " + why);
+    }
+  }
+  writeFileAtomic(outDir + "/lib/" + corner.name() + ".lib",
+                  writeLibrary(shipped, corner, merged, mergedLibraryName(corner)));
+}
+
+}  // namespace wudel

@@ -1,0 +1,65 @@
+#include "wudel/verify/ToolChecks.h"
+
+#include <filesystem>
+#include <regex>
+#include <sstream>
+
+#include "wudel/verify/ToolProcess.h"
+
+namespace wudel {
+
+namespace {
+
+std::string absolute(const std::string& p) { return std::filesystem::absolute(p).string(); }
+
+std::vector<std::string> linesMatching(const std::string& text, const std::regex& re) {
+  std::vector<std::string> out;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line))
+    if (std::regex_search(line, re)) out.push_back(line);
+  return out;
+}
+
+}  // namespace
+
+std::string toolScriptPath(const std::string& rel) { return std::string(WUDEL_SOURCE_DIR) + "/" + rel; }
+
+StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir) {
+  auto run = runTool({"sta", "-no_init", "-exit", toolScriptPath("sta/read_liberty.tcl")}, workDir,
+                     {{"WUDEL_LIB", absolute(libPath)}}, 300);
+  StaReadResult r;
+  r.output = run.output;
+  r.ran = !run.timedOut && run.exitCode == 0;
+  r.problems = linesMatching(run.output, std::regex("(^|\\s)(Warning|Error)\\b", std::regex::icase));
+  std::smatch m;
+  if (std::regex_search(run.output, m, std::regex("wudel: read ([0-9]+) cells"))) r.cellCount = std::stoi(m[1]);
+  if (run.timedOut) r.problems.push_back("sta timed out");
+  else if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  return r;
+}
+
+YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir) {
+  // abc hangs when TERM is unset or dumb and when TMPDIR is long.
+  auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_adder.tcl")}, workDir,
+                     {{"WUDEL_LIB", absolute(libPath)}, {"TERM", "xterm"}, {"TMPDIR", "/tmp"}}, 300);
+  YosysMapResult r;
+  r.output = run.output;
+  // abc reports its own failures as "ABC: Error: ..." or a failed assertion, before Yosys's ERROR.
+  r.problems = linesMatching(run.output, std::regex("^(ERROR|Warning)|^ABC: Error|Assertion .* failed", std::regex::icase));
+  // Yosys 0.69 prints "<count> <area> cells"; older releases "Number of cells: <count>".
+  std::smatch m;
+  std::string statPart = run.output.substr(std::min(run.output.size(), run.output.rfind("Printing statistics")));
+  if (std::regex_search(statPart, m, std::regex("\\n\\s*([0-9]+)\\s+[0-9.]+\\s+cells\\s*\\n")) ||
+      std::regex_search(statPart, m, std::regex("Number of cells:\\s*([0-9]+)")))
+    r.cellCount = std::stoi(m[1]);
+  // A gate abc could not map stays a Yosys internal cell ($_AND_, ...): the library fell short.
+  for (auto& line : linesMatching(statPart, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_")))
+    r.problems.push_back("unmapped: " + line);
+  r.mapped = !run.timedOut && run.exitCode == 0 && r.cellCount > 0 && r.problems.empty();
+  if (run.timedOut) r.problems.push_back("yosys timed out");
+  else if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
+  return r;
+}
+
+}  // namespace wudel

@@ -1,0 +1,31 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace wudel {
+
+struct StaReadResult {
+  bool ran = false;                    // sta exited normally within the time limit
+  int cellCount = -1;                  // cells OpenSTA saw in the library (-1: not reported)
+  std::vector<std::string> problems;   // every Error / Warning line, verbatim
+  std::string output;
+  bool clean() const { return ran && problems.empty() && cellCount >= 0; }
+};
+
+// Runs sta/read_liberty.tcl (`sta -no_init -exit`, WUDEL_LIB=libPath) in workDir.
+StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir);
+
+struct YosysMapResult {
+  bool mapped = false;                 // yosys exited 0 and stat reported the mapped cells
+  int cellCount = -1;
+  std::vector<std::string> problems;   // ERROR / Warning lines
+  std::string output;
+};
+
+// Maps yosys/adder4.v with yosys/map_adder.tcl (synth, abc -liberty, stat -liberty) onto libPath.
+YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir);
+
+// The project's script folders (sta/, yosys/) live in the source tree.
+std::string toolScriptPath(const std::string& rel);
+
+}  // namespace wudel

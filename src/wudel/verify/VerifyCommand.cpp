@@ -1,0 +1,56 @@
+// wudel verify: the proof (DESIGN.md "The proof we owe"). Each check appends rows to
+// DIR/verify/summary.csv (name, figure, bound, pass); the command fails when any row fails.
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+
+#include "wudel/cli/Command.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
+#include "wudel/verify/PathCheck.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/ToolChecks.h"
+#include "wudel/verify/VerifyChecks.h"
+
+namespace fs = std::filesystem;
+
+namespace wudel {
+
+namespace {
+
+int runVerify(RunContext& ctx) {
+  const std::string summary = ctx.outDir + "/verify/summary.csv";
+  auto corners = ctx.config.corners();
+  std::vector<Corner> withLib;
+  for (auto& c : corners)
+    if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
+  if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
+
+  verifyToolChecks(ctx, withLib, summary);
+  verifyPath(ctx, withLib, summary);
+
+  auto rows = readSummary(summary);
+  int failed = 0;
+  for (auto& r : rows) {
+    std::printf("%-60s %12.5g %10.5g  %s\n", r.name.c_str(), r.figure, r.bound, r.pass ? "pass" : "FAIL");
+    failed += r.pass ? 0 : 1;
+  }
+  std::printf("verify: %zu checks, %d failed (%s)\n", rows.size(), failed, summary.c_str());
+  if (failed) {
+    std::fprintf(stderr, "wudel verify: %d of %zu checks failed, see %s\n", failed, rows.size(), summary.c_str());
+    return 1;
+  }
+  return 0;
+}
+
+const CommandRegistrar reg({"verify",
+                            "the proof: tool reads, shipped-corner medians, held-out runs, the path check, planted faults",
+                            "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 1 when any check fails.",
+                            runVerify, 60});
+
+}  // namespace
+
+}  // namespace wudel

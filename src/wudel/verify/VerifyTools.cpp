@@ -1,0 +1,99 @@
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/util/Error.h"
+#include "wudel/verify/PathCheck.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/ToolChecks.h"
+#include "wudel/verify/VerifyChecks.h"
+
+namespace fs = std::filesystem;
+
+namespace wudel {
+
+void libraryIndex(const std::string& libPath, const std::string& cell, std::vector<double>& i1,
+                  std::vector<double>& i2) {
+  auto lib = parseLibertyFile(libPath);
+  auto* c = lib->child("cell", cell);
+  if (!c) throw Error(libPath + " has no cell " + cell);
+  for (auto* pin : c->children("pin"))
+    for (auto* t : pin->children("timing"))
+      if (auto* rise = t->child("cell_rise")) {
+        auto* a = rise->find("index_1");
+        auto* b = rise->find("index_2");
+        if (!a || !b || a->values.empty() || b->values.empty()) continue;
+        i1 = parseLibertyList(a->values[0]);
+        i2 = parseLibertyList(b->values[0]);
+        return;
+      }
+  throw Error(libPath + ": cell " + cell + " has no cell_rise table");
+}
+
+void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
+  std::string work = ctx.outDir + "/work/tools";
+  std::vector<SummaryRow> rows;
+  for (auto& c : corners) {
+    std::vector<std::string> libs = {ctx.outDir + "/lib/" + c.name() + ".lib"};
+    std::string dir = ctx.outDir + "/lib/" + c.name();
+    if (fs::is_directory(dir))
+      for (auto& e : fs::directory_iterator(dir))
+        if (e.path().extension() == ".lib") libs.push_back(e.path().string());
+    size_t problems = 0;
+    for (auto& l : libs) {
+      auto r = staReadLiberty(l, work);
+      if (!r.clean()) {
+        problems += r.problems.empty() ? 1 : r.problems.size();
+        for (auto& p : r.problems) std::fprintf(stderr, "verify: sta on %s: %s\n", l.c_str(), p.c_str());
+        if (!r.ran) std::fprintf(stderr, "verify: sta did not finish on %s\n", l.c_str());
+      }
+    }
+    rows.push_back({"sta_reads_" + c.name() + "_" + std::to_string(libs.size()) + "_libs_problems",
+                    static_cast<double>(problems), 0, problems == 0});
+    auto y = yosysMapAdder(libs[0], work);
+    if (!y.mapped)
+      for (auto& p : y.problems) std::fprintf(stderr, "verify: yosys on %s: %s\n", libs[0].c_str(), p.c_str());
+    rows.push_back({"yosys_maps_adder4_" + c.name() + "_cells", static_cast<double>(y.cellCount), 1, y.mapped && y.cellCount >= 1});
+  }
+  upsertSummary(summary, rows);
+}
+
+void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
+  auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
+  auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
+  std::vector<SummaryRow> rows;
+  for (auto& c : corners) {
+    std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
+    // An input slew and an output load between the grid points of this corner's own tables.
+    std::vector<double> s1, s2, l1, l2;
+    try {
+      libraryIndex(lib, "sky130_fd_sc_hd__nand3_2", s1, s2);
+      libraryIndex(lib, "sky130_fd_sc_hd__buf_8", l1, l2);
+    } catch (const Error& e) {
+      std::fprintf(stderr, "verify: path4 at %s not checked: %s\n", c.name().c_str(), e.what());
+      rows.push_back({"path4_" + c.name() + "_missing_cells", 1, 0, false});
+      continue;
+    }
+    double slew = std::sqrt(s1[2] * s1[3]);
+    double load = std::sqrt(l2[2] * l2[3]);
+    auto res = checkPath(*ctx.engine, *ctx.kit, nl, header, {c}, [&](const Corner&) { return lib; }, slew, load);
+    for (auto& r : res) {
+      if (!r.measured) {
+        std::fprintf(stderr, "verify: path4 %s %s flagged: %s\n", c.name().c_str(), r.edge.c_str(), r.flag.c_str());
+        rows.push_back({"path4_" + c.name() + "_" + r.edge + "_flagged", 1, 0, false});
+        continue;
+      }
+      std::printf("path4 %s %s: slew %.4g ns load %.4g pF: sta %.5g ns, spice %.5g ns (%+.2f %%)\n", c.name().c_str(),
+                  r.edge.c_str(), slew, load, r.staNs, r.spiceNs, 100 * r.relError());
+      rows.push_back({"path4_" + c.name() + "_" + r.edge + "_abs_rel_error", std::fabs(r.relError()), 0.10,
+                      std::fabs(r.relError()) <= 0.10});
+    }
+  }
+  upsertSummary(summary, rows);
+}
+
+}  // namespace wudel
