@@ -23,7 +23,7 @@ TEST(Config, GoodFileLoadsWithFullCellNamesAndCorners) {
 
 TEST(Config, DefaultConfigurationIsValid) {
   Config c = loadConfig(std::string(WUDEL_SOURCE_DIR) + "/configs/first_set.yaml");
-  EXPECT_EQ(c.cells.size(), 10u);
+  EXPECT_EQ(c.cells.size(), 11u);  // the ten of the mission + nand2_1 for mapping
   EXPECT_DOUBLE_EQ(c.vdd.front(), 1.80);
   EXPECT_LE(c.vdd.back(), 0.25);
   EXPECT_EQ(c.jobs, 2);
