@@ -15,7 +15,14 @@ Kit::Kit(std::string pdkRoot) : pdkRoot_(std::move(pdkRoot)) {}
 
 std::string Kit::combinedLib() const { return pdkRoot_ + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
 std::string Kit::spinit() const { return pdkRoot_ + "/sky130A/libs.tech/combined/spinit"; }
+Kit Kit::withCellNetlist(std::string path) const {
+  Kit k = *this;
+  k.cellNetlistOverride_ = std::move(path);
+  return k;
+}
+
 std::string Kit::cellNetlist() const {
+  if (!cellNetlistOverride_.empty()) return cellNetlistOverride_;
   return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }
 std::string Kit::libertyDir() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/lib"; }

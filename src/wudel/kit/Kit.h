@@ -25,8 +25,12 @@ public:
   // Throws wudel::Error naming the first missing file.
   void check() const;
 
+  // The same kit with another cell netlist: how a planted netlist fault reaches every deck.
+  Kit withCellNetlist(std::string path) const;
+
 private:
   std::string pdkRoot_;
+  std::string cellNetlistOverride_;
 };
 
 // $PDK_ROOT, else /opt/pdk.

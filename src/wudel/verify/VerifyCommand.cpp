@@ -31,6 +31,8 @@ int runVerify(RunContext& ctx) {
 
   verifyToolChecks(ctx, withLib, summary);
   verifyPath(ctx, withLib, summary);
+  verifyHeldOut(ctx, withLib, summary);
+  verifyPlantedFaults(ctx, withLib, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

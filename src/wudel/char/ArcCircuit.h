@@ -1,0 +1,32 @@
+#pragma once
+#include <string>
+
+#include "wudel/config/Corner.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/logic/Arc.h"
+#include "wudel/spice/DeckTemplate.h"
+
+namespace wudel {
+
+class Kit;
+
+// Output edge thresholds of an arc's two output edges, in volts: edge 1 follows the input rise,
+// edge 2 the input fall.
+struct ArcEdges {
+  bool outRisesFirst = false;  // output rises when the related input rises
+  std::string firstTables[2];   // {delay table, transition table} of edge 1: cell_fall, fall_transition
+  std::string secondTables[2];
+};
+
+ArcEdges arcEdges(const Arc& arc);
+
+// A value in SI units as a deck reads it ("%.9g").
+std::string deckNumber(double v);
+
+// The deck values shared by arc_settle.sp and arc_nldm.sp: kit paths, corner, instance, side
+// inputs held at their sensitising levels, and the measurement thresholds from the shipped header.
+DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, const Corner& corner,
+                        const LibertyHeader& h);
+
+}  // namespace wudel

@@ -1,0 +1,184 @@
+// wudel char: NLDM tables of every configured cell, arc and corner; DIR/char/tables.csv, the
+// Liberty files through the writer, and the comparison against the kit's shipped corners.
+#include <cstdio>
+#include <map>
+
+#include "wudel/char/CellArcs.h"
+#include "wudel/char/FunctionalFloor.h"
+#include "wudel/char/IndexGrid.h"
+#include "wudel/char/Leakage.h"
+#include "wudel/char/PinCapacitance.h"
+#include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/ShippedCompare.h"
+#include "wudel/char/TableChecks.h"
+#include "wudel/char/TablesCsv.h"
+#include "wudel/cli/Command.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyWriter.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/Summary.h"
+
+namespace wudel {
+
+namespace {
+
+// The header every corner's measurements follow (thresholds, derate, units): the nominal corner's.
+constexpr const char* kHeaderCorner = "tt_025C_1v80";
+
+std::string shortName(const std::string& cell) {
+  const std::string p = "sky130_fd_sc_hd__";
+  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
+}
+
+// Requests on the shipped index points of each arc (the cell_rise table's; the kit uses one
+// template per arc).
+std::vector<NldmRequest> shippedRequests(const std::vector<Arc>& arcs, const Corner& c,
+                                         const std::vector<ShippedTable>& shipped) {
+  std::vector<NldmRequest> out;
+  for (auto& a : arcs) {
+    ArcTables probe;
+    probe.arc = a;
+    const ShippedTable* s = nullptr;
+    for (auto* t : {"cell_rise", "cell_fall"})
+      if (!s) s = matchShipped(shipped, probe, t);
+    if (s) out.push_back({a, c, s->index1, s->index2});
+  }
+  return out;
+}
+
+void compareShippedCorners(RunContext& ctx, const CellNetlist& netlist, const LibertyHeader& h,
+                           const std::map<std::string, std::vector<Arc>>& arcs) {
+  const Kit& kit = *ctx.kit;
+  std::vector<SummaryRow> rows;
+  std::string csv = "corner,cell,table,median_rel_error,points,missing,bound,pass\n";
+  for (auto& c : ctx.config.corners()) {
+    if (!kit.hasShippedLiberty(c.name())) continue;
+    std::map<std::string, std::vector<ShippedTable>> shipped;
+    std::vector<NldmRequest> req;
+    for (auto& cell : ctx.config.cells) {
+      shipped[cell] = readShippedTables(kit.shippedLiberty(c.name()), cell);
+      auto r = shippedRequests(arcs.at(cell), c, shipped[cell]);
+      req.insert(req.end(), r.begin(), r.end());
+    }
+    auto tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char shipped " + c.name());
+    for (auto& cell : ctx.config.cells) {
+      std::vector<ArcTables> mine;
+      for (auto& t : tables)
+        if (t.arc.cell == cell) mine.push_back(t);
+      for (auto& cmp : compareWithShipped(cell, mine, shipped[cell])) {
+        rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
+                        cmp.bound, cmp.pass});
+        char buf[256];
+        std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
+                      cmp.table.c_str(), cmp.medianRelError, cmp.points, cmp.missing, cmp.bound,
+                      cmp.pass ? "true" : "false");
+        csv += buf;
+        std::printf("shipped %s %s %s: median |rel err| %.1f %% over %zu points%s\n", c.name().c_str(),
+                    shortName(cell).c_str(), cmp.table.c_str(), 100 * cmp.medianRelError, cmp.points,
+                    cmp.pass ? "" : "  FAIL");
+      }
+    }
+  }
+  writeFileAtomic(ctx.outDir + "/char/shipped_compare.csv", csv);
+  if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
+}
+
+int runChar(RunContext& ctx) {
+  const Kit& kit = *ctx.kit;
+  const Config& cfg = ctx.config;
+  LibertyHeader h = readLibertyHeader(kit.shippedLiberty(kHeaderCorner));
+  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
+  makeDirs(ctx.outDir + "/char");
+
+  std::map<std::string, std::vector<PinFunction>> functions;
+  std::map<std::string, std::vector<Arc>> arcs;
+  for (auto& cell : cfg.cells) {
+    CellArcs ca = cellArcs(netlist.cell(cell));
+    functions[cell] = ca.functions;
+    arcs[cell] = ca.arcs;
+  }
+
+  auto floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.processes, cfg.temperatures, cfg.vdd);
+  writeFloorCsv(ctx.outDir, floors);
+  auto grids = cornerGrids(*ctx.engine, kit, cfg);
+
+  std::vector<CellData> cells;
+  std::vector<NldmRequest> req;
+  for (auto& c : cfg.corners())
+    for (auto& cell : cfg.cells) {
+      CellData d;
+      d.cell = cell;
+      d.corner = c;
+      d.functions = functions[cell];
+      d.area = shippedCellArea(kit.shippedLiberty(kHeaderCorner), cell);
+      std::string why;
+      if (belowFloor(floors, cell, c, &why)) d.belowFloor = why;
+      const CornerGrid& g = grids.at(c.name());
+      if (d.belowFloor.empty() && !g.flag.empty()) d.belowFloor = "no index grid: " + g.flag;
+      if (d.belowFloor.empty())
+        for (auto& a : arcs[cell]) req.push_back({a, c, g.slews, g.loads});
+      cells.push_back(std::move(d));
+    }
+  auto tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+  size_t k = 0;
+  for (auto& d : cells)
+    if (d.belowFloor.empty())
+      for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
+
+  // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
+  // ramp), and leakage per input state, for every cell above its floor.
+  std::vector<PinCapJob> capJobs;
+  std::vector<std::pair<std::string, Corner>> leakJobs;
+  std::vector<size_t> measured;
+  for (size_t i = 0; i < cells.size(); ++i) {
+    auto& d = cells[i];
+    if (!d.belowFloor.empty()) continue;
+    const CornerGrid& g = grids.at(d.corner.name());
+    capJobs.push_back({d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}});
+    leakJobs.push_back({d.cell, d.corner});
+    measured.push_back(i);
+  }
+  auto caps = measurePinCapacitance(*ctx.engine, kit, netlist, h, capJobs);
+  auto leaks = measureLeakage(*ctx.engine, kit, netlist, h, leakJobs);
+  for (size_t n = 0; n < measured.size(); ++n) {
+    auto& d = cells[measured[n]];
+    d.pinCaps = caps.at(n);
+    d.leakage = leaks.at(n).states;
+    d.cellLeakage = leaks.at(n).cellLeakage;
+  }
+  writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
+
+  size_t violations = 0;
+  std::string checks;
+  for (auto& d : cells)
+    for (auto& a : d.arcs)
+      for (auto& [name, t] : a.tables)
+        for (auto& v : loadMonotonicityViolations(t, name)) {
+          checks += d.cell + " " + d.corner.name() + " " + a.arc.relatedPin + "->" + a.arc.pin + " " + v + "\n";
+          ++violations;
+        }
+  writeFileAtomic(ctx.outDir + "/char/load_monotonicity.txt", checks.empty() ? "no violations\n" : checks);
+  upsertSummary(ctx.outDir + "/verify/summary.csv",
+                {{"char_load_monotonicity_violations", static_cast<double>(violations), 0, violations == 0}});
+
+  std::map<std::string, std::vector<CellData>> byCorner;
+  for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
+  std::vector<std::string> leftOut;
+  for (auto& [name, list] : byCorner) writeCornerLibraries(ctx.outDir, h, list.front().corner, list, &leftOut);
+  for (auto& l : leftOut) std::fprintf(stderr, "char: left out of the merged library: %s\n", l.c_str());
+
+  compareShippedCorners(ctx, netlist, h, arcs);
+  return 0;
+}
+
+const CommandRegistrar reg({"char", "NLDM tables of every cell, arc and corner, and the shipped-corner comparison",
+                            "Writes DIR/char/tables.csv (every point, measured or flagged), DIR/char/floor.csv,\n"
+                            "DIR/char/shipped_compare.csv, DIR/char/load_monotonicity.txt, DIR/lib/<corner>/<cell>.lib\n"
+                            "and DIR/lib/<corner>.lib, and rows of DIR/verify/summary.csv.",
+                            runChar, 30});
+
+}  // namespace
+}  // namespace wudel

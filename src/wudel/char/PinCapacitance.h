@@ -1,0 +1,52 @@
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "wudel/char/CellData.h"
+#include "wudel/config/Corner.h"
+
+namespace wudel {
+
+class Engine;
+class Kit;
+class CellNetlist;
+struct LibertyHeader;
+struct FloorResult;
+
+// Level of every other input while one input's capacitance is measured: pin -> (input -> level).
+using SideInputs = std::map<std::string, std::map<std::string, bool>>;
+// From the floor search's sensitising vectors, or from the logic arcs (first arc of each pin).
+SideInputs sideInputsFromFloor(const FloorResult& floor);
+SideInputs sideInputsFromArcs(const std::vector<Arc>& arcs);
+
+struct PinCapSetup {
+  // Liberty slew of the input ramp and load on every output. Pass values of the corner's own
+  // index grids: at low VDD the cell is slow and a fast ramp would end before its Miller charge.
+  double slewNs = 0.2;
+  double loadPf = 0.0005;
+};
+
+struct PinCapJob {
+  std::string cell;
+  Corner corner;
+  SideInputs sides;   // pins not listed get all other inputs low
+  PinCapSetup setup;
+};
+
+// Method: each input is driven by an ideal ramp of the library slew (full swing = slew / derate /
+// (upper - lower threshold)); C = |charge delivered by the source between the ramp's lower and
+// upper slew-threshold crossings| / (voltage between them). rise_capacitance from the rising
+// edge, fall_capacitance from the falling one. One deck per cell/corner holds all pins and edges.
+// Results in job order, values in the library's capacitance unit.
+std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
+                                                               const CellNetlist& netlist,
+                                                               const LibertyHeader& header,
+                                                               const std::vector<PinCapJob>& jobs);
+
+// Liberty `capacitance`: the mean of rise and fall, the kit's convention (inv_1 A at tt_025C_1v80
+// ships 0.002302 = (0.002390 + 0.002214) / 2). Empty unless both were measured.
+std::optional<double> pinCapacitance(const PinCapacitance& c);
+
+}  // namespace wudel

@@ -1,0 +1,151 @@
+#include "wudel/char/ShippedCompare.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+namespace {
+
+const char* kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+std::string normWhen(std::string s) {
+  s.erase(std::remove_if(s.begin(), s.end(), [](char c) { return c == ' ' || c == '"' || c == '(' || c == ')'; }),
+          s.end());
+  return s;
+}
+
+// The text of `cell ("name") { ... }` by brace matching.
+std::string cellGroupText(const std::string& text, const std::string& cell, const std::string& path) {
+  std::string key = "cell (\"" + cell + "\")";
+  size_t at = text.find(key);
+  if (at == std::string::npos) throw Error(path + ": no cell " + cell);
+  size_t open = text.find('{', at);
+  int depth = 0;
+  for (size_t i = open; i < text.size(); ++i) {
+    if (text[i] == '{') ++depth;
+    else if (text[i] == '}' && --depth == 0) return text.substr(at, i + 1 - at);
+  }
+  throw Error(path + ": unterminated cell " + cell);
+}
+
+std::vector<double> interpWeights(const std::vector<double>& idx, double x, size_t& lo) {
+  // Linear in the bracketing (or nearest end) interval.
+  if (idx.size() == 1) { lo = 0; return {1.0, 0.0}; }
+  lo = 0;
+  while (lo + 2 < idx.size() && x > idx[lo + 1]) ++lo;
+  double f = (x - idx[lo]) / (idx[lo + 1] - idx[lo]);
+  return {1 - f, f};
+}
+
+}  // namespace
+
+std::vector<ShippedTable> readShippedTables(const std::string& libertyPath, const std::string& cell) {
+  std::string group = cellGroupText(readFile(libertyPath), cell, libertyPath);
+  auto lib = parseLiberty("library (x) {\n" + group + "\n}\n", libertyPath + " cell " + cell);
+  std::vector<ShippedTable> out;
+  const LibertyGroup* c = lib->child("cell");
+  if (!c) throw Error(libertyPath + ": cannot parse cell " + cell);
+  for (auto* pin : c->children("pin"))
+    for (auto* timing : pin->children("timing")) {
+      if (timing->value("timing_type", "combinational") != "combinational") continue;
+      for (auto* name : kTables) {
+        auto* g = timing->child(name);
+        if (!g) continue;
+        ShippedTable t;
+        t.relatedPin = timing->value("related_pin");
+        t.pin = pin->args.empty() ? "" : pin->args[0];
+        t.when = timing->value("when");
+        t.table = name;
+        auto* i1 = g->find("index_1");
+        auto* i2 = g->find("index_2");
+        auto* v = g->find("values");
+        if (!i1 || !i2 || !v) continue;
+        t.index1 = parseLibertyList(i1->values.at(0));
+        t.index2 = parseLibertyList(i2->values.at(0));
+        for (auto& row : v->values) t.values.push_back(parseLibertyList(row));
+        out.push_back(std::move(t));
+      }
+    }
+  return out;
+}
+
+double shippedCellArea(const std::string& libertyPath, const std::string& cell) {
+  std::string group = cellGroupText(readFile(libertyPath), cell, libertyPath);
+  auto lib = parseLiberty("library (x) {\n" + group + "\n}\n", libertyPath + " cell " + cell);
+  const LibertyGroup* c = lib->child("cell");
+  std::string a = c ? c->value("area") : "";
+  if (a.empty()) throw Error(libertyPath + ": cell " + cell + " has no area");
+  return std::stod(a);
+}
+
+const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const ArcTables& arc,
+                                 const std::string& table) {
+  const ShippedTable* noWhen = nullptr;
+  for (auto& s : shipped) {
+    if (s.relatedPin != arc.arc.relatedPin || s.pin != arc.arc.pin || s.table != table) continue;
+    if (normWhen(s.when) == normWhen(arc.arc.when)) return &s;
+    if (s.when.empty() && !noWhen) noWhen = &s;
+  }
+  return noWhen;
+}
+
+std::optional<double> lookup(const NldmTable& t, double slew, double load) {
+  if (t.index1.empty() || t.index2.empty()) return std::nullopt;
+  size_t i, j;
+  auto wi = interpWeights(t.index1, slew, i);
+  auto wj = interpWeights(t.index2, load, j);
+  double sum = 0;
+  for (size_t a = 0; a < 2; ++a)
+    for (size_t b = 0; b < 2; ++b) {
+      if (wi[a] == 0 || wj[b] == 0) continue;
+      auto& p = t.values.at(i + a).at(j + b).value;
+      if (!p) return std::nullopt;
+      sum += wi[a] * wj[b] * *p;
+    }
+  return sum;
+}
+
+std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
+                                                  const std::vector<ShippedTable>& shipped, double bound) {
+  std::vector<ShippedComparison> out;
+  for (auto* name : kTables) {
+    ShippedComparison c;
+    c.cell = cell;
+    c.table = name;
+    c.bound = bound;
+    std::vector<double> errs;
+    bool any = false;
+    for (auto& a : ours) {
+      auto ti = a.tables.find(name);
+      if (ti == a.tables.end()) continue;
+      any = true;
+      const ShippedTable* s = matchShipped(shipped, a, name);
+      if (!s) { ++c.missing; continue; }
+      for (size_t i = 0; i < s->index1.size(); ++i)
+        for (size_t j = 0; j < s->index2.size(); ++j) {
+          auto v = lookup(ti->second, s->index1[i], s->index2[j]);
+          double ref = s->values.at(i).at(j);
+          if (!v || ref == 0) { ++c.missing; continue; }
+          errs.push_back(std::fabs(*v - ref) / std::fabs(ref));
+        }
+    }
+    if (!any) continue;
+    c.points = errs.size();
+    if (!errs.empty()) {
+      std::sort(errs.begin(), errs.end());
+      size_t n = errs.size();
+      c.medianRelError = n % 2 ? errs[n / 2] : 0.5 * (errs[n / 2 - 1] + errs[n / 2]);
+    }
+    c.pass = !errs.empty() && c.missing == 0 && c.medianRelError <= bound;
+    out.push_back(c);
+  }
+  return out;
+}
+
+}  // namespace wudel

@@ -1,0 +1,46 @@
+#pragma once
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "wudel/char/CellData.h"
+
+namespace wudel {
+
+// One NLDM table of a cell as the kit ships it.
+struct ShippedTable {
+  std::string relatedPin, pin, when, table;  // table: cell_rise, cell_fall, rise_transition, fall_transition
+  std::vector<double> index1, index2;
+  std::vector<std::vector<double>> values;
+};
+
+// Every combinational NLDM delay/transition table of `cell` in a shipped Liberty file. Only the
+// cell's own group is parsed (the file holds every hd cell, 12 MB).
+std::vector<ShippedTable> readShippedTables(const std::string& libertyPath, const std::string& cell);
+
+// The cell's area attribute in a shipped Liberty file (a layout fact the writer copies).
+double shippedCellArea(const std::string& libertyPath, const std::string& cell);
+
+// The shipped table an arc is compared with: same related pin, output and table, and the same
+// `when` when one exists, else the one without `when`. Null when the kit has none.
+const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const ArcTables& arc,
+                                 const std::string& table);
+
+// Our table's value at (slew, load): bilinear in the grid, extrapolated linearly beyond it, as
+// STA reads a table. Empty when a needed corner point is flagged.
+std::optional<double> lookup(const NldmTable& t, double slew, double load);
+
+struct ShippedComparison {
+  std::string cell, table;      // arc type
+  double medianRelError = 0;    // median over all arcs' shipped points of |ours - shipped| / |shipped|
+  size_t points = 0, missing = 0;  // missing: no arc match or a flagged point
+  double bound = 0.25;
+  bool pass = false;            // median within bound and nothing missing
+};
+
+// Per arc type of `cell`, the median |relative error| of our tables looked up at the shipped index
+// points. A unit slip in our index (loads x1000) shows as an error, not as a silent skip.
+std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
+                                                  const std::vector<ShippedTable>& shipped, double bound = 0.25);
+
+}  // namespace wudel

@@ -1,0 +1,34 @@
+#pragma once
+#include <optional>
+#include <string>
+
+#include "wudel/spice/Engine.h"
+
+namespace wudel {
+
+// "Settled": at the end of each half window the output is within this fraction of VDD of the
+// cell's own DC output level for that input state (DESIGN.md: not the rail, which a weak cell
+// never reaches at low VDD).
+constexpr double kSettleFractionOfVdd = 0.01;
+// The search settles to half that, so that the NLDM deck, whose every point is checked against
+// kSettleFractionOfVdd, is not on the edge of it at the slowest point (the stop time passes
+// through a printed, rounded number between the two decks).
+constexpr double kSettleSearchFractionOfVdd = 0.005;
+// The half window doubles from its first guess at most this often (5 ns x 2^24 ~ 84 ms) and is
+// then bisected this many times: the stop time is within 1/2^kSettleBisections of the smallest
+// settled window above the last unsettled one.
+constexpr int kSettleMaxDoublings = 24;
+constexpr int kSettleBisections = 3;
+
+// The arc_settle.sp deck for the slowest grid point (largest ramp and load, SI units).
+// `circuit` comes from arcCircuitVars.
+DeckJob settleJob(const DeckVars& circuit, const std::string& label, double riseRampS, double fallRampS,
+                  double loadF, double vdd);
+
+struct StopTime {
+  std::optional<double> halfWindowS;  // one input edge's window; the transient runs twice that
+  std::string flag;
+};
+StopTime parseSettle(const DeckResult& r);
+
+}  // namespace wudel

@@ -1,0 +1,26 @@
+#include "wudel/char/TableChecks.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+namespace wudel {
+
+std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name, double relSlack) {
+  std::vector<std::string> out;
+  for (size_t i = 0; i < t.values.size(); ++i)
+    for (size_t j = 1; j < t.values[i].size(); ++j) {
+      auto& a = t.values[i][j - 1].value;
+      auto& b = t.values[i][j].value;
+      if (!a || !b) continue;
+      if (*b < *a - relSlack * std::max(std::fabs(*a), std::fabs(*b))) {
+        char buf[200];
+        std::snprintf(buf, sizeof buf, "%s[%zu]: %.6g at load %.6g falls to %.6g at load %.6g", name.c_str(), i, *a,
+                      t.index2[j - 1], *b, t.index2[j]);
+        out.push_back(buf);
+      }
+    }
+  return out;
+}
+
+}  // namespace wudel

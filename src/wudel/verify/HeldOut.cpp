@@ -1,0 +1,122 @@
+#include "wudel/verify/HeldOut.h"
+
+#include <algorithm>
+#include <cmath>
+#include <random>
+
+#include "wudel/char/CellArcs.h"
+#include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/ShippedCompare.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/util/Error.h"
+
+namespace wudel {
+
+namespace {
+
+// n values log-uniform in (lo, hi), each at least 10 % (in log distance) away from every grid point,
+// so that the lookup really interpolates.
+std::vector<double> offGrid(const std::vector<double>& grid, int n, std::mt19937& rng) {
+  double lo = std::log(grid.front()), hi = std::log(grid.back());
+  std::uniform_real_distribution<double> u(lo, hi);
+  std::vector<double> out;
+  for (int tries = 0; static_cast<int>(out.size()) < n && tries < 10000; ++tries) {
+    double x = u(rng);
+    bool near = false;
+    for (size_t i = 0; i + 1 < grid.size(); ++i) {
+      double a = std::log(grid[i]), b = std::log(grid[i + 1]);
+      if (x >= a && x <= b) near = (x - a) < 0.1 * (b - a) || (b - x) < 0.1 * (b - a);
+    }
+    if (!near) out.push_back(std::exp(x));
+  }
+  if (static_cast<int>(out.size()) < n) throw Error("held-out: could not draw off-grid points");
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+const ArcTables* sameArc(const std::vector<ArcTables>& list, const Arc& a) {
+  for (auto& t : list)
+    if (t.arc.relatedPin == a.relatedPin && t.arc.pin == a.pin && t.arc.when == a.when) return &t;
+  return nullptr;
+}
+
+}  // namespace
+
+std::vector<ArcTables> libraryTables(const std::string& libPath, const std::string& cell) {
+  std::vector<ArcTables> out;
+  for (auto& s : readShippedTables(libPath, cell)) {
+    Arc a;
+    a.cell = cell;
+    a.relatedPin = s.relatedPin;
+    a.pin = s.pin;
+    a.when = s.when;
+    ArcTables* at = nullptr;
+    for (auto& o : out)
+      if (o.arc.relatedPin == a.relatedPin && o.arc.pin == a.pin && o.arc.when == a.when) at = &o;
+    if (!at) {
+      out.push_back(ArcTables{});
+      at = &out.back();
+      at->arc = a;
+    }
+    NldmTable t;
+    t.index1 = s.index1;
+    t.index2 = s.index2;
+    for (auto& row : s.values) {
+      t.values.emplace_back();
+      for (double v : row) t.values.back().push_back(TablePoint{v, ""});
+    }
+    at->tables[s.table] = t;
+  }
+  return out;
+}
+
+std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                      const LibertyHeader& h, const HeldOutPlan& plan) {
+  std::mt19937 rng(plan.seed);
+  std::vector<NldmRequest> req;
+  for (auto& cell : plan.cells) {
+    auto written = libraryTables(plan.libPath, cell);
+    for (auto& a : cellArcs(netlist.cell(cell)).arcs) {
+      auto* w = sameArc(written, a);
+      if (!w || w->tables.empty()) continue;  // not in the library: reported by the caller
+      auto& t = w->tables.begin()->second;
+      req.push_back({a, plan.corner, offGrid(t.index1, plan.perAxis, rng), offGrid(t.index2, plan.perAxis, rng)});
+    }
+  }
+  return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
+}
+
+std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,
+                                         const Corner& corner) {
+  std::vector<HeldOutPoint> out;
+  for (auto& d : direct) {
+    auto* w = sameArc(tables, d.arc);
+    for (auto& [name, dt] : d.tables)
+      for (size_t i = 0; i < dt.index1.size(); ++i)
+        for (size_t j = 0; j < dt.index2.size(); ++j) {
+          HeldOutPoint p;
+          p.cell = d.arc.cell;
+          p.relatedPin = d.arc.relatedPin;
+          p.pin = d.arc.pin;
+          p.when = d.arc.when;
+          p.table = name;
+          p.corner = corner;
+          p.slewNs = dt.index1[i];
+          p.loadPf = dt.index2[j];
+          const TablePoint& m = dt.values[i][j];
+          std::optional<double> look;
+          if (w && w->tables.count(name)) look = lookup(w->tables.at(name), p.slewNs, p.loadPf);
+          if (!m.value) p.flag = "direct run flagged: " + m.flag;
+          else if (!look) p.flag = "no table value in the library";
+          else {
+            p.measured = true;
+            p.directNs = *m.value;
+            p.tableNs = *look;
+          }
+          out.push_back(p);
+        }
+  }
+  return out;
+}
+
+}  // namespace wudel

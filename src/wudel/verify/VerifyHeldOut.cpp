@@ -1,0 +1,91 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/HeldOut.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/VerifyChecks.h"
+
+namespace wudel {
+
+namespace {
+std::string shortName(const std::string& cell) {
+  const std::string p = "sky130_fd_sc_hd__";
+  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
+}
+}  // namespace
+
+std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners) {
+  std::vector<Corner> out;
+  for (auto& c : corners)
+    if (!ctx.kit->hasShippedLiberty(c.name())) out.push_back(c);
+  return out;
+}
+
+std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corner& c,
+                                     const std::vector<std::string>& cells,
+                                     std::vector<ArcTables>* directOut) {
+  auto nl = CellNetlist::readFile(kit.cellNetlist());
+  auto h = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
+  HeldOutPlan plan;
+  plan.corner = c;
+  plan.libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
+  plan.cells = cells;
+  plan.seed = static_cast<unsigned>(ctx.config.mc.seed);
+  auto direct = measureHeldOut(*ctx.engine, kit, nl, h, plan);
+  std::vector<ArcTables> written;
+  for (auto& cell : cells) {
+    auto t = libraryTables(plan.libPath, cell);
+    written.insert(written.end(), t.begin(), t.end());
+  }
+  if (directOut) *directOut = direct;
+  return compareHeldOut(direct, written, c);
+}
+
+// Cells present in a merged library (a flagged cell is left out of it and is reported by char).
+std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c) {
+  std::vector<std::string> out;
+  std::string text = readFile(ctx.outDir + "/lib/" + c.name() + ".lib");
+  for (auto& cell : ctx.config.cells)
+    if (text.find("cell (\"" + cell + "\")") != std::string::npos) out.push_back(cell);
+  return out;
+}
+
+void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
+  std::vector<SummaryRow> rows;
+  std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,rel_error,flag\n";
+  for (auto& c : heldOutCorners(ctx, corners)) {
+    auto cells = cellsInLibrary(ctx, c);
+    auto points = runHeldOut(ctx, *ctx.kit, c, cells, nullptr);
+    std::map<std::string, std::vector<double>> perCell;
+    std::map<std::string, size_t> flagged;
+    for (auto& p : points) {
+      char buf[512];
+      std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.5f,%s\n", c.name().c_str(),
+                    shortName(p.cell).c_str(), p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(),
+                    p.slewNs, p.loadPf, p.directNs, p.tableNs, p.measured ? p.relError() : NAN, p.flag.c_str());
+      csv += buf;
+      if (p.measured) perCell[p.cell].push_back(std::fabs(p.relError()));
+      else ++flagged[p.cell];
+    }
+    for (auto& cell : cells) {
+      auto& e = perCell[cell];
+      std::sort(e.begin(), e.end());
+      double worst = e.empty() ? NAN : e.back();
+      double median = e.empty() ? NAN : e[e.size() / 2];
+      std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged\n", c.name().c_str(),
+                  shortName(cell).c_str(), e.size(), 100 * median, 100 * worst, flagged[cell]);
+      rows.push_back({"heldout_" + c.name() + "_" + shortName(cell) + "_worst_abs_rel_error", worst, 0.05,
+                      !e.empty() && worst <= 0.05 && flagged[cell] == 0});
+    }
+  }
+  writeFileAtomic(ctx.outDir + "/verify/heldout.csv", csv);
+  upsertSummary(summary, rows);
+}
+
+}  // namespace wudel

@@ -1,0 +1,92 @@
+* Stop time of one timing arc at one corner, found in one ngspice process.
+* At the slowest grid point (largest slew, largest load) the related input rises at td and falls
+* after a half window th; the output is "settled" when, at the end of each half window, it is within
+* {{SETTLE_TOL}} V of the cell's own DC output level for that input state (not the rail).
+* th doubles from {{T0}} until settled, then {{BISECTIONS}} bisection steps shrink it; the smallest
+* settled th is reported. Same circuit and window shape as arc_nldm.sp.
+* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* .spiceinit, then  ngspice -b arc_settle.sp
+.lib {{COMBINED_LIB}} {{PROCESS}}
+.include {{CELL_NETLIST}}
+.temp {{TEMP}}
+.option {{OPTIONS}}
+VDD vdd 0 {{VDD}}
+VIN {{IN_NODE}} 0 PWL(0 0 1 0)
+{{SIDE_SOURCES}}
+{{INSTANCE}}
+CL {{OUT_NODE}} 0 {{LOAD}}
+.control
+* vectors made before the first analysis live in the const plot and survive `destroy all`
+let vlo = 0
+* a failed `find` leaves these at -1, which never counts as settled
+let y1 = -1
+let y2 = -1
+* the transient runs 1 % past the end of the window so that `find at=tend` never falls off it
+let tsim = 0
+let vhi = 0
+let tol = {{SETTLE_TOL}}
+let th = {{T0}}
+let lo = 0
+let hi = 0
+let nb = 0
+let it = 0
+let td = 0
+let tend = 0
+let tstep = 0
+let maxstep = 0
+let t1 = 0
+let t2 = 0
+let e1 = 0
+let e2 = 0
+alter @vin[pwl] = [ 0 0 1 0 ]
+op
+let vlo = v({{OUT_NODE}})
+alter @vin[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
+op
+let vhi = v({{OUT_NODE}})
+while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
+  let td = th/100
+  let tend = 2*th
+  let tsim = 1.01*tend
+  let tstep = th/2000
+  let maxstep = th/200/{{MAXSTEP_DIVISOR}}
+  let t1 = td + {{RISE_RAMP}}
+  let t2 = th + {{FALL_RAMP}}
+  alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
+  let y1 = -1
+  let y2 = -1
+  tran $&tstep $&tsim 0 $&maxstep
+  meas tran y1 find v({{OUT_NODE}}) at=$&th
+  meas tran y2 find v({{OUT_NODE}}) at=$&tend
+  let e1 = abs(y1 - vhi)
+  let e2 = abs(y2 - vlo)
+  destroy all
+  if e1 < tol
+    if e2 < tol
+      let hi = th
+    else
+      let lo = th
+    end
+  else
+    let lo = th
+  end
+  if hi = 0
+    let th = 2*th
+  else
+    if nb >= {{BISECTIONS}}
+      break
+    end
+    let th = (lo + hi)/2
+    let nb = nb + 1
+  end
+  let it = it + 1
+end
+if hi > 0
+  echo "@@ 0 tstop $&hi"
+else
+  echo "@@ 0 tstop"
+end
+echo "@@ 0 vlo $&vlo"
+echo "@@ 0 vhi $&vhi"
+.endc
+.end

@@ -1,0 +1,21 @@
+* Input pin capacitance of {{CELL}} at VDD {{VDD}} V: each input in turn ramps 0 -> VDD (rise) and
+* VDD -> 0 (fall) through an ideal source, the other inputs at a sensitising state, every output
+* loaded with {{LOAD}} F. The ramp's Liberty slew is {{SLEW}} s (between the slew thresholds, over the
+* library's slew derate). C = |integral of the source current between the times the ramp crosses
+* the lower and upper slew thresholds| / (voltage between those thresholds).
+* Point p reports the charge (coulombs); point 2*pin is the rising edge, 2*pin+1 the falling one.
+* Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
+.lib {{COMBINED_LIB}} {{PROCESS}}
+.include {{CELL_NETLIST}}
+.temp {{TEMP}}
+.option {{OPTIONS}}
+VDD vdd 0 {{VDD}}
+{{SOURCES}}
+{{INSTANCE}}
+{{LOADS}}
+.control
+* Times and thresholds are written per edge as numbers; the retry ladder divides each maxstep by div.
+let div = {{MAXSTEP_DIVISOR}}
+{{EDGES}}
+.endc
+.end

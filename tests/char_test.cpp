@@ -1,0 +1,203 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+
+#include "TestPaths.h"
+#include "wudel/char/ArcCircuit.h"
+#include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/ShippedCompare.h"
+#include "wudel/char/SlewRamp.h"
+#include "wudel/char/StopTime.h"
+#include "wudel/char/TableChecks.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/verify/Summary.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kInv = "sky130_fd_sc_hd__inv_1";
+
+std::string tempDir(const std::string& tag) {
+  auto d = fs::temp_directory_path() / ("wudel-char-" + tag + "-" + std::to_string(::getpid()));
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d.string();
+}
+
+Arc invArc() {
+  Arc a;
+  a.cell = kInv;
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  return a;
+}
+
+Arc nand3Arc() {
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__nand3_2";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  a.sideInputs = {{"B", true}, {"C", true}};
+  return a;
+}
+
+struct Rig {
+  Kit kit = test::kit();
+  LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
+  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
+  std::string dir;
+  Engine engine;
+  explicit Rig(const std::string& tag) : dir(tempDir(tag)), engine(kit, dir + "/cache", dir + "/work", 2) {}
+  ~Rig() { fs::remove_all(dir); }
+};
+
+void expectRisesWithLoad(const ArcTables& t) {
+  for (auto& [name, table] : t.tables) {
+    ASSERT_TRUE(table.complete()) << t.arc.cell << " " << name << ": " << table.values.back().back().flag
+                                  << " stop " << t.stopTimeSeconds;
+    EXPECT_TRUE(loadMonotonicityViolations(table, name).empty()) << name;
+    for (auto& row : table.values)
+      EXPECT_LT(*row.front().value, *row.back().value) << name << " must grow from the lightest to the heaviest load";
+  }
+}
+
+}  // namespace
+
+TEST(SlewRamp, FullSwingRampFollowsTheLibertySlewDefinition) {
+  auto h = readLibertyHeader(test::kit().shippedLiberty("tt_025C_1v80"));
+  // sky130: 20 % .. 80 %, derate 1: the table slew is 60 % of the full-swing ramp.
+  EXPECT_NEAR(fullSwingRamp(0.06, h, true), 0.1, 1e-12);
+  EXPECT_NEAR(fullSwingRamp(1.5, h, false), 2.5, 1e-12);
+  LibertyHeader o = h;
+  o.slewLowerPctRise = 10;
+  o.slewUpperPctRise = 90;
+  o.slewDerate = 0.5;
+  // 0.08 ns x 0.5 / 0.8 = 0.05 ns; the falling edge keeps 20/80 %: 0.08 x 0.5 / 0.6.
+  EXPECT_NEAR(fullSwingRamp(0.08, o, true), 0.05, 1e-12);
+  EXPECT_NEAR(fullSwingRamp(0.08, o, false), 0.08 * 0.5 / 0.6, 1e-12);
+  EXPECT_NEAR(tableTransition(0.3, o), 0.6, 1e-12);
+}
+
+TEST(TableChecks, FindsADelayThatFallsWithLoad) {
+  NldmTable t;
+  t.index1 = {0.01, 0.1};
+  t.index2 = {0.001, 0.01, 0.1};
+  t.values = {{{0.02, ""}, {0.05, ""}, {0.3, ""}}, {{0.04, ""}, {0.03, ""}, {std::nullopt, "flagged"}}};
+  auto v = loadMonotonicityViolations(t, "cell_fall");
+  ASSERT_EQ(v.size(), 1u);
+  EXPECT_NE(v[0].find("cell_fall[1]"), std::string::npos);
+  t.values[1][1].value = 0.06;
+  EXPECT_TRUE(loadMonotonicityViolations(t, "cell_fall").empty());
+}
+
+TEST(ArcCircuit, HoldsSideInputsAndThresholds) {
+  Rig r("circuit");
+  auto v = arcCircuitVars(r.kit, r.netlist.cell("sky130_fd_sc_hd__nand3_2"), nand3Arc(), Corner{"tt", 25, 0.4}, r.header);
+  EXPECT_NE(v["SIDE_SOURCES"].find("Vn_b n_b 0 0.4"), std::string::npos) << v["SIDE_SOURCES"];
+  EXPECT_NE(v["SIDE_SOURCES"].find("Vn_c n_c 0 0.4"), std::string::npos);
+  EXPECT_EQ(v["E1"], "fall");
+  EXPECT_EQ(v["E1_FROM_V"], "0.32");  // falling output: 80 % .. 20 % of 0.4 V
+  EXPECT_EQ(v["E1_TO_V"], "0.08");
+  EXPECT_EQ(v["IN_RISE_V"], "0.2");
+}
+
+TEST(Nldm, Inv1BothEdgesAt1v80And0v40RiseWithLoad) {
+  Rig r("inv");
+  std::vector<NldmRequest> req = {{invArc(), Corner{"tt", 25, 1.8}, {0.02, 0.4}, {0.001, 0.05}},
+                                  {invArc(), Corner{"tt", 25, 0.4}, {2.0, 40.0}, {0.001, 0.05}}};
+  auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
+  ASSERT_EQ(t.size(), 2u);
+  for (auto& a : t) {
+    ASSERT_EQ(a.tables.size(), 4u);
+    expectRisesWithLoad(a);
+    EXPECT_GT(a.stopTimeSeconds, 0);
+  }
+  // Delay rises with VDD falling: 0.40 V is far slower at the same load and smallest slew.
+  EXPECT_GT(*t[1].tables["cell_fall"].values[0][0].value, 20 * *t[0].tables["cell_fall"].values[0][0].value);
+  EXPECT_GT(t[1].stopTimeSeconds, 20 * t[0].stopTimeSeconds);
+  // 1.8 V, 1 fF, 20 ps: tens of ps, as the shipped table says (0.02 .. 0.03 ns around there).
+  double d = *t[0].tables["cell_rise"].values[0][0].value;
+  EXPECT_GT(d, 0.01);
+  EXPECT_LT(d, 0.06);
+}
+
+TEST(StopTime, SettlesAndAShorterWindowIsCaught) {
+  Rig r("settle");
+  Arc a = nand3Arc();
+  Corner c{"tt", 25, 0.4};
+  auto circuit = arcCircuitVars(r.kit, r.netlist.cell(a.cell), a, c, r.header);
+  auto res = r.engine.run(settleJob(circuit, "settle", 1e-9, 1e-9, 20e-15, c.vdd));
+  StopTime st = parseSettle(res);
+  ASSERT_TRUE(st.halfWindowS) << st.flag;
+  EXPECT_GT(*st.halfWindowS, 1e-8) << "a 0.4 V edge into 20 fF takes far more than 10 ns";
+  // The NLDM deck at that window reports the point settled; at a quarter of it, the same point is
+  // flagged "not within 1 %" instead of being measured.
+  auto job = [&](double half) {
+    DeckJob j{"nldm", DeckTemplate::load("arc_nldm.sp"), circuit, 1, {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"}};
+    j.vars["LOADS"] = "2e-14";
+    j.vars["RISE_RAMPS"] = "1e-9";
+    j.vars["FALL_RAMPS"] = "1e-9";
+    j.vars["HALF_WINDOW"] = deckNumber(half);
+    j.maxAttempts = 1;
+    return j;
+  };
+  auto full = r.engine.run(job(*st.halfWindowS));
+  auto quarter = r.engine.run(job(*st.halfWindowS / 4));
+  auto err = [&](const DeckResult& d) {
+    auto& v = d.points.at(0).values;
+    return std::max(std::fabs(v.at("y1") - v.at("vhi")), std::fabs(v.at("y2") - v.at("vlo")));
+  };
+  ASSERT_TRUE(full.points[0].ok) << full.points[0].reason;
+  EXPECT_LE(err(full), kSettleFractionOfVdd * c.vdd);
+  if (quarter.points[0].ok) {
+    EXPECT_GT(err(quarter), kSettleFractionOfVdd * c.vdd);
+  }
+}
+
+TEST(Shipped, Inv1At_tt_025C_1v80WithinBoundAndALoadUnitSlipFails) {
+  Rig r("shipped");
+  auto shipped = readShippedTables(r.kit.shippedLiberty("tt_025C_1v80"), kInv);
+  ASSERT_EQ(shipped.size(), 4u);
+  const ShippedTable* s = nullptr;
+  for (auto& t : shipped)
+    if (t.table == "cell_rise") s = &t;
+  ASSERT_TRUE(s);
+  ASSERT_EQ(s->index1.size(), 7u);
+  auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header,
+                            {{invArc(), Corner{"tt", 25, 1.8}, s->index1, s->index2}}, "test");
+  auto cmp = compareWithShipped(kInv, t, shipped);
+  ASSERT_EQ(cmp.size(), 4u);
+  for (auto& c : cmp) {
+    EXPECT_TRUE(c.pass) << c.table << " median " << c.medianRelError;
+    EXPECT_EQ(c.points, 49u);
+    std::printf("inv_1 tt_025C_1v80 %s: median |rel err| %.2f %%\n", c.table.c_str(), 100 * c.medianRelError);
+  }
+  // Loads written in fF where pF is meant: the lookup runs at the shipped loads and must fail.
+  auto faulty = t;
+  for (auto& [name, table] : faulty[0].tables)
+    for (auto& l : table.index2) l *= 1000;
+  for (auto& c : compareWithShipped(kInv, faulty, shipped)) EXPECT_FALSE(c.pass) << c.table;
+}
+
+TEST(Summary, ReplacesRowsByName) {
+  std::string dir = tempDir("summary");
+  std::string p = dir + "/verify/summary.csv";
+  upsertSummary(p, {{"a", 0.1, 0.25, true}, {"b", 3, 0, false}});
+  upsertSummary(p, {{"a", 0.3, 0.25, false}});
+  auto rows = readSummary(p);
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_EQ(rows[0].name, "a");
+  EXPECT_DOUBLE_EQ(rows[0].figure, 0.3);
+  EXPECT_FALSE(rows[0].pass);
+  EXPECT_EQ(rows[1].name, "b");
+  fs::remove_all(dir);
+}
