@@ -69,14 +69,15 @@ TEST(TransferMargins, IdealInverterAndNoGain) {
   EXPECT_FALSE(transferMargins(weak, vdd).valid);
 }
 
-// nor4_1 at tt, 25 C with ngspice's default gmin (1e-12 S, the setting of every deck that does not
-// set it): the worst vector (all inputs low, output high through four series hvt pfets) holds only
+// nor4_1 at tt, 25 C with ngspice's default gmin (1e-12 S; the project runs at 1e-15 S, see the next
+// test): the worst vector (all inputs low, output high through four series hvt pfets) holds only
 // ~77 % of VDD at 0.30 V and ~39 % at 0.25 V, so its floor lies above 0.30 V.
 TEST(FunctionalFloor, Nor4HighLevelCollapsesAndInverterKeepsItsMargin) {
   auto kit = test::kit();
   std::string dir = tempDir("floor");
   Engine engine(kit, dir + "/cache", dir + "/work", 2);
-  auto floors = findFloors(engine, kit, netlist(), {kNor4, kInv}, {"tt"}, {25.0}, {0.25, 0.30, 0.35, 0.40, 0.60});
+  auto floors = findFloors(engine, kit, netlist(), {kNor4, kInv}, {"tt"}, {25.0}, {0.25, 0.30, 0.35, 0.40, 0.60},
+                           FloorOptions{1e-12});
   ASSERT_EQ(floors.size(), 2u);
   const FloorResult& nor = floors[0];
   const FloorResult& inv = floors[1];

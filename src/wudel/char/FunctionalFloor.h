@@ -32,7 +32,7 @@ struct FloorCheck {
 struct FloorResult {
   std::string cell, process;
   double tempC = 25;
-  double gmin = 1e-12;                 // the FloorOptions it was found with
+  double gmin = 1e-15;                 // the FloorOptions it was found with
   CellPins pins;
   // Logic level of every output for every vector, from the operating point at the reference VDD
   // (1.8 V): refOutputs[vector][output index].
@@ -57,10 +57,10 @@ constexpr int kFloorSweepSteps = 60;
 // junction; at low VDD it competes with the picoampere currents that set the output levels:
 // nor4_1 at tt, 25 C, 0.30 V holds 77 % of VDD with gmin = 1e-12 S (ngspice's default, used by
 // every deck that does not set it) and 98.9 % with 1e-15 S or 1e-18 S (converged: the model's
-// own answer). The default keeps the floor consistent with decks that run at the default gmin
-// and is the conservative (higher) floor; pass 1e-15 for the converged floor.
+// own answer). Every deck of the project runs at 1e-15 S (spice/RetryPolicy.cpp), so the floor
+// does too; 1e-12 S reproduces ngspice's default for comparison.
 struct FloorOptions {
-  double gmin = 1e-12;
+  double gmin = 1e-15;
 };
 
 // Finds the floor of every cell at every (process, temperature): one operating-point deck per

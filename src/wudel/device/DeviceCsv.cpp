@@ -1,0 +1,71 @@
+#include "wudel/device/DeviceCsv.h"
+
+#include <cstdio>
+#include <sstream>
+
+namespace wudel {
+
+namespace {
+std::string g(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.6g", v);
+  return b;
+}
+// Reasons may hold commas; CSV-quote them.
+std::string quoted(const std::string& s) {
+  std::string o = "\"";
+  for (char c : s) o += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return o + "\"";
+}
+std::string head(const DeviceResult& r) {
+  const auto& s = r.sweep;
+  return s.model + "," + s.process + "," + g(s.tempC) + "," + g(s.wUm) + "," + g(s.lUm) + ",";
+}
+}  // namespace
+
+std::string deviceParamsCsv(const std::vector<DeviceResult>& results) {
+  std::ostringstream o;
+  o << "device,process,temp_c,w_um,l_um,i_crit_a,vds_low_v,vds_high_v,vth_cc_low_v,vth_cc_high_v,vth_gm_v,"
+       "swing_mv_per_dec,m,dibl_v_per_v,vt_v,flagged_points,status,reason\n";
+  for (auto& r : results) {
+    o << head(r);
+    if (r.ok) {
+      auto& p = r.params;
+      o << g(p.iCrit) << "," << g(p.vdsLow) << "," << g(p.vdsHigh) << "," << g(p.vthCcLow) << "," << g(p.vthCcHigh) << ","
+        << g(p.vthGm) << "," << g(p.swing * 1e3) << "," << g(p.m) << "," << g(p.dibl) << "," << g(p.vt) << ",";
+    } else {
+      o << ",,,,,,,,,,";
+    }
+    o << r.sweep.flaggedPoints << "," << (r.ok ? "ok" : "failed") << "," << quoted(r.reason) << "\n";
+  }
+  return o.str();
+}
+
+std::string deviceFitsCsv(const std::vector<DeviceResult>& results) {
+  std::ostringstream o;
+  o << "device,process,temp_c,w_um,l_um,model,region,vgs_lo_v,vgs_hi_v,vds_v,points,median_rel_err,worst_rel_err,"
+       "params,fit_region,status,reason\n";
+  for (auto& r : results) {
+    if (!r.ok) {
+      o << head(r) << ",,,,,,,,,,failed," << quoted(r.reason) << "\n";
+      continue;
+    }
+    double vdd = r.sweep.idVgs.back().fixedV;
+    for (auto& m : r.fits.reports) {
+      std::string params;
+      for (auto& [k, v] : m.params) params += (params.empty() ? "" : ";") + k + "=" + g(v);
+      for (auto& e : m.errors) {
+        o << head(r) << m.model << "," << e.region << ",";
+        if (e.region == "fit") o << ",,,";
+        else o << g(e.vgsLo) << "," << g(e.vgsHi) << "," << g(vdd) << ",";
+        o << e.points << ",";
+        if (e.points > 0) o << g(e.median) << "," << g(e.worst) << ",";
+        else o << ",,";
+        o << params << "," << quoted(m.fitRegion) << ",ok,\n";
+      }
+    }
+  }
+  return o.str();
+}
+
+}  // namespace wudel

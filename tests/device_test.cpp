@@ -1,0 +1,204 @@
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <random>
+
+#include "TestPaths.h"
+#include "wudel/device/DeviceFits.h"
+#include "wudel/device/DeviceModels.h"
+#include "wudel/device/DeviceRun.h"
+#include "wudel/device/IvExtraction.h"
+#include "wudel/device/IvSweep.h"
+#include "wudel/device/LmFit.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+// 1 % multiplicative noise with a fixed seed: the fits must see through it, not fit it.
+struct Noise {
+  std::mt19937 rng{12345};
+  std::normal_distribution<double> d{0.0, 0.01};
+  double operator()() { return 1.0 + d(rng); }
+};
+
+// A smooth weak-to-strong inversion device (EKV interpolation with mobility degradation):
+// pure exponential with slope factor n and DIBL lambda deep below Vth; the degradation term
+// (3 /V) makes gm peak above Vth as a real device's does.
+double ekvCurrent(double vgs, double vds, double vth, double n, double lambda, double ispec, double vt) {
+  double u = (vgs - vth + lambda * vds) / (2 * n * vt);
+  double l = u > 40 ? u : std::log1p(std::exp(u));
+  double d = 1 + 3.0 * 2 * n * vt * l;
+  return ispec * l * l / (d * d);
+}
+}  // namespace
+
+TEST(ThermalVoltage, KelvinAndTheCelsiusFault) {
+  EXPECT_NEAR(thermalVoltage(25.0), 0.0256926, 1e-6);
+  EXPECT_NEAR(thermalVoltage(-40.0), 0.0200913, 1e-6);
+  EXPECT_NEAR(thermalVoltage(25.0, ThermalVoltageMode::FaultCelsius), 0.00215433, 1e-7);
+}
+
+TEST(DeviceFits, ShockleyRecoversKnownParameters) {
+  ShockleyParams truth{2.5e-4, 0.47};
+  Noise noise;
+  std::vector<IvPoint> pts;
+  for (double v = 0.6; v <= 1.8 + 1e-9; v += 0.02) pts.push_back({v, 1.8, truth.current(v) * noise()});
+  auto fit = fitShockley(pts, {1e-4, 0.3});
+  EXPECT_NEAR(fit.k / truth.k, 1.0, 0.02);
+  EXPECT_NEAR(fit.vth, truth.vth, 0.005);
+}
+
+TEST(DeviceFits, AlphaPowerRecoversKnownParameters) {
+  AlphaPowerParams truth{3.1e-4, 0.55, 1.32, 0.42, 1.8};
+  Noise noise;
+  std::vector<IvPoint> pts;
+  for (double v = 0.6; v <= 1.8 + 1e-9; v += 0.02) pts.push_back({v, 1.8, truth.current(v, 1.8) * noise()});
+  for (double vg : {0.6, 0.9, 1.2, 1.5, 1.8})
+    for (double vd = 0.01; vd <= 1.8 + 1e-9; vd += 0.01) pts.push_back({vg, vd, truth.current(vg, vd) * noise()});
+  auto fit = fitAlphaPower(pts, {1e-4, 0.9, 1.8, 0.3, 1.8});
+  EXPECT_NEAR(fit.id0 / truth.id0, 1.0, 0.02);
+  EXPECT_NEAR(fit.vd0 / truth.vd0, 1.0, 0.03);
+  EXPECT_NEAR(fit.alpha, truth.alpha, 0.03);
+  EXPECT_NEAR(fit.vth, truth.vth, 0.01);
+  EXPECT_EQ(fit.vdd, 1.8) << "VDD is the reference, not a fitted parameter";
+}
+
+TEST(DeviceFits, SubthresholdRecoversKnownParameters) {
+  SubthresholdParams truth;
+  truth.mu0Cox = 2.7e-4, truth.vth = 0.45, truth.n = 1.38, truth.eta = 0.06, truth.wOverL = 0.65 / 0.15, truth.tempC = 25;
+  Noise noise;
+  std::vector<IvPoint> pts;
+  for (double vd : {0.1, 0.9, 1.8})
+    for (double vg = 0.05; vg <= 0.3 + 1e-9; vg += 0.01) pts.push_back({vg, vd, truth.current(vg, vd) * noise()});
+  SubthresholdParams guess = truth;
+  guess.mu0Cox = 1e-3, guess.n = 1.0, guess.eta = 0.0;
+  auto fit = fitSubthreshold(pts, guess);
+  EXPECT_NEAR(fit.mu0Cox / truth.mu0Cox, 1.0, 0.05);
+  EXPECT_NEAR(fit.n, truth.n, 0.01);
+  EXPECT_NEAR(fit.eta, truth.eta, 0.002);
+  EXPECT_EQ(fit.vth, truth.vth) << "Vth is fixed in the subthreshold fit";
+}
+
+TEST(DeviceFits, CelsiusThermalVoltageBreaksTheSubthresholdModel) {
+  SubthresholdParams p;
+  p.mu0Cox = 2.7e-4, p.vth = 0.45, p.n = 1.38, p.eta = 0.06, p.wOverL = 4.33, p.tempC = 25;
+  double good = p.current(0.2, 1.8);
+  double bad = p.current(0.2, 1.8, ThermalVoltageMode::FaultCelsius);
+  EXPECT_GT(std::fabs(std::log10(bad / good)), 3.0) << "the fault must be far outside any fit band";
+}
+
+TEST(DeviceFits, FailingFitRaisesWithReason) {
+  std::vector<IvPoint> one{{1.0, 1.8, 1e-4}};
+  EXPECT_THROW(fitShockley(one, {1e-4, 0.4}), Error);
+  std::vector<IvPoint> neg{{1.0, 1.8, 1e-4}, {1.2, 1.8, -1e-6}, {1.4, 1.8, 2e-4}};
+  EXPECT_THROW(fitShockley(neg, {1e-4, 0.4}), Error);
+  // An evaluation budget too small to converge is a failure, not a result.
+  ResidualFn rosen = [](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
+    r[0] = 10 * (x[1] - x[0] * x[0]);
+    r[1] = 1 - x[0];
+  };
+  Eigen::VectorXd x0(2);
+  x0 << -1.2, 1.0;
+  try {
+    lmFit(rosen, 2, x0, "rosenbrock", 3);
+    FAIL() << "a fit stopped by its budget returned a value";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("did not converge"), std::string::npos) << e.what();
+  }
+  EXPECT_NEAR(lmFit(rosen, 2, x0, "rosenbrock").x[0], 1.0, 1e-6);
+}
+
+TEST(IvExtraction, RecoversSlopeFactorAndDiblFromSyntheticCurves) {
+  const double vth = 0.48, n = 1.31, lambda = 0.045, vt = thermalVoltage(25);
+  DeviceSweep s;
+  s.wUm = 0.65, s.lUm = 0.15, s.tempC = 25;
+  const double iCrit = kCritCurrentPerSquare * s.wUm / s.lUm;
+  for (double vd : {0.05, 1.8}) {
+    IvCurve c;
+    c.fixedV = vd;
+    for (int i = 0; i <= 180; ++i) {
+      c.x.push_back(i * 0.01);
+      c.id.push_back(ekvCurrent(i * 0.01, vd, vth, n, lambda, 20 * iCrit, vt));
+    }
+    s.idVgs.push_back(c);
+  }
+  auto p = extractDeviceParams(s);
+  EXPECT_NEAR(p.m, n, 0.02 * n);
+  EXPECT_NEAR(p.dibl, lambda, 0.002);
+  EXPECT_NEAR(p.swing, n * vt * std::log(10.0), 0.002);
+  EXPECT_GT(p.vthCcLow, p.vthCcHigh);
+  EXPECT_NEAR(p.vthGm, vth, 0.15);
+  // With VT from Celsius the same swing reads as an absurd slope factor.
+  EXPECT_GT(extractDeviceParams(s, ThermalVoltageMode::FaultCelsius).m, 10 * n);
+}
+
+TEST(IvExtraction, CurveBelowTheCriterionIsAnError) {
+  IvCurve c;
+  c.fixedV = 0.05;
+  for (int i = 0; i < 20; ++i) c.x.push_back(i * 0.1), c.id.push_back(1e-12 * (i + 1));
+  EXPECT_THROW(constantCurrentVth(c, 1e-7), Error);
+}
+
+TEST(IvSweep, GeometriesComeFromTheCellNetlists) {
+  auto kit = test::kit();
+  auto nl = CellNetlist::readFile(kit.cellNetlist());
+  auto plans = devicePlans(nl, {"sky130_fd_sc_hd__inv_1"});
+  ASSERT_EQ(plans.size(), 3u);
+  ASSERT_EQ(plans[0].model, "sky130_fd_pr__nfet_01v8");
+  ASSERT_EQ(plans[0].geometries.size(), 1u);
+  EXPECT_DOUBLE_EQ(plans[0].geometries[0].first, 0.65);
+  EXPECT_DOUBLE_EQ(plans[0].geometries[0].second, 0.15);
+  EXPECT_DOUBLE_EQ(plans[2].geometries[0].first, 1.0);
+  auto job = ivSweepJob(plans[2], kit.combinedLib(), "tt", 25);
+  EXPECT_NE(job.vars.at("DEVICES").find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"), std::string::npos);
+  EXPECT_EQ(job.vars.at("POLARITY"), "-1");
+  EXPECT_EQ(job.points, 181 * 13);
+}
+
+// One real deck: nfet_01v8 at tt, 25 C. Plausible ranges for a 0.15 um, 1.8 V device:
+// Vth 0.5-0.85 V, m 1.1-1.8, DIBL 0.005-0.2 V/V. The Vth range is not the textbook 0.3-0.6 V:
+// at W = 0.65 um, L = 0.15 um the model's own operating-point vth (@m...[vth]) is 0.766 V at
+// tt, 25 C (narrow-width effect), and every extraction method here lands near it.
+TEST(DeviceSweepSpice, NfetAtTtRoomTemperatureIsPlausible) {
+  auto kit = test::kit();
+  auto dir = fs::temp_directory_path() / ("wudel-device-" + std::to_string(::getpid()));
+  fs::remove_all(dir);
+  Engine engine(kit, (dir / "cache").string(), (dir / "work").string(), 1);
+  IvSweepPlan plan;
+  plan.model = "sky130_fd_pr__nfet_01v8";
+  plan.geometries = {{0.65, 0.15}};
+  auto deck = engine.run(ivSweepJob(plan, kit.combinedLib(), "tt", 25));
+  auto sweeps = ivSweepResult(plan, "tt", 25, deck);
+  ASSERT_EQ(sweeps.size(), 1u);
+  EXPECT_EQ(sweeps[0].flaggedPoints, 0) << sweeps[0].flagReason;
+  auto r = analyseSweep(sweeps[0]);
+  ASSERT_TRUE(r.ok) << r.reason;
+  auto& p = r.params;
+  for (double v : {p.vthCcLow, p.vthCcHigh, p.vthGm}) {
+    EXPECT_GT(v, 0.5);
+    EXPECT_LT(v, 0.85);
+  }
+  EXPECT_GT(p.m, 1.1);
+  EXPECT_LT(p.m, 1.8);
+  EXPECT_GT(p.dibl, 0.005);
+  EXPECT_LT(p.dibl, 0.2);
+  // The fitted subthreshold slope factor describes the same device as the extracted one.
+  EXPECT_NEAR(r.fits.subthreshold.n, p.m, 0.15 * p.m);
+  // Saturation current at Vgs = Vds = 1.8 V, W = 0.65 um: a few hundred uA.
+  double idsat = sweeps[0].idVgs.back().id.back();
+  EXPECT_GT(idsat, 1e-4);
+  EXPECT_LT(idsat, 1e-3);
+  // The planted fault: VT from Celsius throws the fitted subthreshold model far off.
+  auto& sub = r.fits.subthreshold;
+  double vg = p.vthCcHigh - 0.2;
+  double ratio = sub.current(vg, 1.8, ThermalVoltageMode::FaultCelsius) / sub.current(vg, 1.8);
+  EXPECT_GT(std::fabs(std::log10(ratio)), 1.0);
+  fs::remove_all(dir);
+}
