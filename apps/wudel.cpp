@@ -1,4 +1,5 @@
 // wudel <subcommand> --config FILE --out DIR [--jobs N]
+#include <chrono>
 #include <csignal>
 #include <cstdio>
 #include <cstdlib>
@@ -98,13 +99,19 @@ int main(int argc, char** argv) {
       std::signal(SIGTERM, onInterrupt);
     }
     if (cmd) return cmd->run(ctx);
+    // A failing check (non-zero return) does not stop the job: the report after it lists it.
+    int firstFailure = 0;
+    auto t0 = std::chrono::steady_clock::now();
     for (auto& c : commands()) {
       if (c.name == "check") continue;
       std::fprintf(stderr, "wudel all: %s\n", c.name.c_str());
       int rc = c.run(ctx);
-      if (rc != 0) return rc;
+      if (rc != 0 && firstFailure == 0) firstFailure = rc;
     }
-    return 0;
+    std::fprintf(stderr, "wudel all: %.0f s, %ld ngspice calls, %ld cache hits\n",
+                 std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(),
+                 ctx.engine->stats().ngspiceCalls.load(), ctx.engine->stats().cacheHits.load());
+    return firstFailure;
   } catch (const Error& e) {
     std::fprintf(stderr, "wudel %s: %s\n", sub.c_str(), e.what());
     return 1;

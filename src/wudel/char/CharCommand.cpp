@@ -168,7 +168,12 @@ int runChar(RunContext& ctx) {
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
   std::vector<std::string> leftOut;
   for (auto& [name, list] : byCorner) writeCornerLibraries(ctx.outDir, h, list.front().corner, list, &leftOut);
-  for (auto& l : leftOut) std::fprintf(stderr, "char: left out of the merged library: %s\n", l.c_str());
+  std::string left;
+  for (auto& l : leftOut) {
+    std::fprintf(stderr, "char: left out of the merged library: %s\n", l.c_str());
+    left += l + "\n";
+  }
+  writeFileAtomic(ctx.outDir + "/char/left_out.txt", left);
 
   compareShippedCorners(ctx, netlist, h, arcs);
   return 0;

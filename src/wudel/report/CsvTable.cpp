@@ -1,0 +1,74 @@
+#include "wudel/report/CsvTable.h"
+
+#include <filesystem>
+#include <sstream>
+
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+int CsvTable::column(const std::string& name) const {
+  for (size_t i = 0; i < header.size(); ++i)
+    if (header[i] == name) return static_cast<int>(i);
+  return -1;
+}
+
+std::string CsvTable::at(size_t row, const std::string& col) const {
+  int c = column(col);
+  if (c < 0 || row >= rows.size() || static_cast<size_t>(c) >= rows[row].size()) return "";
+  return rows[row][static_cast<size_t>(c)];
+}
+
+namespace {
+std::vector<std::string> splitLine(const std::string& line) {
+  std::vector<std::string> out;
+  std::string cur;
+  bool q = false;
+  for (size_t i = 0; i < line.size(); ++i) {
+    char c = line[i];
+    if (q) {
+      if (c == '"' && i + 1 < line.size() && line[i + 1] == '"') { cur += '"'; ++i; }
+      else if (c == '"') q = false;
+      else cur += c;
+    } else if (c == '"') q = true;
+    else if (c == ',') { out.push_back(cur); cur.clear(); }
+    else if (c != '\r') cur += c;
+  }
+  out.push_back(cur);
+  return out;
+}
+}  // namespace
+
+CsvTable readCsv(const std::string& path) {
+  CsvTable t;
+  if (!std::filesystem::is_regular_file(path)) return t;
+  std::istringstream in(readFile(path));
+  std::string line;
+  if (std::getline(in, line)) t.header = splitLine(line);
+  while (std::getline(in, line))
+    if (!line.empty()) t.rows.push_back(splitLine(line));
+  return t;
+}
+
+std::string markdownTable(const CsvTable& t, const std::vector<std::string>& columnsIn,
+                          bool (*keep)(const CsvTable&, size_t), size_t maxRows) {
+  if (t.rows.empty()) return "(none)\n";
+  auto columns = columnsIn.empty() ? t.header : columnsIn;
+  std::string s = "|";
+  for (auto& c : columns) s += " " + c + " |";
+  s += "\n|";
+  for (size_t i = 0; i < columns.size(); ++i) s += "---|";
+  s += "\n";
+  size_t n = 0, skipped = 0;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    if (keep && !keep(t, r)) continue;
+    if (n++ >= maxRows) { ++skipped; continue; }
+    s += "|";
+    for (auto& c : columns) s += " " + t.at(r, c) + " |";
+    s += "\n";
+  }
+  if (skipped) s += "\n(" + std::to_string(skipped) + " more rows in the CSV)\n";
+  return s;
+}
+
+}  // namespace wudel
