@@ -228,10 +228,11 @@ TEST(LogicSpice, EveryVectorOfTheTenCellsMatchesItsFunction) {
   // The planted netlist passes its own simulation: only the shipped reference catches it.
   EXPECT_TRUE(judgeLogicDeck(cells.back(), setup, results.back()).pass());
 
-  // nor4_1 at 0.25 V is logically right but its high level is far from the rail (DESIGN.md: ~39 %).
+  // nor4_1 at 0.25 V: its worst high level (four series hvt pfets) is ~94 % of VDD at the project's
+  // converged gmin of 1e-15 S (DESIGN.md's ~39 % is ngspice's default gmin; see floor_test.cpp).
   auto nor4 = judgeLogicDeck(cells[2], setup, results[2]);
-  EXPECT_FALSE(nor4.outputs[0].lowVddFullSwing);
-  EXPECT_LT(nor4.outputs[0].lowVddHighMin, 0.6);
+  EXPECT_TRUE(nor4.outputs[0].lowVddFullSwing);
+  EXPECT_NEAR(nor4.outputs[0].lowVddHighMin, 0.94, 0.03);
   EXPECT_GT(nor4.outputs[0].lowVddHighMin, nor4.outputs[0].lowVddLowMax);
   // Swapping the expected levels at the low supply (an inverted function) leaves no threshold.
   {

@@ -1,0 +1,123 @@
+#include "wudel/mc/McDeck.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <sstream>
+
+#include "wudel/kit/Kit.h"
+#include "wudel/util/Error.h"
+
+namespace wudel {
+
+namespace {
+std::string num(double v) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.9g", v);
+  return b;
+}
+std::string lower(std::string s) {
+  for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+  return s;
+}
+std::string node(const std::string& pin) { return "n_" + lower(pin); }
+std::string list(const std::vector<double>& v) {
+  std::string s;
+  for (double x : v) s += (s.empty() ? "" : " ") + num(x);
+  return s;
+}
+}  // namespace
+
+const std::vector<std::string>& mcMeasures() {
+  static const std::vector<std::string> m = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  return m;
+}
+
+double fullSwingRampSeconds(double libSlew, const LibertyHeader& h) {
+  return libSlew * h.timeScale / h.slewDerate / ((h.slewUpperPctRise - h.slewLowerPctRise) / 100.0);
+}
+
+DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpec& spec) {
+  const Subckt& cell = *spec.cell;
+  size_t per = spec.grid.points(), total = per * spec.arcs.size();
+  if (spec.arcs.empty() || per == 0) throw Error("mc: " + cell.name + " has no arc or an empty grid");
+  if (spec.halfTimes.size() != total || spec.stopTimes.size() != total)
+    throw Error("mc: stop times do not match the points of " + cell.name);
+  if (header.inputThresholdPctRise != header.outputThresholdPctRise ||
+      header.inputThresholdPctRise != header.inputThresholdPctFall ||
+      header.outputThresholdPctRise != header.outputThresholdPctFall)
+    throw Error("mc: the deck assumes one delay threshold for all edges");
+
+  std::ostringstream sources, dut, loadCaps;
+  std::string vdd = num(spec.corner.vdd);
+  for (auto& port : cell.ports) {
+    if (port == "VPWR" || port == "VPB") dut << "vpwr ";
+    else if (port == "VGND" || port == "VNB") dut << "vgnd ";
+    else dut << node(port) << " ";
+  }
+  for (auto& pin : cell.signalPorts()) {
+    bool isOutput = false;
+    for (auto& a : spec.arcs) isOutput |= a.pin == pin;
+    if (isOutput) loadCaps << "Cload_" << lower(pin) << " " << node(pin) << " 0 1f\n";
+    else sources << "V" << lower(pin) << " " << node(pin) << " 0 PWL(0 0 1 0)\n";
+  }
+
+  auto block = DeckTemplate::load("mc_arc_block.sp");
+  std::string blocks;
+  for (size_t a = 0; a < spec.arcs.size(); ++a) {
+    const Arc& arc = spec.arcs[a];
+    const std::string& output = arc.pin;
+    std::string alters;
+    for (auto& [pin, level] : arc.sideInputs)
+      alters += "alter @v" + lower(pin) + "[pwl] = [ 0 " + (level ? vdd : "0") + " 1 " + (level ? vdd : "0") + " ]\n";
+    std::vector<double> ramps, caps, halves(spec.halfTimes.begin() + a * per, spec.halfTimes.begin() + (a + 1) * per),
+        stops(spec.stopTimes.begin() + a * per, spec.stopTimes.begin() + (a + 1) * per);
+    for (double s : spec.grid.slews)
+      for (double l : spec.grid.loads) {
+        ramps.push_back(fullSwingRampSeconds(s, header));
+        caps.push_back(l * header.capScale);
+      }
+    bool rises = arc.outputRisesWithInput;
+    blocks += block.render({{"ARC_LABEL", arc.relatedPin + " -> " + arc.pin},
+                            {"RELATED", arc.relatedPin},
+                            {"RELATED_LC", lower(arc.relatedPin)},
+                            {"RELATED_NODE", node(arc.relatedPin)},
+                            {"OUTPUT_NODE", node(output)},
+                            {"LOAD_CAP", "cload_" + lower(output)},
+                            {"POINTS", std::to_string(per)},
+                            {"SIDE_ALTERS", alters},
+                            {"RAMPS", list(ramps)},
+                            {"CAPS", list(caps)},
+                            {"THALFS", list(halves)},
+                            {"TSTOPS", list(stops)},
+                            {"OUT_AFTER_RISE", rises ? "rise" : "fall"},
+                            {"OUT_AFTER_FALL", rises ? "fall" : "rise"},
+                            {"Q_IN_RISE", rises ? "cell_rise" : "cell_fall"},
+                            {"Q_IN_FALL", rises ? "cell_fall" : "cell_rise"}});
+  }
+
+  DeckJob job;
+  job.label = "mc " + cell.name + " " + spec.corner.name() + " " + spec.section + " seed " + std::to_string(spec.seed);
+  job.deck = DeckTemplate::load("mc_sample.sp");
+  job.vars = {{"COMBINED_LIB", kit.combinedLib()},
+              {"SECTION", spec.section},
+              {"CELL_NETLIST", kit.cellNetlist()},
+              {"TEMP", num(spec.corner.tempC)},
+              {"SEED", std::to_string(spec.seed)},
+              {"VDD", vdd},
+              {"INPUT_SOURCES", sources.str()},
+              {"DUT_NODES", dut.str()},
+              {"CELL", cell.name},
+              {"LOAD_CAPS", loadCaps.str()},
+              {"DELAY_FRAC", num(header.inputThresholdPctRise / 100)},
+              {"SLEW_LO_FRAC", num(header.slewLowerPctRise / 100)},
+              {"SLEW_HI_FRAC", num(header.slewUpperPctRise / 100)},
+              {"ARC_BLOCKS", blocks}};
+  job.points = static_cast<int>(total);
+  job.measures = mcMeasures();
+  // A sample that does not settle in its stop time will not settle on a tighter rung either.
+  job.maxAttempts = 2;
+  return job;
+}
+
+}  // namespace wudel

@@ -1,0 +1,190 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <cstdio>
+#include <cstdlib>
+#include <random>
+
+#include "TestPaths.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/mc/Lvf.h"
+#include "wudel/mc/McArcs.h"
+#include "wudel/spice/DeckTemplate.h"
+#include "wudel/util/Files.h"
+#include "wudel/mc/McRun.h"
+#include "wudel/mc/Statistics.h"
+#include "wudel/spice/Engine.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+std::vector<double> lognormalSample(int n, double mu, double s, unsigned seed) {
+  std::mt19937_64 rng(seed);
+  std::lognormal_distribution<double> d(mu, s);
+  std::vector<double> x(static_cast<size_t>(n));
+  for (auto& v : x) v = d(rng);
+  return x;
+}
+std::string tempDir(const std::string& tag) {
+  auto d = fs::temp_directory_path() / ("wudel-mc-" + tag + "-" + std::to_string(::getpid()));
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d.string();
+}
+const CellNetlist& netlist() {
+  static CellNetlist n = CellNetlist::readFile(test::kit().cellNetlist());
+  return n;
+}
+LibertyHeader header() { return readLibertyHeader(test::kit().shippedLiberty("tt_025C_1v80")); }
+}  // namespace
+
+TEST(McStatistics, QuantileType7MatchesHandValues) {
+  std::vector<double> x = {1, 2, 3, 4, 5};
+  EXPECT_DOUBLE_EQ(quantile(x, 0.5), 3);
+  EXPECT_DOUBLE_EQ(quantile(x, 0.1), 1.4);
+  EXPECT_DOUBLE_EQ(quantile(x, 1.0), 5);
+  EXPECT_DOUBLE_EQ(quantile(x, 0.0), 1);
+}
+
+TEST(McStatistics, LognormalQuantilesAndSkewness) {
+  // Lognormal(0, 0.5): median 1, q99 = exp(0.5 z99), skewness (e^s2 + 2) sqrt(e^s2 - 1) = 1.7502.
+  auto x = lognormalSample(100000, 0.0, 0.5, 7);
+  auto s = summarize(x);
+  const auto& lv = reportedQuantileLevels();
+  for (size_t i = 0; i < lv.size(); ++i) {
+    double expect = std::exp(0.5 * normalQuantile(lv[i]));
+    EXPECT_NEAR(s.quantiles[i] / expect, 1.0, 0.02) << "p=" << lv[i];
+  }
+  double s2 = 0.25;
+  EXPECT_NEAR(s.m.mean, std::exp(s2 / 2), 0.005);
+  EXPECT_NEAR(s.m.stdDev, std::sqrt((std::exp(s2) - 1) * std::exp(s2)), 0.005);
+  EXPECT_NEAR(s.m.skewness, (std::exp(s2) + 2) * std::sqrt(std::exp(s2) - 1), 0.1);
+  // Late sigma from the 99 % quantile exceeds the early one for a right-skewed distribution.
+  EXPECT_GT(s.lvf.late, 1.5 * s.lvf.early);
+  // Standard error of q99 at n = 1e5 is sqrt(p(1-p)/n)/f(q99) = 0.019, i.e. 0.008 on late: 3 se.
+  EXPECT_NEAR(s.lvf.late, (std::exp(0.5 * kLvfZ) - 1) / kLvfZ, 0.025);
+  EXPECT_NEAR(s.lvf.early, (1 - std::exp(-0.5 * kLvfZ)) / kLvfZ, 0.01);
+}
+
+TEST(McStatistics, NormalQuantileAndOrderStatisticIntervals) {
+  EXPECT_NEAR(normalQuantile(0.99865), 3.0, 1e-3);
+  EXPECT_NEAR(normalQuantile(0.01), -kLvfZ, 1e-8);
+  // Coverage check: over 400 lognormal samples of n = 100 the 95 % interval for q95 holds the
+  // true quantile close to 95 % of the time (at least 90 %), and the 0.135 % one has no lower end.
+  double trueQ = std::exp(normalQuantile(0.95));
+  int hit = 0, trials = 400;
+  for (int t = 0; t < trials; ++t) {
+    auto x = lognormalSample(100, 0, 1, 1000 + t);
+    std::sort(x.begin(), x.end());
+    auto iv = quantileInterval(x, 0.95);
+    ASSERT_TRUE(iv.lo && iv.hi);
+    hit += (*iv.lo <= trueQ && trueQ <= *iv.hi);
+    if (t == 0) {
+      auto tail = quantileInterval(x, 0.00135);
+      EXPECT_FALSE(tail.lo.has_value());
+      EXPECT_TRUE(tail.hi.has_value());
+    }
+  }
+  EXPECT_GE(hit, static_cast<int>(0.90 * trials));
+  auto x = lognormalSample(100, 0, 0.3, 5);
+  auto sdIv = bootstrapStdDevInterval(x);
+  auto again = bootstrapStdDevInterval(x);
+  EXPECT_EQ(*sdIv.lo, *again.lo) << "the bootstrap seed is fixed";
+  double sd = moments(x).stdDev;
+  EXPECT_LT(*sdIv.lo, sd);
+  EXPECT_GT(*sdIv.hi, sd);
+}
+
+TEST(McArcs, Nand3HasThreeNegativeUnateArcsWithOtherInputsHigh) {
+  auto arcs = sensitisingArcs(netlist().cell("sky130_fd_sc_hd__nand3_2"));
+  ASSERT_EQ(arcs.size(), 3u);
+  for (auto& a : arcs) {
+    EXPECT_EQ(a.timingSense, "negative_unate");
+    for (auto& [pin, level] : a.sideInputs) EXPECT_TRUE(level) << pin;
+  }
+}
+
+// A real two-sample ngspice run: one deck per sample holds every point of every arc, and the
+// same seed gives bit-identical numbers while another seed gives other numbers.
+TEST(McDeck, OneDeckPerSampleAndSeedReproducesSample) {
+  auto kit = test::kit();
+  auto h = header();
+  const auto& cell = netlist().cell("sky130_fd_sc_hd__nand3_2");
+  std::string dir = tempDir("seed");
+  McGrid grid{{0.5, 100}, {0.005}};
+  Corner corner{"tt", 25.0, 0.6};
+  auto arcs = sensitisingArcs(cell);
+  Engine engine(kit, dir + "/cache", dir + "/work", 2);
+  auto run = runMcCell(engine, kit, h, cell, corner, arcs, grid, 2, 41);
+  ASSERT_EQ(run.samples.size(), 2u);
+  EXPECT_EQ(run.seeds, (std::vector<long>{41, 42}));
+  EXPECT_EQ(engine.stats().ngspiceCalls.load(), 4) << "two nominal decks (guess, then the samples' times) + one per sample";
+  for (auto& s : run.samples) {
+    ASSERT_EQ(s.size(), 3u * 2u) << "3 arcs x 2 grid points in the one deck";
+    for (auto& p : s) ASSERT_TRUE(p.ok) << p.reason;
+  }
+  EXPECT_NE(run.samples[0][0].values.at("cell_fall"), run.samples[1][0].values.at("cell_fall"));
+  EXPECT_NE(run.samples[0][0].values.at("cell_fall"), run.nominal[0].values.at("cell_fall"));
+  // Delay grows with the input slew in every sample.
+  EXPECT_GT(run.samples[0][1].values.at("cell_fall"), run.samples[0][0].values.at("cell_fall"));
+
+  // Rerun seed 41 without the cache: identical numbers.
+  std::string dir2 = tempDir("seed2");
+  Engine fresh(kit, dir2 + "/cache", dir2 + "/work", 1);
+  auto again = runMcCell(fresh, kit, h, cell, corner, arcs, grid, 1, 41);
+  EXPECT_EQ(fresh.stats().cacheHits.load(), 0);
+  ASSERT_EQ(again.samples.size(), 1u);
+  for (size_t p = 0; p < again.samples[0].size(); ++p)
+    for (auto& q : mcMeasures()) EXPECT_EQ(again.samples[0][p].values.at(q), run.samples[0][p].values.at(q)) << p << q;
+}
+
+// The LVF groups we write are read by OpenSTA 3.1 in skew_normal mode with no warning, and the
+// moments we wrote come back in its report.
+TEST(McLvf, RoundTripThroughOpenStaSkewNormal) {
+  if (std::system("command -v sta >/dev/null 2>&1") != 0) GTEST_SKIP() << "sta not on PATH";
+  ArcLvf lvf;
+  lvf.arc.relatedPin = "A";
+  lvf.arc.pin = "Y";
+  McGrid grid{{1, 2}, {0.001, 0.01}};
+  auto x = lognormalSample(100, 0, 0.4, 3);
+  auto s = summarize(x);
+  for (std::string q : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    auto fill = [&](const std::string& g, double v) {
+      NldmTable t;
+      t.index1 = grid.slews;
+      t.index2 = grid.loads;
+      t.values.assign(2, std::vector<TablePoint>(2));
+      for (auto& row : t.values)
+        for (auto& p : row) p.value = v;
+      lvf.tables[g] = t;
+    };
+    fill("ocv_sigma_" + q + "/early", s.lvf.early);
+    fill("ocv_sigma_" + q + "/late", s.lvf.late);
+    fill("ocv_mean_shift_" + q, s.m.mean - 1.0);
+    fill("ocv_std_dev_" + q, s.m.stdDev);
+    fill("ocv_skewness_" + q, s.m.skewness);
+  }
+  std::string groups = lvfLibertyGroups(lvf, "lvf_template", "        ");
+  EXPECT_NE(groups.find("sigma_type : late"), std::string::npos);
+  std::string lib = DeckTemplate::fromText(readFile(test::casePath("mc/lvf_roundtrip.lib.in")), "lib").render({{"LVF", groups}});
+  std::string dir = tempDir("sta");
+  writeFileAtomic(dir + "/t.lib", lib);
+  writeFileAtomic(dir + "/t.tcl",
+                  "read_liberty t.lib\nread_verilog " + test::casePath("mc/inv_pair.v") +
+                      "\nlink_design top\nset_input_transition 1.5 [get_ports a]\nset_load 0.005 [get_ports y]\n"
+                      "set sta_pocv_mode skew_normal\nputs \"mode [sta::pocv_mode]\"\n"
+                      "report_checks -unconstrained -fields {variation} -digits 4 -rise_from [get_ports a]\nexit\n");
+  std::string cmd = "cd " + dir + " && sta -no_init -no_splash t.tcl > out.txt 2>&1";
+  ASSERT_EQ(std::system(cmd.c_str()), 0);
+  std::string out = readFile(dir + "/out.txt");
+  EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
+  EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+  EXPECT_NE(out.find("mode skew_normal"), std::string::npos) << out;
+  char skew[32];
+  std::snprintf(skew, sizeof skew, "%.4f", s.m.skewness);
+  EXPECT_NE(out.find(std::string(skew) + "             skewness"), std::string::npos) << skew << "\n" << out;
+}
