@@ -60,7 +60,34 @@ while i < ns
     alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
     let y1 = -1
     let y2 = -1
+    let s1 = -1
+    let s2 = -1
     tran $&tstep $&tsim 0 $&maxstep
+* The window's maxstep (th/200) is far too coarse for the fast points of the grid (inv_1 at
+* 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep). A first, coarse run
+* finds the point's own edges; the measured run then takes a maxstep of 1/25 of the fastest of
+* them and of the input ramps.
+    meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
+    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
+    let fine = rramps[i]
+    if framps[i] < fine
+      let fine = framps[i]
+    end
+    if s1 > 0
+      if s1 < fine
+        let fine = s1
+      end
+    end
+    if s2 > 0
+      if s2 < fine
+        let fine = s2
+      end
+    end
+    let finestep = fine/25/{{MAXSTEP_DIVISOR}}
+    if finestep < maxstep
+      destroy all
+      tran $&tstep $&tsim 0 $&finestep
+    end
     meas tran d1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
     meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&th

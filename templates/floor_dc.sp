@@ -15,11 +15,12 @@ VDD vdd 0 1.8
 {{SOURCES}}
 {{INSTANCE}}
 .control
-compose vdds values {{VDDS}}
+* a trailing 0 that is not a supply: ngspice will not index a one-element vector
+compose vdds values {{VDDS}} 0
 let nvec = {{VECTOR_COUNT}}
 {{VECTOR_BITS}}
 let i = 0
-while i < length(vdds)
+while i < length(vdds) - 1
   let k = 0
   while k < nvec
     let v = vdds[i]

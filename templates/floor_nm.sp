@@ -15,7 +15,8 @@ VDD vdd 0 1.8
 {{SOURCES}}
 {{INSTANCE}}
 .control
-compose vdds values {{VDDS}}
+* a trailing 0 that is not a supply: ngspice will not index a one-element vector
+compose vdds values {{VDDS}} 0
 {{SWEEPS}}
 .endc
 .end

@@ -50,6 +50,30 @@ while tries < 8
   destroy all
 end
 if settled = 1
+* The settling runs take maxstep = window/400, too coarse for a ps edge: rerun with 1/25 of the
+* fastest of the output edges (measured on the coarse run) and the input ramp.
+  let srise = -1
+  let sfall = -1
+  meas tran srise trig v(y) val={{SLEW_LO_RISE}} rise=1 targ v(y) val={{SLEW_HI_RISE}} rise=1
+  meas tran sfall trig v(y) val={{SLEW_HI_FALL}} fall=1 targ v(y) val={{SLEW_LO_FALL}} fall=1
+  let fine = ramp
+  if srise > 0
+    if srise < fine
+      let fine = srise
+    end
+  end
+  if sfall > 0
+    if sfall < fine
+      let fine = sfall
+    end
+  end
+  let finestep = fine / (25 * {{MAXSTEP_DIVISOR}})
+  if finestep < maxstep
+    destroy all
+    tran $&tstep $&tstop 0 $&finestep
+  end
+  meas tran yh2 find v(y) at=$&t1
+  meas tran yl2 find v(y) at=$&tstop
   meas tran tpd_rise trig v(a) val={{VIN_RISE}} rise=1 targ v(y) val={{VOUT_RISE}} rise=1
   meas tran tpd_fall trig v(a) val={{VIN_FALL}} fall=1 targ v(y) val={{VOUT_FALL}} fall=1
   meas tran slew_rise trig v(y) val={{SLEW_LO_RISE}} rise=1 targ v(y) val={{SLEW_HI_RISE}} rise=1

@@ -130,7 +130,7 @@ DeckJob noiseMarginJob(const Kit& kit, const Subckt& sc, const FloorDeck& d, con
     const std::string& in = d.pins.inputs[sw.input];
     s += "* sweep " + std::to_string(w) + ": " + in + " -> " + d.pins.outputs[sw.output] + ", other inputs as in " +
          whenString(d.pins, sw.sideVector) + "\n";
-    s += "let i = 0\nwhile i < length(vdds)\n  let v = vdds[i]\n  alter vdd dc = v\n";
+    s += "let i = 0\nwhile i < length(vdds) - 1\n  let v = vdds[i]\n  alter vdd dc = v\n";
     for (size_t j = 0; j < d.pins.inputs.size(); ++j)
       s += "  alter " + inputSource(d.pins.inputs[j]) + " dc = " +
            (j != sw.input && inputBit(sw.sideVector, j, d.pins.inputs.size()) ? "v" : "0") + "\n";
