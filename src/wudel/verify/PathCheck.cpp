@@ -46,7 +46,7 @@ std::string instances(const CellNetlist& nl) {
 StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf) {
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/path_delay.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-path4-" + std::to_string(::getpid()))).string(),
-                   {{"WUDEL_LIB", lib}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}},
+                   {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}},
                    300);
   StaPathTiming t;
   bool rise = false, fall = false;

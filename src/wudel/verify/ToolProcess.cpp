@@ -7,6 +7,7 @@
 
 #include <cerrno>
 #include <chrono>
+#include <filesystem>
 #include <cstring>
 #include <thread>
 
@@ -15,10 +16,12 @@
 
 namespace wudel {
 
-ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDir,
+ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDirIn,
                 const std::map<std::string, std::string>& env, double timeoutSeconds) {
   if (argv.empty()) throw Error("runTool: no command");
-  makeDirs(workDir);
+  makeDirs(workDirIn);
+  // The child changes into the folder, so every path it is given must not be relative to ours.
+  const std::string workDir = std::filesystem::absolute(workDirIn).string();
   std::string logPath = workDir + "/" + argv[0] + ".log";
   std::vector<char*> args;
   for (auto& a : argv) args.push_back(const_cast<char*>(a.c_str()));

@@ -43,12 +43,49 @@ nothing is written.
 | pdk_root | kit root (default $PDK_ROOT, else /opt/pdk) |
 | cache_dir | result cache (default OUT/cache) |
 
+### Subcommands (in the order `wudel all` runs them)
+
+| subcommand | what it measures and writes |
+|---|---|
+| device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths; Vth (constant current and max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold model: `device/params.csv`, `device/fits.csv` |
+| logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
+| char | functional floor, NLDM tables (one deck per arc and corner, stop time searched until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
+| compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
+| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds: `mc/quantiles.csv`, LVF groups |
+| verify | the proof: OpenSTA/Yosys read every library, held-out direct runs, the path check, planted faults: `verify/summary.csv` (exit 1 if a check fails) |
+| report | `report.md`, the final numbers |
+
 ## Output layout (under --out, ignored by git)
 
 ```
+device/ logic/ char/ errors/ mc/ verify/   CSV files of every measured figure
+lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
+report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
 work/flagged/     deck and log of every deck that still failed after the retries (text, no waveforms)
 ```
+
+Plots: `python3 scripts/plot_hist.py OUT/errors` and `python3 scripts/plot_mc.py OUT/mc` (matplotlib).
+
+## Scripts a library engineer can run by hand
+
+- `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
+- `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
+  time the proof's four-cell path (sta/path4.v).
+- `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
+- Every deck under templates/ runs with `ngspice -b` once its `{{...}}` placeholders are filled.
+
+## Benchmarks
+
+`bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
+models), of 49 points in one deck and of the same points as 49 one-point decks.
+
+## Simulator settings every deck shares
+
+`.option gmin=1e-15` on every rung of the retry ladder: ngspice's default 1e-12 S across every
+junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
+98.9 % at 1e-15 S and at 1e-18 S). Transient maxstep is set per point from a coarse first run
+(1/25 of the fastest edge), since a window-wide maxstep inflated a 11.5 ps edge to 20.5 ps.
 
 ## How a deck is run
 
