@@ -1,0 +1,212 @@
+// wudel compare: chains of five stages per cell and arc over the VDD grid, measured delays against
+// the Shockley, alpha-power and subthreshold models, errors per model/edge/VDD region.
+#include <algorithm>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <sstream>
+#include <tuple>
+#include <cmath>
+
+#include "wudel/cli/Command.h"
+#include "wudel/compare/CompareRun.h"
+#include "wudel/compare/VthShift.h"
+#include "wudel/config/Corner.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+namespace {
+
+constexpr double kVddPerturbation = 0.05;  // V, thesis section 5.7.2
+const std::vector<double> kVthShifts = {0.030, -0.030, 0.060, -0.060};  // V, of |Vth|
+
+// The thesis's own figures (45 nm / 32 nm PTM, HSPICE), quoted for reading beside ours.
+const char* kThesisNote =
+    "# Thesis figures beside ours\n\n"
+    "Quoted from the thesis (Kim 2016, sections 5.6 and 5.8), measured on a 45 nm PTM process with\n"
+    "HSPICE: a different process, quoted for reading beside ours, not as pass marks.\n\n"
+    "| model | edge | region | thesis average error |\n|---|---|---|---|\n"
+    "| variation-aware subthreshold (eq. 5.6) | fall (tPHL) | sub | 15 % (max 32 %) |\n"
+    "| variation-aware subthreshold (eq. 5.6) | rise (tPLH) | sub | 15 % (max 19 %; 77 % super) |\n"
+    "| alpha-power | fall (tPHL) | sub | 21 % |\n"
+    "| alpha-power | rise (tPLH) | sub | 404 % |\n"
+    "| thesis PVT: Vth shift eq. exp((Vt2-Vt1)/(n VT)) | - | sub | figure 5.14 |\n"
+    "| thesis PVT: VDD +-50 mV, eq. (V1/V2) exp((V1-V2)/(n VT)) | - | sub | max 26 % |\n\n"
+    "Ours are in summary.csv (|rel_error| median/mean/worst per perturbation, model, edge, region).\n";
+
+std::vector<double> shifted(const std::vector<double>& v, double d) {
+  std::vector<double> o;
+  for (double x : v) o.push_back(x + d);
+  return o;
+}
+
+struct Planned {
+  ChainSpec spec;
+  int nominal = -1;               // index of the unperturbed twin, -1 for a nominal chain
+  Perturbation::Kind kind = Perturbation::Vdd;
+  const VthShift* shift = nullptr;
+};
+
+EdgeDevice shiftedBy(EdgeDevice d, double dv) {
+  d.vthRegion += dv;
+  d.vthShockley += dv;
+  d.vthAlpha += dv;
+  d.sub.vth += dv;
+  return d;
+}
+
+double referenceTemp(const std::vector<double>& temps) {
+  for (double t : temps)
+    if (std::fabs(t - 25) < 1e-9) return t;
+  return temps.front();
+}
+
+int runCompare(RunContext& ctx) {
+  const Config& cfg = ctx.config;
+  auto netlist = CellNetlist::readFile(ctx.kit->cellNetlist());
+  std::vector<std::string> cells = inverterChainCells();
+  for (auto& c : cfg.cells)
+    if (std::find(cells.begin(), cells.end(), c) == cells.end()) cells.push_back(c);
+  auto isInverterChain = [](const std::string& c) {
+    auto& v = inverterChainCells();
+    return std::find(v.begin(), v.end(), c) != v.end();
+  };
+
+  Config devCfg = cfg;
+  devCfg.cells = cells;
+  auto devices = characteriseDevices(devCfg, *ctx.kit, *ctx.engine);
+  double tRef = referenceTemp(cfg.temperatures);
+
+  // Vth shifts of the inverters' devices, measured per process at the reference temperature.
+  const auto& inv = netlist.cell(inverterChainCells().front());
+  std::vector<ShiftedDevice> shiftDevs;
+  for (bool n : {true, false})
+    for (auto& tr : inv.transistors)
+      if (tr.isNmos() == n) { shiftDevs.push_back({tr.model, tr.wUm, tr.lUm}); break; }
+  std::map<std::string, std::vector<VthShift>> shifts;
+  for (auto& proc : cfg.processes)
+    shifts[proc] = measureVthShifts(*ctx.kit, *ctx.engine, shiftDevs, proc, tRef, kVthShifts);
+
+  std::vector<Planned> plan;
+  std::map<std::tuple<std::string, std::string, double>, int> nominalIndex;  // (chain, process, temp)
+  for (auto& proc : cfg.processes)
+    for (double t : cfg.temperatures)
+      for (auto& cell : cells)
+        for (auto& s : chainSpecs(cell, netlist, proc, t, cfg.vdd)) {
+          int nom = static_cast<int>(plan.size());
+          plan.push_back({s});
+          nominalIndex[{s.name, proc, t}] = nom;
+          if (!isInverterChain(cell)) continue;
+          for (double d : {kVddPerturbation, -kVddPerturbation}) {
+            Planned p{s, nom, Perturbation::Vdd};
+            p.spec.vdds = shifted(s.vdds, d);
+            p.spec.tag = d > 0 ? "vdd+50mV" : "vdd-50mV";
+            plan.push_back(p);
+          }
+          if (t != tRef) continue;
+          for (auto& sh : shifts[proc]) {
+            Planned p{s, nom, Perturbation::Vth, &sh};
+            p.spec.params = sh.paramLines;
+            char tag[32];
+            std::snprintf(tag, sizeof tag, "vth%+.0fmV", sh.target * 1e3);
+            p.spec.tag = tag;
+            plan.push_back(p);
+          }
+        }
+
+  std::vector<DeckJob> jobs;
+  for (auto& p : plan) jobs.push_back(chainJob(p.spec, netlist.cell(p.spec.arc.cell), *ctx.kit));
+  auto results = ctx.engine->runAll(jobs, "compare chains");
+
+  std::vector<ChainOutcome> outcomes;
+  for (size_t i = 0; i < plan.size(); ++i) outcomes.push_back({plan[i].spec, chainPoints(plan[i].spec, results[i])});
+  // Temperature: an inverter chain at another configured temperature against its twin at tRef.
+  for (size_t i = 0; i < plan.size(); ++i) {
+    const auto& s = plan[i].spec;
+    if (plan[i].nominal >= 0 || !isInverterChain(s.arc.cell) || s.tempC == tRef) continue;
+    Planned p{s, nominalIndex.at({s.name, s.process, tRef}), Perturbation::Temp};
+    p.spec.tag = "temp " + tempName(s.tempC);
+    plan.push_back(p);
+    outcomes.push_back({p.spec, outcomes[i].points});
+  }
+
+  std::vector<ErrorPoint> points;
+  std::ostringstream chainsCsv;
+  chainsCsv << "chain,cell,arc,sense,corner,perturbation,vdd,tphl_s,tplh_s,stop_time_s,reason\n";
+  int failures = 0;
+  std::string firstFailure;
+  for (size_t i = 0; i < outcomes.size(); ++i) {
+    auto& o = outcomes[i];
+    for (auto& p : o.points) {
+      chainsCsv << o.spec.name << "," << o.spec.arc.cell << "," << o.spec.arc.relatedPin << "->" << o.spec.arc.pin << ","
+                << o.spec.arc.timingSense << "," << Corner{o.spec.process, o.spec.tempC, p.vdd}.name() << "," << o.spec.tag
+                << "," << p.vdd << ",";
+      if (p.ok) chainsCsv << p.tphl << "," << p.tplh << "," << p.stopTime << ",\n";
+      else chainsCsv << ",,,\"" << p.reason << "\"\n";
+    }
+    try {
+      const Subckt& sub = netlist.cell(o.spec.arc.cell);
+      auto fall = edgeDevice(devices, sub, true, o.spec.process, o.spec.tempC);
+      auto rise = edgeDevice(devices, sub, false, o.spec.process, o.spec.tempC);
+      if (plan[i].nominal < 0) {
+        auto e = chainErrors(o, fall, rise);
+        points.insert(points.end(), e.begin(), e.end());
+        continue;
+      }
+      const auto& nomSpec = plan[plan[i].nominal].spec;
+      Perturbation pert;
+      pert.kind = plan[i].kind;
+      pert.nominal = &outcomes[plan[i].nominal];
+      pert.fallNominal = edgeDevice(devices, sub, true, nomSpec.process, nomSpec.tempC);
+      pert.riseNominal = edgeDevice(devices, sub, false, nomSpec.process, nomSpec.tempC);
+      if (pert.kind == Perturbation::Vth) {
+        pert.dVthFall = plan[i].shift->real.at(fall.model);
+        pert.dVthRise = plan[i].shift->real.at(rise.model);
+        fall = shiftedBy(fall, pert.dVthFall);
+        rise = shiftedBy(rise, pert.dVthRise);
+      }
+      auto e = chainErrors(o, fall, rise, ThermalVoltageMode::Kelvin, &pert);
+      points.insert(points.end(), e.begin(), e.end());
+    } catch (const Error& e) {
+      if (failures++ == 0) firstFailure = e.what();
+    }
+  }
+
+  std::ostringstream shiftCsv;
+  shiftCsv << "process,temp_c,device,target_v,sw_vth0_param,measured_shift_v\n";
+  for (auto& [proc, list] : shifts)
+    for (auto& s : list)
+      for (auto& [model, x] : s.param)
+        shiftCsv << proc << "," << tRef << "," << model << "," << s.target << "," << x << "," << s.real.at(model) << "\n";
+
+  std::string dir = ctx.outDir + "/errors";
+  makeDirs(dir);
+  writeFileAtomic(dir + "/chains.csv", chainsCsv.str());
+  writeFileAtomic(dir + "/vth_shifts.csv", shiftCsv.str());
+  writeFileAtomic(dir + "/points.csv", pointsCsv(points));
+  writeFileAtomic(dir + "/summary.csv", summaryCsv(summarise(points)));
+  for (DelayModel m : allDelayModels())
+    writeFileAtomic(dir + "/hist_" + delayModelName(m) + ".csv", histogramCsv(points, delayModelName(m)));
+  writeFileAtomic(dir + "/thesis.md", kThesisNote);
+  if (failures) {
+    std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
+    return 1;
+  }
+  return 0;
+}
+
+const CommandRegistrar reg(
+    {"compare", "five-stage chains per cell/arc over the VDD grid against the delay models",
+     "Writes DIR/errors/chains.csv (stage-3 tPHL/tPLH per chain and VDD), DIR/errors/points.csv (every "
+     "measured delay against every model's prediction), DIR/errors/summary.csv (median/mean/worst |error| per "
+     "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and the other configured temperatures, with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
+     "DIR/errors/thesis.md (the thesis's figures, for a different process). Plot: scripts/plot_hist.py DIR/errors.",
+     runCompare, 40});
+
+}  // namespace
+
+}  // namespace wudel

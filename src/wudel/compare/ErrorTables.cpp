@@ -1,0 +1,128 @@
+#include "wudel/compare/ErrorTables.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <tuple>
+
+namespace wudel {
+
+namespace {
+std::string g(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.6g", v);
+  return b;
+}
+std::string quoted(const std::string& s) {
+  std::string o = "\"";
+  for (char c : s) o += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return o + "\"";
+}
+std::vector<double> binEdges() {
+  std::vector<double> e;
+  for (int i = -10; i <= 10; ++i) e.push_back(i / 10.0);
+  e.push_back(2);
+  e.push_back(10);
+  e.push_back(std::numeric_limits<double>::infinity());
+  return e;
+}
+}  // namespace
+
+std::string vddRegion(double vdd, double vth) {
+  if (vdd < vth) return "sub";
+  if (vdd < vth + kNearBand) return "near";
+  return "super";
+}
+
+std::optional<double> ErrorPoint::relError() const {
+  if (!predicted || !(measured > 0)) return std::nullopt;
+  return (*predicted - measured) / measured;
+}
+
+std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points) {
+  using Key = std::tuple<std::string, std::string, std::string, std::string>;
+  std::map<Key, std::vector<double>> errs;
+  std::map<Key, int> undefined;
+  for (auto& p : points)
+    for (const std::string& region : {p.region, std::string("all")}) {
+      Key k{p.tag, p.model, p.edge, region};
+      auto& v = errs[k];
+      if (auto e = p.relError()) v.push_back(std::fabs(*e));
+      else ++undefined[k];
+    }
+  std::vector<ErrorSummary> out;
+  for (auto& [k, v] : errs) {
+    ErrorSummary s;
+    std::tie(s.tag, s.model, s.edge, s.region) = k;
+    s.count = static_cast<int>(v.size());
+    s.undefined = undefined[k];
+    if (!v.empty()) {
+      std::sort(v.begin(), v.end());
+      size_t n = v.size();
+      s.median = n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+      double sum = 0;
+      for (double x : v) sum += x;
+      s.mean = sum / n;
+      s.worst = v.back();
+    }
+    out.push_back(s);
+  }
+  return out;
+}
+
+std::optional<ErrorSummary> findSummary(const std::vector<ErrorSummary>& s, const std::string& model,
+                                        const std::string& edge, const std::string& region, const std::string& tag) {
+  for (auto& x : s)
+    if (x.model == model && x.edge == edge && x.region == region && x.tag == tag) return x;
+  return std::nullopt;
+}
+
+std::string pointsCsv(const std::vector<ErrorPoint>& points) {
+  std::ostringstream o;
+  o << "chain,cell,arc,corner,perturbation,vdd,edge,region,measured_s,model,reference_vdd,predicted_s,rel_error,reason\n";
+  for (auto& p : points) {
+    o << p.chain << "," << p.cell << "," << p.arc << "," << p.corner << "," << p.tag << "," << g(p.vdd) << "," << p.edge
+      << "," << p.region << "," << g(p.measured) << "," << p.model << "," << g(p.referenceVdd) << ",";
+    auto e = p.relError();
+    o << (p.predicted ? g(*p.predicted) : "") << "," << (e ? g(*e) : "") << "," << quoted(p.reason) << "\n";
+  }
+  return o.str();
+}
+
+std::string summaryCsv(const std::vector<ErrorSummary>& summary) {
+  std::ostringstream o;
+  o << "perturbation,model,edge,region,count,undefined,median_abs_rel_error,mean_abs_rel_error,worst_abs_rel_error\n";
+  for (auto& s : summary) {
+    o << s.tag << "," << s.model << "," << s.edge << "," << s.region << "," << s.count << "," << s.undefined << ",";
+    if (s.count) o << g(s.median) << "," << g(s.mean) << "," << g(s.worst) << "\n";
+    else o << ",,\n";
+  }
+  return o.str();
+}
+
+std::string histogramCsv(const std::vector<ErrorPoint>& points, const std::string& model) {
+  auto edges = binEdges();
+  using Key = std::tuple<std::string, std::string>;
+  std::map<Key, std::vector<int>> counts;
+  for (auto& p : points) {
+    if (p.model != model || !p.tag.empty()) continue;
+    auto e = p.relError();
+    if (!e) continue;
+    auto& c = counts[Key{p.edge, p.region}];
+    c.resize(edges.size() - 1);
+    for (size_t b = 0; b + 1 < edges.size(); ++b)
+      if (*e >= edges[b] && *e < edges[b + 1]) { ++c[b]; break; }
+  }
+  std::ostringstream o;
+  o << "model,edge,region,rel_error_lo,rel_error_hi,count\n";
+  for (auto& [k, c] : counts)
+    for (size_t b = 0; b < c.size(); ++b)
+      o << model << "," << std::get<0>(k) << "," << std::get<1>(k) << "," << g(edges[b]) << "," << g(edges[b + 1]) << ","
+        << c[b] << "\n";
+  return o.str();
+}
+
+}  // namespace wudel

@@ -1,0 +1,45 @@
+#pragma once
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace wudel {
+
+// VDD regions bounded by the extracted Vth of the device driving the edge:
+//   sub: VDD < Vth,  near: Vth <= VDD < Vth + kNearBand,  super: above.
+constexpr double kNearBand = 0.20;  // V
+std::string vddRegion(double vdd, double vth);
+
+// One measured delay against one model's prediction; predicted empty when the model has no
+// value there (reason says why), and then rel_error is empty too.
+struct ErrorPoint {
+  std::string chain, cell, arc, corner, tag;
+  double vdd = 0;
+  std::string edge;     // fall (tphl) | rise (tplh)
+  std::string region;
+  double measured = 0;  // s
+  std::string model;
+  double referenceVdd = 0;
+  std::optional<double> predicted;  // s
+  std::string reason;
+  std::optional<double> relError() const;  // (predicted - measured) / measured
+};
+
+struct ErrorSummary {
+  std::string model, edge, region, tag;
+  int count = 0, undefined = 0;
+  double median = 0, mean = 0, worst = 0;  // of |rel_error|
+};
+
+// Per (tag, model, edge, region), plus region "all".
+std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points);
+std::optional<ErrorSummary> findSummary(const std::vector<ErrorSummary>& s, const std::string& model,
+                                        const std::string& edge, const std::string& region,
+                                        const std::string& tag = "");
+
+std::string pointsCsv(const std::vector<ErrorPoint>& points);
+std::string summaryCsv(const std::vector<ErrorSummary>& summary);
+// Signed relative error in bins of 0.1 from -1 to +1, then [1, 2), [2, 10), [10, inf).
+std::string histogramCsv(const std::vector<ErrorPoint>& points, const std::string& model);
+
+}  // namespace wudel

@@ -1,0 +1,175 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include "TestPaths.h"
+#include "wudel/compare/ChainDeck.h"
+#include "wudel/compare/CompareRun.h"
+#include "wudel/compare/DelayModels.h"
+#include "wudel/compare/ErrorTables.h"
+#include "wudel/kit/CellNetlist.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+
+// tt, 25 C parameters as `wudel device` extracted and fitted them on this kit (params.csv, fits.csv):
+// nfet_01v8 w=0.65 l=0.15 and pfet_01v8_hvt w=1 l=0.15.
+EdgeDevice nfet() {
+  EdgeDevice d;
+  d.model = "sky130_fd_pr__nfet_01v8";
+  d.vthRegion = 0.73881;
+  d.vthShockley = 0.578189;
+  d.vthAlpha = 0.644797;
+  d.alpha = 1.76776;
+  d.m = 1.52189;
+  d.dibl = 0.0547091;
+  d.sub = SubthresholdParams{0.00109042, 0.73881, 1.52571, 0.0427247, 0.65 / 0.15, 25};
+  return d;
+}
+EdgeDevice pfetHvt() {
+  EdgeDevice d;
+  d.model = "sky130_fd_pr__pfet_01v8_hvt";
+  d.vthRegion = 0.862669;
+  d.vthShockley = 0.730477;
+  d.vthAlpha = 0.81797;
+  d.alpha = 1.71412;
+  d.m = 2.09764;
+  d.dibl = 0.0729217;
+  d.sub = SubthresholdParams{0.000266104, 0.862669, 1.9485, 0.0502346, 1.0 / 0.15, 25};
+  return d;
+}
+
+// One inv_1 chain deck (five stages, 10 pF at the end) at a super- and four subthreshold VDDs.
+const ChainOutcome& inv1Chain() {
+  static ChainOutcome outcome = [] {
+    auto kit = test::kit();
+    auto netlist = CellNetlist::readFile(kit.cellNetlist());
+    auto specs = chainSpecs("sky130_fd_sc_hd__inv_1", netlist, "tt", 25, {1.8, 0.40, 0.35, 0.30, 0.25});
+    EXPECT_EQ(specs.size(), 1u);
+    auto dir = fs::temp_directory_path() / ("wudel-compare-" + std::to_string(::getpid()));
+    Engine engine(kit, (dir / "cache").string(), (dir / "work").string(), 1);
+    auto result = engine.run(chainJob(specs.at(0), netlist.cell("sky130_fd_sc_hd__inv_1"), kit));
+    return ChainOutcome{specs[0], chainPoints(specs[0], result)};
+  }();
+  return outcome;
+}
+
+}  // namespace
+
+TEST(DelayModels, PredictionsMatchHandComputedRatios) {
+  EdgeDevice d;
+  d.vthShockley = 0.5;
+  d.vthAlpha = 0.4;
+  d.alpha = 1.5;
+  d.dibl = 0.05;
+  d.m = 1.5;
+  d.sub = SubthresholdParams{1e-3, 0.7, 1.4, 0.05, 4, 25};
+  // (1/0.5^2) / (1.8/1.3^2) = 3.75556
+  EXPECT_NEAR(*predictDelay(DelayModel::Shockley, d, 1.0, 1.8, 1e-11, 25), 3.755556e-11, 1e-16);
+  // (1/0.6^1.5) / (1.8/1.4^1.5) = 1.980125
+  EXPECT_NEAR(*predictDelay(DelayModel::AlphaPower, d, 1.0, 1.8, 1.0, 25), 1.980125, 1e-5);
+  // exp(-0.05 (0.25 - 0.30) / (2 * 1.5 * 0.0256926)) = 1.032967
+  EXPECT_NEAR(*predictDelay(DelayModel::SubthresholdThesis, d, 0.25, 0.30, 1.0, 25), 1.032967, 1e-5);
+  // (0.25/0.30) exp(-(1 + 0.05)(0.25 - 0.30) / (1.4 * 0.0256926)) = 3.586741
+  EXPECT_NEAR(*predictDelay(DelayModel::Subthreshold, d, 0.25, 0.30, 1.0, 25), 3.586741, 1e-5);
+  // Above-threshold laws have no value at or below their Vth.
+  EXPECT_FALSE(predictDelay(DelayModel::Shockley, d, 0.5, 1.8, 1.0, 25));
+  EXPECT_FALSE(predictDelay(DelayModel::AlphaPower, d, 0.3, 1.8, 1.0, 25));
+  // Calibration: at the reference VDD every model returns the measured delay.
+  for (auto m : allDelayModels()) EXPECT_NEAR(*predictDelay(m, d, 1.8, 1.8, 2e-11, 25), 2e-11, 1e-20);
+}
+
+TEST(DelayModels, ThesisPvtRatiosAndPerturbedPredictions) {
+  // (0.30/0.35) exp((0.30 - 0.35)/(1.5 VT)) and exp(0.03/(1.5 VT)), VT at 25 C = 0.0256926 V
+  EXPECT_NEAR(thesisVddRatio(0.30, 0.35, 1.5, 25), 0.2342088, 1e-6);
+  EXPECT_NEAR(thesisVthRatio(0.03, 1.5, 25), 2.178061, 1e-5);
+  // (298.15/398.15)^0.15 exp((0.7 + 0.25 - 0.3)(298.15 - 398.15) q/(1.5 k 298.15 398.15))
+  EXPECT_NEAR(thesisTempRatio(25, 125, 0.7, 0.3, 1.5), 0.0138496, 1e-6);
+  // A Vth shift seen by the subthreshold model at one VDD: exp(dVth/(n VT)).
+  EdgeDevice nom;
+  nom.sub = SubthresholdParams{1e-3, 0.7, 1.4, 0.05, 4, 25};
+  EdgeDevice up = nom;
+  up.sub.vth += 0.03;
+  EXPECT_NEAR(*predictPerturbed(DelayModel::Subthreshold, nom, up, 0.3, 0.3, 25, 25, 1.0),
+              std::exp(0.03 / (1.4 * 0.0256926)), 1e-4);
+}
+
+TEST(ErrorTables, RegionsAndSummaryStatistics) {
+  EXPECT_EQ(vddRegion(0.30, 0.74), "sub");
+  EXPECT_EQ(vddRegion(0.74, 0.74), "near");
+  EXPECT_EQ(vddRegion(0.93, 0.74), "near");
+  EXPECT_EQ(vddRegion(0.95, 0.74), "super");
+  std::vector<ErrorPoint> pts;
+  for (double pred : {1.1, 0.8, 1.5}) {
+    ErrorPoint p;
+    p.model = "shockley";
+    p.edge = "fall";
+    p.region = "sub";
+    p.measured = 1.0;
+    p.predicted = pred;
+    pts.push_back(p);
+  }
+  ErrorPoint undefinedPoint = pts[0];
+  undefinedPoint.predicted.reset();
+  pts.push_back(undefinedPoint);
+  auto s = findSummary(summarise(pts), "shockley", "fall", "sub");
+  ASSERT_TRUE(s);
+  EXPECT_EQ(s->count, 3);
+  EXPECT_EQ(s->undefined, 1);
+  EXPECT_NEAR(s->median, 0.2, 1e-12);
+  EXPECT_NEAR(s->mean, (0.1 + 0.2 + 0.5) / 3, 1e-12);
+  EXPECT_NEAR(s->worst, 0.5, 1e-12);
+  auto h = histogramCsv(pts, "shockley");
+  EXPECT_NE(h.find("shockley,fall,sub,0.1,0.2,1"), std::string::npos) << h;
+  EXPECT_NE(h.find("shockley,fall,sub,0.5,0.6,1"), std::string::npos) << h;
+  EXPECT_NE(h.find("shockley,fall,sub,-0.2,-0.1,1"), std::string::npos) << h;
+}
+
+TEST(ChainDeck, StagesFollowTheSubcktPortsAndSideInputs) {
+  auto netlist = CellNetlist::readFile(test::kit().cellNetlist());
+  auto specs = chainSpecs("sky130_fd_sc_hd__nand3_2", netlist, "tt", 25, {1.8});
+  ASSERT_FALSE(specs.empty());
+  auto stages = chainStages(netlist.cell("sky130_fd_sc_hd__nand3_2"), specs[0].arc);
+  // nand3_2: A B C VGND VNB VPB VPWR Y; the arc from A needs B = C = 1.
+  EXPECT_NE(stages.find("X3 n2 vdd vdd 0 0 vdd vdd n3 sky130_fd_sc_hd__nand3_2"), std::string::npos) << stages;
+}
+
+TEST(ChainDeck, Inv1MeasuresBothEdgesAtSuperAndSubthresholdVdd) {
+  const auto& c = inv1Chain();
+  ASSERT_EQ(c.points.size(), 5u);
+  for (auto& p : c.points) {
+    ASSERT_TRUE(p.ok) << p.vdd << ": " << p.reason;
+    EXPECT_GT(p.tphl, 0);
+    EXPECT_GT(p.tplh, 0);
+    EXPECT_GT(p.stopTime, 4 * std::max(p.tphl, p.tplh)) << "the stop time leaves the output room to settle";
+  }
+  // 1.8 V: tens of ps; 0.30 V: microseconds (fanout-of-one stage in a chain).
+  EXPECT_LT(c.points[0].tphl, 200e-12);
+  EXPECT_LT(c.points[0].tplh, 200e-12);
+  EXPECT_GT(c.points[3].tphl, 1e-6);
+  EXPECT_GT(c.points[3].tplh, 1e-6);
+  // Delay grows as VDD falls through subthreshold.
+  for (size_t i = 1; i + 1 < c.points.size(); ++i) {
+    EXPECT_LT(c.points[i].tphl, c.points[i + 1].tphl);
+    EXPECT_LT(c.points[i].tplh, c.points[i + 1].tplh);
+  }
+}
+
+TEST(ChainDeck, CelsiusThermalVoltagePushesSubthresholdErrorOutOfItsBand) {
+  const auto& c = inv1Chain();
+  auto good = summarise(chainErrors(c, nfet(), pfetHvt(), ThermalVoltageMode::Kelvin));
+  auto bad = summarise(chainErrors(c, nfet(), pfetHvt(), ThermalVoltageMode::FaultCelsius));
+  for (const char* edge : {"fall", "rise"}) {
+    auto g = findSummary(good, "subthreshold", edge, "sub");
+    auto b = findSummary(bad, "subthreshold", edge, "sub");
+    ASSERT_TRUE(g && b);
+    ASSERT_EQ(g->count, 4);  // 0.40 .. 0.25 V, all below both devices' Vth
+    // The band the model reports with the right VT is its worst error on this chain; VT from
+    // degrees Celsius is 12x too small and must throw predictions far outside it.
+    EXPECT_GT(b->worst, 10 * g->worst) << edge << ": the Celsius fault must leave the band";
+    EXPECT_GT(b->mean, g->worst) << edge;
+  }
+}

@@ -65,7 +65,7 @@ cache/            measured values per deck, keyed by deck text + model-file hash
 work/flagged/     deck and log of every deck that still failed after the retries (text, no waveforms)
 ```
 
-Plots: `python3 scripts/plot_hist.py OUT/errors` and `python3 scripts/plot_mc.py OUT/mc` (matplotlib).
+Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
 
 ## Scripts a library engineer can run by hand
 
