@@ -16,6 +16,7 @@
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/Summary.h"
 
 namespace wudel {
 
@@ -63,6 +64,26 @@ double referenceTemp(const std::vector<double>& temps) {
   for (double t : temps)
     if (std::fabs(t - 25) < 1e-9) return t;
   return temps.front();
+}
+
+// Proof 5's Celsius fault: the subthreshold model evaluated with VT from degrees Celsius must leave
+// the error band it reports with VT from kelvin (its worst |error| in the sub region), per edge.
+void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good, const std::vector<ErrorPoint>& bad,
+                      std::vector<SummaryRow>& rows) {
+  auto g = summarise(good), b = summarise(bad);
+  for (const char* edge : {"fall", "rise"}) {
+    auto gs = findSummary(g, "subthreshold", edge, "sub");
+    auto bs = findSummary(b, "subthreshold", edge, "sub");
+    std::string name = "fault_celsius_vt_" + o.spec.name + "_" + o.spec.process + "_" + tempName(o.spec.tempC) + "_" + edge;
+    // With one sub-region point the calibration point is the only one: no band to leave.
+    if (!gs || !bs || gs->count < 2) {
+      rows.push_back({name + "_needs_two_subthreshold_vdds", gs ? static_cast<double>(gs->count) : 0, 2, false});
+      continue;
+    }
+    std::printf("fault VT from Celsius, %s %s: subthreshold worst |error| %.3g (band with kelvin: %.3g)\n",
+                o.spec.name.c_str(), edge, bs->worst, gs->worst);
+    rows.push_back({name + "_caught_worst_error", bs->worst, gs->worst, bs->worst > gs->worst});
+  }
 }
 
 int runCompare(RunContext& ctx) {
@@ -139,6 +160,7 @@ int runCompare(RunContext& ctx) {
   chainsCsv << "chain,cell,arc,sense,corner,perturbation,vdd,tphl_s,tplh_s,stop_time_s,reason\n";
   int failures = 0;
   std::string firstFailure;
+  std::vector<SummaryRow> faultRows;
   for (size_t i = 0; i < outcomes.size(); ++i) {
     auto& o = outcomes[i];
     for (auto& p : o.points) {
@@ -155,6 +177,8 @@ int runCompare(RunContext& ctx) {
       if (plan[i].nominal < 0) {
         auto e = chainErrors(o, fall, rise);
         points.insert(points.end(), e.begin(), e.end());
+        if (o.spec.arc.cell == inverterChainCells().front())
+          celsiusFaultRows(o, e, chainErrors(o, fall, rise, ThermalVoltageMode::FaultCelsius), faultRows);
         continue;
       }
       const auto& nomSpec = plan[plan[i].nominal].spec;
@@ -192,6 +216,7 @@ int runCompare(RunContext& ctx) {
   for (DelayModel m : allDelayModels())
     writeFileAtomic(dir + "/hist_" + delayModelName(m) + ".csv", histogramCsv(points, delayModelName(m)));
   writeFileAtomic(dir + "/thesis.md", kThesisNote);
+  if (!faultRows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", faultRows);
   if (failures) {
     std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
     return 1;

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <regex>
+#include <sstream>
 
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/kit/CellNetlist.h"
@@ -73,8 +74,13 @@ SummaryRow lengthFault(RunContext& ctx, const Corner& low) {
   if (b == std::string::npos || e == std::string::npos) throw Error("planted length fault: no a21oi_2 subckt");
   std::string sub = text.substr(b, e - b);
   // The A1 nfets are the series devices of the pull-down stacks A1-A2.
-  static const std::regex fet(R"((X\d+ \S+ A1 \S+ VNB sky130_fd_pr__nfet_01v8 w=\S+ l=)150000u)");
-  std::string faulty = std::regex_replace(sub, fet, "$1300000u");
+  static const std::regex fet(R"(^X\d+ \S+ A1 \S+ VNB sky130_fd_pr__nfet_01v8 w=\S+ l=150000u\s*$)");
+  std::string faulty;
+  std::istringstream lines(sub);
+  for (std::string line; std::getline(lines, line);) {
+    if (std::regex_match(line, fet)) line.replace(line.rfind("l=150000u"), 9, "l=300000u");
+    faulty += line + "\n";
+  }
   if (faulty == sub) throw Error("planted length fault: no A1 nfet found in a21oi_2");
   std::string path = ctx.outDir + "/work/faults/a21oi_2_a1_double_l.spice";
   makeDirs(ctx.outDir + "/work/faults");
