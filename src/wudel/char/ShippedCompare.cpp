@@ -61,6 +61,7 @@ std::vector<ShippedTable> readShippedTables(const std::string& libertyPath, cons
         t.relatedPin = timing->value("related_pin");
         t.pin = pin->args.empty() ? "" : pin->args[0];
         t.when = timing->value("when");
+        t.timingSense = timing->value("timing_sense");
         t.table = name;
         auto* i1 = g->find("index_1");
         auto* i2 = g->find("index_2");
@@ -89,6 +90,7 @@ const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const
   const ShippedTable* noWhen = nullptr;
   for (auto& s : shipped) {
     if (s.relatedPin != arc.arc.relatedPin || s.pin != arc.arc.pin || s.table != table) continue;
+    if (!s.timingSense.empty() && !arc.arc.timingSense.empty() && s.timingSense != arc.arc.timingSense) continue;
     if (normWhen(s.when) == normWhen(arc.arc.when)) return &s;
     if (s.when.empty() && !noWhen) noWhen = &s;
   }

@@ -10,6 +10,7 @@ namespace wudel {
 // One NLDM table of a cell as the kit ships it.
 struct ShippedTable {
   std::string relatedPin, pin, when, table;  // table: cell_rise, cell_fall, rise_transition, fall_transition
+  std::string timingSense;  // the kit writes xor2's A->X twice: positive_unate and negative_unate
   std::vector<double> index1, index2;
   std::vector<std::vector<double>> values;
 };
@@ -21,8 +22,9 @@ std::vector<ShippedTable> readShippedTables(const std::string& libertyPath, cons
 // The cell's area attribute in a shipped Liberty file (a layout fact the writer copies).
 double shippedCellArea(const std::string& libertyPath, const std::string& cell);
 
-// The shipped table an arc is compared with: same related pin, output and table, and the same
-// `when` when one exists, else the one without `when`. Null when the kit has none.
+// The shipped table an arc is compared with: same related pin, output, table and timing sense (when
+// both carry one), and the same `when` when one exists, else the one without `when`. Null when the
+// kit has none.
 const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const ArcTables& arc,
                                  const std::string& table);
 

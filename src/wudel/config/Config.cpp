@@ -141,7 +141,22 @@ Config parseConfig(const std::string& text, const std::string& src) {
       reject(src, "index_scaling.reference_vdd", fmt(c.indexScaling.referenceVdd), "must be in (0, 1.95] V");
   }
 
-  if (auto mc = root["monte_carlo"]) {
+  YAML::Node mcNode = root["monte_carlo"];
+  if (auto mc = mcNode) {
+    if (!mc.IsMap()) reject(src, "monte_carlo", show(mc), "needs a mapping (samples, seed, cells, vdd)");
+    static const std::set<std::string> mcKnown = {"samples", "seed", "cells", "vdd"};
+    for (auto&& kv : mc) {
+      auto k = kv.first.as<std::string>();
+      if (!mcKnown.count(k)) reject(src, "monte_carlo." + k, show(kv.second), "unknown key");
+    }
+    if (mc["vdd"]) {
+      c.mc.vdd = numberList(src, "monte_carlo.vdd", mc["vdd"]);
+      for (double v : c.mc.vdd) {
+        bool found = false;
+        for (double g : c.vdd) found |= std::fabs(g - v) < 1e-9;
+        if (!found) reject(src, "monte_carlo.vdd", fmt(v), "not one of the configured vdd");
+      }
+    }
     if (mc["samples"]) {
       double s = number(src, "monte_carlo.samples", mc["samples"]);
       if (s < 2 || s != std::floor(s)) reject(src, "monte_carlo.samples", fmt(s), "must be an integer >= 2");
@@ -170,6 +185,17 @@ Config parseConfig(const std::string& text, const std::string& src) {
     std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
     if (!netlist.has(full)) reject(src, "cells", name, "unknown cell (not in the kit's sky130_fd_sc_hd netlist)");
     c.cells.push_back(full);
+  }
+  if (mcNode && mcNode["cells"]) {
+    auto mcCells = mcNode["cells"];
+    if (!mcCells.IsSequence() || mcCells.size() == 0) reject(src, "monte_carlo.cells", show(mcCells), "needs a non-empty list");
+    for (auto&& n : mcCells) {
+      auto name = n.as<std::string>();
+      std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
+      if (std::find(c.cells.begin(), c.cells.end(), full) == c.cells.end())
+        reject(src, "monte_carlo.cells", name, "not one of the configured cells");
+      c.mc.cells.push_back(full);
+    }
   }
   return c;
 }

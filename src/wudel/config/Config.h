@@ -18,6 +18,10 @@ struct IndexScaling {
 struct MonteCarlo {
   int samples = 100;
   long seed = 1;
+  // Which cells and VDDs get Monte Carlo (full names; each one of the configured cells / VDDs).
+  // Empty: McPlan's automatic choice (see src/wudel/mc/McPlan.h).
+  std::vector<std::string> cells;
+  std::vector<double> vdd;
 };
 
 struct Config {

@@ -43,9 +43,11 @@ public:
 
   std::unique_ptr<LibertyGroup> parse() {
     skipSpace();
+    size_t begin = p_;
     std::string type = ident();
     auto g = std::make_unique<LibertyGroup>();
     g->type = type;
+    g->beginOffset = begin;
     skipSpace();
     expect('(');
     g->args = argList();
@@ -142,7 +144,8 @@ private:
     while (true) {
       skipSpace();
       if (p_ >= s_.size()) fail("unexpected end of file in group " + g.type);
-      if (s_[p_] == '}') { ++p_; return; }
+      if (s_[p_] == '}') { g.endOffset = p_; ++p_; return; }
+      size_t begin = p_;
       std::string name = ident();
       skipSpace();
       if (p_ < s_.size() && s_[p_] == ':') {
@@ -165,6 +168,7 @@ private:
           auto child = std::make_unique<LibertyGroup>();
           child->type = name;
           child->args = std::move(args);
+          child->beginOffset = begin;
           body(*child, false);
           g.order.push_back(~static_cast<long>(g.groups.size()));
           g.groups.push_back(std::move(child));

@@ -24,6 +24,9 @@ struct LibertyGroup {
   std::vector<std::unique_ptr<LibertyGroup>> groups;
   // Order of statements and groups as they appeared: index into statements (>=0) or ~index into groups.
   std::vector<long> order;
+  // Byte offsets in the parsed text: the group's type name and its closing '}' (for patching a
+  // written file in place, e.g. adding LVF groups to a timing group).
+  size_t beginOffset = 0, endOffset = 0;
 
   const LibertyStatement* find(const std::string& name) const;
   std::string value(const std::string& name, const std::string& fallback = "") const;

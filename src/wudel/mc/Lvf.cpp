@@ -2,6 +2,8 @@
 
 #include <cstdio>
 
+#include "wudel/liberty/LibertyText.h"
+
 namespace wudel {
 
 namespace {
@@ -75,7 +77,13 @@ std::string lvfLibertyGroups(const ArcLvf& lvf, const std::string& templateName,
   std::string out;
   for (auto& [key, t] : lvf.tables) {
     if (!t.complete()) {
-      out += indent + "/* " + key + " left out: a point has no measured value */\n";
+      std::string why = "a point has no measured value";
+      for (size_t i = 0; i < t.values.size(); ++i)
+        for (size_t j = 0; j < t.values[i].size(); ++j)
+          if (!t.values[i][j].value && why.find(':') == std::string::npos)
+            why = "slew " + fmt(t.index1[i]) + " load " + fmt(t.index2[j]) + ": " +
+                  (t.values[i][j].flag.empty() ? "no value" : t.values[i][j].flag);
+      out += indent + "/* " + libCommentSafe(key + " left out: " + why) + " */\n";
       continue;
     }
     auto slash = key.find('/');

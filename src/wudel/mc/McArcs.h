@@ -6,10 +6,9 @@
 
 namespace wudel {
 
-// One arc per (input, output) pair: the first side-input state (in truth-table row order) under
-// which the output follows the input, from the switch-level truth table of the netlist. A stand-in
-// for the full (arc, when) enumeration of src/wudel/logic when the MC runs on its own; callers that
-// have those arcs pass them instead.
-std::vector<Arc> sensitisingArcs(const Subckt& cell);
+// The arcs `wudel char` writes (logic part, shipped-library convention) with their sensitising
+// side inputs, so that each LVF table belongs to exactly one timing group of the NLDM library:
+// same related_pin, pin, timing_sense and when.
+std::vector<Arc> mcArcs(const Subckt& cell);
 
 }  // namespace wudel

@@ -5,6 +5,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "wudel/char/IndexGrid.h"
 #include "wudel/cli/Command.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
@@ -12,8 +13,10 @@
 #include "wudel/mc/McArcs.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/mc/Lvf.h"
+#include "wudel/mc/LvfLiberty.h"
 #include "wudel/mc/McReport.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
 namespace wudel {
@@ -28,32 +31,66 @@ int runMc(RunContext& ctx) {
   std::string dir = ctx.outDir + "/mc";
   makeDirs(dir + "/samples");
   makeDirs(dir + "/lvf");
+  // The corner's own NLDM grid (from char's cached fo4 deck), so LVF points are NLDM points.
+  auto grids = cornerGrids(*ctx.engine, *ctx.kit, cfg);
   std::vector<McCsvBlock> blocks;
-  for (auto& corner : plan.corners)
+  std::vector<std::string> notes;
+  double cpu = 0;
+  int failed = 0;
+  for (auto& corner : plan.corners) {
+    const CornerGrid& nldm = grids.at(corner.name());
+    if (!nldm.flag.empty()) {
+      notes.push_back(corner.name() + ": no index grid (" + nldm.flag + "), no Monte Carlo");
+      continue;
+    }
+    McGrid grid = mcGrid(nldm);
     for (auto& cellName : plan.cells) {
       const Subckt& cell = netlist.cell(cellName);
-      auto arcs = sensitisingArcs(cell);
-      McGrid grid = mcGrid(cfg, corner, plan);
-      auto run = runMcCell(*ctx.engine, *ctx.kit, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed);
+      auto arcs = mcArcs(cell);
+      McCellRun run;
+      try {
+        run = runMcCell(*ctx.engine, *ctx.kit, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed);
+      } catch (const Error& e) {
+        // One cell's failed nominal must not cost the others their Monte Carlo; exit status says it.
+        notes.push_back(cellName + " " + corner.name() + ": no Monte Carlo: " + e.what());
+        ++failed;
+        continue;
+      }
       auto stats = analyse(run, header.timeScale);
       blocks.push_back({run, stats});
+      cpu += run.ngspiceCpuSeconds;
       writeFileAtomic(dir + "/samples/" + corner.name() + "__" + cellName + ".csv", samplesCsv(run, header.timeScale));
       std::string lib;
       for (auto& a : stats.lvf)
-        lib += "/* " + a.arc.relatedPin + " -> " + a.arc.pin + " */\n" + lvfLibertyGroups(a, "lvf_template", "  ");
+        lib += "/* " + a.arc.relatedPin + " -> " + a.arc.pin + " " + a.arc.timingSense + " */\n" +
+               lvfLibertyGroups(a, lvfTemplateName(grid.slews.size(), grid.loads.size()), "  ");
       writeFileAtomic(dir + "/lvf/" + corner.name() + "__" + cellName + ".lvf", lib);
+      std::string libDir = ctx.outDir + "/lib/" + corner.name();
+      attachLvfToFile(libDir + "/" + cellName + ".lib", cellName, stats.lvf, &notes);
+      attachLvfToFile(libDir + ".lib", cellName, stats.lvf, &notes);
       std::printf("mc %s %s: %d samples, %.0f ngspice cpu s\n", cellName.c_str(), corner.name().c_str(),
                   cfg.mc.samples, run.ngspiceCpuSeconds);
     }
+  }
+  std::string noteText;
+  for (auto& n : notes) {
+    std::fprintf(stderr, "mc: %s\n", n.c_str());
+    noteText += n + "\n";
+  }
+  writeFileAtomic(dir + "/lvf_notes.txt", noteText.empty() ? "every LVF arc went into its timing group\n" : noteText);
+  std::printf("mc: %.0f ngspice cpu s in all (%.0f s on 2 workers)\n", cpu, cpu / 2);
   writeFileAtomic(dir + "/quantiles.csv", quantilesCsv(blocks));
   std::printf("wrote %s/quantiles.csv\n", dir.c_str());
-  return 0;
+  if (failed) std::fprintf(stderr, "mc: %d cell/corner run(s) failed, see %s/lvf_notes.txt\n", failed, dir.c_str());
+  return failed ? 1 : 0;
 }
 
 const CommandRegistrar reg({"mc", "local-mismatch Monte Carlo: delay quantiles, skew and LVF tables",
                             "Writes mc/quantiles.csv (per cell, arc, edge, VDD, grid point: quantiles, mean, sigma,\n"
                             "skewness, samples, 95 % intervals), mc/samples/<corner>__<cell>.csv (every sample) and\n"
-                            "mc/lvf/<corner>__<cell>.lvf (the LVF groups of each arc as Liberty text).",
+                            "mc/lvf/<corner>__<cell>.lvf (the LVF groups of each arc as Liberty text), and adds those groups\n"
+                            "to the timing groups of lib/<corner>/<cell>.lib and lib/<corner>.lib written by `wudel char`\n"
+                            "(run it first); mc/lvf_notes.txt lists arcs that had no timing group to go into.",
                             runMc, 50});
 
 }  // namespace

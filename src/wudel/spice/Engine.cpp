@@ -48,12 +48,21 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   std::string dir = workDir_ + "/" + key.substr(0, 16) + "-" + std::to_string(attempt) + "-" +
                     std::to_string(::getpid()) + "-" +
                     std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()) % 100000);
-  makeDirs(dir);
-  writeFileAtomic(dir + "/.spiceinit", spinitText_);
-  writeFileAtomic(dir + "/deck.sp", text);
-  ProcessOutcome po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
+  ProcessOutcome po;
+  try {
+    makeDirs(dir);
+    writeFileAtomic(dir + "/.spiceinit", spinitText_);
+    writeFileAtomic(dir + "/deck.sp", text);
+    po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
+  } catch (const Error&) {
+    // A full disk or a missing ngspice must not leave half a work folder behind.
+    std::error_code ec;
+    fs::remove_all(dir, ec);
+    throw;
+  }
   ++result.ngspiceCalls;
   ++stats_.ngspiceCalls;
+  stats_.pointsSimulated += job.points;
   result.cpuSeconds += po.cpuSeconds;
   result.wallSeconds += po.wallSeconds;
   stats_.cpuMillis += static_cast<long>(po.cpuSeconds * 1000);

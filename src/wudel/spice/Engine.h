@@ -37,6 +37,7 @@ struct DeckResult {
 struct EngineStats {
   std::atomic<long> ngspiceCalls{0}, cacheHits{0}, decks{0}, flaggedPoints{0};
   std::atomic<long> cpuMillis{0};
+  std::atomic<long> pointsSimulated{0};   // points of every ngspice call, retries included
 };
 
 // The deck runner: cache lookup, ngspice with retries, per-point flags, cache store.

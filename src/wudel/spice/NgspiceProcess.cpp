@@ -2,6 +2,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -51,10 +52,15 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
   if (gCancel) { out.cancelled = true; return out; }
   std::string logPath = workDir + "/ngspice.log";
   auto t0 = std::chrono::steady_clock::now();
+  pid_t parent = ::getpid();
   pid_t pid = ::fork();
   if (pid < 0) throw Error(std::string("cannot fork ngspice: ") + std::strerror(errno));
   if (pid == 0) {
     ::setpgid(0, 0);
+    // ngspice sits in its own process group, so a SIGKILLed WUDEL would leave it running for
+    // minutes; it dies with the thread that started it instead.
+    ::prctl(PR_SET_PDEATHSIG, SIGKILL);
+    if (::getppid() != parent) _exit(126);
     if (::chdir(workDir.c_str()) != 0) _exit(126);
     int fd = ::open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
     if (fd < 0) _exit(126);

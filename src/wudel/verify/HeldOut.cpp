@@ -34,9 +34,14 @@ std::vector<double> offGrid(const std::vector<double>& grid, int n, std::mt19937
   return out;
 }
 
+bool sameTimingGroup(const Arc& x, const Arc& y) {
+  return x.cell == y.cell && x.relatedPin == y.relatedPin && x.pin == y.pin && x.when == y.when &&
+         x.timingSense == y.timingSense;
+}
+
 const ArcTables* sameArc(const std::vector<ArcTables>& list, const Arc& a) {
   for (auto& t : list)
-    if (t.arc.relatedPin == a.relatedPin && t.arc.pin == a.pin && t.arc.when == a.when) return &t;
+    if (sameTimingGroup(t.arc, a)) return &t;
   return nullptr;
 }
 
@@ -50,9 +55,10 @@ std::vector<ArcTables> libraryTables(const std::string& libPath, const std::stri
     a.relatedPin = s.relatedPin;
     a.pin = s.pin;
     a.when = s.when;
+    a.timingSense = s.timingSense;
     ArcTables* at = nullptr;
     for (auto& o : out)
-      if (o.arc.relatedPin == a.relatedPin && o.arc.pin == a.pin && o.arc.when == a.when) at = &o;
+      if (sameTimingGroup(o.arc, a)) at = &o;
     if (!at) {
       out.push_back(ArcTables{});
       at = &out.back();

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <regex>
 #include <sstream>
 
@@ -82,7 +83,8 @@ SummaryRow lengthFault(RunContext& ctx, const Corner& low) {
     faulty += line + "\n";
   }
   if (faulty == sub) throw Error("planted length fault: no A1 nfet found in a21oi_2");
-  std::string path = ctx.outDir + "/work/faults/a21oi_2_a1_double_l.spice";
+  // Absolute: decks resolve relative includes against their own work folder.
+  std::string path = std::filesystem::absolute(ctx.outDir + "/work/faults/a21oi_2_a1_double_l.spice").string();
   makeDirs(ctx.outDir + "/work/faults");
   writeFileAtomic(path, text.substr(0, b) + faulty + text.substr(e));
   Kit faultyKit = ctx.kit->withCellNetlist(path);
