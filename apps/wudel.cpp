@@ -98,19 +98,30 @@ int main(int argc, char** argv) {
       std::signal(SIGINT, onInterrupt);
       std::signal(SIGTERM, onInterrupt);
     }
-    if (cmd) return cmd->run(ctx);
+    auto t0 = std::chrono::steady_clock::now();
+    // What the run cost, for bench/run.sh and for seeing that a rerun resumed from the cache.
+    auto printStats = [&](const char* name) {
+      if (!ctx.engine) return;
+      const EngineStats& s = ctx.engine->stats();
+      std::fprintf(stderr, "wudel %s: %.0f s, %ld ngspice calls, %ld cache hits, %ld points simulated, %.1f s ngspice CPU\n",
+                   name,
+                   std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(),
+                   s.ngspiceCalls.load(), s.cacheHits.load(), s.pointsSimulated.load(), s.cpuMillis.load() / 1000.0);
+    };
+    if (cmd) {
+      int rc = cmd->run(ctx);
+      printStats(sub.c_str());
+      return rc;
+    }
     // A failing check (non-zero return) does not stop the job: the report after it lists it.
     int firstFailure = 0;
-    auto t0 = std::chrono::steady_clock::now();
     for (auto& c : commands()) {
       if (c.name == "check") continue;
       std::fprintf(stderr, "wudel all: %s\n", c.name.c_str());
       int rc = c.run(ctx);
       if (rc != 0 && firstFailure == 0) firstFailure = rc;
     }
-    std::fprintf(stderr, "wudel all: %.0f s, %ld ngspice calls, %ld cache hits\n",
-                 std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count(),
-                 ctx.engine->stats().ngspiceCalls.load(), ctx.engine->stats().cacheHits.load());
+    printStats("all");
     return firstFailure;
   } catch (const Error& e) {
     std::fprintf(stderr, "wudel %s: %s\n", sub.c_str(), e.what());

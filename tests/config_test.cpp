@@ -21,6 +21,15 @@ TEST(Config, GoodFileLoadsWithFullCellNamesAndCorners) {
   EXPECT_EQ(corners.back().name(), "ss_025C_0v40");
 }
 
+TEST(Config, MonteCarloSubsetOfCellsAndVdd) {
+  Config c = loadConfig(casePath("configs/good_mc_subset.yaml"));
+  EXPECT_EQ(c.mc.cells, std::vector<std::string>{"sky130_fd_sc_hd__nand3_2"});
+  ASSERT_EQ(c.mc.vdd.size(), 1u);
+  EXPECT_DOUBLE_EQ(c.mc.vdd[0], 0.4);
+  Config d = loadConfig(casePath("configs/good.yaml"));
+  EXPECT_TRUE(d.mc.cells.empty() && d.mc.vdd.empty()) << "absent keys leave the automatic plan";
+}
+
 TEST(Config, DefaultConfigurationIsValid) {
   Config c = loadConfig(std::string(WUDEL_SOURCE_DIR) + "/configs/first_set.yaml");
   EXPECT_EQ(c.cells.size(), 11u);  // the ten of the mission + nand2_1 for mapping
@@ -66,6 +75,9 @@ INSTANTIATE_TEST_SUITE_P(
                       BadCase{"bad_kit.yaml", "pdk_root", "/nonexistent/pdk"},
                       BadCase{"bad_unknown_key.yaml", "vdd_grid", "unknown key"},
                       BadCase{"bad_yaml.yaml", "malformed YAML", "line"},
+                      BadCase{"bad_mc_cell.yaml", "monte_carlo.cells", "a21oi_2"},
+                      BadCase{"bad_mc_vdd.yaml", "monte_carlo.vdd", "0.55"},
+                      BadCase{"bad_mc_key.yaml", "monte_carlo.voltages", "unknown key"},
                       BadCase{"does_not_exist.yaml", "does_not_exist.yaml", "cannot read"}),
     [](const ::testing::TestParamInfo<BadCase>& i) {
       std::string n = i.param.file;

@@ -12,6 +12,13 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/mc/Lvf.h"
 #include "wudel/mc/McArcs.h"
+#include "wudel/mc/LvfLiberty.h"
+#include "wudel/mc/McPlan.h"
+#include "wudel/char/CellArcs.h"
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/liberty/LibertyWriter.h"
+#include "wudel/verify/ToolChecks.h"
+#include <cstring>
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/util/Files.h"
 #include "wudel/mc/McRun.h"
@@ -100,11 +107,38 @@ TEST(McStatistics, NormalQuantileAndOrderStatisticIntervals) {
 }
 
 TEST(McArcs, Nand3HasThreeNegativeUnateArcsWithOtherInputsHigh) {
-  auto arcs = sensitisingArcs(netlist().cell("sky130_fd_sc_hd__nand3_2"));
+  auto arcs = mcArcs(netlist().cell("sky130_fd_sc_hd__nand3_2"));
   ASSERT_EQ(arcs.size(), 3u);
   for (auto& a : arcs) {
     EXPECT_EQ(a.timingSense, "negative_unate");
     for (auto& [pin, level] : a.sideInputs) EXPECT_TRUE(level) << pin;
+  }
+}
+
+// xor2's binate pins get the shipped library's two groups, told apart by timing_sense, each with
+// a side state that makes the output follow (positive) or oppose (negative) the switching input.
+TEST(McArcs, Xor2HasOnePositiveAndOneNegativeArcPerInput) {
+  auto arcs = mcArcs(netlist().cell("sky130_fd_sc_hd__xor2_1"));
+  ASSERT_EQ(arcs.size(), 4u);
+  for (const char* pin : {"A", "B"}) {
+    int pos = 0, neg = 0;
+    for (auto& a : arcs)
+      if (a.relatedPin == pin) {
+        EXPECT_TRUE(a.when.empty());
+        ASSERT_EQ(a.sideInputs.size(), 1u);
+        bool other = a.sideInputs.begin()->second;
+        if (a.timingSense == "positive_unate") {
+          ++pos;
+          EXPECT_FALSE(other) << "X = A ^ B follows A when B = 0";
+          EXPECT_TRUE(a.outputRisesWithInput);
+        } else if (a.timingSense == "negative_unate") {
+          ++neg;
+          EXPECT_TRUE(other);
+          EXPECT_FALSE(a.outputRisesWithInput);
+        }
+      }
+    EXPECT_EQ(pos, 1) << pin;
+    EXPECT_EQ(neg, 1) << pin;
   }
 }
 
@@ -117,7 +151,7 @@ TEST(McDeck, OneDeckPerSampleAndSeedReproducesSample) {
   std::string dir = tempDir("seed");
   McGrid grid{{0.5, 100}, {0.005}};
   Corner corner{"tt", 25.0, 0.6};
-  auto arcs = sensitisingArcs(cell);
+  auto arcs = mcArcs(cell);
   Engine engine(kit, dir + "/cache", dir + "/work", 2);
   auto run = runMcCell(engine, kit, h, cell, corner, arcs, grid, 2, 41);
   ASSERT_EQ(run.samples.size(), 2u);
@@ -187,4 +221,97 @@ TEST(McLvf, RoundTripThroughOpenStaSkewNormal) {
   char skew[32];
   std::snprintf(skew, sizeof skew, "%.4f", s.m.skewness);
   EXPECT_NE(out.find(std::string(skew) + "             skewness"), std::string::npos) << skew << "\n" << out;
+}
+
+// LVF groups go into the timing group char wrote for the same arc (xor2_1: two groups per input,
+// told apart by timing_sense), a flagged point gives a comment and no number, a second run
+// replaces rather than duplicates, and OpenSTA reads the per-cell and merged files with no warning.
+// The NLDM and LVF numbers are TEST FIXTURES (made up, distinct per arc), not measurements.
+TEST(McLvf, GroupsGoIntoTheMatchingTimingGroupAndOpenStaReadsThem) {
+  const std::string cellName = "sky130_fd_sc_hd__xor2_1";
+  const auto& cell = netlist().cell(cellName);
+  CellArcs ca = cellArcs(cell);
+  Corner corner{"tt", 25.0, 0.35};
+  CornerGrid nldm{{0.1, 0.2, 0.4, 0.8, 1.6, 3.2, 6.4}, {0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032}, 1, ""};
+  McGrid grid = mcGrid(nldm);
+  ASSERT_EQ(grid.slews, (std::vector<double>{0.1, 0.8, 6.4}));
+  ASSERT_EQ(grid.loads, (std::vector<double>{0.0005, 0.004, 0.032}));
+
+  CellData d;
+  d.cell = cellName;
+  d.corner = corner;
+  d.functions = ca.functions;
+  d.area = 8.76;
+  for (const char* p : {"A", "B"}) d.pinCaps.push_back({p, 0.002, 0.002, ""});
+  std::vector<ArcLvf> lvf;
+  for (size_t k = 0; k < ca.arcs.size(); ++k) {
+    ArcTables at;
+    at.arc = ca.arcs[k];
+    for (const char* q : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+      NldmTable t;
+      t.index1 = nldm.slews;
+      t.index2 = nldm.loads;
+      for (double s : nldm.slews) {
+        std::vector<TablePoint> row;
+        for (double l : nldm.loads) row.push_back({1 + 0.1 * s + 100 * l + 0.01 * double(k), ""});
+        t.values.push_back(row);
+      }
+      at.tables[q] = t;
+    }
+    d.arcs.push_back(at);
+    ArcLvf a;
+    a.arc = ca.arcs[k];
+    for (const char* g : {"ocv_sigma_cell_rise/early", "ocv_sigma_cell_rise/late", "ocv_std_dev_cell_fall"}) {
+      NldmTable t;
+      t.index1 = grid.slews;
+      t.index2 = grid.loads;
+      t.values.assign(3, std::vector<TablePoint>(3, TablePoint{0.1 + 0.01 * double(k), ""}));
+      a.tables[g] = t;
+    }
+    if (k == 0) a.tables["ocv_std_dev_cell_fall"].values[1][2] = {std::nullopt, "3 of 100 samples flagged"};
+    lvf.push_back(a);
+  }
+  auto h = header();
+  std::string out = tempDir("attach");
+  writeCornerLibraries(out, h, corner, {d}, nullptr);
+  std::string perCell = out + "/lib/tt_025C_0v35/" + cellName + ".lib", merged = out + "/lib/tt_025C_0v35.lib";
+  std::vector<std::string> notes;
+  for (int run = 0; run < 2; ++run) {
+    ASSERT_TRUE(attachLvfToFile(perCell, cellName, lvf, &notes));
+    ASSERT_TRUE(attachLvfToFile(merged, cellName, lvf, &notes));
+  }
+  EXPECT_TRUE(notes.empty()) << notes.front();
+
+  std::string text = readFile(perCell);
+  auto count = [&](const std::string& what) {
+    size_t n = 0;
+    for (size_t p = text.find(what); p != std::string::npos; p = text.find(what, p + 1)) ++n;
+    return n;
+  };
+  EXPECT_EQ(count("lu_table_template (\"wudel_lvf_3_3\")"), 1u) << "the second run must not add another";
+  EXPECT_EQ(count("ocv_sigma_cell_rise ("), 2 * ca.arcs.size());
+  EXPECT_EQ(count("ocv_std_dev_cell_fall ("), ca.arcs.size() - 1) << "the flagged table is left out";
+  EXPECT_NE(text.find("ocv_std_dev_cell_fall left out: slew 0.8 load 0.032: 3 of 100 samples flagged"), std::string::npos);
+
+  auto lib = parseLibertyFile(perCell);
+  const LibertyGroup* c = lib->child("cell", cellName);
+  ASSERT_NE(c, nullptr);
+  size_t checked = 0;
+  for (auto* t : c->child("pin", "X")->children("timing"))
+    for (size_t k = 0; k < ca.arcs.size(); ++k)
+      if (t->value("related_pin") == ca.arcs[k].relatedPin && t->value("timing_sense") == ca.arcs[k].timingSense) {
+        auto sig = t->children("ocv_sigma_cell_rise");
+        ASSERT_EQ(sig.size(), 2u);
+        EXPECT_EQ(parseLibertyList(sig[0]->find("index_1")->values[0]), grid.slews);
+        char want[16];
+        std::snprintf(want, sizeof want, "%g", 0.1 + 0.01 * double(k));
+        EXPECT_EQ(sig[0]->find("values")->values[0].substr(0, std::strlen(want)), want) << "arc " << k;
+        ++checked;
+      }
+  EXPECT_EQ(checked, ca.arcs.size());
+
+  for (auto& path : {perCell, merged}) {
+    auto r = staReadLiberty(path, out + "/sta" + std::to_string(path.size()));
+    EXPECT_TRUE(r.clean()) << path << "\n" << r.output;
+  }
 }

@@ -151,18 +151,24 @@ int runChar(RunContext& ctx) {
   }
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 
-  size_t violations = 0;
+  // Delays and transitions are counted apart: at subthreshold VDD and the largest slews an output
+  // transition set by the input ramp falls smoothly with load (measured: a21oi_2 B1->Y at 0.35 V,
+  // 681 us slew, 108.9 -> 106.8 us over the whole load row), which the report must show apart
+  // from a delay that does not rise with load.
+  size_t delayViolations = 0, transitionViolations = 0;
   std::string checks;
   for (auto& d : cells)
     for (auto& a : d.arcs)
       for (auto& [name, t] : a.tables)
         for (auto& v : loadMonotonicityViolations(t, name)) {
           checks += d.cell + " " + d.corner.name() + " " + a.arc.relatedPin + "->" + a.arc.pin + " " + v + "\n";
-          ++violations;
+          ++(name.find("transition") != std::string::npos ? transitionViolations : delayViolations);
         }
   writeFileAtomic(ctx.outDir + "/char/load_monotonicity.txt", checks.empty() ? "no violations\n" : checks);
   upsertSummary(ctx.outDir + "/verify/summary.csv",
-                {{"char_load_monotonicity_violations", static_cast<double>(violations), 0, violations == 0}});
+                {{"char_delay_rises_with_load_violations", static_cast<double>(delayViolations), 0, delayViolations == 0},
+                 {"char_transition_rises_with_load_violations", static_cast<double>(transitionViolations), 0,
+                  transitionViolations == 0}});
 
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);

@@ -21,6 +21,9 @@ namespace wudel {
 
 namespace {
 
+// Distinct from 1 (the run itself failed): every check ran and some figure is outside its bound.
+constexpr int kChecksFailed = 3;
+
 int runVerify(RunContext& ctx) {
   const std::string summary = ctx.outDir + "/verify/summary.csv";
   auto corners = ctx.config.corners();
@@ -43,14 +46,14 @@ int runVerify(RunContext& ctx) {
   std::printf("verify: %zu checks, %d failed (%s)\n", rows.size(), failed, summary.c_str());
   if (failed) {
     std::fprintf(stderr, "wudel verify: %d of %zu checks failed, see %s\n", failed, rows.size(), summary.c_str());
-    return 1;
+    return kChecksFailed;
   }
   return 0;
 }
 
 const CommandRegistrar reg({"verify",
                             "the proof: tool reads, shipped-corner medians, held-out runs, the path check, planted faults",
-                            "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 1 when any check fails.",
+                            "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 3 when a check fails, 1 when the run fails.",
                             runVerify, 60});
 
 }  // namespace

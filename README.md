@@ -38,7 +38,7 @@ nothing is written.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
-| monte_carlo | `{samples: N, seed: S}` |
+| monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | jobs | ngspice processes at once (default 2) |
 | pdk_root | kit root (default $PDK_ROOT, else /opt/pdk) |
 | cache_dir | result cache (default OUT/cache) |
@@ -51,7 +51,7 @@ nothing is written.
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per arc and corner, stop time searched until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
-| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds: `mc/quantiles.csv`, LVF groups |
+| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | verify | the proof: OpenSTA/Yosys read every library, held-out direct runs, the path check, planted faults: `verify/summary.csv` (exit 1 if a check fails) |
 | report | `report.md`, the final numbers |
 
@@ -65,7 +65,7 @@ cache/            measured values per deck, keyed by deck text + model-file hash
 work/flagged/     deck and log of every deck that still failed after the retries (text, no waveforms)
 ```
 
-Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
+Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
 
 ## Scripts a library engineer can run by hand
 
@@ -77,6 +77,10 @@ Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 
 
 ## Benchmarks
 
+`bash bench/run.sh` (about 10 minutes) runs `wudel char` on bench/nldm_inv.yaml cold with 1 and 2
+workers and again on the warm cache, and prints, measured in that one run: the deck set-up share of
+ngspice CPU (ours and the same job one point per deck), the 2-worker speed-up, the cached rerun's
+share of the cold run, and the wall time per table point, each beside its goal.
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
 models), of 49 points in one deck and of the same points as 49 one-point decks.
 
