@@ -75,6 +75,7 @@ INSTANTIATE_TEST_SUITE_P(
                       BadCase{"bad_kit.yaml", "pdk_root", "/nonexistent/pdk"},
                       BadCase{"bad_unknown_key.yaml", "vdd_grid", "unknown key"},
                       BadCase{"bad_yaml.yaml", "malformed YAML", "line"},
+                      BadCase{"bad_compare_vdd.yaml", "compare_vdd", "0.45"},
                       BadCase{"bad_mc_cell.yaml", "monte_carlo.cells", "a21oi_2"},
                       BadCase{"bad_mc_vdd.yaml", "monte_carlo.vdd", "0.55"},
                       BadCase{"bad_mc_key.yaml", "monte_carlo.voltages", "unknown key"},

@@ -117,7 +117,7 @@ int runCompare(RunContext& ctx) {
   for (auto& proc : cfg.processes)
     for (double t : cfg.temperatures)
       for (auto& cell : cells)
-        for (auto& s : chainSpecs(cell, netlist, proc, t, cfg.vdd)) {
+        for (auto& s : chainSpecs(cell, netlist, proc, t, cfg.compareVdd.empty() ? cfg.vdd : cfg.compareVdd)) {
           int nom = static_cast<int>(plan.size());
           plan.push_back({s});
           nominalIndex[{s.name, proc, t}] = nom;

@@ -81,7 +81,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (!root.IsMap()) throw Error("config " + src + ": malformed YAML: top level must be a mapping");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "jobs", "pdk_root", "cache_dir"};
+                                              "index_scaling", "monte_carlo", "compare_vdd", "jobs", "pdk_root", "cache_dir"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -120,6 +120,15 @@ Config parseConfig(const std::string& text, const std::string& src) {
     for (size_t i = 1; i < c.vdd.size(); ++i)
       if (dec ? !(c.vdd[i] < c.vdd[i - 1]) : !(c.vdd[i] > c.vdd[i - 1]))
         reject(src, "vdd", fmt(c.vdd[i]), "grid must be strictly decreasing or strictly increasing");
+  }
+
+  if (root["compare_vdd"]) {
+    c.compareVdd = numberList(src, "compare_vdd", root["compare_vdd"]);
+    for (size_t i = 0; i < c.compareVdd.size(); ++i) {
+      double v = c.compareVdd[i];
+      if (!(v > 0) || v > 1.95) reject(src, "compare_vdd", fmt(v), "must be in (0, 1.95] V");
+      if (i && !(v < c.compareVdd[i - 1])) reject(src, "compare_vdd", fmt(v), "grid must be strictly decreasing");
+    }
   }
 
   c.temperatures = numberList(src, "temperatures", root["temperatures"]);

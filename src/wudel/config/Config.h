@@ -33,6 +33,9 @@ struct Config {
   std::vector<double> slews;           // ns, Liberty slew (between slew thresholds)
   std::vector<double> loads;           // pF
   IndexScaling indexScaling;
+  // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
+  // NLDM tables, so a small sample can still give the study several subthreshold points.
+  std::vector<double> compareVdd;
   MonteCarlo mc;
   int jobs = 2;
   std::string pdkRoot;                 // from the config, else $PDK_ROOT, else /opt/pdk
