@@ -2,15 +2,12 @@
 
 #include <cstdio>
 
+#include "wudel/util/Csv.h"
+
 namespace wudel {
 
 namespace {
-std::string quoted(const std::string& s) {
-  if (s.find_first_of(",\"\n") == std::string::npos) return s;
-  std::string q = "\"";
-  for (char c : s) q += c == '"' ? std::string("\"\"") : std::string(1, c == '\n' ? ' ' : c);
-  return q + "\"";
-}
+std::string quoted(const std::string& s) { return csvField(s); }
 }  // namespace
 
 std::string tablesCsv(const std::vector<CellData>& cells) {

@@ -8,19 +8,13 @@
 #include <sstream>
 #include <tuple>
 
+#include "wudel/util/Csv.h"
+
 namespace wudel {
 
 namespace {
-std::string g(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
-std::string quoted(const std::string& s) {
-  std::string o = "\"";
-  for (char c : s) o += c == '"' ? std::string("\"\"") : std::string(1, c);
-  return o + "\"";
-}
+std::string g(double v) { return csvNumber(v); }
+std::string quoted(const std::string& s) { return csvField(s); }
 std::vector<double> binEdges() {
   std::vector<double> e;
   for (int i = -10; i <= 10; ++i) e.push_back(i / 10.0);

@@ -3,20 +3,13 @@
 #include <cstdio>
 #include <sstream>
 
+#include "wudel/util/Csv.h"
+
 namespace wudel {
 
 namespace {
-std::string g(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
-// Reasons may hold commas; CSV-quote them.
-std::string quoted(const std::string& s) {
-  std::string o = "\"";
-  for (char c : s) o += c == '"' ? std::string("\"\"") : std::string(1, c);
-  return o + "\"";
-}
+std::string g(double v) { return csvNumber(v); }
+std::string quoted(const std::string& s) { return csvField(s); }
 std::string head(const DeviceResult& r) {
   const auto& s = r.sweep;
   return s.model + "," + s.process + "," + g(s.tempC) + "," + g(s.wUm) + "," + g(s.lUm) + ",";
