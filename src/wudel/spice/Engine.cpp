@@ -51,7 +51,10 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   ProcessOutcome po;
   try {
     makeDirs(dir);
-    writeFileAtomic(dir + "/.spiceinit", spinitText_);
+    // ngspice sets its OpenMP threads from num_threads (default 2), not OMP_NUM_THREADS: two
+    // threads cost 15 % more CPU on an arc deck for 2 % less wall, and the pool owns the
+    // parallelism. Same measured values either way, so the cache key keeps the kit's spinit only.
+    writeFileAtomic(dir + "/.spiceinit", spinitText_ + "\nset num_threads=1\n");
     writeFileAtomic(dir + "/deck.sp", text);
     po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
   } catch (const Error&) {

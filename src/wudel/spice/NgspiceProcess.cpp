@@ -62,10 +62,14 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
     ::prctl(PR_SET_PDEATHSIG, SIGKILL);
     if (::getppid() != parent) _exit(126);
     if (::chdir(workDir.c_str()) != 0) _exit(126);
+    // stdout and stderr in separate files: ngspice's stdout to a file is block-buffered, so a
+    // stderr note ("Starting dynamic gmin stepping") landed inside an "@@" line at a 4 KiB
+    // boundary and lost that point's value. Its "meas ... failed!" lines are on stdout.
     int fd = ::open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (fd < 0) _exit(126);
+    int efd = ::open("ngspice.err", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (fd < 0 || efd < 0) _exit(126);
     ::dup2(fd, 1);
-    ::dup2(fd, 2);
+    ::dup2(efd, 2);
     int nul = ::open("/dev/null", O_RDONLY);
     if (nul >= 0) ::dup2(nul, 0);
     ::setenv("OMP_NUM_THREADS", "1", 1);
@@ -89,6 +93,13 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
   if (out.exitCode == 127) throw Error("ngspice could not be started");
   try {
     out.output = readFile(logPath);
+    std::string err = readFile(workDir + "/ngspice.err");
+    if (!err.empty()) {
+      // stderr after stdout: its errors still name a failure in the kept log, but no longer
+      // attach to an "@@" line they did not precede.
+      out.output += "\n* ngspice stderr:\n" + err;
+      writeFileAtomic(logPath, out.output);
+    }
   } catch (const Error&) {
   }
   return out;
