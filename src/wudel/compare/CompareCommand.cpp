@@ -67,22 +67,32 @@ double referenceTemp(const std::vector<double>& temps) {
 }
 
 // Proof 5's Celsius fault: the subthreshold model evaluated with VT from degrees Celsius must leave
-// the error band it reports with VT from kelvin (its worst |error| in the sub region), per edge.
+// the band of signed errors it reports with VT from kelvin in the sub region, per edge. Signed,
+// because the errors are lopsided: with kelvin the rise edge spans about -0.5 .. +3.7, while the
+// fault drives predictions to ~0 (error -1), inside |error| <= 3.7 but outside the band.
 void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good, const std::vector<ErrorPoint>& bad,
                       std::vector<SummaryRow>& rows) {
-  auto g = summarise(good), b = summarise(bad);
+  auto signedErrors = [](const std::vector<ErrorPoint>& pts, const std::string& edge) {
+    std::vector<double> e;
+    for (auto& p : pts)
+      if (p.model == "subthreshold" && p.edge == edge && p.region == "sub" && p.tag.empty())
+        if (auto r = p.relError()) e.push_back(*r);
+    return e;
+  };
   for (const char* edge : {"fall", "rise"}) {
-    auto gs = findSummary(g, "subthreshold", edge, "sub");
-    auto bs = findSummary(b, "subthreshold", edge, "sub");
+    auto g = signedErrors(good, edge), b = signedErrors(bad, edge);
     std::string name = "fault_celsius_vt_" + o.spec.name + "_" + o.spec.process + "_" + tempName(o.spec.tempC) + "_" + edge;
     // With one sub-region point the calibration point is the only one: no band to leave.
-    if (!gs || !bs || gs->count < 2) {
-      rows.push_back({name + "_needs_two_subthreshold_vdds", gs ? static_cast<double>(gs->count) : 0, 2, false});
+    if (g.size() < 2 || b.empty()) {
+      rows.push_back({name + "_needs_two_subthreshold_vdds", static_cast<double>(g.size()), 2, false});
       continue;
     }
-    std::printf("fault VT from Celsius, %s %s: subthreshold worst |error| %.3g (band with kelvin: %.3g)\n",
-                o.spec.name.c_str(), edge, bs->worst, gs->worst);
-    rows.push_back({name + "_caught_worst_error", bs->worst, gs->worst, bs->worst > gs->worst});
+    double lo = *std::min_element(g.begin(), g.end()), hi = *std::max_element(g.begin(), g.end());
+    double outside = 0;  // how far the fault's worst point lies outside [lo, hi]
+    for (double e : b) outside = std::max(outside, std::max(lo - e, e - hi));
+    std::printf("fault VT from Celsius, %s %s: subthreshold errors with kelvin in [%.3g, %.3g]; the fault lands %.3g outside\n",
+                o.spec.name.c_str(), edge, lo, hi, outside);
+    rows.push_back({name + "_caught_distance_outside_band", outside, 0, outside > 0});
   }
 }
 
