@@ -7,4 +7,4 @@ else stays under the ignored out folders.
   writes it from configs/ci.yaml (`./build/wudel char --config configs/ci.yaml --out out-ci`), a
   per-cell library: the shipped header's conventions, our own tables (slews scaled to the corner by
   the measured fo4 delay ratio, ns), measured pin capacitance and leakage per state.
-- `report_ci.md`: the report of the CI sample (`./build/wudel all --config configs/ci.yaml --out out-ci`).
+- `report_ci.md`: the report of the CI sample (`./build/wudel all --config configs/ci.yaml --out out-ci`, 2 cores: 31 min including the tests), regenerated from its cache after the Celsius-band fix.
