@@ -16,6 +16,7 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/HeldOut.h"
+#include "wudel/verify/PlantedFaults.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 
@@ -26,70 +27,28 @@ namespace {
 const std::string kA21oi = "sky130_fd_sc_hd__a21oi_2";
 const std::string kNand3 = "sky130_fd_sc_hd__nand3_2";
 
-double worstOn(const std::vector<HeldOutPoint>& pts, const std::string& cell, const std::string& relatedPin) {
-  double w = 0;
-  for (auto& p : pts)
-    if (p.measured && p.cell == cell && (relatedPin.empty() || p.relatedPin == relatedPin))
-      w = std::max(w, std::fabs(p.relError()));
-  return w;
-}
-
-double meanRiseFallGap(const ArcTables& a) {
-  if (!a.tables.count("cell_rise") || !a.tables.count("cell_fall")) return 0;
-  auto& r = a.tables.at("cell_rise");
-  auto& f = a.tables.at("cell_fall");
-  double s = 0;
-  size_t n = 0;
-  for (size_t i = 0; i < r.values.size(); ++i)
-    for (size_t j = 0; j < r.values[i].size(); ++j)
-      if (r.values[i][j].value && f.values[i][j].value) {
-        s += std::fabs(std::log(*r.values[i][j].value / *f.values[i][j].value));
-        ++n;
-      }
-  return n ? s / n : 0;
-}
-
 // Rise and fall swapped on the a21oi_2 arc where they differ most, at the lowest VDD.
 SummaryRow swapFault(RunContext& ctx, const Corner& low) {
   std::string lib = ctx.outDir + "/lib/" + low.name() + ".lib";
   std::vector<ArcTables> direct;
   auto pts = runHeldOut(ctx, *ctx.kit, low, {kA21oi}, &direct);
   auto tables = libraryTables(lib, kA21oi);
-  ArcTables* worst = nullptr;
-  for (auto& t : tables)
-    if (!worst || meanRiseFallGap(t) > meanRiseFallGap(*worst)) worst = &t;
-  if (!worst) throw Error("planted swap: no a21oi_2 tables in " + lib);
-  std::swap(worst->tables["cell_rise"], worst->tables["cell_fall"]);
-  std::swap(worst->tables["rise_transition"], worst->tables["fall_transition"]);
-  double fig = worstOn(compareHeldOut(direct, tables, low), kA21oi, worst->arc.relatedPin);
+  const Arc& arc = plantRiseFallSwap(tables);
+  double fig = worstHeldOutError(compareHeldOut(direct, tables, low), kA21oi, arc.relatedPin);
   std::printf("fault rise/fall swapped on a21oi_2 %s->%s at %s: held-out worst %.1f %% (tolerance 5 %%)\n",
-              worst->arc.relatedPin.c_str(), worst->arc.pin.c_str(), low.name().c_str(), 100 * fig);
+              arc.relatedPin.c_str(), arc.pin.c_str(), low.name().c_str(), 100 * fig);
   return {"fault_swap_rise_fall_a21oi_2_" + low.name() + "_caught_worst_error", fig, 0.05, fig > 0.05};
 }
 
 // Doubled length on the series nfets driven by a21oi_2's A1, run against the correct library.
 SummaryRow lengthFault(RunContext& ctx, const Corner& low) {
-  std::string text = readFile(ctx.kit->cellNetlist());
-  auto b = text.find(".subckt " + kA21oi + " ");
-  auto e = text.find(".ends", b);
-  if (b == std::string::npos || e == std::string::npos) throw Error("planted length fault: no a21oi_2 subckt");
-  std::string sub = text.substr(b, e - b);
-  // The A1 nfets are the series devices of the pull-down stacks A1-A2.
-  static const std::regex fet(R"(^X\d+ \S+ A1 \S+ VNB sky130_fd_pr__nfet_01v8 w=\S+ l=150000u\s*$)");
-  std::string faulty;
-  std::istringstream lines(sub);
-  for (std::string line; std::getline(lines, line);) {
-    if (std::regex_match(line, fet)) line.replace(line.rfind("l=150000u"), 9, "l=300000u");
-    faulty += line + "\n";
-  }
-  if (faulty == sub) throw Error("planted length fault: no A1 nfet found in a21oi_2");
   // Absolute: decks resolve relative includes against their own work folder.
   std::string path = std::filesystem::absolute(ctx.outDir + "/work/faults/a21oi_2_a1_double_l.spice").string();
   makeDirs(ctx.outDir + "/work/faults");
-  writeFileAtomic(path, text.substr(0, b) + faulty + text.substr(e));
+  writeFileAtomic(path, plantA21oiA1DoubleLength(readFile(ctx.kit->cellNetlist())));
   Kit faultyKit = ctx.kit->withCellNetlist(path);
   auto pts = runHeldOut(ctx, faultyKit, low, {kA21oi}, nullptr);
-  double fig = worstOn(pts, kA21oi, "A1");
+  double fig = worstHeldOutError(pts, kA21oi, "A1");
   std::printf("fault doubled L on a21oi_2's A1 nfets at %s: held-out worst on A1 %.1f %% (tolerance 5 %%)\n",
               low.name().c_str(), 100 * fig);
   return {"fault_double_length_a21oi_2_A1_" + low.name() + "_caught_worst_error", fig, 0.05, fig > 0.05};
