@@ -99,6 +99,25 @@ TEST(TableChecks, FindsADelayThatFallsWithLoad) {
   EXPECT_TRUE(loadMonotonicityViolations(t, "cell_fall").empty());
 }
 
+TEST(TableChecks, TransitionFallingWithLoadIsListedApartOnlyWhereTheInputRampSetsIt) {
+  NldmTable t;
+  t.index1 = {0.05, 1.0};  // ns
+  t.index2 = {0.001, 0.01};
+  // Row 0: slew 0.05 ns below a 0.2 ns transition that falls -> a real violation.
+  // Row 1: slew 1.0 ns >= 2 x 0.45 ns -> ramp-dominated.
+  t.values = {{{0.2, ""}, {0.19, ""}}, {{0.45, ""}, {0.44, ""}}};
+  auto v = transitionLoadViolations(t, "fall_transition");
+  ASSERT_EQ(v.other.size(), 1u);
+  ASSERT_EQ(v.rampDominated.size(), 1u);
+  EXPECT_NE(v.other[0].find("fall_transition[0]"), std::string::npos);
+  EXPECT_NE(v.rampDominated[0].find("fall_transition[1]"), std::string::npos);
+  // Just under the 2x ratio, row 1 counts as a violation again.
+  t.values[1] = {{0.52, ""}, {0.51, ""}};
+  v = transitionLoadViolations(t, "fall_transition");
+  EXPECT_EQ(v.other.size(), 2u);
+  EXPECT_TRUE(v.rampDominated.empty());
+}
+
 TEST(ArcCircuit, HoldsSideInputsAndThresholds) {
   Rig r("circuit");
   auto v = arcCircuitVars(r.kit, r.netlist.cell("sky130_fd_sc_hd__nand3_2"), nand3Arc(), Corner{"tt", 25, 0.4}, r.header);

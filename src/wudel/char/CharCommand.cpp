@@ -151,24 +151,35 @@ int runChar(RunContext& ctx) {
   }
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 
-  // Delays and transitions are counted apart: at subthreshold VDD and the largest slews an output
-  // transition set by the input ramp falls smoothly with load (measured: a21oi_2 B1->Y at 0.35 V,
-  // 681 us slew, 108.9 -> 106.8 us over the whole load row), which the report must show apart
-  // from a delay that does not rise with load.
-  size_t delayViolations = 0, transitionViolations = 0;
-  std::string checks;
+  // Delays and transitions are counted apart, and transitions that fall with load where the input
+  // ramp sets them (TableChecks.h: slew >= 2x the transition) apart again: measured here, a21oi_2
+  // B1->Y at 0.35 V and 367 us slew falls 108.9 -> 106.8 us over the load row; the kit's own
+  // libraries show the same in the same regime. Those are listed, not failed; any other fall fails.
+  size_t delayViolations = 0, transitionViolations = 0, rampRows = 0;
+  std::string checks, ramp;
   for (auto& d : cells)
     for (auto& a : d.arcs)
-      for (auto& [name, t] : a.tables)
-        for (auto& v : loadMonotonicityViolations(t, name)) {
-          checks += d.cell + " " + d.corner.name() + " " + a.arc.relatedPin + "->" + a.arc.pin + " " + v + "\n";
-          ++(name.find("transition") != std::string::npos ? transitionViolations : delayViolations);
+      for (auto& [name, t] : a.tables) {
+        std::string where = d.cell + " " + d.corner.name() + " " + a.arc.relatedPin + "->" + a.arc.pin + " ";
+        if (name.find("transition") == std::string::npos) {
+          for (auto& v : loadMonotonicityViolations(t, name)) checks += where + v + "\n", ++delayViolations;
+          continue;
         }
-  writeFileAtomic(ctx.outDir + "/char/load_monotonicity.txt", checks.empty() ? "no violations\n" : checks);
+        auto tv = transitionLoadViolations(t, name);
+        for (auto& v : tv.other) checks += where + v + "\n", ++transitionViolations;
+        for (auto& v : tv.rampDominated) ramp += where + v + "\n", ++rampRows;
+      }
+  writeFileAtomic(ctx.outDir + "/char/load_monotonicity.txt",
+                  (checks.empty() ? std::string("no violations\n") : checks) +
+                      "\n# transitions falling with load where the input ramp sets them (slew >= 2x transition), listed, "
+                      "not failed: " + std::to_string(rampRows) + "\n" + ramp);
   upsertSummary(ctx.outDir + "/verify/summary.csv",
                 {{"char_delay_rises_with_load_violations", static_cast<double>(delayViolations), 0, delayViolations == 0},
                  {"char_transition_rises_with_load_violations", static_cast<double>(transitionViolations), 0,
                   transitionViolations == 0}});
+  std::printf("char: %zu delay and %zu transition load-monotonicity violations; %zu ramp-dominated transition "
+              "falls listed in char/load_monotonicity.txt\n",
+              delayViolations, transitionViolations, rampRows);
 
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);

@@ -23,4 +23,26 @@ std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const st
   return out;
 }
 
+bool rampDominated(const NldmTable& t, size_t i, size_t j) {
+  auto& a = t.values.at(i).at(j - 1).value;
+  auto& b = t.values.at(i).at(j).value;
+  if (!a || !b) return false;
+  return t.index1.at(i) >= kRampDominatedRatio * std::max(*a, *b);
+}
+
+TransitionViolations transitionLoadViolations(const NldmTable& t, const std::string& name) {
+  TransitionViolations out;
+  auto all = loadMonotonicityViolations(t, name);
+  // Re-walk in the same order as loadMonotonicityViolations to classify each line.
+  size_t k = 0;
+  for (size_t i = 0; i < t.values.size(); ++i)
+    for (size_t j = 1; j < t.values[i].size(); ++j) {
+      auto& a = t.values[i][j - 1].value;
+      auto& b = t.values[i][j].value;
+      if (!a || !b || !(*b < *a)) continue;
+      (rampDominated(t, i, j) ? out.rampDominated : out.other).push_back(all.at(k++));
+    }
+  return out;
+}
+
 }  // namespace wudel
