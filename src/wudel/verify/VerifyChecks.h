@@ -13,6 +13,9 @@ namespace wudel {
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // Proof 3: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// Issue 7: a five-inv_1 chain timed by OpenSTA in skew-normal POCV mode against its local-mismatch
+// Monte Carlo in ngspice, at the lowest Monte Carlo VDD. Writes DIR/verify/pocv_path.csv.
+void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
 // Proof 2: direct ngspice runs at slews and loads the tables never saw, against the table value,
 // at every corner that has no shipped library. Writes DIR/verify/heldout.csv.

@@ -34,6 +34,7 @@ int runVerify(RunContext& ctx) {
 
   verifyToolChecks(ctx, withLib, summary);
   verifyPath(ctx, withLib, summary);
+  verifyPocvPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
   verifyPlantedFaults(ctx, withLib, summary);
 
@@ -52,7 +53,7 @@ int runVerify(RunContext& ctx) {
 }
 
 const CommandRegistrar reg({"verify",
-                            "the proof: tool reads, shipped-corner medians, held-out runs, the path check, planted faults",
+                            "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), planted faults",
                             "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 3 when a check fails, 1 when the run fails.",
                             runVerify, 60});
 

@@ -1,0 +1,148 @@
+// The statistical path check: OpenSTA's skew-normal POCV arrival of a five-inv_1 chain, from the
+// LVF groups `wudel mc` wrote, against a local-mismatch Monte Carlo of the same chain in ngspice.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/mc/McPlan.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/PocvCheck.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/VerifyChecks.h"
+
+namespace fs = std::filesystem;
+
+namespace wudel {
+
+namespace {
+
+const char* kInv = "sky130_fd_sc_hd__inv_1";
+
+// The checked figures and their bound. 10 %: the bound of the nominal path check (proof 3), which
+// this check extends from the mean to the spread. Checked are the mean and the 95 % quantile: at
+// 100 samples the 99 % and 99.865 % quantiles are the top one or two samples (their 95 % interval
+// has no upper end), so they are reported in pocv_path.csv but not held to a bound.
+constexpr double kPocvBound = 0.10;
+constexpr double kCheckedZ = 1.6448536269514722;
+
+bool hasLvf(const std::string& libPath) {
+  auto lib = parseLibertyFile(libPath);
+  auto* c = lib->child("cell", kInv);
+  if (!c) return false;
+  for (auto* pin : c->children("pin"))
+    for (auto* t : pin->children("timing"))
+      if (t->child("ocv_std_dev_cell_rise") && t->child("ocv_skewness_cell_fall")) return true;
+  return false;
+}
+
+std::string fmt(double v) {
+  char b[40];
+  std::snprintf(b, sizeof b, "%.6g", v);
+  return b;
+}
+
+}  // namespace
+
+void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const std::string& summary) {
+  McPlan plan = mcPlan(ctx.config);
+  if (std::find(plan.cells.begin(), plan.cells.end(), kInv) == plan.cells.end()) {
+    std::printf("verify: statistical path not checked: inv_1 has no Monte Carlo in this configuration\n");
+    return;
+  }
+  // The lowest Monte Carlo VDD that has a library: the subthreshold corner, where the spread is.
+  const Corner* corner = nullptr;
+  for (auto& c : plan.corners)
+    for (auto& w : withLib)
+      if (w.name() == c.name() && (!corner || c.vdd < corner->vdd)) corner = &c;
+  if (!corner) return;
+  const Corner c = *corner;
+  std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
+  std::string prefix = "pocv_inv5_" + c.name();
+  if (!hasLvf(lib)) {
+    std::fprintf(stderr, "verify: %s has no LVF groups for inv_1: run wudel mc first\n", lib.c_str());
+    upsertSummary(summary, {{prefix + "_lvf_missing", 1, 0, false}});
+    return;
+  }
+  auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
+  auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
+  // Input slew and output load between grid points of inv_1's own tables, as the path check does.
+  std::vector<double> s, l;
+  libraryIndex(lib, kInv, s, l);
+  double slew = std::sqrt(s[2] * s[3]), load = std::sqrt(l[2] * l[3]);
+
+  std::vector<SummaryRow> rows;
+  StaPocvTiming sta;
+  try {
+    sta = staPocvTiming(lib, slew, load);
+  } catch (const Error& e) {
+    std::fprintf(stderr, "verify: %s\n", e.what());
+    upsertSummary(summary, {{prefix + "_sta_failed", 1, 0, false}});
+    return;
+  }
+  // The window must hold the slowest sample: twice STA's 99.865 % arrival; a sample that needs
+  // more doubles it in the deck.
+  double half = 2 * std::max(sta.rise.quantileNs.back(), sta.fall.quantileNs.back()) * header.timeScale +
+                fullSwingRampSeconds(slew, header);
+  auto run = runPocvChain(*ctx.engine, *ctx.kit, nl, header, c, slew, load, half, ctx.config.mc.samples,
+                          ctx.config.mc.seed);
+
+  std::ostringstream samples;
+  samples << "seed,tpd_rise_ns,tpd_fall_ns,flag\n";
+  for (size_t i = 0; i < run.samples.size(); ++i) {
+    auto& p = run.samples[i];
+    samples << run.seeds[i] << ",";
+    if (p.ok) samples << fmt(p.values.at("tpd_rise") / header.timeScale) << "," << fmt(p.values.at("tpd_fall") / header.timeScale) << ",\n";
+    else samples << ",,\"" << p.reason << "\"\n";
+  }
+  writeFileAtomic(ctx.outDir + "/verify/pocv_samples.csv", samples.str());
+
+  std::ostringstream csv;
+  csv << "corner,a_edge,y_edge,slew_ns,load_pf,samples,flagged,quantity,p,z,spice_ns,spice_ci_lo,spice_ci_hi,sta_ns,rel_error\n";
+  for (const char* edge : {"rise", "fall"}) {
+    const StaPocvPath& path = edge[0] == 'r' ? sta.rise : sta.fall;
+    std::string q = std::string("tpd_") + edge, name = prefix + "_" + edge;
+    std::vector<double> x;
+    int flagged = 0;
+    for (auto& p : run.samples) {
+      if (p.ok) x.push_back(p.values.at(q) / header.timeScale);
+      else ++flagged;
+    }
+    // A sample that never settled is the slow tail: without it every quantile is biased low.
+    if (flagged || !run.nominal.ok) {
+      std::fprintf(stderr, "verify: %s: %d of %zu samples flagged%s\n", name.c_str(), flagged, run.samples.size(),
+                   run.nominal.ok ? "" : ", nominal flagged");
+      rows.push_back({name + "_flagged_samples", static_cast<double>(flagged + (run.nominal.ok ? 0 : 1)), 0, false});
+      continue;
+    }
+    auto figures = comparePocv(x, run.nominal.values.at(q) / header.timeScale, path);
+    for (auto& f : figures) {
+      csv << c.name() << "," << edge << "," << (edge[0] == 'r' ? "fall" : "rise") << "," << fmt(slew) << ","
+          << fmt(load) << "," << x.size() << "," << flagged << "," << f.quantity << "," << (f.p ? fmt(f.p) : "")
+          << "," << (f.p ? fmt(f.z) : "") << "," << fmt(f.spiceNs) << "," << (f.spiceCi.lo ? fmt(*f.spiceCi.lo) : "")
+          << "," << (f.spiceCi.hi ? fmt(*f.spiceCi.hi) : "") << "," << fmt(f.staNs) << "," << fmt(f.relError())
+          << "\n";
+      std::printf("pocv %s a %s: %s%s: sta %.5g ns, spice %.5g ns (%+.1f %%)\n", c.name().c_str(), edge,
+                  f.quantity.c_str(), f.p ? (" " + fmt(100 * f.p) + " %").c_str() : "", f.staNs, f.spiceNs,
+                  100 * f.relError());
+      bool checked = f.quantity == "mean" || (f.quantity == "quantile" && std::fabs(f.z - kCheckedZ) < 1e-9);
+      if (checked) {
+        std::string label = f.quantity == "mean" ? "mean" : "q95";
+        rows.push_back({name + "_" + label + "_abs_rel_error", std::fabs(f.relError()), kPocvBound,
+                        std::fabs(f.relError()) <= kPocvBound});
+      }
+    }
+  }
+  writeFileAtomic(ctx.outDir + "/verify/pocv_path.csv", csv.str());
+  std::printf("pocv %s: %zu samples, %.0f ngspice cpu s, %.0f s wall\n", c.name().c_str(), run.samples.size(),
+              run.cpuSeconds, run.wallSeconds);
+  upsertSummary(summary, rows);
+}
+
+}  // namespace wudel
