@@ -70,6 +70,10 @@ int runReport(RunContext& ctx) {
   md << section("Verify (name, figure, bound, pass)", fileOr(o + "/verify/summary.csv", "verify/summary.csv") +
                                                           markdownTable(summary, {}) + "\nFailed checks:\n\n" +
                                                           markdownTable(summary, {}, failedRow));
+  md << section("Statistical path: OpenSTA skew-normal POCV against SPICE Monte Carlo (five inv_1)",
+                fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
+                    markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}) +
+                    "\nrel_error = (sta - spice) / spice; checked (bound 10 %): mean and the 95 % quantile.\n");
   auto tables = readCsv(o + "/char/tables.csv");
   md << section("Flagged points (never given a value)",
                 markdownTable(tables, {"cell", "corner", "related_pin", "pin", "table", "slew_ns", "load_pf", "flag"}, flaggedRow, 40));

@@ -72,6 +72,9 @@ Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 
 - `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
 - `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
   time the proof's four-cell path (sta/path4.v).
+- `WUDEL_LIB=out/lib/tt_025C_0v35.lib WUDEL_SLEW=45535 WUDEL_LOAD=0.0058 sta -no_init -no_splash -exit sta/pocv_path.tcl`:
+  time five inv_1 in series (sta/inv_chain5.v) with the library's LVF in OpenSTA's skew-normal POCV mode
+  (nominal, mean, sigma and the arrival at sta_pocv_quantile 1.645, 2.326, 3).
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
 - Every deck under templates/ runs with `ngspice -b` once its `{{...}}` placeholders are filled.
 
