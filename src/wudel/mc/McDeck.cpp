@@ -1,5 +1,7 @@
 #include "wudel/mc/McDeck.h"
 
+#include "wudel/char/SlewRamp.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cstdio>
@@ -33,9 +35,8 @@ const std::vector<std::string>& mcMeasures() {
   return m;
 }
 
-double fullSwingRampSeconds(double libSlew, const LibertyHeader& h) {
-  return libSlew * h.timeScale / h.slewDerate / ((h.slewUpperPctRise - h.slewLowerPctRise) / 100.0);
-}
+// The same Liberty slew definition as the NLDM decks (char/SlewRamp.h), in seconds.
+double fullSwingRampSeconds(double libSlew, const LibertyHeader& h) { return fullSwingRamp(libSlew, h, true) * h.timeScale; }
 
 DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpec& spec) {
   const Subckt& cell = *spec.cell;
