@@ -6,7 +6,7 @@
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = slew index * (number of loads) + load index:
 *   d1/s1 delay and transition of the output edge that follows the input rise, d2/s2 the input fall,
-*   y1/y2 the output at the end of each half window, vlo/vhi the output DC levels (input low/high).
+*   y1/y2 the output at the end of each half window of the measured run, vlo/vhi the output DC levels (input low/high).
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
@@ -30,6 +30,20 @@ let j = 0
 let k = 0
 let t1 = 0
 let t2 = 0
+* set inside the loop after `destroy all`: they must exist in the const plot beforehand
+let fine = 0
+let finestep = 0
+let thk = 0
+let tendk = 0
+let tsimk = 0
+let e1 = 0
+let e2 = 0
+let pass = 0
+* the coarse run's edges; the measured d1/s1/d2/s2 are never preset, so a failed measure stays empty
+let cd1 = -1
+let cd2 = -1
+let cs1 = -1
+let cs2 = -1
 * each list ends in a 0 that is not a grid point: ngspice will not index a one-element vector
 compose loads values {{LOADS}} 0
 compose rramps values {{RISE_RAMPS}} 0
@@ -60,40 +74,82 @@ while i < ns
     alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
     let y1 = -1
     let y2 = -1
-    let s1 = -1
-    let s2 = -1
+    let cs1 = -1
+    let cs2 = -1
+    let cd1 = -1
+    let cd2 = -1
+* Coarse run over the whole window: finds this point's own edges.
     tran $&tstep $&tsim 0 $&maxstep
-* The window's maxstep (th/200) is far too coarse for the fast points of the grid (inv_1 at
-* 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep). A first, coarse run
-* finds the point's own edges; the measured run then takes a maxstep of 1/25 of the fastest of
-* them and of the input ramps.
-    meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
-    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
+    meas tran cd1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
+    meas tran cs1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
+    meas tran cd2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&th
+    meas tran cs2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
+* Measured run. The window's maxstep (th/200) is far too coarse for the fast points of the grid
+* (inv_1 at 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep), so this run
+* takes a maxstep (and print step) of 1/25 of the fastest of the point's edges and input ramps.
+* To keep that affordable its half window is the point's own: 20x the longer of the two coarse
+* edges (ramp + |delay| + transition) past td, at most th. If the output has not settled within
+* SETTLE_TOL of its DC level there, the run is repeated over the full window th.
     let fine = rramps[i]
     if framps[i] < fine
       let fine = framps[i]
     end
-    if s1 > 0
-      if s1 < fine
-        let fine = s1
+    if cs1 > 0
+      if cs1 < fine
+        let fine = cs1
       end
     end
-    if s2 > 0
-      if s2 < fine
-        let fine = s2
+    if cs2 > 0
+      if cs2 < fine
+        let fine = cs2
       end
     end
-    let finestep = fine/25/{{MAXSTEP_DIVISOR}}
-    if finestep < maxstep
+    let thk = th
+    if cs1 > 0
+      if cs2 > 0
+        let e1 = rramps[i] + abs(cd1) + cs1
+        let e2 = framps[i] + abs(cd2) + cs2
+        if e2 > e1
+          let e1 = e2
+        end
+        if td + 20*e1 < th
+          let thk = td + 20*e1
+        end
+      end
+    end
+    let pass = 0
+    while pass < 2
+      let tendk = 2*thk
+      let tsimk = 1.01*tendk
+      let finestep = fine/25/{{MAXSTEP_DIVISOR}}
+      if thk/200/{{MAXSTEP_DIVISOR}} < finestep
+        let finestep = thk/200/{{MAXSTEP_DIVISOR}}
+      end
+      let t2 = thk + framps[i]
+      alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&thk {{VDD}} $&t2 0 ]
       destroy all
-      tran $&tstep $&tsim 0 $&finestep
+      let y1 = -1
+      let y2 = -1
+      tran $&finestep $&tsimk 0 $&finestep
+      meas tran y1 find v({{OUT_NODE}}) at=$&thk
+      meas tran y2 find v({{OUT_NODE}}) at=$&tendk
+      let pass = 2
+      if thk < th
+        if abs(y1 - vhi) > {{SETTLE_TOL}}
+          let pass = 1
+        end
+        if abs(y2 - vlo) > {{SETTLE_TOL}}
+          let pass = 1
+        end
+      end
+      if pass < 2
+        let thk = th
+      end
     end
     meas tran d1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
-    meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&th
-    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
-    meas tran y1 find v({{OUT_NODE}}) at=$&th
-    meas tran y2 find v({{OUT_NODE}}) at=$&tend
+    meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&thk
+    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&thk targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&thk
     echo "@@ $&k d1 $&d1"
     echo "@@ $&k s1 $&s1"
     echo "@@ $&k d2 $&d2"

@@ -69,7 +69,8 @@ if settled = 1
   let finestep = fine / (25 * {{MAXSTEP_DIVISOR}})
   if finestep < maxstep
     destroy all
-    tran $&tstep $&tstop 0 $&finestep
+* the print step follows the fine maxstep: a coarser tstep moved measured edges (see arc_nldm.sp)
+    tran $&finestep $&tstop 0 $&finestep
   end
   meas tran tpd_rise trig v(a) val={{VMID}} rise=1 targ v(y) val={{VMID}} fall=1
   meas tran tpd_fall trig v(a) val={{VMID}} fall=1 targ v(y) val={{VMID}} rise=1

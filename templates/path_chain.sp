@@ -70,7 +70,8 @@ if settled = 1
   let finestep = fine / (25 * {{MAXSTEP_DIVISOR}})
   if finestep < maxstep
     destroy all
-    tran $&tstep $&tstop 0 $&finestep
+* the print step follows the fine maxstep: a coarser tstep moved measured edges (see arc_nldm.sp)
+    tran $&finestep $&tstop 0 $&finestep
   end
   meas tran yh2 find v(y) at=$&t1
   meas tran yl2 find v(y) at=$&tstop

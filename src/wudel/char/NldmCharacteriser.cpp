@@ -70,6 +70,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
     j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
     j.vars["HALF_WINDOW"] = deckNumber(*st.halfWindowS);
+    j.vars["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     j.points = static_cast<int>(r.slews.size() * r.loads.size());
     j.measures = {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"};
     decks.push_back(std::move(j));

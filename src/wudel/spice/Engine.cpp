@@ -1,5 +1,6 @@
 #include "wudel/spice/Engine.h"
 
+#include <cstdlib>
 #include <unistd.h>
 
 #include <filesystem>
@@ -89,7 +90,8 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     fs::copy_file(dir + "/deck.sp", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".sp",
                   fs::copy_options::overwrite_existing, ec);
   }
-  fs::remove_all(dir, ec);
+  // WUDEL_KEEP_WORK=1 leaves each deck's folder (deck.sp, .spiceinit, ngspice.log) for running by hand.
+  if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir, ec);
   return points;
 }
 
