@@ -78,6 +78,9 @@ TEST(DelayModels, PredictionsMatchHandComputedRatios) {
   // Above-threshold laws have no value at or below their Vth.
   EXPECT_FALSE(predictDelay(DelayModel::Shockley, d, 0.5, 1.8, 1.0, 25));
   EXPECT_FALSE(predictDelay(DelayModel::AlphaPower, d, 0.3, 1.8, 1.0, 25));
+  // A prediction that underflows has no value (it is not a delay of 0 s):
+  // exp(-(1.05)(1.8 - 0.05)/(1.4 VT)) ~ 1e-22, times 1e-300 s.
+  EXPECT_FALSE(predictDelay(DelayModel::Subthreshold, d, 1.8, 0.05, 1e-300, 25));
   // Calibration: at the reference VDD every model returns the measured delay.
   for (auto m : allDelayModels()) EXPECT_NEAR(*predictDelay(m, d, 1.8, 1.8, 2e-11, 25), 2e-11, 1e-20);
 }
@@ -122,6 +125,24 @@ TEST(ErrorTables, RegionsAndSummaryStatistics) {
   EXPECT_NEAR(s->median, 0.2, 1e-12);
   EXPECT_NEAR(s->mean, (0.1 + 0.2 + 0.5) / 3, 1e-12);
   EXPECT_NEAR(s->worst, 0.5, 1e-12);
+  EXPECT_NEAR(s->worstFactor, 1.5, 1e-12);
+  // A calibration point predicts itself: counted apart, never in the statistics.
+  ErrorPoint cal = pts[0];
+  cal.predicted = 1.0;
+  cal.calibration = true;
+  cal.region = "super";
+  pts.push_back(cal);
+  auto withCal = summarise(pts);
+  auto sub = findSummary(withCal, "shockley", "fall", "sub");
+  auto super = findSummary(withCal, "shockley", "fall", "super");
+  auto near = findSummary(withCal, "shockley", "fall", "near");
+  ASSERT_TRUE(sub && super && near);
+  EXPECT_EQ(sub->count, 3);
+  EXPECT_NEAR(sub->median, 0.2, 1e-12);
+  EXPECT_EQ(super->count, 0) << "a region holding only its calibration point has no predicted point";
+  EXPECT_EQ(super->calibration, 1);
+  EXPECT_EQ(near->count + near->calibration + near->undefined, 0) << "an empty region still has its row";
+  EXPECT_NE(summaryCsv(withCal).find(",shockley,fall,super,0,1,0,,,,"), std::string::npos) << summaryCsv(withCal);
   auto h = histogramCsv(pts, "shockley");
   EXPECT_NE(h.find("shockley,fall,sub,0.1,0.2,1"), std::string::npos) << h;
   EXPECT_NE(h.find("shockley,fall,sub,0.5,0.6,1"), std::string::npos) << h;
@@ -158,6 +179,22 @@ TEST(ChainDeck, Inv1MeasuresBothEdgesAtSuperAndSubthresholdVdd) {
   }
 }
 
+TEST(ChainDeck, EachModelIsCalibratedOnExactlyOnePointPerEdge) {
+  const auto& c = inv1Chain();
+  auto pts = chainErrors(c, nfet(), pfetHvt());
+  for (auto m : allDelayModels())
+    for (const char* edge : {"fall", "rise"}) {
+      int cal = 0;
+      for (auto& p : pts)
+        if (p.model == delayModelName(m) && p.edge == edge && p.calibration) {
+          ++cal;
+          EXPECT_DOUBLE_EQ(p.vdd, referenceVdd(m));
+          EXPECT_NEAR(*p.relError(), 0, 1e-12);
+        }
+      EXPECT_EQ(cal, 1) << delayModelName(m) << " " << edge;
+    }
+}
+
 TEST(ChainDeck, CelsiusThermalVoltagePushesSubthresholdErrorOutOfItsBand) {
   const auto& c = inv1Chain();
   auto good = summarise(chainErrors(c, nfet(), pfetHvt(), ThermalVoltageMode::Kelvin));
@@ -166,7 +203,9 @@ TEST(ChainDeck, CelsiusThermalVoltagePushesSubthresholdErrorOutOfItsBand) {
     auto g = findSummary(good, "subthreshold", edge, "sub");
     auto b = findSummary(bad, "subthreshold", edge, "sub");
     ASSERT_TRUE(g && b);
-    ASSERT_EQ(g->count, 4);  // 0.40 .. 0.25 V, all below both devices' Vth
+    // 0.40 .. 0.25 V, all below both devices' Vth; 0.30 V is the calibration point, not counted.
+    ASSERT_EQ(g->count, 3);
+    ASSERT_EQ(g->calibration, 1);
     // The band the model reports with the right VT is its worst error on this chain; VT from
     // degrees Celsius is 12x too small and must throw predictions far outside it.
     EXPECT_GT(b->worst, 10 * g->worst) << edge << ": the Celsius fault must leave the band";

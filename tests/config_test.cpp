@@ -19,6 +19,8 @@ TEST(Config, GoodFileLoadsWithFullCellNamesAndCorners) {
   ASSERT_EQ(corners.size(), 8u);
   EXPECT_EQ(corners.front().name(), "tt_n40C_1v80");
   EXPECT_EQ(corners.back().name(), "ss_025C_0v40");
+  EXPECT_EQ(c.compareTemps(), c.temperatures) << "without compare_temperatures the chains use the corners' temperatures";
+  EXPECT_EQ(c.deviceTemps(), c.temperatures);
 }
 
 TEST(Config, MonteCarloSubsetOfCellsAndVdd) {
@@ -36,6 +38,10 @@ TEST(Config, DefaultConfigurationIsValid) {
   EXPECT_DOUBLE_EQ(c.vdd.front(), 1.80);
   EXPECT_LE(c.vdd.back(), 0.25);
   EXPECT_EQ(c.jobs, 2);
+  // The chain study's temperature perturbation (issue 6, part 4) without char corners there.
+  EXPECT_EQ(c.temperatures, std::vector<double>{25});
+  EXPECT_EQ(c.compareTemps(), (std::vector<double>{-40, 25, 125}));
+  EXPECT_EQ(c.deviceTemps(), (std::vector<double>{25, -40, 125}));
 }
 
 struct BadCase {
@@ -76,6 +82,7 @@ INSTANTIATE_TEST_SUITE_P(
                       BadCase{"bad_unknown_key.yaml", "vdd_grid", "unknown key"},
                       BadCase{"bad_yaml.yaml", "malformed YAML", "line"},
                       BadCase{"bad_compare_vdd.yaml", "compare_vdd", "0.45"},
+                      BadCase{"bad_compare_temp.yaml", "compare_temperatures", "150"},
                       BadCase{"bad_mc_cell.yaml", "monte_carlo.cells", "a21oi_2"},
                       BadCase{"bad_mc_vdd.yaml", "monte_carlo.vdd", "0.55"},
                       BadCase{"bad_mc_key.yaml", "monte_carlo.voltages", "unknown key"},

@@ -36,7 +36,8 @@ const char* kThesisNote =
     "| alpha-power | fall (tPHL) | sub | 21 % |\n"
     "| alpha-power | rise (tPLH) | sub | 404 % |\n"
     "| thesis PVT: Vth shift eq. exp((Vt2-Vt1)/(n VT)) | - | sub | figure 5.14 |\n"
-    "| thesis PVT: VDD +-50 mV, eq. (V1/V2) exp((V1-V2)/(n VT)) | - | sub | max 26 % |\n\n"
+    "| thesis PVT: VDD +-50 mV, eq. (V1/V2) exp((V1-V2)/(n VT)) | - | sub | max 26 % |\n"
+    "| thesis PVT: temperature 5..25 C, eq. (T1/T2)^(2+UTE) exp(...) | - | sub | max 3 % |\n\n"
     "Ours are in summary.csv (|rel_error| median/mean/worst per perturbation, model, edge, region).\n";
 
 std::vector<double> shifted(const std::vector<double>& v, double d) {
@@ -60,6 +61,13 @@ EdgeDevice shiftedBy(EdgeDevice d, double dv) {
   return d;
 }
 
+// -40C, 25C, 125C: the perturbation tags as the report prints them.
+std::string celsius(double t) {
+  char b[16];
+  std::snprintf(b, sizeof b, "%gC", t);
+  return b;
+}
+
 double referenceTemp(const std::vector<double>& temps) {
   for (double t : temps)
     if (std::fabs(t - 25) < 1e-9) return t;
@@ -75,16 +83,16 @@ void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good
   auto signedErrors = [](const std::vector<ErrorPoint>& pts, const std::string& edge) {
     std::vector<double> e;
     for (auto& p : pts)
-      if (p.model == "subthreshold" && p.edge == edge && p.region == "sub" && p.tag.empty())
+      if (p.model == "subthreshold" && p.edge == edge && p.region == "sub" && p.tag.empty() && !p.calibration)
         if (auto r = p.relError()) e.push_back(*r);
     return e;
   };
   for (const char* edge : {"fall", "rise"}) {
     auto g = signedErrors(good, edge), b = signedErrors(bad, edge);
     std::string name = "fault_celsius_vt_" + o.spec.name + "_" + o.spec.process + "_" + tempName(o.spec.tempC) + "_" + edge;
-    // With one sub-region point the calibration point is the only one: no band to leave.
+    // Calibration points are left out: they predict themselves under either VT.
     if (g.size() < 2 || b.empty()) {
-      rows.push_back({name + "_needs_two_subthreshold_vdds", static_cast<double>(g.size()), 2, false});
+      rows.push_back({name + "_needs_three_subthreshold_vdds", static_cast<double>(g.size()), 2, false});
       continue;
     }
     double lo = *std::min_element(g.begin(), g.end()), hi = *std::max_element(g.begin(), g.end());
@@ -107,10 +115,13 @@ int runCompare(RunContext& ctx) {
     return std::find(v.begin(), v.end(), c) != v.end();
   };
 
+  // Devices at every compare temperature (deviceTemps covers them): each chain's models take the
+  // devices fitted at the chain's own temperature.
   Config devCfg = cfg;
   devCfg.cells = cells;
   auto devices = characteriseDevices(devCfg, *ctx.kit, *ctx.engine);
-  double tRef = referenceTemp(cfg.temperatures);
+  const std::vector<double> temps = cfg.compareTemps();
+  double tRef = referenceTemp(temps);
 
   // Vth shifts of the inverters' devices, measured per process at the reference temperature.
   const auto& inv = netlist.cell(inverterChainCells().front());
@@ -122,23 +133,27 @@ int runCompare(RunContext& ctx) {
   for (auto& proc : cfg.processes)
     shifts[proc] = measureVthShifts(*ctx.kit, *ctx.engine, shiftDevs, proc, tRef, kVthShifts);
 
+  // Every cell at the reference temperature, with the VDD and Vth perturbations on the inverter
+  // chains; at the other compare temperatures the inverter chains only (the thesis's workload).
   std::vector<Planned> plan;
   std::map<std::tuple<std::string, std::string, double>, int> nominalIndex;  // (chain, process, temp)
   for (auto& proc : cfg.processes)
-    for (double t : cfg.temperatures)
-      for (auto& cell : cells)
+    for (double t : temps)
+      for (auto& cell : cells) {
+        bool atRef = std::fabs(t - tRef) < 1e-9;
+        if (!atRef && !isInverterChain(cell)) continue;
         for (auto& s : chainSpecs(cell, netlist, proc, t, cfg.compareVdd.empty() ? cfg.vdd : cfg.compareVdd)) {
           int nom = static_cast<int>(plan.size());
+          if (!atRef) s.tag = "temp " + celsius(t);  // each model calibrated at this temperature
           plan.push_back({s});
           nominalIndex[{s.name, proc, t}] = nom;
-          if (!isInverterChain(cell)) continue;
+          if (!isInverterChain(cell) || !atRef) continue;
           for (double d : {kVddPerturbation, -kVddPerturbation}) {
             Planned p{s, nom, Perturbation::Vdd};
             p.spec.vdds = shifted(s.vdds, d);
             p.spec.tag = d > 0 ? "vdd+50mV" : "vdd-50mV";
             plan.push_back(p);
           }
-          if (t != tRef) continue;
           for (auto& sh : shifts[proc]) {
             Planned p{s, nom, Perturbation::Vth, &sh};
             p.spec.params = sh.paramLines;
@@ -148,6 +163,7 @@ int runCompare(RunContext& ctx) {
             plan.push_back(p);
           }
         }
+      }
 
   std::vector<DeckJob> jobs;
   for (auto& p : plan) jobs.push_back(chainJob(p.spec, netlist.cell(p.spec.arc.cell), *ctx.kit));
@@ -155,12 +171,12 @@ int runCompare(RunContext& ctx) {
 
   std::vector<ChainOutcome> outcomes;
   for (size_t i = 0; i < plan.size(); ++i) outcomes.push_back({plan[i].spec, chainPoints(plan[i].spec, results[i])});
-  // Temperature: an inverter chain at another configured temperature against its twin at tRef.
-  for (size_t i = 0; i < plan.size(); ++i) {
+  // Temperature: an inverter chain at another compare temperature predicted from its twin at tRef.
+  for (size_t i = 0, n = plan.size(); i < n; ++i) {
     const auto& s = plan[i].spec;
-    if (plan[i].nominal >= 0 || !isInverterChain(s.arc.cell) || s.tempC == tRef) continue;
+    if (plan[i].nominal >= 0 || !isInverterChain(s.arc.cell) || std::fabs(s.tempC - tRef) < 1e-9) continue;
     Planned p{s, nominalIndex.at({s.name, s.process, tRef}), Perturbation::Temp};
-    p.spec.tag = "temp " + tempName(s.tempC);
+    p.spec.tag = "temp " + celsius(tRef) + "->" + celsius(s.tempC);
     plan.push_back(p);
     outcomes.push_back({p.spec, outcomes[i].points});
   }
@@ -187,7 +203,7 @@ int runCompare(RunContext& ctx) {
       if (plan[i].nominal < 0) {
         auto e = chainErrors(o, fall, rise);
         points.insert(points.end(), e.begin(), e.end());
-        if (o.spec.arc.cell == inverterChainCells().front())
+        if (o.spec.arc.cell == inverterChainCells().front() && std::fabs(o.spec.tempC - tRef) < 1e-9)
           celsiusFaultRows(o, e, chainErrors(o, fall, rise, ThermalVoltageMode::FaultCelsius), faultRows);
         continue;
       }
@@ -238,7 +254,7 @@ const CommandRegistrar reg(
     {"compare", "five-stage chains per cell/arc over the VDD grid against the delay models",
      "Writes DIR/errors/chains.csv (stage-3 tPHL/tPLH per chain and VDD), DIR/errors/points.csv (every "
      "measured delay against every model's prediction), DIR/errors/summary.csv (median/mean/worst |error| per "
-     "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and the other configured temperatures, with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
+     "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
      "DIR/errors/thesis.md (the thesis's figures, for a different process). Plot: scripts/plot_hist.py DIR/errors.",
      runCompare, 40});
 

@@ -121,6 +121,7 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
             e.reason = refReason;
           } else {
             e.referenceVdd = ref->vdd;
+            e.calibration = &p == ref;
             e.predicted = predictDelay(model, dev, p.vdd, ref->vdd, delayOf(*ref), spec.tempC, mode);
           }
         } else {
@@ -145,7 +146,7 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
             }
           }
         }
-        if (!e.predicted && e.reason.empty()) e.reason = "model undefined at VDD <= its Vth";
+        if (!e.predicted && e.reason.empty()) e.reason = "model has no value here (VDD <= its Vth, or the prediction under/overflows)";
         out.push_back(e);
       }
     }

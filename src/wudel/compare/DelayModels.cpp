@@ -1,8 +1,14 @@
 #include "wudel/compare/DelayModels.h"
 
 #include <cmath>
+#include <limits>
 
 namespace wudel {
+
+namespace {
+// A prediction that underflowed to zero or a denormal has no value: it is not a delay of 0 s.
+bool representable(double p) { return std::isfinite(p) && p >= std::numeric_limits<double>::min(); }
+}  // namespace
 
 const std::vector<DelayModel>& allDelayModels() {
   static const std::vector<DelayModel> all = {DelayModel::Shockley, DelayModel::AlphaPower,
@@ -59,7 +65,7 @@ std::optional<double> predictDelay(DelayModel model, const EdgeDevice& dev, doub
   auto g0 = delayShape(model, dev, vref, tempC, mode);
   if (!g || !g0 || !(*g0 > 0)) return std::nullopt;
   double p = measuredAtRef * *g / *g0;
-  if (!std::isfinite(p)) return std::nullopt;
+  if (!representable(p)) return std::nullopt;
   return p;
 }
 
@@ -70,7 +76,7 @@ std::optional<double> predictPerturbed(DelayModel model, const EdgeDevice& devNo
   auto g0 = delayShape(model, devNom, vNom, tNom, mode);
   if (!g || !g0 || !(*g0 > 0)) return std::nullopt;
   double p = measuredNominal * *g / *g0;
-  if (!std::isfinite(p)) return std::nullopt;
+  if (!representable(p)) return std::nullopt;
   return p;
 }
 

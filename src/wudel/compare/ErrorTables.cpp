@@ -38,21 +38,35 @@ std::optional<double> ErrorPoint::relError() const {
 
 std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points) {
   using Key = std::tuple<std::string, std::string, std::string, std::string>;
-  std::map<Key, std::vector<double>> errs;
-  std::map<Key, int> undefined;
-  for (auto& p : points)
+  struct Acc {
+    std::vector<double> errs;
+    double worstFactor = 0;
+    int calibration = 0, undefined = 0;
+  };
+  std::map<Key, Acc> acc;
+  for (auto& p : points) {
+    for (const char* r : {"sub", "near", "super", "all"}) acc[Key{p.tag, p.model, p.edge, r}];
     for (const std::string& region : {p.region, std::string("all")}) {
-      Key k{p.tag, p.model, p.edge, region};
-      auto& v = errs[k];
-      if (auto e = p.relError()) v.push_back(std::fabs(*e));
-      else ++undefined[k];
+      auto& a = acc[Key{p.tag, p.model, p.edge, region}];
+      auto e = p.relError();
+      if (p.calibration) ++a.calibration;
+      else if (!e) ++a.undefined;
+      else {
+        a.errs.push_back(std::fabs(*e));
+        double f = *p.predicted / p.measured;
+        a.worstFactor = std::max(a.worstFactor, std::max(f, 1 / f));
+      }
     }
+  }
   std::vector<ErrorSummary> out;
-  for (auto& [k, v] : errs) {
+  for (auto& [k, a] : acc) {
     ErrorSummary s;
     std::tie(s.tag, s.model, s.edge, s.region) = k;
+    auto v = a.errs;
     s.count = static_cast<int>(v.size());
-    s.undefined = undefined[k];
+    s.calibration = a.calibration;
+    s.undefined = a.undefined;
+    s.worstFactor = a.worstFactor;
     if (!v.empty()) {
       std::sort(v.begin(), v.end());
       size_t n = v.size();
@@ -76,10 +90,12 @@ std::optional<ErrorSummary> findSummary(const std::vector<ErrorSummary>& s, cons
 
 std::string pointsCsv(const std::vector<ErrorPoint>& points) {
   std::ostringstream o;
-  o << "chain,cell,arc,corner,perturbation,vdd,edge,region,measured_s,model,reference_vdd,predicted_s,rel_error,reason\n";
+  o << "chain,cell,arc,corner,perturbation,vdd,edge,region,measured_s,model,reference_vdd,calibration,predicted_s,rel_error,"
+       "reason\n";
   for (auto& p : points) {
     o << p.chain << "," << p.cell << "," << p.arc << "," << p.corner << "," << p.tag << "," << g(p.vdd) << "," << p.edge
-      << "," << p.region << "," << g(p.measured) << "," << p.model << "," << g(p.referenceVdd) << ",";
+      << "," << p.region << "," << g(p.measured) << "," << p.model << "," << g(p.referenceVdd) << ","
+      << (p.calibration ? "true" : "false") << ",";
     auto e = p.relError();
     o << (p.predicted ? g(*p.predicted) : "") << "," << (e ? g(*e) : "") << "," << quoted(p.reason) << "\n";
   }
@@ -88,11 +104,13 @@ std::string pointsCsv(const std::vector<ErrorPoint>& points) {
 
 std::string summaryCsv(const std::vector<ErrorSummary>& summary) {
   std::ostringstream o;
-  o << "perturbation,model,edge,region,count,undefined,median_abs_rel_error,mean_abs_rel_error,worst_abs_rel_error\n";
+  o << "perturbation,model,edge,region,count,calibration,undefined,median_abs_rel_error,mean_abs_rel_error,"
+       "worst_abs_rel_error,worst_factor\n";
   for (auto& s : summary) {
-    o << s.tag << "," << s.model << "," << s.edge << "," << s.region << "," << s.count << "," << s.undefined << ",";
-    if (s.count) o << g(s.median) << "," << g(s.mean) << "," << g(s.worst) << "\n";
-    else o << ",,\n";
+    o << s.tag << "," << s.model << "," << s.edge << "," << s.region << "," << s.count << "," << s.calibration << ","
+      << s.undefined << ",";
+    if (s.count) o << g(s.median) << "," << g(s.mean) << "," << g(s.worst) << "," << g(s.worstFactor) << "\n";
+    else o << ",,,\n";
   }
   return o.str();
 }
@@ -102,7 +120,7 @@ std::string histogramCsv(const std::vector<ErrorPoint>& points, const std::strin
   using Key = std::tuple<std::string, std::string>;
   std::map<Key, std::vector<int>> counts;
   for (auto& p : points) {
-    if (p.model != model || !p.tag.empty()) continue;
+    if (p.model != model || !p.tag.empty() || p.calibration) continue;
     auto e = p.relError();
     if (!e) continue;
     auto& c = counts[Key{p.edge, p.region}];

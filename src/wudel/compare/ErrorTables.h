@@ -22,16 +22,25 @@ struct ErrorPoint {
   double referenceVdd = 0;
   std::optional<double> predicted;  // s
   std::string reason;
+  // The model was calibrated on this very point (it "predicts" itself): kept in points.csv,
+  // never counted in the error statistics.
+  bool calibration = false;
   std::optional<double> relError() const;  // (predicted - measured) / measured
 };
 
 struct ErrorSummary {
   std::string model, edge, region, tag;
-  int count = 0, undefined = 0;
-  double median = 0, mean = 0, worst = 0;  // of |rel_error|
+  int count = 0;        // predicted points, the statistics' sample
+  int calibration = 0;  // calibration points, not in the statistics
+  int undefined = 0;    // points where the model has no value
+  double median = 0, mean = 0, worst = 0;  // of |rel_error|, only when count > 0
+  // max(predicted/measured, measured/predicted): |rel_error| saturates at 1 for a prediction
+  // far below the measurement, the factor does not.
+  double worstFactor = 0;
 };
 
-// Per (tag, model, edge, region), plus region "all".
+// Per (tag, model, edge) and each region sub, near, super and "all"; a region without a
+// predicted point has a row with count 0.
 std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points);
 std::optional<ErrorSummary> findSummary(const std::vector<ErrorSummary>& s, const std::string& model,
                                         const std::string& edge, const std::string& region,

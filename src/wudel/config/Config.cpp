@@ -22,6 +22,17 @@ std::vector<Corner> Config::corners() const {
   return out;
 }
 
+std::vector<double> Config::compareTemps() const {
+  return compareTemperatures.empty() ? temperatures : compareTemperatures;
+}
+
+std::vector<double> Config::deviceTemps() const {
+  std::vector<double> out = temperatures;
+  for (double t : compareTemperatures)
+    if (std::none_of(out.begin(), out.end(), [&](double x) { return std::fabs(x - t) < 1e-9; })) out.push_back(t);
+  return out;
+}
+
 namespace {
 
 const char* kCellPrefix = "sky130_fd_sc_hd__";
@@ -81,7 +92,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (!root.IsMap()) throw Error("config " + src + ": malformed YAML: top level must be a mapping");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "compare_vdd", "jobs", "pdk_root", "cache_dir"};
+                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -134,6 +145,15 @@ Config parseConfig(const std::string& text, const std::string& src) {
   c.temperatures = numberList(src, "temperatures", root["temperatures"]);
   for (double t : c.temperatures)
     if (t < -40 || t > 125) reject(src, "temperatures", fmt(t), "outside -40..125 C");
+  if (root["compare_temperatures"]) {
+    c.compareTemperatures = numberList(src, "compare_temperatures", root["compare_temperatures"]);
+    for (size_t i = 0; i < c.compareTemperatures.size(); ++i) {
+      double t = c.compareTemperatures[i];
+      if (t < -40 || t > 125) reject(src, "compare_temperatures", fmt(t), "outside -40..125 C");
+      for (size_t j = 0; j < i; ++j)
+        if (std::fabs(c.compareTemperatures[j] - t) < 1e-9) reject(src, "compare_temperatures", fmt(t), "listed twice");
+    }
+  }
 
   c.slews = numberList(src, "slews", root["slews"]);
   checkIndexGrid(src, "slews", c.slews);

@@ -36,6 +36,9 @@ struct Config {
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;
+  // Temperatures of the chain study's temperature perturbation (degC, -40 .. 125); the inverter
+  // chains run at each, the NLDM tables do not. Empty: the temperatures list.
+  std::vector<double> compareTemperatures;
   MonteCarlo mc;
   int jobs = 2;
   std::string pdkRoot;                 // from the config, else $PDK_ROOT, else /opt/pdk
@@ -43,6 +46,11 @@ struct Config {
 
   // Every (process, temperature, VDD) of the configuration, process-major.
   std::vector<Corner> corners() const;
+  // compareTemperatures, else temperatures.
+  std::vector<double> compareTemps() const;
+  // temperatures, then the compare temperatures not among them: the device sweeps cover both,
+  // since each chain's delay models take the devices fitted at the chain's temperature.
+  std::vector<double> deviceTemps() const;
 };
 
 // Loads and validates; throws wudel::Error with one line naming the key and the value.

@@ -41,7 +41,7 @@ std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& k
   std::vector<DeckJob> jobs;
   for (size_t k = 0; k < plans.size(); ++k)
     for (auto& proc : config.processes)
-      for (double t : config.temperatures) {
+      for (double t : config.deviceTemps()) {
         keys.push_back({k, proc, t});
         jobs.push_back(ivSweepJob(plans[k], kit.combinedLib(), proc, t));
       }

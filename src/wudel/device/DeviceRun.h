@@ -24,7 +24,7 @@ struct DeviceResult {
 };
 
 // Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_hvt at the geometries the configuration's cells use,
-// for every process x temperature of the configuration: one deck per device/process/temperature,
+// for every process x temperature of the configuration (the compare temperatures too): one deck per device/process/temperature,
 // through the engine (cached). Results ordered device-major, then process, temperature, width.
 std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& kit, Engine& engine,
                                               ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);

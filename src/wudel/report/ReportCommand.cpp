@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "wudel/cli/Command.h"
+#include "wudel/report/CompareSection.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
@@ -54,11 +55,7 @@ int runReport(RunContext& ctx) {
                 fileOr(o + "/device/fits.csv", "device/fits.csv") +
                     markdownTable(fits, {"device", "process", "temp_c", "w_um", "model", "region", "median_rel_err",
                                          "worst_rel_err"}, mainWidth));
-  auto err = readCsv(o + "/errors/summary.csv");
-  md << section("Delay models against measured chain delays",
-                fileOr(o + "/errors/summary.csv", "errors/summary.csv") + markdownTable(err, {}) +
-                    "\nThe thesis's figures, for a different process and never pass marks: subthreshold model 15 % "
-                    "average error; alpha-power law 21 % (high-to-low) and 404 % (low-to-high).\n");
+  md << section("Delay models against measured chain delays", compareSection(o));
   md << section("Logic", markdownTable(readCsv(o + "/logic/functions.csv"), {}));
   md << section("Functional floor",
                 markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));
