@@ -23,6 +23,10 @@ namespace wudel {
 namespace {
 
 constexpr double kVddPerturbation = 0.05;  // V, thesis section 5.7.2
+// Chains colder than the reference temperature stop at this VDD: at -40 C the inv_1 chain's
+// stage delay is ~25 ms at 0.35 V and its deck ran over 12 min at 0.30 V (2 workers), beyond the
+// CI budget; down to 0.45 V both edges still have subthreshold points there.
+constexpr double kColdChainFloor = 0.45;  // V
 const std::vector<double> kVthShifts = {0.030, -0.030, 0.060, -0.060};  // V, of |Vth|
 
 // The thesis's own figures (45 nm / 32 nm PTM, HSPICE), quoted for reading beside ours.
@@ -145,6 +149,9 @@ int runCompare(RunContext& ctx) {
         for (auto& s : chainSpecs(cell, netlist, proc, t, cfg.compareVdd.empty() ? cfg.vdd : cfg.compareVdd)) {
           int nom = static_cast<int>(plan.size());
           if (!atRef) s.tag = "temp " + celsius(t);  // each model calibrated at this temperature
+          if (t < tRef)
+            s.vdds.erase(std::remove_if(s.vdds.begin(), s.vdds.end(), [](double v) { return v < kColdChainFloor - 1e-9; }),
+                         s.vdds.end());
           plan.push_back({s});
           nominalIndex[{s.name, proc, t}] = nom;
           if (!isInverterChain(cell) || !atRef) continue;

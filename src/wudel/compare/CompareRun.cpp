@@ -126,10 +126,18 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
           }
         } else {
           const auto& nomChain = *pert->nominal;
-          const ChainPoint* base =
-              i < nomChain.points.size() && nomChain.points[i].ok ? &nomChain.points[i] : nullptr;
+          // The twin point: same grid index (VDD perturbation: VDD +-50 mV), same VDD otherwise
+          // (a colder chain may run on part of the grid).
+          const ChainPoint* base = nullptr;
+          if (pert->kind == Perturbation::Vdd) {
+            if (i < nomChain.points.size()) base = &nomChain.points[i];
+          } else {
+            for (auto& q : nomChain.points)
+              if (std::fabs(q.vdd - p.vdd) < 1e-9) base = &q;
+          }
+          if (base && !base->ok) base = nullptr;
           if (!base) {
-            e.reason = "nominal point flagged";
+            e.reason = "nominal point flagged or missing";
           } else {
             const EdgeDevice& nomDev = fall ? pert->fallNominal : pert->riseNominal;
             double tNom = nomChain.spec.tempC;

@@ -28,7 +28,7 @@ struct ChainOutcome {
   std::vector<ChainPoint> points;
 };
 
-// A perturbed chain's unperturbed twin (same grid index = same nominal point) and what changed.
+// A perturbed chain's unperturbed twin (same grid index for a VDD shift, same VDD otherwise) and what changed.
 struct Perturbation {
   enum Kind { Vdd, Vth, Temp } kind = Vdd;
   const ChainOutcome* nominal = nullptr;
