@@ -80,7 +80,7 @@ double referenceTemp(const std::vector<double>& temps) {
 
 // Proof 5's Celsius fault: the subthreshold model evaluated with VT from degrees Celsius must leave
 // the band of signed errors it reports with VT from kelvin in the sub region, per edge. Signed,
-// because the errors are lopsided: with kelvin the rise edge spans about -0.5 .. +3.7, while the
+// because the errors are lopsided: with kelvin the rise edge spans about +0.55 .. +3.7 (CI grid), while the
 // fault drives predictions to ~0 (error -1), inside |error| <= 3.7 but outside the band.
 void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good, const std::vector<ErrorPoint>& bad,
                       std::vector<SummaryRow>& rows) {
