@@ -121,14 +121,23 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
             e.reason = refReason;
           } else {
             e.referenceVdd = ref->vdd;
+            e.calibration = &p == ref;
             e.predicted = predictDelay(model, dev, p.vdd, ref->vdd, delayOf(*ref), spec.tempC, mode);
           }
         } else {
           const auto& nomChain = *pert->nominal;
-          const ChainPoint* base =
-              i < nomChain.points.size() && nomChain.points[i].ok ? &nomChain.points[i] : nullptr;
+          // The twin point: same grid index (VDD perturbation: VDD +-50 mV), same VDD otherwise
+          // (a colder chain may run on part of the grid).
+          const ChainPoint* base = nullptr;
+          if (pert->kind == Perturbation::Vdd) {
+            if (i < nomChain.points.size()) base = &nomChain.points[i];
+          } else {
+            for (auto& q : nomChain.points)
+              if (std::fabs(q.vdd - p.vdd) < 1e-9) base = &q;
+          }
+          if (base && !base->ok) base = nullptr;
           if (!base) {
-            e.reason = "nominal point flagged";
+            e.reason = "nominal point flagged or missing";
           } else {
             const EdgeDevice& nomDev = fall ? pert->fallNominal : pert->riseNominal;
             double tNom = nomChain.spec.tempC;
@@ -145,7 +154,7 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
             }
           }
         }
-        if (!e.predicted && e.reason.empty()) e.reason = "model undefined at VDD <= its Vth";
+        if (!e.predicted && e.reason.empty()) e.reason = "model has no value here (VDD <= its Vth, or the prediction under/overflows)";
         out.push_back(e);
       }
     }
