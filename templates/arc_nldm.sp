@@ -30,6 +30,10 @@ let j = 0
 let k = 0
 let t1 = 0
 let t2 = 0
+* declared here, in the const plot: made inside the loop they would die with `destroy all`
+* before the fine run reads them, and the fine run would never happen
+let fine = 0
+let finestep = 0
 * each list ends in a 0 that is not a grid point: ngspice will not index a one-element vector
 compose loads values {{LOADS}} 0
 compose rramps values {{RISE_RAMPS}} 0
