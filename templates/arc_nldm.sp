@@ -6,7 +6,11 @@
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = slew index * (number of loads) + load index:
 *   d1/s1 delay and transition of the output edge that follows the input rise, d2/s2 the input fall,
-*   y1/y2 the output at the end of each half window, vlo/vhi the output DC levels (input low/high).
+*   y1/y2 the output at the end of each half window, vlo/vhi the output DC levels (input low/high),
+*   q1/q2 the charge through the VDD source (VPWR and VPB) over each half window, from the input
+*   edge's start to the window's end (ngspice's sign: negative when the supply delivers), and
+*   ilo/ihi the DC current of that source with the input low/high (the leakage either side of the
+*   edges). The characteriser turns q1/q2 into internal energy (src/wudel/char/SwitchingEnergy.h).
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
@@ -25,6 +29,8 @@ let y2 = -1
 * the transient runs 1 % past the end of the window so that `find at=tend` never falls off it
 let tsim = 0
 let vhi = 0
+let ilo = 0
+let ihi = 0
 let i = 0
 let j = 0
 let k = 0
@@ -50,9 +56,11 @@ let maxstep = th/200/{{MAXSTEP_DIVISOR}}
 alter @vin[pwl] = [ 0 0 1 0 ]
 op
 let vlo = v({{OUT_NODE}})
+let ilo = i(vdd)
 alter @vin[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
 op
 let vhi = v({{OUT_NODE}})
+let ihi = i(vdd)
 let i = 0
 while i < ns
   let j = 0
@@ -98,6 +106,8 @@ while i < ns
     meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
     meas tran y1 find v({{OUT_NODE}}) at=$&th
     meas tran y2 find v({{OUT_NODE}}) at=$&tend
+    meas tran q1 integ i(vdd) from=$&td to=$&th
+    meas tran q2 integ i(vdd) from=$&th to=$&tend
     echo "@@ $&k d1 $&d1"
     echo "@@ $&k s1 $&s1"
     echo "@@ $&k d2 $&d2"
@@ -106,6 +116,10 @@ while i < ns
     echo "@@ $&k y2 $&y2"
     echo "@@ $&k vlo $&vlo"
     echo "@@ $&k vhi $&vhi"
+    echo "@@ $&k q1 $&q1"
+    echo "@@ $&k q2 $&q2"
+    echo "@@ $&k ilo $&ilo"
+    echo "@@ $&k ihi $&ihi"
     destroy all
     let j = j + 1
   end

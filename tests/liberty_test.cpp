@@ -10,6 +10,7 @@
 #include "wudel/char/CellData.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -67,6 +68,9 @@ ArcTables fixtureArc(const std::string& cell, const std::string& from, const std
   a.tables["cell_fall"] = fixtureTable(base, 0.15, 60.0);
   a.tables["rise_transition"] = fixtureTable(base * 1.8, 0.1, 140.0);
   a.tables["fall_transition"] = fixtureTable(base * 1.2, 0.08, 100.0);
+  // Internal energy in pJ: a fall is about -C VDD^2 / 2 (0.40 V), a rise about +C VDD^2 / 2.
+  a.power["rise_power"] = fixtureTable(1e-4 * base, 1e-5, 0.08);
+  a.power["fall_power"] = fixtureTable(1e-4 * base, 1e-5, -0.08);
   return a;
 }
 
@@ -244,7 +248,9 @@ TEST(LibertyWriter, HeaderKeepsTheShippedConventionsAndTakesTheCornersConditions
   auto lib = parseLibertyFile(out + "/x.lib");
   EXPECT_EQ(lib->children("wire_load").size(), 0u);
   EXPECT_EQ(lib->find("default_wire_load"), nullptr);
-  EXPECT_EQ(lib->children("power_lut_template").size(), 0u);
+  // Our own power template on our grid; none of the kit's (power_inputs_1, power_outputs_1).
+  ASSERT_EQ(lib->children("power_lut_template").size(), 1u);
+  EXPECT_EQ(lib->children("power_lut_template")[0]->args.at(0), "power_outputs_3_3");
   auto* tmpl = lib->child("lu_table_template", "del_1_3_3");
   ASSERT_NE(tmpl, nullptr);
   EXPECT_EQ(tmpl->value("variable_1"), "input_net_transition");
@@ -279,10 +285,41 @@ TEST(LibertyWriter, CellGroupCarriesPinsArcsAndLeakage) {
   EXPECT_EQ(parseLibertyList(rise->find("index_2")->values[0]), kLoads);
   // row 1 (slew 1.2), column 2 (load 0.03): 0.6*1.3 + 0.2*1.2 + 90*0.03
   EXPECT_NEAR(parseLibertyList(rise->find("values")->values[1])[2], 0.78 + 0.24 + 2.7, 1e-9);
+  auto* ip = y->child("internal_power");
+  ASSERT_NE(ip, nullptr);
+  EXPECT_EQ(ip->value("related_pin"), "A");
+  auto* fallPower = ip->child("fall_power");
+  ASSERT_NE(fallPower, nullptr);
+  EXPECT_EQ(fallPower->args.at(0), "power_outputs_3_3");
+  EXPECT_NE(lib->child("power_lut_template", "power_outputs_3_3"), nullptr);
+  EXPECT_EQ(lib->child("power_lut_template", "power_outputs_3_3")->value("variable_1"), "input_transition_time");
+  // row 2 (slew 3), column 2 (load 0.03): 6e-5 + 1e-5*3 - 0.08*0.03
+  EXPECT_NEAR(parseLibertyList(fallPower->find("values")->values[2])[2], 6e-5 + 3e-5 - 0.0024, 1e-12);
   auto* x = lib->child("cell", "sky130_fd_sc_hd__xor2_1")->child("pin", "X");
-  int withWhen = 0;
+  int withWhen = 0, powerWithWhen = 0;
   for (auto* g : x->children("timing")) withWhen += !g->value("when").empty();
+  for (auto* g : x->children("internal_power")) powerWithWhen += !g->value("when").empty();
   EXPECT_EQ(withWhen, 4);
+  EXPECT_EQ(powerWithWhen, 4);
+}
+
+TEST(LibertyWriter, FlaggedPowerPointLeavesTheInternalPowerGroupOut) {
+  TempDir out("flag-power");
+  auto cells = fixtureCells();
+  auto& point = cells[0].arcs[0].power["rise_power"].values[1][1];
+  point.value.reset();
+  point.flag = "supply charge not measured";
+  std::vector<std::string> omissions;
+  std::string text = writeLibrary(shippedHeader(), kCorner, {cells[0]}, "x");
+  writeLibertyCell(cells[0], &omissions);
+  ASSERT_EQ(omissions.size(), 1u);
+  EXPECT_NE(omissions[0].find("internal_power A->Y"), std::string::npos) << omissions[0];
+  EXPECT_NE(text.find("rise_power[1][1]: supply charge not measured"), std::string::npos);
+  writeFileAtomic(out + "/x.lib", text);
+  auto lib = parseLibertyFile(out + "/x.lib");
+  auto* y = lib->child("cell", "sky130_fd_sc_hd__inv_1")->child("pin", "Y");
+  EXPECT_EQ(y->children("internal_power").size(), 0u);
+  EXPECT_EQ(y->children("timing").size(), 1u);
 }
 
 TEST(LibertyWriter, FlaggedPointIsNeverANumberAndTheCellLeavesTheMergedLibrary) {

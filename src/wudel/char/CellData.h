@@ -26,6 +26,9 @@ struct ArcTables {
   Arc arc;
   // Keys: cell_rise, cell_fall, rise_transition, fall_transition (only the edges the arc has).
   std::map<std::string, NldmTable> tables;
+  // Keys: rise_power, fall_power: internal energy per output edge (library energy unit: capacitive
+  // load unit x voltage unit^2, pJ), on the same grid (char/SwitchingEnergy.h has the convention).
+  std::map<std::string, NldmTable> power;
   double stopTimeSeconds = 0;   // the settled stop time found by bisection
 };
 

@@ -5,8 +5,10 @@
 #include "wudel/char/ArcCircuit.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/char/StopTime.h"
+#include "wudel/char/SwitchingEnergy.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
 
 namespace wudel {
 
@@ -23,6 +25,9 @@ std::string label(const NldmRequest& r) {
          (r.arc.when.empty() ? "" : " when " + r.arc.when);
 }
 
+// Power tables named by the output edge each window holds.
+std::string powerName(const std::string& delayTable) { return delayTable == "cell_rise" ? "rise_power" : "fall_power"; }
+
 NldmTable emptyTable(const NldmRequest& r, const std::string& flag) {
   NldmTable t;
   t.index1 = r.slews;
@@ -36,6 +41,8 @@ NldmTable emptyTable(const NldmRequest& r, const std::string& flag) {
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel) {
+  // The power tables are in capacitive load unit x voltage unit^2; only 1V keeps that capScale.
+  if (h.voltageUnit != "1V") throw Error("nldm: voltage_unit " + h.voltageUnit + " is not 1V: energy unit unknown");
   std::vector<DeckVars> circuits;
   std::vector<DeckJob> settle;
   for (auto& r : requests) {
@@ -57,6 +64,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     if (!st.halfWindowS) {
       for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
         out[i].tables[*name] = emptyTable(r, st.flag);
+      for (auto* name : {&e.firstTables[0], &e.secondTables[0]}) out[i].power[powerName(*name)] = emptyTable(r, st.flag);
       continue;
     }
     out[i].stopTimeSeconds = 2 * *st.halfWindowS;
@@ -71,7 +79,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
     j.vars["HALF_WINDOW"] = deckNumber(*st.halfWindowS);
     j.points = static_cast<int>(r.slews.size() * r.loads.size());
-    j.measures = {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"};
+    j.measures = {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi"};
     decks.push_back(std::move(j));
     deckOf.push_back(i);
   }
@@ -84,6 +92,8 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     double tol = kSettleFractionOfVdd * r.corner.vdd;
     for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
       out[i].tables[*name] = emptyTable(r, "");
+    for (auto* name : {&e.firstTables[0], &e.secondTables[0]}) out[i].power[powerName(*name)] = emptyTable(r, "");
+    double th = *parseSettle(settled[i]).halfWindowS, td = th / 100;  // as arc_nldm.sp sets them
     for (size_t a = 0; a < r.slews.size(); ++a)
       for (size_t b = 0; b < r.loads.size(); ++b) {
         const PointResult& p = results[d].points.at(a * r.loads.size() + b);
@@ -99,12 +109,27 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
         if (!flag.empty()) {
           for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
             set(*name, std::nullopt, flag);
+          for (auto* name : {&e.firstTables[0], &e.secondTables[0]})
+            out[i].power[powerName(*name)].values[a][b] = TablePoint{std::nullopt, flag};
           continue;
         }
         set(e.firstTables[0], p.values.at("d1") / h.timeScale, "");
         set(e.firstTables[1], tableTransition(p.values.at("s1"), h) / h.timeScale, "");
         set(e.secondTables[0], p.values.at("d2") / h.timeScale, "");
         set(e.secondTables[1], tableTransition(p.values.at("s2"), h) / h.timeScale, "");
+
+        // Window 1 (input rise) runs from td to th, window 2 (input fall) from th to 2 th; the
+        // output crosses its delay threshold at the input's threshold time plus the delay.
+        double v = r.corner.vdd, load = r.loads[b] * h.capScale;
+        double rr = fullSwingRamp(r.slews[a], h, true) * h.timeScale;
+        double fr = fullSwingRamp(r.slews[a], h, false) * h.timeScale;
+        EdgeWindow w1{v, p.values.at("q1"), td, td + rr * h.inputThresholdPctRise / 100 + p.values.at("d1"), th,
+                      p.values.at("ilo"), p.values.at("ihi"), load};
+        EdgeWindow w2{v, p.values.at("q2"), th, th + fr * (1 - h.inputThresholdPctFall / 100) + p.values.at("d2"),
+                      2 * th, p.values.at("ihi"), p.values.at("ilo"), load};
+        // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
+        out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};
+        out[i].power[powerName(e.secondTables[0])].values[a][b] = TablePoint{internalEnergy(w2) / h.capScale, ""};
       }
   }
   return out;

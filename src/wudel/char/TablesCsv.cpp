@@ -15,7 +15,8 @@ std::string tablesCsv(const std::vector<CellData>& cells) {
   char buf[128];
   for (auto& c : cells)
     for (auto& a : c.arcs)
-      for (auto& [name, t] : a.tables)
+      for (auto* group : {&a.tables, &a.power})
+      for (auto& [name, t] : *group)
         for (size_t i = 0; i < t.values.size(); ++i)
           for (size_t j = 0; j < t.values[i].size(); ++j) {
             auto& p = t.values[i][j];

@@ -25,9 +25,11 @@ void checkShape(const CellData& c, const ArcTables& a, const std::string& name, 
     throw Error("liberty: " + c.cell + " " + arcLabel(a) + " " + name + ": values do not match the index sizes");
 }
 
-void table(std::string& out, const std::string& name, const NldmTable& t) {
+void table(std::string& out, const std::string& name, const NldmTable& t, bool power = false) {
   const std::string in(16, ' ');
-  out += in + name + " (\"" + delayTemplateName(t.index1.size(), t.index2.size()) + "\") {\n";
+  out += in + name + " (\"" +
+         (power ? powerTemplateName(t.index1.size(), t.index2.size()) : delayTemplateName(t.index1.size(), t.index2.size())) +
+         "\") {\n";
   out += in + "    index_1(\"" + libList(t.index1) + "\");\n";
   out += in + "    index_2(\"" + libList(t.index2) + "\");\n";
   out += in + "    values(";
@@ -72,6 +74,40 @@ void timingGroup(std::string& out, const CellData& c, const ArcTables& a, std::v
   for (auto& [name, t] : a.tables)
     if (std::find(std::begin(kTableOrder), std::end(kTableOrder), name) == std::end(kTableOrder))
       throw Error("liberty: " + c.cell + " " + arcLabel(a) + ": unknown table " + name);
+  out += in + "}\n";
+}
+
+// One internal_power group per timing arc (with the arc's when), rise_power/fall_power on the
+// timing tables' grid. Like a timing group, it is left out whole, with a comment, when any
+// point is flagged.
+void internalPowerGroup(std::string& out, const CellData& c, const ArcTables& a, std::vector<std::string>* omissions) {
+  if (a.power.empty()) return;  // tables read back from a library without power (held-out runs)
+  std::vector<std::string> flagged;
+  for (auto& [name, t] : a.power) {
+    checkShape(c, a, name, t);
+    for (size_t i = 0; i < t.values.size(); ++i)
+      for (size_t j = 0; j < t.values[i].size(); ++j)
+        if (!t.values[i][j].value)
+          flagged.push_back(name + "[" + std::to_string(i) + "][" + std::to_string(j) + "]: " +
+                            (t.values[i][j].flag.empty() ? "no value" : t.values[i][j].flag));
+  }
+  const std::string in(12, ' ');
+  if (!flagged.empty()) {
+    out += in + "/* internal_power " + libCommentSafe(arcLabel(a)) + " left out: " + std::to_string(flagged.size()) +
+           " flagged point(s), first " + libCommentSafe(flagged.front()) + " */\n";
+    if (omissions) omissions->push_back("internal_power " + arcLabel(a) + ": " + std::to_string(flagged.size()) + " flagged point(s)");
+    return;
+  }
+  out += in + "internal_power () {\n";
+  for (const char* name : {"fall_power", "rise_power"}) {
+    auto it = a.power.find(name);
+    if (it != a.power.end()) table(out, name, it->second, true);
+  }
+  for (auto& [name, t] : a.power)
+    if (name != "fall_power" && name != "rise_power")
+      throw Error("liberty: " + c.cell + " " + arcLabel(a) + ": unknown power table " + name);
+  out += in + "    related_pin : \"" + a.arc.relatedPin + "\";\n";
+  if (!a.arc.when.empty()) out += in + "    when : \"" + a.arc.when + "\";\n";
   out += in + "}\n";
 }
 
@@ -134,6 +170,8 @@ void outputPin(std::string& out, const CellData& c, const std::string& pin, cons
   if (ml > 0) out += "            max_capacitance : " + libNumber(ml) + ";\n";
   out += "            power_down_function : \"(!VPWR + VGND)\";\n";
   out += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
+  for (auto& a : c.arcs)
+    if (a.arc.pin == pin) internalPowerGroup(out, c, a, omissions);
   for (auto& a : c.arcs)
     if (a.arc.pin == pin) timingGroup(out, c, a, omissions);
   out += "        }\n";

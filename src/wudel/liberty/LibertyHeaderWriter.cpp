@@ -44,6 +44,13 @@ void templates(std::string& out, const std::vector<std::pair<size_t, size_t>>& s
     std::vector<double> i1, i2;
     for (size_t k = 1; k <= sz.first; ++k) i1.push_back(double(k));
     for (size_t k = 1; k <= sz.second; ++k) i2.push_back(double(k));
+    // Liberty names the slew variable differently in the two kinds of template, as the kit does.
+    out += "    power_lut_template (\"" + powerTemplateName(sz.first, sz.second) + "\") {\n";
+    out += "        variable_1 : \"input_transition_time\";\n";
+    out += "        variable_2 : \"total_output_net_capacitance\";\n";
+    out += "        index_1(\"" + libList(i1) + "\");\n";
+    out += "        index_2(\"" + libList(i2) + "\");\n";
+    out += "    }\n";
     out += "    lu_table_template (\"" + delayTemplateName(sz.first, sz.second) + "\") {\n";
     out += "        variable_1 : \"input_net_transition\";\n";
     out += "        variable_2 : \"total_output_net_capacitance\";\n";
@@ -54,6 +61,10 @@ void templates(std::string& out, const std::vector<std::pair<size_t, size_t>>& s
 }
 
 }  // namespace
+
+std::string powerTemplateName(size_t n1, size_t n2) {
+  return "power_outputs_" + std::to_string(n1) + "_" + std::to_string(n2);
+}
 
 bool headerStatementDropped(const std::string& name) {
   return name == "default_wire_load" || name == "default_wire_load_mode" || name == "driver_model";

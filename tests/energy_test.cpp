@@ -1,0 +1,95 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <unistd.h>
+
+#include "TestPaths.h"
+#include "wudel/char/SwitchingEnergy.h"
+#include "wudel/spice/DeckTemplate.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Files.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+
+// Stated tolerance of the energy integration (issue 10): 1 % of C VDD^2.
+constexpr double kTolerance = 0.01;
+
+struct RcRun {
+  double vdd;
+  EdgeWindow rise, fall;
+  double vhigh;
+};
+
+// tests/cases/decks/rc_energy.sp through the engine (render, ngspice, parse), windows as that deck sets them.
+RcRun runRcDeck(double vdd) {
+  auto kit = test::kit();
+  std::string dir = (fs::temp_directory_path() / ("wudel-energy-" + std::to_string(::getpid()))).string();
+  fs::remove_all(dir);
+  Engine engine(kit, dir + "/cache", dir + "/work", 1);
+  DeckJob job;
+  job.label = "rc energy";
+  job.deck = DeckTemplate::fromText(readFile(test::casePath("decks/rc_energy.sp")), "rc_energy.sp");
+  char v[32];
+  std::snprintf(v, sizeof v, "%g", vdd);
+  job.vars = {{"VDD", v}};
+  job.points = 1;
+  job.measures = {"q1", "q2", "ilo", "ihi", "vhigh"};
+  job.timeoutSeconds = 60;
+  auto r = engine.run(job);
+  fs::remove_all(dir);
+  EXPECT_EQ(r.points.size(), 1u);
+  EXPECT_TRUE(r.points.at(0).ok) << r.points.at(0).reason;
+  auto& m = r.points.at(0).values;
+  const double th = 1e-6, td = th / 100, load = 100e-15, tau = 10e3 * load;
+  // The output crosses half VDD ln 2 RC after the control edge.
+  RcRun out{vdd,
+            {vdd, m.at("q1"), td, td + tau * std::log(2.0), th, m.at("ilo"), m.at("ihi"), load},
+            {vdd, m.at("q2"), th, th + tau * std::log(2.0), 2 * th, m.at("ihi"), m.at("ilo"), load},
+            m.at("vhigh")};
+  return out;
+}
+
+}  // namespace
+
+TEST(SwitchingEnergy, LeakageIsSplitAtTheOutputCrossing) {
+  EdgeWindow w{2.0, 0, 0, 3e-9, 10e-9, -1e-6, -4e-6, 1e-15};
+  // 2 uW for 3 ns, then 8 uW for 7 ns
+  EXPECT_NEAR(leakageEnergy(w), 2e-6 * 3e-9 + 8e-6 * 7e-9, 1e-24);
+  w.cross = 20e-9;  // clamped into the window: the state before leaks throughout
+  EXPECT_NEAR(leakageEnergy(w), 2e-6 * 10e-9, 1e-24);
+  EXPECT_DOUBLE_EQ(loadSwitchingEnergy(1e-15, 2.0), 2e-15);
+  EXPECT_DOUBLE_EQ(supplyEnergy(-1e-15, 2.0), 2e-15) << "ngspice's sign: negative charge is delivered";
+}
+
+// A known capacitor charged from a constant supply through a switched 10 kohm resistor and
+// discharged through another, with 100 Mohm of leakage across it: the supply delivers C VDD^2 on
+// the rise (half stored, half lost in the resistor) and nothing on the fall, within 1 %.
+TEST(SwitchingEnergy, RcDeckGivesCV2FromTheSupplyAndHalfOfItAsInternalEnergy) {
+  for (double vdd : {1.0, 0.35}) {
+    SCOPED_TRACE(vdd);
+    RcRun r = runRcDeck(vdd);
+    const double c = 100e-15, cv2 = c * vdd * vdd;
+    // The leakage resistor divides the final level (10 k against 100 M).
+    const double vFinal = vdd * 100e6 / (100e6 + 10e3);
+    EXPECT_NEAR(r.vhigh, vFinal, 1e-3 * vdd);
+    // The leakage is not small here (10 % of C VDD^2 over the window), so it must be taken out.
+    double leak = leakageEnergy(r.rise);
+    EXPECT_NEAR(leak, vdd * vdd / (100e6 + 10e3) * (r.rise.end - r.rise.cross), 1e-3 * leak);
+    EXPECT_GT(leak, 0.09 * cv2);
+    double supplied = supplyEnergy(r.rise.charge, vdd) - leak;
+    EXPECT_NEAR(supplied, c * vdd * vFinal, kTolerance * cv2) << "E_supply = C VDD^2";
+    EXPECT_NEAR(0.5 * c * r.vhigh * r.vhigh, 0.5 * cv2, kTolerance * cv2) << "stored C VDD^2 / 2";
+    // Liberty internal energy: the pull-up's loss (C VDD^2 / 2) on the rise, -C VDD^2 / 2 on the
+    // fall (nothing supplied, the switching energy taken out); an ideal inverter's cycle costs nothing beyond C VDD^2.
+    EXPECT_NEAR(internalEnergy(r.rise), 0.5 * cv2, kTolerance * cv2);
+    EXPECT_NEAR(internalEnergy(r.fall), -0.5 * cv2, kTolerance * cv2);
+    EXPECT_NEAR(internalEnergy(r.rise) + internalEnergy(r.fall), 0.0, kTolerance * cv2);
+    // Without the leakage taken out the rise would be 10 % off: the check can fail.
+    EXPECT_GT(supplyEnergy(r.rise.charge, vdd) - loadSwitchingEnergy(c, vdd) - 0.5 * cv2, 5 * kTolerance * cv2);
+  }
+}
