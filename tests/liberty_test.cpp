@@ -3,6 +3,7 @@
 // never shipped; nothing is copied from the kit's tables.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <unistd.h>
 
@@ -14,6 +15,7 @@
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/PowerCheck.h"
 #include "wudel/verify/ToolChecks.h"
 
 using namespace wudel;
@@ -377,6 +379,42 @@ TEST(LibertyWriter, RefusesACellFromAnotherCorner) {
   auto cells = fixtureCells();
   cells[2].corner.vdd = 0.45;
   EXPECT_THROW(writeLibrary(shippedHeader(), kCorner, cells, "x"), Error);
+}
+
+// sta/power.tcl on the path4 netlist (path cells and inv_1 loads of the ten-cell fixture library).
+TEST(ToolChecks, OpenStaReportPowerReadsTheWrittenPowerWithoutAnyWarning) {
+  TempDir out("power");
+  writeFileAtomic(out + "/ten.lib", writeLibrary(shippedHeader(), kCorner, tenCells(), "ten"));
+  auto r = staReportPower(out + "/ten.lib", out + "/sta", 1.2, 0.004, 100.0);
+  EXPECT_TRUE(r.clean()) << joined(r.problems) << r.output;
+  ASSERT_TRUE(r.internal && r.leakage && r.switching && r.total) << r.output;
+  EXPECT_GT(*r.switching, 0);
+  EXPECT_GT(*r.leakage, 0);
+  EXPECT_NE(*r.internal, 0) << "the internal_power tables did not reach the report";
+  EXPECT_NEAR(*r.total, *r.internal + *r.switching + *r.leakage, 1e-6 * std::fabs(*r.total));
+
+  // Without internal_power groups the same netlist has no internal power: the check sees the tables.
+  auto cells = tenCells();
+  for (auto& c : cells)
+    for (auto& a : c.arcs) a.power.clear();
+  writeFileAtomic(out + "/nopower.lib", writeLibrary(shippedHeader(), kCorner, cells, "nopower"));
+  auto none = staReportPower(out + "/nopower.lib", out + "/sta", 1.2, 0.004, 100.0);
+  ASSERT_TRUE(none.internal) << none.output;
+  EXPECT_EQ(*none.internal, 0.0);
+}
+
+TEST(ToolChecks, OpenStaReportPowerFlagsALibraryItCannotRead) {
+  TempDir out("power-bad");
+  std::string text = writeLibrary(shippedHeader(), kCorner, tenCells(), "ten");
+  auto p = text.find("power_outputs_3_3\")");
+  p = text.find("power_outputs_3_3\")", p + 1);  // the first is the template itself
+  ASSERT_NE(p, std::string::npos);
+  text.replace(p, 17, "power_outputs_9_9");
+  writeFileAtomic(out + "/bad.lib", text);
+  auto r = staReportPower(out + "/bad.lib", out + "/sta", 1.2, 0.004, 100.0);
+  EXPECT_FALSE(r.clean());
+  ASSERT_FALSE(r.problems.empty()) << r.output;
+  EXPECT_NE(joined(r.problems).find("power_outputs_9_9"), std::string::npos) << joined(r.problems);
 }
 
 TEST(ToolChecks, YosysCannotMapTheAdderOntoTheTenCellsAlone) {

@@ -11,6 +11,8 @@ namespace wudel {
 // Each check of `wudel verify` upserts its rows into the summary file.
 // Proof 4: OpenSTA reads every written Liberty with no error and no warning; Yosys maps a 4-bit adder.
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// Proof 4, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
+void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // Proof 3: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 

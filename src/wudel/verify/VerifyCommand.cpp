@@ -33,6 +33,7 @@ int runVerify(RunContext& ctx) {
   if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
 
   verifyToolChecks(ctx, withLib, summary);
+  verifyPower(ctx, withLib, summary);
   verifyPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
   verifyPlantedFaults(ctx, withLib, summary);
