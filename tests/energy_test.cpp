@@ -93,3 +93,80 @@ TEST(SwitchingEnergy, RcDeckGivesCV2FromTheSupplyAndHalfOfItAsInternalEnergy) {
     EXPECT_GT(supplyEnergy(r.rise.charge, vdd) - loadSwitchingEnergy(c, vdd) - 0.5 * cv2, 5 * kTolerance * cv2);
   }
 }
+
+#include "wudel/energy/CellEnergy.h"
+
+namespace {
+
+// A made-up cell (TEST FIXTURE, not a measurement): tables linear in slew and load.
+CellPowerData fixtureCell(double delayScale, double leakage) {
+  auto table = [](double base, double perSlew, double perLoad) {
+    NldmTable t;
+    t.index1 = {0.1, 1.0, 10.0};
+    t.index2 = {0.001, 0.01, 0.1};
+    for (double s : t.index1) {
+      t.values.emplace_back();
+      for (double c : t.index2) t.values.back().push_back(TablePoint{base + perSlew * s + perLoad * c, ""});
+    }
+    return t;
+  };
+  CellPowerData d;
+  d.cell = "sky130_fd_sc_hd__x";
+  ArcTables a;
+  a.tables["cell_rise"] = table(0.02 * delayScale, 0.1, 5 * delayScale);
+  a.tables["cell_fall"] = table(0.02 * delayScale, 0.1, 5 * delayScale);
+  // transition = 0.5 + 50 x load, independent of slew: the chain's slew is that at the load
+  a.tables["rise_transition"] = table(0.5, 0, 50);
+  a.tables["fall_transition"] = table(0.5, 0, 50);
+  a.power["rise_power"] = table(0.003, 0, 0.5);
+  a.power["fall_power"] = table(0.001, 0, -0.5);
+  d.arcs.push_back(a);
+  d.inputCaps = {0.002, 0.004};
+  d.cellLeakage = leakage;
+  return d;
+}
+
+}  // namespace
+
+TEST(CellEnergy, StatedPointAndEnergyPerOperation) {
+  EnergySettings s;
+  Corner c{"tt", 25, 1.0};
+  auto e = cellEnergy(fixtureCell(1, 2.0), c, s, 1e-9, 1e-12, 1e-9);
+  ASSERT_TRUE(e.flag.empty()) << e.flag;
+  EXPECT_NEAR(e.loadF, 4 * 0.003e-12, 1e-20);                // 4 x mean input capacitance
+  EXPECT_NEAR(e.slewS, (0.5 + 50 * 0.012) * 1e-9, 1e-15);   // its own transition at that load
+  double delayNs = 0.02 + 0.1 * 1.1 + 5 * 0.012;
+  EXPECT_NEAR(e.delayS, delayNs * 1e-9, 1e-15);
+  EXPECT_NEAR(e.internalJ, 0.002e-12, 1e-20);                // mean of rise and fall: the load terms cancel
+  EXPECT_NEAR(e.switchingJ, 0.5 * 0.012e-12, 1e-20);
+  EXPECT_NEAR(e.perOperationJ, 0.1 * (0.002e-12 + 0.006e-12) + 2e-9 * 20 * delayNs * 1e-9, 1e-22);
+  EXPECT_NEAR(e.edpJs, e.perOperationJ * 20 * delayNs * 1e-9, 1e-35);
+
+  auto noPower = fixtureCell(1, 2.0);
+  noPower.arcs[0].power.clear();
+  EXPECT_NE(cellEnergy(noPower, c, s, 1e-9, 1e-12, 1e-9).flag, "");
+}
+
+TEST(CellEnergy, MinimumIsTheLeastEnergyPerOperationAndSaysWhenItIsAtTheLowestVdd) {
+  EnergySettings s;
+  std::vector<CellEnergy> rows;
+  // Lower VDD: less switching energy but (much) slower, so leakage x cycle grows.
+  const double vdd[] = {1.8, 0.8, 0.5, 0.3}, slow[] = {1, 10, 1e3, 1e6};
+  for (int k = 0; k < 4; ++k) rows.push_back(cellEnergy(fixtureCell(slow[k], 50.0), Corner{"tt", 25, vdd[k]}, s, 1e-9, 1e-12, 1e-9));
+  auto m = minimumEnergy(rows);
+  ASSERT_EQ(m.size(), 1u);
+  ASSERT_TRUE(m[0].best);
+  size_t best = 0;
+  for (size_t i = 1; i < rows.size(); ++i)
+    if (rows[i].perOperationJ < rows[best].perOperationJ) best = i;
+  EXPECT_EQ(*m[0].best, best);
+  EXPECT_NE(best, 0u);
+  EXPECT_NE(best, 3u) << "the fixture's minimum lies inside the grid";
+  EXPECT_FALSE(m[0].atLowestVdd);
+  EXPECT_EQ(*m[0].reference, 0u);
+  EXPECT_EQ(m[0].points, 4u);
+  rows.pop_back();
+  rows.pop_back();
+  auto m2 = minimumEnergy(rows);
+  EXPECT_TRUE(m2[0].atLowestVdd == (*m2[0].best == 1));
+}
