@@ -66,6 +66,12 @@ int runReport(RunContext& ctx) {
                 markdownTable(readCsv(o + "/char/shipped_compare.csv"), {}));
   auto q = readCsv(o + "/mc/quantiles.csv");
   md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") + markdownTable(q, {}, nullptr, 60));
+  md << section("Minimum-energy VDD (energy per operation = 0.1 x energy per output edge + leakage x 20 delays; "
+                "fanout of four, the cell's own slew; ref: the highest VDD)",
+                fileOr(o + "/energy/min_energy.csv", "energy/min_energy.csv") +
+                    markdownTable(readCsv(o + "/energy/min_energy.csv"),
+                                  {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
+                                   "ref_energy_per_op_fj", "min_at_lowest_vdd"}));
   auto summary = readCsv(o + "/verify/summary.csv");
   md << section("Verify (name, figure, bound, pass)", fileOr(o + "/verify/summary.csv", "verify/summary.csv") +
                                                           markdownTable(summary, {}) + "\nFailed checks:\n\n" +

@@ -52,26 +52,29 @@ nothing is written.
 | char | functional floor, NLDM tables (one deck per arc and corner, stop time searched until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
-| verify | the proof: OpenSTA/Yosys read every library, held-out direct runs, the path check, planted faults: `verify/summary.csv` (exit 1 if a check fails) |
+| energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs, the path check, planted faults: `verify/summary.csv` (exit 1 if a check fails) |
 | report | `report.md`, the final numbers |
 
 ## Output layout (under --out, ignored by git)
 
 ```
-device/ logic/ char/ errors/ mc/ verify/   CSV files of every measured figure
+device/ logic/ char/ errors/ mc/ energy/ verify/   CSV files of every measured figure
 lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
 report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
 work/flagged/     deck and log of every deck that still failed after the retries (text, no waveforms)
 ```
 
-Plots: `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
+Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operation against VDD), `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
 
 ## Scripts a library engineer can run by hand
 
 - `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
 - `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
   time the proof's four-cell path (sta/path4.v).
+- `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
+  OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
 - Every deck under templates/ runs with `ngspice -b` once its `{{...}}` placeholders are filled.
 
@@ -90,6 +93,21 @@ models), of 49 points in one deck and of the same points as 49 one-point decks.
 junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
 98.9 % at 1e-15 S and at 1e-18 S). Transient maxstep is set per point from a coarse first run
 (1/25 of the fastest edge), since a window-wide maxstep inflated a 11.5 ps edge to 20.5 ps.
+
+## Internal power (how rise_power / fall_power are measured)
+
+The arc deck (templates/arc_nldm.sp) integrates the charge through the VDD source (VPWR and VPB)
+over each half window, in the same run that measures the delays. Per output edge:
+internal energy = VDD × charge − leakage × window − ½ C_load VDD². The leakage (DC current of
+the state before the edge until the output crosses its delay threshold, of the state after from
+then on) is taken out because at subthreshold VDD the settled window is long enough for leakage
+to rival the switching energy. ½ C_load VDD² is taken out of *both* edges because that is what
+STA adds back per output edge as switching energy; rise_power is therefore about +½ C VDD² plus
+short-circuit energy and fall_power about −½ C VDD² plus short-circuit energy, as in the kit's own
+tables, and their sum is what a full cycle costs beyond C VDD². Units: the capacitive load unit ×
+1 V² (pJ). Energy drawn from the input's driver is not counted. Input-pin internal power (an input
+toggling with no output change) is not measured: the pins carry none. tests/cases/decks/rc_energy.sp
+checks the integration on a known capacitor (C VDD² from the supply within 1 %).
 
 ## How a deck is run
 
