@@ -128,6 +128,18 @@ TEST(Nldm, Inv1BothEdgesAt1v80And0v40RiseWithLoad) {
   double d = *t[0].tables["cell_rise"].values[0][0].value;
   EXPECT_GT(d, 0.01);
   EXPECT_LT(d, 0.06);
+  // Internal energy (pJ) at 50 fF: the rise draws C VDD^2 from the supply, half of it lost in
+  // the pull-up, so rise_power is +C VDD^2 / 2 plus the short-circuit and internal-node energy,
+  // and fall_power is -C VDD^2 / 2 plus those; a full cycle costs a little more than nothing.
+  for (auto& a : t) {
+    double v = &a == &t[0] ? 1.8 : 0.4, half = 0.5 * 0.05 * v * v;
+    ASSERT_EQ(a.power.size(), 2u);
+    double rise = *a.power["rise_power"].values[0][1].value, fall = *a.power["fall_power"].values[0][1].value;
+    EXPECT_NEAR(rise, half, 0.1 * half) << v;
+    EXPECT_NEAR(fall, -half, 0.1 * half) << v;
+    EXPECT_GT(rise + fall, 0) << v;
+    EXPECT_LT(rise + fall, 0.1 * half) << v;
+  }
 }
 
 TEST(StopTime, SettlesAndAShorterWindowIsCaught) {
