@@ -3,6 +3,7 @@
 // never shipped; nothing is copied from the kit's tables.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
 #include <unistd.h>
 
@@ -10,9 +11,11 @@
 #include "wudel/char/CellData.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/PowerCheck.h"
 #include "wudel/verify/ToolChecks.h"
 
 using namespace wudel;
@@ -67,6 +70,9 @@ ArcTables fixtureArc(const std::string& cell, const std::string& from, const std
   a.tables["cell_fall"] = fixtureTable(base, 0.15, 60.0);
   a.tables["rise_transition"] = fixtureTable(base * 1.8, 0.1, 140.0);
   a.tables["fall_transition"] = fixtureTable(base * 1.2, 0.08, 100.0);
+  // Internal energy in pJ: a fall is about -C VDD^2 / 2 (0.40 V), a rise about +C VDD^2 / 2.
+  a.power["rise_power"] = fixtureTable(1e-4 * base, 1e-5, 0.08);
+  a.power["fall_power"] = fixtureTable(1e-4 * base, 1e-5, -0.08);
   return a;
 }
 
@@ -244,7 +250,9 @@ TEST(LibertyWriter, HeaderKeepsTheShippedConventionsAndTakesTheCornersConditions
   auto lib = parseLibertyFile(out + "/x.lib");
   EXPECT_EQ(lib->children("wire_load").size(), 0u);
   EXPECT_EQ(lib->find("default_wire_load"), nullptr);
-  EXPECT_EQ(lib->children("power_lut_template").size(), 0u);
+  // Our own power template on our grid; none of the kit's (power_inputs_1, power_outputs_1).
+  ASSERT_EQ(lib->children("power_lut_template").size(), 1u);
+  EXPECT_EQ(lib->children("power_lut_template")[0]->args.at(0), "power_outputs_3_3");
   auto* tmpl = lib->child("lu_table_template", "del_1_3_3");
   ASSERT_NE(tmpl, nullptr);
   EXPECT_EQ(tmpl->value("variable_1"), "input_net_transition");
@@ -279,10 +287,41 @@ TEST(LibertyWriter, CellGroupCarriesPinsArcsAndLeakage) {
   EXPECT_EQ(parseLibertyList(rise->find("index_2")->values[0]), kLoads);
   // row 1 (slew 1.2), column 2 (load 0.03): 0.6*1.3 + 0.2*1.2 + 90*0.03
   EXPECT_NEAR(parseLibertyList(rise->find("values")->values[1])[2], 0.78 + 0.24 + 2.7, 1e-9);
+  auto* ip = y->child("internal_power");
+  ASSERT_NE(ip, nullptr);
+  EXPECT_EQ(ip->value("related_pin"), "A");
+  auto* fallPower = ip->child("fall_power");
+  ASSERT_NE(fallPower, nullptr);
+  EXPECT_EQ(fallPower->args.at(0), "power_outputs_3_3");
+  EXPECT_NE(lib->child("power_lut_template", "power_outputs_3_3"), nullptr);
+  EXPECT_EQ(lib->child("power_lut_template", "power_outputs_3_3")->value("variable_1"), "input_transition_time");
+  // row 2 (slew 3), column 2 (load 0.03): 6e-5 + 1e-5*3 - 0.08*0.03
+  EXPECT_NEAR(parseLibertyList(fallPower->find("values")->values[2])[2], 6e-5 + 3e-5 - 0.0024, 1e-12);
   auto* x = lib->child("cell", "sky130_fd_sc_hd__xor2_1")->child("pin", "X");
-  int withWhen = 0;
+  int withWhen = 0, powerWithWhen = 0;
   for (auto* g : x->children("timing")) withWhen += !g->value("when").empty();
+  for (auto* g : x->children("internal_power")) powerWithWhen += !g->value("when").empty();
   EXPECT_EQ(withWhen, 4);
+  EXPECT_EQ(powerWithWhen, 4);
+}
+
+TEST(LibertyWriter, FlaggedPowerPointLeavesTheInternalPowerGroupOut) {
+  TempDir out("flag-power");
+  auto cells = fixtureCells();
+  auto& point = cells[0].arcs[0].power["rise_power"].values[1][1];
+  point.value.reset();
+  point.flag = "supply charge not measured";
+  std::vector<std::string> omissions;
+  std::string text = writeLibrary(shippedHeader(), kCorner, {cells[0]}, "x");
+  writeLibertyCell(cells[0], &omissions);
+  ASSERT_EQ(omissions.size(), 1u);
+  EXPECT_NE(omissions[0].find("internal_power A->Y"), std::string::npos) << omissions[0];
+  EXPECT_NE(text.find("rise_power[1][1]: supply charge not measured"), std::string::npos);
+  writeFileAtomic(out + "/x.lib", text);
+  auto lib = parseLibertyFile(out + "/x.lib");
+  auto* y = lib->child("cell", "sky130_fd_sc_hd__inv_1")->child("pin", "Y");
+  EXPECT_EQ(y->children("internal_power").size(), 0u);
+  EXPECT_EQ(y->children("timing").size(), 1u);
 }
 
 TEST(LibertyWriter, FlaggedPointIsNeverANumberAndTheCellLeavesTheMergedLibrary) {
@@ -340,6 +379,42 @@ TEST(LibertyWriter, RefusesACellFromAnotherCorner) {
   auto cells = fixtureCells();
   cells[2].corner.vdd = 0.45;
   EXPECT_THROW(writeLibrary(shippedHeader(), kCorner, cells, "x"), Error);
+}
+
+// sta/power.tcl on the path4 netlist (path cells and inv_1 loads of the ten-cell fixture library).
+TEST(ToolChecks, OpenStaReportPowerReadsTheWrittenPowerWithoutAnyWarning) {
+  TempDir out("power");
+  writeFileAtomic(out + "/ten.lib", writeLibrary(shippedHeader(), kCorner, tenCells(), "ten"));
+  auto r = staReportPower(out + "/ten.lib", out + "/sta", 1.2, 0.004, 100.0);
+  EXPECT_TRUE(r.clean()) << joined(r.problems) << r.output;
+  ASSERT_TRUE(r.internal && r.leakage && r.switching && r.total) << r.output;
+  EXPECT_GT(*r.switching, 0);
+  EXPECT_GT(*r.leakage, 0);
+  EXPECT_NE(*r.internal, 0) << "the internal_power tables did not reach the report";
+  EXPECT_NEAR(*r.total, *r.internal + *r.switching + *r.leakage, 1e-6 * std::fabs(*r.total));
+
+  // Without internal_power groups the same netlist has no internal power: the check sees the tables.
+  auto cells = tenCells();
+  for (auto& c : cells)
+    for (auto& a : c.arcs) a.power.clear();
+  writeFileAtomic(out + "/nopower.lib", writeLibrary(shippedHeader(), kCorner, cells, "nopower"));
+  auto none = staReportPower(out + "/nopower.lib", out + "/sta", 1.2, 0.004, 100.0);
+  ASSERT_TRUE(none.internal) << none.output;
+  EXPECT_EQ(*none.internal, 0.0);
+}
+
+TEST(ToolChecks, OpenStaReportPowerFlagsALibraryItCannotRead) {
+  TempDir out("power-bad");
+  std::string text = writeLibrary(shippedHeader(), kCorner, tenCells(), "ten");
+  auto p = text.find("power_outputs_3_3\")");
+  p = text.find("power_outputs_3_3\")", p + 1);  // the first is the template itself
+  ASSERT_NE(p, std::string::npos);
+  text.replace(p, 17, "power_outputs_9_9");
+  writeFileAtomic(out + "/bad.lib", text);
+  auto r = staReportPower(out + "/bad.lib", out + "/sta", 1.2, 0.004, 100.0);
+  EXPECT_FALSE(r.clean());
+  ASSERT_FALSE(r.problems.empty()) << r.output;
+  EXPECT_NE(joined(r.problems).find("power_outputs_9_9"), std::string::npos) << joined(r.problems);
 }
 
 TEST(ToolChecks, YosysCannotMapTheAdderOntoTheTenCellsAlone) {
