@@ -36,6 +36,9 @@ compose rramps values {{RISE_RAMPS}} 0
 compose framps values {{FALL_RAMPS}} 0
 let nl = length(loads) - 1
 let ns = length(rramps) - 1
+* The half window: a number found beforehand (arc_settle.sp), or `hi` of the stop-time search
+* (stop_time_search.inc) run here first; 0 when the output never settled, and then no point runs.
+{{STOP_TIME_SEARCH}}
 let th = {{HALF_WINDOW}}
 let td = th/100
 let tend = 2*th
@@ -50,6 +53,9 @@ alter @vin[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
 op
 let vhi = v({{OUT_NODE}})
 let i = 0
+if th = 0
+  let ns = 0
+end
 while i < ns
   let j = 0
   while j < nl

@@ -4,6 +4,8 @@
 * library's slew derate). C = |integral of the source current between the times the ramp crosses
 * the lower and upper slew thresholds| / (voltage between those thresholds).
 * Point p reports the charge (coulombs); point 2*pin is the rising edge, 2*pin+1 the falling one.
+* After the edges (when the caller asks), the leakage operating points of leakage.sp, so that one
+* model load serves both.
 * Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
@@ -17,5 +19,6 @@ VDD vdd 0 {{VDD}}
 * Times and thresholds are written per edge as numbers; the retry ladder divides each maxstep by div.
 let div = {{MAXSTEP_DIVISOR}}
 {{EDGES}}
+{{LEAKAGE}}
 .endc
 .end

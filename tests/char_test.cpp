@@ -146,6 +146,7 @@ TEST(StopTime, SettlesAndAShorterWindowIsCaught) {
     j.vars["LOADS"] = "2e-14";
     j.vars["RISE_RAMPS"] = "1e-9";
     j.vars["FALL_RAMPS"] = "1e-9";
+    j.vars["STOP_TIME_SEARCH"] = "* half window given";
     j.vars["HALF_WINDOW"] = deckNumber(half);
     j.maxAttempts = 1;
     return j;

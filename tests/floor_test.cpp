@@ -203,3 +203,34 @@ TEST(Leakage, InverterStatesNearShippedAndNand3HasEightStates) {
   for (auto& s : nand.states) EXPECT_LE(*s.value, *nand.states[7].value) << s.when;
   if (!std::getenv("WUDEL_KEEP_TEST_DIRS")) fs::remove_all(dir);
 }
+
+// One deck for pin capacitance and leakage gives what the two decks of their own give: the
+// leakage operating points after the edges see the same circuit and the same abstol.
+TEST(PinCapAndLeakage, OneDeckMatchesTheSeparateDecks) {
+  auto kit = test::kit();
+  std::string dir = tempDir("statics");
+  Engine engine(kit, dir + "/cache", dir + "/work", 2);
+  auto header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
+  Corner c{"tt", 25, 0.4};
+  PinCapJob job{kNand3, c, {}, PinCapSetup{2.0, 0.0005}};
+  auto both = measurePinCapAndLeakage(engine, kit, netlist(), header, {job});
+  auto caps = measurePinCapacitance(engine, kit, netlist(), header, {job});
+  auto leaks = measureLeakage(engine, kit, netlist(), header, {{kNand3, c}});
+  ASSERT_EQ(both.size(), 1u);
+  ASSERT_EQ(both[0].caps.size(), 3u);
+  for (size_t i = 0; i < 3; ++i) {
+    auto& a = both[0].caps[i];
+    auto& b = caps[0][i];
+    ASSERT_TRUE(a.rise && a.fall && b.rise && b.fall) << a.flag << b.flag;
+    EXPECT_EQ(*a.rise, *b.rise) << a.pin;
+    EXPECT_EQ(*a.fall, *b.fall) << a.pin;
+  }
+  ASSERT_EQ(both[0].leakage.states.size(), 8u);
+  for (size_t k = 0; k < 8; ++k) {
+    auto& a = both[0].leakage.states[k];
+    auto& b = leaks[0].states[k];
+    ASSERT_TRUE(a.value && b.value) << a.when << ": " << a.flag << b.flag;
+    EXPECT_NEAR(*a.value / *b.value, 1.0, 1e-3) << a.when << ": " << *a.value << " vs " << *b.value;
+  }
+  if (!std::getenv("WUDEL_KEEP_TEST_DIRS")) fs::remove_all(dir);
+}

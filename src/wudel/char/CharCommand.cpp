@@ -131,23 +131,20 @@ int runChar(RunContext& ctx) {
   // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
   // ramp), and leakage per input state, for every cell above its floor.
   std::vector<PinCapJob> capJobs;
-  std::vector<std::pair<std::string, Corner>> leakJobs;
   std::vector<size_t> measured;
   for (size_t i = 0; i < cells.size(); ++i) {
     auto& d = cells[i];
     if (!d.belowFloor.empty()) continue;
     const CornerGrid& g = grids.at(d.corner.name());
     capJobs.push_back({d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}});
-    leakJobs.push_back({d.cell, d.corner});
     measured.push_back(i);
   }
-  auto caps = measurePinCapacitance(*ctx.engine, kit, netlist, h, capJobs);
-  auto leaks = measureLeakage(*ctx.engine, kit, netlist, h, leakJobs);
+  auto statics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs);
   for (size_t n = 0; n < measured.size(); ++n) {
     auto& d = cells[measured[n]];
-    d.pinCaps = caps.at(n);
-    d.leakage = leaks.at(n).states;
-    d.cellLeakage = leaks.at(n).cellLeakage;
+    d.pinCaps = statics.at(n).caps;
+    d.leakage = statics.at(n).leakage.states;
+    d.cellLeakage = statics.at(n).leakage.cellLeakage;
   }
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 

@@ -10,6 +10,63 @@
 
 namespace wudel {
 
+std::string leakageVectorBits(const CellPins& pins, std::string* apply, const std::string& indent) {
+  int nvec = vectorCount(pins);
+  std::string bits;
+  for (size_t j = 0; j < pins.inputs.size(); ++j) {
+    std::string name = "bit_" + inputNode(pins.inputs[j]).substr(3);
+    bits += "compose " + name + " values";
+    for (int k = 0; k < nvec; ++k) bits += inputBit(k, j, pins.inputs.size()) ? " 1" : " 0";
+    bits += "\n";
+    *apply += indent + "alter " + inputSource(pins.inputs[j]) + " dc = vsup*" + name + "[k]\n";
+  }
+  return bits;
+}
+
+std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint) {
+  std::string apply;
+  std::string bits = leakageVectorBits(pins, &apply, "  ");
+  return "* Leakage per input state (points " + std::to_string(firstPoint) + " on, vector k = point - " +
+         std::to_string(firstPoint) + ", first input = most significant bit): DC operating point,\n"
+         "* power = VDD * (-i(VDD)). Leakage is picoamperes: abstol 1e-15 A as in leakage.sp.\n"
+         "option abstol=1e-15\n"
+         "let vsup = " + spiceNumber(vdd) + "\n"
+         "let nvec = " + std::to_string(vectorCount(pins)) + "\n" + bits +
+         "let k = 0\n"
+         "while k < nvec\n" + apply +
+         "  op\n"
+         "  let power = -vsup*i(vdd)\n"
+         "  let p = k + " + std::to_string(firstPoint) + "\n"
+         "  echo \"@@ $&p power $&power\"\n"
+         "  destroy all\n"
+         "  let k = k + 1\n"
+         "end\n";
+}
+
+CellLeakage parseLeakage(const std::string& cell, const Corner& corner, const CellPins& pins,
+                         const std::vector<PointResult>& points, size_t firstPoint, const LibertyHeader& header) {
+  CellLeakage c;
+  c.cell = cell;
+  c.corner = corner;
+  double sum = 0;
+  bool all = true;
+  for (int k = 0; k < vectorCount(pins); ++k) {
+    LeakageState s;
+    s.when = whenString(pins, k);
+    auto& p = points.at(firstPoint + static_cast<size_t>(k));
+    if (p.ok) {
+      s.value = p.values.at("power") / header.leakageScale;
+      sum += *s.value;
+    } else {
+      s.flag = p.reason;
+      all = false;
+    }
+    c.states.push_back(s);
+  }
+  if (all && !c.states.empty()) c.cellLeakage = sum / static_cast<double>(c.states.size());
+  return c;
+}
+
 std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& header,
                                         const std::vector<std::pair<std::string, Corner>>& jobs) {
@@ -20,14 +77,8 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
     CellPins pins = cellPins(sc);
     pinsOf.push_back(pins);
     int nvec = vectorCount(pins);
-    std::string bits, apply;
-    for (size_t j = 0; j < pins.inputs.size(); ++j) {
-      std::string name = "bit_" + inputNode(pins.inputs[j]).substr(3);
-      bits += "compose " + name + " values";
-      for (int k = 0; k < nvec; ++k) bits += inputBit(k, j, pins.inputs.size()) ? " 1" : " 0";
-      bits += "\n";
-      apply += "  alter " + inputSource(pins.inputs[j]) + " dc = vsup*" + name + "[k]\n";
-    }
+    std::string apply;
+    std::string bits = leakageVectorBits(pins, &apply, "  ");
     std::ostringstream temp;
     temp << corner.tempC;
     DeckJob job;
@@ -51,28 +102,8 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
   }
   auto results = engine.runAll(decks, "leakage");
   std::vector<CellLeakage> out;
-  for (size_t n = 0; n < jobs.size(); ++n) {
-    CellLeakage c;
-    c.cell = jobs[n].first;
-    c.corner = jobs[n].second;
-    double sum = 0;
-    bool all = true;
-    for (int k = 0; k < vectorCount(pinsOf[n]); ++k) {
-      LeakageState s;
-      s.when = whenString(pinsOf[n], k);
-      auto& p = results[n].points[static_cast<size_t>(k)];
-      if (p.ok) {
-        s.value = p.values.at("power") / header.leakageScale;
-        sum += *s.value;
-      } else {
-        s.flag = p.reason;
-        all = false;
-      }
-      c.states.push_back(s);
-    }
-    if (all && !c.states.empty()) c.cellLeakage = sum / static_cast<double>(c.states.size());
-    out.push_back(std::move(c));
-  }
+  for (size_t n = 0; n < jobs.size(); ++n)
+    out.push_back(parseLeakage(jobs[n].first, jobs[n].second, pinsOf[n], results[n].points, 0, header));
   return out;
 }
 

@@ -4,6 +4,8 @@
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/char/InputVectors.h"
+#include "wudel/spice/MeasureLog.h"
 #include "wudel/config/Corner.h"
 
 namespace wudel {
@@ -27,5 +29,12 @@ struct CellLeakage {
 std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& header,
                                         const std::vector<std::pair<std::string, Corner>>& jobs);
+
+// The leakage operating points as a .control block for another deck of the same cell (pin_cap.sp):
+// points firstPoint .. firstPoint + 2^inputs - 1 each report `power`. Same method and abstol as
+// leakage.sp, so that one model load serves pin capacitance and leakage.
+std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint);
+CellLeakage parseLeakage(const std::string& cell, const Corner& corner, const CellPins& pins,
+                         const std::vector<PointResult>& points, size_t firstPoint, const LibertyHeader& header);
 
 }  // namespace wudel

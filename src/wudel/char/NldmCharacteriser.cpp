@@ -7,6 +7,7 @@
 #include "wudel/char/StopTime.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
 
 namespace wudel {
 
@@ -31,62 +32,72 @@ NldmTable emptyTable(const NldmRequest& r, const std::string& flag) {
   return t;
 }
 
+// arc_nldm.sp with the stop-time search spliced in: one ngspice process (one model load) finds
+// the window and measures the grid in it.
+DeckTemplate arcDeck() {
+  DeckTemplate nldm = DeckTemplate::load("arc_nldm.sp");
+  std::string search = DeckTemplate::load("stop_time_search.inc").text();
+  std::string text = nldm.text();
+  const std::string slot = "{{STOP_TIME_SEARCH}}";
+  size_t at = text.find(slot);
+  if (at == std::string::npos) throw Error("deck template arc_nldm.sp: no {{STOP_TIME_SEARCH}}");
+  if (!search.empty() && search.back() == '\n') search.pop_back();
+  text.replace(at, slot.size(), search);
+  return DeckTemplate::fromText(text, "arc_nldm.sp + stop_time_search.inc");
+}
+
 }  // namespace
 
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel) {
-  std::vector<DeckVars> circuits;
-  std::vector<DeckJob> settle;
-  for (auto& r : requests) {
-    circuits.push_back(arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h));
-    double s = r.slews.back() * h.timeScale;
-    settle.push_back(settleJob(circuits.back(), "settle " + label(r), fullSwingRamp(s, h, true),
-                               fullSwingRamp(s, h, false), r.loads.back() * h.capScale, r.corner.vdd));
-  }
-  auto settled = engine.runAll(settle, progressLabel + " stop times");
-
   std::vector<ArcTables> out(requests.size());
   std::vector<DeckJob> decks;
-  std::vector<size_t> deckOf;
+  const DeckTemplate deck = arcDeck();
+  for (auto& r : requests) {
+    std::vector<double> rr, fr;
+    for (double s : r.slews) {
+      rr.push_back(fullSwingRamp(s, h, true));
+      fr.push_back(fullSwingRamp(s, h, false));
+    }
+    DeckJob j{"nldm " + label(r), deck, arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h), 1, {}};
+    j.vars["LOADS"] = siList(r.loads, h.capScale);
+    j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
+    j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
+    // The stop time at the slowest point: largest slew and largest load.
+    double s = r.slews.back() * h.timeScale;
+    for (auto& [k, v] : settleVars(fullSwingRamp(s, h, true), fullSwingRamp(s, h, false), r.loads.back() * h.capScale,
+                                   r.corner.vdd))
+      j.vars[k] = v;
+    int points = static_cast<int>(r.slews.size() * r.loads.size());
+    j.vars["SETTLE_POINT"] = std::to_string(points);
+    j.vars["HALF_WINDOW"] = "hi";
+    j.points = points + 1;
+    j.pointMeasures.assign(static_cast<size_t>(points), {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"});
+    j.pointMeasures.push_back({"tstop"});
+    decks.push_back(std::move(j));
+  }
+  auto results = engine.runAll(decks, progressLabel + " NLDM decks");
+
   for (size_t i = 0; i < requests.size(); ++i) {
     auto& r = requests[i];
     out[i].arc = r.arc;
     ArcEdges e = arcEdges(r.arc);
-    StopTime st = parseSettle(settled[i]);
+    DeckResult settled;
+    settled.points = {results[i].points.back()};
+    StopTime st = parseSettle(settled);
     if (!st.halfWindowS) {
       for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
         out[i].tables[*name] = emptyTable(r, st.flag);
       continue;
     }
     out[i].stopTimeSeconds = 2 * *st.halfWindowS;
-    std::vector<double> rr, fr;
-    for (double s : r.slews) {
-      rr.push_back(fullSwingRamp(s, h, true));
-      fr.push_back(fullSwingRamp(s, h, false));
-    }
-    DeckJob j{"nldm " + label(r), DeckTemplate::load("arc_nldm.sp"), circuits[i], 1, {}};
-    j.vars["LOADS"] = siList(r.loads, h.capScale);
-    j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
-    j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
-    j.vars["HALF_WINDOW"] = deckNumber(*st.halfWindowS);
-    j.points = static_cast<int>(r.slews.size() * r.loads.size());
-    j.measures = {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"};
-    decks.push_back(std::move(j));
-    deckOf.push_back(i);
-  }
-  auto results = engine.runAll(decks, progressLabel + " NLDM decks");
-
-  for (size_t d = 0; d < decks.size(); ++d) {
-    size_t i = deckOf[d];
-    auto& r = requests[i];
-    ArcEdges e = arcEdges(r.arc);
     double tol = kSettleFractionOfVdd * r.corner.vdd;
     for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
       out[i].tables[*name] = emptyTable(r, "");
     for (size_t a = 0; a < r.slews.size(); ++a)
       for (size_t b = 0; b < r.loads.size(); ++b) {
-        const PointResult& p = results[d].points.at(a * r.loads.size() + b);
+        const PointResult& p = results[i].points.at(a * r.loads.size() + b);
         auto set = [&](const std::string& table, std::optional<double> v, const std::string& flag) {
           out[i].tables[table].values[a][b] = TablePoint{v, v ? "" : flag};
         };

@@ -20,8 +20,9 @@ struct NldmRequest {
   std::vector<double> slews, loads;
 };
 
-// For every request: one arc_settle.sp deck (stop time), then one arc_nldm.sp deck holding all
-// grid points and both output edges. Decks of all requests run on the engine's pool together.
+// For every request: one arc_nldm.sp deck that first searches the stop time at the slowest point
+// (stop_time_search.inc), then measures all grid points and both output edges in that window; one
+// model load per arc and corner. Decks of all requests run on the engine's pool together.
 // Points whose output had not settled at the stop time are flagged, never given a value.
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,

@@ -5,6 +5,7 @@
 
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/InputVectors.h"
+#include "wudel/char/Leakage.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -81,13 +82,14 @@ Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<s
 
 }  // namespace
 
-std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
-                                                               const CellNetlist& netlist,
-                                                               const LibertyHeader& header,
-                                                               const std::vector<PinCapJob>& jobs) {
+namespace {
+
+// One pin_cap.sp deck per job; with `leakage`, the leakage operating points follow the edges.
+std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& header,
+                                 const std::vector<PinCapJob>& jobs, bool leakage,
+                                 std::vector<std::vector<double>>& swings, std::vector<CellPins>& pinsOf) {
   std::vector<DeckJob> decks;
-  std::vector<std::vector<double>> swings(jobs.size());
-  std::vector<CellPins> pinsOf;
+  swings.assign(jobs.size(), {});
   for (size_t n = 0; n < jobs.size(); ++n) {
     auto& j = jobs[n];
     const Subckt& sc = netlist.cell(j.cell);
@@ -96,7 +98,7 @@ std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, c
     double slewS = j.setup.slewNs * header.timeScale;
     double loadF = j.setup.loadPf * header.capScale;
     DeckJob job;
-    job.label = "pin-cap " + j.cell + " " + j.corner.name();
+    job.label = (leakage ? "pin-cap+leakage " : "pin-cap ") + j.cell + " " + j.corner.name();
     job.deck = DeckTemplate::load("pin_cap.sp");
     std::ostringstream temp;
     temp << j.corner.tempC;
@@ -112,6 +114,12 @@ std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, c
         swings[n].push_back(e.swing);
       }
     }
+    job.pointMeasures.assign(static_cast<size_t>(point), {"charge"});
+    std::string leak = "* (leakage in leakage.sp)";
+    if (leakage) {
+      leak = leakageBlock(pins, j.corner.vdd, point);
+      job.pointMeasures.resize(static_cast<size_t>(point + vectorCount(pins)), {"power"});
+    }
     job.vars = {{"CELL", j.cell},
                 {"COMBINED_LIB", kit.combinedLib()},
                 {"PROCESS", j.corner.process},
@@ -123,29 +131,61 @@ std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, c
                 {"SOURCES", inputSources(pins, true)},
                 {"INSTANCE", cellInstance(sc, pins)},
                 {"LOADS", loads},
-                {"EDGES", edges}};
-    job.points = point;
-    job.measures = {"charge"};
+                {"EDGES", edges},
+                {"LEAKAGE", leak}};
+    job.points = static_cast<int>(job.pointMeasures.size());
     job.timeoutSeconds = 900;
     decks.push_back(std::move(job));
   }
-  auto results = engine.runAll(decks, "pin capacitance");
-  std::vector<std::vector<PinCapacitance>> out(jobs.size());
-  for (size_t n = 0; n < jobs.size(); ++n)
-    for (size_t i = 0; i < pinsOf[n].inputs.size(); ++i) {
-      PinCapacitance c;
-      c.pin = pinsOf[n].inputs[i];
-      for (int e = 0; e < 2; ++e) {
-        auto& p = results[n].points[2 * i + static_cast<size_t>(e)];
-        if (!p.ok) {
-          c.flag += std::string(c.flag.empty() ? "" : "; ") + (e == 0 ? "rise: " : "fall: ") + p.reason;
-          continue;
-        }
-        double cap = std::fabs(p.values.at("charge")) / swings[n][2 * i + static_cast<size_t>(e)] / header.capScale;
-        (e == 0 ? c.rise : c.fall) = cap;
+  return decks;
+}
+
+std::vector<PinCapacitance> parsePinCaps(const CellPins& pins, const DeckResult& r, const std::vector<double>& swings,
+                                         const LibertyHeader& header) {
+  std::vector<PinCapacitance> out;
+  for (size_t i = 0; i < pins.inputs.size(); ++i) {
+    PinCapacitance c;
+    c.pin = pins.inputs[i];
+    for (int e = 0; e < 2; ++e) {
+      auto& p = r.points[2 * i + static_cast<size_t>(e)];
+      if (!p.ok) {
+        c.flag += std::string(c.flag.empty() ? "" : "; ") + (e == 0 ? "rise: " : "fall: ") + p.reason;
+        continue;
       }
-      out[n].push_back(c);
+      double cap = std::fabs(p.values.at("charge")) / swings[2 * i + static_cast<size_t>(e)] / header.capScale;
+      (e == 0 ? c.rise : c.fall) = cap;
     }
+    out.push_back(c);
+  }
+  return out;
+}
+
+}  // namespace
+
+std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
+                                                               const CellNetlist& netlist,
+                                                               const LibertyHeader& header,
+                                                               const std::vector<PinCapJob>& jobs) {
+  std::vector<std::vector<double>> swings;
+  std::vector<CellPins> pinsOf;
+  auto decks = pinCapDecks(kit, netlist, header, jobs, false, swings, pinsOf);
+  auto results = engine.runAll(decks, "pin capacitance");
+  std::vector<std::vector<PinCapacitance>> out;
+  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parsePinCaps(pinsOf[n], results[n], swings[n], header));
+  return out;
+}
+
+std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                                 const LibertyHeader& header, const std::vector<PinCapJob>& jobs) {
+  std::vector<std::vector<double>> swings;
+  std::vector<CellPins> pinsOf;
+  auto decks = pinCapDecks(kit, netlist, header, jobs, true, swings, pinsOf);
+  auto results = engine.runAll(decks, "pin capacitance and leakage");
+  std::vector<CellStatics> out;
+  for (size_t n = 0; n < jobs.size(); ++n)
+    out.push_back({parsePinCaps(pinsOf[n], results[n], swings[n], header),
+                   parseLeakage(jobs[n].cell, jobs[n].corner, pinsOf[n], results[n].points, 2 * pinsOf[n].inputs.size(),
+                                header)});
   return out;
 }
 

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/char/Leakage.h"
 #include "wudel/config/Corner.h"
 
 namespace wudel {
@@ -44,6 +45,15 @@ std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, c
                                                                const CellNetlist& netlist,
                                                                const LibertyHeader& header,
                                                                const std::vector<PinCapJob>& jobs);
+
+// Pin capacitance and leakage (Leakage.h's method) of each job from one deck per cell/corner:
+// pin_cap.sp with the leakage operating points after the edges, one model load instead of two.
+struct CellStatics {
+  std::vector<PinCapacitance> caps;
+  CellLeakage leakage;
+};
+std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                                 const LibertyHeader& header, const std::vector<PinCapJob>& jobs);
 
 // Liberty `capacitance`: the mean of rise and fall, the kit's convention (inv_1 A at tt_025C_1v80
 // ships 0.002302 = (0.002390 + 0.002214) / 2). Empty unless both were measured.

@@ -20,6 +20,9 @@ constexpr double kSettleSearchFractionOfVdd = 0.005;
 constexpr int kSettleMaxDoublings = 24;
 constexpr int kSettleBisections = 3;
 
+// Values of stop_time_search.inc (the search spliced into arc_nldm.sp) for the slowest grid point.
+DeckVars settleVars(double riseRampS, double fallRampS, double loadF, double vdd);
+
 // The arc_settle.sp deck for the slowest grid point (largest ramp and load, SI units).
 // `circuit` comes from arcCircuitVars.
 DeckJob settleJob(const DeckVars& circuit, const std::string& label, double riseRampS, double fallRampS,

@@ -2,6 +2,7 @@
 
 #include <unistd.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <thread>
 
@@ -69,7 +70,21 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   result.cpuSeconds += po.cpuSeconds;
   result.wallSeconds += po.wallSeconds;
   stats_.cpuMillis += static_cast<long>(po.cpuSeconds * 1000);
-  auto points = parseMeasureLog(po.output, job.points, job.measures);
+  {
+    std::lock_guard<std::mutex> lock(callLogMutex_);
+    std::error_code ec;
+    bool fresh = !fs::exists(callLogPath(), ec);
+    if (std::FILE* f = std::fopen(callLogPath().c_str(), "a")) {
+      if (fresh) std::fputs("label,attempt,points,cpu_s,wall_s\n", f);
+      std::string label = job.label;
+      for (char& c : label)
+        if (c == ',') c = ';';
+      std::fprintf(f, "%s,%d,%d,%.3f,%.3f\n", label.c_str(), attempt, job.points, po.cpuSeconds, po.wallSeconds);
+      std::fclose(f);
+    }
+  }
+  auto points = job.pointMeasures.empty() ? parseMeasureLog(po.output, job.points, job.measures)
+                                         : parseMeasureLog(po.output, job.pointMeasures);
   if (po.cancelled) result.cancelled = true;
   for (auto& p : points) {
     p.attempt = attempt;

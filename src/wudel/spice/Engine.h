@@ -1,5 +1,6 @@
 #pragma once
 #include <atomic>
+#include <mutex>
 #include <string>
 #include <utility>
 #include <vector>
@@ -20,6 +21,9 @@ struct DeckJob {
   DeckVars vars;                         // {{OPTIONS}} and {{MAXSTEP_DIVISOR}} are filled by the engine
   int points = 1;
   std::vector<std::string> measures;     // quantities each point must report
+  // When set (one list per point), point i must report pointMeasures[i] instead: a deck that holds
+  // measurements of different kinds, e.g. a stop-time search beside the grid points it serves.
+  std::vector<std::vector<std::string>> pointMeasures = {};
   double timeoutSeconds = 900;
   int maxAttempts = 3;                   // rungs of retryLadder() to climb
 };
@@ -57,6 +61,9 @@ public:
   const EngineStats& stats() const { return stats_; }
   int workers() const { return workers_; }
   const ResultCache& cache() const { return cache_; }
+  // WORK/calls.csv: one row per ngspice process (label, retry rung, points, CPU and wall seconds),
+  // so that bench/run.sh can say which decks the CPU went to.
+  std::string callLogPath() const { return workDir_ + "/calls.csv"; }
 
 private:
   std::vector<PointResult> simulate(const DeckJob& job, const std::string& text, int attempt,
@@ -66,6 +73,7 @@ private:
   ResultCache cache_;
   int workers_;
   EngineStats stats_;
+  std::mutex callLogMutex_;
 };
 
 }  // namespace wudel

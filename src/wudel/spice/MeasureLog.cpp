@@ -18,6 +18,11 @@ bool isSimulatorError(const std::string& l) {
 
 std::vector<PointResult> parseMeasureLog(const std::string& log, int points,
                                          const std::vector<std::string>& expected) {
+  return parseMeasureLog(log, std::vector<std::vector<std::string>>(static_cast<size_t>(points < 0 ? 0 : points), expected));
+}
+
+std::vector<PointResult> parseMeasureLog(const std::string& log, const std::vector<std::vector<std::string>>& expectedOf) {
+  int points = static_cast<int>(expectedOf.size());
   std::vector<PointResult> out(static_cast<size_t>(points));
   std::vector<std::map<std::string, std::string>> failedWhy(static_cast<size_t>(points));
   std::istringstream in(log);
@@ -50,7 +55,7 @@ std::vector<PointResult> parseMeasureLog(const std::string& log, int points,
   for (size_t i = 0; i < out.size(); ++i) {
     auto& p = out[i];
     std::string why;
-    for (auto& e : expected) {
+    for (auto& e : expectedOf[i]) {
       if (p.values.count(e)) continue;
       auto f = failedWhy[i].find(e);
       why = f != failedWhy[i].end() ? f->second : "measure " + e + " not reported (deck stopped early)";

@@ -22,6 +22,9 @@ struct PointResult {
 std::vector<PointResult> parseMeasureLog(const std::string& log, int points,
                                          const std::vector<std::string>& expected);
 
+// The same with its own list of quantities for every point (points = expected.size()).
+std::vector<PointResult> parseMeasureLog(const std::string& log, const std::vector<std::vector<std::string>>& expected);
+
 // True when a line of ngspice output reports a simulator failure worth a retry.
 bool isSimulatorError(const std::string& line);
 
