@@ -1,7 +1,8 @@
-* Fanout-of-four delay of sky130_fd_sc_hd__inv_1 at one corner: an inv_1 shapes an ideal input
+* Fanout-of-four delay of sky130_fd_sc_hd__inv_1 at every VDD of {{VDDS}} (point p = VDD index):
+* one process and temperature per deck, one model load for all its VDDs. An inv_1 shapes an ideal input
 * edge, the inv_1 under test drives four inv_1. The delay is the mean of the output fall and rise
 * (50 % to 50 % of VDD, input of the stage under test to its output). The half window doubles from
-* {{T0}} until the output is within {{SETTLE_TOL}} V of its DC level at the end of both halves.
+* {{T0}} until the output is within {{SETTLE_FRACTION}} x VDD of its DC level at the end of both halves.
 * Used to scale the slew index of a corner with VDD (index_scaling mode delay).
 * Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b inv_fo4.sp
@@ -9,7 +10,7 @@
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
-VDD vdd 0 {{VDD}}
+VDD vdd 0 1.8
 VIN a 0 PWL(0 0 1 0)
 XD a 0 0 vdd vdd b sky130_fd_sc_hd__inv_1
 XU b 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
@@ -19,6 +20,13 @@ XL3 y 0 0 vdd vdd z3 sky130_fd_sc_hd__inv_1
 XL4 y 0 0 vdd vdd z4 sky130_fd_sc_hd__inv_1
 .control
 * vectors made before the first analysis live in the const plot and survive `destroy all`
+* a trailing 0 that is not a supply: ngspice will not index a one-element vector
+compose vdds values {{VDDS}} 0
+let p = 0
+let v = 0
+let vhalf = 0
+let tplh = 0
+let tphl = 0
 let vlo = 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
@@ -26,8 +34,8 @@ let y2 = -1
 * the transient runs 1 % past the end of the window so that `find at=tend` never falls off it
 let tsim = 0
 let vhi = 0
-let tol = {{SETTLE_TOL}}
-let th = {{T0}}
+let tol = 0
+let th = 0
 let done = 0
 let it = 0
 let td = 0
@@ -38,46 +46,57 @@ let t1 = 0
 let t2 = 0
 let e1 = 0
 let e2 = 0
-alter @vin[pwl] = [ 0 0 1 0 ]
-op
-let vlo = v(y)
-alter @vin[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
-op
-let vhi = v(y)
-while it < {{MAX_DOUBLINGS}}
-  destroy all
-  let td = th/100
-  let tend = 2*th
-  let tsim = 1.01*tend
-  let tstep = th/2000
-  let maxstep = th/200/{{MAXSTEP_DIVISOR}}
-  let t1 = td + 10p
-  let t2 = th + 10p
-  alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
-  let y1 = -1
-  let y2 = -1
-  tran $&tstep $&tsim 0 $&maxstep
-  meas tran y1 find v(y) at=$&th
-  meas tran y2 find v(y) at=$&tend
-  let e1 = abs(y1 - vhi)
-  let e2 = abs(y2 - vlo)
-  if e1 < tol
-    if e2 < tol
-      let done = 1
-      break
+while p < length(vdds) - 1
+  let v = vdds[p]
+  let vhalf = v/2
+  let tol = {{SETTLE_FRACTION}}*v
+  let th = {{T0}}
+  let done = 0
+  let it = 0
+  alter vdd dc = v
+  alter @vin[pwl] = [ 0 0 1 0 ]
+  op
+  let vlo = v(y)
+  alter @vin[pwl] = [ 0 $&v 1 $&v ]
+  op
+  let vhi = v(y)
+  while it < {{MAX_DOUBLINGS}}
+    destroy all
+    let td = th/100
+    let tend = 2*th
+    let tsim = 1.01*tend
+    let tstep = th/2000
+    let maxstep = th/200/{{MAXSTEP_DIVISOR}}
+    let t1 = td + 10p
+    let t2 = th + 10p
+    alter @vin[pwl] = [ 0 0 $&td 0 $&t1 $&v $&th $&v $&t2 0 ]
+    let y1 = -1
+    let y2 = -1
+    tran $&tstep $&tsim 0 $&maxstep
+    meas tran y1 find v(y) at=$&th
+    meas tran y2 find v(y) at=$&tend
+    let e1 = abs(y1 - vhi)
+    let e2 = abs(y2 - vlo)
+    if e1 < tol
+      if e2 < tol
+        let done = 1
+        break
+      end
     end
+    let th = 2*th
+    let it = it + 1
   end
-  let th = 2*th
-  let it = it + 1
-end
-if done > 0
-  meas tran tplh trig v(b) val={{VHALF}} fall=1 targ v(y) val={{VHALF}} rise=1
-  meas tran tphl trig v(b) val={{VHALF}} rise=1 td=$&th targ v(y) val={{VHALF}} fall=1 td=$&th
-  echo "@@ 0 tplh $&tplh"
-  echo "@@ 0 tphl $&tphl"
-else
-  echo "@@ 0 tplh"
-  echo "@@ 0 tphl"
+  if done > 0
+    meas tran tplh trig v(b) val=$&vhalf fall=1 targ v(y) val=$&vhalf rise=1
+    meas tran tphl trig v(b) val=$&vhalf rise=1 td=$&th targ v(y) val=$&vhalf fall=1 td=$&th
+    echo "@@ $&p tplh $&tplh"
+    echo "@@ $&p tphl $&tphl"
+  else
+    echo "@@ $&p tplh"
+    echo "@@ $&p tphl"
+  end
+  destroy all
+  let p = p + 1
 end
 .endc
 .end

@@ -12,18 +12,23 @@ namespace wudel {
 
 namespace {
 
-DeckJob fo4Job(const Kit& kit, const Corner& c) {
-  DeckJob j{"fo4 " + c.name(), DeckTemplate::load("inv_fo4.sp"),
+// One deck per process and temperature: every VDD it needs shares one model load.
+DeckJob fo4Job(const Kit& kit, const std::string& process, double tempC, const std::vector<double>& vdds) {
+  std::string list, names;
+  for (double v : vdds) {
+    list += (list.empty() ? "" : " ") + deckNumber(v);
+    names += " " + Corner{process, tempC, v}.name();
+  }
+  DeckJob j{"fo4" + names, DeckTemplate::load("inv_fo4.sp"),
             {{"COMBINED_LIB", kit.combinedLib()},
-             {"PROCESS", c.process},
+             {"PROCESS", process},
              {"CELL_NETLIST", kit.cellNetlist()},
-             {"TEMP", deckNumber(c.tempC)},
-             {"VDD", deckNumber(c.vdd)},
-             {"VHALF", deckNumber(c.vdd / 2)},
-             {"SETTLE_TOL", deckNumber(kSettleSearchFractionOfVdd * c.vdd)},
+             {"TEMP", deckNumber(tempC)},
+             {"VDDS", list},
+             {"SETTLE_FRACTION", deckNumber(kSettleSearchFractionOfVdd)},
              {"T0", "200p"},
              {"MAX_DOUBLINGS", std::to_string(kSettleMaxDoublings)}},
-            1,
+            static_cast<int>(vdds.size()),
             {}};
   j.measures = {"tplh", "tphl"};
   return j;
@@ -44,15 +49,33 @@ std::map<std::string, CornerGrid> cornerGrids(Engine& engine, const Kit& kit, co
   for (auto& c : corners)
     for (Corner k : {c, Corner{c.process, c.tempC, config.indexScaling.referenceVdd}})
       if (seen.insert(k.name()).second) need.push_back(k);
+  // Grouped by (process, temperature) in first-seen order; point k of a deck is its k-th VDD.
+  std::vector<std::pair<std::string, double>> groups;
+  std::vector<std::vector<size_t>> members;
+  for (size_t i = 0; i < need.size(); ++i) {
+    size_t g = 0;
+    while (g < groups.size() && !(groups[g].first == need[i].process && std::fabs(groups[g].second - need[i].tempC) < 1e-9)) ++g;
+    if (g == groups.size()) {
+      groups.push_back({need[i].process, need[i].tempC});
+      members.emplace_back();
+    }
+    members[g].push_back(i);
+  }
   std::vector<DeckJob> jobs;
-  for (auto& c : need) jobs.push_back(fo4Job(kit, c));
+  for (size_t g = 0; g < groups.size(); ++g) {
+    std::vector<double> vdds;
+    for (size_t i : members[g]) vdds.push_back(need[i].vdd);
+    jobs.push_back(fo4Job(kit, groups[g].first, groups[g].second, vdds));
+  }
   auto res = engine.runAll(jobs, "char fo4");
   std::map<std::string, std::pair<double, std::string>> fo4;
-  for (size_t i = 0; i < need.size(); ++i) {
-    auto& p = res[i].points.at(0);
-    fo4[need[i].name()] = p.ok ? std::make_pair(0.5 * (p.values.at("tplh") + p.values.at("tphl")), std::string())
-                               : std::make_pair(0.0, "inv_1 fo4 delay at " + need[i].name() + ": " + p.reason);
-  }
+  for (size_t g = 0; g < groups.size(); ++g)
+    for (size_t k = 0; k < members[g].size(); ++k) {
+      size_t i = members[g][k];
+      auto& p = res[g].points.at(k);
+      fo4[need[i].name()] = p.ok ? std::make_pair(0.5 * (p.values.at("tplh") + p.values.at("tphl")), std::string())
+                                 : std::make_pair(0.0, "inv_1 fo4 delay at " + need[i].name() + ": " + p.reason);
+    }
   for (auto& c : corners) {
     CornerGrid g{config.slews, config.loads, 1.0, ""};
     auto& at = fo4[c.name()];
