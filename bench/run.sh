@@ -92,7 +92,7 @@ awk -v s="$setup" -v n="$calls" -v p="$points" -v c="$spcpu" -v c1="$cold1" -v c
 }'
 # Where the CPU went (cold, 1 worker): ngspice processes per kind of deck (the first word of the
 # engine's label), their CPU and the part of it that is set-up.
-echo "decks of the cold 1-worker run (from $out/cold1/work/calls.csv):"
+echo "decks of the cold 1-worker run (from $out/cold1/calls.csv):"
 awk -F, -v s="$setup" 'NR > 1 {split($1, w, " "); n[w[1]]++; c[w[1]] += $4; p[w[1]] += $3}
   END {for (k in n) printf "  %-16s %3d processes %5d points %7.1f s CPU, set-up %4.1f %% of it\n", k, n[k], p[k], c[k], 100 * n[k] * s / c[k]}' \
-  "$out/cold1/work/calls.csv" | sort
+  "$out/cold1/calls.csv" | sort

@@ -29,6 +29,11 @@ Engine::Engine(const Kit& kit, std::string cacheDir, std::string workDir, int wo
   }
 }
 
+std::string Engine::callLogPath() const {
+  fs::path parent = fs::path(workDir_).parent_path();
+  return (parent.empty() ? fs::path(".") : parent).string() + "/calls.csv";
+}
+
 std::string Engine::expand(const DeckJob& job, int attempt) const {
   const auto& rung = retryLadder().at(static_cast<size_t>(attempt));
   DeckVars vars = job.vars;
@@ -98,11 +103,17 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   std::error_code ec;
   if (anyFlag && !po.cancelled) {
     // Keep the log (text, small; never a waveform) of a failing deck for diagnosis.
+    std::string stem = workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt);
     fs::create_directories(workDir_ + "/flagged", ec);
-    fs::copy_file(dir + "/ngspice.log", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".log",
-                  fs::copy_options::overwrite_existing, ec);
-    fs::copy_file(dir + "/deck.sp", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".sp",
-                  fs::copy_options::overwrite_existing, ec);
+    std::error_code e1, e2;
+    fs::copy_file(dir + "/ngspice.log", stem + ".log", fs::copy_options::overwrite_existing, e1);
+    fs::copy_file(dir + "/deck.sp", stem + ".sp", fs::copy_options::overwrite_existing, e2);
+    if (e1 || e2) {
+      // A full disk: no half-copied log, and no empty folder left behind.
+      fs::remove(stem + ".log", ec);
+      fs::remove(stem + ".sp", ec);
+      if (fs::is_empty(workDir_ + "/flagged", ec)) fs::remove(workDir_ + "/flagged", ec);
+    }
   }
   fs::remove_all(dir, ec);
   return points;

@@ -61,9 +61,10 @@ public:
   const EngineStats& stats() const { return stats_; }
   int workers() const { return workers_; }
   const ResultCache& cache() const { return cache_; }
-  // WORK/calls.csv: one row per ngspice process (label, retry rung, points, CPU and wall seconds),
-  // so that bench/run.sh can say which decks the CPU went to.
-  std::string callLogPath() const { return workDir_ + "/calls.csv"; }
+  // calls.csv beside the work folder (OUT/calls.csv for the CLI): one row per ngspice process
+  // (label, retry rung, points, CPU and wall seconds), so that bench/run.sh can say which decks the
+  // CPU went to. Not in the work folder, which holds only the decks running now.
+  std::string callLogPath() const;
 
 private:
   std::vector<PointResult> simulate(const DeckJob& job, const std::string& text, int attempt,
