@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <unistd.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <thread>
 
@@ -27,6 +28,11 @@ Engine::Engine(const Kit& kit, std::string cacheDir, std::string workDir, int wo
   } catch (const Error&) {
     throw Error("kit: cannot read " + kit.spinit());
   }
+}
+
+std::string Engine::callLogPath() const {
+  fs::path parent = fs::path(workDir_).parent_path();
+  return (parent.empty() ? fs::path(".") : parent).string() + "/calls.csv";
 }
 
 std::string Engine::expand(const DeckJob& job, int attempt) const {
@@ -70,7 +76,21 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   result.cpuSeconds += po.cpuSeconds;
   result.wallSeconds += po.wallSeconds;
   stats_.cpuMillis += static_cast<long>(po.cpuSeconds * 1000);
-  auto points = parseMeasureLog(po.output, job.points, job.measures);
+  {
+    std::lock_guard<std::mutex> lock(callLogMutex_);
+    std::error_code ec;
+    bool fresh = !fs::exists(callLogPath(), ec);
+    if (std::FILE* f = std::fopen(callLogPath().c_str(), "a")) {
+      if (fresh) std::fputs("label,attempt,points,cpu_s,wall_s\n", f);
+      std::string label = job.label;
+      for (char& c : label)
+        if (c == ',') c = ';';
+      std::fprintf(f, "%s,%d,%d,%.3f,%.3f\n", label.c_str(), attempt, job.points, po.cpuSeconds, po.wallSeconds);
+      std::fclose(f);
+    }
+  }
+  auto points = job.pointMeasures.empty() ? parseMeasureLog(po.output, job.points, job.measures)
+                                         : parseMeasureLog(po.output, job.pointMeasures);
   if (po.cancelled) result.cancelled = true;
   for (auto& p : points) {
     p.attempt = attempt;
@@ -84,11 +104,17 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   std::error_code ec;
   if (anyFlag && !po.cancelled) {
     // Keep the log (text, small; never a waveform) of a failing deck for diagnosis.
+    std::string stem = workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt);
     fs::create_directories(workDir_ + "/flagged", ec);
-    fs::copy_file(dir + "/ngspice.log", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".log",
-                  fs::copy_options::overwrite_existing, ec);
-    fs::copy_file(dir + "/deck.sp", workDir_ + "/flagged/" + key.substr(0, 16) + "-" + std::to_string(attempt) + ".sp",
-                  fs::copy_options::overwrite_existing, ec);
+    std::error_code e1, e2;
+    fs::copy_file(dir + "/ngspice.log", stem + ".log", fs::copy_options::overwrite_existing, e1);
+    fs::copy_file(dir + "/deck.sp", stem + ".sp", fs::copy_options::overwrite_existing, e2);
+    if (e1 || e2) {
+      // A full disk: no half-copied log, and no empty folder left behind.
+      fs::remove(stem + ".log", ec);
+      fs::remove(stem + ".sp", ec);
+      if (fs::is_empty(workDir_ + "/flagged", ec)) fs::remove(workDir_ + "/flagged", ec);
+    }
   }
   // WUDEL_KEEP_WORK=1 leaves each deck's folder (deck.sp, .spiceinit, ngspice.log) for running by hand.
   if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir, ec);
