@@ -101,18 +101,15 @@ while i < ns
     meas tran cs2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
 * Measured run. The window's maxstep (th/200) is far too coarse for the fast points of the grid
 * (inv_1 at 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep), so this run
-* takes a maxstep (and print step) of 1/25 of the fastest of the point's edges and input ramps.
+* takes a maxstep (and print step) of 1/25 of the faster of the point's two output edges.
 * To keep that affordable its half window is the point's own: 20x the longer of the two coarse
 * edges (ramp + |delay| + transition) past td, at most th. If the output has not settled within
 * SETTLE_TOL of its DC level there, the run is repeated over the full window th.
+* The input ramp's corners are breakpoints and a linear ramp needs no small step, so only the
+* output edges set the step; the ramp is the fallback when the coarse run found no edge.
     let fine = rramps[i]
-    if framps[i] < fine
-      let fine = framps[i]
-    end
     if cs1 > 0
-      if cs1 < fine
-        let fine = cs1
-      end
+      let fine = cs1
     end
     if cs2 > 0
       if cs2 < fine

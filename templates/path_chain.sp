@@ -25,6 +25,9 @@ let half = {{HALF_GUESS}}
 let ramp = {{RAMP}}
 let tries = 0
 let settled = 0
+* made before the first analysis, in the const plot, so that they outlive `destroy all`
+let fine = 0
+let finestep = 0
 while tries < 8
   let t1 = half
   let t2 = half + ramp

@@ -179,6 +179,7 @@ TEST(StopTime, SettlesAndAShorterWindowIsCaught) {
     j.vars["FALL_RAMPS"] = "1e-9";
     j.vars["STOP_TIME_SEARCH"] = "* half window given";
     j.vars["HALF_WINDOW"] = deckNumber(half);
+    j.vars["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * c.vdd);
     j.maxAttempts = 1;
     return j;
   };
