@@ -1,4 +1,5 @@
 #pragma once
+#include <chrono>
 #include <functional>
 #include <string>
 #include <vector>
@@ -17,6 +18,8 @@ struct RunContext {
   std::string outDir;
   const Kit* kit = nullptr;
   Engine* engine = nullptr;
+  // When this wudel process began: the report states the main job's wall time from it.
+  std::chrono::steady_clock::time_point started = std::chrono::steady_clock::now();
 };
 
 struct Command {

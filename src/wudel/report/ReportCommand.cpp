@@ -8,6 +8,7 @@
 #include "wudel/cli/Command.h"
 #include "wudel/report/CompareSection.h"
 #include "wudel/report/CsvTable.h"
+#include "wudel/report/SummarySections.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
 #include "wudel/util/Files.h"
@@ -19,7 +20,6 @@ namespace wudel {
 namespace {
 
 bool flaggedRow(const CsvTable& t, size_t r) { return !t.at(r, "flag").empty(); }
-bool failedRow(const CsvTable& t, size_t r) { return t.at(r, "pass") != "true"; }
 bool mainWidth(const CsvTable& t, size_t r) {
   // The widths the cells use most: nfet 0.65 um, pfets 1.0 um.
   auto w = t.at(r, "w_um");
@@ -32,55 +32,74 @@ std::string fileOr(const std::string& path, const std::string& what) {
   return fs::exists(path) ? "" : "(not run: no " + what + ")\n";
 }
 
+bool nominalWidth(const CsvTable& t, size_t r) { return mainWidth(t, r) && (t.at(r, "temp_c") == "25"); }
+
+size_t countRows(const CsvTable& t, bool (*keep)(const CsvTable&, size_t)) {
+  size_t n = 0;
+  for (size_t r = 0; r < t.rows.size(); ++r) n += keep(t, r);
+  return n;
+}
+
 int runReport(RunContext& ctx) {
   const std::string& o = ctx.outDir;
   std::ostringstream md;
   md << "# WUDEL report\n\n";
   md << "Configuration `" << ctx.config.sourcePath << "`; " << ctx.config.cells.size() << " cells, "
      << ctx.config.corners().size() << " corners; " << ngspiceVersion() << ".\n";
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - ctx.started).count();
   if (ctx.engine) {
     auto& s = ctx.engine->stats();
-    md << "This process: " << s.decks.load() << " decks, " << s.ngspiceCalls.load() << " ngspice calls, "
-       << s.cacheHits.load() << " cache hits, " << s.flaggedPoints.load() << " flagged points, "
-       << s.cpuMillis.load() / 1000.0 << " s of ngspice CPU.\n";
+    char b[400];
+    std::snprintf(b, sizeof b,
+                  "This run: %.0f s wall, %ld decks, %ld ngspice calls, %ld cache hits, %ld flagged points, "
+                  "%.0f s of ngspice CPU.\n",
+                  wall, s.decks.load(), s.ngspiceCalls.load(), s.cacheHits.load(), s.flaggedPoints.load(),
+                  s.cpuMillis.load() / 1000.0);
+    md << b;
   }
-  md << "Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference.\n";
+  md << "Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the "
+        "reference. Each section is a digest; the CSV named there holds every row.\n";
 
-  auto params = readCsv(o + "/device/params.csv");
-  md << section("Devices (extracted)", fileOr(o + "/device/params.csv", "device/params.csv") +
-                markdownTable(params, {"device", "process", "temp_c", "w_um", "vth_cc_low_v", "vth_cc_high_v",
-                                       "vth_gm_v", "swing_mv_per_dec", "m", "dibl_v_per_v"}, mainWidth));
-  auto fits = readCsv(o + "/device/fits.csv");
-  md << section("Model fits to the I-V sweeps (relative current error)",
+  auto summary = readCsv(o + "/verify/summary.csv");
+  auto tables = readCsv(o + "/char/tables.csv");
+  std::string left = fs::exists(o + "/char/left_out.txt") ? readFile(o + "/char/left_out.txt") : "";
+  md << section("At a glance", checksAtAGlance(summary) + "\nFlagged table points (never given a value): " +
+                                   std::to_string(countRows(tables, flaggedRow)) + ". Cells left out of a merged library: " +
+                                   (left.empty() ? std::string("none") : "see the last section") + ".\n");
+
+  md << section("Devices (extracted; the cells' main widths)",
+                fileOr(o + "/device/params.csv", "device/params.csv") +
+                    markdownTable(readCsv(o + "/device/params.csv"),
+                                  {"device", "process", "temp_c", "w_um", "vth_cc_low_v", "vth_cc_high_v", "vth_gm_v",
+                                   "swing_mv_per_dec", "m", "dibl_v_per_v"},
+                                  mainWidth));
+  md << section("Model fits to the I-V sweeps at 25 C (relative current error; other temperatures in device/fits.csv)",
                 fileOr(o + "/device/fits.csv", "device/fits.csv") +
-                    markdownTable(fits, {"device", "process", "temp_c", "w_um", "model", "region", "median_rel_err",
-                                         "worst_rel_err"}, mainWidth));
+                    markdownTable(readCsv(o + "/device/fits.csv"),
+                                  {"device", "model", "region", "median_rel_err", "worst_rel_err"}, nominalWidth));
   md << section("Delay models against measured chain delays", compareSection(o));
-  md << section("Logic", markdownTable(readCsv(o + "/logic/functions.csv"), {}));
-  md << section("Functional floor",
-                markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));
-  md << section("Shipped corners: median |error| of our tables (bound 25 %)",
-                markdownTable(readCsv(o + "/char/shipped_compare.csv"), {}));
-  auto q = readCsv(o + "/mc/quantiles.csv");
-  md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") + markdownTable(q, {}, nullptr, 60));
+  md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
+  md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
+  md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %)",
+                summaryRowsStartingWith(summary, "path") + "\nStatistical path, OpenSTA skew-normal POCV against a SPICE "
+                "Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):\n\n" +
+                fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
+                markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}));
+  md << section("Planted faults (each must leave its tolerance)", summaryRowsStartingWith(summary, "fault_"));
+  md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") +
+                                                       mcDigest(readCsv(o + "/mc/quantiles.csv")));
   md << section("Minimum-energy VDD (energy per operation = 0.1 x energy per output edge + leakage x 20 delays; "
                 "fanout of four, the cell's own slew; ref: the highest VDD)",
                 fileOr(o + "/energy/min_energy.csv", "energy/min_energy.csv") +
                     markdownTable(readCsv(o + "/energy/min_energy.csv"),
                                   {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
                                    "ref_energy_per_op_fj", "min_at_lowest_vdd"}));
-  auto summary = readCsv(o + "/verify/summary.csv");
-  md << section("Verify (name, figure, bound, pass)", fileOr(o + "/verify/summary.csv", "verify/summary.csv") +
-                                                          markdownTable(summary, {}) + "\nFailed checks:\n\n" +
-                                                          markdownTable(summary, {}, failedRow));
-  md << section("Statistical path: OpenSTA skew-normal POCV against SPICE Monte Carlo (five inv_1)",
-                fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
-                    markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}) +
-                    "\nrel_error = (sta - spice) / spice; checked (bound 10 %): mean and the 95 % quantile.\n");
-  auto tables = readCsv(o + "/char/tables.csv");
-  md << section("Flagged points (never given a value)",
-                markdownTable(tables, {"cell", "corner", "related_pin", "pin", "table", "slew_ns", "load_pf", "flag"}, flaggedRow, 40));
-  std::string left = fs::exists(o + "/char/left_out.txt") ? readFile(o + "/char/left_out.txt") : "";
+  md << section("Functional floor",
+                markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));
+  md << section("Logic (functions from the netlists, proved by exhaustive simulation)",
+                markdownTable(readCsv(o + "/logic/functions.csv"), {}));
+  md << section("Flagged points (never given a value; first 20)",
+                markdownTable(tables, {"cell", "corner", "related_pin", "pin", "table", "slew_ns", "load_pf", "flag"}, flaggedRow, 20));
   md << section("Cells left out of merged libraries", left.empty() ? "(none)\n" : "```\n" + left + "```\n");
   writeFileAtomic(o + "/report.md", md.str());
   std::printf("report: %s/report.md\n", o.c_str());

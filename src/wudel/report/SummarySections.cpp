@@ -1,0 +1,152 @@
+#include "wudel/report/SummarySections.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <vector>
+
+namespace wudel {
+
+namespace {
+
+std::string pct(double x) {
+  if (std::isnan(x)) return "";
+  char b[32];
+  std::snprintf(b, sizeof b, "%.1f", 100 * x);
+  return b;
+}
+
+double num(const std::string& s) {
+  if (s.empty()) return NAN;
+  try {
+    return std::stod(s);
+  } catch (...) {
+    return NAN;
+  }
+}
+
+}  // namespace
+
+std::string checksAtAGlance(const CsvTable& summary) {
+  if (summary.rows.empty()) return "(no verify/summary.csv)\n";
+  size_t pass = 0;
+  std::string failed;
+  for (size_t r = 0; r < summary.rows.size(); ++r) {
+    if (summary.at(r, "pass") == "true") ++pass;
+    else failed += "| " + summary.at(r, "name") + " | " + summary.at(r, "figure") + " | " + summary.at(r, "bound") + " |\n";
+  }
+  std::string s = "Checks passed: " + std::to_string(pass) + " of " + std::to_string(summary.rows.size()) +
+                  " (verify/summary.csv).\n";
+  if (!failed.empty()) s += "\nFailing (never widened; reasons in the sections below):\n\n| check | figure | bound |\n|---|---|---|\n" + failed;
+  return s;
+}
+
+std::string shippedPivot(const CsvTable& t) {
+  if (t.rows.empty()) return "(none)\n";
+  static const std::vector<std::string> tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  std::map<std::pair<std::string, std::string>, std::map<std::string, std::string>> rows;
+  std::vector<std::pair<std::string, std::string>> order;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    auto key = std::make_pair(t.at(r, "corner"), t.at(r, "cell"));
+    if (!rows.count(key)) order.push_back(key);
+    std::string v = pct(num(t.at(r, "median_rel_error")));
+    if (t.at(r, "pass") != "true") v += " (fails)";
+    rows[key][t.at(r, "table")] = v;
+  }
+  std::string s = "| corner | cell | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|\n";
+  for (auto& k : order) {
+    s += "| " + k.first + " | " + k.second + " |";
+    for (auto& name : tables) s += " " + (rows[k].count(name) ? rows[k][name] : std::string("-")) + " |";
+    s += "\n";
+  }
+  return s + "\nMedian |error| in %, bound 25 %.\n";
+}
+
+std::string heldOutDigest(const CsvTable& t) {
+  if (t.rows.empty()) return "(none: every corner has a shipped library, or verify did not run)\n";
+  struct Acc {
+    std::vector<double> e;
+    size_t flagged = 0;
+    double worst = -1;
+    std::string where;
+  };
+  std::map<std::pair<std::string, std::string>, Acc> acc;
+  std::vector<std::pair<std::string, std::string>> order;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    auto key = std::make_pair(t.at(r, "corner"), t.at(r, "cell"));
+    if (!acc.count(key)) order.push_back(key);
+    auto& a = acc[key];
+    double e = std::fabs(num(t.at(r, "rel_error")));
+    if (!t.at(r, "flag").empty() || std::isnan(e)) {
+      ++a.flagged;
+      continue;
+    }
+    a.e.push_back(e);
+    if (e > a.worst) {
+      a.worst = e;
+      a.where = t.at(r, "related_pin") + "->" + t.at(r, "pin") + " " + t.at(r, "table") + " at " + t.at(r, "slew_ns") +
+                " ns, " + t.at(r, "load_pf") + " pF";
+    }
+  }
+  std::string s = "| corner | cell | points | flagged | median % | worst % | worst at |\n|---|---|---|---|---|---|---|\n";
+  for (auto& k : order) {
+    auto& a = acc[k];
+    std::sort(a.e.begin(), a.e.end());
+    double med = a.e.empty() ? NAN : a.e[a.e.size() / 2];
+    s += "| " + k.first + " | " + k.second + " | " + std::to_string(a.e.size()) + " | " + std::to_string(a.flagged) +
+         " | " + pct(med) + " | " + pct(a.e.empty() ? NAN : a.worst) + " | " + a.where + " |\n";
+  }
+  return s + "\nDirect ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound 5 % worst "
+             "(verify/heldout.csv has every point).\n";
+}
+
+std::string mcDigest(const CsvTable& t) {
+  if (t.rows.empty()) return "(none)\n";
+  std::map<std::string, std::vector<size_t>> groups;
+  std::vector<std::string> order;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    auto q = t.at(r, "quantity");
+    if (q != "cell_rise" && q != "cell_fall") continue;
+    std::string key = t.at(r, "cell") + "|" + t.at(r, "corner") + "|" + t.at(r, "related_pin") + "->" + t.at(r, "pin") +
+                      " " + t.at(r, "timing_sense") + "|" + q;
+    if (!groups.count(key)) order.push_back(key);
+    groups[key].push_back(r);
+  }
+  auto g = [](const std::string& v) {
+    double x = num(v);
+    if (std::isnan(x)) return std::string("");
+    char b[32];
+    std::snprintf(b, sizeof b, "%.4g", x);
+    return std::string(b);
+  };
+  std::string s = "| cell | corner | arc | quantity | slew ns | load pF | n | nominal ns | mean ns | sigma ns (95 % CI) | "
+                  "skew | q1 ns | q50 ns | q99 ns | q99/q50 |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (auto& key : order) {
+    auto& rows = groups[key];
+    size_t r = rows[rows.size() / 2];  // the grid's middle point (rows run slew-major)
+    std::string arc = key.substr(0, key.rfind('|'));
+    arc = arc.substr(arc.rfind('|') + 1);
+    double q50 = num(t.at(r, "q50")), q99 = num(t.at(r, "q99"));
+    char ratio[32];
+    std::snprintf(ratio, sizeof ratio, "%.2f", q99 / q50);
+    s += "| " + t.at(r, "cell") + " | " + t.at(r, "corner") + " | " + arc + " | " + t.at(r, "quantity") + " | " +
+         g(t.at(r, "slew_ns")) + " | " + g(t.at(r, "load_pf")) + " | " + t.at(r, "samples") +
+         (t.at(r, "flagged") != "0" ? " (" + t.at(r, "flagged") + " flagged)" : "") + " | " + g(t.at(r, "nominal_ns")) +
+         " | " + g(t.at(r, "mean_ns")) + " | " + g(t.at(r, "sigma_ns")) + " (" + g(t.at(r, "sigma_ci_lo")) + " .. " +
+         g(t.at(r, "sigma_ci_hi")) + ") | " + g(t.at(r, "skewness")) + " | " + g(t.at(r, "q1")) + " | " +
+         g(t.at(r, "q50")) + " | " + g(t.at(r, "q99")) + " | " + ratio + " |\n";
+  }
+  return s + "\nEvery grid point, transition and quantile with its confidence interval: mc/quantiles.csv.\n";
+}
+
+std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix) {
+  std::string s;
+  for (size_t r = 0; r < summary.rows.size(); ++r)
+    if (summary.at(r, "name").rfind(prefix, 0) == 0)
+      s += "| " + summary.at(r, "name") + " | " + summary.at(r, "figure") + " | " + summary.at(r, "bound") + " | " +
+           summary.at(r, "pass") + " |\n";
+  return s.empty() ? "(none)\n" : "| check | figure | bound | pass |\n|---|---|---|---|\n" + s;
+}
+
+}  // namespace wudel

@@ -1,0 +1,23 @@
+#pragma once
+#include <string>
+
+#include "wudel/report/CsvTable.h"
+
+namespace wudel {
+
+// Short report sections built from the CSVs; the CSVs keep every row.
+
+// Checks passed out of all, and the failing rows (name, figure, bound).
+std::string checksAtAGlance(const CsvTable& summary);
+// One row per corner and cell: the four tables' median |error| against the shipped library (%).
+std::string shippedPivot(const CsvTable& shippedCompare);
+// One row per corner and cell: held-out points, flagged, median and worst |error| (%), and where
+// the worst one lies (table, slew, load).
+std::string heldOutDigest(const CsvTable& heldout);
+// Monte Carlo delays (cell_rise / cell_fall) per cell, arc and corner at the grid's middle point:
+// nominal, mean, sigma with its confidence interval, skewness, q1 / q50 / q99 and q99/q50.
+std::string mcDigest(const CsvTable& quantiles);
+// Rows of the summary whose name starts with `prefix`.
+std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix);
+
+}  // namespace wudel

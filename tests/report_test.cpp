@@ -1,0 +1,63 @@
+#include <gtest/gtest.h>
+
+#include "wudel/report/SummarySections.h"
+
+using namespace wudel;
+
+namespace {
+CsvTable table(std::vector<std::string> header, std::vector<std::vector<std::string>> rows) {
+  CsvTable t;
+  t.header = std::move(header);
+  t.rows = std::move(rows);
+  return t;
+}
+}  // namespace
+
+TEST(ReportDigest, GlanceCountsPassesAndListsOnlyTheFailingChecks) {
+  auto s = table({"name", "figure", "bound", "pass"},
+                 {{"a_ok", "0.01", "0.05", "true"}, {"b_bad", "0.16", "0.05", "false"}, {"c_ok", "0", "0", "true"}});
+  auto md = checksAtAGlance(s);
+  EXPECT_NE(md.find("Checks passed: 2 of 3"), std::string::npos) << md;
+  EXPECT_NE(md.find("| b_bad | 0.16 | 0.05 |"), std::string::npos) << md;
+  EXPECT_EQ(md.find("a_ok"), std::string::npos) << md;
+}
+
+TEST(ReportDigest, HeldOutDigestTakesWorstAndMedianPerCellAndCountsFlaggedApart) {
+  std::vector<std::string> h = {"corner", "cell", "related_pin", "pin", "when", "table", "slew_ns", "load_pf",
+                                "direct_ns", "table_ns", "rel_error", "flag"};
+  auto t = table(h, {{"tt_025C_0v35", "inv_1", "A", "Y", "", "cell_rise", "10", "0.01", "1", "1.01", "0.01", ""},
+                     {"tt_025C_0v35", "inv_1", "A", "Y", "", "cell_fall", "20", "0.02", "1", "0.9", "-0.10", ""},
+                     {"tt_025C_0v35", "inv_1", "A", "Y", "", "fall_transition", "30", "0.03", "1", "1.02", "0.02", ""},
+                     {"tt_025C_0v35", "inv_1", "A", "Y", "", "rise_transition", "30", "0.03", "", "", "nan", "direct run flagged: x"}});
+  auto md = heldOutDigest(t);
+  // 3 measured points: |e| = 1, 10, 2 % -> median 2.0, worst 10.0 (cell_fall at slew 20), one flagged.
+  EXPECT_NE(md.find("| tt_025C_0v35 | inv_1 | 3 | 1 | 2.0 | 10.0 | A->Y cell_fall at 20 ns, 0.02 pF |"), std::string::npos) << md;
+}
+
+TEST(ReportDigest, ShippedPivotPutsTheFourTablesOfACellOnOneRowAndMarksAFailure) {
+  auto t = table({"corner", "cell", "table", "median_rel_error", "points", "missing", "bound", "pass"},
+                 {{"tt_025C_1v80", "inv_1", "cell_rise", "0.18975", "49", "0", "0.25", "true"},
+                  {"tt_025C_1v80", "inv_1", "cell_fall", "0.30", "49", "0", "0.25", "false"},
+                  {"tt_025C_1v80", "inv_1", "rise_transition", "0.16731", "49", "0", "0.25", "true"},
+                  {"tt_025C_1v80", "inv_1", "fall_transition", "0.07006", "49", "0", "0.25", "true"}});
+  auto md = shippedPivot(t);
+  EXPECT_NE(md.find("| tt_025C_1v80 | inv_1 | 19.0 | 30.0 (fails) | 16.7 | 7.0 |"), std::string::npos) << md;
+}
+
+TEST(ReportDigest, McDigestShowsTheMiddleGridPointOfEachDelayArc) {
+  std::vector<std::string> h = {"cell", "corner", "related_pin", "pin", "timing_sense", "quantity", "slew_ns", "load_pf",
+                                "samples", "flagged", "nominal_ns", "mean_ns", "sigma_ns", "sigma_ci_lo", "sigma_ci_hi",
+                                "skewness", "q1", "q50", "q99"};
+  std::vector<std::vector<std::string>> rows;
+  for (int p = 0; p < 3; ++p)
+    rows.push_back({"inv_1", "tt_025C_0v35", "A", "Y", "negative_unate", "cell_fall", std::to_string(p + 1), "0.01", "100",
+                    "0", "5", "6", "2", "1.7", "2.4", "1.5", "3", std::to_string(5 + p), "16"});
+  rows.push_back({"inv_1", "tt_025C_0v35", "A", "Y", "negative_unate", "fall_transition", "1", "0.01", "100", "0", "5",
+                  "6", "2", "1.7", "2.4", "1.5", "3", "5", "16"});
+  auto md = mcDigest(table(h, rows));
+  // The middle of three points (slew 2, q50 = 6); q99/q50 = 16/6; transitions are left to the CSV.
+  EXPECT_NE(md.find("| inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 2 | 0.01 | 100 | 5 | 6 | 2 (1.7 .. 2.4) | 1.5 | 3 | 6 | 16 | 2.67 |"),
+            std::string::npos)
+      << md;
+  EXPECT_EQ(md.find("fall_transition"), std::string::npos);
+}
