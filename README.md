@@ -95,8 +95,20 @@ models), of 49 points in one deck and of the same points as 49 one-point decks.
 
 `.option gmin=1e-15` on every rung of the retry ladder: ngspice's default 1e-12 S across every
 junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
-98.9 % at 1e-15 S and at 1e-18 S). Transient maxstep is set per point from a coarse first run
-(1/25 of the fastest edge), since a window-wide maxstep inflated a 11.5 ps edge to 20.5 ps.
+98.9 % at 1e-15 S and at 1e-18 S). Transient maxstep and print step are set per point from a
+coarse first run (1/25 of the faster output edge), over the point's own half window (20× its
+slower edge, at most the grid's stop time, and the full stop time again when the output has not
+settled there), since a window-wide maxstep inflated a 11.5 ps edge to 20.5 ps and a window-wide
+print step moved a 1.574 µs transition to 1.858 µs. Vectors a `.control` loop sets after
+`destroy all` are made before the first analysis (the const plot): made inside the loop they die
+with the plot, and ngspice then silently runs with its default step.
+`WUDEL_KEEP_WORK=1` keeps every deck's folder (deck.sp, .spiceinit, ngspice.log) under OUT/work for
+running it by hand.
+
+Sanity checks on every table: delays and transitions must rise with load. A transition that falls
+with load is listed apart, not failed, only where the input ramp sets it (table slew ≥ 2× the
+transition: a heavier load delays the output to where the ramp drives the gate harder); the kit's
+own libraries show the same in that regime (ss_100C_1v40: 49 rows, all at slew/transition ≥ 3.28).
 
 ## Internal power (how rise_power / fall_power are measured)
 
