@@ -1,0 +1,122 @@
+#include "wudel/mult/MultFlow.h"
+
+#include <filesystem>
+#include <regex>
+#include <sstream>
+
+#include "wudel/util/Error.h"
+#include "wudel/verify/ToolChecks.h"
+#include "wudel/verify/ToolProcess.h"
+
+namespace fs = std::filesystem;
+
+namespace wudel {
+
+namespace {
+
+std::string num(double v) {
+  std::ostringstream s;
+  s.precision(9);
+  s << v;
+  return s.str();
+}
+
+std::string abs(const std::string& p) { return fs::absolute(p).string(); }
+
+const std::regex kProblem("(^|\\s)(Warning|Error)\\b", std::regex::icase);
+
+}  // namespace
+
+MultMapResult yosysMapMult(const std::string& lib, const std::string& top, const std::string& netlistPath,
+                           const std::string& workDir) {
+  fs::create_directories(workDir);
+  fs::remove(netlistPath);
+  // abc hangs when TERM is unset or dumb and when TMPDIR is long.
+  auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_mult.tcl")}, workDir,
+                     {{"WUDEL_LIB", abs(lib)}, {"WUDEL_TOP", top}, {"WUDEL_NETLIST_OUT", abs(netlistPath)},
+                      {"TERM", "xterm"}, {"TMPDIR", "/tmp"}},
+                     600);
+  MultMapResult r;
+  r.output = run.output;
+  std::istringstream in(run.output);
+  const std::regex problem("^(ERROR|Warning)|^ABC: Error|Assertion .* failed", std::regex::icase);
+  for (std::string line; std::getline(in, line);)
+    if (std::regex_search(line, problem)) r.problems.push_back(line);
+  // The last stat: "<count> <area> cells" (Yosys 0.69) or "Number of cells: <count>".
+  std::smatch m;
+  std::string stat = run.output.substr(std::min(run.output.size(), run.output.rfind("Printing statistics")));
+  if (std::regex_search(stat, m, std::regex("\\n\\s*([0-9]+)\\s+[0-9.]+\\s+cells\\s*\\n")) ||
+      std::regex_search(stat, m, std::regex("Number of cells:\\s*([0-9]+)")))
+    r.cellCount = std::stoi(m[1]);
+  std::istringstream st(stat);
+  for (std::string line; std::getline(st, line);)
+    if (std::regex_search(line, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_"))) r.problems.push_back("unmapped: " + line);
+  if (run.timedOut) r.problems.push_back("yosys timed out");
+  else if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
+  r.mapped = run.exitCode == 0 && !run.timedOut && r.problems.empty() && r.cellCount > 0 && fs::exists(netlistPath);
+  return r;
+}
+
+MultStaResult staMult(const std::string& lib, const std::string& netlist, const std::string& top, double slew,
+                      double load, double factor, double activity, const std::string& workDir, int paths) {
+  fs::create_directories(workDir);
+  auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/mult.tcl")}, workDir,
+                     {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
+                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PERIOD_FACTOR", num(factor)},
+                      {"WUDEL_ACTIVITY", num(activity)}, {"WUDEL_PATHS", std::to_string(paths)},
+                      {"TMPDIR", "/tmp"}},
+                     600);
+  MultStaResult r;
+  r.output = run.output;
+  r.ran = !run.timedOut && run.exitCode == 0;
+  std::istringstream in(run.output);
+  for (std::string line; std::getline(in, line);) {
+    if (std::regex_search(line, kProblem)) r.problems.push_back(line);
+    if (line.rfind("@@ ", 0) != 0) continue;
+    std::istringstream ls(line.substr(3));
+    std::string key;
+    ls >> key;
+    if (key == "path") {
+      r.paths.emplace_back();
+    } else if (key == "point") {
+      PathPoint p;
+      std::string edge;
+      if (ls >> edge >> p.pin >> p.arrival) {
+        p.rise = edge == "^";
+        if (r.paths.empty()) r.paths.emplace_back();
+        r.paths.back().push_back(p);
+      }
+    } else if (key == "critical") {
+      double v;
+      if (ls >> v) r.critical = v;
+    } else if (key == "period") {
+      double v;
+      if (ls >> v) r.period = v;
+    } else if (key == "power") {
+      double i, s, l, t;
+      if (ls >> i >> s >> l >> t) r.internal = i, r.switching = s, r.leakage = l, r.total = t;
+    }
+  }
+  if (!r.paths.empty()) r.path = r.paths.front();
+  if (run.timedOut) r.problems.push_back("sta timed out");
+  else if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  return r;
+}
+
+double staPathArrival(const std::string& lib, const std::string& netlist, const std::string& top, double slew,
+                      double load, const std::vector<PathPoint>& through, const std::string& workDir) {
+  fs::create_directories(workDir);
+  std::string spec;
+  for (auto& p : through) spec += std::string(spec.empty() ? "" : " ") + (p.rise ? "r " : "f ") + p.pin;
+  auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/mult_path.tcl")}, workDir,
+                     {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
+                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec}, {"TMPDIR", "/tmp"}},
+                     300);
+  std::smatch m;
+  if (run.exitCode == 0 && std::regex_search(run.output, m, std::regex("@@ arrival ([-0-9.eE+]+)"))) return std::stod(m[1]);
+  std::string o = run.output;
+  for (auto& ch : o) if (ch == '\n') ch = ' ';
+  throw Error("OpenSTA timed no path " + spec + " with " + lib + ": " + o.substr(0, 400));
+}
+
+}  // namespace wudel
