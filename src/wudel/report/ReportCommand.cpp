@@ -8,6 +8,7 @@
 #include "wudel/cli/Command.h"
 #include "wudel/report/CompareSection.h"
 #include "wudel/report/CsvTable.h"
+#include "wudel/report/MultSection.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
 #include "wudel/util/Files.h"
@@ -69,6 +70,7 @@ int runReport(RunContext& ctx) {
                     markdownTable(readCsv(o + "/energy/min_energy.csv"),
                                   {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
                                    "ref_energy_per_op_fj", "min_at_lowest_vdd"}));
+  md << section("16x16 multiplier against VDD (Yosys, OpenSTA, report_power)", multSection(o));
   auto summary = readCsv(o + "/verify/summary.csv");
   md << section("Verify (name, figure, bound, pass)", fileOr(o + "/verify/summary.csv", "verify/summary.csv") +
                                                           markdownTable(summary, {}) + "\nFailed checks:\n\n" +

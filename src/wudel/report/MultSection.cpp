@@ -1,0 +1,52 @@
+#include "wudel/report/MultSection.h"
+
+#include <filesystem>
+
+#include "wudel/report/CsvTable.h"
+
+namespace wudel {
+
+namespace {
+
+// c6288 in the reference documents, quoted as printed (../shared/reference): Kim 2016 thesis
+// Table 3.2 (32 nm LP PTM, Vth 0.63 V, HSPICE) and the course project's Table 2 (0.18 um, ELDO).
+const char* kReference =
+    "| source | VDD (V) | power (uW) | delay (ns) | power x delay |\n"
+    "|---|---|---|---|---|\n"
+    "| thesis Table 3.2 (32 nm PTM) | 1.00 | 640 | 0.07 | 44.8 |\n"
+    "| | 0.80 | 110 | 0.18 | 19.8 |\n"
+    "| | 0.60 | 6.00 | 1.60 | 9.60 |\n"
+    "| | 0.55 | 1.80 | 4 | 7.20 (its minimum) |\n"
+    "| | 0.45 | 0.60 | 41 | 24.6 |\n"
+    "| | 0.40 | 0.15 | 120 | 18.0 |\n"
+    "| | 0.20 | 0.05 | 4700 | 235 |\n"
+    "| project Table 2 (0.18 um) | 1.5 | 32.8 | 0.148 | 4.839 fJ |\n"
+    "| | 1.1 | 14.7 | 0.290 | 4.244 fJ |\n"
+    "| | 0.6 | 1.50 | 1.50 | 2.239 fJ |\n"
+    "| | 0.4 | 4.06e-3 | 49.5 | 0.2006 fJ (its minimum) |\n"
+    "| | 0.2 | 1.41e-3 | 4017 | 5.63 fJ |\n";
+
+}  // namespace
+
+std::string multSection(const std::string& o) {
+  const std::string path = o + "/mult/mult16.csv";
+  if (!std::filesystem::exists(path)) return "(not run: no mult/mult16.csv)\n";
+  std::string s =
+      "Our array multiplier (designs/mult.v) mapped by Yosys onto each corner's merged library and timed by "
+      "OpenSTA; power from report_power with every input at activity 0.1 (duty 0.5) per clock period of "
+      "1.25 x the critical path; input slew and output load at the middle of the corner's inv_1 grid. "
+      "Energy per operation = total power x period; power x delay = total power x critical path.\n\n";
+  s += markdownTable(readCsv(path), {"corner", "cells", "critical_ns", "total_w", "leakage_w", "energy_per_op_fj",
+                                     "power_delay_fj", "flag"});
+  s += "\nMinimum over the VDD grid:\n\n" + markdownTable(readCsv(o + "/mult/min_energy.csv"), {});
+  s += "\n4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), "
+       "OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %):\n\n" +
+       markdownTable(readCsv(o + "/mult/path4x4.csv"),
+                     {"corner", "edge", "path_rank", "sta_critical_ns", "spice_ns", "sta_ns", "rel_error", "flag"});
+  s += "\nThe reference documents' c6288 (other processes and simulators: the trend is compared, the numbers "
+       "never pass marks):\n\n";
+  s += kReference;
+  return s;
+}
+
+}  // namespace wudel

@@ -54,12 +54,13 @@ nothing is written.
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs, the path check, planted faults: `verify/summary.csv` (exit 1 if a check fails) |
+| mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | `report.md`, the final numbers |
 
 ## Output layout (under --out, ignored by git)
 
 ```
-device/ logic/ char/ errors/ mc/ energy/ verify/   CSV files of every measured figure
+device/ logic/ char/ errors/ mc/ energy/ mult/ verify/   CSV files of every measured figure
 lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
 report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
@@ -79,6 +80,9 @@ Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operatio
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
+- `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... WUDEL_TOP=mult16 WUDEL_NETLIST_OUT=/tmp/mult16.v yosys -c yosys/map_mult.tcl`,
+  then `WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult16.v WUDEL_TOP=mult16 WUDEL_SLEW=0.05 WUDEL_LOAD=0.005 sta -no_init -no_splash -exit sta/mult.tcl`:
+  map a multiplier and print its critical path and report_power (sta/mult_path.tcl times one path with fixed edges).
 - Every deck under templates/ runs with `ngspice -b` once its `{{...}}` placeholders are filled.
 
 ## Benchmarks
