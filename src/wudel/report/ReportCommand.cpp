@@ -9,6 +9,7 @@
 #include "wudel/report/CompareSection.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
+#include "wudel/report/MultSection.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
 #include "wudel/util/Files.h"
@@ -94,6 +95,7 @@ int runReport(RunContext& ctx) {
                     markdownTable(readCsv(o + "/energy/min_energy.csv"),
                                   {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
                                    "ref_energy_per_op_fj", "min_at_lowest_vdd"}));
+  md << section("16x16 multiplier against VDD (Yosys, OpenSTA, report_power)", multSection(o));
   md << section("Functional floor",
                 markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));
   md << section("Logic (functions from the netlists, proved by exhaustive simulation)",
