@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
 
 using namespace wudel;
@@ -60,4 +61,10 @@ TEST(ReportDigest, McDigestShowsTheMiddleGridPointOfEachDelayArc) {
             std::string::npos)
       << md;
   EXPECT_EQ(md.find("fall_transition"), std::string::npos);
+}
+
+TEST(ReportDigest, MarkdownTableEscapesAFunctionsBarAndSaysNoneForNoRows) {
+  auto t = table({"cell", "function"}, {{"nand2_1", "(!A) | (!B)"}});
+  EXPECT_NE(markdownTable(t, {}).find("| nand2_1 | (!A) \\| (!B) |"), std::string::npos) << markdownTable(t, {});
+  EXPECT_EQ(markdownTable(t, {}, [](const CsvTable&, size_t) { return false; }), "(none)\n");
 }

@@ -64,9 +64,15 @@ std::string markdownTable(const CsvTable& t, const std::vector<std::string>& col
     if (keep && !keep(t, r)) continue;
     if (n++ >= maxRows) { ++skipped; continue; }
     s += "|";
-    for (auto& c : columns) s += " " + t.at(r, c) + " |";
+    for (auto& c : columns) {
+      // A Liberty function's "|" would split the markdown cell.
+      std::string v = t.at(r, c);
+      for (size_t k = v.find('|'); k != std::string::npos; k = v.find('|', k + 2)) v.replace(k, 1, "\\|");
+      s += " " + v + " |";
+    }
     s += "\n";
   }
+  if (n == 0) return "(none)\n";
   if (skipped) s += "\n(" + std::to_string(skipped) + " more rows in the CSV)\n";
   return s;
 }
