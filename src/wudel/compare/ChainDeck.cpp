@@ -5,15 +5,12 @@
 
 #include "wudel/kit/Kit.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
-std::string num(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 }  // namespace
 
 std::string chainStages(const Subckt& cell, const Arc& arc) {

@@ -7,15 +7,12 @@
 
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
-std::string num(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 std::string list(const std::vector<double>& v) {
   std::string s;
   for (double x : v) s += (s.empty() ? "" : " ") + num(x);

@@ -3,15 +3,12 @@
 #include <cstdio>
 
 #include "wudel/liberty/LibertyText.h"
+#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
-std::string fmt(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string fmt(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 NldmTable emptyTable(const McGrid& g) {
   NldmTable t;
   t.index1 = g.slews;

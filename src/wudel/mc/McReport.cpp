@@ -1,4 +1,5 @@
 #include "wudel/mc/McReport.h"
+#include "wudel/util/Csv.h"
 
 #include <cstdio>
 #include <sstream>
@@ -6,11 +7,7 @@
 namespace wudel {
 
 namespace {
-std::string g(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string g(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 std::string opt(const std::optional<double>& v) { return v ? g(*v) : ""; }
 std::string pct(double p) {
   char b[20];

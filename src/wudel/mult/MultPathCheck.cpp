@@ -11,16 +11,13 @@
 #include "wudel/spice/CellInstance.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
 
-std::string num(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 
 // How many of STA's worst paths the 4x4 check tries (each a 128-vector search: milliseconds).
 constexpr int kPaths = 200;

@@ -14,16 +14,13 @@
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
 
-std::string num(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 
 const char* P = "sky130_fd_sc_hd__";
 

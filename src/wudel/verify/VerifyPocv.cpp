@@ -16,6 +16,7 @@
 #include "wudel/verify/PocvCheck.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/util/Csv.h"
 
 namespace fs = std::filesystem;
 
@@ -42,11 +43,7 @@ bool hasLvf(const std::string& libPath) {
   return false;
 }
 
-std::string fmt(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
+std::string fmt(double v) { return csvNumber(v); }  // the CSV files' 6 digits
 
 }  // namespace
 
