@@ -6,5 +6,6 @@ else stays under the ignored out folders.
 - `sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib`: inv_1 at tt, 25 C, 0.35 V (subthreshold) as `wudel char`
   writes it from configs/ci.yaml (`./build/wudel char --config configs/ci.yaml --out out-ci`), a
   per-cell library: the shipped header's conventions, our own tables (slews scaled to the corner by
-  the measured fo4 delay ratio, ns), measured pin capacitance and leakage per state.
-- `report_ci.md`: the report of the CI sample (`./build/wudel all --config configs/ci.yaml --out out-ci`, 2 cores: 31 min including the tests), regenerated from its cache after the Celsius-band fix.
+  the measured fo4 delay ratio, ns, 13 x 13 points), internal_power (rise_power / fall_power), measured pin
+  capacitance and leakage per state, and the LVF groups `wudel mc` patches in (100 Monte Carlo samples).
+- `report_ci.md`: the report of the CI sample from a clean clone (`CI=true taskset -c 0,1 bash .ci/run`: tests 370 s, `wudel all` 1546 s, 1916 s in all on 2 cores; 61 of 61 proof checks passed).

@@ -1,277 +1,254 @@
 # WUDEL report
 
 Configuration `configs/ci.yaml`; 6 cells, 2 corners; ngspice-45 : Circuit level simulation program.
-This process: 0 decks, 0 ngspice calls, 0 cache hits, 0 flagged points, 0 s of ngspice CPU.
-Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference.
+This run: 1546 s wall, 484 decks, 474 ngspice calls, 10 cache hits, 0 flagged points, 2954 s of ngspice CPU.
+Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference. Each section is a digest; the CSV named there holds every row.
 
-## Devices (extracted)
+## At a glance
+
+Checks passed: 61 of 61 (verify/summary.csv).
+
+Flagged table points (never given a value): 0. Cells left out of a merged library: none.
+
+## Devices (extracted; the cells' main widths)
 
 | device | process | temp_c | w_um | vth_cc_low_v | vth_cc_high_v | vth_gm_v | swing_mv_per_dec | m | dibl_v_per_v |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | 0.693789 | 0.598048 | 0.73881 | 90.0321 | 1.52186 | 0.054709 |
+| sky130_fd_pr__nfet_01v8 | tt | -40 | 0.65 | 0.74647 | 0.654476 | 0.791168 | 74.2357 | 1.60468 | 0.0525679 |
+| sky130_fd_pr__nfet_01v8 | tt | 125 | 0.65 | 0.62633 | 0.516666 | 0.673324 | 117.891 | 1.49226 | 0.0626651 |
 | sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | 0.766306 | 0.520022 | 0.743447 | 161.24 | 2.72552 | 0.140734 |
+| sky130_fd_pr__pfet_01v8 | tt | -40 | 1 | 0.918944 | 0.681602 | 0.886241 | 131.028 | 2.83231 | 0.135624 |
+| sky130_fd_pr__pfet_01v8 | tt | 125 | 1 | 0.538962 | 0.272485 | 0.54483 | 183.517 | 2.32295 | 0.152272 |
 | sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | 0.897088 | 0.769475 | 0.862669 | 124.093 | 2.09761 | 0.0729216 |
+| sky130_fd_pr__pfet_01v8_hvt | tt | -40 | 1 | 1.03069 | 0.92019 | 0.990948 | 113.913 | 2.46234 | 0.0631442 |
+| sky130_fd_pr__pfet_01v8_hvt | tt | 125 | 1 | 0.699029 | 0.54716 | 0.678606 | 134.009 | 1.69628 | 0.0867823 |
 
-## Model fits to the I-V sweeps (relative current error)
+## Model fits to the I-V sweeps at 25 C (relative current error; other temperatures in device/fits.csv)
 
-| device | process | temp_c | w_um | model | region | median_rel_err | worst_rel_err |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | shockley | sub | 1 | 1 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | shockley | near | 0.823042 | 1 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | shockley | super | 0.125204 | 0.242522 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | shockley | fit | 0.125204 | 0.242522 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | alpha_power | sub | 1 | 1 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | alpha_power | near | 1 | 1 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | alpha_power | super | 0.232506 | 0.546382 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | alpha_power | fit | 0.121686 | 0.75897 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | subthreshold | sub | 0.100486 | 0.136585 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | subthreshold | near | 0.399173 | 1.47303 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | subthreshold | super | 83918.8 | 4.48624e+10 |
-| sky130_fd_pr__nfet_01v8 | tt | 25 | 0.65 | subthreshold | fit | 0.122217 | 0.41155 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | shockley | sub | 1 | 1 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | shockley | near | 0.618331 | 1 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | shockley | super | 0.0270312 | 0.0837427 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | shockley | fit | 0.0270312 | 0.0837427 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | alpha_power | sub | 1 | 1 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | alpha_power | near | 0.957928 | 1 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | alpha_power | super | 0.302414 | 0.711416 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | alpha_power | fit | 0.168775 | 0.876328 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | subthreshold | sub | 0.045317 | 0.0894758 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | subthreshold | near | 0.0332269 | 0.212682 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | subthreshold | super | 316.732 | 650789 |
-| sky130_fd_pr__pfet_01v8 | tt | 25 | 1 | subthreshold | fit | 0.0522956 | 0.539263 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | shockley | sub | 1 | 1 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | shockley | near | 0.749081 | 1 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | shockley | super | 0.0445606 | 0.122392 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | shockley | fit | 0.0445606 | 0.122392 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | alpha_power | sub | 1 | 1 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | alpha_power | near | 1 | 1 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | alpha_power | super | 0.174284 | 0.679076 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | alpha_power | fit | 0.136659 | 0.832822 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | subthreshold | sub | 0.215478 | 1.20963 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | subthreshold | near | 0.623038 | 1.99695 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | subthreshold | super | 1775.74 | 7.32398e+06 |
-| sky130_fd_pr__pfet_01v8_hvt | tt | 25 | 1 | subthreshold | fit | 0.228823 | 1.20963 |
+| device | model | region | median_rel_err | worst_rel_err |
+|---|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | shockley | sub | 1 | 1 |
+| sky130_fd_pr__nfet_01v8 | shockley | near | 0.823042 | 1 |
+| sky130_fd_pr__nfet_01v8 | shockley | super | 0.125204 | 0.242522 |
+| sky130_fd_pr__nfet_01v8 | shockley | fit | 0.125204 | 0.242522 |
+| sky130_fd_pr__nfet_01v8 | alpha_power | sub | 1 | 1 |
+| sky130_fd_pr__nfet_01v8 | alpha_power | near | 1 | 1 |
+| sky130_fd_pr__nfet_01v8 | alpha_power | super | 0.232506 | 0.546382 |
+| sky130_fd_pr__nfet_01v8 | alpha_power | fit | 0.121686 | 0.75897 |
+| sky130_fd_pr__nfet_01v8 | subthreshold | sub | 0.100486 | 0.136585 |
+| sky130_fd_pr__nfet_01v8 | subthreshold | near | 0.399173 | 1.47303 |
+| sky130_fd_pr__nfet_01v8 | subthreshold | super | 83918.8 | 4.48624e+10 |
+| sky130_fd_pr__nfet_01v8 | subthreshold | fit | 0.122217 | 0.41155 |
+| sky130_fd_pr__pfet_01v8 | shockley | sub | 1 | 1 |
+| sky130_fd_pr__pfet_01v8 | shockley | near | 0.618331 | 1 |
+| sky130_fd_pr__pfet_01v8 | shockley | super | 0.0270312 | 0.0837427 |
+| sky130_fd_pr__pfet_01v8 | shockley | fit | 0.0270312 | 0.0837427 |
+| sky130_fd_pr__pfet_01v8 | alpha_power | sub | 1 | 1 |
+| sky130_fd_pr__pfet_01v8 | alpha_power | near | 0.957928 | 1 |
+| sky130_fd_pr__pfet_01v8 | alpha_power | super | 0.302414 | 0.711416 |
+| sky130_fd_pr__pfet_01v8 | alpha_power | fit | 0.168775 | 0.876328 |
+| sky130_fd_pr__pfet_01v8 | subthreshold | sub | 0.045317 | 0.0894758 |
+| sky130_fd_pr__pfet_01v8 | subthreshold | near | 0.0332269 | 0.212682 |
+| sky130_fd_pr__pfet_01v8 | subthreshold | super | 316.732 | 650789 |
+| sky130_fd_pr__pfet_01v8 | subthreshold | fit | 0.0522956 | 0.539263 |
+| sky130_fd_pr__pfet_01v8_hvt | shockley | sub | 1 | 1 |
+| sky130_fd_pr__pfet_01v8_hvt | shockley | near | 0.749081 | 1 |
+| sky130_fd_pr__pfet_01v8_hvt | shockley | super | 0.0445606 | 0.122392 |
+| sky130_fd_pr__pfet_01v8_hvt | shockley | fit | 0.0445606 | 0.122392 |
+| sky130_fd_pr__pfet_01v8_hvt | alpha_power | sub | 1 | 1 |
+| sky130_fd_pr__pfet_01v8_hvt | alpha_power | near | 1 | 1 |
+| sky130_fd_pr__pfet_01v8_hvt | alpha_power | super | 0.174284 | 0.679076 |
+| sky130_fd_pr__pfet_01v8_hvt | alpha_power | fit | 0.136659 | 0.832822 |
+| sky130_fd_pr__pfet_01v8_hvt | subthreshold | sub | 0.215478 | 1.20963 |
+| sky130_fd_pr__pfet_01v8_hvt | subthreshold | near | 0.623038 | 1.99695 |
+| sky130_fd_pr__pfet_01v8_hvt | subthreshold | super | 1775.74 | 7.32398e+06 |
+| sky130_fd_pr__pfet_01v8_hvt | subthreshold | fit | 0.228823 | 1.20963 |
 
 ## Delay models against measured chain delays
 
-| perturbation | model | edge | region | count | undefined | median_abs_rel_error | mean_abs_rel_error | worst_abs_rel_error |
-|---|---|---|---|---|---|---|---|---|
-|  | alpha_power | fall | all | 11 | 44 | 0 | 5.39433e-17 | 1.48344e-16 |
-|  | alpha_power | fall | sub | 0 | 44 |  |  |  |
-|  | alpha_power | fall | super | 11 | 0 | 0 | 5.39433e-17 | 1.48344e-16 |
-|  | alpha_power | rise | all | 11 | 44 | 0 | 0 | 0 |
-|  | alpha_power | rise | sub | 0 | 44 |  |  |  |
-|  | alpha_power | rise | super | 11 | 0 | 0 | 0 | 0 |
-|  | shockley | fall | all | 22 | 33 | 0.269103 | 0.307019 | 0.671354 |
-|  | shockley | fall | sub | 11 | 33 | 0.626701 | 0.614039 | 0.671354 |
-|  | shockley | fall | super | 11 | 0 | 0 | 1.01089e-17 | 1.11197e-16 |
-|  | shockley | rise | all | 11 | 44 | 0 | 1.4754e-17 | 1.62294e-16 |
-|  | shockley | rise | sub | 0 | 44 |  |  |  |
-|  | shockley | rise | super | 11 | 0 | 0 | 1.4754e-17 | 1.62294e-16 |
-|  | subthreshold | fall | all | 55 | 0 | 0.111831 | 0.302326 | 1 |
-|  | subthreshold | fall | sub | 44 | 0 | 0.0729967 | 0.127907 | 0.372202 |
-|  | subthreshold | fall | super | 11 | 0 | 1 | 1 | 1 |
-|  | subthreshold | rise | all | 55 | 0 | 1 | 1.47866 | 3.91546 |
-|  | subthreshold | rise | sub | 44 | 0 | 1.19948 | 1.59833 | 3.91546 |
-|  | subthreshold | rise | super | 11 | 0 | 1 | 1 | 1 |
-|  | subthreshold_thesis | fall | all | 55 | 0 | 35.2692 | 186893 | 1.06218e+06 |
-|  | subthreshold_thesis | fall | sub | 44 | 0 | 17.7085 | 207.277 | 910.853 |
-|  | subthreshold_thesis | fall | super | 11 | 0 | 932402 | 933637 | 1.06218e+06 |
-|  | subthreshold_thesis | rise | all | 55 | 0 | 45.752 | 190908 | 1.12487e+06 |
-|  | subthreshold_thesis | rise | sub | 44 | 0 | 20.6674 | 267.669 | 1088.82 |
-|  | subthreshold_thesis | rise | super | 11 | 0 | 955064 | 953468 | 1.12487e+06 |
-| vdd+50mV | alpha_power | fall | all | 5 | 20 | 0.00017685 | 0.000175931 | 0.00017685 |
-| vdd+50mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vdd+50mV | alpha_power | fall | super | 5 | 0 | 0.00017685 | 0.000175931 | 0.00017685 |
-| vdd+50mV | alpha_power | rise | all | 5 | 20 | 0.0128141 | 0.0128143 | 0.0128153 |
-| vdd+50mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vdd+50mV | alpha_power | rise | super | 5 | 0 | 0.0128141 | 0.0128143 | 0.0128153 |
-| vdd+50mV | shockley | fall | all | 10 | 15 | 0.383924 | 0.383922 | 0.762721 |
-| vdd+50mV | shockley | fall | sub | 5 | 15 | 0.762721 | 0.762721 | 0.762721 |
-| vdd+50mV | shockley | fall | super | 5 | 0 | 0.00512209 | 0.005123 | 0.00512666 |
-| vdd+50mV | shockley | rise | all | 5 | 20 | 0.0189695 | 0.0189697 | 0.0189707 |
-| vdd+50mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vdd+50mV | shockley | rise | super | 5 | 0 | 0.0189695 | 0.0189697 | 0.0189707 |
-| vdd+50mV | subthreshold | fall | all | 25 | 0 | 0.0688997 | 0.2413 | 0.715412 |
-| vdd+50mV | subthreshold | fall | sub | 20 | 0 | 0.0606087 | 0.122772 | 0.320959 |
-| vdd+50mV | subthreshold | fall | super | 5 | 0 | 0.715411 | 0.715411 | 0.715412 |
-| vdd+50mV | subthreshold | rise | all | 25 | 0 | 0.505537 | 0.4181 | 0.623695 |
-| vdd+50mV | subthreshold | rise | sub | 20 | 0 | 0.38938 | 0.366701 | 0.571523 |
-| vdd+50mV | subthreshold | rise | super | 5 | 0 | 0.623694 | 0.623694 | 0.623695 |
-| vdd+50mV | subthreshold_thesis | fall | all | 25 | 0 | 2.06504 | 1.6053 | 2.35695 |
-| vdd+50mV | subthreshold_thesis | fall | sub | 20 | 0 | 2.18207 | 2.00343 | 2.35695 |
-| vdd+50mV | subthreshold_thesis | fall | super | 5 | 0 | 0.0127823 | 0.0127814 | 0.0127823 |
-| vdd+50mV | subthreshold_thesis | rise | all | 25 | 0 | 2.16437 | 1.75697 | 2.71972 |
-| vdd+50mV | subthreshold_thesis | rise | sub | 20 | 0 | 2.40106 | 2.19344 | 2.71972 |
-| vdd+50mV | subthreshold_thesis | rise | super | 5 | 0 | 0.011063 | 0.0110628 | 0.0110634 |
-| vdd+50mV | thesis_pvt | fall | all | 25 | 0 | 0.204734 | 0.329699 | 0.715915 |
-| vdd+50mV | thesis_pvt | fall | sub | 20 | 0 | 0.194749 | 0.233146 | 0.389897 |
-| vdd+50mV | thesis_pvt | fall | super | 5 | 0 | 0.715913 | 0.715914 | 0.715915 |
-| vdd+50mV | thesis_pvt | rise | all | 25 | 0 | 0.302005 | 0.303677 | 0.59761 |
-| vdd+50mV | thesis_pvt | rise | sub | 20 | 0 | 0.233462 | 0.230194 | 0.304165 |
-| vdd+50mV | thesis_pvt | rise | super | 5 | 0 | 0.59761 | 0.59761 | 0.59761 |
-| vdd-50mV | alpha_power | fall | all | 5 | 20 | 0.00175476 | 0.00175567 | 0.00175934 |
-| vdd-50mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vdd-50mV | alpha_power | fall | super | 5 | 0 | 0.00175476 | 0.00175567 | 0.00175934 |
-| vdd-50mV | alpha_power | rise | all | 5 | 20 | 0.0120306 | 0.0120303 | 0.0120325 |
-| vdd-50mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vdd-50mV | alpha_power | rise | super | 5 | 0 | 0.0120306 | 0.0120303 | 0.0120325 |
-| vdd-50mV | shockley | fall | all | 5 | 20 | 0.00359965 | 0.00359873 | 0.00359965 |
-| vdd-50mV | shockley | fall | sub | 0 | 20 |  |  |  |
-| vdd-50mV | shockley | fall | super | 5 | 0 | 0.00359965 | 0.00359873 | 0.00359965 |
-| vdd-50mV | shockley | rise | all | 5 | 20 | 0.0183057 | 0.0183054 | 0.0183076 |
-| vdd-50mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vdd-50mV | shockley | rise | super | 5 | 0 | 0.0183057 | 0.0183054 | 0.0183076 |
-| vdd-50mV | subthreshold | fall | all | 25 | 0 | 0.0497166 | 0.581095 | 2.49668 |
-| vdd-50mV | subthreshold | fall | sub | 20 | 0 | 0.0295486 | 0.1022 | 0.34247 |
-| vdd-50mV | subthreshold | fall | super | 5 | 0 | 2.49668 | 2.49668 | 2.49668 |
-| vdd-50mV | subthreshold | rise | all | 25 | 0 | 0.363672 | 0.539728 | 1.64314 |
-| vdd-50mV | subthreshold | rise | sub | 20 | 0 | 0.326623 | 0.263876 | 0.383404 |
-| vdd-50mV | subthreshold | rise | super | 5 | 0 | 1.64314 | 1.64313 | 1.64314 |
-| vdd-50mV | subthreshold_thesis | fall | all | 25 | 0 | 0.674994 | 0.536562 | 0.696888 |
-| vdd-50mV | subthreshold_thesis | fall | sub | 20 | 0 | 0.68482 | 0.666532 | 0.696888 |
-| vdd-50mV | subthreshold_thesis | fall | super | 5 | 0 | 0.0166829 | 0.0166838 | 0.0166875 |
-| vdd-50mV | subthreshold_thesis | rise | all | 25 | 0 | 0.710578 | 0.557357 | 0.732055 |
-| vdd-50mV | subthreshold_thesis | rise | sub | 20 | 0 | 0.720869 | 0.692822 | 0.732055 |
-| vdd-50mV | subthreshold_thesis | rise | super | 5 | 0 | 0.0154964 | 0.0154968 | 0.0155006 |
-| vdd-50mV | thesis_pvt | fall | all | 25 | 0 | 0.352815 | 0.758888 | 2.50828 |
-| vdd-50mV | thesis_pvt | fall | sub | 20 | 0 | 0.289726 | 0.321541 | 0.515134 |
-| vdd-50mV | thesis_pvt | fall | super | 5 | 0 | 2.50828 | 2.50828 | 2.50828 |
-| vdd-50mV | thesis_pvt | rise | all | 25 | 0 | 0.213926 | 0.440043 | 1.47562 |
-| vdd-50mV | thesis_pvt | rise | sub | 20 | 0 | 0.208943 | 0.18115 | 0.233226 |
-| vdd-50mV | thesis_pvt | rise | super | 5 | 0 | 1.47562 | 1.47561 | 1.47562 |
-| vth+30mV | alpha_power | fall | all | 5 | 20 | 0.0110167 | 0.0110159 | 0.0110169 |
-| vth+30mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vth+30mV | alpha_power | fall | super | 5 | 0 | 0.0110167 | 0.0110159 | 0.0110169 |
-| vth+30mV | alpha_power | rise | all | 5 | 20 | 0.00106647 | 0.00106652 | 0.00106986 |
-| vth+30mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vth+30mV | alpha_power | rise | super | 5 | 0 | 0.00106647 | 0.00106652 | 0.00106986 |
-| vth+30mV | shockley | fall | all | 5 | 20 | 0.00784109 | 0.00784028 | 0.00784135 |
-| vth+30mV | shockley | fall | sub | 0 | 20 |  |  |  |
-| vth+30mV | shockley | fall | super | 5 | 0 | 0.00784109 | 0.00784028 | 0.00784135 |
-| vth+30mV | shockley | rise | all | 5 | 20 | 0.0048577 | 0.00485774 | 0.00486109 |
-| vth+30mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vth+30mV | shockley | rise | super | 5 | 0 | 0.0048577 | 0.00485774 | 0.00486109 |
-| vth+30mV | subthreshold | fall | all | 25 | 0 | 0.156703 | 0.312639 | 1.03153 |
-| vth+30mV | subthreshold | fall | sub | 20 | 0 | 0.132995 | 0.132919 | 0.157242 |
-| vth+30mV | subthreshold | fall | super | 5 | 0 | 1.03152 | 1.03152 | 1.03153 |
-| vth+30mV | subthreshold | rise | all | 25 | 0 | 0.301029 | 0.32602 | 0.744242 |
-| vth+30mV | subthreshold | rise | sub | 20 | 0 | 0.272703 | 0.221466 | 0.312631 |
-| vth+30mV | subthreshold | rise | super | 5 | 0 | 0.744236 | 0.744236 | 0.744242 |
-| vth+30mV | subthreshold_thesis | fall | all | 25 | 0 | 0.586089 | 0.468692 | 0.608374 |
-| vth+30mV | subthreshold_thesis | fall | sub | 20 | 0 | 0.597106 | 0.571874 | 0.608374 |
-| vth+30mV | subthreshold_thesis | fall | super | 5 | 0 | 0.055962 | 0.0559612 | 0.0559622 |
-| vth+30mV | subthreshold_thesis | rise | all | 25 | 0 | 0.589126 | 0.47167 | 0.626256 |
-| vth+30mV | subthreshold_thesis | rise | sub | 20 | 0 | 0.604545 | 0.576686 | 0.626256 |
-| vth+30mV | subthreshold_thesis | rise | super | 5 | 0 | 0.0516035 | 0.0516034 | 0.0516058 |
-| vth+30mV | thesis_pvt | fall | all | 25 | 0 | 0.156004 | 0.312732 | 1.03321 |
-| vth+30mV | thesis_pvt | fall | sub | 20 | 0 | 0.132683 | 0.132614 | 0.156543 |
-| vth+30mV | thesis_pvt | fall | super | 5 | 0 | 1.0332 | 1.03321 | 1.03321 |
-| vth+30mV | thesis_pvt | rise | all | 25 | 0 | 0.330919 | 0.337736 | 0.669653 |
-| vth+30mV | thesis_pvt | rise | sub | 20 | 0 | 0.303804 | 0.254758 | 0.342025 |
-| vth+30mV | thesis_pvt | rise | super | 5 | 0 | 0.669647 | 0.669647 | 0.669653 |
-| vth+60mV | alpha_power | fall | all | 5 | 20 | 0.023178 | 0.0231781 | 0.0231785 |
-| vth+60mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vth+60mV | alpha_power | fall | super | 5 | 0 | 0.023178 | 0.0231781 | 0.0231785 |
-| vth+60mV | alpha_power | rise | all | 5 | 20 | 0.00146815 | 0.00146704 | 0.00147037 |
-| vth+60mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vth+60mV | alpha_power | rise | super | 5 | 0 | 0.00146815 | 0.00146704 | 0.00147037 |
-| vth+60mV | shockley | fall | all | 5 | 20 | 0.0168817 | 0.0168818 | 0.0168822 |
-| vth+60mV | shockley | fall | sub | 0 | 20 |  |  |  |
-| vth+60mV | shockley | fall | super | 5 | 0 | 0.0168817 | 0.0168818 | 0.0168822 |
-| vth+60mV | shockley | rise | all | 5 | 20 | 0.00907988 | 0.00907876 | 0.00908212 |
-| vth+60mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vth+60mV | shockley | rise | super | 5 | 0 | 0.00907988 | 0.00907876 | 0.00908212 |
-| vth+60mV | subthreshold | fall | all | 25 | 0 | 0.291236 | 0.820251 | 3.11905 |
-| vth+60mV | subthreshold | fall | sub | 20 | 0 | 0.261799 | 0.245551 | 0.295946 |
-| vth+60mV | subthreshold | fall | super | 5 | 0 | 3.11905 | 3.11905 | 3.11905 |
-| vth+60mV | subthreshold | rise | all | 25 | 0 | 0.515362 | 0.73087 | 2.05747 |
-| vth+60mV | subthreshold | rise | sub | 20 | 0 | 0.481194 | 0.399221 | 0.528183 |
-| vth+60mV | subthreshold | rise | super | 5 | 0 | 2.05747 | 2.05746 | 2.05747 |
-| vth+60mV | subthreshold_thesis | fall | all | 25 | 0 | 0.834342 | 0.67793 | 0.848064 |
-| vth+60mV | subthreshold_thesis | fall | sub | 20 | 0 | 0.840695 | 0.819637 | 0.848064 |
-| vth+60mV | subthreshold_thesis | fall | super | 5 | 0 | 0.1111 | 0.1111 | 0.111101 |
-| vth+60mV | subthreshold_thesis | rise | all | 25 | 0 | 0.837829 | 0.679738 | 0.86164 |
-| vth+60mV | subthreshold_thesis | rise | sub | 20 | 0 | 0.847861 | 0.823822 | 0.86164 |
-| vth+60mV | subthreshold_thesis | rise | super | 5 | 0 | 0.103402 | 0.103403 | 0.103407 |
-| vth+60mV | thesis_pvt | fall | all | 25 | 0 | 0.290059 | 0.821281 | 3.12589 |
-| vth+60mV | thesis_pvt | fall | sub | 20 | 0 | 0.260573 | 0.245128 | 0.294777 |
-| vth+60mV | thesis_pvt | fall | super | 5 | 0 | 3.12589 | 3.12589 | 3.12589 |
-| vth+60mV | thesis_pvt | rise | all | 25 | 0 | 0.556184 | 0.719846 | 1.79994 |
-| vth+60mV | thesis_pvt | rise | sub | 20 | 0 | 0.524894 | 0.449826 | 0.567925 |
-| vth+60mV | thesis_pvt | rise | super | 5 | 0 | 1.79993 | 1.79993 | 1.79994 |
-| vth-30mV | alpha_power | fall | all | 5 | 20 | 0.00983367 | 0.00983542 | 0.00983831 |
-| vth-30mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vth-30mV | alpha_power | fall | super | 5 | 0 | 0.00983367 | 0.00983542 | 0.00983831 |
-| vth-30mV | alpha_power | rise | all | 5 | 20 | 0.00172646 | 0.00172674 | 0.00172885 |
-| vth-30mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vth-30mV | alpha_power | rise | super | 5 | 0 | 0.00172646 | 0.00172674 | 0.00172885 |
-| vth-30mV | shockley | fall | all | 10 | 15 | 0.338887 | 0.338886 | 0.671153 |
-| vth-30mV | shockley | fall | sub | 5 | 15 | 0.671153 | 0.671153 | 0.671153 |
-| vth-30mV | shockley | fall | super | 5 | 0 | 0.00661785 | 0.00661959 | 0.00662247 |
-| vth-30mV | shockley | rise | all | 5 | 20 | 0.00545481 | 0.00545509 | 0.00545719 |
-| vth-30mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vth-30mV | shockley | rise | super | 5 | 0 | 0.00545481 | 0.00545509 | 0.00545719 |
-| vth-30mV | subthreshold | fall | all | 25 | 0 | 0.167823 | 0.213727 | 0.508678 |
-| vth-30mV | subthreshold | fall | sub | 20 | 0 | 0.152947 | 0.139989 | 0.179058 |
-| vth-30mV | subthreshold | fall | super | 5 | 0 | 0.508678 | 0.508677 | 0.508678 |
-| vth-30mV | subthreshold | rise | all | 25 | 0 | 0.413748 | 0.314135 | 0.450295 |
-| vth-30mV | subthreshold | rise | sub | 20 | 0 | 0.341866 | 0.287037 | 0.450295 |
-| vth-30mV | subthreshold | rise | super | 5 | 0 | 0.422524 | 0.422525 | 0.422526 |
-| vth-30mV | subthreshold_thesis | fall | all | 25 | 0 | 1.31185 | 1.05383 | 1.53562 |
-| vth-30mV | subthreshold_thesis | fall | sub | 20 | 0 | 1.41165 | 1.30314 | 1.53562 |
-| vth-30mV | subthreshold_thesis | fall | super | 5 | 0 | 0.0566106 | 0.0566125 | 0.0566155 |
-| vth-30mV | subthreshold_thesis | rise | all | 25 | 0 | 1.31148 | 1.07391 | 1.63964 |
-| vth-30mV | subthreshold_thesis | rise | sub | 20 | 0 | 1.44229 | 1.32962 | 1.63964 |
-| vth-30mV | subthreshold_thesis | rise | super | 5 | 0 | 0.0510452 | 0.0510449 | 0.0510467 |
-| vth-30mV | thesis_pvt | fall | all | 25 | 0 | 0.166856 | 0.213384 | 0.509085 |
-| vth-30mV | thesis_pvt | fall | sub | 20 | 0 | 0.152821 | 0.139459 | 0.178081 |
-| vth-30mV | thesis_pvt | fall | super | 5 | 0 | 0.509085 | 0.509084 | 0.509085 |
-| vth-30mV | thesis_pvt | rise | all | 25 | 0 | 0.397178 | 0.348351 | 0.513952 |
-| vth-30mV | thesis_pvt | rise | sub | 20 | 0 | 0.400764 | 0.336144 | 0.513952 |
-| vth-30mV | thesis_pvt | rise | super | 5 | 0 | 0.397178 | 0.397178 | 0.397179 |
-| vth-60mV | alpha_power | fall | all | 5 | 20 | 0.0187118 | 0.018713 | 0.018717 |
-| vth-60mV | alpha_power | fall | sub | 0 | 20 |  |  |  |
-| vth-60mV | alpha_power | fall | super | 5 | 0 | 0.0187118 | 0.018713 | 0.018717 |
-| vth-60mV | alpha_power | rise | all | 5 | 20 | 0.00370926 | 0.00370967 | 0.00371214 |
-| vth-60mV | alpha_power | rise | sub | 0 | 20 |  |  |  |
-| vth-60mV | alpha_power | rise | super | 5 | 0 | 0.00370926 | 0.00370967 | 0.00371214 |
-| vth-60mV | shockley | fall | all | 10 | 15 | 0.387848 | 0.387846 | 0.763438 |
-| vth-60mV | shockley | fall | sub | 5 | 15 | 0.763438 | 0.763438 | 0.763438 |
-| vth-60mV | shockley | fall | super | 5 | 0 | 0.0122525 | 0.0122537 | 0.0122577 |
-| vth-60mV | shockley | rise | all | 5 | 20 | 0.0110744 | 0.0110748 | 0.0110772 |
-| vth-60mV | shockley | rise | sub | 0 | 20 |  |  |  |
-| vth-60mV | shockley | rise | super | 5 | 0 | 0.0110744 | 0.0110748 | 0.0110772 |
-| vth-60mV | subthreshold | fall | all | 25 | 0 | 0.333033 | 0.368773 | 0.758995 |
-| vth-60mV | subthreshold | fall | sub | 20 | 0 | 0.307173 | 0.271218 | 0.37397 |
-| vth-60mV | subthreshold | fall | super | 5 | 0 | 0.758995 | 0.758995 | 0.758995 |
-| vth-60mV | subthreshold | rise | all | 25 | 0 | 0.66315 | 0.661682 | 1.09003 |
-| vth-60mV | subthreshold | rise | sub | 20 | 0 | 0.750518 | 0.661315 | 1.09003 |
-| vth-60mV | subthreshold | rise | super | 5 | 0 | 0.66315 | 0.663151 | 0.663151 |
-| vth-60mV | subthreshold_thesis | fall | all | 25 | 0 | 4.06852 | 3.40336 | 5.35079 |
-| vth-60mV | subthreshold_thesis | fall | sub | 20 | 0 | 4.61504 | 4.2257 | 5.35079 |
-| vth-60mV | subthreshold_thesis | fall | super | 5 | 0 | 0.113977 | 0.113979 | 0.113983 |
-| vth-60mV | subthreshold_thesis | rise | all | 25 | 0 | 4.02575 | 3.4957 | 5.83492 |
-| vth-60mV | subthreshold_thesis | rise | sub | 20 | 0 | 4.72463 | 4.34423 | 5.83492 |
-| vth-60mV | subthreshold_thesis | rise | super | 5 | 0 | 0.101581 | 0.10158 | 0.101582 |
-| vth-60mV | thesis_pvt | fall | all | 25 | 0 | 0.330826 | 0.367832 | 0.759394 |
-| vth-60mV | thesis_pvt | fall | sub | 20 | 0 | 0.306665 | 0.269941 | 0.371696 |
+Nominal (no perturbation, reference temperature): |relative error| of predicted points only; `calib.` counts the points each model was calibrated on (they predict themselves and are left out), `undef.` the points where the model has no value (VDD at or below its Vth). `worst factor` is max(predicted/measured, measured/predicted): |error| cannot exceed 100 % for a prediction far below the measurement, the factor can. The thesis column quotes the thesis's own figures (45 nm PTM, HSPICE; its eq. 5.6 is subthreshold_thesis): a different process, never pass marks.
 
-(4 more rows in the CSV)
+| model | edge | region | count | calib. | undef. | median | mean | worst | worst factor | thesis |
+|---|---|---|---|---|---|---|---|---|---|---|
+| shockley | fall | super | 44 | 11 | 0 | 40.2 % | 37.4 % | 71.4 % | 3.5 |  |
+| shockley | fall | near | 22 | 0 | 0 | 85.1 % | 85.1 % | 89.8 % | 9.77 |  |
+| shockley | fall | sub | 11 | 0 | 33 | 62.7 % | 61.4 % | 67.1 % | 3.04 |  |
+| shockley | rise | super | 22 | 11 | 0 | 9.71 % | 9.05 % | 21.2 % | 1.21 |  |
+| shockley | rise | near | 22 | 0 | 0 | 13.4 % | 13.8 % | 37.4 % | 1.6 |  |
+| shockley | rise | sub | 22 | 0 | 44 | 18.7 % | 19.3 % | 52.8 % | 1.72 |  |
+| alpha_power | fall | super | 44 | 11 | 0 | 43.1 % | 40.1 % | 72.2 % | 3.6 | < 5 % avg (sec. 5.8) |
+| alpha_power | fall | near | 22 | 0 | 0 | 83.9 % | 83.8 % | 88.3 % | 8.52 |  |
+| alpha_power | fall | sub | 0 | 0 | 44 |  |  |  |  | 21 % avg |
+| alpha_power | rise | super | 22 | 11 | 0 | 6.67 % | 6.26 % | 17.8 % | 1.18 | < 5 % avg (sec. 5.8) |
+| alpha_power | rise | near | 22 | 0 | 0 | 12.1 % | 13.2 % | 41.4 % | 1.41 |  |
+| alpha_power | rise | sub | 11 | 0 | 55 | 258 % | 261 % | 378 % | 4.78 | 404 % avg |
+| subthreshold_thesis | fall | super | 55 | 0 | 0 | 4.37e+07 % | 4.58e+07 % | 1.06e+08 % | 1.06e+06 |  |
+| subthreshold_thesis | fall | near | 22 | 0 | 0 | 2.45e+06 % | 2.5e+06 % | 3.55e+06 % | 3.55e+04 |  |
+| subthreshold_thesis | fall | sub | 33 | 11 | 0 | 3.53e+03 % | 2.76e+04 % | 9.11e+04 % | 912 | 15 % avg, 32 % max |
+| subthreshold_thesis | rise | super | 33 | 0 | 0 | 7.02e+07 % | 6.93e+07 % | 1.12e+08 % | 1.12e+06 | 77 % max |
+| subthreshold_thesis | rise | near | 22 | 0 | 0 | 1.35e+07 % | 1.41e+07 % | 1.75e+07 % | 1.75e+05 |  |
+| subthreshold_thesis | rise | sub | 55 | 11 | 0 | 1.03e+05 % | 1.2e+06 % | 4.25e+06 % | 4.25e+04 | 15 % avg, 19 % max |
+| subthreshold | fall | super | 55 | 0 | 0 | 100 % | 99.6 % | 100 % | 1.64e+10 |  |
+| subthreshold | fall | near | 22 | 0 | 0 | 91.9 % | 91.8 % | 94.5 % | 18.1 |  |
+| subthreshold | fall | sub | 33 | 11 | 0 | 11.2 % | 17.1 % | 37.2 % | 1.59 |  |
+| subthreshold | rise | super | 33 | 0 | 0 | 99.9 % | 99.3 % | 100 % | 3.9e+06 |  |
+| subthreshold | rise | near | 22 | 0 | 0 | 51.4 % | 48.2 % | 65.9 % | 2.93 |  |
+| subthreshold | rise | sub | 55 | 11 | 0 | 109 % | 160 % | 392 % | 4.92 |  |
 
-The thesis's figures, for a different process and never pass marks: subthreshold model 15 % average error; alpha-power law 21 % (high-to-low) and 404 % (low-to-high).
+PVT (thesis section 5.7): median |relative error| fall / rise, per perturbation and region; `vdd`/`vth` perturb the inverter chains at the reference temperature and predict from the unperturbed twin, `temp A->B` predicts the chain at B from its twin at A, `temp B` calibrates each model at B itself. thesis_pvt is the thesis's analytic PVT expression. `-`: no predicted point.
 
-## Logic
+| perturbation | region | shockley | alpha_power | subthreshold_thesis | subthreshold | thesis_pvt | thesis |
+|---|---|---|---|---|---|---|---|
+| temp -40C | sub | - / 25.1 % | - / 112 % | 1.04e+04 % / 1.99e+06 % | 8.78 % / 603 % | - / - |  |
+| temp -40C | super | 44.1 % / 14.2 % | 55 % / 20.1 % | 3.3e+08 % / 5.65e+08 % | 100 % / 98.8 % | - / - |  |
+| temp 125C | sub | 40.8 % / 25.3 % | 16.3 % / 9.03 % | 1e+03 % / 890 % | 13.5 % / 5.29 % | - / - |  |
+| temp 125C | super | 10.5 % / 6.54 % | 17.7 % / 8.27 % | 2.84e+05 % / 1.91e+05 % | 100 % / 99.9 % | - / - |  |
+| temp 25C->-40C | sub | - / 9.55 % | - / 117 % | 99 % / 93.8 % | 92 % / 91.8 % | 77.2 % / 69 % | max 3 % (5..25 C) |
+| temp 25C->-40C | super | 16.8 % / 27.5 % | 27.1 % / 29.3 % | 31.8 % / 12 % | 94.7 % / 751 % | 89.7 % / 80.4 % |  |
+| temp 25C->125C | sub | 31.1 % / - | - / - | 1.04e+04 % / 1.25e+04 % | 426 % / 56.1 % | 104 % / 311 % | max 3 % (5..25 C) |
+| temp 25C->125C | super | 17.3 % / 28.4 % | 21.2 % / 42.5 % | 36.9 % / 33.2 % | 1.01e+03 % / 90.9 % | 358 % / 108 % |  |
+| vdd+50mV | sub | 76.3 % / 28.1 % | - / - | 218 % / 216 % | 6.06 % / 27.3 % | 19.5 % / 25.6 % | max 26 % (+-50 mV) |
+| vdd+50mV | super | 6.75 % / 1.19 % | 6.99 % / 0.392 % | 15.5 % / 7.08 % | 67.1 % / 59.8 % | 68 % / 57.7 % |  |
+| vdd-50mV | sub | - / 257 % | - / - | 68.5 % / 65.4 % | 2.95 % / 31.9 % | 29 % / 22.4 % | max 26 % (+-50 mV) |
+| vdd-50mV | super | 5.52 % / 1.83 % | 5.78 % / 0.52 % | 12 % / 7.81 % | 209 % / 145 % | 217 % / 134 % |  |
+| vth+30mV | sub | - / 54.2 % | - / 1.13e+04 % | 59.7 % / 53 % | 13.3 % / 20.2 % | 13.3 % / 19.4 % | fig. 5.14 (no figure quoted) |
+| vth+30mV | super | 3.45 % / 0.486 % | 3.61 % / 0.799 % | 11.4 % / 8.08 % | 90.6 % / 69.1 % | 90.7 % / 61.8 % |  |
+| vth+60mV | sub | - / 1.33e+03 % | - / - | 84.1 % / 78.8 % | 26.2 % / 38.7 % | 26.1 % / 35.4 % | fig. 5.14 (no figure quoted) |
+| vth+60mV | super | 7.55 % / 0.908 % | 7.84 % / 1.46 % | 22.5 % / 16.1 % | 259 % / 186 % | 260 % / 162 % |  |
+| vth-30mV | sub | 67.1 % / 21.9 % | - / - | 141 % / 131 % | 15.3 % / 27 % | 15.3 % / 32.6 % | fig. 5.14 (no figure quoted) |
+| vth-30mV | super | 4.16 % / 0.545 % | 4.29 % / 0.822 % | 14.4 % / 8.09 % | 46.8 % / 40.6 % | 46.8 % / 38 % |  |
+| vth-60mV | sub | 76.3 % / 27.5 % | - / - | 462 % / 403 % | 30.7 % / 53.7 % | 30.7 % / 67.3 % | fig. 5.14 (no figure quoted) |
+| vth-60mV | super | 7.6 % / 1.11 % | 7.91 % / 1.65 % | 29.3 % / 16.1 % | 72 % / 64.5 % | 72.1 % / 61.3 % |  |
 
-| cell | pin | function | vectors_checked | pass | low_vdd | low_vdd_full_swing | low_vdd_min_high | low_vdd_max_low | shipped_match |
+Every point: errors/points.csv; every (perturbation, model, edge, region) row: errors/summary.csv.
+
+## Shipped corners: median |error| of our tables against the kit's
+
+| corner | cell | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | inv_1 | 19.0 | 10.7 | 16.7 | 7.0 |
+| tt_025C_1v80 | nand2_1 | 10.0 | 5.3 | 12.1 | 5.3 |
+| tt_025C_1v80 | nand3_2 | 5.8 | 13.4 | 8.0 | 11.2 |
+| tt_025C_1v80 | xor2_1 | 9.6 | 12.4 | 10.1 | 11.0 |
+| tt_025C_1v80 | a21oi_2 | 10.9 | 6.5 | 9.5 | 6.4 |
+| tt_025C_1v80 | buf_8 | 16.8 | 12.6 | 15.7 | 17.4 |
+
+Median |error| in %, bound 25 %.
+
+## Held-out points (corners without a shipped library)
+
+| corner | cell | points | flagged | median % | worst % | worst at |
+|---|---|---|---|---|---|---|
+| tt_025C_0v35 | inv_1 | 16 | 0 | 0.4 | 1.6 | A->Y cell_fall at 603910 ns, 0.00201008 pF |
+| tt_025C_0v35 | nand2_1 | 32 | 0 | 0.0 | 1.6 | A->Y cell_fall at 613000 ns, 0.00316781 pF |
+| tt_025C_0v35 | nand3_2 | 48 | 0 | 0.1 | 1.7 | B->Y rise_transition at 315149 ns, 0.0105956 pF |
+| tt_025C_0v35 | xor2_1 | 64 | 0 | 0.1 | 1.9 | A->X fall_transition at 128703 ns, 0.0069311 pF |
+| tt_025C_0v35 | a21oi_2 | 48 | 0 | 0.0 | 1.9 | A2->Y fall_transition at 81747.6 ns, 0.0120942 pF |
+| tt_025C_0v35 | buf_8 | 16 | 0 | 0.2 | 0.9 | A->X cell_rise at 471416 ns, 0.0070069 pF |
+
+Direct ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound 5 % worst (verify/heldout.csv has every point).
+
+## Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %)
+
+| check | figure | bound | pass |
+|---|---|---|---|
+| path4_tt_025C_1v80_rise_abs_rel_error | 0.0148373 | 0.1 | true |
+| path4_tt_025C_1v80_fall_abs_rel_error | 0.0348582 | 0.1 | true |
+| path4_tt_025C_0v35_rise_abs_rel_error | 0.0342457 | 0.1 | true |
+| path4_tt_025C_0v35_fall_abs_rel_error | 0.000664664 | 0.1 | true |
+
+Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):
+
+| corner | a_edge | y_edge | slew_ns | load_pf | samples | flagged | quantity | p | z | spice_ns | spice_ci_lo | spice_ci_hi | sta_ns | rel_error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | nominal |  |  | 87008.1 |  |  | 85850.4 | -0.0133058 |
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | mean |  |  | 93224.5 |  |  | 89785.3 | -0.0368914 |
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | sigma |  |  | 22270.2 |  |  | 16666.5 | -0.251624 |
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130630 | 119289 | 180722 | 123470 | -0.0548113 |
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156362 | 143427 |  | 144779 | -0.0740767 |
+| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177434 | 156116 |  | 169200 | -0.0464064 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | nominal |  |  | 106757 |  |  | 103943 | -0.0263627 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | mean |  |  | 119338 |  |  | 108407 | -0.0915952 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | sigma |  |  | 22948.4 |  |  | 18303.8 | -0.202392 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152524 | 145667 | 219089 | 144388 | -0.0533438 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180294 | 161659 |  | 166182 | -0.0782699 |
+| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213852 | 179902 |  | 190870 | -0.107468 |
+
+## Planted faults (each must leave its tolerance)
+
+| check | figure | bound | pass |
+|---|---|---|---|
+| fault_celsius_vt_inv_1_tt_025C_fall_caught_distance_outside_band | 0.643543 | 0 | true |
+| fault_celsius_vt_inv_1_tt_025C_rise_caught_distance_outside_band | 1.55232 | 0 | true |
+| fault_swap_rise_fall_a21oi_2_tt_025C_0v35_caught_worst_error | 10.5505 | 0.05 | true |
+| fault_double_length_a21oi_2_A1_tt_025C_0v35_caught_worst_error | 16.2415 | 0.05 | true |
+| fault_nand3_2_positive_unate_tt_025C_0v35_caught_differences | 6 | 0 | true |
+| fault_load_unit_x1000_tt_025C_1v80_caught_worst_median | 0.943646 | 0.25 | true |
+
+## Monte Carlo delay distributions
+
+| cell | corner | arc | quantity | slew ns | load pF | n | nominal ns | mean ns | sigma ns (95 % CI) | skew | q1 ns | q50 ns | q99 ns | q99/q50 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.009521 | 100 | 0.07909 | 0.07867 | 0.004568 (0.003898 .. 0.005179) | 0.1086 | 0.06823 | 0.07824 | 0.08841 | 1.13 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.009521 | 100 | 0.1361 | 0.136 | 0.002508 (0.002124 .. 0.002877) | 0.6046 | 0.1314 | 0.1357 | 0.1418 | 1.05 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.009521 | 100 | 5.063e+04 | 5.252e+04 | 2.285e+04 (1.343e+04 .. 3.314e+04) | 4.097 | 2.455e+04 | 4.876e+04 | 1.138e+05 | 2.33 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.009521 | 100 | 1.201e+05 | 1.253e+05 | 3.943e+04 (2.908e+04 .. 5.041e+04) | 2.146 | 7.818e+04 | 1.147e+05 | 2.347e+05 | 2.05 |
+
+Every grid point, transition and quantile with its confidence interval: mc/quantiles.csv.
+
+## Minimum-energy VDD (energy per operation = 0.1 x energy per output edge + leakage x 20 delays; fanout of four, the cell's own slew; ref: the highest VDD)
+
+| cell | process | temp_c | min_energy_vdd | energy_per_op_fj | ref_vdd | ref_energy_per_op_fj | min_at_lowest_vdd |
+|---|---|---|---|---|---|---|---|
+| inv_1 | tt | 25 | 0.35 | 0.043479 | 1.8 | 1.56421 | true |
+| nand2_1 | tt | 25 | 0.35 | 0.0504578 | 1.8 | 1.62219 | true |
+| nand3_2 | tt | 25 | 0.35 | 0.115936 | 1.8 | 3.34879 | true |
+| xor2_1 | tt | 25 | 0.35 | 0.182138 | 1.8 | 2.88406 | true |
+| a21oi_2 | tt | 25 | 0.35 | 0.138338 | 1.8 | 3.38549 | true |
+| buf_8 | tt | 25 | 0.35 | 0.30189 | 1.8 | 8.15734 | true |
+
+## 16x16 multiplier against VDD (Yosys, OpenSTA, report_power)
+
+Our array multiplier (designs/mult.v) mapped by Yosys onto each corner's merged library and timed by OpenSTA; power from report_power with every input at activity 0.1 (duty 0.5) per clock period of 1.25 x the critical path; input slew and output load at the middle of the corner's inv_1 grid. Energy per operation = total power x period; power x delay = total power x critical path.
+
+| corner | cells | critical_ns | total_w | leakage_w | energy_per_op_fj | power_delay_fj | flag |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1659 | 7.29218 | 0.00970107 | 3.54653e-09 | 88427.5 | 70742 |  |
+| tt_025C_0v35 | 1659 | 6.24539e+06 | 3.21081e-10 | 2.30827e-11 | 2506.6 | 2005.28 |  |
+
+Minimum over the VDD grid:
+
+| design | process | temp_c | min_energy_vdd | energy_per_op_fj | critical_ns | min_pdp_vdd | power_delay_fj | vdd_points | min_at_lowest_vdd |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | Y | (!A) | 2 | 1 | 0.35 | 1 | 0.9999 | 8.57e-06 | 1 |
-| sky130_fd_sc_hd__nand2_1 | Y | (!A) | (!B) | 4 | 1 | 0.35 | 1 | 0.9998 | 3.428e-05 | 1 |
-| sky130_fd_sc_hd__nand3_2 | Y | (!A) | (!B) | (!C) | 8 | 1 | 0.35 | 1 | 0.9997 | 7.712e-05 | 1 |
-| sky130_fd_sc_hd__xor2_1 | X | (A&!B) | (!A&B) | 4 | 1 | 0.35 | 1 | 0.9992 | 6.406e-05 | 1 |
-| sky130_fd_sc_hd__a21oi_2 | Y | (!A1&!B1) | (!A2&!B1) | 8 | 1 | 0.35 | 1 | 0.9992 | 6.407e-05 | 1 |
-| sky130_fd_sc_hd__buf_8 | X | (A) | 2 | 1 | 0.35 | 1 | 0.9999 | 8.583e-06 | 1 |
+| mult16 | tt | 25 | 0.35 | 2506.6 | 6.24539e+06 | 0.35 | 2005.28 | 2 | true |
+| mult4 | tt | 25 | 0.35 | 8.00216 | 1.20686e+06 | 0.35 | 6.40173 | 2 | true |
+
+4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %):
+
+| corner | edge | path_rank | sta_critical_ns | spice_ns | sta_ns | rel_error | flag |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | rise | 9 | 1.38915 | 1.15534 | 1.22154 | 0.0572974 |  |
+| tt_025C_1v80 | fall | 9 | 1.38915 | 0.830131 | 0.872682 | 0.0512582 |  |
+| tt_025C_0v35 | rise | 5 | 1.20686e+06 | 1.02543e+06 | 1.04448e+06 | 0.0185758 |  |
+| tt_025C_0v35 | fall | 5 | 1.20686e+06 | 612277 | 614477 | 0.00359355 |  |
+
+The reference documents' c6288 (other processes and simulators: the trend is compared, the numbers never pass marks):
+
+| source | VDD (V) | power (uW) | delay (ns) | power x delay |
+|---|---|---|---|---|
+| thesis Table 3.2 (32 nm PTM) | 1.00 | 640 | 0.07 | 44.8 |
+| | 0.80 | 110 | 0.18 | 19.8 |
+| | 0.60 | 6.00 | 1.60 | 9.60 |
+| | 0.55 | 1.80 | 4 | 7.20 (its minimum) |
+| | 0.45 | 0.60 | 41 | 24.6 |
+| | 0.40 | 0.15 | 120 | 18.0 |
+| | 0.20 | 0.05 | 4700 | 235 |
+| project Table 2 (0.18 um) | 1.5 | 32.8 | 0.148 | 4.839 fJ |
+| | 1.1 | 14.7 | 0.290 | 4.244 fJ |
+| | 0.6 | 1.50 | 1.50 | 2.239 fJ |
+| | 0.4 | 4.06e-3 | 49.5 | 0.2006 fJ (its minimum) |
+| | 0.2 | 1.41e-3 | 4017 | 5.63 fJ |
 
 ## Functional floor
 
@@ -284,169 +261,20 @@ The thesis's figures, for a different process and never pass marks: subthreshold
 | sky130_fd_sc_hd__a21oi_2 | tt | 25 | 0.35 | A1&!A2&!B1 -> Y |  |
 | sky130_fd_sc_hd__buf_8 | tt | 25 | 0.35 | A -> X |  |
 
-## Shipped corners: median |error| of our tables (bound 25 %)
+## Logic (functions from the netlists, proved by exhaustive simulation)
 
-| corner | cell | table | median_rel_error | points | missing | bound | pass |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | cell_rise | 0.18979 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | inv_1 | cell_fall | 0.10718 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | inv_1 | rise_transition | 0.16184 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | inv_1 | fall_transition | 0.07006 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand2_1 | cell_rise | 0.10128 | 98 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand2_1 | cell_fall | 0.05281 | 98 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand2_1 | rise_transition | 0.12127 | 98 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand2_1 | fall_transition | 0.05284 | 98 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand3_2 | cell_rise | 0.05886 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand3_2 | cell_fall | 0.13362 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand3_2 | rise_transition | 0.08007 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | nand3_2 | fall_transition | 0.11251 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | xor2_1 | cell_rise | 0.09639 | 196 | 0 | 0.25 | true |
-| tt_025C_1v80 | xor2_1 | cell_fall | 0.12417 | 196 | 0 | 0.25 | true |
-| tt_025C_1v80 | xor2_1 | rise_transition | 0.10102 | 196 | 0 | 0.25 | true |
-| tt_025C_1v80 | xor2_1 | fall_transition | 0.10966 | 196 | 0 | 0.25 | true |
-| tt_025C_1v80 | a21oi_2 | cell_rise | 0.10973 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | a21oi_2 | cell_fall | 0.06633 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | a21oi_2 | rise_transition | 0.09473 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | a21oi_2 | fall_transition | 0.06327 | 147 | 0 | 0.25 | true |
-| tt_025C_1v80 | buf_8 | cell_rise | 0.16800 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | buf_8 | cell_fall | 0.12537 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | buf_8 | rise_transition | 0.14850 | 49 | 0 | 0.25 | true |
-| tt_025C_1v80 | buf_8 | fall_transition | 0.17041 | 49 | 0 | 0.25 | true |
+| cell | pin | function | vectors_checked | pass | low_vdd | low_vdd_full_swing | low_vdd_min_high | low_vdd_max_low | shipped_match |
+|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | Y | (!A) | 2 | 1 | 0.35 | 1 | 0.9999 | 8.57e-06 | 1 |
+| sky130_fd_sc_hd__nand2_1 | Y | (!A) \| (!B) | 4 | 1 | 0.35 | 1 | 0.9998 | 3.428e-05 | 1 |
+| sky130_fd_sc_hd__nand3_2 | Y | (!A) \| (!B) \| (!C) | 8 | 1 | 0.35 | 1 | 0.9997 | 7.712e-05 | 1 |
+| sky130_fd_sc_hd__xor2_1 | X | (A&!B) \| (!A&B) | 4 | 1 | 0.35 | 1 | 0.9992 | 6.406e-05 | 1 |
+| sky130_fd_sc_hd__a21oi_2 | Y | (!A1&!B1) \| (!A2&!B1) | 8 | 1 | 0.35 | 1 | 0.9992 | 6.407e-05 | 1 |
+| sky130_fd_sc_hd__buf_8 | X | (A) | 2 | 1 | 0.35 | 1 | 0.9999 | 8.583e-06 | 1 |
 
-## Monte Carlo delay distributions
+## Flagged points (never given a value; first 20)
 
-| cell | corner | process | temp_c | vdd | related_pin | pin | timing_sense | quantity | slew_ns | load_pf | samples | flagged | mean_ns | sigma_ns | sigma_ci_lo | sigma_ci_hi | skewness | q0.135 | q0.135_ci_lo | q0.135_ci_hi | q1 | q1_ci_lo | q1_ci_hi | q5 | q5_ci_lo | q5_ci_hi | q25 | q25_ci_lo | q25_ci_hi | q50 | q50_ci_lo | q50_ci_hi | q75 | q75_ci_lo | q75_ci_hi | q95 | q95_ci_lo | q95_ci_hi | q99 | q99_ci_lo | q99_ci_hi | q99.865 | q99.865_ci_lo | q99.865_ci_hi | lvf_sigma_early_ns | lvf_sigma_late_ns | nominal_ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.01 | 0.0005 | 100 | 0 | 0.0101229 | 0.000372631 | 0.000309603 | 0.000437218 | 0.649973 | 0.00932767 |  | 0.00934621 | 0.009346 |  | 0.00951462 | 0.00955522 | 0.00932481 | 0.00973058 | 0.00986782 | 0.00979622 | 0.00995878 | 0.010065 | 0.00999593 | 0.0101983 | 0.0103602 | 0.0102466 | 0.0104533 | 0.0107703 | 0.0105409 | 0.0115092 | 0.0110583 | 0.0108268 |  | 0.0114483 | 0.0110537 |  | 0.000309091 | 0.000426937 | 0.010126 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.01 | 0.0005 | 100 | 0 | 0.0170613 | 0.000308567 | 0.000261367 | 0.000351771 | 0.555755 | 0.0164723 |  | 0.0165166 | 0.0165161 |  | 0.0165376 | 0.0166428 | 0.0164655 | 0.0166901 | 0.0168471 | 0.0167821 | 0.0169176 | 0.0170362 | 0.0169412 | 0.0171025 | 0.0172639 | 0.0171403 | 0.0173835 | 0.0175689 | 0.0174408 | 0.0180433 | 0.0178212 | 0.0176412 |  | 0.0180133 | 0.017819 |  | 0.000223596 | 0.000337436 | 0.017077 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.01 | 0.0005 | 100 | 0 | 0.00510699 | 0.000193604 | 0.000156972 | 0.000238875 | 0.872898 | 0.00482271 |  | 0.00482274 | 0.00482274 |  | 0.00482549 | 0.00483171 | 0.0048227 | 0.00483463 | 0.00496651 | 0.00486175 | 0.00503018 | 0.00512668 | 0.00505778 | 0.00517367 | 0.00524326 | 0.00518734 | 0.00528102 | 0.00535584 | 0.0052946 | 0.00602966 | 0.00544768 | 0.00537654 |  | 0.00595109 | 0.0054418 |  | 0.000130653 | 0.000137982 | 0.00506938 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.01 | 0.0005 | 100 | 0 | 0.0121238 | 0.000143872 | 0.000122898 | 0.000162093 | 0.335301 | 0.0118187 |  | 0.0118419 | 0.0118416 |  | 0.0118963 | 0.0119234 | 0.0118151 | 0.0119455 | 0.0120365 | 0.0119586 | 0.0120719 | 0.0121082 | 0.0120798 | 0.0121524 | 0.0122155 | 0.0121666 | 0.0122592 | 0.0123783 | 0.0123214 | 0.0125587 | 0.0124365 | 0.0123953 |  | 0.0125422 | 0.0124353 |  | 0.000114586 | 0.000141137 | 0.0121362 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.01 | 0.00952062 | 100 | 0 | 0.0400243 | 0.00167679 | 0.00140189 | 0.00195709 | 0.573792 | 0.0364483 |  | 0.0365208 | 0.03652 |  | 0.0372655 | 0.037424 | 0.0364371 | 0.0382382 | 0.0388606 | 0.0385197 | 0.0392787 | 0.0397714 | 0.0394501 | 0.0403909 | 0.0411445 | 0.0406246 | 0.0415845 | 0.042832 | 0.0419332 | 0.0461952 | 0.0440765 | 0.0430632 |  | 0.0459092 | 0.0440551 |  | 0.00139768 | 0.00185056 | 0.040053 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.01 | 0.00952062 | 100 | 0 | 0.0862528 | 0.00211788 | 0.00179021 | 0.00243357 | 0.638093 | 0.0822065 |  | 0.0824588 | 0.0824559 |  | 0.0830988 | 0.0834606 | 0.0821676 | 0.0837191 | 0.0849042 | 0.0839854 | 0.0853351 | 0.0859668 | 0.0854896 | 0.0865469 | 0.0875354 | 0.0867583 | 0.088176 | 0.0900338 | 0.0890642 | 0.0934955 | 0.0911161 | 0.0908464 |  | 0.0931743 | 0.0910921 |  | 0.00150919 | 0.00221348 | 0.0863405 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.01 | 0.00952062 | 100 | 0 | 0.0474277 | 0.00178527 | 0.00150603 | 0.00204103 | 0.116029 | 0.0430912 |  | 0.0431787 | 0.0431777 |  | 0.04421 | 0.0443787 | 0.0430777 | 0.0454872 | 0.046231 | 0.0457844 | 0.0467309 | 0.0472869 | 0.0469135 | 0.0479357 | 0.0486791 | 0.0482069 | 0.0491274 | 0.05028 | 0.049473 | 0.0530038 | 0.0513656 | 0.0504681 |  | 0.0527826 | 0.0513491 |  | 0.0017664 | 0.00175326 | 0.0475732 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.01 | 0.00952062 | 100 | 0 | 0.106735 | 0.00261699 | 0.00215692 | 0.00303873 | 1.10509 | 0.102656 |  | 0.102838 | 0.102836 |  | 0.103414 | 0.103751 | 0.102628 | 0.103989 | 0.105034 | 0.104261 | 0.105447 | 0.105998 | 0.105559 | 0.106762 | 0.108159 | 0.10696 | 0.109211 | 0.111784 | 0.110374 | 0.116394 | 0.11335 | 0.112875 |  | 0.115983 | 0.113319 |  | 0.00135926 | 0.00316021 | 0.106348 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.01 | 0.181284 | 100 | 0 | 0.594532 | 0.025882 | 0.0216186 | 0.0302057 | 0.572198 | 0.539585 |  | 0.540509 | 0.540498 |  | 0.552061 | 0.553998 | 0.539442 | 0.56726 | 0.576681 | 0.57095 | 0.583298 | 0.590913 | 0.58577 | 0.600246 | 0.611523 | 0.60424 | 0.618453 | 0.637877 | 0.62416 | 0.689687 | 0.657435 | 0.641231 |  | 0.685333 | 0.657109 |  | 0.0216712 | 0.0285949 | 0.594992 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.01 | 0.181284 | 100 | 0 | 1.35698 | 0.0335604 | 0.0283199 | 0.0386006 | 0.660169 | 1.29349 |  | 1.29679 | 1.29675 |  | 1.30683 | 1.31291 | 1.29298 | 1.31684 | 1.33543 | 1.3215 | 1.34273 | 1.3525 | 1.34488 | 1.36245 | 1.37692 | 1.36445 | 1.38817 | 1.41673 | 1.40084 | 1.47247 | 1.43501 | 1.4294 |  | 1.46741 | 1.43463 |  | 0.0239638 | 0.0354669 | 1.35824 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.01 | 0.181284 | 100 | 0 | 0.826973 | 0.0259226 | 0.021595 | 0.0299686 | 0.366834 | 0.767674 |  | 0.768773 | 0.76876 |  | 0.782337 | 0.784562 | 0.767504 | 0.799384 | 0.809453 | 0.80331 | 0.816337 | 0.824192 | 0.818905 | 0.833459 | 0.844415 | 0.837417 | 0.851142 | 0.869243 | 0.856477 | 0.917542 | 0.8872 | 0.872317 |  | 0.913446 | 0.886894 |  | 0.023828 | 0.0270845 | 0.828236 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.01 | 0.181284 | 100 | 0 | 1.93267 | 0.0427738 | 0.0363056 | 0.0488471 | 0.539975 | 1.84822 |  | 1.85278 | 1.85273 |  | 1.86674 | 1.87501 | 1.84752 | 1.8805 | 1.90539 | 1.88688 | 1.91503 | 1.9278 | 1.9178 | 1.94058 | 1.95884 | 1.94305 | 1.97301 | 2.00775 | 1.9884 | 2.07344 | 2.0297 | 2.02287 |  | 2.06754 | 2.02926 |  | 0.0322706 | 0.0438033 | 1.93518 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.122475 | 0.0005 | 100 | 0 | 0.0208163 | 0.00391118 | 0.00334823 | 0.00442497 | 0.201589 | 0.0120955 |  | 0.0122883 | 0.0122861 |  | 0.0139953 | 0.0144673 | 0.0120657 | 0.0163713 | 0.0179583 | 0.0171487 | 0.01904 | 0.0203273 | 0.019475 | 0.0220207 | 0.023846 | 0.022606 | 0.0247439 | 0.0269763 | 0.0253911 | 0.0329404 | 0.029119 | 0.0273742 |  | 0.0324245 | 0.0290804 |  | 0.00345659 | 0.00377919 | 0.0210896 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.122475 | 0.0005 | 100 | 0 | 0.0537616 | 0.00153222 | 0.00130737 | 0.00173926 | 0.52631 | 0.050769 |  | 0.0508834 | 0.0508821 |  | 0.0515506 | 0.0516734 | 0.0507514 | 0.0518567 | 0.0527173 | 0.0522298 | 0.0531095 | 0.0535163 | 0.0532581 | 0.0540627 | 0.0546597 | 0.0541988 | 0.0552683 | 0.0564972 | 0.0558561 | 0.058606 | 0.057112 | 0.0569075 |  | 0.0584043 | 0.0570969 |  | 0.00113236 | 0.00154562 | 0.053765 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.122475 | 0.0005 | 100 | 0 | 0.0240513 | 0.000463438 | 0.000367209 | 0.000551174 | -1.60397 | 0.0224344 |  | 0.0224767 | 0.0224762 |  | 0.0228132 | 0.0230648 | 0.0224279 | 0.0233858 | 0.0238812 | 0.0237215 | 0.0239704 | 0.0242141 | 0.0240518 | 0.024288 | 0.0244041 | 0.0243309 | 0.0244505 | 0.0244656 | 0.024457 | 0.0245065 | 0.0244867 | 0.024471 |  | 0.0245038 | 0.0244865 |  | 0.000747046 | 0.000117179 | 0.0244274 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.122475 | 0.0005 | 100 | 0 | 0.0315627 | 0.000590717 | 0.000524232 | 0.000646266 | 0.330624 | 0.030559 |  | 0.0305998 | 0.0305993 |  | 0.0307516 | 0.0308079 | 0.0305527 | 0.0308423 | 0.0310427 | 0.0308956 | 0.0311752 | 0.0315302 | 0.0312532 | 0.0317643 | 0.0319366 | 0.0318171 | 0.0322128 | 0.0325287 | 0.0324364 | 0.0329413 | 0.0328474 | 0.0326315 |  | 0.0329286 | 0.0328465 |  | 0.000400143 | 0.00056623 | 0.031475 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.122475 | 0.00952062 | 100 | 0 | 0.0786654 | 0.00456779 | 0.00389828 | 0.00517902 | 0.108641 | 0.068035 |  | 0.0682369 | 0.0682346 |  | 0.070549 | 0.0709565 | 0.0680038 | 0.0735367 | 0.0754293 | 0.0743227 | 0.0767625 | 0.0782388 | 0.077245 | 0.08014 | 0.0820928 | 0.0809187 | 0.0830838 | 0.0858019 | 0.0838903 | 0.0925596 | 0.0884139 | 0.0862638 |  | 0.0919999 | 0.088372 |  | 0.00430042 | 0.00437382 | 0.0790924 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.122475 | 0.00952062 | 100 | 0 | 0.135983 | 0.00250805 | 0.00212417 | 0.00287724 | 0.604604 | 0.131147 |  | 0.131377 | 0.131374 |  | 0.132157 | 0.132608 | 0.131112 | 0.132944 | 0.13435 | 0.133333 | 0.134907 | 0.135674 | 0.135086 | 0.136396 | 0.137478 | 0.136547 | 0.138386 | 0.140391 | 0.139205 | 0.144422 | 0.141798 | 0.14129 |  | 0.144068 | 0.141771 |  | 0.00184803 | 0.00263246 | 0.136093 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.122475 | 0.00952062 | 100 | 0 | 0.0608896 | 0.000812304 | 0.000646562 | 0.00100524 | 1.36182 | 0.0598066 |  | 0.0598109 | 0.0598108 |  | 0.0598627 | 0.0598662 | 0.0598059 | 0.059938 | 0.0602987 | 0.0601144 | 0.0604779 | 0.0606778 | 0.0605331 | 0.0610883 | 0.0615033 | 0.0611483 | 0.0616353 | 0.0621285 | 0.0617846 | 0.0647972 | 0.0630114 | 0.0621926 |  | 0.0645561 | 0.0629934 |  | 0.000372666 | 0.00100313 | 0.0607387 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.122475 | 0.00952062 | 100 | 0 | 0.110371 | 0.00173859 | 0.00139399 | 0.00210748 | 1.11283 | 0.107165 |  | 0.107343 | 0.107341 |  | 0.107867 | 0.108171 | 0.107137 | 0.108373 | 0.109312 | 0.108604 | 0.109672 | 0.110145 | 0.109774 | 0.110614 | 0.111322 | 0.110733 | 0.111835 | 0.11319 | 0.11246 | 0.118141 | 0.114579 | 0.113989 |  | 0.11766 | 0.114543 |  | 0.00120535 | 0.00190598 | 0.110427 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 0.122475 | 0.181284 | 100 | 0 | 0.632224 | 0.0306578 | 0.0259257 | 0.0354525 | 0.554299 | 0.570388 |  | 0.571357 | 0.571346 |  | 0.583475 | 0.585505 | 0.570238 | 0.599382 | 0.609471 | 0.60323 | 0.618148 | 0.627912 | 0.621345 | 0.639553 | 0.653216 | 0.644445 | 0.661435 | 0.683777 | 0.668089 | 0.740535 | 0.70554 | 0.687553 |  | 0.735811 | 0.705187 |  | 0.0243154 | 0.0333692 | 0.633035 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 0.122475 | 0.181284 | 100 | 0 | 1.40328 | 0.033827 | 0.0285024 | 0.0389515 | 0.687523 | 1.33957 |  | 1.3428 | 1.34276 |  | 1.35281 | 1.35883 | 1.33907 | 1.36285 | 1.38146 | 1.36755 | 1.38881 | 1.39867 | 1.39096 | 1.4087 | 1.4233 | 1.41068 | 1.43476 | 1.46369 | 1.44752 | 1.52062 | 1.48237 | 1.47658 |  | 1.51546 | 1.48198 |  | 0.0240344 | 0.0359754 | 1.40445 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 0.122475 | 0.181284 | 100 | 0 | 0.809832 | 0.0274483 | 0.0202502 | 0.0349335 | 1.82822 | 0.760585 |  | 0.761412 | 0.761402 |  | 0.771739 | 0.773453 | 0.760457 | 0.785022 | 0.793026 | 0.788123 | 0.798578 | 0.805018 | 0.800671 | 0.81274 | 0.822093 | 0.816093 | 0.827974 | 0.858769 | 0.832707 | 0.949742 | 0.895431 | 0.865293 |  | 0.94241 | 0.894882 |  | 0.0187485 | 0.0388646 | 0.808364 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 0.122475 | 0.181284 | 100 | 0 | 1.93508 | 0.0443019 | 0.037498 | 0.0508002 | 0.609077 | 1.84944 |  | 1.85381 | 1.85376 |  | 1.86769 | 1.87585 | 1.84877 | 1.88152 | 1.90666 | 1.888 | 1.91652 | 1.92964 | 1.91931 | 1.94284 | 1.96181 | 1.94536 | 1.97664 | 2.01354 | 1.99298 | 2.08453 | 2.03697 | 2.02981 |  | 2.07811 | 2.03649 |  | 0.0326178 | 0.0461369 | 1.93725 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 1.5 | 0.0005 | 100 | 0 | -0.0653073 | 0.0354267 | 0.0296931 | 0.0408437 | 0.360264 | -0.149186 |  | -0.144613 | -0.144666 |  | -0.127728 | -0.115698 | -0.149892 | -0.102807 | -0.0883313 | -0.100254 | -0.0830088 | -0.0693973 | -0.0785087 | -0.0550449 | -0.040538 | -0.0519263 | -0.0301664 | -0.00825002 | -0.0269288 | 0.0555188 | 0.0149542 | -0.00165009 |  | 0.0500426 | 0.0145445 |  | 0.0323548 | 0.0362592 | -0.0635223 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 1.5 | 0.0005 | 100 | 0 | 0.245418 | 0.0204794 | 0.0172705 | 0.023337 | 0.0283915 | 0.188855 |  | 0.196608 | 0.196519 |  | 0.209104 | 0.214936 | 0.187659 | 0.221446 | 0.23364 | 0.226074 | 0.238138 | 0.244203 | 0.240141 | 0.249305 | 0.25825 | 0.251016 | 0.26494 | 0.282103 | 0.272971 | 0.298809 | 0.291997 | 0.284205 |  | 0.297889 | 0.291928 |  | 0.0204978 | 0.0205444 | 0.243548 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 1.5 | 0.0005 | 100 | 0 | 0.131912 | 0.00482994 | 0.00440245 | 0.00517547 | -0.273219 | 0.123981 |  | 0.123992 | 0.123992 |  | 0.124178 | 0.124299 | 0.123979 | 0.125048 | 0.12721 | 0.125448 | 0.129552 | 0.13296 | 0.130725 | 0.134885 | 0.136247 | 0.135711 | 0.136819 | 0.137718 | 0.137207 | 0.141012 | 0.138519 | 0.138126 |  | 0.140675 | 0.138494 |  | 0.00385481 | 0.00238987 | 0.125269 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 1.5 | 0.0005 | 100 | 0 | 0.146705 | 0.00494181 | 0.00406723 | 0.00571175 | -0.713574 | 0.132618 |  | 0.13342 | 0.133411 |  | 0.13387 | 0.137671 | 0.132494 | 0.139989 | 0.144044 | 0.142474 | 0.145575 | 0.147875 | 0.146774 | 0.148773 | 0.149323 | 0.149017 | 0.150746 | 0.152897 | 0.151551 | 0.160023 | 0.156123 | 0.153945 |  | 0.159497 | 0.156084 |  | 0.00621758 | 0.00354564 | 0.150163 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 1.5 | 0.00952062 | 100 | 0 | 0.164747 | 0.0439775 | 0.0369348 | 0.0506248 | 0.258414 | 0.0628898 |  | 0.0656892 | 0.0656569 |  | 0.0858823 | 0.0931801 | 0.062458 | 0.114799 | 0.133431 | 0.124423 | 0.145658 | 0.161981 | 0.150758 | 0.177983 | 0.195857 | 0.183107 | 0.205675 | 0.233827 | 0.2131 | 0.315594 | 0.26281 | 0.239358 |  | 0.308468 | 0.262277 |  | 0.0414057 | 0.0433423 | 0.169955 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 1.5 | 0.00952062 | 100 | 0 | 0.542606 | 0.0162001 | 0.0136817 | 0.0185914 | 0.562427 | 0.509237 |  | 0.511885 | 0.511854 |  | 0.516946 | 0.520096 | 0.508828 | 0.522826 | 0.533612 | 0.525083 | 0.535817 | 0.54116 | 0.536821 | 0.545576 | 0.549898 | 0.547659 | 0.558856 | 0.571477 | 0.566193 | 0.597193 | 0.5803 | 0.572338 |  | 0.594912 | 0.580129 |  | 0.0125972 | 0.0168245 | 0.542139 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 1.5 | 0.00952062 | 100 | 0 | 0.279346 | 0.00907195 | 0.00808266 | 0.00991349 | 0.327121 | 0.265888 |  | 0.266041 | 0.266039 |  | 0.267045 | 0.267887 | 0.265864 | 0.268229 | 0.27074 | 0.269092 | 0.274146 | 0.278838 | 0.2761 | 0.28169 | 0.287484 | 0.283736 | 0.288806 | 0.297474 | 0.290185 | 0.298264 | 0.29817 | 0.298104 |  | 0.298251 | 0.298169 |  | 0.00550187 | 0.00830978 | 0.267022 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 1.5 | 0.00952062 | 100 | 0 | 0.361027 | 0.00491057 | 0.00422306 | 0.00549624 | -0.179716 | 0.349508 |  | 0.349882 | 0.349878 |  | 0.350134 | 0.352238 | 0.34945 | 0.35548 | 0.357933 | 0.356334 | 0.358816 | 0.361237 | 0.359467 | 0.362256 | 0.364468 | 0.363323 | 0.366601 | 0.368032 | 0.367565 | 0.372227 | 0.371753 | 0.368841 |  | 0.372163 | 0.371748 |  | 0.0048829 | 0.0045203 | 0.362347 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_fall | 1.5 | 0.181284 | 100 | 0 | 1.13361 | 0.0510639 | 0.0427635 | 0.0589636 | 0.429822 | 1.021 |  | 1.02301 | 1.02299 |  | 1.04767 | 1.05175 | 1.02069 | 1.07928 | 1.09852 | 1.08685 | 1.11188 | 1.12716 | 1.11685 | 1.14566 | 1.16783 | 1.15356 | 1.18141 | 1.21895 | 1.19247 | 1.30922 | 1.25568 | 1.22539 |  | 1.30199 | 1.25514 |  | 0.0447797 | 0.0552457 | 1.13525 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | cell_rise | 1.5 | 0.181284 | 100 | 0 | 2.0323 | 0.0374516 | 0.0316062 | 0.0430887 | 0.672852 | 1.96184 |  | 1.9662 | 1.96615 |  | 1.97708 | 1.98327 | 1.96117 | 1.98768 | 2.00857 | 1.99233 | 2.01609 | 2.02687 | 2.01842 | 2.03751 | 2.05485 | 2.04093 | 2.06642 | 2.09932 | 2.08197 | 2.16157 | 2.11905 | 2.11388 |  | 2.15583 | 2.11862 |  | 0.0261033 | 0.039622 | 2.0335 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | fall_transition | 1.5 | 0.181284 | 100 | 0 | 0.995577 | 0.0190566 | 0.0147148 | 0.0235619 | 0.44236 | 0.944877 |  | 0.945274 | 0.945269 |  | 0.958499 | 0.961074 | 0.944816 | 0.976392 | 0.9851 | 0.979897 | 0.990391 | 0.995912 | 0.992261 | 1.00158 | 1.00731 | 1.00381 | 1.01042 | 1.01682 | 1.01253 | 1.08182 | 1.04439 | 1.01768 |  | 1.07677 | 1.04401 |  | 0.0217691 | 0.0208379 | 0.998462 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | tt | 25 | 1.8 | A | Y | negative_unate | rise_transition | 1.5 | 0.181284 | 100 | 0 | 1.96326 | 0.0353424 | 0.0299139 | 0.0405726 | 0.565876 | 1.89419 |  | 1.89712 | 1.89709 |  | 1.90853 | 1.91453 | 1.89374 | 1.9201 | 1.94047 | 1.92573 | 1.9486 | 1.95955 | 1.95063 | 1.96989 | 1.98483 | 1.97198 | 1.99686 | 2.02448 | 2.00831 | 2.08348 | 2.04353 | 2.03741 |  | 2.07809 | 2.04313 |  | 0.0268506 | 0.036101 | 1.96557 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 5644.72 | 0.0005 | 100 | 0 | 5214.85 | 2938.13 | 1508.25 | 4400.37 | 4.98402 | 1792.67 |  | 1806.18 | 1806.02 |  | 2209.46 | 2329.25 | 1790.59 | 3485.23 | 3861.35 | 3624.09 | 4150.99 | 4583.92 | 4283.49 | 5065.43 | 5784.41 | 5300.64 | 6453.62 | 9001.84 | 7016.87 | 27794.3 | 13475.9 | 9554.04 |  | 25861.3 | 13331.3 |  | 1194.1 | 3822.3 | 4798.99 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 5644.72 | 0.0005 | 100 | 0 | 14281.7 | 5331.31 | 3921.58 | 6792.79 | 2.12985 | 7741.37 |  | 7840.81 | 7839.66 |  | 8537.64 | 8848.5 | 7726.03 | 9357.1 | 10965.3 | 9825.05 | 11601.9 | 12933.9 | 11915.6 | 14029 | 16240.8 | 14503.6 | 18469 | 23884.8 | 20135.7 | 42069 | 29501.1 | 26835.9 |  | 40372.3 | 29374.2 |  | 2189.8 | 7121.57 | 13572 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 5644.72 | 0.0005 | 100 | 0 | 3231.97 | 2851.31 | 1025.39 | 4509.82 | 6.71882 | 1870.92 |  | 1885.81 | 1885.64 |  | 1891.19 | 1920.24 | 1868.62 | 1945.54 | 2202.47 | 2006.06 | 2449.09 | 2540.62 | 2496.95 | 2732.73 | 2975.81 | 2841.29 | 3770.94 | 6484 | 4296.55 | 27518.7 | 11293.6 | 7006.24 |  | 25328.3 | 11129.7 |  | 281.552 | 3762.53 | 1996.01 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 5644.72 | 0.0005 | 100 | 0 | 12690.9 | 5939.17 | 4355.27 | 7614.39 | 2.18288 | 5257.06 |  | 5591.31 | 5587.45 |  | 6557.36 | 6983.87 | 5205.5 | 7246.6 | 9094.05 | 7568.79 | 9889.8 | 11046.1 | 10114.4 | 12465.7 | 14847.8 | 12758.6 | 16961.5 | 23597.5 | 19627.3 | 44137.7 | 29085.7 | 27308.9 |  | 42105.7 | 28933.7 |  | 2346.47 | 7754.47 | 11874.4 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 5644.72 | 0.00952062 | 100 | 0 | 17703.4 | 20209.5 | 9326.41 | 30905.2 | 5.65419 | 4420.41 |  | 4481.83 | 4481.12 |  | 5289.33 | 5442.85 | 4410.94 | 6845.03 | 8375.91 | 7348.43 | 9708.38 | 11784.8 | 10264.2 | 15009.4 | 20577.7 | 16608.4 | 24994.2 | 43587.8 | 29058.5 | 179338 | 75337.4 | 47751.2 |  | 165298 | 74286.9 |  | 3139.53 | 27318.6 | 13119.5 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 5644.72 | 0.00952062 | 100 | 0 | 87422 | 39815.4 | 29347.8 | 50934.9 | 2.14423 | 38721 |  | 40150.8 | 40134.3 |  | 44996 | 48041 | 38500.4 | 50329.9 | 62998.9 | 53180.4 | 68641.5 | 76734.3 | 70267.3 | 86218.3 | 101906 | 88195.6 | 116193 | 160498 | 133890 | 296747 | 197255 | 184938 |  | 283316 | 196250 |  | 15732.8 | 51806.8 | 81898.3 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 5644.72 | 0.00952062 | 100 | 0 | 21557 | 29030.6 | 13653 | 44260.5 | 5.57218 | 3177.33 |  | 3195.22 | 3195.01 |  | 3429.07 | 3468.29 | 3174.57 | 5253.67 | 8050.43 | 5776.64 | 9579.24 | 13095.5 | 10184.5 | 17934.5 | 27074.4 | 19631.1 | 33975.2 | 57921.6 | 38253.1 | 252812 | 103469 | 63040.5 |  | 232651 | 101960 |  | 4255.81 | 38847.6 | 15680 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 5644.72 | 0.00952062 | 100 | 0 | 116059 | 54724.9 | 40227.9 | 70133.5 | 2.1708 | 50184.1 |  | 51888.1 | 51868.4 |  | 57474.4 | 61943.8 | 49921.2 | 65829.3 | 81797.5 | 69800.9 | 90208.9 | 101093 | 92621.5 | 114253 | 135988 | 117007 | 155311 | 216378 | 180311 | 405112 | 267227 | 250719 |  | 386497 | 265834 |  | 21159.6 | 71414 | 108315 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 5644.72 | 0.181284 | 100 | 0 | 252624 | 349314 | 161039 | 534258 | 5.66102 | 23814.6 |  | 24581.1 | 24572.3 |  | 37416.1 | 40201.1 | 23696.3 | 64825.7 | 90930.4 | 74396 | 113483 | 151095 | 125326 | 204485 | 302858 | 235273 | 376690 | 697552 | 449050 | 3.04769e+06 | 1.24797e+06 | 767604 |  | 2.80473e+06 | 1.22979e+06 |  | 54386.9 | 471500 | 172918 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 5644.72 | 0.181284 | 100 | 0 | 1.46168e+06 | 689123 | 508107 | 881663 | 2.14483 | 616712 |  | 641666 | 641378 |  | 723592 | 777728 | 612862 | 820971 | 1.03984e+06 | 873606 | 1.13504e+06 | 1.27248e+06 | 1.16425e+06 | 1.4418e+06 | 1.71194e+06 | 1.47679e+06 | 1.95889e+06 | 2.72586e+06 | 2.26683e+06 | 5.08586e+06 | 3.36145e+06 | 3.1523e+06 |  | 4.85306e+06 | 3.34403e+06 |  | 271287 | 897958 | 1.36868e+06 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 5644.72 | 0.181284 | 100 | 0 | 383528 | 520199 | 242405 | 794278 | 5.62643 | 33533.7 |  | 34450.1 | 34439.5 |  | 55808.5 | 61083.3 | 33392.3 | 94270 | 140285 | 117618 | 165115 | 245262 | 185852 | 309132 | 495886 | 341580 | 586760 | 1.02857e+06 | 666060 | 4.5422e+06 | 1.85131e+06 | 1.13627e+06 |  | 4.17893e+06 | 1.82413e+06 |  | 90623.8 | 690373 | 274318 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 5644.72 | 0.181284 | 100 | 0 | 2.08521e+06 | 983242 | 722797 | 1.25952e+06 | 2.17048 | 888517 |  | 918327 | 917983 |  | 1.02908e+06 | 1.12658e+06 | 883918 | 1.18373e+06 | 1.48015e+06 | 1.25059e+06 | 1.61939e+06 | 1.81241e+06 | 1.66049e+06 | 2.05159e+06 | 2.44331e+06 | 2.09934e+06 | 2.79255e+06 | 3.8912e+06 | 3.2382e+06 | 7.27773e+06 | 4.80182e+06 | 4.50279e+06 |  | 6.94348e+06 | 4.77681e+06 |  | 384479 | 1.28502e+06 | 1.95086e+06 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 69133.4 | 0.0005 | 100 | 0 | 28246.2 | 11224.8 | 9363.38 | 13039.7 | 0.400019 | 2657.7 |  | 3324.99 | 3317.29 |  | 8820.92 | 9682.2 | 2554.76 | 16639 | 20404.8 | 18095.2 | 23309.1 | 27569 | 24598.4 | 30958.2 | 35596.4 | 32448.3 | 39273.8 | 46249.3 | 41160.4 | 68415.5 | 54014.7 | 47508.8 |  | 66471.4 | 53869.2 |  | 10424.8 | 11367.9 | 29037.4 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 69133.4 | 0.0005 | 100 | 0 | 55742.7 | 5833.14 | 4563.11 | 7144.64 | 1.39042 | 45354.1 |  | 45827.9 | 45822.4 |  | 47508.3 | 48665.6 | 45281 | 49419.9 | 52168.2 | 50495.8 | 53144.7 | 54786.1 | 53477.8 | 56126.4 | 58527.5 | 56686.1 | 60590.2 | 65688 | 62317.4 | 82763.3 | 70976.1 | 68664.1 |  | 81172 | 70857 |  | 3853.13 | 6959.37 | 55536.7 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 69133.4 | 0.0005 | 100 | 0 | 18894.7 | 1207.21 | 689.039 | 1804.67 | 4.78148 | 17217.7 |  | 17275.2 | 17274.5 |  | 17482.8 | 17783.7 | 17208.8 | 17919.7 | 18319.2 | 18204.1 | 18436.9 | 18544.6 | 18481.1 | 18695.3 | 19472.8 | 19129.1 | 19735.9 | 20173 | 19857 | 28255.2 | 20396.6 | 20208.9 |  | 27194.3 | 20317.2 |  | 545.948 | 796.089 | 18303.3 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 69133.4 | 0.0005 | 100 | 0 | 18411 | 3750.97 | 2144.99 | 5351.62 | 4.12132 | 15700.1 |  | 15796.6 | 15795.5 |  | 15945.3 | 15999 | 15685.2 | 16092.2 | 16620.5 | 16192.9 | 16905.4 | 17204 | 16958.5 | 17770 | 18638.3 | 17878.8 | 19458.6 | 25284.4 | 21540.5 | 44231.1 | 29339.4 | 28040.4 |  | 42220.7 | 29189 |  | 605.461 | 5216.51 | 17530 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 69133.4 | 0.00952062 | 100 | 0 | 52515.4 | 22854.7 | 13432.5 | 33139.8 | 4.09713 | 24344.6 |  | 24555.2 | 24552.8 |  | 27032.2 | 27515.1 | 24312.1 | 33290.8 | 40090.1 | 35642.9 | 45506.4 | 48756.2 | 46542.1 | 53373.4 | 59859.8 | 55714.7 | 64231.5 | 81919 | 68289.1 | 217454 | 113818 | 86499.5 |  | 203463 | 112771 |  | 10404.1 | 27967.3 | 50628 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 69133.4 | 0.00952062 | 100 | 0 | 125335 | 39425.6 | 29076.3 | 50413.5 | 2.14571 | 76860.9 |  | 78195.4 | 78180 |  | 82938.1 | 86352.7 | 76655 | 88901.1 | 101001 | 91923.7 | 106372 | 114698 | 107861 | 124307 | 139604 | 126200 | 154077 | 197599 | 171166 | 332509 | 234657 | 221438 |  | 319299 | 233669 |  | 15697.8 | 51565.3 | 120121 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 69133.4 | 0.00952062 | 100 | 0 | 36772.9 | 24259.8 | 6484.59 | 39330.3 | 7.57662 | 26223.7 |  | 26241.4 | 26241.2 |  | 26434.7 | 26729.7 | 26221 | 30456.1 | 31166.3 | 30716.6 | 31477 | 31676.5 | 31623.2 | 31834.4 | 32076.1 | 32006.9 | 34391.8 | 58257.4 | 42441.4 | 252886 | 103623 | 65325.8 |  | 232735 | 102115 |  | 2336.41 | 30926.7 | 31350 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 69133.4 | 0.00952062 | 100 | 0 | 116590 | 54453 | 39908.2 | 69879.3 | 2.19038 | 51332.2 |  | 52584.5 | 52570 |  | 58871.6 | 64125.4 | 51139 | 67205.6 | 81747.5 | 70626.8 | 90740.5 | 101769 | 93242.9 | 114625 | 135912 | 117399 | 155651 | 216517 | 180499 | 405119 | 267250 | 250633 |  | 386507 | 265857 |  | 21148.8 | 71133 | 108358 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_fall | 69133.4 | 0.181284 | 100 | 0 | 282563 | 349162 | 160633 | 534153 | 5.66903 | 56231.6 |  | 57535.5 | 57520.4 |  | 69371.3 | 71873.3 | 56030.5 | 95599.2 | 121578 | 103946 | 144539 | 180376 | 154189 | 235474 | 332006 | 263016 | 407166 | 728136 | 476600 | 3.07748e+06 | 1.2789e+06 | 798709 |  | 2.83467e+06 | 1.26073e+06 |  | 52810.7 | 472208 | 203030 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | cell_rise | 69133.4 | 0.181284 | 100 | 0 | 1.49752e+06 | 688719 | 507258 | 880579 | 2.14733 | 644033 |  | 674902 | 674546 |  | 764630 | 816163 | 639271 | 863830 | 1.07035e+06 | 913040 | 1.16496e+06 | 1.3142e+06 | 1.1969e+06 | 1.47703e+06 | 1.74847e+06 | 1.51078e+06 | 1.99366e+06 | 2.7625e+06 | 2.30532e+06 | 5.11939e+06 | 3.39775e+06 | 3.18606e+06 |  | 4.88697e+06 | 3.38036e+06 |  | 274963 | 895629 | 1.40651e+06 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | fall_transition | 69133.4 | 0.181284 | 100 | 0 | 383083 | 520719 | 243161 | 794998 | 5.61975 | 47091.1 |  | 47693 | 47686.1 |  | 61758 | 64013.2 | 46998.3 | 93537.7 | 141391 | 107655 | 168444 | 239792 | 180189 | 312915 | 491656 | 345068 | 590392 | 1.03222e+06 | 669574 | 4.54355e+06 | 1.8533e+06 | 1.13149e+06 |  | 4.18037e+06 | 1.82613e+06 |  | 82578.3 | 693582 | 275151 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | tt | 25 | 0.35 | A | Y | negative_unate | rise_transition | 69133.4 | 0.181284 | 100 | 0 | 2.08362e+06 | 984085 | 722952 | 1.25971e+06 | 2.16468 | 866399 |  | 907960 | 907480 |  | 1.05191e+06 | 1.12791e+06 | 859987 | 1.17755e+06 | 1.48155e+06 | 1.23919e+06 | 1.61112e+06 | 1.82132e+06 | 1.6506e+06 | 2.04721e+06 | 2.43783e+06 | 2.09466e+06 | 2.78562e+06 | 3.89294e+06 | 3.23224e+06 | 7.2755e+06 | 4.7997e+06 | 4.50308e+06 |  | 6.94127e+06 | 4.77469e+06 |  | 392822 | 1.28028e+06 | 1.95093e+06 |
-
-(12 more rows in the CSV)
-
-## Verify (name, figure, bound, pass)
-
-| name | figure | bound | pass |
-|---|---|---|---|
-| char_delay_rises_with_load_violations | 0 | 0 | true |
-| char_transition_rises_with_load_violations | 21 | 0 | false |
-| char_shipped_tt_025C_1v80_inv_1_cell_rise | 0.189792 | 0.25 | true |
-| char_shipped_tt_025C_1v80_inv_1_cell_fall | 0.107178 | 0.25 | true |
-| char_shipped_tt_025C_1v80_inv_1_rise_transition | 0.161845 | 0.25 | true |
-| char_shipped_tt_025C_1v80_inv_1_fall_transition | 0.0700553 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand2_1_cell_rise | 0.101283 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand2_1_cell_fall | 0.0528059 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand2_1_rise_transition | 0.121269 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand2_1_fall_transition | 0.052841 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand3_2_cell_rise | 0.0588553 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand3_2_cell_fall | 0.133616 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand3_2_rise_transition | 0.0800687 | 0.25 | true |
-| char_shipped_tt_025C_1v80_nand3_2_fall_transition | 0.112512 | 0.25 | true |
-| char_shipped_tt_025C_1v80_xor2_1_cell_rise | 0.0963886 | 0.25 | true |
-| char_shipped_tt_025C_1v80_xor2_1_cell_fall | 0.124172 | 0.25 | true |
-| char_shipped_tt_025C_1v80_xor2_1_rise_transition | 0.101021 | 0.25 | true |
-| char_shipped_tt_025C_1v80_xor2_1_fall_transition | 0.109657 | 0.25 | true |
-| char_shipped_tt_025C_1v80_a21oi_2_cell_rise | 0.109727 | 0.25 | true |
-| char_shipped_tt_025C_1v80_a21oi_2_cell_fall | 0.0663322 | 0.25 | true |
-| char_shipped_tt_025C_1v80_a21oi_2_rise_transition | 0.0947258 | 0.25 | true |
-| char_shipped_tt_025C_1v80_a21oi_2_fall_transition | 0.0632701 | 0.25 | true |
-| char_shipped_tt_025C_1v80_buf_8_cell_rise | 0.168003 | 0.25 | true |
-| char_shipped_tt_025C_1v80_buf_8_cell_fall | 0.125367 | 0.25 | true |
-| char_shipped_tt_025C_1v80_buf_8_rise_transition | 0.148503 | 0.25 | true |
-| char_shipped_tt_025C_1v80_buf_8_fall_transition | 0.170411 | 0.25 | true |
-| fault_celsius_vt_inv_1_tt_025C_fall_caught_distance_outside_band | 0.643543 | 0 | true |
-| fault_celsius_vt_inv_1_tt_025C_rise_caught_distance_outside_band | 1 | 0 | true |
-| sta_reads_tt_025C_1v80_7_libs_problems | 0 | 0 | true |
-| yosys_maps_adder4_tt_025C_1v80_cells | 20 | 1 | true |
-| sta_reads_tt_025C_0v35_7_libs_problems | 0 | 0 | true |
-| yosys_maps_adder4_tt_025C_0v35_cells | 20 | 1 | true |
-| path4_tt_025C_1v80_rise_abs_rel_error | 0.0134129 | 0.1 | true |
-| path4_tt_025C_1v80_fall_abs_rel_error | 0.0265164 | 0.1 | true |
-| path4_tt_025C_0v35_rise_abs_rel_error | 0.0339886 | 0.1 | true |
-| path4_tt_025C_0v35_fall_abs_rel_error | 0.00831411 | 0.1 | true |
-| heldout_tt_025C_0v35_inv_1_worst_abs_rel_error | 0.159644 | 0.05 | false |
-| heldout_tt_025C_0v35_nand2_1_worst_abs_rel_error | 0.0685855 | 0.05 | false |
-| heldout_tt_025C_0v35_nand3_2_worst_abs_rel_error | 0.05783 | 0.05 | false |
-| heldout_tt_025C_0v35_xor2_1_worst_abs_rel_error | 0.0990465 | 0.05 | false |
-| heldout_tt_025C_0v35_a21oi_2_worst_abs_rel_error | 0.148191 | 0.05 | false |
-| heldout_tt_025C_0v35_buf_8_worst_abs_rel_error | 0.034278 | 0.05 | true |
-| fault_swap_rise_fall_a21oi_2_tt_025C_0v35_caught_worst_error | 16.9673 | 0.05 | true |
-| fault_double_length_a21oi_2_A1_tt_025C_0v35_caught_worst_error | 15.0109 | 0.05 | true |
-| written_senses_nand3_2_tt_025C_0v35_differences | 0 | 0 | true |
-| fault_nand3_2_positive_unate_tt_025C_0v35_caught_differences | 6 | 0 | true |
-| fault_load_unit_x1000_tt_025C_1v80_caught_worst_median | 0.942348 | 0.25 | true |
-
-Failed checks:
-
-| name | figure | bound | pass |
-|---|---|---|---|
-| char_transition_rises_with_load_violations | 21 | 0 | false |
-| heldout_tt_025C_0v35_inv_1_worst_abs_rel_error | 0.159644 | 0.05 | false |
-| heldout_tt_025C_0v35_nand2_1_worst_abs_rel_error | 0.0685855 | 0.05 | false |
-| heldout_tt_025C_0v35_nand3_2_worst_abs_rel_error | 0.05783 | 0.05 | false |
-| heldout_tt_025C_0v35_xor2_1_worst_abs_rel_error | 0.0990465 | 0.05 | false |
-| heldout_tt_025C_0v35_a21oi_2_worst_abs_rel_error | 0.148191 | 0.05 | false |
-
-## Flagged points (never given a value)
-
-| cell | corner | related_pin | pin | table | slew_ns | load_pf | flag |
-|---|---|---|---|---|---|---|---|
+(none)
 
 ## Cells left out of merged libraries
 
