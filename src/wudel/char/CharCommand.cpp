@@ -49,26 +49,38 @@ std::vector<NldmRequest> shippedRequests(const std::vector<Arc>& arcs, const Cor
   return out;
 }
 
-void compareShippedCorners(RunContext& ctx, const CellNetlist& netlist, const LibertyHeader& h,
-                           const std::map<std::string, std::vector<Arc>>& arcs) {
+// The shipped corners' requests, on each arc's shipped index points; run in the same deck batch as
+// the configured grids so that the pool packs both (a separate phase idled one worker).
+struct ShippedPlan {
+  std::map<std::string, std::map<std::string, std::vector<ShippedTable>>> tables;  // corner -> cell -> tables
+  std::vector<NldmRequest> requests;
+};
+
+ShippedPlan planShippedComparison(const RunContext& ctx, const std::map<std::string, std::vector<Arc>>& arcs) {
   const Kit& kit = *ctx.kit;
+  ShippedPlan plan;
+  for (auto& c : ctx.config.corners()) {
+    if (!kit.hasShippedLiberty(c.name())) continue;
+    for (auto& cell : ctx.config.cells) {
+      auto& shipped = plan.tables[c.name()][cell] = readShippedTables(kit.shippedLiberty(c.name()), cell);
+      auto r = shippedRequests(arcs.at(cell), c, shipped);
+      plan.requests.insert(plan.requests.end(), r.begin(), r.end());
+    }
+  }
+  return plan;
+}
+
+void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std::vector<ArcTables>& tables) {
   std::vector<SummaryRow> rows;
   std::string csv = "corner,cell,table,median_rel_error,points,missing,bound,pass\n";
   for (auto& c : ctx.config.corners()) {
-    if (!kit.hasShippedLiberty(c.name())) continue;
-    std::map<std::string, std::vector<ShippedTable>> shipped;
-    std::vector<NldmRequest> req;
-    for (auto& cell : ctx.config.cells) {
-      shipped[cell] = readShippedTables(kit.shippedLiberty(c.name()), cell);
-      auto r = shippedRequests(arcs.at(cell), c, shipped[cell]);
-      req.insert(req.end(), r.begin(), r.end());
-    }
-    auto tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char shipped " + c.name());
+    auto pc = plan.tables.find(c.name());
+    if (pc == plan.tables.end()) continue;
     for (auto& cell : ctx.config.cells) {
       std::vector<ArcTables> mine;
-      for (auto& t : tables)
-        if (t.arc.cell == cell) mine.push_back(t);
-      for (auto& cmp : compareWithShipped(cell, mine, shipped[cell])) {
+      for (size_t i = 0; i < tables.size(); ++i)
+        if (tables[i].arc.cell == cell && plan.requests[i].corner.name() == c.name()) mine.push_back(tables[i]);
+      for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
         rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
                         cmp.bound, cmp.pass});
         char buf[256];
@@ -122,7 +134,11 @@ int runChar(RunContext& ctx) {
         for (auto& a : arcs[cell]) req.push_back({a, c, g.slews, g.loads});
       cells.push_back(std::move(d));
     }
+  ShippedPlan shippedPlan = planShippedComparison(ctx, arcs);
+  size_t ownRequests = req.size();
+  req.insert(req.end(), shippedPlan.requests.begin(), shippedPlan.requests.end());
   auto tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+  std::vector<ArcTables> shippedTables(tables.begin() + static_cast<long>(ownRequests), tables.end());
   size_t k = 0;
   for (auto& d : cells)
     if (d.belowFloor.empty())
@@ -189,7 +205,7 @@ int runChar(RunContext& ctx) {
   }
   writeFileAtomic(ctx.outDir + "/char/left_out.txt", left);
 
-  compareShippedCorners(ctx, netlist, h, arcs);
+  writeShippedComparison(ctx, shippedPlan, shippedTables);
   return 0;
 }
 
