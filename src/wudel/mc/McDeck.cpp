@@ -1,4 +1,5 @@
 #include "wudel/mc/McDeck.h"
+#include "wudel/char/ArcCircuit.h"
 
 #include "wudel/char/SlewRamp.h"
 
@@ -13,11 +14,7 @@
 namespace wudel {
 
 namespace {
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.9g", v);
-  return b;
-}
+std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
 std::string lower(std::string s) {
   for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
   return s;

@@ -1,4 +1,5 @@
 #include "wudel/mult/MultFlow.h"
+#include "wudel/char/ArcCircuit.h"
 
 #include <filesystem>
 #include <regex>
@@ -14,12 +15,7 @@ namespace wudel {
 
 namespace {
 
-std::string num(double v) {
-  std::ostringstream s;
-  s.precision(9);
-  s << v;
-  return s.str();
-}
+std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
 
 std::string abs(const std::string& p) { return fs::absolute(p).string(); }
 

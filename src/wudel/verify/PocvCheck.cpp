@@ -1,4 +1,5 @@
 #include "wudel/verify/PocvCheck.h"
+#include "wudel/char/ArcCircuit.h"
 
 #include <unistd.h>
 
@@ -21,11 +22,7 @@ namespace wudel {
 
 namespace {
 
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.9g", v);
-  return b;
-}
+std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
 
 double normalCdf(double z) { return 0.5 * std::erfc(-z / std::sqrt(2.0)); }
 

@@ -1,4 +1,5 @@
 #include "wudel/verify/PowerCheck.h"
+#include "wudel/char/ArcCircuit.h"
 
 #include <filesystem>
 #include <regex>
@@ -10,12 +11,7 @@
 namespace wudel {
 
 namespace {
-std::string num(double v) {
-  std::ostringstream s;
-  s.precision(9);
-  s << v;
-  return s.str();
-}
+std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
 }  // namespace
 
 bool StaPowerResult::clean() const {
