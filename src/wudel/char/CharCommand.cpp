@@ -1,7 +1,9 @@
 // wudel char: NLDM tables of every configured cell, arc and corner; DIR/char/tables.csv, the
 // Liberty files through the writer, and the comparison against the kit's shipped corners.
 #include <cstdio>
+#include <future>
 #include <map>
+#include <optional>
 
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/FunctionalFloor.h"
@@ -10,6 +12,7 @@
 #include "wudel/char/PinCapacitance.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/ShippedCompare.h"
+#include "wudel/char/SubGrid.h"
 #include "wudel/char/TableChecks.h"
 #include "wudel/char/TablesCsv.h"
 #include "wudel/cli/Command.h"
@@ -113,9 +116,18 @@ int runChar(RunContext& ctx) {
     arcs[cell] = ca.arcs;
   }
 
-  auto floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.processes, cfg.temperatures, cfg.vdd);
+  // The floor search and the fo4 decks that scale the grids do not depend on each other: both run
+  // at once on the engine's shared ngspice slots, so that neither phase's tail idles a worker.
+  auto gridsLater = std::async(std::launch::async, [&] { return cornerGrids(*ctx.engine, kit, cfg); });
+  std::vector<FloorResult> floors;
+  try {
+    floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.processes, cfg.temperatures, cfg.vdd);
+  } catch (...) {
+    gridsLater.wait();
+    throw;
+  }
+  auto grids = gridsLater.get();
   writeFloorCsv(ctx.outDir, floors);
-  auto grids = cornerGrids(*ctx.engine, kit, cfg);
 
   std::vector<CellData> cells;
   std::vector<NldmRequest> req;
@@ -136,14 +148,23 @@ int runChar(RunContext& ctx) {
     }
   ShippedPlan shippedPlan = planShippedComparison(ctx, arcs);
   size_t ownRequests = req.size();
-  req.insert(req.end(), shippedPlan.requests.begin(), shippedPlan.requests.end());
-  auto tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
-  std::vector<ArcTables> shippedTables(tables.begin() + static_cast<long>(ownRequests), tables.end());
-  size_t k = 0;
-  for (auto& d : cells)
-    if (d.belowFloor.empty())
-      for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
-
+  // A shipped index that lies on the configured grid of the same arc and corner (the
+  // configurations hold the shipped points and their midpoints) is read from that grid's tables:
+  // the comparison then judges the values our library holds, and no second deck runs.
+  struct FromGrid { size_t request; std::vector<size_t> rows, cols; };
+  std::vector<std::optional<FromGrid>> fromGrid;
+  for (auto& s : shippedPlan.requests) {
+    fromGrid.emplace_back();
+    for (size_t i = 0; i < ownRequests && !fromGrid.back(); ++i) {
+      const Arc& a = req[i].arc;
+      if (a.cell != s.arc.cell || a.relatedPin != s.arc.relatedPin || a.pin != s.arc.pin || a.when != s.arc.when ||
+          req[i].corner.name() != s.corner.name())
+        continue;
+      auto rows = gridPositions(req[i].slews, s.slews), cols = gridPositions(req[i].loads, s.loads);
+      if (rows && cols) fromGrid.back() = FromGrid{i, *rows, *cols};
+    }
+    if (!fromGrid.back()) req.push_back(s);
+  }
   // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
   // ramp), and leakage per input state, for every cell above its floor.
   std::vector<PinCapJob> capJobs;
@@ -155,7 +176,25 @@ int runChar(RunContext& ctx) {
     capJobs.push_back({d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}});
     measured.push_back(i);
   }
-  auto statics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs);
+  // Independent of the NLDM decks: run beside them on the same slots.
+  auto staticsLater =
+      std::async(std::launch::async, [&] { return measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs); });
+  std::vector<ArcTables> tables;
+  try {
+    tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+  } catch (...) {
+    staticsLater.wait();
+    throw;
+  }
+  std::vector<ArcTables> shippedTables;
+  size_t run = ownRequests;
+  for (auto& f : fromGrid) shippedTables.push_back(f ? subTables(tables.at(f->request), f->rows, f->cols) : tables.at(run++));
+  size_t k = 0;
+  for (auto& d : cells)
+    if (d.belowFloor.empty())
+      for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
+
+  auto statics = staticsLater.get();
   for (size_t n = 0; n < measured.size(); ++n) {
     auto& d = cells[measured[n]];
     d.pinCaps = statics.at(n).caps;

@@ -23,6 +23,7 @@ namespace wudel {
 
 Engine::Engine(const Kit& kit, std::string cacheDir, std::string workDir, int workers)
     : workDir_(std::move(workDir)), cache_(std::move(cacheDir)), workers_(workers < 1 ? 1 : workers) {
+  freeSlots_ = workers_;
   try {
     spinitText_ = readFile(kit.spinit());
   } catch (const Error&) {
@@ -63,6 +64,18 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     // parallelism. Same measured values either way, so the cache key keeps the kit's spinit only.
     writeFileAtomic(dir + "/.spiceinit", spinitText_ + "\nset num_threads=1\n");
     writeFileAtomic(dir + "/deck.sp", text);
+    {
+      std::unique_lock<std::mutex> lock(slotMutex_);
+      slotFreed_.wait(lock, [&] { return freeSlots_ > 0; });
+      --freeSlots_;
+    }
+    struct Slot {
+      Engine& e;
+      ~Slot() {
+        { std::lock_guard<std::mutex> lock(e.slotMutex_); ++e.freeSlots_; }
+        e.slotFreed_.notify_one();
+      }
+    } slot{*this};
     po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
   } catch (const Error&) {
     // A full disk or a missing ngspice must not leave half a work folder behind.

@@ -1,5 +1,6 @@
 #pragma once
 #include <atomic>
+#include <condition_variable>
 #include <mutex>
 #include <string>
 #include <utility>
@@ -51,7 +52,8 @@ public:
 
   DeckResult run(const DeckJob& job);
   // Runs all jobs on the pool with a progress line; results in job order. Throws wudel::Error
-  // ("interrupted") when cancelled; finished decks are in the cache by then.
+  // ("interrupted") when cancelled; finished decks are in the cache by then. Independent phases may
+  // call runAll from two threads at once: at most `workers` ngspice processes run in all.
   std::vector<DeckResult> runAll(const std::vector<DeckJob>& jobs, const std::string& progressLabel);
 
   // The expanded text at retry rung 0 and the cache key it gets.
@@ -75,6 +77,10 @@ private:
   int workers_;
   EngineStats stats_;
   std::mutex callLogMutex_;
+  // ngspice slots shared by every runAll in flight.
+  std::mutex slotMutex_;
+  std::condition_variable slotFreed_;
+  int freeSlots_;
 };
 
 }  // namespace wudel

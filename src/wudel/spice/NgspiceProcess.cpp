@@ -38,7 +38,25 @@ bool onPath(const std::string& exe) {
   }
   return false;
 }
+
+// ngspice spends about half of its model-library load in glibc's malloc/free (perf: _int_malloc,
+// malloc_consolidate, calloc, free); with jemalloc preloaded the same load took 4.8 s instead of
+// 8.8 s CPU and the simulation gives the same numbers. Used when Debian's libjemalloc2 is
+// installed; WUDEL_NGSPICE_MALLOC=system keeps glibc's.
+std::string jemallocPath() {
+  const char* choice = std::getenv("WUDEL_NGSPICE_MALLOC");
+  if (choice && std::string(choice) == "system") return "";
+  for (const char* p : {"/usr/lib/x86_64-linux-gnu/libjemalloc.so.2", "/usr/lib/aarch64-linux-gnu/libjemalloc.so.2",
+                        "/usr/lib64/libjemalloc.so.2", "/usr/lib/libjemalloc.so.2"})
+    if (::access(p, R_OK) == 0) return p;
+  return "";
+}
 }  // namespace
+
+const std::string& ngspiceAllocator() {
+  static const std::string path = jemallocPath();
+  return path;
+}
 
 // Only sets a flag, so that a signal handler may call it: each runner polls the flag and ends
 // its own ngspice within 20 ms.
@@ -53,6 +71,7 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
   std::string logPath = workDir + "/ngspice.log";
   auto t0 = std::chrono::steady_clock::now();
   pid_t parent = ::getpid();
+  const std::string& preload = ngspiceAllocator();
   pid_t pid = ::fork();
   if (pid < 0) throw Error(std::string("cannot fork ngspice: ") + std::strerror(errno));
   if (pid == 0) {
@@ -73,6 +92,7 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
     int nul = ::open("/dev/null", O_RDONLY);
     if (nul >= 0) ::dup2(nul, 0);
     ::setenv("OMP_NUM_THREADS", "1", 1);
+    if (!preload.empty()) ::setenv("LD_PRELOAD", preload.c_str(), 1);
     ::execlp("ngspice", "ngspice", "-b", deckFile.c_str(), static_cast<char*>(nullptr));
     _exit(127);
   }

@@ -13,8 +13,11 @@ struct ProcessOutcome {
 };
 
 // Runs `ngspice -b deck.sp` in workDir (which must hold the deck and .spiceinit) with
-// OMP_NUM_THREADS=1, in its own process group so that Ctrl-C reaches WUDEL, which ends it.
+// OMP_NUM_THREADS=1 and jemalloc preloaded where installed, in its own process group so that Ctrl-C reaches WUDEL, which ends it.
 // Throws wudel::Error when ngspice cannot be started (e.g. not on PATH).
+// Which allocator the ngspice processes use: the preloaded library's path, or "" for glibc's.
+const std::string& ngspiceAllocator();
+
 ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile, double timeoutSeconds);
 
 // Asks every running ngspice to stop (SIGINT handler and tests use it).
