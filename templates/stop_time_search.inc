@@ -19,10 +19,10 @@ let tend = 0
 let tstep = 0
 let maxstep = 0
 alter cl {{SETTLE_LOAD}}
-alter @vin[pwl] = [ 0 0 1 0 ]
+alter @{{IN_SOURCE}}[pwl] = [ 0 0 1 0 ]
 op
 let vlo = v({{OUT_NODE}})
-alter @vin[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
+alter @{{IN_SOURCE}}[pwl] = [ 0 {{VDD}} 1 {{VDD}} ]
 op
 let vhi = v({{OUT_NODE}})
 while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
@@ -33,7 +33,7 @@ while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let maxstep = th/200/{{MAXSTEP_DIVISOR}}
   let t1 = td + {{SETTLE_RISE_RAMP}}
   let t2 = th + {{SETTLE_FALL_RAMP}}
-  alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
+  alter @{{IN_SOURCE}}[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
   let y1 = -1
   let y2 = -1
   tran $&tstep $&tsim 0 $&maxstep

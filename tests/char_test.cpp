@@ -172,14 +172,10 @@ TEST(StopTime, SettlesAndAShorterWindowIsCaught) {
   EXPECT_GT(*st.halfWindowS, 1e-8) << "a 0.4 V edge into 20 fF takes far more than 10 ns";
   // The NLDM deck at that window reports the point settled; at a quarter of it, the same point is
   // flagged "not within 1 %" instead of being measured.
+  // One point: the slew whose full-swing ramp is 1 ns, 20 fF.
+  double slew = 1.0 / fullSwingRamp(1.0, r.header, true);
   auto job = [&](double half) {
-    DeckJob j{"nldm", DeckTemplate::load("arc_nldm.sp"), circuit, 1, {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi"}};
-    j.vars["LOADS"] = "2e-14";
-    j.vars["RISE_RAMPS"] = "1e-9";
-    j.vars["FALL_RAMPS"] = "1e-9";
-    j.vars["STOP_TIME_SEARCH"] = "* half window given";
-    j.vars["HALF_WINDOW"] = deckNumber(half);
-    j.vars["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * c.vdd);
+    DeckJob j = nldmDeck(r.kit, r.netlist, r.header, {{a, c, {slew}, {0.02}}}, "nldm", half);
     j.maxAttempts = 1;
     return j;
   };

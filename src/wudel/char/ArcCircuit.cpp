@@ -2,6 +2,7 @@
 
 #include <cctype>
 #include <cstdio>
+#include <set>
 
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/CellInstance.h"
@@ -39,11 +40,17 @@ DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, cons
   std::map<std::string, std::string> nets = {{"VPWR", "vdd"}, {"VPB", "vdd"}, {"VGND", "0"}, {"VNB", "0"}};
   nets[arc.relatedPin] = node(arc.relatedPin);
   nets[arc.pin] = node(arc.pin);
-  std::string sides;
+  std::string sides, levels, inputs;
+  // In pin order, so that every arc of a cell gives the same circuit.
+  std::set<std::string> inputPins = {arc.relatedPin};
   for (auto& [pin, level] : arc.sideInputs) {
     nets[pin] = node(pin);
-    sides += "V" + node(pin) + " " + node(pin) + " 0 " + (level ? deckNumber(corner.vdd) : "0") + "\n";
+    std::string v = level ? deckNumber(corner.vdd) : "0";
+    sides += "V" + node(pin) + " " + node(pin) + " 0 " + v + "\n";
+    levels += "alter @v" + node(pin) + "[pwl] = [ 0 " + v + " 1 " + v + " ]\n";
+    inputPins.insert(pin);
   }
+  for (auto& pin : inputPins) inputs += "V" + node(pin) + " " + node(pin) + " 0 PWL(0 0 1 0)\n";
   // Outputs other than the measured one float, as they do in the shipped characterisation.
   for (auto& p : cell.signalPorts())
     if (!nets.count(p)) nets[p] = node(p);
@@ -63,6 +70,9 @@ DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, cons
                 {"TEMP", deckNumber(corner.tempC)},
                 {"VDD", deckNumber(v)},
                 {"IN_NODE", node(arc.relatedPin)},
+                {"IN_SOURCE", "v" + node(arc.relatedPin)},
+                {"INPUT_SOURCES", inputs.substr(0, inputs.size() - 1)},
+                {"SIDE_LEVELS", levels.empty() ? "* no side inputs" : levels.substr(0, levels.size() - 1)},
                 {"OUT_NODE", node(arc.pin)},
                 {"SIDE_SOURCES", sides.empty() ? "* no side inputs" : sides.substr(0, sides.size() - 1)},
                 {"INSTANCE", cellInstance(cell, "1", nets)},

@@ -25,7 +25,9 @@ ArcEdges arcEdges(const Arc& arc);
 std::string deckNumber(double v);
 
 // The deck values shared by arc_settle.sp and arc_nldm.sp: kit paths, corner, instance, side
-// inputs held at their sensitising levels, and the measurement thresholds from the shipped header.
+// inputs held at their sensitising levels (SIDE_SOURCES as DC sources for arc_settle.sp; for
+// arc_nldm.sp every input has a PWL source, INPUT_SOURCES, and SIDE_LEVELS alters them), and the
+// measurement thresholds from the shipped header.
 DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, const Corner& corner,
                         const LibertyHeader& h);
 

@@ -1,6 +1,7 @@
 #include "wudel/char/NldmCharacteriser.h"
 
 #include <cmath>
+#include <map>
 
 #include "wudel/char/ArcCircuit.h"
 #include "wudel/char/SlewRamp.h"
@@ -36,21 +37,84 @@ NldmTable emptyTable(const NldmRequest& r, const std::string& flag) {
   return t;
 }
 
-// arc_nldm.sp with the stop-time search spliced in: one ngspice process (one model load) finds
-// the window and measures the grid in it.
-DeckTemplate arcDeck() {
-  DeckTemplate nldm = DeckTemplate::load("arc_nldm.sp");
-  std::string search = DeckTemplate::load("stop_time_search.inc").text();
-  std::string text = nldm.text();
-  const std::string slot = "{{STOP_TIME_SEARCH}}";
+// Fills only the placeholders `vars` names; the rest stay for the deck's shared values and for
+// the engine ({{OPTIONS}}, {{MAXSTEP_DIVISOR}}).
+std::string fillSome(std::string text, const DeckVars& vars) {
+  for (auto& [k, v] : vars) {
+    const std::string slot = "{{" + k + "}}";
+    for (size_t at = text.find(slot); at != std::string::npos; at = text.find(slot, at + v.size()))
+      text.replace(at, slot.size(), v);
+  }
+  return text;
+}
+
+std::string splice(const std::string& text, const std::string& slot, std::string part, const std::string& name) {
   size_t at = text.find(slot);
-  if (at == std::string::npos) throw Error("deck template arc_nldm.sp: no {{STOP_TIME_SEARCH}}");
-  if (!search.empty() && search.back() == '\n') search.pop_back();
-  text.replace(at, slot.size(), search);
-  return DeckTemplate::fromText(text, "arc_nldm.sp + stop_time_search.inc");
+  if (at == std::string::npos) throw Error("deck template " + name + ": no " + slot);
+  if (!part.empty() && part.back() == '\n') part.pop_back();
+  return text.substr(0, at) + part + text.substr(at + slot.size());
+}
+
+// Requests that share a deck: same cell, output, corner and grid; they differ only in which input
+// ramps and where the others sit, which `alter` sets, so one model load serves all of them.
+std::string deckGroup(const NldmRequest& r) {
+  std::string k = r.arc.cell + "|" + r.arc.pin + "|" + r.corner.name();
+  for (double x : r.slews) k += "|" + deckNumber(x);
+  k += "|";
+  for (double x : r.loads) k += "|" + deckNumber(x);
+  return k;
 }
 
 }  // namespace
+
+DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                 const std::vector<NldmRequest>& arcs, const std::string& label, std::optional<double> halfWindowS) {
+  if (arcs.empty()) throw Error("nldm: a deck needs at least one arc");
+  const std::string block =
+      splice(DeckTemplate::load("arc_block.inc").text(), "{{STOP_TIME_SEARCH}}",
+             halfWindowS ? std::string("* half window given\n") : DeckTemplate::load("stop_time_search.inc").text(),
+             "arc_block.inc");
+  const NldmRequest& first = arcs.front();
+  std::vector<double> rr, fr;
+  for (double s : first.slews) {
+    rr.push_back(fullSwingRamp(s, h, true));
+    fr.push_back(fullSwingRamp(s, h, false));
+  }
+  const int points = static_cast<int>(first.slews.size() * first.loads.size());
+  DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
+  std::string blocks;
+  for (auto& r : arcs) {
+    if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output, corner and grid");
+    DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
+    if (&r == &first) j.vars = v;
+    // The stop time at the slowest point: largest slew and largest load.
+    double s = r.slews.back() * h.timeScale;
+    for (auto& [k, x] : settleVars(fullSwingRamp(s, h, true), fullSwingRamp(s, h, false), r.loads.back() * h.capScale,
+                                   r.corner.vdd))
+      v[k] = x;
+    // The grid's own settle check, also the search's: both at 1 % of VDD.
+    v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
+    v["POINT_BASE"] = std::to_string(j.points);
+    v["SETTLE_POINT"] = std::to_string(j.points + points);
+    v["HALF_WINDOW"] = halfWindowS ? deckNumber(*halfWindowS) : "hi";
+    blocks += fillSome(block, v);
+    for (int p = 0; p < points; ++p)
+      j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi", "thk"});
+    j.points += points;
+    if (!halfWindowS) {
+      j.pointMeasures.push_back({"tstop"});
+      ++j.points;
+    }
+  }
+  j.deck = DeckTemplate::fromText(splice(j.deck.text(), "{{ARC_BLOCKS}}", blocks, "arc_nldm.sp"),
+                                  "arc_nldm.sp + arc_block.inc x " + std::to_string(arcs.size()));
+  j.vars["LOADS"] = siList(first.loads, h.capScale);
+  j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
+  j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
+  // Each arc is a deck's worth of work: the timeout grows with them.
+  j.timeoutSeconds *= static_cast<double>(arcs.size());
+  return j;
+}
 
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
@@ -58,33 +122,36 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
   // The power tables are in capacitive load unit x voltage unit^2; only 1V keeps that capScale.
   if (h.voltageUnit != "1V") throw Error("nldm: voltage_unit " + h.voltageUnit + " is not 1V: energy unit unknown");
   std::vector<ArcTables> out(requests.size());
-  std::vector<DeckJob> decks;
-  const DeckTemplate deck = arcDeck();
-  for (auto& r : requests) {
-    std::vector<double> rr, fr;
-    for (double s : r.slews) {
-      rr.push_back(fullSwingRamp(s, h, true));
-      fr.push_back(fullSwingRamp(s, h, false));
-    }
-    DeckJob j{"nldm " + label(r), deck, arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h), 1, {}};
-    j.vars["LOADS"] = siList(r.loads, h.capScale);
-    j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
-    j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
-    // The stop time at the slowest point: largest slew and largest load.
-    double s = r.slews.back() * h.timeScale;
-    for (auto& [k, v] : settleVars(fullSwingRamp(s, h, true), fullSwingRamp(s, h, false), r.loads.back() * h.capScale,
-                                   r.corner.vdd))
-      j.vars[k] = v;
-    int points = static_cast<int>(r.slews.size() * r.loads.size());
-    j.vars["SETTLE_POINT"] = std::to_string(points);
-    j.vars["HALF_WINDOW"] = "hi";
-    j.vars["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
-    j.points = points + 1;
-    j.pointMeasures.assign(static_cast<size_t>(points), {"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi", "thk"});
-    j.pointMeasures.push_back({"tstop"});
-    decks.push_back(std::move(j));
+  std::map<std::string, std::vector<size_t>> groups;
+  std::vector<std::string> order;
+  for (size_t i = 0; i < requests.size(); ++i) {
+    auto& g = groups[deckGroup(requests[i])];
+    if (g.empty()) order.push_back(deckGroup(requests[i]));
+    g.push_back(i);
   }
-  auto results = engine.runAll(decks, progressLabel + " NLDM decks");
+  std::vector<DeckJob> decks;
+  for (auto& key : order) {
+    std::vector<NldmRequest> arcs;
+    std::string l;
+    for (size_t i : groups[key]) {
+      arcs.push_back(requests[i]);
+      l += " " + requests[i].arc.relatedPin + "->" + requests[i].arc.pin +
+           (requests[i].arc.when.empty() ? "" : " when " + requests[i].arc.when);
+    }
+    decks.push_back(nldmDeck(kit, netlist, h, arcs, "nldm " + arcs.front().arc.cell + " " + arcs.front().corner.name() + l));
+  }
+  auto deckResults = engine.runAll(decks, progressLabel + " NLDM decks");
+  // Each request's slice of its deck: its grid points, then its stop time.
+  std::vector<DeckResult> results(requests.size());
+  for (size_t d = 0; d < order.size(); ++d) {
+    size_t base = 0;
+    for (size_t i : groups[order[d]]) {
+      size_t n = requests[i].slews.size() * requests[i].loads.size() + 1;
+      auto& all = deckResults[d].points;
+      results[i].points.assign(all.begin() + static_cast<long>(base), all.begin() + static_cast<long>(base + n));
+      base += n;
+    }
+  }
 
   for (size_t i = 0; i < requests.size(); ++i) {
     auto& r = requests[i];

@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -7,6 +8,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/logic/Arc.h"
+#include "wudel/spice/Engine.h"
 
 namespace wudel {
 
@@ -20,10 +22,18 @@ struct NldmRequest {
   std::vector<double> slews, loads;
 };
 
-// For every request: one arc_nldm.sp deck that first searches the stop time at the slowest point
-// (stop_time_search.inc), then measures all grid points and both output edges in that window; one
-// model load per arc and corner. Decks of all requests run on the engine's pool together.
+// One arc_nldm.sp deck per cell, output, corner and grid, holding an arc_block.inc per arc: each
+// block first searches its stop time at the slowest point (stop_time_search.inc), then measures all
+// grid points and both output edges in that window. One model load per cell and corner (at 4.8 s
+// CPU a load, a deck per arc spent as long loading as measuring on 7 x 7 grids). Decks of all
+// requests run on the engine's pool together.
 // Points whose output had not settled at the stop time are flagged, never given a value.
+// The deck of `arcs` (same cell, output, corner and grid; points arc by arc, each arc's grid points
+// then its stop time "tstop"). With halfWindowS the search is left out and no "tstop" point made.
+DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                 const std::vector<NldmRequest>& arcs, const std::string& label,
+                 std::optional<double> halfWindowS = std::nullopt);
+
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel);
