@@ -25,8 +25,16 @@ render() {  # $1 = loads list: the inv_1 deck of bench/deck_cost.sh
   sed -e "s#{{COMBINED_LIB}}#$lib#; s#{{CELL_NETLIST}}#$net#; s/{{OPTIONS}}/reltol=1e-3/; s/{{VDD}}/1.8/g; s/{{LOADS}}/$1/; s/{{MAXSTEP_DIVISOR}}/1/" \
     tests/cases/decks/inv_loads.sp
 }
-cpu() {  # user+sys seconds of ngspice on deck $1 in $out/setup
-  ( cd "$out/setup" && /usr/bin/time -f '%U %S' -o time.txt env OMP_NUM_THREADS=1 ngspice -b "$1" > log.txt 2>&1 )
+# The allocator wudel gives ngspice (spice/NgspiceProcess.cpp): jemalloc where installed.
+jemalloc=""
+if [ "${WUDEL_NGSPICE_MALLOC:-}" != system ]; then
+  for p in /usr/lib/x86_64-linux-gnu/libjemalloc.so.2 /usr/lib/aarch64-linux-gnu/libjemalloc.so.2 /usr/lib64/libjemalloc.so.2 /usr/lib/libjemalloc.so.2; do
+    [ -r "$p" ] && { jemalloc=$p; break; }
+  done
+fi
+cpu() {  # user+sys seconds of ngspice on deck $1 in $out/setup; $2 = allocator to preload ("" = glibc)
+  local pre=${2-$jemalloc}
+  ( cd "$out/setup" && /usr/bin/time -f '%U %S' -o time.txt env OMP_NUM_THREADS=1 ${pre:+LD_PRELOAD=$pre} ngspice -b "$1" > log.txt 2>&1 )
   awk '{printf "%.3f\n", $1 + $2}' "$out/setup/time.txt"
 }
 now() { date +%s.%N; }
@@ -35,6 +43,7 @@ now() { date +%s.%N; }
 #    (median of three).
 render "1f" | sed '/^.control/,/^.endc/d' | sed 's/^.end$/.op\n.end/' > "$out/setup/setup.sp"
 setup=$(for r in 1 2 3; do cpu setup.sp; done | sort -n | sed -n 2p)
+setup_glibc=$(for r in 1 2 3; do cpu setup.sp ""; done | sort -n | sed -n 2p)
 
 # 2-4. The NLDM job: cold with 1 worker, cold with 2 workers, then again on the 2-worker cache.
 job() {  # $1 = name, $2 = workers; prints wall seconds; the engine's stats line goes to $out/$1.err
@@ -75,12 +84,13 @@ for l in $loads; do
   singles7=$(awk -v a="$singles7" -v b="$(cpu single.sp)" 'BEGIN{printf "%.3f", a + b}')
 done
 
-awk -v s="$setup" -v n="$calls" -v p="$points" -v c="$spcpu" -v c1="$cold1" -v c2="$cold2" -v w="$warm" \
+awk -v s="$setup" -v sg="$setup_glibc" -v al="${jemalloc:-glibc malloc}" -v n="$calls" -v p="$points" -v c="$spcpu" -v c1="$cold1" -v c2="$cold2" -v w="$warm" \
     -v tp="$tpoints" -v tf="$tflag" -v m7="$multi7" -v s7="$singles7" 'BEGIN{
   sim = c - n * s;                 # ngspice CPU that is not set-up
   single = p * s + sim;            # the same job, one point per deck
   printf "wudel char on %s (cold, 1 worker): %d ngspice decks, %d points, %.1f s ngspice CPU\n", "'"$cfg"'", n, p, c;
-  printf "deck set-up (load models + op)              : %8.2f s CPU (median of 3)\n", s;
+  printf "deck set-up (load models + op)              : %8.2f s CPU (median of 3; ngspice on %s)\n", s, al;
+  printf "  same deck on glibc malloc                 : %8.2f s CPU (%.2fx)\n", sg, sg / s;
   printf "set-up share, many points per deck (ours)   : %8.1f %%   goal < 10 %%\n", 100 * n * s / c;
   printf "set-up share, one point per deck            : %8.1f %%   (%d decks, %.0f s CPU = %.1fx ours)\n",
          100 * p * s / single, p, single, single / c;

@@ -13,7 +13,8 @@ bash scripts/test.sh     # set-up, build, then every test (ctest); .ci/run calls
 ```
 
 Both start with `scripts/setup.sh`, which installs the Debian packages the build needs
-(cmake, g++, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib)
+(cmake, g++, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib,
+libjemalloc2 for ngspice's allocator)
 when missing, and builds into build/. ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie.
 
 ## Usage
@@ -89,7 +90,7 @@ Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operatio
 
 ## Benchmarks
 
-`bash bench/run.sh` (about 10 minutes) runs `wudel char` on bench/nldm_inv.yaml cold with 1 and 2
+`bash bench/run.sh` (about 8 minutes) runs `wudel char` on bench/nldm_inv.yaml cold with 1 and 2
 workers and again on the warm cache, and prints, measured in that one run: the deck set-up share of
 ngspice CPU (ours and the same job one point per deck), the 2-worker speed-up, the cached rerun's
 share of the cold run, and the wall time per table point, each beside its goal; then the CPU per kind
@@ -139,3 +140,13 @@ One deck holds many points (a `.control` loop with `alter`), because loading the
 seconds per process. Each point reports `@@ <point> <quantity> <value>` lines. A point whose
 measurement fails is retried on a ladder of tighter options (gear integration, smaller maxstep,
 tighter reltol) and then flagged with the simulator's reason; a flagged point never gets a value.
+
+The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner: one
+templates/arc_block.inc per arc sets the other inputs' PWL sources to their sensitising levels, searches
+that arc's stop time, then runs its slew × load loop (bench job: 12 NLDM decks became 5, tables.csv
+bit-identical). Independent phases (the floor search beside the fo4 decks, pin capacitance and leakage
+beside the NLDM decks) run at once on the engine's shared ngspice slots, at most `--jobs` processes.
+
+ngspice runs with Debian's jemalloc preloaded (`LD_PRELOAD`, where libjemalloc2 is installed): about half
+of the model library's load is glibc malloc/free (perf), and with jemalloc the same load took 4.8 s CPU
+instead of 8.8 s on this machine, with bit-identical tables. `WUDEL_NGSPICE_MALLOC=system` keeps glibc's.
