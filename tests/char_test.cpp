@@ -7,10 +7,12 @@
 
 #include "TestPaths.h"
 #include "wudel/char/ArcCircuit.h"
+#include "wudel/char/CellArcs.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/char/StopTime.h"
+#include "wudel/char/SubGrid.h"
 #include "wudel/char/TableChecks.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -229,4 +231,63 @@ TEST(Summary, ReplacesRowsByName) {
   EXPECT_FALSE(rows[0].pass);
   EXPECT_EQ(rows[1].name, "b");
   fs::remove_all(dir);
+}
+
+TEST(SubGrid, ShippedIndexOnTheConfiguredGridIsReadFromItsTables) {
+  // The kit writes 0.001335165 pF as 0.0013352: within the index tolerance; a midpoint is not.
+  std::vector<double> grid = {0.0005, 0.0008170572, 0.001335165, 0.002181813};
+  auto at = gridPositions(grid, {0.0005, 0.0013352});
+  ASSERT_TRUE(at);
+  EXPECT_EQ(*at, (std::vector<size_t>{0, 2}));
+  EXPECT_FALSE(gridPositions(grid, {0.0005, 0.001}));
+  ArcTables full;
+  full.arc = invArc();
+  NldmTable t;
+  t.index1 = {0.01, 0.02, 0.03};
+  t.index2 = grid;
+  for (int r = 0; r < 3; ++r) {
+    t.values.emplace_back();
+    for (int c = 0; c < 4; ++c) t.values.back().push_back(TablePoint{10.0 * r + c, ""});
+  }
+  t.values[2][2] = TablePoint{std::nullopt, "not settled"};
+  full.tables["cell_rise"] = t;
+  full.power["rise_power"] = t;
+  auto sub = subTables(full, {0, 2}, *at);
+  auto& s = sub.tables.at("cell_rise");
+  EXPECT_EQ(s.index1, (std::vector<double>{0.01, 0.03}));
+  EXPECT_EQ(s.index2, (std::vector<double>{0.0005, 0.001335165}));
+  EXPECT_EQ(*s.values[0][1].value, 2.0);
+  EXPECT_EQ(*s.values[1][0].value, 20.0);
+  EXPECT_FALSE(s.values[1][1].value) << "a flagged point stays flagged";
+  EXPECT_EQ(s.values[1][1].flag, "not settled");
+  EXPECT_EQ(sub.power.at("rise_power").values[1][0].value, 20.0);
+}
+
+TEST(Nldm, ArcsSharingOneDeckMeasureAsTheyDoAlone) {
+  // nand3_2's three arcs in one deck (one model load) against each arc in a deck of its own:
+  // each block sets its own side inputs and window, so nothing of one arc may reach the next.
+  Rig r("sharedeck");
+  auto arcs = cellArcs(r.netlist.cell("sky130_fd_sc_hd__nand3_2")).arcs;
+  ASSERT_EQ(arcs.size(), 3u);
+  Corner c{"tt", 25, 1.8};
+  std::vector<NldmRequest> together;
+  for (auto& a : arcs) together.push_back({a, c, {0.02, 0.4}, {0.002, 0.03}});
+  auto shared = characteriseNldm(r.engine, r.kit, r.netlist, r.header, together, "shared");
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 1);
+  ASSERT_EQ(shared.size(), 3u);
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    auto alone = characteriseNldm(r.engine, r.kit, r.netlist, r.header, {together[i]}, "alone");
+    ASSERT_EQ(alone.size(), 1u);
+    EXPECT_EQ(alone[0].stopTimeSeconds, shared[i].stopTimeSeconds) << arcs[i].relatedPin;
+    for (auto& [name, t] : shared[i].tables)
+      for (size_t a = 0; a < 2; ++a)
+        for (size_t b = 0; b < 2; ++b) {
+          ASSERT_TRUE(t.values[a][b].value) << name << " " << t.values[a][b].flag;
+          EXPECT_NEAR(*t.values[a][b].value, *alone[0].tables.at(name).values[a][b].value, 1e-6 * *t.values[a][b].value)
+              << arcs[i].relatedPin << " " << name;
+        }
+  }
+  // The arcs differ (the input nearest the output is the fastest), so a mixed-up slice would show.
+  EXPECT_NE(*shared[0].tables.at("cell_fall").values[0][0].value, *shared[2].tables.at("cell_fall").values[0][0].value);
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 4);
 }
