@@ -206,3 +206,58 @@ TEST(Engine, FailingMeasureIsRetriedOnEveryRungThenFlagged) {
   EXPECT_TRUE(fs::exists(dir + "/work/flagged"));
   fs::remove_all(dir);
 }
+
+namespace {
+// A deck with no model library: an RC step, a few milliseconds of ngspice. `tag` makes each deck's
+// text (and cache key) its own.
+DeckJob rcJob(const std::string& tag, bool filler) {
+  DeckJob job;
+  job.label = tag;
+  job.deck = DeckTemplate::fromText("* " + tag +
+                                        "\n.option {{OPTIONS}}\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n"
+                                        ".control\ntran 10p 5n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 when v(b)=0.5\n"
+                                        "echo \"@@ 0 t50 $&t50\"\n.endc\n.end\n",
+                                    "rc");
+  job.points = 1;
+  job.measures = {"t50"};
+  job.filler = filler;
+  return job;
+}
+
+std::vector<std::string> callOrder(const std::string& callLog) {
+  std::vector<std::string> labels;
+  std::ifstream in(callLog);
+  std::string line;
+  std::getline(in, line);
+  while (std::getline(in, line)) labels.push_back(line.substr(0, line.find(',')));
+  return labels;
+}
+}  // namespace
+
+// Fillers handed to the pool first (pin-cap decks beside the NLDM decks in char) still wait for
+// every other deck of a batch in flight to start, and the batches share `workers` slots.
+TEST(Engine, HeldFillersStartAfterEveryOtherDeckOfTheBatchInFlight) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine-filler");
+  Engine engine(kit, dir + "/cache", dir + "/work", 1);
+  std::vector<DeckJob> long_, fill;
+  for (int i = 0; i < 3; ++i) long_.push_back(rcJob("long" + std::to_string(i), false));
+  for (int i = 0; i < 2; ++i) fill.push_back(rcJob("fill" + std::to_string(i), true));
+  engine.holdFillers();
+  std::thread fillers([&] { engine.runAll(fill, "fillers"); });
+  std::this_thread::sleep_for(std::chrono::milliseconds(300));  // the fillers are queued first
+  auto res = engine.runAll(long_, "long");
+  fillers.join();
+  for (auto& r : res) ASSERT_TRUE(r.points[0].ok) << r.points[0].reason;
+  auto order = callOrder(engine.callLogPath());
+  ASSERT_EQ(order.size(), 5u);
+  // One worker: the three others run one after the other, then the two fillers.
+  for (size_t i = 0; i < 3; ++i) EXPECT_EQ(order[i].rfind("long", 0), 0u) << i << " " << order[i];
+  for (size_t i = 3; i < 5; ++i) EXPECT_EQ(order[i].rfind("fill", 0), 0u) << i << " " << order[i];
+
+  // Without a hold and with no other batch, fillers run at once (nothing waits for a slot).
+  Engine alone(kit, dir + "/cache2", dir + "/work2", 1);
+  auto f = alone.runAll({rcJob("solo", true)}, "solo");
+  EXPECT_TRUE(f[0].points[0].ok);
+  fs::remove_all(dir);
+}

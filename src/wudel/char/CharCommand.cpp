@@ -176,16 +176,24 @@ int runChar(RunContext& ctx) {
     capJobs.push_back({d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}});
     measured.push_back(i);
   }
-  // Independent of the NLDM decks: run beside them on the same slots.
-  auto staticsLater =
-      std::async(std::launch::async, [&] { return measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs); });
-  std::vector<ArcTables> tables;
+  // Independent of the NLDM decks: run beside them on the same slots, as fillers (Engine.h) that
+  // start after the first NLDM deck and never while an NLDM deck waits.
+  ctx.engine->holdFillers();
+  auto tablesLater = std::async(std::launch::async, [&] {
+    struct Release {
+      Engine& e;
+      ~Release() { e.releaseFillers(); }
+    } release{*ctx.engine};
+    return characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+  });
+  std::vector<CellStatics> statics;
   try {
-    tables = characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+    statics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs);
   } catch (...) {
-    staticsLater.wait();
+    tablesLater.wait();
     throw;
   }
+  std::vector<ArcTables> tables = tablesLater.get();
   std::vector<ArcTables> shippedTables;
   size_t run = ownRequests;
   for (auto& f : fromGrid) shippedTables.push_back(f ? subTables(tables.at(f->request), f->rows, f->cols) : tables.at(run++));
@@ -194,7 +202,6 @@ int runChar(RunContext& ctx) {
     if (d.belowFloor.empty())
       for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
 
-  auto statics = staticsLater.get();
   for (size_t n = 0; n < measured.size(); ++n) {
     auto& d = cells[measured[n]];
     d.pinCaps = statics.at(n).caps;

@@ -1,5 +1,6 @@
 #include "wudel/char/NldmCharacteriser.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -129,6 +130,14 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     if (g.empty()) order.push_back(deckGroup(requests[i]));
     g.push_back(i);
   }
+  // Longest first, so that the last deck to finish is a short one: arcs x grid points.
+  std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
+    auto weight = [&](const std::string& k) {
+      const NldmRequest& r = requests[groups[k].front()];
+      return groups[k].size() * r.slews.size() * r.loads.size();
+    };
+    return weight(a) > weight(b);
+  });
   std::vector<DeckJob> decks;
   for (auto& key : order) {
     std::vector<NldmRequest> arcs;

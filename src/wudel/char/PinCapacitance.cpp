@@ -135,6 +135,8 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
                 {"LEAKAGE", leak}};
     job.points = static_cast<int>(job.pointMeasures.size());
     job.timeoutSeconds = 900;
+    // A few seconds each: beside the NLDM decks (char) they only fill the slots those leave free.
+    job.filler = true;
     decks.push_back(std::move(job));
   }
   return decks;

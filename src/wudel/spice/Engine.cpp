@@ -66,14 +66,19 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     writeFileAtomic(dir + "/deck.sp", text);
     {
       std::unique_lock<std::mutex> lock(slotMutex_);
-      slotFreed_.wait(lock, [&] { return freeSlots_ > 0; });
+      if (job.filler) {
+        slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && pendingOthers_ == 0 && !fillersHeld_; });
+      } else {
+        slotFreed_.wait(lock, [&] { return freeSlots_ > 0; });
+      }
       --freeSlots_;
     }
+    if (!job.filler) markStarted();
     struct Slot {
       Engine& e;
       ~Slot() {
         { std::lock_guard<std::mutex> lock(e.slotMutex_); ++e.freeSlots_; }
-        e.slotFreed_.notify_one();
+        e.slotFreed_.notify_all();
       }
     } slot{*this};
     po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
@@ -134,6 +139,41 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   return points;
 }
 
+void Engine::holdFillers() {
+  std::lock_guard<std::mutex> lock(slotMutex_);
+  fillersHeld_ = true;
+}
+
+namespace {
+// Set by runAll's worker around each job that is not a filler: the job marks it once it holds a
+// slot (or was served from the cache), which takes it off the pending count.
+thread_local bool* tOtherStarted = nullptr;
+}  // namespace
+
+void Engine::markStarted() {
+  if (!tOtherStarted || *tOtherStarted) return;
+  *tOtherStarted = true;
+  othersStarted(1);
+}
+
+void Engine::othersStarted(long n) {
+  {
+    std::lock_guard<std::mutex> lock(slotMutex_);
+    pendingOthers_ -= n;
+    if (pendingOthers_ > 0) return;
+    pendingOthers_ = 0;
+  }
+  slotFreed_.notify_all();
+}
+
+void Engine::releaseFillers() {
+  {
+    std::lock_guard<std::mutex> lock(slotMutex_);
+    fillersHeld_ = false;
+  }
+  slotFreed_.notify_all();
+}
+
 DeckResult Engine::run(const DeckJob& job) {
   DeckResult result;
   std::string text0 = expand(job, 0);
@@ -143,6 +183,7 @@ DeckResult Engine::run(const DeckJob& job) {
     result.points = std::move(*hit);
     result.fromCache = true;
     ++stats_.cacheHits;
+    if (!job.filler) markStarted();
   } else {
     int attempts = std::min<int>(job.maxAttempts, static_cast<int>(retryLadder().size()));
     for (int a = 0; a < attempts; ++a) {
@@ -170,9 +211,35 @@ DeckResult Engine::run(const DeckJob& job) {
 
 std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const std::string& progressLabel) {
   std::vector<DeckResult> out(jobs.size());
+  long others = 0;
+  for (auto& j : jobs) others += j.filler ? 0 : 1;
+  if (others > 0) {
+    std::lock_guard<std::mutex> lock(slotMutex_);
+    pendingOthers_ += others;
+    fillersHeld_ = false;
+  }
+  // Every job of the batch leaves the pending count once: when it takes its slot, or at the end
+  // (cancelled, an error) when it never did.
+  std::atomic<long> started{0};
+  struct NeverStarted {
+    Engine& e;
+    long others;
+    std::atomic<long>& started;
+    ~NeverStarted() { e.othersStarted(others - started); }
+  } neverStarted{*this, others, started};
   {
     Progress progress(progressLabel, jobs.size());
     parallelFor(jobs.size(), workers_, [&](size_t i) {
+      bool mark = false;
+      struct Mark {
+        bool& mark;
+        std::atomic<long>& started;
+        Mark(bool& m, std::atomic<long>& s, bool other) : mark(m), started(s) { tOtherStarted = other ? &mark : nullptr; }
+        ~Mark() {
+          tOtherStarted = nullptr;
+          if (mark) ++started;
+        }
+      } guard(mark, started, !jobs[i].filler);
       if (ngspiceCancelled()) return;
       out[i] = run(jobs[i]);
       bool flagged = false;
@@ -180,6 +247,8 @@ std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const s
       progress.step(flagged);
     });
   }
+  // A batch served from the cache never took a slot: held fillers must not wait for it.
+  releaseFillers();
   if (ngspiceCancelled()) throw Error("interrupted; finished decks are kept in the cache");
   return out;
 }

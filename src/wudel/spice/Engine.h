@@ -27,6 +27,9 @@ struct DeckJob {
   std::vector<std::vector<std::string>> pointMeasures = {};
   double timeoutSeconds = 900;
   int maxAttempts = 3;                   // rungs of retryLadder() to climb
+  // A short deck that takes an ngspice slot only when no other deck waits for one: run beside a
+  // phase of long decks, it fills the gaps their tail leaves instead of delaying their start.
+  bool filler = false;
 };
 
 struct DeckResult {
@@ -60,6 +63,13 @@ public:
   std::string expand(const DeckJob& job, int attempt) const;
   std::string cacheKey(const std::string& deckText) const;
 
+  // Fillers wait until a deck that is not one has taken a slot: called before a phase of long
+  // decks is handed to the pool beside fillers, so that the long decks start first.
+  // Held fillers are let go when a runAll with other decks begins (its unstarted decks then hold
+  // them), at the end of any runAll, or here.
+  void holdFillers();
+  void releaseFillers();
+
   const EngineStats& stats() const { return stats_; }
   int workers() const { return workers_; }
   const ResultCache& cache() const { return cache_; }
@@ -81,6 +91,10 @@ private:
   std::mutex slotMutex_;
   std::condition_variable slotFreed_;
   int freeSlots_;
+  long pendingOthers_ = 0;  // decks of runAll batches, not fillers, that have not started yet
+  bool fillersHeld_ = false;
+  void othersStarted(long n);
+  void markStarted();
 };
 
 }  // namespace wudel
