@@ -146,6 +146,9 @@ templates/arc_block.inc per arc sets the other inputs' PWL sources to their sens
 that arc's stop time, then runs its slew × load loop (bench job: 12 NLDM decks became 5, tables.csv
 bit-identical). Independent phases (the floor search beside the fo4 decks, pin capacitance and leakage
 beside the NLDM decks) run at once on the engine's shared ngspice slots, at most `--jobs` processes.
+NLDM decks start longest first (arcs × grid points); the few-second pin-cap decks are *fillers*
+(DeckJob::filler): they take a slot only once every NLDM deck in flight has one, so they fill the tail
+instead of delaying the long decks' start.
 
 ngspice runs with Debian's jemalloc preloaded (`LD_PRELOAD`, where libjemalloc2 is installed): about half
 of the model library's load is glibc malloc/free (perf), and with jemalloc the same load took 4.8 s CPU
