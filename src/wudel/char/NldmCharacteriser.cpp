@@ -22,10 +22,8 @@ std::string siList(const std::vector<double>& v, double scale) {
   return s;
 }
 
-std::string label(const NldmRequest& r) {
-  return r.arc.cell + " " + r.corner.name() + " " + r.arc.relatedPin + "->" + r.arc.pin +
-         (r.arc.when.empty() ? "" : " when " + r.arc.when);
-}
+// "A->Y when !B": one arc of a deck's label.
+std::string arcLabel(const Arc& a) { return a.relatedPin + "->" + a.pin + (a.when.empty() ? "" : " when " + a.when); }
 
 // Power tables named by the output edge each window holds.
 std::string powerName(const std::string& delayTable) { return delayTable == "cell_rise" ? "rise_power" : "fall_power"; }
@@ -141,13 +139,12 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
   std::vector<DeckJob> decks;
   for (auto& key : order) {
     std::vector<NldmRequest> arcs;
-    std::string l;
+    std::string l = "nldm " + requests[groups[key].front()].arc.cell + " " + requests[groups[key].front()].corner.name();
     for (size_t i : groups[key]) {
       arcs.push_back(requests[i]);
-      l += " " + requests[i].arc.relatedPin + "->" + requests[i].arc.pin +
-           (requests[i].arc.when.empty() ? "" : " when " + requests[i].arc.when);
+      l += " " + arcLabel(requests[i].arc);
     }
-    decks.push_back(nldmDeck(kit, netlist, h, arcs, "nldm " + arcs.front().arc.cell + " " + arcs.front().corner.name() + l));
+    decks.push_back(nldmDeck(kit, netlist, h, arcs, l));
   }
   auto deckResults = engine.runAll(decks, progressLabel + " NLDM decks");
   // Each request's slice of its deck: its grid points, then its stop time.

@@ -22,18 +22,18 @@ struct NldmRequest {
   std::vector<double> slews, loads;
 };
 
-// One arc_nldm.sp deck per cell, output, corner and grid, holding an arc_block.inc per arc: each
-// block first searches its stop time at the slowest point (stop_time_search.inc), then measures all
-// grid points and both output edges in that window. One model load per cell and corner (at 4.8 s
-// CPU a load, a deck per arc spent as long loading as measuring on 7 x 7 grids). Decks of all
-// requests run on the engine's pool together.
-// Points whose output had not settled at the stop time are flagged, never given a value.
 // The deck of `arcs` (same cell, output, corner and grid; points arc by arc, each arc's grid points
 // then its stop time "tstop"). With halfWindowS the search is left out and no "tstop" point made.
 DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
                  const std::vector<NldmRequest>& arcs, const std::string& label,
                  std::optional<double> halfWindowS = std::nullopt);
 
+// One arc_nldm.sp deck per cell, output, corner and grid, holding an arc_block.inc per arc: each
+// block first searches its stop time at the slowest point (stop_time_search.inc), then measures all
+// grid points and both output edges in that window. One model load per cell and corner (at 4.8 s
+// CPU a load, a deck per arc spent as long loading as measuring on 7 x 7 grids). Decks of all
+// requests run on the engine's pool together, longest first.
+// Points whose output had not settled at the stop time are flagged, never given a value.
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel);

@@ -27,8 +27,9 @@ struct DeckJob {
   std::vector<std::vector<std::string>> pointMeasures = {};
   double timeoutSeconds = 900;
   int maxAttempts = 3;                   // rungs of retryLadder() to climb
-  // A short deck that takes an ngspice slot only when no other deck waits for one: run beside a
-  // phase of long decks, it fills the gaps their tail leaves instead of delaying their start.
+  // A short deck that takes an ngspice slot only once every other deck of the runAll batches in
+  // flight has started: run beside a phase of long decks, it fills the gaps their tail leaves
+  // instead of delaying their start.
   bool filler = false;
 };
 
@@ -63,10 +64,10 @@ public:
   std::string expand(const DeckJob& job, int attempt) const;
   std::string cacheKey(const std::string& deckText) const;
 
-  // Fillers wait until a deck that is not one has taken a slot: called before a phase of long
-  // decks is handed to the pool beside fillers, so that the long decks start first.
+  // Called before a batch of long decks is handed to the pool from another thread than its
+  // fillers, so that fillers arriving first do not take the slots before that batch is counted.
   // Held fillers are let go when a runAll with other decks begins (its unstarted decks then hold
-  // them), at the end of any runAll, or here.
+  // them), at the end of any runAll, or by releaseFillers.
   void holdFillers();
   void releaseFillers();
 
