@@ -5,6 +5,9 @@
 * point the related input rises at td, is held for a half window, falls, and is held for another
 * half window. Ramps are full-swing times: Liberty slew x derate / (upper - lower threshold).
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
+* After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
+* leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
+* method): they set cl to their own load first, and the leakage points' abstol comes last.
 * Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = arc base + slew index * (number of loads) + load index:

@@ -9,6 +9,8 @@
 #include "wudel/char/ArcCircuit.h"
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/PinCapacitance.h"
+#include "wudel/util/Error.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/char/StopTime.h"
@@ -290,4 +292,55 @@ TEST(Nldm, ArcsSharingOneDeckMeasureAsTheyDoAlone) {
   // The arcs differ (the input nearest the output is the fastest), so a mixed-up slice would show.
   EXPECT_NE(*shared[0].tables.at("cell_fall").values[0][0].value, *shared[2].tables.at("cell_fall").values[0][0].value);
   EXPECT_EQ(r.engine.stats().ngspiceCalls, 4);
+}
+
+TEST(Nldm, PinCapAndLeakageAtTheEndOfTheNldmDeckMatchTheirOwnDeck) {
+  // nand3_2's statics after its three arcs (one model load) against pin_cap.sp with the leakage
+  // points: same circuit once the block has set the load, so the same charges and currents, and
+  // the arcs' tables unchanged by the block after them.
+  Rig r("hostedstatics");
+  auto arcs = cellArcs(r.netlist.cell("sky130_fd_sc_hd__nand3_2")).arcs;
+  Corner c{"tt", 25, 0.4};
+  std::vector<NldmRequest> req;
+  for (auto& a : arcs) req.push_back({a, c, {2.0, 8.0}, {0.002, 0.03}});
+  PinCapJob job{"sky130_fd_sc_hd__nand3_2", c, sideInputsFromArcs(arcs), PinCapSetup{2.0, 0.0005}};
+  std::vector<CellStatics> hosted;
+  auto withStatics = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "hosted", {job}, &hosted);
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 1);
+  auto own = measurePinCapAndLeakage(r.engine, r.kit, r.netlist, r.header, {job});
+  auto plain = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "plain");
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 3);
+  ASSERT_EQ(hosted.size(), 1u);
+  ASSERT_EQ(hosted[0].caps.size(), 3u);
+  for (size_t i = 0; i < 3; ++i) {
+    auto& a = hosted[0].caps[i];
+    auto& b = own[0].caps[i];
+    ASSERT_TRUE(a.rise && a.fall && b.rise && b.fall) << a.flag << b.flag;
+    EXPECT_NEAR(*a.rise, *b.rise, 1e-6 * *b.rise) << a.pin;
+    EXPECT_NEAR(*a.fall, *b.fall, 1e-6 * *b.fall) << a.pin;
+  }
+  ASSERT_EQ(hosted[0].leakage.states.size(), 8u);
+  ASSERT_TRUE(hosted[0].leakage.cellLeakage && own[0].leakage.cellLeakage);
+  for (size_t k = 0; k < 8; ++k) {
+    auto& a = hosted[0].leakage.states[k];
+    auto& b = own[0].leakage.states[k];
+    ASSERT_TRUE(a.value && b.value) << a.when << ": " << a.flag << b.flag;
+    EXPECT_NEAR(*a.value / *b.value, 1.0, 1e-6) << a.when;
+  }
+  // The states differ (all low: 34.0 pW, all high 27.3 pW measured), so a shifted slice would show.
+  EXPECT_GT(std::fabs(*hosted[0].leakage.states[7].value / *hosted[0].leakage.states[0].value - 1), 0.05);
+  for (size_t i = 0; i < arcs.size(); ++i)
+    for (auto& [name, t] : withStatics[i].tables)
+      for (size_t a = 0; a < 2; ++a)
+        for (size_t b = 0; b < 2; ++b) {
+          ASSERT_TRUE(t.values[a][b].value) << name << " " << t.values[a][b].flag;
+          EXPECT_EQ(*t.values[a][b].value, *plain[i].tables.at(name).values[a][b].value) << name;
+        }
+}
+
+TEST(Nldm, PinCapacitanceInTheNldmDeckRefusesACellWithTwoOutputs) {
+  // fa_1's NLDM deck loads one output; pin_cap.sp loads both, so its statics keep their own deck.
+  Rig r("twooutputs");
+  PinCapJob job{"sky130_fd_sc_hd__fa_1", Corner{"tt", 25, 1.8}, {}, PinCapSetup{}};
+  EXPECT_THROW(staticsBlock(r.netlist, r.header, job, 0, true, arcInputSource, "cl"), Error);
 }

@@ -18,6 +18,8 @@ std::string node(const std::string& pin) {
 }
 }  // namespace
 
+std::string arcInputSource(const std::string& pin) { return "v" + node(pin); }
+
 std::string deckNumber(double v) {
   char buf[40];
   std::snprintf(buf, sizeof buf, "%.9g", v);
@@ -47,7 +49,7 @@ DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, cons
     nets[pin] = node(pin);
     std::string v = level ? deckNumber(corner.vdd) : "0";
     sides += "V" + node(pin) + " " + node(pin) + " 0 " + v + "\n";
-    levels += "alter @v" + node(pin) + "[pwl] = [ 0 " + v + " 1 " + v + " ]\n";
+    levels += "alter @" + arcInputSource(pin) + "[pwl] = [ 0 " + v + " 1 " + v + " ]\n";
     inputPins.insert(pin);
   }
   for (auto& pin : inputPins) inputs += "V" + node(pin) + " " + node(pin) + " 0 PWL(0 0 1 0)\n";
@@ -70,7 +72,7 @@ DeckVars arcCircuitVars(const Kit& kit, const Subckt& cell, const Arc& arc, cons
                 {"TEMP", deckNumber(corner.tempC)},
                 {"VDD", deckNumber(v)},
                 {"IN_NODE", node(arc.relatedPin)},
-                {"IN_SOURCE", "v" + node(arc.relatedPin)},
+                {"IN_SOURCE", arcInputSource(arc.relatedPin)},
                 {"INPUT_SOURCES", inputs.substr(0, inputs.size() - 1)},
                 {"SIDE_LEVELS", levels.empty() ? "* no side inputs" : levels.substr(0, levels.size() - 1)},
                 {"OUT_NODE", node(arc.pin)},

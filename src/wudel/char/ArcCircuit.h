@@ -21,6 +21,9 @@ struct ArcEdges {
 
 ArcEdges arcEdges(const Arc& arc);
 
+// The source arc_nldm.sp drives input `pin` with: vn_<pin> on node n_<pin>.
+std::string arcInputSource(const std::string& pin);
+
 // A value in SI units as a deck reads it ("%.9g").
 std::string deckNumber(double v);
 

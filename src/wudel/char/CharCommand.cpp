@@ -167,28 +167,32 @@ int runChar(RunContext& ctx) {
   }
   // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
   // ramp), and leakage per input state, for every cell above its floor.
-  std::vector<PinCapJob> capJobs;
-  std::vector<size_t> measured;
+  // A one-output cell's are measured at the end of its NLDM deck at that corner (one model load
+  // less); a cell with more outputs keeps pin_cap.sp, which loads every output.
+  std::vector<PinCapJob> hostedJobs, ownJobs;
+  std::vector<size_t> hosted, own;
   for (size_t i = 0; i < cells.size(); ++i) {
     auto& d = cells[i];
     if (!d.belowFloor.empty()) continue;
     const CornerGrid& g = grids.at(d.corner.name());
-    capJobs.push_back({d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}});
-    measured.push_back(i);
+    PinCapJob job{d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}};
+    bool oneOutput = cellPins(netlist.cell(d.cell)).outputs.size() == 1;
+    (oneOutput ? hostedJobs : ownJobs).push_back(job);
+    (oneOutput ? hosted : own).push_back(i);
   }
-  // Independent of the NLDM decks: run beside them on the same slots, as fillers (Engine.h) that
-  // start after the first NLDM deck and never while an NLDM deck waits.
-  ctx.engine->holdFillers();
+  // The others are independent of the NLDM decks: they run beside them on the same slots, as
+  // fillers (Engine.h) that start after the first NLDM deck and never while an NLDM deck waits.
+  std::vector<CellStatics> hostedStatics, ownStatics;
+  if (!ownJobs.empty()) ctx.engine->holdFillers();
   auto tablesLater = std::async(std::launch::async, [&] {
     struct Release {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
-    return characteriseNldm(*ctx.engine, kit, netlist, h, req, "char");
+    return characteriseNldm(*ctx.engine, kit, netlist, h, req, "char", hostedJobs, &hostedStatics);
   });
-  std::vector<CellStatics> statics;
   try {
-    statics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, capJobs);
+    if (!ownJobs.empty()) ownStatics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, ownJobs);
   } catch (...) {
     tablesLater.wait();
     throw;
@@ -202,12 +206,17 @@ int runChar(RunContext& ctx) {
     if (d.belowFloor.empty())
       for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
 
-  for (size_t n = 0; n < measured.size(); ++n) {
-    auto& d = cells[measured[n]];
-    d.pinCaps = statics.at(n).caps;
-    d.leakage = statics.at(n).leakage.states;
-    d.cellLeakage = statics.at(n).leakage.cellLeakage;
-  }
+  auto keep = [&](const std::vector<size_t>& which, const std::vector<CellStatics>& statics) {
+    for (size_t n = 0; n < which.size(); ++n) {
+      auto& d = cells[which[n]];
+      d.pinCaps = statics.at(n).caps;
+      d.leakage = statics.at(n).leakage.states;
+      d.cellLeakage = statics.at(n).leakage.cellLeakage;
+    }
+  };
+  keep(hosted, hostedStatics);
+  keep(own, ownStatics);
+
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 
   // Delays and transitions are counted apart, and transitions that fall with load where the input

@@ -22,6 +22,8 @@ std::string whenString(const CellPins& pins, int vector);
 std::string inputNode(const std::string& port);
 std::string outputNode(const std::string& port);
 std::string inputSource(const std::string& port);
+// How a deck names the source of an input: inputSource here, arcInputSource in arc_nldm.sp.
+using SourceName = std::string (*)(const std::string& port);
 std::string cellInstance(const Subckt& cell, const CellPins& pins);
 // One DC source per input ("vin_a in_a 0 0"); a constant PWL when `pwl` so that a transient can
 // alter it per point.

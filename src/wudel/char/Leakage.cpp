@@ -10,7 +10,9 @@
 
 namespace wudel {
 
-std::string leakageVectorBits(const CellPins& pins, std::string* apply, const std::string& indent) {
+namespace {
+// The bit vectors of every input and, in *apply, the lines that set the inputs to vector k.
+std::string leakageVectorBits(const CellPins& pins, std::string* apply, const std::string& indent, SourceName source) {
   int nvec = vectorCount(pins);
   std::string bits;
   for (size_t j = 0; j < pins.inputs.size(); ++j) {
@@ -18,14 +20,15 @@ std::string leakageVectorBits(const CellPins& pins, std::string* apply, const st
     bits += "compose " + name + " values";
     for (int k = 0; k < nvec; ++k) bits += inputBit(k, j, pins.inputs.size()) ? " 1" : " 0";
     bits += "\n";
-    *apply += indent + "alter " + inputSource(pins.inputs[j]) + " dc = vsup*" + name + "[k]\n";
+    *apply += indent + "alter " + source(pins.inputs[j]) + " dc = vsup*" + name + "[k]\n";
   }
   return bits;
 }
+}  // namespace
 
-std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint) {
+std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint, SourceName source) {
   std::string apply;
-  std::string bits = leakageVectorBits(pins, &apply, "  ");
+  std::string bits = leakageVectorBits(pins, &apply, "  ", source);
   return "* Leakage per input state (points " + std::to_string(firstPoint) + " on, vector k = point - " +
          std::to_string(firstPoint) + ", first input = most significant bit): DC operating point,\n"
          "* power = VDD * (-i(VDD)). Leakage is picoamperes: abstol 1e-15 A as in leakage.sp.\n"
@@ -78,7 +81,7 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
     pinsOf.push_back(pins);
     int nvec = vectorCount(pins);
     std::string apply;
-    std::string bits = leakageVectorBits(pins, &apply, "  ");
+    std::string bits = leakageVectorBits(pins, &apply, "  ", inputSource);
     std::ostringstream temp;
     temp << corner.tempC;
     DeckJob job;

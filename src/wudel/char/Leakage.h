@@ -30,10 +30,11 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
                                         const LibertyHeader& header,
                                         const std::vector<std::pair<std::string, Corner>>& jobs);
 
-// The leakage operating points as a .control block for another deck of the same cell (pin_cap.sp):
-// points firstPoint .. firstPoint + 2^inputs - 1 each report `power`. Same method and abstol as
-// leakage.sp, so that one model load serves pin capacitance and leakage.
-std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint);
+// The leakage operating points as a .control block for another deck of the same cell (pin_cap.sp,
+// arc_nldm.sp), whose input sources `source` names: points firstPoint .. firstPoint + 2^inputs - 1
+// each report `power`. Same method and abstol as leakage.sp, so that one model load serves both.
+// Its abstol stays set for the rest of the deck: the block goes last.
+std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint, SourceName source = inputSource);
 CellLeakage parseLeakage(const std::string& cell, const Corner& corner, const CellPins& pins,
                          const std::vector<PointResult>& points, size_t firstPoint, const LibertyHeader& header);
 

@@ -67,7 +67,8 @@ std::string deckGroup(const NldmRequest& r) {
 }  // namespace
 
 DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
-                 const std::vector<NldmRequest>& arcs, const std::string& label, std::optional<double> halfWindowS) {
+                 const std::vector<NldmRequest>& arcs, const std::string& label, std::optional<double> halfWindowS,
+                 const StaticsBlock* statics) {
   if (arcs.empty()) throw Error("nldm: a deck needs at least one arc");
   const std::string block =
       splice(DeckTemplate::load("arc_block.inc").text(), "{{STOP_TIME_SEARCH}}",
@@ -105,6 +106,14 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
       ++j.points;
     }
   }
+  if (statics) {
+    if (statics->firstPoint != j.points) throw Error("nldm: the statics block must number its points on from the arcs'");
+    if (statics->pins.outputs.size() != 1 || statics->pins.inputs.size() != first.arc.sideInputs.size() + 1)
+      throw Error("nldm: pin capacitance in the NLDM deck needs a one-output cell with a source on every input");
+    blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n" + statics->text;
+    j.pointMeasures.insert(j.pointMeasures.end(), statics->measures.begin(), statics->measures.end());
+    j.points += static_cast<int>(statics->measures.size());
+  }
   j.deck = DeckTemplate::fromText(splice(j.deck.text(), "{{ARC_BLOCKS}}", blocks, "arc_nldm.sp"),
                                   "arc_nldm.sp + arc_block.inc x " + std::to_string(arcs.size()));
   j.vars["LOADS"] = siList(first.loads, h.capScale);
@@ -117,7 +126,8 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
 
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
-                                        const std::string& progressLabel) {
+                                        const std::string& progressLabel, const std::vector<PinCapJob>& statics,
+                                        std::vector<CellStatics>* staticsOut) {
   // The power tables are in capacitive load unit x voltage unit^2; only 1V keeps that capScale.
   if (h.voltageUnit != "1V") throw Error("nldm: voltage_unit " + h.voltageUnit + " is not 1V: energy unit unknown");
   std::vector<ArcTables> out(requests.size());
@@ -136,17 +146,45 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     };
     return weight(a) > weight(b);
   });
+  // Each statics job goes to the first deck, in request order, of its cell and corner.
+  std::map<std::string, size_t> host;  // group key -> statics job
+  for (size_t n = 0; n < statics.size(); ++n) {
+    auto at = std::find_if(requests.begin(), requests.end(), [&](const NldmRequest& r) {
+      return r.arc.cell == statics[n].cell && r.corner.name() == statics[n].corner.name();
+    });
+    if (at == requests.end())
+      throw Error("nldm: no deck of " + statics[n].cell + " at " + statics[n].corner.name() + " for its pin capacitance");
+    if (!host.emplace(deckGroup(*at), n).second)
+      throw Error("nldm: pin capacitance of " + statics[n].cell + " at " + statics[n].corner.name() + " asked twice");
+  }
   std::vector<DeckJob> decks;
-  for (auto& key : order) {
+  std::vector<std::optional<StaticsBlock>> blocks(order.size());
+  for (size_t d = 0; d < order.size(); ++d) {
+    const std::string& key = order[d];
     std::vector<NldmRequest> arcs;
-    std::string l = "nldm " + requests[groups[key].front()].arc.cell + " " + requests[groups[key].front()].corner.name();
+    const NldmRequest& first = requests[groups[key].front()];
+    std::string l = "nldm " + first.arc.cell + " " + first.corner.name();
     for (size_t i : groups[key]) {
       arcs.push_back(requests[i]);
       l += " " + arcLabel(requests[i].arc);
     }
-    decks.push_back(nldmDeck(kit, netlist, h, arcs, l));
+    auto hs = host.find(key);
+    if (hs != host.end()) {
+      int arcPoints = static_cast<int>(arcs.size() * (first.slews.size() * first.loads.size() + 1));
+      blocks[d] = staticsBlock(netlist, h, statics[hs->second], arcPoints, true, arcInputSource, "cl");
+      l += " + pin-cap+leakage";
+    }
+    decks.push_back(nldmDeck(kit, netlist, h, arcs, l, std::nullopt, blocks[d] ? &*blocks[d] : nullptr));
   }
   auto deckResults = engine.runAll(decks, progressLabel + " NLDM decks");
+  if (staticsOut) staticsOut->assign(statics.size(), {});
+  for (size_t d = 0; d < order.size(); ++d) {
+    auto hs = host.find(order[d]);
+    if (hs == host.end()) continue;
+    CellStatics cs = parseStatics(statics[hs->second], *blocks[d], deckResults[d].points,
+                                  static_cast<size_t>(blocks[d]->firstPoint), h);
+    if (staticsOut) (*staticsOut)[hs->second] = std::move(cs);
+  }
   // Each request's slice of its deck: its grid points, then its stop time.
   std::vector<DeckResult> results(requests.size());
   for (size_t d = 0; d < order.size(); ++d) {

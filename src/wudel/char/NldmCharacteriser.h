@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/char/PinCapacitance.h"
 #include "wudel/config/Corner.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -24,9 +25,10 @@ struct NldmRequest {
 
 // The deck of `arcs` (same cell, output, corner and grid; points arc by arc, each arc's grid points
 // then its stop time "tstop"). With halfWindowS the search is left out and no "tstop" point made.
+// `statics` (PinCapacitance.h, numbered on from the arcs' points) goes after the last arc.
 DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
                  const std::vector<NldmRequest>& arcs, const std::string& label,
-                 std::optional<double> halfWindowS = std::nullopt);
+                 std::optional<double> halfWindowS = std::nullopt, const StaticsBlock* statics = nullptr);
 
 // One arc_nldm.sp deck per cell, output, corner and grid, holding an arc_block.inc per arc: each
 // block first searches its stop time at the slowest point (stop_time_search.inc), then measures all
@@ -34,8 +36,12 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
 // CPU a load, a deck per arc spent as long loading as measuring on 7 x 7 grids). Decks of all
 // requests run on the engine's pool together, longest first.
 // Points whose output had not settled at the stop time are flagged, never given a value.
+// Each of `statics` (pin capacitance and leakage of a one-output cell at a corner some request is
+// at) runs at the end of the first deck of its cell and corner, a model load less than pin_cap.sp;
+// its results go to *staticsOut in the same order.
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
-                                        const std::string& progressLabel);
+                                        const std::string& progressLabel, const std::vector<PinCapJob>& statics = {},
+                                        std::vector<CellStatics>* staticsOut = nullptr);
 
 }  // namespace wudel

@@ -10,6 +10,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
 
 namespace wudel {
 
@@ -47,7 +48,7 @@ struct Edge {
 
 // One edge of one input: side inputs as constant PWLs, the ramp, the charge over the window.
 Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<std::string, bool>& side,
-               double vdd, double slewS, const LibertyHeader& h, int point) {
+               double vdd, double slewS, const LibertyHeader& h, int point, SourceName source) {
   double lo = (rising ? h.slewLowerPctRise : h.slewLowerPctFall) / 100.0;
   double hi = (rising ? h.slewUpperPctRise : h.slewUpperPctFall) / 100.0;
   double ramp = slewS / h.slewDerate / (hi - lo);
@@ -67,14 +68,14 @@ Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<s
     if (j == input) continue;
     auto it = side.find(pins.inputs[j]);
     std::string v = spiceNumber(it != side.end() && it->second ? vdd : 0.0);
-    o << "alter @" << inputSource(pins.inputs[j]) << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
+    o << "alter @" << source(pins.inputs[j]) << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
   }
   std::string v0 = spiceNumber(rising ? 0.0 : vdd), v1 = spiceNumber(rising ? vdd : 0.0);
-  o << "alter @" << inputSource(pin) << "[pwl] = [ 0 " << v0 << " " << spiceNumber(t0) << " " << v0 << " "
+  o << "alter @" << source(pin) << "[pwl] = [ 0 " << v0 << " " << spiceNumber(t0) << " " << v0 << " "
     << spiceNumber(t1) << " " << v1 << " ]\n";
   o << "let maxstep = " << spiceNumber(ramp / 50) << "/div\n";
   o << "tran $&maxstep " << spiceNumber(tstop) << " 0 $&maxstep\n";
-  o << "meas tran q integ i(" << inputSource(pin) << ") from=" << spiceNumber(ta) << " to=" << spiceNumber(tb) << "\n";
+  o << "meas tran q integ i(" << source(pin) << ") from=" << spiceNumber(ta) << " to=" << spiceNumber(tb) << "\n";
   o << "echo \"@@ " << point << " charge $&q\"\n";
   o << "destroy all\n";
   return {o.str(), (hi - lo) * vdd};
@@ -82,56 +83,94 @@ Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<s
 
 }  // namespace
 
+StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& header, const PinCapJob& job,
+                          int firstPoint, bool leakage, SourceName source, const std::string& load) {
+  StaticsBlock b;
+  b.firstPoint = firstPoint;
+  b.pins = cellPins(netlist.cell(job.cell));
+  double slewS = job.setup.slewNs * header.timeScale;
+  if (!load.empty()) {
+    if (b.pins.outputs.size() != 1)
+      throw Error("pin capacitance of " + job.cell + ": a deck with one load capacitor serves one-output cells only");
+    b.text += "* Pin capacitance: the output loaded with " + spiceNumber(job.setup.loadPf * header.capScale) +
+              " F, as pin_cap.sp loads it.\nalter " + load + " " + spiceNumber(job.setup.loadPf * header.capScale) +
+              "\nlet div = {{MAXSTEP_DIVISOR}}\n";
+  }
+  int point = firstPoint;
+  for (size_t i = 0; i < b.pins.inputs.size(); ++i) {
+    auto it = job.sides.find(b.pins.inputs[i]);
+    std::map<std::string, bool> side = it == job.sides.end() ? std::map<std::string, bool>{} : it->second;
+    for (bool rising : {true, false}) {
+      Edge e = edgeBlock(b.pins, i, rising, side, job.corner.vdd, slewS, header, point++, source);
+      b.text += e.text;
+      b.swings.push_back(e.swing);
+    }
+  }
+  b.measures.assign(static_cast<size_t>(point - firstPoint), {"charge"});
+  if (leakage) {
+    b.text += leakageBlock(b.pins, job.corner.vdd, point, source);
+    b.measures.resize(b.measures.size() + static_cast<size_t>(vectorCount(b.pins)), {"power"});
+  }
+  return b;
+}
+
 namespace {
+
+std::vector<PinCapacitance> parsePinCaps(const StaticsBlock& b, const std::vector<PointResult>& points,
+                                         size_t firstPoint, const LibertyHeader& header) {
+  std::vector<PinCapacitance> out;
+  for (size_t i = 0; i < b.pins.inputs.size(); ++i) {
+    PinCapacitance c;
+    c.pin = b.pins.inputs[i];
+    for (size_t e = 0; e < 2; ++e) {
+      auto& p = points.at(firstPoint + 2 * i + e);
+      if (!p.ok) {
+        c.flag += std::string(c.flag.empty() ? "" : "; ") + (e == 0 ? "rise: " : "fall: ") + p.reason;
+        continue;
+      }
+      double cap = std::fabs(p.values.at("charge")) / b.swings[2 * i + e] / header.capScale;
+      (e == 0 ? c.rise : c.fall) = cap;
+    }
+    out.push_back(c);
+  }
+  return out;
+}
 
 // One pin_cap.sp deck per job; with `leakage`, the leakage operating points follow the edges.
 std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& header,
-                                 const std::vector<PinCapJob>& jobs, bool leakage,
-                                 std::vector<std::vector<double>>& swings, std::vector<CellPins>& pinsOf) {
+                                 const std::vector<PinCapJob>& jobs, bool leakage, std::vector<StaticsBlock>& blocks) {
   std::vector<DeckJob> decks;
-  swings.assign(jobs.size(), {});
-  for (size_t n = 0; n < jobs.size(); ++n) {
-    auto& j = jobs[n];
+  for (auto& j : jobs) {
     const Subckt& sc = netlist.cell(j.cell);
-    CellPins pins = cellPins(sc);
-    pinsOf.push_back(pins);
-    double slewS = j.setup.slewNs * header.timeScale;
+    blocks.push_back(staticsBlock(netlist, header, j, 0, leakage, inputSource, ""));
+    const StaticsBlock& b = blocks.back();
     double loadF = j.setup.loadPf * header.capScale;
     DeckJob job;
     job.label = (leakage ? "pin-cap+leakage " : "pin-cap ") + j.cell + " " + j.corner.name();
     job.deck = DeckTemplate::load("pin_cap.sp");
     std::ostringstream temp;
     temp << j.corner.tempC;
-    std::string loads, edges;
-    for (auto& out : pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + spiceNumber(loadF) + "\n";
-    int point = 0;
-    for (size_t i = 0; i < pins.inputs.size(); ++i) {
-      auto it = j.sides.find(pins.inputs[i]);
-      std::map<std::string, bool> side = it == j.sides.end() ? std::map<std::string, bool>{} : it->second;
-      for (bool rising : {true, false}) {
-        Edge e = edgeBlock(pins, i, rising, side, j.corner.vdd, slewS, header, point++);
-        edges += e.text;
-        swings[n].push_back(e.swing);
-      }
-    }
-    job.pointMeasures.assign(static_cast<size_t>(point), {"charge"});
-    std::string leak = "* (leakage in leakage.sp)";
+    std::string loads;
+    for (auto& out : b.pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + spiceNumber(loadF) + "\n";
+    std::string edgeText = b.text, leak = "* (leakage in leakage.sp)";
     if (leakage) {
-      leak = leakageBlock(pins, j.corner.vdd, point);
-      job.pointMeasures.resize(static_cast<size_t>(point + vectorCount(pins)), {"power"});
+      size_t at = edgeText.find("* Leakage per input state");
+      leak = edgeText.substr(at);
+      edgeText = edgeText.substr(0, at);
     }
+    job.pointMeasures = b.measures;
     job.vars = {{"CELL", j.cell},
                 {"COMBINED_LIB", kit.combinedLib()},
                 {"PROCESS", j.corner.process},
                 {"CELL_NETLIST", kit.cellNetlist()},
                 {"TEMP", temp.str()},
                 {"VDD", spiceNumber(j.corner.vdd)},
-                {"SLEW", spiceNumber(slewS)},
+                {"SLEW", spiceNumber(j.setup.slewNs * header.timeScale)},
                 {"LOAD", spiceNumber(loadF)},
-                {"SOURCES", inputSources(pins, true)},
-                {"INSTANCE", cellInstance(sc, pins)},
+                {"SOURCES", inputSources(b.pins, true)},
+                {"INSTANCE", cellInstance(sc, b.pins)},
                 {"LOADS", loads},
-                {"EDGES", edges},
+                {"EDGES", edgeText},
                 {"LEAKAGE", leak}};
     job.points = static_cast<int>(job.pointMeasures.size());
     job.timeoutSeconds = 900;
@@ -142,52 +181,33 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
   return decks;
 }
 
-std::vector<PinCapacitance> parsePinCaps(const CellPins& pins, const DeckResult& r, const std::vector<double>& swings,
-                                         const LibertyHeader& header) {
-  std::vector<PinCapacitance> out;
-  for (size_t i = 0; i < pins.inputs.size(); ++i) {
-    PinCapacitance c;
-    c.pin = pins.inputs[i];
-    for (int e = 0; e < 2; ++e) {
-      auto& p = r.points[2 * i + static_cast<size_t>(e)];
-      if (!p.ok) {
-        c.flag += std::string(c.flag.empty() ? "" : "; ") + (e == 0 ? "rise: " : "fall: ") + p.reason;
-        continue;
-      }
-      double cap = std::fabs(p.values.at("charge")) / swings[2 * i + static_cast<size_t>(e)] / header.capScale;
-      (e == 0 ? c.rise : c.fall) = cap;
-    }
-    out.push_back(c);
-  }
-  return out;
-}
-
 }  // namespace
+
+CellStatics parseStatics(const PinCapJob& job, const StaticsBlock& b, const std::vector<PointResult>& points,
+                         size_t firstPoint, const LibertyHeader& header) {
+  return {parsePinCaps(b, points, firstPoint, header),
+          parseLeakage(job.cell, job.corner, b.pins, points, firstPoint + 2 * b.pins.inputs.size(), header)};
+}
 
 std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
                                                                const CellNetlist& netlist,
                                                                const LibertyHeader& header,
                                                                const std::vector<PinCapJob>& jobs) {
-  std::vector<std::vector<double>> swings;
-  std::vector<CellPins> pinsOf;
-  auto decks = pinCapDecks(kit, netlist, header, jobs, false, swings, pinsOf);
+  std::vector<StaticsBlock> blocks;
+  auto decks = pinCapDecks(kit, netlist, header, jobs, false, blocks);
   auto results = engine.runAll(decks, "pin capacitance");
   std::vector<std::vector<PinCapacitance>> out;
-  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parsePinCaps(pinsOf[n], results[n], swings[n], header));
+  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parsePinCaps(blocks[n], results[n].points, 0, header));
   return out;
 }
 
 std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                                  const LibertyHeader& header, const std::vector<PinCapJob>& jobs) {
-  std::vector<std::vector<double>> swings;
-  std::vector<CellPins> pinsOf;
-  auto decks = pinCapDecks(kit, netlist, header, jobs, true, swings, pinsOf);
+  std::vector<StaticsBlock> blocks;
+  auto decks = pinCapDecks(kit, netlist, header, jobs, true, blocks);
   auto results = engine.runAll(decks, "pin capacitance and leakage");
   std::vector<CellStatics> out;
-  for (size_t n = 0; n < jobs.size(); ++n)
-    out.push_back({parsePinCaps(pinsOf[n], results[n], swings[n], header),
-                   parseLeakage(jobs[n].cell, jobs[n].corner, pinsOf[n], results[n].points, 2 * pinsOf[n].inputs.size(),
-                                header)});
+  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parseStatics(jobs[n], blocks[n], results[n].points, 0, header));
   return out;
 }
 

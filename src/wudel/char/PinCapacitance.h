@@ -55,6 +55,23 @@ struct CellStatics {
 std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                                  const LibertyHeader& header, const std::vector<PinCapJob>& jobs);
 
+// The edges of `job` (and with `leakage` its leakage points after them) as a .control block, points
+// numbered from firstPoint, for a deck holding the cell's circuit with a PWL source on every input
+// that `source` names. pin_cap.sp loads every output in its netlist (load empty); a deck with one
+// load capacitor on the cell's only output passes its name (arc_nldm.sp's cl), which the block sets
+// to the job's load first: the NLDM deck of the cell and corner then serves the statics too.
+struct StaticsBlock {
+  std::string text;
+  int firstPoint = 0;
+  CellPins pins;
+  std::vector<double> swings;                      // volts between the thresholds, per edge
+  std::vector<std::vector<std::string>> measures;  // per point, from firstPoint on
+};
+StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& header, const PinCapJob& job,
+                          int firstPoint, bool leakage, SourceName source, const std::string& load);
+CellStatics parseStatics(const PinCapJob& job, const StaticsBlock& block, const std::vector<PointResult>& points,
+                         size_t firstPoint, const LibertyHeader& header);
+
 // Liberty `capacitance`: the mean of rise and fall, the kit's convention (inv_1 A at tt_025C_1v80
 // ships 0.002302 = (0.002390 + 0.002214) / 2). Empty unless both were measured.
 std::optional<double> pinCapacitance(const PinCapacitance& c);
