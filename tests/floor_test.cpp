@@ -234,3 +234,33 @@ TEST(PinCapAndLeakage, OneDeckMatchesTheSeparateDecks) {
   }
   if (!std::getenv("WUDEL_KEEP_TEST_DIRS")) fs::remove_all(dir);
 }
+
+// fa_1 has two outputs, so the floor deck picks per input which output its sweep reads: the first
+// vector with the input low (000) flips SUM and not COUT for every input. The caller checks the
+// deck picked what the 1.8 V levels give, so a wrong pick would leave no noise margin.
+TEST(FunctionalFloor, OneDeckPicksTheSensitisingOutputOfATwoOutputCell) {
+  auto kit = test::kit();
+  std::string dir = tempDir("floorfa");
+  Engine engine(kit, dir + "/cache", dir + "/work", 2);
+  auto floors = findFloors(engine, kit, netlist(), {"sky130_fd_sc_hd__fa_1"}, {"tt"}, {25.0}, {1.8, 0.5});
+  EXPECT_EQ(engine.stats().ngspiceCalls, 1) << "levels and sweeps share one model load";
+  ASSERT_EQ(floors.size(), 1u);
+  const FloorResult& fa = floors[0];
+  ASSERT_TRUE(fa.flag.empty()) << fa.flag;
+  ASSERT_EQ(fa.pins.outputs.size(), 2u);
+  size_t sum = fa.pins.outputs[0] == "SUM" ? 0 : 1;
+  ASSERT_EQ(fa.pins.outputs[sum], "SUM");
+  ASSERT_EQ(fa.sensitisingVector.size(), 3u);
+  for (size_t j = 0; j < 3; ++j) {
+    EXPECT_EQ(fa.sensitisingVector[j], 0) << fa.pins.inputs[j];
+    int flipped = 1 << (2 - j);
+    EXPECT_NE(fa.refOutputs[0][sum], fa.refOutputs[static_cast<size_t>(flipped)][sum]);
+    EXPECT_EQ(fa.refOutputs[0][1 - sum], fa.refOutputs[static_cast<size_t>(flipped)][1 - sum]);
+  }
+  for (double v : {1.8, 0.5}) {
+    auto* c = checkAt(fa, v);
+    ASSERT_TRUE(c && c->noiseMargin) << v << " V: " << (c ? c->why : "no check");
+    EXPECT_GT(*c->noiseMargin, 0.0) << v;
+  }
+  if (!std::getenv("WUDEL_KEEP_TEST_DIRS")) fs::remove_all(dir);
+}

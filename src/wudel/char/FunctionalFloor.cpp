@@ -60,53 +60,95 @@ struct FloorDeck {
   FloorOptions options;
 };
 
-DeckVars commonVars(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
-  std::ostringstream temp;
-  temp << d.tempC;
-  return {{"GMIN", spiceNumber(d.options.gmin)},
-          {"ABSTOL", spiceNumber(std::min(1e-12, d.options.gmin))},
-          {"CELL", d.cell},
-          {"COMBINED_LIB", kit.combinedLib()},
-          {"PROCESS", d.process},
-          {"CELL_NETLIST", kit.cellNetlist()},
-          {"TEMP", temp.str()},
-          {"SOURCES", inputSources(d.pins, false)},
-          {"INSTANCE", cellInstance(sc, d.pins)}};
-}
-
 std::string joinVolts(const std::vector<double>& v) {
   std::string s;
   for (double x : v) s += (s.empty() ? "" : " ") + spiceNumber(x);
   return s;
 }
 
-DeckJob operatingPointJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
+size_t levelPoints(const FloorDeck& d) { return (d.vdds.size() + 1) * static_cast<size_t>(vectorCount(d.pins)); }
+
+std::string bitVector(const std::string& input) { return "bit_" + inputNode(input).substr(3); }
+std::string refVector(const std::string& output) { return "ref_" + outputNode(output).substr(4); }
+
+// Input j's part of floor.sp: pick its sensitising vector from the 1.8 V levels, then sweep it.
+std::string sweepBlock(const FloorDeck& d, size_t j) {
+  const CellPins& pins = d.pins;
+  const std::string& in = pins.inputs[j];
+  int flip = 1 << (pins.inputs.size() - 1 - j);
+  std::string s = "* input " + in + ": its sensitising vector (sk) and output (so), then its transfer per grid VDD\n";
+  s += "let sk = -1\nlet so = -1\nlet k = 0\nwhile k < nvec\n  if " + bitVector(in) + "[k] = 0\n";
+  for (size_t o = 0; o < pins.outputs.size(); ++o) {
+    std::string r = refVector(pins.outputs[o]);
+    s += "    if sk < 0\n      if (" + r + "[k] ge 0.9) ne (" + r + "[k + " + std::to_string(flip) +
+         "] ge 0.9)\n        let sk = k\n        let so = " + std::to_string(o) + "\n      end\n    end\n";
+  }
+  s += "  end\n  let k = k + 1\nend\n";
+  s += "let i = 0\nwhile i < length(vdds) - 1\n  let v = vdds[i]\n";
+  s += "  let p = " + std::to_string(levelPoints(d) + j * d.vdds.size()) + " + i\n";
+  s += "  echo \"@@ $&p side $&sk\"\n  echo \"@@ $&p out $&so\"\n  if sk >= 0\n    alter vdd dc = v\n";
+  for (size_t i = 0; i < pins.inputs.size(); ++i)
+    s += "    alter " + inputSource(pins.inputs[i]) + " dc = " + (i == j ? "0" : "v*" + bitVector(pins.inputs[i]) + "[sk]") + "\n";
+  s += "    let st = v/" + std::to_string(kFloorSweepSteps) + "\n";
+  // Half a step past VDD: a stop of exactly VDD loses the last sample to rounding now and then.
+  s += "    let stop = v + st/2\n";
+  s += "    dc " + inputSource(in) + " 0 $&stop $&st\n";
+  for (size_t o = 0; o < pins.outputs.size(); ++o)
+    s += "    if so = " + std::to_string(o) + "\n      let yy = v(" + outputNode(pins.outputs[o]) + ")\n    end\n";
+  s += "    let kk = 0\n    while kk < length(yy)\n      let yk = yy[kk]\n      echo \"@@ $&p s$&kk $&yk\"\n"
+       "      let kk = kk + 1\n    end\n    destroy all\n  end\n  let i = i + 1\nend\n";
+  return s;
+}
+
+// One floor.sp deck per cell, process and temperature: levels, then noise-margin sweeps.
+DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   DeckJob job;
   job.label = "floor " + d.cell + " " + d.process + " " + spiceNumber(d.tempC) + "C";
-  job.deck = DeckTemplate::load("floor_dc.sp");
-  job.vars = commonVars(kit, sc, d);
-  std::vector<double> vdds{kFloorReferenceVdd};
-  vdds.insert(vdds.end(), d.vdds.begin(), d.vdds.end());
+  job.deck = DeckTemplate::load("floor.sp");
+  std::ostringstream temp;
+  temp << d.tempC;
+  std::vector<double> levels{kFloorReferenceVdd};
+  levels.insert(levels.end(), d.vdds.begin(), d.vdds.end());
   int nvec = vectorCount(d.pins);
-  std::string bits, apply, report;
-  for (size_t j = 0; j < d.pins.inputs.size(); ++j) {
-    std::string name = "bit_" + inputNode(d.pins.inputs[j]).substr(3);
-    bits += "compose " + name + " values";
-    for (int k = 0; k < nvec; ++k) bits += inputBit(k, j, d.pins.inputs.size()) ? " 1" : " 0";
+  std::string bits, apply, report, refs, sweeps;
+  for (auto& in : d.pins.inputs) {
+    bits += "compose " + bitVector(in) + " values";
+    for (int k = 0; k < nvec; ++k) bits += inputBit(k, static_cast<size_t>(&in - &d.pins.inputs[0]), d.pins.inputs.size()) ? " 1" : " 0";
     bits += "\n";
-    apply += "    alter " + inputSource(d.pins.inputs[j]) + " dc = v*" + name + "[k]\n";
+    apply += "    alter " + inputSource(in) + " dc = v*" + bitVector(in) + "[k]\n";
   }
+  std::vector<std::string> outs;
   for (auto& o : d.pins.outputs) {
     std::string vec = "o_" + outputNode(o).substr(4);
-    report += "    let " + vec + " = v(" + outputNode(o) + ")\n    echo \"@@ $&p " + o + " $&" + vec + "\"\n";
-    job.measures.push_back(o);
+    refs += "let " + refVector(o) + " = vector(nvec)\n";
+    report += "    let " + vec + " = v(" + outputNode(o) + ")\n    echo \"@@ $&p " + o + " $&" + vec + "\"\n" +
+              "    if i = 0\n      let " + refVector(o) + "[k] = " + vec + "\n    end\n";
+    outs.push_back(o);
   }
-  job.vars["VDDS"] = joinVolts(vdds);
-  job.vars["VECTOR_COUNT"] = std::to_string(nvec);
-  job.vars["VECTOR_BITS"] = bits;
-  job.vars["APPLY"] = apply;
-  job.vars["REPORT"] = report;
-  job.points = static_cast<int>(vdds.size()) * nvec;
+  for (size_t j = 0; j < d.pins.inputs.size(); ++j) sweeps += sweepBlock(d, j);
+  job.vars = {{"GMIN", spiceNumber(d.options.gmin)},
+              {"ABSTOL", spiceNumber(std::min(1e-12, d.options.gmin))},
+              {"CELL", d.cell},
+              {"COMBINED_LIB", kit.combinedLib()},
+              {"PROCESS", d.process},
+              {"CELL_NETLIST", kit.cellNetlist()},
+              {"TEMP", temp.str()},
+              {"SOURCES", inputSources(d.pins, false)},
+              {"INSTANCE", cellInstance(sc, d.pins)},
+              {"STEPS", std::to_string(kFloorSweepSteps)},
+              {"LEVEL_POINTS", std::to_string(levelPoints(d))},
+              {"LEVEL_VDDS", joinVolts(levels)},
+              {"VDDS", joinVolts(d.vdds)},
+              {"VECTOR_COUNT", std::to_string(nvec)},
+              {"VECTOR_BITS", bits},
+              {"REF_VECTORS", refs},
+              {"APPLY", apply},
+              {"REPORT", report},
+              {"SWEEPS", sweeps}};
+  job.pointMeasures.assign(levelPoints(d), outs);
+  // The samples are required only where a sweep ran; the caller checks them (marginPoints).
+  job.pointMeasures.resize(levelPoints(d) + d.pins.inputs.size() * d.vdds.size(), {"side", "out"});
+  job.points = static_cast<int>(job.pointMeasures.size());
   job.timeoutSeconds = 600;
   return job;
 }
@@ -116,38 +158,29 @@ struct Sweep {
   int sideVector;
 };
 
-DeckJob noiseMarginJob(const Kit& kit, const Subckt& sc, const FloorDeck& d, const std::vector<Sweep>& sweeps) {
-  DeckJob job;
-  job.label = "floor-nm " + d.cell + " " + d.process + " " + spiceNumber(d.tempC) + "C";
-  job.deck = DeckTemplate::load("floor_nm.sp");
-  job.vars = commonVars(kit, sc, d);
-  job.vars["VDDS"] = joinVolts(d.vdds);
-  job.vars["STEPS"] = std::to_string(kFloorSweepSteps);
+// The deck's sweep points of the sweeps the levels pick, in judgeMargins' order (sweep * grid VDDs
+// + VDD index). A point whose deck chose another vector or output, or that lacks samples, is flagged.
+DeckResult marginPoints(const FloorDeck& d, const std::vector<Sweep>& sweeps, const DeckResult& dr) {
+  DeckResult m;
   size_t nv = d.vdds.size();
-  std::string s;
-  for (size_t w = 0; w < sweeps.size(); ++w) {
-    auto& sw = sweeps[w];
-    const std::string& in = d.pins.inputs[sw.input];
-    s += "* sweep " + std::to_string(w) + ": " + in + " -> " + d.pins.outputs[sw.output] + ", other inputs as in " +
-         whenString(d.pins, sw.sideVector) + "\n";
-    s += "let i = 0\nwhile i < length(vdds) - 1\n  let v = vdds[i]\n  alter vdd dc = v\n";
-    for (size_t j = 0; j < d.pins.inputs.size(); ++j)
-      s += "  alter " + inputSource(d.pins.inputs[j]) + " dc = " +
-           (j != sw.input && inputBit(sw.sideVector, j, d.pins.inputs.size()) ? "v" : "0") + "\n";
-    s += "  let st = v/" + std::to_string(kFloorSweepSteps) + "\n";
-    // Half a step past VDD: a stop of exactly VDD loses the last sample to rounding now and then.
-    s += "  let stop = v + st/2\n";
-    s += "  dc " + inputSource(in) + " 0 $&stop $&st\n";
-    s += "  let p = " + std::to_string(w * nv) + " + i\n";
-    s += "  let yy = v(" + outputNode(d.pins.outputs[sw.output]) + ")\n";
-    s += "  let kk = 0\n  while kk < length(yy)\n    let yk = yy[kk]\n    echo \"@@ $&p s$&kk $&yk\"\n"
-         "    let kk = kk + 1\n  end\n  destroy all\n  let i = i + 1\nend\n";
-  }
-  job.vars["SWEEPS"] = s;
-  for (int k = 0; k <= kFloorSweepSteps; ++k) job.measures.push_back("s" + std::to_string(k));
-  job.points = static_cast<int>(sweeps.size() * nv);
-  job.timeoutSeconds = 600;
-  return job;
+  for (auto& s : sweeps)
+    for (size_t i = 0; i < nv; ++i) {
+      PointResult p = dr.points.at(levelPoints(d) + s.input * nv + i);
+      if (p.ok && (p.values.at("side") != s.sideVector || p.values.at("out") != static_cast<double>(s.output))) {
+        p.ok = false;
+        p.reason = "the deck swept " + d.pins.inputs[s.input] + " at vector " + spiceNumber(p.values.at("side")) +
+                   " into output " + spiceNumber(p.values.at("out")) + ", the levels give vector " +
+                   std::to_string(s.sideVector) + " into output " + std::to_string(s.output);
+      }
+      for (int k = 0; p.ok && k <= kFloorSweepSteps; ++k)
+        if (!p.values.count("s" + std::to_string(k))) {
+          p.ok = false;
+          p.reason = "measure s" + std::to_string(k) + " not reported (sweep of " + d.pins.inputs[s.input] + " stopped early)";
+        }
+      if (!p.ok) p.values.clear();
+      m.points.push_back(p);
+    }
+  return m;
 }
 
 std::string fmtVolts(double v) {
@@ -276,31 +309,31 @@ std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNe
         const Subckt& sc = netlist.cell(cell);
         decks.push_back({cell, proc, t, cellPins(sc), grid, options});
         if (decks.back().pins.outputs.empty()) throw Error(cell + ": no port drives a drain or source, no output");
-        jobs.push_back(operatingPointJob(kit, sc, decks.back()));
+        jobs.push_back(floorJob(kit, sc, decks.back()));
       }
-  auto opResults = engine.runAll(jobs, "floor levels");
+  auto deckResults = engine.runAll(jobs, "floor levels and noise margins");
 
   std::vector<FloorResult> results(decks.size());
-  std::vector<std::vector<Sweep>> sweeps(decks.size());
-  std::vector<DeckJob> nmJobs;
-  std::vector<long> nmIndex(decks.size(), -1);
   for (size_t n = 0; n < decks.size(); ++n) {
+    const FloorDeck& d = decks[n];
     auto& r = results[n];
-    r.cell = decks[n].cell;
-    r.process = decks[n].process;
-    r.tempC = decks[n].tempC;
-    r.pins = decks[n].pins;
+    r.cell = d.cell;
+    r.process = d.process;
+    r.tempC = d.tempC;
+    r.pins = d.pins;
     r.gmin = options.gmin;
-    sweeps[n] = judgeLevels(r, decks[n], opResults[n]);
-    if (r.flag.empty() && !sweeps[n].empty()) {
-      nmIndex[n] = static_cast<long>(nmJobs.size());
-      nmJobs.push_back(noiseMarginJob(kit, netlist.cell(r.cell), decks[n], sweeps[n]));
+    auto sweeps = judgeLevels(r, d, deckResults[n]);
+    if (!r.flag.empty()) continue;
+    // An input the levels leave unsensitised must have been left unswept by the deck too.
+    for (size_t j = 0; j < d.pins.inputs.size() && r.flag.empty(); ++j) {
+      const PointResult& p = deckResults[n].points.at(levelPoints(d) + j * d.vdds.size());
+      if (r.sensitisingVector[j] < 0 && p.ok && p.values.at("side") >= 0)
+        r.flag = "the floor deck swept " + d.pins.inputs[j] + ", which the 1.8 V levels leave unsensitised";
     }
+    if (!r.flag.empty()) continue;
+    DeckResult margins = marginPoints(d, sweeps, deckResults[n]);
+    judgeMargins(r, d, sweeps, sweeps.empty() ? nullptr : &margins);
   }
-  auto nmResults = engine.runAll(nmJobs, "floor noise margins");
-  for (size_t n = 0; n < decks.size(); ++n)
-    if (results[n].flag.empty())
-      judgeMargins(results[n], decks[n], sweeps[n], nmIndex[n] < 0 ? nullptr : &nmResults[static_cast<size_t>(nmIndex[n])]);
   return results;
 }
 

@@ -63,9 +63,10 @@ struct FloorOptions {
   double gmin = 1e-15;
 };
 
-// Finds the floor of every cell at every (process, temperature): one operating-point deck per
-// cell/process/temperature holding all vectors x VDDs, then one DC-transfer deck each for the
-// noise margins. All decks of a phase run together through Engine::runAll.
+// Finds the floor of every cell at every (process, temperature): one floor.sp deck each holding all
+// vectors x VDDs as operating points, then the noise-margin DC transfers of the sensitising vectors,
+// which the deck picks from its own 1.8 V levels (one model load instead of two). All decks run
+// together through Engine::runAll.
 std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                     const std::vector<std::string>& cells,
                                     const std::vector<std::string>& processes,

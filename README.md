@@ -52,7 +52,7 @@ nothing is written.
 |---|---|
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths; Vth (constant current and max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold model: `device/params.csv`, `device/fits.csv` |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
-| char | functional floor, NLDM tables (one deck per arc and corner, stop time searched until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
+| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
@@ -146,9 +146,15 @@ templates/arc_block.inc per arc sets the other inputs' PWL sources to their sens
 that arc's stop time, then runs its slew × load loop (bench job: 12 NLDM decks became 5, tables.csv
 bit-identical). Independent phases (the floor search beside the fo4 decks, pin capacitance and leakage
 beside the NLDM decks) run at once on the engine's shared ngspice slots, at most `--jobs` processes.
-NLDM decks start longest first (arcs × grid points); the few-second pin-cap decks are *fillers*
-(DeckJob::filler): they take a slot only once every NLDM deck in flight has one, so they fill the tail
-instead of delaying the long decks' start.
+NLDM decks start longest first (arcs × grid points). A one-output cell's pin capacitance and leakage
+at a corner run at the end of its first NLDM deck there (the block sets the load capacitor to its own
+value first); a cell with more outputs (fa_1) keeps templates/pin_cap.sp, which loads every output, as
+a few-second *filler* deck (DeckJob::filler): it takes a slot only once every NLDM deck in flight has
+one, so it fills the tail instead of delaying the long decks' start. The functional floor of a cell
+at a process and temperature is one deck (templates/floor.sp): its operating points, then the
+noise-margin sweeps of the sensitising vectors, which the deck picks from its own 1.8 V levels (the
+caller checks it picked what the levels give). Bench job: 14 decks became 7; 11 cells × 2
+temperatures × 18 VDDs: 44 floor decks became 22 (339 → 246 s CPU), floor.csv identical.
 
 ngspice runs with Debian's jemalloc preloaded (`LD_PRELOAD`, where libjemalloc2 is installed): about half
 of the model library's load is glibc malloc/free (perf), and with jemalloc the same load took 4.8 s CPU
