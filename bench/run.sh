@@ -5,13 +5,15 @@
 #   speed-up     : cold wall time with 1 worker over cold wall time with 2 workers
 #   cached rerun : wall time of a rerun on the warm cache over the cold run's
 #   per point    : cold wall time (2 workers) per characterised table point
-# Each measurement has its own --out and cache folder, so cold runs are cold. About 10 minutes.
-# Usage: bash bench/run.sh   (WUDEL=path/to/wudel, BENCH_OUT=folder; default build/wudel, out/bench)
+# Each measurement has its own --out and cache folder, so cold runs are cold. About 15 minutes.
+# Usage: bash bench/run.sh   (WUDEL=path/to/wudel, BENCH_OUT=folder, BENCH_CONFIG=job; defaults
+# build/wudel, out/bench, bench/nldm_13x13.yaml: the grid the configurations use; bench/nldm_7x7.yaml
+# is the same job on the shipped 7x7 index, half the points per deck)
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:=/opt/pdk}"
 wudel=${WUDEL:-./build/wudel}
-cfg=bench/nldm_inv.yaml
+cfg=${BENCH_CONFIG:-bench/nldm_13x13.yaml}
 out=${BENCH_OUT:-out/bench}
 [ -x "$wudel" ] || { echo "bench: $wudel not built (bash scripts/setup.sh)" >&2; exit 1; }
 rm -rf "$out"
@@ -66,6 +68,9 @@ cmp -s "$out/cold1/char/tables.csv" "$out/cold2/char/tables.csv" || { echo "benc
 cmp -s "$out/cold2/char/tables.csv" "$out/warm/char/tables.csv" || { echo "bench: cached rerun's tables differ" >&2; exit 1; }
 [ "$(stat warm 'ngspice calls')" = 0 ] || { echo "bench: the cached rerun called ngspice" >&2; exit 1; }
 
+# The NLDM decks alone (label "nldm ..."; they also hold one-output cells' pin capacitance and leakage).
+nldm_n=$(awk -F, 'NR > 1 && $1 ~ /^nldm / {n++} END {print n + 0}' "$out/cold1/calls.csv")
+nldm_cpu=$(awk -F, 'NR > 1 && $1 ~ /^nldm / {c += $4} END {printf "%.3f\n", c}' "$out/cold1/calls.csv")
 calls=$(stat cold1 'ngspice calls')
 points=$(stat cold1 'points simulated')
 spcpu=$(stat cold1 'ngspice CPU')
@@ -85,13 +90,14 @@ for l in $loads; do
 done
 
 awk -v s="$setup" -v sg="$setup_glibc" -v al="${jemalloc:-glibc malloc}" -v n="$calls" -v p="$points" -v c="$spcpu" -v c1="$cold1" -v c2="$cold2" -v w="$warm" \
-    -v tp="$tpoints" -v tf="$tflag" -v m7="$multi7" -v s7="$singles7" 'BEGIN{
+    -v tp="$tpoints" -v tf="$tflag" -v m7="$multi7" -v s7="$singles7" -v nn="$nldm_n" -v nc="$nldm_cpu" 'BEGIN{
   sim = c - n * s;                 # ngspice CPU that is not set-up
   single = p * s + sim;            # the same job, one point per deck
   printf "wudel char on %s (cold, 1 worker): %d ngspice decks, %d points, %.1f s ngspice CPU\n", "'"$cfg"'", n, p, c;
   printf "deck set-up (load models + op)              : %8.2f s CPU (median of 3; ngspice on %s)\n", s, al;
   printf "  same deck on glibc malloc                 : %8.2f s CPU (%.2fx)\n", sg, sg / s;
-  printf "set-up share, many points per deck (ours)   : %8.1f %%   goal < 10 %%\n", 100 * n * s / c;
+  printf "set-up share, many points per deck (ours)   : %8.1f %%   goal < 10 %%  (whole char job: %d decks)\n", 100 * n * s / c, n;
+  printf "  of the NLDM decks alone                   : %8.1f %%   (%d decks, %.1f s CPU)\n", 100 * nn * s / nc, nn, nc;
   printf "set-up share, one point per deck            : %8.1f %%   (%d decks, %.0f s CPU = %.1fx ours)\n",
          100 * p * s / single, p, single, single / c;
   printf "  check on real decks, 7 inv_1 points       : 7 one-point decks %.1f s CPU, predicted %.1f s, 1 deck %.1f s\n",

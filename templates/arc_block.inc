@@ -2,6 +2,11 @@
 * The previous arc's plots go; the other inputs take the levels that sensitise this arc.
 destroy all
 {{SIDE_LEVELS}}
+* This arc's grid; each list ends in a 0 that is not a grid point: ngspice will not index a
+* one-element vector. Composed after `destroy all`, so they live in the const plot.
+compose loads values {{LOADS}} 0
+compose rramps values {{RISE_RAMPS}} 0
+compose framps values {{FALL_RAMPS}} 0
 let nl = length(loads) - 1
 let ns = length(rramps) - 1
 * The half window: a number found beforehand (arc_settle.sp), or `hi` of the stop-time search

@@ -1,7 +1,8 @@
 * NLDM tables of the timing arcs of one cell into one output at one corner: every input slew x
 * output load point, both output edges, one arc after the other in one ngspice process (the model
-* library loads once). The ARC_BLOCKS slot holds one templates/arc_block.inc per arc: it sets the other
-* inputs to the levels that sensitise the arc, finds the stop time (stop_time_search.inc), then per
+* library loads once). The ARC_BLOCKS slot holds one templates/arc_block.inc per arc and grid (an arc
+* on the configured grid and on the kit's shipped index is two blocks): it sets the other
+* inputs to the levels that sensitise the arc, composes its grid, finds the stop time (stop_time_search.inc), then per
 * point the related input rises at td, is held for a half window, falls, and is held for another
 * half window. Ramps are full-swing times: Liberty slew x derate / (upper - lower threshold).
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
@@ -56,10 +57,7 @@ let cd1 = -1
 let cd2 = -1
 let cs1 = -1
 let cs2 = -1
-* each list ends in a 0 that is not a grid point: ngspice will not index a one-element vector
-compose loads values {{LOADS}} 0
-compose rramps values {{RISE_RAMPS}} 0
-compose framps values {{FALL_RAMPS}} 0
+* loads, rramps and framps (the grid) are composed by each block: arcs of one deck may differ in grid
 let nl = 0
 let ns = 0
 let th = 0

@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <filesystem>
+#include <tuple>
 
 #include "TestPaths.h"
 #include "wudel/char/ArcCircuit.h"
@@ -343,4 +344,31 @@ TEST(Nldm, PinCapacitanceInTheNldmDeckRefusesACellWithTwoOutputs) {
   Rig r("twooutputs");
   PinCapJob job{"sky130_fd_sc_hd__fa_1", Corner{"tt", 25, 1.8}, {}, PinCapSetup{}};
   EXPECT_THROW(staticsBlock(r.netlist, r.header, job, 0, true, arcInputSource, "cl"), Error);
+}
+
+TEST(Nldm, OneArcOnTwoGridsSharesADeckAndMeasuresAsOnEachAlone) {
+  // The configured grid and the kit's shipped index of the same arc and corner are two blocks of
+  // one deck, each composing its own grid: the second must not read the first's loads or ramps.
+  Rig r("twogrids");
+  auto arc = cellArcs(r.netlist.cell("sky130_fd_sc_hd__inv_1")).arcs.at(0);
+  Corner c{"tt", 25, 1.8};
+  NldmRequest a{arc, c, {0.02, 0.4}, {0.002, 0.03}};
+  NldmRequest b{arc, c, {0.05, 0.2, 1.0}, {0.001, 0.01, 0.1}};
+  auto shared = characteriseNldm(r.engine, r.kit, r.netlist, r.header, {a, b}, "shared");
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 1);
+  auto aloneA = characteriseNldm(r.engine, r.kit, r.netlist, r.header, {a}, "alone");
+  auto aloneB = characteriseNldm(r.engine, r.kit, r.netlist, r.header, {b}, "alone");
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 3);
+  ASSERT_EQ(shared.size(), 2u);
+  for (auto [s, alone, n] : {std::tuple{&shared[0], &aloneA[0], size_t{2}}, std::tuple{&shared[1], &aloneB[0], size_t{3}}}) {
+    EXPECT_EQ(s->stopTimeSeconds, alone->stopTimeSeconds);
+    for (auto& [name, t] : s->tables) {
+      ASSERT_EQ(t.values.size(), n) << name;
+      for (size_t i = 0; i < n; ++i)
+        for (size_t j = 0; j < n; ++j) {
+          ASSERT_TRUE(t.values[i][j].value) << name << " " << t.values[i][j].flag;
+          EXPECT_EQ(*t.values[i][j].value, *alone->tables.at(name).values[i][j].value) << name << " " << i << "," << j;
+        }
+    }
+  }
 }

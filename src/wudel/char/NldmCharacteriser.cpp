@@ -54,15 +54,12 @@ std::string splice(const std::string& text, const std::string& slot, std::string
   return text.substr(0, at) + part + text.substr(at + slot.size());
 }
 
-// Requests that share a deck: same cell, output, corner and grid; they differ only in which input
-// ramps and where the others sit, which `alter` sets, so one model load serves all of them.
-std::string deckGroup(const NldmRequest& r) {
-  std::string k = r.arc.cell + "|" + r.arc.pin + "|" + r.corner.name();
-  for (double x : r.slews) k += "|" + deckNumber(x);
-  k += "|";
-  for (double x : r.loads) k += "|" + deckNumber(x);
-  return k;
-}
+// Requests that share a deck: same cell, output and corner; they differ only in which input ramps,
+// where the others sit and on which grid, which `alter` and each block's own grid vectors set, so
+// one model load serves all of them.
+std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pin + "|" + r.corner.name(); }
+
+size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
 }  // namespace
 
@@ -75,18 +72,21 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
              halfWindowS ? std::string("* half window given\n") : DeckTemplate::load("stop_time_search.inc").text(),
              "arc_block.inc");
   const NldmRequest& first = arcs.front();
-  std::vector<double> rr, fr;
-  for (double s : first.slews) {
-    rr.push_back(fullSwingRamp(s, h, true));
-    fr.push_back(fullSwingRamp(s, h, false));
-  }
-  const int points = static_cast<int>(first.slews.size() * first.loads.size());
   DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
   std::string blocks;
   for (auto& r : arcs) {
-    if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output, corner and grid");
+    if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output and corner");
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) j.vars = v;
+    std::vector<double> rr, fr;
+    for (double s : r.slews) {
+      rr.push_back(fullSwingRamp(s, h, true));
+      fr.push_back(fullSwingRamp(s, h, false));
+    }
+    v["LOADS"] = siList(r.loads, h.capScale);
+    v["RISE_RAMPS"] = siList(rr, h.timeScale);
+    v["FALL_RAMPS"] = siList(fr, h.timeScale);
+    const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
     double s = r.slews.back() * h.timeScale;
     for (auto& [k, x] : settleVars(fullSwingRamp(s, h, true), fullSwingRamp(s, h, false), r.loads.back() * h.capScale,
@@ -116,9 +116,6 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
   }
   j.deck = DeckTemplate::fromText(splice(j.deck.text(), "{{ARC_BLOCKS}}", blocks, "arc_nldm.sp"),
                                   "arc_nldm.sp + arc_block.inc x " + std::to_string(arcs.size()));
-  j.vars["LOADS"] = siList(first.loads, h.capScale);
-  j.vars["RISE_RAMPS"] = siList(rr, h.timeScale);
-  j.vars["FALL_RAMPS"] = siList(fr, h.timeScale);
   // Each arc is a deck's worth of work: the timeout grows with them.
   j.timeoutSeconds *= static_cast<double>(arcs.size());
   return j;
@@ -138,11 +135,12 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     if (g.empty()) order.push_back(deckGroup(requests[i]));
     g.push_back(i);
   }
-  // Longest first, so that the last deck to finish is a short one: arcs x grid points.
+  // Longest first, so that the last deck to finish is a short one: grid points of all its arcs.
   std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
     auto weight = [&](const std::string& k) {
-      const NldmRequest& r = requests[groups[k].front()];
-      return groups[k].size() * r.slews.size() * r.loads.size();
+      size_t w = 0;
+      for (size_t i : groups[k]) w += gridPoints(requests[i]);
+      return w;
     };
     return weight(a) > weight(b);
   });
@@ -164,13 +162,23 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     std::vector<NldmRequest> arcs;
     const NldmRequest& first = requests[groups[key].front()];
     std::string l = "nldm " + first.arc.cell + " " + first.corner.name();
+    // When the deck holds more than one grid, each grid's arcs follow its size ("7x7:").
+    bool mixed = std::any_of(groups[key].begin(), groups[key].end(), [&](size_t x) {
+      return requests[x].slews != first.slews || requests[x].loads != first.loads;
+    });
+    const NldmRequest* prev = nullptr;
     for (size_t i : groups[key]) {
-      arcs.push_back(requests[i]);
-      l += " " + arcLabel(requests[i].arc);
+      const NldmRequest& r = requests[i];
+      arcs.push_back(r);
+      if (mixed && (!prev || prev->slews != r.slews || prev->loads != r.loads))
+        l += " " + std::to_string(r.slews.size()) + "x" + std::to_string(r.loads.size()) + ":";
+      prev = &r;
+      l += " " + arcLabel(r.arc);
     }
     auto hs = host.find(key);
     if (hs != host.end()) {
-      int arcPoints = static_cast<int>(arcs.size() * (first.slews.size() * first.loads.size() + 1));
+      int arcPoints = 0;
+      for (auto& r : arcs) arcPoints += static_cast<int>(gridPoints(r) + 1);
       blocks[d] = staticsBlock(netlist, h, statics[hs->second], arcPoints, true, arcInputSource, "cl");
       l += " + pin-cap+leakage";
     }
@@ -190,7 +198,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
   for (size_t d = 0; d < order.size(); ++d) {
     size_t base = 0;
     for (size_t i : groups[order[d]]) {
-      size_t n = requests[i].slews.size() * requests[i].loads.size() + 1;
+      size_t n = gridPoints(requests[i]) + 1;
       auto& all = deckResults[d].points;
       results[i].points.assign(all.begin() + static_cast<long>(base), all.begin() + static_cast<long>(base + n));
       base += n;

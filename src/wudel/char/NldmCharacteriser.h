@@ -23,14 +23,14 @@ struct NldmRequest {
   std::vector<double> slews, loads;
 };
 
-// The deck of `arcs` (same cell, output, corner and grid; points arc by arc, each arc's grid points
+// The deck of `arcs` (same cell, output and corner, each on its own grid; points arc by arc, each arc's grid points
 // then its stop time "tstop"). With halfWindowS the search is left out and no "tstop" point made.
 // `statics` (PinCapacitance.h, numbered on from the arcs' points) goes after the last arc.
 DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
                  const std::vector<NldmRequest>& arcs, const std::string& label,
                  std::optional<double> halfWindowS = std::nullopt, const StaticsBlock* statics = nullptr);
 
-// One arc_nldm.sp deck per cell, output, corner and grid, holding an arc_block.inc per arc: each
+// One arc_nldm.sp deck per cell, output and corner, holding an arc_block.inc per arc and grid: each
 // block first searches its stop time at the slowest point (stop_time_search.inc), then measures all
 // grid points and both output edges in that window. One model load per cell and corner (at 4.8 s
 // CPU a load, a deck per arc spent as long loading as measuring on 7 x 7 grids). Decks of all

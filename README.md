@@ -90,9 +90,11 @@ Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operatio
 
 ## Benchmarks
 
-`bash bench/run.sh` (about 8 minutes) runs `wudel char` on bench/nldm_inv.yaml cold with 1 and 2
-workers and again on the warm cache, and prints, measured in that one run: the deck set-up share of
-ngspice CPU (ours and the same job one point per deck), the 2-worker speed-up, the cached rerun's
+`bash bench/run.sh` (about 15 minutes) runs `wudel char` on bench/nldm_13x13.yaml (inv_1 and nand3_2
+at 1.80 and 0.40 V on the configurations' 13x13 grid; `BENCH_CONFIG=bench/nldm_7x7.yaml` for the
+shipped 7x7 index) cold with 1 and 2 workers and again on the warm cache, and prints, measured in
+that one run: the deck set-up share of ngspice CPU (the whole char job and its NLDM decks alone; ours
+and the same job one point per deck), the 2-worker speed-up, the cached rerun's
 share of the cold run, and the wall time per table point, each beside its goal; then the CPU per kind
 of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, points, CPU, wall).
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
