@@ -150,7 +150,7 @@ TEST(Robustness, SigkillMidRunThenRerunMatchesUninterrupted) {
   std::string ref = root + "/ref", killed = root + "/killed";
   pid_t refPid = spawn({"char", "--config", kConfig, "--out", ref}, root + "/ref");
   pid_t pid = spawn({"char", "--config", kConfig, "--out", killed}, root + "/killed");
-  // Kill once two decks are in the cache and more are still to run (the job has eight).
+  // Kill once two decks are in the cache and more are still to run (the job has four).
   auto t0 = std::chrono::steady_clock::now();
   while (cacheEntries(killed + "/cache").size() < 2) {
     ASSERT_LT(std::chrono::steady_clock::now() - t0, std::chrono::seconds(120)) << "no cache entry appeared";
@@ -160,7 +160,7 @@ TEST(Robustness, SigkillMidRunThenRerunMatchesUninterrupted) {
   ASSERT_EQ(::kill(pid, SIGKILL), 0);
   EXPECT_EQ(waitExit(pid), -SIGKILL);
   size_t before = cacheEntries(killed + "/cache").size();
-  EXPECT_LT(before, 8u) << "killed too late to be mid-run";
+  EXPECT_LT(before, 4u) << "killed too late to be mid-run";
   EXPECT_FALSE(fs::exists(killed + "/lib/tt_025C_1v80.lib"));
   // The ngspice it had started must not outlive it.
   std::this_thread::sleep_for(std::chrono::milliseconds(500));

@@ -1,8 +1,9 @@
-# Robustness tests (tests/robustness_test.cpp): the smallest real `wudel char` job, inv_1 at the
-# shipped corner on a 3x3 grid, long enough (several decks) to be killed mid-run.
+# Robustness tests (tests/robustness_test.cpp): a small real `wudel char` job, inv_1 at the shipped
+# corner and two lower VDDs on a 3x3 grid, long enough to be killed mid-run: four decks (the floor,
+# one NLDM deck per corner, the shipped corner's holding the 7x7 shipped index and pin capacitance).
 cells: [inv_1]
 processes: [tt]
-vdd: [1.80]
+vdd: [1.80, 0.60, 0.40]
 temperatures: [25]
 slews: [0.01, 0.1, 1.5]
 loads: [0.0005, 0.01, 0.18]
