@@ -9,7 +9,9 @@
 #include "TestPaths.h"
 #include "wudel/char/ArcCircuit.h"
 #include "wudel/char/CellArcs.h"
+#include "wudel/char/IndexGrid.h"
 #include "wudel/char/NldmCharacteriser.h"
+#include "wudel/config/Config.h"
 #include "wudel/char/PinCapacitance.h"
 #include "wudel/util/Error.h"
 #include "wudel/char/ShippedCompare.h"
@@ -371,4 +373,28 @@ TEST(Nldm, OneArcOnTwoGridsSharesADeckAndMeasuresAsOnEachAlone) {
         }
     }
   }
+}
+
+TEST(IndexGrid, TheReferenceCornerNeedsNoFo4AndStartsWithTheFloors) {
+  // char runs the reference VDD's NLDM decks beside the fo4 decks: their grid is the configured one.
+  Config c = parseConfig("cells: [inv_1]\nprocesses: [tt]\nvdd: [1.80, 0.40]\ntemperatures: [25]\n"
+                         "slews: [0.01, 0.1]\nloads: [0.001, 0.01]\n"
+                         "index_scaling: {mode: delay, reference_vdd: 1.80}\n",
+                         "inline");
+  auto ref = gridWithoutFo4(c, Corner{"tt", 25, 1.8});
+  ASSERT_TRUE(ref);
+  EXPECT_EQ(ref->slews, c.slews);
+  EXPECT_EQ(ref->loads, c.loads);
+  EXPECT_EQ(ref->slewScale, 1.0);
+  EXPECT_FALSE(gridWithoutFo4(c, Corner{"tt", 25, 0.4})) << "0.40 V scales by the fo4 ratio";
+  c.indexScaling.mode = "fixed";
+  EXPECT_TRUE(gridWithoutFo4(c, Corner{"tt", 25, 0.4}));
+  // A delay-mode job at the reference VDD alone runs no fo4 deck at all.
+  c.indexScaling.mode = "delay";
+  c.vdd = {1.8};
+  Rig r("refgrid");
+  auto grids = cornerGrids(r.engine, r.kit, c);
+  EXPECT_EQ(r.engine.stats().ngspiceCalls, 0);
+  ASSERT_EQ(grids.size(), 1u);
+  EXPECT_EQ(grids.begin()->second.slews, c.slews);
 }

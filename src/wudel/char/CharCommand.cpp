@@ -101,6 +101,30 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
   if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
 }
 
+// A shipped index read from the configured grid's tables of request `request` (its rows and columns).
+struct FromGrid {
+  size_t request;
+  std::vector<size_t> rows, cols;
+};
+
+// The cells and NLDM requests of some corners: own grids first, then the shipped indexes that do
+// not lie on them; the statics of one-output cells ride in their NLDM decks, the others' apart.
+struct CornerBatch {
+  std::vector<size_t> cells;  // into runChar's cells
+  std::vector<NldmRequest> req;
+  size_t ownRequests = 0;
+  std::vector<std::pair<size_t, std::optional<FromGrid>>> shipped;  // shipped plan index, from a grid
+  std::vector<PinCapJob> hostedJobs, ownJobs;
+  std::vector<size_t> hosted, own;  // into runChar's cells, as the jobs
+  std::vector<CellStatics> hostedStatics;
+};
+
+void keepStatics(CellData& d, const CellStatics& s) {
+  d.pinCaps = s.caps;
+  d.leakage = s.leakage.states;
+  d.cellLeakage = s.leakage.cellLeakage;
+}
+
 int runChar(RunContext& ctx) {
   const Kit& kit = *ctx.kit;
   const Config& cfg = ctx.config;
@@ -126,11 +150,9 @@ int runChar(RunContext& ctx) {
     gridsLater.wait();
     throw;
   }
-  auto grids = gridsLater.get();
   writeFloorCsv(ctx.outDir, floors);
 
   std::vector<CellData> cells;
-  std::vector<NldmRequest> req;
   for (auto& c : cfg.corners())
     for (auto& cell : cfg.cells) {
       CellData d;
@@ -140,82 +162,115 @@ int runChar(RunContext& ctx) {
       d.area = shippedCellArea(kit.shippedLiberty(kHeaderCorner), cell);
       std::string why;
       if (belowFloor(floors, cell, c, &why)) d.belowFloor = why;
-      const CornerGrid& g = grids.at(c.name());
-      if (d.belowFloor.empty() && !g.flag.empty()) d.belowFloor = "no index grid: " + g.flag;
-      if (d.belowFloor.empty())
-        for (auto& a : arcs[cell]) req.push_back({a, c, g.slews, g.loads});
       cells.push_back(std::move(d));
     }
   ShippedPlan shippedPlan = planShippedComparison(ctx, arcs);
-  size_t ownRequests = req.size();
-  // A shipped index that lies on the configured grid of the same arc and corner (the
-  // configurations hold the shipped points and their midpoints) is read from that grid's tables:
-  // the comparison then judges the values our library holds, and no second deck runs.
-  struct FromGrid { size_t request; std::vector<size_t> rows, cols; };
-  std::vector<std::optional<FromGrid>> fromGrid;
-  for (auto& s : shippedPlan.requests) {
-    fromGrid.emplace_back();
-    for (size_t i = 0; i < ownRequests && !fromGrid.back(); ++i) {
-      const Arc& a = req[i].arc;
-      if (a.cell != s.arc.cell || a.relatedPin != s.arc.relatedPin || a.pin != s.arc.pin || a.when != s.arc.when ||
-          req[i].corner.name() != s.corner.name())
-        continue;
-      auto rows = gridPositions(req[i].slews, s.slews), cols = gridPositions(req[i].loads, s.loads);
-      if (rows && cols) fromGrid.back() = FromGrid{i, *rows, *cols};
+  std::vector<ArcTables> shippedTables(shippedPlan.requests.size());
+
+  // Two batches of corners: those whose grid needs no fo4 delay (the reference VDD's) start as soon
+  // as the floors are known, beside the fo4 decks; the others once the fo4 delays have scaled theirs.
+  auto plan = [&](const std::map<std::string, CornerGrid>& grids) {
+    CornerBatch b;
+    for (size_t i = 0; i < cells.size(); ++i) {
+      auto g = grids.find(cells[i].corner.name());
+      if (g == grids.end()) continue;
+      auto& d = cells[i];
+      if (d.belowFloor.empty() && !g->second.flag.empty()) d.belowFloor = "no index grid: " + g->second.flag;
+      b.cells.push_back(i);
+      if (!d.belowFloor.empty()) continue;
+      for (auto& a : arcs[d.cell]) b.req.push_back({a, d.corner, g->second.slews, g->second.loads});
+      // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
+      // ramp), and leakage per input state. A one-output cell's are measured at the end of its NLDM
+      // deck at that corner (one model load less); a cell with more outputs keeps pin_cap.sp,
+      // which loads every output.
+      const CornerGrid& cg = g->second;
+      PinCapJob job{d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {cg.slews[cg.slews.size() / 2], cg.loads.front()}};
+      bool oneOutput = cellPins(netlist.cell(d.cell)).outputs.size() == 1;
+      (oneOutput ? b.hostedJobs : b.ownJobs).push_back(job);
+      (oneOutput ? b.hosted : b.own).push_back(i);
     }
-    if (!fromGrid.back()) req.push_back(s);
+    b.ownRequests = b.req.size();
+    // A shipped index that lies on the configured grid of the same arc and corner (the
+    // configurations hold the shipped points and their midpoints) is read from that grid's tables:
+    // the comparison then judges the values our library holds, and no second deck runs.
+    for (size_t n = 0; n < shippedPlan.requests.size(); ++n) {
+      const NldmRequest& s = shippedPlan.requests[n];
+      if (!grids.count(s.corner.name())) continue;
+      std::optional<FromGrid> from;
+      for (size_t i = 0; i < b.ownRequests && !from; ++i) {
+        const Arc& a = b.req[i].arc;
+        if (a.cell != s.arc.cell || a.relatedPin != s.arc.relatedPin || a.pin != s.arc.pin || a.when != s.arc.when ||
+            b.req[i].corner.name() != s.corner.name())
+          continue;
+        auto rows = gridPositions(b.req[i].slews, s.slews), cols = gridPositions(b.req[i].loads, s.loads);
+        if (rows && cols) from = FromGrid{i, *rows, *cols};
+      }
+      if (!from) b.req.push_back(s);
+      b.shipped.push_back({n, from});
+    }
+    return b;
+  };
+  auto collect = [&](const CornerBatch& b, const std::vector<ArcTables>& tables) {
+    size_t run = b.ownRequests;
+    for (auto& [n, from] : b.shipped)
+      shippedTables[n] = from ? subTables(tables.at(from->request), from->rows, from->cols) : tables.at(run++);
+    size_t k = 0;
+    for (size_t i : b.cells)
+      if (cells[i].belowFloor.empty())
+        for (size_t n = 0; n < arcs[cells[i].cell].size(); ++n) cells[i].arcs.push_back(tables.at(k++));
+    for (size_t n = 0; n < b.hosted.size(); ++n) keepStatics(cells[b.hosted[n]], b.hostedStatics.at(n));
+  };
+
+  std::map<std::string, CornerGrid> early;
+  for (auto& c : cfg.corners())
+    if (auto g = gridWithoutFo4(cfg, c)) early[c.name()] = *g;
+  CornerBatch first = plan(early);
+  auto firstLater = std::async(std::launch::async, [&] {
+    return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
+  });
+  std::map<std::string, CornerGrid> grids;
+  try {
+    grids = gridsLater.get();
+  } catch (...) {
+    firstLater.wait();
+    throw;
   }
-  // Pin capacitance on the corner's own middle slew and lightest load (a slow cell needs a slow
-  // ramp), and leakage per input state, for every cell above its floor.
-  // A one-output cell's are measured at the end of its NLDM deck at that corner (one model load
-  // less); a cell with more outputs keeps pin_cap.sp, which loads every output.
-  std::vector<PinCapJob> hostedJobs, ownJobs;
-  std::vector<size_t> hosted, own;
-  for (size_t i = 0; i < cells.size(); ++i) {
-    auto& d = cells[i];
-    if (!d.belowFloor.empty()) continue;
-    const CornerGrid& g = grids.at(d.corner.name());
-    PinCapJob job{d.cell, d.corner, sideInputsFromArcs(arcs[d.cell]), {g.slews[g.slews.size() / 2], g.loads.front()}};
-    bool oneOutput = cellPins(netlist.cell(d.cell)).outputs.size() == 1;
-    (oneOutput ? hostedJobs : ownJobs).push_back(job);
-    (oneOutput ? hosted : own).push_back(i);
-  }
-  // The others are independent of the NLDM decks: they run beside them on the same slots, as
-  // fillers (Engine.h) that start after the first NLDM deck and never while an NLDM deck waits.
-  std::vector<CellStatics> hostedStatics, ownStatics;
+  for (auto& [name, g] : early) grids.erase(name);
+  CornerBatch second = plan(grids);
+  std::vector<PinCapJob> ownJobs = first.ownJobs;
+  ownJobs.insert(ownJobs.end(), second.ownJobs.begin(), second.ownJobs.end());
+  std::vector<size_t> own = first.own;
+  own.insert(own.end(), second.own.begin(), second.own.end());
+  // Cells with more outputs have their own statics decks, independent of the NLDM decks: they run
+  // beside them on the same slots, as fillers (Engine.h) that start after the NLDM decks in flight
+  // and never while one waits.
   if (!ownJobs.empty()) ctx.engine->holdFillers();
-  auto tablesLater = std::async(std::launch::async, [&] {
+  auto secondLater = std::async(std::launch::async, [&] {
     struct Release {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
-    return characteriseNldm(*ctx.engine, kit, netlist, h, req, "char", hostedJobs, &hostedStatics);
+    return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
+  std::vector<CellStatics> ownStatics;
   try {
     if (!ownJobs.empty()) ownStatics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, ownJobs);
   } catch (...) {
-    tablesLater.wait();
+    firstLater.wait();
+    secondLater.wait();
     throw;
   }
-  std::vector<ArcTables> tables = tablesLater.get();
-  std::vector<ArcTables> shippedTables;
-  size_t run = ownRequests;
-  for (auto& f : fromGrid) shippedTables.push_back(f ? subTables(tables.at(f->request), f->rows, f->cols) : tables.at(run++));
-  size_t k = 0;
-  for (auto& d : cells)
-    if (d.belowFloor.empty())
-      for (size_t n = 0; n < arcs[d.cell].size(); ++n) d.arcs.push_back(tables.at(k++));
-
-  auto keep = [&](const std::vector<size_t>& which, const std::vector<CellStatics>& statics) {
-    for (size_t n = 0; n < which.size(); ++n) {
-      auto& d = cells[which[n]];
-      d.pinCaps = statics.at(n).caps;
-      d.leakage = statics.at(n).leakage.states;
-      d.cellLeakage = statics.at(n).leakage.cellLeakage;
-    }
-  };
-  keep(hosted, hostedStatics);
-  keep(own, ownStatics);
+  std::vector<ArcTables> firstTables, secondTables;
+  try {
+    firstTables = firstLater.get();
+  } catch (...) {
+    secondLater.wait();
+    throw;
+  }
+  secondTables = secondLater.get();
+  collect(first, firstTables);
+  collect(second, secondTables);
+  for (size_t n = 0; n < own.size(); ++n) keepStatics(cells[own[n]], ownStatics.at(n));
 
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 

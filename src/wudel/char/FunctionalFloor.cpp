@@ -111,9 +111,10 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   levels.insert(levels.end(), d.vdds.begin(), d.vdds.end());
   int nvec = vectorCount(d.pins);
   std::string bits, apply, report, refs, sweeps;
-  for (auto& in : d.pins.inputs) {
+  for (size_t j = 0; j < d.pins.inputs.size(); ++j) {
+    const std::string& in = d.pins.inputs[j];
     bits += "compose " + bitVector(in) + " values";
-    for (int k = 0; k < nvec; ++k) bits += inputBit(k, static_cast<size_t>(&in - &d.pins.inputs[0]), d.pins.inputs.size()) ? " 1" : " 0";
+    for (int k = 0; k < nvec; ++k) bits += inputBit(k, j, d.pins.inputs.size()) ? " 1" : " 0";
     bits += "\n";
     apply += "    alter " + inputSource(in) + " dc = v*" + bitVector(in) + "[k]\n";
   }

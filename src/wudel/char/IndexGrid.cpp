@@ -38,17 +38,18 @@ DeckJob fo4Job(const Kit& kit, const std::string& process, double tempC, const s
 
 std::map<std::string, CornerGrid> cornerGrids(Engine& engine, const Kit& kit, const Config& config) {
   std::map<std::string, CornerGrid> out;
-  auto corners = config.corners();
-  if (config.indexScaling.mode != "delay") {
-    for (auto& c : corners) out[c.name()] = CornerGrid{config.slews, config.loads, 1.0, ""};
-    return out;
-  }
-  // Every corner and its reference-VDD twin, each measured once.
+  // Every corner that needs one and its reference-VDD twin, each measured once.
   std::vector<Corner> need;
   std::set<std::string> seen;
-  for (auto& c : corners)
+  for (auto& c : config.corners()) {
+    if (auto g = gridWithoutFo4(config, c)) {
+      out[c.name()] = *g;
+      continue;
+    }
     for (Corner k : {c, Corner{c.process, c.tempC, config.indexScaling.referenceVdd}})
       if (seen.insert(k.name()).second) need.push_back(k);
+  }
+  if (need.empty()) return out;
   // Grouped by (process, temperature) in first-seen order; point k of a deck is its k-th VDD.
   std::vector<std::pair<std::string, double>> groups;
   std::vector<std::vector<size_t>> members;
@@ -76,7 +77,8 @@ std::map<std::string, CornerGrid> cornerGrids(Engine& engine, const Kit& kit, co
       fo4[need[i].name()] = p.ok ? std::make_pair(0.5 * (p.values.at("tplh") + p.values.at("tphl")), std::string())
                                  : std::make_pair(0.0, "inv_1 fo4 delay at " + need[i].name() + ": " + p.reason);
     }
-  for (auto& c : corners) {
+  for (auto& c : config.corners()) {
+    if (out.count(c.name())) continue;
     CornerGrid g{config.slews, config.loads, 1.0, ""};
     auto& at = fo4[c.name()];
     auto& ref = fo4[Corner{c.process, c.tempC, config.indexScaling.referenceVdd}.name()];
@@ -89,6 +91,13 @@ std::map<std::string, CornerGrid> cornerGrids(Engine& engine, const Kit& kit, co
     out[c.name()] = g;
   }
   return out;
+}
+
+std::optional<CornerGrid> gridWithoutFo4(const Config& config, const Corner& corner) {
+  if (config.indexScaling.mode == "delay" &&
+      corner.name() != Corner{corner.process, corner.tempC, config.indexScaling.referenceVdd}.name())
+    return std::nullopt;
+  return CornerGrid{config.slews, config.loads, 1.0, ""};
 }
 
 }  // namespace wudel

@@ -1,5 +1,6 @@
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -23,5 +24,9 @@ struct CornerGrid {
 };
 
 std::map<std::string, CornerGrid> cornerGrids(Engine& engine, const Kit& kit, const Config& config);
+
+// The grid of a corner that needs no fo4 delay: every corner in fixed mode, the reference VDD's in
+// delay mode (the configured grid as it stands). Empty for the corners cornerGrids must measure.
+std::optional<CornerGrid> gridWithoutFo4(const Config& config, const Corner& corner);
 
 }  // namespace wudel

@@ -146,8 +146,10 @@ tighter reltol) and then flagged with the simulator's reason; a flagged point ne
 The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner: one
 templates/arc_block.inc per arc sets the other inputs' PWL sources to their sensitising levels, searches
 that arc's stop time, then runs its slew × load loop (bench job: 12 NLDM decks became 5, tables.csv
-bit-identical). Independent phases (the floor search beside the fo4 decks, pin capacitance and leakage
-beside the NLDM decks) run at once on the engine's shared ngspice slots, at most `--jobs` processes.
+bit-identical). Independent phases run at once on the engine's shared ngspice slots, at most `--jobs` processes:
+the floor search beside the fo4 decks, and the NLDM decks of the reference VDD (whose grid is the
+configured one, src/wudel/char/IndexGrid.h) as soon as the floors are known, beside the fo4 decks
+that scale the other corners' grids.
 NLDM decks start longest first (arcs × grid points). A one-output cell's pin capacitance and leakage
 at a corner run at the end of its first NLDM deck there (the block sets the load capacitor to its own
 value first); a cell with more outputs (fa_1) keeps templates/pin_cap.sp, which loads every output, as
