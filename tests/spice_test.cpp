@@ -224,6 +224,17 @@ DeckJob rcJob(const std::string& tag, bool filler) {
   return job;
 }
 
+// A deck of about half a second: a 1 GHz sine through an RC at a 1 ps step over 100 ns.
+DeckJob slowJob(const std::string& tag) {
+  DeckJob job = rcJob(tag, false);
+  job.deck = DeckTemplate::fromText("* " + tag +
+                                        "\n.option {{OPTIONS}}\nV1 a 0 SIN(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n"
+                                        ".control\ntran 1p 100n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 max v(b)\n"
+                                        "echo \"@@ 0 t50 $&t50\"\n.endc\n.end\n",
+                                    "slow");
+  return job;
+}
+
 std::vector<std::string> callOrder(const std::string& callLog) {
   std::vector<std::string> labels;
   std::ifstream in(callLog);
@@ -261,3 +272,26 @@ TEST(Engine, HeldFillersStartAfterEveryOtherDeckOfTheBatchInFlight) {
   EXPECT_TRUE(f[0].points[0].ok);
   fs::remove_all(dir);
 }
+
+// Two batches on the shared slots: when a slot frees, the earlier batch's next deck takes it, in its
+// batch order (char hands the NLDM decks over longest first), not whichever waiting thread wakes.
+TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine-order");
+  Engine engine(kit, dir + "/cache", dir + "/work", 2);
+  std::vector<DeckJob> first, second;
+  for (int i = 0; i < 4; ++i) first.push_back(slowJob("first" + std::to_string(i)));
+  for (int i = 0; i < 4; ++i) second.push_back(slowJob("second" + std::to_string(i)));
+  std::thread early([&] { engine.runAll(first, "first"); });
+  std::this_thread::sleep_for(std::chrono::milliseconds(150));  // the first batch holds both slots
+  auto res = engine.runAll(second, "second");
+  early.join();
+  for (auto& r : res) ASSERT_TRUE(r.points[0].ok) << r.points[0].reason;
+  auto order = callOrder(engine.callLogPath());
+  ASSERT_EQ(order.size(), 8u);
+  // Equal decks two at a time finish in the order they start.
+  for (size_t i = 0; i < 4; ++i) EXPECT_EQ(order[i].rfind("first", 0), 0u) << i << " " << order[i];
+  for (size_t i = 4; i < 8; ++i) EXPECT_EQ(order[i].rfind("second", 0), 0u) << i << " " << order[i];
+  fs::remove_all(dir);
+}
+

@@ -5,6 +5,7 @@
 
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <thread>
 
 #include "wudel/engine/Progress.h"
@@ -51,6 +52,13 @@ std::string Engine::cacheKey(const std::string& deckText) const {
                    "\n--ngspice " + ngspiceVersion());
 }
 
+namespace {
+// Set by runAll's worker around each job: (batch, index in the batch), the job's place in the queue
+// for a slot.
+thread_local const std::pair<long, long>* tBatchPlace = nullptr;
+constexpr long kNoBatch = std::numeric_limits<long>::max();
+}  // namespace
+
 std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string& text, int attempt,
                                           DeckResult& result, const std::string& key) {
   std::string dir = workDir_ + "/" + key.substr(0, 16) + "-" + std::to_string(attempt) + "-" +
@@ -69,7 +77,13 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       if (job.filler) {
         slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && pendingOthers_ == 0 && !fillersHeld_; });
       } else {
-        slotFreed_.wait(lock, [&] { return freeSlots_ > 0; });
+        // Outside runAll (Engine::run called directly) a deck queues behind every batch; a retry
+        // queues again at its batch place.
+        Priority me = tBatchPlace ? Priority{tBatchPlace->first, tBatchPlace->second, 0}
+                                  : Priority{kNoBatch, 0, nextTicket_++};
+        unstarted_.insert(me);
+        slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && *unstarted_.begin() == me; });
+        unstarted_.erase(me);
       }
       --freeSlots_;
     }
@@ -166,6 +180,14 @@ void Engine::othersStarted(long n) {
   slotFreed_.notify_all();
 }
 
+void Engine::leaveQueue(const Priority& p) {
+  {
+    std::lock_guard<std::mutex> lock(slotMutex_);
+    if (!unstarted_.erase(p)) return;
+  }
+  slotFreed_.notify_all();
+}
+
 void Engine::releaseFillers() {
   {
     std::lock_guard<std::mutex> lock(slotMutex_);
@@ -211,22 +233,34 @@ DeckResult Engine::run(const DeckJob& job) {
 
 std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const std::string& progressLabel) {
   std::vector<DeckResult> out(jobs.size());
-  long others = 0;
+  long others = 0, batch = 0;
   for (auto& j : jobs) others += j.filler ? 0 : 1;
-  if (others > 0) {
+  {
     std::lock_guard<std::mutex> lock(slotMutex_);
-    pendingOthers_ += others;
-    fillersHeld_ = false;
+    batch = nextBatch_++;
+    for (size_t i = 0; i < jobs.size(); ++i)
+      if (!jobs[i].filler) unstarted_.insert(Priority{batch, static_cast<long>(i), 0});
+    if (others > 0) {
+      pendingOthers_ += others;
+      fillersHeld_ = false;
+    }
   }
   // Every job of the batch leaves the pending count once: when it takes its slot, or at the end
   // (cancelled, an error) when it never did.
   std::atomic<long> started{0};
+  // Nor may they keep a place in the queue: after an error parallelFor hands out no more jobs.
   struct NeverStarted {
     Engine& e;
-    long others;
+    long others, batch;
     std::atomic<long>& started;
-    ~NeverStarted() { e.othersStarted(others - started); }
-  } neverStarted{*this, others, started};
+    ~NeverStarted() {
+      {
+        std::lock_guard<std::mutex> lock(e.slotMutex_);
+        e.unstarted_.erase(e.unstarted_.lower_bound(Priority{batch, 0, 0}), e.unstarted_.lower_bound(Priority{batch + 1, 0, 0}));
+      }
+      e.othersStarted(others - started);
+    }
+  } neverStarted{*this, others, batch, started};
   {
     Progress progress(progressLabel, jobs.size());
     parallelFor(jobs.size(), workers_, [&](size_t i) {
@@ -240,6 +274,17 @@ std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const s
           if (mark) ++started;
         }
       } guard(mark, started, !jobs[i].filler);
+      // Leaves the queue however the job ends: a cache hit, a cancel or an error never takes a slot.
+      const std::pair<long, long> place{batch, static_cast<long>(i)};
+      struct Place {
+        Engine& e;
+        const std::pair<long, long>* p;
+        Place(Engine& engine, const std::pair<long, long>* at) : e(engine), p(at) { tBatchPlace = p; }
+        ~Place() {
+          tBatchPlace = nullptr;
+          e.leaveQueue(Priority{p->first, p->second, 0});
+        }
+      } placeGuard(*this, &place);
       if (ngspiceCancelled()) return;
       out[i] = run(jobs[i]);
       bool flagged = false;

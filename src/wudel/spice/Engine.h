@@ -2,6 +2,8 @@
 #include <atomic>
 #include <condition_variable>
 #include <mutex>
+#include <set>
+#include <tuple>
 #include <string>
 #include <utility>
 #include <vector>
@@ -93,6 +95,14 @@ private:
   std::condition_variable slotFreed_;
   int freeSlots_;
   long pendingOthers_ = 0;  // decks of runAll batches, not fillers, that have not started yet
+  // Decks (not fillers) that have not taken a slot yet, served smallest first: (runAll batch in
+  // start order, index in its batch, ticket). A freed slot goes to the smallest even while that
+  // deck's thread is still busy with the deck before it, so a batch's decks start in the order
+  // its caller gave (longest first for NLDM) and an earlier batch's before a later one's.
+  using Priority = std::tuple<long, long, long>;
+  std::set<Priority> unstarted_;
+  long nextBatch_ = 0, nextTicket_ = 0;
+  void leaveQueue(const Priority& p);
   bool fillersHeld_ = false;
   void othersStarted(long n);
   void markStarted();
