@@ -1,7 +1,10 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <chrono>
 #include <fstream>
+#include <map>
+#include <sstream>
 #include <thread>
 
 #include "TestPaths.h"
@@ -292,6 +295,36 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   // Equal decks two at a time finish in the order they start.
   for (size_t i = 0; i < 4; ++i) EXPECT_EQ(order[i].rfind("first", 0), 0u) << i << " " << order[i];
   for (size_t i = 4; i < 8; ++i) EXPECT_EQ(order[i].rfind("second", 0), 0u) << i << " " << order[i];
+
+  // Two free slots and two batches of one deck: the later batch's deck reaches the queue first
+  // (the earlier one's deck is 30 MB of comments to expand, hash and write) and waits for it to
+  // start; then both run at once, the second must not sleep through the first one's start.
+  Engine pair(kit, dir + "/cache2", dir + "/work2", 2);
+  DeckJob big = slowJob("pair0");
+  big.deck = DeckTemplate::fromText(std::string(30'000'000, '*').replace(0, 1, "* padding") + "\n" + big.deck.text(), "big");
+  std::vector<DeckJob> earlierBatch{big};
+  DeckResult bigResult;
+  std::thread earlier([&] { bigResult = pair.runAll(earlierBatch, "earlier")[0]; });
+  // Registered first (at once), ready last (about 0.4 s to expand, hash and write the deck here).
+  std::this_thread::sleep_for(std::chrono::milliseconds(100));
+  auto later = pair.runAll({slowJob("pair1")}, "later")[0];
+  earlier.join();
+  ASSERT_TRUE(bigResult.points[0].ok && later.points[0].ok);
+  // calls.csv: label, attempt, points, cpu, wall, start.
+  std::map<std::string, std::pair<double, double>> span;  // label -> (start, end)
+  std::ifstream in(pair.callLogPath());
+  std::string line;
+  std::getline(in, line);
+  while (std::getline(in, line)) {
+    std::vector<std::string> f;
+    std::stringstream ls(line);
+    for (std::string x; std::getline(ls, x, ',');) f.push_back(x);
+    ASSERT_EQ(f.size(), 6u) << line;
+    span[f[0]] = {std::stod(f[5]), std::stod(f[5]) + std::stod(f[4])};
+  }
+  ASSERT_TRUE(span.count("pair0") && span.count("pair1"));
+  EXPECT_LT(span["pair1"].first, span["pair0"].second)
+      << "the later batch's deck waited for the earlier one to end with a slot free";
   fs::remove_all(dir);
 }
 

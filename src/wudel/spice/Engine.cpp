@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <unistd.h>
 
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <limits>
@@ -65,6 +66,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
                     std::to_string(::getpid()) + "-" +
                     std::to_string(std::hash<std::thread::id>()(std::this_thread::get_id()) % 100000);
   ProcessOutcome po;
+  double startedAt = 0;  // Unix seconds, for reading calls.csv as a timeline
   try {
     makeDirs(dir);
     // ngspice sets its OpenMP threads from num_threads (default 2), not OMP_NUM_THREADS: two
@@ -87,6 +89,8 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       }
       --freeSlots_;
     }
+    // The next deck in the queue may be waiting already for a slot that is still free.
+    slotFreed_.notify_all();
     if (!job.filler) markStarted();
     struct Slot {
       Engine& e;
@@ -95,6 +99,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
         e.slotFreed_.notify_all();
       }
     } slot{*this};
+    startedAt = std::chrono::duration<double>(std::chrono::system_clock::now().time_since_epoch()).count();
     po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
   } catch (const Error&) {
     // A full disk or a missing ngspice must not leave half a work folder behind.
@@ -113,11 +118,12 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     std::error_code ec;
     bool fresh = !fs::exists(callLogPath(), ec);
     if (std::FILE* f = std::fopen(callLogPath().c_str(), "a")) {
-      if (fresh) std::fputs("label,attempt,points,cpu_s,wall_s\n", f);
+      if (fresh) std::fputs("label,attempt,points,cpu_s,wall_s,start_unix_s\n", f);
       std::string label = job.label;
       for (char& c : label)
         if (c == ',') c = ';';
-      std::fprintf(f, "%s,%d,%d,%.3f,%.3f\n", label.c_str(), attempt, job.points, po.cpuSeconds, po.wallSeconds);
+      std::fprintf(f, "%s,%d,%d,%.3f,%.3f,%.3f\n", label.c_str(), attempt, job.points, po.cpuSeconds, po.wallSeconds,
+                   startedAt);
       std::fclose(f);
     }
   }

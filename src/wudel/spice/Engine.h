@@ -77,7 +77,7 @@ public:
   int workers() const { return workers_; }
   const ResultCache& cache() const { return cache_; }
   // calls.csv beside the work folder (OUT/calls.csv for the CLI): one row per ngspice process
-  // (label, retry rung, points, CPU and wall seconds), so that bench/run.sh can say which decks the
+  // (label, retry rung, points, CPU and wall seconds, start in Unix seconds), so that bench/run.sh can say which decks the
   // CPU went to. Not in the work folder, which holds only the decks running now.
   std::string callLogPath() const;
 

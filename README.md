@@ -96,7 +96,7 @@ shipped 7x7 index) cold with 1 and 2 workers and again on the warm cache, and pr
 that one run: the deck set-up share of ngspice CPU (the whole char job and its NLDM decks alone; ours
 and the same job one point per deck), the 2-worker speed-up, the cached rerun's
 share of the cold run, and the wall time per table point, each beside its goal; then the CPU per kind
-of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, points, CPU, wall).
+of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, points, CPU, wall, start time).
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
 models), of 49 points in one deck and of the same points as 49 one-point decks.
 
