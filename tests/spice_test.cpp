@@ -328,3 +328,23 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   fs::remove_all(dir);
 }
 
+
+// A deck of higher priority (char: an NLDM deck's grid points) takes the next free slot before the
+// unstarted decks of a batch that began earlier.
+TEST(Engine, AHigherPriorityDeckOvertakesAnEarlierBatch) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine-priority");
+  Engine engine(kit, dir + "/cache", dir + "/work", 1);
+  std::vector<DeckJob> early;
+  for (int i = 0; i < 3; ++i) early.push_back(slowJob("early" + std::to_string(i)));
+  std::thread first([&] { engine.runAll(early, "early"); });
+  std::this_thread::sleep_for(std::chrono::milliseconds(150));  // early0 holds the slot
+  DeckJob urgent = slowJob("urgent");
+  urgent.priority = 5;
+  auto res = engine.runAll({urgent}, "urgent");
+  first.join();
+  ASSERT_TRUE(res[0].points[0].ok) << res[0].points[0].reason;
+  auto order = callOrder(engine.callLogPath());
+  ASSERT_EQ(order, (std::vector<std::string>{"early0", "urgent", "early1", "early2"}));
+  fs::remove_all(dir);
+}

@@ -151,6 +151,8 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   job.pointMeasures.resize(levelPoints(d) + d.pins.inputs.size() * d.vdds.size(), {"side", "out"});
   job.points = static_cast<int>(job.pointMeasures.size());
   job.timeoutSeconds = 600;
+  // Every NLDM deck of char waits on the floors; the fo4 decks beside them gate only some.
+  job.priority = 1;
   return job;
 }
 

@@ -183,6 +183,10 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
       l += " + pin-cap+leakage";
     }
     decks.push_back(nldmDeck(kit, netlist, h, arcs, l, std::nullopt, blocks[d] ? &*blocks[d] : nullptr));
+    // Longest first across the NLDM batches in flight too (Engine queue).
+    long points = 0;
+    for (auto& r : arcs) points += static_cast<long>(gridPoints(r));
+    decks.back().priority = points;
   }
   auto deckResults = engine.runAll(decks, progressLabel + " NLDM decks");
   if (staticsOut) staticsOut->assign(statics.size(), {});

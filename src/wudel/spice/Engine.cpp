@@ -56,7 +56,7 @@ std::string Engine::cacheKey(const std::string& deckText) const {
 namespace {
 // Set by runAll's worker around each job: (batch, index in the batch), the job's place in the queue
 // for a slot.
-thread_local const std::pair<long, long>* tBatchPlace = nullptr;
+thread_local const Engine::Priority* tBatchPlace = nullptr;
 constexpr long kNoBatch = std::numeric_limits<long>::max();
 }  // namespace
 
@@ -81,8 +81,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       } else {
         // Outside runAll (Engine::run called directly) a deck queues behind every batch; a retry
         // queues again at its batch place.
-        Priority me = tBatchPlace ? Priority{tBatchPlace->first, tBatchPlace->second, 0}
-                                  : Priority{kNoBatch, 0, nextTicket_++};
+        Priority me = tBatchPlace ? *tBatchPlace : Priority{-job.priority, kNoBatch, 0, nextTicket_++};
         unstarted_.insert(me);
         slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && *unstarted_.begin() == me; });
         unstarted_.erase(me);
@@ -245,7 +244,7 @@ std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const s
     std::lock_guard<std::mutex> lock(slotMutex_);
     batch = nextBatch_++;
     for (size_t i = 0; i < jobs.size(); ++i)
-      if (!jobs[i].filler) unstarted_.insert(Priority{batch, static_cast<long>(i), 0});
+      if (!jobs[i].filler) unstarted_.insert(Priority{-jobs[i].priority, batch, static_cast<long>(i), 0});
     if (others > 0) {
       pendingOthers_ += others;
       fillersHeld_ = false;
@@ -262,7 +261,8 @@ std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const s
     ~NeverStarted() {
       {
         std::lock_guard<std::mutex> lock(e.slotMutex_);
-        e.unstarted_.erase(e.unstarted_.lower_bound(Priority{batch, 0, 0}), e.unstarted_.lower_bound(Priority{batch + 1, 0, 0}));
+        for (auto it = e.unstarted_.begin(); it != e.unstarted_.end();)
+          it = std::get<1>(*it) == batch ? e.unstarted_.erase(it) : std::next(it);
       }
       e.othersStarted(others - started);
     }
@@ -281,14 +281,14 @@ std::vector<DeckResult> Engine::runAll(const std::vector<DeckJob>& jobs, const s
         }
       } guard(mark, started, !jobs[i].filler);
       // Leaves the queue however the job ends: a cache hit, a cancel or an error never takes a slot.
-      const std::pair<long, long> place{batch, static_cast<long>(i)};
+      const Priority place{-jobs[i].priority, batch, static_cast<long>(i), 0};
       struct Place {
         Engine& e;
-        const std::pair<long, long>* p;
-        Place(Engine& engine, const std::pair<long, long>* at) : e(engine), p(at) { tBatchPlace = p; }
+        const Priority* p;
+        Place(Engine& engine, const Priority* at) : e(engine), p(at) { tBatchPlace = p; }
         ~Place() {
           tBatchPlace = nullptr;
-          e.leaveQueue(Priority{p->first, p->second, 0});
+          e.leaveQueue(*p);
         }
       } placeGuard(*this, &place);
       if (ngspiceCancelled()) return;

@@ -33,6 +33,11 @@ struct DeckJob {
   // flight has started: run beside a phase of long decks, it fills the gaps their tail leaves
   // instead of delaying their start.
   bool filler = false;
+  // Among decks waiting for a slot in all runAll batches in flight, a higher priority starts first
+  // (then the earlier batch, then the order within it). char: an NLDM deck's grid points, so that
+  // the longest deck starts first whichever batch it is in; the floor decks 1, since every NLDM
+  // deck waits on them and the fo4 decks (0) only on part.
+  long priority = 0;
 };
 
 struct DeckResult {
@@ -54,6 +59,9 @@ struct EngineStats {
 // The deck runner: cache lookup, ngspice with retries, per-point flags, cache store.
 class Engine {
 public:
+  // A waiting deck's place in the queue for a slot (see unstarted_).
+  using Priority = std::tuple<long, long, long, long>;
+
   Engine(const Kit& kit, std::string cacheDir, std::string workDir, int workers);
 
   DeckResult run(const DeckJob& job);
@@ -95,11 +103,10 @@ private:
   std::condition_variable slotFreed_;
   int freeSlots_;
   long pendingOthers_ = 0;  // decks of runAll batches, not fillers, that have not started yet
-  // Decks (not fillers) that have not taken a slot yet, served smallest first: (runAll batch in
-  // start order, index in its batch, ticket). A freed slot goes to the smallest even while that
-  // deck's thread is still busy with the deck before it, so a batch's decks start in the order
-  // its caller gave (longest first for NLDM) and an earlier batch's before a later one's.
-  using Priority = std::tuple<long, long, long>;
+  // Decks (not fillers) that have not taken a slot yet, served smallest first: (-DeckJob::priority,
+  // runAll batch in start order, index in its batch, ticket). A freed slot goes to the smallest
+  // even while that deck's thread is still busy with the deck before it, so decks start by
+  // priority, then batch, then the order the caller gave.
   std::set<Priority> unstarted_;
   long nextBatch_ = 0, nextTicket_ = 0;
   void leaveQueue(const Priority& p);

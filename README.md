@@ -143,14 +143,16 @@ seconds per process. Each point reports `@@ <point> <quantity> <value>` lines. A
 measurement fails is retried on a ladder of tighter options (gear integration, smaller maxstep,
 tighter reltol) and then flagged with the simulator's reason; a flagged point never gets a value.
 
-The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner: one
-templates/arc_block.inc per arc sets the other inputs' PWL sources to their sensitising levels, searches
-that arc's stop time, then runs its slew × load loop (bench job: 12 NLDM decks became 5, tables.csv
-bit-identical). Independent phases run at once on the engine's shared ngspice slots, at most `--jobs` processes:
+The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner, on
+every grid asked for there (the configured grid and, where it does not hold them, the kit's shipped
+index points): one templates/arc_block.inc per arc and grid sets the other inputs' PWL sources to
+their sensitising levels, composes its grid, searches that arc's stop time, then runs its slew × load
+loop (tables.csv bit-identical to one deck per arc). Independent phases run at once on the engine's shared ngspice slots, at most `--jobs` processes:
 the floor search beside the fo4 decks, and the NLDM decks of the reference VDD (whose grid is the
 configured one, src/wudel/char/IndexGrid.h) as soon as the floors are known, beside the fo4 decks
 that scale the other corners' grids.
-NLDM decks start longest first (arcs × grid points). A one-output cell's pin capacitance and leakage
+NLDM decks start longest first (grid points of all their arcs): a freed slot goes to the earliest
+unstarted deck, its batch in start order and then its place in the batch. A one-output cell's pin capacitance and leakage
 at a corner run at the end of its first NLDM deck there (the block sets the load capacitor to its own
 value first); a cell with more outputs (fa_1) keeps templates/pin_cap.sp, which loads every output, as
 a few-second *filler* deck (DeckJob::filler): it takes a slot only once every NLDM deck in flight has
