@@ -246,6 +246,20 @@ std::vector<std::string> callOrder(const std::string& callLog) {
   while (std::getline(in, line)) labels.push_back(line.substr(0, line.find(',')));
   return labels;
 }
+// Runs `early` from another thread and, `headMs` later, `late` from this one (two batches in flight
+// on one engine); every deck must measure. Returns the call log's labels, in finishing order.
+std::vector<std::string> runBesideEachOther(Engine& engine, const std::vector<DeckJob>& early,
+                                            const std::vector<DeckJob>& late, int headMs) {
+  std::vector<DeckResult> a, b;
+  std::thread first([&] { a = engine.runAll(early, "early"); });
+  std::this_thread::sleep_for(std::chrono::milliseconds(headMs));
+  b = engine.runAll(late, "late");
+  first.join();
+  for (auto* batch : {&a, &b})
+    for (auto& r : *batch) EXPECT_TRUE(r.points[0].ok) << r.points[0].reason;
+  return callOrder(engine.callLogPath());
+}
+
 }  // namespace
 
 // Fillers handed to the pool first (pin-cap decks beside the NLDM decks in char) still wait for
@@ -258,12 +272,7 @@ TEST(Engine, HeldFillersStartAfterEveryOtherDeckOfTheBatchInFlight) {
   for (int i = 0; i < 3; ++i) long_.push_back(rcJob("long" + std::to_string(i), false));
   for (int i = 0; i < 2; ++i) fill.push_back(rcJob("fill" + std::to_string(i), true));
   engine.holdFillers();
-  std::thread fillers([&] { engine.runAll(fill, "fillers"); });
-  std::this_thread::sleep_for(std::chrono::milliseconds(300));  // the fillers are queued first
-  auto res = engine.runAll(long_, "long");
-  fillers.join();
-  for (auto& r : res) ASSERT_TRUE(r.points[0].ok) << r.points[0].reason;
-  auto order = callOrder(engine.callLogPath());
+  auto order = runBesideEachOther(engine, fill, long_, 300);  // the fillers are queued first
   ASSERT_EQ(order.size(), 5u);
   // One worker: the three others run one after the other, then the two fillers.
   for (size_t i = 0; i < 3; ++i) EXPECT_EQ(order[i].rfind("long", 0), 0u) << i << " " << order[i];
@@ -285,12 +294,7 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   std::vector<DeckJob> first, second;
   for (int i = 0; i < 4; ++i) first.push_back(slowJob("first" + std::to_string(i)));
   for (int i = 0; i < 4; ++i) second.push_back(slowJob("second" + std::to_string(i)));
-  std::thread early([&] { engine.runAll(first, "first"); });
-  std::this_thread::sleep_for(std::chrono::milliseconds(150));  // the first batch holds both slots
-  auto res = engine.runAll(second, "second");
-  early.join();
-  for (auto& r : res) ASSERT_TRUE(r.points[0].ok) << r.points[0].reason;
-  auto order = callOrder(engine.callLogPath());
+  auto order = runBesideEachOther(engine, first, second, 150);  // the first batch holds both slots
   ASSERT_EQ(order.size(), 8u);
   // Equal decks two at a time finish in the order they start.
   for (size_t i = 0; i < 4; ++i) EXPECT_EQ(order[i].rfind("first", 0), 0u) << i << " " << order[i];
@@ -337,14 +341,9 @@ TEST(Engine, AHigherPriorityDeckOvertakesAnEarlierBatch) {
   Engine engine(kit, dir + "/cache", dir + "/work", 1);
   std::vector<DeckJob> early;
   for (int i = 0; i < 3; ++i) early.push_back(slowJob("early" + std::to_string(i)));
-  std::thread first([&] { engine.runAll(early, "early"); });
-  std::this_thread::sleep_for(std::chrono::milliseconds(150));  // early0 holds the slot
   DeckJob urgent = slowJob("urgent");
   urgent.priority = 5;
-  auto res = engine.runAll({urgent}, "urgent");
-  first.join();
-  ASSERT_TRUE(res[0].points[0].ok) << res[0].points[0].reason;
-  auto order = callOrder(engine.callLogPath());
+  auto order = runBesideEachOther(engine, early, {urgent}, 150);  // early0 holds the slot
   ASSERT_EQ(order, (std::vector<std::string>{"early0", "urgent", "early1", "early2"}));
   fs::remove_all(dir);
 }
