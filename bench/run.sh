@@ -5,7 +5,7 @@
 #   speed-up     : cold wall time with 1 worker over cold wall time with 2 workers
 #   cached rerun : wall time of a rerun on the warm cache over the cold run's
 #   per point    : cold wall time (2 workers) per characterised table point
-# Each measurement has its own --out and cache folder, so cold runs are cold. About 15 minutes.
+# Each measurement has its own --out and cache folder, so cold runs are cold. About 12 minutes.
 # Usage: bash bench/run.sh   (WUDEL=path/to/wudel, BENCH_OUT=folder, BENCH_CONFIG=job; defaults
 # build/wudel, out/bench, bench/nldm_13x13.yaml: the grid the configurations use; bench/nldm_7x7.yaml
 # is the same job on the shipped 7x7 index, half the points per deck)

@@ -90,7 +90,7 @@ Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operatio
 
 ## Benchmarks
 
-`bash bench/run.sh` (about 15 minutes) runs `wudel char` on bench/nldm_13x13.yaml (inv_1 and nand3_2
+`bash bench/run.sh` (about 12 minutes) runs `wudel char` on bench/nldm_13x13.yaml (inv_1 and nand3_2
 at 1.80 and 0.40 V on the configurations' 13x13 grid; `BENCH_CONFIG=bench/nldm_7x7.yaml` for the
 shipped 7x7 index) cold with 1 and 2 workers and again on the warm cache, and prints, measured in
 that one run: the deck set-up share of ngspice CPU (the whole char job and its NLDM decks alone; ours
