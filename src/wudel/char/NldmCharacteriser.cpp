@@ -110,7 +110,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (statics->firstPoint != j.points) throw Error("nldm: the statics block must number its points on from the arcs'");
     if (statics->pins.outputs.size() != 1 || statics->pins.inputs.size() != first.arc.sideInputs.size() + 1)
       throw Error("nldm: pin capacitance in the NLDM deck needs a one-output cell with a source on every input");
-    blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n" + statics->text;
+    blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n" + statics->text();
     j.pointMeasures.insert(j.pointMeasures.end(), statics->measures.begin(), statics->measures.end());
     j.points += static_cast<int>(statics->measures.size());
   }
@@ -135,15 +135,14 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     if (g.empty()) order.push_back(deckGroup(requests[i]));
     g.push_back(i);
   }
-  // Longest first, so that the last deck to finish is a short one: grid points of all its arcs.
-  std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) {
-    auto weight = [&](const std::string& k) {
-      size_t w = 0;
-      for (size_t i : groups[k]) w += gridPoints(requests[i]);
-      return w;
-    };
-    return weight(a) > weight(b);
-  });
+  // A deck's length: the grid points of all its arcs. Longest first, so that the last deck to
+  // finish is a short one; the engine's queue orders by it across batches too (DeckJob::priority).
+  auto weight = [&](const std::string& k) {
+    long w = 0;
+    for (size_t i : groups[k]) w += static_cast<long>(gridPoints(requests[i]));
+    return w;
+  };
+  std::stable_sort(order.begin(), order.end(), [&](const std::string& a, const std::string& b) { return weight(a) > weight(b); });
   // Each statics job goes to the first deck, in request order, of its cell and corner.
   std::map<std::string, size_t> host;  // group key -> statics job
   for (size_t n = 0; n < statics.size(); ++n) {
@@ -183,18 +182,14 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
       l += " + pin-cap+leakage";
     }
     decks.push_back(nldmDeck(kit, netlist, h, arcs, l, std::nullopt, blocks[d] ? &*blocks[d] : nullptr));
-    // Longest first across the NLDM batches in flight too (Engine queue).
-    long points = 0;
-    for (auto& r : arcs) points += static_cast<long>(gridPoints(r));
-    decks.back().priority = points;
+    decks.back().priority = weight(key);
   }
   auto deckResults = engine.runAll(decks, progressLabel + " NLDM decks");
   if (staticsOut) staticsOut->assign(statics.size(), {});
   for (size_t d = 0; d < order.size(); ++d) {
     auto hs = host.find(order[d]);
     if (hs == host.end()) continue;
-    CellStatics cs = parseStatics(statics[hs->second], *blocks[d], deckResults[d].points,
-                                  static_cast<size_t>(blocks[d]->firstPoint), h);
+    CellStatics cs = parseStatics(statics[hs->second], *blocks[d], deckResults[d].points, h);
     if (staticsOut) (*staticsOut)[hs->second] = std::move(cs);
   }
   // Each request's slice of its deck: its grid points, then its stop time.

@@ -92,7 +92,7 @@ StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& heade
   if (!load.empty()) {
     if (b.pins.outputs.size() != 1)
       throw Error("pin capacitance of " + job.cell + ": a deck with one load capacitor serves one-output cells only");
-    b.text += "* Pin capacitance: the output loaded with " + spiceNumber(job.setup.loadPf * header.capScale) +
+    b.edges += "* Pin capacitance: the output loaded with " + spiceNumber(job.setup.loadPf * header.capScale) +
               " F, as pin_cap.sp loads it.\nalter " + load + " " + spiceNumber(job.setup.loadPf * header.capScale) +
               "\nlet div = {{MAXSTEP_DIVISOR}}\n";
   }
@@ -102,13 +102,13 @@ StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& heade
     std::map<std::string, bool> side = it == job.sides.end() ? std::map<std::string, bool>{} : it->second;
     for (bool rising : {true, false}) {
       Edge e = edgeBlock(b.pins, i, rising, side, job.corner.vdd, slewS, header, point++, source);
-      b.text += e.text;
+      b.edges += e.text;
       b.swings.push_back(e.swing);
     }
   }
   b.measures.assign(static_cast<size_t>(point - firstPoint), {"charge"});
   if (leakage) {
-    b.text += leakageBlock(b.pins, job.corner.vdd, point, source);
+    b.leakage = leakageBlock(b.pins, job.corner.vdd, point, source);
     b.measures.resize(b.measures.size() + static_cast<size_t>(vectorCount(b.pins)), {"power"});
   }
   return b;
@@ -117,13 +117,13 @@ StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& heade
 namespace {
 
 std::vector<PinCapacitance> parsePinCaps(const StaticsBlock& b, const std::vector<PointResult>& points,
-                                         size_t firstPoint, const LibertyHeader& header) {
+                                         const LibertyHeader& header) {
   std::vector<PinCapacitance> out;
   for (size_t i = 0; i < b.pins.inputs.size(); ++i) {
     PinCapacitance c;
     c.pin = b.pins.inputs[i];
     for (size_t e = 0; e < 2; ++e) {
-      auto& p = points.at(firstPoint + 2 * i + e);
+      auto& p = points.at(static_cast<size_t>(b.firstPoint) + 2 * i + e);
       if (!p.ok) {
         c.flag += std::string(c.flag.empty() ? "" : "; ") + (e == 0 ? "rise: " : "fall: ") + p.reason;
         continue;
@@ -152,12 +152,6 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
     temp << j.corner.tempC;
     std::string loads;
     for (auto& out : b.pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + spiceNumber(loadF) + "\n";
-    std::string edgeText = b.text, leak = "* (leakage in leakage.sp)";
-    if (leakage) {
-      size_t at = edgeText.find("* Leakage per input state");
-      leak = edgeText.substr(at);
-      edgeText = edgeText.substr(0, at);
-    }
     job.pointMeasures = b.measures;
     job.vars = {{"CELL", j.cell},
                 {"COMBINED_LIB", kit.combinedLib()},
@@ -170,8 +164,8 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
                 {"SOURCES", inputSources(b.pins, true)},
                 {"INSTANCE", cellInstance(sc, b.pins)},
                 {"LOADS", loads},
-                {"EDGES", edgeText},
-                {"LEAKAGE", leak}};
+                {"EDGES", b.edges},
+                {"LEAKAGE", leakage ? b.leakage : "* (leakage in leakage.sp)"}};
     job.points = static_cast<int>(job.pointMeasures.size());
     job.timeoutSeconds = 900;
     // A few seconds each: beside the NLDM decks (char) they only fill the slots those leave free.
@@ -184,9 +178,10 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
 }  // namespace
 
 CellStatics parseStatics(const PinCapJob& job, const StaticsBlock& b, const std::vector<PointResult>& points,
-                         size_t firstPoint, const LibertyHeader& header) {
-  return {parsePinCaps(b, points, firstPoint, header),
-          parseLeakage(job.cell, job.corner, b.pins, points, firstPoint + 2 * b.pins.inputs.size(), header)};
+                         const LibertyHeader& header) {
+  return {parsePinCaps(b, points, header),
+          parseLeakage(job.cell, job.corner, b.pins, points, static_cast<size_t>(b.firstPoint) + 2 * b.pins.inputs.size(),
+                       header)};
 }
 
 std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
@@ -197,7 +192,7 @@ std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, c
   auto decks = pinCapDecks(kit, netlist, header, jobs, false, blocks);
   auto results = engine.runAll(decks, "pin capacitance");
   std::vector<std::vector<PinCapacitance>> out;
-  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parsePinCaps(blocks[n], results[n].points, 0, header));
+  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parsePinCaps(blocks[n], results[n].points, header));
   return out;
 }
 
@@ -207,7 +202,7 @@ std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit,
   auto decks = pinCapDecks(kit, netlist, header, jobs, true, blocks);
   auto results = engine.runAll(decks, "pin capacitance and leakage");
   std::vector<CellStatics> out;
-  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parseStatics(jobs[n], blocks[n], results[n].points, 0, header));
+  for (size_t n = 0; n < jobs.size(); ++n) out.push_back(parseStatics(jobs[n], blocks[n], results[n].points, header));
   return out;
 }
 

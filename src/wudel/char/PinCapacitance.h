@@ -61,7 +61,8 @@ std::vector<CellStatics> measurePinCapAndLeakage(Engine& engine, const Kit& kit,
 // load capacitor on the cell's only output passes its name (arc_nldm.sp's cl), which the block sets
 // to the job's load first: the NLDM deck of the cell and corner then serves the statics too.
 struct StaticsBlock {
-  std::string text;
+  std::string edges, leakage;                      // the block is edges + leakage (empty without)
+  std::string text() const { return edges + leakage; }
   int firstPoint = 0;
   CellPins pins;
   std::vector<double> swings;                      // volts between the thresholds, per edge
@@ -69,8 +70,9 @@ struct StaticsBlock {
 };
 StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& header, const PinCapJob& job,
                           int firstPoint, bool leakage, SourceName source, const std::string& load);
+// The block's values from its deck's points (all of them, numbered as in the deck).
 CellStatics parseStatics(const PinCapJob& job, const StaticsBlock& block, const std::vector<PointResult>& points,
-                         size_t firstPoint, const LibertyHeader& header);
+                         const LibertyHeader& header);
 
 // Liberty `capacitance`: the mean of rise and fall, the kit's convention (inv_1 A at tt_025C_1v80
 // ships 0.002302 = (0.002390 + 0.002214) / 2). Empty unless both were measured.
