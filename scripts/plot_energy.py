@@ -1,32 +1,49 @@
 #!/usr/bin/python3
 """Draws DIR/energy/energy.csv (from `wudel energy`) as DIR/energy/energy.png: energy per operation
 against VDD per cell (log scale), its dynamic and leakage parts, and the minimum marked.
+`wudel report` runs this; a failure is one line on stderr.
 
-usage: scripts/plot_energy.py DIR/energy   (Debian python3 with python3-matplotlib from scripts/setup.sh)
+usage: /usr/bin/python3 scripts/plot_energy.py DIR/energy   (Debian's python3-matplotlib)
 """
 import csv
 import os
 import sys
 
-import matplotlib
+try:
+    import matplotlib
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+except ImportError as e:
+    sys.exit(f"plot_energy: cannot import matplotlib ({e}); run with Debian's /usr/bin/python3 (python3-matplotlib)")
 
 ACTIVITY = 0.1  # as wudel energy states it (src/wudel/energy/CellEnergy.h)
+
+
+def read(path):
+    series = {}
+    with open(path, newline="") as f:
+        for row in csv.DictReader(f):
+            if row["flag"]:
+                continue
+            key = (row["cell"], row["process"], row["temp_c"])
+            series.setdefault(key, []).append(row)
+    return series
 
 
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     path = os.path.join(sys.argv[1], "energy.csv")
-    series = {}
-    with open(path) as f:
-        for row in csv.DictReader(f):
-            if row["flag"]:
-                continue
-            key = (row["cell"], row["process"], row["temp_c"])
-            series.setdefault(key, []).append(row)
+    try:
+        draw(read(path), path)
+    except KeyError as e:
+        sys.exit(f"plot_energy: {path}: no column {e}")
+    except (ValueError, OSError) as e:
+        sys.exit(f"plot_energy: {path}: {e}")
+
+
+def draw(series, path):
     if not series:
         sys.exit("plot_energy: no measured rows in " + path)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 8), sharex=True)

@@ -16,6 +16,10 @@ if [ ${#missing[@]} -gt 0 ]; then
   DEBIAN_FRONTEND=noninteractive $sudo_cmd apt-get install -y -qq "${missing[@]}" >/dev/null
 fi
 
+# The plots of `wudel report` need Debian's python3 with matplotlib (the python3 first on PATH may be another).
+/usr/bin/python3 -c 'import matplotlib' 2>/dev/null ||
+  { echo "setup: /usr/bin/python3 cannot import matplotlib (Debian python3-matplotlib)" >&2; exit 1; }
+
 for tool in ngspice sta yosys; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; exit 1; }
 done

@@ -10,8 +10,10 @@
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
 #include "wudel/report/MultSection.h"
+#include "wudel/report/Plots.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
 namespace fs = std::filesystem;
@@ -43,6 +45,14 @@ size_t countRows(const CsvTable& t, bool (*keep)(const CsvTable&, size_t)) {
 
 int runReport(RunContext& ctx) {
   const std::string& o = ctx.outDir;
+  // A failed plot still gets its report (the figures are in it); the step fails after writing it.
+  auto plots = plannedPlots(o);
+  std::string plotFailure;
+  try {
+    drawPlots(o, plots);
+  } catch (const Error& e) {
+    plotFailure = e.what();
+  }
   std::ostringstream md;
   md << "# WUDEL report\n\n";
   md << "Configuration `" << ctx.config.sourcePath << "`; " << ctx.config.cells.size() << " cells, "
@@ -78,7 +88,8 @@ int runReport(RunContext& ctx) {
                 fileOr(o + "/device/fits.csv", "device/fits.csv") +
                     markdownTable(readCsv(o + "/device/fits.csv"),
                                   {"device", "model", "region", "median_rel_err", "worst_rel_err"}, nominalWidth));
-  md << section("Delay models against measured chain delays", compareSection(o));
+  md << section("Delay models against measured chain delays",
+                compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
   md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %)",
@@ -88,13 +99,15 @@ int runReport(RunContext& ctx) {
                 markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}));
   md << section("Planted faults (each must leave its tolerance)", summaryRowsStartingWith(summary, "fault_"));
   md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") +
-                                                       mcDigest(readCsv(o + "/mc/quantiles.csv")));
+                                                       mcDigest(readCsv(o + "/mc/quantiles.csv")) +
+                                                       plotMarkdown(o, plots, PlotKind::McDistributions));
   md << section("Minimum-energy VDD (energy per operation = 0.1 x energy per output edge + leakage x 20 delays; "
                 "fanout of four, the cell's own slew; ref: the highest VDD)",
                 fileOr(o + "/energy/min_energy.csv", "energy/min_energy.csv") +
                     markdownTable(readCsv(o + "/energy/min_energy.csv"),
                                   {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
-                                   "ref_energy_per_op_fj", "min_at_lowest_vdd"}));
+                                   "ref_energy_per_op_fj", "min_at_lowest_vdd"}) +
+                    plotMarkdown(o, plots, PlotKind::EnergyVsVdd));
   md << section("16x16 multiplier against VDD (Yosys, OpenSTA, report_power)", multSection(o));
   md << section("Functional floor",
                 markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));
@@ -105,12 +118,18 @@ int runReport(RunContext& ctx) {
   md << section("Cells left out of merged libraries", left.empty() ? "(none)\n" : "```\n" + left + "```\n");
   writeFileAtomic(o + "/report.md", md.str());
   std::printf("report: %s/report.md\n", o.c_str());
+  if (!plotFailure.empty()) {
+    std::fprintf(stderr, "wudel report: %s\n", plotFailure.c_str());
+    return 1;
+  }
   return 0;
 }
 
-const CommandRegistrar reg({"report", "write DIR/report.md from the measured CSV files",
+const CommandRegistrar reg({"report", "draw the plots and write DIR/report.md from the measured CSV files",
                             "Final numbers only: devices, fits, model errors, logic, floors, shipped-corner medians,\n"
-                            "Monte Carlo quantiles, the verify summary, flagged points.",
+                            "Monte Carlo quantiles, the verify summary, flagged points. First draws, with Debian's\n"
+                            "/usr/bin/python3 and scripts/plot_*.py, the plots it links: errors/hist_<model>.png,\n"
+                            "mc/delay_distributions.png, energy/energy.png (exit 1 when a plot script fails).",
                             runReport, 70});
 
 }  // namespace

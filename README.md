@@ -58,19 +58,31 @@ nothing is written.
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs, the path check, planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
-| report | `report.md`, the final numbers |
+| report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
 ## Output layout (under --out, ignored by git)
 
 ```
 device/ logic/ char/ errors/ mc/ energy/ mult/ verify/   CSV files of every measured figure
+errors/hist_<model>.png, mc/delay_distributions.png, energy/energy.png   plots (wudel report)
 lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
 report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
 work/flagged/     deck and log of every deck that still failed after the retries (text, no waveforms)
 ```
 
-Plots: `/usr/bin/python3 scripts/plot_energy.py OUT/energy` (energy per operation against VDD), `/usr/bin/python3 scripts/plot_hist.py OUT/errors` and `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png` (Debian's python3-matplotlib, installed by setup; the pyenv python3 on PATH has no matplotlib).
+Plots: `wudel report` (the last step of `wudel all`) draws, before it writes report.md,
+`errors/hist_<model>.png` (the compare step's signed delay-error histograms per edge and VDD region,
+scripts/plot_hist.py), `mc/delay_distributions.png` (every Monte Carlo sample's cell_rise and cell_fall
+at the middle slew and load of each cell and corner, scripts/plot_mc.py) and `energy/energy.png`
+(energy per operation against VDD with its dynamic and leakage parts, scripts/plot_energy.py).
+report.md shows each in its section; an input with no rows gets one line saying so instead. The
+scripts run under Debian's `/usr/bin/python3` (python3-matplotlib; `scripts/setup.sh` stops with one
+line when it cannot import matplotlib; the pyenv python3 on PATH has none); a script that fails
+fails the step with one line naming it and the first line of its stderr (its output in
+OUT/work/plots/). By hand, on an existing output folder: `/usr/bin/python3 scripts/plot_hist.py OUT/errors`,
+`/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png`,
+`/usr/bin/python3 scripts/plot_energy.py OUT/energy`.
 
 ## Scripts a library engineer can run by hand
 
