@@ -38,7 +38,11 @@ while i < ns
     alter cl loads[j]
     let t1 = td + rramps[i]
     let t2 = th + framps[i]
-    alter @{{IN_SOURCE}}[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
+    let wave[2] = td
+    let wave[4] = t1
+    let wave[6] = th
+    let wave[8] = t2
+    alter @{{IN_SOURCE}}[pwl] = wave
     let y1 = -1
     let y2 = -1
     let cs1 = -1
@@ -49,8 +53,8 @@ while i < ns
     tran $&tstep $&tsim 0 $&maxstep
     meas tran cd1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran cs1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
-    meas tran cd2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&th
-    meas tran cs2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&th
+    meas tran cd2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=th
+    meas tran cs2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=th targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=th
 * Measured run. The window's maxstep (th/200) is far too coarse for the fast points of the grid
 * (inv_1 at 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep), so this run
 * takes a maxstep (and print step) of 1/25 of the faster of the point's two output edges.
@@ -90,7 +94,9 @@ while i < ns
         let finestep = thk/200/{{MAXSTEP_DIVISOR}}
       end
       let t2 = thk + framps[i]
-      alter @{{IN_SOURCE}}[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&thk {{VDD}} $&t2 0 ]
+      let wave[6] = thk
+      let wave[8] = t2
+      alter @{{IN_SOURCE}}[pwl] = wave
       destroy all
       let y1 = -1
       let y2 = -1
@@ -112,10 +118,10 @@ while i < ns
     end
     meas tran d1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
-    meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=$&thk
-    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=$&thk targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=$&thk
-    meas tran q1 integ i(vdd) from=$&td to=$&thk
-    meas tran q2 integ i(vdd) from=$&thk to=$&tendk
+    meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1 td=thk
+    meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 td=thk targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1 td=thk
+    meas tran q1 integ i(vdd) from=td to=thk
+    meas tran q2 integ i(vdd) from=thk to=tendk
     echo "@@ $&k d1 $&d1"
     echo "@@ $&k s1 $&s1"
     echo "@@ $&k d2 $&d2"

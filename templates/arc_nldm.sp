@@ -28,8 +28,15 @@ VDD vdd 0 {{VDD}}
 {{INSTANCE}}
 CL {{OUT_NODE}} 0 1f
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
 let vlo = 0
+* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
+* wave = [ 0 0  td 0  t1 VDD  th VDD  t2 0 ]: the related input rises at td, falls at th
+compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1

@@ -16,8 +16,15 @@ VIN {{IN_NODE}} 0 PWL(0 0 1 0)
 {{INSTANCE}}
 CL {{OUT_NODE}} 0 {{LOAD}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
 let vlo = 0
+* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
+* wave = [ 0 0  td 0  t1 VDD  th VDD  t2 0 ]: the input rises at td, falls at th
+compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1
@@ -52,7 +59,11 @@ while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let maxstep = th/200/{{MAXSTEP_DIVISOR}}
   let t1 = td + {{RISE_RAMP}}
   let t2 = th + {{FALL_RAMP}}
-  alter @vin[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
+  let wave[2] = td
+  let wave[4] = t1
+  let wave[6] = th
+  let wave[8] = t2
+  alter @vin[pwl] = wave
   let y1 = -1
   let y2 = -1
   tran $&tstep $&tsim 0 $&maxstep
@@ -84,6 +95,7 @@ end
 if hi > 0
   echo "@@ 0 tstop $&hi"
 else
+  echo "Error: output not settled within {{MAX_DOUBLINGS}} doublings (max_doublings) and {{BISECTIONS}} bisections"
   echo "@@ 0 tstop"
 end
 echo "@@ 0 vlo $&vlo"

@@ -17,6 +17,9 @@ VIN n0 0 PULSE(0 {{VDD0}} 10p 10p 10p 1 2)
 {{STAGES}}
 CLOAD n5 0 {{LOAD}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 compose vdds values {{VDDS}}
 let n = length(vdds)
 * first guess of the half period (time from each input edge to the next event)

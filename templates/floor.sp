@@ -22,6 +22,9 @@ VDD vdd 0 1.8
 {{SOURCES}}
 {{INSTANCE}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * a trailing 0 that is not a supply: ngspice will not index a one-element vector
 compose levelvdds values {{LEVEL_VDDS}} 0
 compose vdds values {{VDDS}} 0

@@ -19,7 +19,14 @@ XL2 y 0 0 vdd vdd z2 sky130_fd_sc_hd__inv_1
 XL3 y 0 0 vdd vdd z3 sky130_fd_sc_hd__inv_1
 XL4 y 0 0 vdd vdd z4 sky130_fd_sc_hd__inv_1
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
+* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
+* wave = [ 0 0  td 0  t1 v  th v  t2 0 ]: the input rises at td, falls at th
+compose wave values 0 0 0 0 0 0 0 0 0 0
 * a trailing 0 that is not a supply: ngspice will not index a one-element vector
 compose vdds values {{VDDS}} 0
 let p = 0
@@ -69,7 +76,13 @@ while p < length(vdds) - 1
     let maxstep = th/200/{{MAXSTEP_DIVISOR}}
     let t1 = td + 10p
     let t2 = th + 10p
-    alter @vin[pwl] = [ 0 0 $&td 0 $&t1 $&v $&th $&v $&t2 0 ]
+    let wave[2] = td
+    let wave[4] = t1
+    let wave[5] = v
+    let wave[6] = th
+    let wave[7] = v
+    let wave[8] = t2
+    alter @vin[pwl] = wave
     let y1 = -1
     let y2 = -1
     tran $&tstep $&tsim 0 $&maxstep
@@ -88,10 +101,11 @@ while p < length(vdds) - 1
   end
   if done > 0
     meas tran tplh trig v(b) val=$&vhalf fall=1 targ v(y) val=$&vhalf rise=1
-    meas tran tphl trig v(b) val=$&vhalf rise=1 td=$&th targ v(y) val=$&vhalf fall=1 td=$&th
+    meas tran tphl trig v(b) val=$&vhalf rise=1 td=th targ v(y) val=$&vhalf fall=1 td=th
     echo "@@ $&p tplh $&tplh"
     echo "@@ $&p tphl $&tphl"
   else
+    echo "Error: inv_1 fo4 output not settled within {{MAX_DOUBLINGS}} doublings (max_doublings) at vdd $&v"
     echo "@@ $&p tplh"
     echo "@@ $&p tphl"
   end

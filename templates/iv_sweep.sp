@@ -14,6 +14,9 @@ VG g 0 0
 VD d 0 0
 {{DEVICES}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 let pol = {{POLARITY}}
 let vmax = {{VMAX}}
 let vstep = {{VSTEP}}

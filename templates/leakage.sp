@@ -14,6 +14,9 @@ VDD vdd 0 {{VDD}}
 {{SOURCES}}
 {{INSTANCE}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 let vsup = {{VDD}}
 let nvec = {{VECTOR_COUNT}}
 {{VECTOR_BITS}}

@@ -11,6 +11,9 @@ VDD vpwr 0 {{FIRST_SUPPLY}}
 {{INPUT_SOURCES}}
 X1 {{CELL_CONNECTIONS}} {{CELL}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 compose supplies values {{SUPPLIES}}
 let vectors = {{VECTORS}}
 let p = 0

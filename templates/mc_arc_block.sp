@@ -14,7 +14,11 @@ while j < {{POINTS}}
   let mx = ts/400/msdiv
   let c = cap[j]
   alter {{LOAD_CAP}} $&c
-  alter @v{{RELATED_LC}}[pwl] = [ 0 0 $&t0 0 $&t1 $&vdd $&t2 $&vdd $&t3 0 ]
+  let wave[2] = t0
+  let wave[4] = t1
+  let wave[6] = t2
+  let wave[8] = t3
+  alter @v{{RELATED_LC}}[pwl] = wave
   tran $&mx $&ts 0 $&mx
   meas tran d_in_rise trig v({{RELATED_NODE}}) val=$&vmid rise=1 targ v({{OUTPUT_NODE}}) val=$&vmid {{OUT_AFTER_RISE}}=1
   meas tran d_in_fall trig v({{RELATED_NODE}}) val=$&vmid fall=1 targ v({{OUTPUT_NODE}}) val=$&vmid {{OUT_AFTER_FALL}}=1

@@ -19,9 +19,16 @@ VA a 0 PWL(0 0 {{RAMP}} {{VDD}} 1 {{VDD}})
 {{INSTANCES}}
 CY y 0 {{LOAD}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 let vdd = {{VDD}}
 let half = {{HALF_GUESS}}
 let ramp = {{RAMP}}
+* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* millisecond window made half and half + a picosecond ramp the same breakpoint.
+* wave = [ 0 0  ramp vdd  t1 vdd  t2 0 ]: a rises from 0, falls at t1 = half
+compose wave values 0 0 {{RAMP}} {{VDD}} 0 {{VDD}} 0 0
 let tries = 0
 let settled = 0
 * made before the first analysis, in the const plot, so that they outlive `destroy all`
@@ -31,7 +38,9 @@ while tries < 8
   let t1 = half
   let t2 = half + ramp
   let tstop = 2 * half
-  alter @va[pwl] = [ 0 0 $&ramp $&vdd $&t1 $&vdd $&t2 0 ]
+  let wave[4] = t1
+  let wave[6] = t2
+  alter @va[pwl] = wave
   let tstep = tstop / 4000
   let maxstep = tstop / (400 * {{MAXSTEP_DIVISOR}})
   tran $&tstep $&tstop 0 $&maxstep
@@ -81,7 +90,7 @@ if settled = 1
   echo "@@ 0 tpd_fall $&tpd_fall"
   echo "@@ 0 half $&half"
 else
-  echo "not settled after 8 doublings"
+  echo "Error: output not settled after 8 doublings (tries)"
 end
 .endc
 .end

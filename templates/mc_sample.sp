@@ -14,6 +14,9 @@ VSS vgnd 0 0
 XDUT {{DUT_NODES}} {{CELL}}
 {{LOAD_CAPS}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * Per point: the input rises at t0 and falls at thalf, both edges with the full-swing ramp
 * (Liberty slew / derate / (upper - lower threshold)); each measure reports
 *   @@ <point> <quantity> <seconds>
@@ -23,6 +26,10 @@ let vlo = vdd*{{SLEW_LO_FRAC}}
 let vhi = vdd*{{SLEW_HI_FRAC}}
 let p = 0
 let msdiv = {{MAXSTEP_DIVISOR}}
+* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* millisecond window made t2 and t2 + a picosecond ramp the same breakpoint.
+* wave = [ 0 0  t0 0  t1 vdd  t2 vdd  t3 0 ]
+compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
 {{ARC_BLOCKS}}
 .endc
 .end

@@ -16,6 +16,9 @@ VDD vdd 0 {{VDD}}
 {{INSTANCE}}
 {{LOADS}}
 .control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
+* and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
+stop after {{MAX_TIMEPOINTS}}
 * Times and thresholds are written per edge as numbers; the retry ladder divides each maxstep by div.
 let div = {{MAXSTEP_DIVISOR}}
 {{EDGES}}

@@ -33,7 +33,11 @@ while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let maxstep = th/200/{{MAXSTEP_DIVISOR}}
   let t1 = td + {{SETTLE_RISE_RAMP}}
   let t2 = th + {{SETTLE_FALL_RAMP}}
-  alter @{{IN_SOURCE}}[pwl] = [ 0 0 $&td 0 $&t1 {{VDD}} $&th {{VDD}} $&t2 0 ]
+  let wave[2] = td
+  let wave[4] = t1
+  let wave[6] = th
+  let wave[8] = t2
+  alter @{{IN_SOURCE}}[pwl] = wave
   let y1 = -1
   let y2 = -1
   tran $&tstep $&tsim 0 $&maxstep
@@ -65,5 +69,6 @@ end
 if hi > 0
   echo "@@ {{SETTLE_POINT}} tstop $&hi"
 else
+  echo "Error: output not settled within {{MAX_DOUBLINGS}} doublings (max_doublings) and {{BISECTIONS}} bisections"
   echo "@@ {{SETTLE_POINT}} tstop"
 end

@@ -39,7 +39,6 @@ RcRun runRcDeck(double vdd) {
   job.vars = {{"VDD", v}};
   job.points = 1;
   job.measures = {"q1", "q2", "ilo", "ihi", "vhigh"};
-  job.timeoutSeconds = 60;
   auto r = engine.run(job);
   fs::remove_all(dir);
   EXPECT_EQ(r.points.size(), 1u);

@@ -149,7 +149,6 @@ DeckJob invJob(const std::string& templ, const std::string& loads, int points) {
   job.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"CELL_NETLIST", kit.cellNetlist()}, {"VDD", "1.8"}, {"LOADS", loads}};
   job.points = points;
   job.measures = {"tphl", "tplh"};
-  job.timeoutSeconds = 120;
   return job;
 }
 }  // namespace
@@ -218,7 +217,7 @@ DeckJob rcJob(const std::string& tag, bool filler) {
   job.label = tag;
   job.deck = DeckTemplate::fromText("* " + tag +
                                         "\n.option {{OPTIONS}}\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n"
-                                        ".control\ntran 10p 5n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 when v(b)=0.5\n"
+                                        ".control\nstop after {{MAX_TIMEPOINTS}}\ntran 10p 5n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 when v(b)=0.5\n"
                                         "echo \"@@ 0 t50 $&t50\"\n.endc\n.end\n",
                                     "rc");
   job.points = 1;
@@ -232,7 +231,7 @@ DeckJob slowJob(const std::string& tag) {
   DeckJob job = rcJob(tag, false);
   job.deck = DeckTemplate::fromText("* " + tag +
                                         "\n.option {{OPTIONS}}\nV1 a 0 SIN(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n"
-                                        ".control\ntran 1p 100n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 max v(b)\n"
+                                        ".control\nstop after {{MAX_TIMEPOINTS}}\ntran 1p 100n 0 {{MAXSTEP_DIVISOR}}p\nmeas tran t50 max v(b)\n"
                                         "echo \"@@ 0 t50 $&t50\"\n.endc\n.end\n",
                                     "slow");
   return job;

@@ -20,12 +20,6 @@ std::string node(const std::string& pin) {
 
 std::string arcInputSource(const std::string& pin) { return "v" + node(pin); }
 
-std::string deckNumber(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
-
 ArcEdges arcEdges(const Arc& arc) {
   ArcEdges e;
   e.outRisesFirst = arc.timingSense == "positive_unate" || (arc.timingSense == "non_unate" && arc.outputRisesWithInput);

@@ -5,6 +5,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/logic/Arc.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/DeckTemplate.h"
 
 namespace wudel {
@@ -23,9 +24,6 @@ ArcEdges arcEdges(const Arc& arc);
 
 // The source arc_nldm.sp drives input `pin` with: vn_<pin> on node n_<pin>.
 std::string arcInputSource(const std::string& pin);
-
-// A value in SI units as a deck reads it ("%.9g").
-std::string deckNumber(double v);
 
 // The deck values shared by arc_settle.sp and arc_nldm.sp: kit paths, corner, instance, side
 // inputs held at their sensitising levels (SIDE_SOURCES as DC sources for arc_settle.sp; for

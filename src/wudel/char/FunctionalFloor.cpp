@@ -62,7 +62,7 @@ struct FloorDeck {
 
 std::string joinVolts(const std::vector<double>& v) {
   std::string s;
-  for (double x : v) s += (s.empty() ? "" : " ") + spiceNumber(x);
+  for (double x : v) s += (s.empty() ? "" : " ") + deckNumber(x);
   return s;
 }
 
@@ -103,7 +103,7 @@ std::string sweepBlock(const FloorDeck& d, size_t j) {
 // One floor.sp deck per cell, process and temperature: levels, then noise-margin sweeps.
 DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   DeckJob job;
-  job.label = "floor " + d.cell + " " + d.process + " " + spiceNumber(d.tempC) + "C";
+  job.label = "floor " + d.cell + " " + d.process + " " + deckNumber(d.tempC) + "C";
   job.deck = DeckTemplate::load("floor.sp");
   std::ostringstream temp;
   temp << d.tempC;
@@ -127,8 +127,8 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
     outs.push_back(o);
   }
   for (size_t j = 0; j < d.pins.inputs.size(); ++j) sweeps += sweepBlock(d, j);
-  job.vars = {{"GMIN", spiceNumber(d.options.gmin)},
-              {"ABSTOL", spiceNumber(std::min(1e-12, d.options.gmin))},
+  job.vars = {{"GMIN", deckNumber(d.options.gmin)},
+              {"ABSTOL", deckNumber(std::min(1e-12, d.options.gmin))},
               {"CELL", d.cell},
               {"COMBINED_LIB", kit.combinedLib()},
               {"PROCESS", d.process},
@@ -150,7 +150,6 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   // The samples are required only where a sweep ran; the caller checks them (marginPoints).
   job.pointMeasures.resize(levelPoints(d) + d.pins.inputs.size() * d.vdds.size(), {"side", "out"});
   job.points = static_cast<int>(job.pointMeasures.size());
-  job.timeoutSeconds = 600;
   // Every NLDM deck of char waits on the floors; the fo4 decks beside them gate only some.
   job.priority = 1;
   return job;
@@ -171,8 +170,8 @@ DeckResult marginPoints(const FloorDeck& d, const std::vector<Sweep>& sweeps, co
       PointResult p = dr.points.at(levelPoints(d) + s.input * nv + i);
       if (p.ok && (p.values.at("side") != s.sideVector || p.values.at("out") != static_cast<double>(s.output))) {
         p.ok = false;
-        p.reason = "the deck swept " + d.pins.inputs[s.input] + " at vector " + spiceNumber(p.values.at("side")) +
-                   " into output " + spiceNumber(p.values.at("out")) + ", the levels give vector " +
+        p.reason = "the deck swept " + d.pins.inputs[s.input] + " at vector " + deckNumber(p.values.at("side")) +
+                   " into output " + deckNumber(p.values.at("out")) + ", the levels give vector " +
                    std::to_string(s.sideVector) + " into output " + std::to_string(s.output);
       }
       for (int k = 0; p.ok && k <= kFloorSweepSteps; ++k)
@@ -386,7 +385,7 @@ void writeFloorCsv(const std::string& dir, const std::vector<FloorResult>& floor
   for (auto& f : floors) {
     out << f.cell << "," << f.process << "," << f.tempC << ",";
     if (f.floorVdd) out << *f.floorVdd;
-    out << "," << quote(std::string(kFloorCriterion) + "; gmin=" + spiceNumber(f.gmin) + " S") << "," << quote(f.worstVector);
+    out << "," << quote(std::string(kFloorCriterion) + "; gmin=" + deckNumber(f.gmin) + " S") << "," << quote(f.worstVector);
     for (double v : grid) {
       const FloorCheck* c = nullptr;
       for (auto& x : f.checks)

@@ -53,10 +53,4 @@ std::string inputSources(const CellPins& pins, bool pwl) {
   return s;
 }
 
-std::string spiceNumber(double v) {
-  char buf[40];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
-
 }  // namespace wudel

@@ -4,6 +4,7 @@
 
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/logic/SwitchLevel.h"
+#include "wudel/spice/DeckNumber.h"
 
 namespace wudel {
 
@@ -29,7 +30,5 @@ std::string cellInstance(const Subckt& cell, const CellPins& pins);
 // alter it per point.
 std::string inputSources(const CellPins& pins, bool pwl);
 
-// Number formatting for decks: enough digits that a value survives the round trip.
-std::string spiceNumber(double v);
 
 }  // namespace wudel

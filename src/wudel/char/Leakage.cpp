@@ -33,7 +33,7 @@ std::string leakageBlock(const CellPins& pins, double vdd, int firstPoint, Sourc
          std::to_string(firstPoint) + ", first input = most significant bit): DC operating point,\n"
          "* power = VDD * (-i(VDD)). Leakage is picoamperes: abstol 1e-15 A as in leakage.sp.\n"
          "option abstol=1e-15\n"
-         "let vsup = " + spiceNumber(vdd) + "\n"
+         "let vsup = " + deckNumber(vdd) + "\n"
          "let nvec = " + std::to_string(vectorCount(pins)) + "\n" + bits +
          "let k = 0\n"
          "while k < nvec\n" + apply +
@@ -92,7 +92,7 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
                 {"PROCESS", corner.process},
                 {"CELL_NETLIST", kit.cellNetlist()},
                 {"TEMP", temp.str()},
-                {"VDD", spiceNumber(corner.vdd)},
+                {"VDD", deckNumber(corner.vdd)},
                 {"SOURCES", inputSources(pins, false)},
                 {"INSTANCE", cellInstance(sc, pins)},
                 {"VECTOR_COUNT", std::to_string(nvec)},
@@ -100,7 +100,6 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
                 {"APPLY", apply}};
     job.points = nvec;
     job.measures = {"power"};
-    job.timeoutSeconds = 600;
     decks.push_back(std::move(job));
   }
   auto results = engine.runAll(decks, "leakage");

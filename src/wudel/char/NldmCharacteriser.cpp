@@ -116,8 +116,6 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
   }
   j.deck = DeckTemplate::fromText(splice(j.deck.text(), "{{ARC_BLOCKS}}", blocks, "arc_nldm.sp"),
                                   "arc_nldm.sp + arc_block.inc x " + std::to_string(arcs.size()));
-  // Each arc is a deck's worth of work: the timeout grows with them.
-  j.timeoutSeconds *= static_cast<double>(arcs.size());
   return j;
 }
 

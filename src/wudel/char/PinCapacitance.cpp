@@ -67,15 +67,15 @@ Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<s
   for (size_t j = 0; j < pins.inputs.size(); ++j) {
     if (j == input) continue;
     auto it = side.find(pins.inputs[j]);
-    std::string v = spiceNumber(it != side.end() && it->second ? vdd : 0.0);
+    std::string v = deckNumber(it != side.end() && it->second ? vdd : 0.0);
     o << "alter @" << source(pins.inputs[j]) << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
   }
-  std::string v0 = spiceNumber(rising ? 0.0 : vdd), v1 = spiceNumber(rising ? vdd : 0.0);
-  o << "alter @" << source(pin) << "[pwl] = [ 0 " << v0 << " " << spiceNumber(t0) << " " << v0 << " "
-    << spiceNumber(t1) << " " << v1 << " ]\n";
-  o << "let maxstep = " << spiceNumber(ramp / 50) << "/div\n";
-  o << "tran $&maxstep " << spiceNumber(tstop) << " 0 $&maxstep\n";
-  o << "meas tran q integ i(" << source(pin) << ") from=" << spiceNumber(ta) << " to=" << spiceNumber(tb) << "\n";
+  std::string v0 = deckNumber(rising ? 0.0 : vdd), v1 = deckNumber(rising ? vdd : 0.0);
+  o << "alter @" << source(pin) << "[pwl] = [ 0 " << v0 << " " << deckNumber(t0) << " " << v0 << " "
+    << deckNumber(t1) << " " << v1 << " ]\n";
+  o << "let maxstep = " << deckNumber(ramp / 50) << "/div\n";
+  o << "tran $&maxstep " << deckNumber(tstop) << " 0 $&maxstep\n";
+  o << "meas tran q integ i(" << source(pin) << ") from=" << deckNumber(ta) << " to=" << deckNumber(tb) << "\n";
   o << "echo \"@@ " << point << " charge $&q\"\n";
   o << "destroy all\n";
   return {o.str(), (hi - lo) * vdd};
@@ -92,8 +92,8 @@ StaticsBlock staticsBlock(const CellNetlist& netlist, const LibertyHeader& heade
   if (!load.empty()) {
     if (b.pins.outputs.size() != 1)
       throw Error("pin capacitance of " + job.cell + ": a deck with one load capacitor serves one-output cells only");
-    b.edges += "* Pin capacitance: the output loaded with " + spiceNumber(job.setup.loadPf * header.capScale) +
-              " F, as pin_cap.sp loads it.\nalter " + load + " " + spiceNumber(job.setup.loadPf * header.capScale) +
+    b.edges += "* Pin capacitance: the output loaded with " + deckNumber(job.setup.loadPf * header.capScale) +
+              " F, as pin_cap.sp loads it.\nalter " + load + " " + deckNumber(job.setup.loadPf * header.capScale) +
               "\nlet div = {{MAXSTEP_DIVISOR}}\n";
   }
   int point = firstPoint;
@@ -151,23 +151,22 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
     std::ostringstream temp;
     temp << j.corner.tempC;
     std::string loads;
-    for (auto& out : b.pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + spiceNumber(loadF) + "\n";
+    for (auto& out : b.pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + deckNumber(loadF) + "\n";
     job.pointMeasures = b.measures;
     job.vars = {{"CELL", j.cell},
                 {"COMBINED_LIB", kit.combinedLib()},
                 {"PROCESS", j.corner.process},
                 {"CELL_NETLIST", kit.cellNetlist()},
                 {"TEMP", temp.str()},
-                {"VDD", spiceNumber(j.corner.vdd)},
-                {"SLEW", spiceNumber(j.setup.slewNs * header.timeScale)},
-                {"LOAD", spiceNumber(loadF)},
+                {"VDD", deckNumber(j.corner.vdd)},
+                {"SLEW", deckNumber(j.setup.slewNs * header.timeScale)},
+                {"LOAD", deckNumber(loadF)},
                 {"SOURCES", inputSources(b.pins, true)},
                 {"INSTANCE", cellInstance(sc, b.pins)},
                 {"LOADS", loads},
                 {"EDGES", b.edges},
                 {"LEAKAGE", leakage ? b.leakage : "* (leakage in leakage.sp)"}};
     job.points = static_cast<int>(job.pointMeasures.size());
-    job.timeoutSeconds = 900;
     // A few seconds each: beside the NLDM decks (char) they only fill the slots those leave free.
     job.filler = true;
     decks.push_back(std::move(job));

@@ -4,13 +4,13 @@
 #include <sstream>
 
 #include "wudel/kit/Kit.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
-#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
-std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
+std::string num(double v) { return deckNumber(v); }
 }  // namespace
 
 std::string chainStages(const Subckt& cell, const Arc& arc) {
@@ -56,7 +56,6 @@ DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit) {
               {"IN_EDGE_FOR_RISE", inverting ? "fall" : "rise"}};
   job.points = static_cast<int>(spec.vdds.size());
   job.measures = {"tphl", "tplh", "tstop"};
-  job.timeoutSeconds = 1800;
   return job;
 }
 

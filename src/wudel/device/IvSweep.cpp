@@ -6,13 +6,13 @@
 #include <sstream>
 
 #include "wudel/kit/CellNetlist.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
-#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
-std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
+std::string num(double v) { return deckNumber(v); }
 std::string list(const std::vector<double>& v) {
   std::string s;
   for (double x : v) s += (s.empty() ? "" : " ") + num(x);
@@ -69,7 +69,6 @@ DeckJob ivSweepJob(const IvSweepPlan& plan, const std::string& combinedLib, cons
               {"VGS_LIST", list(plan.vgsList)}};
   job.points = plan.pointsPerSweep() * static_cast<int>(plan.vdsList.size() + plan.vgsList.size());
   for (size_t k = 0; k < plan.geometries.size(); ++k) job.measures.push_back("w" + std::to_string(k));
-  job.timeoutSeconds = 600;
   return job;
 }
 

@@ -6,17 +6,13 @@
 
 #include "wudel/kit/Kit.h"
 #include "wudel/logic/BoolExpr.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
 
 namespace wudel {
 
 namespace {
-std::string num(double v) {
-  std::ostringstream s;
-  s.precision(6);
-  s << v;
-  return s.str();
-}
+std::string num(double v) { return deckNumber(v); }
 std::string inputNode(const std::string& pin) { return "in_" + pin; }
 std::string outputNode(const std::string& pin) { return "out_" + pin; }
 std::string sourceName(const std::string& pin) { return "vin_" + pin; }
@@ -74,7 +70,6 @@ DeckJob logicDeckJob(const Kit& kit, const CellLogic& logic, const LogicCheckSet
               {"REPORT_OUTPUTS", report}};
   job.points = static_cast<int>(supplies.size() << in.size());
   for (auto& o : logic.pins.outputs) job.measures.push_back("v_" + o);
-  job.timeoutSeconds = 300;
   return job;
 }
 

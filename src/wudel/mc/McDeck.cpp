@@ -14,7 +14,7 @@
 namespace wudel {
 
 namespace {
-std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
+std::string num(double v) { return deckNumber(v); }
 std::string lower(std::string s) {
   for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
   return s;

@@ -15,7 +15,7 @@ namespace wudel {
 
 namespace {
 
-std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
+std::string num(double v) { return deckNumber(v); }
 
 std::string abs(const std::string& p) { return fs::absolute(p).string(); }
 
@@ -30,8 +30,7 @@ MultMapResult yosysMapMult(const std::string& lib, const std::string& top, const
   // abc hangs when TERM is unset or dumb and when TMPDIR is long.
   auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_mult.tcl")}, workDir,
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_TOP", top}, {"WUDEL_NETLIST_OUT", abs(netlistPath)},
-                      {"TERM", "xterm"}, {"TMPDIR", "/tmp"}},
-                     600);
+                      {"TERM", "xterm"}, {"TMPDIR", "/tmp"}});
   MultMapResult r;
   r.output = run.output;
   std::istringstream in(run.output);
@@ -47,9 +46,8 @@ MultMapResult yosysMapMult(const std::string& lib, const std::string& top, const
   std::istringstream st(stat);
   for (std::string line; std::getline(st, line);)
     if (std::regex_search(line, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_"))) r.problems.push_back("unmapped: " + line);
-  if (run.timedOut) r.problems.push_back("yosys timed out");
-  else if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
-  r.mapped = run.exitCode == 0 && !run.timedOut && r.problems.empty() && r.cellCount > 0 && fs::exists(netlistPath);
+  if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
+  r.mapped = run.exitCode == 0 && r.problems.empty() && r.cellCount > 0 && fs::exists(netlistPath);
   return r;
 }
 
@@ -60,11 +58,10 @@ MultStaResult staMult(const std::string& lib, const std::string& netlist, const 
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
                       {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PERIOD_FACTOR", num(factor)},
                       {"WUDEL_ACTIVITY", num(activity)}, {"WUDEL_PATHS", std::to_string(paths)},
-                      {"TMPDIR", "/tmp"}},
-                     600);
+                      {"TMPDIR", "/tmp"}});
   MultStaResult r;
   r.output = run.output;
-  r.ran = !run.timedOut && run.exitCode == 0;
+  r.ran = run.exitCode == 0;
   std::istringstream in(run.output);
   for (std::string line; std::getline(in, line);) {
     if (std::regex_search(line, kProblem)) r.problems.push_back(line);
@@ -94,8 +91,7 @@ MultStaResult staMult(const std::string& lib, const std::string& netlist, const 
     }
   }
   if (!r.paths.empty()) r.path = r.paths.front();
-  if (run.timedOut) r.problems.push_back("sta timed out");
-  else if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
   return r;
 }
 
@@ -106,8 +102,7 @@ double staPathArrival(const std::string& lib, const std::string& netlist, const 
   for (auto& p : through) spec += std::string(spec.empty() ? "" : " ") + (p.rise ? "r " : "f ") + p.pin;
   auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/mult_path.tcl")}, workDir,
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
-                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec}, {"TMPDIR", "/tmp"}},
-                     300);
+                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec}, {"TMPDIR", "/tmp"}});
   std::smatch m;
   if (run.exitCode == 0 && std::regex_search(run.output, m, std::regex("@@ arrival ([-0-9.eE+]+)"))) return std::stod(m[1]);
   std::string o = run.output;

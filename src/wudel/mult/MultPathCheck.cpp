@@ -9,15 +9,15 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/CellInstance.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
-#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
 
-std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
+std::string num(double v) { return deckNumber(v); }
 
 // How many of STA's worst paths the 4x4 check tries (each a 128-vector search: milliseconds).
 constexpr int kPaths = 200;

@@ -43,6 +43,10 @@ std::string Engine::expand(const DeckJob& job, int attempt) const {
   DeckVars vars = job.vars;
   vars["OPTIONS"] = rung.options;
   vars["MAXSTEP_DIVISOR"] = std::to_string(rung.maxstepDivisor);
+  vars["MAX_TIMEPOINTS"] = std::to_string(job.maxTimePoints);
+  // Every deck is bounded by count: a template without the limit could run for ever.
+  if (job.deck.text().find("stop after {{MAX_TIMEPOINTS}}") == std::string::npos)
+    throw Error("deck template " + job.deck.name() + " has no `stop after {{MAX_TIMEPOINTS}}` line");
   return job.deck.render(vars);
 }
 
@@ -99,7 +103,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       }
     } slot{*this};
     startedAt = std::chrono::duration<double>(std::chrono::system_clock::now().time_since_epoch()).count();
-    po = runNgspice(dir, "deck.sp", job.timeoutSeconds);
+    po = runNgspice(dir, "deck.sp");
   } catch (const Error&) {
     // A full disk or a missing ngspice must not leave half a work folder behind.
     std::error_code ec;
@@ -133,7 +137,6 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     p.attempt = attempt;
     if (p.ok) continue;
     if (po.cancelled) p.reason = "cancelled";
-    else if (po.timedOut) p.reason = "timeout after " + std::to_string(static_cast<int>(job.timeoutSeconds)) + " s; " + p.reason;
     else if (po.exitCode != 0) p.reason = "ngspice exit " + std::to_string(po.exitCode) + "; " + p.reason;
   }
   bool anyFlag = false;

@@ -11,6 +11,7 @@
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/spice/MeasureLog.h"
 #include "wudel/spice/ResultCache.h"
+#include "wudel/spice/RetryPolicy.h"
 
 namespace wudel {
 
@@ -27,7 +28,10 @@ struct DeckJob {
   // When set (one list per point), point i must report pointMeasures[i] instead: a deck that holds
   // measurements of different kinds, e.g. a stop-time search beside the grid points it serves.
   std::vector<std::vector<std::string>> pointMeasures = {};
-  double timeoutSeconds = 900;
+  // Each analysis of the deck stops after this many time (or sweep) points: its `stop after
+  // {{MAX_TIMEPOINTS}}` line. A point whose analysis was cut there is flagged with the limit's name.
+  // Nothing here is bounded by seconds: a slower machine gets the same result.
+  long maxTimePoints = kMaxTimePoints;
   int maxAttempts = 3;                   // rungs of retryLadder() to climb
   // A short deck that takes an ngspice slot only once every other deck of the runAll batches in
   // flight has started: run beside a phase of long decks, it fills the gaps their tail leaves

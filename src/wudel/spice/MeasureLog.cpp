@@ -21,14 +21,34 @@ std::vector<PointResult> parseMeasureLog(const std::string& log, int points,
   return parseMeasureLog(log, std::vector<std::vector<std::string>>(static_cast<size_t>(points < 0 ? 0 : points), expected));
 }
 
+namespace {
+// ngspice's words when an analysis reaches `stop after N`: "1 : condition met: stop  after N".
+std::string timePointLimit(const std::string& line) {
+  auto p = line.find("condition met: stop");
+  if (p == std::string::npos) return "";
+  auto a = line.find("after", p);
+  std::string n = a == std::string::npos ? "?" : line.substr(a + 5);
+  while (!n.empty() && n.front() == ' ') n.erase(0, 1);
+  while (!n.empty() && (n.back() == ' ' || n.back() == '\r')) n.pop_back();
+  return "time-point limit max_timepoints=" + n + " reached in this deck (ngspice stop after)";
+}
+}  // namespace
+
 std::vector<PointResult> parseMeasureLog(const std::string& log, const std::vector<std::vector<std::string>>& expectedOf) {
   int points = static_cast<int>(expectedOf.size());
   std::vector<PointResult> out(static_cast<size_t>(points));
   std::vector<std::map<std::string, std::string>> failedWhy(static_cast<size_t>(points));
+  // ngspice says so on stderr, which the engine keeps apart from the "@@" lines of stdout: a cut is
+  // known for the deck, not for the point whose analysis it was.
+  std::string cut;
   std::istringstream in(log);
   std::string line, lastError;
   while (std::getline(in, line)) {
     if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (std::string limit = timePointLimit(line); !limit.empty()) {
+      cut = limit;
+      continue;
+    }
     if (line.rfind("@@ ", 0) != 0) {
       if (isSimulatorError(line)) {
         lastError = line;
@@ -64,7 +84,7 @@ std::vector<PointResult> parseMeasureLog(const std::string& log, const std::vect
     p.ok = why.empty();
     if (!p.ok) {
       p.values.clear();  // a flagged point carries no value at all
-      p.reason = why;
+      p.reason = cut.empty() ? why : cut + "; " + why;
     }
   }
   return out;

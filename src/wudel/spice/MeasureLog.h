@@ -18,7 +18,8 @@ struct PointResult {
 // (an `echo "@@ $&i tphl $&tphl"` in the .control loop). ngspice prints nothing after the
 // name when the .meas failed, which marks that quantity failed.
 // `expected` names the quantities every point must have; a point lacking any is flagged, with the
-// simulator's last error message before it as the reason.
+// simulator's last error message before it as the reason. When an analysis of the deck was cut by
+// its time-point limit (`stop after N`), every flagged point names that limit first.
 std::vector<PointResult> parseMeasureLog(const std::string& log, int points,
                                          const std::vector<std::string>& expected);
 

@@ -64,7 +64,7 @@ void cancelAllNgspice() { gCancel = true; }
 bool ngspiceCancelled() { return gCancel; }
 void resetNgspiceCancel() { gCancel = false; }
 
-ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile, double timeoutSeconds) {
+ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile) {
   if (!onPath("ngspice")) throw Error("ngspice is not on PATH");
   ProcessOutcome out;
   if (gCancel) { out.cancelled = true; return out; }
@@ -102,9 +102,7 @@ ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFil
   while (true) {
     pid_t r = ::wait4(pid, &status, WNOHANG, &ru);
     if (r == pid) break;
-    double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    if (gCancel) { out.cancelled = true; ::kill(-pid, SIGKILL); }
-    else if (timeoutSeconds > 0 && el > timeoutSeconds && !out.timedOut) { out.timedOut = true; ::kill(-pid, SIGKILL); }
+    if (gCancel && !out.cancelled) { out.cancelled = true; ::kill(-pid, SIGKILL); }
     std::this_thread::sleep_for(std::chrono::milliseconds(20));
   }
   out.wallSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

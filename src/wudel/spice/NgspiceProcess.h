@@ -5,7 +5,6 @@ namespace wudel {
 
 struct ProcessOutcome {
   int exitCode = -1;        // -1 when killed
-  bool timedOut = false;
   bool cancelled = false;
   double cpuSeconds = 0;    // user + system of the ngspice process
   double wallSeconds = 0;
@@ -18,7 +17,8 @@ struct ProcessOutcome {
 // Which allocator the ngspice processes use: the preloaded library's path, or "" for glibc's.
 const std::string& ngspiceAllocator();
 
-ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile, double timeoutSeconds);
+// No clock ends it: a deck bounds itself by count (ngspice's iteration limits, `stop after`).
+ProcessOutcome runNgspice(const std::string& workDir, const std::string& deckFile);
 
 // Asks every running ngspice to stop (SIGINT handler and tests use it).
 void cancelAllNgspice();

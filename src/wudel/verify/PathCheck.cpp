@@ -11,16 +11,16 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/CellInstance.h"
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/verify/ToolProcess.h"
-#include "wudel/util/Csv.h"
 
 namespace wudel {
 
 namespace {
 
-std::string num(double v) { return csvNumber(v); }  // the CSV files' 6 digits
+std::string num(double v) { return deckNumber(v); }
 
 const char* P = "sky130_fd_sc_hd__";
 
@@ -43,8 +43,7 @@ std::string instances(const CellNetlist& nl) {
 StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf) {
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/path_delay.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-path4-" + std::to_string(::getpid()))).string(),
-                   {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}},
-                   300);
+                   {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}});
   StaPathTiming t;
   bool rise = false, fall = false;
   std::istringstream in(r.output);

@@ -22,7 +22,7 @@ namespace wudel {
 
 namespace {
 
-std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
+std::string num(double v) { return deckNumber(v); }
 
 double normalCdf(double z) { return 0.5 * std::erfc(-z / std::sqrt(2.0)); }
 
@@ -79,8 +79,7 @@ StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/pocv_path.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-pocv-" + std::to_string(::getpid()))).string(),
                    {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)},
-                    {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"TMPDIR", "/tmp"}},
-                   300);
+                    {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"TMPDIR", "/tmp"}});
   try {
     if (r.exitCode != 0) throw Error("exit status " + std::to_string(r.exitCode));
     return parseStaPocv(r.output, pocvQuantileZ());

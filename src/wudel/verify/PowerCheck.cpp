@@ -11,7 +11,7 @@
 namespace wudel {
 
 namespace {
-std::string num(double v) { return deckNumber(v); }  // the decks' 9 digits
+std::string num(double v) { return deckNumber(v); }
 }  // namespace
 
 bool StaPowerResult::clean() const {
@@ -26,11 +26,10 @@ StaPowerResult staReportPower(const std::string& libPath, const std::string& wor
                       {"WUDEL_SLEW", num(slew)},
                       {"WUDEL_LOAD", num(load)},
                       {"WUDEL_PERIOD", num(period)},
-                      {"WUDEL_ACTIVITY", num(activity)}},
-                     300);
+                      {"WUDEL_ACTIVITY", num(activity)}});
   StaPowerResult r;
   r.output = run.output;
-  r.ran = !run.timedOut && run.exitCode == 0;
+  r.ran = run.exitCode == 0;
   std::istringstream in(run.output);
   std::string line;
   const std::regex problem("(^|\\s)(Warning|Error)\\b", std::regex::icase);
@@ -45,8 +44,7 @@ StaPowerResult staReportPower(const std::string& libPath, const std::string& wor
       r.total = std::stod(m[4]);
     }
   }
-  if (run.timedOut) r.problems.push_back("sta timed out");
-  else if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
   return r;
 }
 

@@ -27,22 +27,21 @@ std::string toolScriptPath(const std::string& rel) { return std::string(WUDEL_SO
 
 StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir) {
   auto run = runTool({"sta", "-no_init", "-exit", toolScriptPath("sta/read_liberty.tcl")}, workDir,
-                     {{"WUDEL_LIB", absolute(libPath)}}, 300);
+                     {{"WUDEL_LIB", absolute(libPath)}});
   StaReadResult r;
   r.output = run.output;
-  r.ran = !run.timedOut && run.exitCode == 0;
+  r.ran = run.exitCode == 0;
   r.problems = linesMatching(run.output, std::regex("(^|\\s)(Warning|Error)\\b", std::regex::icase));
   std::smatch m;
   if (std::regex_search(run.output, m, std::regex("wudel: read ([0-9]+) cells"))) r.cellCount = std::stoi(m[1]);
-  if (run.timedOut) r.problems.push_back("sta timed out");
-  else if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
   return r;
 }
 
 YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir) {
   // abc hangs when TERM is unset or dumb and when TMPDIR is long.
   auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_adder.tcl")}, workDir,
-                     {{"WUDEL_LIB", absolute(libPath)}, {"TERM", "xterm"}, {"TMPDIR", "/tmp"}}, 300);
+                     {{"WUDEL_LIB", absolute(libPath)}, {"TERM", "xterm"}, {"TMPDIR", "/tmp"}});
   YosysMapResult r;
   r.output = run.output;
   // abc reports its own failures as "ABC: Error: ..." or a failed assertion, before Yosys's ERROR.
@@ -56,9 +55,8 @@ YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& work
   // A gate abc could not map stays a Yosys internal cell ($_AND_, ...): the library fell short.
   for (auto& line : linesMatching(statPart, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_")))
     r.problems.push_back("unmapped: " + line);
-  r.mapped = !run.timedOut && run.exitCode == 0 && r.cellCount > 0 && r.problems.empty();
-  if (run.timedOut) r.problems.push_back("yosys timed out");
-  else if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
+  r.mapped = run.exitCode == 0 && r.cellCount > 0 && r.problems.empty();
+  if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
   return r;
 }
 

@@ -1,15 +1,12 @@
 #include "wudel/verify/ToolProcess.h"
 
 #include <fcntl.h>
-#include <signal.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <cerrno>
-#include <chrono>
 #include <filesystem>
 #include <cstring>
-#include <thread>
 
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -17,7 +14,7 @@
 namespace wudel {
 
 ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDirIn,
-                const std::map<std::string, std::string>& env, double timeoutSeconds) {
+                const std::map<std::string, std::string>& env) {
   if (argv.empty()) throw Error("runTool: no command");
   makeDirs(workDirIn);
   // The child changes into the folder, so every path it is given must not be relative to ours.
@@ -26,7 +23,6 @@ ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDir
   std::vector<char*> args;
   for (auto& a : argv) args.push_back(const_cast<char*>(a.c_str()));
   args.push_back(nullptr);
-  auto t0 = std::chrono::steady_clock::now();
   pid_t pid = ::fork();
   if (pid < 0) throw Error("cannot start " + argv[0] + ": " + std::strerror(errno));
   if (pid == 0) {
@@ -45,15 +41,7 @@ ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDir
   ::setpgid(pid, pid);
   ToolRun run;
   int status = 0;
-  while (true) {
-    pid_t r = ::waitpid(pid, &status, WNOHANG);
-    if (r == pid) break;
-    double el = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    if (timeoutSeconds > 0 && el > timeoutSeconds && !run.timedOut) {
-      run.timedOut = true;
-      ::kill(-pid, SIGKILL);
-    }
-    std::this_thread::sleep_for(std::chrono::milliseconds(10));
+  while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
   }
   run.exitCode = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
   if (run.exitCode == 127) throw Error(argv[0] + " could not be started (not on PATH?)");

@@ -6,15 +6,14 @@
 namespace wudel {
 
 struct ToolRun {
-  int exitCode = -1;      // -1 when killed (timeout) or not exited normally
-  bool timedOut = false;
+  int exitCode = -1;      // -1 when not exited normally
   std::string output;     // stdout and stderr together
 };
 
 // Runs argv[0] (found on PATH) in workDir with extra environment variables, stdin from /dev/null,
-// in its own process group so that a timeout ends the whole tree. Throws wudel::Error when the
-// tool cannot be started.
+// until it ends: no clock decides a tool's result. Throws wudel::Error when the tool cannot be
+// started.
 ToolRun runTool(const std::vector<std::string>& argv, const std::string& workDir,
-                const std::map<std::string, std::string>& env, double timeoutSeconds);
+                const std::map<std::string, std::string>& env);
 
 }  // namespace wudel

@@ -9,6 +9,7 @@ VIN a 0 PWL(0 0 100p 0 175p {{VDD}} 2n {{VDD}} 2.075n 0)
 X1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 C1 y 0 1f
 .control
+stop after {{MAX_TIMEPOINTS}}
 compose loads values {{LOADS}}
 let n = length(loads)
 let maxstep = 4p/{{MAXSTEP_DIVISOR}}

@@ -18,6 +18,7 @@ S2 y 0 0 c swn
 RLEAK y 0 100meg
 C1 y 0 100f
 .control
+stop after {{MAX_TIMEPOINTS}}
 let ilo = 0
 let ihi = 0
 let th = 1u
