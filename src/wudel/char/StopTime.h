@@ -14,10 +14,11 @@ constexpr double kSettleFractionOfVdd = 0.01;
 // kSettleFractionOfVdd, is not on the edge of it at the slowest point (the stop time passes
 // through a printed, rounded number between the two decks).
 constexpr double kSettleSearchFractionOfVdd = 0.005;
-// The half window doubles from its first guess at most this often (5 ns x 2^24 ~ 84 ms) and is
-// then bisected this many times: the stop time is within 1/2^kSettleBisections of the smallest
-// settled window above the last unsettled one.
-constexpr int kSettleMaxDoublings = 24;
+// The half window doubles from its first guess (twice the ramp + 100 ps; 200 ps in the fo4 deck)
+// at most this often, and is then bisected this many times: the stop time is within
+// 1/2^kSettleBisections of the smallest settled window above the last unsettled one. 100 ps x 2^32
+// is 0.43 s: inv_1's fo4 stage at 0.25 V settles only after about 3 ms, past 24 doublings (1.7 ms).
+constexpr int kSettleMaxDoublings = 32;
 constexpr int kSettleBisections = 3;
 
 // Values of stop_time_search.inc (the search spliced into arc_nldm.sp) for the slowest grid point.
