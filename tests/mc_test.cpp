@@ -179,7 +179,8 @@ TEST(McDeck, OneDeckPerSampleAndSeedReproducesSample) {
 // The LVF groups we write are read by OpenSTA 3.1 in skew_normal mode with no warning, and the
 // moments we wrote come back in its report.
 TEST(McLvf, RoundTripThroughOpenStaSkewNormal) {
-  if (std::system("command -v sta >/dev/null 2>&1") != 0) GTEST_SKIP() << "sta not on PATH";
+  // sta is a required tool (scripts/setup.sh checks it): missing, it fails the test, never skips it.
+  ASSERT_EQ(std::system("command -v sta >/dev/null 2>&1"), 0) << "OpenSTA (sta) is not on PATH";
   ArcLvf lvf;
   lvf.arc.relatedPin = "A";
   lvf.arc.pin = "Y";

@@ -96,7 +96,8 @@ TEST(PocvCompare, ParsesTheTclLinesAndRejectsAMissingQuantile) {
 // arrival matched the Cornish-Fisher term mean + sigma (z + (z^2 - 1) g_path / 6): this pins down
 // what "the late quantile" of the statistical path check means.
 TEST(PocvSta, ChainArrivalFromLvfMomentsByHand) {
-  if (!haveSta()) GTEST_SKIP() << "sta not on PATH";
+  // sta is a required tool (scripts/setup.sh checks it): missing, it fails the test, never skips it.
+  ASSERT_TRUE(haveSta()) << "OpenSTA (sta) is not on PATH";
   for (double skew : {0.0, 0.5}) {
     std::string dir = tempDir("sta" + std::to_string(static_cast<int>(skew * 10)));
     std::string lib = chainLibrary(dir, 0.1, 0.2, skew);

@@ -1,8 +1,10 @@
 // Robustness of the CLI itself (issue 9 part 3): the built `wudel` binary runs as a subprocess,
 // is killed mid-run, shares a cache with a second run, and meets a missing simulator, a missing
-// kit and an output folder it cannot write.
+// kit, an output folder it cannot create and a disk that fills mid-run.
 #include <gtest/gtest.h>
 #include <signal.h>
+#include <sys/prctl.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -16,6 +18,7 @@
 
 #include "TestPaths.h"
 #include "wudel/spice/ResultCache.h"
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
 using namespace wudel;
@@ -33,14 +36,20 @@ std::string tempRoot(const std::string& tag) {
 }
 
 // Starts `wudel args...` with stdout/stderr in files; env entries override the environment.
+// fileSizeLimit > 0: no file wudel (or the ngspice it starts) writes may grow beyond that many
+// bytes, and a write past it fails with EFBIG ("File too large") instead of raising SIGXFSZ.
 pid_t spawn(const std::vector<std::string>& args, const std::string& logStem,
-            const std::map<std::string, std::string>& env = {}) {
+            const std::map<std::string, std::string>& env = {}, rlim_t fileSizeLimit = 0) {
   pid_t pid = ::fork();
   if (pid == 0) {
     for (auto& [k, v] : env) ::setenv(k.c_str(), v.c_str(), 1);
     ::setenv("WUDEL_PROGRESS", "0", 1);
     if (!std::freopen((logStem + ".out").c_str(), "w", stdout)) _exit(120);
     if (!std::freopen((logStem + ".err").c_str(), "w", stderr)) _exit(120);
+    if (fileSizeLimit > 0) {
+      struct rlimit lim {fileSizeLimit, fileSizeLimit};
+      if (::signal(SIGXFSZ, SIG_IGN) == SIG_ERR || ::setrlimit(RLIMIT_FSIZE, &lim) != 0) _exit(122);
+    }
     std::vector<char*> argv{const_cast<char*>(WUDEL_BINARY)};
     for (auto& a : args) argv.push_back(const_cast<char*>(a.c_str()));
     argv.push_back(nullptr);
@@ -57,8 +66,8 @@ int waitExit(pid_t pid) {
 }
 
 int runWudel(const std::vector<std::string>& args, const std::string& logStem,
-             const std::map<std::string, std::string>& env = {}) {
-  return waitExit(spawn(args, logStem, env));
+             const std::map<std::string, std::string>& env = {}, rlim_t fileSizeLimit = 0) {
+  return waitExit(spawn(args, logStem, env, fileSizeLimit));
 }
 
 std::vector<std::string> lines(const std::string& text) {
@@ -125,6 +134,37 @@ int processesUnder(const std::string& dir) {
   return n;
 }
 
+// While one lives, processes orphaned below this one (an ngspice whose wudel died) are handed to
+// this process rather than to init, so that the test can wait for each to end and read how.
+struct AdoptOrphans {
+  AdoptOrphans() { EXPECT_EQ(::prctl(PR_SET_CHILD_SUBREAPER, 1), 0); }
+  ~AdoptOrphans() { ::prctl(PR_SET_CHILD_SUBREAPER, 0); }
+};
+
+// Waits for every child of this process but `except` (the adopted orphans: a dead child hands its
+// own over before its exit status can be read) and returns their wait statuses.
+std::vector<int> reapAdopted(pid_t except) {
+  std::vector<int> statuses;
+  for (auto& e : fs::directory_iterator("/proc")) {
+    pid_t pid = static_cast<pid_t>(std::strtol(e.path().filename().c_str(), nullptr, 10));
+    if (pid <= 0 || pid == except) continue;
+    std::string stat;
+    try {
+      stat = readFile(e.path().string() + "/stat");
+    } catch (const Error&) {
+      continue;  // ended meanwhile
+    }
+    // "pid (comm) state ppid ...": comm may hold spaces, so read after its closing parenthesis.
+    std::istringstream in(stat.substr(stat.rfind(')') + 1));
+    std::string state;
+    pid_t ppid = 0;
+    if (!(in >> state >> ppid) || ppid != ::getpid()) continue;
+    int status = 0;
+    if (::waitpid(pid, &status, 0) == pid) statuses.push_back(status);
+  }
+  return statuses;
+}
+
 long statCount(const std::string& logStem, const std::string& what) {
   for (auto& l : lines(readFile(logStem + ".err"))) {
     auto p = l.find(" " + what);
@@ -148,12 +188,12 @@ std::string configWithCache(const std::string& root, const std::string& cacheDir
 TEST(Robustness, SigkillMidRunThenRerunMatchesUninterrupted) {
   std::string root = tempRoot("kill");
   std::string ref = root + "/ref", killed = root + "/killed";
+  AdoptOrphans adopt;
   pid_t refPid = spawn({"char", "--config", kConfig, "--out", ref}, root + "/ref");
   pid_t pid = spawn({"char", "--config", kConfig, "--out", killed}, root + "/killed");
-  // Kill once two decks are in the cache and more are still to run (the job has four).
-  auto t0 = std::chrono::steady_clock::now();
+  // Kill once two decks are in the cache and more are still to run (the job has four). The loop
+  // ends either way: wudel ends by itself if it never writes a second entry.
   while (cacheEntries(killed + "/cache").size() < 2) {
-    ASSERT_LT(std::chrono::steady_clock::now() - t0, std::chrono::seconds(120)) << "no cache entry appeared";
     ASSERT_EQ(::waitpid(pid, nullptr, WNOHANG), 0) << "wudel ended before it could be killed";
     std::this_thread::sleep_for(std::chrono::milliseconds(50));
   }
@@ -162,8 +202,11 @@ TEST(Robustness, SigkillMidRunThenRerunMatchesUninterrupted) {
   size_t before = cacheEntries(killed + "/cache").size();
   EXPECT_LT(before, 4u) << "killed too late to be mid-run";
   EXPECT_FALSE(fs::exists(killed + "/lib/tt_025C_1v80.lib"));
-  // The ngspice it had started must not outlive it.
-  std::this_thread::sleep_for(std::chrono::milliseconds(500));
+  // The ngspice it had started must not outlive it: each was killed with it (SIGKILL on its
+  // parent's death, or its own exit 126 when forked just before), not left to finish its deck.
+  for (int st : reapAdopted(refPid))
+    EXPECT_TRUE((WIFSIGNALED(st) && WTERMSIG(st) == SIGKILL) || (WIFEXITED(st) && WEXITSTATUS(st) == 126))
+        << "an ngspice outlived the killed wudel and ended with status " << st;
   EXPECT_EQ(processesUnder(fs::canonical(killed).string()), 0) << "orphaned ngspice still running";
   expectCacheWhole(killed + "/cache");
 
@@ -209,7 +252,7 @@ TEST(Robustness, NgspiceMissingFromPath) {
 TEST(Robustness, KitMissingOrIncomplete) {
   std::string root = tempRoot("kit");
   // An empty kit root, and one whose models are there but whose cell netlist is missing.
-  std::string empty = root + "/empty", partial = root + "/partial";
+  std::string empty = root + "/nokit", partial = root + "/partial";
   fs::create_directories(empty);
   std::string real = defaultPdkRoot() + "/sky130A";
   fs::create_directories(partial + "/sky130A/libs.tech");
@@ -245,26 +288,78 @@ TEST(Robustness, OutputFolderCannotBeCreated) {
   fs::remove_all(root);
 }
 
-// A full disk mid-run: a 16 KiB tmpfs takes the first decks' cache entries, then fills up.
+namespace {
+
+// What a run that failed on a write leaves in `out`: nothing partial. No temporary file (a
+// half-written file under its own name is ruled out by writeFileAtomic's rename, a leftover
+// temporary is what a failed write would leave), every cache entry a reader finds parses, no
+// deck folder under work/, and no process of its own still running or handed to this one.
+void expectNothingPartial(const std::string& out) {
+  for (auto& e : fs::recursive_directory_iterator(out))
+    EXPECT_EQ(e.path().filename().string().find(".tmp."), std::string::npos) << "left behind: " << e.path();
+  for (auto& p : cacheEntries(out + "/cache"))
+    EXPECT_TRUE(ResultCache::deserialise(readFile(p)).has_value()) << "corrupt cache entry " << p;
+  if (fs::exists(out + "/work"))
+    for (auto& e : fs::directory_iterator(out + "/work")) ADD_FAILURE() << "left behind: " << e.path();
+  EXPECT_EQ(processesUnder(fs::canonical(out).string()), 0);
+  EXPECT_TRUE(reapAdopted(0).empty()) << "wudel ended with a process of its own still running";
+}
+
+// The one message line of a run that failed on a write: it names the file and the reason, and is
+// the last line on stderr. Returns the file it names.
+std::string writeFailure(const std::string& logStem) {
+  auto msg = messageLines(logStem);
+  EXPECT_EQ(msg.size(), 1u) << readFile(logStem + ".err");
+  if (msg.empty()) return "";
+  EXPECT_EQ(lines(readFile(logStem + ".err")).back(), msg[0]) << "the reason is the last word";
+  const std::string head = "wudel char: cannot write ", tail = ": File too large";
+  EXPECT_EQ(msg[0].rfind(head, 0), 0u) << msg[0];
+  EXPECT_TRUE(msg[0].size() > head.size() + tail.size() &&
+              msg[0].compare(msg[0].size() - tail.size(), tail.size(), tail) == 0)
+      << msg[0];
+  if (msg[0].size() <= head.size() + tail.size()) return "";
+  return msg[0].substr(head.size(), msg[0].size() - head.size() - tail.size());
+}
+
+}  // namespace
+
+// A full disk mid-run, without mounting one: the file size limit (RLIMIT_FSIZE) makes every write
+// past kFull bytes fail with EFBIG in wudel and in the ngspice it starts. Measured on this job
+// (bytes): the floor deck writes deck.sp 3.2-3.4 k, ngspice.log 5.5 k and a cache entry of 4.2 k,
+// all under the limit; each NLDM deck's deck.sp (10.5-18.4 k) and log (31-131 k) is over it, so a
+// cold run fails after one deck has run and been cached. No limit lets every log and cache entry
+// (17.5 k) through but not the outputs (tables.csv 12.7 k, each Liberty 6.9 k): a rerun served
+// from the cache, which writes no deck, fails on char/tables.csv, written before the Liberty files.
 TEST(Robustness, OutputDiskFullMidRun) {
+  constexpr rlim_t kFull = 8192;
   std::string root = tempRoot("full");
-  std::string mnt = root + "/mnt";
-  fs::create_directories(mnt);
-  if (std::system(("mount -t tmpfs -o size=16k tmpfs " + mnt + " 2>/dev/null").c_str()) != 0) {
-    fs::remove_all(root);
-    GTEST_SKIP() << "cannot mount a tmpfs here (needs root); the unwritable --out test still runs";
-  }
-  int rc = runWudel({"char", "--config", kConfig, "--out", mnt + "/out"}, root + "/run");
-  EXPECT_NE(rc, 0);
-  auto msg = messageLines(root + "/run");
-  ASSERT_EQ(msg.size(), 1u) << readFile(root + "/run.err");
-  EXPECT_NE(msg[0].find("No space left on device"), std::string::npos) << msg[0];
-  EXPECT_EQ(lines(readFile(root + "/run.err")).back(), msg[0]) << "the reason is the last word";
-  // What it did write is whole: cache entries parse, no work folder is left half written.
-  for (auto& p : cacheEntries(mnt + "/out/cache")) EXPECT_TRUE(ResultCache::deserialise(readFile(p)).has_value()) << p;
-  if (fs::exists(mnt + "/out/work"))
-    for (auto& e : fs::directory_iterator(mnt + "/out/work")) ADD_FAILURE() << "left behind: " << e.path();
-  EXPECT_EQ(processesUnder(mnt), 0);
-  std::system(("umount " + mnt).c_str());
+  std::string out = root + "/out";
+  AdoptOrphans adopt;
+
+  // Cold: the floor deck runs and is cached, the next deck cannot be written.
+  EXPECT_NE(runWudel({"char", "--config", kConfig, "--out", out}, root + "/cold", {}, kFull), 0);
+  std::string failed = writeFailure(root + "/cold");
+  EXPECT_EQ(failed.rfind(out + "/work/", 0), 0u) << failed;
+  EXPECT_NE(failed.find("/deck.sp"), std::string::npos) << failed;
+  EXPECT_FALSE(fs::exists(failed));
+  EXPECT_EQ(cacheEntries(out + "/cache").size(), 1u) << "the floor deck was to be cached whole before the fault";
+  EXPECT_FALSE(fs::exists(out + "/char/tables.csv"));
+  EXPECT_FALSE(fs::exists(out + "/lib"));
+  expectNothingPartial(out);
+
+  // With room again the run resumes from the entry the fault left, and completes.
+  ASSERT_EQ(runWudel({"char", "--config", kConfig, "--out", out}, root + "/whole"), 0) << readFile(root + "/whole.err");
+  EXPECT_GE(statCount(root + "/whole", "cache hits"), 1);
+  auto whole = outputs(out);
+  ASSERT_TRUE(whole.count("char/tables.csv"));
+  ASSERT_GT(whole["char/tables.csv"].size(), kFull) << "the rerun below would not fail on tables.csv";
+
+  // Warm: every deck from the cache, the fault hits an output; the whole files stay as they were.
+  EXPECT_NE(runWudel({"char", "--config", kConfig, "--out", out}, root + "/warm", {}, kFull), 0);
+  EXPECT_EQ(writeFailure(root + "/warm"), out + "/char/tables.csv");
+  auto after = outputs(out);
+  EXPECT_EQ(after.size(), whole.size());
+  for (auto& [name, text] : whole) EXPECT_TRUE(after[name] == text) << name << " changed by the failed run";
+  expectNothingPartial(out);
   fs::remove_all(root);
 }

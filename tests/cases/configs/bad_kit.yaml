@@ -6,4 +6,4 @@ slews: [0.01, 0.1]
 loads: [0.001, 0.01]
 monte_carlo: {samples: 100, seed: 7}
 jobs: 3
-pdk_root: /nonexistent/pdk
+pdk_root: /opt/nokit
