@@ -1,8 +1,10 @@
 #include <gtest/gtest.h>
 
-#include <filesystem>
+#include <atomic>
 #include <chrono>
+#include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <thread>
@@ -245,13 +247,26 @@ std::vector<std::string> callOrder(const std::string& callLog) {
   while (std::getline(in, line)) labels.push_back(line.substr(0, line.find(',')));
   return labels;
 }
-// Runs `early` from another thread and, `headMs` later, `late` from this one (two batches in flight
-// on one engine); every deck must measure. Returns the call log's labels, in finishing order.
+// Waits until the engine is in the state `ready` names (a batch queued, slots taken), or until
+// `done`: an order between batches set by a state, never by a head start in milliseconds, so that
+// a slow machine orders them the same.
+void waitFor(const Engine& engine, const std::function<bool(const Engine&)>& ready, const std::atomic<bool>& done) {
+  while (!ready(engine) && !done) std::this_thread::sleep_for(std::chrono::milliseconds(1));
+}
+
+// Runs `early` from another thread and, once `ready` holds, `late` from this one (two batches in
+// flight on one engine); every deck must measure. Returns the call log's labels, in finishing order.
 std::vector<std::string> runBesideEachOther(Engine& engine, const std::vector<DeckJob>& early,
-                                            const std::vector<DeckJob>& late, int headMs) {
+                                            const std::vector<DeckJob>& late,
+                                            const std::function<bool(const Engine&)>& ready) {
   std::vector<DeckResult> a, b;
-  std::thread first([&] { a = engine.runAll(early, "early"); });
-  std::this_thread::sleep_for(std::chrono::milliseconds(headMs));
+  std::atomic<bool> done{false};
+  std::thread first([&] {
+    a = engine.runAll(early, "early");
+    done = true;
+  });
+  waitFor(engine, ready, done);
+  EXPECT_FALSE(done) << "the early batch ended before the state the test waits for";
   b = engine.runAll(late, "late");
   first.join();
   for (auto* batch : {&a, &b})
@@ -271,7 +286,8 @@ TEST(Engine, HeldFillersStartAfterEveryOtherDeckOfTheBatchInFlight) {
   for (int i = 0; i < 3; ++i) long_.push_back(rcJob("long" + std::to_string(i), false));
   for (int i = 0; i < 2; ++i) fill.push_back(rcJob("fill" + std::to_string(i), true));
   engine.holdFillers();
-  auto order = runBesideEachOther(engine, fill, long_, 300);  // the fillers are queued first
+  // The fillers are queued first: one waits (held) for the slot.
+  auto order = runBesideEachOther(engine, fill, long_, [](const Engine& e) { return e.decksWaiting() >= 1; });
   ASSERT_EQ(order.size(), 5u);
   // One worker: the three others run one after the other, then the two fillers.
   for (size_t i = 0; i < 3; ++i) EXPECT_EQ(order[i].rfind("long", 0), 0u) << i << " " << order[i];
@@ -293,7 +309,7 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   std::vector<DeckJob> first, second;
   for (int i = 0; i < 4; ++i) first.push_back(slowJob("first" + std::to_string(i)));
   for (int i = 0; i < 4; ++i) second.push_back(slowJob("second" + std::to_string(i)));
-  auto order = runBesideEachOther(engine, first, second, 150);  // the first batch holds both slots
+  auto order = runBesideEachOther(engine, first, second, [](const Engine& e) { return e.busySlots() == 2; });
   ASSERT_EQ(order.size(), 8u);
   // Equal decks two at a time finish in the order they start.
   for (size_t i = 0; i < 4; ++i) EXPECT_EQ(order[i].rfind("first", 0), 0u) << i << " " << order[i];
@@ -307,9 +323,13 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   big.deck = DeckTemplate::fromText(std::string(30'000'000, '*').replace(0, 1, "* padding") + "\n" + big.deck.text(), "big");
   std::vector<DeckJob> earlierBatch{big};
   DeckResult bigResult;
-  std::thread earlier([&] { bigResult = pair.runAll(earlierBatch, "earlier")[0]; });
+  std::atomic<bool> earlierDone{false};
+  std::thread earlier([&] {
+    bigResult = pair.runAll(earlierBatch, "earlier")[0];
+    earlierDone = true;
+  });
   // Registered first (at once), ready last (about 0.4 s to expand, hash and write the deck here).
-  std::this_thread::sleep_for(std::chrono::milliseconds(100));
+  waitFor(pair, [](const Engine& e) { return e.decksUnstarted() == 1; }, earlierDone);
   auto later = pair.runAll({slowJob("pair1")}, "later")[0];
   earlier.join();
   ASSERT_TRUE(bigResult.points[0].ok && later.points[0].ok);
@@ -342,7 +362,7 @@ TEST(Engine, AHigherPriorityDeckOvertakesAnEarlierBatch) {
   for (int i = 0; i < 3; ++i) early.push_back(slowJob("early" + std::to_string(i)));
   DeckJob urgent = slowJob("urgent");
   urgent.priority = 5;
-  auto order = runBesideEachOther(engine, early, {urgent}, 150);  // early0 holds the slot
+  auto order = runBesideEachOther(engine, early, {urgent}, [](const Engine& e) { return e.busySlots() == 1; });
   ASSERT_EQ(order, (std::vector<std::string>{"early0", "urgent", "early1", "early2"}));
   fs::remove_all(dir);
 }

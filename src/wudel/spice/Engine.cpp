@@ -80,6 +80,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
     writeFileAtomic(dir + "/deck.sp", text);
     {
       std::unique_lock<std::mutex> lock(slotMutex_);
+      ++waiting_;
       if (job.filler) {
         slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && pendingOthers_ == 0 && !fillersHeld_; });
       } else {
@@ -90,6 +91,7 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
         slotFreed_.wait(lock, [&] { return freeSlots_ > 0 && *unstarted_.begin() == me; });
         unstarted_.erase(me);
       }
+      --waiting_;
       --freeSlots_;
     }
     // The next deck in the queue may be waiting already for a slot that is still free.
@@ -159,6 +161,21 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
   // WUDEL_KEEP_WORK=1 leaves each deck's folder (deck.sp, .spiceinit, ngspice.log) for running by hand.
   if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir, ec);
   return points;
+}
+
+int Engine::busySlots() const {
+  std::lock_guard<std::mutex> lock(slotMutex_);
+  return workers_ - freeSlots_;
+}
+
+int Engine::decksWaiting() const {
+  std::lock_guard<std::mutex> lock(slotMutex_);
+  return waiting_;
+}
+
+int Engine::decksUnstarted() const {
+  std::lock_guard<std::mutex> lock(slotMutex_);
+  return static_cast<int>(unstarted_.size());
 }
 
 void Engine::holdFillers() {

@@ -86,6 +86,12 @@ public:
   void releaseFillers();
 
   const EngineStats& stats() const { return stats_; }
+  // ngspice processes running now, decks (fillers too) waiting for a slot, and decks of runAll
+  // batches not started yet: the states a test waits on to order two batches, instead of a head
+  // start in milliseconds.
+  int busySlots() const;
+  int decksWaiting() const;
+  int decksUnstarted() const;
   int workers() const { return workers_; }
   const ResultCache& cache() const { return cache_; }
   // calls.csv beside the work folder (OUT/calls.csv for the CLI): one row per ngspice process
@@ -103,9 +109,10 @@ private:
   EngineStats stats_;
   std::mutex callLogMutex_;
   // ngspice slots shared by every runAll in flight.
-  std::mutex slotMutex_;
+  mutable std::mutex slotMutex_;
   std::condition_variable slotFreed_;
   int freeSlots_;
+  int waiting_ = 0;
   long pendingOthers_ = 0;  // decks of runAll batches, not fillers, that have not started yet
   // Decks (not fillers) that have not taken a slot yet, served smallest first: (-DeckJob::priority,
   // runAll batch in start order, index in its batch, ticket). A freed slot goes to the smallest
