@@ -74,7 +74,7 @@ while i < n
     echo "@@ $&i out_in_low $lvla"
     echo "@@ $&i out_in_high $lvlb"
   else
-    echo "Error: stage 3 output did not settle within {{MAX_DOUBLINGS}} doublings at vdd $&v"
+    echo "Error: stage 3 output did not settle within {{MAX_DOUBLINGS}} doublings (max_doublings) at vdd $&v"
     echo "@@ $&i tphl"
   end
   destroy all

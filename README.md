@@ -15,7 +15,13 @@ bash scripts/test.sh     # set-up, build, then every test (ctest); .ci/run calls
 Both start with `scripts/setup.sh`, which installs the Debian packages the build needs
 (cmake, g++, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib,
 libjemalloc2 for ngspice's allocator)
-when missing, and builds into build/. ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie.
+when missing, and builds into build/. ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie;
+all three are required (setup stops without them, and a test never skips for a missing tool).
+
+`.ci/run` runs the test command, then `wudel all` on configs/ci.yaml, and fails when a proof check of
+`verify/summary.csv` fails that **UNMET.md** (the one list of figures not yet met: figure, check
+name, goal, measured now, the command that measures it) does not name; a listed check that passes now
+is printed so that its row can go (scripts/unmet_check.sh). It prints UNMET.md at the end.
 
 ## Usage
 
@@ -154,6 +160,28 @@ One deck holds many points (a `.control` loop with `alter`), because loading the
 seconds per process. Each point reports `@@ <point> <quantity> <value>` lines. A point whose
 measurement fails is retried on a ladder of tighter options (gear integration, smaller maxstep,
 tighter reltol) and then flagged with the simulator's reason; a flagged point never gets a value.
+
+**Limits by count, never by seconds.** No clock ends a deck, a tool run (sta, yosys, the plot
+scripts) or a test, so a slower or busier machine measures the same tables. What bounds a deck:
+- every analysis stops after `max_timepoints` written time (or sweep) points: each template's
+  `.control` begins with `stop after {{MAX_TIMEPOINTS}}` (2,000,000, `kMaxTimePoints` in
+  src/wudel/spice/RetryPolicy.h; the engine refuses a template without it). The largest analysis of
+  the CI sample wrote 36,482 points (an NLDM point's fine run), so the retry rungs' maxstep ÷ 16
+  still fits; a cut analysis's points are flagged `time-point limit max_timepoints=N reached`;
+- ngspice's own counts: `itl1` (100 Newton iterations per operating point), `itl2` (50 per DC sweep
+  point), `itl4` (10 per time point, then the step is cut; 100 on the last rung), and its minimum
+  step (1e-11 × maxstep, "timestep too small");
+- the decks' loops: the stop-time and fo4 searches double their window at most 32 times
+  (`max_doublings`, 100 ps × 2^32 = 0.43 s) and bisect 3 times; the compare chains (templates/chain.sp)
+  double at most 40 times, the path, Monte Carlo chain and multiplier path decks 8 times; a deck that
+  runs out says which count in its flagged reason;
+- the engine's retry ladder: 3 rungs.
+
+**Digits.** Times go into a deck whole: C++ writes every deck value as the shortest text that reads
+back as the same double (`deckNumber`, up to 17 digits), and a `.control` loop passes the input's
+PWL breakpoints as a vector (`alter @vin[pwl] = wave`) and measurement windows by vector name
+(`td=th`), never through `$&`, which prints 6 digits: at 0.25 V a 5 ms window with 1 ps edges made
+td and td + 1 ps the same breakpoint ("non-increasing PWL time points") and the fo4 deck failed.
 
 The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner, on
 every grid asked for there (the configured grid and, where it does not hold them, the kit's shipped
