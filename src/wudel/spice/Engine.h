@@ -29,8 +29,8 @@ struct DeckJob {
   // measurements of different kinds, e.g. a stop-time search beside the grid points it serves.
   std::vector<std::vector<std::string>> pointMeasures = {};
   // Each analysis of the deck stops after this many time (or sweep) points: its `stop after
-  // {{MAX_TIMEPOINTS}}` line. A point whose analysis was cut there is flagged with the limit's name.
-  // Nothing here is bounded by seconds: a slower machine gets the same result.
+  // {{MAX_TIMEPOINTS}}` line. When one was cut there, every flagged point of the deck names the
+  // limit. Nothing here is bounded by seconds: a slower machine gets the same result.
   long maxTimePoints = kMaxTimePoints;
   int maxAttempts = 3;                   // rungs of retryLadder() to climb
   // A short deck that takes an ngspice slot only once every other deck of the runAll batches in
