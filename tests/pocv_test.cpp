@@ -133,6 +133,7 @@ TEST(PocvChain, OneDeckPerSeedWithMismatchAndFiveStages) {
   DeckVars v = jobs[1].vars;
   v["OPTIONS"] = "gmin=1e-15";
   v["MAXSTEP_DIVISOR"] = "1";
+  v["MAX_TIMEPOINTS"] = std::to_string(kMaxTimePoints);
   std::string deck = jobs[1].deck.render(v);
   EXPECT_NE(deck.find(" tt_mm\n"), std::string::npos);
   EXPECT_NE(deck.find(".option seed=8\n"), std::string::npos);
