@@ -77,7 +77,7 @@ INSTANTIATE_TEST_SUITE_P(
                       BadCase{"bad_vdd_zero.yaml", "vdd", ": 0:"},
                       BadCase{"bad_vdd_high.yaml", "vdd", "2"},
                       BadCase{"bad_vdd_unsorted.yaml", "vdd", "0.6"},
-                      BadCase{"bad_corner.yaml", "processes", "xx"},
+                      BadCase{"bad_corner.yaml", "processes", "nokit"},
                       BadCase{"bad_kit.yaml", "pdk_root", "/opt/nokit"},
                       BadCase{"bad_unknown_key.yaml", "vdd_grid", "unknown key"},
                       BadCase{"bad_yaml.yaml", "malformed YAML", "line"},

@@ -105,8 +105,6 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
   DeckJob job;
   job.label = "floor " + d.cell + " " + d.process + " " + deckNumber(d.tempC) + "C";
   job.deck = DeckTemplate::load("floor.sp");
-  std::ostringstream temp;
-  temp << d.tempC;
   std::vector<double> levels{kFloorReferenceVdd};
   levels.insert(levels.end(), d.vdds.begin(), d.vdds.end());
   int nvec = vectorCount(d.pins);
@@ -133,7 +131,7 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
               {"COMBINED_LIB", kit.combinedLib()},
               {"PROCESS", d.process},
               {"CELL_NETLIST", kit.cellNetlist()},
-              {"TEMP", temp.str()},
+              {"TEMP", deckNumber(d.tempC)},
               {"SOURCES", inputSources(d.pins, false)},
               {"INSTANCE", cellInstance(sc, d.pins)},
               {"STEPS", std::to_string(kFloorSweepSteps)},

@@ -1,6 +1,5 @@
 #include "wudel/char/Leakage.h"
 
-#include <sstream>
 
 #include "wudel/char/InputVectors.h"
 #include "wudel/kit/CellNetlist.h"
@@ -82,8 +81,6 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
     int nvec = vectorCount(pins);
     std::string apply;
     std::string bits = leakageVectorBits(pins, &apply, "  ", inputSource);
-    std::ostringstream temp;
-    temp << corner.tempC;
     DeckJob job;
     job.label = "leakage " + cell + " " + corner.name();
     job.deck = DeckTemplate::load("leakage.sp");
@@ -91,7 +88,7 @@ std::vector<CellLeakage> measureLeakage(Engine& engine, const Kit& kit, const Ce
                 {"COMBINED_LIB", kit.combinedLib()},
                 {"PROCESS", corner.process},
                 {"CELL_NETLIST", kit.cellNetlist()},
-                {"TEMP", temp.str()},
+                {"TEMP", deckNumber(corner.tempC)},
                 {"VDD", deckNumber(corner.vdd)},
                 {"SOURCES", inputSources(pins, false)},
                 {"INSTANCE", cellInstance(sc, pins)},

@@ -148,8 +148,6 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
     DeckJob job;
     job.label = (leakage ? "pin-cap+leakage " : "pin-cap ") + j.cell + " " + j.corner.name();
     job.deck = DeckTemplate::load("pin_cap.sp");
-    std::ostringstream temp;
-    temp << j.corner.tempC;
     std::string loads;
     for (auto& out : b.pins.outputs) loads += "C_" + outputNode(out) + " " + outputNode(out) + " 0 " + deckNumber(loadF) + "\n";
     job.pointMeasures = b.measures;
@@ -157,7 +155,7 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
                 {"COMBINED_LIB", kit.combinedLib()},
                 {"PROCESS", j.corner.process},
                 {"CELL_NETLIST", kit.cellNetlist()},
-                {"TEMP", temp.str()},
+                {"TEMP", deckNumber(j.corner.tempC)},
                 {"VDD", deckNumber(j.corner.vdd)},
                 {"SLEW", deckNumber(j.setup.slewNs * header.timeScale)},
                 {"LOAD", deckNumber(loadF)},

@@ -1,5 +1,5 @@
 cells: [inv_1, sky130_fd_sc_hd__nand3_2]
-processes: [tt, xx]
+processes: [tt, nokit]
 vdd: [1.8, 0.4]
 temperatures: [-40, 25]
 slews: [0.01, 0.1]
