@@ -31,12 +31,7 @@ namespace {
 
 const std::string kInv = "sky130_fd_sc_hd__inv_1";
 
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-char-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("char-" + tag); }
 
 Arc invArc() {
   Arc a;

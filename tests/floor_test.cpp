@@ -24,12 +24,7 @@ const std::string kInv = "sky130_fd_sc_hd__inv_1";
 const std::string kNor4 = "sky130_fd_sc_hd__nor4_1";
 const std::string kNand3 = "sky130_fd_sc_hd__nand3_2";
 
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-floor-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("floor-" + tag); }
 
 const CellNetlist& netlist() {
   static CellNetlist nl = CellNetlist::readFile(test::kit().cellNetlist());

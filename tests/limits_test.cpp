@@ -30,12 +30,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-limits-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("limits-" + tag); }
 
 // Every core spinning while it lives: the machine a slow CI host is.
 class BusyCores {

@@ -36,12 +36,7 @@ std::vector<double> lognormalSample(int n, double mu, double s, unsigned seed) {
   for (auto& v : x) v = d(rng);
   return x;
 }
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-mc-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("mc-" + tag); }
 const CellNetlist& netlist() {
   static CellNetlist n = CellNetlist::readFile(test::kit().cellNetlist());
   return n;

@@ -9,6 +9,7 @@
 #include <regex>
 #include <unistd.h>
 
+#include "TestPaths.h"
 #include "wudel/cli/Command.h"
 #include "wudel/compare/ErrorTables.h"
 #include "wudel/mc/McReport.h"
@@ -21,12 +22,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string freshDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-plots-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string freshDir(const std::string& tag) { return test::freshDir("plots-" + tag); }
 
 // What `wudel compare` writes, through its own writer: alpha_power errors spread over both edges
 // and the three regions; no shockley point, so hist_shockley.csv is a header alone.

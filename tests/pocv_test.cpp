@@ -21,12 +21,7 @@ using namespace wudel;
 namespace fs = std::filesystem;
 
 namespace {
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-pocv-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("pocv-" + tag); }
 bool haveSta() { return std::system("command -v sta >/dev/null 2>&1") == 0; }
 
 // The fixture library with the same LVF moments at every index point, written beside the test.

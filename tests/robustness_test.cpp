@@ -28,12 +28,7 @@ namespace {
 
 const std::string kConfig = test::casePath("configs/robust_inv.yaml");
 
-std::string tempRoot(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-robust-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempRoot(const std::string& tag) { return test::freshDir("robust-" + tag); }
 
 // Starts `wudel args...` with stdout/stderr in files; env entries override the environment.
 // fileSizeLimit > 0: no file wudel (or the ngspice it starts) writes may grow beyond that many

@@ -22,12 +22,7 @@ using namespace wudel;
 namespace fs = std::filesystem;
 
 namespace {
-std::string tempDir(const std::string& tag) {
-  auto d = fs::temp_directory_path() / ("wudel-test-" + tag + "-" + std::to_string(::getpid()));
-  fs::remove_all(d);
-  fs::create_directories(d);
-  return d.string();
-}
+std::string tempDir(const std::string& tag) { return test::freshDir("test-" + tag); }
 }  // namespace
 
 TEST(DeckTemplate, RendersAndNamesMissingPlaceholder) {
