@@ -15,6 +15,10 @@ void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const
 void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // Proof 3: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// Issue 17, item 4: the path gates, a four-cell chain and five inv_1 at fanout 1, 2 and 4, timed by
+// OpenSTA with each corner's merged library against ngspice of the same netlist, both input edges,
+// within 10 % (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
+void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // Issue 7: a five-inv_1 chain timed by OpenSTA in skew-normal POCV mode against its local-mismatch
 // Monte Carlo in ngspice, at the lowest Monte Carlo VDD. Writes DIR/verify/pocv_path.csv.
 void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);

@@ -35,6 +35,7 @@ int runVerify(RunContext& ctx) {
   verifyToolChecks(ctx, withLib, summary);
   verifyPower(ctx, withLib, summary);
   verifyPath(ctx, withLib, summary);
+  verifyPaths(ctx, withLib, summary);
   verifyPocvPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
   verifyPlantedFaults(ctx, withLib, summary);

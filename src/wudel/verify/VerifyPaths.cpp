@@ -1,0 +1,80 @@
+// Issue 17, item 4: the path gates of `wudel verify` (src/wudel/verify/PathGates.h) at every
+// corner with a merged library: rows in verify/summary.csv, every measurement in verify/paths.csv.
+#include <cmath>
+#include <cstdio>
+#include <map>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/util/Csv.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/PathGates.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/VerifyChecks.h"
+
+namespace wudel {
+
+namespace {
+
+// The slew of every row comes from this cell's index (pathGateInputSlew says which point).
+const char* kSlewCell = "sky130_fd_sc_hd__inv_1";
+
+}  // namespace
+
+void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
+  auto cells = CellNetlist::readFile(ctx.kit->cellNetlist());
+  // Thresholds and derate from the shipped header, as every measurement of the project takes them.
+  auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
+  std::vector<PathGateCase> cases;
+  for (auto& p : {chainPath(), inv5Path()})
+    for (int f : pathGateFanouts()) cases.push_back({p, f});
+
+  std::vector<SummaryRow> rows;
+  std::vector<PathGateLibrary> libs;
+  for (auto& c : corners) {
+    std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
+    std::vector<double> s1, s2;
+    try {
+      libraryIndex(lib, kSlewCell, s1, s2);
+    } catch (const Error& e) {
+      // Without inv_1 neither path can be timed: every row of the corner fails naming it.
+      std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
+      for (auto& pc : cases)
+        rows.push_back({"paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1",
+                        1, 0, false});
+      continue;
+    }
+    libs.push_back({c, lib, pathGateInputSlew(s1), {}});
+  }
+
+  std::vector<PathGateResult> results;
+  if (!libs.empty())
+    results = timePathGates(*ctx.engine, *ctx.kit, cells, header, libs, cases, ctx.outDir + "/work/paths");
+
+  std::string csv =
+      "corner,path,fanout,edge,slew_ns,sta_ns,spice_ns,rel_error,spice_out_slew_ns,sta_out_slew_ns,flag\n";
+  for (auto& r : results) {
+    // Only what was measured gets a number: OpenSTA's when it ran, ngspice's when the deck did.
+    bool staRan = !r.staFailed && r.missingCells.empty();
+    auto sta = [&](double v) { return staRan ? csvNumber(v) : std::string(); };
+    auto spice = [&](double v) { return r.measured ? csvNumber(v) : std::string(); };
+    csv += csvField(r.corner.name()) + "," + csvField(r.path) + "," + std::to_string(r.fanout) + "," + r.edge + "," +
+           csvNumber(r.slewNs) + "," + sta(r.staNs) + "," + spice(r.spiceNs) + "," + spice(r.relError()) + "," +
+           spice(r.spiceSlewNs) + "," + sta(r.staSlewNs) + "," + csvField(r.flag) + "\n";
+    if (r.measured)
+      std::printf("paths %s %s fo%d %s: slew %.4g ns: sta %.5g ns, spice %.5g ns (%+.2f %%)\n", r.corner.name().c_str(),
+                  r.path.c_str(), r.fanout, r.edge.c_str(), r.slewNs, r.staNs, r.spiceNs, 100 * r.relError());
+    else
+      std::fprintf(stderr, "verify: paths %s %s fo%d %s not measured: %s\n", r.corner.name().c_str(), r.path.c_str(),
+                   r.fanout, r.edge.c_str(), r.flag.c_str());
+  }
+  // Results come per library, case, then edge: each consecutive pair is one row's two edges.
+  for (size_t i = 0; i + 1 < results.size(); i += 2) rows.push_back(pathGateRow({results[i], results[i + 1]}));
+  makeDirs(ctx.outDir + "/verify");
+  writeFileAtomic(ctx.outDir + "/verify/paths.csv", csv);
+  upsertSummary(summary, rows);
+}
+
+}  // namespace wudel
