@@ -6,6 +6,7 @@
 #include <optional>
 
 #include "wudel/char/CellArcs.h"
+#include "wudel/char/EffectiveCapacitance.h"
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/IndexGrid.h"
 #include "wudel/char/Leakage.h"
@@ -241,10 +242,21 @@ int runChar(RunContext& ctx) {
   ownJobs.insert(ownJobs.end(), second.ownJobs.begin(), second.ownJobs.end());
   std::vector<size_t> own = first.own;
   own.insert(own.end(), second.own.begin(), second.own.end());
+  // rise_capacitance / fall_capacitance as the receiving gate presents them (EffectiveCapacitance.h):
+  // one pin_cap_eff.sp deck per characterised cell and corner, on the statics job's slew; the values
+  // replace the charge values of the statics decks, which stay in char/pin_capacitance.csv beside them.
+  std::vector<PinCapJob> effJobs;
+  std::vector<size_t> eff;  // into cells, as effJobs
+  for (const CornerBatch* b : {&first, &second}) {
+    effJobs.insert(effJobs.end(), b->hostedJobs.begin(), b->hostedJobs.end());
+    effJobs.insert(effJobs.end(), b->ownJobs.begin(), b->ownJobs.end());
+    eff.insert(eff.end(), b->hosted.begin(), b->hosted.end());
+    eff.insert(eff.end(), b->own.begin(), b->own.end());
+  }
   // Cells with more outputs have their own statics decks, independent of the NLDM decks: they run
   // beside them on the same slots, as fillers (Engine.h) that start after the NLDM decks in flight
-  // and never while one waits.
-  if (!ownJobs.empty()) ctx.engine->holdFillers();
+  // and never while one waits. So do the delay-equivalent capacitance decks.
+  if (!ownJobs.empty() || !effJobs.empty()) ctx.engine->holdFillers();
   auto secondLater = std::async(std::launch::async, [&] {
     struct Release {
       Engine& e;
@@ -253,8 +265,10 @@ int runChar(RunContext& ctx) {
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
   std::vector<CellStatics> ownStatics;
+  std::vector<std::vector<EffectivePinCap>> effCaps;
   try {
     if (!ownJobs.empty()) ownStatics = measurePinCapAndLeakage(*ctx.engine, kit, netlist, h, ownJobs);
+    if (!effJobs.empty()) effCaps = measureEffectiveCapacitance(*ctx.engine, kit, netlist, h, effJobs);
   } catch (...) {
     firstLater.wait();
     secondLater.wait();
@@ -271,6 +285,13 @@ int runChar(RunContext& ctx) {
   collect(first, firstTables);
   collect(second, secondTables);
   for (size_t n = 0; n < own.size(); ++n) keepStatics(cells[own[n]], ownStatics.at(n));
+  std::string capCsv = pinCapacitanceCsvHeader();
+  for (size_t n = 0; n < eff.size(); ++n) {
+    CellData& d = cells[eff[n]];
+    capCsv += pinCapacitanceCsvRows(shortName(d.cell), d.corner.name(), effJobs[n].setup.slewNs, d.pinCaps, effCaps.at(n));
+    applyEffectiveCapacitance(d.pinCaps, effCaps.at(n));
+  }
+  writeFileAtomic(ctx.outDir + "/char/pin_capacitance.csv", capCsv);
 
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 
@@ -321,6 +342,7 @@ int runChar(RunContext& ctx) {
 
 const CommandRegistrar reg({"char", "NLDM tables of every cell, arc and corner, and the shipped-corner comparison",
                             "Writes DIR/char/tables.csv (every point, measured or flagged), DIR/char/floor.csv,\n"
+                            "DIR/char/pin_capacitance.csv (charge and delay-equivalent pin capacitance),\n"
                             "DIR/char/shipped_compare.csv, DIR/char/load_monotonicity.txt, DIR/lib/<corner>/<cell>.lib\n"
                             "and DIR/lib/<corner>.lib, and rows of DIR/verify/summary.csv.",
                             runChar, 30});
