@@ -7,6 +7,9 @@ destroy all
 compose loads values {{LOADS}} 0
 compose rramps values {{RISE_RAMPS}} 0
 compose framps values {{FALL_RAMPS}} 0
+* The related input's PWL, `wave`: [ 0 v  rise breakpoints  fall breakpoints ]. The rise edge
+* starts at td, the fall edge at tf; rramps/framps hold each row's edge duration (start to rail).
+{{WAVE_SETUP}}
 let nl = length(loads) - 1
 let ns = length(rramps) - 1
 * The half window: a number found beforehand (arc_settle.sp), or `hi` of the stop-time search
@@ -36,12 +39,9 @@ while i < ns
   while j < nl
     let k = {{POINT_BASE}} + i*nl + j
     alter cl loads[j]
-    let t1 = td + rramps[i]
-    let t2 = th + framps[i]
-    let wave[2] = td
-    let wave[4] = t1
-    let wave[6] = th
-    let wave[8] = t2
+    let tf = th
+{{FILL_RISE}}
+{{FILL_FALL}}
     alter @{{IN_SOURCE}}[pwl] = wave
     let y1 = -1
     let y2 = -1
@@ -61,8 +61,9 @@ while i < ns
 * To keep that affordable its half window is the point's own: 20x the longer of the two coarse
 * edges (ramp + |delay| + transition) past td, at most th. If the output has not settled within
 * SETTLE_TOL of its DC level there, the run is repeated over the full window th.
-* The input ramp's corners are breakpoints and a linear ramp needs no small step, so only the
-* output edges set the step; the ramp is the fallback when the coarse run found no edge.
+* The input's breakpoints are breakpoints of the transient and a piecewise-linear edge needs no small
+* step, so only the output edges set the step; the input edge is the fallback when the coarse run
+* found no edge.
     let fine = rramps[i]
     if cs1 > 0
       let fine = cs1
@@ -93,9 +94,8 @@ while i < ns
       if thk/200/{{MAXSTEP_DIVISOR}} < finestep
         let finestep = thk/200/{{MAXSTEP_DIVISOR}}
       end
-      let t2 = thk + framps[i]
-      let wave[6] = thk
-      let wave[8] = t2
+      let tf = thk
+{{FILL_FALL}}
       alter @{{IN_SOURCE}}[pwl] = wave
       destroy all
       let y1 = -1

@@ -4,7 +4,9 @@
 * on the configured grid and on the kit's shipped index is two blocks): it sets the other
 * inputs to the levels that sensitise the arc, composes its grid, finds the stop time (stop_time_search.inc), then per
 * point the related input rises at td, is held for a half window, falls, and is held for another
-* half window. Ramps are full-swing times: Liberty slew x derate / (upper - lower threshold).
+* half window. The related input's edges are ideal ramps (input_waveform: ramp; full-swing time =
+* Liberty slew x derate / (upper - lower threshold)) or a kit driver's captured edges
+* (input_waveform: driver; templates/driver_waveform.sp), replayed through the same PWL source.
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
@@ -33,10 +35,11 @@ CL {{OUT_NODE}} 0 1f
 stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
 let vlo = 0
-* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* The input's PWL breakpoints go in as a vector, `wave`, composed by each block (a ramp has two
+* breakpoints per edge, a driver's edge one per level): `$&` writes 6 digits, which on a
 * millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
-* wave = [ 0 0  td 0  t1 VDD  th VDD  t2 0 ]: the related input rises at td, falls at th
-compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
+let tf = 0
+let m = 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1

@@ -1,6 +1,6 @@
 * Stop-time search (inserted into arc_nldm.sp, not run alone; arc_settle.sp is the same search as a
-* deck of its own). At the slowest grid point (largest ramps {{SETTLE_RISE_RAMP}} / {{SETTLE_FALL_RAMP}},
-* largest load {{SETTLE_LOAD}}) the related input rises at td and falls after a half window th; the
+* deck of its own, for ramps). At the slowest grid point (the last row's input edges, the largest
+* load {{SETTLE_LOAD}}) the related input rises at td and falls after a half window th; the
 * output is "settled" when, at the end of each half window, it is within {{SETTLE_TOL}} V of the
 * cell's own DC output level for that input state. th doubles from {{T0}} until settled, then
 * {{BISECTIONS}} bisection steps shrink it; the smallest settled th is reported as point
@@ -31,12 +31,11 @@ while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let tsim = 1.01*tend
   let tstep = th/2000
   let maxstep = th/200/{{MAXSTEP_DIVISOR}}
-  let t1 = td + {{SETTLE_RISE_RAMP}}
-  let t2 = th + {{SETTLE_FALL_RAMP}}
-  let wave[2] = td
-  let wave[4] = t1
-  let wave[6] = th
-  let wave[8] = t2
+* the slowest row's edges (the block's `wave`)
+  let i = ns - 1
+  let tf = th
+{{FILL_RISE}}
+{{FILL_FALL}}
   alter @{{IN_SOURCE}}[pwl] = wave
   let y1 = -1
   let y2 = -1

@@ -45,6 +45,18 @@ struct LeakageState {
 };
 
 // Everything measured for one cell at one corner; the Liberty writer turns it into a cell group.
+// A normalized_driver_waveform group: the input edges a library's tables were measured with, per
+// index slew the times (library unit, from the edge's start) at which the input has completed each
+// fraction `levels` of its swing (0 .. 1). "ramp" for ideal ramps, as the kit writes.
+struct DriverWaveformTable {
+  std::string name;
+  std::vector<double> slews, levels;
+  std::vector<std::vector<double>> times;  // per slew
+  bool operator==(const DriverWaveformTable& o) const {
+    return name == o.name && slews == o.slews && levels == o.levels && times == o.times;
+  }
+};
+
 struct CellData {
   std::string cell;
   Corner corner;
@@ -54,6 +66,10 @@ struct CellData {
   std::vector<LeakageState> leakage;
   std::optional<double> cellLeakage;  // nW, mean over states
   double area = 0;                    // from the shipped Liberty (a layout fact, not a measurement)
+  // The input edges of its tables (one group per edge, or one "ramp" for both), named by every input
+  // pin's driver_waveform_rise / _fall.
+  std::vector<DriverWaveformTable> driverWaveforms;
+  std::string driverWaveformRise, driverWaveformFall;
   // Set when the corner's VDD is below the cell's functional floor: nothing is characterised.
   std::string belowFloor;
   // Reasons for every flagged point: a cell with any is left out of the merged library.

@@ -61,7 +61,62 @@ std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pi
 
 size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
+// Each row's edge duration (start to rail), the related input's rise then fall, in seconds.
+std::pair<std::vector<double>, std::vector<double>> edgeDurations(const NldmRequest& r, const LibertyHeader& h) {
+  std::vector<double> rise, fall;
+  for (size_t i = 0; i < r.slews.size(); ++i) {
+    if (r.edges) {
+      rise.push_back(r.edges->rise.at(i).back());
+      fall.push_back(r.edges->fall.at(i).back());
+    } else {
+      rise.push_back(fullSwingRamp(r.slews[i], h, true) * h.timeScale);
+      fall.push_back(fullSwingRamp(r.slews[i], h, false) * h.timeScale);
+    }
+  }
+  return {rise, fall};
+}
+
+// The block's `wave` and the two snippets that place its edges: the rise edge at td, the fall edge
+// at tf (row i). A ramp is two breakpoints per edge; a driver's edge one breakpoint per level.
+void waveVars(DeckVars& v, const NldmRequest& r, double vdd) {
+  const std::string V = deckNumber(vdd);
+  if (!r.edges) {
+    v["WAVE_SETUP"] = "compose wave values 0 0 0 0 0 " + V + " 0 " + V + " 0 0";
+    v["FILL_RISE"] = "    let wave[2] = td\n    let wave[4] = td + rramps[i]";
+    v["FILL_FALL"] = "    let wave[6] = tf\n    let wave[8] = tf + framps[i]";
+    return;
+  }
+  const InputEdges& e = *r.edges;
+  const size_t n = e.levels.size();
+  std::string rt, ft, wave = "0 0";
+  for (size_t i = 0; i < r.slews.size(); ++i)
+    for (size_t m = 0; m < n; ++m) {
+      rt += (rt.empty() ? "" : " ") + deckNumber(e.rise.at(i).at(m));
+      ft += (ft.empty() ? "" : " ") + deckNumber(e.fall.at(i).at(m));
+    }
+  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * e.levels[m]);
+  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * (1 - e.levels[m]));
+  // rt/ft: row-major, one time per level from the edge's start; nlev levels per edge.
+  v["WAVE_SETUP"] = "compose rt values " + rt + "\ncompose ft values " + ft + "\nlet nlev = " + std::to_string(n) +
+                    "\ncompose wave values " + wave;
+  v["FILL_RISE"] =
+      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*m] = td + rt[i*nlev + m]\n      let m = m + 1\n    end";
+  v["FILL_FALL"] =
+      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*nlev + 2*m] = tf + ft[i*nlev + m]\n      let m = m + 1\n    end";
+}
+
 }  // namespace
+
+double InputEdges::crossing(size_t row, bool rising, double fraction) const {
+  const auto& t = (rising ? rise : fall).at(row);
+  if (t.size() != levels.size() || levels.size() < 2) throw Error("input edges: levels and times differ in length");
+  for (size_t m = 1; m < levels.size(); ++m)
+    if (fraction <= levels[m]) {
+      double a = (fraction - levels[m - 1]) / (levels[m] - levels[m - 1]);
+      return t[m - 1] + a * (t[m] - t[m - 1]);
+    }
+  return t.back();
+}
 
 DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
                  const std::vector<NldmRequest>& arcs, const std::string& label, std::optional<double> halfWindowS,
@@ -78,20 +133,17 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output and corner");
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) j.vars = v;
-    std::vector<double> rr, fr;
-    for (double s : r.slews) {
-      rr.push_back(fullSwingRamp(s, h, true));
-      fr.push_back(fullSwingRamp(s, h, false));
-    }
+    if (r.edges && (!r.edges->flag.empty() || r.edges->rise.size() != r.slews.size() ||
+                    r.edges->fall.size() != r.slews.size()))
+      throw Error("nldm: the input edges of " + arcLabel(r.arc) + " do not cover its slews");
+    auto [rr, fr] = edgeDurations(r, h);
     v["LOADS"] = siList(r.loads, h.capScale);
-    v["RISE_RAMPS"] = siList(rr, h.timeScale);
-    v["FALL_RAMPS"] = siList(fr, h.timeScale);
+    v["RISE_RAMPS"] = siList(rr, 1);
+    v["FALL_RAMPS"] = siList(fr, 1);
+    waveVars(v, r, r.corner.vdd);
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
-    double s = r.slews.back() * h.timeScale;
-    for (auto& [k, x] : settleVars(fullSwingRamp(s, h, true), fullSwingRamp(s, h, false), r.loads.back() * h.capScale,
-                                   r.corner.vdd))
-      v[k] = x;
+    for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     v["POINT_BASE"] = std::to_string(j.points);
@@ -128,7 +180,10 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
   std::vector<ArcTables> out(requests.size());
   std::map<std::string, std::vector<size_t>> groups;
   std::vector<std::string> order;
+  // A request whose driver edges could not be captured runs no deck: its points are flagged below.
+  auto edgesFlag = [&](const NldmRequest& r) { return r.edges ? r.edges->flag : std::string(); };
   for (size_t i = 0; i < requests.size(); ++i) {
+    if (!edgesFlag(requests[i]).empty()) continue;
     auto& g = groups[deckGroup(requests[i])];
     if (g.empty()) order.push_back(deckGroup(requests[i]));
     g.push_back(i);
@@ -145,7 +200,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
   std::map<std::string, size_t> host;  // group key -> statics job
   for (size_t n = 0; n < statics.size(); ++n) {
     auto at = std::find_if(requests.begin(), requests.end(), [&](const NldmRequest& r) {
-      return r.arc.cell == statics[n].cell && r.corner.name() == statics[n].corner.name();
+      return r.arc.cell == statics[n].cell && r.corner.name() == statics[n].corner.name() && edgesFlag(r).empty();
     });
     if (at == requests.end())
       throw Error("nldm: no deck of " + statics[n].cell + " at " + statics[n].corner.name() + " for its pin capacitance");
@@ -206,9 +261,14 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     auto& r = requests[i];
     out[i].arc = r.arc;
     ArcEdges e = arcEdges(r.arc);
-    DeckResult settled;
-    settled.points = {results[i].points.back()};
-    StopTime st = parseSettle(settled);
+    StopTime st;
+    if (!edgesFlag(r).empty()) {
+      st.flag = edgesFlag(r);
+    } else {
+      DeckResult settled;
+      settled.points = {results[i].points.back()};
+      st = parseSettle(settled);
+    }
     if (!st.halfWindowS) {
       for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
         out[i].tables[*name] = emptyTable(r, st.flag);
@@ -249,12 +309,19 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
         // output crosses its delay threshold at the input's threshold time plus the delay.
         double th = p.values.at("thk");  // the measured run's own half window
         double v = r.corner.vdd, load = r.loads[b] * h.capScale;
-        double rr = fullSwingRamp(r.slews[a], h, true) * h.timeScale;
-        double fr = fullSwingRamp(r.slews[a], h, false) * h.timeScale;
-        EdgeWindow w1{v, p.values.at("q1"), td, td + rr * h.inputThresholdPctRise / 100 + p.values.at("d1"), th,
-                      p.values.at("ilo"), p.values.at("ihi"), load};
-        EdgeWindow w2{v, p.values.at("q2"), th, th + fr * (1 - h.inputThresholdPctFall / 100) + p.values.at("d2"),
-                      2 * th, p.values.at("ihi"), p.values.at("ilo"), load};
+        // From each edge's start to the input's threshold crossing.
+        double riseIn = 0, fallIn = 0;
+        if (r.edges) {
+          riseIn = r.edges->crossing(a, true, h.inputThresholdPctRise / 100);
+          fallIn = r.edges->crossing(a, false, 1 - h.inputThresholdPctFall / 100);
+        } else {
+          riseIn = fullSwingRamp(r.slews[a], h, true) * h.timeScale * h.inputThresholdPctRise / 100;
+          fallIn = fullSwingRamp(r.slews[a], h, false) * h.timeScale * (1 - h.inputThresholdPctFall / 100);
+        }
+        EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), th, p.values.at("ilo"),
+                      p.values.at("ihi"), load};
+        EdgeWindow w2{v, p.values.at("q2"), th, th + fallIn + p.values.at("d2"), 2 * th, p.values.at("ihi"),
+                      p.values.at("ilo"), load};
         // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
         out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};
         out[i].power[powerName(e.secondTables[0])].values[a][b] = TablePoint{internalEnergy(w2) / h.capScale, ""};

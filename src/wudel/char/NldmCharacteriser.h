@@ -16,11 +16,24 @@ namespace wudel {
 class Engine;
 class Kit;
 
+// The related input's edges of a request when they are not ideal ramps: a kit driver's captured
+// edges (DriverWaveform.h), per slew row the times in seconds from the edge's start at which the
+// input has completed each fraction `levels` of its swing.
+struct InputEdges {
+  std::vector<double> levels;                   // 0 .. 1, ascending
+  std::vector<std::vector<double>> rise, fall;  // per slew row, one time per level
+  std::string flag;                             // no edges: every point of the request is flagged
+  // Seconds from the edge's start to the input's crossing of `fraction` of its swing (row `row`).
+  double crossing(size_t row, bool rising, double fraction) const;
+};
+
 // One arc at one corner over a slew x load grid (library units: ns, pF by the shipped header).
+// Without `edges` the related input's edges are the library slew's ideal ramps.
 struct NldmRequest {
   Arc arc;
   Corner corner;
   std::vector<double> slews, loads;
+  std::optional<InputEdges> edges = std::nullopt;
 };
 
 // The deck of `arcs` (same cell, output and corner, each on its own grid; points arc by arc, each arc's grid points

@@ -92,7 +92,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (!root.IsMap()) throw Error("config " + src + ": malformed YAML: top level must be a mapping");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir"};
+                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -160,6 +160,12 @@ Config parseConfig(const std::string& text, const std::string& src) {
   c.loads = numberList(src, "loads", root["loads"]);
   checkIndexGrid(src, "loads", c.loads);
 
+  if (auto iw = root["input_waveform"]) {
+    if (!iw.IsScalar()) reject(src, "input_waveform", show(iw), "must be driver or ramp");
+    c.inputWaveform = iw.as<std::string>();
+    if (c.inputWaveform != "driver" && c.inputWaveform != "ramp")
+      reject(src, "input_waveform", c.inputWaveform, "must be driver or ramp");
+  }
   if (auto is = root["index_scaling"]) {
     if (!is.IsMap()) reject(src, "index_scaling", show(is), "needs mode and reference_vdd");
     if (is["mode"]) c.indexScaling.mode = is["mode"].as<std::string>();

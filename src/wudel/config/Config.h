@@ -33,6 +33,11 @@ struct Config {
   std::vector<double> slews;           // ns, Liberty slew (between slew thresholds)
   std::vector<double> loads;           // pF
   IndexScaling indexScaling;
+  // The related input's edge in the NLDM decks: "driver", a kit inverter's captured edge
+  // (src/wudel/char/DriverWaveform.h: what real paths feed a cell), or "ramp", the ideal ramp the
+  // kit's own libraries declare (normalized_driver_waveform "ramp"). The shipped-corner
+  // comparison always measures ramps as well, to compare like with like.
+  std::string inputWaveform = "driver";
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;

@@ -153,6 +153,8 @@ void inputPin(std::string& out, const CellData& c, const std::string& pin, std::
     if (omissions) omissions->push_back("pin " + pin + " capacitance: " + why);
   }
   out += "            direction : \"input\";\n";
+  if (!c.driverWaveformFall.empty()) out += "            driver_waveform_fall : \"" + c.driverWaveformFall + "\";\n";
+  if (!c.driverWaveformRise.empty()) out += "            driver_waveform_rise : \"" + c.driverWaveformRise + "\";\n";
   if (cap && cap->rise && cap->fall) out += "            fall_capacitance : " + libNumber(*cap->fall) + ";\n";
   double ms = maxSlew(c);
   if (ms > 0) out += "            max_transition : " + libNumber(ms) + ";\n";

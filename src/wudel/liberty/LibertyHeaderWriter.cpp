@@ -60,6 +60,27 @@ void templates(std::string& out, const std::vector<std::pair<size_t, size_t>>& s
   }
 }
 
+// The kit's template for waveforms: its index is a placeholder, each group carries its own.
+void driverWaveforms(std::string& out, const std::vector<DriverWaveformTable>& waveforms) {
+  if (waveforms.empty()) return;
+  out += "    lu_table_template (\"driver_waveform_template\") {\n";
+  out += "        variable_1 : \"input_net_transition\";\n";
+  out += "        variable_2 : \"normalized_voltage\";\n";
+  out += "        index_1(\"1, 2\");\n";
+  out += "        index_2(\"1, 2\");\n";
+  out += "    }\n";
+  for (auto& w : waveforms) {
+    out += "    normalized_driver_waveform (\"driver_waveform_template\") {\n";
+    out += "        index_1(\"" + libList(w.slews) + "\");\n";
+    out += "        index_2(\"" + libList(w.levels) + "\");\n";
+    out += "        driver_waveform_name : \"" + w.name + "\";\n";
+    out += "        values(";
+    for (size_t i = 0; i < w.times.size(); ++i)
+      out += std::string(i ? ", \\\n            " : "") + "\"" + libList(w.times[i]) + "\"";
+    out += ");\n    }\n";
+  }
+}
+
 }  // namespace
 
 std::string powerTemplateName(size_t n1, size_t n2) {
@@ -75,13 +96,15 @@ std::string delayTemplateName(size_t n1, size_t n2) {
 }
 
 std::string writeLibertyHeader(const LibertyHeader& h, const Corner& corner, const std::string& libraryName,
-                               const std::vector<std::pair<size_t, size_t>>& tableSizes, double maxTransition) {
+                               const std::vector<std::pair<size_t, size_t>>& tableSizes, double maxTransition,
+                               const std::vector<DriverWaveformTable>& waveforms) {
   std::string out = "library (\"" + libraryName + "\") {\n";
   bool groupsWritten = false;
   auto writeGroups = [&] {
     if (groupsWritten) return;
     operatingConditions(out, h, corner);
     templates(out, tableSizes);
+    driverWaveforms(out, waveforms);
     groupsWritten = true;
   };
   for (auto& s : h.statements) {

@@ -3,6 +3,7 @@
 #include <utility>
 #include <vector>
 
+#include "wudel/char/CellData.h"
 #include "wudel/config/Corner.h"
 #include "wudel/kit/LibertyHeader.h"
 
@@ -18,8 +19,10 @@ bool headerStatementDropped(const std::string& name);
 // and one power_lut_template per (index_1 size, index_2 size) in `tableSizes`. default_max_transition becomes `maxTransition`
 // (the largest slew our tables hold, > 0) because the kit's 1.8 V limit would flag every
 // low-VDD slew as a violation. The caller closes the group.
+// Then the driver_waveform_template and one normalized_driver_waveform group per `waveforms` entry.
 std::string writeLibertyHeader(const LibertyHeader& shipped, const Corner& corner, const std::string& libraryName,
-                               const std::vector<std::pair<size_t, size_t>>& tableSizes, double maxTransition);
+                               const std::vector<std::pair<size_t, size_t>>& tableSizes, double maxTransition,
+                               const std::vector<DriverWaveformTable>& waveforms = {});
 
 // "del_1_7_7": the kit's naming, from the index sizes.
 std::string delayTemplateName(size_t n1, size_t n2);

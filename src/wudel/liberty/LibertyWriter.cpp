@@ -26,7 +26,15 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
   std::string out = "/* Written by WUDEL from its own ngspice runs at " + corner.name() +
                     "; conventions (units, thresholds, derate) from " +
                     libCommentSafe(std::filesystem::path(shipped.sourcePath).filename().string()) + ". */\n";
-  out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition);
+  // The cells of one corner were measured with the same input edges; one group per name.
+  std::vector<DriverWaveformTable> waveforms;
+  for (auto& c : cells)
+    for (auto& w : c.driverWaveforms) {
+      auto same = std::find_if(waveforms.begin(), waveforms.end(), [&](const DriverWaveformTable& x) { return x.name == w.name; });
+      if (same == waveforms.end()) waveforms.push_back(w);
+      else if (!(*same == w)) throw Error("liberty: two different driver waveforms named " + w.name + " at " + corner.name());
+    }
+  out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition, waveforms);
   for (auto& c : cells) out += writeLibertyCell(c, nullptr);
   out += "}\n";
   return out;

@@ -5,6 +5,7 @@
 #include <random>
 
 #include "wudel/char/CellArcs.h"
+#include "wudel/char/DriverWaveform.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/kit/CellNetlist.h"
@@ -89,6 +90,8 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
       req.push_back({a, plan.corner, offGrid(t.index1, plan.perAxis, rng), offGrid(t.index2, plan.perAxis, rng)});
     }
   }
+  if (plan.inputWaveform == "driver") attachDriverEdges(engine, kit, h, req, req.size());
+  else if (plan.inputWaveform != "ramp") throw Error("held-out: unknown input waveform " + plan.inputWaveform);
   return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
 }
 

@@ -31,6 +31,9 @@ struct HeldOutPlan {
   std::string libPath;                  // the merged library of the corner
   std::vector<std::string> cells;
   int perAxis = 2;                      // perAxis x perAxis points per arc
+  // The related input's edges of the direct runs: "ramp", or "driver" (a kit driver's edges captured
+  // afresh at the held-out slews, DriverWaveform.h), as the library's tables were measured.
+  std::string inputWaveform = "ramp";
   unsigned seed = 1;
 };
 

@@ -37,6 +37,7 @@ std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corn
   plan.libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
   plan.cells = cells;
   plan.seed = static_cast<unsigned>(ctx.config.mc.seed);
+  plan.inputWaveform = ctx.config.inputWaveform;
   auto direct = measureHeldOut(*ctx.engine, kit, nl, h, plan);
   std::vector<ArcTables> written;
   for (auto& cell : cells) {

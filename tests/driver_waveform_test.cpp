@@ -1,0 +1,260 @@
+// The driver-shaped input edges (input_waveform: driver): captured by templates/driver_waveform.sp,
+// replayed by the NLDM decks, declared by the library. Each capture is checked against a deck of
+// this test's own (its own circuit text and .meas lines), not the characteriser's.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "TestPaths.h"
+#include "wudel/char/DriverWaveform.h"
+#include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/SlewRamp.h"
+#include "wudel/config/Config.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyWriter.h"
+#include "wudel/spice/DeckNumber.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/spice/NgspiceProcess.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+using namespace wudel;
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Rig {
+  Kit kit = test::kit();
+  LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
+  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
+  std::string dir;
+  Engine engine;
+  explicit Rig(const std::string& tag) : dir(test::freshDir("dw-" + tag)), engine(kit, dir + "/cache", dir + "/work", 3) {}
+  ~Rig() { fs::remove_all(dir); }
+};
+
+Corner corner(double vdd) {
+  Corner c;
+  c.process = "tt";
+  c.tempC = 25;
+  c.vdd = vdd;
+  return c;
+}
+
+// Time at which `times` (per level of `levels`) reaches `fraction`, linear between levels.
+double at(const std::vector<double>& levels, const std::vector<double>& times, double fraction) {
+  for (size_t m = 1; m < levels.size(); ++m)
+    if (fraction <= levels[m])
+      return times[m - 1] + (fraction - levels[m - 1]) / (levels[m] - levels[m - 1]) * (times[m] - times[m - 1]);
+  return times.back();
+}
+
+// Runs a deck this test wrote and returns its "@@ name value" lines.
+std::map<std::string, double> runOwnDeck(const std::string& dir, const std::string& text) {
+  fs::create_directories(dir);
+  writeFileAtomic(dir + "/own.sp", text);
+  auto r = runNgspice(dir, "own.sp");
+  std::map<std::string, double> out;
+  std::istringstream in(r.output);
+  for (std::string line; std::getline(in, line);) {
+    if (line.rfind("@@ ", 0) != 0) continue;
+    std::istringstream ls(line.substr(3));
+    std::string k;
+    double v = NAN;
+    if (ls >> k >> v) out[k] = v;
+  }
+  return out;
+}
+
+const char* kBank[] = {"", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16"};
+
+}  // namespace
+
+TEST(InputEdges, CrossingInterpolatesBetweenLevels) {
+  InputEdges e;
+  e.levels = {0, 0.5, 1};
+  e.rise = {{0, 2, 6}};
+  e.fall = {{0, 1, 2}};
+  EXPECT_DOUBLE_EQ(e.crossing(0, true, 0.5), 2);
+  EXPECT_DOUBLE_EQ(e.crossing(0, true, 0.75), 4);
+  EXPECT_DOUBLE_EQ(e.crossing(0, false, 0.25), 0.5);
+  EXPECT_DOUBLE_EQ(e.crossing(0, true, 1), 6);
+}
+
+TEST(DriverWaveform, LevelsAreWrittenFromZeroToOneAndSampledInsideTheSwing) {
+  auto& m = driverLevelsMeasured();
+  auto& w = driverLevelsWritten();
+  ASSERT_EQ(m.size(), w.size());
+  EXPECT_GT(m.front(), 0);
+  EXPECT_LT(m.back(), 1);
+  EXPECT_EQ(w.front(), 0);
+  EXPECT_EQ(w.back(), 1);
+  for (size_t i = 1; i + 1 < m.size(); ++i) EXPECT_EQ(m[i], w[i]);
+  for (size_t i = 1; i < m.size(); ++i) EXPECT_GT(m[i], m[i - 1]);
+}
+
+// At 1.80 V the smallest index slew (10 ps) needs a strong driver and the largest (1.5 ns) inv_1 with a
+// large capacitor; each captured edge's 20-80 % time is the slew, and the same circuit written by
+// hand (bank member and capacitor as reported) gives the same edge within 1 %.
+TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltDriverGivesTheSameEdge) {
+  Rig r("capture");
+  const std::vector<double> slews = {0.01, 0.1224745, 1.5};
+  const Corner c = corner(1.8);
+  auto w = captureDriverWaveforms(r.engine, r.kit, r.header, {{c, slews}}).at(0);
+  ASSERT_EQ(w.flag(), "");
+  const auto& lev = driverLevelsWritten();
+  int lastBank[2] = {99, 99};
+  for (size_t i = 0; i < slews.size(); ++i)
+    for (bool rising : {true, false}) {
+      const DriverEdge& e = w.edge(slews[i], rising);
+      SCOPED_TRACE(std::string(rising ? "rise " : "fall ") + std::to_string(slews[i]));
+      EXPECT_TRUE(e.reached);
+      EXPECT_NEAR(e.measuredSlewS / (slews[i] * 1e-9), 1, 2 * kDriverSlewTolerance);
+      for (size_t m = 1; m < e.times.size(); ++m) EXPECT_GT(e.times[m], e.times[m - 1]);
+      double t20 = at(lev, e.times, 0.2), t80 = at(lev, e.times, 0.8);
+      EXPECT_NEAR((t80 - t20) / (slews[i] * 1e-9), 1, 1e-3);
+      // Larger slews never need a stronger driver.
+      EXPECT_LE(e.bank, lastBank[rising]);
+      lastBank[rising] = e.bank;
+    }
+  EXPECT_GT(w.edge(0.01, true).bank, 1) << "inv_1 cannot give a 10 ps rising edge at 1.80 V";
+  EXPECT_GT(w.edge(1.5, true).capF, 50e-15) << "a 1.5 ns edge needs a large load on the driver";
+
+  // The 122 ps rising edge, rebuilt: ramp into the reported bank member, the reported capacitor,
+  // the receiving inv_1 with four inv_1 loads; own measurement of the pin's level crossings.
+  const DriverEdge& e = w.edge(0.1224745, true);
+  const double ramp = fullSwingRamp(0.1224745, r.header, true) * 1e-9;
+  std::ostringstream d;
+  d << "* hand-built driver of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
+    << "\n.temp 25\nVDD vdd 0 1.8\nVIN in 0 PWL(0 1.8 10p 1.8 " << deckNumber(10e-12 + ramp) << " 0)\n"
+    << "XD in 0 0 vdd vdd pin sky130_fd_sc_hd__" << kBank[e.bank] << "\nCP pin 0 " << deckNumber(e.capF + 1e-18)
+    << "\nXR pin 0 0 vdd vdd rx sky130_fd_sc_hd__inv_1\n";
+  for (int k = 0; k < 4; ++k) d << "XF" << k << " rx 0 0 vdd vdd f" << k << " sky130_fd_sc_hd__inv_1\n";
+  d << ".control\nstop after 2000000\ntran 0.1p 3n 0 0.1p\n";
+  for (double f : {0.1, 0.5, 0.9})
+    d << "meas tran t" << int(f * 100) << " when v(pin)=" << deckNumber(1.8 * f) << " rise=1\necho \"@@ t"
+      << int(f * 100) << " $&t" << int(f * 100) << "\"\n";
+  d << ".endc\n.end\n";
+  auto own = runOwnDeck(r.dir + "/own", d.str());
+  ASSERT_EQ(own.size(), 3u);
+  // Captured times are scaled to the exact slew: undo that to compare with the raw circuit.
+  double span = own.at("t90") - own.at("t10");
+  double captured = (at(lev, e.times, 0.9) - at(lev, e.times, 0.1)) / e.scale;
+  EXPECT_NEAR(captured / span, 1, 0.01);
+  double rise50 = (own.at("t50") - own.at("t10")) / span;
+  double cap50 = (at(lev, e.times, 0.5) - at(lev, e.times, 0.1)) / (at(lev, e.times, 0.9) - at(lev, e.times, 0.1));
+  EXPECT_NEAR(cap50, rise50, 0.01) << "the edge's shape, not only its length";
+}
+
+// The library says which edges its tables were measured with: driver edges by name on every input
+// pin, read by OpenSTA without a word; the ramp group holds the kit's own numbers for the kit's slews.
+TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
+  auto h = readLibertyHeader(test::kit().shippedLiberty("tt_025C_1v80"));
+  DriverWaveformTable ramp = rampWaveformTable({0.01, 1.5}, h);
+  // sky130_fd_sc_hd__tt_025C_1v80.lib: "0.0000000000, 0.0083333333, 0.0166666670" for 0.01 ns.
+  EXPECT_NEAR(ramp.times[0][1], 0.0083333333, 1e-9);
+  EXPECT_NEAR(ramp.times[0][2], 0.016666667, 1e-9);
+  EXPECT_NEAR(ramp.times[1][2], 2.5, 1e-9);
+
+  DriverWaveforms w;
+  w.corner = corner(1.8);
+  w.slews = {0.01, 0.1};
+  for (auto* list : {&w.rise, &w.fall})
+    for (double s : w.slews) {
+      DriverEdge e;
+      for (double l : driverLevelsWritten()) e.times.push_back(s * 1e-9 / 0.6 * (l + l * l) / 2);
+      list->push_back(e);
+    }
+  auto tables = driverWaveformTables(w, h);
+  ASSERT_EQ(tables.size(), 2u);
+  EXPECT_EQ(tables[0].name, driverWaveformName(true));
+  EXPECT_EQ(tables[1].name, driverWaveformName(false));
+  EXPECT_NEAR(tables[0].times[1].back(), 0.1 / 0.6, 1e-12) << "written in the library's time unit";
+
+  CellData d;
+  d.cell = "sky130_fd_sc_hd__inv_1";
+  d.corner = w.corner;
+  d.functions = {{"sky130_fd_sc_hd__inv_1", "Y", "!A"}};
+  d.area = 3.75;
+  d.pinCaps = {{"A", 0.0023, 0.0024, ""}};
+  d.driverWaveforms = tables;
+  d.driverWaveformRise = driverWaveformName(true);
+  d.driverWaveformFall = driverWaveformName(false);
+  std::string text = writeLibrary(h, w.corner, {d}, "wudel_dw_test");
+  EXPECT_NE(text.find("driver_waveform_rise : \"wudel_driver_rise\""), std::string::npos);
+  EXPECT_NE(text.find("variable_2 : \"normalized_voltage\""), std::string::npos);
+  std::string dir = test::freshDir("dw-lib");
+  writeFileAtomic(dir + "/t.lib", text);
+  writeFileAtomic(dir + "/r.tcl", "read_liberty " + dir + "/t.lib\nputs \"@@ read\"\n");
+  std::string out;
+  {
+    std::string cmd = "sta -no_init -no_splash -exit " + dir + "/r.tcl 2>&1";
+    FILE* p = popen(cmd.c_str(), "r");
+    ASSERT_NE(p, nullptr);
+    char buf[512];
+    while (fgets(buf, sizeof buf, p)) out += buf;
+    pclose(p);
+  }
+  EXPECT_NE(out.find("@@ read"), std::string::npos) << out;
+  EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
+  EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+  fs::remove_all(dir);
+}
+
+// An NLDM point in driver mode is timed from the pin's own 50 % crossing of the replayed edge: a
+// deck of this test's own, replaying the same edge by PWL, gives the same delay within 1 %. At 0.35 V
+// the driver's edge makes inv_1 measurably slower than the ramp of the same slew.
+TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp) {
+  Rig r("nldm");
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  const Corner c = corner(0.35);
+  const double slew = 60000, load = 0.0095;  // ns, pF: a mid-grid point at 0.35 V
+  NldmRequest driver{a, c, {slew}, {load}};
+  std::vector<NldmRequest> req = {driver};
+  attachDriverEdges(r.engine, r.kit, r.header, req, 1);
+  NldmRequest ramp{a, c, {slew}, {load}};
+  req.push_back(ramp);
+  auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
+  ASSERT_TRUE(t[0].tables.at("cell_fall").values[0][0].value) << t[0].tables.at("cell_fall").values[0][0].flag;
+  ASSERT_TRUE(t[1].tables.at("cell_fall").values[0][0].value);
+  double dDriver = *t[0].tables.at("cell_fall").values[0][0].value;
+  double dRamp = *t[1].tables.at("cell_fall").values[0][0].value;
+  EXPECT_GT(dDriver / dRamp, 1.03) << "driver " << dDriver << " ns, ramp " << dRamp << " ns";
+
+  // Own replay of the rising input edge.
+  const InputEdges& e = *req[0].edges;
+  std::ostringstream d;
+  d << "* replay of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
+    << "\n.temp 25\nVDD vdd 0 0.35\nVIN a 0 PWL(0 0";
+  const double t0 = 1e-6;
+  for (size_t m = 0; m < e.levels.size(); ++m) d << " " << deckNumber(t0 + e.rise[0][m]) << " " << deckNumber(0.35 * e.levels[m]);
+  d << ")\nX1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nCL y 0 " << deckNumber(load * 1e-12) << "\n.control\n"
+    << "stop after 2000000\ntran 1n 3m 0 20n\nmeas tran ta when v(a)=0.175 rise=1\nmeas tran ty when v(y)=0.175 fall=1\n"
+    << "echo \"@@ ta $&ta\"\necho \"@@ ty $&ty\"\n.endc\n.end\n";
+  auto own = runOwnDeck(r.dir + "/own", d.str());
+  ASSERT_EQ(own.size(), 2u);
+  double replay = (own.at("ty") - own.at("ta")) / 1e-9;
+  EXPECT_NEAR(dDriver / replay, 1, 0.01) << "table " << dDriver << " ns, replay " << replay << " ns";
+}
+
+TEST(ConfigInputWaveform, DriverByDefaultRampOnRequestAnythingElseRejected) {
+  const std::string base = "cells: [inv_1]\nprocesses: [tt]\nvdd: [1.8]\ntemperatures: [25]\nslews: [0.01, 0.1]\n"
+                           "loads: [0.001, 0.01]\n";
+  EXPECT_EQ(parseConfig(base, "t").inputWaveform, "driver");
+  EXPECT_EQ(parseConfig(base + "input_waveform: ramp\n", "t").inputWaveform, "ramp");
+  try {
+    parseConfig(base + "input_waveform: sine\n", "t");
+    FAIL() << "sine accepted";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("input_waveform"), std::string::npos) << e.what();
+  }
+}
