@@ -6,6 +6,7 @@
 #include <optional>
 
 #include "wudel/char/CellArcs.h"
+#include "wudel/char/DriverWaveform.h"
 #include "wudel/char/EffectiveCapacitance.h"
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/IndexGrid.h"
@@ -74,7 +75,10 @@ ShippedPlan planShippedComparison(const RunContext& ctx, const std::map<std::str
   return plan;
 }
 
-void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std::vector<ArcTables>& tables) {
+// `input` names the tables' input edges: "ramp" (the kit's own, the gate) or "driver" (beside it, no gate).
+void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std::vector<ArcTables>& tables,
+                            const std::string& input) {
+  const bool gate = input == "ramp";
   std::vector<SummaryRow> rows;
   std::string csv = "corner,cell,table,median_rel_error,points,missing,bound,pass\n";
   for (auto& c : ctx.config.corners()) {
@@ -84,21 +88,22 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
       std::vector<ArcTables> mine;
       for (size_t i = 0; i < tables.size(); ++i)
         if (tables[i].arc.cell == cell && plan.requests[i].corner.name() == c.name()) mine.push_back(tables[i]);
+      if (mine.empty()) continue;
       for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
-        rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
+        if (gate) rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
                         cmp.bound, cmp.pass});
         char buf[256];
         std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
                       cmp.table.c_str(), cmp.medianRelError, cmp.points, cmp.missing, cmp.bound,
                       cmp.pass ? "true" : "false");
         csv += buf;
-        std::printf("shipped %s %s %s: median |rel err| %.1f %% over %zu points%s\n", c.name().c_str(),
-                    shortName(cell).c_str(), cmp.table.c_str(), 100 * cmp.medianRelError, cmp.points,
-                    cmp.pass ? "" : "  FAIL");
+        std::printf("shipped %s %s %s (%s inputs): median |rel err| %.1f %% over %zu points%s\n", c.name().c_str(),
+                    shortName(cell).c_str(), cmp.table.c_str(), input.c_str(), 100 * cmp.medianRelError, cmp.points,
+                    !gate ? " (beside the gate)" : cmp.pass ? "" : "  FAIL");
       }
     }
   }
-  writeFileAtomic(ctx.outDir + "/char/shipped_compare.csv", csv);
+  writeFileAtomic(ctx.outDir + (gate ? "/char/shipped_compare.csv" : "/char/shipped_compare_" + input + ".csv"), csv);
   if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
 }
 
@@ -115,6 +120,8 @@ struct CornerBatch {
   std::vector<NldmRequest> req;
   size_t ownRequests = 0;
   std::vector<std::pair<size_t, std::optional<FromGrid>>> shipped;  // shipped plan index, from a grid
+  std::vector<std::pair<size_t, FromGrid>> shippedDriver;  // input_waveform: driver, the grid's values
+  std::vector<DriverWaveforms> waveforms;                   // driver: each corner's captured edges
   std::vector<PinCapJob> hostedJobs, ownJobs;
   std::vector<size_t> hosted, own;  // into runChar's cells, as the jobs
   std::vector<CellStatics> hostedStatics;
@@ -167,6 +174,9 @@ int runChar(RunContext& ctx) {
     }
   ShippedPlan shippedPlan = planShippedComparison(ctx, arcs);
   std::vector<ArcTables> shippedTables(shippedPlan.requests.size());
+  std::vector<ArcTables> shippedDriverTables(shippedPlan.requests.size());
+  const bool driverMode = cfg.inputWaveform == "driver";
+  std::map<std::string, DriverWaveforms> waveforms;  // corner -> the edges its tables were measured with
 
   // Two batches of corners: those whose grid needs no fo4 delay (the reference VDD's) start as soon
   // as the floors are known, beside the fo4 decks; the others once the fo4 delays have scaled theirs.
@@ -206,6 +216,10 @@ int runChar(RunContext& ctx) {
         auto rows = gridPositions(b.req[i].slews, s.slews), cols = gridPositions(b.req[i].loads, s.loads);
         if (rows && cols) from = FromGrid{i, *rows, *cols};
       }
+      // The kit declares ramp inputs: with driver edges on the grid, the kit's index runs with
+      // ramps too, and the grid's own (driver) values go beside them in shipped_compare_driver.csv.
+      if (driverMode && from) b.shippedDriver.push_back({n, *from});
+      if (driverMode) from.reset();
       if (!from) b.req.push_back(s);
       b.shipped.push_back({n, from});
     }
@@ -215,6 +229,8 @@ int runChar(RunContext& ctx) {
     size_t run = b.ownRequests;
     for (auto& [n, from] : b.shipped)
       shippedTables[n] = from ? subTables(tables.at(from->request), from->rows, from->cols) : tables.at(run++);
+    for (auto& [n, from] : b.shippedDriver) shippedDriverTables[n] = subTables(tables.at(from.request), from.rows, from.cols);
+    for (auto& w : b.waveforms) waveforms.emplace(w.corner.name(), w);
     size_t k = 0;
     for (size_t i : b.cells)
       if (cells[i].belowFloor.empty())
@@ -227,6 +243,7 @@ int runChar(RunContext& ctx) {
     if (auto g = gridWithoutFo4(cfg, c)) early[c.name()] = *g;
   CornerBatch first = plan(early);
   auto firstLater = std::async(std::launch::async, [&] {
+    if (driverMode) first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
     return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
   });
   std::map<std::string, CornerGrid> grids;
@@ -262,6 +279,7 @@ int runChar(RunContext& ctx) {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
+    if (driverMode) second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
   std::vector<CellStatics> ownStatics;
@@ -325,6 +343,20 @@ int runChar(RunContext& ctx) {
               "falls listed in char/load_monotonicity.txt\n",
               delayViolations, transitionViolations, rampRows);
 
+  // Every input pin names the edges its tables were measured with (normalized_driver_waveform).
+  for (auto& d : cells) {
+    if (d.arcs.empty() || d.arcs.front().tables.empty()) continue;
+    if (driverMode) {
+      auto w = waveforms.find(d.corner.name());
+      if (w == waveforms.end()) continue;
+      d.driverWaveforms = driverWaveformTables(w->second, h);
+      d.driverWaveformRise = driverWaveformName(true);
+      d.driverWaveformFall = driverWaveformName(false);
+    } else {
+      d.driverWaveforms = {rampWaveformTable(d.arcs.front().tables.begin()->second.index1, h)};
+      d.driverWaveformRise = d.driverWaveformFall = "ramp";
+    }
+  }
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
   std::vector<std::string> leftOut;
@@ -336,7 +368,8 @@ int runChar(RunContext& ctx) {
   }
   writeFileAtomic(ctx.outDir + "/char/left_out.txt", left);
 
-  writeShippedComparison(ctx, shippedPlan, shippedTables);
+  writeShippedComparison(ctx, shippedPlan, shippedTables, "ramp");
+  if (driverMode) writeShippedComparison(ctx, shippedPlan, shippedDriverTables, "driver");
   return 0;
 }
 
