@@ -4,6 +4,8 @@
 * library's slew derate). C = |integral of the source current between the times the ramp crosses
 * the lower and upper slew thresholds| / (voltage between those thresholds).
 * Point p reports the charge (coulombs); point 2*pin is the rising edge, 2*pin+1 the falling one.
+* The libraries carry the delay-equivalent values of pin_cap_eff.sp instead; these charge values go
+* beside them into char/pin_capacitance.csv (src/wudel/char/EffectiveCapacitance.h says why).
 * After the edges (when the caller asks), the leakage operating points of leakage.sp, so that one
 * model load serves both.
 * Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b

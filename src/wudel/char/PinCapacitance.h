@@ -41,6 +41,10 @@ struct PinCapJob {
 // upper slew-threshold crossings| / (voltage between them). rise_capacitance from the rising
 // edge, fall_capacitance from the falling one. One deck per cell/corner holds all pins and edges.
 // Results in job order, values in the library's capacitance unit.
+// `wudel char` writes the delay-equivalent values of EffectiveCapacitance.h instead: against real
+// receiving gates these charge values made a driver's delay 8-12 % too long at 1.80 V (inv_1 A,
+// nand3_2 A, fanout 4) and the rising edge's 9-10 % at 0.35 V. They stay measured (the statics
+// decks hold the leakage too) and go beside the written values into char/pin_capacitance.csv.
 std::vector<std::vector<PinCapacitance>> measurePinCapacitance(Engine& engine, const Kit& kit,
                                                                const CellNetlist& netlist,
                                                                const LibertyHeader& header,
