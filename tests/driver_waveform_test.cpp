@@ -16,6 +16,7 @@
 #include "wudel/config/Config.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyDriverWaveform.h"
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
@@ -203,6 +204,16 @@ TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
   EXPECT_NE(out.find("@@ read"), std::string::npos) << out;
   EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
   EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+
+  // Read back as the path gates read it: the pin's names, the groups, a slew between index points.
+  EXPECT_EQ(pinDriverWaveform(dir + "/t.lib", d.cell, "A", true), "wudel_driver_rise");
+  EXPECT_EQ(pinDriverWaveform(dir + "/t.lib", d.cell, "A", false), "wudel_driver_fall");
+  auto back = readDriverWaveforms(dir + "/t.lib");
+  ASSERT_EQ(back.size(), 2u);
+  EXPECT_EQ(back[0].levels, driverLevelsWritten());
+  auto mid = waveformTimesAt(back[0], 0.055);
+  for (size_t m = 0; m < mid.size(); ++m)
+    EXPECT_NEAR(mid[m], (back[0].times[0][m] + back[0].times[1][m]) / 2, 1e-6 * (1 + mid[m]));
   fs::remove_all(dir);
 }
 

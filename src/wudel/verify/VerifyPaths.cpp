@@ -1,5 +1,6 @@
 // Issue 17, item 4: the path gates of `wudel verify` (src/wudel/verify/PathGates.h) at every
 // corner with a merged library: rows in verify/summary.csv, every measurement in verify/paths.csv.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -7,6 +8,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LibertyDriverWaveform.h"
 #include "wudel/util/Csv.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -20,6 +22,24 @@ namespace {
 
 // The slew of every row comes from this cell's index (pathGateInputSlew says which point).
 const char* kSlewCell = "sky130_fd_sc_hd__inv_1";
+
+// The edge the library says its tables were measured with at `slew` (as OpenSTA's write_path_spice
+// drives a path's input): inv_1 A's driver_waveform_rise / _fall; none or "ramp" is the ramp.
+InputEdge declaredEdge(const std::string& lib, double slew, const LibertyHeader& h) {
+  InputEdge e;
+  auto tables = readDriverWaveforms(lib);
+  for (bool rising : {true, false}) {
+    std::string name = pinDriverWaveform(lib, kSlewCell, "A", rising);
+    if (name.empty() || name == "ramp") return {};
+    auto t = std::find_if(tables.begin(), tables.end(), [&](const DriverWaveformTable& x) { return x.name == name; });
+    if (t == tables.end()) throw Error(lib + ": inv_1 A names driver waveform " + name + ", which the library lacks");
+    auto times = waveformTimesAt(*t, slew);
+    auto& out = rising ? e.rise : e.fall;
+    for (size_t m = 0; m < times.size(); ++m) out.push_back({times[m] * h.timeScale, t->levels[m]});
+  }
+  checkInputEdge(e);
+  return e;
+}
 
 }  // namespace
 
@@ -46,7 +66,8 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
                         1, 0, false});
       continue;
     }
-    libs.push_back({c, lib, pathGateInputSlew(s1), {}});
+    double slew = pathGateInputSlew(s1);
+    libs.push_back({c, lib, slew, declaredEdge(lib, slew, header)});
   }
 
   std::vector<PathGateResult> results;
