@@ -45,6 +45,7 @@ nothing is written.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
+| input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM and held-out deck (see "Input edges" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
 | compare_temperatures | degrees C (−40 … 125), the chain study's temperatures and the device sweeps' (default: temperatures); char does not run at these |
@@ -117,6 +118,44 @@ share of the cold run, and the wall time per table point, each beside its goal; 
 of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, points, CPU, wall, start time).
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
 models), of 49 points in one deck and of the same points as 49 one-point decks.
+
+## Input edges (input_waveform)
+
+Tables measured with ideal ramps time real paths optimistically below 1 V: a real edge approaches
+its rail slowly, and below threshold the receiving gate's current is exponential in its input, so
+the receiving stage is slower than a ramp of the same 20–80 % slew says (inv_1 at 0.35 V: cell_fall
+up to 30 % and fall_transition up to 53 % longer, measured by `wudel char` on both modes). With
+`input_waveform: driver` every table point's input edge is a real driver's:
+
+- **The driver** (templates/driver_waveform.sp, one deck per corner): the weakest of the kit's
+  inv_1, inv_2, inv_4, inv_8, inv_16 that reaches the slew, its own input an ideal ramp of the same
+  slew (in a chain of like stages each input is about as slow as its output), drives a linear
+  capacitor (the rest of its fanout and wire) and the input of a receiving inv_1, itself loaded by
+  four inv_1 (a fanout-4 stage, so that the pin's Miller charge is a real gate's). The capacitor is
+  searched — a bounded count: the bank's five members, doublings to a bracket, Illinois regula
+  falsi, at most 24 transients per edge — until the 20–80 % time at the receiving pin is the index
+  slew × slew_derate_from_library within 0.5 %; the edge's time axis is then scaled to the exact
+  value. At 1.80 V the 10 ps index needs inv_8 (rising) and the 1.5 ns index inv_1 with 0.14 pF.
+- **The edge** is kept as the times at which the pin completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
+  99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
+  stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
+  PWL source at the cell's pin; delays are measured from the pin's own 50 % crossing, slews by the
+  header's thresholds as always.
+- **The library declares it**: `normalized_driver_waveform` groups `wudel_driver_rise` and
+  `wudel_driver_fall` (index_1 the corner's slews, index_2 normalized voltage, values in the
+  library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
+  OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
+  the waveform), and the path gates drive a path's input with exactly that edge.
+- `input_waveform: ramp` measures with the ideal ramp and declares the kit's `"ramp"` group. The
+  shipped-corner comparison always runs the kit's index with ramps (the kit declares ramps: like
+  with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's own values at the
+  kit's points go beside it in `char/shipped_compare_driver.csv`.
+- Held-out runs (wudel verify) use the library's mode: in driver mode the driver edges are captured
+  afresh at the held-out slews.
+- The Monte Carlo decks (LVF) still drive ideal ramps.
+
+`bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
+NLDM decks in both modes and of the capture decks.
 
 ## Simulator settings every deck shares
 
