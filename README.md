@@ -63,7 +63,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs, the path check, planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs (with the library's input edges), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -101,6 +101,9 @@ OUT/work/plots/). By hand, on an existing output folder: `/usr/bin/python3 scrip
   (nominal, mean, sigma and the arrival at sta_pocv_quantile 1.645, 2.326, 3).
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
+- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW=0.0284022 WUDEL_LOAD=0.02 sta -no_init -no_splash -exit sta/path_net.tcl`:
+  time one of the path gates' netlists (written by `wudel verify` under OUT/work/paths/: chain and
+  inv5 at fanout 1, 2, 4); templates/path_net.sp is its ngspice twin.
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... WUDEL_TOP=mult16 WUDEL_NETLIST_OUT=/tmp/mult16.v yosys -c yosys/map_mult.tcl`,
   then `WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult16.v WUDEL_TOP=mult16 WUDEL_SLEW=0.05 WUDEL_LOAD=0.005 sta -no_init -no_splash -exit sta/mult.tcl`:
