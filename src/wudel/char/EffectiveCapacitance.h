@@ -44,21 +44,24 @@ struct LibertyHeader;
 // (buf_8 rise 5 %), by up to 5 % between receivers with open outputs, four inv_1 or 20 fF on
 // their outputs, and by 1.5 % when the driver's input is a real inv_1 edge instead of the ramp; a
 // 2 % capacitance error moves the driver's delay by less than 2 %. At fanout 1 the written values
-// reproduce the delay within 1.5 % for inv_1, nand3_2 A, nor4_1 A (buf_8 A rise at 1.80 V: +1.9 %).
+// reproduce the delay within 1.5 % for inv_1, nand3_2 A, nor4_1 A (buf_8 A rise at 1.80 V: +1.9 %;
+// +2.5 % with a real inv_1 edge into the driver).
 //
 // What one lumped capacitance cannot do: give the slew too. The real receiving node's slew is longer
 // than the lumped one wherever the receiver's Miller charge comes late in the edge: rising pins at
 // 0.35 V (inv_1 8 %, nand3_2 A 18 %, buf_8 A 26 % at fanout 4) and falling pins at 1.80 V (6-11 %).
 // The deck reports both slews (slew, lumped_slew) for that reason; the delay is what is matched.
 //
-// On whole paths (the path gates of verify: OpenSTA with 13 x 13 ramp-input libraries against
-// ngspice, tt, 25 C) these values time five inv_1 at fanout 4 at -12.8 % / -12.2 % (rise / fall
-// input) at 1.80 V and -20.3 % / -18.3 % at 0.35 V, where the charge values gave +3.0 % / +3.5 % and
-// -6.3 % / -2.6 %: the charge values' surplus delay per stage was hiding the optimism of tables
-// measured with ramps and of the shorter slew a lumped load hands the next stage (issue 17 item 1).
+// On whole paths (the path gates of verify: OpenSTA against ngspice of the same netlist, tt, 25 C,
+// libraries on configs/ci.yaml's 13 x 13 grid, fanout 1/2/4, both input edges), worst |error| with
+// these values against the charge values: with tables measured with kit-driver input edges
+// (input_waveform: driver) 6.4 % against 18.0 % at 1.80 V and 10.5 % (chain, fanout 4, falling
+// input) against 16.9 % at 0.35 V; with ramp tables 12.8 % against 7.6 % and 20.3 % against 8.4 %:
+// there the charge values' surplus delay per stage had been hiding the ramps' optimism.
 //
 // The charge to the 50 % point is the start because it is nearly the answer: for inv_1 it is
-// within the 0.1 % tolerance at the first step; no search on this kit took more than 3 transients.
+// within the 0.1 % tolerance at the first step; no search of the CI cells at 1.80 and 0.35 V took
+// more than 3 transients.
 struct EffectiveCapSetup {
   int fanout = 4;               // receiving instances on the driver
   int loadInverters = 4;        // inv_1 inputs on every output of each receiving instance
