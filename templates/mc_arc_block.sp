@@ -1,23 +1,27 @@
 * --- arc {{ARC_LABEL}}: side inputs held, {{RELATED}} switches {{POINTS}} grid points
 {{SIDE_ALTERS}}
-compose ramp values {{RAMPS}}
-compose cap values {{CAPS}}
-compose thalf values {{THALFS}}
-compose tstop values {{TSTOPS}}
+* per slew row the input edge's full duration (ramps: the full-swing ramp), per point its row, load,
+* half window and stop time; each list ends in a 0 that is no point: ngspice will not index a
+* one-element vector (a one-point grid)
+compose rramps values {{RISE_RAMPS}} 0
+compose framps values {{FALL_RAMPS}} 0
+compose row values {{ROWS}} 0
+compose cap values {{CAPS}} 0
+compose thalf values {{THALFS}} 0
+compose tstop values {{TSTOPS}} 0
+* the related input's edges (ramps or a driver's, as the NLDM decks drive them)
+{{WAVE_SETUP}}
 let j = 0
 while j < {{POINTS}}
-  let t0 = 1n
-  let t1 = t0 + ramp[j]
-  let t2 = thalf[j]
-  let t3 = t2 + ramp[j]
+  let td = 1n
+  let tf = thalf[j]
+  let i = row[j]
   let ts = tstop[j]
   let mx = ts/400/msdiv
   let c = cap[j]
   alter {{LOAD_CAP}} $&c
-  let wave[2] = t0
-  let wave[4] = t1
-  let wave[6] = t2
-  let wave[8] = t3
+{{FILL_RISE}}
+{{FILL_FALL}}
   alter @v{{RELATED_LC}}[pwl] = wave
   tran $&mx $&ts 0 $&mx
   meas tran d_in_rise trig v({{RELATED_NODE}}) val=$&vmid rise=1 targ v({{OUTPUT_NODE}}) val=$&vmid {{OUT_AFTER_RISE}}=1

@@ -17,8 +17,8 @@ XDUT {{DUT_NODES}} {{CELL}}
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
 * and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
 stop after {{MAX_TIMEPOINTS}}
-* Per point: the input rises at t0 and falls at thalf, both edges with the full-swing ramp
-* (Liberty slew / derate / (upper - lower threshold)); each measure reports
+* Per point: the input rises at td and falls at thalf, both edges ideal ramps (full swing: Liberty
+* slew x derate / (upper - lower threshold)) or a kit driver's captured edges; each measure reports
 *   @@ <point> <quantity> <seconds>
 let vdd = {{VDD}}
 let vmid = vdd*{{DELAY_FRAC}}
@@ -26,10 +26,14 @@ let vlo = vdd*{{SLEW_LO_FRAC}}
 let vhi = vdd*{{SLEW_HI_FRAC}}
 let p = 0
 let msdiv = {{MAXSTEP_DIVISOR}}
-* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
-* millisecond window made t2 and t2 + a picosecond ramp the same breakpoint.
-* wave = [ 0 0  t0 0  t1 vdd  t2 vdd  t3 0 ]
-compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
+* The input's PWL breakpoints go in as a vector, `wave`, composed by each arc block (ramps or a
+* driver's edges, as the NLDM decks): `$&` writes 6 digits, which on a millisecond window made t2
+* and t2 + a picosecond ramp the same breakpoint. Made before the first analysis (const plot):
+let td = 0
+let tf = 0
+let i = 0
+let m = 0
+let nlev = 0
 {{ARC_BLOCKS}}
 .endc
 .end

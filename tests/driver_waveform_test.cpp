@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -14,6 +15,8 @@
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/config/Config.h"
+#include "wudel/mc/McArcs.h"
+#include "wudel/mc/McRun.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/liberty/LibertyDriverWaveform.h"
@@ -36,7 +39,10 @@ struct Rig {
   std::string dir;
   Engine engine;
   explicit Rig(const std::string& tag) : dir(test::freshDir("dw-" + tag)), engine(kit, dir + "/cache", dir + "/work", 3) {}
-  ~Rig() { fs::remove_all(dir); }
+  // WUDEL_KEEP_WORK=1 keeps the decks for running them by hand.
+  ~Rig() {
+    if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir);
+  }
 };
 
 Corner corner(double vdd) {
@@ -255,6 +261,32 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
   ASSERT_EQ(own.size(), 2u);
   double replay = (own.at("ty") - own.at("ta")) / 1e-9;
   EXPECT_NEAR(dDriver / replay, 1, 0.01) << "table " << dDriver << " ns, replay " << replay << " ns";
+}
+
+// The Monte Carlo decks drive the same edges as the NLDM tables: the nominal sample (no mismatch) of
+// inv_1 at a grid point agrees with the driver-mode table within 2 % (the ramp-driven nominal of the
+// same point does not need to, and at 0.35 V does not: 10 % and more apart).
+TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
+  Rig r("mc");
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  const Corner c = corner(1.8);
+  const double slew = 0.1224745, load = 0.009520618;
+  std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};
+  attachDriverEdges(r.engine, r.kit, r.header, req, 1);
+  auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
+  const Subckt& cell = r.netlist.cell(a.cell);
+  McGrid grid{{slew}, {load}};
+  auto run = runMcCell(r.engine, r.kit, r.header, cell, c, mcArcs(cell), grid, 1, 7, req[0].edges);
+  ASSERT_TRUE(run.nominal.at(0).ok) << run.nominal.at(0).reason;
+  for (const char* q : {"cell_fall", "cell_rise"}) {
+    ASSERT_TRUE(t[0].tables.at(q).values[0][0].value);
+    double table = *t[0].tables.at(q).values[0][0].value, mc = run.nominal[0].values.at(q) / 1e-9;
+    EXPECT_NEAR(mc / table, 1, 0.02) << q << ": MC nominal " << mc << " ns, NLDM " << table << " ns";
+  }
 }
 
 TEST(ConfigInputWaveform, DriverByDefaultRampOnRequestAnythingElseRejected) {

@@ -5,6 +5,7 @@
 #include <map>
 
 #include "wudel/char/ArcCircuit.h"
+#include "wudel/char/InputWave.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/char/StopTime.h"
 #include "wudel/char/SwitchingEnergy.h"
@@ -76,35 +77,6 @@ std::pair<std::vector<double>, std::vector<double>> edgeDurations(const NldmRequ
   return {rise, fall};
 }
 
-// The block's `wave` and the two snippets that place its edges: the rise edge at td, the fall edge
-// at tf (row i). A ramp is two breakpoints per edge; a driver's edge one breakpoint per level.
-void waveVars(DeckVars& v, const NldmRequest& r, double vdd) {
-  const std::string V = deckNumber(vdd);
-  if (!r.edges) {
-    v["WAVE_SETUP"] = "compose wave values 0 0 0 0 0 " + V + " 0 " + V + " 0 0";
-    v["FILL_RISE"] = "    let wave[2] = td\n    let wave[4] = td + rramps[i]";
-    v["FILL_FALL"] = "    let wave[6] = tf\n    let wave[8] = tf + framps[i]";
-    return;
-  }
-  const InputEdges& e = *r.edges;
-  const size_t n = e.levels.size();
-  std::string rt, ft, wave = "0 0";
-  for (size_t i = 0; i < r.slews.size(); ++i)
-    for (size_t m = 0; m < n; ++m) {
-      rt += (rt.empty() ? "" : " ") + deckNumber(e.rise.at(i).at(m));
-      ft += (ft.empty() ? "" : " ") + deckNumber(e.fall.at(i).at(m));
-    }
-  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * e.levels[m]);
-  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * (1 - e.levels[m]));
-  // rt/ft: row-major, one time per level from the edge's start; nlev levels per edge.
-  v["WAVE_SETUP"] = "compose rt values " + rt + "\ncompose ft values " + ft + "\nlet nlev = " + std::to_string(n) +
-                    "\ncompose wave values " + wave;
-  v["FILL_RISE"] =
-      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*m] = td + rt[i*nlev + m]\n      let m = m + 1\n    end";
-  v["FILL_FALL"] =
-      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*nlev + 2*m] = tf + ft[i*nlev + m]\n      let m = m + 1\n    end";
-}
-
 }  // namespace
 
 double InputEdges::crossing(size_t row, bool rising, double fraction) const {
@@ -140,7 +112,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     v["LOADS"] = siList(r.loads, h.capScale);
     v["RISE_RAMPS"] = siList(rr, 1);
     v["FALL_RAMPS"] = siList(fr, 1);
-    waveVars(v, r, r.corner.vdd);
+    for (auto& [k, x] : inputWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;

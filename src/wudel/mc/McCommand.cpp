@@ -5,6 +5,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "wudel/char/DriverWaveform.h"
 #include "wudel/char/IndexGrid.h"
 #include "wudel/cli/Command.h"
 #include "wudel/kit/CellNetlist.h"
@@ -44,12 +45,24 @@ int runMc(RunContext& ctx) {
       continue;
     }
     McGrid grid = mcGrid(nldm);
+    // The edges the NLDM tables were measured with: the same capture deck as char's (its whole grid,
+    // so the engine's cache has it), rows of the LVF subgrid.
+    std::optional<InputEdges> edges;
+    if (cfg.inputWaveform == "driver") {
+      auto w = captureDriverWaveforms(*ctx.engine, *ctx.kit, header, {{corner, nldm.slews}}).at(0);
+      edges = inputEdges(w, grid.slews);
+      if (!edges->flag.empty()) {
+        notes.push_back(corner.name() + ": no Monte Carlo: " + edges->flag);
+        ++failed;
+        continue;
+      }
+    }
     for (auto& cellName : plan.cells) {
       const Subckt& cell = netlist.cell(cellName);
       auto arcs = mcArcs(cell);
       McCellRun run;
       try {
-        run = runMcCell(*ctx.engine, *ctx.kit, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed);
+        run = runMcCell(*ctx.engine, *ctx.kit, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed, edges);
       } catch (const Error& e) {
         // One cell's failed nominal must not cost the others their Monte Carlo; exit status says it.
         notes.push_back(cellName + " " + corner.name() + ": no Monte Carlo: " + e.what());

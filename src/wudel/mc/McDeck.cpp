@@ -1,5 +1,7 @@
 #include "wudel/mc/McDeck.h"
+
 #include "wudel/char/ArcCircuit.h"
+#include "wudel/char/InputWave.h"
 
 #include "wudel/char/SlewRamp.h"
 
@@ -35,6 +37,11 @@ const std::vector<std::string>& mcMeasures() {
 // The same Liberty slew definition as the NLDM decks (char/SlewRamp.h), in seconds.
 double fullSwingRampSeconds(double libSlew, const LibertyHeader& h) { return fullSwingRamp(libSlew, h, true) * h.timeScale; }
 
+double McDeckSpec::edgeSpan(size_t row, const LibertyHeader& h) const {
+  if (!edges) return fullSwingRampSeconds(grid.slews.at(row), h);
+  return std::max(edges->rise.at(row).back(), edges->fall.at(row).back());
+}
+
 DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpec& spec) {
   const Subckt& cell = *spec.cell;
   size_t per = spec.grid.points(), total = per * spec.arcs.size();
@@ -68,15 +75,22 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
     std::string alters;
     for (auto& [pin, level] : arc.sideInputs)
       alters += "alter @v" + lower(pin) + "[pwl] = [ 0 " + (level ? vdd : "0") + " 1 " + (level ? vdd : "0") + " ]\n";
-    std::vector<double> ramps, caps, halves(spec.halfTimes.begin() + a * per, spec.halfTimes.begin() + (a + 1) * per),
+    std::vector<double> rows, caps, halves(spec.halfTimes.begin() + a * per, spec.halfTimes.begin() + (a + 1) * per),
         stops(spec.stopTimes.begin() + a * per, spec.stopTimes.begin() + (a + 1) * per);
-    for (double s : spec.grid.slews)
+    std::vector<double> riseSpan, fallSpan;
+    for (size_t r = 0; r < spec.grid.slews.size(); ++r) {
+      riseSpan.push_back(spec.edges ? spec.edges->rise.at(r).back() : fullSwingRamp(spec.grid.slews[r], header, true) * header.timeScale);
+      fallSpan.push_back(spec.edges ? spec.edges->fall.at(r).back() : fullSwingRamp(spec.grid.slews[r], header, false) * header.timeScale);
       for (double l : spec.grid.loads) {
-        ramps.push_back(fullSwingRampSeconds(s, header));
+        rows.push_back(static_cast<double>(r));
         caps.push_back(l * header.capScale);
       }
+    }
     bool rises = arc.outputRisesWithInput;
-    blocks += block.render({{"ARC_LABEL", arc.relatedPin + " -> " + arc.pin},
+    DeckVars wave = inputWaveVars(spec.edges, spec.grid.slews.size(), spec.corner.vdd);
+    blocks += block.render({{"WAVE_SETUP", wave.at("WAVE_SETUP")},
+                            {"FILL_RISE", wave.at("FILL_RISE")},
+                            {"FILL_FALL", wave.at("FILL_FALL")},{"ARC_LABEL", arc.relatedPin + " -> " + arc.pin},
                             {"RELATED", arc.relatedPin},
                             {"RELATED_LC", lower(arc.relatedPin)},
                             {"RELATED_NODE", node(arc.relatedPin)},
@@ -84,7 +98,9 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
                             {"LOAD_CAP", "cload_" + lower(output)},
                             {"POINTS", std::to_string(per)},
                             {"SIDE_ALTERS", alters},
-                            {"RAMPS", list(ramps)},
+                            {"RISE_RAMPS", list(riseSpan)},
+                            {"FALL_RAMPS", list(fallSpan)},
+                            {"ROWS", list(rows)},
                             {"CAPS", list(caps)},
                             {"THALFS", list(halves)},
                             {"TSTOPS", list(stops)},

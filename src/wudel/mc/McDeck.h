@@ -2,6 +2,9 @@
 #include <string>
 #include <vector>
 
+#include <optional>
+
+#include "wudel/char/NldmCharacteriser.h"
 #include "wudel/config/Corner.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -26,6 +29,11 @@ struct McDeckSpec {
   McGrid grid;
   // Per point: when the input falls back and when the transient stops (seconds).
   std::vector<double> halfTimes, stopTimes;
+  // The related input's edges per grid slew row: a kit driver's (input_waveform: driver, as the
+  // NLDM tables), or ideal ramps when empty.
+  std::optional<InputEdges> edges;
+  // Seconds from an edge's start to its end at grid slew row `row`: rise and fall's longer one.
+  double edgeSpan(size_t row, const LibertyHeader& h) const;
 };
 
 // The quantities every point reports (seconds, before the slew derate).

@@ -47,9 +47,9 @@ void guessTimes(McDeckSpec& s, const LibertyHeader& h, double factor) {
   s.halfTimes.clear();
   s.stopTimes.clear();
   for (size_t a = 0; a < s.arcs.size(); ++a)
-    for (double sl : s.grid.slews)
+    for (size_t row = 0; row < s.grid.slews.size(); ++row)
       for (double ld : s.grid.loads) {
-        double ramp = fullSwingRampSeconds(sl, h);
+        double ramp = s.edgeSpan(row, h);
         double settle = factor * nominalSettleGuess(s.corner.vdd, ld * h.capScale, ramp);
         s.halfTimes.push_back(1e-9 + ramp + settle);
         s.stopTimes.push_back(1e-9 + 2 * (ramp + settle));
@@ -70,7 +70,8 @@ std::vector<DeckJob> mcSampleJobs(const Kit& kit, const LibertyHeader& header, M
 
 McCellRun runMcCell(Engine& engine, const Kit& kit, const LibertyHeader& header, const Subckt& cell,
                     const Corner& corner, const std::vector<Arc>& arcs, const McGrid& grid, int samples,
-                    long seed0) {
+                    long seed0,
+                    const std::optional<InputEdges>& edges) {
   McCellRun run;
   run.cell = cell.name;
   run.corner = corner;
@@ -79,6 +80,7 @@ McCellRun runMcCell(Engine& engine, const Kit& kit, const LibertyHeader& header,
   run.slewDerate = header.slewDerate;
 
   McDeckSpec nom = baseSpec(cell, corner, arcs, grid);
+  nom.edges = edges;
   nom.section = corner.process;
   nom.seed = seed0;
   // The nominal deck sets the samples' stop times; an edge that did not settle gets a 10x longer try.
@@ -99,11 +101,11 @@ McCellRun runMcCell(Engine& engine, const Kit& kit, const LibertyHeader& header,
   smp.stopTimes.clear();
   size_t i = 0;
   for (size_t a = 0; a < arcs.size(); ++a)
-    for (double sl : grid.slews)
+    for (size_t row = 0; row < grid.slews.size(); ++row)
       for (size_t l = 0; l < grid.loads.size(); ++l, ++i) {
         (void)l;
         const auto& v = run.nominal[i].values;
-        double ramp = fullSwingRampSeconds(sl, header);
+        double ramp = nom.edgeSpan(row, header);
         double riseEdge = v.at("cell_rise") + v.at("rise_transition");
         double fallEdge = v.at("cell_fall") + v.at("fall_transition");
         double settle = kSampleSettleFactor * std::max(riseEdge, fallEdge);

@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -38,9 +39,10 @@ double nominalSettleGuess(double vdd, double loadF, double rampS);
 // sample slower than that is flagged (counted in the CSV), never extrapolated.
 constexpr double kSampleSettleFactor = 30;
 
+// `edges`: the related input's edges per grid slew row (driver mode, as the NLDM tables); none: ramps.
 McCellRun runMcCell(Engine& engine, const Kit& kit, const LibertyHeader& header, const Subckt& cell,
                     const Corner& corner, const std::vector<Arc>& arcs, const McGrid& grid, int samples,
-                    long seed0);
+                    long seed0, const std::optional<InputEdges>& edges = std::nullopt);
 
 // The sample decks only (for tests and inspection), given a nominal run's stop times.
 std::vector<DeckJob> mcSampleJobs(const Kit& kit, const LibertyHeader& header, McDeckSpec base, int samples,

@@ -1,0 +1,20 @@
+#pragma once
+#include <optional>
+
+#include "wudel/char/NldmCharacteriser.h"
+#include "wudel/spice/DeckTemplate.h"
+
+namespace wudel {
+
+// How a deck block places the related input's edges in its PWL vector `wave`, for ramps (edges
+// empty) or a driver's captured edges (one row per slew), the same for the NLDM and Monte Carlo
+// blocks. Fills three slots:
+//   WAVE_SETUP  composes `wave` = [ 0 0  rise breakpoints  fall breakpoints ] (and, for driver
+//               edges, their times rt / ft, row-major, and nlev, the breakpoints per edge);
+//   FILL_RISE   sets the rise edge's breakpoint times from td, for slew row i;
+//   FILL_FALL   sets the fall edge's from tf, for row i.
+// Ramps read rramps[i] / framps[i], full-swing times the block composes; td, tf, i and m must
+// exist in the const plot before the first analysis.
+DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, double vdd);
+
+}  // namespace wudel
