@@ -13,7 +13,9 @@
 *    checks below is within {{SETTLE_TOL}} V of its DC level at the end of both halves.
 * 2. Start: each lumped capacitor takes the charge the real receivers drew through vq<k> from the edge's
 *    start to p<k>'s 50 % crossing, over VDD/2 (the charge a lumped capacitor holds there).
-* 3. Search: per step one transient over the window (maxstep 1/25 of the fastest real edge or ramp)
+* 3. Search: per step one transient over the window (maxstep 1/25 of the fastest real receiving edge
+*    of the settled run; the ramp only when no edge was measured: its corners are breakpoints, and a
+*    fast ramp into a slow corner, 0.1 ns at 0.40 V, would otherwise ask for millions of points)
 *    measures the driver's delay (input threshold to output threshold) on p<k>, lr<k>, lf<k>; each
 *    capacitor whose delay is not within {{REL_TOL}} of the real one moves by a secant step (the first
 *    step, or a non-increasing secant, scales it by real/lumped delay), bounded to /4 .. x4 per step.
@@ -89,8 +91,11 @@ while it < {{MAX_DOUBLINGS}}
 end
 if settled = 1
 * the start values and the fine step, from the settled run
-  let fine = ramp
+  let fine = 1e30
 {{START}}
+  if fine > 1e29
+    let fine = ramp
+  end
   let fine = fine/25/div
   destroy all
   let busy = 1
