@@ -7,6 +7,10 @@ destroy all
 compose loads values {{LOADS}} 0
 compose rramps values {{RISE_RAMPS}} 0
 compose framps values {{FALL_RAMPS}} 0
+* rwin/fwin: each row's edge up to 99 % of its swing, the part a point's window scales with (a
+* driver's edge then creeps to the rail for up to 10x its slew; ramps: the ramp itself)
+compose rwin values {{RISE_WINDOWS}} 0
+compose fwin values {{FALL_WINDOWS}} 0
 * The related input's PWL, `wave`: [ 0 v  rise breakpoints  fall breakpoints ]. The rise edge
 * starts at td, the fall edge at tf; rramps/framps hold each row's edge duration (start to rail).
 {{WAVE_SETUP}}
@@ -59,7 +63,8 @@ while i < ns
 * (inv_1 at 1.8 V: a 11.5 ps output edge measured as 20.5 ps with a 30 ps maxstep), so this run
 * takes a maxstep (and print step) of 1/25 of the faster of the point's two output edges.
 * To keep that affordable its half window is the point's own: 20x the longer of the two coarse
-* edges (ramp + |delay| + transition) past td, at most th. If the output has not settled within
+* edges (input edge to 99 % + |delay| + transition) past td, at least the input edge's whole
+* duration, at most th. If the output has not settled within
 * SETTLE_TOL of its DC level there, the run is repeated over the full window th.
 * The input's breakpoints are breakpoints of the transient and a piecewise-linear edge needs no small
 * step, so only the output edges set the step; the input edge is the fallback when the coarse run
@@ -76,13 +81,20 @@ while i < ns
     let thk = th
     if cs1 > 0
       if cs2 > 0
-        let e1 = rramps[i] + abs(cd1) + cs1
-        let e2 = framps[i] + abs(cd2) + cs2
+        let e1 = rwin[i] + abs(cd1) + cs1
+        let e2 = fwin[i] + abs(cd2) + cs2
         if e2 > e1
           let e1 = e2
         end
         if td + 20*e1 < th
           let thk = td + 20*e1
+        end
+* the fall edge starts only after the rise edge's last breakpoint
+        if thk < td + 1.01*rramps[i]
+          let thk = td + 1.01*rramps[i]
+        end
+        if thk > th
+          let thk = th
         end
       end
     end

@@ -112,6 +112,14 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     v["LOADS"] = siList(r.loads, h.capScale);
     v["RISE_RAMPS"] = siList(rr, 1);
     v["FALL_RAMPS"] = siList(fr, 1);
+    std::vector<double> rw = rr, fw = fr;
+    if (r.edges)
+      for (size_t i = 0; i < r.slews.size(); ++i) {
+        rw[i] = r.edges->crossing(i, true, 0.99);
+        fw[i] = r.edges->crossing(i, false, 0.99);
+      }
+    v["RISE_WINDOWS"] = siList(rw, 1);
+    v["FALL_WINDOWS"] = siList(fw, 1);
     for (auto& [k, x] : inputWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
