@@ -335,7 +335,11 @@ while i >= 0
       if reached = 0
         let maxstep = s/100/{{MAXSTEP_DIVISOR}}
       end
+* the window starts from the edge found, not the target: an unreachable target's edge is slower
       let tw = td + 2*ramp + 20*target
+      if s > target
+        let tw = td + 2*ramp + 20*s
+      end
       let dbl = 0
       let settled = 0
       while dbl <= {{MAX_DOUBLINGS}}

@@ -8,5 +8,9 @@ temperatures: [25]
 slews: [0.01, 0.1, 1.5]
 loads: [0.0005, 0.01, 0.18]
 index_scaling: {mode: fixed}
+# Ramps: these tests are about job control (kill, rerun, a shared cache, a full disk); with this fixed
+# index the driver edges at 0.40 V are all far slower than the slews and their capture alone costs
+# minutes per run (tests/driver_waveform_test.cpp covers the driver mode).
+input_waveform: ramp
 monte_carlo: {samples: 10, seed: 1}
 jobs: 2
