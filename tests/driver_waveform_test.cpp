@@ -78,6 +78,15 @@ std::map<std::string, double> runOwnDeck(const std::string& dir, const std::stri
   return out;
 }
 
+Arc inv1Arc() {
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  return a;
+}
+
 const char* kBank[] = {"", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16"};
 
 }  // namespace
@@ -244,11 +253,7 @@ TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
 // the driver's edge makes inv_1 measurably slower than the ramp of the same slew.
 TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp) {
   Rig r("nldm");
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
+  const Arc a = inv1Arc();
   const Corner c = corner(0.35);
   const double slew = 60000, load = 0.0095;  // ns, pF: a mid-grid point at 0.35 V
   NldmRequest driver{a, c, {slew}, {load}};
@@ -284,11 +289,7 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
 // same point does not need to, and at 0.35 V does not: 10 % and more apart).
 TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   Rig r("mc");
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
+  const Arc a = inv1Arc();
   const Corner c = corner(1.8);
   const double slew = 0.1224745, load = 0.009520618;
   std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};
