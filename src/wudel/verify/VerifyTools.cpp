@@ -80,7 +80,15 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
     }
     double slew = std::sqrt(s1[2] * s1[3]);
     double load = std::sqrt(l2[2] * l2[3]);
-    auto res = checkPath(*ctx.engine, *ctx.kit, nl, header, {c}, [&](const Corner&) { return lib; }, slew, load);
+    std::vector<PathResult> res;
+    try {
+      res = checkPath(*ctx.engine, *ctx.kit, nl, header, {c}, [&](const Corner&) { return lib; }, slew, load);
+    } catch (const Error& e) {
+      // OpenSTA timed no arrival (a cell of sta/path4.v missing): a failing row, and verify goes on.
+      std::fprintf(stderr, "verify: path4 at %s not timed: %s\n", c.name().c_str(), e.what());
+      rows.push_back({"path4_" + c.name() + "_sta_failed", 1, 0, false});
+      continue;
+    }
     for (auto& r : res) {
       if (!r.measured) {
         std::fprintf(stderr, "verify: path4 %s %s flagged: %s\n", c.name().c_str(), r.edge.c_str(), r.flag.c_str());
