@@ -1,20 +1,16 @@
 * Driver waveforms at one corner: the input edges the NLDM tables of input_waveform: driver are
 * measured with, and that the library declares (normalized_driver_waveform).
 * For each index slew (Liberty slew, {{NSLEWS}} of them, largest first) and each edge of the receiving
-* pin, the pin is the output of the second of two like stages of a fanout-4 chain of the kit's cells:
-* stage 1, driven by an ideal ramp of the slew, is a kit inverter whose node (na) carries the stage-2
-* inverter's input, three more inv_1 inputs and a linear capacitor; stage 2, the same inverter,
-* drives the pin, which carries a receiving inv_1 (itself loaded by four inv_1), three more inv_1
-* inputs and the same capacitor. Real gates are the load because below threshold a gate's input
-* charge is mostly Miller charge that arrives late in the edge, and the driver's own input is a
-* real edge because a stage's edge follows its input's: a ramp-driven inverter or a capacitor-loaded
-* one gives a differently shaped edge of the same 20-80 % time (inv_1 at 0.35 V: 7-12 % apart in
-* the next stage's delay). The inverter is the weakest of the bank (inv_1, 2, 4, 8, 16, each behind
-* switch resistors) whose edge with no capacitor is not slower than the target; then the capacitor
-* (the rest of the fanout and wire) is searched (doubling to a bracket, then Illinois regula
-* falsi) until the 20-80 % time at the pin is within {{SLEW_TOL}} (relative) of the target, at most
-* {{MAX_STEPS}} transients per edge. A target faster than the strongest inverter's edge keeps that
-* edge (no capacitor) and is reported with reached = 0: the characteriser compresses its time axis.
+* pin, a kit inverter drives the pin: its own input is an ideal ramp of the same slew (in a chain of
+* like stages each stage's input is about as slow as its output), its output carries a linear
+* capacitor cp (the rest of its fanout and wire) and the input of a receiving inv_1, whose output
+* drives four inv_1 inputs (a fanout-4 stage, so that the pin's Miller charge is a real gate's).
+* The driver is the weakest of the bank (inv_1, 2, 4, 8, 16, through switch resistors) whose
+* unloaded edge (cp = 0) is not slower than the target; then cp is searched (doubling to a bracket,
+* then regula falsi) until the 20-80 % time at the pin is within {{SLEW_TOL}} (relative) of the
+* target, at most {{MAX_STEPS}} transients per edge. A target faster than the strongest driver's
+* unloaded edge keeps that edge (cp = 0) and is reported with reached = 0: the characteriser
+* compresses its time axis to the target.
 * Each edge's window starts with the driver's input ramp at td; a probe's lasts until the pin has
 * passed its upper slew threshold, the final run's until it has passed the last level, each
 * doubling at most {{MAX_DOUBLINGS}} times (max_doublings).
@@ -32,33 +28,12 @@
 VDD vdd 0 {{VDD}}
 VDR vdr 0 {{VDD}}
 VIN in 0 PWL(0 0 1 0)
-* a closed switch is 1 mohm, an open one 1 Tohm; member k of each bank is inv_1, 2, 4, 8, 16
-* stage 1: member k drives na
-XA1 in 0 0 vdr vdr a1 sky130_fd_sc_hd__inv_1
-XA2 in 0 0 vdr vdr a2 sky130_fd_sc_hd__inv_2
-XA3 in 0 0 vdr vdr a3 sky130_fd_sc_hd__inv_4
-XA4 in 0 0 vdr vdr a4 sky130_fd_sc_hd__inv_8
-XA5 in 0 0 vdr vdr a5 sky130_fd_sc_hd__inv_16
-RA1 a1 na 1e12
-RA2 a2 na 1e12
-RA3 a3 na 1e12
-RA4 a4 na 1e12
-RA5 a5 na 1e12
-CA na 0 1e-18
-XAO1 na 0 0 vdd vdd ao1 sky130_fd_sc_hd__inv_1
-XAO2 na 0 0 vdd vdd ao2 sky130_fd_sc_hd__inv_1
-XAO3 na 0 0 vdd vdd ao3 sky130_fd_sc_hd__inv_1
-* stage 2: member k, its input switched to na, drives the pin
-RI1 na i1 1e12
-RI2 na i2 1e12
-RI3 na i3 1e12
-RI4 na i4 1e12
-RI5 na i5 1e12
-XD1 i1 0 0 vdr vdr d1 sky130_fd_sc_hd__inv_1
-XD2 i2 0 0 vdr vdr d2 sky130_fd_sc_hd__inv_2
-XD3 i3 0 0 vdr vdr d3 sky130_fd_sc_hd__inv_4
-XD4 i4 0 0 vdr vdr d4 sky130_fd_sc_hd__inv_8
-XD5 i5 0 0 vdr vdr d5 sky130_fd_sc_hd__inv_16
+XD1 in 0 0 vdr vdr d1 sky130_fd_sc_hd__inv_1
+XD2 in 0 0 vdr vdr d2 sky130_fd_sc_hd__inv_2
+XD3 in 0 0 vdr vdr d3 sky130_fd_sc_hd__inv_4
+XD4 in 0 0 vdr vdr d4 sky130_fd_sc_hd__inv_8
+XD5 in 0 0 vdr vdr d5 sky130_fd_sc_hd__inv_16
+* a closed switch is 1 mohm, an open one 1 Tohm
 RS1 d1 pin 1e12
 RS2 d2 pin 1e12
 RS3 d3 pin 1e12
@@ -70,9 +45,6 @@ XF1 rx 0 0 vdd vdd f1 sky130_fd_sc_hd__inv_1
 XF2 rx 0 0 vdd vdd f2 sky130_fd_sc_hd__inv_1
 XF3 rx 0 0 vdd vdd f3 sky130_fd_sc_hd__inv_1
 XF4 rx 0 0 vdd vdd f4 sky130_fd_sc_hd__inv_1
-XO1 pin 0 0 vdd vdd o1 sky130_fd_sc_hd__inv_1
-XO2 pin 0 0 vdd vdd o2 sky130_fd_sc_hd__inv_1
-XO3 pin 0 0 vdd vdd o3 sky130_fd_sc_hd__inv_1
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
 * and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
@@ -122,8 +94,6 @@ let phase = 0
 let clo0 = 0
 let slo0 = 0
 compose bk values 1 1
-* the input held at one level, for the pin's DC levels
-compose dc values 0 0 1 0
 * the bank's strengths (inv_1 .. inv_16)
 compose strength values 1 2 4 8 16
 let cval = 0
@@ -140,18 +110,18 @@ while i >= 0
   let e = 0
   while e < 2
     let k = 2*i + e
-* e = 0: the pin rises, and so does the ramp (two inverting stages)
+* e = 0: the pin rises, so the driver's input falls
 * a0 -> a1 the driver's input, p0 -> p1 the pin; vs1 -> vs2 the pin's slew thresholds
     if e = 0
-      let a0 = 0
-      let a1 = vsup
+      let a0 = vsup
+      let a1 = 0
       let p0 = 0
       let p1 = vsup
       let vs1 = {{SLEW_LO_RISE}} * vsup
       let vs2 = {{SLEW_HI_RISE}} * vsup
     else
-      let a0 = vsup
-      let a1 = 0
+      let a0 = 0
+      let a1 = vsup
       let p0 = vsup
       let p1 = 0
       let vs1 = {{SLEW_HI_FALL}} * vsup
@@ -161,7 +131,7 @@ while i >= 0
     let wave[3] = a0
     let wave[5] = a1
     let td = ramp/10
-    let tw = td + 2*ramp + 8*target
+    let tw = td + 2*ramp + 4*target
     let steps = 0
     let found = 0
     let reached = 1
@@ -175,64 +145,38 @@ while i >= 0
 * 1: the bank, weakest first, each with cp = 0; 2: doubling cp to a bracket; 3: regula falsi
     let phase = 1
     while steps < {{MAX_STEPS}}
-      alter ra1 = 1e12
-      alter ri1 = 1e12
       alter rs1 = 1e12
-      alter ra2 = 1e12
-      alter ri2 = 1e12
       alter rs2 = 1e12
-      alter ra3 = 1e12
-      alter ri3 = 1e12
       alter rs3 = 1e12
-      alter ra4 = 1e12
-      alter ri4 = 1e12
       alter rs4 = 1e12
-      alter ra5 = 1e12
-      alter ri5 = 1e12
       alter rs5 = 1e12
       if bank = 1
-        alter ra1 = 1e-3
-        alter ri1 = 1e-3
         alter rs1 = 1e-3
       end
       if bank = 2
-        alter ra2 = 1e-3
-        alter ri2 = 1e-3
         alter rs2 = 1e-3
       end
       if bank = 3
-        alter ra3 = 1e-3
-        alter ri3 = 1e-3
         alter rs3 = 1e-3
       end
       if bank = 4
-        alter ra4 = 1e-3
-        alter ri4 = 1e-3
         alter rs4 = 1e-3
       end
       if bank = 5
-        alter ra5 = 1e-3
-        alter ri5 = 1e-3
         alter rs5 = 1e-3
       end
       let cval = c + 1e-18
-      alter ca cval
       alter cp cval
       let wave[2] = td
       let wave[4] = td + ramp
       alter @vin[pwl] = wave
 * A probe runs until the pin has passed its upper slew threshold: 40 steps per target slew
-* place that crossing well within the tolerance. An edge far slower than the target (a weak
-* driver, or no driver fast enough at this VDD) doubles the window: the step then grows with it,
-* at most 800 per window.
+* place that crossing well within the tolerance.
       let settled = 0
       let dbl = 0
       while dbl <= {{MAX_DOUBLINGS}}
         let tstop = tw
         let maxstep = target/40/{{MAXSTEP_DIVISOR}}
-        if tw/800/{{MAXSTEP_DIVISOR}} > maxstep
-          let maxstep = tw/800/{{MAXSTEP_DIVISOR}}
-        end
         destroy all
         let s = -1
         tran $&maxstep $&tstop 0 $&maxstep
@@ -257,8 +201,8 @@ while i >= 0
             break
           end
           let phase = 2
-* slew ~ s (1 + cp / c0), c0 ~ 10 fF per inv_1 of the driver (its drains and four gates)
-          let c0 = 10e-15 * strength[bank - 1]
+* slew ~ s (1 + cp / c0), c0 ~ 3 fF per inv_1 of the driver (its own drains and the pin)
+          let c0 = 3e-15 * strength[bank - 1]
           let c = c0 * (target/s - 1)
         else
           if bank < nbank
@@ -315,31 +259,12 @@ while i >= 0
     if found = 1
 * The final run: a fine step, over a window that doubles until the pin has passed its last level
 * (the tail near the rail is long: the receiver's Miller charge returns through the driver), and the
-* time at which the pin completes each level of its swing. The levels are fractions of the pin's own
-* swing between its DC levels before and after the edge: below threshold an inverter's output
-* stops short of the rail (inv_8 at 0.35 V: 0.9 mV, 0.26 % of VDD), so 99.9 % of the rails is never
-* reached.
-      let dc[1] = a0
-      let dc[3] = a0
-      alter @vin[pwl] = dc
-      op
-      let p0 = v(pin)
-      let dc[1] = a1
-      let dc[3] = a1
-      alter @vin[pwl] = dc
-      op
-      let p1 = v(pin)
-      destroy all
-      alter @vin[pwl] = wave
+* time at which the pin completes each level of its swing.
       let maxstep = target/100/{{MAXSTEP_DIVISOR}}
       if reached = 0
         let maxstep = s/100/{{MAXSTEP_DIVISOR}}
       end
-* the window starts from the edge found, not the target: an unreachable target's edge is slower
       let tw = td + 2*ramp + 20*target
-      if s > target
-        let tw = td + 2*ramp + 20*s
-      end
       let dbl = 0
       let settled = 0
       while dbl <= {{MAX_DOUBLINGS}}

@@ -78,15 +78,6 @@ std::map<std::string, double> runOwnDeck(const std::string& dir, const std::stri
   return out;
 }
 
-Arc inv1Arc() {
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
-  return a;
-}
-
 const char* kBank[] = {"", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16"};
 
 }  // namespace
@@ -114,10 +105,9 @@ TEST(DriverWaveform, LevelsAreWrittenFromZeroToOneAndSampledInsideTheSwing) {
   for (size_t i = 1; i < m.size(); ++i) EXPECT_GT(m[i], m[i - 1]);
 }
 
-// At 1.80 V the smallest index slew (10 ps) needs a strong driver (rising, no kit inverter driving
-// four gates is that fast: the strongest one's edge is kept and compressed) and the largest (1.5 ns)
-// inv_1 with a large capacitor; each captured edge's 20-80 % time is the slew, and the same circuit
-// written by hand (bank member and capacitor as reported) gives the same edge within 1 %.
+// At 1.80 V the smallest index slew (10 ps) needs a strong driver and the largest (1.5 ns) inv_1 with a
+// large capacitor; each captured edge's 20-80 % time is the slew, and the same circuit written by
+// hand (bank member and capacitor as reported) gives the same edge within 1 %.
 TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltDriverGivesTheSameEdge) {
   Rig r("capture");
   const std::vector<double> slews = {0.01, 0.1224745, 1.5};
@@ -130,16 +120,8 @@ TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltDriverGivesTheSameEdge)
     for (bool rising : {true, false}) {
       const DriverEdge& e = w.edge(slews[i], rising);
       SCOPED_TRACE(std::string(rising ? "rise " : "fall ") + std::to_string(slews[i]));
-      if (e.reached) {
-        EXPECT_NEAR(e.measuredSlewS / (slews[i] * 1e-9), 1, 2 * kDriverSlewTolerance);
-      } else {
-        // Only a target faster than every bank member with its four gates: the strongest, unloaded.
-        EXPECT_EQ(slews[i], 0.01);
-        EXPECT_EQ(e.bank, 5);
-        EXPECT_LT(e.capF, 1e-17);
-        EXPECT_GT(e.measuredSlewS, slews[i] * 1e-9);
-      }
-      if (slews[i] > 0.01) EXPECT_TRUE(e.reached);
+      EXPECT_TRUE(e.reached);
+      EXPECT_NEAR(e.measuredSlewS / (slews[i] * 1e-9), 1, 2 * kDriverSlewTolerance);
       for (size_t m = 1; m < e.times.size(); ++m) EXPECT_GT(e.times[m], e.times[m - 1]);
       double t20 = at(lev, e.times, 0.2), t80 = at(lev, e.times, 0.8);
       EXPECT_NEAR((t80 - t20) / (slews[i] * 1e-9), 1, 1e-3);
@@ -148,24 +130,17 @@ TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltDriverGivesTheSameEdge)
       lastBank[rising] = e.bank;
     }
   EXPECT_GT(w.edge(0.01, true).bank, 1) << "inv_1 cannot give a 10 ps rising edge at 1.80 V";
-  EXPECT_GT(w.edge(0.01, false).bank, 1) << "nor a falling one into four gates";
   EXPECT_GT(w.edge(1.5, true).capF, 50e-15) << "a 1.5 ns edge needs a large load on the driver";
 
-  // The 122 ps rising edge, rebuilt: a ramp into the reported bank member, whose node carries the
-  // same member again, three inv_1 and the reported capacitor; the second drives the pin with the
-  // receiving inv_1 (four inv_1 loads), three more inv_1 and the capacitor. Own measurement of the
-  // pin's level crossings.
+  // The 122 ps rising edge, rebuilt: ramp into the reported bank member, the reported capacitor,
+  // the receiving inv_1 with four inv_1 loads; own measurement of the pin's level crossings.
   const DriverEdge& e = w.edge(0.1224745, true);
   const double ramp = fullSwingRamp(0.1224745, r.header, true) * 1e-9;
-  const std::string inv = std::string("sky130_fd_sc_hd__") + kBank[e.bank];
   std::ostringstream d;
   d << "* hand-built driver of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
-    << "\n.temp 25\nVDD vdd 0 1.8\nVIN in 0 PWL(0 0 10p 0 " << deckNumber(10e-12 + ramp) << " 1.8)\n"
-    << "XA in 0 0 vdd vdd na " << inv << "\nXB na 0 0 vdd vdd pin " << inv << "\nCA na 0 " << deckNumber(e.capF + 1e-18)
-    << "\nCP pin 0 " << deckNumber(e.capF + 1e-18) << "\nXR pin 0 0 vdd vdd rx sky130_fd_sc_hd__inv_1\n";
-  for (int k = 0; k < 3; ++k)
-    d << "XNA" << k << " na 0 0 vdd vdd ma" << k << " sky130_fd_sc_hd__inv_1\nXNP" << k << " pin 0 0 vdd vdd mp" << k
-      << " sky130_fd_sc_hd__inv_1\n";
+    << "\n.temp 25\nVDD vdd 0 1.8\nVIN in 0 PWL(0 1.8 10p 1.8 " << deckNumber(10e-12 + ramp) << " 0)\n"
+    << "XD in 0 0 vdd vdd pin sky130_fd_sc_hd__" << kBank[e.bank] << "\nCP pin 0 " << deckNumber(e.capF + 1e-18)
+    << "\nXR pin 0 0 vdd vdd rx sky130_fd_sc_hd__inv_1\n";
   for (int k = 0; k < 4; ++k) d << "XF" << k << " rx 0 0 vdd vdd f" << k << " sky130_fd_sc_hd__inv_1\n";
   d << ".control\nstop after 2000000\ntran 0.1p 3n 0 0.1p\n";
   for (double f : {0.1, 0.5, 0.9})
@@ -253,7 +228,11 @@ TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
 // the driver's edge makes inv_1 measurably slower than the ramp of the same slew.
 TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp) {
   Rig r("nldm");
-  const Arc a = inv1Arc();
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
   const Corner c = corner(0.35);
   const double slew = 60000, load = 0.0095;  // ns, pF: a mid-grid point at 0.35 V
   NldmRequest driver{a, c, {slew}, {load}};
@@ -289,7 +268,11 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
 // same point does not need to, and at 0.35 V does not: 10 % and more apart).
 TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   Rig r("mc");
-  const Arc a = inv1Arc();
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
   const Corner c = corner(1.8);
   const double slew = 0.1224745, load = 0.009520618;
   std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};

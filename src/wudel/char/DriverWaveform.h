@@ -29,9 +29,7 @@ const std::vector<double>& driverLevelsWritten();
 constexpr double kDriverSlewTolerance = 0.005;
 // Transients per edge: five bank members, doublings of the capacitor and the regula falsi.
 constexpr int kDriverMaxSteps = 24;
-// Window doublings from a few slews: 2^32 covers a 10 ps target whose real edge takes milliseconds
-// (a fixed index at a subthreshold VDD), as kSettleMaxDoublings does for the stop time.
-constexpr int kDriverMaxDoublings = 32;
+constexpr int kDriverMaxDoublings = 16;
 
 struct DriverEdge {
   std::vector<double> times;   // seconds from the edge's start (first level), one per level

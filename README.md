@@ -130,27 +130,23 @@ the receiving stage is slower than a ramp of the same 20–80 % slew says (inv_1
 up to 30 % and fall_transition up to 53 % longer, measured by `wudel char` on both modes). With
 `input_waveform: driver` every table point's input edge is a real driver's:
 
-- **The driver** (templates/driver_waveform.sp, one deck per corner): the pin is the output of the
-  second of two like stages of a fanout-4 chain of the kit's cells. Stage 1, driven by an ideal ramp
-  of the slew, is a kit inverter whose node carries the stage-2 inverter's input, three more inv_1
-  inputs and a linear capacitor; stage 2, the same inverter, drives the pin, which carries a
-  receiving inv_1 (itself loaded by four inv_1), three more inv_1 inputs and the same capacitor.
-  Real gates are the load because below threshold a gate's input charge is mostly Miller charge
-  that arrives late in the edge, and the driver's own input is a real edge because a stage's edge
-  follows its input's: at 0.35 V a ramp-driven, capacitor-loaded driver's edge of the same 20–80 %
-  time made the next inv_1 stage of a fanout-4 chain 7.5 % fast (rising input) and 11.7 % slow
-  (falling), the two-stage edge 0.1 % and 0.7 % (ngspice, five inv_1 at fanout 4, stage by stage).
-  The inverter is the weakest of the kit's inv_1, inv_2, inv_4, inv_8, inv_16 (each behind switch
-  resistors) that reaches the slew; the capacitor (the rest of the fanout and wire) is searched —
-  a bounded count: the bank's five members, doublings to a bracket, Illinois regula falsi, at most
-  24 transients per edge — until the 20–80 % time at the pin is the index slew ×
-  slew_derate_from_library within 0.5 %; the edge's time axis is then scaled to the exact value.
-  A slew faster than the strongest inverter driving its four gates (at 1.80 V the 10 ps rising
-  edge: 12.9 ps) keeps that inverter's edge, compressed in time to the slew.
+- **The driver** (templates/driver_waveform.sp, one deck per corner): the weakest of the kit's
+  inv_1, inv_2, inv_4, inv_8, inv_16 that reaches the slew, its own input an ideal ramp of the same
+  slew (in a chain of like stages each input is about as slow as its output), drives a linear
+  capacitor (the rest of its fanout and wire) and the input of a receiving inv_1, itself loaded by
+  four inv_1 (a fanout-4 stage, so that the pin's Miller charge is a real gate's). The capacitor is
+  searched — a bounded count: the bank's five members, doublings to a bracket, Illinois regula
+  falsi, at most 24 transients per edge — until the 20–80 % time at the receiving pin is the index
+  slew × slew_derate_from_library within 0.5 %; the edge's time axis is then scaled to the exact
+  value. At 1.80 V the 10 ps index needs inv_8 (rising) and the 1.5 ns index inv_1 with 0.14 pF.
+  Measured limit of this shape (five inv_1 at fanout 4, 0.35 V, stage by stage): at the real slew,
+  the next stage's delay is 7.5 % fast for a rising input and 11.7 % slow for a falling one; the
+  edge of the second of two like fanout-4 stages of real gates comes within 0.7 %, but a CI run
+  with that capture failed held-out points (nand2_1, nor4_1 at 0.35 V) and Yosys's mult16 map,
+  causes not yet found, so it was taken back (issue 17 note).
 - **The edge** is kept as the times at which the pin completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
-  99 and 99.9 % of its swing between its own DC levels (dense at the ends: the tail near the rail is
-  what slows the next stage; below threshold an inverter stops short of the rail, inv_8 at 0.35 V by
-  0.26 % of VDD), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
+  99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
+  stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
   PWL source at the cell's pin; delays are measured from the pin's own 50 % crossing, slews by the
   header's thresholds as always.
 - **The library declares it**: `normalized_driver_waveform` groups `wudel_driver_rise` and
