@@ -46,12 +46,6 @@ const DriverEdge& DriverWaveforms::edge(double slew, bool rising) const {
 
 namespace {
 
-std::string list(const std::vector<double>& v) {
-  std::string s;
-  for (double x : v) s += (s.empty() ? "" : " ") + deckNumber(x);
-  return s;
-}
-
 void sortUnique(std::vector<double>& slews) {
   std::sort(slews.begin(), slews.end());
   slews.erase(std::unique(slews.begin(), slews.end()), slews.end());
@@ -79,9 +73,9 @@ DeckJob driverWaveformDeck(const Kit& kit, const LibertyHeader& h, const Corner&
             {"TEMP", deckNumber(c.tempC)},
             {"VDD", deckNumber(c.vdd)},
             {"NSLEWS", std::to_string(slews.size())},
-            {"TARGETS", list(targets)},
-            {"RAMPS", list(ramps)},
-            {"LEVELS", list(lev)},
+            {"TARGETS", deckNumbers(targets)},
+            {"RAMPS", deckNumbers(ramps)},
+            {"LEVELS", deckNumbers(lev)},
             {"NLEVELS_M1", std::to_string(lev.size() - 1)},
             {"SLEW_TOL", deckNumber(kDriverSlewTolerance)},
             {"MAX_STEPS", std::to_string(kDriverMaxSteps)},

@@ -60,12 +60,6 @@ struct FloorDeck {
   FloorOptions options;
 };
 
-std::string joinVolts(const std::vector<double>& v) {
-  std::string s;
-  for (double x : v) s += (s.empty() ? "" : " ") + deckNumber(x);
-  return s;
-}
-
 size_t levelPoints(const FloorDeck& d) { return (d.vdds.size() + 1) * static_cast<size_t>(vectorCount(d.pins)); }
 
 std::string bitVector(const std::string& input) { return "bit_" + inputNode(input).substr(3); }
@@ -136,8 +130,8 @@ DeckJob floorJob(const Kit& kit, const Subckt& sc, const FloorDeck& d) {
               {"INSTANCE", cellInstance(sc, d.pins)},
               {"STEPS", std::to_string(kFloorSweepSteps)},
               {"LEVEL_POINTS", std::to_string(levelPoints(d))},
-              {"LEVEL_VDDS", joinVolts(levels)},
-              {"VDDS", joinVolts(d.vdds)},
+              {"LEVEL_VDDS", deckNumbers(levels)},
+              {"VDDS", deckNumbers(d.vdds)},
               {"VECTOR_COUNT", std::to_string(nvec)},
               {"VECTOR_BITS", bits},
               {"REF_VECTORS", refs},

@@ -1,5 +1,7 @@
 #include "wudel/char/InputWave.h"
 
+#include "wudel/char/SlewRamp.h"
+#include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
 
@@ -32,6 +34,16 @@ DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, doub
   v["FILL_FALL"] =
       "    let m = 0\n    while m < nlev\n      let wave[2 + 2*nlev + 2*m] = tf + ft[i*nlev + m]\n      let m = m + 1\n    end";
   return v;
+}
+
+EdgeSpans inputEdgeSpans(const std::optional<InputEdges>& edges, const std::vector<double>& slews,
+                         const LibertyHeader& h) {
+  EdgeSpans s;
+  for (size_t i = 0; i < slews.size(); ++i) {
+    s.rise.push_back(edges ? edges->rise.at(i).back() : fullSwingRamp(slews[i], h, true) * h.timeScale);
+    s.fall.push_back(edges ? edges->fall.at(i).back() : fullSwingRamp(slews[i], h, false) * h.timeScale);
+  }
+  return s;
 }
 
 }  // namespace wudel

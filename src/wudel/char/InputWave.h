@@ -17,4 +17,12 @@ namespace wudel {
 // exist in the const plot before the first analysis.
 DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, double vdd);
 
+// Each slew row's input edge from its start to the rail, in seconds: the driver edge's last time,
+// or the ramp's full swing. The blocks' rramps / framps.
+struct EdgeSpans {
+  std::vector<double> rise, fall;
+};
+EdgeSpans inputEdgeSpans(const std::optional<InputEdges>& edges, const std::vector<double>& slews,
+                         const LibertyHeader& h);
+
 }  // namespace wudel

@@ -17,12 +17,6 @@ namespace wudel {
 
 namespace {
 
-std::string siList(const std::vector<double>& v, double scale) {
-  std::string s;
-  for (double x : v) s += (s.empty() ? "" : " ") + deckNumber(x * scale);
-  return s;
-}
-
 // "A->Y when !B": one arc of a deck's label.
 std::string arcLabel(const Arc& a) { return a.relatedPin + "->" + a.pin + (a.when.empty() ? "" : " when " + a.when); }
 
@@ -62,21 +56,6 @@ std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pi
 
 size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
-// Each row's edge duration (start to rail), the related input's rise then fall, in seconds.
-std::pair<std::vector<double>, std::vector<double>> edgeDurations(const NldmRequest& r, const LibertyHeader& h) {
-  std::vector<double> rise, fall;
-  for (size_t i = 0; i < r.slews.size(); ++i) {
-    if (r.edges) {
-      rise.push_back(r.edges->rise.at(i).back());
-      fall.push_back(r.edges->fall.at(i).back());
-    } else {
-      rise.push_back(fullSwingRamp(r.slews[i], h, true) * h.timeScale);
-      fall.push_back(fullSwingRamp(r.slews[i], h, false) * h.timeScale);
-    }
-  }
-  return {rise, fall};
-}
-
 }  // namespace
 
 double InputEdges::crossing(size_t row, bool rising, double fraction) const {
@@ -108,18 +87,18 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (r.edges && (!r.edges->flag.empty() || r.edges->rise.size() != r.slews.size() ||
                     r.edges->fall.size() != r.slews.size()))
       throw Error("nldm: the input edges of " + arcLabel(r.arc) + " do not cover its slews");
-    auto [rr, fr] = edgeDurations(r, h);
-    v["LOADS"] = siList(r.loads, h.capScale);
-    v["RISE_RAMPS"] = siList(rr, 1);
-    v["FALL_RAMPS"] = siList(fr, 1);
+    auto [rr, fr] = inputEdgeSpans(r.edges, r.slews, h);
+    v["LOADS"] = deckNumbers(r.loads, h.capScale);
+    v["RISE_RAMPS"] = deckNumbers(rr);
+    v["FALL_RAMPS"] = deckNumbers(fr);
     std::vector<double> rw = rr, fw = fr;
     if (r.edges)
       for (size_t i = 0; i < r.slews.size(); ++i) {
         rw[i] = r.edges->crossing(i, true, 0.99);
         fw[i] = r.edges->crossing(i, false, 0.99);
       }
-    v["RISE_WINDOWS"] = siList(rw, 1);
-    v["FALL_WINDOWS"] = siList(fw, 1);
+    v["RISE_WINDOWS"] = deckNumbers(rw);
+    v["FALL_WINDOWS"] = deckNumbers(fw);
     for (auto& [k, x] : inputWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.

@@ -22,11 +22,6 @@ std::string lower(std::string s) {
   return s;
 }
 std::string node(const std::string& pin) { return "n_" + lower(pin); }
-std::string list(const std::vector<double>& v) {
-  std::string s;
-  for (double x : v) s += (s.empty() ? "" : " ") + num(x);
-  return s;
-}
 }  // namespace
 
 const std::vector<std::string>& mcMeasures() {
@@ -68,6 +63,9 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
   }
 
   auto block = DeckTemplate::load("mc_arc_block.sp");
+  // Every arc of the sample drives the same edges (per grid slew row).
+  const EdgeSpans spans = inputEdgeSpans(spec.edges, spec.grid.slews, header);
+  const DeckVars wave = inputWaveVars(spec.edges, spec.grid.slews.size(), spec.corner.vdd);
   std::string blocks;
   for (size_t a = 0; a < spec.arcs.size(); ++a) {
     const Arc& arc = spec.arcs[a];
@@ -77,17 +75,13 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
       alters += "alter @v" + lower(pin) + "[pwl] = [ 0 " + (level ? vdd : "0") + " 1 " + (level ? vdd : "0") + " ]\n";
     std::vector<double> rows, caps, halves(spec.halfTimes.begin() + a * per, spec.halfTimes.begin() + (a + 1) * per),
         stops(spec.stopTimes.begin() + a * per, spec.stopTimes.begin() + (a + 1) * per);
-    std::vector<double> riseSpan, fallSpan;
     for (size_t r = 0; r < spec.grid.slews.size(); ++r) {
-      riseSpan.push_back(spec.edges ? spec.edges->rise.at(r).back() : fullSwingRamp(spec.grid.slews[r], header, true) * header.timeScale);
-      fallSpan.push_back(spec.edges ? spec.edges->fall.at(r).back() : fullSwingRamp(spec.grid.slews[r], header, false) * header.timeScale);
       for (double l : spec.grid.loads) {
         rows.push_back(static_cast<double>(r));
         caps.push_back(l * header.capScale);
       }
     }
     bool rises = arc.outputRisesWithInput;
-    DeckVars wave = inputWaveVars(spec.edges, spec.grid.slews.size(), spec.corner.vdd);
     blocks += block.render({{"WAVE_SETUP", wave.at("WAVE_SETUP")},
                             {"FILL_RISE", wave.at("FILL_RISE")},
                             {"FILL_FALL", wave.at("FILL_FALL")},{"ARC_LABEL", arc.relatedPin + " -> " + arc.pin},
@@ -98,12 +92,12 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
                             {"LOAD_CAP", "cload_" + lower(output)},
                             {"POINTS", std::to_string(per)},
                             {"SIDE_ALTERS", alters},
-                            {"RISE_RAMPS", list(riseSpan)},
-                            {"FALL_RAMPS", list(fallSpan)},
-                            {"ROWS", list(rows)},
-                            {"CAPS", list(caps)},
-                            {"THALFS", list(halves)},
-                            {"TSTOPS", list(stops)},
+                            {"RISE_RAMPS", deckNumbers(spans.rise)},
+                            {"FALL_RAMPS", deckNumbers(spans.fall)},
+                            {"ROWS", deckNumbers(rows)},
+                            {"CAPS", deckNumbers(caps)},
+                            {"THALFS", deckNumbers(halves)},
+                            {"TSTOPS", deckNumbers(stops)},
                             {"OUT_AFTER_RISE", rises ? "rise" : "fall"},
                             {"OUT_AFTER_FALL", rises ? "fall" : "rise"},
                             {"Q_IN_RISE", rises ? "cell_rise" : "cell_fall"},

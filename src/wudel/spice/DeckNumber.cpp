@@ -16,4 +16,10 @@ std::string deckNumber(double v) {
   return buf;
 }
 
+std::string deckNumbers(const std::vector<double>& v, double scale) {
+  std::string s;
+  for (double x : v) s += (s.empty() ? "" : " ") + deckNumber(x * scale);
+  return s;
+}
+
 }  // namespace wudel
