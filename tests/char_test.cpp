@@ -7,6 +7,7 @@
 #include <tuple>
 
 #include "TestPaths.h"
+#include "TestRig.h"
 #include "wudel/char/ArcCircuit.h"
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/IndexGrid.h"
@@ -52,14 +53,8 @@ Arc nand3Arc() {
   return a;
 }
 
-struct Rig {
-  Kit kit = test::kit();
-  LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
-  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
-  std::string dir;
-  Engine engine;
-  explicit Rig(const std::string& tag) : dir(tempDir(tag)), engine(kit, dir + "/cache", dir + "/work", 2) {}
-  ~Rig() { fs::remove_all(dir); }
+struct Rig : test::Rig {
+  explicit Rig(const std::string& tag) : test::Rig("char-" + tag) {}
 };
 
 void expectRisesWithLoad(const ArcTables& t) {

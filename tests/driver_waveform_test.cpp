@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "TestPaths.h"
+#include "TestRig.h"
 #include "wudel/char/DriverWaveform.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/SlewRamp.h"
@@ -32,17 +33,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-struct Rig {
-  Kit kit = test::kit();
-  LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
-  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
-  std::string dir;
-  Engine engine;
-  explicit Rig(const std::string& tag) : dir(test::freshDir("dw-" + tag)), engine(kit, dir + "/cache", dir + "/work", 3) {}
-  // WUDEL_KEEP_WORK=1 keeps the decks for running them by hand.
-  ~Rig() {
-    if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir);
-  }
+struct Rig : test::Rig {
+  explicit Rig(const std::string& tag) : test::Rig("dw-" + tag, 3) {}
 };
 
 Corner corner(double vdd) {
@@ -76,6 +68,15 @@ std::map<std::string, double> runOwnDeck(const std::string& dir, const std::stri
     if (ls >> k >> v) out[k] = v;
   }
   return out;
+}
+
+Arc inv1Arc() {
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  return a;
 }
 
 const char* kBank[] = {"", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16"};
@@ -228,11 +229,7 @@ TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
 // the driver's edge makes inv_1 measurably slower than the ramp of the same slew.
 TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp) {
   Rig r("nldm");
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
+  const Arc a = inv1Arc();
   const Corner c = corner(0.35);
   const double slew = 60000, load = 0.0095;  // ns, pF: a mid-grid point at 0.35 V
   NldmRequest driver{a, c, {slew}, {load}};
@@ -268,11 +265,7 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
 // same point does not need to, and at 0.35 V does not: 10 % and more apart).
 TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   Rig r("mc");
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
+  const Arc a = inv1Arc();
   const Corner c = corner(1.8);
   const double slew = 0.1224745, load = 0.009520618;
   std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};

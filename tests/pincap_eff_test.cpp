@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "TestPaths.h"
+#include "TestRig.h"
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/EffectiveCapacitance.h"
 #include "wudel/char/IndexGrid.h"
@@ -30,15 +31,8 @@ namespace {
 const std::string kInv = "sky130_fd_sc_hd__inv_1";
 const std::string kNand3 = "sky130_fd_sc_hd__nand3_2";
 
-struct Rig {
-  Kit kit = test::kit();
-  LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
-  CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
-  std::string dir;
-  Engine engine;
-  explicit Rig(const std::string& tag)
-      : dir(test::freshDir("pincapeff-" + tag)), engine(kit, dir + "/cache", dir + "/work", 2) {}
-  ~Rig() { fs::remove_all(dir); }
+struct Rig : test::Rig {
+  explicit Rig(const std::string& tag) : test::Rig("pincapeff-" + tag) {}
 };
 
 // The check circuit. Not pin_cap_eff.sp: the drivers' input here is a real edge (an ideal ramp
