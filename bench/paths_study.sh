@@ -6,7 +6,7 @@
 # fanout and VDD, the error (STA - SPICE) / SPICE of the rising / falling input, ramp and driver
 # libraries side by side. verify's other checks need cells this study leaves out and fail; only
 # verify/paths.csv is read. About an hour on 4 workers.
-# Usage: bash bench/paths_study.sh  (WUDEL=..., BENCH_OUT=..., JOBS=4)
+# Usage: bash bench/paths_study.sh  (WUDEL=..., BENCH_OUT=..., JOBS=4, MODES="ramp driver")
 set -euo pipefail
 cd "$(dirname "$0")/.."
 wudel=${WUDEL:-./build/wudel}
@@ -15,19 +15,20 @@ jobs=${JOBS:-4}
 [ -x "$wudel" ] || { echo "study: $wudel not built (bash scripts/setup.sh)" >&2; exit 1; }
 mkdir -p "$out"
 export WUDEL_PROGRESS=0
-for mode in ramp driver; do
+modes=${MODES:-ramp driver}
+for mode in $modes; do
   { grep -v '^input_waveform' configs/paths_study.yaml; echo "input_waveform: $mode"; } > "$out/$mode.yaml"
   "$wudel" char --config "$out/$mode.yaml" --out "$out/$mode" --jobs "$jobs" > "$out/$mode.char.log" 2>&1 ||
     { echo "study: wudel char ($mode) failed, see $out/$mode.char.log" >&2; exit 1; }
   "$wudel" verify --config "$out/$mode.yaml" --out "$out/$mode" --jobs "$jobs" > "$out/$mode.verify.log" 2>&1 || true
   [ -s "$out/$mode/verify/paths.csv" ] || { echo "study: no verify/paths.csv ($mode), see $out/$mode.verify.log" >&2; exit 1; }
 done
-/usr/bin/python3 - "$out" <<'PY'
+/usr/bin/python3 - "$out" $modes <<'PY'
 import csv, sys
-out = sys.argv[1]
+out, modes = sys.argv[1], sys.argv[2:]
 rows = {}
 vdds = set()
-for mode in ("ramp", "driver"):
+for mode in modes:
     for r in csv.DictReader(open(f"{out}/{mode}/verify/paths.csv")):
         v = r["corner"].split("_")[-1]
         vdds.add(v)

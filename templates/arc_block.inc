@@ -14,6 +14,8 @@ compose fwin values {{FALL_WINDOWS}} 0
 * The related input's PWL, `wave`: [ 0 v  rise breakpoints  fall breakpoints ]. The rise edge
 * starts at td, the fall edge at tf; rramps/framps hold each row's edge duration (start to rail).
 {{WAVE_SETUP}}
+* The load: the capacitor cl, or receiving gates (receiver_load.inc) on duty by turns.
+{{LOAD_SETUP}}
 let nl = length(loads) - 1
 let ns = length(rramps) - 1
 * The half window: a number found beforehand (arc_settle.sp), or `hi` of the stop-time search
@@ -42,10 +44,11 @@ while i < ns
   let j = 0
   while j < nl
     let k = {{POINT_BASE}} + i*nl + j
-    alter cl loads[j]
+{{SET_LOAD}}
     let tf = th
 {{FILL_RISE}}
 {{FILL_FALL}}
+{{FILL_SWITCH}}
     alter @{{IN_SOURCE}}[pwl] = wave
     let y1 = -1
     let y2 = -1
@@ -108,6 +111,7 @@ while i < ns
       end
       let tf = thk
 {{FILL_FALL}}
+{{FILL_SWITCH}}
       alter @{{IN_SOURCE}}[pwl] = wave
       destroy all
       let y1 = -1

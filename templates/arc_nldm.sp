@@ -8,6 +8,8 @@
 * Liberty slew x derate / (upper - lower threshold)) or a kit driver's captured edges
 * (input_waveform: driver; templates/driver_waveform.sp), replayed through the same PWL source.
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
+* The load is the capacitor cl (ramps, the kit's index) or, for input_waveform: driver, real
+* receiving gates scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
 * method): they set cl to their own load first, and the leakage points' abstol comes last.
@@ -29,6 +31,7 @@ VDD vdd 0 {{VDD}}
 {{INPUT_SOURCES}}
 {{INSTANCE}}
 CL {{OUT_NODE}} 0 1f
+{{RECEIVER_LOAD}}
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
 * and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
@@ -75,6 +78,15 @@ let td = 0
 let tend = 0
 let tstep = 0
 let maxstep = 0
+* the receivers' scale (m) for the window's first and second output edge, their unit capacitances,
+* and the read-back of the scale a point set
+let ma = 0
+let mb = 0
+let mqa = 0
+let mqb = 0
+let ua = 1
+let ub = 1
+let rcv = 0
 {{ARC_BLOCKS}}
 .endc
 .end

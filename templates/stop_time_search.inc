@@ -18,7 +18,7 @@ let td = 0
 let tend = 0
 let tstep = 0
 let maxstep = 0
-alter cl {{SETTLE_LOAD}}
+{{SET_SETTLE_LOAD}}
 alter @{{IN_SOURCE}}[pwl] = [ 0 0 1 0 ]
 op
 let vlo = v({{OUT_NODE}})
@@ -36,6 +36,7 @@ while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let tf = th
 {{FILL_RISE}}
 {{FILL_FALL}}
+{{FILL_SWITCH}}
   alter @{{IN_SOURCE}}[pwl] = wave
   let y1 = -1
   let y2 = -1

@@ -13,6 +13,7 @@
 #include "TestPaths.h"
 #include "TestRig.h"
 #include "wudel/char/DriverWaveform.h"
+#include "wudel/char/EffectiveCapacitance.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/config/Config.h"
@@ -25,6 +26,7 @@
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
+#include "wudel/spice/RetryPolicy.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
@@ -79,8 +81,6 @@ Arc inv1Arc() {
   return a;
 }
 
-const char* kBank[] = {"", "inv_1", "inv_2", "inv_4", "inv_8", "inv_16"};
-
 }  // namespace
 
 TEST(InputEdges, CrossingInterpolatesBetweenLevels) {
@@ -106,46 +106,57 @@ TEST(DriverWaveform, LevelsAreWrittenFromZeroToOneAndSampledInsideTheSwing) {
   for (size_t i = 1; i < m.size(); ++i) EXPECT_GT(m[i], m[i - 1]);
 }
 
-// At 1.80 V the smallest index slew (10 ps) needs a strong driver and the largest (1.5 ns) inv_1 with a
-// large capacitor; each captured edge's 20-80 % time is the slew, and the same circuit written by
-// hand (bank member and capacitor as reported) gives the same edge within 1 %.
-TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltDriverGivesTheSameEdge) {
+// The test's own scaled inverter: inv_1's two transistors (W 0.65 / 1.0 um, L 0.15 um, as the kit's
+// netlist has them) with the multiplier m on each, a subckt parameter: the same as m inv_1 in
+// parallel, written without the characteriser's `alter @device[m]`.
+const char* const kOwnScaledInverter =
+    ".subckt own_inv a y vp m=1\n"
+    "X0 0 a y 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={m}\n"
+    "X1 vp a y vp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m={m}\n"
+    ".ends\n";
+
+// At 1.80 V the largest index slew (1.5 ns) needs many receivers on the chain; each captured edge's
+// 20-80 % time is the slew, larger slews never need fewer receivers, and the same chain written by
+// hand (two inv_1, each node loaded by f own scaled receivers with four times f on their outputs)
+// gives the same edge within 1 %.
+TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltChainGivesTheSameEdge) {
   Rig r("capture");
   const std::vector<double> slews = {0.01, 0.1224745, 1.5};
   const Corner c = corner(1.8);
   auto w = captureDriverWaveforms(r.engine, r.kit, r.header, {{c, slews}}).at(0);
   ASSERT_EQ(w.flag(), "");
   const auto& lev = driverLevelsWritten();
-  int lastBank[2] = {99, 99};
+  double lastFanout[2] = {-1, -1};
   for (size_t i = 0; i < slews.size(); ++i)
     for (bool rising : {true, false}) {
       const DriverEdge& e = w.edge(slews[i], rising);
-      SCOPED_TRACE(std::string(rising ? "rise " : "fall ") + std::to_string(slews[i]));
-      EXPECT_TRUE(e.reached);
-      EXPECT_NEAR(e.measuredSlewS / (slews[i] * 1e-9), 1, 2 * kDriverSlewTolerance);
+      SCOPED_TRACE(std::string(rising ? "rise " : "fall ") + std::to_string(slews[i]) + " f " +
+                   std::to_string(e.fanout));
+      if (e.reached) EXPECT_NEAR(e.measuredSlewS / (slews[i] * 1e-9), 1, 2 * kDriverSlewTolerance);
+      else EXPECT_LT(e.scale, 1) << "an edge not reached is slower than the target and compressed";
       for (size_t m = 1; m < e.times.size(); ++m) EXPECT_GT(e.times[m], e.times[m - 1]);
       double t20 = at(lev, e.times, 0.2), t80 = at(lev, e.times, 0.8);
       EXPECT_NEAR((t80 - t20) / (slews[i] * 1e-9), 1, 1e-3);
-      // Larger slews never need a stronger driver.
-      EXPECT_LE(e.bank, lastBank[rising]);
-      lastBank[rising] = e.bank;
+      EXPECT_GE(e.fanout, lastFanout[rising]);
+      lastFanout[rising] = e.fanout;
     }
-  EXPECT_GT(w.edge(0.01, true).bank, 1) << "inv_1 cannot give a 10 ps rising edge at 1.80 V";
-  EXPECT_GT(w.edge(1.5, true).capF, 50e-15) << "a 1.5 ns edge needs a large load on the driver";
+  EXPECT_TRUE(w.edge(0.1224745, true).reached);
+  EXPECT_GT(w.edge(1.5, true).fanout, 10) << "a 1.5 ns edge needs many receivers";
 
-  // The 122 ps rising edge, rebuilt: ramp into the reported bank member, the reported capacitor,
-  // the receiving inv_1 with four inv_1 loads; own measurement of the pin's level crossings.
+  // The 122 ps rising edge, rebuilt: ramp of that slew into two inv_1, each node loaded by the
+  // reported f; own measurement of the pin's level crossings (the last rising one of each level).
   const DriverEdge& e = w.edge(0.1224745, true);
   const double ramp = fullSwingRamp(0.1224745, r.header, true) * 1e-9;
   std::ostringstream d;
-  d << "* hand-built driver of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
-    << "\n.temp 25\nVDD vdd 0 1.8\nVIN in 0 PWL(0 1.8 10p 1.8 " << deckNumber(10e-12 + ramp) << " 0)\n"
-    << "XD in 0 0 vdd vdd pin sky130_fd_sc_hd__" << kBank[e.bank] << "\nCP pin 0 " << deckNumber(e.capF + 1e-18)
-    << "\nXR pin 0 0 vdd vdd rx sky130_fd_sc_hd__inv_1\n";
-  for (int k = 0; k < 4; ++k) d << "XF" << k << " rx 0 0 vdd vdd f" << k << " sky130_fd_sc_hd__inv_1\n";
-  d << ".control\nstop after 2000000\ntran 0.1p 3n 0 0.1p\n";
+  d << "* hand-built chain of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
+    << "\n.temp 25\n" << kOwnScaledInverter << "VDD vdd 0 1.8\nVR vr 0 1.8\nVIN in 0 PWL(0 0 10p 0 "
+    << deckNumber(10e-12 + ramp) << " 1.8)\n"
+    << "XS1 in 0 0 vdd vdd n1 sky130_fd_sc_hd__inv_1\nXS2 n1 0 0 vdd vdd pin sky130_fd_sc_hd__inv_1\n"
+    << "XR1 n1 r1 vr own_inv m=" << deckNumber(e.fanout) << "\nXQ1 r1 q1 vr own_inv m=" << deckNumber(4 * e.fanout)
+    << "\nXR2 pin r2 vr own_inv m=" << deckNumber(e.fanout) << "\nXQ2 r2 q2 vr own_inv m=" << deckNumber(4 * e.fanout)
+    << "\n.control\nstop after 2000000\ntran 0.1p 3n 0 0.1p\n";
   for (double f : {0.1, 0.5, 0.9})
-    d << "meas tran t" << int(f * 100) << " when v(pin)=" << deckNumber(1.8 * f) << " rise=1\necho \"@@ t"
+    d << "meas tran t" << int(f * 100) << " when v(pin)=" << deckNumber(1.8 * f) << " rise=LAST\necho \"@@ t"
       << int(f * 100) << " $&t" << int(f * 100) << "\"\n";
   d << ".endc\n.end\n";
   auto own = runOwnDeck(r.dir + "/own", d.str());
@@ -258,6 +269,62 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
   ASSERT_EQ(own.size(), 2u);
   double replay = (own.at("ty") - own.at("ta")) / 1e-9;
   EXPECT_NEAR(dDriver / replay, 1, 0.01) << "table " << dDriver << " ns, replay " << replay << " ns";
+}
+
+// The load of a driver-mode table point is real receiving gates: a deck of this test's own (the same
+// replayed edge, receivers written as the test's own scaled inverters, m = load / the unit, the
+// engine's first simulator options) gives the point's delay and transition within 1 %; the unit is
+// inv_1 A's delay-equivalent capacitance. At 0.35 V the rising output into real gates is slower to
+// its rail than into the capacitor of the same delay-equivalent value (the receivers' late Miller
+// charge): its transition is >= 10 % longer.
+TEST(NldmReceivers, TablePointIntoRealGatesMatchesAnOwnDeckAndIsSlowerThanTheCapacitor) {
+  Rig r("receivers");
+  const Arc a = inv1Arc();
+  const Corner c = corner(0.35);
+  const std::vector<double> gridSlews = {5644.779, 69134.15, 846716.9}, gridLoads = {0.0005, 0.009520618, 0.1812843};
+  const double slew = 60000, load = 0.0095;  // ns, pF: about eight inv_1 pins
+  std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};
+  attachDriverEdges(r.engine, r.kit, r.header, req, 1);
+  attachReceiverLoads(r.engine, r.kit, r.netlist, r.header, req, 1, {{c.name(), receiverUnitJob(c, gridSlews, gridLoads)}});
+  ASSERT_TRUE(req[0].receivers);
+  auto eff = measureEffectiveCapacitance(r.engine, r.kit, r.netlist, r.header,
+                                         {PinCapJob{a.cell, c, {}, {gridSlews[1], gridLoads[0]}}});
+  EXPECT_DOUBLE_EQ(req[0].receivers->unitRiseF, *eff.at(0).at(0).cap.rise * 1e-12);
+  EXPECT_DOUBLE_EQ(req[0].receivers->unitFallF, *eff.at(0).at(0).cap.fall * 1e-12);
+  NldmRequest capacitor = req[0];
+  capacitor.receivers.reset();
+  req.push_back(capacitor);
+  auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
+  for (auto& x : t)
+    for (const char* q : {"cell_rise", "rise_transition"})
+      ASSERT_TRUE(x.tables.at(q).values[0][0].value) << x.tables.at(q).values[0][0].flag;
+  const double dGates = *t[0].tables.at("cell_rise").values[0][0].value;
+  const double sGates = *t[0].tables.at("rise_transition").values[0][0].value;
+  const double sCap = *t[1].tables.at("rise_transition").values[0][0].value;
+  EXPECT_GT(sGates / sCap, 1.10) << "gates " << sGates << " ns, capacitor " << sCap << " ns";
+
+  // Own deck: the falling input edge replayed, the output rises, so the receivers' pins rise.
+  const InputEdges& e = *req[0].edges;
+  const double m = load * 1e-12 / req[0].receivers->unitRiseF;
+  std::ostringstream d;
+  d << "* receivers of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
+    << "\n.temp 25\n.option " << retryLadder().front().options << "\n" << kOwnScaledInverter
+    << "VDD vdd 0 0.35\nVR vr 0 0.35\nVIN a 0 PWL(0 0.35";
+  const double t0 = 1e-6;
+  for (size_t k = 0; k < e.levels.size(); ++k)
+    d << " " << deckNumber(t0 + e.fall[0][k]) << " " << deckNumber(0.35 * (1 - e.levels[k]));
+  d << ")\nX1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nXR y ry vr own_inv m=" << deckNumber(m)
+    << "\nXQ ry qy vr own_inv m=" << deckNumber(4 * m) << "\n.control\nstop after 2000000\ntran 1n 3m 0 20n\n"
+    << "meas tran ta when v(a)=0.175 fall=1\nmeas tran ty when v(y)=0.175 rise=1\n"
+    << "meas tran tl when v(y)=" << deckNumber(0.35 * r.header.slewLowerPctRise / 100) << " rise=1\n"
+    << "meas tran th when v(y)=" << deckNumber(0.35 * r.header.slewUpperPctRise / 100) << " rise=1\n"
+    << "echo \"@@ ta $&ta\"\necho \"@@ ty $&ty\"\necho \"@@ th $&th\"\necho \"@@ tl $&tl\"\n.endc\n.end\n";
+  auto own = runOwnDeck(r.dir + "/own", d.str());
+  ASSERT_EQ(own.size(), 4u);
+  double delay = (own.at("ty") - own.at("ta")) / 1e-9;
+  double transition = (own.at("th") - own.at("tl")) / r.header.slewDerate / 1e-9;
+  EXPECT_NEAR(dGates / delay, 1, 0.01) << "table " << dGates << " ns, own " << delay << " ns";
+  EXPECT_NEAR(sGates / transition, 1, 0.01) << "table " << sGates << " ns, own " << transition << " ns";
 }
 
 // The Monte Carlo decks drive the same edges as the NLDM tables: the nominal sample (no mismatch) of

@@ -450,3 +450,26 @@ TEST(ToolChecks, YosysCannotMapOntoALibraryWithoutLogic) {
   auto r = yosysMapAdder(out + "/lib/tt_025C_0v40.lib", out + "/yosys");
   EXPECT_FALSE(r.mapped) << r.output;
 }
+
+// Yosys 0.69 prints a stat's area in E notation once it is large: mult16 on the CI libraries gave
+// "1653 8.62E+03 cells", which the count pattern missed, so a clean map was reported unclean with
+// no line to say why. The parser reads the count either way, and a stat without one is a problem.
+TEST(ToolChecks, YosysStatCountIsReadWithThePlainOrExponentArea) {
+  const std::string head = "ABC: Warning: The network is combinational.\n\n2.4. Printing statistics.\n\n=== mult16 ===\n\n";
+  auto e = parseYosysMap(head + "     1653 8.62E+03 cells\n      14   83.3  sky130_fd_sc_hd__nor4_1\n");
+  EXPECT_EQ(e.cellCount, 1653);
+  EXPECT_TRUE(e.problems.empty()) << e.problems.front();
+  auto plain = parseYosysMap(head + "       82    469.2 cells\n");
+  EXPECT_EQ(plain.cellCount, 82);
+  EXPECT_TRUE(plain.problems.empty());
+  auto none = parseYosysMap(head + "  (no cells)\n");
+  EXPECT_EQ(none.cellCount, -1);
+  ASSERT_EQ(none.problems.size(), 1u);
+  EXPECT_EQ(none.problems[0], "no cell count in Yosys's last stat");
+  auto unmapped = parseYosysMap(head + "     1653 8.62E+03 cells\n       3 1.2E+01 $_AND_\n");
+  ASSERT_EQ(unmapped.problems.size(), 1u);
+  EXPECT_NE(unmapped.problems[0].find("unmapped:"), std::string::npos);
+  auto error = parseYosysMap("ERROR: Can't open liberty file\n" + head + "       82    469.2 cells\n");
+  ASSERT_EQ(error.problems.size(), 1u);
+  EXPECT_EQ(error.problems[0], "ERROR: Can't open liberty file");
+}

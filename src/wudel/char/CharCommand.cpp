@@ -243,7 +243,11 @@ int runChar(RunContext& ctx) {
     if (auto g = gridWithoutFo4(cfg, c)) early[c.name()] = *g;
   CornerBatch first = plan(early);
   auto firstLater = std::async(std::launch::async, [&] {
-    if (driverMode) first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
+    if (driverMode) {
+      first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
+      attachReceiverLoads(*ctx.engine, kit, netlist, h, first.req, first.ownRequests,
+                          receiverUnitJobs(first.req, first.ownRequests));
+    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
   });
   std::map<std::string, CornerGrid> grids;
@@ -279,7 +283,11 @@ int runChar(RunContext& ctx) {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
-    if (driverMode) second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
+    if (driverMode) {
+      second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
+      attachReceiverLoads(*ctx.engine, kit, netlist, h, second.req, second.ownRequests,
+                          receiverUnitJobs(second.req, second.ownRequests));
+    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
   std::vector<CellStatics> ownStatics;

@@ -4,8 +4,11 @@
 #include <cmath>
 #include <map>
 
+#include "wudel/char/ReceiverLoad.h"
 #include "wudel/char/SlewRamp.h"
+#include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/spice/CellInstance.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
@@ -64,6 +67,18 @@ DeckJob driverWaveformDeck(const Kit& kit, const LibertyHeader& h, const Corner&
     ramps.push_back(fullSwingRamp(s, h, true) * h.timeScale);
   }
   const auto& lev = driverLevelsMeasured();
+  // The chain: xs1 (in -> n1) and xs2 (n1 -> pin), each node loaded by receiver xr<k> (scaled by f)
+  // and its own load xq<k> (scaled by FANOUT f) on the receivers' supply.
+  const CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
+  const Subckt& inv = netlist.cell(receiverCell());
+  auto inst = [&](const std::string& name, const std::string& a, const std::string& y, const std::string& supply) {
+    return cellInstance(inv, name, {{"A", a}, {"Y", y}, {"VPWR", supply}, {"VPB", supply}, {"VGND", "0"}, {"VNB", "0"}});
+  };
+  const std::string chain = inst("S1", "in", "n1", "vdd") + "\n" + inst("R1", "n1", "r1", "vrcv") + "\n" +
+                            inst("Q1", "r1", "q1", "vrcv") + "\n" + inst("S2", "n1", "pin", "vdd") + "\n" +
+                            inst("R2", "pin", "r2", "vrcv") + "\n" + inst("Q2", "r2", "q2", "vrcv");
+  const std::string scale = scaleInstanceLines(inv, "xr1", "f", "      ") + scaleInstanceLines(inv, "xr2", "f", "      ") +
+                            scaleInstanceLines(inv, "xq1", "fq", "      ") + scaleInstanceLines(inv, "xq2", "fq", "      ");
   DeckJob j;
   j.label = "driver waveforms " + c.name();
   j.deck = DeckTemplate::load("driver_waveform.sp");
@@ -83,9 +98,13 @@ DeckJob driverWaveformDeck(const Kit& kit, const LibertyHeader& h, const Corner&
             {"SLEW_LO_RISE", deckNumber(h.slewLowerPctRise / 100)},
             {"SLEW_HI_RISE", deckNumber(h.slewUpperPctRise / 100)},
             {"SLEW_LO_FALL", deckNumber(h.slewLowerPctFall / 100)},
-            {"SLEW_HI_FALL", deckNumber(h.slewUpperPctFall / 100)}};
+            {"SLEW_HI_FALL", deckNumber(h.slewUpperPctFall / 100)},
+            {"FANOUT", std::to_string(kReceiverFanout)},
+            {"CHAIN", chain},
+            {"SCALE_LOAD", scale.substr(0, scale.size() - 1)},
+            {"CHECK_DEVICE", receiverDeviceName("xr2", inv.transistors.front())}};
   j.points = static_cast<int>(2 * slews.size());
-  std::vector<std::string> m = {"bank", "cp", "slew", "reached"};
+  std::vector<std::string> m = {"fanout", "slew", "reached"};
   for (size_t l = 0; l < lev.size(); ++l) m.push_back("t" + std::to_string(l));
   j.measures = m;
   return j;
@@ -106,8 +125,7 @@ DriverWaveforms parseDriverWaveforms(const DeckResult& r, const LibertyHeader& h
         d.flag = "no driver waveform at slew " + deckNumber(slews[i]) + ": " + p.reason;
       } else {
         auto& v = p.values;
-        d.bank = static_cast<int>(std::lround(v.at("bank")));
-        d.capF = v.at("cp");
+        d.fanout = v.at("fanout");
         d.measuredSlewS = v.at("slew");
         d.reached = v.at("reached") > 0.5;
         double target = slews[i] * h.timeScale * h.slewDerate;
@@ -202,6 +220,30 @@ std::vector<DriverWaveforms> attachDriverEdges(Engine& engine, const Kit& kit, c
   for (auto& w : captured) byCorner[w.corner.name()] = &w;
   for (size_t i = 0; i < count; ++i) requests[i].edges = inputEdges(*byCorner.at(requests[i].corner.name()), requests[i].slews);
   return captured;
+}
+
+std::map<std::string, PinCapJob> receiverUnitJobs(const std::vector<NldmRequest>& requests, size_t count) {
+  std::map<std::string, PinCapJob> jobs;
+  for (size_t i = 0; i < count; ++i) {
+    auto& r = requests.at(i);
+    jobs.try_emplace(r.corner.name(), receiverUnitJob(r.corner, r.slews, r.loads));
+  }
+  return jobs;
+}
+
+void attachReceiverLoads(Engine& engine, const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                         std::vector<NldmRequest>& requests, size_t count,
+                         const std::map<std::string, PinCapJob>& unitJobs) {
+  std::vector<PinCapJob> jobs;
+  std::map<std::string, size_t> at;
+  for (size_t i = 0; i < count; ++i) {
+    const std::string name = requests.at(i).corner.name();
+    auto u = unitJobs.find(name);
+    if (u == unitJobs.end()) throw Error("receiver load: no unit job for corner " + name);
+    if (at.emplace(name, jobs.size()).second) jobs.push_back(u->second);
+  }
+  auto units = measureReceiverUnits(engine, kit, netlist, h, jobs);
+  for (size_t i = 0; i < count; ++i) requests[i].receivers = units.at(at.at(requests[i].corner.name()));
 }
 
 }  // namespace wudel

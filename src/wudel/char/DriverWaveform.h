@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -10,13 +11,15 @@
 namespace wudel {
 
 class Kit;
+class CellNetlist;
 struct LibertyHeader;
 
 // The input edges of input_waveform: driver, captured at one corner by templates/driver_waveform.sp:
-// a kit inverter (the weakest of inv_1 .. inv_16 that reaches the slew), its input an ideal ramp of
-// the same slew, drives a linear capacitor and a receiving inv_1 with a fanout of four, and the
-// capacitor is searched (a bounded count of transients) until the 20-80 % time at the receiving
-// pin is the Liberty slew within kDriverSlewTolerance. Each edge is kept as the times at which
+// the output of the second of two like stages of a chain of kit inv_1, each stage loading its node
+// with f real inv_1 inputs (each loaded by four inv_1), the first driven by an ideal ramp of the
+// slew; f is searched (a bounded count of transients) until the 20-80 % time at the second node is
+// the Liberty slew within kDriverSlewTolerance. One family with one continuous parameter, the same
+// receivers the tables are loaded with (ReceiverLoad.h). Each edge is kept as the times at which
 // the pin completes the fractions kDriverLevelsMeasured of its swing, its time axis then scaled so
 // that the slew is the index value exactly: the tables, the held-out runs and the library's
 // normalized_driver_waveform all carry this one waveform.
@@ -27,16 +30,15 @@ struct LibertyHeader;
 const std::vector<double>& driverLevelsMeasured();
 const std::vector<double>& driverLevelsWritten();
 constexpr double kDriverSlewTolerance = 0.005;
-// Transients per edge: five bank members, doublings of the capacitor and the regula falsi.
+// Transients per edge: f = 0, growing f to a bracket and the regula falsi.
 constexpr int kDriverMaxSteps = 24;
 constexpr int kDriverMaxDoublings = 16;
 
 struct DriverEdge {
   std::vector<double> times;   // seconds from the edge's start (first level), one per level
-  int bank = 0;                // 1..5: inv_1, inv_2, inv_4, inv_8, inv_16
-  double capF = 0;             // the driver's linear load beside the receiving pin
+  double fanout = 0;           // f: inv_1 inputs (each with its own fanout of four) on each stage
   double measuredSlewS = 0;    // 20-80 % time at the pin before scaling
-  bool reached = true;         // false: the strongest driver unloaded was slower; time compressed
+  bool reached = true;         // false: the unloaded chain (f = 0) was slower; time compressed
   double scale = 1;            // target / measured, applied to `times`
   std::string flag;            // why there is no edge (then `times` is empty)
 };
@@ -70,6 +72,15 @@ DriverWaveformTable rampWaveformTable(const std::vector<double>& slews, const Li
 
 // The edges of a request's slew rows out of its corner's waveforms; flagged when a row's edge is.
 InputEdges inputEdges(const DriverWaveforms& w, const std::vector<double>& slews);
+
+// Per corner name, the pin_cap_eff.sp job of the receivers' unit (receiverUnitJob on that corner's
+// grid): the grid of requests[0 .. count), which char runs on the corner's own grid.
+std::map<std::string, PinCapJob> receiverUnitJobs(const std::vector<NldmRequest>& requests, size_t count);
+// Measures each corner's unit (unitJobs must hold every corner of requests[0 .. count)) and gives
+// requests[0 .. count) real receiving gates as their load.
+void attachReceiverLoads(Engine& engine, const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                         std::vector<NldmRequest>& requests, size_t count,
+                         const std::map<std::string, PinCapJob>& unitJobs);
 
 // Captures, per corner, the waveforms of every slew of requests[0 .. count) (one deck per corner)
 // and gives each of those requests its edges. The captured waveforms, one per corner, are returned.

@@ -56,6 +56,40 @@ std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pi
 
 size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
+// The load slots of a block (arc_block.inc, stop_time_search.inc): the capacitor cl, or the
+// receivers of receiver_load.inc scaled per point, ra for the first output edge, rb the second.
+DeckVars loadVars(const NldmRequest& r, const Subckt& receiver, bool deckHasReceivers, double settleLoadF) {
+  DeckVars v;
+  if (!r.receivers) {
+    v["LOAD_SETUP"] = deckHasReceivers ? "alter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]"
+                                       : "* the capacitor";
+    v["SET_LOAD"] = "    alter cl loads[j]";
+    v["SET_SETTLE_LOAD"] = "alter cl " + deckNumber(settleLoadF);
+    v["FILL_SWITCH"] = "* (no receivers on duty)";
+    return v;
+  }
+  const bool riseFirst = arcEdges(r.arc).outRisesFirst;
+  v["LOAD_SETUP"] = "let ua = " + deckNumber(r.receivers->unit(riseFirst)) + "\nlet ub = " +
+                    deckNumber(r.receivers->unit(!riseFirst)) +
+                    "\n* [ 0 on  t on  t+ off ]: ra hands over to rb between the edges\n"
+                    "compose swa values 0 1 0 1 0 0\ncompose swb values 0 0 0 0 0 1";
+  auto scale = [&](const std::string& load, const std::string& indent) {
+    std::string f = std::to_string(kReceiverFanout);
+    return indent + "alter cl 1e-21\n" + indent + "let ma = " + load + "/ua\n" + indent + "let mb = " + load +
+           "/ub\n" + indent + "let mqa = " + f + "*ma\n" + indent + "let mqb = " + f + "*mb\n" +
+           scaleInstanceLines(receiver, "xra", "ma", indent) + scaleInstanceLines(receiver, "xqa", "mqa", indent) +
+           scaleInstanceLines(receiver, "xrb", "mb", indent) + scaleInstanceLines(receiver, "xqb", "mqb", indent);
+  };
+  // The point reads its scale back from a device: an alter that missed leaves the point flagged.
+  v["SET_LOAD"] = scale("loads[j]", "    ") + "    let rcv = @" +
+                  receiverDeviceName("xra", receiver.transistors.front()) + "[m]\n    echo \"@@ $&k rcv $&rcv\"";
+  v["SET_SETTLE_LOAD"] = scale(deckNumber(settleLoadF), "");
+  v["FILL_SWITCH"] =
+      "    let swa[2] = tf - td/2\n    let swa[4] = tf - td/2 + td/20\n    let swb[2] = swa[2]\n"
+      "    let swb[4] = swa[4]\n    alter @vrsa[pwl] = swa\n    alter @vrsb[pwl] = swb";
+  return v;
+}
+
 }  // namespace
 
 double InputEdges::crossing(size_t row, bool rising, double fraction) const {
@@ -80,10 +114,16 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
   const NldmRequest& first = arcs.front();
   DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
   std::string blocks;
+  const bool receivers = std::any_of(arcs.begin(), arcs.end(), [](const NldmRequest& r) { return r.receivers.has_value(); });
+  const Subckt* receiver = receivers ? &netlist.cell(receiverCell()) : nullptr;
   for (auto& r : arcs) {
     if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output and corner");
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
-    if (&r == &first) j.vars = v;
+    if (&r == &first) {
+      j.vars = v;
+      j.vars["RECEIVER_LOAD"] = receivers ? receiverCircuit(*receiver, v.at("OUT_NODE"), r.corner.vdd)
+                                          : "* capacitor loads only";
+    }
     if (r.edges && (!r.edges->flag.empty() || r.edges->rise.size() != r.slews.size() ||
                     r.edges->fall.size() != r.slews.size()))
       throw Error("nldm: the input edges of " + arcLabel(r.arc) + " do not cover its slews");
@@ -103,14 +143,17 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
+    for (auto& [k, x] : loadVars(r, receivers ? *receiver : Subckt{}, receivers, r.loads.back() * h.capScale)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     v["POINT_BASE"] = std::to_string(j.points);
     v["SETTLE_POINT"] = std::to_string(j.points + points);
     v["HALF_WINDOW"] = halfWindowS ? deckNumber(*halfWindowS) : "hi";
     blocks += fillSome(block, v);
-    for (int p = 0; p < points; ++p)
+    for (int p = 0; p < points; ++p) {
       j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi", "thk"});
+      if (r.receivers) j.pointMeasures.back().push_back("rcv");
+    }
     j.points += points;
     if (!halfWindowS) {
       j.pointMeasures.push_back({"tstop"});
@@ -121,7 +164,9 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (statics->firstPoint != j.points) throw Error("nldm: the statics block must number its points on from the arcs'");
     if (statics->pins.outputs.size() != 1 || statics->pins.inputs.size() != first.arc.sideInputs.size() + 1)
       throw Error("nldm: pin capacitance in the NLDM deck needs a one-output cell with a source on every input");
-    blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n" + statics->text();
+    blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n";
+    if (receivers) blocks += "* the receivers off duty: the capacitor is the statics' load\nalter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]\n";
+    blocks += statics->text();
     j.pointMeasures.insert(j.pointMeasures.end(), statics->measures.begin(), statics->measures.end());
     j.points += static_cast<int>(statics->measures.size());
   }
@@ -251,6 +296,11 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
           auto& v = p.values;
           if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
             flag = "output not within 1% of VDD of its DC level at the stop time";
+          if (r.receivers) {
+            double m = r.loads[b] * h.capScale / r.receivers->unit(e.outRisesFirst);
+            if (std::fabs(v.at("rcv") / m - 1) > 1e-5)
+              flag = "receiver load scaled to " + deckNumber(v.at("rcv")) + ", not " + deckNumber(m);
+          }
         }
         if (!flag.empty()) {
           for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})

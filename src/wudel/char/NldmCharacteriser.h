@@ -5,6 +5,7 @@
 
 #include "wudel/char/CellData.h"
 #include "wudel/char/PinCapacitance.h"
+#include "wudel/char/ReceiverLoad.h"
 #include "wudel/config/Corner.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -28,12 +29,15 @@ struct InputEdges {
 };
 
 // One arc at one corner over a slew x load grid (library units: ns, pF by the shipped header).
-// Without `edges` the related input's edges are the library slew's ideal ramps.
+// Without `edges` the related input's edges are the library slew's ideal ramps; without
+// `receivers` the load is a capacitor of the index value, with them real receiving gates of that
+// delay-equivalent capacitance (ReceiverLoad.h).
 struct NldmRequest {
   Arc arc;
   Corner corner;
   std::vector<double> slews, loads;
   std::optional<InputEdges> edges = std::nullopt;
+  std::optional<ReceiverLoad> receivers = std::nullopt;
 };
 
 // The deck of `arcs` (same cell, output and corner, each on its own grid; points arc by arc, each arc's grid points

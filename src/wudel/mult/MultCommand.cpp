@@ -104,7 +104,7 @@ int runMult(RunContext& ctx) {
           for (auto& p : r.sta.problems) std::fprintf(stderr, "mult: sta %s on %s: %s\n", design.c_str(), lib.c_str(), p.c_str());
           if (!r.sta.clean()) r.flag = "OpenSTA did not time or estimate it cleanly";
         } else {
-          r.flag = "Yosys did not map it cleanly";
+          r.flag = "Yosys did not map it cleanly" + (r.map.problems.empty() ? "" : ": " + r.map.problems.front());
         }
         if (design == "mult4" && r.map.mapped) {
           corners4.push_back(c);

@@ -31,21 +31,11 @@ MultMapResult yosysMapMult(const std::string& lib, const std::string& top, const
   auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_mult.tcl")}, workDir,
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_TOP", top}, {"WUDEL_NETLIST_OUT", abs(netlistPath)},
                       {"TERM", "xterm"}, {"TMPDIR", "/tmp"}});
+  const YosysMapResult log = parseYosysMap(run.output);
   MultMapResult r;
   r.output = run.output;
-  std::istringstream in(run.output);
-  const std::regex problem("^(ERROR|Warning)|^ABC: Error|Assertion .* failed", std::regex::icase);
-  for (std::string line; std::getline(in, line);)
-    if (std::regex_search(line, problem)) r.problems.push_back(line);
-  // The last stat: "<count> <area> cells" (Yosys 0.69) or "Number of cells: <count>".
-  std::smatch m;
-  std::string stat = run.output.substr(std::min(run.output.size(), run.output.rfind("Printing statistics")));
-  if (std::regex_search(stat, m, std::regex("\\n\\s*([0-9]+)\\s+[0-9.]+\\s+cells\\s*\\n")) ||
-      std::regex_search(stat, m, std::regex("Number of cells:\\s*([0-9]+)")))
-    r.cellCount = std::stoi(m[1]);
-  std::istringstream st(stat);
-  for (std::string line; std::getline(st, line);)
-    if (std::regex_search(line, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_"))) r.problems.push_back("unmapped: " + line);
+  r.problems = log.problems;
+  r.cellCount = log.cellCount;
   if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
   r.mapped = run.exitCode == 0 && r.problems.empty() && r.cellCount > 0 && fs::exists(netlistPath);
   return r;

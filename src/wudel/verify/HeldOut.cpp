@@ -1,6 +1,7 @@
 #include "wudel/verify/HeldOut.h"
 
 #include <algorithm>
+#include <map>
 #include <cmath>
 #include <random>
 
@@ -81,17 +82,25 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
                                       const LibertyHeader& h, const HeldOutPlan& plan) {
   std::mt19937 rng(plan.seed);
   std::vector<NldmRequest> req;
+  // The receivers' unit comes from the job char ran on the library's own grid (the same deck, so
+  // the same value): the grid of the first table read.
+  std::map<std::string, PinCapJob> unitJobs;
   for (auto& cell : plan.cells) {
     auto written = libraryTables(plan.libPath, cell);
     for (auto& a : cellArcs(netlist.cell(cell)).arcs) {
       auto* w = sameArc(written, a);
       if (!w || w->tables.empty()) continue;  // not in the library: reported by the caller
       auto& t = w->tables.begin()->second;
+      unitJobs.try_emplace(plan.corner.name(), receiverUnitJob(plan.corner, t.index1, t.index2));
       req.push_back({a, plan.corner, offGrid(t.index1, plan.perAxis, rng), offGrid(t.index2, plan.perAxis, rng)});
     }
   }
-  if (plan.inputWaveform == "driver") attachDriverEdges(engine, kit, h, req, req.size());
-  else if (plan.inputWaveform != "ramp") throw Error("held-out: unknown input waveform " + plan.inputWaveform);
+  if (plan.inputWaveform == "driver") {
+    attachDriverEdges(engine, kit, h, req, req.size());
+    attachReceiverLoads(engine, kit, netlist, h, req, req.size(), unitJobs);
+  } else if (plan.inputWaveform != "ramp") {
+    throw Error("held-out: unknown input waveform " + plan.inputWaveform);
+  }
   return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
 }
 

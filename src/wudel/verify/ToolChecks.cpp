@@ -38,23 +38,31 @@ StaReadResult staReadLiberty(const std::string& libPath, const std::string& work
   return r;
 }
 
+YosysMapResult parseYosysMap(const std::string& output) {
+  YosysMapResult r;
+  r.output = output;
+  // abc reports its own failures as "ABC: Error: ..." or a failed assertion, before Yosys's ERROR.
+  r.problems = linesMatching(output, std::regex("^(ERROR|Warning)|^ABC: Error|Assertion .* failed", std::regex::icase));
+  // Yosys 0.69 prints "<count> <area> cells", the area plain or in E notation ("1653 8.62E+03
+  // cells": mult16's 8619.5 um2); older releases "Number of cells: <count>".
+  std::smatch m;
+  std::string statPart = output.substr(std::min(output.size(), output.rfind("Printing statistics")));
+  if (std::regex_search(statPart, m, std::regex("\\n\\s*([0-9]+)\\s+[0-9.]+([eE][-+]?[0-9]+)?\\s+cells\\s*\\n")) ||
+      std::regex_search(statPart, m, std::regex("Number of cells:\\s*([0-9]+)")))
+    r.cellCount = std::stoi(m[1]);
+  else
+    r.problems.push_back("no cell count in Yosys's last stat");
+  // A gate abc could not map stays a Yosys internal cell ($_AND_, ...): the library fell short.
+  for (auto& line : linesMatching(statPart, std::regex("^\\s*[0-9]+\\s+([0-9.]+([eE][-+]?[0-9]+)?\\s+)?\\$_")))
+    r.problems.push_back("unmapped: " + line);
+  return r;
+}
+
 YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir) {
   // abc hangs when TERM is unset or dumb and when TMPDIR is long.
   auto run = runTool({"yosys", "-c", toolScriptPath("yosys/map_adder.tcl")}, workDir,
                      {{"WUDEL_LIB", absolute(libPath)}, {"TERM", "xterm"}, {"TMPDIR", "/tmp"}});
-  YosysMapResult r;
-  r.output = run.output;
-  // abc reports its own failures as "ABC: Error: ..." or a failed assertion, before Yosys's ERROR.
-  r.problems = linesMatching(run.output, std::regex("^(ERROR|Warning)|^ABC: Error|Assertion .* failed", std::regex::icase));
-  // Yosys 0.69 prints "<count> <area> cells"; older releases "Number of cells: <count>".
-  std::smatch m;
-  std::string statPart = run.output.substr(std::min(run.output.size(), run.output.rfind("Printing statistics")));
-  if (std::regex_search(statPart, m, std::regex("\\n\\s*([0-9]+)\\s+[0-9.]+\\s+cells\\s*\\n")) ||
-      std::regex_search(statPart, m, std::regex("Number of cells:\\s*([0-9]+)")))
-    r.cellCount = std::stoi(m[1]);
-  // A gate abc could not map stays a Yosys internal cell ($_AND_, ...): the library fell short.
-  for (auto& line : linesMatching(statPart, std::regex("^\\s*[0-9]+\\s+([0-9.]+\\s+)?\\$_")))
-    r.problems.push_back("unmapped: " + line);
+  YosysMapResult r = parseYosysMap(run.output);
   r.mapped = run.exitCode == 0 && r.cellCount > 0 && r.problems.empty();
   if (run.exitCode != 0) r.problems.push_back("yosys exited with status " + std::to_string(run.exitCode));
   return r;

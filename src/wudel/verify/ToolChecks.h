@@ -22,6 +22,12 @@ struct YosysMapResult {
   std::string output;
 };
 
+// Yosys's log of a map (synth, abc -liberty, stat -liberty) judged: problem lines (ERROR, Warning,
+// abc's own errors and failed assertions), the cell count of the last stat, and a gate left as a
+// Yosys internal cell ($_AND_, ...) as a problem. No cell count found is a problem too.
+// `mapped` is left false: the caller adds the exit status and its own conditions.
+YosysMapResult parseYosysMap(const std::string& output);
+
 // Maps yosys/adder4.v with yosys/map_adder.tcl (synth, abc -liberty, stat -liberty) onto libPath.
 YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir);
 

@@ -1,0 +1,80 @@
+#include "wudel/char/ReceiverLoad.h"
+
+#include <cctype>
+
+#include "wudel/char/EffectiveCapacitance.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/LibertyHeader.h"
+#include "wudel/spice/CellInstance.h"
+#include "wudel/spice/DeckNumber.h"
+#include "wudel/spice/DeckTemplate.h"
+#include "wudel/util/Error.h"
+
+namespace wudel {
+
+namespace {
+std::string lower(std::string s) {
+  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+}  // namespace
+
+const char* receiverCell() { return "sky130_fd_sc_hd__inv_1"; }
+
+// ngspice flattens X<instance> -> X<device> -> the model subckt's own M line, which the kit names
+// M<model> (combined/continuous/models_fet.spice).
+std::string receiverDeviceName(const std::string& instance, const Transistor& t) {
+  return "m." + lower(instance) + "." + lower(t.name) + ".m" + lower(t.model);
+}
+
+std::string scaleInstanceLines(const Subckt& cell, const std::string& instance, const std::string& var,
+                               const std::string& indent) {
+  if (cell.transistors.empty()) throw Error("receiver load: " + cell.name + " has no transistors to scale");
+  std::string out;
+  for (auto& t : cell.transistors) out += indent + "alter @" + receiverDeviceName(instance, t) + "[m] = " + var + "\n";
+  return out;
+}
+
+std::string receiverCircuit(const Subckt& receiver, const std::string& out, double vdd) {
+  auto inst = [&](const std::string& name, const std::string& in, const std::string& y) {
+    std::map<std::string, std::string> nets = {{"VPWR", "vrcv"}, {"VPB", "vrcv"}, {"VGND", "0"}, {"VNB", "0"}};
+    if (receiver.signalPorts() != std::vector<std::string>{"A", "Y"})
+      throw Error("receiver load: " + receiver.name + " is not an inverter with pins A and Y");
+    nets["A"] = in;
+    nets["Y"] = y;
+    return cellInstance(receiver, name, nets);
+  };
+  DeckVars v = {{"OUT", out},
+                {"VDD", deckNumber(vdd)},
+                {"RECEIVER_A", inst("RA", "rcv_a", "rcv_ya")},
+                {"FANOUT_A", inst("QA", "rcv_ya", "rcv_qa")},
+                {"RECEIVER_B", inst("RB", "rcv_b", "rcv_yb")},
+                {"FANOUT_B", inst("QB", "rcv_yb", "rcv_qb")},
+                {"FANOUT", std::to_string(kReceiverFanout)}};
+  std::string text = DeckTemplate::load("receiver_load.inc").render(v);
+  if (!text.empty() && text.back() == '\n') text.pop_back();
+  return text;
+}
+
+PinCapJob receiverUnitJob(const Corner& c, const std::vector<double>& slews, const std::vector<double>& loads) {
+  if (slews.empty() || loads.empty()) throw Error("receiver load: no grid at " + c.name());
+  // As CharCommand's pin-capacitance job of a characterised cell: its middle slew, lightest load.
+  return PinCapJob{receiverCell(), c, {}, {slews[slews.size() / 2], loads.front()}};
+}
+
+std::vector<ReceiverLoad> measureReceiverUnits(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                               const LibertyHeader& h, const std::vector<PinCapJob>& jobs) {
+  std::vector<ReceiverLoad> out;
+  if (jobs.empty()) return out;
+  auto caps = measureEffectiveCapacitance(engine, kit, netlist, h, jobs);
+  for (size_t n = 0; n < jobs.size(); ++n) {
+    const PinCapacitance& c = caps.at(n).at(0).cap;
+    if (!c.rise || !c.fall)
+      throw Error("receiver load: no delay-equivalent capacitance of " + std::string(receiverCell()) + " at " +
+                  jobs[n].corner.name() + ": " + c.flag);
+    out.push_back({*c.rise * h.capScale, *c.fall * h.capScale});
+  }
+  return out;
+}
+
+}  // namespace wudel
