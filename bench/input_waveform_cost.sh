@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# What the driver-shaped input edges (input_waveform: driver) cost per table point, measured in this
+# What input_waveform: driver (kit-chain input edges into real receiving gates) costs per table point, measured in this
 # one run: the same NLDM job (bench/input_waveform.yaml) characterised with ramps and with driver
 # edges, each from a cold --out and cache, and from each run's calls.csv:
 #   NLDM CPU per table point : ngspice CPU of the "nldm" decks over the grid points they measured

@@ -51,6 +51,8 @@ struct LibertyHeader;
 // than the lumped one wherever the receiver's Miller charge comes late in the edge: rising pins at
 // 0.35 V (inv_1 8 %, nand3_2 A 18 %, buf_8 A 26 % at fanout 4) and falling pins at 1.80 V (6-11 %).
 // The deck reports both slews (slew, lumped_slew) for that reason; the delay is what is matched.
+// So the driver-mode tables are measured into real receiving gates (ReceiverLoad.h), counted in
+// units of inv_1 A's value from this method: the slew a table gives is then a real gate node's.
 //
 // On whole paths (the path gates of verify: OpenSTA against ngspice of the same netlist, tt, 25 C,
 // libraries on configs/ci.yaml's 13 x 13 grid, fanout 1/2/4, both input edges), worst |error| with

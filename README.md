@@ -45,7 +45,7 @@ nothing is written.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
-| input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM and held-out deck (see "Input edges" below) |
+| input_waveform | `driver` (default) or `ramp`: the related input's edge and the load in every NLDM and held-out deck: a kit chain's edge into real receiving gates, or an ideal ramp into a capacitor (see "Input edges and loads" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
 | compare_temperatures | degrees C (−40 … 125), the chain study's temperatures and the device sweeps' (default: temperatures); char does not run at these |
@@ -122,29 +122,48 @@ of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, po
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
 models), of 49 points in one deck and of the same points as 49 one-point decks.
 
-## Input edges (input_waveform)
+## Input edges and loads (input_waveform)
 
-Tables measured with ideal ramps time real paths optimistically below 1 V: a real edge approaches
-its rail slowly, and below threshold the receiving gate's current is exponential in its input, so
-the receiving stage is slower than a ramp of the same 20–80 % slew says (inv_1 at 0.35 V: cell_fall
-up to 30 % and fall_transition up to 53 % longer, measured by `wudel char` on both modes). With
-`input_waveform: driver` every table point's input edge is a real driver's:
+Tables measured with ideal ramps into capacitors time real paths optimistically below 1 V, for two
+reasons, both measured on this kit:
 
-- **The driver** (templates/driver_waveform.sp, one deck per corner): the weakest of the kit's
-  inv_1, inv_2, inv_4, inv_8, inv_16 that reaches the slew, its own input an ideal ramp of the same
-  slew (in a chain of like stages each input is about as slow as its output), drives a linear
-  capacitor (the rest of its fanout and wire) and the input of a receiving inv_1, itself loaded by
-  four inv_1 (a fanout-4 stage, so that the pin's Miller charge is a real gate's). The capacitor is
-  searched — a bounded count: the bank's five members, doublings to a bracket, Illinois regula
-  falsi, at most 24 transients per edge — until the 20–80 % time at the receiving pin is the index
-  slew × slew_derate_from_library within 0.5 %; the edge's time axis is then scaled to the exact
-  value. At 1.80 V the 10 ps index needs inv_8 (rising) and the 1.5 ns index inv_1 with 0.14 pF.
-  Measured limit of this shape (five inv_1 at fanout 4, 0.35 V, stage by stage): at the real slew,
-  the next stage's delay is 7.5 % fast for a rising input and 11.7 % slow for a falling one; the
-  edge of the second of two like fanout-4 stages of real gates comes within 0.7 %, but a CI run
-  with that capture failed held-out points (nand2_1, nor4_1 at 0.35 V) and Yosys's mult16 map,
-  causes not yet found, so it was taken back (issue 17 note).
-- **The edge** is kept as the times at which the pin completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
+- **The edge.** A real edge approaches its rail slowly, and below threshold the receiving gate's
+  current is exponential in its input, so the receiving stage is slower than a ramp of the same
+  20–80 % slew says (inv_1 at 0.35 V: cell_fall up to 30 % and fall_transition up to 53 % longer).
+- **The load.** A lumped capacitance can give a driver its delay into real gates (the
+  delay-equivalent pin capacitance) but not its slew: below threshold most of a gate's input charge
+  is Miller charge that arrives late in the edge, so a node of real gates reaches its rail later
+  (five inv_1 at fanout 4, 0.35 V: 71.8 µs against 55.1 µs lumped). The next stage then reads a
+  slew 23 % short and comes out fast; path after path, STA was 10–12 % optimistic at fanout 4.
+
+With `input_waveform: driver` (the default) every table point is measured as a real circuit has it:
+
+- **The load: real receiving gates** (templates/receiver_load.inc, src/wudel/char/ReceiverLoad.h).
+  A point's load index C is met by kit inv_1 receivers, each loaded by four inv_1 inputs (a fanout-4
+  stage), scaled by m = C / (inv_1 A's delay-equivalent capacitance for the edge its pin makes at
+  that corner) — `alter @<device>[m]` on every device of the receiver, which is exactly m receivers
+  in parallel. The unit is the value inv_1's own rise_capacitance / fall_capacitance come from (the
+  same pin_cap_eff.sp job), so a net of k inv_1 pins, which STA loads with k × inv_1's capacitance,
+  is a table load of exactly k real inv_1. A window holds both output edges and inv_1's rise and fall
+  units differ (1.91 / 1.63 fF at 1.80 V), so two receivers take turns: ra carries the first output
+  edge, rb the second; the one off duty follows the output through a copy of its voltage and joins
+  it between the edges, where the output is settled, without a step. Every point reads its scale
+  back from a device (a missed `alter` flags the point). The supply charge of a window now holds the
+  receivers' whole input charge (their Miller charge included): internal power is the energy the
+  cell spends driving gates. Any other receiving pin (nand3_2 A, …) counts as its delay-equivalent
+  number of inv_1: its delay is right, its slew is inv_1's.
+- **The edge: the second of two like stages** (templates/driver_waveform.sp, one deck per corner).
+  Two kit inv_1 in a chain, the first driven by an ideal ramp of the slew, each node loaded by f of
+  the same receivers (f continuous, the same m scaling); f is searched — a bounded count: f = 0, a
+  guess from slew ≈ s0 (1 + f), growth to a bracket, Illinois regula falsi, at most 24 transients per
+  edge — until the 20–80 % time at the second node is the index slew × slew_derate_from_library
+  within 0.5 %; the edge's time axis is then scaled to the exact value. One family with one
+  continuous parameter, so neighbouring slews have neighbouring shapes (an earlier bank of drivers
+  and capacitors, switched between slews, put held-out points 30–185 % off at 0.35 V). A slew
+  faster than the unloaded chain (f = 0; 10 ps at 1.80 V) keeps that edge compressed in time.
+  Crossings are the node's last in their direction: a fast ramp first kicks the node the wrong way
+  and back (Miller charge through both stages).
+- **The edge is kept** as the times at which the node completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
   99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
   stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
   PWL source at the cell's pin; delays are measured from the pin's own 50 % crossing, slews by the
@@ -154,13 +173,16 @@ up to 30 % and fall_transition up to 53 % longer, measured by `wudel char` on bo
   library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
   OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
   the waveform), and the path gates drive a path's input with exactly that edge.
-- `input_waveform: ramp` measures with the ideal ramp and declares the kit's `"ramp"` group. The
-  shipped-corner comparison always runs the kit's index with ramps (the kit declares ramps: like
-  with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's own values at the
-  kit's points go beside it in `char/shipped_compare_driver.csv`.
-- Held-out runs (wudel verify) use the library's mode: in driver mode the driver edges are captured
-  afresh at the held-out slews.
-- The Monte Carlo decks (LVF) drive the same edges as the NLDM decks of their corner.
+- `input_waveform: ramp` measures with the ideal ramp into a capacitor and declares the kit's
+  `"ramp"` group. The shipped-corner comparison always runs the kit's index that way (the kit
+  declares ramps: like with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's
+  own values at the kit's points go beside it in `char/shipped_compare_driver.csv`.
+- Held-out runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
+  at the held-out slews, and the receivers' unit is measured by the same job as char's (the
+  library's own grid), so it is the same value.
+- The Monte Carlo decks (LVF) drive the same edges as the NLDM decks of their corner, into
+  capacitors: a receiver scaled by m carries one mismatch draw for all m copies (the kit's mismatch
+  term does not see `m`), which would put the load's variation into the cell's sigma.
 
 `bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
 NLDM decks in both modes and of the capture decks.
