@@ -56,13 +56,16 @@ std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pi
 
 size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
+// In a deck with receivers, a block or the statics on the capacitor keep both off duty.
+const char* const kReceiversOffDuty = "alter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]";
+
 // The load slots of a block (arc_block.inc, stop_time_search.inc): the capacitor cl, or the
 // receivers of receiver_load.inc scaled per point, ra for the first output edge, rb the second.
-DeckVars loadVars(const NldmRequest& r, const Subckt& receiver, bool deckHasReceivers, double settleLoadF) {
+// `receiver`: the deck's receiving cell, null when the deck has no receivers.
+DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoadF) {
   DeckVars v;
   if (!r.receivers) {
-    v["LOAD_SETUP"] = deckHasReceivers ? "alter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]"
-                                       : "* the capacitor";
+    v["LOAD_SETUP"] = receiver ? kReceiversOffDuty : "* the capacitor";
     v["SET_LOAD"] = "    alter cl loads[j]";
     v["SET_SETTLE_LOAD"] = "alter cl " + deckNumber(settleLoadF);
     v["FILL_SWITCH"] = "* (no receivers on duty)";
@@ -73,16 +76,17 @@ DeckVars loadVars(const NldmRequest& r, const Subckt& receiver, bool deckHasRece
                     deckNumber(r.receivers->unit(!riseFirst)) +
                     "\n* [ 0 on  t on  t+ off ]: ra hands over to rb between the edges\n"
                     "compose swa values 0 1 0 1 0 0\ncompose swb values 0 0 0 0 0 1";
+  if (!receiver) throw Error("nldm: a request with receivers in a deck without them");
   auto scale = [&](const std::string& load, const std::string& indent) {
     std::string f = std::to_string(kReceiverFanout);
     return indent + "alter cl 1e-21\n" + indent + "let ma = " + load + "/ua\n" + indent + "let mb = " + load +
            "/ub\n" + indent + "let mqa = " + f + "*ma\n" + indent + "let mqb = " + f + "*mb\n" +
-           scaleInstanceLines(receiver, "xra", "ma", indent) + scaleInstanceLines(receiver, "xqa", "mqa", indent) +
-           scaleInstanceLines(receiver, "xrb", "mb", indent) + scaleInstanceLines(receiver, "xqb", "mqb", indent);
+           scaleInstanceLines(*receiver, "xra", "ma", indent) + scaleInstanceLines(*receiver, "xqa", "mqa", indent) +
+           scaleInstanceLines(*receiver, "xrb", "mb", indent) + scaleInstanceLines(*receiver, "xqb", "mqb", indent);
   };
   // The point reads its scale back from a device: an alter that missed leaves the point flagged.
   v["SET_LOAD"] = scale("loads[j]", "    ") + "    let rcv = @" +
-                  receiverDeviceName("xra", receiver.transistors.front()) + "[m]\n    echo \"@@ $&k rcv $&rcv\"";
+                  receiverDeviceName("xra", receiver->transistors.front()) + "[m]\n    echo \"@@ $&k rcv $&rcv\"";
   v["SET_SETTLE_LOAD"] = scale(deckNumber(settleLoadF), "");
   v["FILL_SWITCH"] =
       "    let swa[2] = tf - td/2\n    let swa[4] = tf - td/2 + td/20\n    let swb[2] = swa[2]\n"
@@ -115,7 +119,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
   DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
   std::string blocks;
   const bool receivers = std::any_of(arcs.begin(), arcs.end(), [](const NldmRequest& r) { return r.receivers.has_value(); });
-  const Subckt* receiver = receivers ? &netlist.cell(receiverCell()) : nullptr;
+  const Subckt* const receiver = receivers ? &netlist.cell(receiverCell()) : nullptr;
   for (auto& r : arcs) {
     if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output and corner");
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
@@ -143,7 +147,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
-    for (auto& [k, x] : loadVars(r, receivers ? *receiver : Subckt{}, receivers, r.loads.back() * h.capScale)) v[k] = x;
+    for (auto& [k, x] : loadVars(r, receiver, r.loads.back() * h.capScale)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     v["POINT_BASE"] = std::to_string(j.points);
@@ -165,7 +169,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (statics->pins.outputs.size() != 1 || statics->pins.inputs.size() != first.arc.sideInputs.size() + 1)
       throw Error("nldm: pin capacitance in the NLDM deck needs a one-output cell with a source on every input");
     blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n";
-    if (receivers) blocks += "* the receivers off duty: the capacitor is the statics' load\nalter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]\n";
+    if (receivers) blocks += std::string("* the receivers off duty: the capacitor is the statics' load\n") + kReceiversOffDuty + "\n";
     blocks += statics->text();
     j.pointMeasures.insert(j.pointMeasures.end(), statics->measures.begin(), statics->measures.end());
     j.points += static_cast<int>(statics->measures.size());
