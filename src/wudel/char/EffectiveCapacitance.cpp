@@ -12,17 +12,13 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
 
 const char* kDriver = "sky130_fd_sc_hd__inv_1";
-
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 
 // An instance line: supplies on vdd and ground, every signal port on the node `nodes` names.
 std::string instance(const std::string& name, const Subckt& sc, const std::map<std::string, std::string>& nodes) {

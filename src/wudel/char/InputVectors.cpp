@@ -5,15 +5,10 @@
 #include <cstdio>
 
 #include "wudel/util/Error.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
-namespace {
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-}  // namespace
 
 bool inputBit(int vector, size_t input, size_t inputCount) {
   return ((vector >> (inputCount - 1 - input)) & 1) != 0;

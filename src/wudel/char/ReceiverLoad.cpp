@@ -9,15 +9,9 @@
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
-
-namespace {
-std::string lower(std::string s) {
-  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-}  // namespace
 
 const char* receiverCell() { return "sky130_fd_sc_hd__inv_1"; }
 

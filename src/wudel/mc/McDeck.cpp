@@ -12,15 +12,12 @@
 
 #include "wudel/kit/Kit.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
 std::string num(double v) { return deckNumber(v); }
-std::string lower(std::string s) {
-  for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-  return s;
-}
 std::string node(const std::string& pin) { return "n_" + lower(pin); }
 }  // namespace
 

@@ -14,17 +14,13 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/util/Hash.h"
+#include "wudel/util/Text.h"
 
 namespace fs = std::filesystem;
 
 namespace wudel {
 
 namespace {
-
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), ::tolower);
-  return s;
-}
 
 std::string unquote(std::string s) {
   if (s.size() >= 2 && (s.front() == '"' || s.front() == '\'')) s = s.substr(1, s.size() - 2);
