@@ -6,6 +6,7 @@
 #include "TestPaths.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/logic/Arc.h"
 #include "wudel/spice/Engine.h"
 
 namespace wudel::test {
@@ -28,5 +29,15 @@ struct Rig {
   Rig(const Rig&) = delete;
   Rig& operator=(const Rig&) = delete;
 };
+
+// inv_1's one arc, A -> Y, negative_unate: the arc most tests characterise.
+inline Arc inv1Arc() {
+  Arc a;
+  a.cell = "sky130_fd_sc_hd__inv_1";
+  a.relatedPin = "A";
+  a.pin = "Y";
+  a.timingSense = "negative_unate";
+  return a;
+}
 
 }  // namespace wudel::test

@@ -34,15 +34,6 @@ const std::string kInv = "sky130_fd_sc_hd__inv_1";
 
 std::string tempDir(const std::string& tag) { return test::freshDir("char-" + tag); }
 
-Arc invArc() {
-  Arc a;
-  a.cell = kInv;
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
-  return a;
-}
-
 Arc nand3Arc() {
   Arc a;
   a.cell = "sky130_fd_sc_hd__nand3_2";
@@ -128,8 +119,8 @@ TEST(ArcCircuit, HoldsSideInputsAndThresholds) {
 
 TEST(Nldm, Inv1BothEdgesAt1v80And0v40RiseWithLoad) {
   Rig r("inv");
-  std::vector<NldmRequest> req = {{invArc(), Corner{"tt", 25, 1.8}, {0.02, 0.4}, {0.001, 0.05}},
-                                  {invArc(), Corner{"tt", 25, 0.4}, {2.0, 40.0}, {0.001, 0.05}}};
+  std::vector<NldmRequest> req = {{test::inv1Arc(), Corner{"tt", 25, 1.8}, {0.02, 0.4}, {0.001, 0.05}},
+                                  {test::inv1Arc(), Corner{"tt", 25, 0.4}, {2.0, 40.0}, {0.001, 0.05}}};
   auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
   ASSERT_EQ(t.size(), 2u);
   for (auto& a : t) {
@@ -199,7 +190,7 @@ TEST(Shipped, Inv1At_tt_025C_1v80WithinBoundAndALoadUnitSlipFails) {
   ASSERT_TRUE(s);
   ASSERT_EQ(s->index1.size(), 7u);
   auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header,
-                            {{invArc(), Corner{"tt", 25, 1.8}, s->index1, s->index2}}, "test");
+                            {{test::inv1Arc(), Corner{"tt", 25, 1.8}, s->index1, s->index2}}, "test");
   auto cmp = compareWithShipped(kInv, t, shipped);
   ASSERT_EQ(cmp.size(), 4u);
   for (auto& c : cmp) {
@@ -236,7 +227,7 @@ TEST(SubGrid, ShippedIndexOnTheConfiguredGridIsReadFromItsTables) {
   EXPECT_EQ(*at, (std::vector<size_t>{0, 2}));
   EXPECT_FALSE(gridPositions(grid, {0.0005, 0.001}));
   ArcTables full;
-  full.arc = invArc();
+  full.arc = test::inv1Arc();
   NldmTable t;
   t.index1 = {0.01, 0.02, 0.03};
   t.index2 = grid;

@@ -72,15 +72,6 @@ std::map<std::string, double> runOwnDeck(const std::string& dir, const std::stri
   return out;
 }
 
-Arc inv1Arc() {
-  Arc a;
-  a.cell = "sky130_fd_sc_hd__inv_1";
-  a.relatedPin = "A";
-  a.pin = "Y";
-  a.timingSense = "negative_unate";
-  return a;
-}
-
 }  // namespace
 
 TEST(InputEdges, CrossingInterpolatesBetweenLevels) {
@@ -240,7 +231,7 @@ TEST(DriverWaveform, LibraryDeclaresItsEdgesAndTheRampGroupIsTheKits) {
 // the driver's edge makes inv_1 measurably slower than the ramp of the same slew.
 TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp) {
   Rig r("nldm");
-  const Arc a = inv1Arc();
+  const Arc a = test::inv1Arc();
   const Corner c = corner(0.35);
   const double slew = 60000, load = 0.0095;  // ns, pF: a mid-grid point at 0.35 V
   NldmRequest driver{a, c, {slew}, {load}};
@@ -279,7 +270,7 @@ TEST(NldmDriver, DelayFromThePinsCrossingMatchesAnOwnReplayAndDiffersFromTheRamp
 // charge): its transition is >= 10 % longer.
 TEST(NldmReceivers, TablePointIntoRealGatesMatchesAnOwnDeckAndIsSlowerThanTheCapacitor) {
   Rig r("receivers");
-  const Arc a = inv1Arc();
+  const Arc a = test::inv1Arc();
   const Corner c = corner(0.35);
   const std::vector<double> gridSlews = {5644.779, 69134.15, 846716.9}, gridLoads = {0.0005, 0.009520618, 0.1812843};
   const double slew = 60000, load = 0.0095;  // ns, pF: about eight inv_1 pins
@@ -332,7 +323,7 @@ TEST(NldmReceivers, TablePointIntoRealGatesMatchesAnOwnDeckAndIsSlowerThanTheCap
 // same point does not need to, and at 0.35 V does not: 10 % and more apart).
 TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   Rig r("mc");
-  const Arc a = inv1Arc();
+  const Arc a = test::inv1Arc();
   const Corner c = corner(1.8);
   const double slew = 0.1224745, load = 0.009520618;
   std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};

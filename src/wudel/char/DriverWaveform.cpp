@@ -8,7 +8,6 @@
 #include "wudel/char/SlewRamp.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
-#include "wudel/spice/CellInstance.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
@@ -72,7 +71,7 @@ DeckJob driverWaveformDeck(const Kit& kit, const LibertyHeader& h, const Corner&
   const CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
   const Subckt& inv = netlist.cell(receiverCell());
   auto inst = [&](const std::string& name, const std::string& a, const std::string& y, const std::string& supply) {
-    return cellInstance(inv, name, {{"A", a}, {"Y", y}, {"VPWR", supply}, {"VPB", supply}, {"VGND", "0"}, {"VNB", "0"}});
+    return receiverInstance(inv, name, a, y, supply);
   };
   const std::string chain = inst("S1", "in", "n1", "vdd") + "\n" + inst("R1", "n1", "r1", "vrcv") + "\n" +
                             inst("Q1", "r1", "q1", "vrcv") + "\n" + inst("S2", "n1", "pin", "vdd") + "\n" +

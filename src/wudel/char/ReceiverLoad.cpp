@@ -29,14 +29,17 @@ std::string scaleInstanceLines(const Subckt& cell, const std::string& instance, 
   return out;
 }
 
+std::string receiverInstance(const Subckt& receiver, const std::string& name, const std::string& in,
+                             const std::string& out, const std::string& supply) {
+  if (receiver.signalPorts() != std::vector<std::string>{"A", "Y"})
+    throw Error("receiver load: " + receiver.name + " is not an inverter with pins A and Y");
+  return cellInstance(receiver, name,
+                      {{"A", in}, {"Y", out}, {"VPWR", supply}, {"VPB", supply}, {"VGND", "0"}, {"VNB", "0"}});
+}
+
 std::string receiverCircuit(const Subckt& receiver, const std::string& out, double vdd) {
   auto inst = [&](const std::string& name, const std::string& in, const std::string& y) {
-    std::map<std::string, std::string> nets = {{"VPWR", "vrcv"}, {"VPB", "vrcv"}, {"VGND", "0"}, {"VNB", "0"}};
-    if (receiver.signalPorts() != std::vector<std::string>{"A", "Y"})
-      throw Error("receiver load: " + receiver.name + " is not an inverter with pins A and Y");
-    nets["A"] = in;
-    nets["Y"] = y;
-    return cellInstance(receiver, name, nets);
+    return receiverInstance(receiver, name, in, y, "vrcv");
   };
   DeckVars v = {{"OUT", out},
                 {"VDD", deckNumber(vdd)},

@@ -53,6 +53,10 @@ std::string receiverDeviceName(const std::string& instance, const struct Transis
 std::string scaleInstanceLines(const Subckt& cell, const std::string& instance, const std::string& var,
                                const std::string& indent);
 
+// An instance of the receiving inverter: input `in`, output `out`, VPWR/VPB on `supply`, grounds 0.
+std::string receiverInstance(const Subckt& receiver, const std::string& name, const std::string& in,
+                             const std::string& out, const std::string& supply);
+
 // The netlist part of receiver_load.inc for output node `out` at supply `vdd`.
 std::string receiverCircuit(const Subckt& receiver, const std::string& out, double vdd);
 
