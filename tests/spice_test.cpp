@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <filesystem>
@@ -234,12 +235,20 @@ DeckJob slowJob(const std::string& tag) {
   return job;
 }
 
-std::vector<std::string> callOrder(const std::string& callLog) {
-  std::vector<std::string> labels;
+// The call log's labels in the order their decks took a slot (start_unix_s, the last column). The
+// log is written as decks finish, and two equal decks side by side on a loaded machine may finish
+// in either order; which deck a freed slot went to is what the engine decides.
+std::vector<std::string> startOrder(const std::string& callLog) {
+  std::vector<std::pair<double, std::string>> calls;
   std::ifstream in(callLog);
   std::string line;
   std::getline(in, line);
-  while (std::getline(in, line)) labels.push_back(line.substr(0, line.find(',')));
+  while (std::getline(in, line))
+    calls.emplace_back(std::stod(line.substr(line.rfind(',') + 1)), line.substr(0, line.find(',')));
+  std::stable_sort(calls.begin(), calls.end(),
+                   [](const auto& a, const auto& b) { return a.first < b.first; });
+  std::vector<std::string> labels;
+  for (auto& c : calls) labels.push_back(c.second);
   return labels;
 }
 // Waits until the engine is in the state `ready` names (a batch queued, slots taken), or until
@@ -250,7 +259,7 @@ void waitFor(const Engine& engine, const std::function<bool(const Engine&)>& rea
 }
 
 // Runs `early` from another thread and, once `ready` holds, `late` from this one (two batches in
-// flight on one engine); every deck must measure. Returns the call log's labels, in finishing order.
+// flight on one engine); every deck must measure. Returns the call log's labels, in starting order.
 std::vector<std::string> runBesideEachOther(Engine& engine, const std::vector<DeckJob>& early,
                                             const std::vector<DeckJob>& late,
                                             const std::function<bool(const Engine&)>& ready) {
@@ -266,7 +275,7 @@ std::vector<std::string> runBesideEachOther(Engine& engine, const std::vector<De
   first.join();
   for (auto* batch : {&a, &b})
     for (auto& r : *batch) EXPECT_TRUE(r.points[0].ok) << r.points[0].reason;
-  return callOrder(engine.callLogPath());
+  return startOrder(engine.callLogPath());
 }
 
 }  // namespace
@@ -306,7 +315,7 @@ TEST(Engine, SlotsGoToTheEarlierBatchInItsOrder) {
   for (int i = 0; i < 4; ++i) second.push_back(slowJob("second" + std::to_string(i)));
   auto order = runBesideEachOther(engine, first, second, [](const Engine& e) { return e.busySlots() == 2; });
   ASSERT_EQ(order.size(), 8u);
-  // Equal decks two at a time finish in the order they start.
+  // The earlier batch takes every freed slot, its decks in batch order, before the later batch starts.
   for (size_t i = 0; i < 4; ++i) EXPECT_EQ(order[i].rfind("first", 0), 0u) << i << " " << order[i];
   for (size_t i = 4; i < 8; ++i) EXPECT_EQ(order[i].rfind("second", 0), 0u) << i << " " << order[i];
 
