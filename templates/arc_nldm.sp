@@ -2,14 +2,18 @@
 * output load point, both output edges, one arc after the other in one ngspice process (the model
 * library loads once). The ARC_BLOCKS slot holds one templates/arc_block.inc per arc and grid (an arc
 * on the configured grid and on the kit's shipped index is two blocks): it sets the other
-* inputs to the levels that sensitise the arc, composes its grid, finds the stop time (stop_time_search.inc), then per
-* point the related input rises at td, is held for a half window, falls, and is held for another
-* half window. The related input's edges are ideal ramps (input_waveform: ramp; full-swing time =
+* inputs to the levels that sensitise the arc, composes its grid, finds the window (stop_time_search.inc),
+* then per point runs each output edge on its own from the cell's DC state: the related input rises
+* at td (one run), then falls at td (a second run), and each run lasts the window.
+* The related input's edges are ideal ramps (input_waveform: ramp; full-swing time =
 * Liberty slew x derate / (upper - lower threshold)) or a kit driver's captured edges
 * (input_waveform: driver; templates/driver_waveform.sp), replayed through the same PWL source.
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
-* The load is the capacitor cl (ramps, the kit's index) or, for input_waveform: driver, real
-* receiving gates scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
+* The load is the capacitor cl (ramps, the kit's index) or, for input_waveform: driver, a real
+* receiving gate scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
+* Time steps: ngspice's truncation-error control chooses them (the second .option line; its
+* tolerances are tight enough that the tables stay within 0.5 % of a run at a step far finer:
+* bench/step_accuracy.sh), so that a settled output costs few steps and an edge many.
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
 * method): they set cl to their own load first, and the leakage points' abstol comes last.
@@ -17,16 +21,17 @@
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = arc base + slew index * (number of loads) + load index:
 *   d1/s1 delay and transition of the output edge that follows the input rise, d2/s2 the input fall,
-*   y1/y2 the output at the end of each half window of the measured run (thk its half window),
+*   y1/y2 the output at the end of each run's window,
 *   vlo/vhi the output DC levels (input low/high),
-*   q1/q2 the charge through the VDD source (VPWR and VPB) over each half window, from the input
-*   edge's start to the window's end (ngspice's sign: negative when the supply delivers), and
+*   q1/q2 the charge through the VDD source (VPWR and VPB) over each run, from the input edge's
+*   start (td) to the window's end (ngspice's sign: negative when the supply delivers), and
 *   ilo/ihi the DC current of that source with the input low/high (the leakage either side of the
 *   edges). The characteriser turns q1/q2 into internal energy (src/wudel/char/SwitchingEnergy.h).
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
+.option {{STEP_CONTROL}}
 VDD vdd 0 {{VDD}}
 {{INPUT_SOURCES}}
 {{INSTANCE}}
@@ -38,15 +43,14 @@ CL {{OUT_NODE}} 0 1f
 stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
 let vlo = 0
-* The input's PWL breakpoints go in as a vector, `wave`, composed by each block (a ramp has two
-* breakpoints per edge, a driver's edge one per level): `$&` writes 6 digits, which on a
+* The input's PWL breakpoints go in as vectors, rwave and fwave, composed by each block (a ramp
+* has two breakpoints per edge, a driver's edge one per level): `$&` writes 6 digits, which on a
 * millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
-let tf = 0
 let m = 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1
-* the transient runs 1 % past the end of the window so that `find at=tend` never falls off it
+* the transient runs 1 % past the end of the window so that `find at=th` never falls off it
 let tsim = 0
 let vhi = 0
 let ilo = 0
@@ -54,38 +58,21 @@ let ihi = 0
 let i = 0
 let j = 0
 let k = 0
-let t1 = 0
-let t2 = 0
-* set inside the loop after `destroy all`: they must exist in the const plot beforehand
-let fine = 0
-let finestep = 0
-let thk = 0
-let tendk = 0
-let tsimk = 0
 let e1 = 0
 let e2 = 0
-let pass = 0
-* the coarse run's edges; the measured d1/s1/d2/s2 are never preset, so a failed measure stays empty
-let cd1 = -1
-let cd2 = -1
-let cs1 = -1
-let cs2 = -1
 * loads, rramps and framps (the grid) are composed by each block: arcs of one deck may differ in grid
 let nl = 0
 let ns = 0
 let th = 0
 let td = 0
-let tend = 0
 let tstep = 0
 let maxstep = 0
-* the receivers' scale (m) for the window's first and second output edge, their unit capacitances,
-* and the read-back of the scale a point set
+* the receiver's scale (m) and that of its own load, its unit capacitances for the pin's rise (ur)
+* and fall (uf), and the read-back of the scale each run set
 let ma = 0
-let mb = 0
 let mqa = 0
-let mqb = 0
-let ua = 1
-let ub = 1
+let ur = 1
+let uf = 1
 let rcv = 0
 {{ARC_BLOCKS}}
 .endc

@@ -1,15 +1,17 @@
 * Stop time of one timing arc at one corner, found in one ngspice process.
-* At the slowest grid point (largest slew, largest load) the related input rises at td and falls
-* after a half window th; the output is "settled" when, at the end of each half window, it is within
-* {{SETTLE_TOL}} V of the cell's own DC output level for that input state (not the rail).
+* At the slowest grid point (largest slew, largest load) each output edge runs on its own from the
+* cell's DC state: the related input rises (then, in a second run, falls) at td; the output is
+* "settled" when, at the end of the window th, it is within {{SETTLE_TOL}} V of the cell's own DC
+* output level for the new input state (not the rail).
 * th doubles from {{T0}} until settled, then {{BISECTIONS}} bisection steps shrink it; the smallest
-* settled th is reported. Same circuit and window shape as arc_nldm.sp.
+* settled th is reported. Same circuit, window and step control as arc_nldm.sp.
 * Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_settle.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
+.option {{STEP_CONTROL}}
 VDD vdd 0 {{VDD}}
 VIN {{IN_NODE}} 0 PWL(0 0 1 0)
 {{SIDE_SOURCES}}
@@ -21,14 +23,15 @@ CL {{OUT_NODE}} 0 {{LOAD}}
 stop after {{MAX_TIMEPOINTS}}
 * vectors made before the first analysis live in the const plot and survive `destroy all`
 let vlo = 0
-* The input's PWL breakpoints go in as a vector, not as text: `$&` writes 6 digits, which on a
+* The input's PWL breakpoints go in as vectors, not as text: `$&` writes 6 digits, which on a
 * millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
-* wave = [ 0 0  td 0  t1 VDD  th VDD  t2 0 ]: the input rises at td, falls at th
-compose wave values 0 0 0 0 0 {{VDD}} 0 {{VDD}} 0 0
+* rwave = [ 0 0  td 0  t1 VDD ]: the input rises at td; fwave = [ 0 VDD  td VDD  t2 0 ] falls at td
+compose rwave values 0 0 0 0 0 {{VDD}}
+compose fwave values 0 {{VDD}} 0 {{VDD}} 0 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1
-* the transient runs 1 % past the end of the window so that `find at=tend` never falls off it
+* the transient runs 1 % past the end of the window so that `find at=th` never falls off it
 let tsim = 0
 let vhi = 0
 let tol = {{SETTLE_TOL}}
@@ -38,7 +41,6 @@ let hi = 0
 let nb = 0
 let it = 0
 let td = 0
-let tend = 0
 let tstep = 0
 let maxstep = 0
 let t1 = 0
@@ -53,23 +55,25 @@ op
 let vhi = v({{OUT_NODE}})
 while it < {{MAX_DOUBLINGS}} + {{BISECTIONS}}
   let td = th/100
-  let tend = 2*th
-  let tsim = 1.01*tend
+  let tsim = 1.01*th
   let tstep = th/2000
-  let maxstep = th/200/{{MAXSTEP_DIVISOR}}
+  let maxstep = th/100/{{MAXSTEP_DIVISOR}}
   let t1 = td + {{RISE_RAMP}}
-  let t2 = th + {{FALL_RAMP}}
-  let wave[2] = td
-  let wave[4] = t1
-  let wave[6] = th
-  let wave[8] = t2
-  alter @vin[pwl] = wave
+  let t2 = td + {{FALL_RAMP}}
+  let rwave[2] = td
+  let rwave[4] = t1
+  let fwave[2] = td
+  let fwave[4] = t2
+  alter @vin[pwl] = rwave
   let y1 = -1
-  let y2 = -1
   tran $&tstep $&tsim 0 $&maxstep
   meas tran y1 find v({{OUT_NODE}}) at=$&th
-  meas tran y2 find v({{OUT_NODE}}) at=$&tend
   let e1 = abs(y1 - vhi)
+  destroy all
+  alter @vin[pwl] = fwave
+  let y2 = -1
+  tran $&tstep $&tsim 0 $&maxstep
+  meas tran y2 find v({{OUT_NODE}}) at=$&th
   let e2 = abs(y2 - vlo)
   destroy all
   if e1 < tol

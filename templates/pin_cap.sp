@@ -13,6 +13,9 @@
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
+* the NLDM decks' step control (spice/StepControl.h): the same edges hosted at the end of an NLDM deck
+* measure the same charge
+.option {{STEP_CONTROL}}
 VDD vdd 0 {{VDD}}
 {{SOURCES}}
 {{INSTANCE}}

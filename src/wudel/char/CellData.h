@@ -29,7 +29,7 @@ struct ArcTables {
   // Keys: rise_power, fall_power: internal energy per output edge (library energy unit: capacitive
   // load unit x voltage unit^2, pJ), on the same grid (char/SwitchingEnergy.h has the convention).
   std::map<std::string, NldmTable> power;
-  double stopTimeSeconds = 0;   // the settled stop time found by bisection
+  double stopTimeSeconds = 0;   // the settled window found by bisection: each output edge's run
 };
 
 struct PinCapacitance {

@@ -17,6 +17,11 @@ namespace wudel {
 // exist in the const plot before the first analysis.
 DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, double vdd);
 
+// The same for blocks that run each edge on its own from the cell's DC state (arc_block.inc): two
+// vectors, `rwave` = [ 0 0  rise breakpoints ] and `fwave` = [ 0 VDD  fall breakpoints ], whose
+// edges FILL_RISE and FILL_FALL both place from td, for slew row i.
+DeckVars edgeRunWaveVars(const std::optional<InputEdges>& edges, size_t rows, double vdd);
+
 // Each slew row's input edge from its start to the rail, in seconds: the driver edge's last time,
 // or the ramp's full swing. The blocks' rramps / framps.
 struct EdgeSpans {

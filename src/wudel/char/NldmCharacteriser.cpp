@@ -11,6 +11,7 @@
 #include "wudel/char/SwitchingEnergy.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 
 namespace wudel {
@@ -56,41 +57,45 @@ std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pi
 
 size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
 
-// In a deck with receivers, a block or the statics on the capacitor keep both off duty.
-const char* const kReceiversOffDuty = "alter @vrsa[pwl] = [ 0 0 1 0 ]\nalter @vrsb[pwl] = [ 0 0 1 0 ]";
+// In a deck with the receiver, a block or the statics on the capacitor keep it off duty.
+const char* const kReceiverOffDuty = "alter @vrs[dc] = 0";
 
 // The load slots of a block (arc_block.inc, stop_time_search.inc): the capacitor cl, or the
-// receivers of receiver_load.inc scaled per point, ra for the first output edge, rb the second.
-// `receiver`: the deck's receiving cell, null when the deck has no receivers.
+// receiver of receiver_load.inc scaled before each run for the edge its pin makes in that run
+// (the first run's output edge, then the second's). `receiver`: the deck's receiving cell, null
+// when the deck has no receiver.
 DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoadF) {
   DeckVars v;
   if (!r.receivers) {
-    v["LOAD_SETUP"] = receiver ? kReceiversOffDuty : "* the capacitor";
-    v["SET_LOAD"] = "    alter cl loads[j]";
-    v["SET_SETTLE_LOAD"] = "alter cl " + deckNumber(settleLoadF);
-    v["FILL_SWITCH"] = "* (no receivers on duty)";
+    v["LOAD_SETUP"] = receiver ? kReceiverOffDuty : "* the capacitor";
+    v["SET_LOAD_FIRST"] = "    alter cl loads[j]";
+    v["SET_LOAD_SECOND"] = "* (the same capacitor)";
+    v["SET_SETTLE_LOAD_FIRST"] = "  alter cl " + deckNumber(settleLoadF);
+    v["SET_SETTLE_LOAD_SECOND"] = "* (the same capacitor)";
     return v;
   }
-  const bool riseFirst = arcEdges(r.arc).outRisesFirst;
-  v["LOAD_SETUP"] = "let ua = " + deckNumber(r.receivers->unit(riseFirst)) + "\nlet ub = " +
-                    deckNumber(r.receivers->unit(!riseFirst)) +
-                    "\n* [ 0 on  t on  t+ off ]: ra hands over to rb between the edges\n"
-                    "compose swa values 0 1 0 1 0 0\ncompose swb values 0 0 0 0 0 1";
   if (!receiver) throw Error("nldm: a request with receivers in a deck without them");
-  auto scale = [&](const std::string& load, const std::string& indent) {
-    std::string f = std::to_string(kReceiverFanout);
-    return indent + "alter cl 1e-21\n" + indent + "let ma = " + load + "/ua\n" + indent + "let mb = " + load +
-           "/ub\n" + indent + "let mqa = " + f + "*ma\n" + indent + "let mqb = " + f + "*mb\n" +
-           scaleInstanceLines(*receiver, "xra", "ma", indent) + scaleInstanceLines(*receiver, "xqa", "mqa", indent) +
-           scaleInstanceLines(*receiver, "xrb", "mb", indent) + scaleInstanceLines(*receiver, "xqb", "mqb", indent);
+  const bool riseFirst = arcEdges(r.arc).outRisesFirst;
+  v["LOAD_SETUP"] = "alter @vrs[dc] = 1\nalter cl 1e-21\nlet ur = " + deckNumber(r.receivers->unit(true)) +
+                    "\nlet uf = " + deckNumber(r.receivers->unit(false));
+  const std::string f = std::to_string(kReceiverFanout);
+  // `unit`: ur or uf, the receiver pin's edge in the run; `echoName`: the read-back's measure.
+  auto scale = [&](const std::string& load, const char* unit, const std::string& indent, const char* echoName) {
+    std::string text = indent + "let ma = " + load + "/" + unit + "\n" + indent + "let mqa = " + f + "*ma\n" +
+                       scaleInstanceLines(*receiver, "xra", "ma", indent) +
+                       scaleInstanceLines(*receiver, "xqa", "mqa", indent);
+    // The point reads its scale back from a device: an alter that missed leaves the point flagged.
+    if (echoName)
+      text += indent + "let rcv = @" + receiverDeviceName("xra", receiver->transistors.front()) + "[m]\n" + indent +
+              "echo \"@@ $&k " + echoName + " $&rcv\"";
+    return text;
   };
-  // The point reads its scale back from a device: an alter that missed leaves the point flagged.
-  v["SET_LOAD"] = scale("loads[j]", "    ") + "    let rcv = @" +
-                  receiverDeviceName("xra", receiver->transistors.front()) + "[m]\n    echo \"@@ $&k rcv $&rcv\"";
-  v["SET_SETTLE_LOAD"] = scale(deckNumber(settleLoadF), "");
-  v["FILL_SWITCH"] =
-      "    let swa[2] = tf - td/2\n    let swa[4] = tf - td/2 + td/20\n    let swb[2] = swa[2]\n"
-      "    let swb[4] = swa[4]\n    alter @vrsa[pwl] = swa\n    alter @vrsb[pwl] = swb";
+  const char* first = riseFirst ? "ur" : "uf";
+  const char* second = riseFirst ? "uf" : "ur";
+  v["SET_LOAD_FIRST"] = scale("loads[j]", first, "    ", "rcv");
+  v["SET_LOAD_SECOND"] = scale("loads[j]", second, "    ", "rcv2");
+  v["SET_SETTLE_LOAD_FIRST"] = scale(deckNumber(settleLoadF), first, "  ", nullptr);
+  v["SET_SETTLE_LOAD_SECOND"] = scale(deckNumber(settleLoadF), second, "    ", nullptr);
   return v;
 }
 
@@ -125,6 +130,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) {
       j.vars = v;
+      j.vars["STEP_CONTROL"] = stepControlOptions(r.corner.vdd);
       j.vars["RECEIVER_LOAD"] = receivers ? receiverCircuit(*receiver, v.at("OUT_NODE"), r.corner.vdd)
                                           : "* capacitor loads only";
     }
@@ -135,15 +141,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     v["LOADS"] = deckNumbers(r.loads, h.capScale);
     v["RISE_RAMPS"] = deckNumbers(rr);
     v["FALL_RAMPS"] = deckNumbers(fr);
-    std::vector<double> rw = rr, fw = fr;
-    if (r.edges)
-      for (size_t i = 0; i < r.slews.size(); ++i) {
-        rw[i] = r.edges->crossing(i, true, 0.99);
-        fw[i] = r.edges->crossing(i, false, 0.99);
-      }
-    v["RISE_WINDOWS"] = deckNumbers(rw);
-    v["FALL_WINDOWS"] = deckNumbers(fw);
-    for (auto& [k, x] : inputWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
+    for (auto& [k, x] : edgeRunWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
     const int points = static_cast<int>(gridPoints(r));
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
@@ -155,8 +153,11 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     v["HALF_WINDOW"] = halfWindowS ? deckNumber(*halfWindowS) : "hi";
     blocks += fillSome(block, v);
     for (int p = 0; p < points; ++p) {
-      j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi", "thk"});
-      if (r.receivers) j.pointMeasures.back().push_back("rcv");
+      j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi"});
+      if (r.receivers) {
+        j.pointMeasures.back().push_back("rcv");
+        j.pointMeasures.back().push_back("rcv2");
+      }
     }
     j.points += points;
     if (!halfWindowS) {
@@ -169,7 +170,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     if (statics->pins.outputs.size() != 1 || statics->pins.inputs.size() != first.arc.sideInputs.size() + 1)
       throw Error("nldm: pin capacitance in the NLDM deck needs a one-output cell with a source on every input");
     blocks += "* Pin capacitance and leakage of the cell at this corner (PinCapacitance.h).\ndestroy all\n";
-    if (receivers) blocks += std::string("* the receivers off duty: the capacitor is the statics' load\n") + kReceiversOffDuty + "\n";
+    if (receivers) blocks += std::string("* the receiver off duty: the capacitor is the statics' load\n") + kReceiverOffDuty + "\n";
     blocks += statics->text();
     j.pointMeasures.insert(j.pointMeasures.end(), statics->measures.begin(), statics->measures.end());
     j.points += static_cast<int>(statics->measures.size());
@@ -283,7 +284,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
       for (auto* name : {&e.firstTables[0], &e.secondTables[0]}) out[i].power[powerName(*name)] = emptyTable(r, st.flag);
       continue;
     }
-    out[i].stopTimeSeconds = 2 * *st.halfWindowS;
+    out[i].stopTimeSeconds = *st.halfWindowS;  // each edge's run
     double tol = kSettleFractionOfVdd * r.corner.vdd;
     for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
       out[i].tables[*name] = emptyTable(r, "");
@@ -300,11 +301,13 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
           auto& v = p.values;
           if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
             flag = "output not within 1% of VDD of its DC level at the stop time";
-          if (r.receivers) {
-            double m = r.loads[b] * h.capScale / r.receivers->unit(e.outRisesFirst);
-            if (std::fabs(v.at("rcv") / m - 1) > 1e-5)
-              flag = "receiver load scaled to " + deckNumber(v.at("rcv")) + ", not " + deckNumber(m);
-          }
+          if (r.receivers)
+            for (bool first : {true, false}) {
+              double m = r.loads[b] * h.capScale / r.receivers->unit(first == e.outRisesFirst);
+              double got = v.at(first ? "rcv" : "rcv2");
+              if (std::fabs(got / m - 1) > 1e-5)
+                flag = "receiver load scaled to " + deckNumber(got) + ", not " + deckNumber(m);
+            }
         }
         if (!flag.empty()) {
           for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
@@ -318,9 +321,9 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
         set(e.secondTables[0], p.values.at("d2") / h.timeScale, "");
         set(e.secondTables[1], tableTransition(p.values.at("s2"), h) / h.timeScale, "");
 
-        // Window 1 (input rise) runs from td to th, window 2 (input fall) from th to 2 th; the
+        // Each edge's run integrates from its input edge's start td to the window's end th; the
         // output crosses its delay threshold at the input's threshold time plus the delay.
-        double th = p.values.at("thk");  // the measured run's own half window
+        double th = *st.halfWindowS;
         double v = r.corner.vdd, load = r.loads[b] * h.capScale;
         // From each edge's start to the input's threshold crossing.
         double riseIn = 0, fallIn = 0;
@@ -333,7 +336,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
         }
         EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), th, p.values.at("ilo"),
                       p.values.at("ihi"), load};
-        EdgeWindow w2{v, p.values.at("q2"), th, th + fallIn + p.values.at("d2"), 2 * th, p.values.at("ihi"),
+        EdgeWindow w2{v, p.values.at("q2"), td, td + fallIn + p.values.at("d2"), th, p.values.at("ihi"),
                       p.values.at("ilo"), load};
         // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
         out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};

@@ -10,6 +10,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 
 namespace wudel {
@@ -75,7 +76,12 @@ Edge edgeBlock(const CellPins& pins, size_t input, bool rising, const std::map<s
     << deckNumber(t1) << " " << v1 << " ]\n";
   o << "let maxstep = " << deckNumber(ramp / 50) << "/div\n";
   o << "tran $&maxstep " << deckNumber(tstop) << " 0 $&maxstep\n";
-  o << "meas tran q integ i(" << source(pin) << ") from=" << deckNumber(ta) << " to=" << deckNumber(tb) << "\n";
+  // The trapezoid of the current (integ) read at both times: `meas integ` is off on the unevenly
+  // spaced steps of a deck with truncation-error step control (arc_block.inc).
+  o << "let qs = integ(i(" << source(pin) << "))\n";
+  o << "meas tran qa find qs at=" << deckNumber(ta) << "\n";
+  o << "meas tran qb find qs at=" << deckNumber(tb) << "\n";
+  o << "let q = qb - qa\n";
   o << "echo \"@@ " << point << " charge $&q\"\n";
   o << "destroy all\n";
   return {o.str(), (hi - lo) * vdd};
@@ -159,6 +165,7 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
                 {"VDD", deckNumber(j.corner.vdd)},
                 {"SLEW", deckNumber(j.setup.slewNs * header.timeScale)},
                 {"LOAD", deckNumber(loadF)},
+                {"STEP_CONTROL", stepControlOptions(j.corner.vdd)},
                 {"SOURCES", inputSources(b.pins, true)},
                 {"INSTANCE", cellInstance(sc, b.pins)},
                 {"LOADS", loads},

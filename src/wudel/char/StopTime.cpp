@@ -3,6 +3,7 @@
 #include <algorithm>
 
 #include "wudel/char/ArcCircuit.h"
+#include "wudel/spice/StepControl.h"
 
 namespace wudel {
 
@@ -23,6 +24,7 @@ DeckJob settleJob(const DeckVars& circuit, const std::string& label, double rise
   j.vars["RISE_RAMP"] = deckNumber(riseRampS);
   j.vars["FALL_RAMP"] = deckNumber(fallRampS);
   j.vars["LOAD"] = deckNumber(loadF);
+  j.vars["STEP_CONTROL"] = stepControlOptions(vdd);
   for (auto& [k, v] : settleVars(riseRampS, fallRampS, loadF, vdd))
     if (k == "SETTLE_TOL" || k == "T0" || k == "MAX_DOUBLINGS" || k == "BISECTIONS") j.vars[k] = v;
   j.points = 1;

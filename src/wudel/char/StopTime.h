@@ -30,7 +30,7 @@ DeckJob settleJob(const DeckVars& circuit, const std::string& label, double rise
                   double loadF, double vdd);
 
 struct StopTime {
-  std::optional<double> halfWindowS;  // one input edge's window; the transient runs twice that
+  std::optional<double> halfWindowS;  // one input edge's window: each edge runs for it on its own
   std::string flag;
 };
 StopTime parseSettle(const DeckResult& r);

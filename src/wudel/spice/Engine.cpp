@@ -14,6 +14,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/ModelFiles.h"
 #include "wudel/spice/NgspiceProcess.h"
+#include "wudel/spice/LibrarySection.h"
 #include "wudel/spice/RetryPolicy.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -47,7 +48,7 @@ std::string Engine::expand(const DeckJob& job, int attempt) const {
   // Every deck is bounded by count: a template without the limit could run for ever.
   if (job.deck.text().find("stop after {{MAX_TIMEPOINTS}}") == std::string::npos)
     throw Error("deck template " + job.deck.name() + " has no `stop after {{MAX_TIMEPOINTS}}` line");
-  return job.deck.render(vars);
+  return inlineLibrarySections(job.deck.render(vars));
 }
 
 std::string Engine::cacheKey(const std::string& deckText) const {
