@@ -54,6 +54,7 @@ while i < ns
     alter @{{IN_SOURCE}}[pwl] = rwave
     let y1 = -1
     tran $&tstep $&tsim 0 $&maxstep
+{{REFERENCE_FIRST}}
     meas tran d1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
     meas tran y1 find v({{OUT_NODE}}) at=$&th
@@ -71,6 +72,7 @@ while i < ns
     alter @{{IN_SOURCE}}[pwl] = fwave
     let y2 = -1
     tran $&tstep $&tsim 0 $&maxstep
+{{REFERENCE_SECOND}}
     meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1
     meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1
     meas tran y2 find v({{OUT_NODE}}) at=$&th

@@ -47,6 +47,8 @@ let vlo = 0
 * has two breakpoints per edge, a driver's edge one per level): `$&` writes 6 digits, which on a
 * millisecond window (0.25 V) made td and td + a picosecond ramp the same breakpoint.
 let m = 0
+* the accuracy check's fixed step (NldmRequest::referenceStepDivisor), set between a run and its repeat
+let fine = 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1

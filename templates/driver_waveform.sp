@@ -24,7 +24,7 @@
 * Reports, per point p = 2 * slew index + (0 rising pin, 1 falling pin):
 *   fanout (f, read back from a scaled device), slew (s, 20-80 % time at the pin), reached (1/0), and
 *   t0 .. t{{NLEVELS_M1}}: the times (s, from the ramp's start) at which the pin has completed each
-*   fraction of its swing in {{LEVELS}}.
+*   fraction of its swing in {{LEVELS}} (the swing between its own DC levels, not the rails).
 * Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b driver_waveform.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
@@ -51,6 +51,8 @@ let ns = length(targets) - 1
 let nlev = length(lev) - 1
 * wave = [ 0 v0  td v0  t1 v1 ]: the chain's input edge
 compose wave values 0 0 0 0 0 0
+* dcw = [ 0 v  1 v ]: the chain's input held at one level, for the pin's DC levels
+compose dcw values 0 0 1 0
 let i = 0
 let e = 0
 let k = 0
@@ -216,6 +218,20 @@ while i >= 0
       end
     end
     if found = 1
+* The pin's own DC levels at this load, the ends of the swing the levels divide: below threshold an
+* inverter's levels fall short of the rails (0.25 V: by more than the last level's 0.1 %, so that a
+* window doubling until the pin reached it ran into the time-point limit instead).
+      let dcw[1] = a0
+      let dcw[3] = a0
+      alter @vin[pwl] = dcw
+      op
+      let p0 = v(pin)
+      let dcw[1] = a1
+      let dcw[3] = a1
+      alter @vin[pwl] = dcw
+      op
+      let p1 = v(pin)
+      alter @vin[pwl] = wave
 * The final run: a fine step, over a window that doubles until the pin has passed its last level
 * (the tail near the rail is long: the receivers' Miller charge returns through the driver), and the
 * time at which the pin completes each level of its swing.

@@ -99,6 +99,21 @@ DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoa
   return v;
 }
 
+// The accuracy check's reference (NldmRequest::referenceStepDivisor): after the run, its output
+// transition sets a fixed step (maxstep and print step) of 1/N of it, and the run is repeated at
+// that step over the same window. A run whose edge was not found keeps its failed measure.
+DeckVars referenceVars(int divisor, const DeckVars& arc) {
+  if (divisor <= 0)
+    return {{"REFERENCE_FIRST", "* (steps by truncation error)"}, {"REFERENCE_SECOND", "* (steps by truncation error)"}};
+  auto again = [&](const std::string& e) {
+    const std::string out = "v(" + arc.at("OUT_NODE") + ")", edge = arc.at(e);
+    return "    meas tran sref trig " + out + " val=" + arc.at(e + "_FROM_V") + " " + edge + "=1 targ " + out +
+           " val=" + arc.at(e + "_TO_V") + " " + edge + "=1\n    let fine = sref/" + std::to_string(divisor) +
+           "\n    destroy all\n    tran $&fine $&tsim 0 $&fine";
+  };
+  return {{"REFERENCE_FIRST", again("E1")}, {"REFERENCE_SECOND", again("E2")}};
+}
+
 }  // namespace
 
 double InputEdges::crossing(size_t row, bool rising, double fraction) const {
@@ -146,6 +161,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
     for (auto& [k, x] : loadVars(r, receiver, r.loads.back() * h.capScale)) v[k] = x;
+    for (auto& [k, x] : referenceVars(r.referenceStepDivisor, v)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     v["POINT_BASE"] = std::to_string(j.points);

@@ -38,6 +38,9 @@ struct NldmRequest {
   std::vector<double> slews, loads;
   std::optional<InputEdges> edges = std::nullopt;
   std::optional<ReceiverLoad> receivers = std::nullopt;
+  // 0: ngspice's truncation-error control sets the steps (the tables). N > 0: the accuracy check's
+  // reference, each run again at a fixed step of 1/N of its own output transition (from the first).
+  int referenceStepDivisor = 0;
 };
 
 // The deck of `arcs` (same cell, output and corner, each on its own grid; points arc by arc, each arc's grid points
