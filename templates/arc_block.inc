@@ -40,9 +40,14 @@ if th = 0
 end
 * Each output edge is a run of its own from the cell's DC state (the input low, then high): the
 * window th holds one edge and its settling, and nothing of the other edge is simulated in it.
-* Charge: the trapezoid of the supply current (integ) read at td and th. ngspice's `meas integ` is
-* off on unevenly spaced steps (inv_1 at 0.4 V into 50 fF: -1.29e-14 C where the trapezoid of the
-* same points, and the load's own C x V, give -2.04e-14 C).
+* Charge: the trapezoid of the supply current (integ) from td to qt, 4x the time the output took to
+* come within SETTLE_TOL of its new level and at least twice the input's edge, whose slow tail keeps
+* short-circuit current flowing after the output has settled (at most th): the rest is leakage, which the
+* characteriser takes out, and over th of the slowest point it can be 100x the switching charge of
+* a fast one (nor4_1 at 0.25 V: 3e-14 C of leakage in 0.47 s beside 1.25e-16 C into 0.5 fF), its
+* small errors then the energy's large ones. ngspice's `meas integ` is off on unevenly spaced
+* steps (inv_1 at 0.4 V into 50 fF: -1.29e-14 C where the trapezoid of the same points, and the
+* load's own C x V, give -2.04e-14 C), so integ() is read at both ends.
 while i < ns
   let j = 0
   while j < nl
@@ -53,37 +58,69 @@ while i < ns
 {{SET_LOAD_FIRST}}
     alter @{{IN_SOURCE}}[pwl] = rwave
     let y1 = -1
+    let qt1 = -1
+    let tye = th
     tran $&tstep $&tsim 0 $&maxstep
 {{REFERENCE_FIRST}}
     meas tran d1 trig v({{IN_NODE}}) val={{IN_RISE_V}} rise=1 targ v({{OUT_NODE}}) val={{E1_DELAY_V}} {{E1}}=1
     meas tran s1 trig v({{OUT_NODE}}) val={{E1_FROM_V}} {{E1}}=1 targ v({{OUT_NODE}}) val={{E1_TO_V}} {{E1}}=1
-    meas tran y1 find v({{OUT_NODE}}) at=$&th
+    meas tran y1 find v({{OUT_NODE}}) at=$&tye
     let qs = integ(i(vdd))
+* the edge of the band around the new level on the side the output comes from (ngspice has no sgn)
+    let band = vhi + {{SETTLE_TOL}}
+    if vlo < vhi
+      let band = vhi - {{SETTLE_TOL}}
+    end
+    meas tran tq when v({{OUT_NODE}})=$&band cross=LAST
+    let qt1 = td + 4*(tq - td)
+    if qt1 < td + 2*rramps[i]
+      let qt1 = td + 2*rramps[i]
+    end
+    if qt1 > tye
+      let qt1 = tye
+    end
     meas tran qa find qs at=$&td
-    meas tran qb find qs at=$&th
+    meas tran qb find qs at=$&qt1
     let q1 = qb - qa
     echo "@@ $&k d1 $&d1"
     echo "@@ $&k s1 $&s1"
     echo "@@ $&k y1 $&y1"
     echo "@@ $&k q1 $&q1"
+    echo "@@ $&k qt1 $&qt1"
     destroy all
 * Input fall: the output edge {{E2}}.
 {{SET_LOAD_SECOND}}
     alter @{{IN_SOURCE}}[pwl] = fwave
     let y2 = -1
+    let qt2 = -1
+    let tye = th
     tran $&tstep $&tsim 0 $&maxstep
 {{REFERENCE_SECOND}}
     meas tran d2 trig v({{IN_NODE}}) val={{IN_FALL_V}} fall=1 targ v({{OUT_NODE}}) val={{E2_DELAY_V}} {{E2}}=1
     meas tran s2 trig v({{OUT_NODE}}) val={{E2_FROM_V}} {{E2}}=1 targ v({{OUT_NODE}}) val={{E2_TO_V}} {{E2}}=1
-    meas tran y2 find v({{OUT_NODE}}) at=$&th
+    meas tran y2 find v({{OUT_NODE}}) at=$&tye
     let qs = integ(i(vdd))
+* the edge of the band around the new level on the side the output comes from (ngspice has no sgn)
+    let band = vlo + {{SETTLE_TOL}}
+    if vhi < vlo
+      let band = vlo - {{SETTLE_TOL}}
+    end
+    meas tran tq when v({{OUT_NODE}})=$&band cross=LAST
+    let qt2 = td + 4*(tq - td)
+    if qt2 < td + 2*framps[i]
+      let qt2 = td + 2*framps[i]
+    end
+    if qt2 > tye
+      let qt2 = tye
+    end
     meas tran qa find qs at=$&td
-    meas tran qb find qs at=$&th
+    meas tran qb find qs at=$&qt2
     let q2 = qb - qa
     echo "@@ $&k d2 $&d2"
     echo "@@ $&k s2 $&s2"
     echo "@@ $&k y2 $&y2"
     echo "@@ $&k q2 $&q2"
+    echo "@@ $&k qt2 $&qt2"
     echo "@@ $&k vlo $&vlo"
     echo "@@ $&k vhi $&vhi"
     echo "@@ $&k ilo $&ilo"

@@ -13,7 +13,7 @@
 * receiving gate scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
 * Time steps: ngspice's truncation-error control chooses them (the second .option line; its
 * tolerances are tight enough that the tables stay within 0.5 % of a run at a step far finer:
-* bench/step_accuracy.sh), so that a settled output costs few steps and an edge many.
+* tests/step_accuracy_test.cpp), so that a settled output costs few steps and an edge many.
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
 * method): they set cl to their own load first, and the leakage points' abstol comes last.
@@ -23,8 +23,8 @@
 *   d1/s1 delay and transition of the output edge that follows the input rise, d2/s2 the input fall,
 *   y1/y2 the output at the end of each run's window,
 *   vlo/vhi the output DC levels (input low/high),
-*   q1/q2 the charge through the VDD source (VPWR and VPB) over each run, from the input edge's
-*   start (td) to the window's end (ngspice's sign: negative when the supply delivers), and
+*   q1/q2 the charge through the VDD source (VPWR and VPB) in each run from the input edge's start
+*   (td) to qt1/qt2, the end of the edge's charge (ngspice's sign: negative when the supply delivers), and
 *   ilo/ihi the DC current of that source with the input low/high (the leakage either side of the
 *   edges). The characteriser turns q1/q2 into internal energy (src/wudel/char/SwitchingEnergy.h).
 .lib {{COMBINED_LIB}} {{PROCESS}}
@@ -49,6 +49,10 @@ let vlo = 0
 let m = 0
 * the accuracy check's fixed step (NldmRequest::referenceStepDivisor), set between a run and its repeat
 let fine = 0
+* where a run's output is checked for settling: th, or for a reference run the end of its shorter window
+let tye = 0
+let tsimr = 0
+let tstepr = 0
 * a failed `find` leaves these at -1, which never counts as settled
 let y1 = -1
 let y2 = -1
@@ -76,6 +80,10 @@ let mqa = 0
 let ur = 1
 let uf = 1
 let rcv = 0
+* the ends of the runs' charge windows
+let qt1 = 0
+let qt2 = 0
+let band = 0
 {{ARC_BLOCKS}}
 .endc
 .end

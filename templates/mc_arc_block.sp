@@ -17,7 +17,7 @@ while j < {{POINTS}}
   let tf = thalf[j]
   let i = row[j]
   let ts = tstop[j]
-  let mx = ts/400/msdiv
+  let mx = ts/100/msdiv
   let c = cap[j]
   alter {{LOAD_CAP}} $&c
 {{FILL_RISE}}

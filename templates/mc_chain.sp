@@ -13,6 +13,8 @@
 .temp {{TEMP}}
 .option seed={{SEED}}
 .option {{OPTIONS}}
+* time steps by truncation error, as the NLDM decks (spice/StepControl.h)
+.option {{STEP_CONTROL}}
 VPWR vpwr 0 {{VDD}}
 VGND vgnd 0 0
 VA a 0 PWL(0 0 {{RAMP}} {{VDD}} 1 {{VDD}})
@@ -42,7 +44,7 @@ while tries < 8
   let wave[6] = t2
   alter @va[pwl] = wave
   let tstep = tstop / 4000
-  let maxstep = tstop / (400 * {{MAXSTEP_DIVISOR}})
+  let maxstep = tstop / (100 * {{MAXSTEP_DIVISOR}})
   tran $&tstep $&tstop 0 $&maxstep
   let n1 = 0.9 * half
   let n2 = 1.9 * half

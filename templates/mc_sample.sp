@@ -8,6 +8,8 @@
 .temp {{TEMP}}
 .option seed={{SEED}}
 .option {{OPTIONS}}
+* time steps by truncation error, as the NLDM decks (spice/StepControl.h)
+.option {{STEP_CONTROL}}
 VDD vpwr 0 {{VDD}}
 VSS vgnd 0 0
 {{INPUT_SOURCES}}

@@ -100,18 +100,26 @@ DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoa
 }
 
 // The accuracy check's reference (NldmRequest::referenceStepDivisor): after the run, its output
-// transition sets a fixed step (maxstep and print step) of 1/N of it, and the run is repeated at
-// that step over the same window. A run whose edge was not found keeps its failed measure.
+// transition sets a fixed maxstep of 1/N of it, and the run is repeated at that step over a window
+// 10x the time its output took to settle within SETTLE_TOL and 4x the input's edge (at most th; its
+// charge is read at 4x and 2x of its own), where
+// its output is checked for settling: at 1/N of a fast edge the whole window of the slowest point ran
+// into the time-point limit (nand3_2 at 0.25 V). A run whose edge was not found keeps its failed
+// measure. The print step stays a 2000th of the window: as print step too, 1/200 of a 1.8 V edge
+// (0.16 ps) stopped the first time point on "timestep too small".
 DeckVars referenceVars(int divisor, const DeckVars& arc) {
   if (divisor <= 0)
     return {{"REFERENCE_FIRST", "* (steps by truncation error)"}, {"REFERENCE_SECOND", "* (steps by truncation error)"}};
-  auto again = [&](const std::string& e) {
+  auto again = [&](const std::string& e, const std::string& final, const std::string& start, const std::string& ramps) {
     const std::string out = "v(" + arc.at("OUT_NODE") + ")", edge = arc.at(e);
     return "    meas tran sref trig " + out + " val=" + arc.at(e + "_FROM_V") + " " + edge + "=1 targ " + out +
-           " val=" + arc.at(e + "_TO_V") + " " + edge + "=1\n    let fine = sref/" + std::to_string(divisor) +
-           "\n    destroy all\n    tran $&fine $&tsim 0 $&fine";
+           " val=" + arc.at(e + "_TO_V") + " " + edge + "=1\n    let band = " + final + " + " + arc.at("SETTLE_TOL") + "\n    if " + start + " < " + final +
+           "\n      let band = " + final + " - " + arc.at("SETTLE_TOL") + "\n    end\n    meas tran tq when " + out +
+           "=$&band cross=LAST\n    let tye = td + 10*(tq - td)\n    if tye < td + 4*" + ramps + "[i]\n      let tye = td + 4*" + ramps + "[i]\n    end\n    if tye > th\n      let tye = th\n    end\n"
+           "    let tsimr = 1.01*tye\n    let tstepr = tye/2000\n    let fine = sref/" + std::to_string(divisor) +
+           "\n    destroy all\n    tran $&tstepr $&tsimr 0 $&fine";
   };
-  return {{"REFERENCE_FIRST", again("E1")}, {"REFERENCE_SECOND", again("E2")}};
+  return {{"REFERENCE_FIRST", again("E1", "vhi", "vlo", "rramps")}, {"REFERENCE_SECOND", again("E2", "vlo", "vhi", "framps")}};
 }
 
 }  // namespace
@@ -161,15 +169,15 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     // The stop time at the slowest point: largest slew and largest load.
     for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
     for (auto& [k, x] : loadVars(r, receiver, r.loads.back() * h.capScale)) v[k] = x;
-    for (auto& [k, x] : referenceVars(r.referenceStepDivisor, v)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
+    for (auto& [k, x] : referenceVars(r.referenceStepDivisor, v)) v[k] = x;
     v["POINT_BASE"] = std::to_string(j.points);
     v["SETTLE_POINT"] = std::to_string(j.points + points);
     v["HALF_WINDOW"] = halfWindowS ? deckNumber(*halfWindowS) : "hi";
     blocks += fillSome(block, v);
     for (int p = 0; p < points; ++p) {
-      j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "ilo", "ihi"});
+      j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "qt1", "qt2", "ilo", "ihi"});
       if (r.receivers) {
         j.pointMeasures.back().push_back("rcv");
         j.pointMeasures.back().push_back("rcv2");
@@ -317,6 +325,9 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
           auto& v = p.values;
           if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
             flag = "output not within 1% of VDD of its DC level at the stop time";
+          // A charge window that does not end after the edge's start: the settle crossing was not found.
+          const double tdNow = *st.halfWindowS / 100;
+          if (v.at("qt1") <= tdNow || v.at("qt2") <= tdNow) flag = "no end of the edge's charge (settle crossing not found)";
           if (r.receivers)
             for (bool first : {true, false}) {
               double m = r.loads[b] * h.capScale / r.receivers->unit(first == e.outRisesFirst);
@@ -337,9 +348,9 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
         set(e.secondTables[0], p.values.at("d2") / h.timeScale, "");
         set(e.secondTables[1], tableTransition(p.values.at("s2"), h) / h.timeScale, "");
 
-        // Each edge's run integrates from its input edge's start td to the window's end th; the
-        // output crosses its delay threshold at the input's threshold time plus the delay.
-        double th = *st.halfWindowS;
+        // Each edge's run integrates from its input edge's start td to the end of its charge
+        // (qt1, qt2); the output crosses its delay threshold at the input's threshold time plus
+        // the delay.
         double v = r.corner.vdd, load = r.loads[b] * h.capScale;
         // From each edge's start to the input's threshold crossing.
         double riseIn = 0, fallIn = 0;
@@ -350,9 +361,9 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
           riseIn = fullSwingRamp(r.slews[a], h, true) * h.timeScale * h.inputThresholdPctRise / 100;
           fallIn = fullSwingRamp(r.slews[a], h, false) * h.timeScale * (1 - h.inputThresholdPctFall / 100);
         }
-        EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), th, p.values.at("ilo"),
+        EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), p.values.at("qt1"), p.values.at("ilo"),
                       p.values.at("ihi"), load};
-        EdgeWindow w2{v, p.values.at("q2"), td, td + fallIn + p.values.at("d2"), th, p.values.at("ihi"),
+        EdgeWindow w2{v, p.values.at("q2"), td, td + fallIn + p.values.at("d2"), p.values.at("qt2"), p.values.at("ihi"),
                       p.values.at("ilo"), load};
         // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
         out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};

@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "wudel/kit/Kit.h"
+#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Text.h"
 
@@ -109,6 +110,7 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
               {"CELL_NETLIST", kit.cellNetlist()},
               {"TEMP", num(spec.corner.tempC)},
               {"SEED", std::to_string(spec.seed)},
+              {"STEP_CONTROL", stepControlOptions(spec.corner.vdd)},
               {"VDD", vdd},
               {"INPUT_SOURCES", sources.str()},
               {"DUT_NODES", dut.str()},

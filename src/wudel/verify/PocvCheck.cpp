@@ -15,6 +15,7 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/mc/McDeck.h"
 #include "wudel/spice/CellInstance.h"
+#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 #include "wudel/verify/ToolProcess.h"
 
@@ -122,6 +123,7 @@ std::vector<DeckJob> pocvChainJobs(const Kit& kit, const CellNetlist& nl, const 
     j.deck = deck;
     j.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"SECTION", section}, {"CELL_NETLIST", kit.cellNetlist()},
               {"TEMP", num(c.tempC)}, {"SEED", std::to_string(seed)}, {"VDD", num(v)},
+              {"STEP_CONTROL", stepControlOptions(v)},
               {"RAMP", num(fullSwingRampSeconds(slewNs, h))}, {"HALF_GUESS", num(halfGuessS)},
               {"INSTANCES", inst}, {"LOAD", num(loadPf * h.capScale)},
               {"VMID", num(v * h.inputThresholdPctRise / 100)},
