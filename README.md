@@ -122,6 +122,16 @@ of deck, from the engine's per-process log (OUT/calls.csv: label, retry rung, po
 `bash bench/deck_cost.sh` prints, measured in one run, the CPU cost of a deck's set-up (loading the
 models), of 49 points in one deck and of the same points as 49 one-point decks.
 
+### What the main job costs
+
+`bash scripts/deck_cost.sh OUT/calls.csv` prints a run's ngspice CPU per kind of deck and the NLDM
+decks' CPU per table point (.ci/run prints it for the CI set). `bash bench/point_cost.sh` builds the
+code before the issue "The main job end to end" (281b778) beside this checkout's and runs both on one
+job (bench/point_cost.yaml: char, mc, device, compare), printing the CPU per point of each kind of deck,
+old and new, and the worst difference between their tables. The main job's own figures (wall time,
+CPU, decks, flagged points, on 8 workers) head samples/report_first_set.md; see the note there for 2
+workers.
+
 ## Input edges and loads (input_waveform)
 
 Tables measured with ideal ramps into capacitors time real paths optimistically below 1 V, for two
@@ -191,13 +201,25 @@ NLDM decks in both modes and of the capture decks.
 
 `.option gmin=1e-15` on every rung of the retry ladder: ngspice's default 1e-12 S across every
 junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
-98.9 % at 1e-15 S and at 1e-18 S). Transient maxstep and print step are set per point from a
-coarse first run (1/25 of the faster output edge), over the point's own half window (20× its
-slower edge, at most the grid's stop time, and the full stop time again when the output has not
-settled there), since a window-wide maxstep inflated a 11.5 ps edge to 20.5 ps and a window-wide
-print step moved a 1.574 µs transition to 1.858 µs. Vectors a `.control` loop sets after
-`destroy all` are made before the first analysis (the const plot): made inside the loop they die
-with the plot, and ngspice then silently runs with its default step.
+98.9 % at 1e-15 S and at 1e-18 S).
+
+Time steps of the NLDM, Monte Carlo and chain decks are ngspice's own truncation-error control, with
+tolerances from src/wudel/spice/StepControl.h on a second `.option` line: trtol 0.3 / 0.1 / 0.02,
+abstol 1e-14 / 1e-16 / 1e-17 A at 1.80 / 0.35 / 0.25 V (log-linear between), chgtol 2e-18 C × VDD/1.8.
+ngspice's defaults are far too loose for femtofarad nodes (chgtol 1e-14 C is more than a 0.5 fF
+node's whole charge, so no step was ever cut for it: an 11.5 ps edge measured 20.5 ps), and abstol
+1e-12 A is a large part of a subthreshold edge's current. The maxstep (a 100th of the window) only
+keeps the settled stretch sampled. Each NLDM point runs each output edge on its own from the cell's
+DC state, over the window the stop-time search found at the grid's slowest point.
+tests/step_accuracy_test.cpp holds the tables to within 0.5 % of a reference run at a fixed maxstep
+of 1/200 of each run's own output transition (every CI cell, 1.80 and 0.35 V, rows and columns 0, 6,
+12 of the grid; a delay's 0.5 % is of the larger of the delay and its output transition, an energy's of
+the larger of the energy and ½ C_load VDD²): worst 0.39 % (transitions), 0.10 % (delays), 0.30 %
+(energies). The deck's `.lib FILE SECTION` line is replaced by that section's own lines before ngspice
+runs (spice/LibrarySection.h): ngspice's `.lib` reads every section's includes of the kit's
+combined library (21 sections, each with the 2 MB models_fet.spice), 4.4 s of CPU against 0.36 s for
+the same models. Vectors a `.control` loop sets after `destroy all` are made before the first analysis
+(the const plot): made inside the loop they die with the plot.
 `WUDEL_KEEP_WORK=1` keeps every deck's folder (deck.sp, .spiceinit, ngspice.log) under OUT/work for
 running it by hand.
 
@@ -209,7 +231,11 @@ own libraries show the same in that regime (ss_100C_1v40: 49 rows, all at slew/t
 ## Internal power (how rise_power / fall_power are measured)
 
 The arc deck (templates/arc_nldm.sp) integrates the charge through the VDD source (VPWR and VPB)
-over each half window, in the same run that measures the delays. Per output edge:
+in each edge's run, from the input edge's start to 4× the time the output took to come within 1 % of
+VDD of its new level (at least twice the input edge; the rest of the window is leakage, which over
+the slowest point's window can be 100× a fast point's switching charge), in the same run that
+measures the delays. The charge is the trapezoid of the current (`integ`) read at both ends:
+ngspice's `meas integ` is off on unevenly spaced steps. Per output edge:
 internal energy = VDD × charge − leakage × window − ½ C_load VDD². The leakage (DC current of
 the state before the edge until the output crosses its delay threshold, of the state after from
 then on) is taken out because at subthreshold VDD the settled window is long enough for leakage
@@ -235,7 +261,8 @@ scripts) or a test, so a slower or busier machine measures the same tables. What
 - every analysis stops after `max_timepoints` written time (or sweep) points: each template's
   `.control` begins with `stop after {{MAX_TIMEPOINTS}}` (2,000,000, `kMaxTimePoints` in
   src/wudel/spice/RetryPolicy.h; the engine refuses a template without it). The largest analysis of
-  the CI sample wrote 36,482 points (an NLDM point's fine run), so the retry rungs' maxstep ÷ 16
+  the CI sample wrote 36,482 points (an NLDM point's fixed-step fine run, before truncation-error
+  step control), so the retry rungs' maxstep ÷ 16
   still fits; a cut analysis's points are flagged `time-point limit max_timepoints=N reached`;
 - ngspice's own counts: `itl1` (100 Newton iterations per operating point), `itl2` (50 per DC sweep
   point), `itl4` (10 per time point, then the step is cut; 100 on the last rung), and its minimum
