@@ -65,6 +65,8 @@ let tstop = 0
 let maxstep = 0
 let f = 0
 let fq = 0
+let fm = 0
+let fqm = 0
 let flo = 0
 let fhi = 0
 let slo = 0
@@ -133,17 +135,25 @@ while i >= 0
     let phase = 1
     while steps < {{MAX_STEPS}}
       let fq = {{FANOUT}}*f
+* the devices are scaled by fm, never 0: at m = 0 the receivers' nodes float and the pin's DC
+* levels (op, below) fail on a singular matrix (0.70 V, the unloaded chain)
+      let fm = f
+      if fm < 1e-6
+        let fm = 1e-6
+      end
+      let fqm = {{FANOUT}}*fm
 {{SCALE_LOAD}}
       let wave[2] = td
       let wave[4] = td + ramp
       alter @vin[pwl] = wave
-* A probe runs until the pin has passed its upper slew threshold: 40 steps per target slew
-* place that crossing well within the tolerance.
+* A probe runs until the pin has passed its upper slew threshold, at the final run's step (100 per
+* target slew): at 40 the probe's slew and the final run's were 1.0 % apart (0.70 V, the slowest
+* slew), past the check that the final slew is within twice the tolerance of the target.
       let settled = 0
       let dbl = 0
       while dbl <= {{MAX_DOUBLINGS}}
         let tstop = tw
-        let maxstep = target/40/{{MAXSTEP_DIVISOR}}
+        let maxstep = target/100/{{MAXSTEP_DIVISOR}}
         destroy all
         let s = -1
         tran $&maxstep $&tstop 0 $&maxstep

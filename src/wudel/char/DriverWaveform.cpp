@@ -76,8 +76,8 @@ DeckJob driverWaveformDeck(const Kit& kit, const LibertyHeader& h, const Corner&
   const std::string chain = inst("S1", "in", "n1", "vdd") + "\n" + inst("R1", "n1", "r1", "vrcv") + "\n" +
                             inst("Q1", "r1", "q1", "vrcv") + "\n" + inst("S2", "n1", "pin", "vdd") + "\n" +
                             inst("R2", "pin", "r2", "vrcv") + "\n" + inst("Q2", "r2", "q2", "vrcv");
-  const std::string scale = scaleInstanceLines(inv, "xr1", "f", "      ") + scaleInstanceLines(inv, "xr2", "f", "      ") +
-                            scaleInstanceLines(inv, "xq1", "fq", "      ") + scaleInstanceLines(inv, "xq2", "fq", "      ");
+  const std::string scale = scaleInstanceLines(inv, "xr1", "fm", "      ") + scaleInstanceLines(inv, "xr2", "fm", "      ") +
+                            scaleInstanceLines(inv, "xq1", "fqm", "      ") + scaleInstanceLines(inv, "xq2", "fqm", "      ");
   DeckJob j;
   j.label = "driver waveforms " + c.name();
   j.deck = DeckTemplate::load("driver_waveform.sp");
