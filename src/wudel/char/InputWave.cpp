@@ -7,6 +7,28 @@
 
 namespace wudel {
 
+namespace {
+
+// The driver edges' breakpoint times as the vectors rt and ft (row-major, nlev per row).
+std::string edgeTimesSetup(const InputEdges& e, size_t rows) {
+  if (e.rise.size() != rows || e.fall.size() != rows) throw Error("input edges: one row per slew needed");
+  std::string rt, ft;
+  for (size_t i = 0; i < rows; ++i)
+    for (size_t m = 0; m < e.levels.size(); ++m) {
+      rt += (rt.empty() ? "" : " ") + deckNumber(e.rise.at(i).at(m));
+      ft += (ft.empty() ? "" : " ") + deckNumber(e.fall.at(i).at(m));
+    }
+  return "compose rt values " + rt + "\ncompose ft values " + ft + "\nlet nlev = " + std::to_string(e.levels.size());
+}
+
+// FILL lines placing the edge `times` (rt or ft) of row i into `wave` from `start`, the first level at `first`.
+std::string fillEdge(const std::string& wave, const std::string& first, const std::string& start, const std::string& times) {
+  return "    let m = 0\n    while m < nlev\n      let " + wave + "[" + first + " + 2*m] = " + start + " + " + times +
+         "[i*nlev + m]\n      let m = m + 1\n    end";
+}
+
+}  // namespace
+
 DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, double vdd) {
   DeckVars v;
   const std::string V = deckNumber(vdd);
@@ -17,22 +39,12 @@ DeckVars inputWaveVars(const std::optional<InputEdges>& edges, size_t rows, doub
     return v;
   }
   const InputEdges& e = *edges;
-  const size_t n = e.levels.size();
-  if (e.rise.size() != rows || e.fall.size() != rows) throw Error("input edges: one row per slew needed");
-  std::string rt, ft, wave = "0 0";
-  for (size_t i = 0; i < rows; ++i)
-    for (size_t m = 0; m < n; ++m) {
-      rt += (rt.empty() ? "" : " ") + deckNumber(e.rise.at(i).at(m));
-      ft += (ft.empty() ? "" : " ") + deckNumber(e.fall.at(i).at(m));
-    }
-  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * e.levels[m]);
-  for (size_t m = 0; m < n; ++m) wave += " 0 " + deckNumber(vdd * (1 - e.levels[m]));
-  v["WAVE_SETUP"] = "compose rt values " + rt + "\ncompose ft values " + ft + "\nlet nlev = " + std::to_string(n) +
-                    "\ncompose wave values " + wave;
-  v["FILL_RISE"] =
-      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*m] = td + rt[i*nlev + m]\n      let m = m + 1\n    end";
-  v["FILL_FALL"] =
-      "    let m = 0\n    while m < nlev\n      let wave[2 + 2*nlev + 2*m] = tf + ft[i*nlev + m]\n      let m = m + 1\n    end";
+  std::string wave = "0 0";
+  for (double l : e.levels) wave += " 0 " + deckNumber(vdd * l);
+  for (double l : e.levels) wave += " 0 " + deckNumber(vdd * (1 - l));
+  v["WAVE_SETUP"] = edgeTimesSetup(e, rows) + "\ncompose wave values " + wave;
+  v["FILL_RISE"] = fillEdge("wave", "2", "td", "rt");
+  v["FILL_FALL"] = fillEdge("wave", "2 + 2*nlev", "tf", "ft");
   return v;
 }
 
@@ -46,24 +58,14 @@ DeckVars edgeRunWaveVars(const std::optional<InputEdges>& edges, size_t rows, do
     return v;
   }
   const InputEdges& e = *edges;
-  const size_t n = e.levels.size();
-  if (e.rise.size() != rows || e.fall.size() != rows) throw Error("input edges: one row per slew needed");
-  std::string rt, ft, rwave = "0 0", fwave = "0 " + V;
-  for (size_t i = 0; i < rows; ++i)
-    for (size_t m = 0; m < n; ++m) {
-      rt += (rt.empty() ? "" : " ") + deckNumber(e.rise.at(i).at(m));
-      ft += (ft.empty() ? "" : " ") + deckNumber(e.fall.at(i).at(m));
-    }
-  for (size_t m = 0; m < n; ++m) {
-    rwave += " 0 " + deckNumber(vdd * e.levels[m]);
-    fwave += " 0 " + deckNumber(vdd * (1 - e.levels[m]));
+  std::string rwave = "0 0", fwave = "0 " + V;
+  for (double l : e.levels) {
+    rwave += " 0 " + deckNumber(vdd * l);
+    fwave += " 0 " + deckNumber(vdd * (1 - l));
   }
-  v["WAVE_SETUP"] = "compose rt values " + rt + "\ncompose ft values " + ft + "\nlet nlev = " + std::to_string(n) +
-                    "\ncompose rwave values " + rwave + "\ncompose fwave values " + fwave;
-  v["FILL_RISE"] =
-      "    let m = 0\n    while m < nlev\n      let rwave[2 + 2*m] = td + rt[i*nlev + m]\n      let m = m + 1\n    end";
-  v["FILL_FALL"] =
-      "    let m = 0\n    while m < nlev\n      let fwave[2 + 2*m] = td + ft[i*nlev + m]\n      let m = m + 1\n    end";
+  v["WAVE_SETUP"] = edgeTimesSetup(e, rows) + "\ncompose rwave values " + rwave + "\ncompose fwave values " + fwave;
+  v["FILL_RISE"] = fillEdge("rwave", "2", "td", "rt");
+  v["FILL_FALL"] = fillEdge("fwave", "2", "td", "ft");
   return v;
 }
 
