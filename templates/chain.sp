@@ -11,8 +11,6 @@
 {{PARAMS}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
-* time steps by truncation error (spice/StepControl.h, at the deck's lowest VDD)
-.option {{STEP_CONTROL}}
 VDD vdd 0 {{VDD0}}
 * A 10 ps step: stages 1 and 2 shape the slew stage 3 sees, whatever the stop time.
 VIN n0 0 PULSE(0 {{VDD0}} 10p 10p 10p 1 2)
@@ -42,7 +40,7 @@ while i < n
   while settled = 0
     alter @vin[pulse] = [ 0 $&v 10p 10p 10p $&half 1 ]
     let tstop = 2 * half + 10p
-    let maxstep = tstop / 100 / {{MAXSTEP_DIVISOR}}
+    let maxstep = tstop / 500 / {{MAXSTEP_DIVISOR}}
     tran $&maxstep $&tstop 0 $&maxstep
     let ta = half
     let tb = 1.95 * half

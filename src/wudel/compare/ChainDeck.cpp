@@ -1,12 +1,10 @@
 #include "wudel/compare/ChainDeck.h"
 
-#include <algorithm>
 #include <cstdio>
 #include <sstream>
 
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/DeckNumber.h"
-#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 
 namespace wudel {
@@ -48,7 +46,6 @@ DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit) {
               {"PARAMS", spec.params.empty() ? "* no parameter shift" : spec.params},
               {"TEMP", num(spec.tempC)},
               {"VDD0", num(spec.vdds.front())},
-              {"STEP_CONTROL", stepControlOptions(*std::min_element(spec.vdds.begin(), spec.vdds.end()))},
               {"STAGES", chainStages(cell, spec.arc)},
               {"LOAD", num(kChainLoadFarads)},
               {"VDDS", vdds},

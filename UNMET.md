@@ -12,4 +12,5 @@ figure yet. No bound is widened to pass.
 | The 4×4 multiplier's worst sensitisable STA path against ngspice of the whole mapped netlist | `mult4_path_tt_025C_1v80_fall_rel_error`, `mult4_path_tt_025C_0v35_fall_rel_error` | within 10 % | driver-mode libraries of configs/ci.yaml: falling input +12.2 % at 1.80 V (STA 1.0100 ns, SPICE 0.9005 ns) and +36.9 % at 0.35 V (STA 658.9 µs, SPICE 481.4 µs); rising input +4.8 % and +3.6 %. Causes measured stage by stage (own decks, not the tables): OpenSTA carries at each xor2_1 / nand3_2 output the worst slew over every arc into that edge, also the arcs the held side inputs switch off (2–3.5× the sensitised arc's slew; set_case_analysis does not prune them): the same tables looked up path-based give +2.4 % at 1.80 V; at 0.35 V the sensitising vector glitches a side input (_146_/A low for 365 µs), so SPICE times a shorter route (with it tied: 568.5 µs against 569.6 µs path-based). Fixes: path-based slews in sta/mult_path.tcl (report_dcalc per stage, set_assigned_transition), hazard-free vectors (side inputs not X with the switching input X) in the path search | `./build/wudel all --config configs/ci.yaml --out OUT` (`mult/path4x4.csv`) |
 | Shipped-corner median \|error\| of our tables against the kit's, plain netlists | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 % | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`) |
 | LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (measured before the Monte Carlo decks drove the NLDM decks' own edges; inv_1 at 1.80 V, one point, now within 2 %: tests/driver_waveform_test.cpp, McDriver) | none in the project yet: the issue "An independent simulation" brings the independent decks |
+| NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report | never run to its end (about 12 h at today's cost on the 2 workers it asks for) | `bash scripts/run.sh` |
