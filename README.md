@@ -203,7 +203,7 @@ NLDM decks in both modes and of the capture decks.
 junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
 98.9 % at 1e-15 S and at 1e-18 S).
 
-Time steps of the NLDM, Monte Carlo and chain decks are ngspice's own truncation-error control, with
+Time steps of the NLDM, Monte Carlo and POCV-chain decks are ngspice's own truncation-error control, with
 tolerances from src/wudel/spice/StepControl.h on a second `.option` line: trtol 0.3 / 0.1 / 0.02,
 abstol 1e-14 / 1e-16 / 1e-17 A at 1.80 / 0.35 / 0.25 V (log-linear between), chgtol 2e-18 C × VDD/1.8.
 ngspice's defaults are far too loose for femtofarad nodes (chgtol 1e-14 C is more than a 0.5 fF
