@@ -128,9 +128,11 @@ models), of 49 points in one deck and of the same points as 49 one-point decks.
 decks' CPU per table point (.ci/run prints it for the CI set). `bash bench/point_cost.sh` builds the
 code before the issue "The main job end to end" (281b778) beside this checkout's and runs both on one
 job (bench/point_cost.yaml: char, mc, device, compare), printing the CPU per point of each kind of deck,
-old and new, and the worst difference between their tables. The main job's own figures (wall time,
-CPU, decks, flagged points, on 8 workers) head samples/report_first_set.md; see the note there for 2
-workers.
+old and new, and the worst difference between their tables; one run on 7 workers: NLDM 0.431 → 0.064 s
+(6.7×), Monte Carlo 0.372 → 0.053 s (7.1×), compare chains 1.02 → 0.67 s (1.5×), floors 8.4×,
+delay-equivalent pin capacitance 2.2×. The main job (`bash scripts/run.sh --jobs 8`) has not yet run
+to its end (UNMET.md): its NLDM decks of all 18 VDDs took 53 min on 8 workers, about 19,000 s of CPU
+(so about 2.6 h on 2 workers), before one deck fell to the retry ladder.
 
 ## Input edges and loads (input_waveform)
 
