@@ -13,5 +13,5 @@ figure yet. No bound is widened to pass.
 | Shipped-corner median \|error\| of our tables against the kit's, plain netlists | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 % | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`) |
 | LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (measured before the Monte Carlo decks drove the NLDM decks' own edges; inv_1 at 1.80 V, one point, now within 2 %: tests/driver_waveform_test.cpp, McDriver) | none in the project yet: the issue "An independent simulation" brings the independent decks |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out |
-| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | 0.0606 s (`wudel char`, 8 workers, 06:50) and 0.083 s (.ci/run at 4395cec, 08:20, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s); old / new in one run: 6.7x (bench/point_cost.sh: 0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
+| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in .ci/run at 8697d58 (0.0603 s, 440 s over 7292 points, 08:45) and by `wudel char` at 06:50 (0.0606 s), not in .ci/run at 4395cec (0.083 s, 08:20, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run: 6.7x (bench/point_cost.sh: 0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8` |
