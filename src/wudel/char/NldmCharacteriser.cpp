@@ -326,8 +326,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
           if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
             flag = "output not within 1% of VDD of its DC level at the stop time";
           // A charge window that does not end after the edge's start: the settle crossing was not found.
-          const double tdNow = *st.halfWindowS / 100;
-          if (v.at("qt1") <= tdNow || v.at("qt2") <= tdNow) flag = "no end of the edge's charge (settle crossing not found)";
+          if (v.at("qt1") <= td || v.at("qt2") <= td) flag = "no end of the edge's charge (settle crossing not found)";
           if (r.receivers)
             for (bool first : {true, false}) {
               double m = r.loads[b] * h.capScale / r.receivers->unit(first == e.outRisesFirst);
