@@ -16,6 +16,7 @@
 #include "wudel/spice/MeasureLog.h"
 #include "wudel/spice/ModelFiles.h"
 #include "wudel/spice/ResultCache.h"
+#include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
@@ -369,4 +370,22 @@ TEST(Engine, AHigherPriorityDeckOvertakesAnEarlierBatch) {
   auto order = runBesideEachOther(engine, early, {urgent}, [](const Engine& e) { return e.busySlots() == 1; });
   ASSERT_EQ(order, (std::vector<std::string>{"early0", "urgent", "early1", "early2"}));
   fs::remove_all(dir);
+}
+
+// abstol follows a cell's widest input (the kit's netlist): inv_1 and the one-finger gates keep
+// inv_1's, mux2i_4's S (five nfets of 0.65 um and five pfets of 1.00 um) five times it; a cell whose
+// widest input were taken for its narrowest would keep 1 and fail this.
+TEST(StepControl, AbstolFollowsTheCellsWidestInput) {
+  auto nl = CellNetlist::readFile(test::kit().cellNetlist());
+  EXPECT_DOUBLE_EQ(stepControlCurrentScale(nl.cell("sky130_fd_sc_hd__inv_1")), 1.0);
+  EXPECT_DOUBLE_EQ(stepControlCurrentScale(nl.cell("sky130_fd_sc_hd__nand2_1")), 1.0);
+  EXPECT_NEAR(stepControlCurrentScale(nl.cell("sky130_fd_sc_hd__mux2i_4")), 5.0, 1e-12);
+  auto abstol = [](const std::string& options) {
+    auto at = options.find("abstol=");
+    return at == std::string::npos ? 0.0 : std::stod(options.substr(at + 7));
+  };
+  EXPECT_NEAR(abstol(stepControlOptions(0.25)), 1e-17, 1e-30);
+  EXPECT_NEAR(abstol(stepControlOptions(0.25, 5.0)), 5e-17, 1e-30);
+  for (const char* c : {"inv_1", "nand2_1", "nand3_2", "a21oi_2", "xor2_1", "buf_8", "nor4_1", "o2bb2ai_1", "mux2i_4", "fa_1", "maj3_1"})
+    std::printf("step control scale %s: %.3f\n", c, stepControlCurrentScale(nl.cell(std::string("sky130_fd_sc_hd__") + c)));
 }

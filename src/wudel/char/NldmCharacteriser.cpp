@@ -153,7 +153,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) {
       j.vars = v;
-      j.vars["STEP_CONTROL"] = stepControlOptions(r.corner.vdd);
+      j.vars["STEP_CONTROL"] = stepControlOptions(r.corner.vdd, stepControlCurrentScale(netlist.cell(r.arc.cell)));
       j.vars["RECEIVER_LOAD"] = receivers ? receiverCircuit(*receiver, v.at("OUT_NODE"), r.corner.vdd)
                                           : "* capacitor loads only";
     }

@@ -165,7 +165,7 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
                 {"VDD", deckNumber(j.corner.vdd)},
                 {"SLEW", deckNumber(j.setup.slewNs * header.timeScale)},
                 {"LOAD", deckNumber(loadF)},
-                {"STEP_CONTROL", stepControlOptions(j.corner.vdd)},
+                {"STEP_CONTROL", stepControlOptions(j.corner.vdd, stepControlCurrentScale(sc))},
                 {"SOURCES", inputSources(b.pins, true)},
                 {"INSTANCE", cellInstance(sc, b.pins)},
                 {"LOADS", loads},

@@ -110,7 +110,7 @@ DeckJob mcSampleJob(const Kit& kit, const LibertyHeader& header, const McDeckSpe
               {"CELL_NETLIST", kit.cellNetlist()},
               {"TEMP", num(spec.corner.tempC)},
               {"SEED", std::to_string(spec.seed)},
-              {"STEP_CONTROL", stepControlOptions(spec.corner.vdd)},
+              {"STEP_CONTROL", stepControlOptions(spec.corner.vdd, stepControlCurrentScale(cell))},
               {"VDD", vdd},
               {"INPUT_SOURCES", sources.str()},
               {"DUT_NODES", dut.str()},

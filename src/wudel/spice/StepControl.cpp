@@ -1,6 +1,8 @@
 #include "wudel/spice/StepControl.h"
 
+#include <algorithm>
 #include <cmath>
+#include <map>
 #include <string>
 
 #include "wudel/spice/DeckNumber.h"
@@ -35,12 +37,23 @@ double stepControlTrtol(double vdd) {
   return throughCorners(vdd, 0.3, 0.1, 0.02);
 }
 
-std::string stepControlOptions(double vdd) {
+double stepControlCurrentScale(const Subckt& cell) {
+  constexpr double kInv1InputGateWidthUm = 0.65 + 1.00;
+  std::map<std::string, double> gateWidth;
+  for (const auto& t : cell.transistors)
+    if (!cell.isSupply(t.gate)) gateWidth[t.gate] += t.wUm;
+  double widest = 0;
+  for (const auto& p : cell.signalPorts())
+    if (auto it = gateWidth.find(p); it != gateWidth.end()) widest = std::max(widest, it->second);
+  return std::max(1.0, widest / kInv1InputGateWidthUm);
+}
+
+std::string stepControlOptions(double vdd, double currentScale) {
   // 2e-18 C at 1.8 V, 0.2 % of the charge of the smallest table load (0.5 fF x 1.8 V = 9e-16 C):
   // at 1e-17 C inv_1's supply charge under a 1.5 ns input into 0.5 fF was 0.5 % off, its fall_power
   // (a small difference of that charge and 1/2 C VDD^2) 5 %.
   const double chgtol = 2e-18 * vdd / 1.8;
-  return "trtol=" + deckNumber(stepControlTrtol(vdd)) + " abstol=" + deckNumber(stepControlAbstol(vdd)) +
+  return "trtol=" + deckNumber(stepControlTrtol(vdd)) + " abstol=" + deckNumber(stepControlAbstol(vdd) * currentScale) +
          " chgtol=" + deckNumber(chgtol);
 }
 
