@@ -8,7 +8,7 @@ figure yet. No bound is widened to pass.
 
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
-| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries (kit-chain edges into real receiving gates), configs/ci.yaml: 1.80 V: five inv_1 fo4 −6.8 / −6.0 %, fo2 −4.7 / −4.1 %, chain within 3.2 %; 0.35 V: five inv_1 fo2 −5.6 / −3.4 %, fo4 −5.1 / −1.3 %, chain within 3.4 %. Measured at 1.80 V on stage u2 of five inv_1 fo4 (own decks): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`) |
+| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries at five VDDs (samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. Measured at 1.80 V on stage u2 of five inv_1 fo4 (own decks, at 4a14a62): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners) |
 | The 4×4 multiplier's worst sensitisable STA path against ngspice of the whole mapped netlist | `mult4_path_tt_025C_1v80_fall_rel_error`, `mult4_path_tt_025C_0v35_fall_rel_error` | within 10 % | driver-mode libraries of configs/ci.yaml: falling input +12.2 % at 1.80 V (STA 1.0100 ns, SPICE 0.9005 ns) and +36.9 % at 0.35 V (STA 658.9 µs, SPICE 481.4 µs); rising input +4.8 % and +3.6 %. Causes measured stage by stage (own decks, not the tables): OpenSTA carries at each xor2_1 / nand3_2 output the worst slew over every arc into that edge, also the arcs the held side inputs switch off (2–3.5× the sensitised arc's slew; set_case_analysis does not prune them): the same tables looked up path-based give +2.4 % at 1.80 V; at 0.35 V the sensitising vector glitches a side input (_146_/A low for 365 µs), so SPICE times a shorter route (with it tied: 568.5 µs against 569.6 µs path-based). Fixes: path-based slews in sta/mult_path.tcl (report_dcalc per stage, set_assigned_transition), hazard-free vectors (side inputs not X with the switching input X) in the path search | `./build/wudel all --config configs/ci.yaml --out OUT` (`mult/path4x4.csv`) |
 | Shipped-corner median \|error\| of our tables against the kit's, plain netlists | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 % | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`) |
 | LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (measured before the Monte Carlo decks drove the NLDM decks' own edges; inv_1 at 1.80 V, one point, now within 2 %: tests/driver_waveform_test.cpp, McDriver) | none in the project yet: the issue "An independent simulation" brings the independent decks |

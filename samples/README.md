@@ -13,3 +13,7 @@ else stays under the ignored out folders.
   slew index is the configured one times the measured fo4 ratio 8.84e6: 88 us to 13 ms; delays 68 us
   to 29 ms). No LVF: that job runs no Monte Carlo.
 - `report_ci.md`: the report of the CI sample from a clean clone (`CI=true taskset -c 0,1 bash .ci/run`: tests 370 s, `wudel all` 1546 s, 1916 s in all on 2 cores; 61 of 61 proof checks passed).
+- `paths_study.md`: the path gates' two paths at fanout 1, 2 and 4 and five VDDs (1.80 … 0.35 V),
+  timed by OpenSTA with ramp and with driver libraries against ngspice of the same netlists, and the
+  held-out check's worst error per cell with each kind of library (`JOBS=4 bash bench/paths_study.sh`
+  at commit f7595ab).
