@@ -113,16 +113,19 @@ int main(int argc, char** argv) {
       printStats(sub.c_str());
       return rc;
     }
-    // A failing check (non-zero return) does not stop the job: the report after it lists it.
-    int firstFailure = 0;
+    // A step that fails does not stop the job: the report after it lists what is missing. Every
+    // step's status counts (allExitCode): a report that fails after a failing verify fails the job.
+    std::vector<StepExit> steps;
     for (auto& c : commands()) {
       if (c.name == "check") continue;
       std::fprintf(stderr, "wudel all: %s\n", c.name.c_str());
-      int rc = c.run(ctx);
-      if (rc != 0 && firstFailure == 0) firstFailure = rc;
+      steps.push_back({c.name, c.run(ctx)});
+      if (steps.back().code != 0)
+        std::fprintf(stderr, "wudel all: %s ended with exit status %d\n", c.name.c_str(), steps.back().code);
     }
+    const int rc = allExitCode(steps);
     printStats("all");
-    return firstFailure;
+    return rc;
   } catch (const Error& e) {
     std::fprintf(stderr, "wudel %s: %s\n", sub.c_str(), e.what());
     return 1;

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # CI's reading of the proof: every check that fails in verify/summary.csv must be a row of UNMET.md
 # (named in that row's `check` column, in backquotes); otherwise this exits 1. A listed check that
-# passes now is printed, so that its row can go.
+# passes now is printed, so that its row can go. An accuracy gate (against the kit's shipped tables,
+# at points the tables never saw, on timed paths, on the statistical path) may never be listed: a
+# miss there fails CI, and the cell, arc or corner that misses leaves the written library instead.
 # usage: scripts/unmet_check.sh OUT/verify/summary.csv [UNMET.md]
 set -euo pipefail
 summary=${1:?usage: unmet_check.sh OUT/verify/summary.csv [UNMET.md]}
@@ -14,6 +16,17 @@ unmet=${2:-UNMET.md}
 # bar, \|, inside a cell is not a column).
 listed=$(awk -F'|' '/^\|/ { gsub(/\\\|/, ""); print $3 }' "$unmet" | grep -o '`[^`]*`' | tr -d '`' | sort -u || true)
 is_listed() { grep -qxF -- "$1" <<<"$listed"; }
+
+# The accuracy gates' families (check-name prefixes of verify/summary.csv).
+accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv)_'
+refused=0
+for name in $listed; do
+  if [[ $name =~ $accuracy ]]; then
+    echo "unmet: $unmet lists the accuracy gate $name: a missed accuracy gate fails CI, it never stands on the list" >&2
+    refused=$((refused + 1))
+  fi
+done
+[ "$refused" -eq 0 ] || exit 1
 
 unlisted=0
 while IFS=, read -r name figure bound pass; do

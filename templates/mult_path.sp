@@ -3,8 +3,9 @@
 * {{LOAD}} F, the other inputs held by DC sources at the vector that lets the edge through the path
 * OpenSTA reports. Input {{IN}} rises at t=0 and falls at t=HALF; the output {{OUT}} must be flat
 * over the last 10 % of each half (settled to its own DC level), else HALF doubles and the transient
-* runs again (at most 8 times). Reports the 50 %-to-50 % delay {{IN}} -> {{OUT}} per input edge;
-* the output edge that follows an input rise is {{OUT_AFTER_RISE}}.
+* runs again (at most 8 times). Reports the 50 %-to-50 % delay {{IN}} -> {{OUT}} per input edge
+* (the output edge that follows an input rise is {{OUT_AFTER_RISE}}) and each side input's largest
+* excursion from its level at t = 0.
 * Run by hand: replace each double-braced placeholder, then  ngspice -b mult_path.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
@@ -87,6 +88,9 @@ if settled = 1
   meas tran tpd_in_fall trig v({{IN}}) val={{VIN_FALL}} fall=1 targ v({{OUT}}) val={{VOUT_AFTER_FALL}} {{OUT_AFTER_FALL}}=1
   echo "@@ 0 tpd_in_rise $&tpd_in_rise"
   echo "@@ 0 tpd_in_fall $&tpd_in_fall"
+* The side inputs of the path's gates: how far each moves from its level at t = 0 while the input
+* rises and falls (a hazard lets the edge take another route; the check bounds it).
+{{SIDE_LEVELS}}
   echo "@@ 0 half $&half"
 else
   echo "Error: output not settled after 8 doublings (tries)"

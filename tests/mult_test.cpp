@@ -218,6 +218,11 @@ TEST(Mult, VectorSensitisesTheStaPathAndStaTimesItsEdges) {
   double a = staPathArrival(m.lib, m.net4, "mult4", 0.05, 0.004, sp.onRise, m.dir + "/work");
   EXPECT_GT(a, 0);
   EXPECT_LE(a, *sta.critical * (1 + 1e-9));
+  // Path-based it is never later than graph-based, whose slews are the worst over every arc.
+  auto t = staPathTiming(m.lib, m.net4, "mult4", 0.05, 0.004, sp.onRise, sp.stageInputs, m.dir + "/work");
+  EXPECT_NEAR(t.graphBased, a, 1e-9);
+  EXPECT_GT(t.pathBased, 0);
+  EXPECT_LE(t.pathBased, t.graphBased + 1e-9);
 }
 
 TEST(Mult, SensitiseHoldsANandSideInputHigh) {
@@ -231,6 +236,61 @@ TEST(Mult, SensitiseHoldsANandSideInputHigh) {
   ASSERT_TRUE(sp.found);
   EXPECT_TRUE(sp.side.at("b"));
   EXPECT_FALSE(sp.onRise.back().rise);
+}
+
+// s = nand(a, !a) is 1 in every steady state but glitches while a switches (a static-1 hazard): the
+// path a -> _2_ -> y sensitises with s as side input in two-valued logic, but the ternary test
+// refuses it; with a held input b in s's place the same path is found, b named as its side net.
+TEST(Mult, SensitiseRefusesAVectorWithAHazardOnASideInput) {
+  auto fn = CellFunctions::fromLiberty(mapped().lib);
+  const std::vector<PathPoint> path = {{true, "a", 0}, {true, "_2_/A", 0}, {false, "_2_/Y", 0}, {false, "y", 0}};
+  auto hazard = GateNetlist::parse(
+      "module t(a, b, y);\n input a;\n input b;\n output y;\n wire ab;\n wire s;\n"
+      " sky130_fd_sc_hd__inv_1 _0_ (.A(a), .Y(ab));\n"
+      " sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(ab), .Y(s));\n"
+      " sky130_fd_sc_hd__nand2_1 _2_ (.A(a), .B(s), .Y(y));\nendmodule\n", "t");
+  GateEvaluator hev(hazard, fn);
+  auto known = hev.evalTernary({{"b", false}});
+  EXPECT_FALSE(known.count("s")) << "s is X while a is";
+  EXPECT_TRUE(hev.evalTernary({{"a", true}, {"b", false}}).at("s"));
+  auto refused = sensitise(hazard, hev, path);
+  EXPECT_FALSE(refused.found);
+  EXPECT_NE(refused.reason.find("hazard"), std::string::npos) << refused.reason;
+
+  auto clean = GateNetlist::parse(
+      "module t(a, b, y);\n input a;\n input b;\n output y;\n"
+      " sky130_fd_sc_hd__nand2_1 _2_ (.A(a), .B(b), .Y(y));\nendmodule\n", "t");
+  GateEvaluator cev(clean, fn);
+  auto found = sensitise(clean, cev, path);
+  ASSERT_TRUE(found.found) << found.reason;
+  ASSERT_EQ(found.pathSideNets.size(), 1u);
+  EXPECT_TRUE(found.pathSideNets.at("b"));
+  EXPECT_EQ(found.stageInputs, std::vector<std::string>{"_2_/A"});
+}
+
+// Graph-based, OpenSTA gives _2_/Y the worse of its two arcs' slews, here the one from the held
+// side input s (an xor2's slow output); path-based, the stage after it sees the slew of the path's own
+// arc from _1_/Y, so it is faster. A path with no other arc into its pins times the same both ways.
+TEST(Mult, PathBasedSlewsComeFromThePathsOwnArcs) {
+  auto& m = mapped();
+  const std::string dir = m.dir + "/pathbased";
+  fs::create_directories(dir);
+  writeFileAtomic(dir + "/t.v",
+                  "module t(a, b, c, y, z);\n input a;\n input b;\n input c;\n output y;\n output z;\n"
+                  " wire n1;\n wire s;\n wire n3;\n"
+                  " sky130_fd_sc_hd__inv_1 _1_ (.A(a), .Y(n1));\n"
+                  " sky130_fd_sc_hd__xor2_1 _4_ (.A(b), .B(c), .X(s));\n"
+                  " sky130_fd_sc_hd__nand2_1 _2_ (.A(n1), .B(s), .Y(n3));\n"
+                  " sky130_fd_sc_hd__inv_1 _3_ (.A(n3), .Y(y));\n"
+                  " sky130_fd_sc_hd__inv_1 _5_ (.A(a), .Y(z));\nendmodule\n");
+  const std::vector<PathPoint> path = {{true, "a", 0}, {false, "_1_/Y", 0}, {true, "_2_/Y", 0}, {false, "_3_/Y", 0}, {false, "y", 0}};
+  auto t = staPathTiming(m.lib, dir + "/t.v", "t", 0.05, 0.004, path, {"_1_/A", "_2_/A", "_3_/A"}, dir + "/work");
+  EXPECT_GT(t.pathBased, 0);
+  EXPECT_LT(t.pathBased, t.graphBased - 1e-4) << "graph " << t.graphBased << " path " << t.pathBased;
+  auto direct = staPathTiming(m.lib, dir + "/t.v", "t", 0.05, 0.004, {{true, "a", 0}, {false, "_5_/Y", 0}, {false, "z", 0}},
+                              {"_5_/A"}, dir + "/work");
+  EXPECT_NEAR(direct.pathBased, direct.graphBased, 1e-9);
+  EXPECT_THROW(staPathTiming(m.lib, dir + "/t.v", "t", 0.05, 0.004, path, {"_1_/A", "_2_/A"}, dir + "/work"), Error);
 }
 
 TEST(Mult, NetlistWithAnAssignIsRefused) {

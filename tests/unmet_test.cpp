@@ -37,13 +37,13 @@ const std::string kUnmet =
     "# Figures not yet met\n\nSome text with a | bar and `code`.\n\n"
     "| figure | check | goal | measured now | command |\n"
     "|---|---|---|---|---|\n"
-    "| path \\|error\\| at 0.6 V | `path4_tt_025C_0v60_rise` | 10 % | 16 % | wudel verify |\n"
+    "| mult16 \\|mapped\\| at 0.6 V | `yosys_maps_mult16_tt_025C_0v60_cells` | 10 % | 16 % | wudel verify |\n"
     "| shipped medians | – | 10 % | 19 % | `held_out_worst` is not a check here |\n";
 
 }  // namespace
 
 TEST(UnmetCheck, AFailingCheckNotListedFailsCi) {
-  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.06,0.05,false\npath4_tt_025C_0v60_rise,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.06,0.05,false\nyosys_maps_mult16_tt_025C_0v60_cells,0.16,0.1,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 1) << r.output;
   EXPECT_NE(r.output.find("FAILING CHECK not in"), std::string::npos) << r.output;
   EXPECT_NE(r.output.find("held_out_worst"), std::string::npos) << r.output;
@@ -52,19 +52,19 @@ TEST(UnmetCheck, AFailingCheckNotListedFailsCi) {
 
 // The listed row's figure holds escaped bars (\\|error\\|): they are not columns.
 TEST(UnmetCheck, AFailingCheckListedByNamePasses) {
-  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.02,0.05,true\npath4_tt_025C_0v60_rise,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.02,0.05,true\nyosys_maps_mult16_tt_025C_0v60_cells,0.16,0.1,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_NE(r.output.find("failing, listed in"), std::string::npos) << r.output;
 }
 
 // A name is matched whole: a listed check does not excuse another whose name merely contains it.
 TEST(UnmetCheck, ANameIsMatchedWhole) {
-  auto r = unmetCheck("name,figure,bound,pass\npath4_tt_025C_0v60_rise_slew,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells_slew,0.16,0.1,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 1) << r.output;
 }
 
 TEST(UnmetCheck, AListedCheckThatPassesNowIsPrinted) {
-  auto r = unmetCheck("name,figure,bound,pass\npath4_tt_025C_0v60_rise,0.04,0.1,true\n", kUnmet);
+  auto r = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells,0.04,0.1,true\n", kUnmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_NE(r.output.find("passes now, its row in"), std::string::npos) << r.output;
 }
@@ -82,4 +82,22 @@ TEST(UnmetCheck, TheProjectsUnmetListReads) {
   auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.02,0.05,true\n", unmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_EQ(r.output.find("FAILING"), std::string::npos) << r.output;
+}
+
+// An accuracy gate never stands on the list: naming one fails CI whether it fails or passes now,
+// for each accuracy family, and a tool check of the same corner stays listable.
+TEST(UnmetCheck, AnAccuracyGateNamedInTheListFailsCi) {
+  for (const std::string gate : {"mult4_path_tt_025C_0v35_fall_rel_error", "heldout_tt_025C_0v35_inv_1_worst_abs_rel_error",
+                                 "char_shipped_tt_025C_1v80_inv_1_cell_rise", "paths_tt_025C_0v35_inv5_fo4_worst_abs_rel_error",
+                                 "path4_tt_025C_0v35_rise_rel_error", "pocv_inv5_tt_025C_0v35_sigma_rel_error"}) {
+    std::string unmet = "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n"
+                        "| a path | `" + gate + "` | 10 % | 37 % | wudel mult |\n";
+    auto failing = unmetCheck("name,figure,bound,pass\n" + gate + ",0.37,0.1,false\n", unmet);
+    EXPECT_EQ(failing.exitCode, 1) << gate << ": " << failing.output;
+    EXPECT_NE(failing.output.find("accuracy gate " + gate), std::string::npos) << failing.output;
+    auto passing = unmetCheck("name,figure,bound,pass\n" + gate + ",0.02,0.1,true\n", unmet);
+    EXPECT_EQ(passing.exitCode, 1) << gate << ": " << passing.output;
+  }
+  auto tool = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells,0,1,false\n", kUnmet);
+  EXPECT_EQ(tool.exitCode, 0) << tool.output;
 }

@@ -31,6 +31,22 @@ struct Command {
                           // compare 40, mc 50, verify 60, energy 65, mult 67, report 70
 };
 
+// Exit status 3: the step ran to its end and some of its proof checks failed (they are rows of
+// verify/summary.csv, judged against UNMET.md by scripts/unmet_check.sh). Only verify and mult
+// may end so; any other non-zero status is a step that failed to run.
+constexpr int kChecksFailedExit = 3;
+
+// One step of `wudel all` and how it ended.
+struct StepExit {
+  std::string step;
+  int code = 0;
+};
+
+// The exit status of `wudel all` from every step's: the first failure to run (a code other than 0,
+// or 3 from a step that has no checks), else 3 when a step's checks failed, else 0. A step that fails
+// after another's checks failed must not hide behind that 3.
+int allExitCode(const std::vector<StepExit>& steps);
+
 // All registered subcommands in the order `wudel all` runs them.
 const std::vector<Command>& commands();
 

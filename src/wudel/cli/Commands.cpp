@@ -28,4 +28,15 @@ CommandRegistrar::CommandRegistrar(Command c) {
 
 const std::vector<Command>& commands() { return registry(); }
 
+int allExitCode(const std::vector<StepExit>& steps) {
+  auto judgesChecks = [](const std::string& step) { return step == "verify" || step == "mult"; };
+  bool checksFailed = false;
+  for (auto& s : steps) {
+    if (s.code == 0) continue;
+    if (s.code == kChecksFailedExit && judgesChecks(s.step)) checksFailed = true;
+    else return s.code == kChecksFailedExit ? 1 : s.code;
+  }
+  return checksFailed ? kChecksFailedExit : 0;
+}
+
 }  // namespace wudel

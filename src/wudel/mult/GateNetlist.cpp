@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <functional>
+#include <map>
+#include <optional>
 #include <regex>
 #include <set>
 
@@ -144,6 +146,39 @@ std::map<std::string, bool> GateEvaluator::eval(const std::map<std::string, bool
     for (auto& [pin, e] : outs) {
       auto p = g.pins.find(pin);
       if (p != g.pins.end()) v[p->second] = e.eval(pinValues);
+    }
+  }
+  return v;
+}
+
+std::map<std::string, bool> GateEvaluator::evalTernary(const std::map<std::string, bool>& known) const {
+  std::map<std::string, bool> v;
+  for (auto& in : netlist_.inputs)
+    if (auto it = known.find(in); it != known.end()) v[in] = it->second;
+  for (size_t i : order_) {
+    auto& g = netlist_.instances[i];
+    auto& outs = functions_.outputs.at(g.cell);
+    std::map<std::string, bool> pinValues;
+    std::vector<std::string> unknown;
+    for (auto& [pin, net] : g.pins)
+      if (!outs.count(pin)) {
+        auto it = v.find(net);
+        if (it == v.end()) unknown.push_back(pin);
+        else pinValues[pin] = it->second;
+      }
+    for (auto& [pin, e] : outs) {
+      auto p = g.pins.find(pin);
+      if (p == g.pins.end()) continue;
+      std::optional<bool> same;
+      bool determined = true;
+      for (unsigned long a = 0; a < (1ul << unknown.size()) && determined; ++a) {
+        auto values = pinValues;
+        for (size_t k = 0; k < unknown.size(); ++k) values[unknown[k]] = (a >> k) & 1;
+        bool out = e.eval(values);
+        if (same && *same != out) determined = false;
+        same = out;
+      }
+      if (determined) v[p->second] = *same;
     }
   }
   return v;

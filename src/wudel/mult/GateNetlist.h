@@ -39,6 +39,11 @@ public:
   GateEvaluator(const GateNetlist& netlist, const CellFunctions& functions);
   // inputs: net -> value for every primary input; returns every net's value.
   std::map<std::string, bool> eval(const std::map<std::string, bool>& inputs) const;
+  // Ternary simulation: inputs absent from `known` are X (unknown, switching); a gate's output is
+  // known only when every assignment of its X inputs gives the same value. A net known while an
+  // input switches is free of static hazards under that input's edge (Eichelberger's ternary test).
+  // Returns the known nets with their values; a net absent from the result is X.
+  std::map<std::string, bool> evalTernary(const std::map<std::string, bool>& known) const;
 
 private:
   const GateNetlist& netlist_;

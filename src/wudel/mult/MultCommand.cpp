@@ -171,21 +171,33 @@ int runMult(RunContext& ctx) {
   auto cells = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   auto paths = checkMultPath(*ctx.engine, *ctx.kit, cells, header, "mult4", pc, pl, pn, ps, pld, work);
-  std::string csv = "corner,vdd,edge,path_rank,sta_critical_ns,path,slew_ns,load_pf,spice_ns,sta_ns,rel_error,flag\n";
+  std::string csv =
+      "corner,vdd,edge,path_rank,sta_critical_ns,path,slew_ns,load_pf,spice_ns,sta_ns,rel_error,sta_graph_ns,"
+      "graph_rel_error,side_excursion,side_net,flag\n";
   for (auto& r : paths) {
     csv += r.corner.name() + "," + csvNumber(r.corner.vdd) + "," + r.edge + "," + std::to_string(r.rank) + "," +
            csvNumber(r.criticalNs) + "," + csvField(r.pathText) + "," +
            csvNumber(r.slewNs) + "," + csvNumber(r.loadPf) + ",";
-    csv += r.measured ? csvNumber(r.spiceNs) + "," + csvNumber(r.staNs) + "," + csvNumber(r.relError()) : ",,";
+    csv += r.measured ? csvNumber(r.spiceNs) + "," + csvNumber(r.staNs) + "," + csvNumber(r.relError()) + "," +
+                            csvNumber(r.staGraphNs) + "," + csvNumber((r.staGraphNs - r.spiceNs) / r.spiceNs) + "," +
+                            csvNumber(r.sideExcursion) + "," + csvField(r.sideNet)
+                      : ",,,,,,";
     csv += "," + csvField(r.flag) + "\n";
     std::string name = "mult4_path_" + r.corner.name() + "_" + r.edge + "_rel_error";
     if (r.measured) {
-      std::printf("mult4 path %s input %s: spice %.5g ns, sta %.5g ns, error %+.2f %%\n", r.corner.name().c_str(),
-                  r.edge.c_str(), r.spiceNs, r.staNs, 100 * r.relError());
+      std::printf("mult4 path %s input %s: spice %.5g ns, sta %.5g ns path-based (%+.2f %%), %.5g ns graph-based (%+.2f %%); "
+                  "side inputs within %.2f %% of VDD (%s)\n",
+                  r.corner.name().c_str(), r.edge.c_str(), r.spiceNs, r.staNs, 100 * r.relError(), r.staGraphNs,
+                  100 * (r.staGraphNs - r.spiceNs) / r.spiceNs, 100 * r.sideExcursion, r.sideNet.c_str());
       summary.push_back({name, std::fabs(r.relError()), kPathBound, std::fabs(r.relError()) <= kPathBound});
+      // One side-input row per corner (both edges' rows carry the same run's figure).
+      if (r.edge == "rise")
+        summary.push_back({"mult4_path_" + r.corner.name() + "_side_input_excursion", r.sideExcursion,
+                           kSideExcursionBound, r.sideExcursion <= kSideExcursionBound});
     } else {
       std::fprintf(stderr, "mult4 path %s input %s flagged: %s\n", r.corner.name().c_str(), r.edge.c_str(), r.flag.c_str());
       summary.push_back({name, 1, kPathBound, false});
+      if (r.edge == "rise") summary.push_back({"mult4_path_" + r.corner.name() + "_side_input_excursion", 1, kSideExcursionBound, false});
     }
   }
   writeFileAtomic(dir + "/path4x4.csv", csv);
@@ -196,7 +208,7 @@ int runMult(RunContext& ctx) {
   if (failed) {
     std::fprintf(stderr, "wudel mult: %d of %zu checks failed, see %s/verify/summary.csv\n", failed, summary.size(),
                  ctx.outDir.c_str());
-    return 3;
+    return kChecksFailedExit;
   }
   return 0;
 }

@@ -2,6 +2,7 @@
 #include "wudel/char/ArcCircuit.h"
 
 #include <filesystem>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -85,19 +86,50 @@ MultStaResult staMult(const std::string& lib, const std::string& netlist, const 
   return r;
 }
 
-double staPathArrival(const std::string& lib, const std::string& netlist, const std::string& top, double slew,
-                      double load, const std::vector<PathPoint>& through, const std::string& workDir) {
+namespace {
+
+// sta/mult_path.tcl's run: the value of each "@@ <key> <number>" line asked for; throws with
+// OpenSTA's output when one is missing or the run failed.
+std::map<std::string, double> runMultPath(const std::string& lib, const std::string& netlist, const std::string& top,
+                                          double slew, double load, const std::vector<PathPoint>& through,
+                                          const std::string& stages, const std::vector<std::string>& keys,
+                                          const std::string& workDir) {
   fs::create_directories(workDir);
   std::string spec;
   for (auto& p : through) spec += std::string(spec.empty() ? "" : " ") + (p.rise ? "r " : "f ") + p.pin;
   auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/mult_path.tcl")}, workDir,
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
-                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec}, {"TMPDIR", "/tmp"}});
-  std::smatch m;
-  if (run.exitCode == 0 && std::regex_search(run.output, m, std::regex("@@ arrival ([-0-9.eE+]+)"))) return std::stod(m[1]);
+                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec},
+                      {"WUDEL_STAGES", stages}, {"TMPDIR", "/tmp"}});
+  std::map<std::string, double> got;
+  for (auto& k : keys) {
+    std::smatch m;
+    if (run.exitCode == 0 && std::regex_search(run.output, m, std::regex("@@ " + k + " ([-0-9.eE+]+)")))
+      got[k] = std::stod(m[1]);
+  }
+  if (got.size() == keys.size()) return got;
   std::string o = run.output;
   for (auto& ch : o) if (ch == '\n') ch = ' ';
   throw Error("OpenSTA timed no path " + spec + " with " + lib + ": " + o.substr(0, 400));
+}
+
+}  // namespace
+
+double staPathArrival(const std::string& lib, const std::string& netlist, const std::string& top, double slew,
+                      double load, const std::vector<PathPoint>& through, const std::string& workDir) {
+  return runMultPath(lib, netlist, top, slew, load, through, "", {"arrival"}, workDir).at("arrival");
+}
+
+StaPathTiming staPathTiming(const std::string& lib, const std::string& netlist, const std::string& top, double slew,
+                            double load, const std::vector<PathPoint>& through,
+                            const std::vector<std::string>& stageInputs, const std::string& workDir) {
+  if (through.size() != stageInputs.size() + 2)
+    throw Error("path timing: " + std::to_string(stageInputs.size()) + " stage inputs for " +
+                std::to_string(through.size()) + " path pins");
+  std::string stages;
+  for (auto& p : stageInputs) stages += (stages.empty() ? "" : " ") + p;
+  auto got = runMultPath(lib, netlist, top, slew, load, through, stages, {"arrival", "path_based"}, workDir);
+  return {got.at("arrival"), got.at("path_based")};
 }
 
 }  // namespace wudel

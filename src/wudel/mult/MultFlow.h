@@ -42,4 +42,15 @@ MultStaResult staMult(const std::string& libPath, const std::string& netlistPath
 double staPathArrival(const std::string& libPath, const std::string& netlistPath, const std::string& top,
                       double slew, double load, const std::vector<PathPoint>& through, const std::string& workDir);
 
+// The same path timed both ways OpenSTA can (sta/mult_path.tcl with WUDEL_STAGES): graph-based, and
+// path-based, each stage's input slew the output slew of the path's own arc before it
+// (report_dcalc per stage, set_assigned_transition on the next stage's input pin).
+// `stageInputs` names each gate's input pin on the path, in path order.
+struct StaPathTiming {
+  double graphBased = 0, pathBased = 0;   // library time unit
+};
+StaPathTiming staPathTiming(const std::string& libPath, const std::string& netlistPath, const std::string& top,
+                            double slew, double load, const std::vector<PathPoint>& through,
+                            const std::vector<std::string>& stageInputs, const std::string& workDir);
+
 }  // namespace wudel

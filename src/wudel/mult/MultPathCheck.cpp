@@ -61,6 +61,7 @@ SensitisedPath sensitise(const GateNetlist& nl, const GateEvaluator& ev, const s
   std::set<std::string> pathNets = {r.input};
   for (auto& g : gates) pathNets.insert(g.gate->pins.at(g.outPin));
   bool any = false;
+  int hazardous = 0;  // vectors that sensitise the path but let a side input glitch
   for (unsigned long v = 0; v < (1ul << others.size()); ++v) {
     std::map<std::string, bool> in;
     for (size_t k = 0; k < others.size(); ++k) in[others[k]] = (v >> k) & 1;
@@ -78,21 +79,40 @@ SensitisedPath sensitise(const GateNetlist& nl, const GateEvaluator& ev, const s
       }
     }
     if (!ok) continue;
+    in.erase(r.input);
+    const auto known = ev.evalTernary(in);
+    std::map<std::string, bool> sideNets;
+    for (auto& g : gates)
+      for (auto& [pin, net] : g.gate->pins)
+        if (pin != g.inPin && pin != g.outPin) {
+          if (!known.count(net)) ok = false;
+          else sideNets[net] = known.at(net);
+        }
+    if (!ok) {
+      ++hazardous;
+      continue;
+    }
     int off = 0;
     for (auto& [net, val] : v1)
       if (val != v0.at(net) && !pathNets.count(net)) ++off;
     if (any && off >= r.offPathToggles) continue;
     any = true;
     r.offPathToggles = off;
-    in.erase(r.input);
     r.side = in;
+    r.pathSideNets = sideNets;
     r.onRise.clear();
     r.onRise.push_back({true, r.input, 0});
-    for (auto& g : gates) r.onRise.push_back({v1.at(g.gate->pins.at(g.outPin)), g.gate->name + "/" + g.outPin, 0});
+    r.stageInputs.clear();
+    for (auto& g : gates) {
+      r.onRise.push_back({v1.at(g.gate->pins.at(g.outPin)), g.gate->name + "/" + g.outPin, 0});
+      r.stageInputs.push_back(g.gate->name + "/" + g.inPin);
+    }
     r.onRise.push_back({v1.at(r.output), r.output, 0});
   }
   r.found = any;
-  if (!any) r.reason = "no input vector toggles every gate on the path with its side inputs held";
+  if (!any)
+    r.reason = hazardous ? std::to_string(hazardous) + " input vectors sensitise the path, each with a hazard on a side input"
+                         : "no input vector toggles every gate on the path with its side inputs held";
   return r;
 }
 
@@ -128,6 +148,7 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
   std::vector<MultPathResult> out;
   std::vector<DeckJob> jobs;
   std::vector<size_t> jobFirstRow;
+  std::vector<std::vector<std::string>> jobSideNets;
   for (size_t i = 0; i < corners.size(); ++i) {
     auto& c = corners[i];
     MultPathResult base;
@@ -143,19 +164,20 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
     else sp = sensitiseWorst(nl, ev, sta.paths);
     base.rank = sp.rank;
     base.criticalNs = sta.critical.value_or(0);
-    double staNs[2] = {0, 0};
+    StaPathTiming staNs[2];
     std::string text[2];
     for (int e = 0; e < 2 && sp.found; ++e) {
       auto pts = sp.onRise;
       for (auto& p : pts) p.rise = e == 0 ? p.rise : !p.rise;
       for (auto& p : pts) text[e] += (text[e].empty() ? "" : " -> ") + p.pin + (p.rise ? "^" : "v");
-      staNs[e] = staPathArrival(libs[i], netlists[i], top, slews[i], loads[i], pts, work);
+      staNs[e] = staPathTiming(libs[i], netlists[i], top, slews[i], loads[i], pts, sp.stageInputs, work);
     }
     for (int e = 0; e < 2; ++e) {
       MultPathResult r = base;
       r.edge = e == 0 ? "rise" : "fall";
       r.pathText = text[e];
-      r.staNs = staNs[e];
+      r.staNs = staNs[e].pathBased;
+      r.staGraphNs = staNs[e].graphBased;
       r.flag = sp.found ? "" : sp.reason;
       out.push_back(r);
     }
@@ -163,7 +185,7 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
     double v = c.vdd;
     double span = (h.slewUpperPctRise - h.slewLowerPctRise) / 100.0;
     double ramp = slews[i] * h.timeScale * h.slewDerate / span;
-    double guess = std::max(staNs[0], staNs[1]) * h.timeScale * 4 + ramp;
+    double guess = std::max(staNs[0].graphBased, staNs[1].graphBased) * h.timeScale * 4 + ramp;
     std::ostringstream sources, loadText;
     for (auto& [net, val] : sp.side) sources << "V" << spiceNode(net) << " " << spiceNode(net) << " 0 " << (val ? num(v) : "0") << "\n";
     for (auto& o : nl.outputs) loadText << "C" << spiceNode(o) << " " << spiceNode(o) << " 0 " << num(loads[i] * h.capScale) << "\n";
@@ -180,18 +202,39 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
               {"VOUT_AFTER_RISE", num(outRises ? voRise : voFall)}, {"VOUT_AFTER_FALL", num(outRises ? voFall : voRise)},
               {"VIN_RISE", num(v * h.inputThresholdPctRise / 100)}, {"VIN_FALL", num(v * h.inputThresholdPctFall / 100)},
               {"SLEW_LO", num(v * h.slewLowerPctRise / 100)}, {"SLEW_HI", num(v * h.slewUpperPctRise / 100)}};
+    std::ostringstream side;
+    std::vector<std::string> sideNets;
+    for (auto& [net, high] : sp.pathSideNets) {
+      const std::string k = std::to_string(sideNets.size()), node = "v(" + spiceNode(net) + ")";
+      side << "  meas tran sa" << k << " find " << node << " at=0\n"
+           << "  meas tran sx" << k << " " << (high ? "min " : "max ") << node << " from=0 to=$&tstop\n"
+           << "  let sd" << k << " = abs(sx" << k << " - sa" << k << ")\n"
+           << "  echo \"@@ 0 sd" << k << " $&sd" << k << "\"\n";
+      sideNets.push_back(net);
+    }
+    j.vars["SIDE_LEVELS"] = side.str().empty() ? "* (the path's gates have no side inputs)" : side.str();
     j.points = 1;
     j.measures = {"tpd_in_rise", "tpd_in_fall"};
+    for (size_t k = 0; k < sideNets.size(); ++k) j.measures.push_back("sd" + std::to_string(k));
+    jobSideNets.push_back(sideNets);
     jobs.push_back(std::move(j));
     jobFirstRow.push_back(out.size() - 2);
   }
   auto results = engine.runAll(jobs, top + " path");
   for (size_t k = 0; k < jobs.size(); ++k) {
     auto& p = results[k].points.at(0);
+    double excursion = 0;
+    std::string worstNet;
+    for (size_t n = 0; p.ok && n < jobSideNets[k].size(); ++n) {
+      double d = p.values.at("sd" + std::to_string(n)) / out[jobFirstRow[k]].corner.vdd;
+      if (worstNet.empty() || d > excursion) excursion = d, worstNet = jobSideNets[k][n];
+    }
     for (int e = 0; e < 2; ++e) {
       auto& r = out[jobFirstRow[k] + e];
       if (p.ok) {
         r.measured = true;
+        r.sideExcursion = excursion;
+        r.sideNet = worstNet;
         r.spiceNs = p.values.at(e == 0 ? "tpd_in_rise" : "tpd_in_fall") / h.timeScale;
       } else {
         r.flag = p.reason;

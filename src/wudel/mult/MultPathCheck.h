@@ -23,13 +23,19 @@ struct SensitisedPath {
   // Edge at every pin of the path when the input rises (port, each gate's output pin, port), in
   // OpenSTA's pin names; falls: every edge inverted.
   std::vector<PathPoint> onRise;
+  std::vector<std::string> stageInputs;       // each path gate's input pin on the path (_0998_/A)
+  // Every side input of a path gate (net -> its held value): each is known in a ternary simulation
+  // with the switching input X, so no hazard reaches the path (the deck checks it, sideLevels).
+  std::map<std::string, bool> pathSideNets;
   int offPathToggles = 0;                     // nets off the path that toggle too (fewest chosen)
   int rank = 0;                               // which of STA's worst paths (1: the worst)
 };
 
 // Exhaustive logic simulation over the other inputs (the 4x4 has 7 of them): keeps the vectors
-// under which every gate output on `staPath` toggles while the gate's other inputs hold still,
-// and of those the one that toggles the fewest other nets (least reconvergent interference).
+// under which every gate output on `staPath` toggles while the gate's other inputs hold still, and
+// stay known in a ternary simulation with the switching input X (no static hazard: a side input that
+// glitches lets the edge take another, shorter route, which SPICE then times), and of those the one
+// that toggles the fewest other nets (least reconvergent interference).
 SensitisedPath sensitise(const GateNetlist& netlist, const GateEvaluator& evaluator,
                          const std::vector<PathPoint>& staPath);
 
@@ -48,9 +54,22 @@ struct MultPathResult {
   double slewNs = 0, loadPf = 0;
   bool measured = false;     // false: flagged (flag says why); no numbers then
   std::string flag;
-  double spiceNs = 0, staNs = 0;
+  double spiceNs = 0;
+  // OpenSTA path-based (each stage's input slew from the path's own arc before it, as sign-off times
+  // a path: the gate) and graph-based (each pin's slew the worst over every arc into it, also those
+  // the held side inputs switch off: reported beside, not gated).
+  double staNs = 0, staGraphNs = 0;
+  // The largest excursion of a path gate's side input from its level at t = 0 in the SPICE run, as a
+  // fraction of VDD, and the net (one value per corner, on both edges' rows).
+  double sideExcursion = 0;
+  std::string sideNet;
   double relError() const { return (staNs - spiceNs) / spiceNs; }
 };
+
+// The largest side-input excursion (fraction of VDD) under which a SPICE path delay is taken as the
+// delay of the sensitised path: a larger one is a glitch, after which the edge may have come
+// another way.
+constexpr double kSideExcursionBound = 0.10;
 
 // Of STA's worst paths (worst first), the first that `sensitise` finds a vector for: a multiplier's
 // inputs fan out and reconverge, so the worst path is often false with its side inputs held.

@@ -21,9 +21,6 @@ namespace wudel {
 
 namespace {
 
-// Distinct from 1 (the run itself failed): every check ran and some figure is outside its bound.
-constexpr int kChecksFailed = 3;
-
 int runVerify(RunContext& ctx) {
   const std::string summary = ctx.outDir + "/verify/summary.csv";
   auto corners = ctx.config.corners();
@@ -49,7 +46,7 @@ int runVerify(RunContext& ctx) {
   std::printf("verify: %zu checks, %d failed (%s)\n", rows.size(), failed, summary.c_str());
   if (failed) {
     std::fprintf(stderr, "wudel verify: %d of %zu checks failed, see %s\n", failed, rows.size(), summary.c_str());
-    return kChecksFailed;
+    return kChecksFailedExit;
   }
   return 0;
 }
