@@ -65,7 +65,8 @@ std::string lvfTemplateName(size_t n1, size_t n2) {
 }
 
 std::string attachLvf(const std::string& libText, const std::string& source, const std::string& cell,
-                      const std::vector<ArcLvf>& arcs, std::vector<std::string>* notes) {
+                      const std::vector<ArcLvf>& arcs, std::vector<std::string>* notes,
+                      const std::vector<Withheld>& withheld, const std::string& corner) {
   std::string text = stripEarlierLvf(libText, cell);
   auto lib = parseLiberty(text, source);
   const LibertyGroup* cellGroup = lib->child("cell", cell);
@@ -90,6 +91,14 @@ std::string attachLvf(const std::string& libText, const std::string& source, con
       if (notes) notes->push_back(source + ": " + cell + " " + arcText(lvf.arc) + ": no timing group (left out by char), no LVF");
       continue;
     }
+    const Withheld* w = findWithheld(withheld, cell, "lvf", corner);
+    if (!w) w = findWithheld(withheld, cell, "lvf " + lvf.arc.relatedPin + "->" + lvf.arc.pin, corner);
+    if (w) {
+      inserts.push_back({lineStartBefore(text, hits[0]->endOffset),
+                         "                " + beginMarker(cell) + "\n                /* LVF withheld: " + w->reason +
+                             " */\n                " + endMarker(cell) + "\n"});
+      continue;
+    }
     if (lvf.tables.empty()) continue;
     const auto& any = lvf.tables.begin()->second;
     std::pair<size_t, size_t> size{any.index1.size(), any.index2.size()};
@@ -111,12 +120,12 @@ std::string attachLvf(const std::string& libText, const std::string& source, con
 }
 
 bool attachLvfToFile(const std::string& path, const std::string& cell, const std::vector<ArcLvf>& arcs,
-                     std::vector<std::string>* notes) {
+                     std::vector<std::string>* notes, const std::vector<Withheld>& withheld, const std::string& corner) {
   if (!std::filesystem::exists(path)) {
     if (notes) notes->push_back(path + ": not written by char (run `wudel char` first, or the cell is below its floor)");
     return false;
   }
-  writeFileAtomic(path, attachLvf(readFile(path), path, cell, arcs, notes));
+  writeFileAtomic(path, attachLvf(readFile(path), path, cell, arcs, notes, withheld, corner));
   return true;
 }
 

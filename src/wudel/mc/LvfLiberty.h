@@ -2,6 +2,7 @@
 #include <string>
 #include <vector>
 
+#include "wudel/liberty/Withheld.h"
 #include "wudel/mc/Lvf.h"
 
 namespace wudel {
@@ -15,14 +16,17 @@ std::string lvfTemplateName(size_t n1, size_t n2);
 // with the LibertyAst parser), between marker comments so that a later run replaces them; the
 // template goes before the first cell group when the library lacks it. An arc without its timing
 // group (char left it out, flagged) or a library without the cell gets a line in *notes and no
-// groups. Throws wudel::Error when an arc matches more than one timing group or the result does
-// not parse.
+// groups. An arc that `withheld` names at `corner` ("lvf" or "lvf <related>-><pin>") gets a
+// comment with the reason in its timing group instead of its groups. Throws wudel::Error when an
+// arc matches more than one timing group or the result does not parse.
 std::string attachLvf(const std::string& libText, const std::string& source, const std::string& cell,
-                      const std::vector<ArcLvf>& arcs, std::vector<std::string>* notes);
+                      const std::vector<ArcLvf>& arcs, std::vector<std::string>* notes,
+                      const std::vector<Withheld>& withheld = {}, const std::string& corner = "");
 
 // Reads, patches and rewrites a Liberty file in place (atomically). Returns false, with a note,
 // when the file does not exist.
 bool attachLvfToFile(const std::string& path, const std::string& cell, const std::vector<ArcLvf>& arcs,
-                     std::vector<std::string>* notes);
+                     std::vector<std::string>* notes, const std::vector<Withheld>& withheld = {},
+                     const std::string& corner = "");
 
 }  // namespace wudel

@@ -1,6 +1,7 @@
 // `wudel mc`: local-mismatch Monte Carlo of the configured cells, quantiles CSV and LVF groups.
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -34,6 +35,13 @@ int runMc(RunContext& ctx) {
   makeDirs(dir + "/lvf");
   // The corner's own NLDM grid (from char's cached fo4 deck), so LVF points are NLDM points.
   auto grids = cornerGrids(*ctx.engine, *ctx.kit, cfg);
+  makeDirs(dir + "/lvf_lib");
+  // LVF enters the written libraries only for a cell, arc and corner whose independent Monte Carlo
+  // check has passed. No such check exists yet, so every arc is withheld and UNMET.md lists LVF by
+  // cell, arc and corner; the groups go to mc/lvf_lib/<corner>.lib, a copy of the merged library
+  // that only the statistical path check reads.
+  const std::vector<Withheld> withheld = {
+      {"*", "lvf", "*", "no independent Monte Carlo check of these sigmas and moments has passed yet (UNMET.md, LVF)"}};
   std::vector<McCsvBlock> blocks;
   std::vector<std::string> notes;
   double cpu = 0;
@@ -45,6 +53,9 @@ int runMc(RunContext& ctx) {
       continue;
     }
     McGrid grid = mcGrid(nldm);
+    const std::string merged = ctx.outDir + "/lib/" + corner.name() + ".lib", candidate = dir + "/lvf_lib/" + corner.name() + ".lib";
+    std::filesystem::remove(candidate);
+    if (std::filesystem::exists(merged)) std::filesystem::copy_file(merged, candidate);
     // The edges the NLDM tables were measured with: the same capture deck as char's (its whole grid,
     // so the engine's cache has it), rows of the LVF subgrid.
     std::optional<InputEdges> edges;
@@ -79,8 +90,9 @@ int runMc(RunContext& ctx) {
                lvfLibertyGroups(a, lvfTemplateName(grid.slews.size(), grid.loads.size()), "  ");
       writeFileAtomic(dir + "/lvf/" + corner.name() + "__" + cellName + ".lvf", lib);
       std::string libDir = ctx.outDir + "/lib/" + corner.name();
-      attachLvfToFile(libDir + "/" + cellName + ".lib", cellName, stats.lvf, &notes);
-      attachLvfToFile(libDir + ".lib", cellName, stats.lvf, &notes);
+      attachLvfToFile(libDir + "/" + cellName + ".lib", cellName, stats.lvf, &notes, withheld, corner.name());
+      attachLvfToFile(libDir + ".lib", cellName, stats.lvf, &notes, withheld, corner.name());
+      attachLvfToFile(candidate, cellName, stats.lvf, &notes);
       std::printf("mc %s %s: %d samples, %.0f ngspice cpu s\n", cellName.c_str(), corner.name().c_str(),
                   cfg.mc.samples, run.ngspiceCpuSeconds);
     }
@@ -101,9 +113,11 @@ int runMc(RunContext& ctx) {
 const CommandRegistrar reg({"mc", "local-mismatch Monte Carlo: delay quantiles, skew and LVF tables",
                             "Writes mc/quantiles.csv (per cell, arc, edge, VDD, grid point: quantiles, mean, sigma,\n"
                             "skewness, samples, 95 % intervals), mc/samples/<corner>__<cell>.csv (every sample) and\n"
-                            "mc/lvf/<corner>__<cell>.lvf (the LVF groups of each arc as Liberty text), and adds those groups\n"
-                            "to the timing groups of lib/<corner>/<cell>.lib and lib/<corner>.lib written by `wudel char`\n"
-                            "(run it first); mc/lvf_notes.txt lists arcs that had no timing group to go into.",
+                            "mc/lvf/<corner>__<cell>.lvf (the LVF groups of each arc as Liberty text) and mc/lvf_lib/<corner>.lib\n"
+                            "(lib/<corner>.lib written by `wudel char`, run it first, with those groups: read only by the\n"
+                            "statistical path check); the written libraries get, in each arc's timing group, a comment that\n"
+                            "its LVF is withheld until an independent Monte Carlo check passes; mc/lvf_notes.txt lists arcs\n"
+                            "that had no timing group to go into.",
                             runMc, 50});
 
 }  // namespace

@@ -34,6 +34,7 @@ constexpr double kPocvBound = 0.10;
 constexpr double kCheckedZ = 1.6448536269514722;
 
 bool hasLvf(const std::string& libPath) {
+  if (!std::filesystem::exists(libPath)) return false;
   auto lib = parseLibertyFile(libPath);
   auto* c = lib->child("cell", kInv);
   if (!c) return false;
@@ -60,7 +61,8 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
       if (w.name() == c.name() && (!corner || c.vdd < corner->vdd)) corner = &c;
   if (!corner) return;
   const Corner c = *corner;
-  std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
+  // The merged library with the Monte Carlo's LVF (wudel mc), which the written one withholds.
+  std::string lib = ctx.outDir + "/mc/lvf_lib/" + c.name() + ".lib";
   std::string prefix = "pocv_inv5_" + c.name();
   if (!hasLvf(lib)) {
     std::fprintf(stderr, "verify: %s has no LVF groups for inv_1: run wudel mc first\n", lib.c_str());
