@@ -1,17 +1,50 @@
-# Figures not yet met
+# Figures and parts not yet met
 
-The one list of what the project has promised and not yet measured to its goal. A row leaves only
-with the figure that meets it (and the command that measured it, in the issue's note). `.ci/run`
-prints this file at its end and fails when a proof check of `verify/summary.csv` fails that the
-`check` column below does not name (scripts/unmet_check.sh); `–` means no proof check measures the
-figure yet. No bound is widened to pass.
+The one list of what the project has promised and not yet delivered: figures not yet measured to
+their goal, and parts not yet built. No release is cut while it holds a row. A row leaves only with
+the figure that meets it, or the part built and measured, and the command that measured it. Each
+row says its goal, its state now (with the command and the commit of the run that measured it) and
+the command or the issue, by title, that will bring it. `.ci/run` prints this file at its end and
+fails when a proof check of `verify/summary.csv` fails that the `check` column below does not name
+(scripts/unmet_check.sh); `–` means no proof check measures the row yet. No bound is widened to
+pass. tests/unmet_list_test.cpp fails when a row lacks its goal, state or command, or when a part
+of its list of promised parts is neither built nor a row here.
 
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
-| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries (kit-chain edges into real receiving gates), configs/ci.yaml: 1.80 V: five inv_1 fo4 −6.8 / −6.0 %, fo2 −4.7 / −4.1 %, chain within 3.2 %; 0.35 V: five inv_1 fo2 −5.6 / −3.4 %, fo4 −5.1 / −1.3 %, chain within 3.4 %. Measured at 1.80 V on stage u2 of five inv_1 fo4 (own decks): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`) |
-| The 4×4 multiplier's worst sensitisable STA path against ngspice of the whole mapped netlist | `mult4_path_tt_025C_1v80_fall_rel_error`, `mult4_path_tt_025C_0v35_fall_rel_error` | within 10 % | driver-mode libraries of configs/ci.yaml: falling input +12.2 % at 1.80 V (STA 1.0100 ns, SPICE 0.9005 ns) and +36.9 % at 0.35 V (STA 658.9 µs, SPICE 481.4 µs); rising input +4.8 % and +3.6 %. Causes measured stage by stage (own decks, not the tables): OpenSTA carries at each xor2_1 / nand3_2 output the worst slew over every arc into that edge, also the arcs the held side inputs switch off (2–3.5× the sensitised arc's slew; set_case_analysis does not prune them): the same tables looked up path-based give +2.4 % at 1.80 V; at 0.35 V the sensitising vector glitches a side input (_146_/A low for 365 µs), so SPICE times a shorter route (with it tied: 568.5 µs against 569.6 µs path-based). Fixes: path-based slews in sta/mult_path.tcl (report_dcalc per stage, set_assigned_transition), hazard-free vectors (side inputs not X with the switching input X) in the path search | `./build/wudel all --config configs/ci.yaml --out OUT` (`mult/path4x4.csv`) |
-| Shipped-corner median \|error\| of our tables against the kit's, plain netlists | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 % | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`) |
-| LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (measured before the Monte Carlo decks drove the NLDM decks' own edges; inv_1 at 1.80 V, one point, now within 2 %: tests/driver_waveform_test.cpp, McDriver) | none in the project yet: the issue "An independent simulation" brings the independent decks |
-| NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out |
-| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in .ci/run at 8697d58 (0.0603 s, 440 s over 7292 points, 08:45) and by `wudel char` at 06:50 (0.0606 s), not in .ci/run at 4395cec (0.083 s, 08:20, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run: 6.7x (bench/point_cost.sh: 0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
-| The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8` |
+| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | at 4a14a62, by this row's command: driver-mode libraries (kit-chain edges into real receiving gates), configs/ci.yaml: 1.80 V: five inv_1 fo4 −6.8 / −6.0 %, fo2 −4.7 / −4.1 %, chain within 3.2 %; 0.35 V: five inv_1 fo2 −5.6 / −3.4 %, fo4 −5.1 / −1.3 %, chain within 3.4 %. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
+| The 4×4 multiplier's worst sensitisable STA path against ngspice of the whole mapped netlist | `mult4_path_tt_025C_1v80_fall_rel_error`, `mult4_path_tt_025C_0v35_fall_rel_error` | within 10 % | falling input: +17.2 % at 1.80 V and +36.8 % at 0.35 V (`bash .ci/run` on a clean clone at f7595ab, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports). At 4a14a62 (`wudel all` on configs/ci.yaml, driver-mode libraries): falling input +12.2 % at 1.80 V (STA 1.0100 ns, SPICE 0.9005 ns) and +36.9 % at 0.35 V (STA 658.9 µs, SPICE 481.4 µs); rising input +4.8 % and +3.6 %. Causes measured at 4a14a62 stage by stage (decks of their own, not the tables): OpenSTA carries at each xor2_1 / nand3_2 output the worst slew over every arc into that edge, also the arcs the held side inputs switch off (2–3.5× the sensitised arc's slew; set_case_analysis does not prune them): the same tables looked up path-based give +2.4 % at 1.80 V; at 0.35 V the sensitising vector glitches a side input (_146_/A low for 365 µs), so SPICE times a shorter route (with it tied: 568.5 µs against 569.6 µs path-based). Fixes: path-based slews in sta/mult_path.tcl (report_dcalc per stage, set_assigned_transition), hazard-free vectors (side inputs not X with the switching input X) in the path search | `./build/wudel all --config configs/ci.yaml --out OUT` (`mult/path4x4.csv`); the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
+| Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80) | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | plain netlists only, at 56c7777 by this row's command: inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 %; no extracted netlist exists (next row) | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`); the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
+| Magic-extracted netlists of the cells, each passing Netgen LVS against the kit's schematic netlist | – | every characterised cell extracted from the kit's layout (Magic, `ext2spice lvs`), LVS clean by Netgen, a row per cell in `verify/summary.csv`; a netlist that fails LVS fails CI | not built: no extraction, no LVS, no netlist source but the kit's schematic netlist (magic and netgen are installed in /usr/local/bin; nothing in the project calls them) | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
+| LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. The Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
+| Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
+| The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130, each studied net timed by OpenSTA against ngspice of the same net within 10 % | not built: no wire domain, no RC line deck | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
+| SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
+| Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
+| The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
+| Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
+| cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
+| Planted faults as patches applied to a copy of the tree, none in the product | – | each fault of the proof a patch under tests/faults/, run by a runner on a built copy, caught by a value outside its tolerance | not built: the five faults of the proof (rise/fall swap, load ×1000, nand3_2 positive_unate, doubled L on a21oi_2's A1, thermal voltage from Celsius) are caught, but planted by code inside the product (src/wudel/verify/PlantedFaults.h, VerifyFaults.cpp, ThermalVoltageMode) | the issue "Planted faults as patches applied to a copy of the tree, none left in the product" |
+| Planted fault: pin capacitance in the wrong unit scale (×1000) | – | caught by a value outside its tolerance | not planted | the issue "Planted faults as patches applied to a copy of the tree, none left in the product" |
+| Planted fault per entry type: a factor of 2 | – | caught by each entry type's independent check (delays, transitions, capacitances, leakage, internal power, LVF, limits) | not planted; no independent check per entry type exists | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's delay and transition tables only (caught); on no other entry type | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 at the lowest CI VDD only (caught) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | not planted | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
+| Planted fault: thermal voltage from Celsius in the played-back device | – | fails the device playback's gate | not planted: no playback exists | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
+| Planted fault: an extracted netlist with two pins swapped or one transistor removed | – | fails Netgen LVS | not planted: no extraction exists | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
+| Random mutation: nand2_1 B→Y timing_sense flipped at 1.80 V | – | caught by a gate | unseen by a draw at f7595ab (`./build/wudel verify --config configs/ci.yaml --out OUT` rerun on a mutated copy of a CI run's OUT): the sense check covers nand3_2 at the lowest VDD only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: nand2_1 A→Y rise_transition transposed at 1.80 V | – | caught by a gate | unseen by the same draw at f7595ab: at 1.80 V verify judges values only on the path cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: buf_8 A's pin capacitance ×1000 at 0.35 V | – | caught by a gate within a bounded count of runs | undecided after 15 minutes in the same draw at f7595ab: the path deck's window grows from the wrong STA arrival | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: buf_8 X's max_capacitance set to the smallest load index at 0.35 V | – | caught by a gate | unseen by a second draw at f7595ab (the same command, another seed) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: one leakage_power state of nand2_1 ×10 at 1.80 V | – | caught by a gate | unseen by the second draw at f7595ab (cell_leakage_power no longer its states' mean) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: nand3_2 B's rise and fall capacitance swapped and ×2 at 0.35 V | – | caught by a gate | unseen by the second draw at f7595ab | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: nand2_1 A→Y rise_power and fall_power swapped at 0.35 V | – | caught by a gate | unseen by the second draw at f7595ab | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: inv_1 fall_power's sign flipped at 1.80 V | – | caught by a gate | unseen by the second draw at f7595ab: OpenSTA's report_power moved 10 % and its row, a warning count, still passed | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Random mutation: nand2_1 B→Y timing_sense flipped at 0.35 V | – | caught by a gate that judges the sense | caught by accident in the second draw at f7595ab: the off-grid direct runs skipped the arc without a row, which moved the shared random draw onto a buf_8 point 7.0 % off | the issue "An independent simulation behind every Liberty entry type and every reported figure"; the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
+| NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
+| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
+| The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
