@@ -10,7 +10,7 @@
 # load WUDEL_LOAD (capacitance unit). Power: every input toggles with activity WUDEL_ACTIVITY
 # (default 0.1, transitions per clock period) and duty 0.5; OpenSTA propagates the activity
 # through the cells' functions. The clock is virtual: one operation per period.
-# By hand:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_NETLIST=/tmp/mult16_mapped.v WUDEL_TOP=mult16 \
+# Runs alone:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_NETLIST=/tmp/mult16_mapped.v WUDEL_TOP=mult16 \
 #           WUDEL_SLEW=0.05 WUDEL_LOAD=0.005 WUDEL_PERIOD_FACTOR=1.25 sta -no_init -no_splash -exit sta/mult.tcl
 set activity [expr {[info exists ::env(WUDEL_ACTIVITY)] ? $::env(WUDEL_ACTIVITY) : 0.1}]
 set factor [expr {[info exists ::env(WUDEL_PERIOD_FACTOR)] ? $::env(WUDEL_PERIOD_FACTOR) : 1.25}]

@@ -4,7 +4,7 @@
 #   "r a[1] f _0998_/Y r _1015_/X r p[7]"   (r: rise, f: fall; cell output pins in between)
 # The 4x4 check (wudel mult) uses it for the path its ngspice vector sensitises: the same pins
 # and the same edges as the transistor-level run, settings as in sta/mult.tcl.
-# By hand:  WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult4_mapped.v WUDEL_TOP=mult4 WUDEL_SLEW=0.05 \
+# Runs alone:  WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult4_mapped.v WUDEL_TOP=mult4 WUDEL_SLEW=0.05 \
 #           WUDEL_LOAD=0.005 WUDEL_PATH="r a[1] ... r p[7]" sta -no_init -no_splash -exit sta/mult_path.tcl
 read_liberty $::env(WUDEL_LIB)
 read_verilog $::env(WUDEL_NETLIST)

@@ -1,7 +1,7 @@
 # Times the path4 chain (sta/path4.v) with a Liberty library, both edges, and prints
 #   @@ rise <arrival at y, library time unit> <slew at y>
 #   @@ fall ...
-# By hand:  WUDEL_LIB=out/lib/tt_025C_0v40.lib WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl
+# Runs alone:  WUDEL_LIB=out/lib/tt_025C_0v40.lib WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl
 # (slew in the library's time unit, load in its capacitance unit; netlist defaults to sta/path4.v)
 set here [file dirname [info script]]
 set netlist [expr {[info exists ::env(WUDEL_NETLIST)] ? $::env(WUDEL_NETLIST) : "$here/path4.v"}]

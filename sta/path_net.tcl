@@ -6,7 +6,7 @@
 # path_net.sp): OUT/work/paths/<path>_fo<F>.v. Side inputs are the ports tie1 and tie0 (held at 1
 # and 0 here by set_case_analysis, by DC sources in ngspice); the extra inv_1 loads of each node are
 # instances of the netlist, so y gets set_load only for the lumped part of its load.
-# By hand:
+# Runs alone:
 #   WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_NETLIST=out/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 \
 #   WUDEL_SLEW=0.0284 WUDEL_LOAD=0.02 sta -no_init -no_splash -exit sta/path_net.tcl
 # (slew in the library's time unit, load in its capacitance unit; WUDEL_LOAD defaults to 0)

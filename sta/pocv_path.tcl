@@ -7,7 +7,7 @@
 # OpenSTA treats the stages as independent; z is in standard deviations (z = 3 is the
 # 99.865 % quantile of a normal distribution), and with skewness the arrival is moved off
 # mean + z sigma by OpenSTA's own skew correction.
-# By hand:
+# Runs alone:
 #   WUDEL_LIB=out/lib/tt_025C_0v35.lib WUDEL_SLEW=60000 WUDEL_LOAD=0.01 \
 #     sta -no_init -no_splash -exit sta/pocv_path.tcl
 # (slew in the library's time unit, load in its capacitance unit; WUDEL_NETLIST defaults to

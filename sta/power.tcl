@@ -4,7 +4,7 @@
 # Every input toggles with activity WUDEL_ACTIVITY (default 0.1) per period of a clock of
 # WUDEL_PERIOD (library time unit); the side inputs are held as in sta/path_delay.tcl, so the
 # toggles travel down the path.
-# By hand:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 \
+# Runs alone:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 \
 #           sta -no_init -no_splash -exit sta/power.tcl
 set here [file dirname [info script]]
 set netlist [expr {[info exists ::env(WUDEL_NETLIST)] ? $::env(WUDEL_NETLIST) : "$here/path4.v"}]

@@ -1,6 +1,6 @@
 # Reads one Liberty file into OpenSTA and lists what it holds; every problem is printed by
 # OpenSTA itself as a "Warning:" or "Error:" line.
-# By hand:  WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl
+# Runs alone:  WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl
 if {![info exists ::env(WUDEL_LIB)]} {
   puts "Error: set WUDEL_LIB to the Liberty file to read"
   exit 2

@@ -17,7 +17,7 @@
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
 * method): they set cl to their own load first, and the leakage points' abstol comes last.
-* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = arc base + slew index * (number of loads) + load index:
 *   d1/s1 delay and transition of the output edge that follows the input rise, d2/s2 the input fall,

@@ -5,7 +5,7 @@
 * output level for the new input state (not the rail).
 * th doubles from {{T0}} until settled, then {{BISECTIONS}} bisection steps shrink it; the smallest
 * settled th is reported. Same circuit, window and step control as arc_nldm.sp.
-* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_settle.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}

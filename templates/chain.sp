@@ -5,7 +5,7 @@
 * Per VDD the stop time is doubled until n3 has settled to its own DC level (from a DC run of the
 * chain at both input levels) within {{SETTLE_FRACTION}} of VDD at 0.95 of the time to the next
 * edge (and before the end): never a fixed long stop.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b chain.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b chain.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 {{PARAMS}}

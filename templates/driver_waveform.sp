@@ -11,7 +11,7 @@
 * follows its input's: a ramp-driven inverter into a capacitor gives another shape of the same
 * 20-80 % time (inv_1 at 0.35 V: 7-12 % apart in the next stage's delay). One family for every
 * slew, its one parameter f continuous, so that neighbouring slews have neighbouring shapes (a bank
-* of drivers and capacitors switched between slews did not: held-out points 30-185 % off at 0.35 V).
+* of drivers and capacitors switched between slews did not: off-grid points 30-185 % off at 0.35 V).
 * f is searched (f = 0, then a guess from slew ~ s0 (1 + f), doubling to a bracket, then Illinois
 * regula falsi) until the 20-80 % time at the pin is within {{SLEW_TOL}} (relative) of the target,
 * at most {{MAX_STEPS}} transients per edge. A target faster than the unloaded chain's edge (f = 0)
@@ -25,7 +25,7 @@
 *   fanout (f, read back from a scaled device), slew (s, 20-80 % time at the pin), reached (1/0), and
 *   t0 .. t{{NLEVELS_M1}}: the times (s, from the ramp's start) at which the pin has completed each
 *   fraction of its swing in {{LEVELS}} (the swing between its own DC levels, not the rails).
-* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b driver_waveform.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}

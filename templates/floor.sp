@@ -8,7 +8,7 @@
 *     every grid VDD. Point {{LEVEL_POINTS}} + (input index) * (grid VDDs) + (VDD index) reports side
 *     (the vector, -1 when none sensitises: no sweep), out (output index) and samples s0..s{{STEPS}}.
 *     The caller picks the same vectors from the levels and checks that they agree.
-* Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
+* Runs alone with `ngspice -b`: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -4,7 +4,7 @@
 * (50 % to 50 % of VDD, input of the stage under test to its output). The half window doubles from
 * {{T0}} until the output is within {{SETTLE_FRACTION}} x VDD of its DC level at the end of both halves.
 * Used to scale the slew index of a corner with VDD (index_scaling mode delay).
-* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b inv_fo4.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}

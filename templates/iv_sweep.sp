@@ -4,7 +4,7 @@
 *   Id-Vds: drain swept 0..VMAX at each gate bias in VGS_LIST  -> points (NVDS + j)*NP + i
 * A pfet runs with source and bulk at 0 V and negative gate/drain biases (POLARITY = -1); every
 * reported current is POLARITY * i(VMk), i.e. the drain current magnitude, as  @@ <point> w<k> <A>.
-* Run by hand: replace each double-braced placeholder, copy combined/spinit here as .spiceinit,
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit here as .spiceinit,
 * then  ngspice -b iv_sweep.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .temp {{TEMP}}

@@ -2,7 +2,7 @@
 * Point k (vector k, first input = most significant bit) reports power = VDD * (-i(VDD)): ngspice
 * gives a source's current flowing into its + terminal, so a supply delivering current reads negative.
 * VPWR and VPB both hang on that supply; input sources carry no DC current in these models.
-* Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
+* Runs alone with `ngspice -b`: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -1,7 +1,7 @@
 * Exhaustive DC logic check of {{CELL}}: every input vector at every supply in the list.
 * Point p = s * 2^N + k: supply index s, vector k with bit i driving the i-th input (first = bit 0).
 * Each point reports the DC level of every output:  @@ <p> v_<pin> <volts>
-* Run by hand: fill in each double-braced placeholder, copy the kit's combined/spinit beside the
+* Runs alone with `ngspice -b`: fill in each double-braced placeholder, copy the kit's combined/spinit beside the
 * deck as .spiceinit, then  ngspice -b logic_dc.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}

@@ -7,7 +7,7 @@
 * output must be flat over the last 10 % of each half (settled to its own DC level), else HALF
 * doubles and the transient runs again (at most 8 times).
 * Reports the 50 %-to-50 % delay a->y for a rising (tpd_rise, y falls) and a falling a (tpd_fall).
-* Run by hand: replace each double-braced placeholder, then  ngspice -b mc_chain.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b mc_chain.sp
 .lib {{COMBINED_LIB}} {{SECTION}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -2,7 +2,7 @@
 * sample in this single deck. The local mismatch (section tt_mm) is drawn once per device instance
 * when the netlist is read, from .option seed; alter/tran/reset never re-draw it, so all points
 * below see the same chip instance. Same seed, same draw, bit-identical numbers.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b mc_sample.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b mc_sample.sp
 .lib {{COMBINED_LIB}} {{SECTION}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -5,7 +5,7 @@
 * over the last 10 % of each half (settled to its own DC level), else HALF doubles and the transient
 * runs again (at most 8 times). Reports the 50 %-to-50 % delay {{IN}} -> {{OUT}} per input edge;
 * the output edge that follows an input rise is {{OUT_AFTER_RISE}}.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b mult_path.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b mult_path.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -3,7 +3,7 @@
 * Input a rises at t=0 and falls at t=HALF; the output must be flat over the last 10 % of each half
 * (settled to its own DC level), else HALF doubles and the transient runs again (at most 8 times).
 * Reports per edge the 50 %-to-50 % delay a->y and the 20-80 % slew of y.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b path_chain.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b path_chain.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

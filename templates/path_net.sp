@@ -8,7 +8,7 @@
 * transient runs again (at most 8 times). Reports per input edge the delay from a's own input
 * threshold crossing to y's output threshold crossing, and y's slew-threshold transition per y edge;
 * y {{OUT_AFTER_RISE}}s after a rises.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b path_net.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b path_net.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -8,7 +8,7 @@
 * beside them into char/pin_capacitance.csv (src/wudel/char/EffectiveCapacitance.h says why).
 * After the edges (when the caller asks), the leakage operating points of leakage.sp, so that one
 * model load serves both.
-* Run by hand: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
+* Runs alone with `ngspice -b`: fill the placeholders, copy the kit's combined/spinit here as .spiceinit, ngspice -b
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}

@@ -22,7 +22,7 @@
 *    At most {{MAX_STEPS}} transients; a capacitor not within the tolerance then is flagged (max_steps).
 * Point 2k reports pin k's rising edge, 2k+1 its falling edge: cap (F, per receiving pin), delay (s,
 * the real one), slew (s, the real pin's slew_lower..upper time x derate), lumped_slew, steps.
-* Run by hand: replace each double-braced placeholder, copy combined/spinit beside the deck as
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b pin_cap_eff.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}

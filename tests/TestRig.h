@@ -13,8 +13,8 @@ namespace wudel::test {
 
 // What a test that runs decks needs: the kit, its tt_025C_1v80 header (the measurement
 // conventions), its cell netlist, and an engine with cache and work folders in a fresh folder of
-// the test's own (freshDir(name)), removed at the end; WUDEL_KEEP_WORK=1 keeps it for running the
-// decks by hand.
+// the test's own (freshDir(name)), removed at the end; WUDEL_KEEP_WORK=1 keeps it, where each deck
+// runs alone with `ngspice -b`.
 struct Rig {
   Kit kit = test::kit();
   LibertyHeader header = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));

@@ -59,7 +59,9 @@ const ChainOutcome& inv1Chain() {
 
 }  // namespace
 
-TEST(DelayModels, PredictionsMatchHandComputedRatios) {
+// Each expected value is the law's delay ratio in closed form, written out in the comment above it
+// from the parameters of `d` (VT at 25 C = 0.0256926 V).
+TEST(DelayModels, PredictionsMatchTheLawsClosedFormRatios) {
   EdgeDevice d;
   d.vthShockley = 0.5;
   d.vthAlpha = 0.4;

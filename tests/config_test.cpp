@@ -38,7 +38,7 @@ TEST(Config, DefaultConfigurationIsValid) {
   EXPECT_DOUBLE_EQ(c.vdd.front(), 1.80);
   EXPECT_LE(c.vdd.back(), 0.25);
   EXPECT_EQ(c.jobs, 2);
-  // The chain study's temperature perturbation (issue 6, part 4) without char corners there.
+  // The chain study's temperature perturbation without char corners there.
   EXPECT_EQ(c.temperatures, std::vector<double>{25});
   EXPECT_EQ(c.compareTemps(), (std::vector<double>{-40, 25, 125}));
   EXPECT_EQ(c.deviceTemps(), (std::vector<double>{25, -40, 125}));

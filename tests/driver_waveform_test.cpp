@@ -107,10 +107,10 @@ const char* const kOwnScaledInverter =
     ".ends\n";
 
 // At 1.80 V the largest index slew (1.5 ns) needs many receivers on the chain; each captured edge's
-// 20-80 % time is the slew, larger slews never need fewer receivers, and the same chain written by
-// hand (two inv_1, each node loaded by f own scaled receivers with four times f on their outputs)
+// 20-80 % time is the slew, larger slews never need fewer receivers, and the same chain written out
+// by the test as its own deck (two inv_1, each node loaded by f own scaled receivers with four times f on their outputs)
 // gives the same edge within 1 %.
-TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltChainGivesTheSameEdge) {
+TEST(DriverWaveform, CapturedEdgesHitTheSlewAndTheTestsOwnChainDeckGivesTheSameEdge) {
   Rig r("capture");
   const std::vector<double> slews = {0.01, 0.1224745, 1.5};
   const Corner c = corner(1.8);
@@ -139,7 +139,7 @@ TEST(DriverWaveform, CapturedEdgesHitTheSlewAndAHandBuiltChainGivesTheSameEdge) 
   const DriverEdge& e = w.edge(0.1224745, true);
   const double ramp = fullSwingRamp(0.1224745, r.header, true) * 1e-9;
   std::ostringstream d;
-  d << "* hand-built chain of the test\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
+  d << "* the test's own chain deck\n.lib " << r.kit.combinedLib() << " tt\n.include " << r.kit.cellNetlist()
     << "\n.temp 25\n" << kOwnScaledInverter << "VDD vdd 0 1.8\nVR vr 0 1.8\nVIN in 0 PWL(0 0 10p 0 "
     << deckNumber(10e-12 + ramp) << " 1.8)\n"
     << "XS1 in 0 0 vdd vdd n1 sky130_fd_sc_hd__inv_1\nXS2 n1 0 0 vdd vdd pin sky130_fd_sc_hd__inv_1\n"

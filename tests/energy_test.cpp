@@ -16,7 +16,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Stated tolerance of the energy integration (issue 10): 1 % of C VDD^2.
+// Stated tolerance of the energy integration: 1 % of C VDD^2.
 constexpr double kTolerance = 0.01;
 
 struct RcRun {

@@ -1,8 +1,8 @@
-// Proof 5 in the test suite: the rise/fall swap and the doubled-L netlist fault, planted by the
-// same functions `wudel verify` uses, each push the a21oi_2 figure beyond the 5 % held-out bound,
-// while the unfaulted comparison on the same points stays far inside it. The "held-out" points
-// here sit on the table's own grid, so the unfaulted error is the simulator's repeatability alone
-// and any excess is the fault's.
+// The proof's planted faults in the test suite: the rise/fall swap and the doubled-L netlist fault,
+// planted by the same functions `wudel verify` uses, each push the a21oi_2 figure beyond the off-grid
+// check's 5 % bound, while the unfaulted comparison on the same points stays far inside it. The
+// points here are not held out at all: they sit on the table's own grid, so the unfaulted error is
+// the simulator's repeatability alone and any excess is the fault's.
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -25,7 +25,7 @@ namespace {
 
 const std::string kA21oi = "sky130_fd_sc_hd__a21oi_2";
 const Corner kLow{"tt", 25, 0.35};
-const double kBound = 0.05;  // proof 2's held-out bound, which each fault must leave
+const double kBound = 0.05;  // the off-grid check's bound, which each fault must leave
 
 struct FaultRig {
   Kit kit = test::kit();

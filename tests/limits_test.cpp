@@ -63,8 +63,9 @@ DeckJob invLoads(const Kit& kit) {
   return job;
 }
 
-// A rendered deck run by hand in its own folder, as a library engineer would: the log is kept.
-ProcessOutcome runByHand(const Kit& kit, const std::string& dir, const std::string& deckText) {
+// A rendered deck run alone with `ngspice -b` in its own folder, as a library engineer runs it: the
+// log is kept.
+ProcessOutcome runAlone(const Kit& kit, const std::string& dir, const std::string& deckText) {
   writeFileAtomic(dir + "/.spiceinit", readFile(kit.spinit()) + "\nset num_threads=1\n");
   writeFileAtomic(dir + "/deck.sp", deckText);
   return runNgspice(dir, "deck.sp");
@@ -215,8 +216,8 @@ TEST(Limits, Fo4NotSettledWithinItsDoublingsNamesTheLimit) {
 
 // inv_1 at 0.25 V (a 34 us delay into 2 fF) in a 5 ms half window with 1 ps input edges: the
 // breakpoints td = 50 us and td + 1 ps (and th, th + 1 ps) were one breakpoint each when written
-// with 6 digits ("non-increasing PWL time points", and the fo4 deck at 0.25 V failed). Run by hand,
-// the deck must draw no such warning, measure every quantity, and give the numbers of the window
+// with 6 digits ("non-increasing PWL time points", and the fo4 deck at 0.25 V failed). Run alone
+// with `ngspice -b`, the deck must draw no such warning, measure every quantity, and give the numbers of the window
 // the stop-time search finds for itself within 1 %: a window's length only sets where the point's
 // own fine run starts and ends.
 TEST(Nldm, AFiveMillisecondWindowKeepsItsPicosecondEdges) {
@@ -237,7 +238,7 @@ TEST(Nldm, AFiveMillisecondWindowKeepsItsPicosecondEdges) {
     DeckJob j = nldmDeck(kit, netlist, header, {{a, c, {slew}, {0.002}}}, "digits", half);
     std::string run = dir + "/run" + std::to_string(at.size());
     fs::create_directories(run);
-    auto po = runByHand(kit, run, engine.expand(j, 0));
+    auto po = runAlone(kit, run, engine.expand(j, 0));
     EXPECT_EQ(po.output.find("non-increasing"), std::string::npos) << run;
     auto points = parseMeasureLog(po.output, j.pointMeasures);
     ASSERT_GE(points.size(), 1u);

@@ -229,7 +229,8 @@ TEST(LogicSpice, EveryVectorOfTheTenCellsMatchesItsFunction) {
   EXPECT_TRUE(judgeLogicDeck(cells.back(), setup, results.back()).pass());
 
   // nor4_1 at 0.25 V: its worst high level (four series hvt pfets) is ~94 % of VDD at the project's
-  // converged gmin of 1e-15 S (DESIGN.md's ~39 % is ngspice's default gmin; see floor_test.cpp).
+  // converged gmin of 1e-15 S (the design notes' ~39 %, section "Measurement conventions", is
+  // ngspice's default gmin; see floor_test.cpp).
   auto nor4 = judgeLogicDeck(cells[2], setup, results[2]);
   EXPECT_TRUE(nor4.outputs[0].lowVddFullSwing);
   EXPECT_NEAR(nor4.outputs[0].lowVddHighMin, 0.94, 0.03);

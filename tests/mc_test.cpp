@@ -44,7 +44,8 @@ const CellNetlist& netlist() {
 LibertyHeader header() { return readLibertyHeader(test::kit().shippedLiberty("tt_025C_1v80")); }
 }  // namespace
 
-TEST(McStatistics, QuantileType7MatchesHandValues) {
+// Type 7 on 1..5: h = 4p, x[floor h] + (h - floor h)(x[floor h + 1] - x[floor h]); p = 0.1 gives 1.4.
+TEST(McStatistics, QuantileType7MatchesItsInterpolationFormula) {
   std::vector<double> x = {1, 2, 3, 4, 5};
   EXPECT_DOUBLE_EQ(quantile(x, 0.5), 3);
   EXPECT_DOUBLE_EQ(quantile(x, 0.1), 1.4);

@@ -1,4 +1,4 @@
-// wudel mult (issue 10 part 4): our multipliers are correct after Yosys maps them onto a library
+// wudel mult: our multipliers are correct after Yosys maps them onto a library
 // we wrote; the Yosys + OpenSTA flow runs with no warning; the 4x4 deck has the mapped netlist's
 // instances; the vector search sensitises the path OpenSTA reports.
 #include <gtest/gtest.h>

@@ -14,7 +14,7 @@ using namespace wudel;
 // The path machinery against the kit's own library at its own corner: OpenSTA with the shipped
 // tables and our transistor-level run of the same chain. The shipped tables come from extracted
 // layouts and our chain is the plain netlist, so the delay bound here is the plain-netlist bound of
-// proof 1 (25 %), not proof 3's 10 % (which holds our own library against our own runs); measured
+// the shipped-corner check (25 %), not the path check's 10 % (which holds our own library against our own runs); measured
 // here: STA 0.603 / 0.571 ns against SPICE 0.462 / 0.496 ns (rise / fall), i.e. -23.3 % / -13.0 %;
 // output slew 0.0337 / 0.0253 ns against 0.0245 / 0.0195 ns. A wrong twin netlist, side input,
 // ramp or threshold shows up as a far larger gap.
@@ -34,7 +34,7 @@ TEST(PathCheck, ShippedLibraryAgreesWithTransistorLevelChainAt1v8) {
     EXPECT_LT(r.spiceNs, 1.5) << r.edge;
     std::printf("path4 %s: sta %.4f ns spice %.4f ns (%.1f %%), slew sta %.4f spice %.4f\n", r.edge.c_str(), r.staNs,
                 r.spiceNs, 100 * r.relError(), r.staSlewNs, r.spiceSlewNs);
-    // Proof 1 measures our figure against the shipped one, so the shipped (STA) value is the denominator.
+    // The shipped-corner check measures our figure against the shipped one, so the shipped (STA) value is the denominator.
     EXPECT_LT(std::fabs(r.spiceNs / r.staNs - 1), 0.25) << r.edge;
     EXPECT_GT(r.spiceSlewNs, 0.005) << r.edge;
     EXPECT_LT(r.spiceSlewNs, 0.1) << r.edge;

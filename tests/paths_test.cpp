@@ -1,4 +1,4 @@
-// The path gates of wudel verify (issue 17, item 4): src/wudel/verify/PathGates.h.
+// The path gates of wudel verify: src/wudel/verify/PathGates.h.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -128,8 +128,7 @@ TEST(PathGates, VerilogAndSpiceTwinAgreeAtFanouts124) {
 // +7.9 / +7.6 % (fanout 1) and +6.2 / +5.8 % (fanout 4) with ramp-measured tables at 1.80 V: the
 // lumped pin capacitance against real receiving gates. Measured here: +5.4 / +6.0 % (STA 0.2145 /
 // 0.2445 ns, ngspice 0.2035 / 0.2307 ns) with the ramp-charge pin capacitance of de65b5d, and
-// -0.8 / -0.1 % once char writes the delay-equivalent pin capacitance (issue 17 item 2, the tree
-// after 94e937d). The 10 % path bound holds either way, so the test asserts it. The same ramp
+// -0.8 / -0.1 % once char writes the delay-equivalent pin capacitance (the tree after 94e937d). The 10 % path bound holds either way, so the test asserts it. The same ramp
 // given as three explicit points must reproduce the deck's delay: the InputEdge parameter reaches
 // the PWL unchanged.
 TEST(PathGates, Inv5Fanout2At1v80AgainstAWrittenLibrary) {

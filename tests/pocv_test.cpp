@@ -34,7 +34,8 @@ std::string chainLibrary(const std::string& dir, double shift, double stdDev, do
 }
 }  // namespace
 
-// SPICE quantiles by type 7 on 1..100 (shuffled), STA's numbers given: every figure by hand.
+// SPICE quantiles by type 7 on 1..100 (shuffled), STA's numbers given: every expected figure is
+// computed from 1..100: mean (n+1)/2, sd sqrt(n(n+1)/12), type-7 position h = 99p (beside each).
 TEST(PocvCompare, KnownSampleAgainstGivenStaPath) {
   std::vector<double> x;
   for (int i = 1; i <= 100; ++i) x.push_back(i);
@@ -85,12 +86,12 @@ TEST(PocvCompare, ParsesTheTclLinesAndRejectsAMissingQuantile) {
 }
 
 // LVF round trip through OpenSTA with sta/pocv_path.tcl: no warning, and the path's figures are
-// the fixture's by hand. Five stages of 1 ns each, mean shift 0.1, std_dev 0.2 per stage:
+// the fixture's moments summed over its stages in closed form. Five stages of 1 ns each, mean shift 0.1, std_dev 0.2 per stage:
 // nominal 5, mean 5.5, sigma 0.2 sqrt(5). With skewness 0 the arrival at z is mean + z sigma.
 // With per-stage skewness g, the path's is g / sqrt(5) (third cumulants add), and OpenSTA 3.1's
 // arrival matched the Cornish-Fisher term mean + sigma (z + (z^2 - 1) g_path / 6): this pins down
 // what "the late quantile" of the statistical path check means.
-TEST(PocvSta, ChainArrivalFromLvfMomentsByHand) {
+TEST(PocvSta, ChainArrivalFromLvfMomentsInClosedForm) {
   // sta is a required tool (scripts/setup.sh checks it): missing, it fails the test, never skips it.
   ASSERT_TRUE(haveSta()) << "OpenSTA (sta) is not on PATH";
   for (double skew : {0.0, 0.5}) {

@@ -1,4 +1,4 @@
-// Robustness of the CLI itself (issue 9 part 3): the built `wudel` binary runs as a subprocess,
+// Robustness of the CLI itself: the built `wudel` binary runs as a subprocess,
 // is killed mid-run, shares a cache with a second run, and meets a missing simulator, a missing
 // kit, an output folder it cannot create and a disk that fills mid-run.
 #include <gtest/gtest.h>

@@ -1,5 +1,5 @@
 # Maps yosys/adder4.v onto one Liberty library with abc (no flip-flops, so no dfflibmap).
-# By hand:  TERM=xterm TMPDIR=/tmp WUDEL_LIB=out/lib/tt_025C_0v40.lib yosys -c yosys/map_adder.tcl
+# Runs alone:  TERM=xterm TMPDIR=/tmp WUDEL_LIB=out/lib/tt_025C_0v40.lib yosys -c yosys/map_adder.tcl
 # (abc hangs when TERM is unset or dumb and TMPDIR is long.)
 yosys -import
 if {![info exists ::env(WUDEL_LIB)]} {

@@ -2,7 +2,7 @@
 # the gate netlist. Combinational only (no dfflibmap): synth flattens, abc maps onto the library's
 # cells, and the netlist keeps no assign between two nets (insbuf would need a buffer; the
 # multiplier's outputs are all driven by gates).
-# By hand:  TERM=xterm TMPDIR=/tmp WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_TOP=mult4 \
+# Runs alone:  TERM=xterm TMPDIR=/tmp WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_TOP=mult4 \
 #           WUDEL_NETLIST_OUT=/tmp/mult4_mapped.v yosys -c yosys/map_mult.tcl
 # (abc hangs when TERM is unset or dumb and TMPDIR is long.)
 yosys -import

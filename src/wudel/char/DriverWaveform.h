@@ -21,7 +21,7 @@ struct LibertyHeader;
 // the Liberty slew within kDriverSlewTolerance. One family with one continuous parameter, the same
 // receivers the tables are loaded with (ReceiverLoad.h). Each edge is kept as the times at which
 // the pin completes the fractions kDriverLevelsMeasured of its swing, its time axis then scaled so
-// that the slew is the index value exactly: the tables, the held-out runs and the library's
+// that the slew is the index value exactly: the tables, the off-grid runs and the library's
 // normalized_driver_waveform all carry this one waveform.
 
 // Fractions of the swing at which an edge is sampled; the tail levels are dense because the

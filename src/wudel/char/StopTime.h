@@ -7,8 +7,8 @@
 namespace wudel {
 
 // "Settled": at the end of each half window the output is within this fraction of VDD of the
-// cell's own DC output level for that input state (DESIGN.md: not the rail, which a weak cell
-// never reaches at low VDD).
+// cell's own DC output level for that input state (the design notes, section "Measurement
+// conventions": not the rail, which a weak cell never reaches at low VDD).
 constexpr double kSettleFractionOfVdd = 0.01;
 // The search settles to half that, so that the NLDM deck, whose every point is checked against
 // kSettleFractionOfVdd, is not on the edge of it at the slowest point (the stop time passes

@@ -29,11 +29,11 @@ constexpr double kVddPerturbation = 0.05;  // V, thesis section 5.7.2
 constexpr double kColdChainFloor = 0.45;  // V
 const std::vector<double> kVthShifts = {0.030, -0.030, 0.060, -0.060};  // V, of |Vth|
 
-// The thesis's own figures (45 nm / 32 nm PTM, HSPICE), quoted for reading beside ours.
+// The thesis's own figures, on the thesis's process, quoted for reading beside ours.
 const char* kThesisNote =
     "# Thesis figures beside ours\n\n"
-    "Quoted from the thesis (Kim 2016, sections 5.6 and 5.8), measured on a 45 nm PTM process with\n"
-    "HSPICE: a different process, quoted for reading beside ours, not as pass marks.\n\n"
+    "Quoted from the thesis (Subthreshold Circuit Design and Optimization, sections 5.6 and 5.8),\n"
+    "measured on the thesis's process: quoted for reading beside ours, not as pass marks.\n\n"
     "| model | edge | region | thesis average error |\n|---|---|---|---|\n"
     "| variation-aware subthreshold (eq. 5.6) | fall (tPHL) | sub | 15 % (max 32 %) |\n"
     "| variation-aware subthreshold (eq. 5.6) | rise (tPLH) | sub | 15 % (max 19 %; 77 % super) |\n"
@@ -78,8 +78,8 @@ double referenceTemp(const std::vector<double>& temps) {
   return temps.front();
 }
 
-// Proof 5's Celsius fault: the subthreshold model evaluated with VT from degrees Celsius must leave
-// the band of signed errors it reports with VT from kelvin in the sub region, per edge. Signed,
+// The planted Celsius fault of the proof: the subthreshold model evaluated with VT from degrees
+// Celsius must leave the band of signed errors it reports with VT from kelvin in the sub region, per edge. Signed,
 // because the errors are lopsided: with kelvin the rise edge spans about +0.55 .. +3.7 (CI grid), while the
 // fault drives predictions to ~0 (error -1), inside |error| <= 3.7 but outside the band.
 void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good, const std::vector<ErrorPoint>& bad,

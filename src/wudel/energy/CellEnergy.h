@@ -10,7 +10,7 @@ namespace wudel {
 
 struct LibertyGroup;
 
-// The stated operating point of the energy study (issue 10, part 3). Each cell drives a fanout
+// The stated operating point of the energy study. Each cell drives a fanout
 // of four copies of itself; its input slew is the one it gives such a load itself (a chain of
 // equal cells), found by fixed-point iteration on its own transition tables and held inside the
 // grid. A clock cycle is a logic depth of 20 of the cell's delays; each output toggles with

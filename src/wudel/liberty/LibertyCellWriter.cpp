@@ -81,7 +81,7 @@ void timingGroup(std::string& out, const CellData& c, const ArcTables& a, std::v
 // timing tables' grid. Like a timing group, it is left out whole, with a comment, when any
 // point is flagged.
 void internalPowerGroup(std::string& out, const CellData& c, const ArcTables& a, std::vector<std::string>* omissions) {
-  if (a.power.empty()) return;  // tables read back from a library without power (held-out runs)
+  if (a.power.empty()) return;  // tables read back from a library without power (the off-grid check)
   std::vector<std::string> flagged;
   for (auto& [name, t] : a.power) {
     checkShape(c, a, name, t);

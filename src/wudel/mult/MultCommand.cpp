@@ -1,4 +1,4 @@
-// wudel mult (issue 10 part 4): our 16x16 and 4x4 array multipliers (designs/mult.v) mapped by
+// wudel mult: our 16x16 and 4x4 array multipliers (designs/mult.v) mapped by
 // Yosys onto every corner's merged library, timed by OpenSTA and estimated by report_power;
 // the 4x4's STA path checked against the same netlist at transistor level in ngspice.
 #include <cmath>
@@ -29,7 +29,7 @@ namespace {
 // a designer would close timing), every input toggling with activity 0.1 per period, duty 0.5.
 constexpr double kPeriodFactor = 1.25;
 constexpr double kActivity = 0.1;
-// The 4x4 check's bound, as the path check's (DESIGN.md proof 3).
+// The 4x4 check's bound, as the path check's (the design notes, section "The proof we owe", item 3).
 constexpr double kPathBound = 0.10;
 
 struct MultRow {

@@ -16,8 +16,8 @@ namespace {
 
 const std::vector<std::string> kModels = {"shockley", "alpha_power", "subthreshold_thesis", "subthreshold"};
 
-// The thesis's figures (Kim 2016, 45 nm / 32 nm PTM, HSPICE): a different process, quoted beside
-// ours, never pass marks. Its eq. 5.6 is our subthreshold_thesis.
+// The figures of the thesis (Subthreshold Circuit Design and Optimization), on the thesis's
+// process: quoted beside ours, never pass marks. Its eq. 5.6 is our subthreshold_thesis.
 std::string thesisNominal(const std::string& model, const std::string& edge, const std::string& region) {
   if (model == "alpha_power" && region == "sub") return edge == "fall" ? "21 % avg" : "404 % avg";
   if (model == "alpha_power" && region == "super") return "< 5 % avg (sec. 5.8)";
@@ -76,7 +76,7 @@ std::string compareSection(const std::string& o) {
         "`undef.` the points where the model has no value (VDD at or below its Vth). "
         "`worst factor` is max(predicted/measured, measured/predicted): |error| cannot exceed 100 % for a "
         "prediction far below the measurement, the factor can. The thesis column quotes the thesis's own figures "
-        "(45 nm PTM, HSPICE; its eq. 5.6 is subthreshold_thesis): a different process, never pass marks.\n\n";
+        "(on the thesis's process; its eq. 5.6 is subthreshold_thesis): never pass marks.\n\n";
   md << "| model | edge | region | count | calib. | undef. | median | mean | worst | worst factor | thesis |\n"
         "|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& m : kModels)

@@ -8,19 +8,20 @@ namespace wudel {
 
 namespace {
 
-// c6288 in the reference documents, quoted as printed (../shared/reference): Kim 2016 thesis
-// Table 3.2 (32 nm LP PTM, Vth 0.63 V, HSPICE) and the course project's Table 2 (0.18 um, ELDO).
+// c6288 in the reference documents, quoted as printed: the thesis (Subthreshold Circuit Design
+// and Optimization), Table 3.2 (the thesis's process, Vth 0.63 V), and the paper (Subthreshold
+// operation of the c6288 16-bit multiplier), Table 2 (the paper's process).
 const char* kReference =
     "| source | VDD (V) | power (uW) | delay (ns) | power x delay |\n"
     "|---|---|---|---|---|\n"
-    "| thesis Table 3.2 (32 nm PTM) | 1.00 | 640 | 0.07 | 44.8 |\n"
+    "| thesis Table 3.2 (the thesis's process) | 1.00 | 640 | 0.07 | 44.8 |\n"
     "| | 0.80 | 110 | 0.18 | 19.8 |\n"
     "| | 0.60 | 6.00 | 1.60 | 9.60 |\n"
     "| | 0.55 | 1.80 | 4 | 7.20 (its minimum) |\n"
     "| | 0.45 | 0.60 | 41 | 24.6 |\n"
     "| | 0.40 | 0.15 | 120 | 18.0 |\n"
     "| | 0.20 | 0.05 | 4700 | 235 |\n"
-    "| project Table 2 (0.18 um) | 1.5 | 32.8 | 0.148 | 4.839 fJ |\n"
+    "| paper Table 2 (the paper's process) | 1.5 | 32.8 | 0.148 | 4.839 fJ |\n"
     "| | 1.1 | 14.7 | 0.290 | 4.244 fJ |\n"
     "| | 0.6 | 1.50 | 1.50 | 2.239 fJ |\n"
     "| | 0.4 | 4.06e-3 | 49.5 | 0.2006 fJ (its minimum) |\n"

@@ -11,8 +11,8 @@ namespace wudel {
 std::string checksAtAGlance(const CsvTable& summary);
 // One row per corner and cell: the four tables' median |error| against the shipped library (%).
 std::string shippedPivot(const CsvTable& shippedCompare);
-// One row per corner and cell: held-out points, flagged, median and worst |error| (%), and where
-// the worst one lies (table, slew, load).
+// One row per corner and cell: off-grid points (verify/heldout.csv), flagged, median and worst
+// |error| (%), and where the worst one lies (table, slew, load).
 std::string heldOutDigest(const CsvTable& heldout);
 // Monte Carlo delays (cell_rise / cell_fall) per cell, arc and corner at the grid's middle point:
 // nominal, mean, sigma with its confidence interval, skewness, q1 / q50 / q99 and q99/q50.

@@ -8,7 +8,7 @@ namespace wudel {
 using DeckVars = std::map<std::string, std::string>;
 
 // A SPICE deck template under templates/: plain ngspice text with {{NAME}} placeholders,
-// runnable by hand once they are filled in.
+// that runs alone with `ngspice -b` once they are filled in.
 class DeckTemplate {
 public:
   static DeckTemplate load(const std::string& name);  // "arc_nldm.sp" under templatesDir()

@@ -159,7 +159,8 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       if (fs::is_empty(workDir_ + "/flagged", ec)) fs::remove(workDir_ + "/flagged", ec);
     }
   }
-  // WUDEL_KEEP_WORK=1 leaves each deck's folder (deck.sp, .spiceinit, ngspice.log) for running by hand.
+  // WUDEL_KEEP_WORK=1 leaves each deck's folder (deck.sp, .spiceinit, ngspice.log), where the deck
+  // runs alone with `ngspice -b`.
   if (!std::getenv("WUDEL_KEEP_WORK")) fs::remove_all(dir, ec);
   return points;
 }

@@ -12,8 +12,11 @@ class Kit;
 class CellNetlist;
 struct LibertyHeader;
 
-// Proof 2: direct ngspice runs at slews and loads the tables never saw, against the value a
-// table lookup gives from the written Liberty.
+// The proof's off-grid check ("held-out" in its row and file names): direct ngspice runs at slews
+// and loads the tables never saw, against the value a table lookup gives from the written Liberty.
+// The points are drawn with the Monte Carlo seed (monte_carlo.seed). They are not held out from
+// every choice: the configurations' 13 x 13 grid was chosen from direct-run misses (configs/ci.yaml),
+// so the check judges interpolation on a grid picked to meet such runs.
 struct HeldOutPoint {
   std::string cell, relatedPin, pin, when, table;
   Corner corner;

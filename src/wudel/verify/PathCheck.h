@@ -12,8 +12,9 @@ class Kit;
 class CellNetlist;
 struct LibertyHeader;
 
-// The proof's path check (DESIGN.md, proof 3): sta/path4.v timed by OpenSTA with a corner's merged
-// library against the same chain at transistor level in ngspice (templates/path_chain.sp).
+// The proof's path check (the design notes, section "The proof we owe", item 3): sta/path4.v timed
+// by OpenSTA with a corner's merged library against the same chain at transistor level in ngspice
+// (templates/path_chain.sp).
 struct PathResult {
   Corner corner;
   std::string edge;        // rise | fall (the edge at a and at y: the path is non-inverting)

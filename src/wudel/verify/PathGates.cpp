@@ -172,7 +172,7 @@ std::string pathVerilog(const GateNetlist& n) {
       if (!ports.count(net) && std::find(wires.begin(), wires.end(), net) == wires.end()) wires.push_back(net);
   std::ostringstream v;
   v << "// Written by wudel verify (src/wudel/verify/PathGates.cpp) from the same description as its\n"
-    << "// ngspice twin (templates/path_net.sp); time it by hand with sta/path_net.tcl.\n";
+    << "// ngspice twin (templates/path_net.sp); sta/path_net.tcl times it alone.\n";
   v << "module " << plain(n.module) << " (";
   bool first = true;
   for (auto& p : n.inputs) v << (first ? "" : ", ") << plain(p), first = false;

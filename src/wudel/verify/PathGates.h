@@ -15,14 +15,14 @@ class Engine;
 class Kit;
 struct LibertyHeader;
 
-// Issue 17, item 4: real paths timed by OpenSTA with a library against the project's own ngspice
+// Real paths timed by OpenSTA with a library against the project's own ngspice
 // of the same transistor netlist, at fanout 1, 2 and 4 and both input edges.
 //
 // Why the Verilog is written by C++ and not committed under sta/: OpenSTA's netlist and the
 // ngspice twin are both made from one GateNetlist (pathNetlist), so they cannot disagree on a cell,
 // a net or a fanout load; six committed files (two paths x three fanouts) plus a checker would be
 // two descriptions kept equal by a test. The files are written to OUT/work/paths/ so that
-// sta/path_net.tcl can be run on them by hand; tests/paths_test.cpp reads the Verilog back and
+// sta/path_net.tcl runs alone on them; tests/paths_test.cpp reads the Verilog back and
 // checks it against the deck's X lines all the same.
 
 // One cell of a path: the edge enters at `input` and leaves at `output`; every other signal pin
@@ -129,7 +129,8 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
                                           const LibertyHeader& header, const std::vector<PathGateLibrary>& libraries,
                                           const std::vector<PathGateCase>& cases, const std::string& workDir);
 
-// The path bound of the proof (DESIGN.md proof 3, issue 17): |STA - SPICE| / SPICE per path.
+// The path bound of the proof (the design notes, section "The proof we owe", item 3): |STA - SPICE| / SPICE
+// per path.
 constexpr double kPathGateBound = 0.10;
 
 // The summary row of one (corner, path, fanout) from its two edges' results:

@@ -7,7 +7,7 @@
 
 namespace wudel {
 
-// The faults of proof 5 as plain transformations, so that the tests plant exactly what
+// The proof's planted faults as plain transformations, so that the tests plant exactly what
 // `wudel verify` plants.
 
 // Swaps cell_rise/cell_fall and rise_transition/fall_transition on the arc of `tables` where rise

@@ -12,7 +12,7 @@ class Kit;
 class CellNetlist;
 struct LibertyHeader;
 
-// The statistical path check (issue 7): sta/inv_chain5.v timed by OpenSTA in skew-normal POCV
+// The statistical path check: sta/inv_chain5.v timed by OpenSTA in skew-normal POCV
 // mode with a corner's LVF groups (sta/pocv_path.tcl) against a local-mismatch Monte Carlo of the
 // same chain in ngspice (templates/mc_chain.sp, tt_mm, one deck per sample, fixed seeds), which
 // is the statistical model the LVF tables were measured with.

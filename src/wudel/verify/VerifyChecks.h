@@ -9,30 +9,31 @@
 namespace wudel {
 
 // Each check of `wudel verify` upserts its rows into the summary file.
-// Proof 4: OpenSTA reads every written Liberty with no error and no warning; Yosys maps a 4-bit adder.
+// Tool reads: OpenSTA reads every written Liberty with no error and no warning; Yosys maps a 4-bit adder.
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Proof 4, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
+// Tool reads, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
 void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Proof 3: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
+// The path check: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Issue 17, item 4: the path gates, a four-cell chain and five inv_1 at fanout 1, 2 and 4, timed by
+// The path gates, a four-cell chain and five inv_1 at fanout 1, 2 and 4, timed by
 // OpenSTA with each corner's merged library against ngspice of the same netlist, both input edges,
 // within 10 % (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
 void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Issue 7: a five-inv_1 chain timed by OpenSTA in skew-normal POCV mode against its local-mismatch
-// Monte Carlo in ngspice, at the lowest Monte Carlo VDD. Writes DIR/verify/pocv_path.csv.
+// The statistical path: a five-inv_1 chain timed by OpenSTA in skew-normal POCV mode against its
+// local-mismatch Monte Carlo in ngspice, at the lowest Monte Carlo VDD. Writes DIR/verify/pocv_path.csv.
 void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
-// Proof 2: direct ngspice runs at slews and loads the tables never saw, against the table value,
+// The off-grid check: direct ngspice runs at slews and loads the tables never saw (drawn with the
+// Monte Carlo seed; see HeldOut.h for what they were not held out from), against the table value,
 // at every corner that has no shipped library. Writes DIR/verify/heldout.csv.
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Proof 5: each planted fault must push a figure outside its tolerance.
+// Planted faults: each must push a figure outside its tolerance.
 void verifyPlantedFaults(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c);
-// Held-out points of `cells` at corner c measured with `kit` (which may carry a faulty netlist)
+// Off-grid points of `cells` at corner c measured with `kit` (which may carry a faulty netlist)
 // against the corner's written library.
 std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corner& c,
                                      const std::vector<std::string>& cells, std::vector<ArcTables>* direct);

@@ -1,4 +1,4 @@
-// wudel verify: the proof (DESIGN.md "The proof we owe"). Each check appends rows to
+// wudel verify: the proof (the design notes, section "The proof we owe"). Each check appends rows to
 // DIR/verify/summary.csv (name, figure, bound, pass); the command fails when any row fails.
 #include <cmath>
 #include <cstdio>

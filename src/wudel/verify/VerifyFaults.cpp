@@ -1,4 +1,4 @@
-// Proof 5: planted faults. Each one is applied to a copy of what we wrote or measured, and the
+// The proof's planted faults. Each one is applied to a copy of what we wrote or measured, and the
 // check it must trip is re-run: the row passes when the figure leaves its tolerance (the fault is
 // caught by a value on the affected arc, not by a simulator or parser error).
 #include <algorithm>

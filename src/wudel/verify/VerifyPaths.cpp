@@ -1,4 +1,4 @@
-// Issue 17, item 4: the path gates of `wudel verify` (src/wudel/verify/PathGates.h) at every
+// The path gates of `wudel verify` (src/wudel/verify/PathGates.h) at every
 // corner with a merged library: rows in verify/summary.csv, every measurement in verify/paths.csv.
 #include <algorithm>
 #include <cmath>

@@ -26,7 +26,7 @@ namespace {
 
 const char* kInv = "sky130_fd_sc_hd__inv_1";
 
-// The checked figures and their bound. 10 %: the bound of the nominal path check (proof 3), which
+// The checked figures and their bound. 10 %: the bound of the nominal path check, which
 // this check extends from the mean to the spread. Checked are the mean and the 95 % quantile: at
 // 100 samples the 99 % and 99.865 % quantiles are the top one or two samples (their 95 % interval
 // has no upper end), so they are reported in pocv_path.csv but not held to a bound.

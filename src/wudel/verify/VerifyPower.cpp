@@ -1,4 +1,5 @@
-// Part of proof 4 (issue 10): OpenSTA's report_power on sta/path4.v reads each corner's merged
+// Part of the proof's tool reads (the design notes, section "The proof we owe", item 4): OpenSTA's
+// report_power on sta/path4.v reads each corner's merged
 // library's internal_power, leakage and pin capacitances with no error and no warning.
 #include <cstdio>
 #include <string>

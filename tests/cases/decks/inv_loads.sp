@@ -1,5 +1,5 @@
 * inv_1 tphl/tplh over a list of loads, one deck for every load (engine test).
-* Run by hand: replace each double-braced placeholder, then  ngspice -b inv_loads.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b inv_loads.sp
 .lib {{COMBINED_LIB}} tt
 .include {{CELL_NETLIST}}
 .temp 25

@@ -1,5 +1,5 @@
 * A deck whose tphl trigger level is never crossed: every rung fails, the point is flagged.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b inv_loads.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b inv_never.sp
 .lib {{COMBINED_LIB}} tt
 .include {{CELL_NETLIST}}
 .temp 25

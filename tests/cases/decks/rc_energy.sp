@@ -1,4 +1,4 @@
-* Energy integration check (issue 10): a known capacitor charged from a constant supply through a
+* Energy integration check: a known capacitor charged from a constant supply through a
 * switched resistor (the pull-up of an ideal inverter) and discharged through another (the
 * pull-down), with a known leakage resistor across the capacitor. The same measures as
 * templates/arc_nldm.sp: q1/q2 the charge through the supply VDD over each half window (ngspice
@@ -6,7 +6,7 @@
 *   C = 100 fF, R = 10 kohm either way (RC = 1 ns), leakage 100 Mohm, half windows of 1 us:
 *   rise: E_supply = C VDD^2 (half stored, half lost in the pull-up) + VDD^2/Rleak x window
 *   (the leakage part is 10 % of C VDD^2); fall: the supply delivers nothing.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b rc_energy.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b rc_energy.sp
 .option {{OPTIONS}}
 .model swp sw vt=0.5 vh=0 ron=10k roff=1e15
 .model swn sw vt=-0.5 vh=0 ron=10k roff=1e15
