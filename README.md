@@ -18,10 +18,15 @@ libjemalloc2 for ngspice's allocator)
 when missing, and builds into build/. ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie;
 all three are required (setup stops without them, and a test never skips for a missing tool).
 
-`.ci/run` runs the test command, then `wudel all` on configs/ci.yaml, and fails when a proof check of
-`verify/summary.csv` fails that **UNMET.md** (the one list of figures not yet met: figure, check
-name, goal, measured now, the command that measures it) does not name; a listed check that passes now
-is printed so that its row can go (scripts/unmet_check.sh). It prints UNMET.md at the end.
+**UNMET.md** is the project's one list of what it has promised and not yet delivered: every figure
+not yet measured to its goal and every part not yet built, a row each with its goal, its state now
+(the command and commit of the run that measured it) and the command, or the issue by title, that
+will bring it. No release is cut while it holds a row; a row leaves only with the figure met or the
+part built and measured. `.ci/run` runs the test command, then `wudel all` on configs/ci.yaml, fails
+when a proof check of `verify/summary.csv` fails that UNMET.md's `check` column does not name (a
+listed check that passes now is printed so that its row can go: scripts/unmet_check.sh), and prints
+UNMET.md at the end. tests/unmet_list_test.cpp fails when a row lacks its goal, state or command, or
+when a promised part of its list is neither built nor a row.
 
 ## Usage
 
@@ -45,7 +50,7 @@ nothing is written.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
-| input_waveform | `driver` (default) or `ramp`: the related input's edge and the load in every NLDM and held-out deck: a kit chain's edge into real receiving gates, or an ideal ramp into a capacitor (see "Input edges and loads" below) |
+| input_waveform | `driver` (default) or `ramp`: the related input's edge and the load in every NLDM and off-grid (heldout) deck: a kit chain's edge into real receiving gates, or an ideal ramp into a capacitor (see "Input edges and loads" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
 | compare_temperatures | degrees C (−40 … 125), the chain study's temperatures and the device sweeps' (default: temperatures); char does not run at these |
@@ -63,7 +68,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs (with the library's input edges), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -87,11 +92,11 @@ report.md shows each in its section; an input with no rows gets one line saying 
 scripts run under Debian's `/usr/bin/python3` (python3-matplotlib; `scripts/setup.sh` stops with one
 line when it cannot import matplotlib; the pyenv python3 on PATH has none); a script that fails
 fails the step with one line naming it and the first line of its stderr (its output in
-OUT/work/plots/). By hand, on an existing output folder: `/usr/bin/python3 scripts/plot_hist.py OUT/errors`,
+OUT/work/plots/). Each runs alone on an existing output folder: `/usr/bin/python3 scripts/plot_hist.py OUT/errors`,
 `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png`,
 `/usr/bin/python3 scripts/plot_energy.py OUT/energy`.
 
-## Scripts a library engineer can run by hand
+## Scripts that run alone
 
 - `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
 - `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
@@ -112,8 +117,8 @@ OUT/work/plots/). By hand, on an existing output folder: `/usr/bin/python3 scrip
 
 ## Benchmarks
 
-`bash bench/run.sh` (about 12 minutes) runs `wudel char` on bench/nldm_13x13.yaml (inv_1 and nand3_2
-at 1.80 and 0.40 V on the configurations' 13x13 grid; `BENCH_CONFIG=bench/nldm_7x7.yaml` for the
+`bash bench/run.sh` (about 12 minutes when it ran at 4b07c7d) runs `wudel char` on
+bench/nldm_13x13.yaml (inv_1 and nand3_2 at 1.80 and 0.40 V on the configurations' 13x13 grid; `BENCH_CONFIG=bench/nldm_7x7.yaml` for the
 shipped 7x7 index) cold with 1 and 2 workers and again on the warm cache, and prints, measured in
 that one run: the deck set-up share of ngspice CPU (the whole char job and its NLDM decks alone; ours
 and the same job one point per deck), the 2-worker speed-up, the cached rerun's
@@ -126,13 +131,16 @@ models), of 49 points in one deck and of the same points as 49 one-point decks.
 
 `bash scripts/deck_cost.sh OUT/calls.csv` prints a run's ngspice CPU per kind of deck and the NLDM
 decks' CPU per table point (.ci/run prints it for the CI set). `bash bench/point_cost.sh` builds the
-code before the issue "The main job end to end" (281b778) beside this checkout's and runs both on one
+code before the issue "The main job end to end, four times cheaper per table point, with its report
+committed" (281b778) beside this checkout's and runs both on one
 job (bench/point_cost.yaml: char, mc, device, compare), printing the CPU per point of each kind of deck,
-old and new, and the worst difference between their tables; one run on 7 workers: NLDM 0.431 → 0.064 s
+old and new, and the worst difference between their tables; one run of it on 7 workers, committed at
+8697d58: NLDM 0.431 → 0.064 s
 (6.7×), Monte Carlo 0.372 → 0.053 s (7.1×), compare chains 1.02 → 0.67 s (1.5×), floors 8.4×,
 delay-equivalent pin capacitance 2.2×. The main job (`bash scripts/run.sh --jobs 8`) has not yet run
-to its end (UNMET.md): its NLDM decks of all 18 VDDs took 53 min on 8 workers, about 19,000 s of CPU
-(so about 2.6 h on 2 workers), before one deck fell to the retry ladder.
+to its end (UNMET.md): run at 259a8bf on a clean clone, its NLDM decks of all 18 VDDs took 53 min on
+8 workers, about 19,000 s of CPU (so about 2.6 h on 2 workers), before one deck fell to the retry
+ladder.
 
 ## Input edges and loads (input_waveform)
 
@@ -141,12 +149,15 @@ reasons, both measured on this kit:
 
 - **The edge.** A real edge approaches its rail slowly, and below threshold the receiving gate's
   current is exponential in its input, so the receiving stage is slower than a ramp of the same
-  20–80 % slew says (inv_1 at 0.35 V: cell_fall up to 30 % and fall_transition up to 53 % longer).
+  20–80 % slew says (inv_1 at 0.35 V: cell_fall up to 30 % and fall_transition up to 53 % longer,
+  measured by `wudel char` in both modes at 61ab124, with the driver edge of then).
 - **The load.** A lumped capacitance can give a driver its delay into real gates (the
   delay-equivalent pin capacitance) but not its slew: below threshold most of a gate's input charge
   is Miller charge that arrives late in the edge, so a node of real gates reaches its rail later
-  (five inv_1 at fanout 4, 0.35 V: 71.8 µs against 55.1 µs lumped). The next stage then reads a
-  slew 23 % short and comes out fast; path after path, STA was 10–12 % optimistic at fanout 4.
+  than the lumped capacitance says. The next stage then reads a slew too short and comes out fast:
+  with driver edges into capacitors, `wudel char` and `wudel verify` on configs/ci.yaml at db242f5
+  timed five inv_1 at fanout 4, 0.35 V, 11.4 % (rising input) and 9.3 % (falling) optimistic, and the
+  four-cell chain's falling input 10.0 % (UNMET.md at that commit).
 
 With `input_waveform: driver` (the default) every table point is measured as a real circuit has it:
 
@@ -157,7 +168,7 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   in parallel. The unit is the value inv_1's own rise_capacitance / fall_capacitance come from (the
   same pin_cap_eff.sp job), so a net of k inv_1 pins, which STA loads with k × inv_1's capacitance,
   is a table load of exactly k real inv_1. A window holds both output edges and inv_1's rise and fall
-  units differ (1.91 / 1.63 fF at 1.80 V), so two receivers take turns: ra carries the first output
+  units differ, so two receivers take turns: ra carries the first output
   edge, rb the second; the one off duty follows the output through a copy of its voltage and joins
   it between the edges, where the output is settled, without a step. Every point reads its scale
   back from a device (a missed `alter` flags the point). The supply charge of a window now holds the
@@ -171,8 +182,8 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   edge — until the 20–80 % time at the second node is the index slew × slew_derate_from_library
   within 0.5 %; the edge's time axis is then scaled to the exact value. One family with one
   continuous parameter, so neighbouring slews have neighbouring shapes (an earlier bank of drivers
-  and capacitors, switched between slews, put held-out points 30–185 % off at 0.35 V). A slew
-  faster than the unloaded chain (f = 0; 10 ps at 1.80 V) keeps that edge compressed in time.
+  and capacitors, switched between slews, did not). A slew faster than the unloaded chain's (f = 0)
+  keeps that edge compressed in time.
   Crossings are the node's last in their direction: a fast ramp first kicks the node the wrong way
   and back (Miller charge through both stages).
 - **The edge is kept** as the times at which the node completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
@@ -189,9 +200,19 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   `"ramp"` group. The shipped-corner comparison always runs the kit's index that way (the kit
   declares ramps: like with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's
   own values at the kit's points go beside it in `char/shipped_compare_driver.csv`.
-- Held-out runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
-  at the held-out slews, and the receivers' unit is measured by the same job as char's (the
+- Off-grid runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
+  at the off-grid slews, and the receivers' unit is measured by the same job as char's (the
   library's own grid), so it is the same value.
+
+## Off-grid points (the `heldout` rows)
+
+`wudel verify` runs each arc directly at slews and loads drawn log-uniformly inside the library's
+index range and away from its grid points, and holds the library's interpolated value to 5 % of
+that run (`verify/heldout.csv`; rows `heldout_<corner>_<cell>_worst_abs_rel_error`; the report's
+"Held-out points" section). The tables never saw these points, but they are not held out from every
+choice: they are drawn with the Monte Carlo seed (monte_carlo.seed), and the configurations' 13×13
+grid was chosen from direct-run misses (the comment in configs/ci.yaml), so the check judges
+interpolation on a grid picked to meet such runs.
 - The Monte Carlo decks (LVF) drive the same edges as the NLDM decks of their corner, into
   capacitors: a receiver scaled by m carries one mismatch draw for all m copies (the kit's mismatch
   term does not see `m`), which would put the load's variation into the cell's sigma.
@@ -203,13 +224,13 @@ NLDM decks in both modes and of the capture decks.
 
 `.option gmin=1e-15` on every rung of the retry ladder: ngspice's default 1e-12 S across every
 junction competes with subthreshold currents (nor4_1's high level at 0.30 V: 77 % of VDD at 1e-12 S,
-98.9 % at 1e-15 S and at 1e-18 S).
+98.9 % at 1e-15 S, held within 3 and 1 points by `ctest --test-dir build -R FunctionalFloor.Nor4`).
 
 Time steps of the NLDM, Monte Carlo and POCV-chain decks are ngspice's own truncation-error control, with
 tolerances from src/wudel/spice/StepControl.h on a second `.option` line: trtol 0.3 / 0.1 / 0.02,
 abstol 1e-14 / 1e-16 / 1e-17 A at 1.80 / 0.35 / 0.25 V (log-linear between), chgtol 2e-18 C × VDD/1.8.
 ngspice's defaults are far too loose for femtofarad nodes (chgtol 1e-14 C is more than a 0.5 fF
-node's whole charge, so no step was ever cut for it: an 11.5 ps edge measured 20.5 ps), and abstol
+node's whole charge at 1.8 V, so no step is ever cut for it), and abstol
 1e-12 A is a large part of a subthreshold edge's current. The maxstep (a 100th of the window) only
 keeps the settled stretch sampled. Each NLDM point runs each output edge on its own from the cell's
 DC state, over the window the stop-time search found at the grid's slowest point.
@@ -217,25 +238,25 @@ tests/step_accuracy_test.cpp holds the tables to within 0.5 % of a reference run
 of 1/200 of each run's own output transition (every CI cell, 1.80 and 0.35 V, rows and columns 0, 6,
 12 of the grid; a delay's 0.5 % is of the larger of the delay and its output transition, an energy's of
 the larger of the energy and ½ C_load VDD²): worst 0.39 % (transitions), 0.10 % (delays), 0.30 %
-(energies). The deck's `.lib FILE SECTION` line is replaced by that section's own lines before ngspice
-runs (spice/LibrarySection.h): ngspice's `.lib` reads every section's includes of the kit's
-combined library (21 sections, each with the 2 MB models_fet.spice), 4.4 s of CPU against 0.36 s for
-the same models. Vectors a `.control` loop sets after `destroy all` are made before the first analysis
+(energies), as committed at 74b7423 (`ctest --test-dir build -R StepAccuracy`). The deck's
+`.lib FILE SECTION` line is replaced by that section's own lines before ngspice runs (spice/LibrarySection.h): ngspice's `.lib` reads every section's includes of the kit's
+combined library (19 sections, each including the 2 MB models_fet.spice, as read in the installed
+kit with `grep -ci '^\s*\.lib ' $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`). Vectors a `.control` loop sets after `destroy all` are made before the first analysis
 (the const plot): made inside the loop they die with the plot.
-`WUDEL_KEEP_WORK=1` keeps every deck's folder (deck.sp, .spiceinit, ngspice.log) under OUT/work for
-running it by hand.
+`WUDEL_KEEP_WORK=1` keeps every deck's folder (deck.sp, .spiceinit, ngspice.log) under OUT/work,
+where the deck runs alone with `ngspice -b`.
 
 Sanity checks on every table: delays and transitions must rise with load. A transition that falls
 with load is listed apart, not failed, only where the input ramp sets it (table slew ≥ 2× the
 transition: a heavier load delays the output to where the ramp drives the gate harder); the kit's
-own libraries show the same in that regime (ss_100C_1v40: 49 rows, all at slew/transition ≥ 3.28).
+own libraries show the same in that regime.
 
 ## Internal power (how rise_power / fall_power are measured)
 
 The arc deck (templates/arc_nldm.sp) integrates the charge through the VDD source (VPWR and VPB)
 in each edge's run, from the input edge's start to 4× the time the output took to come within 1 % of
 VDD of its new level (at least twice the input edge; the rest of the window is leakage, which over
-the slowest point's window can be 100× a fast point's switching charge), in the same run that
+the slowest point's window can outweigh a fast point's switching charge), in the same run that
 measures the delays. The charge is the trapezoid of the current (`integ`) read at both ends:
 ngspice's `meas integ` is off on unevenly spaced steps. Per output edge:
 internal energy = VDD × charge − leakage × window − ½ C_load VDD². The leakage (DC current of
@@ -251,8 +272,8 @@ checks the integration on a known capacitor (C VDD² from the supply within 1 %)
 
 ## How a deck is run
 
-Deck templates are files under templates/ with `{{NAME}}` placeholders; a filled-in deck runs by
-hand with `ngspice -b deck.sp` (with the kit's combined/spinit copied beside it as .spiceinit).
+Deck templates are files under templates/ with `{{NAME}}` placeholders; a filled-in deck runs alone
+with `ngspice -b deck.sp` (with the kit's combined/spinit copied beside it as .spiceinit).
 One deck holds many points (a `.control` loop with `alter`), because loading the model library costs
 seconds per process. Each point reports `@@ <point> <quantity> <value>` lines. A point whose
 measurement fails is retried on a ladder of tighter options (gear integration, smaller maxstep,
@@ -263,8 +284,8 @@ scripts) or a test, so a slower or busier machine measures the same tables. What
 - every analysis stops after `max_timepoints` written time (or sweep) points: each template's
   `.control` begins with `stop after {{MAX_TIMEPOINTS}}` (2,000,000, `kMaxTimePoints` in
   src/wudel/spice/RetryPolicy.h; the engine refuses a template without it). The largest analysis of
-  the CI sample wrote 36,482 points (an NLDM point's fixed-step fine run, before truncation-error
-  step control), so the retry rungs' maxstep ÷ 16
+  a run of the CI sample (configs/ci.yaml) at 56c7777 wrote 36,482 points (an NLDM point's
+  fixed-step fine run, before truncation-error step control), so the retry rungs' maxstep ÷ 16
   still fits; a cut analysis's points are flagged `time-point limit max_timepoints=N reached`;
 - ngspice's own counts: `itl1` (100 Newton iterations per operating point), `itl2` (50 per DC sweep
   point), `itl4` (10 per time point, then the step is cut; 100 on the last rung), and its minimum
@@ -279,7 +300,8 @@ scripts) or a test, so a slower or busier machine measures the same tables. What
 back as the same double (`deckNumber`, up to 17 digits), and a `.control` loop passes the input's
 PWL breakpoints as a vector (`alter @vin[pwl] = wave`) and measurement windows by vector name
 (`td=th`), never through `$&`, which prints 6 digits: at 0.25 V a 5 ms window with 1 ps edges made
-td and td + 1 ps the same breakpoint ("non-increasing PWL time points") and the fo4 deck failed.
+td and td + 1 ps the same breakpoint ("non-increasing PWL time points") and the fo4 deck failed
+(`ctest --test-dir build -R Nldm.AFiveMillisecondWindow` holds that deck now).
 
 The NLDM deck of a cell (templates/arc_nldm.sp) holds every arc into one output at one corner, on
 every grid asked for there (the configured grid and, where it does not hold them, the kit's shipped
@@ -297,9 +319,11 @@ a few-second *filler* deck (DeckJob::filler): it takes a slot only once every NL
 one, so it fills the tail instead of delaying the long decks' start. The functional floor of a cell
 at a process and temperature is one deck (templates/floor.sp): its operating points, then the
 noise-margin sweeps of the sensitising vectors, which the deck picks from its own 1.8 V levels (the
-caller checks it picked what the levels give). Bench job: 14 decks became 7; 11 cells × 2
-temperatures × 18 VDDs: 44 floor decks became 22 (339 → 246 s CPU), floor.csv identical.
+caller checks it picked what the levels give): 11 cells × 2 temperatures × 18 VDDs are 22 floor
+decks, 44 before 346faa3 put each one's operating points and noise-margin sweeps into one deck
+(floor.csv identical, as that commit says).
 
-ngspice runs with Debian's jemalloc preloaded (`LD_PRELOAD`, where libjemalloc2 is installed): about half
-of the model library's load is glibc malloc/free (perf), and with jemalloc the same load took 4.8 s CPU
-instead of 8.8 s on this machine, with bit-identical tables. `WUDEL_NGSPICE_MALLOC=system` keeps glibc's.
+ngspice runs with Debian's jemalloc preloaded (`LD_PRELOAD`, where libjemalloc2 is installed): the
+model library's load spends much of its time in glibc's malloc/free, and with jemalloc the same load
+took 4.8 s CPU instead of 8.8 s on this machine (`bash bench/run.sh` at 05c7f8b prints both), with
+bit-identical tables. `WUDEL_NGSPICE_MALLOC=system` keeps glibc's.

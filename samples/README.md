@@ -1,15 +1,21 @@
 # Samples
 
 Small outputs committed so that a reader sees the formats without running anything; everything
-else stays under the ignored out folders.
+else stays under the ignored out folders. Each names the command that made it and the commit that
+holds it; a figure quoted below is read from the sample itself unless its run is named.
 
-- `sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib`: inv_1 at tt, 25 C, 0.35 V (subthreshold) as `wudel char`
-  writes it from configs/ci.yaml (`./build/wudel char --config configs/ci.yaml --out out-ci`), a
-  per-cell library: the shipped header's conventions, our own tables (slews scaled to the corner by
-  the measured fo4 delay ratio, ns, 13 x 13 points), internal_power (rise_power / fall_power), measured pin
-  capacitance and leakage per state, and the LVF groups `wudel mc` patches in (100 Monte Carlo samples).
+- `sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib`: inv_1 at tt, 25 C, 0.35 V (subthreshold), a per-cell
+  library as `wudel all` on configs/ci.yaml writes it, taken from the clean-clone
+  `CI=true taskset -c 0,1 bash .ci/run` committed at 19cd06b: the shipped header's conventions, our
+  own tables (slews scaled to the corner by the measured fo4 delay ratio, ns, 13 x 13 points),
+  internal_power (rise_power / fall_power), measured pin capacitance and leakage per state, and the
+  LVF groups `wudel mc` patches in (100 Monte Carlo samples). Those LVF groups are not met: UNMET.md,
+  row "LVF sigmas of inv_1 against an independent 300-sample Monte Carlo".
 - `sky130_fd_sc_hd__inv_1__tt_025C_0v25.lib`: inv_1 at the main job's lowest VDD, 0.25 V, from
-  `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (13 x 13, 0 flagged points; the
-  slew index is the configured one times the measured fo4 ratio 8.84e6: 88 us to 13 ms; delays 68 us
-  to 29 ms). No LVF: that job runs no Monte Carlo.
-- `report_ci.md`: the report of the CI sample from a clean clone (`CI=true taskset -c 0,1 bash .ci/run`: tests 370 s, `wudel all` 1546 s, 1916 s in all on 2 cores; 61 of 61 proof checks passed).
+  `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25`, committed at dbd13d6 (13 x 13,
+  0 flagged points, as that commit says; the slew index is the configured one times the measured
+  fo4 ratio 8.84e6: 88 us to 13 ms; delays 68 us to 29 ms). No LVF: that job runs no Monte Carlo.
+- `report_ci.md`: the report of the CI sample from the same clean-clone run at 19cd06b
+  (`CI=true taskset -c 0,1 bash .ci/run`: tests 370 s, `wudel all` 1546 s, 1916 s in all on 2 cores;
+  61 of 61 proof checks passed). It predates configs/ci.yaml's seventh cell (its header says 6 cells)
+  and is to be made again from a current CI run.
