@@ -18,7 +18,7 @@ of its list of promised parts is neither built nor a row here.
 | Magic-extracted netlists of the cells, each passing Netgen LVS against the kit's schematic netlist | – | every characterised cell extracted from the kit's layout (Magic, `ext2spice lvs`), LVS clean by Netgen, a row per cell in `verify/summary.csv`; a netlist that fails LVS fails CI | not built: no extraction, no LVS, no netlist source but the kit's schematic netlist (magic and netgen are installed in /usr/local/bin; nothing in the project calls them) | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. The Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
+| LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. At 56c7777, the same kind of independent Monte Carlo, as the issue "An independent simulation behind every Liberty entry type and every reported figure" reports: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (before the Monte Carlo decks drove the NLDM decks' own edges). Now the Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
@@ -46,5 +46,5 @@ of its list of promised parts is neither built nor a row here.
 | Random mutation: inv_1 fall_power's sign flipped at 1.80 V | – | caught by a gate | unseen by the second draw at f7595ab: OpenSTA's report_power moved 10 % and its row, a warning count, still passed | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Random mutation: nand2_1 B→Y timing_sense flipped at 0.35 V | – | caught by a gate that judges the sense | caught by accident in the second draw at f7595ab: the off-grid direct runs skipped the arc without a row, which moved the shared random draw onto a buf_8 point 7.0 % off | the issue "An independent simulation behind every Liberty entry type and every reported figure"; the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
-| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
+| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points) and by this row's `wudel char` at 06:50 on 17 December, as committed at 8697d58 (0.0606 s), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
