@@ -6,7 +6,7 @@
 * runs again (at most 8 times). Reports the 50 %-to-50 % delay {{IN}} -> {{OUT}} per input edge
 * (the output edge that follows an input rise is {{OUT_AFTER_RISE}}) and each side input's largest
 * excursion from its level at t = 0.
-* Run by hand: replace each double-braced placeholder, then  ngspice -b mult_path.sp
+* Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b mult_path.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
