@@ -311,4 +311,33 @@ TEST(McLvf, GroupsGoIntoTheMatchingTimingGroupAndOpenStaReadsThem) {
     auto r = staReadLiberty(path, out + "/sta" + std::to_string(path.size()));
     EXPECT_TRUE(r.clean()) << path << "\n" << r.output;
   }
+
+  // Withheld at this corner: no ocv_ or sigma_type anywhere, the reason in each arc's timing group,
+  // and a rerun without the list puts the groups back; withheld at another corner changes nothing;
+  // one arc withheld ("lvf A->X") leaves the other arcs' groups in.
+  const std::string with = readFile(perCell);
+  auto countIn = [](const std::string& t, const std::string& what) {
+    size_t n = 0;
+    for (size_t p = t.find(what); p != std::string::npos; p = t.find(what, p + 1)) ++n;
+    return n;
+  };
+  std::vector<Withheld> all = {{"*", "lvf", "*", "no independent check yet"}};
+  std::string held = attachLvf(with, "t.lib", cellName, lvf, &notes, all, corner.name());
+  EXPECT_EQ(countIn(held, "ocv_"), 0u);
+  EXPECT_EQ(countIn(held, "sigma_type"), 0u);
+  EXPECT_EQ(countIn(held, "/* LVF withheld: no independent check yet */"), ca.arcs.size());
+  EXPECT_EQ(countIn(attachLvf(held, "t.lib", cellName, lvf, &notes), "ocv_sigma_cell_rise ("), 2 * ca.arcs.size());
+  std::vector<Withheld> other = {{cellName, "lvf", "tt_025C_1v80", "another corner"}};
+  EXPECT_EQ(countIn(attachLvf(with, "t.lib", cellName, lvf, &notes, other, corner.name()), "ocv_sigma_cell_rise ("),
+            2 * ca.arcs.size());
+  size_t arcsFromA = 0;
+  for (auto& a : ca.arcs) arcsFromA += a.relatedPin == "A" ? 1 : 0;
+  ASSERT_GT(arcsFromA, 0u);
+  std::vector<Withheld> oneArc = {{cellName, "lvf A->X", "*", "one arc"}};
+  std::string partly = attachLvf(with, "t.lib", cellName, lvf, &notes, oneArc, corner.name());
+  EXPECT_EQ(countIn(partly, "/* LVF withheld: one arc */"), arcsFromA);
+  EXPECT_EQ(countIn(partly, "ocv_sigma_cell_rise ("), 2 * (ca.arcs.size() - arcsFromA));
+  writeFileAtomic(out + "/held.lib", held);
+  auto r = staReadLiberty(out + "/held.lib", out + "/sta-held");
+  EXPECT_TRUE(r.clean()) << r.output;
 }

@@ -3,7 +3,8 @@
 A C++17 study bench: how sky130_fd_sc_hd combinational cells behave as VDD falls from 1.8 V into
 subthreshold, measured with our own ngspice runs on the installed sky130A kit, and how well the
 square law, the alpha-power law and the variation-aware subthreshold model track them. It writes
-what it measures as Liberty (NLDM, LVF) that OpenSTA and Yosys read.
+what it measures as Liberty (NLDM, power, leakage; LVF once an independent check of it passes) that
+OpenSTA and Yosys read.
 
 ## The two commands (fresh Debian 13 machine with the kit in $PDK_ROOT, default /opt/pdk)
 
@@ -66,10 +67,10 @@ nothing is written.
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
-| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
+| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`, `mc/samples/`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with them, read only by the statistical path check). The written libraries carry no LVF: a library entry goes in only once its check passes, and no independent Monte Carlo check of LVF exists yet, so each arc's timing group holds a comment saying it is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
-| mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
+| mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
 ## Output layout (under --out, ignored by git)
@@ -101,8 +102,8 @@ OUT/work/plots/). Each runs alone on an existing output folder: `/usr/bin/python
 - `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
 - `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
   time the proof's four-cell path (sta/path4.v).
-- `WUDEL_LIB=out/lib/tt_025C_0v35.lib WUDEL_SLEW=45535 WUDEL_LOAD=0.0058 sta -no_init -no_splash -exit sta/pocv_path.tcl`:
-  time five inv_1 in series (sta/inv_chain5.v) with the library's LVF in OpenSTA's skew-normal POCV mode
+- `WUDEL_LIB=out/mc/lvf_lib/tt_025C_0v35.lib WUDEL_SLEW=45535 WUDEL_LOAD=0.0058 sta -no_init -no_splash -exit sta/pocv_path.tcl`:
+  time five inv_1 in series (sta/inv_chain5.v) with the Monte Carlo's LVF in OpenSTA's skew-normal POCV mode
   (nominal, mean, sigma and the arrival at sta_pocv_quantile 1.645, 2.326, 3).
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).

@@ -13,12 +13,11 @@ of its list of promised parts is neither built nor a row here.
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
 | Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries at five VDDs (samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
-| The 4×4 multiplier's worst sensitisable STA path against ngspice of the whole mapped netlist | `mult4_path_tt_025C_1v80_fall_rel_error`, `mult4_path_tt_025C_0v35_fall_rel_error` | within 10 % | falling input: +17.2 % at 1.80 V and +36.8 % at 0.35 V (`bash .ci/run` on a clean clone at f7595ab, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports). At 4a14a62 (`wudel all` on configs/ci.yaml, driver-mode libraries): falling input +12.2 % at 1.80 V (STA 1.0100 ns, SPICE 0.9005 ns) and +36.9 % at 0.35 V (STA 658.9 µs, SPICE 481.4 µs); rising input +4.8 % and +3.6 %. Causes measured at 4a14a62 stage by stage (decks of their own, not the tables): OpenSTA carries at each xor2_1 / nand3_2 output the worst slew over every arc into that edge, also the arcs the held side inputs switch off (2–3.5× the sensitised arc's slew; set_case_analysis does not prune them): the same tables looked up path-based give +2.4 % at 1.80 V; at 0.35 V the sensitising vector glitches a side input (_146_/A low for 365 µs), so SPICE times a shorter route (with it tied: 568.5 µs against 569.6 µs path-based). Fixes: path-based slews in sta/mult_path.tcl (report_dcalc per stage, set_assigned_transition), hazard-free vectors (side inputs not X with the switching input X) in the path search | `./build/wudel all --config configs/ci.yaml --out OUT` (`mult/path4x4.csv`); the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
 | Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80) | – (the check's bound for plain netlists, 25 %, is met) | 10 % (the goal for extracted netlists) | plain netlists only, at 56c7777 by this row's command: inv_1 tt_025C_1v80: cell_rise 19.0 %, rise_transition 16.7 %, cell_fall 10.7 %, fall_transition 7.0 %; no extracted netlist exists (next row) | `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25` (prints the medians; `char/shipped_compare.csv`); the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | Magic-extracted netlists of the cells, each passing Netgen LVS against the kit's schematic netlist | – | every characterised cell extracted from the kit's layout (Magic, `ext2spice lvs`), LVS clean by Netgen, a row per cell in `verify/summary.csv`; a netlist that fails LVS fails CI | not built: no extraction, no LVS, no netlist source but the kit's schematic netlist (magic and netgen are installed in /usr/local/bin; nothing in the project calls them) | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF sigmas of inv_1 against an independent 300-sample Monte Carlo | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. At 56c7777, the same kind of independent Monte Carlo, as the issue "An independent simulation behind every Liberty entry type and every reported figure" reports: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (before the Monte Carlo decks drove the NLDM decks' own edges). Now the Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
+| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent 300-sample Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check exists and passes | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. At 56c7777, the same kind of independent Monte Carlo, as the issue "An independent simulation behind every Liberty entry type and every reported figure" reports: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (before the Monte Carlo decks drove the NLDM decks' own edges). Now the Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
