@@ -4,7 +4,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages=(cmake g++ libgtest-dev libyaml-cpp-dev libeigen3-dev libssl-dev python3-matplotlib libjemalloc2)
+packages=(cmake g++ ccache libgtest-dev libyaml-cpp-dev libeigen3-dev libssl-dev python3-matplotlib libjemalloc2)
 missing=()
 for p in "${packages[@]}"; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q 'install ok installed' || missing+=("$p")
@@ -27,5 +27,7 @@ done
 [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: no sky130A kit under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
 
 jobs=$(nproc)
-cmake -S . -B build -DCMAKE_BUILD_TYPE=Release >/dev/null
+# Compiled through ccache with the tree's root as its base folder: a copy of the tree elsewhere
+# (scripts/plant_faults.sh) finds these objects in the cache and compiles only what its patch changed.
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release "-DCMAKE_CXX_COMPILER_LAUNCHER=env;CCACHE_BASEDIR=$PWD;ccache" >/dev/null
 cmake --build build -j "$jobs"

@@ -10,6 +10,7 @@
 
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/util/SourceDir.h"
 
 namespace wudel {
 
@@ -30,7 +31,7 @@ std::string reasonLine(const std::string& err) {
 }  // namespace
 
 void runPlotScript(const std::string& script, const std::vector<std::string>& args, const std::string& logDir) {
-  const std::string path = std::string(WUDEL_SOURCE_DIR) + "/scripts/" + script;
+  const std::string path = sourceDir() + "/scripts/" + script;
   if (::access(kPlotPython, X_OK) != 0)
     throw Error(script + ": " + kPlotPython + " not found (Debian python3 and python3-matplotlib; scripts/setup.sh)");
   makeDirs(logDir);

@@ -5,12 +5,13 @@
 
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/util/SourceDir.h"
 
 namespace wudel {
 
 std::string templatesDir() {
   const char* e = std::getenv("WUDEL_TEMPLATES");
-  return (e && *e) ? e : std::string(WUDEL_SOURCE_DIR) + "/templates";
+  return (e && *e) ? e : sourceDir() + "/templates";
 }
 
 DeckTemplate DeckTemplate::load(const std::string& name) {

@@ -14,6 +14,7 @@
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
 
 namespace wudel {
@@ -41,7 +42,7 @@ std::string instances(const CellNetlist& nl) {
 }  // namespace
 
 StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf) {
-  auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/path_delay.tcl"},
+  auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", sourceDir() + "/sta/path_delay.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-path4-" + std::to_string(::getpid()))).string(),
                    {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}});
   StaPathTiming t;

@@ -17,6 +17,7 @@
 #include "wudel/spice/CellInstance.h"
 #include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
 
 namespace wudel {
@@ -77,7 +78,7 @@ StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>&
 StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf) {
   std::string zs;
   for (double z : pocvQuantileZ()) zs += (zs.empty() ? "" : " ") + num(z);
-  auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", std::string(WUDEL_SOURCE_DIR) + "/sta/pocv_path.tcl"},
+  auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", sourceDir() + "/sta/pocv_path.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-pocv-" + std::to_string(::getpid()))).string(),
                    {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)},
                     {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"TMPDIR", "/tmp"}});

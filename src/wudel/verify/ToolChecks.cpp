@@ -4,6 +4,7 @@
 #include <regex>
 #include <sstream>
 
+#include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
 
 namespace wudel {
@@ -23,7 +24,7 @@ std::vector<std::string> linesMatching(const std::string& text, const std::regex
 
 }  // namespace
 
-std::string toolScriptPath(const std::string& rel) { return std::string(WUDEL_SOURCE_DIR) + "/" + rel; }
+std::string toolScriptPath(const std::string& rel) { return sourceDir() + "/" + rel; }
 
 StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir) {
   auto run = runTool({"sta", "-no_init", "-exit", toolScriptPath("sta/read_liberty.tcl")}, workDir,
