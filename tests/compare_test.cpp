@@ -195,20 +195,3 @@ TEST(ChainDeck, EachModelIsCalibratedOnExactlyOnePointPerEdge) {
     }
 }
 
-TEST(ChainDeck, CelsiusThermalVoltagePushesSubthresholdErrorOutOfItsBand) {
-  const auto& c = inv1Chain();
-  auto good = summarise(chainErrors(c, nfet(), pfetHvt(), ThermalVoltageMode::Kelvin));
-  auto bad = summarise(chainErrors(c, nfet(), pfetHvt(), ThermalVoltageMode::FaultCelsius));
-  for (const char* edge : {"fall", "rise"}) {
-    auto g = findSummary(good, "subthreshold", edge, "sub");
-    auto b = findSummary(bad, "subthreshold", edge, "sub");
-    ASSERT_TRUE(g && b);
-    // 0.40 .. 0.25 V, all below both devices' Vth; 0.30 V is the calibration point, not counted.
-    ASSERT_EQ(g->count, 3);
-    ASSERT_EQ(g->calibration, 1);
-    // The band the model reports with the right VT is its worst error on this chain; VT from
-    // degrees Celsius is 12x too small and must throw predictions far outside it.
-    EXPECT_GT(b->worst, 10 * g->worst) << edge << ": the Celsius fault must leave the band";
-    EXPECT_GT(b->mean, g->worst) << edge;
-  }
-}

@@ -39,10 +39,10 @@ double ekvCurrent(double vgs, double vds, double vth, double n, double lambda, d
 }
 }  // namespace
 
-TEST(ThermalVoltage, KelvinAndTheCelsiusFault) {
+TEST(ThermalVoltage, FromKelvin) {
   EXPECT_NEAR(thermalVoltage(25.0), 0.0256926, 1e-6);
   EXPECT_NEAR(thermalVoltage(-40.0), 0.0200913, 1e-6);
-  EXPECT_NEAR(thermalVoltage(25.0, ThermalVoltageMode::FaultCelsius), 0.00215433, 1e-7);
+  EXPECT_NEAR(thermalVoltage(0.0), 0.0235384, 1e-6) << "0 degrees C is 273.15 K, not zero";
 }
 
 TEST(DeviceFits, ShockleyRecoversKnownParameters) {
@@ -86,14 +86,6 @@ TEST(DeviceFits, SubthresholdRecoversKnownParameters) {
   EXPECT_EQ(fit.vth, truth.vth) << "Vth is fixed in the subthreshold fit";
 }
 
-TEST(DeviceFits, CelsiusThermalVoltageBreaksTheSubthresholdModel) {
-  SubthresholdParams p;
-  p.mu0Cox = 2.7e-4, p.vth = 0.45, p.n = 1.38, p.eta = 0.06, p.wOverL = 4.33, p.tempC = 25;
-  double good = p.current(0.2, 1.8);
-  double bad = p.current(0.2, 1.8, ThermalVoltageMode::FaultCelsius);
-  EXPECT_GT(std::fabs(std::log10(bad / good)), 3.0) << "the fault must be far outside any fit band";
-}
-
 TEST(DeviceFits, FailingFitRaisesWithReason) {
   std::vector<IvPoint> one{{1.0, 1.8, 1e-4}};
   EXPECT_THROW(fitShockley(one, {1e-4, 0.4}), Error);
@@ -135,8 +127,6 @@ TEST(IvExtraction, RecoversSlopeFactorAndDiblFromSyntheticCurves) {
   EXPECT_NEAR(p.swing, n * vt * std::log(10.0), 0.002);
   EXPECT_GT(p.vthCcLow, p.vthCcHigh);
   EXPECT_NEAR(p.vthGm, vth, 0.15);
-  // With VT from Celsius the same swing reads as an absurd slope factor.
-  EXPECT_GT(extractDeviceParams(s, ThermalVoltageMode::FaultCelsius).m, 10 * n);
 }
 
 TEST(IvExtraction, CurveBelowTheCriterionIsAnError) {
@@ -195,10 +185,5 @@ TEST(DeviceSweepSpice, NfetAtTtRoomTemperatureIsPlausible) {
   double idsat = sweeps[0].idVgs.back().id.back();
   EXPECT_GT(idsat, 1e-4);
   EXPECT_LT(idsat, 1e-3);
-  // The planted fault: VT from Celsius throws the fitted subthreshold model far off.
-  auto& sub = r.fits.subthreshold;
-  double vg = p.vthCcHigh - 0.2;
-  double ratio = sub.current(vg, 1.8, ThermalVoltageMode::FaultCelsius) / sub.current(vg, 1.8);
-  EXPECT_GT(std::fabs(std::log10(ratio)), 1.0);
   fs::remove_all(dir);
 }

@@ -4,6 +4,7 @@
 
 #include "TestPaths.h"
 #include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/util/Error.h"
 
@@ -123,4 +124,13 @@ TEST(CellNetlist, SpiceNumbers) {
   EXPECT_DOUBLE_EQ(parseSpiceNumber("5f"), 5e-15);
   EXPECT_DOUBLE_EQ(parseSpiceNumber("2meg"), 2e6);
   EXPECT_THROW(parseSpiceNumber("w"), Error);
+}
+
+TEST(Kit, AnotherCellNetlistReplacesOnlyTheNetlist) {
+  Kit k = test::kit();
+  Kit other = k.withCellNetlist("/elsewhere/extracted.spice");
+  EXPECT_EQ(other.cellNetlist(), "/elsewhere/extracted.spice");
+  EXPECT_EQ(other.combinedLib(), k.combinedLib());
+  EXPECT_EQ(other.shippedLiberty("tt_025C_1v80"), k.shippedLiberty("tt_025C_1v80"));
+  EXPECT_NE(k.cellNetlist(), other.cellNetlist()) << "the kit it came from keeps its own netlist";
 }

@@ -16,7 +16,6 @@
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
-#include "wudel/verify/Summary.h"
 
 namespace wudel {
 
@@ -76,36 +75,6 @@ double referenceTemp(const std::vector<double>& temps) {
   for (double t : temps)
     if (std::fabs(t - 25) < 1e-9) return t;
   return temps.front();
-}
-
-// Proof 5's Celsius fault: the subthreshold model evaluated with VT from degrees Celsius must leave
-// the band of signed errors it reports with VT from kelvin in the sub region, per edge. Signed,
-// because the errors are lopsided: with kelvin the rise edge spans about +0.55 .. +3.7 (CI grid), while the
-// fault drives predictions to ~0 (error -1), inside |error| <= 3.7 but outside the band.
-void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good, const std::vector<ErrorPoint>& bad,
-                      std::vector<SummaryRow>& rows) {
-  auto signedErrors = [](const std::vector<ErrorPoint>& pts, const std::string& edge) {
-    std::vector<double> e;
-    for (auto& p : pts)
-      if (p.model == "subthreshold" && p.edge == edge && p.region == "sub" && p.tag.empty() && !p.calibration)
-        if (auto r = p.relError()) e.push_back(*r);
-    return e;
-  };
-  for (const char* edge : {"fall", "rise"}) {
-    auto g = signedErrors(good, edge), b = signedErrors(bad, edge);
-    std::string name = "fault_celsius_vt_" + o.spec.name + "_" + o.spec.process + "_" + tempName(o.spec.tempC) + "_" + edge;
-    // Calibration points are left out: they predict themselves under either VT.
-    if (g.size() < 2 || b.empty()) {
-      rows.push_back({name + "_needs_three_subthreshold_vdds", static_cast<double>(g.size()), 2, false});
-      continue;
-    }
-    double lo = *std::min_element(g.begin(), g.end()), hi = *std::max_element(g.begin(), g.end());
-    double outside = 0;  // how far the fault's worst point lies outside [lo, hi]
-    for (double e : b) outside = std::max(outside, std::max(lo - e, e - hi));
-    std::printf("fault VT from Celsius, %s %s: subthreshold errors with kelvin in [%.3g, %.3g]; the fault lands %.3g outside\n",
-                o.spec.name.c_str(), edge, lo, hi, outside);
-    rows.push_back({name + "_caught_distance_outside_band", outside, 0, outside > 0});
-  }
 }
 
 int runCompare(RunContext& ctx) {
@@ -193,7 +162,6 @@ int runCompare(RunContext& ctx) {
   chainsCsv << "chain,cell,arc,sense,corner,perturbation,vdd,tphl_s,tplh_s,stop_time_s,reason\n";
   int failures = 0;
   std::string firstFailure;
-  std::vector<SummaryRow> faultRows;
   for (size_t i = 0; i < outcomes.size(); ++i) {
     auto& o = outcomes[i];
     for (auto& p : o.points) {
@@ -210,8 +178,6 @@ int runCompare(RunContext& ctx) {
       if (plan[i].nominal < 0) {
         auto e = chainErrors(o, fall, rise);
         points.insert(points.end(), e.begin(), e.end());
-        if (o.spec.arc.cell == inverterChainCells().front() && std::fabs(o.spec.tempC - tRef) < 1e-9)
-          celsiusFaultRows(o, e, chainErrors(o, fall, rise, ThermalVoltageMode::FaultCelsius), faultRows);
         continue;
       }
       const auto& nomSpec = plan[plan[i].nominal].spec;
@@ -226,7 +192,7 @@ int runCompare(RunContext& ctx) {
         fall = shiftedBy(fall, pert.dVthFall);
         rise = shiftedBy(rise, pert.dVthRise);
       }
-      auto e = chainErrors(o, fall, rise, ThermalVoltageMode::Kelvin, &pert);
+      auto e = chainErrors(o, fall, rise, &pert);
       points.insert(points.end(), e.begin(), e.end());
     } catch (const Error& e) {
       if (failures++ == 0) firstFailure = e.what();
@@ -249,7 +215,6 @@ int runCompare(RunContext& ctx) {
   for (DelayModel m : allDelayModels())
     writeFileAtomic(dir + "/hist_" + delayModelName(m) + ".csv", histogramCsv(points, delayModelName(m)));
   writeFileAtomic(dir + "/thesis.md", kThesisNote);
-  if (!faultRows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", faultRows);
   if (failures) {
     std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
     return 1;

@@ -77,7 +77,7 @@ EdgeDevice edgeDevice(const std::vector<DeviceResult>& devices, const Subckt& ce
 }
 
 std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice& fallDev, const EdgeDevice& riseDev,
-                                    ThermalVoltageMode mode, const Perturbation* pert) {
+                                    const Perturbation* pert) {
   std::vector<ErrorPoint> out;
   const auto& spec = chain.spec;
   std::vector<std::string> models;
@@ -122,7 +122,7 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
           } else {
             e.referenceVdd = ref->vdd;
             e.calibration = &p == ref;
-            e.predicted = predictDelay(model, dev, p.vdd, ref->vdd, delayOf(*ref), spec.tempC, mode);
+            e.predicted = predictDelay(model, dev, p.vdd, ref->vdd, delayOf(*ref), spec.tempC);
           }
         } else {
           const auto& nomChain = *pert->nominal;
@@ -143,12 +143,12 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
             double tNom = nomChain.spec.tempC;
             e.referenceVdd = base->vdd;
             if (!thesisPvt) {
-              e.predicted = predictPerturbed(model, nomDev, dev, base->vdd, p.vdd, tNom, spec.tempC, delayOf(*base), mode);
+              e.predicted = predictPerturbed(model, nomDev, dev, base->vdd, p.vdd, tNom, spec.tempC, delayOf(*base));
             } else {
               double r = 1;
-              if (pert->kind == Perturbation::Vdd) r = thesisVddRatio(base->vdd, p.vdd, nomDev.m, tNom, mode);
+              if (pert->kind == Perturbation::Vdd) r = thesisVddRatio(base->vdd, p.vdd, nomDev.m, tNom);
               else if (pert->kind == Perturbation::Vth)
-                r = thesisVthRatio(fall ? pert->dVthFall : pert->dVthRise, nomDev.m, tNom, mode);
+                r = thesisVthRatio(fall ? pert->dVthFall : pert->dVthRise, nomDev.m, tNom);
               else r = thesisTempRatio(tNom, spec.tempC, nomDev.vthRegion, p.vdd, nomDev.m);
               e.predicted = delayOf(*base) * r;
             }

@@ -42,7 +42,6 @@ struct Perturbation {
 // the perturbed delay from the nominal delay at the same grid point, and the thesis's analytic
 // PVT ratio is added as model "thesis_pvt".
 std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice& fallDev, const EdgeDevice& riseDev,
-                                    ThermalVoltageMode mode = ThermalVoltageMode::Kelvin,
                                     const Perturbation* perturbation = nullptr);
 
 }  // namespace wudel

@@ -30,8 +30,7 @@ double referenceVdd(DelayModel model) {
   return model == DelayModel::Shockley || model == DelayModel::AlphaPower ? 1.80 : 0.30;
 }
 
-std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double v, double tempC,
-                                 ThermalVoltageMode mode) {
+std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double v, double tempC) {
   switch (model) {
     case DelayModel::Shockley: {
       double ov = v - dev.vthShockley;
@@ -44,14 +43,14 @@ std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double
       return v / std::pow(ov, dev.alpha);
     }
     case DelayModel::SubthresholdThesis: {
-      double vt = thermalVoltage(tempC, mode);
+      double vt = thermalVoltage(tempC);
       return std::exp(-dev.dibl * v / (2 * dev.m * vt));
     }
     case DelayModel::Subthreshold: {
       // The fit's parameters belong to its temperature; only VT follows the chain's corner.
       SubthresholdParams p = dev.sub;
       p.tempC = tempC;
-      double i = p.current(v, v, mode);
+      double i = p.current(v, v);
       if (!(i > 0) || !std::isfinite(i)) return std::nullopt;
       return v / i;
     }
@@ -60,9 +59,9 @@ std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double
 }
 
 std::optional<double> predictDelay(DelayModel model, const EdgeDevice& dev, double vdd, double vref,
-                                   double measuredAtRef, double tempC, ThermalVoltageMode mode) {
-  auto g = delayShape(model, dev, vdd, tempC, mode);
-  auto g0 = delayShape(model, dev, vref, tempC, mode);
+                                   double measuredAtRef, double tempC) {
+  auto g = delayShape(model, dev, vdd, tempC);
+  auto g0 = delayShape(model, dev, vref, tempC);
   if (!g || !g0 || !(*g0 > 0)) return std::nullopt;
   double p = measuredAtRef * *g / *g0;
   if (!representable(p)) return std::nullopt;
@@ -70,22 +69,21 @@ std::optional<double> predictDelay(DelayModel model, const EdgeDevice& dev, doub
 }
 
 std::optional<double> predictPerturbed(DelayModel model, const EdgeDevice& devNom, const EdgeDevice& devPert,
-                                       double vNom, double vPert, double tNom, double tPert, double measuredNominal,
-                                       ThermalVoltageMode mode) {
-  auto g = delayShape(model, devPert, vPert, tPert, mode);
-  auto g0 = delayShape(model, devNom, vNom, tNom, mode);
+                                       double vNom, double vPert, double tNom, double tPert, double measuredNominal) {
+  auto g = delayShape(model, devPert, vPert, tPert);
+  auto g0 = delayShape(model, devNom, vNom, tNom);
   if (!g || !g0 || !(*g0 > 0)) return std::nullopt;
   double p = measuredNominal * *g / *g0;
   if (!representable(p)) return std::nullopt;
   return p;
 }
 
-double thesisVthRatio(double dVth, double m, double tempC, ThermalVoltageMode mode) {
-  return std::exp(dVth / (m * thermalVoltage(tempC, mode)));
+double thesisVthRatio(double dVth, double m, double tempC) {
+  return std::exp(dVth / (m * thermalVoltage(tempC)));
 }
 
-double thesisVddRatio(double v1, double v2, double m, double tempC, ThermalVoltageMode mode) {
-  return v1 / v2 * std::exp((v1 - v2) / (m * thermalVoltage(tempC, mode)));
+double thesisVddRatio(double v1, double v2, double m, double tempC) {
+  return v1 / v2 * std::exp((v1 - v2) / (m * thermalVoltage(tempC)));
 }
 
 double thesisTempRatio(double t1C, double t2C, double vth, double vdd, double m) {

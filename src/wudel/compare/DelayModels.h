@@ -34,25 +34,22 @@ const std::vector<DelayModel>& allDelayModels();
 std::string delayModelName(DelayModel m);  // shockley, alpha_power, subthreshold_thesis, subthreshold
 
 // g(V); empty where the model has no value (above-threshold models at VDD <= Vth).
-std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double vdd, double tempC,
-                                 ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double vdd, double tempC);
 
 // measured(Vref) * g(V)/g(Vref); empty when either shape is undefined.
 std::optional<double> predictDelay(DelayModel model, const EdgeDevice& dev, double vdd, double vref,
-                                   double measuredAtRef, double tempC,
-                                   ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+                                   double measuredAtRef, double tempC);
 
 // A perturbed point predicted from its nominal twin (the PVT study, thesis section 5.7):
 //   measuredNominal * g(devPert, vPert, tPert) / g(devNom, vNom, tNom).
 std::optional<double> predictPerturbed(DelayModel model, const EdgeDevice& devNom, const EdgeDevice& devPert,
-                                       double vNom, double vPert, double tNom, double tPert, double measuredNominal,
-                                       ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+                                       double vNom, double vPert, double tNom, double tPert, double measuredNominal);
 
 // The thesis's analytic PVT ratios delay2/delay1 (section 5.7, eqs. 5.5-5.7 there), with n = m:
 //   Vth: exp((Vt2 - Vt1)/(n VT));  VDD: (V1/V2) exp((V1 - V2)/(n VT));
 //   temperature: (T1/T2)^(2+UTE) exp((Vt - KT1 - VDD)(T1 - T2) q/(n k T1 T2)), UTE = -1.85, KT1 = -0.25.
-double thesisVthRatio(double dVth, double m, double tempC, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
-double thesisVddRatio(double v1, double v2, double m, double tempC, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+double thesisVthRatio(double dVth, double m, double tempC);
+double thesisVddRatio(double v1, double v2, double m, double tempC);
 double thesisTempRatio(double t1C, double t2C, double vth, double vdd, double m);
 
 // The calibration VDD of each model (volts): the above-threshold laws in their own region,

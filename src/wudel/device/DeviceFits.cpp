@@ -59,7 +59,7 @@ AlphaPowerParams fitAlphaPower(const std::vector<IvPoint>& pts, AlphaPowerParams
   return params(out.x);
 }
 
-SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, SubthresholdParams g, ThermalVoltageMode mode) {
+SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, SubthresholdParams g) {
   requirePositive(pts, "subthreshold");
   auto params = [g](const Eigen::VectorXd& x) {
     SubthresholdParams s = g;
@@ -68,9 +68,9 @@ SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, Subthreshold
     s.eta = x[2];
     return s;
   };
-  ResidualFn fn = [&pts, params, mode](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
+  ResidualFn fn = [&pts, params](const Eigen::VectorXd& x, Eigen::VectorXd& r) {
     auto s = params(x);
-    for (size_t i = 0; i < pts.size(); ++i) r[i] = std::log(s.current(pts[i].vgs, pts[i].vds, mode) / pts[i].id);
+    for (size_t i = 0; i < pts.size(); ++i) r[i] = std::log(s.current(pts[i].vgs, pts[i].vds) / pts[i].id);
   };
   Eigen::VectorXd x0(3);
   x0 << std::log(g.mu0Cox), g.n, g.eta;
@@ -78,7 +78,7 @@ SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, Subthreshold
   return params(out.x);
 }
 
-DeviceFits fitDeviceModels(const DeviceSweep& s, const DeviceParams& dp, ThermalVoltageMode mode) {
+DeviceFits fitDeviceModels(const DeviceSweep& s, const DeviceParams& dp) {
   DeviceFits f;
   const IvCurve& sat = s.idVgs.back();
   const double vdd = sat.fixedV;
@@ -146,13 +146,13 @@ DeviceFits fitDeviceModels(const DeviceSweep& s, const DeviceParams& dp, Thermal
   sg.n = dp.m;
   sg.eta = dp.dibl;
   // Seed the prefactor so that the model passes through the criterion current at vthCcLow.
-  double vt = thermalVoltage(s.tempC, mode);
+  double vt = thermalVoltage(s.tempC);
   sg.mu0Cox = dp.iCrit / (sg.wOverL * vt * vt * std::exp((dp.vthCcLow - sg.vth + sg.eta * dp.vdsLow) / (sg.n * vt)));
-  f.subthreshold = fitSubthreshold(subPts, sg, mode);
+  f.subthreshold = fitSubthreshold(subPts, sg);
   report("subthreshold", "Id-Vgs at Vds >= 0.1; Vgs < Vth(low Vds)-0.1; Id > floor", subPts,
          {{"mu0Cox", f.subthreshold.mu0Cox}, {"Vth_fixed", f.subthreshold.vth}, {"n", f.subthreshold.n},
           {"eta", f.subthreshold.eta}},
-         [&](const IvPoint& p) { return f.subthreshold.current(p.vgs, p.vds, mode); });
+         [&](const IvPoint& p) { return f.subthreshold.current(p.vgs, p.vds); });
   return f;
 }
 

@@ -19,8 +19,7 @@ struct IvPoint {
 // wudel::Error with the reason when the fit does not converge.
 ShockleyParams fitShockley(const std::vector<IvPoint>& pts, ShockleyParams guess);
 AlphaPowerParams fitAlphaPower(const std::vector<IvPoint>& pts, AlphaPowerParams guess);
-SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, SubthresholdParams guess,
-                                   ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+SubthresholdParams fitSubthreshold(const std::vector<IvPoint>& pts, SubthresholdParams guess);
 
 // |model - measured| / measured over the points of one region.
 struct RegionError {
@@ -51,7 +50,6 @@ struct DeviceFits {
 
 constexpr double kNearHalfWidth = 0.1;  // V
 
-DeviceFits fitDeviceModels(const DeviceSweep& sweep, const DeviceParams& params,
-                           ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+DeviceFits fitDeviceModels(const DeviceSweep& sweep, const DeviceParams& params);
 
 }  // namespace wudel

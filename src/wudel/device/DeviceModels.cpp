@@ -10,9 +10,8 @@ constexpr double kElectron = 1.602176634e-19;  // C (exact, SI 2019)
 constexpr double kZeroCelsius = 273.15;        // K
 }  // namespace
 
-double thermalVoltage(double tempC, ThermalVoltageMode mode) {
-  double t = mode == ThermalVoltageMode::FaultCelsius ? tempC : tempC + kZeroCelsius;
-  return kBoltzmann * t / kElectron;
+double thermalVoltage(double tempC) {
+  return kBoltzmann * (tempC + kZeroCelsius) / kElectron;
 }
 
 double ShockleyParams::current(double vgs) const {
@@ -29,8 +28,8 @@ double AlphaPowerParams::current(double vgs, double vds) const {
   return vds < vdsat ? idsat / vdsat * vds : idsat;
 }
 
-double SubthresholdParams::current(double vgs, double vds, ThermalVoltageMode mode) const {
-  double vt = thermalVoltage(tempC, mode);
+double SubthresholdParams::current(double vgs, double vds) const {
+  double vt = thermalVoltage(tempC);
   return mu0Cox * wOverL * vt * vt * std::exp((vgs - vth + eta * vds) / (n * vt));
 }
 

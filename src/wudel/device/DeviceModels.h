@@ -3,12 +3,8 @@
 
 namespace wudel {
 
-// How the thermal voltage is computed. FaultCelsius exists only so that a planted-fault check can
-// show that feeding degrees Celsius into kT/q breaks the subthreshold model.
-enum class ThermalVoltageMode { Kelvin, FaultCelsius };
-
 // VT = kT/q with T = tempC + 273.15 K. The one place in WUDEL where VT is computed.
-double thermalVoltage(double tempC, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+double thermalVoltage(double tempC);
 
 // All voltages and currents are magnitudes (a pfet's |Vgs|, |Vds|, |Id|).
 
@@ -41,7 +37,7 @@ struct SubthresholdParams {
   double eta = 0;     // DIBL, V/V
   double wOverL = 0;
   double tempC = 25;  // the temperature the parameters were fitted at
-  double current(double vgs, double vds, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin) const;
+  double current(double vgs, double vds) const;
 };
 
 }  // namespace wudel

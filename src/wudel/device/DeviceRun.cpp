@@ -8,12 +8,12 @@
 
 namespace wudel {
 
-DeviceResult analyseSweep(DeviceSweep sweep, ThermalVoltageMode mode) {
+DeviceResult analyseSweep(DeviceSweep sweep) {
   DeviceResult r;
   r.sweep = std::move(sweep);
   try {
-    r.params = extractDeviceParams(r.sweep, mode);
-    r.fits = fitDeviceModels(r.sweep, r.params, mode);
+    r.params = extractDeviceParams(r.sweep);
+    r.fits = fitDeviceModels(r.sweep, r.params);
     r.ok = true;
   } catch (const Error& e) {
     r.reason = e.what();
@@ -28,8 +28,7 @@ DeviceResult analyseSweep(DeviceSweep sweep, ThermalVoltageMode mode) {
   return r;
 }
 
-std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& kit, Engine& engine,
-                                              ThermalVoltageMode mode) {
+std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& kit, Engine& engine) {
   auto netlist = CellNetlist::readFile(kit.cellNetlist());
   auto plans = devicePlans(netlist, config.cells);
   struct Key {
@@ -49,7 +48,7 @@ std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& k
   std::vector<DeviceResult> out;
   for (size_t i = 0; i < jobs.size(); ++i)
     for (auto& s : ivSweepResult(plans[keys[i].plan], keys[i].process, keys[i].tempC, decks[i]))
-      out.push_back(analyseSweep(std::move(s), mode));
+      out.push_back(analyseSweep(std::move(s)));
   return out;
 }
 

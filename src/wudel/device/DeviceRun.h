@@ -26,10 +26,9 @@ struct DeviceResult {
 // Sweeps nfet_01v8, pfet_01v8 and pfet_01v8_hvt at the geometries the configuration's cells use,
 // for every process x temperature of the configuration (the compare temperatures too): one deck per device/process/temperature,
 // through the engine (cached). Results ordered device-major, then process, temperature, width.
-std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& kit, Engine& engine,
-                                              ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+std::vector<DeviceResult> characteriseDevices(const Config& config, const Kit& kit, Engine& engine);
 
 // Extraction and fits of one sweep; failures land in ok/reason, never in numbers.
-DeviceResult analyseSweep(DeviceSweep sweep, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+DeviceResult analyseSweep(DeviceSweep sweep);
 
 }  // namespace wudel

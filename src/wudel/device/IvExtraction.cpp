@@ -56,7 +56,7 @@ double subthresholdSwing(const IvCurve& c, double iLo, double iHi) {
   return 1.0 / slope;
 }
 
-DeviceParams extractDeviceParams(const DeviceSweep& s, ThermalVoltageMode mode) {
+DeviceParams extractDeviceParams(const DeviceSweep& s) {
   if (s.idVgs.size() < 2) throw Error("device: DIBL needs Id-Vgs at two drain biases at least");
   const IvCurve& lo = s.idVgs.front();
   const IvCurve& hi = s.idVgs.back();
@@ -70,7 +70,7 @@ DeviceParams extractDeviceParams(const DeviceSweep& s, ThermalVoltageMode mode) 
   // The window sits decades below the criterion current, where the current is exponential in
   // Vgs, and well above the junction leakage floor.
   p.swing = subthresholdSwing(lo, p.iCrit / 1000, p.iCrit / 10);
-  p.vt = thermalVoltage(s.tempC, mode);
+  p.vt = thermalVoltage(s.tempC);
   p.m = p.swing / (p.vt * std::log(10.0));
   p.dibl = (p.vthCcLow - p.vthCcHigh) / (p.vdsHigh - p.vdsLow);
   return p;

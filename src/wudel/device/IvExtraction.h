@@ -21,7 +21,7 @@ constexpr double kCritCurrentPerSquare = 100e-9;  // A per W/L square
 
 // Throws wudel::Error with the reason when a quantity cannot be extracted (a curve that never
 // reaches the criterion current, too few points in the swing window, ...).
-DeviceParams extractDeviceParams(const DeviceSweep& sweep, ThermalVoltageMode mode = ThermalVoltageMode::Kelvin);
+DeviceParams extractDeviceParams(const DeviceSweep& sweep);
 
 // Building blocks, public for tests.
 double constantCurrentVth(const IvCurve& idVgs, double iCrit);  // log-linear interpolation

@@ -25,7 +25,8 @@ public:
   // Throws wudel::Error naming the first missing file.
   void check() const;
 
-  // The same kit with another cell netlist: how a planted netlist fault reaches every deck.
+  // The same kit with the cells' netlist from another source (an extraction of the layout, another
+  // library's CDL): every deck includes cellNetlist(), so the other netlist reaches them all.
   Kit withCellNetlist(std::string path) const;
 
 private:

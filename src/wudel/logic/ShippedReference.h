@@ -11,8 +11,7 @@ namespace wudel {
 // The independent reference for the logic: the kit's shipped Liberty cell group. Functions are
 // compared as truth tables (never as strings); arcs as the set of (related_pin, pin,
 // timing_sense) its combinational timing groups carry. Returns one line per difference, empty
-// when the derived logic agrees. This is the check the planted fault "nand3_2 marked
-// positive_unate" must trip.
+// when the derived logic agrees. `wudel verify` runs it on the cells as written too.
 std::vector<std::string> compareWithShipped(const std::vector<PinFunction>& functions, const std::vector<Arc>& arcs,
                                             const std::vector<std::string>& inputs, const LibertyGroup& shippedCell);
 

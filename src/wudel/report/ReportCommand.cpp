@@ -97,7 +97,7 @@ int runReport(RunContext& ctx) {
                 "Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):\n\n" +
                 fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
                 markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}));
-  md << section("Planted faults (each must leave its tolerance)", summaryRowsStartingWith(summary, "fault_"));
+  md << section("Written functions and timing senses against the kit's", summaryRowsStartingWith(summary, "senses_"));
   md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") +
                                                        mcDigest(readCsv(o + "/mc/quantiles.csv")) +
                                                        plotMarkdown(o, plots, PlotKind::McDistributions));

@@ -44,8 +44,7 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
 // The written library's tables of a cell, as ArcTables (read back from the Liberty file).
 std::vector<ArcTables> libraryTables(const std::string& libPath, const std::string& cell);
 
-// Compares direct measurements with table lookups in `tables` (from libraryTables, or a copy of
-// them with a planted fault).
+// Compares direct measurements with table lookups in `tables` (from libraryTables).
 std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,
                                          const Corner& corner);
 

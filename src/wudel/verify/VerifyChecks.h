@@ -26,16 +26,15 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const s
 // Proof 2: direct ngspice runs at slews and loads the tables never saw, against the table value,
 // at every corner that has no shipped library. Writes DIR/verify/heldout.csv.
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// Proof 5: each planted fault must push a figure outside its tolerance.
-void verifyPlantedFaults(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// The written functions and timing senses of every cell against the kit's shipped cell
+// (src/wudel/verify/VerifySenses.cpp).
+void verifySenses(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c);
-// Held-out points of `cells` at corner c measured with `kit` (which may carry a faulty netlist)
-// against the corner's written library.
-std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corner& c,
-                                     const std::vector<std::string>& cells, std::vector<ArcTables>* direct);
+// Held-out points of `cells` at corner c against the corner's written library.
+std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std::vector<std::string>& cells);
 
 void libraryIndex(const std::string& libPath, const std::string& cell, std::vector<double>& index1,
                   std::vector<double>& index2);

@@ -38,7 +38,7 @@ int runVerify(RunContext& ctx) {
   verifyPaths(ctx, withLib, summary);
   verifyPocvPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
-  verifyPlantedFaults(ctx, withLib, summary);
+  verifySenses(ctx, withLib, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;
@@ -55,7 +55,7 @@ int runVerify(RunContext& ctx) {
 }
 
 const CommandRegistrar reg({"verify",
-                            "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), planted faults",
+                            "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), the written senses against the kit's",
                             "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 3 when a check fails, 1 when the run fails.",
                             runVerify, 60});
 

@@ -27,9 +27,8 @@ std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corn
   return out;
 }
 
-std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corner& c,
-                                     const std::vector<std::string>& cells,
-                                     std::vector<ArcTables>* directOut) {
+std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std::vector<std::string>& cells) {
+  const Kit& kit = *ctx.kit;
   auto nl = CellNetlist::readFile(kit.cellNetlist());
   auto h = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   HeldOutPlan plan;
@@ -44,7 +43,6 @@ std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Kit& kit, const Corn
     auto t = libraryTables(plan.libPath, cell);
     written.insert(written.end(), t.begin(), t.end());
   }
-  if (directOut) *directOut = direct;
   return compareHeldOut(direct, written, c);
 }
 
@@ -62,7 +60,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
   std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,rel_error,flag\n";
   for (auto& c : heldOutCorners(ctx, corners)) {
     auto cells = cellsInLibrary(ctx, c);
-    auto points = runHeldOut(ctx, *ctx.kit, c, cells, nullptr);
+    auto points = runHeldOut(ctx, c, cells);
     std::map<std::string, std::vector<double>> perCell;
     std::map<std::string, size_t> flagged;
     for (auto& p : points) {
