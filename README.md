@@ -13,15 +13,47 @@ bash scripts/test.sh     # set-up, build, then every test (ctest); .ci/run calls
 ```
 
 Both start with `scripts/setup.sh`, which installs the Debian packages the build needs
-(cmake, g++, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib,
+(cmake, g++, ccache, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib,
 libjemalloc2 for ngspice's allocator)
-when missing, and builds into build/. ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie;
+when missing, and builds into build/ through ccache (the tree's root as CCACHE_BASEDIR; the tree's
+path is compiled into util/SourceDir.cpp alone, so a copy of the tree elsewhere reuses every other
+object). ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie;
 all three are required (setup stops without them, and a test never skips for a missing tool).
 
 `.ci/run` runs the test command, then `wudel all` on configs/ci.yaml, and fails when a proof check of
 `verify/summary.csv` fails that **UNMET.md** (the one list of figures not yet met: figure, check
 name, goal, measured now, the command that measures it) does not name; a listed check that passes now
-is printed so that its row can go (scripts/unmet_check.sh). It prints UNMET.md at the end.
+is printed so that its row can go (scripts/unmet_check.sh). Then it runs the planted faults (below)
+and prints their table, out-faults/faults.csv; a fault not caught fails CI. It prints UNMET.md at the end.
+
+## Planted faults (scripts/plant_faults.sh)
+
+A planted fault is a deliberate bug kept as a patch under tests/faults/, outside the product: its
+first lines say what it breaks. tests/faults/faults.csv lists each patch with the wudel subcommands
+it reaches and the gate that must catch it; the list is fixed and runs whole every time. For each
+one the runner extracts the committed tree (`git archive HEAD`) into a work folder, applies the
+patch (`git apply`), builds the copy through ccache (seconds: only what the patch touched
+compiles), runs the subcommands on tests/cases/configs/faults.yaml (inv_1, nand3_2, a21oi_2 at
+1.80 V and 0.35 V, tt, 25 °C) and judges the gate from the product's own files with
+scripts/fault_gate.py. The same gate must pass on the unpatched copy run the same way (its result
+cache is lent to each patched run, so a deck the patch leaves alone is not simulated twice) and
+fail with the patch by a value outside its tolerance. A patch that does not apply, a copy that does
+not build, a subcommand that fails, a missing row or a flagged point fails the runner; it is never
+counted as caught.
+
+| patch | what it breaks | gate (figure, tolerance) |
+|---|---|---|
+| swap_rise_fall_a21oi_2_B1 | the writer swaps rise and fall tables on a21oi_2's B1 arc (the arc whose rise and fall differ most at 0.35 V) | held-out direct runs at 0.35 V, worst \|error\| on a21oi_2 B1 (`verify/heldout.csv`), 5 % |
+| load_unit_x1000 | the writer's index_2 in fF under a pF unit | path gates, five inv_1 at fanout 4, 1.80 V (`paths_tt_025C_1v80_inv5_fo4_worst_abs_rel_error`), 10 % |
+| pin_capacitance_x1000 | the writer's pin capacitances in fF under a pF unit | the same path gate, 10 % |
+| nand3_2_positive_unate | the writer marks nand3_2's arcs positive_unate | the written senses against the kit's cell (`senses_tt_025C_1v80_nand3_2_differences`), 0 |
+| a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | shipped-corner comparison, a21oi_2 cell_fall median at tt_025C_1v80 (per cell and table, all three arcs), 25 % |
+| celsius_thermal_voltage | the subthreshold delay model evaluates its law with VT from degrees Celsius | compare's errors of the subthreshold model on the inv_1 chain, sub region: distance outside the clean tree's band, both edges, 0 |
+
+`bash scripts/plant_faults.sh [--jobs N] [--work DIR] [--csv FILE]` runs them (table: fault, gate,
+figure, tolerance, caught, detail). tests/plant_faults_test.sh (under ctest) shows that the runner
+can fail: a patch that rewords a comment is judged by its gate and reported not caught, a patch that
+breaks the build and a garbled patch fail with their reasons.
 
 ## Usage
 
@@ -63,7 +95,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`; LVF groups added to the timing groups of the libraries `char` wrote |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs (with the library's input edges), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, held-out direct runs (with the library's input edges), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
