@@ -47,7 +47,7 @@ counted as caught.
 | load_unit_x1000 | the writer's index_2 in fF under a pF unit | path gates, five inv_1 at fanout 4, 1.80 V (`paths_tt_025C_1v80_inv5_fo4_worst_abs_rel_error`), 10 % |
 | pin_capacitance_div1000 | the writer's pin capacitances in nF under a pF unit (1000x too small; 1000x too large is not in the list: the path gate sizes its SPICE window from OpenSTA's delay, and with 1000x pin capacitances its decks at 1.80 V ran 150-300 s each and were flagged, a runner failure, not a catch) | the same path gate, 10 % |
 | nand3_2_positive_unate | the writer marks nand3_2's arcs positive_unate | the written senses against the kit's cell (`senses_tt_025C_1v80_nand3_2_differences`), 0 |
-| a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | shipped-corner comparison, a21oi_2 cell_fall median at tt_025C_1v80 (per cell and table, all three arcs), 25 % |
+| a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | shipped-corner comparison, a21oi_2 cell_fall median at tt_025C_1v80 (per cell and table, all three arcs), 25 %: not caught yet (15.1 % with the fault; UNMET.md) |
 | celsius_thermal_voltage | the subthreshold delay model evaluates its law with VT from degrees Celsius | compare's errors of the subthreshold model on the inv_1 chain, sub region: distance outside the clean tree's band, both edges, 0 |
 
 `bash scripts/plant_faults.sh [--jobs N] [--work DIR] [--csv FILE]` runs them (table: fault, gate,
