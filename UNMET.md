@@ -27,11 +27,10 @@ of its list of promised parts is neither built nor a row here.
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
-| Planted faults as patches applied to a copy of the tree, none in the product | – | each fault of the proof a patch under tests/faults/, run by a runner on a built copy, caught by a value outside its tolerance | not built: the five faults of the proof (rise/fall swap, load ×1000, nand3_2 positive_unate, doubled L on a21oi_2's A1, thermal voltage from Celsius) are caught, but planted by code inside the product (src/wudel/verify/PlantedFaults.h, VerifyFaults.cpp, ThermalVoltageMode) | the issue "Planted faults as patches applied to a copy of the tree, none left in the product" |
-| Planted fault: pin capacitance in the wrong unit scale (×1000) | – | caught by a value outside its tolerance | not planted | the issue "Planted faults as patches applied to a copy of the tree, none left in the product" |
+| Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
 | Planted fault per entry type: a factor of 2 | – | caught by each entry type's independent check (delays, transitions, capacitances, leakage, internal power, LVF, limits) | not planted; no independent check per entry type exists | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's delay and transition tables only (caught); on no other entry type | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 at the lowest CI VDD only (caught) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables only (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); on no other entry type | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 only (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | not planted | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | Planted fault: thermal voltage from Celsius in the played-back device | – | fails the device playback's gate | not planted: no playback exists | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | Planted fault: an extracted netlist with two pins swapped or one transistor removed | – | fails Netgen LVS | not planted: no extraction exists | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
@@ -47,3 +46,4 @@ of its list of promised parts is neither built nor a row here.
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points) and by this row's `wudel char` at 06:50 on 17 December, as committed at 8697d58 (0.0606 s), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
+| The planted fault "a21oi_2's A1 nfets at double length" (tests/faults/a21oi_2_A1_double_length.patch, in Kit::cellNetlist, so every deck sees it) caught by a gate | – (scripts/plant_faults.sh, not a summary row; .ci/run fails on it) | the gate it targets fails by a value outside its tolerance | not caught: the library is consistent with the faulty netlist, so only the shipped-corner comparison can see it, and a21oi_2's cell_fall median against the kit at tt_025C_1v80 is 15.1 % with the fault (6.6 % without), inside the 25 % bound for plain netlists (per cell and table, over its three arcs); the other tables 4.9-6.7 %. At 0.35 V, where the doubled length moved held-out points by 600 % against a clean library, there is no outside reference | `bash scripts/plant_faults.sh --jobs 3` (out-faults/faults.csv) |
