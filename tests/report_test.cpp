@@ -36,13 +36,14 @@ TEST(ReportDigest, HeldOutDigestTakesWorstAndMedianPerCellAndCountsFlaggedApart)
 }
 
 TEST(ReportDigest, ShippedPivotPutsTheFourTablesOfACellOnOneRowAndMarksAFailure) {
-  auto t = table({"corner", "cell", "table", "median_rel_error", "points", "missing", "bound", "pass"},
-                 {{"tt_025C_1v80", "inv_1", "cell_rise", "0.18975", "49", "0", "0.25", "true"},
-                  {"tt_025C_1v80", "inv_1", "cell_fall", "0.30", "49", "0", "0.25", "false"},
-                  {"tt_025C_1v80", "inv_1", "rise_transition", "0.16731", "49", "0", "0.25", "true"},
-                  {"tt_025C_1v80", "inv_1", "fall_transition", "0.07006", "49", "0", "0.25", "true"}});
+  auto t = table({"corner", "cell", "table", "worst_arc_median_rel_error", "worst_arc", "pooled_median_rel_error", "points",
+                  "missing", "bound", "pass"},
+                 {{"tt_025C_1v80", "inv_1", "cell_rise", "0.18975", "A->Y", "0.18975", "49", "0", "0.25", "true"},
+                  {"tt_025C_1v80", "inv_1", "cell_fall", "0.30", "A->Y", "0.30", "49", "0", "0.25", "false"},
+                  {"tt_025C_1v80", "inv_1", "rise_transition", "0.16731", "A->Y", "0.16731", "49", "0", "0.25", "true"},
+                  {"tt_025C_1v80", "inv_1", "fall_transition", "0.07006", "A->Y", "0.07006", "49", "0", "0.25", "true"}});
   auto md = shippedPivot(t);
-  EXPECT_NE(md.find("| tt_025C_1v80 | inv_1 | 19.0 | 30.0 (fails) | 16.7 | 7.0 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| tt_025C_1v80 | inv_1 | 19.0 A->Y | 30.0 A->Y (fails) | 16.7 A->Y | 7.0 A->Y |"), std::string::npos) << md;
 }
 
 TEST(ReportDigest, McDigestShowsTheMiddleGridPointOfEachDelayArc) {

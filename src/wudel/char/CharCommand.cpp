@@ -17,6 +17,7 @@
 #include "wudel/char/SubGrid.h"
 #include "wudel/char/TableChecks.h"
 #include "wudel/char/TablesCsv.h"
+#include "wudel/util/Csv.h"
 #include "wudel/cli/Command.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
@@ -80,7 +81,7 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
                             const std::string& input) {
   const bool gate = input == "ramp";
   std::vector<SummaryRow> rows;
-  std::string csv = "corner,cell,table,median_rel_error,points,missing,bound,pass\n";
+  std::string csv = "corner,cell,table,worst_arc_median_rel_error,worst_arc,pooled_median_rel_error,points,missing,bound,pass\n";
   for (auto& c : ctx.config.corners()) {
     auto pc = plan.tables.find(c.name());
     if (pc == plan.tables.end()) continue;
@@ -92,13 +93,14 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
       for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
         if (gate) rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
                         cmp.bound, cmp.pass});
-        char buf[256];
-        std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
-                      cmp.table.c_str(), cmp.medianRelError, cmp.points, cmp.missing, cmp.bound,
-                      cmp.pass ? "true" : "false");
+        char buf[320];
+        std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
+                      cmp.table.c_str(), cmp.medianRelError, csvField(cmp.worstArc).c_str(), cmp.pooledMedianRelError,
+                      cmp.points, cmp.missing, cmp.bound, cmp.pass ? "true" : "false");
         csv += buf;
-        std::printf("shipped %s %s %s (%s inputs): median |rel err| %.1f %% over %zu points%s\n", c.name().c_str(),
-                    shortName(cell).c_str(), cmp.table.c_str(), input.c_str(), 100 * cmp.medianRelError, cmp.points,
+        std::printf("shipped %s %s %s (%s inputs): median |rel err| of the worst arc %.1f %% (%s), of all arcs' %zu points %.1f %%%s\n",
+                    c.name().c_str(), shortName(cell).c_str(), cmp.table.c_str(), input.c_str(), 100 * cmp.medianRelError,
+                    cmp.worstArc.c_str(), cmp.points, 100 * cmp.pooledMedianRelError,
                     !gate ? " (beside the gate)" : cmp.pass ? "" : "  FAIL");
       }
     }

@@ -113,6 +113,24 @@ std::optional<double> lookup(const NldmTable& t, double slew, double load) {
   return sum;
 }
 
+namespace {
+
+double median(std::vector<double> v) {
+  std::sort(v.begin(), v.end());
+  size_t n = v.size();
+  return n % 2 ? v[n / 2] : 0.5 * (v[n / 2 - 1] + v[n / 2]);
+}
+
+std::string arcName(const ArcTables& a, const std::vector<ArcTables>& all) {
+  std::string name = a.arc.relatedPin + "->" + a.arc.pin;
+  size_t same = 0;
+  for (auto& o : all) same += o.arc.relatedPin == a.arc.relatedPin && o.arc.pin == a.arc.pin ? 1 : 0;
+  if (same > 1) name += " " + (a.arc.when.empty() ? a.arc.timingSense : a.arc.when);
+  return name;
+}
+
+}  // namespace
+
 std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
                                                   const std::vector<ShippedTable>& shipped, double bound) {
   std::vector<ShippedComparison> out;
@@ -121,14 +139,15 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
     c.cell = cell;
     c.table = name;
     c.bound = bound;
-    std::vector<double> errs;
-    bool any = false;
+    std::vector<double> all;
+    bool any = false, worstSet = false;
     for (auto& a : ours) {
       auto ti = a.tables.find(name);
       if (ti == a.tables.end()) continue;
       any = true;
       const ShippedTable* s = matchShipped(shipped, a, name);
       if (!s) { ++c.missing; continue; }
+      std::vector<double> errs;
       for (size_t i = 0; i < s->index1.size(); ++i)
         for (size_t j = 0; j < s->index2.size(); ++j) {
           auto v = lookup(ti->second, s->index1[i], s->index2[j]);
@@ -136,15 +155,15 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
           if (!v || ref == 0) { ++c.missing; continue; }
           errs.push_back(std::fabs(*v - ref) / std::fabs(ref));
         }
+      if (errs.empty()) continue;
+      double m = median(errs);
+      if (!worstSet || m > c.medianRelError) c.medianRelError = m, c.worstArc = arcName(a, ours), worstSet = true;
+      all.insert(all.end(), errs.begin(), errs.end());
     }
     if (!any) continue;
-    c.points = errs.size();
-    if (!errs.empty()) {
-      std::sort(errs.begin(), errs.end());
-      size_t n = errs.size();
-      c.medianRelError = n % 2 ? errs[n / 2] : 0.5 * (errs[n / 2 - 1] + errs[n / 2]);
-    }
-    c.pass = !errs.empty() && c.missing == 0 && c.medianRelError <= bound;
+    c.points = all.size();
+    if (!all.empty()) c.pooledMedianRelError = median(all);
+    c.pass = worstSet && c.missing == 0 && c.medianRelError <= bound;
     out.push_back(c);
   }
   return out;

@@ -34,14 +34,20 @@ std::optional<double> lookup(const NldmTable& t, double slew, double load);
 
 struct ShippedComparison {
   std::string cell, table;      // arc type
-  double medianRelError = 0;    // median over all arcs' shipped points of |ours - shipped| / |shipped|
+  // The gated figure: the largest, over the cell's arcs, of each arc's median |ours - shipped| /
+  // |shipped| over its shipped points. Pooled over all arcs, one arc that is wrong (a doubled
+  // transistor length on one input: a21oi_2's A1 cell_fall 15 % pooled) hides behind the others.
+  double medianRelError = 0;
+  std::string worstArc;         // "A1->Y", with the sense or `when` where a pin has several arcs
+  double pooledMedianRelError = 0;  // the median over all arcs' points together, reported beside
   size_t points = 0, missing = 0;  // missing: no arc match or a flagged point
   double bound = 0.25;
-  bool pass = false;            // median within bound and nothing missing
+  bool pass = false;            // every arc's median within bound and nothing missing
 };
 
-// Per arc type of `cell`, the median |relative error| of our tables looked up at the shipped index
-// points. A unit slip in our index (loads x1000) shows as an error, not as a silent skip.
+// Per arc type of `cell`, each arc's median |relative error| of our tables looked up at the shipped
+// index points, and the worst of them. A unit slip in our index (loads x1000) shows as an error,
+// not as a silent skip.
 std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
                                                   const std::vector<ShippedTable>& shipped, double bound = 0.25);
 

@@ -50,7 +50,7 @@ std::string shippedPivot(const CsvTable& t) {
   for (size_t r = 0; r < t.rows.size(); ++r) {
     auto key = std::make_pair(t.at(r, "corner"), t.at(r, "cell"));
     if (!rows.count(key)) order.push_back(key);
-    std::string v = pct(num(t.at(r, "median_rel_error")));
+    std::string v = pct(num(t.at(r, "worst_arc_median_rel_error"))) + " " + t.at(r, "worst_arc");
     if (t.at(r, "pass") != "true") v += " (fails)";
     rows[key][t.at(r, "table")] = v;
   }
@@ -60,7 +60,8 @@ std::string shippedPivot(const CsvTable& t) {
     for (auto& name : tables) s += " " + (rows[k].count(name) ? rows[k][name] : std::string("-")) + " |";
     s += "\n";
   }
-  return s + "\nMedian |error| in %, bound 25 %.\n";
+  return s + "\nMedian |error| in % of each cell's worst arc (named), bound 25 % on every arc; "
+             "char/shipped_compare.csv has the median over all arcs' points beside it.\n";
 }
 
 std::string heldOutDigest(const CsvTable& t) {
