@@ -25,6 +25,7 @@ std::string Kit::cellNetlist() const {
   if (!cellNetlistOverride_.empty()) return cellNetlistOverride_;
   return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }
+std::string Kit::cellCdl() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"; }
 std::string Kit::libertyDir() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/lib"; }
 std::string Kit::shippedLiberty(const std::string& cornerName) const {
   return libertyDir() + "/sky130_fd_sc_hd__" + cornerName + ".lib";

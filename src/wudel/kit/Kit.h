@@ -13,6 +13,7 @@ public:
   std::string combinedLib() const;   // libs.tech/combined/sky130.lib.spice (all models go through it)
   std::string spinit() const;        // libs.tech/combined/spinit, copied as .spiceinit beside a deck
   std::string cellNetlist() const;   // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  std::string cellCdl() const;        // libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl (never overridden)
   std::string libertyDir() const;    // libs.ref/sky130_fd_sc_hd/lib
   std::string shippedLiberty(const std::string& cornerName) const;  // may not exist
   bool hasShippedLiberty(const std::string& cornerName) const;

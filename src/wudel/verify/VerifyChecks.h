@@ -30,6 +30,9 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
 // The written functions and timing senses of every cell against the kit's shipped cell
 // (src/wudel/verify/VerifySenses.cpp).
 void verifySenses(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// The netlist the decks simulate, per configured cell, against the kit's CDL view (NetlistAudit.h):
+// rows netlist_<cell>_<pin>_gates_width_difference_um and netlist_<cell>_devices_width_difference_um.
+void verifyNetlists(RunContext& ctx, const std::string& summary);
 
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);

@@ -36,6 +36,7 @@ int runVerify(RunContext& ctx) {
   verifyPocvPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
   verifySenses(ctx, withLib, summary);
+  verifyNetlists(ctx, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

@@ -54,7 +54,7 @@ counted as caught.
 | load_unit_x1000 | the writer's index_2 in fF under a pF unit | path gates, five inv_1 at fanout 4, 1.80 V (`paths_tt_025C_1v80_inv5_fo4_worst_abs_rel_error`), 10 % |
 | pin_capacitance_div1000 | the writer's pin capacitances in nF under a pF unit (1000x too small; 1000x too large is not in the list: the path gate sizes its SPICE window from OpenSTA's delay, and with 1000x pin capacitances its decks at 1.80 V ran 150-300 s each and were flagged, a runner failure, not a catch) | the same path gate, 10 % |
 | nand3_2_positive_unate | the writer marks nand3_2's arcs positive_unate | the written senses against the kit's cell (`senses_tt_025C_1v80_nand3_2_differences`), 0 |
-| a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | shipped-corner comparison, a21oi_2 cell_fall median at tt_025C_1v80 (per cell and table, all three arcs), 25 %: not caught yet (15.1 % with the fault; UNMET.md) |
+| a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | the netlist audit against the kit's CDL, A1's gate widths by device kind (`netlist_a21oi_2_A1_gates_width_difference_um`), 0 µm (the shipped-corner comparison sees it below its bound: worst cell_fall arc 24.2 % against 25 %) |
 | celsius_thermal_voltage | the subthreshold delay model evaluates its law with VT from degrees Celsius | compare's errors of the subthreshold model on the inv_1 chain, sub region: distance outside the clean tree's band, both edges, 0 |
 
 `bash scripts/plant_faults.sh [--jobs N] [--work DIR] [--csv FILE]` runs them (table: fault, gate,
@@ -102,7 +102,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`, `mc/samples/`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with them, read only by the statistical path check). The written libraries carry no LVF: a library entry goes in only once its check passes, and no independent Monte Carlo check of LVF exists yet, so each arc's timing group holds a comment saying it is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
