@@ -24,7 +24,7 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
     default_fanout_load : 1.0000000000;
     default_inout_pin_cap : 0.0000000000;
     default_input_pin_cap : 0.0000000000;
-    default_max_transition : 846707.8883427775;
+    default_max_transition : 846716.8557654123;
     default_output_pin_cap : 0.0000000000;
     default_arc_mode : "worst_edges";
     default_constraint_arc_mode : "worst";
@@ -47,6 +47,48 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
+        index_2("0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99, 1");
+        driver_waveform_name : "wudel_driver_rise";
+        values("0, 63.32963856, 134.4004813, 348.3541887, 709.6378355, 1458.475811, 2249.478644, 3088.740473, 3982.849557, 4940.041221, 5972.009622, 7101.978375, 8430.912545, 9385.963024, 10470.39044, 11256.36972, 13852.14372", \
+            "0, 96.26628018, 203.3400014, 525.7619917, 1070.537074, 2200.615143, 3395.237651, 4663.811075, 6016.842649, 7468.041812, 9037.82262, 10768.91449, 12843.94317, 14403.0166, 16406.49602, 18388.16041, 28603.59382", \
+            "0, 144.4072625, 305.6153698, 790.3397474, 1608.280883, 3305.066217, 5100.056489, 7008.35246, 9047.555015, 11242.06538, 13632.38559, 16313.62044, 19691.09029, 22594.43631, 28476.13211, 33946.60723, 41748.89961", \
+            "0, 220.6845881, 465.3783788, 1195.958409, 2423.328858, 4966.603691, 7657.735198, 10521.13273, 13586.20757, 16896.57643, 20534.17072, 24716.47379, 30407.65521, 36613.43387, 46351.96664, 49809.99209, 66347.23079", \
+            "0, 343.1307162, 717.4005199, 1821.085926, 3657.891583, 7455.758872, 11474.70367, 15753.67486, 20341.43367, 25318.18075, 30855.0309, 37440.19696, 47583.92992, 60035.55988, 68003.56175, 72396.07547, 89368.38002", \
+            "0, 546.3775879, 1127.806189, 2797.011129, 5533.877906, 11176.39404, 17145.92019, 23503.39734, 30330.37883, 37772.74459, 46194.94549, 56698.30033, 75900.67941, 90056.50917, 99413.73569, 107272.3322, 125568.563", \
+            "0, 892.0638592, 1801.128936, 4320.309273, 8372.599361, 16703.19571, 25509.82615, 34880.49695, 44937.21687, 55948.00509, 68658.91501, 85813.14302, 118152.4581, 131740.4308, 145663.4275, 153761.0071, 179365.8401", \
+            "0, 1512.077098, 2926.1492, 6669.340059, 12556.64024, 24617.25519, 37327.90329, 50779.58917, 65147.32176, 81046.13241, 100437.1211, 129534.6048, 170561.6967, 189180.646, 205720.4894, 217122.0707, 253419.9215", \
+            "0, 2729.734159, 4994.535526, 10566.74506, 19116.12079, 36524.16231, 54683.47935, 73649.94366, 94214.73916, 117991.1627, 147103.3385, 195809.5381, 244236.379, 266928.2919, 290020.2864, 306110.3532, 357301.8481", \
+            "0, 5406.180344, 9233.60005, 17819.29833, 30601.36038, 56281.4669, 82365.51218, 110348.2696, 141064.6125, 175290.4234, 221468.4221, 298156.795, 355016.1743, 385472.5567, 418749.5114, 441938.9955, 515688.814", \
+            "0, 10817.77272, 17506.57872, 31425.57972, 51492.99844, 90268.85944, 130542.7968, 172492.9386, 217385.1943, 271543.1075, 355138.1717, 457500.7207, 533345.216, 578947.9822, 628793.7971, 663548.7691, 773948.0925", \
+            "0, 21067.50804, 32452.63049, 54980.76595, 86256.72456, 145304.5308, 204626.3293, 265412.7405, 334518.5508, 423770.259, 574186.9858, 702913.4951, 799458.377, 867597.7421, 942103.6892, 993962.9369, 1158846.451", \
+            "0, 40567.03806, 59966.92852, 97289.00291, 145963.4579, 238090.4724, 324706.041, 419598.7631, 531335.3427, 692794.7501, 913961.4889, 1084666.547, 1232497.107, 1337264.503, 1451876.619, 1531602.881, 1785029.55");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
+        index_2("0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99, 1");
+        driver_waveform_name : "wudel_driver_fall";
+        values("0, 196.3061838, 400.4399888, 949.9565821, 1728.936811, 3008.532988, 4092.438638, 5071.858737, 5992.1759, 6881.006677, 7759.459259, 8652.159871, 9635.713659, 10309.15293, 11067.02496, 11679.25048, 16793.3256", \
+            "0, 401.5793211, 809.4286538, 1861.198236, 3265.680858, 5422.96298, 7154.083354, 8667.942847, 10059.78592, 11384.15173, 12680.65081, 13991.18278, 15431.39452, 16409.71539, 17478.6031, 18281.36365, 26464.72416", \
+            "0, 889.4267586, 1746.94897, 3802.341899, 6317.100295, 9889.909482, 12610.69724, 14927.3274, 17025.52643, 19006.40874, 20940.18434, 22898.36341, 25065.0722, 26551.8841, 28196.81853, 29474.00055, 56272.31977", \
+            "0, 1852.878751, 3511.328252, 7184.580864, 11348.40728, 16955.65084, 21108.97568, 24613.00283, 27780.7794, 30776.23004, 33712.67181, 36705.122, 40049.62515, 42381.97603, 45070.38048, 47363.7255, 145632.5093", \
+            "0, 3613.686976, 6587.894299, 12705.83375, 19236.04949, 27755.42312, 34010.788, 39299.15933, 44104.03389, 48671.17249, 53163.07819, 57741.25095, 62823.98569, 66348.89784, 70454.60799, 74259.38653, 182809.4274", \
+            "0, 6868.479291, 11992.09086, 21839.34433, 31884.58279, 44803.60338, 54333.88087, 62461.26472, 69883.70202, 76918.16873, 83704.65423, 90328.1521, 97258.62669, 101916.2736, 107548.8466, 114112.349, 225782.8831", \
+            "0, 13391.81904, 22302.63364, 38424.8138, 54393.41115, 74972.50432, 90376.96088, 103579.06, 115383.8566, 125912.8117, 135310.4738, 144088.7856, 153521.581, 160050.3562, 168667.0547, 182394.146, 291817.3834", \
+            "0, 27023.31822, 42844.91905, 70159.22992, 96938.5543, 132079.6677, 158548.9999, 179838.4628, 196940.0313, 211723.6583, 224911.3256, 237010.0204, 249823.6971, 259206.4604, 274514.0742, 301772.3865, 399329.9251", \
+            "0, 57624.37927, 87304.24335, 137308.4817, 187051.8179, 253099.0369, 297112.523, 330204.107, 355740.5257, 376484.7425, 394818.8635, 412399.2673, 432159.8531, 448396.761, 483168.7145, 558646.3952, 600048.861", \
+            "0, 119623.5641, 175732.7311, 270950.1421, 368233.5922, 483534.4286, 555058.1137, 601967.9381, 638181.3191, 669026.41, 697282.6807, 725378.4044, 759223.7172, 792657.6284, 841203.0253, 916760.4536, 957418.9795", \
+            "0, 236652.3871, 343171.8403, 529761.0855, 707620.5409, 899645.8822, 998907.196, 1068445.177, 1124457.991, 1173432.913, 1219424.489, 1266837.659, 1330368.904, 1392648.746, 1499238.278, 1521373.101, 1577946.543", \
+            "0, 416661.3812, 605912.675, 938572.956, 1232059.264, 1493617.192, 1635971.189, 1739678.709, 1824864.185, 1900564.702, 1973040.533, 2051119.755, 2167009.424, 2302605.513, 2363357.019, 2392856.932, 2481565.676", \
+            "0, 690951.6704, 1017109.52, 1558253.973, 1990023.502, 2348796.132, 2556386.707, 2710589.394, 2838730.361, 2953885.628, 3066491.924, 3195255.081, 3375579.698, 3548729.064, 3617481.023, 3662399.103, 3800113.763");
     }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
@@ -73,15 +115,9 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
     slew_upper_threshold_pct_fall :  80.00000000;
     slew_upper_threshold_pct_rise :  80.00000000;
     switching_power_split_model : "true";
-    lu_table_template ("wudel_lvf_3_3") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
-    }
     cell ("sky130_fd_sc_hd__inv_1") {
         leakage_power () {
-            value : 1.00903e-05;
+            value : 1.00891e-05;
             when : "!A";
         }
         leakage_power () {
@@ -89,7 +125,7 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
             when : "A";
         }
         area : 3.7536;
-        cell_leakage_power : 7.015515e-06;
+        cell_leakage_power : 7.014915e-06;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -111,13 +147,15 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.00129327381;
+            capacitance : 0.00114263;
             direction : "input";
-            fall_capacitance : 0.001152990476;
-            max_transition : 846707.8883;
+            driver_waveform_fall : "wudel_driver_fall";
+            driver_waveform_rise : "wudel_driver_rise";
+            fall_capacitance : 0.00114824;
+            max_transition : 846716.8558;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001433557143;
+            rise_capacitance : 0.00113702;
         }
         pin ("Y") {
             direction : "output";
@@ -128,38 +166,38 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
             related_power_pin : "VPWR";
             internal_power () {
                 fall_power ("power_outputs_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("-6.563522856e-05, -8.452852005e-05, -0.0001158296451, -0.0001672687467, -0.0002517623514, -0.0003900038331, -0.0006158328238, -0.0009853851345, -0.00158913782, -0.002575904814, -0.004187594629, -0.006824631489, -0.01113069639", \
-                        "-6.644133928e-05, -8.523332876e-05, -0.0001163027812, -0.0001676895113, -0.0002519776462, -0.0003904246161, -0.0006163127085, -0.0009857096507, -0.001589549863, -0.002576534334, -0.004189565233, -0.006825448448, -0.01113318323", \
-                        "-6.735015943e-05, -8.603611946e-05, -0.0001170520528, -0.0001681685429, -0.0002525167925, -0.0003905794006, -0.0006166102463, -0.0009860872833, -0.001590022089, -0.002577118556, -0.004190404642, -0.006826363835, -0.01113445183", \
-                        "-6.830634698e-05, -8.683617736e-05, -0.0001178473662, -0.0001688607306, -0.0002529598747, -0.0003910031448, -0.0006169045884, -0.0009864144521, -0.001590460681, -0.00257761043, -0.004190963444, -0.00682738944, -0.0111361254", \
-                        "-6.938094279e-05, -8.798439207e-05, -0.0001187733656, -0.0001697184793, -0.0002536788406, -0.0003915348787, -0.0006173646881, -0.0009868254814, -0.001590868741, -0.002578101247, -0.004191466308, -0.006828035043, -0.01113655423", \
-                        "-7.014787357e-05, -8.8912268e-05, -0.0001196491055, -0.0001704658269, -0.0002544021517, -0.000392178074, -0.00061792691, -0.0009874114675, -0.00159129985, -0.002578545319, -0.004191956154, -0.006828626963, -0.01113745228", \
-                        "-7.069502654e-05, -8.955409229e-05, -0.0001205168993, -0.0001715031147, -0.0002553359118, -0.0003930292787, -0.0006186300997, -0.0009879142264, -0.001591830492, -0.00257907507, -0.004192513296, -0.00682926645, -0.01113810984", \
-                        "-7.071737167e-05, -8.979480592e-05, -0.0001210535642, -0.0001722794307, -0.0002562366092, -0.000393871235, -0.0006194775227, -0.0009887000339, -0.001592549912, -0.002579742801, -0.004193195757, -0.006829963474, -0.0111388639", \
-                        "-6.979536138e-05, -8.924816244e-05, -0.0001208905684, -0.0001724984947, -0.0002567986705, -0.0003947200813, -0.0006203607981, -0.0009896150483, -0.001593459862, -0.002580609972, -0.004194067005, -0.006830852358, -0.01113980689", \
-                        "-6.758053047e-05, -8.73867374e-05, -0.0001195251655, -0.0001716992251, -0.0002566129842, -0.0003950377806, -0.0006210699903, -0.0009905138847, -0.001594497808, -0.002581718615, -0.004195197113, -0.006832016919, -0.01114103991", \
-                        "-6.31639249e-05, -8.34461089e-05, -0.0001161788695, -0.0001691383571, -0.000254925342, -0.0003942320009, -0.0006210675334, -0.0009911232323, -0.001595483742, -0.002582978588, -0.004196634682, -0.006833558583, -0.01114267988", \
-                        "-5.518267165e-05, -7.606281445e-05, -0.0001096334562, -0.0001635943743, -0.0002505929856, -0.000391235187, -0.0006194057193, -0.0009906517145, -0.00159598354, -0.002584143338, -0.004198294184, -0.006835544798, -0.01114486751", \
-                        "-4.159908998e-05, -6.320449273e-05, -9.778691162e-05, -0.0001530925773, -0.0002417291834, -0.0003842928619, -0.0006145203975, -0.000987786894, -0.001594902733, -0.002584522832, -0.004199782519, -0.006837880816, -0.01114771085");
+                    values("-6.567860454e-05, -8.462800503e-05, -0.000115957519, -0.000167545531, -0.0002520903178, -0.0003905127614, -0.0006167032249, -0.0009864357649, -0.001590734275, -0.002578252793, -0.004191971642, -0.00682898868, -0.0111382148", \
+                        "-6.633847579e-05, -8.515153637e-05, -0.0001163594935, -0.0001678252747, -0.0002522923661, -0.0003906483037, -0.000616796373, -0.0009865251899, -0.001590809007, -0.002578327736, -0.004192040742, -0.006829056871, -0.01113827323", \
+                        "-6.713477205e-05, -8.582963414e-05, -0.0001168958707, -0.0001682259484, -0.0002526004501, -0.0003908204923, -0.0006169452559, -0.0009866441813, -0.001590907973, -0.002578401467, -0.004192120934, -0.0068291322, -0.01113834377", \
+                        "-6.805167201e-05, -8.66452409e-05, -0.0001175772319, -0.0001687533888, -0.0002529594543, -0.0003910869927, -0.000617162406, -0.000986837114, -0.001591070069, -0.002578534879, -0.004192261055, -0.006829249156, -0.01113846493", \
+                        "-6.899919615e-05, -8.755675342e-05, -0.0001183933861, -0.0001694124457, -0.0002534799852, -0.0003914877189, -0.0006174783622, -0.0009871062356, -0.001591301587, -0.002578751998, -0.004192430114, -0.006829446424, -0.01113864602", \
+                        "-6.984143565e-05, -8.845278029e-05, -0.0001192759873, -0.0001702124521, -0.0002541519497, -0.0003920387759, -0.0006179065586, -0.0009874437896, -0.001591599828, -0.002579027279, -0.004192707389, -0.006829706677, -0.01113889957", \
+                        "-7.046228053e-05, -8.92193897e-05, -0.0001201140426, -0.000171069029, -0.0002549211011, -0.000392677416, -0.000618465261, -0.0009879247084, -0.001592033179, -0.002579430795, -0.004193081536, -0.006830061537, -0.01113926426", \
+                        "-7.070631662e-05, -8.963191015e-05, -0.0001207202023, -0.0001717993745, -0.0002556897819, -0.0003934121879, -0.0006191028475, -0.0009884981213, -0.001592561725, -0.002579937291, -0.004193580202, -0.006830550628, -0.01113974214", \
+                        "-7.041272133e-05, -8.958141063e-05, -0.0001209273401, -0.0001722441119, -0.0002563236983, -0.0003941200946, -0.0006198349194, -0.0009891868345, -0.001593222552, -0.002580556155, -0.004194204831, -0.006831191694, -0.0111404004", \
+                        "-6.923584503e-05, -8.872441154e-05, -0.0001204525509, -0.0001721635306, -0.0002566136241, -0.0003946834701, -0.0006205426796, -0.0009899906466, -0.001594053821, -0.00258143382, -0.004195109011, -0.006832130362, -0.01114133642", \
+                        "-6.640320983e-05, -8.630225977e-05, -0.0001185522264, -0.0001708867816, -0.0002559959335, -0.0003946599989, -0.0006209985208, -0.000990761264, -0.001595038869, -0.002582577891, -0.004196360826, -0.006833483664, -0.01114277246", \
+                        "-6.094057498e-05, -8.134011259e-05, -0.0001142662786, -0.0001674111773, -0.0002534708871, -0.0003931367691, -0.0006203979246, -0.000990933832, -0.001595790628, -0.002583740251, -0.004197853753, -0.006835212896, -0.01114471438", \
+                        "-5.036759819e-05, -7.146788375e-05, -0.0001053407227, -0.000159716393, -0.0002472284467, -0.0003884788826, -0.0006173871904, -0.0009894209958, -0.001595569059, -0.002584554635, -0.004199465328, -0.006837465409, -0.01114746648");
                 }
                 rise_power ("power_outputs_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("0.0001624103662, 0.0001829244049, 0.000215858893, 0.000268938795, 0.0003548152347, 0.0004938427921, 0.0007210880862, 0.001090193453, 0.001695222475, 0.002681977722, 0.004294796759, 0.006932144201, 0.01123613279", \
-                        "0.0001610934277, 0.0001815677298, 0.0002145599678, 0.0002677312012, 0.0003537316426, 0.0004932663667, 0.0007203593859, 0.001090696565, 0.001694903198, 0.002682319852, 0.00429377761, 0.006931959979, 0.01123670969", \
-                        "0.0001598049396, 0.0001801997194, 0.0002132200436, 0.0002663355522, 0.0003524359157, 0.0004922824658, 0.0007195762807, 0.001090093374, 0.001694608383, 0.002682010871, 0.004295253666, 0.006925177738, 0.01123682502", \
-                        "0.0001585924385, 0.000178987287, 0.0002118699293, 0.0002650750342, 0.0003512204048, 0.0004910874239, 0.0007185948796, 0.001089308246, 0.001693939001, 0.002681373382, 0.004294791319, 0.006930876418, 0.01123685218", \
-                        "0.0001573964066, 0.0001777955552, 0.0002106242578, 0.0002637559487, 0.0003498600599, 0.0004897504976, 0.0007173283679, 0.00108833483, 0.0016933438, 0.002680872854, 0.004294221098, 0.006929712912, 0.01123331132", \
-                        "0.0001565893717, 0.0001767879519, 0.0002094831525, 0.0002625038693, 0.0003485291685, 0.0004884060072, 0.0007161124497, 0.001087200355, 0.00169249641, 0.002680491192, 0.004293804854, 0.006930731644, 0.01122956975", \
-                        "0.0001559135682, 0.0001760298717, 0.0002085799543, 0.0002614388258, 0.0003472798039, 0.0004871190017, 0.00071476866, 0.001085891676, 0.001691359539, 0.00267955374, 0.00429311271, 0.006928920471, 0.01123311401", \
-                        "0.0001558634351, 0.0001757270482, 0.0002080530104, 0.0002606739596, 0.0003463703939, 0.0004859479699, 0.0007134924566, 0.001084555818, 0.001690079817, 0.002678449898, 0.004292463314, 0.006928551395, 0.01123190588", \
-                        "0.0001566246918, 0.0001761631291, 0.0002081482329, 0.0002604503433, 0.000345815847, 0.0004851306955, 0.0007123949976, 0.001083300693, 0.001688719483, 0.002677201441, 0.004291426542, 0.006928003682, 0.01123037897", \
-                        "0.0001586414152, 0.000177849386, 0.0002095139537, 0.0002611692062, 0.0003460711899, 0.0004848928634, 0.0007117508581, 0.001082302783, 0.001687472815, 0.002675863533, 0.004290158406, 0.006927158357, 0.01122680183", \
-                        "0.0001628327781, 0.0001815541867, 0.0002125050595, 0.0002637444109, 0.0003476875306, 0.0004858044257, 0.0007119578116, 0.001081903782, 0.001686597469, 0.002674641324, 0.004288760835, 0.006925795312, 0.01121994878", \
-                        "0.0001704490254, 0.0001885756417, 0.0002187622104, 0.0002688995435, 0.0003520686419, 0.0004887555126, 0.0007138579582, 0.001082788644, 0.001686575166, 0.002673880067, 0.004287614048, 0.006924368021, 0.01119969056", \
-                        "0.0001835745777, 0.0002009247408, 0.0002300707037, 0.0002789060509, 0.0003604004955, 0.0004959984203, 0.000718746387, 0.001086074717, 0.001688347811, 0.002674381258, 0.004287064502, 0.006923117725, 0.01111009934");
+                    values("0.0001756484194, 0.0002046801326, 0.0002516507926, 0.0003277214682, 0.0004512701337, 0.0006523161926, 0.0009798849246, 0.001514661228, 0.002387655584, 0.003814160627, 0.006144938333, 0.009953902932, 0.01617917533", \
+                        "0.000174373616, 0.000203379974, 0.0002503378936, 0.0003264476305, 0.0004500728594, 0.0006512142584, 0.0009791434205, 0.001514012371, 0.002387137314, 0.003813798483, 0.006144593753, 0.00995366714, 0.01617819554", \
+                        "0.0001732119692, 0.0002021879997, 0.000249076234, 0.0003251783696, 0.0004488574451, 0.0006502153773, 0.0009781488883, 0.001513159038, 0.00238662655, 0.003813540013, 0.00614481341, 0.009953734984, 0.01617830262", \
+                        "0.0001721377714, 0.0002010705039, 0.0002479670145, 0.000324013501, 0.00044767149, 0.0006489666878, 0.0009770524519, 0.001512140936, 0.002385809736, 0.003812948927, 0.00614472751, 0.009953887992, 0.01617799724", \
+                        "0.0001711545358, 0.0002000365136, 0.0002468822306, 0.0003229228293, 0.0004465614723, 0.0006478235055, 0.0009759629955, 0.001511171784, 0.002384957218, 0.003812182284, 0.006143877033, 0.009953615125, 0.01617853139", \
+                        "0.0001702755742, 0.0001990804443, 0.0002458348648, 0.0003218148552, 0.0004454274054, 0.0006467518079, 0.0009748070112, 0.001510063497, 0.002383996992, 0.003811334511, 0.006143194785, 0.009952463975, 0.01617811789", \
+                        "0.0001696878739, 0.0001983391443, 0.0002449652049, 0.0003208018835, 0.0004443024479, 0.0006455445219, 0.0009736056016, 0.001508945813, 0.002382891154, 0.003810396916, 0.006142159665, 0.009951842242, 0.01617693258", \
+                        "0.0001695703344, 0.0001980693489, 0.0002444925809, 0.000320141175, 0.0004434269599, 0.0006444734907, 0.0009723995343, 0.001507678274, 0.002381718158, 0.003809215049, 0.006141127443, 0.009950951427, 0.01617639362", \
+                        "0.0001700813391, 0.0001984011287, 0.0002446032781, 0.0003199833246, 0.0004430345049, 0.0006438198095, 0.0009715156125, 0.00150663118, 0.002380398555, 0.003807836671, 0.006139788186, 0.009949547184, 0.01617421467", \
+                        "0.0001715914036, 0.0001996402131, 0.0002455616408, 0.000320585155, 0.0004433087864, 0.0006438120874, 0.0009712629832, 0.001506092569, 0.00237966869, 0.003806771149, 0.006138560476, 0.009947934671, 0.01617372744", \
+                        "0.0001753985893, 0.0002030748951, 0.0002484015019, 0.0003228293559, 0.0004449474237, 0.0006448293256, 0.000971749807, 0.001506146605, 0.002379390446, 0.003806232979, 0.006137584251, 0.009946851043, 0.01617135109", \
+                        "0.0001826083559, 0.0002096946227, 0.0002543400955, 0.0003278423133, 0.0004489882147, 0.0006478604916, 0.0009738598168, 0.001507447162, 0.002379934393, 0.003806059118, 0.006136955821, 0.009945835621, 0.01616935579", \
+                        "0.0001945163058, 0.000220870797, 0.0002645271542, 0.0003368602794, 0.000456638654, 0.0006540389897, 0.0009785066845, 0.001510735679, 0.002382070474, 0.00380719335, 0.006137176444, 0.009945774185, 0.01610992808");
                 }
                 related_pin : "A";
             }
@@ -168,222 +206,75 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_fall ("del_1_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("5073.56, 5372.42, 5854.88, 6639.89, 7920.91, 10010.1, 13387, 18866.7, 27800.7, 42505.7, 65908.6, 105110, 170139", \
-                        "6977.1, 7290.64, 7774, 8556.7, 9834.24, 11920.8, 15334.3, 20827.8, 29823.1, 44531.6, 68450.6, 107013, 170328", \
-                        "9586.36, 10067.8, 10676.6, 11470.7, 12744.7, 14827.8, 18238, 23811.3, 32804.7, 47518.3, 71392, 110329, 174223", \
-                        "13029.7, 13773.3, 14706.6, 15828.6, 17172.7, 19253.6, 22655.4, 28224.3, 37294.6, 52101.3, 75965, 114852, 178345", \
-                        "17455.7, 18606.5, 20046.3, 21766.4, 23725.9, 25959.8, 29354.7, 34910.2, 43998.6, 58830.7, 82883.4, 122136, 186081", \
-                        "22990.1, 24751.5, 26977.1, 29622.8, 32619.6, 35908.1, 39546, 45084.6, 54161.3, 69029.6, 93405.7, 132416, 196290", \
-                        "29608, 32312.4, 35716.4, 39759.7, 44338, 49343.4, 54684.8, 60561.5, 69624.8, 84450.7, 108762, 148300, 212233", \
-                        "37020.1, 41126.2, 46298.2, 52463.1, 59466.6, 67101, 75220.9, 83684.7, 93113.5, 107912, 132154, 171903, 236591", \
-                        "44466.7, 50614.7, 58418.2, 67764.6, 78398.8, 90027.8, 102369, 115237, 128458, 143568, 167756, 207402, 272379", \
-                        "50267, 59393.4, 71033.3, 85065.1, 101123, 118759, 137506, 157041, 177095, 197526, 221892, 261432, 326239", \
-                        "51568.7, 64800.6, 81892.5, 102696, 126718, 153290, 181656, 211277, 241727, 272714, 304070, 343605, 408251", \
-                        "43687.5, 62343, 86818.2, 117094, 152578, 192231, 234950, 279730, 325848, 372837, 420384, 468460, 532968", \
-                        "19358.3, 44862.4, 78917, 121938, 173343, 231757, 295415, 362748, 432473, 503616, 575717, 648457, 722525");
+                    values("5950.54, 6348.33, 6923.67, 7783.38, 9121.35, 11203.3, 14587, 20123.5, 29164.1, 43967.6, 68197.9, 107792, 172645", \
+                        "7999.34, 8507.24, 9231.46, 10267.8, 11758.1, 14030.4, 17635.7, 23273.4, 32324, 47128.9, 71360.9, 110970, 175769", \
+                        "10789.9, 11505.5, 12507.8, 13853.2, 15768.4, 18559, 22577.8, 28620, 37772.1, 52561.1, 76789.4, 116411, 181244", \
+                        "14412, 15486, 16892.6, 18758.8, 21320.3, 24711.6, 29523.3, 36189.3, 45858.1, 60798.9, 85014, 124615, 189470", \
+                        "18865.7, 20454.1, 22594.3, 25352, 28750.6, 33357.4, 39488.6, 47239.3, 57349.1, 72510.4, 96718.3, 136312, 201179", \
+                        "24343.7, 26545.2, 29509.5, 33544.2, 38764.5, 45132.1, 52869.6, 62358.5, 73776, 89653.1, 113929, 153560, 218389", \
+                        "30485.9, 33744.2, 38000.4, 43356.9, 50426.3, 59513.6, 70513.8, 82959.2, 96638.4, 113724, 138684, 178306, 243148", \
+                        "37023.2, 41495.7, 47624.6, 55518.7, 65160, 76914.9, 91085.7, 107379, 124912, 144594, 170919, 210910, 275727", \
+                        "44219.1, 50325.1, 58360.6, 69154.1, 82982.9, 99678.6, 118867, 139905, 162318, 185896, 214590, 256212, 321107", \
+                        "49863.9, 58473.3, 69889.4, 84185.2, 102578, 125794, 153414, 183320, 213105, 243224, 276975, 321311, 387821", \
+                        "54938.2, 66685.4, 83125.6, 104769, 131607, 163694, 201508, 244040, 286893, 328566, 371955, 423572, 494392", \
+                        "54465.8, 71193, 93438.1, 123206, 162536, 211263, 267917, 328430, 390635, 448698, 505508, 568689, 648019", \
+                        "38571.8, 62545.8, 95630.6, 138852, 192838, 260610, 341181, 431061, 521147, 609500, 693484, 779352, 877624");
                 }
                 cell_rise ("del_1_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("14395.8, 16892.3, 20905.2, 27374.8, 37833.9, 54812.7, 82442.7, 127498, 201080, 321409, 517317, 838580, 1364200", \
-                        "16235.1, 18725.2, 22738.3, 29212.6, 39693.2, 56696.6, 84359.2, 129469, 203069, 323383, 519896, 840334, 1364510", \
-                        "19095.1, 21575.6, 25583.1, 32057.4, 42546.2, 59568.8, 87258.1, 132404, 206065, 326352, 522871, 843586, 1368180", \
-                        "23506.9, 25979.4, 29971.3, 36438.2, 46923.4, 63957.9, 91674.6, 136846, 210547, 330898, 527440, 848322, 1372670", \
-                        "30279.1, 32727.8, 36714.1, 43169.4, 53644.3, 70683.9, 98411.5, 143614, 217350, 337729, 534321, 855482, 1380260", \
-                        "40624.9, 43072.8, 47036, 53474, 63936.8, 80965.7, 108700, 153919, 227669, 348085, 544745, 865902, 1390630", \
-                        "56283.9, 58826.4, 62769.1, 69185.8, 79624.1, 96626.1, 124356, 169593, 243393, 363796, 560506, 881821, 1406620", \
-                        "78038.6, 81862.7, 86686.6, 93116.2, 103529, 120508, 148210, 193422, 267244, 387790, 584410, 905777, 1430730", \
-                        "107496, 113251, 120529, 129237, 139905, 156847, 184519, 229704, 303492, 424018, 620912, 942126, 1467210", \
-                        "147101, 155634, 166508, 179589, 194563, 212127, 239749, 284890, 358636, 479123, 675980, 997651, 1522440", \
-                        "200115, 212565, 228554, 247993, 270388, 295143, 323723, 368790, 442480, 562908, 759706, 1081300, 1606900", \
-                        "271169, 288832, 311894, 340290, 373414, 410361, 450171, 496330, 569912, 690266, 886978, 1208490, 1733940", \
-                        "367003, 391357, 423687, 464265, 512487, 567005, 626332, 689101, 763589, 883788, 1080380, 1401770, 1927070");
+                    values("14788.4, 17263.3, 21255.1, 27710.3, 38192.4, 55286.7, 83266.9, 129422, 205837, 333456, 549635, 923496, 1602050", \
+                        "16671, 19141.5, 23127.5, 29583.1, 40071.3, 57171, 85187.5, 131348, 207792, 335426, 551541, 926620, 1603710", \
+                        "19665.7, 22309.6, 26522.4, 33215.1, 43779.6, 60896.9, 88912, 135097, 211553, 339192, 555230, 930691, 1608470", \
+                        "24116.4, 26814.3, 31166.5, 38186.7, 49502.1, 67701.4, 96795.9, 143193, 219666, 347419, 563712, 939133, 1616360", \
+                        "30785.1, 33482.6, 37844.2, 44890.3, 56268.3, 74592.3, 103965, 150722, 227171, 354963, 570942, 946745, 1624300", \
+                        "39402.7, 42255, 46664.4, 53731.5, 65160.7, 83585.6, 113125, 160141, 236620, 364410, 580620, 955754, 1633740", \
+                        "50009, 53198.4, 57944.7, 65337.1, 76870.6, 95460.9, 125272, 172670, 249166, 376825, 592971, 968536, 1645940", \
+                        "63761.8, 67515.5, 73092.9, 81125.3, 93450.3, 112563, 142847, 190789, 267292, 395067, 611108, 986894, 1664600", \
+                        "83788.4, 88715.7, 95448.5, 105343, 119888, 140909, 173878, 224965, 301794, 429475, 645662, 1020990, 1697930", \
+                        "116694, 123573, 133196, 146439, 163940, 188618, 223271, 276363, 354911, 482448, 698710, 1074070, 1751870", \
+                        "167267, 178492, 193336, 211944, 236598, 268689, 312304, 374116, 456280, 583630, 799501, 1174470, 1852640", \
+                        "231981, 247943, 270112, 299135, 334843, 379354, 439495, 515143, 603348, 731774, 947715, 1322360, 2000550", \
+                        "318012, 340420, 370273, 410099, 460769, 521476, 594366, 688177, 796727, 932986, 1148340, 1522650, 2199820");
                 }
                 fall_transition ("del_1_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("1573.93, 1958.87, 2636.38, 3788.33, 5671.35, 8748.71, 13779.3, 21995.7, 35426.1, 57365.6, 93222.4, 151825, 247579", \
-                        "1929.21, 2222.67, 2782.25, 3820.46, 5672.19, 8749.44, 13777.4, 21996.7, 35424.2, 57371.7, 93228.1, 151822, 247584", \
-                        "2833.81, 2983.8, 3355.06, 4168.08, 5771.72, 8749.95, 13778.7, 21992.9, 35426.6, 57362.5, 93230.8, 151827, 247580", \
-                        "4412.28, 4575.66, 4766.31, 5231.04, 6430.09, 8963.49, 13779.1, 21995.9, 35426.7, 57372.2, 93228.4, 151825, 247577", \
-                        "6887.73, 7108.43, 7366.75, 7632.41, 8210.89, 10045.8, 14119, 21994.4, 35426.1, 57368.4, 93219.8, 151827, 247571", \
-                        "10714.1, 11029.6, 11358.3, 11708.4, 12066, 12869.2, 15798.3, 22481.5, 35423.8, 57364, 93227.6, 151825, 247581", \
-                        "16647.1, 17052.4, 17521.9, 18005.5, 18483.9, 18900.9, 20114.6, 24949, 36036.1, 57372.3, 93224.4, 151826, 247583", \
-                        "25684.9, 26290.1, 26961.1, 27643.5, 28289.5, 28853.7, 29325.7, 31368.6, 39520.3, 58056, 93231.9, 151827, 247581", \
-                        "39178, 40199.4, 41266.5, 42296, 43231.7, 44014.2, 44660.5, 45169.6, 48903.4, 62874.7, 93908.1, 151825, 247577", \
-                        "58924.8, 60704.2, 62574.9, 64331.5, 65837, 67045.5, 67992.7, 68690.7, 69256.1, 76336.1, 100355, 152400, 247581", \
-                        "86865.3, 90137.4, 93620.3, 96899.8, 99666.4, 101782, 103337, 104416, 105196, 106058, 119440, 160760, 247954", \
-                        "125086, 131039, 137581, 143947, 149431, 153625, 156532, 158491, 159766, 160595, 162531, 187509, 258368", \
-                        "175941, 186152, 197899, 210020, 220929, 229640, 235872, 239860, 242310, 243740, 244653, 249632, 295481");
+                    values("2151.95, 2512.72, 3123.6, 4138.28, 5842.62, 8761.29, 13641.3, 21763.1, 35127.2, 57105.4, 93423.2, 153782, 255228", \
+                        "2852.08, 3235.7, 3847.36, 4846.01, 6564.18, 9471.01, 14220.7, 22141.1, 35276.1, 57116.9, 93422.4, 153780, 255274", \
+                        "4100.31, 4525.36, 5198.47, 6359.08, 8198.6, 11118.7, 15785.1, 23171.7, 35842, 57264.2, 93441.2, 153751, 255235", \
+                        "6015.64, 6561.37, 7420.69, 8656.01, 10561.8, 13684.6, 18140.2, 25349.6, 37259.7, 57972.8, 93628.3, 153842, 255236", \
+                        "8942.41, 9709.09, 10736.7, 12270.9, 14606.5, 17880.2, 22243.2, 28582, 39223.5, 58771.6, 93880.1, 153842, 255168", \
+                        "12907.3, 14011, 15651.3, 17859.6, 20706.9, 24274.8, 28447, 33808.4, 43367.7, 61098.2, 94781.8, 153995, 255335", \
+                        "18686.5, 19927.6, 21915, 24880.5, 28865.8, 33841.2, 38741.4, 43495.7, 50686.6, 65563.9, 96909.8, 154734, 255379", \
+                        "26583.1, 28598.5, 31259.3, 34719.7, 39351.7, 44703.3, 50531.1, 55832.6, 61934.6, 74264.2, 101623, 156626, 255912", \
+                        "36808.5, 39522.4, 43420.3, 48600.9, 55076.3, 62139, 68376.8, 73027.5, 77312, 86767.4, 110145, 161089, 257684", \
+                        "51804.2, 55015.3, 59780.5, 66855.7, 76150.2, 86926.2, 96339.1, 101568, 102893, 107509, 126112, 171310, 262529", \
+                        "74301.4, 80167.2, 88110.2, 97884.4, 109997, 123317, 135849, 143266, 145599, 146322, 157798, 194692, 276475", \
+                        "105336, 113668, 126132, 142200, 162744, 184152, 201285, 210088, 206769, 202418, 204306, 231851, 305495", \
+                        "153811, 167357, 184063, 207023, 234988, 265130, 291831, 309173, 310899, 299110, 295293, 309297, 365119");
                 }
                 rise_transition ("del_1_13_13") {
-                    index_1("5644.719256, 8570.049852, 13011.41657, 19754.46272, 29992.03037, 45535.16562, 69133.41685, 104961.2402, 159356.5209, 241941.7553, 367326.0414, 557689.7389, 846707.8883");
+                    index_1("5644.779038, 8570.140617, 13011.55437, 19754.67193, 29992.34802, 45535.64788, 69134.14903, 104962.3519, 159358.2086, 241944.3177, 367329.9317, 557695.6454, 846716.8558");
                     index_2("0.0005, 0.0008170572, 0.001335165, 0.002181813, 0.003565333, 0.005826163, 0.009520618, 0.01555778, 0.0254232, 0.04154442, 0.06788835, 0.1109373, 0.1812843");
-                    values("11792.2, 15181, 20718.6, 29767.5, 44554.5, 68718.3, 108204, 172730, 278171, 450475, 732038, 1192140, 1944010", \
-                        "11792, 15180.8, 20718.4, 29767.5, 44554.5, 68718.2, 108205, 172730, 278171, 450474, 732038, 1192150, 1944010", \
-                        "11791.6, 15180.6, 20718.3, 29767.3, 44554.5, 68718.2, 108205, 172729, 278171, 450474, 732038, 1192140, 1944010", \
-                        "11790.8, 15179.7, 20717.8, 29766.9, 44554.2, 68718.1, 108204, 172730, 278171, 450475, 732038, 1192140, 1944010", \
-                        "11788.6, 15179.1, 20716.4, 29766.9, 44553.9, 68717.9, 108205, 172730, 278171, 450474, 732038, 1192140, 1944010", \
-                        "12634.6, 15517.6, 20729.8, 29765.9, 44552.4, 68717.9, 108204, 172730, 278171, 450474, 732038, 1192140, 1944010", \
-                        "15718.2, 17783.1, 21964.3, 29980.4, 44552.3, 68717.7, 108204, 172729, 278171, 450475, 732038, 1192150, 1944010", \
-                        "22969.3, 23835.6, 26456.8, 32596.1, 45172.8, 68715.9, 108204, 172729, 278170, 450473, 732037, 1192140, 1944010", \
-                        "35127.4, 36031.4, 37067, 40412.3, 49754.3, 69850.2, 108202, 172729, 278170, 450474, 732038, 1192140, 1944010", \
-                        "53070.8, 54567.1, 56196.1, 57783.1, 62369.3, 77120.6, 109899, 172726, 278169, 450473, 732038, 1192150, 1944010", \
-                        "78850.2, 81514.8, 84384.2, 87154.2, 89598.3, 96583.1, 120705, 174851, 278166, 450471, 732038, 1192140, 1944010", \
-                        "114730, 119551, 124828, 129987, 134521, 138184, 149812, 190376, 280513, 450468, 732035, 1192140, 1944010", \
-                        "163414, 171763, 181287, 190988, 199761, 206892, 212279, 232893, 301855, 452619, 732030, 1192140, 1944010");
+                    values("11900.7, 15375.8, 21174.6, 30896.2, 47517.9, 76953.1, 132261, 230178, 380230, 625196, 1007670, 1627500, 2634670", \
+                        "12059.5, 15493.6, 21225.9, 30902.5, 47520.7, 76959.7, 132264, 230147, 380244, 625269, 1007700, 1627420, 2634540", \
+                        "12776.1, 16358.1, 22144.9, 31658.3, 47995.3, 77128.7, 132288, 230202, 380243, 625178, 1007690, 1627650, 2634440", \
+                        "13139.7, 16892.4, 23158.6, 33557.6, 50947.8, 80560.4, 134884, 231706, 380662, 625338, 1007730, 1627890, 2634730", \
+                        "13724.9, 17284.3, 23387.3, 33755.6, 51331.7, 81383.2, 135670, 232307, 381037, 625343, 1007690, 1627750, 2634510", \
+                        "14853.7, 18215.3, 24047.8, 34168.8, 51653.3, 81937.3, 136240, 232745, 381328, 625338, 1007720, 1627630, 2634510", \
+                        "17228.2, 20381.5, 25868.7, 35566.8, 52714.3, 82898.1, 137149, 233445, 381743, 625381, 1007670, 1627580, 2634630", \
+                        "21022.7, 24115.2, 29531.4, 39022.4, 55657.2, 85416.1, 139080, 234628, 382433, 625518, 1007680, 1627690, 2634360", \
+                        "28325.8, 31568.1, 37384, 47114.9, 64227.6, 95707.5, 148345, 241216, 386378, 626193, 1007710, 1627620, 2634340", \
+                        "42732.4, 46652.8, 52108.7, 61904.1, 78190.3, 106996, 159372, 247391, 390377, 628387, 1007690, 1627430, 2634580", \
+                        "68241.4, 72913.7, 80314.5, 92017.7, 109149, 141507, 191685, 270546, 404440, 633332, 1007820, 1627610, 2634430", \
+                        "103309, 112167, 123543, 138571, 164906, 202889, 245376, 312279, 429395, 642492, 1010110, 1627710, 2634360", \
+                        "150218, 163564, 181651, 203691, 230209, 271413, 320486, 375541, 479321, 674678, 1020160, 1628830, 2634470");
                 }
                 /* wudel mc LVF sky130_fd_sc_hd__inv_1 begin */
-                ocv_mean_shift_cell_fall (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("415.857, 4583.91, 79705.6", \
-                          "-791.222, 1887.43, 79533.1", \
-                          "-758.784, -3721.24, 54401.6");
-                }
-                ocv_mean_shift_cell_rise (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("709.748, 5523.69, 93002.9", \
-                          "205.98, 5214.4, 91009.2", \
-                          "2340.91, 2417.56, 89990.1");
-                }
-                ocv_mean_shift_fall_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("1235.96, 5877.02, 109210", \
-                          "591.395, 5422.86, 107932", \
-                          "-3415.51, -12117, 145451");
-                }
-                ocv_mean_shift_rise_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("816.513, 7743.65, 134354", \
-                          "881.04, 8232.34, 132693", \
-                          "-3113.44, 5052.47, 137947");
-                }
-                ocv_sigma_cell_fall (wudel_lvf_3_3) {
-                  sigma_type : early;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("1194.1, 3139.53, 54386.9", \
-                          "10424.8, 10404.1, 52810.7", \
-                          "94355.4, 119144, 141390");
-                }
-                ocv_sigma_cell_fall (wudel_lvf_3_3) {
-                  sigma_type : late;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("3822.3, 27318.6, 471500", \
-                          "11367.9, 27967.3, 472208", \
-                          "123262, 137126, 478224");
-                }
-                ocv_sigma_cell_rise (wudel_lvf_3_3) {
-                  sigma_type : early;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2189.8, 15732.8, 271287", \
-                          "3853.13, 15697.8, 274963", \
-                          "41580.7, 40450.9, 273244");
-                }
-                ocv_sigma_cell_rise (wudel_lvf_3_3) {
-                  sigma_type : late;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("7121.57, 51806.8, 897958", \
-                          "6959.37, 51565.3, 895629", \
-                          "51550.8, 65148.3, 893091");
-                }
-                ocv_sigma_fall_transition (wudel_lvf_3_3) {
-                  sigma_type : early;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("281.552, 4255.81, 90623.8", \
-                          "545.948, 2336.41, 82578.3", \
-                          "18632.4, 10907.5, 40794.4");
-                }
-                ocv_sigma_fall_transition (wudel_lvf_3_3) {
-                  sigma_type : late;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("3762.53, 38847.6, 690373", \
-                          "796.089, 30926.7, 693582", \
-                          "12793.8, 7156.13, 620838");
-                }
-                ocv_sigma_rise_transition (wudel_lvf_3_3) {
-                  sigma_type : early;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2346.47, 21159.6, 384479", \
-                          "605.461, 21148.8, 392822", \
-                          "13490.7, 5136.84, 380434");
-                }
-                ocv_sigma_rise_transition (wudel_lvf_3_3) {
-                  sigma_type : late;
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("7754.47, 71414, 1.28502e+06", \
-                          "5216.51, 71133, 1.28028e+06", \
-                          "9598.8, 32463.4, 1.28282e+06");
-                }
-                ocv_skewness_cell_fall (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("4.98402, 5.65419, 5.66102", \
-                          "0.400019, 4.09713, 5.66903", \
-                          "0.508102, 0.334783, 4.96373");
-                }
-                ocv_skewness_cell_rise (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2.12985, 2.14423, 2.14483", \
-                          "1.39042, 2.14571, 2.14733", \
-                          "0.466931, 0.975534, 2.15452");
-                }
-                ocv_skewness_fall_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("6.71882, 5.57218, 5.62643", \
-                          "4.78148, 7.57662, 5.61975", \
-                          "-0.361138, 0.720904, 6.57789");
-                }
-                ocv_skewness_rise_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2.18288, 2.1708, 2.17048", \
-                          "4.12132, 2.19038, 2.16468", \
-                          "-0.414093, 5.41972, 2.1844");
-                }
-                ocv_std_dev_cell_fall (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2938.13, 20209.5, 349314", \
-                          "11224.8, 22854.7, 349162", \
-                          "112688, 132135, 367445");
-                }
-                ocv_std_dev_cell_rise (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("5331.31, 39815.4, 689123", \
-                          "5833.14, 39425.6, 688719", \
-                          "51278.1, 59017.4, 686438");
-                }
-                ocv_std_dev_fall_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("2851.31, 29030.6, 520199", \
-                          "1207.21, 24259.8, 520719", \
-                          "17230.2, 12079.5, 473945");
-                }
-                ocv_std_dev_rise_transition (wudel_lvf_3_3) {
-                  index_1 ("5644.72, 69133.4, 846708");
-                  index_2 ("0.0005, 0.00952062, 0.181284");
-                  values ("5939.17, 54724.9, 983242", \
-                          "3750.97, 54453, 984085", \
-                          "13454.1, 24099.5, 979958");
-                }
+                /* LVF withheld: no independent Monte Carlo check of these sigmas and moments has passed yet (UNMET.md, LVF) */
                 /* wudel mc LVF sky130_fd_sc_hd__inv_1 end */
             }
         }

@@ -5,12 +5,12 @@ else stays under the ignored out folders. Each names the command that made it an
 holds it; a figure quoted below is read from the sample itself unless its run is named.
 
 - `sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib`: inv_1 at tt, 25 C, 0.35 V (subthreshold), a per-cell
-  library as `wudel all` on configs/ci.yaml writes it, taken from the clean-clone
-  `CI=true taskset -c 0,1 bash .ci/run` committed at 19cd06b: the shipped header's conventions, our
-  own tables (slews scaled to the corner by the measured fo4 delay ratio, ns, 13 x 13 points),
-  internal_power (rise_power / fall_power), measured pin capacitance and leakage per state, and the
-  LVF groups `wudel mc` patches in (100 Monte Carlo samples). Those LVF groups are not met: UNMET.md,
-  row "LVF sigmas of inv_1 against an independent 300-sample Monte Carlo".
+  library as `wudel all` on configs/ci.yaml writes it (`./build/wudel all --config configs/ci.yaml
+  --out OUT --jobs 4` at cac5437): the shipped header's conventions, our own tables (slews scaled to
+  the corner by the measured fo4 delay ratio, ns, 13 x 13 points, driver-shaped input edges into real
+  receiving gates), internal_power (rise_power / fall_power), measured pin capacitance and leakage
+  per state. No LVF: `wudel mc` writes a comment in the timing group that its groups are withheld
+  until an independent Monte Carlo check of them passes (UNMET.md, the LVF rows).
 - `sky130_fd_sc_hd__inv_1__tt_025C_0v25.lib`: inv_1 at the main job's lowest VDD, 0.25 V, from
   `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25`, committed at dbd13d6 (13 x 13,
   0 flagged points, as that commit says; the slew index is the configured one times the measured
