@@ -18,5 +18,9 @@ awk -F, 'NR > 1 {
     for (k in n) printf "| %s | %d | %d | %d | %.1f | %.4f |\n", k, n[k], r[k] + 0, p[k], c[k], p[k] ? c[k] / p[k] : 0
     printf "| all | %d | | | %.1f | |\n", tn, tc
   }' "$calls" | sort -t'|' -k2,2
+# No NLDM point in the calls is no figure: it fails, rather than printing nothing.
 awk -F, 'NR > 1 && $1 ~ /^nldm / {p += $3; c += $4}
-  END {if (p) printf "\nNLDM decks: %.4f s of ngspice CPU per table point (%.1f s over %d points; goal <= 0.061 s on the CI set)\n", c / p, c, p}' "$calls"
+  END {
+    if (!p) { print "deck_cost: no NLDM deck points in " FILENAME ": no CPU per table point" > "/dev/stderr"; exit 1 }
+    printf "\nNLDM decks: %.4f s of ngspice CPU per table point (%.1f s over %d points; goal <= 0.061 s on the CI set)\n", c / p, c, p
+  }' "$calls"

@@ -1,5 +1,6 @@
 // wudel char: NLDM tables of every configured cell, arc and corner; DIR/char/tables.csv, the
 // Liberty files through the writer, and the comparison against the kit's shipped corners.
+#include <algorithm>
 #include <cstdio>
 #include <future>
 #include <map>
@@ -59,6 +60,7 @@ std::vector<NldmRequest> shippedRequests(const std::vector<Arc>& arcs, const Cor
 struct ShippedPlan {
   std::map<std::string, std::map<std::string, std::vector<ShippedTable>>> tables;  // corner -> cell -> tables
   std::vector<NldmRequest> requests;
+  std::map<std::string, std::map<std::string, size_t>> unmatched;  // corner -> cell -> arcs the kit has no table for
 };
 
 ShippedPlan planShippedComparison(const RunContext& ctx, const std::map<std::string, std::vector<Arc>>& arcs) {
@@ -69,6 +71,7 @@ ShippedPlan planShippedComparison(const RunContext& ctx, const std::map<std::str
     for (auto& cell : ctx.config.cells) {
       auto& shipped = plan.tables[c.name()][cell] = readShippedTables(kit.shippedLiberty(c.name()), cell);
       auto r = shippedRequests(arcs.at(cell), c, shipped);
+      plan.unmatched[c.name()][cell] = arcs.at(cell).size() - r.size();
       plan.requests.insert(plan.requests.end(), r.begin(), r.end());
     }
   }
@@ -88,10 +91,21 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
       std::vector<ArcTables> mine;
       for (size_t i = 0; i < tables.size(); ++i)
         if (tables[i].arc.cell == cell && plan.requests[i].corner.name() == c.name()) mine.push_back(tables[i]);
-      if (mine.empty()) continue;
+      const std::string base = "char_shipped_" + c.name() + "_" + shortName(cell);
+      // An arc the kit ships no table for is never compared: counted, so that it cannot pass unseen.
+      if (size_t n = plan.unmatched.at(c.name()).at(cell); n && gate)
+        rows.push_back({base + "_arcs_without_shipped_table", static_cast<double>(n), 0, false});
+      if (mine.empty()) {
+        // No tables of ours at this corner (below its functional floor, char/floor.csv): nothing compared.
+        std::fprintf(stderr, "shipped %s %s: no tables of ours to compare\n", c.name().c_str(), shortName(cell).c_str());
+        if (gate)
+          for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+            rows.push_back({base + "_" + t + "_not_characterised", 1, 0, false});
+        continue;
+      }
       for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
-        if (gate) rows.push_back({"char_shipped_" + c.name() + "_" + shortName(cell) + "_" + cmp.table, cmp.medianRelError,
-                        cmp.bound, cmp.pass});
+        if (gate)
+          for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
         char buf[256];
         std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
                       cmp.table.c_str(), cmp.medianRelError, cmp.points, cmp.missing, cmp.bound,

@@ -137,7 +137,11 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
           errs.push_back(std::fabs(*v - ref) / std::fabs(ref));
         }
     }
-    if (!any) continue;
+    if (!any) {
+      // None of our arcs has this table: every shipped table of the kind goes unmatched.
+      for (auto& s : shipped) c.missing += s.table == name ? 1 : 0;
+      c.missing = std::max<size_t>(c.missing, 1);
+    }
     c.points = errs.size();
     if (!errs.empty()) {
       std::sort(errs.begin(), errs.end());
@@ -148,6 +152,14 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
     out.push_back(c);
   }
   return out;
+}
+
+std::vector<SummaryRow> shippedComparisonRows(const std::string& base, const ShippedComparison& c) {
+  std::vector<SummaryRow> rows;
+  if (c.points > 0) rows.push_back({base + "_" + c.table, c.medianRelError, c.bound, c.medianRelError <= c.bound});
+  if (c.missing > 0 || c.points == 0)
+    rows.push_back({base + "_" + c.table + "_missing_points", static_cast<double>(std::max<size_t>(c.missing, 1)), 0, false});
+  return rows;
 }
 
 }  // namespace wudel

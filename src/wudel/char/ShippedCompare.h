@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/verify/Summary.h"
 
 namespace wudel {
 
@@ -40,9 +41,14 @@ struct ShippedComparison {
   bool pass = false;            // median within bound and nothing missing
 };
 
-// Per arc type of `cell`, the median |relative error| of our tables looked up at the shipped index
-// points. A unit slip in our index (loads x1000) shows as an error, not as a silent skip.
+// Per arc type of `cell` (always the four), the median |relative error| of our tables looked up at
+// the shipped index points. A unit slip in our index (loads x1000) shows as an error, not as a
+// silent skip; a table kind none of our arcs has fails with no points.
 std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
                                                   const std::vector<ShippedTable>& shipped, double bound = 0.25);
+
+// The summary rows of one comparison, named `base`_<table>: the median against its bound when it
+// has points, and a failing `_missing_points` row counting the points it could not take.
+std::vector<SummaryRow> shippedComparisonRows(const std::string& base, const ShippedComparison& c);
 
 }  // namespace wudel

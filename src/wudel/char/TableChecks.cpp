@@ -12,9 +12,15 @@ std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const st
     for (size_t j = 1; j < t.values[i].size(); ++j) {
       auto& a = t.values[i][j - 1].value;
       auto& b = t.values[i][j].value;
-      if (!a || !b) continue;
+      char buf[200];
+      // A flagged point cannot be judged: a violation, never a pair skipped as if it rose.
+      if (!a || !b) {
+        std::snprintf(buf, sizeof buf, "%s[%zu]: no value at load %.6g: not judged", name.c_str(), i,
+                      t.index2.at(a ? j : j - 1));
+        out.push_back(buf);
+        continue;
+      }
       if (*b < *a - relSlack * std::max(std::fabs(*a), std::fabs(*b))) {
-        char buf[200];
         std::snprintf(buf, sizeof buf, "%s[%zu]: %.6g at load %.6g falls to %.6g at load %.6g", name.c_str(), i, *a,
                       t.index2[j - 1], *b, t.index2[j]);
         out.push_back(buf);
@@ -39,7 +45,11 @@ TransitionViolations transitionLoadViolations(const NldmTable& t, const std::str
     for (size_t j = 1; j < t.values[i].size(); ++j) {
       auto& a = t.values[i][j - 1].value;
       auto& b = t.values[i][j].value;
-      if (!a || !b || !(*b < *a)) continue;
+      if (!a || !b) {
+        out.other.push_back(all.at(k++));
+        continue;
+      }
+      if (!(*b < *a)) continue;
       (rampDominated(t, i, j) ? out.rampDominated : out.other).push_back(all.at(k++));
     }
   return out;

@@ -8,7 +8,8 @@ namespace wudel {
 
 // Delays and transitions rise with load: every measured pair of neighbours along index_2 of every
 // row must not decrease by more than `relSlack` of the larger value (a small slack absorbs the
-// simulator's timestep noise at the lightest loads). Returns one line per violation.
+// simulator's timestep noise at the lightest loads). Returns one line per violation; a pair with a
+// flagged point is one too (it cannot be judged).
 std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name,
                                                     double relSlack = 0.0);
 

@@ -96,7 +96,9 @@ void celsiusFaultRows(const ChainOutcome& o, const std::vector<ErrorPoint>& good
     std::string name = "fault_celsius_vt_" + o.spec.name + "_" + o.spec.process + "_" + tempName(o.spec.tempC) + "_" + edge;
     // Calibration points are left out: they predict themselves under either VT.
     if (g.size() < 2 || b.empty()) {
-      rows.push_back({name + "_needs_three_subthreshold_vdds", static_cast<double>(g.size()), 2, false});
+      // Counted as what is missing (against 0): the kelvin band needs two points, the fault one.
+      double missing = static_cast<double>((g.size() < 2 ? 2 - g.size() : 0) + (b.empty() ? 1 : 0));
+      rows.push_back({name + "_needs_three_subthreshold_vdds", missing, 0, false});
       continue;
     }
     double lo = *std::min_element(g.begin(), g.end()), hi = *std::max_element(g.begin(), g.end());
@@ -249,7 +251,9 @@ int runCompare(RunContext& ctx) {
   for (DelayModel m : allDelayModels())
     writeFileAtomic(dir + "/hist_" + delayModelName(m) + ".csv", histogramCsv(points, delayModelName(m)));
   writeFileAtomic(dir + "/thesis.md", kThesisNote);
-  if (!faultRows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", faultRows);
+  // The rows come from the inverter chain at the reference temperature; none means it never ran.
+  upsertRequiredSummary(ctx.outDir + "/verify/summary.csv", faultRows,
+                        "the Celsius fault (the " + inverterChainCells().front() + " chain at " + celsius(tRef) + ")");
   if (failures) {
     std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
     return 1;

@@ -48,14 +48,22 @@ int runMc(RunContext& ctx) {
   int failed = 0;
   for (auto& corner : plan.corners) {
     const CornerGrid& nldm = grids.at(corner.name());
+    // A planned corner that cannot run fails the step: the statistical path check and the report
+    // would otherwise read a Monte Carlo that never ran.
     if (!nldm.flag.empty()) {
       notes.push_back(corner.name() + ": no index grid (" + nldm.flag + "), no Monte Carlo");
+      ++failed;
       continue;
     }
     McGrid grid = mcGrid(nldm);
     const std::string merged = ctx.outDir + "/lib/" + corner.name() + ".lib", candidate = dir + "/lvf_lib/" + corner.name() + ".lib";
     std::filesystem::remove(candidate);
-    if (std::filesystem::exists(merged)) std::filesystem::copy_file(merged, candidate);
+    if (!std::filesystem::exists(merged)) {
+      notes.push_back(corner.name() + ": no Monte Carlo: no " + merged + " (run wudel char first)");
+      ++failed;
+      continue;
+    }
+    std::filesystem::copy_file(merged, candidate);
     // The edges the NLDM tables were measured with: the same capture deck as char's (its whole grid,
     // so the engine's cache has it), rows of the LVF subgrid.
     std::optional<InputEdges> edges;

@@ -168,6 +168,18 @@ int runMult(RunContext& ctx) {
     ps.push_back(slews4[i]);
     pld.push_back(loads4[i]);
   }
+  // A corner the 4x4 check belongs to (the highest or lowest VDD of its process and temperature)
+  // whose mult4 did not map cleanly has no path to check: a failing row names it.
+  for (auto& c : corners) {
+    bool hi = true, lo = true, mapped = false;
+    for (auto& o : corners)
+      if (o.process == c.process && o.tempC == c.tempC) {
+        hi = hi && o.vdd <= c.vdd;
+        lo = lo && o.vdd >= c.vdd;
+      }
+    for (auto& m : corners4) mapped = mapped || m.name() == c.name();
+    if ((hi || lo) && !mapped) summary.push_back({"mult4_path_" + c.name() + "_not_mapped", 1, 0, false});
+  }
   auto cells = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   auto paths = checkMultPath(*ctx.engine, *ctx.kit, cells, header, "mult4", pc, pl, pn, ps, pld, work);
@@ -196,8 +208,8 @@ int runMult(RunContext& ctx) {
                            kSideExcursionBound, r.sideExcursion <= kSideExcursionBound});
     } else {
       std::fprintf(stderr, "mult4 path %s input %s flagged: %s\n", r.corner.name().c_str(), r.edge.c_str(), r.flag.c_str());
-      summary.push_back({name, 1, kPathBound, false});
-      if (r.edge == "rise") summary.push_back({"mult4_path_" + r.corner.name() + "_side_input_excursion", 1, kSideExcursionBound, false});
+      // No figure: a row of its own that says so, not an error made up past the bound.
+      summary.push_back({"mult4_path_" + r.corner.name() + "_" + r.edge + "_flagged", 1, 0, false});
     }
   }
   writeFileAtomic(dir + "/path4x4.csv", csv);

@@ -89,7 +89,7 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
     auto written = libraryTables(plan.libPath, cell);
     for (auto& a : cellArcs(netlist.cell(cell)).arcs) {
       auto* w = sameArc(written, a);
-      if (!w || w->tables.empty()) continue;  // not in the library: reported by the caller
+      if (!w || w->tables.empty()) continue;  // counted by the caller (arcsMissingFromLibrary)
       auto& t = w->tables.begin()->second;
       unitJobs.try_emplace(plan.corner.name(), receiverUnitJob(plan.corner, t.index1, t.index2));
       req.push_back({a, plan.corner, offGrid(t.index1, plan.perAxis, rng), offGrid(t.index2, plan.perAxis, rng)});
@@ -102,6 +102,16 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
     throw Error("held-out: unknown input waveform " + plan.inputWaveform);
   }
   return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
+}
+
+std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& libPath) {
+  auto written = libraryTables(libPath, cell.name);
+  std::vector<Arc> out;
+  for (auto& a : cellArcs(cell).arcs) {
+    auto* w = sameArc(written, a);
+    if (!w || w->tables.empty()) out.push_back(a);
+  }
+  return out;
 }
 
 std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,

@@ -10,6 +10,7 @@ namespace wudel {
 class Engine;
 class Kit;
 class CellNetlist;
+struct Subckt;
 struct LibertyHeader;
 
 // The proof's off-grid check ("held-out" in its row and file names): direct ngspice runs at slews
@@ -41,11 +42,16 @@ struct HeldOutPlan {
 };
 
 // Direct measurements of every arc of the plan's cells at its held-out points (one deck per arc).
+// An arc the library lacks has no index to draw points in and is not measured: the caller counts
+// it with arcsMissingFromLibrary.
 std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                       const LibertyHeader& h, const HeldOutPlan& plan);
 
 // The written library's tables of a cell, as ArcTables (read back from the Liberty file).
 std::vector<ArcTables> libraryTables(const std::string& libPath, const std::string& cell);
+
+// The arcs of a cell's netlist that have no table in the written library.
+std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& libPath);
 
 // Compares direct measurements with table lookups in `tables` (from libraryTables, or a copy of
 // them with a planted fault).

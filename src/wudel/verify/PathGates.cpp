@@ -366,11 +366,12 @@ SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound) {
     return {base + "_flagged", 1, 0, false};
   }
   double worst = 0;
-  // std::max would drop a NaN (a zero SPICE delay); kept, it fails `worst <= bound`.
+  // std::max would drop a NaN (a zero SPICE delay): kept, it names the row that has no figure.
   for (auto& r : edges) {
     double e = std::fabs(r.relError());
     worst = std::isnan(e) || std::isnan(worst) ? NAN : std::max(worst, e);
   }
+  if (std::isnan(worst)) return {base + "_no_figure", 1, 0, false};
   return {base + "_worst_abs_rel_error", worst, bound, worst <= bound};
 }
 

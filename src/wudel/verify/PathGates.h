@@ -136,7 +136,14 @@ constexpr double kPathGateBound = 0.10;
 // The summary row of one (corner, path, fanout) from its two edges' results:
 // paths_<corner>_<path>_fo<F>_worst_abs_rel_error, figure = the worst |relError| of the edges,
 // pass = figure <= bound. An unmeasured edge makes a failing row that says why in its name
-// (..._missing_<cells>, ..._sta_failed, ..._flagged).
+// (..._missing_<cells>, ..._sta_failed, ..._flagged, ..._no_figure when SPICE's delay is zero).
 SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound = kPathGateBound);
+
+// The edge a written library says its tables were measured with at `slew`, as OpenSTA's
+// write_path_spice drives a path's input: inv_1 A's driver_waveform_rise / _fall. The ramp (an
+// empty InputEdge) only when the library names "ramp" and `inputWaveform` (the configuration's
+// input_waveform) is "ramp"; a missing name or table, or a ramp where driver edges were measured,
+// throws wudel::Error.
+InputEdge declaredInputEdge(const std::string& lib, double slew, const LibertyHeader& h, const std::string& inputWaveform);
 
 }  // namespace wudel

@@ -4,6 +4,7 @@
 #include <regex>
 #include <sstream>
 
+#include "wudel/util/Files.h"
 #include "wudel/verify/ToolProcess.h"
 
 namespace wudel {
@@ -25,17 +26,39 @@ std::vector<std::string> linesMatching(const std::string& text, const std::regex
 
 std::string toolScriptPath(const std::string& rel) { return std::string(WUDEL_SOURCE_DIR) + "/" + rel; }
 
+int libertyCellCount(const std::string& text) {
+  int n = 0;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) {
+    size_t i = line.find_first_not_of(" \t");
+    if (i == std::string::npos || line.compare(i, 4, "cell") != 0) continue;
+    i = line.find_first_not_of(" \t", i + 4);
+    n += i != std::string::npos && line[i] == '(';
+  }
+  return n;
+}
+
+StaReadResult judgeStaRead(const std::string& output, int exitCode, int libraryCells) {
+  StaReadResult r;
+  r.output = output;
+  r.ran = exitCode == 0;
+  r.problems = linesMatching(output, std::regex("(^|\\s)(Warning|Error)\\b", std::regex::icase));
+  std::smatch m;
+  if (std::regex_search(output, m, std::regex("wudel: read ([0-9]+) cells"))) r.cellCount = std::stoi(m[1]);
+  if (exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(exitCode));
+  // A cell OpenSTA dropped without a word, or a count never printed, is a library it did not read.
+  if (r.cellCount < 0) r.problems.push_back("OpenSTA reported no cell count");
+  else if (r.cellCount != libraryCells)
+    r.problems.push_back("OpenSTA read " + std::to_string(r.cellCount) + " cells, the library holds " +
+                         std::to_string(libraryCells));
+  return r;
+}
+
 StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir) {
   auto run = runTool({"sta", "-no_init", "-exit", toolScriptPath("sta/read_liberty.tcl")}, workDir,
                      {{"WUDEL_LIB", absolute(libPath)}});
-  StaReadResult r;
-  r.output = run.output;
-  r.ran = run.exitCode == 0;
-  r.problems = linesMatching(run.output, std::regex("(^|\\s)(Warning|Error)\\b", std::regex::icase));
-  std::smatch m;
-  if (std::regex_search(run.output, m, std::regex("wudel: read ([0-9]+) cells"))) r.cellCount = std::stoi(m[1]);
-  if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
-  return r;
+  int cells = std::filesystem::exists(libPath) ? libertyCellCount(readFile(libPath)) : 0;
+  return judgeStaRead(run.output, run.exitCode, cells);
 }
 
 YosysMapResult parseYosysMap(const std::string& output) {

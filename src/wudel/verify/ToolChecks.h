@@ -14,6 +14,11 @@ struct StaReadResult {
 
 // Runs sta/read_liberty.tcl (`sta -no_init -exit`, WUDEL_LIB=libPath) in workDir.
 StaReadResult staReadLiberty(const std::string& libPath, const std::string& workDir);
+// sta/read_liberty.tcl's output judged against the cell groups of the file it read: every Error or
+// Warning line, a non-zero exit, and a cell count missing or other than `libraryCells` are problems.
+StaReadResult judgeStaRead(const std::string& output, int exitCode, int libraryCells);
+// The `cell (` groups of a Liberty text.
+int libertyCellCount(const std::string& text);
 
 struct YosysMapResult {
   bool mapped = false;                 // yosys exited 0 and stat reported the mapped cells

@@ -1,5 +1,6 @@
 // wudel verify: the proof (the design notes, section "The proof we owe"). Each check appends rows to
-// DIR/verify/summary.csv (name, figure, bound, pass); the command fails when any row fails.
+// DIR/verify/summary.csv (name, figure, bound, comparison, pass), and DIR/verify/families.csv lists
+// the families the configuration's summary must hold; the command fails when any row fails.
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -10,6 +11,8 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/Families.h"
 #include "wudel/verify/PathCheck.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/ToolChecks.h"
@@ -23,6 +26,11 @@ namespace {
 
 int runVerify(RunContext& ctx) {
   const std::string summary = ctx.outDir + "/verify/summary.csv";
+  // What the configuration's proof must hold, written before any check runs, so that CI fails a
+  // summary that lacks a family whichever check stopped short of it.
+  makeDirs(ctx.outDir + "/verify");
+  writeFileAtomic(ctx.outDir + "/verify/families.csv",
+                  familiesCsv(expectedFamilies(ctx.config, [&](const std::string& c) { return ctx.kit->hasShippedLiberty(c); })));
   auto corners = ctx.config.corners();
   std::vector<Corner> withLib;
   for (auto& c : corners)
@@ -53,7 +61,8 @@ int runVerify(RunContext& ctx) {
 
 const CommandRegistrar reg({"verify",
                             "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), planted faults",
-                            "Writes DIR/verify/summary.csv (name,figure,bound,pass); exit 3 when a check fails, 1 when the run fails.",
+                            "Writes DIR/verify/summary.csv (name,figure,bound,comparison,pass) and DIR/verify/families.csv\n"
+                            "(family,corner,prefix: the rows the configuration's proof must hold); exit 3 when a check fails, 1 when the run fails.",
                             runVerify, 60});
 
 }  // namespace

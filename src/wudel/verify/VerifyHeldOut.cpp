@@ -14,6 +14,9 @@
 namespace wudel {
 
 namespace {
+// The off-grid bound on |table - direct| / direct, per cell's worst point.
+constexpr double kHeldOutBound = 0.05;
+
 std::string shortName(const std::string& cell) {
   const std::string p = "sky130_fd_sc_hd__";
   return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
@@ -60,8 +63,21 @@ std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c) 
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   std::vector<SummaryRow> rows;
   std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,rel_error,flag\n";
-  for (auto& c : heldOutCorners(ctx, corners)) {
+  auto held = heldOutCorners(ctx, corners);
+  if (held.empty()) {
+    // Every corner has the kit's tables: nothing is off-grid-checked, and the proof says so.
+    std::fprintf(stderr, "verify: held-out not run: every corner has a shipped library\n");
+    rows.push_back({"heldout_needs_a_corner_without_shipped_tables", 1, 0, false});
+  }
+  auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
+  for (auto& c : held) {
+    const std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
     auto cells = cellsInLibrary(ctx, c);
+    for (auto& cell : ctx.config.cells)
+      if (std::find(cells.begin(), cells.end(), cell) == cells.end()) {
+        std::fprintf(stderr, "verify: held-out %s %s: not in %s\n", c.name().c_str(), shortName(cell).c_str(), lib.c_str());
+        rows.push_back({"heldout_" + c.name() + "_" + shortName(cell) + "_not_in_library", 1, 0, false});
+      }
     auto points = runHeldOut(ctx, *ctx.kit, c, cells, nullptr);
     std::map<std::string, std::vector<double>> perCell;
     std::map<std::string, size_t> flagged;
@@ -75,14 +91,23 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
       else ++flagged[p.cell];
     }
     for (auto& cell : cells) {
+      const std::string base = "heldout_" + c.name() + "_" + shortName(cell);
+      // An arc the netlist has and the library lacks has no table to look up: never measured, so
+      // counted here rather than left out of the figure.
+      size_t missingArcs = arcsMissingFromLibrary(nl.cell(cell), lib).size();
+      if (missingArcs) rows.push_back({base + "_arcs_missing_from_library", static_cast<double>(missingArcs), 0, false});
+      if (flagged[cell]) rows.push_back({base + "_flagged_points", static_cast<double>(flagged[cell]), 0, false});
       auto& e = perCell[cell];
       std::sort(e.begin(), e.end());
-      double worst = e.empty() ? NAN : e.back();
-      double median = e.empty() ? NAN : e[e.size() / 2];
-      std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged\n", c.name().c_str(),
-                  shortName(cell).c_str(), e.size(), 100 * median, 100 * worst, flagged[cell]);
-      rows.push_back({"heldout_" + c.name() + "_" + shortName(cell) + "_worst_abs_rel_error", worst, 0.05,
-                      !e.empty() && worst <= 0.05 && flagged[cell] == 0});
+      if (e.empty()) {
+        std::fprintf(stderr, "verify: held-out %s %s: no point measured\n", c.name().c_str(), shortName(cell).c_str());
+        rows.push_back({base + "_no_points", 1, 0, false});
+        continue;
+      }
+      double worst = e.back(), median = e[e.size() / 2];
+      std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged, %zu arcs missing\n",
+                  c.name().c_str(), shortName(cell).c_str(), e.size(), 100 * median, 100 * worst, flagged[cell], missingArcs);
+      rows.push_back({base + "_worst_abs_rel_error", worst, kHeldOutBound, worst <= kHeldOutBound});
     }
   }
   writeFileAtomic(ctx.outDir + "/verify/heldout.csv", csv);

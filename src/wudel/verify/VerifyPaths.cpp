@@ -23,14 +23,21 @@ namespace {
 // The slew of every row comes from this cell's index (pathGateInputSlew says which point).
 const char* kSlewCell = "sky130_fd_sc_hd__inv_1";
 
-// The edge the library says its tables were measured with at `slew` (as OpenSTA's write_path_spice
-// drives a path's input): inv_1 A's driver_waveform_rise / _fall; none or "ramp" is the ramp.
-InputEdge declaredEdge(const std::string& lib, double slew, const LibertyHeader& h) {
+}  // namespace
+
+InputEdge declaredInputEdge(const std::string& lib, double slew, const LibertyHeader& h, const std::string& inputWaveform) {
   InputEdge e;
   auto tables = readDriverWaveforms(lib);
   for (bool rising : {true, false}) {
+    const char* group = rising ? "driver_waveform_rise" : "driver_waveform_fall";
     std::string name = pinDriverWaveform(lib, kSlewCell, "A", rising);
-    if (name.empty() || name == "ramp") return {};
+    // Every library char writes names the edges of its tables: a missing name is a library that
+    // does not say how it was measured, and the path gate cannot drive what the tables saw.
+    if (name.empty()) throw Error(lib + ": inv_1 A declares no " + group);
+    if (name == "ramp") {
+      if (inputWaveform == "ramp") return {};
+      throw Error(lib + ": inv_1 A's " + group + " is the ramp, but the configuration measures with " + inputWaveform + " edges");
+    }
     auto t = std::find_if(tables.begin(), tables.end(), [&](const DriverWaveformTable& x) { return x.name == name; });
     if (t == tables.end()) throw Error(lib + ": inv_1 A names driver waveform " + name + ", which the library lacks");
     auto times = waveformTimesAt(*t, slew);
@@ -40,8 +47,6 @@ InputEdge declaredEdge(const std::string& lib, double slew, const LibertyHeader&
   checkInputEdge(e);
   return e;
 }
-
-}  // namespace
 
 void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   auto cells = CellNetlist::readFile(ctx.kit->cellNetlist());
@@ -67,7 +72,17 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
       continue;
     }
     double slew = pathGateInputSlew(s1);
-    libs.push_back({c, lib, slew, declaredEdge(lib, slew, header)});
+    InputEdge edge;
+    try {
+      edge = declaredInputEdge(lib, slew, header, ctx.config.inputWaveform);
+    } catch (const Error& e) {
+      std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
+      for (auto& pc : cases)
+        rows.push_back({"paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge",
+                        1, 0, false});
+      continue;
+    }
+    libs.push_back({c, lib, slew, edge});
   }
 
   std::vector<PathGateResult> results;

@@ -59,7 +59,15 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
   for (auto& c : plan.corners)
     for (auto& w : withLib)
       if (w.name() == c.name() && (!corner || c.vdd < corner->vdd)) corner = &c;
-  if (!corner) return;
+  if (!corner) {
+    // The configuration plans the check; without a Monte Carlo corner's library it cannot run.
+    auto low = std::min_element(plan.corners.begin(), plan.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
+    std::string where = low == plan.corners.end() ? std::string("no_corner") : low->name();
+    std::fprintf(stderr, "verify: statistical path not checked: no Monte Carlo corner has a library under %s/lib\n",
+                 ctx.outDir.c_str());
+    upsertSummary(summary, {{"pocv_inv5_" + where + "_no_library", 1, 0, false}});
+    return;
+  }
   const Corner c = *corner;
   // The merged library with the Monte Carlo's LVF (wudel mc), which the written one withholds.
   std::string lib = ctx.outDir + "/mc/lvf_lib/" + c.name() + ".lib";
@@ -74,6 +82,11 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
   // Input slew and output load between grid points of inv_1's own tables, as the path check does.
   std::vector<double> s, l;
   libraryIndex(lib, kInv, s, l);
+  if (s.size() < 4 || l.size() < 4) {
+    std::fprintf(stderr, "verify: %s: inv_1's index has fewer than 4 points: no point between its 3rd and 4th\n", lib.c_str());
+    upsertSummary(summary, {{prefix + "_index_too_short", 1, 0, false}});
+    return;
+  }
   double slew = std::sqrt(s[2] * s[3]), load = std::sqrt(l[2] * l[3]);
 
   std::vector<SummaryRow> rows;
@@ -121,6 +134,7 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
       continue;
     }
     auto figures = comparePocv(x, run.nominal.values.at(q) / header.timeScale, path);
+    int checkedRows = 0;
     for (auto& f : figures) {
       csv << c.name() << "," << edge << "," << (edge[0] == 'r' ? "fall" : "rise") << "," << fmt(slew) << ","
           << fmt(load) << "," << x.size() << "," << flagged << "," << f.quantity << "," << (f.p ? fmt(f.p) : "")
@@ -135,8 +149,11 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
         std::string label = f.quantity == "mean" ? "mean" : "q95";
         rows.push_back({name + "_" + label + "_abs_rel_error", std::fabs(f.relError()), kPocvBound,
                         std::fabs(f.relError()) <= kPocvBound});
+        ++checkedRows;
       }
     }
+    // The mean and the 95 % quantile both, or a row that says which part of the comparison is missing.
+    if (checkedRows != 2) rows.push_back({name + "_checked_figures_missing", static_cast<double>(2 - checkedRows), 0, false});
   }
   writeFileAtomic(ctx.outDir + "/verify/pocv_path.csv", csv.str());
   std::printf("pocv %s: %zu samples, %.0f ngspice cpu s, %.0f s wall\n", c.name().c_str(), run.samples.size(),

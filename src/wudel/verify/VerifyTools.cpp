@@ -57,7 +57,9 @@ void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const
     auto y = yosysMapAdder(libs[0], work);
     if (!y.mapped)
       for (auto& p : y.problems) std::fprintf(stderr, "verify: yosys on %s: %s\n", libs[0].c_str(), p.c_str());
-    rows.push_back({"yosys_maps_adder4_" + c.name() + "_cells", static_cast<double>(y.cellCount), 1, y.mapped && y.cellCount >= 1});
+    // Two rows: the cells mapped (at least one) and every problem of the map (none), each judged alone.
+    rows.push_back({"yosys_maps_adder4_" + c.name() + "_cells", static_cast<double>(y.cellCount), 1, y.cellCount >= 1});
+    rows.push_back({"yosys_maps_adder4_" + c.name() + "_problems", static_cast<double>(y.problems.size()), 0, y.problems.empty()});
   }
   upsertSummary(summary, rows);
 }

@@ -1,0 +1,68 @@
+#include "wudel/verify/Families.h"
+
+#include <algorithm>
+
+#include "wudel/mc/McPlan.h"
+#include "wudel/verify/PathGates.h"
+
+namespace wudel {
+
+namespace {
+
+std::string shortName(const std::string& cell) {
+  const std::string p = "sky130_fd_sc_hd__";
+  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
+}
+
+}  // namespace
+
+std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::function<bool(const std::string&)>& shipped) {
+  std::vector<ExpectedFamily> out;
+  auto add = [&](const std::string& family, const std::string& corner, const std::string& prefix) {
+    out.push_back({family, corner, prefix});
+  };
+  add("table_checks", "", "char_delay_rises_with_load_violations");
+  add("table_checks", "", "char_transition_rises_with_load_violations");
+  const auto corners = cfg.corners();
+  for (auto& c : corners) {
+    const std::string n = c.name();
+    for (auto& cell : cfg.cells) {
+      if (shipped(n))
+        for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+          add("char_shipped", n, "char_shipped_" + n + "_" + shortName(cell) + "_" + t);
+      else
+        add("heldout", n, "heldout_" + n + "_" + shortName(cell));
+    }
+    add("sta_reads", n, "sta_reads_" + n);
+    add("yosys_maps", n, "yosys_maps_adder4_" + n);
+    add("sta_report_power", n, "sta_report_power_path4_" + n);
+    add("path4", n, "path4_" + n);
+    for (auto& p : {chainPath(), inv5Path()})
+      for (int f : pathGateFanouts()) add("paths", n, "paths_" + n + "_" + p.name + "_fo" + std::to_string(f));
+    for (const char* design : {"mult16", "mult4"}) add("mult_yosys_sta", n, "mult_yosys_sta_" + std::string(design) + "_" + n);
+  }
+  // wudel mult checks the 4x4 path at the highest and the lowest VDD of each process and temperature.
+  for (auto& c : corners) {
+    bool hi = true, lo = true;
+    for (auto& o : corners)
+      if (o.process == c.process && o.tempC == c.tempC) {
+        hi = hi && o.vdd <= c.vdd;
+        lo = lo && o.vdd >= c.vdd;
+      }
+    if (hi || lo) add("mult4_path", c.name(), "mult4_path_" + c.name());
+  }
+  McPlan mc = mcPlan(cfg);
+  if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
+    auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
+    add("pocv", low->name(), "pocv_inv5_" + low->name());
+  }
+  return out;
+}
+
+std::string familiesCsv(const std::vector<ExpectedFamily>& families) {
+  std::string s = "family,corner,prefix\n";
+  for (auto& f : families) s += f.family + "," + f.corner + "," + f.prefix + "\n";
+  return s;
+}
+
+}  // namespace wudel

@@ -1,0 +1,27 @@
+#pragma once
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "wudel/config/Config.h"
+
+namespace wudel {
+
+// A gate family the proof of a configuration must write rows of: CI fails a summary that has no
+// row named `prefix` or starting with `prefix` + "_" (scripts/unmet_check.sh), so that a check
+// that never ran cannot pass by its absence. `corner` is empty for a family of the whole run.
+struct ExpectedFamily {
+  std::string family, corner, prefix;
+};
+
+// From the configuration alone: char_shipped per shipped corner, cell and table; heldout per
+// unshipped corner and cell; sta_reads, yosys_maps, sta_report_power, path4 and paths (per path and
+// fanout) per corner; pocv at the lowest Monte Carlo corner when the Monte Carlo runs inv_1;
+// mult_yosys_sta per corner and design; mult4_path at each process and temperature's highest and
+// lowest VDD; the table checks once. `shipped` says whether the kit ships a corner's library.
+std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::function<bool(const std::string&)>& shipped);
+
+// DIR/verify/families.csv: family,corner,prefix.
+std::string familiesCsv(const std::vector<ExpectedFamily>& families);
+
+}  // namespace wudel
