@@ -80,10 +80,13 @@ TEST(TableChecks, FindsADelayThatFallsWithLoad) {
   t.index1 = {0.01, 0.1};
   t.index2 = {0.001, 0.01, 0.1};
   t.values = {{{0.02, ""}, {0.05, ""}, {0.3, ""}}, {{0.04, ""}, {0.03, ""}, {std::nullopt, "flagged"}}};
+  // The fall, and the pair with the flagged point, which cannot be judged.
   auto v = loadMonotonicityViolations(t, "cell_fall");
-  ASSERT_EQ(v.size(), 1u);
-  EXPECT_NE(v[0].find("cell_fall[1]"), std::string::npos);
+  ASSERT_EQ(v.size(), 2u);
+  EXPECT_NE(v[0].find("cell_fall[1]: 0.04"), std::string::npos) << v[0];
+  EXPECT_NE(v[1].find("not judged"), std::string::npos) << v[1];
   t.values[1][1].value = 0.06;
+  t.values[1][2].value = 0.4;
   EXPECT_TRUE(loadMonotonicityViolations(t, "cell_fall").empty());
 }
 

@@ -21,6 +21,7 @@
 #include <string>
 #include <vector>
 
+#include "StepAccuracy.h"
 #include "TestRig.h"
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/DriverWaveform.h"
@@ -34,11 +35,6 @@ namespace {
 
 constexpr double kBound = 0.005;
 constexpr int kReferenceDivisor = 200;
-
-struct Worst {
-  double err = 0;
-  std::string where;
-};
 
 }  // namespace
 
@@ -75,41 +71,51 @@ TEST(StepAccuracy, TablesWithinHalfAPercentOfAFixedStepOfOneTwoHundredthOfTheEdg
   auto got = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "tables");
   auto ref = characteriseNldm(r.engine, r.kit, r.netlist, r.header, reference, "reference");
 
-  std::map<std::string, Worst> worst;  // per corner and quantity kind
-  int compared = 0;
-  for (size_t k = 0; k < n; ++k) {
-    const NldmRequest& q = req[k];
-    const double vdd = q.corner.vdd;
-    // The same point's output transition in the reference (the delay's floor), by the delay table.
-    auto transitionOf = [&](const std::string& delayTable, size_t i, size_t j) {
-      const char* t = delayTable == "cell_rise" ? "rise_transition" : "fall_transition";
-      return *ref[k].tables.at(t).values[i][j].value;
-    };
-    auto check = [&](const std::string& table, const NldmTable& a, const NldmTable& b, bool energy) {
-      for (size_t i = 0; i < a.values.size(); ++i)
-        for (size_t j = 0; j < a.values[i].size(); ++j) {
-          const auto &x = a.values[i][j], &y = b.values[i][j];
-          const std::string at = q.arc.cell.substr(17) + " " + table + " [" + std::to_string(i) + "][" +
-                                 std::to_string(j) + "] " + q.corner.name();
-          ASSERT_TRUE(x.value && y.value) << at << ": " << x.flag << " / " << y.flag;
-          double scale = std::fabs(*y.value);
-          if (energy) scale = std::max(scale, 0.5 * q.loads[j] * vdd * vdd);  // pJ = pF x V^2
-          if (table.rfind("cell_", 0) == 0) scale = std::max(scale, transitionOf(table, i, j));
-          const double diff = std::fabs(*x.value - *y.value), e = diff / scale;
-          EXPECT_LE(e, kBound) << at << ": table " << *x.value << ", reference " << *y.value;
-          const std::string kind = energy ? "energy" : table.rfind("cell_", 0) == 0 ? "delay" : "transition";
-          Worst& w = worst[q.corner.name() + " " + kind];
-          if (e >= w.err) w = {e, at};
-          Worst& strict = worst[q.corner.name() + " " + kind + " strict"];
-          if (*y.value != 0 && diff / std::fabs(*y.value) >= strict.err) strict = {diff / std::fabs(*y.value), at};
-          ++compared;
-        }
-    };
-    for (auto& [name, t] : got[k].tables) check(name, t, ref[k].tables.at(name), false);
-    for (auto& [name, t] : got[k].power) check(name, t, ref[k].power.at(name), true);
-  }
+  test::StepAccuracy acc;
+  for (size_t k = 0; k < n; ++k) compareStepAccuracy(req[k], got[k], ref[k], kBound, acc);
+  for (auto& f : acc.failures) ADD_FAILURE() << f;
+  const int compared = acc.compared;
   EXPECT_EQ(compared, static_cast<int>(n) * 9 * 6);
-  for (auto& [kind, w] : worst) std::printf("step accuracy %-22s worst %.3f %% (%s)\n", kind.c_str(), 100 * w.err, w.where.c_str());
+  for (auto& [kind, w] : acc.worst) std::printf("step accuracy %-22s worst %.3f %% (%s)\n", kind.c_str(), 100 * w.err, w.where.c_str());
   std::printf("step accuracy: %d values compared, %ld ngspice calls, %.0f s ngspice CPU\n", compared,
               r.engine.stats().ngspiceCalls.load(), r.engine.stats().cpuMillis.load() / 1000.0);
+}
+
+// The gate's comparison fails on a garbled input: a value 1 % off, a value missing from the tables
+// or the reference, a table the reference lacks. Made-up 2 x 2 tables of one arc, no ngspice.
+TEST(StepAccuracy, AGarbledOrMissingValueFailsTheComparison) {
+  NldmRequest q{test::inv1Arc(), Corner{"tt", 25, 1.80}, {0.01, 0.1}, {0.001, 0.01}};
+  auto table = [](double v) {
+    NldmTable t;
+    t.index1 = {0.01, 0.1};
+    t.index2 = {0.001, 0.01};
+    t.values = {{{v, ""}, {v, ""}}, {{v, ""}, {v, ""}}};
+    return t;
+  };
+  ArcTables ref;
+  ref.arc = q.arc;
+  for (auto* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) ref.tables[name] = table(0.05);
+  for (auto* name : {"rise_power", "fall_power"}) ref.power[name] = table(0.002);
+  auto run = [&](const ArcTables& got, const ArcTables& r) {
+    test::StepAccuracy acc;
+    compareStepAccuracy(q, got, r, kBound, acc);
+    return acc;
+  };
+  auto same = run(ref, ref);
+  EXPECT_TRUE(same.failures.empty());
+  EXPECT_EQ(same.compared, 6 * 4);
+
+  ArcTables off = ref;
+  off.tables["rise_transition"].values[1][0].value = 0.05 * 1.01;
+  EXPECT_EQ(run(off, ref).failures.size(), 1u);
+  ArcTables flagged = ref;
+  flagged.power["fall_power"].values[0][1] = {std::nullopt, "no crossing"};
+  EXPECT_EQ(run(flagged, ref).failures.size(), 1u);
+  EXPECT_EQ(run(ref, flagged).failures.size(), 1u);
+  ArcTables lacking = ref;
+  lacking.tables.erase("cell_fall");
+  EXPECT_EQ(run(ref, lacking).failures.size(), 4u) << "every point of a table the reference lacks";
+  lacking = ref;
+  lacking.tables.erase("rise_transition");
+  EXPECT_EQ(run(ref, lacking).failures.size(), 8u) << "the delay's scale and the transition itself";
 }

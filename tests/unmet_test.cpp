@@ -6,8 +6,13 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <map>
+#include <set>
 
+#include "TestPaths.h"
+#include "wudel/config/Config.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/Families.h"
 
 using namespace wudel;
 namespace fs = std::filesystem;
@@ -19,12 +24,17 @@ struct Run {
   std::string output;
 };
 
-Run unmetCheck(const std::string& summaryText, const std::string& unmetText) {
+const std::string kHeader = "name,figure,bound,comparison,pass\n";
+
+// families: verify/families.csv beside the summary; empty: none written.
+Run unmetCheck(const std::string& summaryText, const std::string& unmetText,
+               const std::string& families = "family,corner,prefix\nheld_out,,held_out\n") {
   auto dir = fs::temp_directory_path() / ("wudel-unmet-" + std::to_string(::getpid()));
   fs::remove_all(dir);
   fs::create_directories(dir);
   writeFileAtomic((dir / "summary.csv").string(), summaryText);
   writeFileAtomic((dir / "UNMET.md").string(), unmetText);
+  if (!families.empty()) writeFileAtomic((dir / "families.csv").string(), families);
   std::string cmd = "bash " + std::string(WUDEL_SOURCE_DIR) + "/scripts/unmet_check.sh " + (dir / "summary.csv").string() +
                     " " + (dir / "UNMET.md").string() + " > " + (dir / "out.txt").string() + " 2>&1";
   int status = std::system(cmd.c_str());
@@ -37,13 +47,13 @@ const std::string kUnmet =
     "# Figures not yet met\n\nSome text with a | bar and `code`.\n\n"
     "| figure | check | goal | measured now | command |\n"
     "|---|---|---|---|---|\n"
-    "| mult16 \\|mapped\\| at 0.6 V | `yosys_maps_mult16_tt_025C_0v60_cells` | 10 % | 16 % | wudel verify |\n"
+    "| mult16 \\|mapped\\| at 0.6 V | `sta_reads_tt_025C_0v60_3_libs_problems` | none | 2 | wudel verify |\n"
     "| shipped medians | – | 10 % | 19 % | `held_out_worst` is not a check here |\n";
 
 }  // namespace
 
 TEST(UnmetCheck, AFailingCheckNotListedFailsCi) {
-  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.06,0.05,false\nyosys_maps_mult16_tt_025C_0v60_cells,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck(kHeader + "held_out_worst,0.06,0.05,le,false\nsta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 1) << r.output;
   EXPECT_NE(r.output.find("FAILING CHECK not in"), std::string::npos) << r.output;
   EXPECT_NE(r.output.find("held_out_worst"), std::string::npos) << r.output;
@@ -52,26 +62,29 @@ TEST(UnmetCheck, AFailingCheckNotListedFailsCi) {
 
 // The listed row's figure holds escaped bars (\\|error\\|): they are not columns.
 TEST(UnmetCheck, AFailingCheckListedByNamePasses) {
-  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.02,0.05,true\nyosys_maps_mult16_tt_025C_0v60_cells,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nsta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_NE(r.output.find("failing, listed in"), std::string::npos) << r.output;
 }
 
 // A name is matched whole: a listed check does not excuse another whose name merely contains it.
 TEST(UnmetCheck, ANameIsMatchedWhole) {
-  auto r = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells_slew,0.16,0.1,false\n", kUnmet);
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nsta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n"
+                      "sta_reads_tt_025C_0v60_3_libs_problems_slew,2,0,le,false\n", kUnmet);
   EXPECT_EQ(r.exitCode, 1) << r.output;
+  EXPECT_NE(r.output.find("UNMET.md: sta_reads_tt_025C_0v60_3_libs_problems_slew (2 against 0)"), std::string::npos) << r.output;
+  EXPECT_NE(r.output.find("FAILING CHECK not in"), std::string::npos) << r.output;
 }
 
 TEST(UnmetCheck, AListedCheckThatPassesNowIsPrinted) {
-  auto r = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells,0.04,0.1,true\n", kUnmet);
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nsta_reads_tt_025C_0v60_3_libs_problems,0,0,le,true\n", kUnmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_NE(r.output.find("passes now, its row in"), std::string::npos) << r.output;
 }
 
 TEST(UnmetCheck, NoSummaryOrAMalformedOneFails) {
   EXPECT_EQ(unmetCheck("", kUnmet).exitCode, 1);
-  EXPECT_EQ(unmetCheck("name,figure,bound,pass\nx,1,2,maybe\n", kUnmet).exitCode, 1);
+  EXPECT_EQ(unmetCheck(kHeader + "x,1,2,le,maybe\n", kUnmet).exitCode, 1);
 }
 
 // The project's own UNMET.md reads: its check column names only checks or "–", and a summary
@@ -79,7 +92,7 @@ TEST(UnmetCheck, NoSummaryOrAMalformedOneFails) {
 TEST(UnmetCheck, TheProjectsUnmetListReads) {
   std::string unmet = readFile(std::string(WUDEL_SOURCE_DIR) + "/UNMET.md");
   EXPECT_NE(unmet.find("| figure | check | goal | measured now | command |"), std::string::npos);
-  auto r = unmetCheck("name,figure,bound,pass\nheld_out_worst,0.02,0.05,true\n", unmet);
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", unmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_EQ(r.output.find("FAILING"), std::string::npos) << r.output;
 }
@@ -92,12 +105,116 @@ TEST(UnmetCheck, AnAccuracyGateNamedInTheListFailsCi) {
                                  "path4_tt_025C_0v35_rise_rel_error", "pocv_inv5_tt_025C_0v35_sigma_rel_error"}) {
     std::string unmet = "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n"
                         "| a path | `" + gate + "` | 10 % | 37 % | wudel mult |\n";
-    auto failing = unmetCheck("name,figure,bound,pass\n" + gate + ",0.37,0.1,false\n", unmet);
+    auto failing = unmetCheck(kHeader + gate + ",0.37,0.1,le,false\n", unmet);
     EXPECT_EQ(failing.exitCode, 1) << gate << ": " << failing.output;
     EXPECT_NE(failing.output.find("accuracy gate " + gate), std::string::npos) << failing.output;
-    auto passing = unmetCheck("name,figure,bound,pass\n" + gate + ",0.02,0.1,true\n", unmet);
+    auto passing = unmetCheck(kHeader + gate + ",0.02,0.1,le,true\n", unmet);
     EXPECT_EQ(passing.exitCode, 1) << gate << ": " << passing.output;
   }
-  auto tool = unmetCheck("name,figure,bound,pass\nyosys_maps_mult16_tt_025C_0v60_cells,0,1,false\n", kUnmet);
+  auto tool = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nsta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet);
   EXPECT_EQ(tool.exitCode, 0) << tool.output;
+}
+
+// The paths that passed before: a summary with only its header, a figure that is not a number, a
+// row marked true whose figure is past its bound, a listed check absent from the run.
+TEST(UnmetCheck, AHeaderOnlySummaryFails) {
+  auto r = unmetCheck(kHeader, kUnmet);
+  EXPECT_EQ(r.exitCode, 1) << r.output;
+  EXPECT_NE(r.output.find("holds no rows"), std::string::npos) << r.output;
+  EXPECT_EQ(unmetCheck("", kUnmet).exitCode, 1);
+}
+
+TEST(UnmetCheck, AFigureOrBoundThatIsNotANumberFails) {
+  for (const std::string row : {"x,abc,0.1,le,true", "x,,0.1,le,false", "x,nan,0.1,le,false", "x,0.02,inf,le,true",
+                                "x,0x10,0.1,le,false", "x,0.02,0.1,le", "x,0.02,0.1,lt,true", "held_out_worst,0.02,0.05,true"}) {
+    auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n" + row + "\n", kUnmet);
+    EXPECT_EQ(r.exitCode, 1) << row << ": " << r.output;
+    EXPECT_NE(r.output.find("does not parse"), std::string::npos) << row << ": " << r.output;
+  }
+}
+
+TEST(UnmetCheck, APassColumnThatDisagreesWithTheFigureFails) {
+  for (const std::string row : {"x,0.3,0.1,le,true", "x,0.1,0.1,le,false", "x,0,1,ge,true", "x,0.05,0.05,gt,true",
+                                "x,2,1,ge,false"}) {
+    auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n" + row + "\n", kUnmet);
+    EXPECT_EQ(r.exitCode, 1) << row << ": " << r.output;
+    EXPECT_NE(r.output.find("pass column says"), std::string::npos) << row << ": " << r.output;
+  }
+  // The same rows with their pass right are judged as such: the unlisted failing one fails CI, the
+  // passing ones leave it green.
+  EXPECT_EQ(unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nx,0.05,0.05,gt,false\n", kUnmet).exitCode, 1);
+  EXPECT_EQ(unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nx,2,1,ge,true\nx2,0.1,0.1,le,true\n"
+                       "sta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet).exitCode, 0);
+}
+
+TEST(UnmetCheck, AListedCheckAbsentFromTheRunFails) {
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", kUnmet);
+  EXPECT_EQ(r.exitCode, 1) << r.output;
+  EXPECT_NE(r.output.find("not in this run: sta_reads_tt_025C_0v60_3_libs_problems"), std::string::npos) << r.output;
+}
+
+TEST(UnmetCheck, ARowWrittenTwiceFails) {
+  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nheld_out_worst,0.02,0.05,le,true\n", kUnmet);
+  EXPECT_EQ(r.exitCode, 1) << r.output;
+}
+
+// families.csv: a family with no row fails, a family matched by a row named after it (whole, or
+// followed by "_") passes; no families.csv, or one naming none, fails.
+TEST(UnmetCheck, AFamilyTheConfigurationMustProduceMissingFails) {
+  const std::string fam = "family,corner,prefix\nheld_out,,held_out\npocv,tt_025C_0v35,pocv_inv5_tt_025C_0v35\n";
+  auto missing = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", kUnmet, fam);
+  EXPECT_EQ(missing.exitCode, 1) << missing.output;
+  EXPECT_NE(missing.output.find("lacks the family pocv at tt_025C_0v35"), std::string::npos) << missing.output;
+  auto prefixOnly = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\npocv_inv5_tt_025C_0v35x_mean,0.01,0.1,le,true\n",
+                               kUnmet, fam);
+  EXPECT_EQ(prefixOnly.exitCode, 1) << prefixOnly.output;
+  auto present = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\npocv_inv5_tt_025C_0v35_lvf_missing,1,0,le,false\n"
+                            "sta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet, fam);
+  EXPECT_EQ(present.exitCode, 1) << "the family's row is there and fails, unlisted: " << present.output;
+  EXPECT_EQ(present.output.find("lacks the family"), std::string::npos) << present.output;
+  auto whole = unmetCheck(kHeader + "held_out,0.02,0.05,le,true\npocv_inv5_tt_025C_0v35_mean,0.01,0.1,le,true\n"
+                          "sta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet, fam);
+  EXPECT_EQ(whole.exitCode, 0) << whole.output;
+  EXPECT_EQ(unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", kUnmet, "").exitCode, 1);
+  EXPECT_EQ(unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", kUnmet, "family,corner,prefix\n").exitCode, 1);
+  EXPECT_EQ(unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", kUnmet, "prefix\nheld_out\n").exitCode, 1);
+}
+
+// The CI configuration's families, as `wudel verify` writes them: each one missing from an
+// otherwise whole summary fails CI, naming it; the whole summary passes.
+TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
+  Config cfg = loadConfig(std::string(WUDEL_SOURCE_DIR) + "/configs/ci.yaml");
+  Kit kit = test::kit();
+  auto families = expectedFamilies(cfg, [&](const std::string& c) { return kit.hasShippedLiberty(c); });
+  std::map<std::string, int> count;
+  for (auto& f : families) ++count[f.family];
+  // 7 cells x 4 tables at the shipped corner, 7 cells at the other; 2 paths x 3 fanouts per corner.
+  EXPECT_EQ(count["char_shipped"], 28);
+  EXPECT_EQ(count["heldout"], 7);
+  EXPECT_EQ(count["paths"], 12);
+  EXPECT_EQ(count["path4"], 2);
+  EXPECT_EQ(count["pocv"], 1);
+  EXPECT_EQ(count["sta_reads"], 2);
+  EXPECT_EQ(count["yosys_maps"], 2);
+  EXPECT_EQ(count["sta_report_power"], 2);
+  EXPECT_EQ(count["mult_yosys_sta"], 4);
+  EXPECT_EQ(count["mult4_path"], 2);
+  EXPECT_EQ(count["table_checks"], 2);
+  const std::string csv = familiesCsv(families);
+  auto summaryWithout = [&](const std::string& family) {
+    std::string s = kHeader;
+    for (auto& f : families)
+      if (f.family != family) s += f.prefix + "_abs_rel_error,0.01,0.1,le,true\n";
+    return s;
+  };
+  auto whole = unmetCheck(summaryWithout(""), kUnmet, csv);
+  EXPECT_NE(whole.exitCode, 0) << "kUnmet lists a check this summary lacks: " << whole.output;
+  const std::string noList = "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n";
+  whole = unmetCheck(summaryWithout(""), noList, csv);
+  EXPECT_EQ(whole.exitCode, 0) << whole.output;
+  for (auto& [family, n] : count) {
+    auto r = unmetCheck(summaryWithout(family), noList, csv);
+    EXPECT_EQ(r.exitCode, 1) << family << ": " << r.output;
+    EXPECT_NE(r.output.find("lacks the family " + family), std::string::npos) << family << ": " << r.output;
+  }
 }
