@@ -26,7 +26,12 @@ will bring it. No release is cut while it holds a row; a row leaves only with th
 part built and measured. `.ci/run` runs the test command, then `wudel all` on configs/ci.yaml, fails
 when a proof check of `verify/summary.csv` fails that UNMET.md's `check` column does not name (a
 listed check that passes now is printed so that its row can go: scripts/unmet_check.sh), and prints
-UNMET.md at the end. tests/unmet_list_test.cpp fails when a row lacks its goal, state or command, or
+UNMET.md at the end. scripts/unmet_check.sh judges every row itself from its figure, bound and
+`comparison` (le, ge, gt), and fails a summary with no rows, a row that does not parse, a pass column
+that disagrees with its figure, a listed check absent from the run, and a summary that lacks a
+family its configuration must produce (`verify/families.csv`, written by `wudel verify` from the
+configuration before any check runs). A check that cannot run writes a failing row that names what
+is missing. tests/unmet_list_test.cpp fails when a row lacks its goal, state or command, or
 when a promised part of its list is neither built nor a row.
 
 ## Usage
@@ -69,7 +74,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`, `mc/samples/`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with them, read only by the statistical path check). The written libraries carry no LVF: a library entry goes in only once its check passes, and no independent Monte Carlo check of LVF exists yet, so each arc's timing group holds a comment saying it is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (exit 3 if a check fails, 1 if the run fails) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), planted faults, the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
