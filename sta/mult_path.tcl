@@ -11,7 +11,11 @@
 # The 4x4 check (wudel mult) uses it for the path its ngspice vector sensitises: the same pins
 # and the same edges as the transistor-level run, settings as in sta/mult.tcl.
 # Runs alone:  WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult4_mapped.v WUDEL_TOP=mult4 WUDEL_SLEW=0.05 \
-#           WUDEL_LOAD=0.005 WUDEL_PATH="r a[1] ... r p[7]" [WUDEL_STAGES="..."] sta -no_init -no_splash -exit sta/mult_path.tcl
+#           WUDEL_LOAD=0.005 WUDEL_PATH="r a[1] ... r p[7]" [WUDEL_STAGES="..."] WUDEL_PATH_DELAY=max \
+#           sta -no_init -no_splash -exit sta/mult_path.tcl
+# Each arrival is followed by "@@ path_type <OpenSTA's Path Type>"; WUDEL_PATH_DELAY is
+# configs/spec.yaml's sta.path_delay, as wudel sets it.
+set path_delay $::env(WUDEL_PATH_DELAY)
 read_liberty $::env(WUDEL_LIB)
 read_verilog $::env(WUDEL_NETLIST)
 link_design $::env(WUDEL_TOP)
@@ -43,8 +47,9 @@ proc report_to_string {args} {
 }
 
 proc path_arrival {args} {
-  set report [eval report_to_string report_checks $args -unconstrained -digits 6]
+  set report [eval report_to_string report_checks $args -unconstrained -path_delay $::path_delay -digits 6]
   foreach line [split $report "\n"] {
+    if {[regexp {^Path Type:\s+(\S+)} $line -> type]} { puts "@@ path_type $type" }
     if {[regexp {^\s*([-0-9.eE+]+)\s+data arrival time} $line -> t]} { return $t }
   }
   puts $report

@@ -1,14 +1,16 @@
 # Power of the path4 netlist (sta/path4.v) with a Liberty library's internal_power, leakage_power
 # and pin capacitances, and prints
 #   @@ power <internal> <switching> <leakage> <total>     (watts, OpenSTA's report_power "Total" row)
-# Every input toggles with activity WUDEL_ACTIVITY (default 0.1) per period of a clock of
+# Every input toggles with activity WUDEL_ACTIVITY, duty WUDEL_DUTY (configs/spec.yaml, section sta,
+# as wudel sets them; no default here), per period of a clock of
 # WUDEL_PERIOD (library time unit); the side inputs are held as in sta/path_delay.tcl, so the
 # toggles travel down the path.
-# Runs alone:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 \
+# Runs alone:  WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 WUDEL_ACTIVITY=0.1 WUDEL_DUTY=0.5 \
 #           sta -no_init -no_splash -exit sta/power.tcl
 set here [file dirname [info script]]
 set netlist [expr {[info exists ::env(WUDEL_NETLIST)] ? $::env(WUDEL_NETLIST) : "$here/path4.v"}]
-set activity [expr {[info exists ::env(WUDEL_ACTIVITY)] ? $::env(WUDEL_ACTIVITY) : 0.1}]
+set activity $::env(WUDEL_ACTIVITY)
+set duty $::env(WUDEL_DUTY)
 read_liberty $::env(WUDEL_LIB)
 read_verilog $netlist
 link_design path4
@@ -20,7 +22,7 @@ set_case_analysis 1 [get_ports c]
 set_case_analysis 0 [get_ports d]
 set_case_analysis 1 [get_ports e]
 set_case_analysis 0 [get_ports f]
-set_power_activity -input -activity $activity -duty 0.5
+set_power_activity -input -activity $activity -duty $duty
 
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] "wudel_power_[pid].rpt"]
 report_power -digits 6 > $tmp

@@ -14,6 +14,7 @@
 #include "wudel/mult/MultPathCheck.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
+#include "wudel/config/Spec.h"
 #include "wudel/verify/PathGates.h"
 #include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/VerifyChecks.h"
@@ -165,7 +166,7 @@ TEST(PathGates, Inv5Fanout2At1v80AgainstAWrittenLibrary) {
     EXPECT_GT(r.staNs, 0) << r.edge;
     EXPECT_GT(r.spiceNs, 0) << r.edge;
     EXPECT_GT(r.spiceSlewNs, 0) << r.edge;
-    EXPECT_LT(std::fabs(r.relError()), kPathGateBound) << r.edge;
+    EXPECT_LT(std::fabs(r.relError()), spec().bounds.pathWorst) << r.edge;
     // Five stages of tens of picoseconds each: a unit slip (x1000) or a missed stage is far out.
     EXPECT_GT(r.spiceNs, 0.05) << r.edge;
     EXPECT_LT(r.spiceNs, 0.5) << r.edge;
@@ -189,12 +190,12 @@ TEST(PathGates, Inv5Fanout2At1v80AgainstAWrittenLibrary) {
 // (3) The gate from given numbers: the worst of the two edges decides, on either edge and either
 // sign, and a figure just past the bound fails.
 TEST(PathGates, RowFailsJustPastTheBoundOnEitherEdge) {
-  EXPECT_EQ(kPathGateBound, 0.10);
-  double past = 1.0001 * kPathGateBound, under = 0.9999 * kPathGateBound;
+  // 10.01 % past the spec's 10 % and 9.99 % inside it, STA slower and faster than SPICE.
+  double past = 0.1001, under = 0.0999;
   auto row = pathGateRow({edgeResult("rise", 1 + 0.5 * under, 1), edgeResult("fall", 1 + past, 1)});
   EXPECT_EQ(row.name, "paths_tt_025C_0v35_chain_fo2_worst_abs_rel_error");
   EXPECT_NEAR(row.figure, past, 1e-12);
-  EXPECT_EQ(row.bound, kPathGateBound);
+  EXPECT_EQ(row.bound, spec().bounds.pathWorst);
   EXPECT_FALSE(row.pass);
   row = pathGateRow({edgeResult("rise", 1 - past, 1), edgeResult("fall", 1 + 0.5 * under, 1)});
   EXPECT_NEAR(row.figure, past, 1e-12);

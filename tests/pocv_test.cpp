@@ -74,7 +74,8 @@ TEST(PocvCompare, ParsesTheTclLinesAndRejectsAMissingQuantile) {
   std::vector<double> z = {1.5, 3};
   std::string out = "Warning: nothing\n@@ rise stages 5\n@@ rise nominal 10\n@@ rise mean 11\n@@ rise sigma 2\n"
                     "@@ rise quantile 1.5 14\n@@ rise quantile 3 17.5\n@@ fall stages 5\n@@ fall nominal 20\n"
-                    "@@ fall mean 21\n@@ fall sigma 3\n@@ fall quantile 1.5 25.5\n@@ fall quantile 3 30\n";
+                    "@@ fall mean 21\n@@ fall sigma 3\n@@ fall quantile 1.5 25.5\n@@ fall quantile 3 30\n"
+                    "@@ path_type rise max\n@@ path_type fall max\n";
   auto t = parseStaPocv(out, z);
   EXPECT_EQ(t.rise.stages, 5);
   EXPECT_EQ(t.rise.meanNs, 11);
@@ -83,6 +84,11 @@ TEST(PocvCompare, ParsesTheTclLinesAndRejectsAMissingQuantile) {
   EXPECT_EQ(t.fall.quantileNs, (std::vector<double>{25.5, 30}));
   std::string missing = out.substr(0, out.find("@@ fall quantile 3"));
   EXPECT_THROW(parseStaPocv(missing, z), Error);
+  // The same figures from an early (min) report, or from one that names no path type: no figure.
+  std::string early = out;
+  early.replace(early.find("@@ path_type fall max"), 21, "@@ path_type fall min");
+  EXPECT_THROW(parseStaPocv(early, z), Error);
+  EXPECT_THROW(parseStaPocv(out.substr(0, out.find("@@ path_type")), z), Error);
 }
 
 // LVF round trip through OpenSTA with sta/pocv_path.tcl: no warning, and the path's figures are
@@ -97,7 +103,7 @@ TEST(PocvSta, ChainArrivalFromLvfMomentsInClosedForm) {
   for (double skew : {0.0, 0.5}) {
     std::string dir = tempDir("sta" + std::to_string(static_cast<int>(skew * 10)));
     std::string lib = chainLibrary(dir, 0.1, 0.2, skew);
-    std::string cmd = "cd " + dir + " && WUDEL_LIB=" + lib + " WUDEL_SLEW=1 WUDEL_LOAD=0.005 WUDEL_QUANTILES='1 3' sta -no_init -no_splash -exit " +
+    std::string cmd = "cd " + dir + " && WUDEL_LIB=" + lib + " WUDEL_SLEW=1 WUDEL_LOAD=0.005 WUDEL_QUANTILES='1 3' WUDEL_PATH_DELAY=max WUDEL_POCV_MODE=skew_normal sta -no_init -no_splash -exit " +
                       std::string(WUDEL_SOURCE_DIR) + "/sta/pocv_path.tcl > out.txt 2>&1";
     ASSERT_EQ(std::system(cmd.c_str()), 0);
     std::string out = readFile(dir + "/out.txt");

@@ -27,6 +27,7 @@
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -95,13 +96,13 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
       const std::string base = "char_shipped_" + c.name() + "_" + shortName(cell);
       // An arc the kit ships no table for is never compared: counted, so that it cannot pass unseen.
       if (size_t n = plan.unmatched.at(c.name()).at(cell); n && gate)
-        rows.push_back({base + "_arcs_without_shipped_table", static_cast<double>(n), 0, false});
+        rows.push_back(countRow(base + "_arcs_without_shipped_table", static_cast<double>(n)));
       if (mine.empty()) {
         // No tables of ours at this corner (below its functional floor, char/floor.csv): nothing compared.
         std::fprintf(stderr, "shipped %s %s: no tables of ours to compare\n", c.name().c_str(), shortName(cell).c_str());
         if (gate)
           for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
-            rows.push_back({base + "_" + t + "_not_characterised", 1, 0, false});
+            rows.push_back(countRow(base + "_" + t + "_not_characterised", 1));
         continue;
       }
       for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
@@ -360,9 +361,8 @@ int runChar(RunContext& ctx) {
                       "\n# transitions falling with load where the input ramp sets them (slew >= 2x transition), listed, "
                       "not failed: " + std::to_string(rampRows) + "\n" + ramp);
   upsertSummary(ctx.outDir + "/verify/summary.csv",
-                {{"char_delay_rises_with_load_violations", static_cast<double>(delayViolations), 0, delayViolations == 0},
-                 {"char_transition_rises_with_load_violations", static_cast<double>(transitionViolations), 0,
-                  transitionViolations == 0}});
+                {countRow("char_delay_rises_with_load_violations", static_cast<double>(delayViolations)),
+                 countRow("char_transition_rises_with_load_violations", static_cast<double>(transitionViolations))});
   std::printf("char: %zu delay and %zu transition load-monotonicity violations; %zu ramp-dominated transition "
               "falls listed in char/load_monotonicity.txt\n",
               delayViolations, transitionViolations, rampRows);

@@ -7,6 +7,7 @@
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -167,7 +168,7 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
     }
     c.points = all.size();
     if (!all.empty()) c.pooledMedianRelError = median(all);
-    c.pass = worstSet && c.missing == 0 && c.medianRelError <= bound;
+    c.pass = worstSet && c.missing == 0 && judgedRow(cell, c.medianRelError, bound).pass;
     out.push_back(c);
   }
   return out;
@@ -175,9 +176,9 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
 
 std::vector<SummaryRow> shippedComparisonRows(const std::string& base, const ShippedComparison& c) {
   std::vector<SummaryRow> rows;
-  if (c.points > 0) rows.push_back({base + "_" + c.table, c.medianRelError, c.bound, c.medianRelError <= c.bound});
+  if (c.points > 0) rows.push_back(judgedRow(base + "_" + c.table, c.medianRelError, c.bound));
   if (c.missing > 0 || c.points == 0)
-    rows.push_back({base + "_" + c.table + "_missing_points", static_cast<double>(std::max<size_t>(c.missing, 1)), 0, false});
+    rows.push_back(countRow(base + "_" + c.table + "_missing_points", static_cast<double>(std::max<size_t>(c.missing, 1))));
   return rows;
 }
 

@@ -5,6 +5,7 @@
 
 #include "wudel/char/CellData.h"
 #include "wudel/verify/Summary.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -42,15 +43,17 @@ struct ShippedComparison {
   std::string worstArc;         // "A1->Y", with the sense or `when` where a pin has several arcs
   double pooledMedianRelError = 0;  // the median over all arcs' points together, reported beside
   size_t points = 0, missing = 0;  // missing: no arc match or a flagged point
-  double bound = 0.25;
+  double bound = 0;
   bool pass = false;            // every arc's median within bound and nothing missing
 };
 
+// The bound is the spec's for plain netlists (the only netlists there are: UNMET.md, extracted).
 // Per arc type of `cell` (always the four), each arc's median |relative error| of our tables looked
 // up at the shipped index points, and the worst of them. A unit slip in our index (loads x1000)
 // shows as an error, not as a silent skip; a table kind none of our arcs has fails with no points.
 std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const std::vector<ArcTables>& ours,
-                                                  const std::vector<ShippedTable>& shipped, double bound = 0.25);
+                                                  const std::vector<ShippedTable>& shipped,
+                                                  double bound = spec().bounds.shippedMedianPlain);
 
 // The summary rows of one comparison, named `base`_<table>: the median against its bound when it
 // has points, and a failing `_missing_points` row counting the points it could not take.

@@ -1,4 +1,5 @@
 #include "wudel/char/TableChecks.h"
+#include "wudel/config/Spec.h"
 
 #include <algorithm>
 #include <cmath>
@@ -6,7 +7,8 @@
 
 namespace wudel {
 
-std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name, double relSlack) {
+std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name) {
+  const double relSlack = spec().bounds.tableLoadSlack;
   std::vector<std::string> out;
   for (size_t i = 0; i < t.values.size(); ++i)
     for (size_t j = 1; j < t.values[i].size(); ++j) {

@@ -7,11 +7,10 @@
 namespace wudel {
 
 // Delays and transitions rise with load: every measured pair of neighbours along index_2 of every
-// row must not decrease by more than `relSlack` of the larger value (a small slack absorbs the
-// simulator's timestep noise at the lightest loads). Returns one line per violation; a pair with a
-// flagged point is one too (it cannot be judged).
-std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name,
-                                                    double relSlack = 0.0);
+// row must not decrease by more than the spec's table_load_slack of the larger value (none: one
+// point that falls is a violation). Returns one line per violation; a pair with a flagged point is
+// one too (it cannot be judged).
+std::vector<std::string> loadMonotonicityViolations(const NldmTable& t, const std::string& name);
 
 // An output transition set by the input ramp rather than by the load: the input slew of row i is
 // at least kRampDominatedRatio times both transitions of the pair (j-1, j). There a transition

@@ -11,6 +11,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -36,6 +37,12 @@ std::vector<double> Config::deviceTemps() const {
 namespace {
 
 const char* kCellPrefix = "sky130_fd_sc_hd__";
+
+std::string tempRange() {
+  std::ostringstream s;
+  s << spec().tempMinC << ".." << spec().tempMaxC << " C";
+  return s.str();
+}
 
 [[noreturn]] void reject(const std::string& src, const std::string& key, const std::string& value,
                          const std::string& why) {
@@ -144,12 +151,13 @@ Config parseConfig(const std::string& text, const std::string& src) {
 
   c.temperatures = numberList(src, "temperatures", root["temperatures"]);
   for (double t : c.temperatures)
-    if (t < -40 || t > 125) reject(src, "temperatures", fmt(t), "outside -40..125 C");
+    if (t < spec().tempMinC || t > spec().tempMaxC) reject(src, "temperatures", fmt(t), "outside the spec's " + tempRange());
   if (root["compare_temperatures"]) {
     c.compareTemperatures = numberList(src, "compare_temperatures", root["compare_temperatures"]);
     for (size_t i = 0; i < c.compareTemperatures.size(); ++i) {
       double t = c.compareTemperatures[i];
-      if (t < -40 || t > 125) reject(src, "compare_temperatures", fmt(t), "outside -40..125 C");
+      if (t < spec().tempMinC || t > spec().tempMaxC)
+        reject(src, "compare_temperatures", fmt(t), "outside the spec's " + tempRange());
       for (size_t j = 0; j < i; ++j)
         if (std::fabs(c.compareTemperatures[j] - t) < 1e-9) reject(src, "compare_temperatures", fmt(t), "listed twice");
     }

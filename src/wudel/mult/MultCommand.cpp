@@ -18,6 +18,8 @@
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -25,12 +27,10 @@ namespace wudel {
 
 namespace {
 
-// Stated settings: one operation per clock period of 1.25 x the critical path (a 25 % margin, as
-// a designer would close timing), every input toggling with activity 0.1 per period, duty 0.5.
-constexpr double kPeriodFactor = 1.25;
-constexpr double kActivity = 0.1;
-// The 4x4 check's bound, as the path check's (the design notes, section "The proof we owe", item 3).
-constexpr double kPathBound = 0.10;
+// The settings are the spec's (sta.clock_period_factor, activity, duty): one operation per clock
+// period of a margin over the critical path, as a designer would close timing, every input toggling
+// at a stated activity. The 4x4 check's bound is the path check's (the design notes, section "The
+// proof we owe", item 3).
 
 struct MultRow {
   std::string design;
@@ -100,7 +100,7 @@ int runMult(RunContext& ctx) {
         r.map = yosysMapMult(lib, design, netlist, work);
         for (auto& p : r.map.problems) std::fprintf(stderr, "mult: yosys %s on %s: %s\n", design.c_str(), lib.c_str(), p.c_str());
         if (r.map.mapped) {
-          r.sta = staMult(lib, netlist, design, r.slewNs, r.loadPf, kPeriodFactor, kActivity, work);
+          r.sta = staMult(lib, netlist, design, r.slewNs, r.loadPf, spec().sta.clockPeriodFactor, spec().sta.activity, work);
           for (auto& p : r.sta.problems) std::fprintf(stderr, "mult: sta %s on %s: %s\n", design.c_str(), lib.c_str(), p.c_str());
           if (!r.sta.clean()) r.flag = "OpenSTA did not time or estimate it cleanly";
         } else {
@@ -118,8 +118,8 @@ int runMult(RunContext& ctx) {
         std::printf("mult %s %s: %d cells, critical %.4g ns, %.4g W (leakage %.3g W), %.4g fJ/op, PDP %.4g fJ\n",
                     design.c_str(), c.name().c_str(), r.map.cellCount, *r.sta.critical, *r.sta.total, *r.sta.leakage,
                     r.energyJ() * 1e15, r.pdpJ() * 1e15);
-      summary.push_back({"mult_yosys_sta_" + design + "_" + c.name() + "_problems",
-                         static_cast<double>(r.map.problems.size() + r.sta.problems.size() + (r.ok() ? 0 : 1)), 0, r.ok()});
+      summary.push_back(countRow("mult_yosys_sta_" + design + "_" + c.name() + "_problems",
+                                 static_cast<double>(r.map.problems.size() + r.sta.problems.size() + (r.ok() ? 0 : 1))));
       byDesign[design].push_back(std::move(r));
     }
   }
@@ -178,7 +178,7 @@ int runMult(RunContext& ctx) {
         lo = lo && o.vdd >= c.vdd;
       }
     for (auto& m : corners4) mapped = mapped || m.name() == c.name();
-    if ((hi || lo) && !mapped) summary.push_back({"mult4_path_" + c.name() + "_not_mapped", 1, 0, false});
+    if ((hi || lo) && !mapped) summary.push_back(countRow("mult4_path_" + c.name() + "_not_mapped", 1));
   }
   auto cells = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
@@ -201,15 +201,14 @@ int runMult(RunContext& ctx) {
                   "side inputs within %.2f %% of VDD (%s)\n",
                   r.corner.name().c_str(), r.edge.c_str(), r.spiceNs, r.staNs, 100 * r.relError(), r.staGraphNs,
                   100 * (r.staGraphNs - r.spiceNs) / r.spiceNs, 100 * r.sideExcursion, r.sideNet.c_str());
-      summary.push_back({name, std::fabs(r.relError()), kPathBound, std::fabs(r.relError()) <= kPathBound});
+      summary.push_back(mult4PathRow(r.corner.name(), r.edge, r.relError()));
       // One side-input row per corner (both edges' rows carry the same run's figure).
       if (r.edge == "rise")
-        summary.push_back({"mult4_path_" + r.corner.name() + "_side_input_excursion", r.sideExcursion,
-                           kSideExcursionBound, r.sideExcursion <= kSideExcursionBound});
+        summary.push_back(sideExcursionRow(r.corner.name(), r.sideExcursion));
     } else {
       std::fprintf(stderr, "mult4 path %s input %s flagged: %s\n", r.corner.name().c_str(), r.edge.c_str(), r.flag.c_str());
       // No figure: a row of its own that says so, not an error made up past the bound.
-      summary.push_back({"mult4_path_" + r.corner.name() + "_" + r.edge + "_flagged", 1, 0, false});
+      summary.push_back(countRow("mult4_path_" + r.corner.name() + "_" + r.edge + "_flagged", 1));
     }
   }
   writeFileAtomic(dir + "/path4x4.csv", csv);
@@ -229,10 +228,12 @@ const CommandRegistrar reg(
     {"mult", "16x16 and 4x4 multipliers: Yosys onto each corner's library, OpenSTA delay and report_power",
      "Maps designs/mult.v (mult16, mult4) onto DIR/lib/<corner>.lib (yosys/map_mult.tcl), times and estimates\n"
      "it (sta/mult.tcl: input slew and output load = middle of the corner's inv_1 grid, clock period =\n"
-     "1.25 x the critical path, every input activity 0.1, duty 0.5): DIR/mult/mult16.csv, mult4.csv,\n"
+     "configs/spec.yaml's clock_period_factor x the critical path, its activity and duty at every input):\n"
+     "DIR/mult/mult16.csv, mult4.csv,\n"
      "min_energy.csv (energy per operation = total power x period; power x delay = total power x critical\n"
      "path). The 4x4's critical path against ngspice of its transistor-level netlist at the highest and\n"
-     "lowest VDD: DIR/mult/path4x4.csv and rows in DIR/verify/summary.csv (bound 10 %); exit 3 when one fails.",
+     "lowest VDD: DIR/mult/path4x4.csv and rows in DIR/verify/summary.csv (the spec's path_worst bound);\n"
+     "exit 3 when one fails.",
      runMult, 67});
 
 }  // namespace

@@ -9,6 +9,7 @@
 #include "wudel/util/Error.h"
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -49,6 +50,7 @@ MultStaResult staMult(const std::string& lib, const std::string& netlist, const 
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
                       {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PERIOD_FACTOR", num(factor)},
                       {"WUDEL_ACTIVITY", num(activity)}, {"WUDEL_PATHS", std::to_string(paths)},
+                      {"WUDEL_DUTY", num(spec().sta.duty)}, {"WUDEL_PATH_DELAY", spec().sta.pathDelay},
                       {"TMPDIR", "/tmp"}});
   MultStaResult r;
   r.output = run.output;
@@ -83,6 +85,7 @@ MultStaResult staMult(const std::string& lib, const std::string& netlist, const 
   }
   if (!r.paths.empty()) r.path = r.paths.front();
   if (run.exitCode != 0) r.problems.push_back("sta exited with status " + std::to_string(run.exitCode));
+  if (auto p = pathTypeProblem(run.output); !p.empty()) r.problems.push_back(p);
   return r;
 }
 
@@ -95,22 +98,25 @@ std::map<std::string, double> runMultPath(const std::string& lib, const std::str
                                           const std::string& stages, const std::vector<std::string>& keys,
                                           const std::string& workDir) {
   fs::create_directories(workDir);
-  std::string spec;
-  for (auto& p : through) spec += std::string(spec.empty() ? "" : " ") + (p.rise ? "r " : "f ") + p.pin;
+  std::string pathText;
+  for (auto& p : through) pathText += std::string(pathText.empty() ? "" : " ") + (p.rise ? "r " : "f ") + p.pin;
   auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/mult_path.tcl")}, workDir,
                      {{"WUDEL_LIB", abs(lib)}, {"WUDEL_NETLIST", abs(netlist)}, {"WUDEL_TOP", top},
-                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", spec},
-                      {"WUDEL_STAGES", stages}, {"TMPDIR", "/tmp"}});
+                      {"WUDEL_SLEW", num(slew)}, {"WUDEL_LOAD", num(load)}, {"WUDEL_PATH", pathText},
+                      {"WUDEL_STAGES", stages}, {"WUDEL_PATH_DELAY", spec().sta.pathDelay}, {"TMPDIR", "/tmp"}});
   std::map<std::string, double> got;
   for (auto& k : keys) {
     std::smatch m;
     if (run.exitCode == 0 && std::regex_search(run.output, m, std::regex("@@ " + k + " ([-0-9.eE+]+)")))
       got[k] = std::stod(m[1]);
   }
-  if (got.size() == keys.size()) return got;
+  if (got.size() == keys.size()) {
+    if (auto p = pathTypeProblem(run.output); !p.empty()) throw Error("path " + pathText + " with " + lib + ": " + p);
+    return got;
+  }
   std::string o = run.output;
   for (auto& ch : o) if (ch == '\n') ch = ' ';
-  throw Error("OpenSTA timed no path " + spec + " with " + lib + ": " + o.substr(0, 400));
+  throw Error("OpenSTA timed no path " + pathText + " with " + lib + ": " + o.substr(0, 400));
 }
 
 }  // namespace

@@ -12,6 +12,7 @@
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -158,7 +159,7 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
     auto nl = GateNetlist::readFile(netlists[i]);
     auto fn = CellFunctions::fromLiberty(libs[i]);
     GateEvaluator ev(nl, fn);
-    auto sta = staMult(libs[i], netlists[i], top, slews[i], loads[i], 1.0, 0.1, work, kPaths);
+    auto sta = staMult(libs[i], netlists[i], top, slews[i], loads[i], spec().sta.clockPeriodFactor, spec().sta.activity, work, kPaths);
     SensitisedPath sp;
     if (!sta.clean()) sp.reason = "sta/mult.tcl failed";
     else sp = sensitiseWorst(nl, ev, sta.paths);

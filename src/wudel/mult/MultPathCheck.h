@@ -66,10 +66,9 @@ struct MultPathResult {
   double relError() const { return (staNs - spiceNs) / spiceNs; }
 };
 
-// The largest side-input excursion (fraction of VDD) under which a SPICE path delay is taken as the
-// delay of the sensitised path: a larger one is a glitch, after which the edge may have come
-// another way.
-constexpr double kSideExcursionBound = 0.10;
+// A side-input excursion (fraction of VDD) larger than the spec's side_input_excursion is a glitch,
+// after which the edge may have come another way: the SPICE delay is then not the sensitised path's
+// (sideExcursionRow, verify/GateRows.h).
 
 // Of STA's worst paths (worst first), the first that `sensitise` finds a vector for: a multiplier's
 // inputs fan out and reconverge, so the worst path is often false with its side inputs held.

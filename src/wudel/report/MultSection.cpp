@@ -1,8 +1,11 @@
 #include "wudel/report/MultSection.h"
 
+#include <cstdio>
 #include <filesystem>
 
 #include "wudel/report/CsvTable.h"
+#include "wudel/config/Spec.h"
+#include "wudel/report/SummarySections.h"
 
 namespace wudel {
 
@@ -29,19 +32,28 @@ const char* kReference =
 
 }  // namespace
 
+static std::string number(double v) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.4g", v);
+  return buf;
+}
+
 std::string multSection(const std::string& o) {
   const std::string path = o + "/mult/mult16.csv";
   if (!std::filesystem::exists(path)) return "(not run: no mult/mult16.csv)\n";
   std::string s =
       "Our array multiplier (designs/mult.v) mapped by Yosys onto each corner's merged library and timed by "
-      "OpenSTA; power from report_power with every input at activity 0.1 (duty 0.5) per clock period of "
-      "1.25 x the critical path; input slew and output load at the middle of the corner's inv_1 grid. "
+      "OpenSTA; power from report_power with every input at activity " + number(spec().sta.activity) + " (duty " +
+      number(spec().sta.duty) + ") per clock period of " + number(spec().sta.clockPeriodFactor) +
+      " x the critical path; input slew and output load at the middle of the corner's inv_1 grid. "
       "Energy per operation = total power x period; power x delay = total power x critical path.\n\n";
   s += markdownTable(readCsv(path), {"corner", "cells", "critical_ns", "total_w", "leakage_w", "energy_per_op_fj",
                                      "power_delay_fj", "flag"});
   s += "\nMinimum over the VDD grid:\n\n" + markdownTable(readCsv(o + "/mult/min_energy.csv"), {});
   s += "\n4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), "
-       "OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %):\n\n" +
+       "OpenSTA against ngspice of the whole mapped netlist at transistor level (bound " +
+       boundPercent(spec().bounds.pathWorst) + "; a side input within " + boundPercent(spec().bounds.sideInputExcursion) +
+       " of VDD):\n\n" +
        markdownTable(readCsv(o + "/mult/path4x4.csv"),
                      {"corner", "edge", "path_rank", "sta_critical_ns", "spice_ns", "sta_ns", "rel_error", "flag"});
   s += "\nThe reference documents' c6288 (other processes and simulators: the trend is compared, the numbers "

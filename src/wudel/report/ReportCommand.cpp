@@ -15,6 +15,7 @@
 #include "wudel/spice/NgspiceProcess.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -92,7 +93,8 @@ int runReport(RunContext& ctx) {
                 compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
   md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
-  md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %)",
+  md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +
+                    boundPercent(spec().bounds.pathWorst) + "; statistical path " + boundPercent(spec().bounds.pocv) + ")",
                 summaryRowsStartingWith(summary, "path") + "\nStatistical path, OpenSTA skew-normal POCV against a SPICE "
                 "Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):\n\n" +
                 fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +

@@ -1,4 +1,5 @@
 #include "wudel/report/SummarySections.h"
+#include "wudel/config/Spec.h"
 
 #include <algorithm>
 #include <cmath>
@@ -60,7 +61,8 @@ std::string shippedPivot(const CsvTable& t) {
     for (auto& name : tables) s += " " + (rows[k].count(name) ? rows[k][name] : std::string("-")) + " |";
     s += "\n";
   }
-  return s + "\nMedian |error| in % of each cell's worst arc (named), bound 25 % on every arc; "
+  return s + "\nMedian |error| in % of each cell's worst arc (named), bound " + boundPercent(spec().bounds.shippedMedianPlain) +
+             " on every arc (configs/spec.yaml); "
              "char/shipped_compare.csv has the median over all arcs' points beside it.\n";
 }
 
@@ -98,7 +100,8 @@ std::string heldOutDigest(const CsvTable& t) {
     s += "| " + k.first + " | " + k.second + " | " + std::to_string(a.e.size()) + " | " + std::to_string(a.flagged) +
          " | " + pct(med) + " | " + pct(a.e.empty() ? NAN : a.worst) + " | " + a.where + " |\n";
   }
-  return s + "\nDirect ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound 5 % worst "
+  return s + "\nDirect ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound " +
+             boundPercent(spec().bounds.heldOutWorst) + " worst "
              "(verify/heldout.csv has every point).\n";
 }
 
@@ -148,6 +151,12 @@ std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& 
       s += "| " + summary.at(r, "name") + " | " + summary.at(r, "figure") + " | " + summary.at(r, "bound") + " | " +
            summary.at(r, "pass") + " |\n";
   return s.empty() ? "(none)\n" : "| check | figure | bound | pass |\n|---|---|---|---|\n" + s;
+}
+
+std::string boundPercent(double fraction) {
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%.4g %%", 100 * fraction);
+  return buf;
 }
 
 }  // namespace wudel

@@ -17,6 +17,8 @@ std::string heldOutDigest(const CsvTable& heldout);
 // Monte Carlo delays (cell_rise / cell_fall) per cell, arc and corner at the grid's middle point:
 // nominal, mean, sigma with its confidence interval, skewness, q1 / q50 / q99 and q99/q50.
 std::string mcDigest(const CsvTable& quantiles);
+// A spec bound as the report prints it: "10 %" for a fraction of 0.10.
+std::string boundPercent(double fraction);
 // Rows of the summary whose name starts with `prefix`.
 std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix);
 

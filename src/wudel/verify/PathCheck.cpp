@@ -16,6 +16,8 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/config/Spec.h"
+#include "wudel/verify/ToolChecks.h"
 
 namespace wudel {
 
@@ -44,7 +46,8 @@ std::string instances(const CellNetlist& nl) {
 StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf) {
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", sourceDir() + "/sta/path_delay.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-path4-" + std::to_string(::getpid()))).string(),
-                   {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}});
+                   {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)},
+                    {"WUDEL_PATH_DELAY", spec().sta.pathDelay}, {"TMPDIR", "/tmp"}});
   StaPathTiming t;
   bool rise = false, fall = false;
   std::istringstream in(r.output);
@@ -62,6 +65,7 @@ StaPathTiming staPathTiming(const std::string& lib, double slewNs, double loadPf
     for (auto& ch : o) if (ch == '\n') ch = ' ';
     throw Error("OpenSTA timed no path4 arrival with " + lib + ": " + o.substr(0, 300));
   }
+  if (auto p = pathTypeProblem(r.output); !p.empty()) throw Error("path4 with " + lib + ": " + p);
   return t;
 }
 

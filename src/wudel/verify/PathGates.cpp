@@ -20,6 +20,8 @@
 #include "wudel/util/Files.h"
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/verify/GateRows.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -105,7 +107,7 @@ PathDescription chainPath() {
               {kPrefix + "nand3_2", "A", "Y", {{"B", true}, {"C", true}}, true},
               {kPrefix + "nor4_1", "A", "Y", {{"B", false}, {"C", false}, {"D", false}}, true},
               {kPrefix + "buf_8", "A", "X", {}, false}};
-  p.outputLoadPf = 0.020;
+  p.outputLoadPf = spec().sta.chainOutputLoadPf;
   return p;
 }
 
@@ -191,11 +193,7 @@ std::string pathVerilog(const GateNetlist& n) {
   return v.str();
 }
 
-double pathGateInputSlew(const std::vector<double>& index1) {
-  if (index1.empty()) throw Error("pathGateInputSlew: empty index");
-  if (index1.size() >= 4) return std::sqrt(index1[2] * index1[3]);
-  return std::sqrt(index1.front() * index1.back());
-}
+double pathGateInputSlew(const std::vector<double>& index1) { return betweenIndexPoints(index1); }
 
 InputEdge InputEdge::ramp(double slewNs, const LibertyHeader& h) {
   InputEdge e;
@@ -218,11 +216,12 @@ double edgeSlewSeconds(const std::vector<std::pair<double, double>>& e, const Li
 }
 
 StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPath, const std::string& top,
-                            double slewNs, double loadPf, const std::string& workDir) {
+                            double slewNs, double loadPf, const std::string& workDir, const std::string& pathDelay) {
   makeDirs(workDir);
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/path_net.tcl")}, workDir,
                    {{"WUDEL_LIB", fs::absolute(lib).string()}, {"WUDEL_NETLIST", fs::absolute(netlistPath).string()},
-                    {"WUDEL_TOP", top}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)}, {"TMPDIR", "/tmp"}});
+                    {"WUDEL_TOP", top}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)},
+                    {"WUDEL_PATH_DELAY", pathDelay}, {"TMPDIR", "/tmp"}});
   StaPathNetTiming t;
   bool rise = false, fall = false;
   std::istringstream in(r.output);
@@ -237,6 +236,7 @@ StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPa
   }
   if (!rise || !fall || r.exitCode != 0)
     throw Error("OpenSTA timed no " + top + " arrival with " + lib + ": " + flatten(r.output).substr(0, 300));
+  if (auto p = pathTypeProblem(r.output); !p.empty()) throw Error(top + " with " + lib + ": " + p);
   return t;
 }
 
@@ -355,15 +355,17 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
   return out;
 }
 
+SummaryRow pathGateRow(const std::vector<PathGateResult>& edges) { return pathGateRow(edges, spec().bounds.pathWorst); }
+
 SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound) {
   if (edges.empty()) throw Error("pathGateRow: no results");
   auto& f = edges.front();
   std::string base = "paths_" + f.corner.name() + "_" + f.path + "_fo" + std::to_string(f.fanout);
   for (auto& r : edges) {
     if (r.measured) continue;
-    if (!r.missingCells.empty()) return {base + "_missing_" + r.missingCells, 1, 0, false};
-    if (r.staFailed) return {base + "_sta_failed", 1, 0, false};
-    return {base + "_flagged", 1, 0, false};
+    if (!r.missingCells.empty()) return countRow(base + "_missing_" + r.missingCells, 1);
+    if (r.staFailed) return countRow(base + "_sta_failed", 1);
+    return countRow(base + "_flagged", 1);
   }
   double worst = 0;
   // std::max would drop a NaN (a zero SPICE delay): kept, it names the row that has no figure.
@@ -371,8 +373,8 @@ SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound) {
     double e = std::fabs(r.relError());
     worst = std::isnan(e) || std::isnan(worst) ? NAN : std::max(worst, e);
   }
-  if (std::isnan(worst)) return {base + "_no_figure", 1, 0, false};
-  return {base + "_worst_abs_rel_error", worst, bound, worst <= bound};
+  if (std::isnan(worst)) return countRow(base + "_no_figure", 1);
+  return judgedRow(base + "_worst_abs_rel_error", worst, bound);
 }
 
 }  // namespace wudel

@@ -7,6 +7,7 @@
 #include "wudel/config/Corner.h"
 #include "wudel/mult/GateNetlist.h"
 #include "wudel/verify/Summary.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -74,8 +75,9 @@ void checkInputEdge(const InputEdge& edge);
 double edgeSlewSeconds(const std::vector<std::pair<double, double>>& edge, const LibertyHeader& header,
                        bool rising);
 
-// The input slew at a for every row of a corner: the geometric mean of the third and fourth
-// index_1 points of the corner's own inv_1 table (the first cell of both paths). Off the grid, so
+// The input slew at a for every row of a corner: the geometric mean of the spec's two index_1
+// points (sta.between_index_points: the third and fourth) of the corner's own inv_1 table (the
+// first cell of both paths). Off the grid, so
 // that OpenSTA interpolates as on any real path, and near the bottom of the index, where the slews
 // inv_1 stages at fanout 1 to 4 hand each other lie (configs/ci.yaml at 1.80 V: 0.0284 ns; at
 // 0.35 V the same place in its delay-scaled index). Indexes of fewer than four points: the
@@ -117,9 +119,11 @@ struct StaPathNetTiming {
 };
 
 // Runs sta/path_net.tcl on a written netlist. Throws wudel::Error with OpenSTA's output when it
-// reports no arrival.
+// reports no arrival, or a path of another type than the spec's sta.path_delay (pathTypeProblem).
+// `pathDelay` is what the script is asked for: the spec's, unless a test asks for the other.
 StaPathNetTiming staPathNet(const std::string& libertyPath, const std::string& netlistPath,
-                            const std::string& top, double slewNs, double loadPf, const std::string& workDir);
+                            const std::string& top, double slewNs, double loadPf, const std::string& workDir,
+                            const std::string& pathDelay = spec().sta.pathDelay);
 
 // Every case at every library: the Verilog under workDir, OpenSTA, then one ngspice deck
 // (templates/path_net.sp) per library and case, all in one engine batch. Results per library,
@@ -129,15 +133,13 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
                                           const LibertyHeader& header, const std::vector<PathGateLibrary>& libraries,
                                           const std::vector<PathGateCase>& cases, const std::string& workDir);
 
-// The path bound of the proof (the design notes, section "The proof we owe", item 3): |STA - SPICE| / SPICE
-// per path.
-constexpr double kPathGateBound = 0.10;
-
 // The summary row of one (corner, path, fanout) from its two edges' results:
 // paths_<corner>_<path>_fo<F>_worst_abs_rel_error, figure = the worst |relError| of the edges,
-// pass = figure <= bound. An unmeasured edge makes a failing row that says why in its name
+// pass = figure <= bound, the spec's path_worst (the design notes, section "The proof we owe", item
+// 3) unless given. An unmeasured edge makes a failing row that says why in its name
 // (..._missing_<cells>, ..._sta_failed, ..._flagged, ..._no_figure when SPICE's delay is zero).
-SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound = kPathGateBound);
+SummaryRow pathGateRow(const std::vector<PathGateResult>& edges);
+SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound);
 
 // The edge a written library says its tables were measured with at `slew`, as OpenSTA's
 // write_path_spice drives a path's input: inv_1 A's driver_waveform_rise / _fall. The ramp (an

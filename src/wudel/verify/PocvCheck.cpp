@@ -19,6 +19,8 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/config/Spec.h"
+#include "wudel/verify/ToolChecks.h"
 
 namespace wudel {
 
@@ -41,8 +43,7 @@ std::string chainInstances(const CellNetlist& nl) {
 }  // namespace
 
 const std::vector<double>& pocvQuantileZ() {
-  static const std::vector<double> z = {1.6448536269514722, kLvfZ, 3.0};
-  return z;
+  return spec().sta.pocvQuantilesZ;
 }
 
 StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z) {
@@ -66,6 +67,7 @@ StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>&
       for (size_t i = 0; i < z.size(); ++i)
         if (std::fabs(z[i] - a) < 1e-6) p.quantileNs[i] = b;
   }
+  if (auto problem = pathTypeProblem(output); !problem.empty()) throw Error(problem);
   for (int e = 0; e < 2; ++e) {
     const StaPocvPath& p = e == 0 ? t.rise : t.fall;
     if (!seen[e] || p.stages == 0 || !(p.sigmaNs > 0)) throw Error("OpenSTA reported no POCV path for a " + std::string(e ? "fall" : "rise"));
@@ -75,13 +77,14 @@ StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>&
   return t;
 }
 
-StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf) {
+StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf, const std::string& pathDelay) {
   std::string zs;
   for (double z : pocvQuantileZ()) zs += (zs.empty() ? "" : " ") + num(z);
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", sourceDir() + "/sta/pocv_path.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-pocv-" + std::to_string(::getpid()))).string(),
                    {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)},
-                    {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"TMPDIR", "/tmp"}});
+                    {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"WUDEL_PATH_DELAY", pathDelay},
+                    {"WUDEL_POCV_MODE", spec().sta.pocvMode}, {"TMPDIR", "/tmp"}});
   try {
     if (r.exitCode != 0) throw Error("exit status " + std::to_string(r.exitCode));
     return parseStaPocv(r.output, pocvQuantileZ());

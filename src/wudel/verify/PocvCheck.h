@@ -5,6 +5,7 @@
 #include "wudel/config/Corner.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -27,12 +28,17 @@ struct StaPocvTiming {
   StaPocvPath rise, fall;  // edge at a; the five-stage chain inverts
 };
 
-// The quantile levels the Tcl asks for: z = Phi^-1(0.95), Phi^-1(0.99), 3 (99.865 %).
+// The quantile levels the Tcl asks for, the spec's sta.pocv_quantiles_z: Phi^-1(0.95), Phi^-1(0.99),
+// 3 (99.865 %).
 const std::vector<double>& pocvQuantileZ();
 
-// Parses the "@@ <edge> ..." lines; throws wudel::Error when an edge or a quantile is missing.
+// Parses the "@@ <edge> ..." lines; throws wudel::Error when an edge or a quantile is missing, or
+// when the report's path type is not the spec's sta.path_delay (an early quantile where the late
+// one belongs: pathTypeProblem).
 StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z);
-StaPocvTiming staPocvTiming(const std::string& libertyPath, double slewNs, double loadPf);
+// `pathDelay`: what the script is asked for, the spec's unless a test asks for the other.
+StaPocvTiming staPocvTiming(const std::string& libertyPath, double slewNs, double loadPf,
+                            const std::string& pathDelay = spec().sta.pathDelay);
 
 // One quantity compared: SPICE's figure from the samples against STA's.
 struct PocvFigure {

@@ -7,6 +7,7 @@
 
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -19,14 +20,15 @@ bool StaPowerResult::clean() const {
 }
 
 StaPowerResult staReportPower(const std::string& libPath, const std::string& workDir, double slew, double load,
-                              double period, double activity) {
+                              double period) {
   std::filesystem::create_directories(workDir);
   auto run = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/power.tcl")}, workDir,
                      {{"WUDEL_LIB", std::filesystem::absolute(libPath).string()},
                       {"WUDEL_SLEW", num(slew)},
                       {"WUDEL_LOAD", num(load)},
                       {"WUDEL_PERIOD", num(period)},
-                      {"WUDEL_ACTIVITY", num(activity)}});
+                      {"WUDEL_ACTIVITY", num(spec().sta.activity)},
+                      {"WUDEL_DUTY", num(spec().sta.duty)}});
   StaPowerResult r;
   r.output = run.output;
   r.ran = run.exitCode == 0;

@@ -18,6 +18,6 @@ struct StaPowerResult {
 
 // slew and period in the library's time unit, load in its capacitance unit.
 StaPowerResult staReportPower(const std::string& libPath, const std::string& workDir, double slew, double load,
-                              double period, double activity = 0.1);
+                              double period);
 
 }  // namespace wudel

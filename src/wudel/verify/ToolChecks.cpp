@@ -7,6 +7,7 @@
 #include "wudel/util/Files.h"
 #include "wudel/util/SourceDir.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/config/Spec.h"
 
 namespace wudel {
 
@@ -26,6 +27,20 @@ std::vector<std::string> linesMatching(const std::string& text, const std::regex
 }  // namespace
 
 std::string toolScriptPath(const std::string& rel) { return sourceDir() + "/" + rel; }
+
+std::string pathTypeProblem(const std::string& output) {
+  const std::string& want = spec().sta.pathDelay;
+  int seen = 0;
+  std::istringstream in(output);
+  for (std::string line; std::getline(in, line);) {
+    if (line.rfind("@@ path_type ", 0) != 0) continue;
+    ++seen;
+    std::string type = line.substr(line.find_last_of(' ') + 1);
+    if (type != want) return "OpenSTA reported a " + type + " path where the spec's sta.path_delay is " + want;
+  }
+  if (!seen) return "OpenSTA's report names no path type: the " + want + " path cannot be told from another";
+  return "";
+}
 
 int libertyCellCount(const std::string& text) {
   int n = 0;

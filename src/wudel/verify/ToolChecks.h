@@ -36,6 +36,12 @@ YosysMapResult parseYosysMap(const std::string& output);
 // Maps yosys/adder4.v with yosys/map_adder.tcl (synth, abc -liberty, stat -liberty) onto libPath.
 YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& workDir);
 
+// The timing scripts echo OpenSTA's own "Path Type" of each report as "@@ path_type [<edge>] <type>".
+// Empty when there is at least one such line and every one names the spec's sta.path_delay (max):
+// else the problem, in one line. An early (min) arrival standing where the late one belongs would
+// pass a path gate it should fail, so a report of the wrong kind is no figure at all.
+std::string pathTypeProblem(const std::string& output);
+
 // The project's script folders (sta/, yosys/) live in the source tree.
 std::string toolScriptPath(const std::string& rel);
 

@@ -10,13 +10,11 @@
 #include "wudel/verify/HeldOut.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
 namespace {
-// The off-grid bound on |table - direct| / direct, per cell's worst point.
-constexpr double kHeldOutBound = 0.05;
-
 std::string shortName(const std::string& cell) {
   const std::string p = "sky130_fd_sc_hd__";
   return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
@@ -65,7 +63,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
   if (held.empty()) {
     // Every corner has the kit's tables: nothing is off-grid-checked, and the proof says so.
     std::fprintf(stderr, "verify: held-out not run: every corner has a shipped library\n");
-    rows.push_back({"heldout_needs_a_corner_without_shipped_tables", 1, 0, false});
+    rows.push_back(countRow("heldout_needs_a_corner_without_shipped_tables", 1));
   }
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
   for (auto& c : held) {
@@ -74,7 +72,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
     for (auto& cell : ctx.config.cells)
       if (std::find(cells.begin(), cells.end(), cell) == cells.end()) {
         std::fprintf(stderr, "verify: held-out %s %s: not in %s\n", c.name().c_str(), shortName(cell).c_str(), lib.c_str());
-        rows.push_back({"heldout_" + c.name() + "_" + shortName(cell) + "_not_in_library", 1, 0, false});
+        rows.push_back(countRow("heldout_" + c.name() + "_" + shortName(cell) + "_not_in_library", 1));
       }
     auto points = runHeldOut(ctx, c, cells);
     std::map<std::string, std::vector<double>> perCell;
@@ -85,7 +83,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
                     shortName(p.cell).c_str(), p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(),
                     p.slewNs, p.loadPf, p.directNs, p.tableNs, p.measured ? p.relError() : NAN, p.flag.c_str());
       csv += buf;
-      if (p.measured) perCell[p.cell].push_back(std::fabs(p.relError()));
+      if (p.measured) perCell[p.cell].push_back(p.relError());
       else ++flagged[p.cell];
     }
     for (auto& cell : cells) {
@@ -93,19 +91,21 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
       // An arc the netlist has and the library lacks has no table to look up: never measured, so
       // counted here rather than left out of the figure.
       size_t missingArcs = arcsMissingFromLibrary(nl.cell(cell), lib).size();
-      if (missingArcs) rows.push_back({base + "_arcs_missing_from_library", static_cast<double>(missingArcs), 0, false});
-      if (flagged[cell]) rows.push_back({base + "_flagged_points", static_cast<double>(flagged[cell]), 0, false});
+      if (missingArcs) rows.push_back(countRow(base + "_arcs_missing_from_library", static_cast<double>(missingArcs)));
+      if (flagged[cell]) rows.push_back(countRow(base + "_flagged_points", static_cast<double>(flagged[cell])));
       auto& e = perCell[cell];
-      std::sort(e.begin(), e.end());
+      auto row = heldOutRow(base, e);
       if (e.empty()) {
         std::fprintf(stderr, "verify: held-out %s %s: no point measured\n", c.name().c_str(), shortName(cell).c_str());
-        rows.push_back({base + "_no_points", 1, 0, false});
-        continue;
+      } else {
+        std::vector<double> a;
+        for (double x : e) a.push_back(std::fabs(x));
+        std::sort(a.begin(), a.end());
+        std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged, %zu arcs missing\n",
+                    c.name().c_str(), shortName(cell).c_str(), a.size(), 100 * a[a.size() / 2], 100 * a.back(),
+                    flagged[cell], missingArcs);
       }
-      double worst = e.back(), median = e[e.size() / 2];
-      std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged, %zu arcs missing\n",
-                  c.name().c_str(), shortName(cell).c_str(), e.size(), 100 * median, 100 * worst, flagged[cell], missingArcs);
-      rows.push_back({base + "_worst_abs_rel_error", worst, kHeldOutBound, worst <= kHeldOutBound});
+      rows.push_back(row);
     }
   }
   writeFileAtomic(ctx.outDir + "/verify/heldout.csv", csv);

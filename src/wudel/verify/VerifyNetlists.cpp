@@ -9,6 +9,7 @@
 #include "wudel/verify/NetlistAudit.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -22,7 +23,7 @@ void verifyNetlists(RunContext& ctx, const std::string& summary) {
     auto ref = reference.find(cell);
     if (ref == reference.end()) {
       std::fprintf(stderr, "verify: netlist of %s: not in the kit's CDL %s\n", cell.c_str(), ctx.kit->cellCdl().c_str());
-      rows.push_back({"netlist_" + shortName + "_not_in_cdl", 1, 0, false});
+      rows.push_back(countRow("netlist_" + shortName + "_not_in_cdl", 1));
       continue;
     }
     for (auto& r : auditNetlist(simulated.cell(cell), ref->second)) {

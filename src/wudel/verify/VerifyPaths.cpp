@@ -15,6 +15,7 @@
 #include "wudel/verify/PathGates.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -67,8 +68,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
       // Without inv_1 neither path can be timed: every row of the corner fails naming it.
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
       for (auto& pc : cases)
-        rows.push_back({"paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1",
-                        1, 0, false});
+        rows.push_back(countRow("paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1", 1));
       continue;
     }
     double slew = pathGateInputSlew(s1);
@@ -78,8 +78,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
     } catch (const Error& e) {
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
       for (auto& pc : cases)
-        rows.push_back({"paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge",
-                        1, 0, false});
+        rows.push_back(countRow("paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge", 1));
       continue;
     }
     libs.push_back({c, lib, slew, edge});

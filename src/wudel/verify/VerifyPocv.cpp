@@ -17,6 +17,8 @@
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/util/Csv.h"
+#include "wudel/verify/GateRows.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -26,12 +28,10 @@ namespace {
 
 const char* kInv = "sky130_fd_sc_hd__inv_1";
 
-// The checked figures and their bound. 10 %: the bound of the nominal path check, which
-// this check extends from the mean to the spread. Checked are the mean and the 95 % quantile: at
-// 100 samples the 99 % and 99.865 % quantiles are the top one or two samples (their 95 % interval
-// has no upper end), so they are reported in pocv_path.csv but not held to a bound.
-constexpr double kPocvBound = 0.10;
-constexpr double kCheckedZ = 1.6448536269514722;
+// Checked are the mean and the spec's quantile (95 %), against the spec's pocv bound, the nominal
+// path's, which this check extends from the mean to the spread: at 100 samples the 99 % and
+// 99.865 % quantiles are the top one or two samples (their 95 % interval has no upper end), so
+// they are reported in pocv_path.csv but not held to a bound.
 
 bool hasLvf(const std::string& libPath) {
   if (!std::filesystem::exists(libPath)) return false;
@@ -65,7 +65,7 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
     std::string where = low == plan.corners.end() ? std::string("no_corner") : low->name();
     std::fprintf(stderr, "verify: statistical path not checked: no Monte Carlo corner has a library under %s/lib\n",
                  ctx.outDir.c_str());
-    upsertSummary(summary, {{"pocv_inv5_" + where + "_no_library", 1, 0, false}});
+    upsertSummary(summary, {countRow("pocv_inv5_" + where + "_no_library", 1)});
     return;
   }
   const Corner c = *corner;
@@ -74,7 +74,7 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
   std::string prefix = "pocv_inv5_" + c.name();
   if (!hasLvf(lib)) {
     std::fprintf(stderr, "verify: %s has no LVF groups for inv_1: run wudel mc first\n", lib.c_str());
-    upsertSummary(summary, {{prefix + "_lvf_missing", 1, 0, false}});
+    upsertSummary(summary, {countRow(prefix + "_lvf_missing", 1)});
     return;
   }
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
@@ -82,12 +82,14 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
   // Input slew and output load between grid points of inv_1's own tables, as the path check does.
   std::vector<double> s, l;
   libraryIndex(lib, kInv, s, l);
-  if (s.size() < 4 || l.size() < 4) {
-    std::fprintf(stderr, "verify: %s: inv_1's index has fewer than 4 points: no point between its 3rd and 4th\n", lib.c_str());
-    upsertSummary(summary, {{prefix + "_index_too_short", 1, 0, false}});
+  const size_t need = spec().sta.betweenIndexPoints[1];
+  if (s.size() < need || l.size() < need) {
+    std::fprintf(stderr, "verify: %s: inv_1's index has fewer than %zu points: no point between the spec's two\n",
+                 lib.c_str(), need);
+    upsertSummary(summary, {countRow(prefix + "_index_too_short", 1)});
     return;
   }
-  double slew = std::sqrt(s[2] * s[3]), load = std::sqrt(l[2] * l[3]);
+  double slew = betweenIndexPoints(s), load = betweenIndexPoints(l);
 
   std::vector<SummaryRow> rows;
   StaPocvTiming sta;
@@ -95,7 +97,7 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
     sta = staPocvTiming(lib, slew, load);
   } catch (const Error& e) {
     std::fprintf(stderr, "verify: %s\n", e.what());
-    upsertSummary(summary, {{prefix + "_sta_failed", 1, 0, false}});
+    upsertSummary(summary, {countRow(prefix + "_sta_failed", 1)});
     return;
   }
   // The window must hold the slowest sample: twice STA's 99.865 % arrival; a sample that needs
@@ -130,7 +132,7 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
     if (flagged || !run.nominal.ok) {
       std::fprintf(stderr, "verify: %s: %d of %zu samples flagged%s\n", name.c_str(), flagged, run.samples.size(),
                    run.nominal.ok ? "" : ", nominal flagged");
-      rows.push_back({name + "_flagged_samples", static_cast<double>(flagged + (run.nominal.ok ? 0 : 1)), 0, false});
+      rows.push_back(countRow(name + "_flagged_samples", static_cast<double>(flagged + (run.nominal.ok ? 0 : 1))));
       continue;
     }
     auto figures = comparePocv(x, run.nominal.values.at(q) / header.timeScale, path);
@@ -144,16 +146,15 @@ void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& withLib, const s
       std::printf("pocv %s a %s: %s%s: sta %.5g ns, spice %.5g ns (%+.1f %%)\n", c.name().c_str(), edge,
                   f.quantity.c_str(), f.p ? (" " + fmt(100 * f.p) + " %").c_str() : "", f.staNs, f.spiceNs,
                   100 * f.relError());
-      bool checked = f.quantity == "mean" || (f.quantity == "quantile" && std::fabs(f.z - kCheckedZ) < 1e-9);
+      bool checked = f.quantity == "mean" || (f.quantity == "quantile" && std::fabs(f.z - spec().sta.pocvCheckedZ) < 1e-9);
       if (checked) {
         std::string label = f.quantity == "mean" ? "mean" : "q95";
-        rows.push_back({name + "_" + label + "_abs_rel_error", std::fabs(f.relError()), kPocvBound,
-                        std::fabs(f.relError()) <= kPocvBound});
+        rows.push_back(pocvRow(name, label, f.relError()));
         ++checkedRows;
       }
     }
     // The mean and the 95 % quantile both, or a row that says which part of the comparison is missing.
-    if (checkedRows != 2) rows.push_back({name + "_checked_figures_missing", static_cast<double>(2 - checkedRows), 0, false});
+    if (checkedRows != 2) rows.push_back(countRow(name + "_checked_figures_missing", static_cast<double>(2 - checkedRows)));
   }
   writeFileAtomic(ctx.outDir + "/verify/pocv_path.csv", csv.str());
   std::printf("pocv %s: %zu samples, %.0f ngspice cpu s, %.0f s wall\n", c.name().c_str(), run.samples.size(),

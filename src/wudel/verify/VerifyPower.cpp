@@ -8,6 +8,7 @@
 #include "wudel/verify/PowerCheck.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -22,7 +23,7 @@ void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std:
       libraryIndex(lib, "sky130_fd_sc_hd__buf_8", l1, l2);
     } catch (const Error& e) {
       std::fprintf(stderr, "verify: report_power at %s not run: %s\n", c.name().c_str(), e.what());
-      rows.push_back({name, 1, 0, false});
+      rows.push_back(countRow(name, 1));
       continue;
     }
     // A slew and load inside the corner's grid; a clock period of ten times its largest slew,
@@ -34,7 +35,7 @@ void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std:
       std::printf("report_power path4 %s: internal %.4g W, switching %.4g W, leakage %.4g W, total %.4g W\n",
                   c.name().c_str(), *r.internal, *r.switching, *r.leakage, *r.total);
     size_t problems = r.problems.size() + (r.clean() || !r.problems.empty() ? 0 : 1);
-    rows.push_back({name, static_cast<double>(problems), 0, r.clean()});
+    rows.push_back(countRow(name, static_cast<double>(problems)));
   }
   upsertSummary(summary, rows);
 }

@@ -9,6 +9,7 @@
 #include "wudel/logic/ShippedReference.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
 
 namespace wudel {
 
@@ -55,8 +56,7 @@ void verifySenses(RunContext& ctx, const std::vector<Corner>& corners, const std
       auto problems = written ? writtenAgainstShipped(*written, shipped->child("cell", cell))
                               : std::vector<std::string>{cell + ": not in the merged library"};
       for (auto& p : problems) std::fprintf(stderr, "verify: senses at %s: %s\n", c.name().c_str(), p.c_str());
-      rows.push_back({"senses_" + c.name() + "_" + shortName(cell) + "_differences", static_cast<double>(problems.size()), 0,
-                      problems.empty()});
+      rows.push_back(countRow("senses_" + c.name() + "_" + shortName(cell) + "_differences", static_cast<double>(problems.size())));
     }
   }
   upsertSummary(summary, rows);

@@ -11,6 +11,8 @@
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/GateRows.h"
+#include "wudel/config/Spec.h"
 
 namespace fs = std::filesystem;
 
@@ -52,14 +54,13 @@ void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const
         if (!r.ran) std::fprintf(stderr, "verify: sta did not finish on %s\n", l.c_str());
       }
     }
-    rows.push_back({"sta_reads_" + c.name() + "_" + std::to_string(libs.size()) + "_libs_problems",
-                    static_cast<double>(problems), 0, problems == 0});
+    rows.push_back(countRow("sta_reads_" + c.name() + "_" + std::to_string(libs.size()) + "_libs_problems", static_cast<double>(problems)));
     auto y = yosysMapAdder(libs[0], work);
     if (!y.mapped)
       for (auto& p : y.problems) std::fprintf(stderr, "verify: yosys on %s: %s\n", libs[0].c_str(), p.c_str());
     // Two rows: the cells mapped (at least one) and every problem of the map (none), each judged alone.
-    rows.push_back({"yosys_maps_adder4_" + c.name() + "_cells", static_cast<double>(y.cellCount), 1, y.cellCount >= 1});
-    rows.push_back({"yosys_maps_adder4_" + c.name() + "_problems", static_cast<double>(y.problems.size()), 0, y.problems.empty()});
+    rows.push_back(yosysCellsRow(c.name(), y.cellCount));
+    rows.push_back(countRow("yosys_maps_adder4_" + c.name() + "_problems", static_cast<double>(y.problems.size())));
   }
   upsertSummary(summary, rows);
 }
@@ -77,30 +78,29 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
       libraryIndex(lib, "sky130_fd_sc_hd__buf_8", l1, l2);
     } catch (const Error& e) {
       std::fprintf(stderr, "verify: path4 at %s not checked: %s\n", c.name().c_str(), e.what());
-      rows.push_back({"path4_" + c.name() + "_missing_cells", 1, 0, false});
+      rows.push_back(countRow("path4_" + c.name() + "_missing_cells", 1));
       continue;
     }
-    double slew = std::sqrt(s1[2] * s1[3]);
-    double load = std::sqrt(l2[2] * l2[3]);
+    double slew = betweenIndexPoints(s1);
+    double load = betweenIndexPoints(l2);
     std::vector<PathResult> res;
     try {
       res = checkPath(*ctx.engine, *ctx.kit, nl, header, {c}, [&](const Corner&) { return lib; }, slew, load);
     } catch (const Error& e) {
       // OpenSTA timed no arrival (a cell of sta/path4.v missing): a failing row, and verify goes on.
       std::fprintf(stderr, "verify: path4 at %s not timed: %s\n", c.name().c_str(), e.what());
-      rows.push_back({"path4_" + c.name() + "_sta_failed", 1, 0, false});
+      rows.push_back(countRow("path4_" + c.name() + "_sta_failed", 1));
       continue;
     }
     for (auto& r : res) {
       if (!r.measured) {
         std::fprintf(stderr, "verify: path4 %s %s flagged: %s\n", c.name().c_str(), r.edge.c_str(), r.flag.c_str());
-        rows.push_back({"path4_" + c.name() + "_" + r.edge + "_flagged", 1, 0, false});
+        rows.push_back(countRow("path4_" + c.name() + "_" + r.edge + "_flagged", 1));
         continue;
       }
       std::printf("path4 %s %s: slew %.4g ns load %.4g pF: sta %.5g ns, spice %.5g ns (%+.2f %%)\n", c.name().c_str(),
                   r.edge.c_str(), slew, load, r.staNs, r.spiceNs, 100 * r.relError());
-      rows.push_back({"path4_" + c.name() + "_" + r.edge + "_abs_rel_error", std::fabs(r.relError()), 0.10,
-                      std::fabs(r.relError()) <= 0.10});
+      rows.push_back(path4Row(c.name(), r.edge, r.relError()));
     }
   }
   upsertSummary(summary, rows);

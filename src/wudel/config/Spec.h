@@ -1,0 +1,47 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace wudel {
+
+// The proof's bounds and constraints, read from configs/spec.yaml of the source tree (the one
+// place they are written; tests/spec_test.cpp holds them to the promised values).
+struct Spec {
+  struct Bounds {
+    double shippedMedianPlain = 0, shippedMedianExtracted = 0, heldOutWorst = 0, pathWorst = 0, pocv = 0;
+    double sideInputExcursion = 0, stepAccuracy = 0, problems = 0, netlistWidthDifferenceUm = 0;
+    double yosysMapCellsMin = 0, tableLoadSlack = 0, faultBand = 0, nldmCpuPerPointS = 0;
+  } bounds;
+  int mcCiSamples = 0;
+  bool mcCiSeedFixed = false;
+  double tempMinC = 0, tempMaxC = 0;
+  struct Sta {
+    std::string pathDelay, pocvMode;
+    double pocvCheckedZ = 0;
+    std::vector<double> pocvQuantilesZ;
+    std::vector<int> betweenIndexPoints;   // 1-based
+    double chainOutputLoadPf = 0, clockPeriodFactor = 0, activity = 0, duty = 0;
+  } sta;
+  struct Header {
+    double slewDerate = 0, inputThresholdPct = 0, outputThresholdPct = 0, slewLowerPct = 0, slewUpperPct = 0;
+    double defaultMaxTransitionShippedNs = 0;
+    std::string timingDerate;
+  } header;
+  std::map<std::string, std::string> limits;    // default_max_transition, max_capacitance, max_transition -> rule
+  std::map<std::string, std::string> rcCorner;  // Liberty process -> the kit's RC rule
+};
+
+// <source tree>/configs/spec.yaml
+std::string specPath();
+// Reads and checks a spec file: a missing file, key or value, an unknown key, or a value that
+// cannot be one (a negative bound, an empty range) throws wudel::Error naming it.
+Spec readSpec(const std::string& path);
+// The source tree's spec, read once.
+const Spec& spec();
+
+// The geometric mean of the spec's two index points (between_index_points) of an index; an index
+// that does not reach the second point gives the geometric mean of its ends.
+double betweenIndexPoints(const std::vector<double>& index);
+
+}  // namespace wudel
