@@ -4,10 +4,14 @@
 usage: fault_gate.py CLEAN_OUT FAULT_OUT KIND ARGS...
   summary ROW                     verify/summary.csv row ROW: its figure against its bound
   heldout CORNER CELL RELATED_PIN verify/heldout.csv, worst |rel_error| on that arc, against the
-                                  bound of the summary row heldout_CORNER_CELL_worst_abs_rel_error
+                                  spec's bounds.heldout_worst (the summary row
+                                  heldout_CORNER_CELL_worst_abs_rel_error must carry the same bound)
   band CHAIN MODEL REGION         errors/points.csv, nominal non-calibration points of the chain:
                                   how far the fault's errors land outside the clean tree's band,
-                                  the smaller of the two edges (both edges must leave it)
+                                  the smaller of the two edges (both edges must leave it), against
+                                  the spec's bounds.fault_band
+Every tolerance is the spec's (configs/spec.yaml beside this script, or $WUDEL_SPEC): a summary
+row's bound was written from it by wudel.
 Prints one line, figure,tolerance,detail. Exit 0: the fault's figure is outside the tolerance and
 the clean tree's inside it (caught); 1: not caught; 2: the gate cannot judge (a missing file, row
 or value, a flagged point, or a gate that fails on the clean tree), never counted as caught.
@@ -17,9 +21,26 @@ import math
 import os
 import sys
 
+import yaml
+
 
 class CannotJudge(Exception):
     pass
+
+
+def spec_bound(key):
+    path = os.environ.get("WUDEL_SPEC") or os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "configs", "spec.yaml")
+    try:
+        with open(path) as f:
+            bounds = yaml.safe_load(f)["bounds"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
+        raise CannotJudge(f"no spec bound {key} in {path}: {e}")
+    return number(bounds.get(key), f"spec bound {key}")
+
+
+def caught(figure, tolerance):
+    """The decision: a fault is caught only by a figure strictly past its tolerance."""
+    return figure > tolerance
 
 
 def rows(path):
@@ -58,7 +79,7 @@ def summary_gate(clean, fault, name):
         raise CannotJudge(f"{name}: {ff:g} over {bound:g} yet marked passing")
     if ff <= bound and not fpass:
         raise CannotJudge(f"{name}: fails with {ff:g} inside {bound:g} (a missing or flagged point, not a value)")
-    return ff, bound, f"clean {cf:g}", ff > bound
+    return ff, bound, f"clean {cf:g}", caught(ff, bound)
 
 
 def heldout_figure(out, corner, cell, pin):
@@ -74,14 +95,17 @@ def heldout_figure(out, corner, cell, pin):
 
 def heldout_gate(clean, fault, corner, cell, pin):
     row = f"heldout_{corner}_{cell}_worst_abs_rel_error"
-    _, bound, _ = summary_row(clean, row)
+    bound = spec_bound("heldout_worst")
+    _, written, _ = summary_row(clean, row)
+    if written != bound:
+        raise CannotJudge(f"{row}: bound {written:g} written, the spec says {bound:g}")
     cf, n = heldout_figure(clean, corner, cell, pin)
     if cf > bound:
         raise CannotJudge(f"the clean tree misses {cell} {pin} by {cf:g}, over {bound:g}")
     ff, m = heldout_figure(fault, corner, cell, pin)
     if m != n:
         raise CannotJudge(f"held-out {cell} {pin}: {n} points clean, {m} with the fault")
-    return ff, bound, f"clean {cf:g} over {n} points", ff > bound
+    return ff, bound, f"clean {cf:g} over {n} points", caught(ff, bound)
 
 
 def band_errors(out, chain, model, region, edge):
@@ -105,7 +129,8 @@ def band_gate(clean, fault, chain, model, region):
         distances.append(d)
         detail.append(f"{edge} band [{lo:.3g}, {hi:.3g}] left by {d:.3g}")
     figure = min(distances)
-    return figure, 0.0, "; ".join(detail), figure > 0
+    tolerance = spec_bound("fault_band")
+    return figure, tolerance, "; ".join(detail), caught(figure, tolerance)
 
 
 def main(argv):

@@ -28,12 +28,14 @@
 #include "wudel/char/IndexGrid.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/config/Config.h"
+#include "wudel/config/Spec.h"
 
 using namespace wudel;
 
 namespace {
 
-constexpr double kBound = 0.005;
+// The spec's step_accuracy bound (configs/spec.yaml), as every gate's.
+const double kBound = spec().bounds.stepAccuracy;
 constexpr int kReferenceDivisor = 200;
 
 }  // namespace

@@ -29,7 +29,7 @@ struct Config {
   std::vector<std::string> cells;      // full names, sky130_fd_sc_hd__inv_1
   std::vector<std::string> processes;  // tt, ss, ff, sf, fs
   std::vector<double> vdd;             // volts, strictly decreasing or increasing
-  std::vector<double> temperatures;    // degC, within -40 .. 125
+  std::vector<double> temperatures;    // degC, within the spec's temperatures_c (configs/spec.yaml)
   std::vector<double> slews;           // ns, Liberty slew (between slew thresholds)
   std::vector<double> loads;           // pF
   IndexScaling indexScaling;

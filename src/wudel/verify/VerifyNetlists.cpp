@@ -9,6 +9,7 @@
 #include "wudel/verify/NetlistAudit.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/config/Spec.h"
 #include "wudel/verify/GateRows.h"
 
 namespace wudel {
@@ -28,11 +29,10 @@ void verifyNetlists(RunContext& ctx, const std::string& summary) {
     }
     for (auto& r : auditNetlist(simulated.cell(cell), ref->second)) {
       const std::string what = r.pin.empty() ? "devices" : r.pin + "_gates";
-      if (r.widthDifferenceUm > 0)
+      if (r.widthDifferenceUm > spec().bounds.netlistWidthDifferenceUm)
         std::fprintf(stderr, "verify: netlist of %s: %s differ from the kit's CDL by %.4g um of width\n", cell.c_str(),
                      what.c_str(), r.widthDifferenceUm);
-      rows.push_back({"netlist_" + shortName + "_" + what + "_width_difference_um", r.widthDifferenceUm, 0,
-                      r.widthDifferenceUm <= 0});
+      rows.push_back(netlistRow("netlist_" + shortName + "_" + what + "_width_difference_um", r.widthDifferenceUm));
     }
   }
   upsertSummary(summary, rows);
