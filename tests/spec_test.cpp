@@ -56,6 +56,7 @@ TEST(Spec, MonteCarloAndTemperaturesAreThePromisedOnes) {
   auto ci = YAML::LoadFile(source("configs/ci.yaml"));
   ASSERT_TRUE(ci["monte_carlo"]) << "configs/ci.yaml runs no Monte Carlo";
   EXPECT_EQ(ci["monte_carlo"]["samples"].as<int>(), 100);
+  EXPECT_EQ(ci["monte_carlo"]["samples"].as<int>(), s.mcCiSamples);
   ASSERT_TRUE(ci["monte_carlo"]["seed"]) << "configs/ci.yaml leaves the Monte Carlo seed to a default";
   EXPECT_GE(ci["monte_carlo"]["seed"].as<long>(), 1);
   for (auto t : ci["temperatures"]) {
@@ -73,6 +74,7 @@ TEST(Spec, StaConstraintsAreThePromisedOnes) {
   EXPECT_EQ(s.sta.betweenIndexPoints, (std::vector<int>{3, 4}));
   EXPECT_EQ(s.sta.chainOutputLoadPf, 0.020);
   EXPECT_EQ(s.sta.clockPeriodFactor, 1.25);
+  EXPECT_EQ(s.sta.powerPeriodLargestSlews, 10);
   EXPECT_EQ(s.sta.activity, 0.1);
   EXPECT_EQ(s.sta.duty, 0.5);
 }

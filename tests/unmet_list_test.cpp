@@ -149,7 +149,8 @@ bool planCovers(const std::string& config, bool everyCell, bool everyVdd) {
 bool everyShippedCornerConfigured() {
   std::vector<std::string> configured;
   for (auto& e : fs::directory_iterator(kSource + "/configs"))
-    if (e.path().extension() == ".yaml")
+    // spec.yaml is the proof's bounds, not a run's configuration.
+    if (e.path().extension() == ".yaml" && e.path().filename() != "spec.yaml")
       for (auto& c : loadConfig(e.path().string()).corners()) configured.push_back(c.name());
   const std::regex shipped("sky130_fd_sc_hd__([a-z]+_n?[0-9]+C_[0-9]v[0-9]+)\\.lib");
   for (auto& e : fs::directory_iterator(Kit(defaultPdkRoot()).libertyDir())) {

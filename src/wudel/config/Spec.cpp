@@ -143,6 +143,7 @@ Spec readSpec(const std::string& path) {
     if (p.size() != 2 || p[0] < 1 || p[1] <= p[0]) a.fail("sta.between_index_points", "needs two increasing 1-based points");
     s.sta.chainOutputLoadPf = a.number("chain_output_load_pf");
     s.sta.clockPeriodFactor = a.number("clock_period_factor");
+    s.sta.powerPeriodLargestSlews = a.number("power_period_largest_slews");
     s.sta.activity = a.number("activity");
     s.sta.duty = a.number("duty");
     a.done();

@@ -21,7 +21,7 @@ struct Spec {
     double pocvCheckedZ = 0;
     std::vector<double> pocvQuantilesZ;
     std::vector<int> betweenIndexPoints;   // 1-based
-    double chainOutputLoadPf = 0, clockPeriodFactor = 0, activity = 0, duty = 0;
+    double chainOutputLoadPf = 0, clockPeriodFactor = 0, powerPeriodLargestSlews = 0, activity = 0, duty = 0;
   } sta;
   struct Header {
     double slewDerate = 0, inputThresholdPct = 0, outputThresholdPct = 0, slewLowerPct = 0, slewUpperPct = 0;

@@ -8,6 +8,7 @@
 #include "wudel/verify/PowerCheck.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/config/Spec.h"
 #include "wudel/verify/GateRows.h"
 
 namespace wudel {
@@ -26,9 +27,9 @@ void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std:
       rows.push_back(countRow(name, 1));
       continue;
     }
-    // A slew and load inside the corner's grid; a clock period of ten times its largest slew,
-    // so that the path settles within a cycle at every VDD (the tables' slews follow the delay).
-    double slew = s1[s1.size() / 2], load = l2[l2.size() / 2], period = 10 * s1.back();
+    // A slew and load inside the corner's grid; a clock period of the spec's multiple of its largest
+    // slew, so that the path settles within a cycle at every VDD (the tables' slews follow the delay).
+    double slew = s1[s1.size() / 2], load = l2[l2.size() / 2], period = spec().sta.powerPeriodLargestSlews * s1.back();
     auto r = staReportPower(lib, ctx.outDir + "/work/tools", slew, load, period);
     for (auto& p : r.problems) std::fprintf(stderr, "verify: report_power on %s: %s\n", lib.c_str(), p.c_str());
     if (r.total)

@@ -39,6 +39,21 @@ configuration before any check runs). A check that cannot run writes a failing r
 is missing. tests/unmet_list_test.cpp fails when a row lacks its goal, state or command, or
 when a promised part of its list is neither built nor a row.
 
+Every bound a gate judges by, and every constraint the timing runs apply, is written once, in
+configs/spec.yaml: the shipped-corner median (25 % plain netlists, 10 % extracted), held-out worst
+(5 %), path worst (10 %: path4, the path gates, the 4×4 path), the statistical path (10 %), the
+side-input excursion (10 % of VDD), the step accuracy (0.5 %), the counts (0), the Yosys map (≥ 1
+cell), the Monte Carlo of CI (100 samples, fixed seed), the temperatures (−40…125 °C), OpenSTA's
+`-path_delay` (max), POCV mode and quantiles, the clock period factor, activity and duty, the
+header's thresholds and derate, the limits we write, and which RC rule pairs with which process
+corner. `wudel` reads it from its source tree (src/wudel/config/Spec.h), the summary's `bound`
+column and the report print its values, and the Tcl scripts get each constraint by environment,
+with no default of their own; every timing script echoes OpenSTA's "Path Type", and a report of
+another type than the spec's is no figure. tests/spec_test.cpp holds the promised values as its own
+literals and fails when the spec, the kit's header or a script differs; tests/gates_test.cpp feeds
+each gate's decision a figure just inside and just past its bound on every side (and OpenSTA's min
+report where the max belongs); tests/fault_gate_test.sh does the same for the planted faults' gate.
+
 ## Planted faults (scripts/plant_faults.sh)
 
 A planted fault is a deliberate bug kept as a patch under tests/faults/, outside the product: its
