@@ -168,7 +168,7 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
     }
     c.points = all.size();
     if (!all.empty()) c.pooledMedianRelError = median(all);
-    c.pass = worstSet && c.missing == 0 && judgedRow(cell, c.medianRelError, bound).pass;
+    c.pass = worstSet && c.missing == 0 && summaryJudgement(c.medianRelError, bound, "le");
     out.push_back(c);
   }
   return out;

@@ -355,9 +355,7 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
   return out;
 }
 
-SummaryRow pathGateRow(const std::vector<PathGateResult>& edges) { return pathGateRow(edges, spec().bounds.pathWorst); }
-
-SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound) {
+SummaryRow pathGateRow(const std::vector<PathGateResult>& edges) {
   if (edges.empty()) throw Error("pathGateRow: no results");
   auto& f = edges.front();
   std::string base = "paths_" + f.corner.name() + "_" + f.path + "_fo" + std::to_string(f.fanout);
@@ -374,7 +372,7 @@ SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound) {
     worst = std::isnan(e) || std::isnan(worst) ? NAN : std::max(worst, e);
   }
   if (std::isnan(worst)) return countRow(base + "_no_figure", 1);
-  return judgedRow(base + "_worst_abs_rel_error", worst, bound);
+  return judgedRow(base + "_worst_abs_rel_error", worst, spec().bounds.pathWorst);
 }
 
 }  // namespace wudel

@@ -135,11 +135,10 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
 
 // The summary row of one (corner, path, fanout) from its two edges' results:
 // paths_<corner>_<path>_fo<F>_worst_abs_rel_error, figure = the worst |relError| of the edges,
-// pass = figure <= bound, the spec's path_worst (the design notes, section "The proof we owe", item
-// 3) unless given. An unmeasured edge makes a failing row that says why in its name
-// (..._missing_<cells>, ..._sta_failed, ..._flagged, ..._no_figure when SPICE's delay is zero).
+// pass = figure <= the spec's path_worst (the design notes, section "The proof we owe", item 3). An
+// unmeasured edge makes a failing row that says why in its name (..._missing_<cells>,
+// ..._sta_failed, ..._flagged, ..._no_figure when SPICE's delay is zero).
 SummaryRow pathGateRow(const std::vector<PathGateResult>& edges);
-SummaryRow pathGateRow(const std::vector<PathGateResult>& edges, double bound);
 
 // The edge a written library says its tables were measured with at `slew`, as OpenSTA's
 // write_path_spice drives a path's input: inv_1 A's driver_waveform_rise / _fall. The ramp (an

@@ -13,11 +13,12 @@ namespace wudel {
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // Tool reads, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
 void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// The path check: sta/path4.v timed by OpenSTA against the transistor-level chain, within 10 %.
+// The path check: sta/path4.v timed by OpenSTA against the transistor-level chain, within the
+// spec's path_worst (configs/spec.yaml).
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The path gates, a four-cell chain and five inv_1 at fanout 1, 2 and 4, timed by
 // OpenSTA with each corner's merged library against ngspice of the same netlist, both input edges,
-// within 10 % (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
+// within the spec's path_worst (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
 void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The statistical path: a five-inv_1 chain timed by OpenSTA in skew-normal POCV mode against its
 // local-mismatch Monte Carlo in ngspice, at the lowest Monte Carlo VDD. Writes DIR/verify/pocv_path.csv.
