@@ -157,20 +157,18 @@ TEST(OffGrid, QuantileType7InsideItsLastInterval) {
 }
 
 // The criterion crossed log-linearly between the two samples around it; a leakage floor that
-// already sits above the criterion at Vgs = 0 and dips below is not the crossing.
+// rises above the criterion and dips below it again is not the crossing: the last upward one is.
 TEST(OffGrid, ConstantCurrentVthLogLinearInItsInterval) {
   IvCurve c;
   c.fixedV = 0.05;
-  c.x = {0, 0.1, 0.2, 0.3, 0.4, 0.5};
-  c.id = {2e-9, 5e-10, 3e-9, 4e-8, 9e-7, 2e-5};
-  const double crit = 1e-7;  // between 4e-8 (0.3 V) and 9e-7 (0.4 V)
-  double expected = 0.3 + (std::log(crit) - std::log(4e-8)) / (std::log(9e-7) - std::log(4e-8)) * 0.1;
-  EXPECT_NEAR(constantCurrentVth(c, crit), expected, 1e-12);
-  // In the last interval (9e-7 to 2e-5).
-  double last = 0.4 + (std::log(5e-6) - std::log(9e-7)) / (std::log(2e-5) - std::log(9e-7)) * 0.1;
-  EXPECT_NEAR(constantCurrentVth(c, 5e-6), last, 1e-12);
-  // 1e-9: the floor starts above it (2e-9 at 0 V), dips below (5e-10) and the channel crosses it
-  // for good between 0.1 and 0.2 V.
-  double floor = 0.1 + (std::log(1e-9) - std::log(5e-10)) / (std::log(3e-9) - std::log(5e-10)) * 0.1;
-  EXPECT_NEAR(constantCurrentVth(c, 1e-9), floor, 1e-12);
+  c.x = {0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6};
+  c.id = {5e-10, 2e-9, 6e-10, 3e-9, 4e-8, 9e-7, 2e-5};
+  auto between = [&](size_t i, double crit) {
+    return c.x[i] + (std::log(crit) - std::log(c.id[i])) / (std::log(c.id[i + 1]) - std::log(c.id[i])) * 0.1;
+  };
+  EXPECT_NEAR(constantCurrentVth(c, 1e-7), between(4, 1e-7), 1e-12);  // 4e-8 .. 9e-7
+  EXPECT_NEAR(constantCurrentVth(c, 5e-6), between(5, 5e-6), 1e-12);  // the last interval
+  // 1e-9 is crossed upward at 0..0.1 V (the floor) and for good at 0.2..0.3 V.
+  EXPECT_NEAR(constantCurrentVth(c, 1e-9), between(2, 1e-9), 1e-12);
+  EXPECT_GT(std::fabs(between(0, 1e-9) - between(2, 1e-9)), 0.1);
 }
