@@ -12,12 +12,15 @@
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/compare/ErrorTables.h"
+#include "wudel/device/DeviceFits.h"
 #include "wudel/energy/CellEnergy.h"
+#include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyWriter.h"
+#include "wudel/logic/Arcs.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
@@ -275,4 +278,41 @@ TEST(Extremes, LvfSigmasOnRightAndLeftSkewedSamples) {
     // A right-skewed sample spreads late (slow side), a left-skewed one early.
     EXPECT_EQ(s.late > s.early, right);
   }
+}
+
+// Four points in the region with model errors +5, -30, +10, +20 % (worst 30 %, median 15 %), one
+// beyond it at 90 %; in either order.
+TEST(Extremes, DeviceRegionWorstErrorInEitherOrder) {
+  std::vector<IvPoint> pts;
+  const double err[] = {0.05, -0.3, 0.1, 0.2, 0.9};
+  const double vgs[] = {0.1, 0.2, 0.3, 0.4, 0.9};
+  for (int k = 0; k < 5; ++k) pts.push_back({vgs[k], 0.05, 1e-9 * (k + 1)});
+  auto model = [&](const IvPoint& p) -> double {
+    for (int k = 0; k < 5; ++k)
+      if (p.vgs == vgs[k]) return p.id * (1 + err[k]);
+    return NAN;
+  };
+  for (bool reversed : {false, true}) {
+    auto p = pts;
+    if (reversed) std::reverse(p.begin(), p.end());
+    auto e = regionError("sub", 0.0, 0.5, p, model);
+    EXPECT_EQ(e.points, 4);
+    EXPECT_NEAR(e.worst, 0.3, 1e-12) << reversed;
+    EXPECT_NEAR(e.median, 0.15, 1e-12) << reversed;
+  }
+}
+
+// a21oi_2, Y = !((A1&A2) | B1): B1 switches Y in three states of (A1, A2). Y's pull-up is B1's
+// pfet in series with A1's and A2's in parallel: with both A low both are on, the fastest state;
+// the slowest has exactly one of them on.
+TEST(Extremes, SideInputsOfAnArcAreItsSlowestStateNotItsFastest) {
+  auto netlist = CellNetlist::readFile(test::kit().cellNetlist());
+  const Subckt& cell = netlist.cell("sky130_fd_sc_hd__a21oi_2");
+  auto arcs = enumerateArcs(cell, deriveFunctions(cell));
+  const Arc* b1 = nullptr;
+  for (auto& a : arcs)
+    if (a.relatedPin == "B1" && a.pin == "Y") b1 = &a;
+  ASSERT_NE(b1, nullptr);
+  ASSERT_EQ(b1->sideInputs.size(), 2u);
+  EXPECT_NE(b1->sideInputs.at("A1"), b1->sideInputs.at("A2")) << "one A pfet on, not both";
 }

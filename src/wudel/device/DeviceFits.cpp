@@ -22,6 +22,8 @@ void requirePositive(const std::vector<IvPoint>& pts, const std::string& what) {
     if (!(p.id > 0)) throw Error("fit " + what + ": a point with non-positive current");
 }
 
+}  // namespace
+
 RegionError regionError(const std::string& name, double lo, double hi, const std::vector<IvPoint>& pts,
                         const std::function<double(const IvPoint&)>& model) {
   RegionError e{name, lo, hi, 0, 0, 0};
@@ -36,8 +38,6 @@ RegionError regionError(const std::string& name, double lo, double hi, const std
   e.worst = errs.back();
   return e;
 }
-
-}  // namespace
 
 ShockleyParams fitShockley(const std::vector<IvPoint>& pts, ShockleyParams g) {
   requirePositive(pts, "shockley");

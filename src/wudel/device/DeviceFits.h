@@ -1,4 +1,5 @@
 #pragma once
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -28,6 +29,9 @@ struct RegionError {
   int points = 0;
   double median = 0, worst = 0;
 };
+// The points with vgs in [lo, hi] and a positive current; none: zero points and no figures.
+RegionError regionError(const std::string& region, double lo, double hi, const std::vector<IvPoint>& pts,
+                        const std::function<double(const IvPoint&)>& model);
 
 struct ModelFitReport {
   std::string model;  // shockley, alpha_power, subthreshold
