@@ -12,6 +12,7 @@
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/compare/ErrorTables.h"
+#include "wudel/config/Config.h"
 #include "wudel/device/DeviceFits.h"
 #include "wudel/energy/CellEnergy.h"
 #include "wudel/kit/CellNetlist.h"
@@ -21,9 +22,11 @@
 #include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/logic/Arcs.h"
+#include "wudel/mc/McPlan.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
+#include "wudel/verify/Families.h"
 
 using namespace wudel;
 
@@ -315,4 +318,37 @@ TEST(Extremes, SideInputsOfAnArcAreItsSlowestStateNotItsFastest) {
   ASSERT_NE(b1, nullptr);
   ASSERT_EQ(b1->sideInputs.size(), 2u);
   EXPECT_NE(b1->sideInputs.at("A1"), b1->sideInputs.at("A2")) << "one A pfet on, not both";
+}
+
+namespace {
+Config threeVdd(std::vector<double> vdd) {
+  Config cfg;
+  cfg.cells = {"sky130_fd_sc_hd__inv_1"};
+  cfg.processes = {"tt"};
+  cfg.temperatures.assign(1, 25.0);
+  cfg.vdd = std::move(vdd);
+  return cfg;
+}
+}  // namespace
+
+// VDD 1.8, 0.6 and 0.35 listed falling or rising: the Monte Carlo picks the highest (and those
+// nearest 0.55 and 0.30), the statistical path sits at the lowest of them, and the 4x4 path at the
+// highest and the lowest VDD, never the middle one.
+TEST(Extremes, MonteCarloAndFamilyCornersAtTheHighestAndLowestVddInEitherOrder) {
+  for (auto vdd : {std::vector<double>{1.8, 0.6, 0.35}, std::vector<double>{0.35, 0.6, 1.8}}) {
+    Config cfg = threeVdd(vdd);
+    auto plan = mcPlan(cfg);
+    std::vector<double> picked;
+    for (auto& c : plan.corners) picked.push_back(c.vdd);
+    std::sort(picked.begin(), picked.end());
+    EXPECT_EQ(picked, (std::vector<double>{0.35, 0.6, 1.8})) << vdd.front();
+    std::vector<std::string> pocv, mult4;
+    for (auto& f : expectedFamilies(cfg, [](const std::string&) { return false; })) {
+      if (f.family == "pocv") pocv.push_back(f.corner);
+      if (f.family == "mult4_path") mult4.push_back(f.corner);
+    }
+    EXPECT_EQ(pocv, (std::vector<std::string>{"tt_025C_0v35"})) << vdd.front();
+    std::sort(mult4.begin(), mult4.end());
+    EXPECT_EQ(mult4, (std::vector<std::string>{"tt_025C_0v35", "tt_025C_1v80"})) << vdd.front();
+  }
 }
