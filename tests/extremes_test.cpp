@@ -23,6 +23,7 @@
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/logic/Arcs.h"
 #include "wudel/mc/McPlan.h"
+#include "wudel/mult/MultMinimum.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
@@ -350,5 +351,28 @@ TEST(Extremes, MonteCarloAndFamilyCornersAtTheHighestAndLowestVddInEitherOrder) 
     EXPECT_EQ(pocv, (std::vector<std::string>{"tt_025C_0v35"})) << vdd.front();
     std::sort(mult4.begin(), mult4.end());
     EXPECT_EQ(mult4, (std::vector<std::string>{"tt_025C_0v35", "tt_025C_1v80"})) << vdd.front();
+  }
+}
+
+// mult16 at four VDDs: energy per operation least at 0.5 V, power x delay least at 0.8 V (the
+// slow low-VDD points pay in delay); mult4 at two VDDs, least of both at its lowest. Either order.
+TEST(Extremes, MultiplierMinimumEnergyAndPowerDelayInEitherOrder) {
+  std::vector<MultOperatingPoint> pts = {{"mult16", {"tt", 25, 1.8}, 9e-15, 3e-15}, {"mult16", {"tt", 25, 0.8}, 4e-15, 2e-15},
+                                         {"mult16", {"tt", 25, 0.5}, 3e-15, 5e-15}, {"mult16", {"tt", 25, 0.4}, 6e-15, 9e-15},
+                                         {"mult4", {"tt", 25, 1.8}, 2e-15, 2e-15}, {"mult4", {"tt", 25, 0.4}, 1e-15, 1e-15}};
+  for (bool reversed : {false, true}) {
+    auto p = pts;
+    if (reversed) std::reverse(p.begin(), p.end());
+    auto m = multMinima(p);
+    ASSERT_EQ(m.size(), 2u);
+    EXPECT_EQ(m[0].design, "mult16");
+    EXPECT_DOUBLE_EQ(p[m[0].minEnergy].corner.vdd, 0.5) << reversed;
+    EXPECT_DOUBLE_EQ(p[m[0].minPdp].corner.vdd, 0.8) << reversed;
+    EXPECT_DOUBLE_EQ(m[0].lowestVdd, 0.4) << reversed;
+    EXPECT_EQ(m[0].points, 4u);
+    EXPECT_EQ(m[1].design, "mult4");
+    EXPECT_DOUBLE_EQ(p[m[1].minEnergy].corner.vdd, 0.4) << reversed;
+    EXPECT_DOUBLE_EQ(p[m[1].minPdp].corner.vdd, 0.4) << reversed;
+    EXPECT_DOUBLE_EQ(m[1].lowestVdd, 0.4) << reversed;
   }
 }

@@ -12,6 +12,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/mult/MultFlow.h"
+#include "wudel/mult/MultMinimum.h"
 #include "wudel/mult/MultPathCheck.h"
 #include "wudel/util/Csv.h"
 #include "wudel/util/Error.h"
@@ -128,22 +129,24 @@ int runMult(RunContext& ctx) {
   // The minimum energy per operation and the minimum power x delay over the VDD grid.
   std::string mins = "design,process,temp_c,min_energy_vdd,energy_per_op_fj,critical_ns,min_pdp_vdd,power_delay_fj,"
                      "vdd_points,min_at_lowest_vdd\n";
-  for (auto& [design, rows] : byDesign) {
-    std::map<std::pair<std::string, double>, std::vector<const MultRow*>> groups;
+  std::vector<const MultRow*> measured;
+  std::vector<MultOperatingPoint> points;
+  for (auto& [design, rows] : byDesign)
     for (auto& r : rows)
-      if (r.ok()) groups[{r.corner.process, r.corner.tempC}].push_back(&r);
-    for (auto& [key, g] : groups) {
-      auto e = *std::min_element(g.begin(), g.end(), [](auto* a, auto* b) { return a->energyJ() < b->energyJ(); });
-      auto p = *std::min_element(g.begin(), g.end(), [](auto* a, auto* b) { return a->pdpJ() < b->pdpJ(); });
-      double lowest = (*std::min_element(g.begin(), g.end(), [](auto* a, auto* b) { return a->corner.vdd < b->corner.vdd; }))->corner.vdd;
-      mins += design + "," + key.first + "," + csvNumber(key.second) + "," + csvNumber(e->corner.vdd) + "," +
-              csvNumber(e->energyJ() * 1e15) + "," + csvNumber(*e->sta.critical) + "," + csvNumber(p->corner.vdd) + "," +
-              csvNumber(p->pdpJ() * 1e15) + "," + std::to_string(g.size()) + "," +
-              (e->corner.vdd == lowest ? "true" : "false") + "\n";
-      std::printf("mult %s %s %gC: minimum energy %.4g fJ/op at %.3g V%s\n", design.c_str(), key.first.c_str(),
-                  key.second, e->energyJ() * 1e15, e->corner.vdd,
-                  e->corner.vdd == lowest ? " (the lowest VDD measured: the true minimum may lie below)" : "");
-    }
+      if (r.ok()) {
+        measured.push_back(&r);
+        points.push_back({design, r.corner, r.energyJ(), r.pdpJ()});
+      }
+  for (auto& m : multMinima(points)) {
+    const MultRow* e = measured[m.minEnergy];
+    const MultRow* p = measured[m.minPdp];
+    mins += m.design + "," + m.process + "," + csvNumber(m.tempC) + "," + csvNumber(e->corner.vdd) + "," +
+            csvNumber(e->energyJ() * 1e15) + "," + csvNumber(*e->sta.critical) + "," + csvNumber(p->corner.vdd) + "," +
+            csvNumber(p->pdpJ() * 1e15) + "," + std::to_string(m.points) + "," +
+            (e->corner.vdd == m.lowestVdd ? "true" : "false") + "\n";
+    std::printf("mult %s %s %gC: minimum energy %.4g fJ/op at %.3g V%s\n", m.design.c_str(), m.process.c_str(),
+                m.tempC, e->energyJ() * 1e15, e->corner.vdd,
+                e->corner.vdd == m.lowestVdd ? " (the lowest VDD measured: the true minimum may lie below)" : "");
   }
   writeFileAtomic(dir + "/min_energy.csv", mins);
 
