@@ -376,3 +376,24 @@ TEST(Extremes, MultiplierMinimumEnergyAndPowerDelayInEitherOrder) {
     EXPECT_DOUBLE_EQ(m[1].lowestVdd, 0.4) << reversed;
   }
 }
+
+// Three inputs' transfers (the shape above at other levels): margins VIL - VOL of 0.263 (A),
+// 0.243 (B) and 0.283 (C), each the low side. The least is B's, listed in either order.
+TEST(Extremes, LeastNoiseMarginOverInputsInEitherOrder) {
+  const double vil = 0.25 + 0.1 / 3;
+  std::vector<SweptTransfer> t = {{"A", transfer(0.95, 0.02), ""}, {"B", transfer(0.97, 0.04), ""},
+                                  {"C", transfer(0.93, 0.0), ""}};
+  for (bool reversed : {false, true}) {
+    auto x = t;
+    if (reversed) std::reverse(x.begin(), x.end());
+    auto l = leastNoiseMargin(x, 1.0);
+    ASSERT_TRUE(l.margin) << reversed;
+    EXPECT_NEAR(*l.margin, vil - 0.04, 1e-12) << reversed;
+    EXPECT_EQ(l.input, "B") << reversed;
+    EXPECT_EQ(l.why, "");
+  }
+  t[2].flag = "no convergence";
+  auto flagged = leastNoiseMargin(t, 1.0);
+  EXPECT_FALSE(flagged.margin) << "a flagged sweep leaves no margin";
+  EXPECT_EQ(flagged.why, "noise-margin sweep of C flagged: no convergence");
+}

@@ -50,6 +50,29 @@ TransferMargins transferMargins(const std::vector<double>& vout, double vdd) {
   return m;
 }
 
+LeastMargin leastNoiseMargin(const std::vector<SweptTransfer>& transfers, double vdd) {
+  LeastMargin l;
+  for (auto& t : transfers) {
+    if (!t.flag.empty()) {
+      l.why = "noise-margin sweep of " + t.input + " flagged: " + t.flag;
+      l.margin.reset();
+      break;
+    }
+    auto m = transferMargins(t.vout, vdd);
+    if (!m.valid) {
+      l.why = "no gain above 1 from " + t.input;
+      l.margin.reset();
+      l.input = t.input;
+      break;
+    }
+    if (!l.margin || m.margin() < *l.margin) {
+      l.margin = m.margin();
+      l.input = t.input;
+    }
+  }
+  return l;
+}
+
 namespace {
 
 struct FloorDeck {
@@ -249,27 +272,19 @@ void judgeMargins(FloorResult& r, const FloorDeck& d, const std::vector<Sweep>& 
   for (size_t i = 0; i < nv; ++i) {
     auto& c = r.checks[i];
     std::string nmWhy;
-    for (size_t w = 0; w < sweeps.size() && dr; ++w) {
-      auto& p = dr->points[w * nv + i];
-      const std::string& in = d.pins.inputs[sweeps[w].input];
-      if (!p.ok) {
-        nmWhy = "noise-margin sweep of " + in + " flagged: " + p.reason;
-        c.noiseMargin.reset();
-        break;
+    if (dr) {
+      std::vector<SweptTransfer> transfers;
+      for (size_t w = 0; w < sweeps.size(); ++w) {
+        auto& p = dr->points[w * nv + i];
+        SweptTransfer t{d.pins.inputs[sweeps[w].input], {}, p.ok ? "" : p.reason};
+        if (p.ok)
+          for (int k = 0; k <= kFloorSweepSteps; ++k) t.vout.push_back(p.values.at("s" + std::to_string(k)));
+        transfers.push_back(std::move(t));
       }
-      std::vector<double> y;
-      for (int k = 0; k <= kFloorSweepSteps; ++k) y.push_back(p.values.at("s" + std::to_string(k)));
-      auto m = transferMargins(y, c.vdd);
-      if (!m.valid) {
-        nmWhy = "no gain above 1 from " + in;
-        c.noiseMargin.reset();
-        c.noiseMarginInput = in;
-        break;
-      }
-      if (!c.noiseMargin || m.margin() < *c.noiseMargin) {
-        c.noiseMargin = m.margin();
-        c.noiseMarginInput = in;
-      }
+      auto least = leastNoiseMargin(transfers, c.vdd);
+      c.noiseMargin = least.margin;
+      c.noiseMarginInput = least.input;
+      nmWhy = least.why;
     }
     if (nmWhy.empty() && c.noiseMargin && *c.noiseMargin <= 0)
       nmWhy = "noise margin " + fmtVolts(std::round(*c.noiseMargin * 1e4) / 10) + " mV from " + c.noiseMarginInput;

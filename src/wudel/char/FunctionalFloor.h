@@ -90,4 +90,18 @@ struct TransferMargins {
 };
 TransferMargins transferMargins(const std::vector<double>& vout, double vdd);
 
+// Each sensitised input's transfer at one VDD (`flag` set when its sweep was flagged), and the
+// least margin over them with its input. The first flagged sweep or transfer without gain above 1
+// leaves no margin and says why.
+struct SweptTransfer {
+  std::string input;
+  std::vector<double> vout;
+  std::string flag;
+};
+struct LeastMargin {
+  std::optional<double> margin;
+  std::string input, why;
+};
+LeastMargin leastNoiseMargin(const std::vector<SweptTransfer>& transfers, double vdd);
+
 }  // namespace wudel
