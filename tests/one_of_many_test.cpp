@@ -16,6 +16,7 @@
 #include "wudel/logic/Arcs.h"
 #include "wudel/logic/ShippedReference.h"
 #include "wudel/logic/SumOfProducts.h"
+#include "wudel/mult/MultPathCheck.h"
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
 #include "wudel/verify/GateRows.h"
@@ -190,4 +191,24 @@ TEST(OneOfMany, OneArcSenseWrongIsTheOneSenseDifferenceNamed) {
     ASSERT_FALSE(problems.empty()) << at;
     for (auto& p : problems) EXPECT_NE(p.find("arc " + arcs[at].relatedPin + "->Y"), std::string::npos) << p;
   }
+}
+
+// Six held side nets of the 4x4 path swinging up to 9 % of VDD, one of them 10.01 %: the row
+// fails on that excursion and the net is the one named, wherever it is listed.
+TEST(OneOfMany, SideNetJustPastFailsTheMultiplierPathAndIsNamed) {
+  const double vdd = 0.6;
+  const std::vector<std::string> nets = {"_01_", "_02_", "_03_", "_04_", "_05_", "_06_"};
+  for (size_t at = 0; at < nets.size(); ++at) {
+    std::vector<double> swings;
+    for (size_t n = 0; n < nets.size(); ++n) swings.push_back(vdd * (n == at ? 0.1001 : 0.04 + 0.01 * n));
+    auto [excursion, net] = worstSideExcursion(swings, nets, vdd);
+    EXPECT_NEAR(excursion, 0.1001, 1e-12) << at;
+    EXPECT_EQ(net, nets[at]);
+    EXPECT_FALSE(sideExcursionRow("tt_025C_0v60", excursion).pass);
+    swings[at] = vdd * 0.0999;
+    auto [inside, net2] = worstSideExcursion(swings, nets, vdd);
+    EXPECT_TRUE(sideExcursionRow("tt_025C_0v60", inside).pass) << at;
+    EXPECT_EQ(net2, nets[at]);
+  }
+  EXPECT_EQ(worstSideExcursion({}, {}, vdd).second, "") << "no side net, none named";
 }

@@ -117,6 +117,17 @@ SensitisedPath sensitise(const GateNetlist& nl, const GateEvaluator& ev, const s
   return r;
 }
 
+std::pair<double, std::string> worstSideExcursion(const std::vector<double>& swingsV, const std::vector<std::string>& nets,
+                                                  double vdd) {
+  double excursion = 0;
+  std::string net;
+  for (size_t n = 0; n < swingsV.size(); ++n) {
+    double d = swingsV[n] / vdd;
+    if (net.empty() || d > excursion) excursion = d, net = nets.at(n);
+  }
+  return {excursion, net};
+}
+
 SensitisedPath sensitiseWorst(const GateNetlist& nl, const GateEvaluator& ev,
                               const std::vector<std::vector<PathPoint>>& paths) {
   SensitisedPath first;
@@ -224,12 +235,9 @@ std::vector<MultPathResult> checkMultPath(Engine& engine, const Kit& kit, const 
   auto results = engine.runAll(jobs, top + " path");
   for (size_t k = 0; k < jobs.size(); ++k) {
     auto& p = results[k].points.at(0);
-    double excursion = 0;
-    std::string worstNet;
-    for (size_t n = 0; p.ok && n < jobSideNets[k].size(); ++n) {
-      double d = p.values.at("sd" + std::to_string(n)) / out[jobFirstRow[k]].corner.vdd;
-      if (worstNet.empty() || d > excursion) excursion = d, worstNet = jobSideNets[k][n];
-    }
+    std::vector<double> swings;
+    for (size_t n = 0; p.ok && n < jobSideNets[k].size(); ++n) swings.push_back(p.values.at("sd" + std::to_string(n)));
+    auto [excursion, worstNet] = worstSideExcursion(swings, jobSideNets[k], out[jobFirstRow[k]].corner.vdd);
     for (int e = 0; e < 2; ++e) {
       auto& r = out[jobFirstRow[k] + e];
       if (p.ok) {

@@ -1,6 +1,7 @@
 #pragma once
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "wudel/config/Corner.h"
@@ -69,6 +70,11 @@ struct MultPathResult {
 // A side-input excursion (fraction of VDD) larger than the spec's side_input_excursion is a glitch,
 // after which the edge may have come another way: the SPICE delay is then not the sensitised path's
 // (sideExcursionRow, verify/GateRows.h).
+
+// The largest swing of the held side nets (volts, one per net) as a fraction of VDD, and its net;
+// (0, "") when there are none.
+std::pair<double, std::string> worstSideExcursion(const std::vector<double>& swingsV, const std::vector<std::string>& nets,
+                                                  double vdd);
 
 // Of STA's worst paths (worst first), the first that `sensitise` finds a vector for: a multiplier's
 // inputs fan out and reconverge, so the worst path is often false with its side inputs held.
