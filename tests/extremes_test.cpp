@@ -11,6 +11,7 @@
 #include "TestPaths.h"
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/ShippedCompare.h"
+#include "wudel/char/TableChecks.h"
 #include "wudel/compare/ErrorTables.h"
 #include "wudel/config/Config.h"
 #include "wudel/device/DeviceFits.h"
@@ -396,4 +397,21 @@ TEST(Extremes, LeastNoiseMarginOverInputsInEitherOrder) {
   auto flagged = leastNoiseMargin(t, 1.0);
   EXPECT_FALSE(flagged.margin) << "a flagged sweep leaves no margin";
   EXPECT_EQ(flagged.why, "noise-margin sweep of C flagged: no convergence");
+}
+
+// Ramp-dominated needs the slew at least twice both transitions of the pair: at slew 1.0 a pair of
+// 0.6 and 0.45 is not (2 x 0.6 > 1.0) whichever comes first; 0.45 and 0.4 is.
+TEST(Extremes, RampDominatedAgainstTheLargerTransitionOfThePair) {
+  NldmTable t;
+  t.index1 = {1.0};
+  t.index2 = {0.001, 0.01, 0.1};
+  t.values = {{{0.6, ""}, {0.45, ""}, {0.4, ""}}};
+  EXPECT_FALSE(rampDominated(t, 0, 1));
+  EXPECT_TRUE(rampDominated(t, 0, 2));
+  auto v = transitionLoadViolations(t, "fall_transition");
+  EXPECT_EQ(v.other.size(), 1u);
+  EXPECT_EQ(v.rampDominated.size(), 1u);
+  t.values = {{{0.45, ""}, {0.6, ""}, {0.4, ""}}};
+  EXPECT_FALSE(rampDominated(t, 0, 1));
+  EXPECT_FALSE(rampDominated(t, 0, 2));
 }

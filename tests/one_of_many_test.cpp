@@ -21,6 +21,7 @@
 #include "wudel/report/SummarySections.h"
 #include "wudel/verify/GateRows.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/verify/ToolChecks.h"
 
 using namespace wudel;
 
@@ -211,4 +212,20 @@ TEST(OneOfMany, SideNetJustPastFailsTheMultiplierPathAndIsNamed) {
     EXPECT_EQ(net2, nets[at]);
   }
   EXPECT_EQ(worstSideExcursion({}, {}, vdd).second, "") << "no side net, none named";
+}
+
+// OpenSTA reading a library of seven cells: one warning among the cells' lines is the one problem,
+// quoted; one cell dropped (six read) is a problem of its own.
+TEST(OneOfMany, OneOpenStaWarningAmongTheCellsIsTheProblemQuoted) {
+  std::string cells;
+  for (int k = 0; k < 7; ++k) cells += "wudel: cell c" + std::to_string(k) + "\n";
+  const std::string warning = "Warning: x.lib line 812, cell c3 pin Y: table index is not increasing.";
+  auto clean = judgeStaRead("wudel: read 7 cells from x.lib\n" + cells, 0, 7);
+  EXPECT_TRUE(clean.problems.empty());
+  auto warned = judgeStaRead("wudel: read 7 cells from x.lib\n" + cells.substr(0, 45) + warning + "\n" + cells.substr(45), 0, 7);
+  ASSERT_EQ(warned.problems.size(), 1u);
+  EXPECT_NE(warned.problems[0].find("line 812, cell c3"), std::string::npos) << warned.problems[0];
+  auto dropped = judgeStaRead("wudel: read 6 cells from x.lib\n" + cells, 0, 7);
+  ASSERT_EQ(dropped.problems.size(), 1u);
+  EXPECT_EQ(dropped.problems[0], "OpenSTA read 6 cells, the library holds 7");
 }
