@@ -229,3 +229,32 @@ TEST(OneOfMany, OneOpenStaWarningAmongTheCellsIsTheProblemQuoted) {
   ASSERT_EQ(dropped.problems.size(), 1u);
   EXPECT_EQ(dropped.problems[0], "OpenSTA read 6 cells, the library holds 7");
 }
+
+// The other terms of the same verdicts: one held-out point without a figure among twelve that
+// pass, and one arc the kit does not ship among four that agree, each fail by a row of its own.
+TEST(OneOfMany, OnePointWithoutFigureOrOneArcUnmatchedFails) {
+  auto errors = heldOutErrors(4, NAN);
+  auto row = heldOutRow("heldout_tt_025C_0v35_inv_1", errors);
+  EXPECT_FALSE(row.pass);
+  EXPECT_EQ(row.name, "heldout_tt_025C_0v35_inv_1_no_figure");
+  std::vector<ShippedTable> shipped;
+  std::vector<ArcTables> ours;
+  for (const char* pin : {"A", "B", "C", "D"}) {
+    shipped.push_back(flatShipped(pin, 0.1));
+    ours.push_back(oursScaled(shipped.back(), 1.0));
+  }
+  shipped.erase(shipped.begin() + 2);  // the kit has no C->Y
+  int seen = 0;
+  for (auto& c : compareWithShipped("sky130_fd_sc_hd__x", ours, shipped)) {
+    if (c.table != "cell_fall") continue;
+    ++seen;
+    EXPECT_FALSE(c.pass);
+    EXPECT_EQ(c.missing, 1u);
+    auto rows = shippedComparisonRows("char_shipped_tt_025C_1v80_x", c);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_TRUE(rows[0].pass) << "the arcs that match agree";
+    EXPECT_EQ(rows[1].name, "char_shipped_tt_025C_1v80_x_cell_fall_missing_points");
+    EXPECT_FALSE(rows[1].pass);
+  }
+  EXPECT_EQ(seen, 1);
+}
