@@ -46,3 +46,4 @@ of its list of promised parts is neither built nor a row here.
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points) and by this row's `wudel char` at 06:50 on 17 December, as committed at 8697d58 (0.0606 s), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
+| Held-out points by rule at every corner: the off-grid direct runs at fixed points (the geometric midpoint of every grid interval in both axes, plus points in the last interval of each axis), shipped corners too, with index points placed where the tables bend | – (today's heldout rows pass on points drawn at random: src/wudel/verify/HeldOut.cpp, offGrid, 2×2 per arc from monte_carlo.seed, at unshipped corners only) | every `heldout` row within the spec's heldout_worst (5 %) at every corner of configs/ci.yaml, on points from a committed rule stated in the README; index points moved where measured interpolation error demands, never a widened bound | at f7595ab with decks of their own (not in the project) under the library's own conditions (declared edge into inv_1 receivers scaled by m), as the issue "Min and max both ways, interpolation off the grid, one failing item among many" reports: index points within 0.36 %; between them bilinear lookup misses direct runs by up to 7.2 % at 1.80 V in the last load interval (a21oi_2 A1 fall_transition, 1.9× over a 1.63× load step) and −4.75 % in the last slew interval (inv_1 cell_fall); no points by rule, none at the shipped corner | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/heldout.csv`); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
