@@ -34,6 +34,10 @@ void verifySenses(RunContext& ctx, const std::vector<Corner>& corners, const std
 // rows netlist_<cell>_<pin>_gates_width_difference_um and netlist_<cell>_devices_width_difference_um.
 void verifyNetlists(RunContext& ctx, const std::string& summary);
 
+// The independent check of every Liberty entry type (src/wudel/verify/independent/): rows
+// independent_<corner>_<cell>_<entry>_... and DIR/verify/independent.csv.
+void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c);

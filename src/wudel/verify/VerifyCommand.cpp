@@ -45,6 +45,7 @@ int runVerify(RunContext& ctx) {
   verifyHeldOut(ctx, withLib, summary);
   verifySenses(ctx, withLib, summary);
   verifyNetlists(ctx, summary);
+  verifyIndependent(ctx, withLib, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

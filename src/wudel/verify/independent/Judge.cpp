@@ -1,0 +1,190 @@
+#include "wudel/verify/independent/Judge.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <tuple>
+
+#include "wudel/logic/BoolExpr.h"
+#include "wudel/verify/independent/Tolerances.h"
+
+namespace wudel::independent {
+
+const char* judgementCsvHeader() { return "corner,cell,entry,related_pin,pin,sense,edge,slew_s,load_f,library,run,error\n"; }
+
+namespace {
+
+struct Worst {
+  double error = 0;
+  int count = 0;
+  void add(double e) {
+    error = std::max(error, std::fabs(e));
+    ++count;
+  }
+};
+
+}  // namespace
+
+Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
+  Judgement j;
+  const std::string base = "independent_" + m.corner + "_" + m.cell + "_";
+  std::map<std::string, Worst> worst;
+  auto detail = [&](const std::string& entry, const std::string& rel, const std::string& pin, const std::string& sense,
+                    const std::string& edge, double slew, double load, double libv, double run, double err) {
+    char buf[512];
+    std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%s,%s,%.6g,%.6g,%.8g,%.8g,%.5f\n", m.corner.c_str(), m.cell.c_str(), entry.c_str(),
+                  rel.c_str(), pin.c_str(), sense.c_str(), edge.c_str(), slew, load, libv, run, err);
+    j.csv += buf;
+  };
+
+  // Timing groups no vector sensitises (a swapped sense, a wrong function), and arcs the library lacks.
+  int unsensitised = 0, missing = 0;
+  for (auto& g : lib.timing) {
+    bool found = false;
+    for (auto& a : m.arcs) found = found || (a.relatedPin == g.relatedPin && a.pin == g.pin && a.sense == g.sense);
+    if (!found) ++unsensitised;
+  }
+  for (auto& a : m.arcs) {
+    bool found = false;
+    for (auto& g : lib.timing) found = found || (a.relatedPin == g.relatedPin && a.pin == g.pin && a.sense == g.sense);
+    if (!found) ++missing;
+  }
+  j.rows.push_back({base + "timing_groups_without_sensitising_vector", double(unsensitised), 0, unsensitised == 0});
+  j.rows.push_back({base + "arcs_missing_from_library", double(missing), 0, missing == 0});
+
+  // The slowest vector of each (arc, point, input edge): the run the library must hold.
+  using Key = std::tuple<std::string, std::string, std::string, bool, double, double>;
+  std::map<Key, std::vector<size_t>> byPoint;
+  int unmeasured = 0, unlooked = 0;
+  for (size_t k = 0; k < m.arcRuns.size(); ++k) {
+    auto& r = m.arcRuns[k];
+    if (!r.measured) {
+      ++unmeasured;
+      continue;
+    }
+    byPoint[{r.relatedPin, r.pin, r.sense, r.inputRises, r.slew, r.load}].push_back(k);
+  }
+  int wrongSign = 0;
+  for (auto& [key, ks] : byPoint) {
+    size_t slowest = ks[0], slowestSlew = ks[0];
+    for (size_t k : ks) {
+      if (m.arcRuns[k].delay > m.arcRuns[slowest].delay) slowest = k;
+      if (m.arcRuns[k].transition > m.arcRuns[slowestSlew].transition) slowestSlew = k;
+    }
+    const ArcRun& r = m.arcRuns[slowest];
+    const bool up = r.outputRises();
+    const std::string edge = std::string(r.inputRises ? "in_rise" : "in_fall") + (up ? "_out_rise" : "_out_fall");
+    if (slowest >= m.sta.size() || !m.sta[slowest].found) {
+      ++unlooked;
+    } else {
+      const StaValue& s = m.sta[slowest];
+      const StaValue& ss = m.sta[slowestSlew];
+      double ed = (s.delay - r.delay) / r.delay;
+      double es = (ss.transition - m.arcRuns[slowestSlew].transition) / m.arcRuns[slowestSlew].transition;
+      const std::string d = up ? "cell_rise" : "cell_fall", t = up ? "rise_transition" : "fall_transition";
+      worst[d].add(ed);
+      worst[t].add(es);
+      detail(d, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, s.delay, r.delay, ed);
+      detail(t, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, ss.transition, m.arcRuns[slowestSlew].transition, es);
+    }
+    // Internal power: the vector of the slowest delay, against the group of this related pin.
+    const InternalPower* ip = nullptr;
+    for (auto& p : lib.power)
+      if (p.relatedPin == r.relatedPin && p.pin == r.pin) ip = &p;
+    const std::string pe = up ? "rise_power" : "fall_power";
+    const Table2* t = ip ? (up ? &ip->risePower : &ip->fallPower) : nullptr;
+    if (!t || t->empty()) {
+      ++unlooked;
+      continue;
+    }
+    double libv = t->at(r.slew, r.load);
+    double floor = 0.5 * r.load * lib.vdd * lib.vdd;
+    double e = (libv - r.energy) / std::max(std::fabs(r.energy), floor);
+    worst[pe].add(e);
+    detail(pe, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, libv, r.energy, e);
+    if (std::fabs(r.energy) >= kInternalPowerSignFloor * floor && (libv > 0) != (r.energy > 0)) ++wrongSign;
+  }
+  if (unmeasured) j.rows.push_back({base + "timing_runs_not_measured", double(unmeasured), 0, false});
+  if (unlooked) j.rows.push_back({base + "timing_points_without_library_value", double(unlooked), 0, false});
+  j.rows.push_back({base + "internal_power_wrong_sign", double(wrongSign), 0, wrongSign == 0});
+
+  // Pin capacitance.
+  int capMissing = 0;
+  std::map<std::string, std::pair<double, double>> capRun;  // pin -> (rise, fall)
+  for (auto& c : m.caps) {
+    const Pin* p = lib.pin(c.pin);
+    if (!c.measured || !p) {
+      ++capMissing;
+      continue;
+    }
+    double libv = c.rises ? p->riseCapacitance : p->fallCapacitance;
+    double e = (libv - c.cap) / c.cap;
+    const std::string entry = c.rises ? "rise_capacitance" : "fall_capacitance";
+    worst[entry].add(e);
+    detail(entry, "", c.pin, "", c.rises ? "rise" : "fall", 0, 0, libv, c.cap, e);
+    (c.rises ? capRun[c.pin].first : capRun[c.pin].second) = c.cap;
+  }
+  for (auto& [pin, rf] : capRun) {
+    if (!(rf.first > 0 && rf.second > 0)) continue;
+    double run = 0.5 * (rf.first + rf.second);
+    double libv = lib.pin(pin)->capacitance;
+    double e = (libv - run) / run;
+    worst["capacitance"].add(e);
+    detail("capacitance", "", pin, "", "mean", 0, 0, libv, run, e);
+  }
+  if (capMissing) j.rows.push_back({base + "pin_capacitance_not_measured", double(capMissing), 0, false});
+
+  // Leakage: each `when` is the state (or the mean of the states) its expression holds in.
+  int leakMissing = 0;
+  double sum = 0;
+  int n = 0;
+  for (auto& l : m.leaks) {
+    if (!l.measured) ++leakMissing;
+    else sum += l.watts, ++n;
+  }
+  for (auto& w : lib.leakage) {
+    double s = 0;
+    int c = 0;
+    try {
+      auto f = BoolExpr::parse(w.when);
+      for (auto& l : m.leaks)
+        if (l.measured && f.eval(l.state)) s += l.watts, ++c;
+    } catch (const std::exception&) {
+      c = 0;
+    }
+    if (!c) {
+      ++leakMissing;
+      continue;
+    }
+    double run = s / c, e = (w.watts - run) / run;
+    worst["leakage_power"].add(e);
+    detail("leakage_power", "", "", w.when, "", 0, 0, w.watts, run, e);
+  }
+  if (n && std::isfinite(lib.cellLeakage)) {
+    double run = sum / n, e = (lib.cellLeakage - run) / run;
+    worst["cell_leakage_power"].add(e);
+    detail("cell_leakage_power", "", "", "", "", 0, 0, lib.cellLeakage, run, e);
+  } else {
+    ++leakMissing;
+  }
+  if (leakMissing) j.rows.push_back({base + "leakage_not_measured", double(leakMissing), 0, false});
+
+  const std::vector<std::pair<std::string, double>> entries = {
+      {"cell_rise", kTimingRelError},        {"cell_fall", kTimingRelError},         {"rise_transition", kTimingRelError},
+      {"fall_transition", kTimingRelError},  {"rise_power", kInternalPowerRelError}, {"fall_power", kInternalPowerRelError},
+      {"rise_capacitance", kPinCapRelError}, {"fall_capacitance", kPinCapRelError},  {"capacitance", kPinCapRelError},
+      {"leakage_power", kLeakageRelError},   {"cell_leakage_power", kLeakageRelError}};
+  for (auto& [entry, bound] : entries) {
+    auto it = worst.find(entry);
+    if (it == worst.end() || it->second.count == 0) {
+      j.rows.push_back({base + entry + "_not_judged", 1, 0, false});
+      continue;
+    }
+    double e = it->second.error;
+    j.rows.push_back({base + entry + "_worst_abs_rel_error", e, bound, e <= bound});
+  }
+  return j;
+}
+
+}  // namespace wudel::independent

@@ -1,0 +1,106 @@
+// The independent check: each Liberty entry type of every configured cell at every corner held
+// against ngspice runs of decks of its own (templates/verify/) and OpenSTA's own lookup of the
+// library, sharing nothing with the characteriser's decks or measuring code.
+#include <cstdio>
+#include <filesystem>
+
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/kit/Kit.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/Summary.h"
+#include "wudel/verify/VerifyChecks.h"
+#include "wudel/verify/independent/Judge.h"
+
+namespace wudel {
+
+namespace {
+
+std::string shortName(const std::string& cell) {
+  const std::string p = "sky130_fd_sc_hd__";
+  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
+}
+
+struct Pending {
+  std::string cell, libPath;
+  independent::LibraryCell lib;
+  independent::CellDecks decks;
+  independent::CellMeasurement m;
+};
+
+}  // namespace
+
+void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
+  using namespace independent;
+  std::vector<SummaryRow> rows;
+  std::string csv = judgementCsvHeader();
+  auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
+  const std::string inv1 = "sky130_fd_sc_hd__inv_1";
+  for (auto& c : corners) {
+    const std::string libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
+    std::vector<Pending> cells;
+    std::vector<DeckJob> jobs;
+    ReceiverUnit unit;
+    std::string unitProblem;
+    try {
+      auto inv = readLibraryCell(libPath, inv1);
+      const Pin* a = inv.pin("A");
+      if (a) unit = {a->riseCapacitance, a->fallCapacitance};
+      if (!(unit.rise > 0 && unit.fall > 0)) unitProblem = "inv_1 A has no rise/fall capacitance";
+    } catch (const std::exception& e) {
+      unitProblem = e.what();
+    }
+    for (auto& cell : ctx.config.cells) {
+      const std::string base = "independent_" + c.name() + "_" + shortName(cell);
+      if (!unitProblem.empty()) {
+        // The load index means inv_1 pins: without inv_1's capacitance no load can be built.
+        std::fprintf(stderr, "verify: independent %s %s: no receiver unit (%s)\n", c.name().c_str(), shortName(cell).c_str(), unitProblem.c_str());
+        rows.push_back({base + "_not_run_without_inv_1_capacitance", 1, 0, false});
+        continue;
+      }
+      try {
+        Pending p;
+        p.cell = cell;
+        p.libPath = libPath;
+        p.lib = readLibraryCell(libPath, cell);
+        p.m.corner = c.name();
+        p.m.cell = shortName(cell);
+        p.m.arcs = arcsFromFunctions(p.lib);
+        p.decks = cellDecks(*ctx.kit, nl.cell(cell), nl.cell(inv1), p.lib, p.m.arcs, unit, c.process);
+        jobs.push_back(p.decks.arcs);
+        jobs.push_back(p.decks.statics);
+        cells.push_back(std::move(p));
+      } catch (const std::exception& e) {
+        std::fprintf(stderr, "verify: independent %s %s: %s\n", c.name().c_str(), shortName(cell).c_str(), e.what());
+        rows.push_back({base + "_not_run", 1, 0, false});
+      }
+    }
+    auto results = ctx.engine->runAll(jobs, "independent " + c.name());
+    for (size_t i = 0; i < cells.size(); ++i) {
+      auto& p = cells[i];
+      const std::string base = "independent_" + c.name() + "_" + p.m.cell;
+      try {
+        p.m.arcRuns = p.decks.arcRuns;
+        readArcResults(results[2 * i], p.m.arcRuns, p.lib.slewDerate);
+        p.m.caps = p.decks.capRuns;
+        p.m.leaks = p.decks.leakRuns;
+        readStaticsResults(results[2 * i + 1], p.m.leaks, p.m.caps, p.lib.vdd);
+        p.m.sta = staLookup(p.libPath, p.lib, p.m.arcRuns, ctx.outDir + "/work/independent/" + c.name() + "/" + p.m.cell);
+        auto j = judgeCell(p.lib, p.m);
+        rows.insert(rows.end(), j.rows.begin(), j.rows.end());
+        csv += j.csv;
+        for (auto& r : j.rows)
+          if (r.name.find("worst_abs_rel_error") != std::string::npos)
+            std::printf("independent %s %s: %s %.2f %%\n", c.name().c_str(), p.m.cell.c_str(), r.name.substr(base.size() + 1).c_str(), 100 * r.figure);
+      } catch (const std::exception& e) {
+        std::fprintf(stderr, "verify: independent %s %s: %s\n", c.name().c_str(), p.m.cell.c_str(), e.what());
+        rows.push_back({base + "_not_judged", 1, 0, false});
+      }
+    }
+  }
+  writeFileAtomic(ctx.outDir + "/verify/independent.csv", csv);
+  upsertSummary(summary, rows);
+}
+
+}  // namespace wudel

@@ -1,0 +1,278 @@
+// The independent check's judgement against planted faults: a copy of a written library with one
+// fault planted (a factor of 2, a rise/fall swap, a swapped sense, a min written for a max) must
+// fail the entry type's row, and the clean library must pass it. The "runs" here are the clean
+// library's own values (OpenSTA's report_dcalc for timing), so that the clean judgement has no
+// error at all and every failure below is the planted fault's.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <regex>
+
+#include "TestPaths.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/independent/Judge.h"
+#include "wudel/verify/independent/Tolerances.h"
+
+using namespace wudel;
+using namespace wudel::independent;
+
+namespace {
+
+const std::string kCell = "sky130_fd_sc_hd__inv_1";
+
+std::string lib035() { return std::string(WUDEL_SOURCE_DIR) + "/samples/sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib"; }
+std::string lib180() { return test::casePath("independent/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib"); }
+
+// Every run of the arc decks' plan (arcs x off-grid points x vectors x input edges), measured as
+// `truth` states it; `extraVectorScale` adds a second vector that many times slower.
+CellMeasurement measuredAs(const std::string& truthPath, const std::string& dir, double extraVectorScale = 0) {
+  auto lib = readLibraryCell(truthPath, kCell);
+  CellMeasurement m;
+  m.corner = "c";
+  m.cell = "inv_1";
+  m.arcs = arcsFromFunctions(lib);
+  for (auto& a : m.arcs) {
+    for (auto& g : lib.timing)
+      if (g.relatedPin == a.relatedPin && g.sense == a.sense)
+        for (auto& p : offGridPoints(g.cellRise))
+          for (bool in : {true, false}) {
+            ArcRun r{a.relatedPin, a.pin, a.sense, {}, in, p.slew, p.load};
+            m.arcRuns.push_back(r);
+          }
+  }
+  auto sta = staLookup(truthPath, lib, m.arcRuns, dir + "/truth");
+  size_t n = m.arcRuns.size();
+  for (size_t k = 0; k < n; ++k) {
+    auto& r = m.arcRuns[k];
+    EXPECT_TRUE(sta[k].found);
+    r.measured = true;
+    r.delay = sta[k].delay;
+    r.transition = sta[k].transition;
+    const auto& ip = lib.power.at(0);
+    r.energy = (r.outputRises() ? ip.risePower : ip.fallPower).at(r.slew, r.load);
+    if (extraVectorScale > 0) {
+      ArcRun slow = r;
+      slow.sides = {{"X", true}};
+      slow.delay *= extraVectorScale;
+      slow.transition *= extraVectorScale;
+      m.arcRuns.push_back(slow);
+    }
+  }
+  for (auto& p : lib.inputs()) {
+    m.caps.push_back({p, true, true, "", lib.pin(p)->riseCapacitance});
+    m.caps.push_back({p, false, true, "", lib.pin(p)->fallCapacitance});
+  }
+  for (auto& l : lib.leakage) m.leaks.push_back({{{"A", l.when == "A"}}, true, l.watts});
+  return m;
+}
+
+// The judgement of `libPath` against `m`, OpenSTA looking the library up afresh.
+Judgement judge(const std::string& libPath, CellMeasurement m, const std::string& dir) {
+  auto lib = readLibraryCell(libPath, kCell);
+  m.sta = staLookup(libPath, lib, m.arcRuns, dir);
+  return judgeCell(lib, m);
+}
+
+const SummaryRow* row(const Judgement& j, const std::string& suffix) {
+  for (auto& r : j.rows)
+    if (r.name == "independent_c_inv_1_" + suffix) return &r;
+  return nullptr;
+}
+
+bool passes(const Judgement& j, const std::string& suffix) {
+  auto r = row(j, suffix);
+  EXPECT_NE(r, nullptr) << suffix;
+  return r && r->pass;
+}
+
+// Multiplies every number of the values(...) of the first group whose header starts with `head`.
+std::string scaleGroup(std::string text, const std::string& head, double factor) {
+  size_t at = text.find(head);
+  EXPECT_NE(at, std::string::npos) << head;
+  size_t b = text.find("values(", at), e = text.find(");", b);
+  std::string body = text.substr(b, e - b);
+  std::string out;
+  std::regex num(R"(-?[0-9]+\.?[0-9]*(e[-+]?[0-9]+)?)");
+  std::sregex_iterator it(body.begin(), body.end(), num), end;
+  size_t last = 0;
+  for (; it != end; ++it) {
+    out += body.substr(last, it->position() - last);
+    char buf[64];
+    std::snprintf(buf, sizeof buf, "%.10g", std::stod(it->str()) * factor);
+    out += buf;
+    last = it->position() + it->length();
+  }
+  out += body.substr(last);
+  return text.replace(b, e - b, out);
+}
+
+std::string replaceAll(std::string text, const std::string& from, const std::string& to) {
+  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size())) text.replace(at, from.size(), to);
+  return text;
+}
+
+std::string swapWords(const std::string& text, const std::string& a, const std::string& b) {
+  return replaceAll(replaceAll(replaceAll(text, a, "@@SWAP@@"), b, a), "@@SWAP@@", b);
+}
+
+std::string setAttribute(std::string text, const std::string& name, double v) {
+  return std::regex_replace(text, std::regex("(\\s)" + name + " : [^;]*;"), "$1" + name + " : " + std::to_string(v) + ";");
+}
+
+std::string planted(const std::string& dir, const std::string& name, const std::string& text) {
+  std::string p = dir + "/" + name + ".lib";
+  writeFileAtomic(p, text);
+  return p;
+}
+
+class Independent : public ::testing::Test {
+protected:
+  std::string dir = test::freshDir("independent");
+};
+
+}  // namespace
+
+TEST_F(Independent, CleanLibraryPassesEveryEntryAtBothCorners) {
+  for (auto path : {lib035(), lib180()}) {
+    auto j = judge(path, measuredAs(path, dir), dir + "/clean");
+    for (auto& r : j.rows) EXPECT_TRUE(r.pass) << path << " " << r.name << " " << r.figure;
+    for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "rise_capacitance",
+                   "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power"})
+      EXPECT_NE(row(j, std::string(e) + "_worst_abs_rel_error"), nullptr) << e;
+  }
+}
+
+TEST_F(Independent, FactorOfTwoFailsEachEntryType) {
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir);
+  struct Case {
+    std::string name, text, row;
+  };
+  std::vector<Case> cases = {
+      {"cell_rise_x2", scaleGroup(text, "cell_rise (", 2), "cell_rise_worst_abs_rel_error"},
+      {"cell_fall_x2", scaleGroup(text, "cell_fall (", 2), "cell_fall_worst_abs_rel_error"},
+      {"rise_transition_x2", scaleGroup(text, "rise_transition (", 2), "rise_transition_worst_abs_rel_error"},
+      {"fall_transition_x2", scaleGroup(text, "fall_transition (", 2), "fall_transition_worst_abs_rel_error"},
+      {"rise_power_x2", scaleGroup(text, "rise_power (", 2), "rise_power_worst_abs_rel_error"},
+      {"fall_power_x2", scaleGroup(text, "fall_power (", 2), "fall_power_worst_abs_rel_error"},
+      {"rise_cap_x2", setAttribute(text, "rise_capacitance", 2 * 0.00113702), "rise_capacitance_worst_abs_rel_error"},
+      {"fall_cap_x2", setAttribute(text, "fall_capacitance", 2 * 0.00114824), "fall_capacitance_worst_abs_rel_error"},
+      {"cap_x2", setAttribute(text, "capacitance", 2 * 0.00114263), "capacitance_worst_abs_rel_error"},
+      {"leak_x2", std::regex_replace(text, std::regex("value : 1.00891e-05;"), "value : 2.01782e-05;"), "leakage_power_worst_abs_rel_error"},
+      {"cell_leak_x2", setAttribute(text, "cell_leakage_power", 2 * 7.014915e-06), "cell_leakage_power_worst_abs_rel_error"},
+  };
+  for (auto& c : cases) {
+    auto j = judge(planted(dir, c.name, c.text), m, dir + "/" + c.name);
+    EXPECT_FALSE(passes(j, c.row)) << c.name;
+  }
+}
+
+TEST_F(Independent, RiseFallSwapFailsEachEntryType) {
+  // Timing and power at 0.35 V (cell_rise is twice cell_fall there); pin capacitance at 1.80 V, where
+  // inv_1's rise and fall capacitances differ by 15 % (at 0.35 V by 1 %, a swap no one would see).
+  const std::string t035 = readFile(lib035()), t180 = readFile(lib180());
+  auto m035 = measuredAs(lib035(), dir), m180 = measuredAs(lib180(), dir);
+  auto delays = judge(planted(dir, "swap_delay", swapWords(t035, "cell_rise (", "cell_fall (")), m035, dir + "/sd");
+  EXPECT_FALSE(passes(delays, "cell_rise_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(delays, "cell_fall_worst_abs_rel_error"));
+  auto slews = judge(planted(dir, "swap_slew", swapWords(t035, "rise_transition (", "fall_transition (")), m035, dir + "/ss");
+  EXPECT_FALSE(passes(slews, "rise_transition_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(slews, "fall_transition_worst_abs_rel_error"));
+  auto power = judge(planted(dir, "swap_power", swapWords(t035, "rise_power (", "fall_power (")), m035, dir + "/sp");
+  EXPECT_FALSE(passes(power, "rise_power_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(power, "fall_power_worst_abs_rel_error"));
+  auto caps = judge(planted(dir, "swap_cap", swapWords(t180, "rise_capacitance :", "fall_capacitance :")), m180, dir + "/sc");
+  EXPECT_FALSE(passes(caps, "rise_capacitance_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(caps, "fall_capacitance_worst_abs_rel_error"));
+  // Leakage's "rise/fall" is its two states: the values of !A and A exchanged.
+  auto leak = judge(planted(dir, "swap_leak", swapWords(t035, "when : \"!A\"", "when : \"A\"")), m035, dir + "/sl");
+  EXPECT_FALSE(passes(leak, "leakage_power_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, SwappedSenseFailsTimingAndPowerSign) {
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir);
+  auto j = judge(planted(dir, "sense", std::regex_replace(text, std::regex("negative_unate"), "positive_unate")), m, dir + "/sense");
+  EXPECT_FALSE(passes(j, "timing_groups_without_sensitising_vector"));
+  EXPECT_FALSE(passes(j, "arcs_missing_from_library"));
+  // Internal power's sense is its sign: fall_power written with the sign of rise_power.
+  auto s = judge(planted(dir, "sign", scaleGroup(text, "fall_power (", -1)), m, dir + "/sign");
+  EXPECT_FALSE(passes(s, "internal_power_wrong_sign"));
+  EXPECT_FALSE(passes(s, "fall_power_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, MinWrittenForMaxFails) {
+  // Timing: a second sensitising vector 30 % slower; a group without `when` must hold the slower.
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir, 1.3);
+  auto min = judge(lib035(), m, dir + "/min");
+  for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    EXPECT_FALSE(passes(min, std::string(e) + "_worst_abs_rel_error")) << e;
+  std::string maxText = text;
+  for (auto g : {"cell_rise (", "cell_fall (", "rise_transition (", "fall_transition ("}) maxText = scaleGroup(maxText, g, 1.3);
+  auto max = judge(planted(dir, "max", maxText), m, dir + "/max");
+  for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    EXPECT_TRUE(passes(max, std::string(e) + "_worst_abs_rel_error")) << e;
+  // Leakage: cell_leakage_power written as the smaller state's instead of the mean over states.
+  auto leak = judge(planted(dir, "minleak", setAttribute(text, "cell_leakage_power", 3.94073e-06)), measuredAs(lib035(), dir), dir + "/ml");
+  EXPECT_FALSE(passes(leak, "cell_leakage_power_worst_abs_rel_error"));
+  // Capacitance: the smaller of rise and fall written for their mean (1.80 V).
+  auto cap = judge(planted(dir, "mincap", setAttribute(readFile(lib180()), "capacitance", 0.00162919)), measuredAs(lib180(), dir), dir + "/mc");
+  EXPECT_FALSE(passes(cap, "capacitance_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, UnmeasuredRunsFailRatherThanPass) {
+  auto m = measuredAs(lib035(), dir);
+  m.arcRuns[0].measured = false;
+  m.caps[0].measured = false;
+  m.leaks[0].measured = false;
+  auto j = judge(lib035(), m, dir + "/u");
+  EXPECT_FALSE(passes(j, "timing_runs_not_measured"));
+  EXPECT_FALSE(passes(j, "pin_capacitance_not_measured"));
+  EXPECT_FALSE(passes(j, "leakage_not_measured"));
+  m.arcRuns.clear();
+  auto none = judge(lib035(), m, dir + "/none");
+  EXPECT_FALSE(passes(none, "cell_rise_not_judged"));
+}
+
+TEST_F(Independent, DeclaredEdgeHasTheSlewItIsAskedFor) {
+  auto lib = readLibraryCell(lib035(), kCell);
+  const auto& w = lib.waveforms.at(lib.riseWaveform);
+  const double slew = 0.5 * (w.slews[3] + w.slews[4]);
+  auto e = declaredEdge(w, slew, lib);
+  auto at = [&](double s) {
+    for (size_t k = 1; k < e.size(); ++k)
+      if (e[k].second >= s) return e[k - 1].first + (s - e[k - 1].second) / (e[k].second - e[k - 1].second) * (e[k].first - e[k - 1].first);
+    return std::nan("");
+  };
+  EXPECT_NEAR((at(0.8) - at(0.2)) / slew, 1.0, 1e-9);
+  EXPECT_EQ(e.front().first, 0.0);
+  EXPECT_EQ(e.back().second, 1.0);
+}
+
+// The decks themselves, on inv_1 at 0.35 V against the committed sample library: every run is
+// measured and every entry type is judged within its bound (the library's load unit is inv_1's own
+// capacitance, so this cell needs no other).
+TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
+  Kit k = test::kit();
+  auto nl = CellNetlist::readFile(k.cellNetlist());
+  auto lib = readLibraryCell(lib035(), kCell);
+  CellMeasurement m;
+  m.corner = "c";
+  m.cell = "inv_1";
+  m.arcs = arcsFromFunctions(lib);
+  auto d = cellDecks(k, nl.cell(kCell), nl.cell(kCell), lib, m.arcs, {lib.pin("A")->riseCapacitance, lib.pin("A")->fallCapacitance}, "tt");
+  Engine engine(k, dir + "/cache", dir + "/work", 2);
+  auto r = engine.runAll({d.arcs, d.statics}, "independent inv_1");
+  m.arcRuns = d.arcRuns;
+  m.caps = d.capRuns;
+  m.leaks = d.leakRuns;
+  readArcResults(r[0], m.arcRuns, lib.slewDerate);
+  readStaticsResults(r[1], m.leaks, m.caps, lib.vdd);
+  m.sta = staLookup(lib035(), lib, m.arcRuns, dir + "/sta");
+  auto j = judgeCell(lib, m);
+  std::printf("%s", j.csv.c_str());
+  for (auto& row : j.rows) EXPECT_TRUE(row.pass) << row.name << " " << row.figure << " against " << row.bound;
+}
