@@ -34,6 +34,12 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       else
         add("heldout", n, "heldout_" + n + "_" + shortName(cell));
     }
+    // The independent check: a row per entry type of every cell (src/wudel/verify/independent/).
+    for (auto& cell : cfg.cells)
+      for (const char* e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                            "internal_power_wrong_sign", "rise_capacitance", "fall_capacitance", "capacitance",
+                            "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector"})
+        add("independent", n, "independent_" + n + "_" + shortName(cell) + "_" + e);
     add("sta_reads", n, "sta_reads_" + n);
     add("yosys_maps", n, "yosys_maps_adder4_" + n);
     add("sta_report_power", n, "sta_report_power_path4_" + n);

@@ -80,7 +80,10 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
     } else {
       const StaValue& s = m.sta[slowest];
       const StaValue& ss = m.sta[slowestSlew];
-      double ed = (s.delay - r.delay) / r.delay;
+      // A delay's error is of the larger of the delay and the output transition: a slow input
+      // into a light load crosses the output's threshold around the input's own, where the delay
+      // is near zero or negative and a ratio to it says nothing of the timing.
+      double ed = (s.delay - r.delay) / std::max(std::fabs(r.delay), r.transition);
       double es = (ss.transition - m.arcRuns[slowestSlew].transition) / m.arcRuns[slowestSlew].transition;
       const std::string d = up ? "cell_rise" : "cell_fall", t = up ? "rise_transition" : "fall_transition";
       worst[d].add(ed);
@@ -89,9 +92,20 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
       detail(t, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, ss.transition, m.arcRuns[slowestSlew].transition, es);
     }
     // Internal power: the vector of the slowest delay, against the group of this related pin.
+    // A related pin with one group per sense (xor2_1) writes them without `when`, in the order of
+    // its timing groups: the n-th internal_power group of the pin belongs to its n-th timing group.
     const InternalPower* ip = nullptr;
+    size_t nth = 0, seen = 0;
+    for (auto& g : lib.timing)
+      if (g.relatedPin == r.relatedPin && g.pin == r.pin) {
+        if (g.sense == r.sense) nth = seen;
+        ++seen;
+      }
+    std::vector<const InternalPower*> groups;
     for (auto& p : lib.power)
-      if (p.relatedPin == r.relatedPin && p.pin == r.pin) ip = &p;
+      if (p.relatedPin == r.relatedPin && p.pin == r.pin) groups.push_back(&p);
+    if (groups.size() == 1) ip = groups[0];
+    else if (nth < groups.size()) ip = groups[nth];
     const std::string pe = up ? "rise_power" : "fall_power";
     const Table2* t = ip ? (up ? &ip->risePower : &ip->fallPower) : nullptr;
     if (!t || t->empty()) {
