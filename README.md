@@ -108,7 +108,7 @@ nothing is written.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
 | mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`, `mc/samples/`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with them, read only by the statistical path check). The written libraries carry no LVF: a library entry goes in only once its check passes, and no independent Monte Carlo check of LVF exists yet, so each arc's timing group holds a comment saying it is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -259,6 +259,55 @@ interpolation on a grid picked to meet such runs.
 
 `bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
 NLDM decks in both modes and of the capture decks.
+
+## The independent check (the `independent` rows)
+
+`wudel verify` holds every timing, power, capacitance and leakage entry of each configured cell at
+each corner against runs of decks of its own (templates/verify/, src/wudel/verify/independent/),
+which share no deck and no measuring code with the characteriser (src/wudel/char/, arc_nldm.sp,
+arc_block.inc): a mistake there cannot hide by being measured the same way twice. The library is
+read for what it declares and nothing else; timing values come from OpenSTA's own lookup
+(sta/independent_dcalc.tcl: report_dcalc of a one-instance netlist at each point), internal power
+from a bilinear lookup of the verify domain's own. Rows
+`independent_<corner>_<cell>_<entry>_worst_abs_rel_error` per entry type, bounds in
+src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
+
+- **Arcs and vectors** from the library's `function`: every assignment of the other inputs under
+  which the related pin switches the output, per sense. A timing group without `when` stands for all
+  of them and is held against the slowest; a group no vector sensitises (a swapped sense, a wrong
+  function) and an arc the library lacks are failing counts.
+- **Points**: six per arc, between index points (log slew and log load, at shares other than ½ of
+  a grid cell: the four corner cells and two inside), both input edges.
+- **The edge**: the library's `normalized_driver_waveform` for the pin, rows either side of the
+  slew interpolated linearly in slew, the time axis scaled to the exact slew, replayed as a PWL.
+- **The load**: what the library's load index means, inv_1 pins: a load C is C / (inv_1 A's
+  written rise_capacitance, or fall_capacitance for a falling output) kit inv_1, each driving four
+  inv_1. One such receiver sees a copy of the output (a VCVS) on its own supply, and a CCCS draws its
+  input current times that count from the output: exactly that many receivers, set per run by
+  `alter @flc[gain]`. The unit is the library's own statement (STA loads k inv_1 pins with k × that
+  value), and the pin-capacitance rows check that statement independently.
+- **Delay and transition**: `.meas` from the input's threshold crossing to the output's last
+  crossing of its threshold; transition between the slew thresholds over the derate. A delay's
+  error is of the larger of the delay and the output transition (a slow input into a light load
+  has a delay near zero or below it).
+- **Internal power**: the supply charge from the input edge's start to three times the output's
+  time to settle within 1 % of VDD (at least twice the input edge), less the DC leakage of the
+  state before the output's threshold crossing and of the state after it, less ½ C VDD²; error
+  over the larger of the run's value and ½ C VDD²; the sign judged where the run is at least a
+  tenth of ½ C VDD².
+- **Pin capacitance**, delay-equivalent: a kit inv_1 driven by the library's declared edge at the
+  middle of its slew index drives four copies of the cell on the pin (the other inputs
+  sensitising, each output into four inv_1); a twin driver drives a capacitor that a secant search
+  (eight transients) moves until the twin's delay is the real one's within 0.2 %; a quarter of it
+  is one pin. `capacitance` against the mean of the two.
+- **Leakage**: every input state an operating point of the cell on its own supply; `when` against
+  the state(s) it holds in, `cell_leakage_power` against the mean over states.
+
+One arc deck and one statics deck per cell and corner; on configs/ci.yaml both corners together
+took about 100 s of ngspice CPU when first run (the dev run on a CI output).
+tests/independent_test.cpp plants a factor of 2, a rise/fall swap, a swapped sense and a min written
+for a max into copies of the written inv_1 libraries (samples/, tests/cases/independent/) and shows
+each entry type's row fail, and runs the decks on inv_1 at 0.35 V against the sample library.
 
 ## Simulator settings every deck shares
 
