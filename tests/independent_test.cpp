@@ -64,7 +64,8 @@ CellMeasurement measuredAs(const std::string& truthPath, const std::string& dir,
     m.caps.push_back({p, true, true, "", lib.pin(p)->riseCapacitance});
     m.caps.push_back({p, false, true, "", lib.pin(p)->fallCapacitance});
   }
-  for (auto& l : lib.leakage) m.leaks.push_back({{{"A", l.when == "A"}}, true, l.watts});
+  // inv_1's truth table: the output high where A is low.
+  for (auto& l : lib.leakage) m.leaks.push_back({{{"A", l.when == "A"}}, true, l.watts, l.when == "A" ? 0.0 : 1.0});
   return m;
 }
 
@@ -141,6 +142,8 @@ TEST_F(Independent, CleanLibraryPassesEveryEntryAtBothCorners) {
     for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "rise_capacitance",
                    "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power"})
       EXPECT_NE(row(j, std::string(e) + "_worst_abs_rel_error"), nullptr) << e;
+    for (auto e : {"function_differences", "timing_sense_differences", "max_capacitance_rule_differences", "max_transition_rule_differences"})
+      EXPECT_NE(row(j, e), nullptr) << e;
   }
 }
 
@@ -162,6 +165,8 @@ TEST_F(Independent, FactorOfTwoFailsEachEntryType) {
       {"cap_x2", setAttribute(text, "capacitance", 2 * 0.00114263), "capacitance_worst_abs_rel_error"},
       {"leak_x2", std::regex_replace(text, std::regex("value : 1.00891e-05;"), "value : 2.01782e-05;"), "leakage_power_worst_abs_rel_error"},
       {"cell_leak_x2", setAttribute(text, "cell_leakage_power", 2 * 7.014915e-06), "cell_leakage_power_worst_abs_rel_error"},
+      {"max_capacitance_x2", setAttribute(text, "max_capacitance", 2 * 0.1812843), "max_capacitance_rule_differences"},
+      {"max_transition_x2", setAttribute(text, "max_transition", 2 * 846716.8558), "max_transition_rule_differences"},
   };
   for (auto& c : cases) {
     auto j = judge(planted(dir, c.name, c.text), m, dir + "/" + c.name);
@@ -197,6 +202,10 @@ TEST_F(Independent, SwappedSenseFailsTimingAndPowerSign) {
   auto j = judge(planted(dir, "sense", std::regex_replace(text, std::regex("negative_unate"), "positive_unate")), m, dir + "/sense");
   EXPECT_FALSE(passes(j, "timing_groups_without_sensitising_vector"));
   EXPECT_FALSE(passes(j, "arcs_missing_from_library"));
+  EXPECT_FALSE(passes(j, "timing_sense_differences"));
+  // The function itself written wrong: the DC truth table disagrees in both states.
+  auto f = judge(planted(dir, "function", replaceAll(text, "function : \"(!A)\"", "function : \"(A)\"")), m, dir + "/function");
+  EXPECT_FALSE(passes(f, "function_differences"));
   // Internal power's sense is its sign: fall_power written with the sign of rise_power.
   auto s = judge(planted(dir, "sign", scaleGroup(text, "fall_power (", -1)), m, dir + "/sign");
   EXPECT_FALSE(passes(s, "internal_power_wrong_sign"));
@@ -218,6 +227,13 @@ TEST_F(Independent, MinWrittenForMaxFails) {
   // Leakage: cell_leakage_power written as the smaller state's instead of the mean over states.
   auto leak = judge(planted(dir, "minleak", setAttribute(text, "cell_leakage_power", 3.94073e-06)), measuredAs(lib035(), dir), dir + "/ml");
   EXPECT_FALSE(passes(leak, "cell_leakage_power_worst_abs_rel_error"));
+  // Limits: max_capacitance written as the smallest load index instead of the largest, and
+  // max_transition as the smallest slew index.
+  auto caplim = judge(planted(dir, "maxcap", setAttribute(text, "max_capacitance", 0.0005)), measuredAs(lib035(), dir), dir + "/mxc");
+  EXPECT_FALSE(passes(caplim, "max_capacitance_rule_differences"));
+  EXPECT_TRUE(passes(caplim, "max_transition_rule_differences"));
+  auto slewlim = judge(planted(dir, "maxtran", setAttribute(text, "max_transition", 5644.779038)), measuredAs(lib035(), dir), dir + "/mxt");
+  EXPECT_FALSE(passes(slewlim, "max_transition_rule_differences"));
   // Capacitance: the smaller of rise and fall written for their mean (1.80 V).
   auto cap = judge(planted(dir, "mincap", setAttribute(readFile(lib180()), "capacitance", 0.00162919)), measuredAs(lib180(), dir), dir + "/mc");
   EXPECT_FALSE(passes(cap, "capacitance_worst_abs_rel_error"));

@@ -200,8 +200,8 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["mult_yosys_sta"], 4);
   EXPECT_EQ(count["mult4_path"], 2);
   EXPECT_EQ(count["table_checks"], 2);
-  // 7 cells x 13 entry-type rows x 2 corners.
-  EXPECT_EQ(count["independent"], 182);
+  // 7 cells x 17 entry-type rows x 2 corners.
+  EXPECT_EQ(count["independent"], 238);
   const std::string csv = familiesCsv(families);
   auto summaryWithout = [&](const std::string& family) {
     std::string s = kHeader;

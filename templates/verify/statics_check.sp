@@ -3,7 +3,7 @@
 * and cell_leakage_power. Nothing here comes from the characteriser's decks.
 *
 * Leakage: the cell alone on its own supply VLK, every input state a DC operating point; the
-* supply's current times VDD is the state's leakage power.
+* supply's current times VDD is the state's leakage power, and its output level the truth table.
 *
 * Pin capacitance, as a delay-equivalent value (what STA needs of it): per input pin k a kit inv_1
 * driver (xpd<k>) drives four copies of the cell on pin k, the other inputs at levels that let pin
@@ -15,7 +15,7 @@
 * {{WINDOW}} s until every pin node ends within 1 % of VDD of its rail.
 *
 * Runs alone with `ngspice -b`: fill each double-braced placeholder, copy combined/spinit beside the
-* deck as .spiceinit. Reports: point s (state s) leak (A, the source's sign); point {{NSTATES}} + 2k
+* deck as .spiceinit. Reports: point s (state s) leak (A, the source's sign), level (V); point {{NSTATES}} + 2k
 * (pin k rising) and + 2k + 1 (falling): cap (F, one pin), mismatch (the twin's residual delay
 * error over the real delay).
 .lib {{COMBINED_LIB}} {{PROCESS}}

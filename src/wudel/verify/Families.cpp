@@ -38,7 +38,9 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
     for (auto& cell : cfg.cells)
       for (const char* e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                             "internal_power_wrong_sign", "rise_capacitance", "fall_capacitance", "capacitance",
-                            "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector"})
+                            "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector",
+                            "function_differences", "timing_sense_differences", "max_capacitance_rule_differences",
+                            "max_transition_rule_differences"})
         add("independent", n, "independent_" + n + "_" + shortName(cell) + "_" + e);
     add("sta_reads", n, "sta_reads_" + n);
     add("yosys_maps", n, "yosys_maps_adder4_" + n);

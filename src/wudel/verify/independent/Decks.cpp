@@ -161,7 +161,7 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
       lr.state[inputs[k]] = high;
       leakStates += "alter @vlk" + lower(inputs[k]) + "[pwl] = [ 0 " + num(high ? vdd : 0) + " 1 " + num(high ? vdd : 0) + " ]\n";
     }
-    leakStates += "op\necho \"@@ " + std::to_string(s) + " leak $&i(vlk)\"\ndestroy all\n";
+    leakStates += "op\necho \"@@ " + std::to_string(s) + " leak $&i(vlk)\"\necho \"@@ " + std::to_string(s) + " level $&v(lk_out)\"\ndestroy all\n";
     out.leakRuns.push_back(lr);
   }
   // The driver's edge: the middle of the slew index the cell's first timing group is on.
@@ -264,7 +264,7 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   out.statics.label = "independent statics " + lib.name;
   out.statics.deck = DeckTemplate::fromText(DeckTemplate::load("verify/statics_check.sp").render(sv), "verify/statics_check.sp");
   out.statics.points = static_cast<int>(nStates + out.capRuns.size());
-  for (unsigned s = 0; s < nStates; ++s) out.statics.pointMeasures.push_back({"leak"});
+  for (unsigned s = 0; s < nStates; ++s) out.statics.pointMeasures.push_back({"leak", "level"});
   for (size_t k = 0; k < out.capRuns.size(); ++k) out.statics.pointMeasures.push_back({"cap", "mismatch"});
   out.statics.priority = 1;
   return out;
@@ -293,6 +293,7 @@ void readStaticsResults(const DeckResult& r, std::vector<LeakageRun>& leaks, std
   for (size_t s = 0; s < leaks.size(); ++s)
     if (s < r.points.size() && r.points[s].ok) {
       leaks[s].watts = -vdd * r.points[s].values.at("leak");
+      leaks[s].level = r.points[s].values.at("level") / vdd;
       leaks[s].measured = true;
     }
   for (size_t k = 0; k < caps.size(); ++k) {

@@ -39,6 +39,7 @@ struct LeakageRun {
   std::map<std::string, bool> state;
   bool measured = false;
   double watts = 0;
+  double level = 0;  // the output's DC level over VDD: the cell's truth table, from its own deck
 };
 
 // The receiver unit: inv_1 A's written rise and fall capacitance at the corner (F).

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <iterator>
 #include <tuple>
 
 #include "wudel/logic/BoolExpr.h"
@@ -183,6 +184,67 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
     ++leakMissing;
   }
   if (leakMissing) j.rows.push_back({base + "leakage_not_measured", double(leakMissing), 0, false});
+
+  // function and timing_sense from the cell's own DC truth table (the leakage states' levels).
+  const auto inputs = lib.inputs();
+  const auto outputs = lib.outputs();
+  int functionDiff = 0, senseDiff = 0, levels = 0;
+  std::map<std::vector<bool>, bool> table;
+  for (auto& l : m.leaks) {
+    if (!l.measured) continue;
+    ++levels;
+    const bool high = l.level > 0.5;
+    if (l.level > 0.1 && l.level < 0.9) ++functionDiff;  // no logic level at all
+    std::vector<bool> key;
+    for (auto& i : inputs) key.push_back(l.state.count(i) && l.state.at(i));
+    table[key] = high;
+    try {
+      if (outputs.size() != 1 || BoolExpr::parse(lib.pin(outputs[0])->function).eval(l.state) != high) ++functionDiff;
+    } catch (const std::exception&) {
+      ++functionDiff;
+    }
+  }
+  if (!levels || table.size() != (1u << inputs.size())) {
+    j.rows.push_back({base + "function_truth_table_not_measured", 1, 0, false});
+  } else {
+    std::vector<std::tuple<std::string, std::string, std::string>> run, written;
+    for (size_t k = 0; k < inputs.size(); ++k) {
+      bool pos = false, neg = false;
+      for (auto& [key, v] : table) {
+        if (key[k]) continue;
+        auto hi = key;
+        hi[k] = true;
+        bool f0 = v, f1 = table.at(hi);
+        pos = pos || (!f0 && f1);
+        neg = neg || (f0 && !f1);
+      }
+      if (pos) run.push_back({inputs[k], outputs[0], "positive_unate"});
+      if (neg) run.push_back({inputs[k], outputs[0], "negative_unate"});
+    }
+    for (auto& g : lib.timing) written.push_back({g.relatedPin, g.pin, g.sense});
+    std::sort(run.begin(), run.end());
+    std::sort(written.begin(), written.end());
+    written.erase(std::unique(written.begin(), written.end()), written.end());
+    std::vector<std::tuple<std::string, std::string, std::string>> diff;
+    std::set_symmetric_difference(run.begin(), run.end(), written.begin(), written.end(), std::back_inserter(diff));
+    senseDiff = static_cast<int>(diff.size());
+    j.rows.push_back({base + "function_differences", double(functionDiff), 0, functionDiff == 0});
+    j.rows.push_back({base + "timing_sense_differences", double(senseDiff), 0, senseDiff == 0});
+  }
+
+  // max_capacitance and max_transition against their stated rule: the largest load and slew of
+  // the grid the cell's tables are on (src/wudel/liberty/LibertyCellWriter.cpp).
+  int capRule = 0, slewRule = 0;
+  auto differs = [](double a, double b) { return !(std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b))); };
+  for (auto& g : lib.timing) {
+    if (g.cellRise.empty()) continue;
+    const Pin* out = lib.pin(g.pin);
+    const Pin* in = lib.pin(g.relatedPin);
+    if (!out || differs(out->maxCapacitance, g.cellRise.index2.back())) ++capRule;
+    if (!in || differs(in->maxTransition, g.cellRise.index1.back())) ++slewRule;
+  }
+  j.rows.push_back({base + "max_capacitance_rule_differences", double(capRule), 0, capRule == 0});
+  j.rows.push_back({base + "max_transition_rule_differences", double(slewRule), 0, slewRule == 0});
 
   const std::vector<std::pair<std::string, double>> entries = {
       {"cell_rise", kTimingRelError},        {"cell_fall", kTimingRelError},         {"rise_transition", kTimingRelError},
