@@ -29,14 +29,18 @@ let settled = 0
 if abs(yend - vafter) < 0.01*vdd
   let settled = 1
 end
-* Charge from the edge's start until three times the output's time to come within 1 % of VDD of its
-* new level, and at least twice the input edge (its slow tail keeps short-circuit current flowing).
+* Charge from the edge's start until four times the output's time to come within 1 % of VDD of its
+* new level, and at least twice the input edge (its slow tail keeps short-circuit current flowing):
+* the window the library states for its internal power (README, "Internal power"). It is a
+* convention, not a settled value: a series stack's inner nodes go on drawing junction charge from
+* the well long after the output has settled (nor4_1 A at 1.80 V, 0.5 fF: 0.91 fJ at three times,
+* 1.00 at four, 1.05 at eight).
 let band = vafter - 0.01*vdd
 if vafter < vbefore
   let band = vafter + 0.01*vdd
 end
 meas tran tq when v({{OUT}})=$&band cross=LAST
-let te = td + 3*(tq - td)
+let te = td + 4*(tq - td)
 if te < td + 2*tedge
   let te = td + 2*tedge
 end

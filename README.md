@@ -290,8 +290,10 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   crossing of its threshold; transition between the slew thresholds over the derate. A delay's
   error is of the larger of the delay and the output transition (a slow input into a light load
   has a delay near zero or below it).
-- **Internal power**: the supply charge from the input edge's start to three times the output's
-  time to settle within 1 % of VDD (at least twice the input edge), less the DC leakage of the
+- **Internal power**: the supply charge over the window the library states for it (from the input
+  edge's start to four times the output's time to come within 1 % of VDD of its new level, at least
+  twice the input edge; the energy of a series stack is not settled by then, so the window is part
+  of the figure's definition), less the DC leakage of the
   state before the output's threshold crossing and of the state after it, less ½ C VDD²; error
   over the larger of the run's value and ½ C VDD²; the sign judged where the run is at least a
   tenth of ½ C VDD².

@@ -28,10 +28,10 @@ of its list of promised parts is neither built nor a row here.
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
-| Planted fault per entry type: a factor of 2 | – | caught by each entry type's independent check (delays, transitions, capacitances, leakage, internal power, LVF, limits) | not planted; no independent check per entry type exists | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables only (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); on no other entry type | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 only (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | not planted | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
+| Planted fault per entry type: a factor of 2 | – | caught by each entry type's independent check (delays, transitions, capacitances, leakage, internal power, LVF, limits) | planted into copies of the written inv_1 libraries at 0.35 and 1.80 V and caught by the independent check (`verify/independent.csv`) for cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, rise/fall_capacitance, capacitance, leakage_power, cell_leakage_power, max_capacitance, max_transition (`ctest --test-dir build -R Independent.FactorOfTwo`); not for LVF (no independent Monte Carlo), not on the other cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`); not for LVF, not on the other cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`); not for LVF early/late, not in the path gates | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | Planted fault: thermal voltage from Celsius in the played-back device | – | fails the device playback's gate | not planted: no playback exists | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | Planted fault: an extracted netlist with two pins swapped or one transistor removed | – | fails Netgen LVS | not planted: no extraction exists | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | Random mutation: nand2_1 B→Y timing_sense flipped at 1.80 V | – | caught by a gate | unseen by a draw at f7595ab (`./build/wudel verify --config configs/ci.yaml --out OUT` rerun on a mutated copy of a CI run's OUT): the sense check covers nand3_2 at the lowest VDD only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
