@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <random>
 #include <regex>
 
 #include "TestPaths.h"
@@ -13,6 +14,7 @@
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/independent/Judge.h"
+#include "wudel/verify/independent/Lvf.h"
 #include "wudel/verify/independent/Tolerances.h"
 
 using namespace wudel;
@@ -291,4 +293,76 @@ TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
   auto j = judgeCell(lib, m);
   std::printf("%s", j.csv.c_str());
   for (auto& row : j.rows) EXPECT_TRUE(row.pass) << row.name << " " << row.figure << " against " << row.bound;
+}
+
+// The LVF judgement on made-up samples: 400 draws of a skewed (lognormal) delay, the "library"
+// written from their own statistics. The clean one lies inside every interval; each planted fault
+// (a factor of 2, early and late swapped, the skewness's sign flipped, the early sigma written for
+// the late one) puts its statistic outside.
+namespace {
+
+struct LvfCase {
+  std::vector<LvfRun> runs{{1e-10, 1e-15, true}};
+  std::vector<std::map<std::string, LvfSamples>> samples;
+  std::map<std::string, double> truth;
+  LvfCase() {
+    std::mt19937_64 rng(5);
+    std::lognormal_distribution<double> d(std::log(1e-10), 0.25);
+    LvfSamples s;
+    for (int k = 0; k < 400; ++k) s.samples["x"].push_back(d(rng));
+    s.nominal = 0.95e-10;
+    s.nominalMeasured = true;
+    samples.push_back({{"cell_fall", s}});
+    truth = lvfStatistics(s.samples["x"], s.nominal);
+  }
+  std::vector<LvfTable> library(std::map<std::string, double> v) const {
+    std::vector<LvfTable> out;
+    for (auto& [stat, value] : v) {
+      LvfTable t{stat, "cell_fall", {}};
+      t.table.index1 = {0.5e-10, 2e-10};
+      t.table.index2 = {0.5e-15, 2e-15};
+      t.table.values = {{value, value}, {value, value}};
+      out.push_back(t);
+    }
+    return out;
+  }
+  bool passes(std::map<std::string, double> v, const std::string& stat) const {
+    auto j = judgeLvf("c", "inv_1", library(v), runs, samples);
+    for (auto& r : j.rows)
+      if (r.name == "independent_lvf_c_inv_1_" + stat + "_outside_ci") return r.pass;
+    ADD_FAILURE() << "no row for " << stat;
+    return false;
+  }
+};
+
+}  // namespace
+
+TEST(IndependentLvf, CleanInsideEveryIntervalAndEachPlantedFaultOutside) {
+  LvfCase c;
+  for (auto& [stat, v] : c.truth) EXPECT_TRUE(c.passes(c.truth, stat)) << stat;
+  ASSERT_GT(c.truth["ocv_sigma_late"], 1.3 * c.truth["ocv_sigma_early"]) << "the made-up delay is not skewed enough to tell early from late";
+  for (auto stat : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"}) {
+    auto twice = c.truth;
+    twice[stat] *= 2;
+    EXPECT_FALSE(c.passes(twice, stat)) << "factor 2 on " << stat;
+  }
+  auto swapped = c.truth;
+  std::swap(swapped["ocv_sigma_early"], swapped["ocv_sigma_late"]);
+  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_early"));
+  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_late"));
+  auto sign = c.truth;
+  sign["ocv_skewness"] *= -1;
+  EXPECT_FALSE(c.passes(sign, "ocv_skewness"));
+  auto minForMax = c.truth;
+  minForMax["ocv_sigma_late"] = minForMax["ocv_sigma_early"];
+  EXPECT_FALSE(c.passes(minForMax, "ocv_sigma_late"));
+}
+
+TEST(IndependentLvf, UnmeasuredSamplesFail) {
+  LvfCase c;
+  c.samples[0]["cell_fall"].flagged = 1;
+  auto j = judgeLvf("c", "inv_1", c.library(c.truth), c.runs, c.samples);
+  bool failed = false;
+  for (auto& r : j.rows) failed = failed || (r.name == "independent_lvf_c_inv_1_points_not_measured" && !r.pass);
+  EXPECT_TRUE(failed);
 }

@@ -202,6 +202,8 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["table_checks"], 2);
   // 7 cells x 17 entry-type rows x 2 corners.
   EXPECT_EQ(count["independent"], 238);
+  // inv_1's five LVF statistics at both Monte Carlo corners.
+  EXPECT_EQ(count["independent_lvf"], 10);
   const std::string csv = familiesCsv(families);
   auto summaryWithout = [&](const std::string& family) {
     std::string s = kHeader;

@@ -46,6 +46,7 @@ int runVerify(RunContext& ctx) {
   verifySenses(ctx, withLib, summary);
   verifyNetlists(ctx, summary);
   verifyIndependent(ctx, withLib, summary);
+  verifyIndependentLvf(ctx, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

@@ -1,6 +1,7 @@
 // The independent check: each Liberty entry type of every configured cell at every corner held
 // against ngspice runs of decks of its own (templates/verify/) and OpenSTA's own lookup of the
 // library, sharing nothing with the characteriser's decks or measuring code.
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 
@@ -11,7 +12,9 @@
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
+#include "wudel/mc/McPlan.h"
 #include "wudel/verify/independent/Judge.h"
+#include "wudel/verify/independent/Lvf.h"
 
 namespace wudel {
 
@@ -100,6 +103,37 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
     }
   }
   writeFileAtomic(ctx.outDir + "/verify/independent.csv", csv);
+  upsertSummary(summary, rows);
+}
+
+void verifyIndependentLvf(RunContext& ctx, const std::string& summary) {
+  using namespace independent;
+  std::vector<SummaryRow> rows;
+  std::string csv = lvfCsvHeader();
+  auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
+  const std::string inv1 = "sky130_fd_sc_hd__inv_1";
+  McPlan plan = mcPlan(ctx.config);
+  if (std::find(plan.cells.begin(), plan.cells.end(), inv1) == plan.cells.end()) return;
+  for (auto& c : plan.corners) {
+    const std::string base = "independent_lvf_" + c.name() + "_inv_1";
+    const std::string libPath = ctx.outDir + "/mc/lvf_lib/" + c.name() + ".lib";
+    try {
+      if (!std::filesystem::exists(libPath)) throw Error("no " + libPath + ": run wudel mc first");
+      auto lib = readLibraryCell(libPath, inv1);
+      auto lvf = readLvf(libPath, inv1);
+      auto d = lvfDecks(*ctx.kit, nl.cell(inv1), lib, lvf, c.process);
+      auto results = ctx.engine->runAll(d.jobs, "independent LVF " + c.name());
+      const bool positive = !lib.timing.empty() && lib.timing[0].sense == "positive_unate";
+      auto j = judgeLvf(c.name(), "inv_1", lvf, d.runs, readLvfResults(results, d.runs, lib.slewDerate, positive));
+      rows.insert(rows.end(), j.rows.begin(), j.rows.end());
+      csv += j.csv;
+      for (auto& r : j.rows) std::printf("independent LVF %s inv_1: %s %g\n", c.name().c_str(), r.name.substr(base.size() + 1).c_str(), r.figure);
+    } catch (const std::exception& e) {
+      std::fprintf(stderr, "verify: independent LVF %s inv_1: %s\n", c.name().c_str(), e.what());
+      rows.push_back({base + "_not_run", 1, 0, false});
+    }
+  }
+  writeFileAtomic(ctx.outDir + "/verify/independent_lvf.csv", csv);
   upsertSummary(summary, rows);
 }
 

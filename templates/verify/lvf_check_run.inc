@@ -1,0 +1,26 @@
+* Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F.
+altermod cload cap = {{LOAD}}
+alter @v{{IN}}[pwl] = [ {{EDGE}} ]
+let tw = {{WINDOW}}
+let tsim = 1.01*tw
+let maxstep = tw/100/{{MAXSTEP_DIVISOR}}
+tran $&maxstep $&tsim 0 $&maxstep
+let base = {{RUN}}*{{COPIES}}
+let i = 0
+while i < {{COPIES}}
+  set copy = "$&i"
+  let k = base + i
+* a measure that fails leaves its vector as it was: 1e30 then marks it
+  let d = 1e30
+  let s = 1e30
+  meas tran d trig v(n_in) val={{IN_V}} {{IN_DIR}}=1 targ v(y$copy) val={{OUT_V}} {{OUT_DIR}}=LAST
+  meas tran s trig v(y$copy) val={{SLEW_FROM_V}} {{OUT_DIR}}=LAST targ v(y$copy) val={{SLEW_TO_V}} {{OUT_DIR}}=LAST
+  meas tran yend find v(y$copy) at=$&tw
+* A copy that has not come within 1 % of VDD of its rail by the window's end reports no delay.
+  if abs(yend - {{RAIL}}) < 0.01*vdd
+    echo "@@ $&k delay $&d"
+    echo "@@ $&k transition $&s"
+  end
+  let i = i + 1
+end
+destroy all
