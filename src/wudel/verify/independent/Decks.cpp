@@ -142,7 +142,6 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   }()), "verify/arc_check.sp");
   out.arcs.points = static_cast<int>(out.arcRuns.size());
   out.arcs.measures = {"delay", "transition", "energy", "settled"};
-  out.arcs.priority = out.arcs.points;
 
   // Leakage and pin capacitance.
   std::string leakCircuit, leakStates, pinCircuits, vectors, edgeRuns;
@@ -266,7 +265,6 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   out.statics.points = static_cast<int>(nStates + out.capRuns.size());
   for (unsigned s = 0; s < nStates; ++s) out.statics.pointMeasures.push_back({"leak", "level"});
   for (size_t k = 0; k < out.capRuns.size(); ++k) out.statics.pointMeasures.push_back({"cap", "mismatch"});
-  out.statics.priority = 1;
   return out;
 }
 

@@ -141,7 +141,6 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, co
     j.deck = DeckTemplate::fromText(DeckTemplate::load("verify/lvf_check.sp").render(v), "verify/lvf_check.sp");
     j.points = static_cast<int>(d.runs.size()) * copies;
     j.measures = {"delay", "transition"};
-    j.priority = j.points;
     return j;
   };
   for (int k = 0; k < kLvfDecks; ++k) d.jobs.push_back(deck(process + "_mm", kLvfSeeds[k], kLvfCopies));

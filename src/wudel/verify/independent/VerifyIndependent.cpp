@@ -79,6 +79,8 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
         rows.push_back({base + "_not_run", 1, 0, false});
       }
     }
+    // Every deck at the default priority: the engine starts a batch's decks by priority, but its
+    // workers take them in the order given, so a batch out of priority order waits on itself.
     auto results = ctx.engine->runAll(jobs, "independent " + c.name());
     for (size_t i = 0; i < cells.size(); ++i) {
       auto& p = cells[i];
