@@ -34,6 +34,8 @@ let settled = 0
 let d = 0
 let s = 0
 let yend = 0
+* each copy's own DC output level after the edge: a sample's low level is not 0 V below threshold
+let lvl = vector({{COPIES}})
 {{RUNS}}
 .endc
 .end

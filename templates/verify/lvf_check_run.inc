@@ -1,5 +1,14 @@
 * Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F.
 altermod cload cap = {{LOAD}}
+alter @v{{IN}}[pwl] = [ 0 {{V_AFTER}} 1 {{V_AFTER}} ]
+op
+let i = 0
+while i < {{COPIES}}
+  set copy = "$&i"
+  let lvl[i] = v(y$copy)
+  let i = i + 1
+end
+destroy all
 alter @v{{IN}}[pwl] = [ {{EDGE}} ]
 let tw = {{WINDOW}}
 let tsim = 1.01*tw
@@ -16,8 +25,8 @@ while i < {{COPIES}}
   meas tran d trig v(n_in) val={{IN_V}} {{IN_DIR}}=1 targ v(y$copy) val={{OUT_V}} {{OUT_DIR}}=LAST
   meas tran s trig v(y$copy) val={{SLEW_FROM_V}} {{OUT_DIR}}=LAST targ v(y$copy) val={{SLEW_TO_V}} {{OUT_DIR}}=LAST
   meas tran yend find v(y$copy) at=$&tw
-* A copy that has not come within 1 % of VDD of its rail by the window's end reports no delay.
-  if abs(yend - {{RAIL}}) < 0.01*vdd
+* A copy that has not come within 1 % of VDD of its own DC level by the window's end reports nothing.
+  if abs(yend - lvl[i]) < 0.01*vdd
     echo "@@ $&k delay $&d"
     echo "@@ $&k transition $&s"
   end

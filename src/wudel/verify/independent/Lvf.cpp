@@ -119,7 +119,7 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, co
                     {"IN_V", deckNumber(vdd * lib.inputThreshold)}, {"IN_DIR", run.inputRises ? "rise" : "fall"},
                     {"OUT_V", deckNumber(vdd * lib.outputThreshold)}, {"OUT_DIR", outRises ? "rise" : "fall"},
                     {"SLEW_FROM_V", deckNumber(outRises ? lo : hi)}, {"SLEW_TO_V", deckNumber(outRises ? hi : lo)},
-                    {"RAIL", deckNumber(outRises ? vdd : 0)}, {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
+                    {"V_AFTER", deckNumber(run.inputRises ? vdd : 0)}, {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
       text += tpl.render(v) + "\n";
     }
     return text;
