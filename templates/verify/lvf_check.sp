@@ -34,8 +34,10 @@ let settled = 0
 let d = 0
 let s = 0
 let yend = 0
-* each copy's own DC output level after the edge: a sample's low level is not 0 V below threshold
-let lvl = vector({{COPIES}})
+* each copy's own DC output level after the edge (a sample's low level is not 0 V below threshold);
+* one element more than the copies, since ngspice will not index a one-element vector
+let lvl = vector({{COPIES}} + 1)
+let pass = 0
 {{RUNS}}
 .endc
 .end

@@ -11,9 +11,34 @@ end
 destroy all
 alter @v{{IN}}[pwl] = [ {{EDGE}} ]
 let tw = {{WINDOW}}
-let tsim = 1.01*tw
-let maxstep = tw/100/{{MAXSTEP_DIVISOR}}
-tran $&maxstep $&tsim 0 $&maxstep
+* The window doubles, at most three times, until every copy has come within 1 % of VDD of its own
+* DC level: the slowest samples below threshold are several times the median.
+let pass = 0
+let settled = 0
+while settled = 0
+  let tsim = 1.01*tw
+  let maxstep = tw/100/{{MAXSTEP_DIVISOR}}
+  tran $&maxstep $&tsim 0 $&maxstep
+  let settled = 1
+  let i = 0
+  while i < {{COPIES}}
+    set copy = "$&i"
+    meas tran yend find v(y$copy) at=$&tw
+    if abs(yend - lvl[i]) >= 0.01*vdd
+      let settled = 0
+    end
+    let i = i + 1
+  end
+  let pass = pass + 1
+  if settled = 0
+    if pass < 4
+      destroy all
+      let tw = 2*tw
+    else
+      let settled = 1
+    end
+  end
+end
 let base = {{RUN}}*{{COPIES}}
 let i = 0
 while i < {{COPIES}}

@@ -305,11 +305,28 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
 - **Leakage**: every input state an operating point of the cell on its own supply; `when` against
   the state(s) it holds in, `cell_leakage_power` against the mean over states.
 
-One arc deck and one statics deck per cell and corner; on configs/ci.yaml both corners together
-took about 100 s of ngspice CPU when first run (the dev run on a CI output).
+- **function and timing_sense** from the cell's own DC truth table (the leakage states' output
+  levels): each state against the written function, and the senses the table implies against the
+  timing groups'. **max_capacitance** and **max_transition** against their stated rule (the largest
+  load and slew of the grid the cell's tables are on).
+- **LVF** (inv_1, at each Monte Carlo corner; `independent_lvf_<corner>_inv_1_<statistic>_outside_ci`,
+  `verify/independent_lvf.csv`): 400 samples in two decks of 200 copies of the cell
+  (templates/verify/lvf_check.sp: the kit draws its local mismatch per device instance when the
+  netlist is read, so each copy is a chip instance of its own; seeds 7919 and 104729, none of the
+  Monte Carlo's), driven by the declared edge into a capacitor at every point of the LVF groups in
+  `mc/lvf_lib/<corner>.lib`, beside a nominal deck (section tt). Each statistic as the library
+  defines it (early/late sigma from the 1 % / 50 % / 99 % quantiles over Φ⁻¹(0.99), the sample
+  standard deviation, the mean less the nominal, the adjusted Fisher–Pearson skewness) with a 95 %
+  percentile-bootstrap interval; a row counts the library values outside it. Nothing is written
+  into the libraries: the LVF stays withheld (UNMET.md).
+
+One arc deck and one statics deck per cell and corner, and three LVF decks per Monte Carlo corner.
+Their ngspice CPU on configs/ci.yaml (OUT/calls.csv, labels `independent ...`): arcs 26 s, statics
+114 s, LVF 115 s, both corners together.
 tests/independent_test.cpp plants a factor of 2, a rise/fall swap, a swapped sense and a min written
 for a max into copies of the written inv_1 libraries (samples/, tests/cases/independent/) and shows
-each entry type's row fail, and runs the decks on inv_1 at 0.35 V against the sample library.
+each entry type's row fail (function, limits and LVF too: LVF on made-up lognormal samples), and
+runs the decks on inv_1 at 0.35 V against the sample library.
 
 ## Simulator settings every deck shares
 
