@@ -9,6 +9,7 @@
 #include <random>
 #include <regex>
 
+#include "IndependentRig.h"
 #include "TestPaths.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/spice/Engine.h"
@@ -27,108 +28,21 @@ const std::string kCell = "sky130_fd_sc_hd__inv_1";
 std::string lib035() { return std::string(WUDEL_SOURCE_DIR) + "/samples/sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib"; }
 std::string lib180() { return test::casePath("independent/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib"); }
 
-// Every run of the arc decks' plan (arcs x off-grid points x vectors x input edges), measured as
-// `truth` states it; `extraVectorScale` adds a second vector that many times slower.
 CellMeasurement measuredAs(const std::string& truthPath, const std::string& dir, double extraVectorScale = 0) {
-  auto lib = readLibraryCell(truthPath, kCell);
-  CellMeasurement m;
-  m.corner = "c";
-  m.cell = "inv_1";
-  m.arcs = arcsFromFunctions(lib);
-  for (auto& a : m.arcs) {
-    for (auto& g : lib.timing)
-      if (g.relatedPin == a.relatedPin && g.sense == a.sense)
-        for (auto& p : offGridPoints(g.cellRise))
-          for (bool in : {true, false}) {
-            ArcRun r{a.relatedPin, a.pin, a.sense, {}, in, p.slew, p.load};
-            m.arcRuns.push_back(r);
-          }
-  }
-  auto sta = staLookup(truthPath, lib, m.arcRuns, dir + "/truth");
-  size_t n = m.arcRuns.size();
-  for (size_t k = 0; k < n; ++k) {
-    auto& r = m.arcRuns[k];
-    EXPECT_TRUE(sta[k].found);
-    r.measured = true;
-    r.delay = sta[k].delay;
-    r.transition = sta[k].transition;
-    const auto& ip = lib.power.at(0);
-    r.energy = (r.outputRises() ? ip.risePower : ip.fallPower).at(r.slew, r.load);
-    if (extraVectorScale > 0) {
-      ArcRun slow = r;
-      slow.sides = {{"X", true}};
-      slow.delay *= extraVectorScale;
-      slow.transition *= extraVectorScale;
-      m.arcRuns.push_back(slow);
-    }
-  }
-  for (auto& p : lib.inputs()) {
-    m.caps.push_back({p, true, true, "", lib.pin(p)->riseCapacitance});
-    m.caps.push_back({p, false, true, "", lib.pin(p)->fallCapacitance});
-  }
-  // inv_1's truth table: the output high where A is low.
-  for (auto& l : lib.leakage) m.leaks.push_back({{{"A", l.when == "A"}}, true, l.watts, l.when == "A" ? 0.0 : 1.0});
-  return m;
+  return test::measuredAs(truthPath, kCell, dir, extraVectorScale);
 }
 
-// The judgement of `libPath` against `m`, OpenSTA looking the library up afresh.
-Judgement judge(const std::string& libPath, CellMeasurement m, const std::string& dir) {
-  auto lib = readLibraryCell(libPath, kCell);
-  m.sta = staLookup(libPath, lib, m.arcRuns, dir);
-  return judgeCell(lib, m);
+Judgement judge(const std::string& libPath, const CellMeasurement& m, const std::string& dir) {
+  return test::judge(libPath, kCell, m, dir);
 }
 
-const SummaryRow* row(const Judgement& j, const std::string& suffix) {
-  for (auto& r : j.rows)
-    if (r.name == "independent_c_inv_1_" + suffix) return &r;
-  return nullptr;
-}
-
-bool passes(const Judgement& j, const std::string& suffix) {
-  auto r = row(j, suffix);
-  EXPECT_NE(r, nullptr) << suffix;
-  return r && r->pass;
-}
-
-// Multiplies every number of the values(...) of the first group whose header starts with `head`.
-std::string scaleGroup(std::string text, const std::string& head, double factor) {
-  size_t at = text.find(head);
-  EXPECT_NE(at, std::string::npos) << head;
-  size_t b = text.find("values(", at), e = text.find(");", b);
-  std::string body = text.substr(b, e - b);
-  std::string out;
-  std::regex num(R"(-?[0-9]+\.?[0-9]*(e[-+]?[0-9]+)?)");
-  std::sregex_iterator it(body.begin(), body.end(), num), end;
-  size_t last = 0;
-  for (; it != end; ++it) {
-    out += body.substr(last, it->position() - last);
-    char buf[64];
-    std::snprintf(buf, sizeof buf, "%.10g", std::stod(it->str()) * factor);
-    out += buf;
-    last = it->position() + it->length();
-  }
-  out += body.substr(last);
-  return text.replace(b, e - b, out);
-}
-
-std::string replaceAll(std::string text, const std::string& from, const std::string& to) {
-  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size())) text.replace(at, from.size(), to);
-  return text;
-}
-
-std::string swapWords(const std::string& text, const std::string& a, const std::string& b) {
-  return replaceAll(replaceAll(replaceAll(text, a, "@@SWAP@@"), b, a), "@@SWAP@@", b);
-}
-
-std::string setAttribute(std::string text, const std::string& name, double v) {
-  return std::regex_replace(text, std::regex("(\\s)" + name + " : [^;]*;"), "$1" + name + " : " + std::to_string(v) + ";");
-}
-
-std::string planted(const std::string& dir, const std::string& name, const std::string& text) {
-  std::string p = dir + "/" + name + ".lib";
-  writeFileAtomic(p, text);
-  return p;
-}
+const SummaryRow* row(const Judgement& j, const std::string& suffix) { return test::findRow(j, suffix); }
+using test::passes;
+using test::planted;
+using test::replaceAll;
+using test::scaleGroup;
+using test::setAttribute;
+using test::swapWords;
 
 class Independent : public ::testing::Test {
 protected:
@@ -279,7 +193,7 @@ TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
   auto lib = readLibraryCell(lib035(), kCell);
   CellMeasurement m;
   m.corner = "c";
-  m.cell = "inv_1";
+  m.cell = "x";
   m.arcs = arcsFromFunctions(lib);
   auto d = cellDecks(k, nl.cell(kCell), nl.cell(kCell), lib, m.arcs, {lib.pin("A")->riseCapacitance, lib.pin("A")->fallCapacitance}, "tt");
   Engine engine(k, dir + "/cache", dir + "/work", 2);

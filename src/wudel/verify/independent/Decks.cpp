@@ -53,12 +53,6 @@ const DriverWaveform& waveform(const LibraryCell& lib, bool rises) {
   return it->second;
 }
 
-const TimingGroup* group(const LibraryCell& lib, const ArcRun& r) {
-  for (auto& g : lib.timing)
-    if (g.relatedPin == r.relatedPin && g.pin == r.pin && g.sense == r.sense) return &g;
-  return nullptr;
-}
-
 std::string sideLevels(const std::map<std::string, bool>& sides, double vdd) {
   std::string s;
   for (auto& [pin, high] : sides)
@@ -98,7 +92,9 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
     for (auto& p : offGridPoints(g->cellRise))
       for (auto& sides : a.sides)
         for (bool inRises : {true, false}) {
-          ArcRun r{a.relatedPin, a.pin, a.sense, sides, inRises, p.slew, p.load};
+          ArcRun r;
+          r.relatedPin = a.relatedPin, r.pin = a.pin, r.sense = a.sense, r.sides = sides;
+          r.inputRises = inRises, r.slew = p.slew, r.load = p.load;
           const bool outRises = r.outputRises();
           auto edge = declaredEdge(waveform(lib, inRises), p.slew, lib);
           const double tedge = edge.back().first;
@@ -215,7 +211,7 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
     for (auto& k : kpins) edgeRuns += "  alter cpc" + k + " = $&c" + k + "\n";
     edgeRuns += "  let maxstep = tw/100/{{MAXSTEP_DIVISOR}}\n  let tsim = 1.01*tw\n  tran $&maxstep $&tsim 0 $&maxstep\n  let settled = 1\n";
     for (auto& k : kpins)
-      for (const std::string node : {"pin_" + k, "lump_" + k})
+      for (const std::string& node : {"pin_" + k, "lump_" + k})
         edgeRuns += "  meas tran y" + node + " find v(" + node + ") at=$&tw\n  if abs(y" + node + " - " + rail +
                     ") > 0.01*vdd\n    let settled = 0\n  end\n";
     edgeRuns += "  destroy all\n  if settled = 0\n    let tw = 2*tw\n  end\n  let n = n + 1\n  if n > 8\n    let settled = 1\n  end\nend\n";
@@ -246,8 +242,12 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   }
   vectors += "let cpin = 0\nlet mis = 0\n";
   for (size_t idx = 0; idx < kpins.size(); ++idx) {
-    out.capRuns.push_back({inputs[idx], true});
-    out.capRuns.push_back({inputs[idx], false});
+    for (bool rises : {true, false}) {
+      PinCapRun r;
+      r.pin = inputs[idx];
+      r.rises = rises;
+      out.capRuns.push_back(r);
+    }
   }
   DeckVars sv = common;
   sv["WINDOW"] = num(td + 4 * tedge);

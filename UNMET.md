@@ -17,7 +17,7 @@ of its list of promised parts is neither built nor a row here.
 | Magic-extracted netlists of the cells, each passing Netgen LVS against the kit's schematic netlist | – | every characterised cell extracted from the kit's layout (Magic, `ext2spice lvs`), LVS clean by Netgen, a row per cell in `verify/summary.csv`; a netlist that fails LVS fails CI | not built: no extraction, no LVS, no netlist source but the kit's schematic netlist (magic and netgen are installed in /usr/local/bin; nothing in the project calls them) | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent 300-sample Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check exists and passes | – | within the independent Monte Carlo's confidence interval | at f7595ab, an independent 300-sample Monte Carlo of inv_1 driven by the library's own declared edge (decks and seeds of its own, not in the project) on the CI libraries of `wudel all --config configs/ci.yaml`, as the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" reports: early/late sigmas within 33 % (5 of 16 outside its 95 % interval), ocv_mean_shift of cell_rise 4.0× and ocv_skewness 14.7× at 1.80 V. At 56c7777, the same kind of independent Monte Carlo, as the issue "An independent simulation behind every Liberty entry type and every reported figure" reports: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×; early sigma of fall_transition at 0.35 V 3.9×; the Monte Carlo's nominal sample −1.6 to −7.4 % from the NLDM table on delay (before the Monte Carlo decks drove the NLDM decks' own edges). Now the Monte Carlo's nominal sample against the NLDM table, inv_1 at 1.80 V, one point: within 2 % (`ctest --test-dir build -R McDriver`) | none in the project yet: the issue "An independent simulation behind every Liberty entry type and every reported figure" brings the independent decks |
+| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check passes | `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci` | every statistic at every LVF point within the independent Monte Carlo's 95 % interval | the independent Monte Carlo of `wudel verify` (400 samples in two decks of 200 copies, seeds 7919 and 104729, the declared edge into a capacitor, `verify/independent_lvf.csv`; `./build/wudel all --config configs/ci.yaml --out OUT` at COMMIT): library values outside its 95 % bootstrap interval, of 36 (9 points × 4 quantities), and the range of library / run: at 1.80 V ocv_sigma early 13 (0.79–1.14), late 3 (0.81–1.33), ocv_std_dev 13 (1.02–1.18: the library high everywhere), ocv_mean_shift 21 (the library's negative where the run's is positive: its nominal is not the Monte Carlo's own stimulus), ocv_skewness 29 (up to 7.1×); at 0.35 V early 25 (0.57–1.03), late 2 (0.74–1.42), ocv_std_dev 18 (0.99–1.39), ocv_mean_shift 8, ocv_skewness 18 (up to 7.1×). Earlier, at 56c7777, by decks outside the project: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×, early sigma of fall_transition at 0.35 V 3.9× | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/independent_lvf.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
@@ -25,24 +25,16 @@ of its list of promised parts is neither built nor a row here.
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
+| Off-grid fall_transition of a21oi_2 (A1→Y, A2→Y) at 1.80 V: the heavy end of the load index | `independent_tt_025C_1v80_a21oi_2_fall_transition_worst_abs_rel_error` | within 5 % of an independent run at every off-grid point | 6.9 % at slew 13 ps, load 0.133 pF (both arcs; `verify/independent.csv`, `./build/wudel all --config configs/ci.yaml --out OUT` at COMMIT). The table itself is right: the same independent deck at the grid's own loads either side, 0.111 and 0.181 pF, gives 0.4971 and 0.9542 ns against the library's 0.4971 and 0.9541; fall_transition grows faster than linearly in load between them, which bilinear interpolation cannot follow on this 13-point index | `./build/wudel verify --config configs/ci.yaml --out OUT`; the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
+| The report's figures each from a deck of their own: energy per output edge, the minimum-energy VDD, the path delays | – | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | not built: energy per edge and the minimum-energy VDD come from the per-cell libraries' internal power and leakage (`wudel energy`), which the independent check now judges entry by entry (`independent_<corner>_<cell>_rise_power`, `..._fall_power`, `..._cell_leakage_power`), but no deck computes the figures themselves; the path delays have the path gates | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
-| Planted fault per entry type: a factor of 2 | – | caught by each entry type's independent check (delays, transitions, capacitances, leakage, internal power, LVF, limits) | planted into copies of the written inv_1 libraries at 0.35 and 1.80 V and caught by the independent check (`verify/independent.csv`) for cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, rise/fall_capacitance, capacitance, leakage_power, cell_leakage_power, max_capacitance, max_transition (`ctest --test-dir build -R Independent.FactorOfTwo`); not for LVF (no independent Monte Carlo), not on the other cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`); not for LVF, not on the other cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`), LVF early and late swapped on made-up samples (`ctest --test-dir build -R IndependentLvf`), nand2_1's rise_power and fall_power at 0.35 V and nand3_2 B's rise and fall capacitance at 0.35 V (`ctest --test-dir build -R EntryTypeFaults`); not on every cell and corner | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`); not for LVF early/late, not in the path gates | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
+| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | Planted fault: thermal voltage from Celsius in the played-back device | – | fails the device playback's gate | not planted: no playback exists | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | Planted fault: an extracted netlist with two pins swapped or one transistor removed | – | fails Netgen LVS | not planted: no extraction exists | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
-| Random mutation: nand2_1 B→Y timing_sense flipped at 1.80 V | – | caught by a gate | unseen by a draw at f7595ab (`./build/wudel verify --config configs/ci.yaml --out OUT` rerun on a mutated copy of a CI run's OUT): the sense check covers nand3_2 at the lowest VDD only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: nand2_1 A→Y rise_transition transposed at 1.80 V | – | caught by a gate | unseen by the same draw at f7595ab: at 1.80 V verify judges values only on the path cells | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: buf_8 A's pin capacitance ×1000 at 0.35 V | – | caught by a gate within a bounded count of runs | undecided after 15 minutes in the same draw at f7595ab: the path deck's window grows from the wrong STA arrival | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: buf_8 X's max_capacitance set to the smallest load index at 0.35 V | – | caught by a gate | unseen by a second draw at f7595ab (the same command, another seed) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: one leakage_power state of nand2_1 ×10 at 1.80 V | – | caught by a gate | unseen by the second draw at f7595ab (cell_leakage_power no longer its states' mean) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: nand3_2 B's rise and fall capacitance swapped and ×2 at 0.35 V | – | caught by a gate | unseen by the second draw at f7595ab | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: nand2_1 A→Y rise_power and fall_power swapped at 0.35 V | – | caught by a gate | unseen by the second draw at f7595ab | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: inv_1 fall_power's sign flipped at 1.80 V | – | caught by a gate | unseen by the second draw at f7595ab: OpenSTA's report_power moved 10 % and its row, a warning count, still passed | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Random mutation: nand2_1 B→Y timing_sense flipped at 0.35 V | – | caught by a gate that judges the sense | caught by accident in the second draw at f7595ab: the off-grid direct runs skipped the arc without a row, which moved the shared random draw onto a buf_8 point 7.0 % off | the issue "An independent simulation behind every Liberty entry type and every reported figure"; the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | met in `bash .ci/run` at 8697d58 (0.0603 s, 440 s over 7292 points) and by this row's `wudel char` at 06:50 on 17 December, as committed at 8697d58 (0.0606 s), not in `bash .ci/run` at 4395cec (0.083 s, when the host ran the same deck 25 % slower: 49 s of CPU against 37-39 s): the CPU time of 8 parallel processes on this host varies by that much, so the row stays until the figure holds with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job end to end (configs/first_set.yaml: 11 cells × 18 VDDs, 13×13 grids, Monte Carlo, compare, verify, mult) | – | `bash scripts/run.sh` ends with its report (samples/report_first_set.md) | not finished: at 259a8bf on 8 workers (`bash scripts/run.sh --jobs 8`, clean clone) device, logic, floors, the 18 capture decks, 216 of 217 NLDM decks (120,484 points of all 18 VDDs, 0 flagged) and the pin capacitances ran in 53 min; mux2i_4 at 0.25 V fell to rung 1 (at rung 0, 26 runs stopped on "timestep too small" at the input sources: abstol 1e-17 A beside a x4 cell's gate currents) and was still on it 80 min later; Monte Carlo, compare, verify, mult not reached | `bash scripts/run.sh --jobs 8`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
