@@ -1,6 +1,9 @@
 // CI's reading of the proof (scripts/unmet_check.sh): a failing check of verify/summary.csv fails CI
 // unless UNMET.md names it; a listed check that passes now is printed so that its row can go.
 #include <gtest/gtest.h>
+
+#include <regex>
+#include <sstream>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -92,9 +95,27 @@ TEST(UnmetCheck, NoSummaryOrAMalformedOneFails) {
 TEST(UnmetCheck, TheProjectsUnmetListReads) {
   std::string unmet = readFile(std::string(WUDEL_SOURCE_DIR) + "/UNMET.md");
   EXPECT_NE(unmet.find("| figure | check | goal | measured now | command |"), std::string::npos);
-  auto r = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n", unmet);
+  // Every check the list names stands in the summary as failing, as a run that misses it writes it.
+  std::string summary = kHeader + "held_out_worst,0.02,0.05,le,true\n";
+  std::istringstream lines(unmet);
+  std::string line;
+  int listed = 0;
+  while (std::getline(lines, line)) {
+    if (line.rfind("|", 0) != 0) continue;
+    size_t a = line.find(" | ");
+    size_t b = a == std::string::npos ? a : line.find(" | ", a + 3);
+    if (b == std::string::npos) continue;
+    std::string check = line.substr(a + 3, b - a - 3);
+    std::regex name("`([^`]*)`");
+    for (std::sregex_iterator it(check.begin(), check.end(), name), end; it != end; ++it, ++listed)
+      summary += (*it)[1].str() + ",1,0,le,false\n";
+  }
+  auto r = unmetCheck(summary, unmet);
   EXPECT_EQ(r.exitCode, 0) << r.output;
   EXPECT_EQ(r.output.find("FAILING"), std::string::npos) << r.output;
+  if (listed) {
+    EXPECT_NE(r.output.find("failing, listed in"), std::string::npos) << r.output;
+  }
 }
 
 // An accuracy gate never stands on the list: naming one fails CI whether it fails or passes now,
