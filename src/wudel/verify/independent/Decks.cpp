@@ -215,9 +215,9 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
         edgeRuns += "  meas tran y" + node + " find v(" + node + ") at=$&tw\n  if abs(y" + node + " - " + rail +
                     ") > 0.01*vdd\n    let settled = 0\n  end\n";
     edgeRuns += "  destroy all\n  if settled = 0\n    let tw = 2*tw\n  end\n  let n = n + 1\n  if n > 8\n    let settled = 1\n  end\nend\n";
-    // The secant search, all pins at once: eight transients.
+    // The secant search, all pins at once: six transients (nand3_2 at 0.35 V: the residual below 1e-4 after the fourth).
     for (auto& k : kpins) edgeRuns += "let cp" + k + " = 0\n";
-    edgeRuns += "let n = 0\nwhile n < 8\n";
+    edgeRuns += "let n = 0\nwhile n < 6\n";
     for (auto& k : kpins) edgeRuns += "  alter cpc" + k + " = $&c" + k + "\n";
     edgeRuns += "  tran $&maxstep $&tsim 0 $&maxstep\n";
     for (auto& k : kpins) {
@@ -230,7 +230,7 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
                   " - cp" + k + ")/(f" + k + " - fp" + k + ")\n    end\n  end\n";
       edgeRuns += "  if cnext" + k + " > 4*c" + k + "\n    let cnext" + k + " = 4*c" + k + "\n  end\n";
       edgeRuns += "  if cnext" + k + " < c" + k + "/4\n    let cnext" + k + " = c" + k + "/4\n  end\n";
-      edgeRuns += "  if n < 7\n    let cp" + k + " = c" + k + "\n    let fp" + k + " = f" + k + "\n    let c" + k + " = cnext" + k + "\n  end\n";
+      edgeRuns += "  if n < 5\n    let cp" + k + " = c" + k + "\n    let fp" + k + " = f" + k + "\n    let c" + k + " = cnext" + k + "\n  end\n";
     }
     edgeRuns += "  destroy all\n  let n = n + 1\nend\n";
     for (size_t idx = 0; idx < kpins.size(); ++idx) {

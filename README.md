@@ -300,7 +300,7 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
 - **Pin capacitance**, delay-equivalent: a kit inv_1 driven by the library's declared edge at the
   middle of its slew index drives four copies of the cell on the pin (the other inputs
   sensitising, each output into four inv_1); a twin driver drives a capacitor that a secant search
-  (eight transients) moves until the twin's delay is the real one's within 0.2 %; a quarter of it
+  (six transients) moves until the twin's delay is the real one's within 0.2 %; a quarter of it
   is one pin. `capacitance` against the mean of the two.
 - **Leakage**: every input state an operating point of the cell on its own supply; `when` against
   the state(s) it holds in, `cell_leakage_power` against the mean over states.
