@@ -321,8 +321,9 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   into the libraries: the LVF stays withheld (UNMET.md).
 
 One arc deck and one statics deck per cell and corner, and three LVF decks per Monte Carlo corner.
-Their ngspice CPU on configs/ci.yaml (OUT/calls.csv, labels `independent ...`): arcs 26 s, statics
-114 s, LVF 115 s, both corners together.
+Their ngspice CPU on configs/ci.yaml, both corners together (OUT/calls.csv, labels `independent
+...`, as run at 998e285 on this 8-core machine beside other jobs): arcs 22 s, statics 89 s, LVF
+165 s (0.35 V 95 s of it), about 4.6 minutes in all.
 tests/independent_test.cpp plants a factor of 2, a rise/fall swap, a swapped sense and a min written
 for a max into copies of the written inv_1 libraries (samples/, tests/cases/independent/) and shows
 each entry type's row fail (function, limits and LVF too: LVF on made-up lognormal samples), and
