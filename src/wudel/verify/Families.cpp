@@ -34,6 +34,14 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       else
         add("heldout", n, "heldout_" + n + "_" + shortName(cell));
     }
+    // The independent check: a row per entry type of every cell (src/wudel/verify/independent/).
+    for (auto& cell : cfg.cells)
+      for (const char* e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                            "internal_power_wrong_sign", "rise_capacitance", "fall_capacitance", "capacitance",
+                            "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector",
+                            "function_differences", "timing_sense_differences", "max_capacitance_rule_differences",
+                            "max_transition_rule_differences"})
+        add("independent", n, "independent_" + n + "_" + shortName(cell) + "_" + e);
     add("sta_reads", n, "sta_reads_" + n);
     add("yosys_maps", n, "yosys_maps_adder4_" + n);
     add("sta_report_power", n, "sta_report_power_path4_" + n);
@@ -57,6 +65,9 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
     auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
     add("pocv", low->name(), "pocv_inv5_" + low->name());
+    for (auto& c : mc.corners)
+      for (const char* s : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"})
+        add("independent_lvf", c.name(), "independent_lvf_" + c.name() + "_inv_1_" + s);
   }
   return out;
 }

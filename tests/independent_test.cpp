@@ -1,0 +1,282 @@
+// The independent check's judgement against planted faults: a copy of a written library with one
+// fault planted (a factor of 2, a rise/fall swap, a swapped sense, a min written for a max) must
+// fail the entry type's row, and the clean library must pass it. The "runs" here are the clean
+// library's own values (OpenSTA's report_dcalc for timing), so that the clean judgement has no
+// error at all and every failure below is the planted fault's.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <random>
+#include <regex>
+
+#include "IndependentRig.h"
+#include "TestPaths.h"
+#include "wudel/kit/CellNetlist.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/util/Files.h"
+#include "wudel/verify/independent/Judge.h"
+#include "wudel/verify/independent/Lvf.h"
+#include "wudel/verify/independent/Tolerances.h"
+
+using namespace wudel;
+using namespace wudel::independent;
+
+namespace {
+
+const std::string kCell = "sky130_fd_sc_hd__inv_1";
+
+std::string lib035() { return std::string(WUDEL_SOURCE_DIR) + "/samples/sky130_fd_sc_hd__inv_1__tt_025C_0v35.lib"; }
+std::string lib180() { return test::casePath("independent/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib"); }
+
+CellMeasurement measuredAs(const std::string& truthPath, const std::string& dir, double extraVectorScale = 0) {
+  return test::measuredAs(truthPath, kCell, dir, extraVectorScale);
+}
+
+Judgement judge(const std::string& libPath, const CellMeasurement& m, const std::string& dir) {
+  return test::judge(libPath, kCell, m, dir);
+}
+
+const SummaryRow* row(const Judgement& j, const std::string& suffix) { return test::findRow(j, suffix); }
+using test::passes;
+using test::planted;
+using test::replaceAll;
+using test::scaleGroup;
+using test::setAttribute;
+using test::swapWords;
+
+class Independent : public ::testing::Test {
+protected:
+  std::string dir = test::freshDir("independent");
+};
+
+}  // namespace
+
+TEST_F(Independent, CleanLibraryPassesEveryEntryAtBothCorners) {
+  for (auto path : {lib035(), lib180()}) {
+    auto j = judge(path, measuredAs(path, dir), dir + "/clean");
+    for (auto& r : j.rows) EXPECT_TRUE(r.pass) << path << " " << r.name << " " << r.figure;
+    for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "rise_capacitance",
+                   "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power"})
+      EXPECT_NE(row(j, std::string(e) + "_worst_abs_rel_error"), nullptr) << e;
+    for (auto e : {"function_differences", "timing_sense_differences", "max_capacitance_rule_differences", "max_transition_rule_differences"})
+      EXPECT_NE(row(j, e), nullptr) << e;
+  }
+}
+
+TEST_F(Independent, FactorOfTwoFailsEachEntryType) {
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir);
+  struct Case {
+    std::string name, text, row;
+  };
+  std::vector<Case> cases = {
+      {"cell_rise_x2", scaleGroup(text, "cell_rise (", 2), "cell_rise_worst_abs_rel_error"},
+      {"cell_fall_x2", scaleGroup(text, "cell_fall (", 2), "cell_fall_worst_abs_rel_error"},
+      {"rise_transition_x2", scaleGroup(text, "rise_transition (", 2), "rise_transition_worst_abs_rel_error"},
+      {"fall_transition_x2", scaleGroup(text, "fall_transition (", 2), "fall_transition_worst_abs_rel_error"},
+      {"rise_power_x2", scaleGroup(text, "rise_power (", 2), "rise_power_worst_abs_rel_error"},
+      {"fall_power_x2", scaleGroup(text, "fall_power (", 2), "fall_power_worst_abs_rel_error"},
+      {"rise_cap_x2", setAttribute(text, "rise_capacitance", 2 * 0.00113702), "rise_capacitance_worst_abs_rel_error"},
+      {"fall_cap_x2", setAttribute(text, "fall_capacitance", 2 * 0.00114824), "fall_capacitance_worst_abs_rel_error"},
+      {"cap_x2", setAttribute(text, "capacitance", 2 * 0.00114263), "capacitance_worst_abs_rel_error"},
+      {"leak_x2", std::regex_replace(text, std::regex("value : 1.00891e-05;"), "value : 2.01782e-05;"), "leakage_power_worst_abs_rel_error"},
+      {"cell_leak_x2", setAttribute(text, "cell_leakage_power", 2 * 7.014915e-06), "cell_leakage_power_worst_abs_rel_error"},
+      {"max_capacitance_x2", setAttribute(text, "max_capacitance", 2 * 0.1812843), "max_capacitance_rule_differences"},
+      {"max_transition_x2", setAttribute(text, "max_transition", 2 * 846716.8558), "max_transition_rule_differences"},
+  };
+  for (auto& c : cases) {
+    auto j = judge(planted(dir, c.name, c.text), m, dir + "/" + c.name);
+    EXPECT_FALSE(passes(j, c.row)) << c.name;
+  }
+}
+
+TEST_F(Independent, RiseFallSwapFailsEachEntryType) {
+  // Timing and power at 0.35 V (cell_rise is twice cell_fall there); pin capacitance at 1.80 V, where
+  // inv_1's rise and fall capacitances differ by 15 % (at 0.35 V by 1 %, a swap no one would see).
+  const std::string t035 = readFile(lib035()), t180 = readFile(lib180());
+  auto m035 = measuredAs(lib035(), dir), m180 = measuredAs(lib180(), dir);
+  auto delays = judge(planted(dir, "swap_delay", swapWords(t035, "cell_rise (", "cell_fall (")), m035, dir + "/sd");
+  EXPECT_FALSE(passes(delays, "cell_rise_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(delays, "cell_fall_worst_abs_rel_error"));
+  auto slews = judge(planted(dir, "swap_slew", swapWords(t035, "rise_transition (", "fall_transition (")), m035, dir + "/ss");
+  EXPECT_FALSE(passes(slews, "rise_transition_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(slews, "fall_transition_worst_abs_rel_error"));
+  auto power = judge(planted(dir, "swap_power", swapWords(t035, "rise_power (", "fall_power (")), m035, dir + "/sp");
+  EXPECT_FALSE(passes(power, "rise_power_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(power, "fall_power_worst_abs_rel_error"));
+  auto caps = judge(planted(dir, "swap_cap", swapWords(t180, "rise_capacitance :", "fall_capacitance :")), m180, dir + "/sc");
+  EXPECT_FALSE(passes(caps, "rise_capacitance_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(caps, "fall_capacitance_worst_abs_rel_error"));
+  // Leakage's "rise/fall" is its two states: the values of !A and A exchanged.
+  auto leak = judge(planted(dir, "swap_leak", swapWords(t035, "when : \"!A\"", "when : \"A\"")), m035, dir + "/sl");
+  EXPECT_FALSE(passes(leak, "leakage_power_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, SwappedSenseFailsTimingAndPowerSign) {
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir);
+  auto j = judge(planted(dir, "sense", std::regex_replace(text, std::regex("negative_unate"), "positive_unate")), m, dir + "/sense");
+  EXPECT_FALSE(passes(j, "timing_groups_without_sensitising_vector"));
+  EXPECT_FALSE(passes(j, "arcs_missing_from_library"));
+  EXPECT_FALSE(passes(j, "timing_sense_differences"));
+  // The function itself written wrong: the DC truth table disagrees in both states.
+  auto f = judge(planted(dir, "function", replaceAll(text, "function : \"(!A)\"", "function : \"(A)\"")), m, dir + "/function");
+  EXPECT_FALSE(passes(f, "function_differences"));
+  // Internal power's sense is its sign: fall_power written with the sign of rise_power.
+  auto s = judge(planted(dir, "sign", scaleGroup(text, "fall_power (", -1)), m, dir + "/sign");
+  EXPECT_FALSE(passes(s, "internal_power_wrong_sign"));
+  EXPECT_FALSE(passes(s, "fall_power_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, MinWrittenForMaxFails) {
+  // Timing: a second sensitising vector 30 % slower; a group without `when` must hold the slower.
+  const std::string text = readFile(lib035());
+  auto m = measuredAs(lib035(), dir, 1.3);
+  auto min = judge(lib035(), m, dir + "/min");
+  for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    EXPECT_FALSE(passes(min, std::string(e) + "_worst_abs_rel_error")) << e;
+  std::string maxText = text;
+  for (auto g : {"cell_rise (", "cell_fall (", "rise_transition (", "fall_transition ("}) maxText = scaleGroup(maxText, g, 1.3);
+  auto max = judge(planted(dir, "max", maxText), m, dir + "/max");
+  for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+    EXPECT_TRUE(passes(max, std::string(e) + "_worst_abs_rel_error")) << e;
+  // Leakage: cell_leakage_power written as the smaller state's instead of the mean over states.
+  auto leak = judge(planted(dir, "minleak", setAttribute(text, "cell_leakage_power", 3.94073e-06)), measuredAs(lib035(), dir), dir + "/ml");
+  EXPECT_FALSE(passes(leak, "cell_leakage_power_worst_abs_rel_error"));
+  // Limits: max_capacitance written as the smallest load index instead of the largest, and
+  // max_transition as the smallest slew index.
+  auto caplim = judge(planted(dir, "maxcap", setAttribute(text, "max_capacitance", 0.0005)), measuredAs(lib035(), dir), dir + "/mxc");
+  EXPECT_FALSE(passes(caplim, "max_capacitance_rule_differences"));
+  EXPECT_TRUE(passes(caplim, "max_transition_rule_differences"));
+  auto slewlim = judge(planted(dir, "maxtran", setAttribute(text, "max_transition", 5644.779038)), measuredAs(lib035(), dir), dir + "/mxt");
+  EXPECT_FALSE(passes(slewlim, "max_transition_rule_differences"));
+  // Capacitance: the smaller of rise and fall written for their mean (1.80 V).
+  auto cap = judge(planted(dir, "mincap", setAttribute(readFile(lib180()), "capacitance", 0.00162919)), measuredAs(lib180(), dir), dir + "/mc");
+  EXPECT_FALSE(passes(cap, "capacitance_worst_abs_rel_error"));
+}
+
+TEST_F(Independent, UnmeasuredRunsFailRatherThanPass) {
+  auto m = measuredAs(lib035(), dir);
+  m.arcRuns[0].measured = false;
+  m.caps[0].measured = false;
+  m.leaks[0].measured = false;
+  auto j = judge(lib035(), m, dir + "/u");
+  EXPECT_FALSE(passes(j, "timing_runs_not_measured"));
+  EXPECT_FALSE(passes(j, "pin_capacitance_not_measured"));
+  EXPECT_FALSE(passes(j, "leakage_not_measured"));
+  m.arcRuns.clear();
+  auto none = judge(lib035(), m, dir + "/none");
+  EXPECT_FALSE(passes(none, "cell_rise_not_judged"));
+}
+
+TEST_F(Independent, DeclaredEdgeHasTheSlewItIsAskedFor) {
+  auto lib = readLibraryCell(lib035(), kCell);
+  const auto& w = lib.waveforms.at(lib.riseWaveform);
+  const double slew = 0.5 * (w.slews[3] + w.slews[4]);
+  auto e = declaredEdge(w, slew, lib);
+  auto at = [&](double s) {
+    for (size_t k = 1; k < e.size(); ++k)
+      if (e[k].second >= s) return e[k - 1].first + (s - e[k - 1].second) / (e[k].second - e[k - 1].second) * (e[k].first - e[k - 1].first);
+    return std::nan("");
+  };
+  EXPECT_NEAR((at(0.8) - at(0.2)) / slew, 1.0, 1e-9);
+  EXPECT_EQ(e.front().first, 0.0);
+  EXPECT_EQ(e.back().second, 1.0);
+}
+
+// The decks themselves, on inv_1 at 0.35 V against the committed sample library: every run is
+// measured and every entry type is judged within its bound (the library's load unit is inv_1's own
+// capacitance, so this cell needs no other).
+TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
+  Kit k = test::kit();
+  auto nl = CellNetlist::readFile(k.cellNetlist());
+  auto lib = readLibraryCell(lib035(), kCell);
+  CellMeasurement m;
+  m.corner = "c";
+  m.cell = "x";
+  m.arcs = arcsFromFunctions(lib);
+  auto d = cellDecks(k, nl.cell(kCell), nl.cell(kCell), lib, m.arcs, {lib.pin("A")->riseCapacitance, lib.pin("A")->fallCapacitance}, "tt");
+  Engine engine(k, dir + "/cache", dir + "/work", 2);
+  auto r = engine.runAll({d.arcs, d.statics}, "independent inv_1");
+  m.arcRuns = d.arcRuns;
+  m.caps = d.capRuns;
+  m.leaks = d.leakRuns;
+  readArcResults(r[0], m.arcRuns, lib.slewDerate);
+  readStaticsResults(r[1], m.leaks, m.caps, lib.vdd);
+  m.sta = staLookup(lib035(), lib, m.arcRuns, dir + "/sta");
+  auto j = judgeCell(lib, m);
+  std::printf("%s", j.csv.c_str());
+  for (auto& row : j.rows) EXPECT_TRUE(row.pass) << row.name << " " << row.figure << " against " << row.bound;
+}
+
+// The LVF judgement on made-up samples: 400 draws of a skewed (lognormal) delay, the "library"
+// written from their own statistics. The clean one lies inside every interval; each planted fault
+// (a factor of 2, early and late swapped, the skewness's sign flipped, the early sigma written for
+// the late one) puts its statistic outside.
+namespace {
+
+struct LvfCase {
+  std::vector<LvfRun> runs{{1e-10, 1e-15, true}};
+  std::vector<std::map<std::string, LvfSamples>> samples;
+  std::map<std::string, double> truth;
+  LvfCase() {
+    std::mt19937_64 rng(5);
+    std::lognormal_distribution<double> d(std::log(1e-10), 0.25);
+    LvfSamples s;
+    for (int k = 0; k < 400; ++k) s.samples["x"].push_back(d(rng));
+    s.nominal = 0.95e-10;
+    s.nominalMeasured = true;
+    samples.push_back({{"cell_fall", s}});
+    truth = lvfStatistics(s.samples["x"], s.nominal);
+  }
+  std::vector<LvfTable> library(std::map<std::string, double> v) const {
+    std::vector<LvfTable> out;
+    for (auto& [stat, value] : v) {
+      LvfTable t{stat, "cell_fall", {}};
+      t.table.index1 = {0.5e-10, 2e-10};
+      t.table.index2 = {0.5e-15, 2e-15};
+      t.table.values = {{value, value}, {value, value}};
+      out.push_back(t);
+    }
+    return out;
+  }
+  bool passes(std::map<std::string, double> v, const std::string& stat) const {
+    auto j = judgeLvf("c", "inv_1", library(v), runs, samples);
+    for (auto& r : j.rows)
+      if (r.name == "independent_lvf_c_inv_1_" + stat + "_outside_ci") return r.pass;
+    ADD_FAILURE() << "no row for " << stat;
+    return false;
+  }
+};
+
+}  // namespace
+
+TEST(IndependentLvf, CleanInsideEveryIntervalAndEachPlantedFaultOutside) {
+  LvfCase c;
+  for (auto& [stat, v] : c.truth) EXPECT_TRUE(c.passes(c.truth, stat)) << stat;
+  ASSERT_GT(c.truth["ocv_sigma_late"], 1.3 * c.truth["ocv_sigma_early"]) << "the made-up delay is not skewed enough to tell early from late";
+  for (auto stat : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"}) {
+    auto twice = c.truth;
+    twice[stat] *= 2;
+    EXPECT_FALSE(c.passes(twice, stat)) << "factor 2 on " << stat;
+  }
+  auto swapped = c.truth;
+  std::swap(swapped["ocv_sigma_early"], swapped["ocv_sigma_late"]);
+  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_early"));
+  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_late"));
+  auto sign = c.truth;
+  sign["ocv_skewness"] *= -1;
+  EXPECT_FALSE(c.passes(sign, "ocv_skewness"));
+  auto minForMax = c.truth;
+  minForMax["ocv_sigma_late"] = minForMax["ocv_sigma_early"];
+  EXPECT_FALSE(c.passes(minForMax, "ocv_sigma_late"));
+}
+
+TEST(IndependentLvf, UnmeasuredSamplesFail) {
+  LvfCase c;
+  c.samples[0]["cell_fall"].flagged = 1;
+  auto j = judgeLvf("c", "inv_1", c.library(c.truth), c.runs, c.samples);
+  bool failed = false;
+  for (auto& r : j.rows) failed = failed || (r.name == "independent_lvf_c_inv_1_points_not_measured" && !r.pass);
+  EXPECT_TRUE(failed);
+}
