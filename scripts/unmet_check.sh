@@ -23,11 +23,14 @@ families="$(dirname "$summary")/families.csv"
 # bar, \|, inside a cell is not a column).
 listed=$(awk -F'|' '/^\|/ { gsub(/\\\|/, ""); print $3 }' "$unmet" | grep -o '`[^`]*`' | tr -d '`' | sort -u || true)
 
-# The accuracy gates' families (check-name prefixes of verify/summary.csv).
-accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv)_'
+# The accuracy gates' families (check-name prefixes of verify/summary.csv). The independent check
+# of the written entries is one; that of the Monte Carlo's LVF is not while the libraries withhold
+# LVF (it judges a candidate no library carries, and UNMET.md lists it by cell, arc and corner).
+accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent)_'
+candidate='^independent_lvf_'
 refused=0
 for name in $listed; do
-  if [[ $name =~ $accuracy ]]; then
+  if [[ $name =~ $accuracy ]] && ! [[ $name =~ $candidate ]]; then
     echo "unmet: $unmet lists the accuracy gate $name: a missed accuracy gate fails CI, it never stands on the list" >&2
     refused=$((refused + 1))
   fi

@@ -265,9 +265,12 @@ With `input_waveform: driver` (the default) every table point is measured as a r
 index range and away from its grid points, and holds the library's interpolated value to 5 % of
 that run (`verify/heldout.csv`; rows `heldout_<corner>_<cell>_worst_abs_rel_error`; the report's
 "Held-out points" section). The tables never saw these points, but they are not held out from every
-choice: they are drawn with the Monte Carlo seed (monte_carlo.seed), and the configurations' 13×13
-grid was chosen from direct-run misses (the comment in configs/ci.yaml), so the check judges
-interpolation on a grid picked to meet such runs.
+choice: they are drawn with the Monte Carlo seed (monte_carlo.seed), and the configurations' grids
+were chosen from direct-run misses (the comments in configs/ci.yaml: 13 slews, and 15 loads in the
+CI set, whose last two intervals got their midpoints after the independent check and the held-out
+runs found the 13-point tables 6.9 % and 7.6 % off there), so the check judges interpolation on a
+grid picked to meet such runs. configs/first_set.yaml keeps the 13 × 13 grid its committed report
+was measured on (UNMET.md).
 - The Monte Carlo decks (LVF) drive the same edges as the NLDM decks of their corner, into
   capacitors: a receiver scaled by m carries one mismatch draw for all m copies (the kit's mismatch
   term does not see `m`), which would put the load's variation into the cell's sigma.

@@ -17,7 +17,7 @@ of its list of promised parts is neither built nor a row here.
 | Magic-extracted netlists of the cells, each passing Netgen LVS against the kit's schematic netlist | – | every characterised cell extracted from the kit's layout (Magic, `ext2spice lvs`), LVS clean by Netgen, a row per cell in `verify/summary.csv`; a netlist that fails LVS fails CI | not built: no extraction, no LVS, no netlist source but the kit's schematic netlist (magic and netgen are installed in /usr/local/bin; nothing in the project calls them) | the issue "Magic-extracted netlists, with Netgen LVS as a sign-off step" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check passes | `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci` | every statistic at every LVF point within the independent Monte Carlo's 95 % interval | the independent Monte Carlo of `wudel verify` (400 samples in two decks of 200 copies, seeds 7919 and 104729, the declared edge into a capacitor, `verify/independent_lvf.csv`; `./build/wudel all --config configs/ci.yaml --out OUT` at 998e285): library values outside its 95 % bootstrap interval, of 36 (9 points × 4 quantities), and the range of library / run: at 1.80 V ocv_sigma early 13 (0.79–1.14), late 3 (0.81–1.33), ocv_std_dev 13 (1.02–1.18: the library high everywhere), ocv_mean_shift 21 (the library's negative where the run's is positive: its nominal is not the Monte Carlo's own stimulus), ocv_skewness 29 (up to 7.1×); at 0.35 V early 25 (0.57–1.03), late 2 (0.74–1.42), ocv_std_dev 18 (0.99–1.39), ocv_mean_shift 8, ocv_skewness 18 (up to 7.1×). Earlier, at 56c7777, by decks outside the project: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×, early sigma of fall_transition at 0.35 V 3.9× | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/independent_lvf.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check passes | `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci` | every statistic at every LVF point within the independent Monte Carlo's 95 % interval | the independent Monte Carlo of `wudel verify` (400 samples in two decks of 200 copies, seeds 7919 and 104729, the declared edge into a capacitor, `verify/independent_lvf.csv`; `./build/wudel all --config configs/ci.yaml --out OUT` at 998e285): library values outside its 95 % bootstrap interval, of 36 (9 points × 4 quantities), and the range of library / run: at 1.80 V ocv_sigma early 13 (0.79–1.14), late 3 (0.81–1.33), ocv_std_dev 13 (1.02–1.18: the library high everywhere), ocv_mean_shift 21 (the library's negative where the run's is positive: its nominal is not the Monte Carlo's own stimulus), ocv_skewness 29 (up to 7.1×); at 0.35 V early 25 (0.57–1.03), late 2 (0.74–1.42), ocv_std_dev 18 (0.99–1.39), ocv_mean_shift 8, ocv_skewness 18 (up to 7.1×). On the CI set's 15-load grid (the same command, this row's commit): at 1.80 V early 14, late 4, ocv_std_dev 14, ocv_mean_shift 21, ocv_skewness 28; at 0.35 V early 25, late 1, ocv_std_dev 18, ocv_mean_shift 7, ocv_skewness 18 of 36. Earlier, at 56c7777, by decks outside the project: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×, early sigma of fall_transition at 0.35 V 3.9× | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/independent_lvf.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
@@ -25,7 +25,6 @@ of its list of promised parts is neither built nor a row here.
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
-| Off-grid fall_transition of a21oi_2 (A1→Y, A2→Y) at 1.80 V: the heavy end of the load index | `independent_tt_025C_1v80_a21oi_2_fall_transition_worst_abs_rel_error` | within 5 % of an independent run at every off-grid point | 6.9 % at slew 13 ps, load 0.133 pF (both arcs; `verify/independent.csv`, `./build/wudel all --config configs/ci.yaml --out OUT` at 998e285). The table itself is right: the same independent deck at the grid's own loads either side, 0.111 and 0.181 pF, gives 0.4971 and 0.9542 ns against the library's 0.4971 and 0.9541; fall_transition grows faster than linearly in load between them, which bilinear interpolation cannot follow on this 13-point index | `./build/wudel verify --config configs/ci.yaml --out OUT`; the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | The report's figures each from a deck of their own: energy per output edge, the minimum-energy VDD, the path delays | – | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | not built: energy per edge and the minimum-energy VDD come from the per-cell libraries' internal power and leakage (`wudel energy`), which the independent check now judges entry by entry (`independent_<corner>_<cell>_rise_power`, `..._fall_power`, `..._cell_leakage_power`), but no deck computes the figures themselves; the path delays have the path gates | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
