@@ -46,6 +46,19 @@ TEST(Spec, BoundsAreThePromisedOnes) {
   EXPECT_EQ(s.bounds.nldmCpuPerPointS, 0.061);
 }
 
+// The independent check's bound per entry type: timing as the held-out bound; pin capacitance
+// below the 15 % that inv_1's rise and fall differ by, so that a swap shows; leakage at the
+// solver's tolerance; internal power of the larger of |run| and C VDD^2 / 2.
+TEST(Spec, IndependentBoundsAreThePromisedOnes) {
+  const Spec s = readSpec(source("configs/spec.yaml"));
+  EXPECT_EQ(s.independent.timingRelError, 0.05);
+  EXPECT_EQ(s.independent.timingRelError, s.bounds.heldOutWorst);
+  EXPECT_EQ(s.independent.pinCapRelError, 0.07);
+  EXPECT_EQ(s.independent.leakageRelError, 0.02);
+  EXPECT_EQ(s.independent.internalPowerRelError, 0.08);
+  EXPECT_EQ(s.independent.internalPowerSignFloor, 0.1);
+}
+
 TEST(Spec, MonteCarloAndTemperaturesAreThePromisedOnes) {
   const Spec s = readSpec(source("configs/spec.yaml"));
   EXPECT_EQ(s.mcCiSamples, 100);

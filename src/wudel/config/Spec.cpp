@@ -91,7 +91,7 @@ Spec readSpec(const std::string& path) {
     throw Error("spec " + path + ": " + e.what());
   }
   if (!root.IsMap()) throw Error("spec " + path + ": not a mapping");
-  static const std::set<std::string> top = {"bounds", "monte_carlo", "temperatures_c", "sta", "header", "limits", "wires"};
+  static const std::set<std::string> top = {"bounds", "independent", "monte_carlo", "temperatures_c", "sta", "header", "limits", "wires"};
   for (auto it = root.begin(); it != root.end(); ++it)
     if (!top.count(it->first.as<std::string>())) throw Error("spec " + path + ": " + it->first.as<std::string>() + ": unknown key");
   Spec s;
@@ -111,6 +111,15 @@ Spec readSpec(const std::string& path) {
     s.bounds.faultBand = b.number("fault_band");
     s.bounds.nldmCpuPerPointS = b.number("nldm_cpu_per_point_s");
     b.done();
+  }
+  {
+    Section i(path, root, "independent");
+    s.independent.timingRelError = i.number("timing_rel_error");
+    s.independent.pinCapRelError = i.number("pin_cap_rel_error");
+    s.independent.leakageRelError = i.number("leakage_rel_error");
+    s.independent.internalPowerRelError = i.number("internal_power_rel_error");
+    s.independent.internalPowerSignFloor = i.number("internal_power_sign_floor");
+    i.done();
   }
   {
     Section m(path, root, "monte_carlo");

@@ -13,6 +13,10 @@ struct Spec {
     double sideInputExcursion = 0, stepAccuracy = 0, problems = 0, netlistWidthDifferenceUm = 0;
     double yosysMapCellsMin = 0, tableLoadSlack = 0, faultBand = 0, nldmCpuPerPointS = 0;
   } bounds;
+  struct Independent {
+    double timingRelError = 0, pinCapRelError = 0, leakageRelError = 0, internalPowerRelError = 0;
+    double internalPowerSignFloor = 0;
+  } independent;
   int mcCiSamples = 0;
   bool mcCiSeedFixed = false;
   double tempMinC = 0, tempMaxC = 0;

@@ -118,7 +118,7 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
     double e = (libv - r.energy) / std::max(std::fabs(r.energy), floor);
     worst[pe].add(e);
     detail(pe, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, libv, r.energy, e);
-    if (std::fabs(r.energy) >= kInternalPowerSignFloor * floor && (libv > 0) != (r.energy > 0)) ++wrongSign;
+    if (std::fabs(r.energy) >= internalPowerSignFloor() * floor && (libv > 0) != (r.energy > 0)) ++wrongSign;
   }
   if (unmeasured) j.rows.push_back({base + "timing_runs_not_measured", double(unmeasured), 0, false});
   if (unlooked) j.rows.push_back({base + "timing_points_without_library_value", double(unlooked), 0, false});
@@ -247,10 +247,10 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
   j.rows.push_back({base + "max_transition_rule_differences", double(slewRule), 0, slewRule == 0});
 
   const std::vector<std::pair<std::string, double>> entries = {
-      {"cell_rise", kTimingRelError},        {"cell_fall", kTimingRelError},         {"rise_transition", kTimingRelError},
-      {"fall_transition", kTimingRelError},  {"rise_power", kInternalPowerRelError}, {"fall_power", kInternalPowerRelError},
-      {"rise_capacitance", kPinCapRelError}, {"fall_capacitance", kPinCapRelError},  {"capacitance", kPinCapRelError},
-      {"leakage_power", kLeakageRelError},   {"cell_leakage_power", kLeakageRelError}};
+      {"cell_rise", timingRelError()},        {"cell_fall", timingRelError()},         {"rise_transition", timingRelError()},
+      {"fall_transition", timingRelError()},  {"rise_power", internalPowerRelError()}, {"fall_power", internalPowerRelError()},
+      {"rise_capacitance", pinCapRelError()}, {"fall_capacitance", pinCapRelError()},  {"capacitance", pinCapRelError()},
+      {"leakage_power", leakageRelError()},   {"cell_leakage_power", leakageRelError()}};
   for (auto& [entry, bound] : entries) {
     auto it = worst.find(entry);
     if (it == worst.end() || it->second.count == 0) {
