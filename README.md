@@ -192,10 +192,18 @@ job (bench/point_cost.yaml: char, mc, device, compare), printing the CPU per poi
 old and new, and the worst difference between their tables; one run of it on 7 workers, committed at
 8697d58: NLDM 0.431 → 0.064 s
 (6.7×), Monte Carlo 0.372 → 0.053 s (7.1×), compare chains 1.02 → 0.67 s (1.5×), floors 8.4×,
-delay-equivalent pin capacitance 2.2×. The main job (`bash scripts/run.sh --jobs 8`) has not yet run
-to its end (UNMET.md): run at 259a8bf on a clean clone, its NLDM decks of all 18 VDDs took 53 min on
-8 workers, about 19,000 s of CPU (so about 2.6 h on 2 workers), before one deck fell to the retry
-ladder.
+delay-equivalent pin capacitance 2.2×.
+
+The main job ran end to end on a clean clone at a82ae17 (`bash scripts/run.sh --jobs 8`, 8 workers on
+an 8-core machine shared with other runs): 4259 s from set-up to its report (4226 s in `wudel all`),
+2336 ngspice processes, 17,590 s of ngspice CPU (4.9 CPU hours), 0 flagged points, every one of the
+18 VDDs characterised; its report is samples/report_first_set.md, and its 29 failing checks of 733
+stand on UNMET.md. By kind of deck (`bash scripts/deck_cost.sh out/calls.csv`): NLDM 12,608 s
+(0.102 s per point over 123,714 points: lower VDDs run at tighter step control and larger cells
+than the CI set), delay-equivalent pin capacitance 1975 s, Monte Carlo 953 s, driver edges 895 s,
+compare chains 469 s, path gates 442 s. On 2 workers the CPU alone gives about 2.5 h (17,590 s / 2);
+that figure is arithmetic, not a run. An earlier run at 0b96c0d, before the multiplier check went
+path-based, took 5093 s on the same machine under heavier load (17,377 s of CPU).
 
 ## Input edges and loads (input_waveform)
 

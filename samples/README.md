@@ -23,3 +23,7 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   timed by OpenSTA with ramp and with driver libraries against ngspice of the same netlists, and the
   held-out check's worst error per cell with each kind of library (`JOBS=4 bash bench/paths_study.sh`
   at commit f7595ab).
+- `report_first_set.md`: the main job's report (`bash scripts/run.sh --jobs 8` on a clean clone at
+  a82ae17: configs/first_set.yaml, 11 cells at 18 VDDs from 1.80 to 0.25 V, 4259 s on 8 workers,
+  17,590 s of ngspice CPU, 0 flagged points; 704 of 733 checks passed, the 29 that fail stand on
+  UNMET.md). Its plots stay in that run's out/ folder.
