@@ -13,7 +13,9 @@
 #include "TestPaths.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/independent/StaLookup.h"
 #include "wudel/verify/independent/Judge.h"
 #include "wudel/verify/independent/Lvf.h"
 #include "wudel/verify/independent/Tolerances.h"
@@ -182,6 +184,28 @@ TEST_F(Independent, DeclaredEdgeHasTheSlewItIsAskedFor) {
   EXPECT_NEAR((at(0.8) - at(0.2)) / slew, 1.0, 1e-9);
   EXPECT_EQ(e.front().first, 0.0);
   EXPECT_EQ(e.back().second, 1.0);
+}
+
+// `wudel all --out out-ci` hands the lookup paths relative to the folder wudel runs in, while OpenSTA
+// runs inside the lookup's own work folder: every path must still hold there.
+TEST_F(Independent, StaLookupTakesPathsRelativeToTheRunsFolder) {
+  auto lib = readLibraryCell(lib035(), kCell);
+  const std::string dir = test::freshDir("independent-relative");
+  std::filesystem::create_directories(dir + "/out/lib");
+  std::filesystem::copy_file(lib035(), dir + "/out/lib/c.lib");
+  const auto here = std::filesystem::current_path();
+  std::filesystem::current_path(dir);
+  std::vector<StaValue> got;
+  std::string error;
+  try {
+    got = staLookup("out/lib/c.lib", lib, {}, "out/work/sta");
+  } catch (const wudel::Error& e) {
+    error = e.what();
+  }
+  std::filesystem::current_path(here);
+  EXPECT_EQ(error, "");
+  EXPECT_TRUE(got.empty());
+  EXPECT_EQ(readFile(dir + "/out/work/sta/sta.log").find("cannot read"), std::string::npos);
 }
 
 // The decks themselves, on inv_1 at 0.35 V against the committed sample library: every run is

@@ -1,6 +1,7 @@
 #include "wudel/verify/independent/StaLookup.h"
 
 #include <cstdio>
+#include <filesystem>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -32,9 +33,12 @@ std::vector<DcalcArc> parseDcalc(const std::string& report) {
   return out;
 }
 
-std::vector<StaValue> staLookup(const std::string& libPath, const LibraryCell& lib, const std::vector<ArcRun>& runs,
-                                const std::string& workDir) {
-  makeDirs(workDir);
+std::vector<StaValue> staLookup(const std::string& libPathIn, const LibraryCell& lib, const std::vector<ArcRun>& runs,
+                                const std::string& workDirIn) {
+  makeDirs(workDirIn);
+  // OpenSTA runs inside workDir: every path it is given must hold from there (`--out out-ci`).
+  const std::string libPath = std::filesystem::absolute(libPathIn).string();
+  const std::string workDir = std::filesystem::absolute(workDirIn).string();
   std::string ports, decl, conn;
   for (auto& p : lib.pins) {
     if (p.direction != "input" && p.direction != "output") continue;

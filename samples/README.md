@@ -15,10 +15,10 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   `./build/wudel char --config configs/inv_0v25.yaml --out out-0v25`, committed at dbd13d6 (13 x 13,
   0 flagged points, as that commit says; the slew index is the configured one times the measured
   fo4 ratio 8.84e6: 88 us to 13 ms; delays 68 us to 29 ms). No LVF: that job runs no Monte Carlo.
-- `report_ci.md`: the report of the CI sample from the same clean-clone run at 19cd06b
-  (`CI=true taskset -c 0,1 bash .ci/run`: tests 370 s, `wudel all` 1546 s, 1916 s in all on 2 cores;
-  61 of 61 proof checks passed). It predates configs/ci.yaml's seventh cell (its header says 6 cells)
-  and is to be made again from a current CI run.
+- `report_ci.md`: the report of the CI set, `./build/wudel all --config configs/ci.yaml --out OUT --jobs 4`
+  with the code and configuration of 5eea1e2 (7 cells at tt_025C_1v80 and tt_025C_0v35, 13 slews x
+  15 loads). Its failing rows are the independent check's of the Monte Carlo's LVF, which the
+  libraries withhold (UNMET.md).
 - `paths_study.md`: the path gates' two paths at fanout 1, 2 and 4 and five VDDs (1.80 … 0.35 V),
   timed by OpenSTA with ramp and with driver libraries against ngspice of the same netlists, and the
   held-out check's worst error per cell with each kind of library (`JOBS=4 bash bench/paths_study.sh`

@@ -1,12 +1,31 @@
+<!-- The CI set's report as `./build/wudel all --config configs/ci.yaml --out OUT --jobs 4` wrote it
+(the code and configuration of 5eea1e2, on an 8-core machine shared with other runs). Its plots stay
+in that run's OUT folder. The failing rows it lists are the LVF candidate's, on UNMET.md. -->
+
 # WUDEL report
 
-Configuration `configs/ci.yaml`; 6 cells, 2 corners; ngspice-45 : Circuit level simulation program.
-This run: 1546 s wall, 484 decks, 474 ngspice calls, 10 cache hits, 0 flagged points, 2954 s of ngspice CPU.
+Configuration `configs/ci.yaml`; 7 cells, 2 corners; ngspice-45 : Circuit level simulation program.
+This run: 637 s wall, 496 decks, 483 ngspice calls, 13 cache hits, 0 flagged points, 1374 s of ngspice CPU.
 Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference. Each section is a digest; the CSV named there holds every row.
 
 ## At a glance
 
-Checks passed: 61 of 61 (verify/summary.csv).
+Checks passed: 364 of 374 (verify/summary.csv).
+
+Failing (never widened; reasons in the sections below):
+
+| check | figure | bound |
+|---|---|---|
+| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci | 14 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci | 4 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci | 14 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci | 21 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci | 28 | 0 |
+| independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci | 25 | 0 |
+| independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci | 1 | 0 |
+| independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci | 18 | 0 |
+| independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci | 7 | 0 |
+| independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci | 18 | 0 |
 
 Flagged table points (never given a value): 0. Cells left out of a merged library: none.
 
@@ -67,34 +86,34 @@ Flagged table points (never given a value): 0. Cells left out of a merged librar
 
 ## Delay models against measured chain delays
 
-Nominal (no perturbation, reference temperature): |relative error| of predicted points only; `calib.` counts the points each model was calibrated on (they predict themselves and are left out), `undef.` the points where the model has no value (VDD at or below its Vth). `worst factor` is max(predicted/measured, measured/predicted): |error| cannot exceed 100 % for a prediction far below the measurement, the factor can. The thesis column quotes the thesis's own figures (45 nm PTM, HSPICE; its eq. 5.6 is subthreshold_thesis): a different process, never pass marks.
+Nominal (no perturbation, reference temperature): |relative error| of predicted points only; `calib.` counts the points each model was calibrated on (they predict themselves and are left out), `undef.` the points where the model has no value (VDD at or below its Vth). `worst factor` is max(predicted/measured, measured/predicted): |error| cannot exceed 100 % for a prediction far below the measurement, the factor can. The thesis column quotes the thesis's own figures (on the thesis's process; its eq. 5.6 is subthreshold_thesis): never pass marks.
 
 | model | edge | region | count | calib. | undef. | median | mean | worst | worst factor | thesis |
 |---|---|---|---|---|---|---|---|---|---|---|
-| shockley | fall | super | 44 | 11 | 0 | 40.2 % | 37.4 % | 71.4 % | 3.5 |  |
-| shockley | fall | near | 22 | 0 | 0 | 85.1 % | 85.1 % | 89.8 % | 9.77 |  |
-| shockley | fall | sub | 11 | 0 | 33 | 62.7 % | 61.4 % | 67.1 % | 3.04 |  |
-| shockley | rise | super | 22 | 11 | 0 | 9.71 % | 9.05 % | 21.2 % | 1.21 |  |
-| shockley | rise | near | 22 | 0 | 0 | 13.4 % | 13.8 % | 37.4 % | 1.6 |  |
-| shockley | rise | sub | 22 | 0 | 44 | 18.7 % | 19.3 % | 52.8 % | 1.72 |  |
-| alpha_power | fall | super | 44 | 11 | 0 | 43.1 % | 40.1 % | 72.2 % | 3.6 | < 5 % avg (sec. 5.8) |
-| alpha_power | fall | near | 22 | 0 | 0 | 83.9 % | 83.8 % | 88.3 % | 8.52 |  |
-| alpha_power | fall | sub | 0 | 0 | 44 |  |  |  |  | 21 % avg |
-| alpha_power | rise | super | 22 | 11 | 0 | 6.67 % | 6.26 % | 17.8 % | 1.18 | < 5 % avg (sec. 5.8) |
-| alpha_power | rise | near | 22 | 0 | 0 | 12.1 % | 13.2 % | 41.4 % | 1.41 |  |
-| alpha_power | rise | sub | 11 | 0 | 55 | 258 % | 261 % | 378 % | 4.78 | 404 % avg |
-| subthreshold_thesis | fall | super | 55 | 0 | 0 | 4.37e+07 % | 4.58e+07 % | 1.06e+08 % | 1.06e+06 |  |
-| subthreshold_thesis | fall | near | 22 | 0 | 0 | 2.45e+06 % | 2.5e+06 % | 3.55e+06 % | 3.55e+04 |  |
-| subthreshold_thesis | fall | sub | 33 | 11 | 0 | 3.53e+03 % | 2.76e+04 % | 9.11e+04 % | 912 | 15 % avg, 32 % max |
-| subthreshold_thesis | rise | super | 33 | 0 | 0 | 7.02e+07 % | 6.93e+07 % | 1.12e+08 % | 1.12e+06 | 77 % max |
-| subthreshold_thesis | rise | near | 22 | 0 | 0 | 1.35e+07 % | 1.41e+07 % | 1.75e+07 % | 1.75e+05 |  |
-| subthreshold_thesis | rise | sub | 55 | 11 | 0 | 1.03e+05 % | 1.2e+06 % | 4.25e+06 % | 4.25e+04 | 15 % avg, 19 % max |
-| subthreshold | fall | super | 55 | 0 | 0 | 100 % | 99.6 % | 100 % | 1.64e+10 |  |
-| subthreshold | fall | near | 22 | 0 | 0 | 91.9 % | 91.8 % | 94.5 % | 18.1 |  |
-| subthreshold | fall | sub | 33 | 11 | 0 | 11.2 % | 17.1 % | 37.2 % | 1.59 |  |
-| subthreshold | rise | super | 33 | 0 | 0 | 99.9 % | 99.3 % | 100 % | 3.9e+06 |  |
-| subthreshold | rise | near | 22 | 0 | 0 | 51.4 % | 48.2 % | 65.9 % | 2.93 |  |
-| subthreshold | rise | sub | 55 | 11 | 0 | 109 % | 160 % | 392 % | 4.92 |  |
+| shockley | fall | super | 48 | 12 | 0 | 45.2 % | 38.7 % | 78 % | 4.54 |  |
+| shockley | fall | near | 24 | 0 | 0 | 85.8 % | 85.6 % | 92 % | 12.5 |  |
+| shockley | fall | sub | 12 | 0 | 36 | 62.7 % | 62.5 % | 74.5 % | 3.92 |  |
+| shockley | rise | super | 24 | 12 | 0 | 9.59 % | 8.65 % | 21.2 % | 1.21 |  |
+| shockley | rise | near | 24 | 0 | 0 | 14 % | 15.5 % | 37.6 % | 1.6 |  |
+| shockley | rise | sub | 24 | 0 | 48 | 18.7 % | 19.8 % | 52.8 % | 1.72 |  |
+| alpha_power | fall | super | 48 | 12 | 0 | 47.8 % | 41.3 % | 78.6 % | 4.67 | < 5 % avg (sec. 5.8) |
+| alpha_power | fall | near | 24 | 0 | 0 | 84.4 % | 84.3 % | 90.8 % | 10.9 |  |
+| alpha_power | fall | sub | 0 | 0 | 48 |  |  |  |  | 21 % avg |
+| alpha_power | rise | super | 24 | 12 | 0 | 6.67 % | 6.37 % | 17.8 % | 1.18 | < 5 % avg (sec. 5.8) |
+| alpha_power | rise | near | 24 | 0 | 0 | 13 % | 13.7 % | 41.4 % | 1.41 |  |
+| alpha_power | rise | sub | 12 | 0 | 60 | 258 % | 254 % | 378 % | 4.78 | 404 % avg |
+| subthreshold_thesis | fall | super | 60 | 0 | 0 | 4.37e+07 % | 4.6e+07 % | 1.14e+08 % | 1.14e+06 |  |
+| subthreshold_thesis | fall | near | 24 | 0 | 0 | 2.23e+06 % | 2.45e+06 % | 3.55e+06 % | 3.55e+04 |  |
+| subthreshold_thesis | fall | sub | 36 | 12 | 0 | 3.53e+03 % | 2.72e+04 % | 9.11e+04 % | 912 | 15 % avg, 32 % max |
+| subthreshold_thesis | rise | super | 36 | 0 | 0 | 7.02e+07 % | 7.04e+07 % | 1.2e+08 % | 1.2e+06 | 77 % max |
+| subthreshold_thesis | rise | near | 24 | 0 | 0 | 1.35e+07 % | 1.41e+07 % | 1.75e+07 % | 1.75e+05 |  |
+| subthreshold_thesis | rise | sub | 60 | 12 | 0 | 1.03e+05 % | 1.19e+06 % | 4.25e+06 % | 4.25e+04 | 15 % avg, 19 % max |
+| subthreshold | fall | super | 60 | 0 | 0 | 100 % | 99.6 % | 100 % | 1.64e+10 |  |
+| subthreshold | fall | near | 24 | 0 | 0 | 92.5 % | 91.9 % | 95.3 % | 21.1 |  |
+| subthreshold | fall | sub | 36 | 12 | 0 | 11.2 % | 17.4 % | 46 % | 1.85 |  |
+| subthreshold | rise | super | 36 | 0 | 0 | 99.9 % | 99.3 % | 100 % | 3.9e+06 |  |
+| subthreshold | rise | near | 24 | 0 | 0 | 51.4 % | 48.4 % | 65.9 % | 2.93 |  |
+| subthreshold | rise | sub | 60 | 12 | 0 | 109 % | 160 % | 392 % | 4.92 |  |
 
 PVT (thesis section 5.7): median |relative error| fall / rise, per perturbation and region; `vdd`/`vth` perturb the inverter chains at the reference temperature and predict from the unperturbed twin, `temp A->B` predicts the chain at B from its twin at A, `temp B` calibrates each model at B itself. thesis_pvt is the thesis's analytic PVT expression. `-`: no predicted point.
 
@@ -123,90 +142,125 @@ PVT (thesis section 5.7): median |relative error| fall / rise, per perturbation 
 
 Every point: errors/points.csv; every (perturbation, model, edge, region) row: errors/summary.csv.
 
+![alpha_power delay error histogram](errors/hist_alpha_power.png)
+
+![shockley delay error histogram](errors/hist_shockley.png)
+
+![subthreshold delay error histogram](errors/hist_subthreshold.png)
+
+![subthreshold_thesis delay error histogram](errors/hist_subthreshold_thesis.png)
+
 ## Shipped corners: median |error| of our tables against the kit's
 
 | corner | cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | 19.0 | 10.7 | 16.7 | 7.0 |
-| tt_025C_1v80 | nand2_1 | 10.0 | 5.3 | 12.1 | 5.3 |
-| tt_025C_1v80 | nand3_2 | 5.8 | 13.4 | 8.0 | 11.2 |
-| tt_025C_1v80 | xor2_1 | 9.6 | 12.4 | 10.1 | 11.0 |
-| tt_025C_1v80 | a21oi_2 | 10.9 | 6.5 | 9.5 | 6.4 |
-| tt_025C_1v80 | buf_8 | 16.8 | 12.6 | 15.7 | 17.4 |
+| tt_025C_1v80 | inv_1 | 19.0 A->Y | 10.8 A->Y | 16.3 A->Y | 6.7 A->Y |
+| tt_025C_1v80 | nand2_1 | 10.3 A->Y | 5.4 B->Y | 12.1 A->Y | 5.4 A->Y |
+| tt_025C_1v80 | nand3_2 | 6.5 C->Y | 15.6 C->Y | 10.6 C->Y | 11.1 A->Y |
+| tt_025C_1v80 | xor2_1 | 14.4 B->X positive_unate | 15.0 A->X positive_unate | 10.6 B->X positive_unate | 19.4 A->X positive_unate |
+| tt_025C_1v80 | a21oi_2 | 15.2 A1->Y | 7.6 A2->Y | 11.7 A1->Y | 7.6 A2->Y |
+| tt_025C_1v80 | buf_8 | 16.8 A->X | 12.5 A->X | 15.4 A->X | 17.3 A->X |
+| tt_025C_1v80 | nor4_1 | 8.5 B->Y | 14.9 D->Y | 10.4 A->Y | 12.8 A->Y |
 
-Median |error| in %, bound 25 %.
+Median |error| in % of each cell's worst arc (named), bound 25 % on every arc (configs/spec.yaml); char/shipped_compare.csv has the median over all arcs' points beside it.
 
 ## Held-out points (corners without a shipped library)
 
 | corner | cell | points | flagged | median % | worst % | worst at |
 |---|---|---|---|---|---|---|
-| tt_025C_0v35 | inv_1 | 16 | 0 | 0.4 | 1.6 | A->Y cell_fall at 603910 ns, 0.00201008 pF |
-| tt_025C_0v35 | nand2_1 | 32 | 0 | 0.0 | 1.6 | A->Y cell_fall at 613000 ns, 0.00316781 pF |
-| tt_025C_0v35 | nand3_2 | 48 | 0 | 0.1 | 1.7 | B->Y rise_transition at 315149 ns, 0.0105956 pF |
-| tt_025C_0v35 | xor2_1 | 64 | 0 | 0.1 | 1.9 | A->X fall_transition at 128703 ns, 0.0069311 pF |
-| tt_025C_0v35 | a21oi_2 | 48 | 0 | 0.0 | 1.9 | A2->Y fall_transition at 81747.6 ns, 0.0120942 pF |
-| tt_025C_0v35 | buf_8 | 16 | 0 | 0.2 | 0.9 | A->X cell_rise at 471416 ns, 0.0070069 pF |
+| tt_025C_0v35 | inv_1 | 16 | 0 | 0.5 | 1.3 | A->Y cell_fall at 603916 ns, 0.00517577 pF |
+| tt_025C_0v35 | nand2_1 | 32 | 0 | 0.4 | 1.7 | B->Y fall_transition at 52076.4 ns, 0.00193441 pF |
+| tt_025C_0v35 | nand3_2 | 48 | 0 | 0.3 | 3.3 | B->Y rise_transition at 315152 ns, 0.0105956 pF |
+| tt_025C_0v35 | xor2_1 | 64 | 0 | 0.2 | 1.7 | A->X rise_transition at 128704 ns, 0.00290359 pF |
+| tt_025C_0v35 | a21oi_2 | 48 | 0 | 0.2 | 1.8 | B1->Y fall_transition at 7084.73 ns, 0.00114077 pF |
+| tt_025C_0v35 | buf_8 | 16 | 0 | 0.5 | 3.6 | A->X fall_transition at 471421 ns, 0.0121076 pF |
+| tt_025C_0v35 | nor4_1 | 64 | 0 | 0.4 | 1.9 | D->Y rise_transition at 467226 ns, 0.000772383 pF |
 
 Direct ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound 5 % worst (verify/heldout.csv has every point).
 
-## Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %)
+## Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %; statistical path 10 %)
 
 | check | figure | bound | pass |
 |---|---|---|---|
-| path4_tt_025C_1v80_rise_abs_rel_error | 0.0148373 | 0.1 | true |
-| path4_tt_025C_1v80_fall_abs_rel_error | 0.0348582 | 0.1 | true |
-| path4_tt_025C_0v35_rise_abs_rel_error | 0.0342457 | 0.1 | true |
-| path4_tt_025C_0v35_fall_abs_rel_error | 0.000664664 | 0.1 | true |
+| path4_tt_025C_1v80_rise_abs_rel_error | 0.007789644601839366 | 0.1 | true |
+| path4_tt_025C_1v80_fall_abs_rel_error | 0.007260221627818181 | 0.1 | true |
+| path4_tt_025C_0v35_rise_abs_rel_error | 0.02220134826171762 | 0.1 | true |
+| path4_tt_025C_0v35_fall_abs_rel_error | 0.009604324427951467 | 0.1 | true |
+| paths_tt_025C_1v80_chain_fo1_worst_abs_rel_error | 0.03414054627037339 | 0.1 | true |
+| paths_tt_025C_1v80_chain_fo2_worst_abs_rel_error | 0.0044319156903970215 | 0.1 | true |
+| paths_tt_025C_1v80_chain_fo4_worst_abs_rel_error | 0.026625868880331877 | 0.1 | true |
+| paths_tt_025C_1v80_inv5_fo1_worst_abs_rel_error | 0.01498959712502365 | 0.1 | true |
+| paths_tt_025C_1v80_inv5_fo2_worst_abs_rel_error | 0.04715388326097433 | 0.1 | true |
+| paths_tt_025C_1v80_inv5_fo4_worst_abs_rel_error | 0.06745010269388552 | 0.1 | true |
+| paths_tt_025C_0v35_chain_fo1_worst_abs_rel_error | 0.02575297289512666 | 0.1 | true |
+| paths_tt_025C_0v35_chain_fo2_worst_abs_rel_error | 0.023901212189779107 | 0.1 | true |
+| paths_tt_025C_0v35_chain_fo4_worst_abs_rel_error | 0.03392551319196883 | 0.1 | true |
+| paths_tt_025C_0v35_inv5_fo1_worst_abs_rel_error | 0.0348373735250935 | 0.1 | true |
+| paths_tt_025C_0v35_inv5_fo2_worst_abs_rel_error | 0.05644333282783041 | 0.1 | true |
+| paths_tt_025C_0v35_inv5_fo4_worst_abs_rel_error | 0.0517058749451584 | 0.1 | true |
 
 Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):
 
 | corner | a_edge | y_edge | slew_ns | load_pf | samples | flagged | quantity | p | z | spice_ns | spice_ci_lo | spice_ci_hi | sta_ns | rel_error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | nominal |  |  | 87008.1 |  |  | 85850.4 | -0.0133058 |
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | mean |  |  | 93224.5 |  |  | 89785.3 | -0.0368914 |
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | sigma |  |  | 22270.2 |  |  | 16666.5 | -0.251624 |
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130630 | 119289 | 180722 | 123470 | -0.0548113 |
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156362 | 143427 |  | 144779 | -0.0740767 |
-| tt_025C_0v35 | rise | fall | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177434 | 156116 |  | 169200 | -0.0464064 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | nominal |  |  | 106757 |  |  | 103943 | -0.0263627 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | mean |  |  | 119338 |  |  | 108407 | -0.0915952 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | sigma |  |  | 22948.4 |  |  | 18303.8 | -0.202392 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152524 | 145667 | 219089 | 144388 | -0.0533438 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180294 | 161659 |  | 166182 | -0.0782699 |
-| tt_025C_0v35 | fall | rise | 16032.3 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213852 | 179902 |  | 190870 | -0.107468 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 86974.2 |  |  | 87532.5 | 0.00641954 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 93201.2 |  |  | 92062.9 | -0.0122129 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22269.3 |  |  | 16156.5 | -0.274498 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130622 | 119283 | 180712 | 125065 | -0.0425455 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 146273 | -0.0643496 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 170678 | -0.0380078 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 106725 |  |  | 105207 | -0.0142197 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 119310 |  |  | 110004 | -0.0779967 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22947.7 |  |  | 17762 | -0.225979 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152508 | 145658 | 219054 | 145126 | -0.0484061 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 166601 | -0.0758365 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213819 | 179881 |  | 190991 | -0.106763 |
 
-## Planted faults (each must leave its tolerance)
+## Written functions and timing senses against the kit's
 
 | check | figure | bound | pass |
 |---|---|---|---|
-| fault_celsius_vt_inv_1_tt_025C_fall_caught_distance_outside_band | 0.643543 | 0 | true |
-| fault_celsius_vt_inv_1_tt_025C_rise_caught_distance_outside_band | 1.55232 | 0 | true |
-| fault_swap_rise_fall_a21oi_2_tt_025C_0v35_caught_worst_error | 10.5505 | 0.05 | true |
-| fault_double_length_a21oi_2_A1_tt_025C_0v35_caught_worst_error | 16.2415 | 0.05 | true |
-| fault_nand3_2_positive_unate_tt_025C_0v35_caught_differences | 6 | 0 | true |
-| fault_load_unit_x1000_tt_025C_1v80_caught_worst_median | 0.943646 | 0.25 | true |
+| senses_tt_025C_1v80_inv_1_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_nand2_1_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_nand3_2_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_xor2_1_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_a21oi_2_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_buf_8_differences | 0 | 0 | true |
+| senses_tt_025C_1v80_nor4_1_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_inv_1_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_nand2_1_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_nand3_2_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_xor2_1_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_a21oi_2_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_buf_8_differences | 0 | 0 | true |
+| senses_tt_025C_0v35_nor4_1_differences | 0 | 0 | true |
 
 ## Monte Carlo delay distributions
 
 | cell | corner | arc | quantity | slew ns | load pF | n | nominal ns | mean ns | sigma ns (95 % CI) | skew | q1 ns | q50 ns | q99 ns | q99/q50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.009521 | 100 | 0.07909 | 0.07867 | 0.004568 (0.003898 .. 0.005179) | 0.1086 | 0.06823 | 0.07824 | 0.08841 | 1.13 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.009521 | 100 | 0.1361 | 0.136 | 0.002508 (0.002124 .. 0.002877) | 0.6046 | 0.1314 | 0.1357 | 0.1418 | 1.05 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.009521 | 100 | 5.063e+04 | 5.252e+04 | 2.285e+04 (1.343e+04 .. 3.314e+04) | 4.097 | 2.455e+04 | 4.876e+04 | 1.138e+05 | 2.33 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.009521 | 100 | 1.201e+05 | 1.253e+05 | 3.943e+04 (2.908e+04 .. 5.041e+04) | 2.146 | 7.818e+04 | 1.147e+05 | 2.347e+05 | 2.05 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.01556 | 100 | 0.1119 | 0.1118 | 0.006062 (0.005081 .. 0.007025) | 0.4502 | 0.09867 | 0.111 | 0.1261 | 1.14 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.01556 | 100 | 0.1941 | 0.194 | 0.004007 (0.003376 .. 0.004626) | 0.6779 | 0.1869 | 0.1936 | 0.2033 | 1.05 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.01556 | 100 | 8.283e+04 | 8.634e+04 | 3.792e+04 (2.309e+04 .. 5.422e+04) | 3.82 | 3.655e+04 | 7.894e+04 | 1.881e+05 | 2.38 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.01556 | 100 | 1.712e+05 | 1.793e+05 | 6.305e+04 (4.66e+04 .. 8.053e+04) | 2.109 | 1.025e+05 | 1.629e+05 | 3.535e+05 | 2.17 |
 
 Every grid point, transition and quantile with its confidence interval: mc/quantiles.csv.
+
+![Monte Carlo delay distributions](mc/delay_distributions.png)
 
 ## Minimum-energy VDD (energy per operation = 0.1 x energy per output edge + leakage x 20 delays; fanout of four, the cell's own slew; ref: the highest VDD)
 
 | cell | process | temp_c | min_energy_vdd | energy_per_op_fj | ref_vdd | ref_energy_per_op_fj | min_at_lowest_vdd |
 |---|---|---|---|---|---|---|---|
-| inv_1 | tt | 25 | 0.35 | 0.043479 | 1.8 | 1.56421 | true |
-| nand2_1 | tt | 25 | 0.35 | 0.0504578 | 1.8 | 1.62219 | true |
-| nand3_2 | tt | 25 | 0.35 | 0.115936 | 1.8 | 3.34879 | true |
-| xor2_1 | tt | 25 | 0.35 | 0.182138 | 1.8 | 2.88406 | true |
-| a21oi_2 | tt | 25 | 0.35 | 0.138338 | 1.8 | 3.38549 | true |
-| buf_8 | tt | 25 | 0.35 | 0.30189 | 1.8 | 8.15734 | true |
+| inv_1 | tt | 25 | 0.35 | 0.0468375 | 1.8 | 1.3956 | true |
+| nand2_1 | tt | 25 | 0.35 | 0.0558417 | 1.8 | 1.49492 | true |
+| nand3_2 | tt | 25 | 0.35 | 0.128786 | 1.8 | 3.21303 | true |
+| xor2_1 | tt | 25 | 0.35 | 0.201016 | 1.8 | 2.8832 | true |
+| a21oi_2 | tt | 25 | 0.35 | 0.149953 | 1.8 | 3.30822 | true |
+| buf_8 | tt | 25 | 0.35 | 0.324139 | 1.8 | 8.15869 | true |
+| nor4_1 | tt | 25 | 0.35 | 0.103178 | 1.8 | 1.73983 | true |
+
+![energy per operation against VDD](energy/energy.png)
 
 ## 16x16 multiplier against VDD (Yosys, OpenSTA, report_power)
 
@@ -214,37 +268,37 @@ Our array multiplier (designs/mult.v) mapped by Yosys onto each corner's merged 
 
 | corner | cells | critical_ns | total_w | leakage_w | energy_per_op_fj | power_delay_fj | flag |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1659 | 7.29218 | 0.00970107 | 3.54653e-09 | 88427.5 | 70742 |  |
-| tt_025C_0v35 | 1659 | 6.24539e+06 | 3.21081e-10 | 2.30827e-11 | 2506.6 | 2005.28 |  |
+| tt_025C_1v80 | 1653 | 7.42293 | 0.00967135 | 3.53295e-09 | 89737.1 | 71789.7 |  |
+| tt_025C_0v35 | 1653 | 6.69391e+06 | 3.20844e-10 | 2.27823e-11 | 2684.63 | 2147.7 |  |
 
 Minimum over the VDD grid:
 
 | design | process | temp_c | min_energy_vdd | energy_per_op_fj | critical_ns | min_pdp_vdd | power_delay_fj | vdd_points | min_at_lowest_vdd |
 |---|---|---|---|---|---|---|---|---|---|
-| mult16 | tt | 25 | 0.35 | 2506.6 | 6.24539e+06 | 0.35 | 2005.28 | 2 | true |
-| mult4 | tt | 25 | 0.35 | 8.00216 | 1.20686e+06 | 0.35 | 6.40173 | 2 | true |
+| mult16 | tt | 25 | 0.35 | 2684.63 | 6.69391e+06 | 0.35 | 2147.7 | 2 | true |
+| mult4 | tt | 25 | 0.35 | 10.3947 | 1.4785e+06 | 0.35 | 8.3158 | 2 | true |
 
-4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %):
+4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %; a side input within 10 % of VDD):
 
 | corner | edge | path_rank | sta_critical_ns | spice_ns | sta_ns | rel_error | flag |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 9 | 1.38915 | 1.15534 | 1.22154 | 0.0572974 |  |
-| tt_025C_1v80 | fall | 9 | 1.38915 | 0.830131 | 0.872682 | 0.0512582 |  |
-| tt_025C_0v35 | rise | 5 | 1.20686e+06 | 1.02543e+06 | 1.04448e+06 | 0.0185758 |  |
-| tt_025C_0v35 | fall | 5 | 1.20686e+06 | 612277 | 614477 | 0.00359355 |  |
+| tt_025C_1v80 | rise | 3 | 1.55033 | 1.40575 | 1.4695 | 0.0453516 |  |
+| tt_025C_1v80 | fall | 3 | 1.55033 | 0.922603 | 0.948947 | 0.028554 |  |
+| tt_025C_0v35 | rise | 9 | 1.4785e+06 | 1.30522e+06 | 1.37201e+06 | 0.0511747 |  |
+| tt_025C_0v35 | fall | 9 | 1.4785e+06 | 662250 | 684136 | 0.0330478 |  |
 
 The reference documents' c6288 (other processes and simulators: the trend is compared, the numbers never pass marks):
 
 | source | VDD (V) | power (uW) | delay (ns) | power x delay |
 |---|---|---|---|---|
-| thesis Table 3.2 (32 nm PTM) | 1.00 | 640 | 0.07 | 44.8 |
+| thesis Table 3.2 (the thesis's process) | 1.00 | 640 | 0.07 | 44.8 |
 | | 0.80 | 110 | 0.18 | 19.8 |
 | | 0.60 | 6.00 | 1.60 | 9.60 |
 | | 0.55 | 1.80 | 4 | 7.20 (its minimum) |
 | | 0.45 | 0.60 | 41 | 24.6 |
 | | 0.40 | 0.15 | 120 | 18.0 |
 | | 0.20 | 0.05 | 4700 | 235 |
-| project Table 2 (0.18 um) | 1.5 | 32.8 | 0.148 | 4.839 fJ |
+| paper Table 2 (the paper's process) | 1.5 | 32.8 | 0.148 | 4.839 fJ |
 | | 1.1 | 14.7 | 0.290 | 4.244 fJ |
 | | 0.6 | 1.50 | 1.50 | 2.239 fJ |
 | | 0.4 | 4.06e-3 | 49.5 | 0.2006 fJ (its minimum) |
@@ -260,6 +314,7 @@ The reference documents' c6288 (other processes and simulators: the trend is com
 | sky130_fd_sc_hd__xor2_1 | tt | 25 | 0.35 | !A&B -> X |  |
 | sky130_fd_sc_hd__a21oi_2 | tt | 25 | 0.35 | A1&!A2&!B1 -> Y |  |
 | sky130_fd_sc_hd__buf_8 | tt | 25 | 0.35 | A -> X |  |
+| sky130_fd_sc_hd__nor4_1 | tt | 25 | 0.35 | !A&!B&!C&!D -> Y |  |
 
 ## Logic (functions from the netlists, proved by exhaustive simulation)
 
@@ -271,6 +326,7 @@ The reference documents' c6288 (other processes and simulators: the trend is com
 | sky130_fd_sc_hd__xor2_1 | X | (A&!B) \| (!A&B) | 4 | 1 | 0.35 | 1 | 0.9992 | 6.406e-05 | 1 |
 | sky130_fd_sc_hd__a21oi_2 | Y | (!A1&!B1) \| (!A2&!B1) | 8 | 1 | 0.35 | 1 | 0.9992 | 6.407e-05 | 1 |
 | sky130_fd_sc_hd__buf_8 | X | (A) | 2 | 1 | 0.35 | 1 | 0.9999 | 8.583e-06 | 1 |
+| sky130_fd_sc_hd__nor4_1 | Y | (!A&!B&!C&!D) | 16 | 1 | 0.35 | 1 | 0.9976 | 5.418e-05 | 1 |
 
 ## Flagged points (never given a value; first 20)
 
