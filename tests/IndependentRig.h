@@ -48,16 +48,9 @@ inline CellMeasurement measuredAs(const std::string& truthPath, const std::strin
     r.measured = true;
     r.delay = sta[k].delay;
     r.transition = sta[k].transition;
-    size_t nth = 0, seen = 0;
-    for (auto& g : lib.timing)
-      if (g.relatedPin == r.relatedPin && g.pin == r.pin) {
-        if (g.sense == r.sense) nth = seen;
-        ++seen;
-      }
-    std::vector<const InternalPower*> groups;
-    for (auto& p : lib.power)
-      if (p.relatedPin == r.relatedPin && p.pin == r.pin) groups.push_back(&p);
-    const InternalPower* ip = groups.size() == 1 ? groups[0] : groups.at(nth);
+    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sense);
+    EXPECT_NE(ip, nullptr) << r.relatedPin << " " << r.sense;
+    if (!ip) continue;
     r.energy = (r.outputRises() ? ip->risePower : ip->fallPower).at(r.slew, r.load);
     if (extraVectorScale > 0) {
       ArcRun slow = r;

@@ -28,6 +28,7 @@
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/GateRows.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
@@ -35,11 +36,6 @@ namespace {
 
 // The header every corner's measurements follow (thresholds, derate, units): the nominal corner's.
 constexpr const char* kHeaderCorner = "tt_025C_1v80";
-
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 
 // Requests on the shipped index points of each arc (the cell_rise table's; the kit uses one
 // template per arc).
@@ -93,13 +89,13 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
       std::vector<ArcTables> mine;
       for (size_t i = 0; i < tables.size(); ++i)
         if (tables[i].arc.cell == cell && plan.requests[i].corner.name() == c.name()) mine.push_back(tables[i]);
-      const std::string base = "char_shipped_" + c.name() + "_" + shortName(cell);
+      const std::string base = "char_shipped_" + c.name() + "_" + shortCellName(cell);
       // An arc the kit ships no table for is never compared: counted, so that it cannot pass unseen.
       if (size_t n = plan.unmatched.at(c.name()).at(cell); n && gate)
         rows.push_back(countRow(base + "_arcs_without_shipped_table", static_cast<double>(n)));
       if (mine.empty()) {
         // No tables of ours at this corner (below its functional floor, char/floor.csv): nothing compared.
-        std::fprintf(stderr, "shipped %s %s: no tables of ours to compare\n", c.name().c_str(), shortName(cell).c_str());
+        std::fprintf(stderr, "shipped %s %s: no tables of ours to compare\n", c.name().c_str(), shortCellName(cell).c_str());
         if (gate)
           for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
             rows.push_back(countRow(base + "_" + t + "_not_characterised", 1));
@@ -109,12 +105,12 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
         if (gate)
           for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
         char buf[320];
-        std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortName(cell).c_str(),
+        std::snprintf(buf, sizeof buf, "%s,%s,%s,%.5f,%s,%.5f,%zu,%zu,%.2f,%s\n", c.name().c_str(), shortCellName(cell).c_str(),
                       cmp.table.c_str(), cmp.medianRelError, csvField(cmp.worstArc).c_str(), cmp.pooledMedianRelError,
                       cmp.points, cmp.missing, cmp.bound, cmp.pass ? "true" : "false");
         csv += buf;
         std::printf("shipped %s %s %s (%s inputs): median |rel err| of the worst arc %.1f %% (%s), of all arcs' %zu points %.1f %%%s\n",
-                    c.name().c_str(), shortName(cell).c_str(), cmp.table.c_str(), input.c_str(), 100 * cmp.medianRelError,
+                    c.name().c_str(), shortCellName(cell).c_str(), cmp.table.c_str(), input.c_str(), 100 * cmp.medianRelError,
                     cmp.worstArc.c_str(), cmp.points, 100 * cmp.pooledMedianRelError,
                     !gate ? " (beside the gate)" : cmp.pass ? "" : "  FAIL");
       }
@@ -331,7 +327,7 @@ int runChar(RunContext& ctx) {
   std::string capCsv = pinCapacitanceCsvHeader();
   for (size_t n = 0; n < eff.size(); ++n) {
     CellData& d = cells[eff[n]];
-    capCsv += pinCapacitanceCsvRows(shortName(d.cell), d.corner.name(), effJobs[n].setup.slewNs, d.pinCaps, effCaps.at(n));
+    capCsv += pinCapacitanceCsvRows(shortCellName(d.cell), d.corner.name(), effJobs[n].setup.slewNs, d.pinCaps, effCaps.at(n));
     applyEffectiveCapacitance(d.pinCaps, effCaps.at(n));
   }
   writeFileAtomic(ctx.outDir + "/char/pin_capacitance.csv", capCsv);

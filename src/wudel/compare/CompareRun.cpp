@@ -7,6 +7,7 @@
 #include "wudel/config/Corner.h"
 #include "wudel/logic/Arcs.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
@@ -18,10 +19,6 @@ const std::vector<std::string>& inverterChainCells() {
 }
 
 namespace {
-std::string shortName(const std::string& cell) {
-  const std::string prefix = "sky130_fd_sc_hd__";
-  return cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
-}
 }  // namespace
 
 std::vector<ChainSpec> chainSpecs(const std::string& cell, const CellNetlist& netlist, const std::string& process,
@@ -35,7 +32,7 @@ std::vector<ChainSpec> chainSpecs(const std::string& cell, const CellNetlist& ne
     if (!kinds.insert({a.pin, a.timingSense}).second) continue;
     ChainSpec s;
     s.arc = a;
-    s.name = shortName(cell);
+    s.name = shortCellName(cell);
     if (arcs.size() > 1) s.name += "." + a.relatedPin + "-" + a.pin + (a.timingSense == "positive_unate" ? "+" : "-");
     s.process = process;
     s.tempC = tempC;

@@ -11,17 +11,13 @@
 #include "wudel/util/Csv.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/util/Text.h"
 
 namespace fs = std::filesystem;
 
 namespace wudel {
 
 namespace {
-
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 
 CellEnergy fromLibrary(const std::string& path, const std::string& cell, const Corner& c, const EnergySettings& s) {
   auto lib = parseLibertyFile(path);
@@ -56,7 +52,7 @@ int runEnergy(RunContext& ctx) {
       "cell,process,temp_c,vdd,load_ff,slew_ns,delay_ns,internal_fj,switching_fj,energy_per_transition_fj,"
       "leakage_nw,cycle_ns,energy_per_op_fj,edp_fj_ns,flag\n";
   for (auto& r : rows) {
-    csv += shortName(r.cell) + "," + r.corner.process + "," + csvNumber(r.corner.tempC) + "," + csvNumber(r.corner.vdd);
+    csv += shortCellName(r.cell) + "," + r.corner.process + "," + csvNumber(r.corner.tempC) + "," + csvNumber(r.corner.vdd);
     if (r.flag.empty())
       for (double v : {r.loadF * 1e15, r.slewS * 1e9, r.delayS * 1e9, r.internalJ * 1e15, r.switchingJ * 1e15,
                        r.perTransitionJ * 1e15, r.leakageW * 1e9, r.cycleS * 1e9, r.perOperationJ * 1e15,
@@ -70,13 +66,13 @@ int runEnergy(RunContext& ctx) {
       "cell,process,temp_c,min_energy_vdd,energy_per_op_fj,delay_ns,ref_vdd,ref_energy_per_op_fj,ref_delay_ns,"
       "vdd_points,min_at_lowest_vdd\n";
   for (auto& m : minimumEnergy(rows)) {
-    mins += shortName(m.cell) + "," + m.process + "," + csvNumber(m.tempC);
+    mins += shortCellName(m.cell) + "," + m.process + "," + csvNumber(m.tempC);
     if (m.best) {
       auto& b = rows[*m.best];
       auto& r = rows[*m.reference];
       mins += "," + csvNumber(b.corner.vdd) + "," + csvNumber(b.perOperationJ * 1e15) + "," + csvNumber(b.delayS * 1e9) +
               "," + csvNumber(r.corner.vdd) + "," + csvNumber(r.perOperationJ * 1e15) + "," + csvNumber(r.delayS * 1e9);
-      std::printf("energy %s %s %gC: minimum %.4g fJ/op at %.3g V (%.4g fJ/op at %.3g V)%s\n", shortName(m.cell).c_str(),
+      std::printf("energy %s %s %gC: minimum %.4g fJ/op at %.3g V (%.4g fJ/op at %.3g V)%s\n", shortCellName(m.cell).c_str(),
                   m.process.c_str(), m.tempC, b.perOperationJ * 1e15, b.corner.vdd, r.perOperationJ * 1e15, r.corner.vdd,
                   m.atLowestVdd ? "; at the lowest VDD measured, the true minimum may lie below" : "");
     } else {

@@ -10,4 +10,11 @@ inline std::string lower(std::string s) {
   return s;
 }
 
+// A kit cell's name without the library prefix (sky130_fd_sc_hd__inv_1 -> inv_1), as check names,
+// CSV columns and configurations write it; other names are returned as they are.
+inline std::string shortCellName(const std::string& cell) {
+  const std::string prefix = "sky130_fd_sc_hd__";
+  return cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
+}
+
 }  // namespace wudel

@@ -4,15 +4,11 @@
 
 #include "wudel/mc/McPlan.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
-
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 
 }  // namespace
 
@@ -27,12 +23,12 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   for (auto& c : corners) {
     const std::string n = c.name();
     for (auto& cell : cfg.cells) {
-      add("senses", n, "senses_" + n + "_" + shortName(cell));
+      add("senses", n, "senses_" + n + "_" + shortCellName(cell));
       if (shipped(n))
         for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
-          add("char_shipped", n, "char_shipped_" + n + "_" + shortName(cell) + "_" + t);
+          add("char_shipped", n, "char_shipped_" + n + "_" + shortCellName(cell) + "_" + t);
       else
-        add("heldout", n, "heldout_" + n + "_" + shortName(cell));
+        add("heldout", n, "heldout_" + n + "_" + shortCellName(cell));
     }
     // The independent check: a row per entry type of every cell (src/wudel/verify/independent/).
     for (auto& cell : cfg.cells)
@@ -41,7 +37,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
                             "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector",
                             "function_differences", "timing_sense_differences", "max_capacitance_rule_differences",
                             "max_transition_rule_differences"})
-        add("independent", n, "independent_" + n + "_" + shortName(cell) + "_" + e);
+        add("independent", n, "independent_" + n + "_" + shortCellName(cell) + "_" + e);
     add("sta_reads", n, "sta_reads_" + n);
     add("yosys_maps", n, "yosys_maps_adder4_" + n);
     add("sta_report_power", n, "sta_report_power_path4_" + n);
@@ -60,7 +56,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       }
     if (hi || lo) add("mult4_path", c.name(), "mult4_path_" + c.name());
   }
-  for (auto& cell : cfg.cells) add("netlist", "", "netlist_" + shortName(cell) + "_devices");
+  for (auto& cell : cfg.cells) add("netlist", "", "netlist_" + shortCellName(cell) + "_devices");
   McPlan mc = mcPlan(cfg);
   if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
     auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });

@@ -22,6 +22,7 @@
 #include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/GateRows.h"
 #include "wudel/config/Spec.h"
+#include "wudel/util/Text.h"
 
 namespace fs = std::filesystem;
 
@@ -33,10 +34,6 @@ std::string num(double v) { return deckNumber(v); }
 
 const std::string kPrefix = "sky130_fd_sc_hd__";
 const std::string kFanoutCell = kPrefix + "inv_1";
-
-std::string shortName(const std::string& cell) {
-  return cell.rfind(kPrefix, 0) == 0 ? cell.substr(kPrefix.size()) : cell;
-}
 
 // Time at which an edge has completed `fraction` of its swing (linear between its points).
 double crossing(const std::vector<std::pair<double, double>>& e, double fraction) {
@@ -280,7 +277,7 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
         std::string names;
         for (auto& c : pc.path.cells())
           if (!present.count(c)) {
-            base.missingCells += (base.missingCells.empty() ? "" : "_") + shortName(c);
+            base.missingCells += (base.missingCells.empty() ? "" : "_") + shortCellName(c);
             names += (names.empty() ? "" : ", ") + c;
           }
         if (!names.empty()) base.flag = L.libertyPath + " has no cell " + names;

@@ -11,14 +11,11 @@
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 }  // namespace
 
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners) {
@@ -71,8 +68,8 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
     auto cells = cellsInLibrary(ctx, c);
     for (auto& cell : ctx.config.cells)
       if (std::find(cells.begin(), cells.end(), cell) == cells.end()) {
-        std::fprintf(stderr, "verify: held-out %s %s: not in %s\n", c.name().c_str(), shortName(cell).c_str(), lib.c_str());
-        rows.push_back(countRow("heldout_" + c.name() + "_" + shortName(cell) + "_not_in_library", 1));
+        std::fprintf(stderr, "verify: held-out %s %s: not in %s\n", c.name().c_str(), shortCellName(cell).c_str(), lib.c_str());
+        rows.push_back(countRow("heldout_" + c.name() + "_" + shortCellName(cell) + "_not_in_library", 1));
       }
     auto points = runHeldOut(ctx, c, cells);
     std::map<std::string, std::vector<double>> perCell;
@@ -80,14 +77,14 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
     for (auto& p : points) {
       char buf[512];
       std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.5f,%s\n", c.name().c_str(),
-                    shortName(p.cell).c_str(), p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(),
+                    shortCellName(p.cell).c_str(), p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(),
                     p.slewNs, p.loadPf, p.directNs, p.tableNs, p.measured ? p.relError() : NAN, p.flag.c_str());
       csv += buf;
       if (p.measured) perCell[p.cell].push_back(p.relError());
       else ++flagged[p.cell];
     }
     for (auto& cell : cells) {
-      const std::string base = "heldout_" + c.name() + "_" + shortName(cell);
+      const std::string base = "heldout_" + c.name() + "_" + shortCellName(cell);
       // An arc the netlist has and the library lacks has no table to look up: never measured, so
       // counted here rather than left out of the figure.
       size_t missingArcs = arcsMissingFromLibrary(nl.cell(cell), lib).size();
@@ -96,13 +93,13 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
       auto& e = perCell[cell];
       auto row = heldOutRow(base, e);
       if (e.empty()) {
-        std::fprintf(stderr, "verify: held-out %s %s: no point measured\n", c.name().c_str(), shortName(cell).c_str());
+        std::fprintf(stderr, "verify: held-out %s %s: no point measured\n", c.name().c_str(), shortCellName(cell).c_str());
       } else {
         std::vector<double> a;
         for (double x : e) a.push_back(std::fabs(x));
         std::sort(a.begin(), a.end());
         std::printf("held-out %s %s: %zu points, median |err| %.2f %%, worst %.2f %%, %zu flagged, %zu arcs missing\n",
-                    c.name().c_str(), shortName(cell).c_str(), a.size(), 100 * a[a.size() / 2], 100 * a.back(),
+                    c.name().c_str(), shortCellName(cell).c_str(), a.size(), 100 * a[a.size() / 2], 100 * a.back(),
                     flagged[cell], missingArcs);
       }
       rows.push_back(row);

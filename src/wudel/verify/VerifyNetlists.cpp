@@ -6,6 +6,7 @@
 #include "wudel/kit/CdlNetlist.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/util/Text.h"
 #include "wudel/verify/NetlistAudit.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
@@ -20,11 +21,10 @@ void verifyNetlists(RunContext& ctx, const std::string& summary) {
   std::vector<SummaryRow> rows;
   for (auto& name : ctx.config.cells) {
     const std::string cell = name.rfind("sky130_fd_sc_hd__", 0) == 0 ? name : "sky130_fd_sc_hd__" + name;
-    const std::string shortName = cell.substr(17);
     auto ref = reference.find(cell);
     if (ref == reference.end()) {
       std::fprintf(stderr, "verify: netlist of %s: not in the kit's CDL %s\n", cell.c_str(), ctx.kit->cellCdl().c_str());
-      rows.push_back(countRow("netlist_" + shortName + "_not_in_cdl", 1));
+      rows.push_back(countRow("netlist_" + shortCellName(cell) + "_not_in_cdl", 1));
       continue;
     }
     for (auto& r : auditNetlist(simulated.cell(cell), ref->second)) {
@@ -32,7 +32,7 @@ void verifyNetlists(RunContext& ctx, const std::string& summary) {
       if (r.widthDifferenceUm > spec().bounds.netlistWidthDifferenceUm)
         std::fprintf(stderr, "verify: netlist of %s: %s differ from the kit's CDL by %.4g um of width\n", cell.c_str(),
                      what.c_str(), r.widthDifferenceUm);
-      rows.push_back(netlistRow("netlist_" + shortName + "_" + what + "_width_difference_um", r.widthDifferenceUm));
+      rows.push_back(netlistRow("netlist_" + shortCellName(cell) + "_" + what + "_width_difference_um", r.widthDifferenceUm));
     }
   }
   upsertSummary(summary, rows);

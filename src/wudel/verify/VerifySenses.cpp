@@ -10,15 +10,11 @@
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
-
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 
 // Differences between the cell as written and as shipped; a cell the kit lacks is one difference.
 std::vector<std::string> writtenAgainstShipped(const LibertyGroup& written, const LibertyGroup* shipped) {
@@ -56,7 +52,7 @@ void verifySenses(RunContext& ctx, const std::vector<Corner>& corners, const std
       auto problems = written ? writtenAgainstShipped(*written, shipped->child("cell", cell))
                               : std::vector<std::string>{cell + ": not in the merged library"};
       for (auto& p : problems) std::fprintf(stderr, "verify: senses at %s: %s\n", c.name().c_str(), p.c_str());
-      rows.push_back(countRow("senses_" + c.name() + "_" + shortName(cell) + "_differences", static_cast<double>(problems.size())));
+      rows.push_back(countRow("senses_" + c.name() + "_" + shortCellName(cell) + "_differences", static_cast<double>(problems.size())));
     }
   }
   upsertSummary(summary, rows);

@@ -92,21 +92,8 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
       detail(d, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, s.delay, r.delay, ed);
       detail(t, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, ss.transition, m.arcRuns[slowestSlew].transition, es);
     }
-    // Internal power: the vector of the slowest delay, against the group of this related pin.
-    // A related pin with one group per sense (xor2_1) writes them without `when`, in the order of
-    // its timing groups: the n-th internal_power group of the pin belongs to its n-th timing group.
-    const InternalPower* ip = nullptr;
-    size_t nth = 0, seen = 0;
-    for (auto& g : lib.timing)
-      if (g.relatedPin == r.relatedPin && g.pin == r.pin) {
-        if (g.sense == r.sense) nth = seen;
-        ++seen;
-      }
-    std::vector<const InternalPower*> groups;
-    for (auto& p : lib.power)
-      if (p.relatedPin == r.relatedPin && p.pin == r.pin) groups.push_back(&p);
-    if (groups.size() == 1) ip = groups[0];
-    else if (nth < groups.size()) ip = groups[nth];
+    // Internal power: the vector of the slowest delay, against the group of this arc.
+    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sense);
     const std::string pe = up ? "rise_power" : "fall_power";
     const Table2* t = ip ? (up ? &ip->risePower : &ip->fallPower) : nullptr;
     if (!t || t->empty()) {

@@ -193,4 +193,19 @@ std::vector<std::pair<double, double>> declaredEdge(const DriverWaveform& w, dou
   return edge;
 }
 
+const InternalPower* internalPowerOf(const LibraryCell& lib, const std::string& relatedPin, const std::string& pin,
+                                     const std::string& sense) {
+  size_t nth = 0, seen = 0;
+  for (auto& g : lib.timing)
+    if (g.relatedPin == relatedPin && g.pin == pin) {
+      if (g.sense == sense) nth = seen;
+      ++seen;
+    }
+  std::vector<const InternalPower*> groups;
+  for (auto& p : lib.power)
+    if (p.relatedPin == relatedPin && p.pin == pin) groups.push_back(&p);
+  if (groups.size() == 1) return groups[0];
+  return nth < groups.size() ? groups[nth] : nullptr;
+}
+
 }  // namespace wudel::independent

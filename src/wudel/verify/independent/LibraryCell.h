@@ -64,6 +64,12 @@ struct LibraryCell {
   std::vector<std::string> outputs() const;
 };
 
+// The internal_power group of an arc (related pin, output pin, timing sense): a related pin with one
+// group per sense (xor2_1) writes them without `when`, in the order of its timing groups, so the n-th
+// internal_power group of the pin belongs to its n-th timing group. Null when there is none.
+const InternalPower* internalPowerOf(const LibraryCell& lib, const std::string& relatedPin, const std::string& pin,
+                                     const std::string& sense);
+
 // Throws wudel::Error when the file does not parse, the cell is absent or a unit is unknown.
 LibraryCell readLibraryCell(const std::string& libPath, const std::string& cell);
 

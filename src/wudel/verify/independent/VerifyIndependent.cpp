@@ -15,15 +15,11 @@
 #include "wudel/mc/McPlan.h"
 #include "wudel/verify/independent/Judge.h"
 #include "wudel/verify/independent/Lvf.h"
+#include "wudel/util/Text.h"
 
 namespace wudel {
 
 namespace {
-
-std::string shortName(const std::string& cell) {
-  const std::string p = "sky130_fd_sc_hd__";
-  return cell.rfind(p, 0) == 0 ? cell.substr(p.size()) : cell;
-}
 
 struct Pending {
   std::string cell, libPath;
@@ -55,10 +51,10 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
       unitProblem = e.what();
     }
     for (auto& cell : ctx.config.cells) {
-      const std::string base = "independent_" + c.name() + "_" + shortName(cell);
+      const std::string base = "independent_" + c.name() + "_" + shortCellName(cell);
       if (!unitProblem.empty()) {
         // The load index means inv_1 pins: without inv_1's capacitance no load can be built.
-        std::fprintf(stderr, "verify: independent %s %s: no receiver unit (%s)\n", c.name().c_str(), shortName(cell).c_str(), unitProblem.c_str());
+        std::fprintf(stderr, "verify: independent %s %s: no receiver unit (%s)\n", c.name().c_str(), shortCellName(cell).c_str(), unitProblem.c_str());
         rows.push_back({base + "_not_run_without_inv_1_capacitance", 1, 0, false});
         continue;
       }
@@ -68,14 +64,14 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
         p.libPath = libPath;
         p.lib = readLibraryCell(libPath, cell);
         p.m.corner = c.name();
-        p.m.cell = shortName(cell);
+        p.m.cell = shortCellName(cell);
         p.m.arcs = arcsFromFunctions(p.lib);
         p.decks = cellDecks(*ctx.kit, nl.cell(cell), nl.cell(inv1), p.lib, p.m.arcs, unit, c.process);
         jobs.push_back(p.decks.arcs);
         jobs.push_back(p.decks.statics);
         cells.push_back(std::move(p));
       } catch (const std::exception& e) {
-        std::fprintf(stderr, "verify: independent %s %s: %s\n", c.name().c_str(), shortName(cell).c_str(), e.what());
+        std::fprintf(stderr, "verify: independent %s %s: %s\n", c.name().c_str(), shortCellName(cell).c_str(), e.what());
         rows.push_back({base + "_not_run", 1, 0, false});
       }
     }
