@@ -73,4 +73,21 @@ inline void compareStepAccuracy(const NldmRequest& q, const ArcTables& got, cons
   for (auto& [name, t] : got.power) check(name, t, ref.power, true);
 }
 
+// A made-up 2 x 2 arc on slews {0.01, 0.1} ns and loads {0.001, 0.01} pF, every delay and
+// transition 0.05 ns and every energy 0.002 pJ, for the comparison's own tests (no ngspice).
+inline ArcTables flatStepArc(const Arc& arc) {
+  auto table = [](double v) {
+    NldmTable t;
+    t.index1 = {0.01, 0.1};
+    t.index2 = {0.001, 0.01};
+    t.values = {{{v, ""}, {v, ""}}, {{v, ""}, {v, ""}}};
+    return t;
+  };
+  ArcTables a;
+  a.arc = arc;
+  for (auto* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) a.tables[name] = table(0.05);
+  for (auto* name : {"rise_power", "fall_power"}) a.power[name] = table(0.002);
+  return a;
+}
+
 }  // namespace wudel::test

@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "PathGateEdges.h"
 #include "StepAccuracy.h"
 #include "TestRig.h"
 #include "TestPaths.h"
@@ -34,20 +35,11 @@ namespace {
 
 const char* kInv = "sky130_fd_sc_hd__inv_1";
 
-// STA's arrival (1 + e) against SPICE's 1 on one edge, the other edge exact.
+// STA's arrival (1 + e) against SPICE's 1 on one edge, the other edge exact: five inv_1 at fanout
+// 4, tt_025C_1v80.
 std::vector<PathGateResult> pathEdges(double e) {
-  std::vector<PathGateResult> out;
-  for (const char* edge : {"rise", "fall"}) {
-    PathGateResult r;
-    r.corner = Corner{"tt", 25, 1.8};
-    r.path = "inv5";
-    r.fanout = 4;
-    r.edge = edge;
-    r.measured = true;
-    r.spiceNs = 1;
-    r.staNs = std::string(edge) == "fall" ? 1 + e : 1;
-    out.push_back(r);
-  }
+  std::vector<PathGateResult> out = {test::pathEdge("rise", 1, 1), test::pathEdge("fall", 1 + e, 1)};
+  for (auto& r : out) r.corner = Corner{"tt", 25, 1.8}, r.path = "inv5", r.fanout = 4;
   return out;
 }
 
@@ -179,16 +171,7 @@ TEST(JustPast, CountsSensesNetlistAndPowerFailAtOne) {
 // A table value 0.501 % off its fixed-step reference fails, 0.499 % passes, either side.
 TEST(JustPast, StepAccuracyHalfAPercentEitherSign) {
   NldmRequest q{test::inv1Arc(), Corner{"tt", 25, 1.80}, {0.01, 0.1}, {0.001, 0.01}};
-  auto table = [](double v) {
-    NldmTable t;
-    t.index1 = {0.01, 0.1};
-    t.index2 = {0.001, 0.01};
-    t.values = {{{v, ""}, {v, ""}}, {{v, ""}, {v, ""}}};
-    return t;
-  };
-  ArcTables ref;
-  ref.arc = q.arc;
-  for (auto* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) ref.tables[name] = table(0.05);
+  const ArcTables ref = test::flatStepArc(q.arc);
   auto failures = [&](double factor) {
     ArcTables got = ref;
     got.tables["rise_transition"].values[1][0].value = 0.05 * factor;

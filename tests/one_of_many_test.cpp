@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "PathGateEdges.h"
 #include "TestPaths.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/TableChecks.h"
@@ -148,19 +149,9 @@ TEST(OneOfMany, OnePointFallingWithLoadIsTheOneViolationNamed) {
 
 // Two edges of a path: either one just past, on either side, fails the path's row.
 TEST(OneOfMany, PathEdgeJustPastEitherSideFailsThePath) {
-  auto edges = [](const char* late, double e) {
+  auto edges = [](const std::string& late, double e) {
     std::vector<PathGateResult> out;
-    for (const char* edge : {"rise", "fall"}) {
-      PathGateResult r;
-      r.corner = Corner{"tt", 25, 0.35};
-      r.path = "chain";
-      r.fanout = 2;
-      r.edge = edge;
-      r.measured = true;
-      r.spiceNs = 2;
-      r.staNs = std::string(edge) == late ? 2 * (1 + e) : 2 * 1.05;
-      out.push_back(r);
-    }
+    for (const char* edge : {"rise", "fall"}) out.push_back(test::pathEdge(edge, edge == late ? 2 * (1 + e) : 2 * 1.05, 2));
     return out;
   };
   for (const char* late : {"rise", "fall"}) {

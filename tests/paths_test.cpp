@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 
+#include "PathGateEdges.h"
 #include "TestPaths.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -52,17 +53,6 @@ std::map<std::string, SpiceInstance> readXLines(const std::string& text, const C
 
 bool isOutputPin(const std::string& pin) { return pin == "Y" || pin == "X"; }
 
-PathGateResult edgeResult(const std::string& edge, double sta, double spice) {
-  PathGateResult r;
-  r.corner = Corner{"tt", 25, 0.35};
-  r.path = "chain";
-  r.fanout = 2;
-  r.edge = edge;
-  r.measured = true;
-  r.staNs = sta;
-  r.spiceNs = spice;
-  return r;
-}
 
 }  // namespace
 
@@ -192,26 +182,26 @@ TEST(PathGates, Inv5Fanout2At1v80AgainstAWrittenLibrary) {
 TEST(PathGates, RowFailsJustPastTheBoundOnEitherEdge) {
   // 10.01 % past the spec's 10 % and 9.99 % inside it, STA slower and faster than SPICE.
   double past = 0.1001, under = 0.0999;
-  auto row = pathGateRow({edgeResult("rise", 1 + 0.5 * under, 1), edgeResult("fall", 1 + past, 1)});
+  auto row = pathGateRow({test::pathEdge("rise", 1 + 0.5 * under, 1), test::pathEdge("fall", 1 + past, 1)});
   EXPECT_EQ(row.name, "paths_tt_025C_0v35_chain_fo2_worst_abs_rel_error");
   EXPECT_NEAR(row.figure, past, 1e-12);
   EXPECT_EQ(row.bound, spec().bounds.pathWorst);
   EXPECT_FALSE(row.pass);
-  row = pathGateRow({edgeResult("rise", 1 - past, 1), edgeResult("fall", 1 + 0.5 * under, 1)});
+  row = pathGateRow({test::pathEdge("rise", 1 - past, 1), test::pathEdge("fall", 1 + 0.5 * under, 1)});
   EXPECT_NEAR(row.figure, past, 1e-12);
   EXPECT_FALSE(row.pass);
-  row = pathGateRow({edgeResult("rise", 1 - under, 1), edgeResult("fall", 1 + under, 1)});
+  row = pathGateRow({test::pathEdge("rise", 1 - under, 1), test::pathEdge("fall", 1 + under, 1)});
   EXPECT_NEAR(row.figure, under, 1e-12);
   EXPECT_TRUE(row.pass);
   // A flagged ngspice run is a failing row that says so, whatever the other edge measured.
-  auto flagged = edgeResult("fall", 1, 1);
+  auto flagged = test::pathEdge("fall", 1, 1);
   flagged.measured = false;
   flagged.flag = "output not settled after 8 doublings";
-  row = pathGateRow({edgeResult("rise", 1, 1), flagged});
+  row = pathGateRow({test::pathEdge("rise", 1, 1), flagged});
   EXPECT_EQ(row.name, "paths_tt_025C_0v35_chain_fo2_flagged");
   EXPECT_FALSE(row.pass);
   // A zero SPICE delay gives no figure, and no pass.
-  EXPECT_FALSE(pathGateRow({edgeResult("rise", 1, 0), edgeResult("fall", 1, 1)}).pass);
+  EXPECT_FALSE(pathGateRow({test::pathEdge("rise", 1, 0), test::pathEdge("fall", 1, 1)}).pass);
 }
 
 // The input edge is plain data checked in one line: the ramp follows the Liberty slew definition,

@@ -87,17 +87,7 @@ TEST(StepAccuracy, TablesWithinHalfAPercentOfAFixedStepOfOneTwoHundredthOfTheEdg
 // or the reference, a table the reference lacks. Made-up 2 x 2 tables of one arc, no ngspice.
 TEST(StepAccuracy, AGarbledOrMissingValueFailsTheComparison) {
   NldmRequest q{test::inv1Arc(), Corner{"tt", 25, 1.80}, {0.01, 0.1}, {0.001, 0.01}};
-  auto table = [](double v) {
-    NldmTable t;
-    t.index1 = {0.01, 0.1};
-    t.index2 = {0.001, 0.01};
-    t.values = {{{v, ""}, {v, ""}}, {{v, ""}, {v, ""}}};
-    return t;
-  };
-  ArcTables ref;
-  ref.arc = q.arc;
-  for (auto* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) ref.tables[name] = table(0.05);
-  for (auto* name : {"rise_power", "fall_power"}) ref.power[name] = table(0.002);
+  const ArcTables ref = test::flatStepArc(q.arc);
   auto run = [&](const ArcTables& got, const ArcTables& r) {
     test::StepAccuracy acc;
     compareStepAccuracy(q, got, r, kBound, acc);
