@@ -9,6 +9,9 @@ namespace wudel {
 // 1 ps edges, and 9 digits (or ngspice's own 6 for `$&`) made consecutive PWL breakpoints equal.
 std::string deckNumber(double v);
 
+// The shortest text of at least `minDigits` significant digits that reads back as exactly `v`.
+std::string roundTripNumber(double v, int minDigits);
+
 // deckNumber of each value times `scale`, separated by spaces: a deck's `compose ... values` list.
 std::string deckNumbers(const std::vector<double>& v, double scale = 1);
 

@@ -7,6 +7,7 @@
 #include <mutex>
 #include <sstream>
 
+#include "wudel/spice/DeckNumber.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
@@ -18,14 +19,7 @@ const char* kHeader = "name,figure,bound,comparison,pass";
 
 // The shortest text that reads back as the same double: CI judges the written figure, so a figure
 // rounded onto its bound would be judged otherwise than the check judged it.
-std::string exactNumber(double v) {
-  char buf[40];
-  for (int digits = 6; digits <= 17; ++digits) {
-    std::snprintf(buf, sizeof buf, "%.*g", digits, v);
-    if (std::strtod(buf, nullptr) == v) break;
-  }
-  return buf;
-}
+std::string exactNumber(double v) { return roundTripNumber(v, 6); }
 
 // A whole field as a finite number; anything else (empty, "abc", "0.1x", nan, inf) is not one.
 bool parseNumber(const std::string& s, double& v) {

@@ -19,8 +19,7 @@ void verifyNetlists(RunContext& ctx, const std::string& summary) {
   auto simulated = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto reference = readCdlFile(ctx.kit->cellCdl());
   std::vector<SummaryRow> rows;
-  for (auto& name : ctx.config.cells) {
-    const std::string cell = name.rfind("sky130_fd_sc_hd__", 0) == 0 ? name : "sky130_fd_sc_hd__" + name;
+  for (auto& cell : ctx.config.cells) {  // full names, as the configuration holds them
     auto ref = reference.find(cell);
     if (ref == reference.end()) {
       std::fprintf(stderr, "verify: netlist of %s: not in the kit's CDL %s\n", cell.c_str(), ctx.kit->cellCdl().c_str());
