@@ -81,11 +81,14 @@ int main(int argc, char** argv) {
     RunContext ctx;
     ctx.config = loadConfig(configPath);
     if (jobs) ctx.config.jobs = jobs;
+    requireForStep(ctx.config, sub);
     Kit kit(ctx.config.pdkRoot);
     ctx.kit = &kit;
     ctx.outDir = outDir;
     std::unique_ptr<Engine> engine;
     if (sub != "check") {
+      if (std::filesystem::exists(outDir) && !std::filesystem::is_directory(outDir))
+        throw Error("--out: " + outDir + ": exists and is not a folder (nothing was written)");
       ngspiceVersion();  // fails early, before any output, when ngspice is missing
       makeDirs(outDir);
       std::string cacheDir = ctx.config.cacheDir.empty() ? outDir + "/cache" : ctx.config.cacheDir;

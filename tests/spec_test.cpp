@@ -65,6 +65,7 @@ TEST(Spec, MonteCarloAndTemperaturesAreThePromisedOnes) {
   EXPECT_TRUE(s.mcCiSeedFixed);
   EXPECT_EQ(s.tempMinC, -40);
   EXPECT_EQ(s.tempMaxC, 125);
+  EXPECT_EQ(s.run.maxTablePoints, 1000000);
   // CI runs what the spec states: configs/ci.yaml's Monte Carlo, its sample count and a seed of its own.
   auto ci = YAML::LoadFile(source("configs/ci.yaml"));
   ASSERT_TRUE(ci["monte_carlo"]) << "configs/ci.yaml runs no Monte Carlo";

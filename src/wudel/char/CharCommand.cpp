@@ -5,6 +5,7 @@
 #include <future>
 #include <map>
 #include <optional>
+#include <sstream>
 
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/DriverWaveform.h"
@@ -25,6 +26,7 @@
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/liberty/LibertyWriter.h"
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/GateRows.h"
@@ -185,6 +187,24 @@ int runChar(RunContext& ctx) {
       if (belowFloor(floors, cell, c, &why)) d.belowFloor = why;
       cells.push_back(std::move(d));
     }
+  // A corner where no cell works would give a library of no cells: the configuration asked for a VDD
+  // below every cell's functional floor, and that is said before any NLDM deck runs.
+  for (auto& c : cfg.corners()) {
+    std::string whys;
+    size_t below = 0;
+    for (auto& d : cells)
+      if (d.corner.name() == c.name() && !d.belowFloor.empty()) {
+        ++below;
+        if (whys.empty()) whys = shortCellName(d.cell) + ": " + d.belowFloor;
+      }
+    if (below == cfg.cells.size()) {
+      gridsLater.wait();
+      std::ostringstream v;
+      v << c.vdd;
+      throw Error("vdd: " + v.str() + ": below the functional floor of every cell at " + c.name() + " (" + whys +
+                  "; char/floor.csv has each cell's floor)");
+    }
+  }
   ShippedPlan shippedPlan = planShippedComparison(ctx, arcs);
   std::vector<ArcTables> shippedTables(shippedPlan.requests.size());
   std::vector<ArcTables> shippedDriverTables(shippedPlan.requests.size());

@@ -4,11 +4,15 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
+#include <map>
 #include <set>
 #include <sstream>
 
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/logic/CellSupport.h"
+#include "wudel/logic/SwitchLevel.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/config/Spec.h"
@@ -59,10 +63,40 @@ std::string show(const YAML::Node& n) {
 
 double number(const std::string& src, const std::string& key, const YAML::Node& n) {
   if (!n.IsScalar()) reject(src, key, show(n), "not a number");
+  double v = 0;
   try {
-    return n.as<double>();
+    v = n.as<double>();
   } catch (const YAML::Exception&) {
     reject(src, key, n.Scalar(), "not a number");
+  }
+  // YAML reads .nan and .inf as numbers; no bound below can judge them.
+  if (!std::isfinite(v)) reject(src, key, n.Scalar(), "not a finite number");
+  return v;
+}
+
+// A list that names one value twice would run (and report) it twice.
+void rejectRepeats(const std::string& src, const std::string& key, const std::vector<double>& v) {
+  for (size_t i = 0; i < v.size(); ++i)
+    for (size_t j = 0; j < i; ++j)
+      if (std::fabs(v[i] - v[j]) < 1e-9) {
+        std::ostringstream s;
+        s << v[i];
+        reject(src, key, s.str(), "listed twice");
+      }
+}
+
+// yaml-cpp keeps the first of two equal keys without a word; a user who wrote the second meant it.
+void rejectDuplicateKeys(const std::string& src, const YAML::Node& n, const std::string& path) {
+  if (n.IsMap()) {
+    std::set<std::string> seen;
+    for (auto&& kv : n) {
+      std::string k = kv.first.IsScalar() ? kv.first.Scalar() : show(kv.first);
+      std::string full = path.empty() ? k : path + "." + k;
+      if (!seen.insert(k).second) reject(src, full, show(kv.second), "key given twice (the file would silently keep one)");
+      rejectDuplicateKeys(src, kv.second, full);
+    }
+  } else if (n.IsSequence()) {
+    for (auto&& e : n) rejectDuplicateKeys(src, e, path);
   }
 }
 
@@ -97,6 +131,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
     throw Error("config " + src + ": malformed YAML at line " + std::to_string(e.mark.line + 1) + ": " + e.msg);
   }
   if (!root.IsMap()) throw Error("config " + src + ": malformed YAML: top level must be a mapping");
+  rejectDuplicateKeys(src, root, "");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
                                               "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform"};
@@ -124,6 +159,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
     auto s = p.as<std::string>();
     if (std::find(sections.begin(), sections.end(), s) == sections.end())
       reject(src, "processes", s, "unknown corner (combined/sky130.lib.spice has no such section)");
+    if (std::find(c.processes.begin(), c.processes.end(), s) != c.processes.end()) reject(src, "processes", s, "listed twice");
     c.processes.push_back(s);
   }
 
@@ -152,6 +188,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   c.temperatures = numberList(src, "temperatures", root["temperatures"]);
   for (double t : c.temperatures)
     if (t < spec().tempMinC || t > spec().tempMaxC) reject(src, "temperatures", fmt(t), "outside the spec's " + tempRange());
+  rejectRepeats(src, "temperatures", c.temperatures);
   if (root["compare_temperatures"]) {
     c.compareTemperatures = numberList(src, "compare_temperatures", root["compare_temperatures"]);
     for (size_t i = 0; i < c.compareTemperatures.size(); ++i) {
@@ -199,6 +236,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
         for (double g : c.vdd) found |= std::fabs(g - v) < 1e-9;
         if (!found) reject(src, "monte_carlo.vdd", fmt(v), "not one of the configured vdd");
       }
+      rejectRepeats(src, "monte_carlo.vdd", c.mc.vdd);
     }
     if (mc["samples"]) {
       double s = number(src, "monte_carlo.samples", mc["samples"]);
@@ -223,12 +261,27 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (!root["cells"] || !root["cells"].IsSequence() || root["cells"].size() == 0)
     reject(src, "cells", root["cells"] ? show(root["cells"]) : "(missing)", "needs a non-empty list");
   auto netlist = CellNetlist::readFile(kit.cellNetlist());
+  std::map<std::string, std::string> spelled;  // full name -> as the file wrote it
   for (auto&& n : root["cells"]) {
+    if (!n.IsScalar()) reject(src, "cells", show(n), "a cell is a name");
     auto name = n.as<std::string>();
     std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
     if (!netlist.has(full)) reject(src, "cells", name, "unknown cell (not in the kit's sky130_fd_sc_hd netlist)");
+    auto [it, fresh] = spelled.emplace(full, name);
+    if (!fresh) reject(src, "cells", name, "listed twice (also as " + it->second + ")");
+    CellSupport support = combinationalSupport(netlist.cell(full));
+    if (!support.supported) reject(src, "cells", name, "not a cell the characteriser takes yet: " + support.reason);
     c.cells.push_back(full);
   }
+  // The run's size by count: every arc (input x output) on the grid at every corner.
+  double points = 0;
+  for (auto& cell : c.cells) {
+    CellPins pins = cellPins(netlist.cell(cell));
+    points += double(pins.inputs.size() * pins.outputs.size()) * c.slews.size() * c.loads.size() * c.corners().size();
+  }
+  if (points > spec().run.maxTablePoints)
+    reject(src, "slews x loads", fmt(c.slews.size()) + " x " + fmt(c.loads.size()),
+           "the run would measure " + std::to_string((long long)points) + " table points, above the spec's " + std::to_string((long long)spec().run.maxTablePoints));
   if (mcNode && mcNode["cells"]) {
     auto mcCells = mcNode["cells"];
     if (!mcCells.IsSequence() || mcCells.size() == 0) reject(src, "monte_carlo.cells", show(mcCells), "needs a non-empty list");
@@ -237,14 +290,35 @@ Config parseConfig(const std::string& text, const std::string& src) {
       std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
       if (std::find(c.cells.begin(), c.cells.end(), full) == c.cells.end())
         reject(src, "monte_carlo.cells", name, "not one of the configured cells");
+      if (std::find(c.mc.cells.begin(), c.mc.cells.end(), full) != c.mc.cells.end())
+        reject(src, "monte_carlo.cells", name, "listed twice");
       c.mc.cells.push_back(full);
     }
   }
   return c;
 }
 
+void requireForStep(const Config& c, const std::string& step) {
+  const std::string& src = c.sourcePath;
+  const bool all = step == "all" || step == "check";
+  if (all || step == "char") {
+    // A table of one point per axis has nothing to interpolate between.
+    if (c.slews.size() < 2) reject(src, "slews", fmt(c.slews.at(0)), "a table index needs two points at least");
+    if (c.loads.size() < 2) reject(src, "loads", fmt(c.loads.at(0)), "a table index needs two points at least");
+  }
+  if (all || step == "compare") {
+    // The chain study calibrates each law at one VDD and judges it at the others.
+    const std::vector<double>& study = c.compareVdd.empty() ? c.vdd : c.compareVdd;
+    if (study.size() < 2)
+      reject(src, c.compareVdd.empty() ? "vdd" : "compare_vdd", fmt(study.at(0)),
+             "the chain study needs two VDDs at least (compare_vdd, else vdd)");
+  }
+}
+
 Config loadConfig(const std::string& path) {
   std::string text;
+  // A folder reads as empty on some systems: say what it is rather than "top level must be a mapping".
+  if (std::filesystem::is_directory(path)) throw Error("config " + path + ": is a folder, not a file");
   try {
     text = readFile(path);
   } catch (const Error&) {

@@ -63,4 +63,10 @@ struct Config {
 Config loadConfig(const std::string& path);
 Config parseConfig(const std::string& yamlText, const std::string& sourceName);
 
+// What one step needs beyond a valid file, checked before its first deck ("all" and "check": every
+// step's): char, index grids of two points at least; compare, two chain-study VDDs at least. Throws
+// wudel::Error with one line naming the key and the value. (The device sweeps' configurations carry
+// one-point grids they never use.)
+void requireForStep(const Config& config, const std::string& step);
+
 }  // namespace wudel

@@ -91,7 +91,7 @@ Spec readSpec(const std::string& path) {
     throw Error("spec " + path + ": " + e.what());
   }
   if (!root.IsMap()) throw Error("spec " + path + ": not a mapping");
-  static const std::set<std::string> top = {"bounds", "independent", "monte_carlo", "temperatures_c", "sta", "header", "limits", "wires"};
+  static const std::set<std::string> top = {"bounds", "independent", "monte_carlo", "temperatures_c", "run", "sta", "header", "limits", "wires"};
   for (auto it = root.begin(); it != root.end(); ++it)
     if (!top.count(it->first.as<std::string>())) throw Error("spec " + path + ": " + it->first.as<std::string>() + ": unknown key");
   Spec s;
@@ -136,6 +136,12 @@ Spec readSpec(const std::string& path) {
     s.tempMaxC = t.number("max", -273.15);
     if (!(s.tempMinC < s.tempMaxC)) t.fail("temperatures_c", "min must lie below max");
     t.done();
+  }
+  {
+    Section r(path, root, "run");
+    s.run.maxTablePoints = r.number("max_table_points", 1);
+    if (s.run.maxTablePoints != std::floor(s.run.maxTablePoints)) r.fail("run.max_table_points", "not an integer");
+    r.done();
   }
   {
     Section a(path, root, "sta");

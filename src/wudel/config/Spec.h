@@ -20,6 +20,9 @@ struct Spec {
   int mcCiSamples = 0;
   bool mcCiSeedFixed = false;
   double tempMinC = 0, tempMaxC = 0;
+  struct Run {
+    double maxTablePoints = 0;  // arcs x slews x loads x corners a configuration may ask for
+  } run;
   struct Sta {
     std::string pathDelay, pocvMode;
     double pocvCheckedZ = 0;

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <sstream>
 
+#include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
 namespace wudel {
@@ -42,11 +43,22 @@ std::vector<std::string> splitLine(const std::string& line) {
 CsvTable readCsv(const std::string& path) {
   CsvTable t;
   if (!std::filesystem::is_regular_file(path)) return t;
-  std::istringstream in(readFile(path));
+  // Every writer ends each row with a newline and gives it the header's fields: a file that does
+  // neither was cut short or damaged, and a digest of it would quietly leave rows out.
+  const std::string text = readFile(path);
+  if (!text.empty() && text.back() != '\n') throw Error(path + ": truncated (its last line has no newline)");
+  std::istringstream in(text);
   std::string line;
   if (std::getline(in, line)) t.header = splitLine(line);
-  while (std::getline(in, line))
-    if (!line.empty()) t.rows.push_back(splitLine(line));
+  size_t n = 1;
+  while (std::getline(in, line)) {
+    ++n;
+    if (line.empty()) continue;
+    t.rows.push_back(splitLine(line));
+    if (t.rows.back().size() != t.header.size())
+      throw Error(path + ":" + std::to_string(n) + ": " + std::to_string(t.rows.back().size()) + " fields where its header has " +
+                  std::to_string(t.header.size()));
+  }
   return t;
 }
 

@@ -120,6 +120,17 @@ int runReport(RunContext& ctx) {
   md << section("Cells left out of merged libraries", left.empty() ? "(none)\n" : "```\n" + left + "```\n");
   writeFileAtomic(o + "/report.md", md.str());
   std::printf("report: %s/report.md\n", o.c_str());
+  // The files every run of the main job writes: a report without one is written (it says "not run"
+  // where the file's sections go) and fails, naming the first one missing.
+  std::vector<std::string> missing;
+  for (auto* f : {"device/params.csv", "device/fits.csv", "logic/functions.csv", "char/tables.csv", "char/floor.csv",
+                  "verify/summary.csv"})
+    if (!fs::is_regular_file(o + "/" + f)) missing.push_back(f);
+  if (!missing.empty()) {
+    std::fprintf(stderr, "wudel report: %s/%s: missing (%zu of the run's files are; report.md says which sections lack them)\n",
+                 o.c_str(), missing.front().c_str(), missing.size());
+    return 1;
+  }
   if (!plotFailure.empty()) {
     std::fprintf(stderr, "wudel report: %s\n", plotFailure.c_str());
     return 1;

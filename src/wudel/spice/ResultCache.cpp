@@ -7,12 +7,15 @@
 
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/util/Hash.h"
 
 namespace wudel {
 
 namespace {
-const char* kMagic = "wudel-cache 1";
-const char* kEnd = "end";
+// Version 2 ends in the SHA-256 of everything before its end line: a value damaged on disk that still
+// parses as a number (a flipped digit) is a miss, not a result.
+const char* kMagic = "wudel-cache 2";
+const char* kEnd = "end ";
 }  // namespace
 
 ResultCache::ResultCache(std::string dir) : dir_(std::move(dir)) {}
@@ -41,14 +44,18 @@ std::string ResultCache::serialise(const std::vector<PointResult>& points) {
     }
     s << "\n";
   }
-  s << kEnd << "\n";
-  return s.str();
+  std::string body = s.str();
+  return body + kEnd + sha256Hex(body) + "\n";
 }
 
 std::optional<std::vector<PointResult>> ResultCache::deserialise(const std::string& text) {
-  // An entry is whole only when it ends with the end line and its newline.
-  if (text.size() < 4 || text.compare(text.size() - 4, 4, "end\n") != 0) return std::nullopt;
-  std::istringstream in(text);
+  // An entry is whole only when it ends with the end line, its checksum of the body, and a newline.
+  if (text.empty() || text.back() != '\n') return std::nullopt;
+  const size_t endAt = text.rfind(kEnd);
+  if (endAt == std::string::npos || (endAt && text[endAt - 1] != '\n')) return std::nullopt;
+  const std::string body = text.substr(0, endAt);
+  if (text.substr(endAt) != kEnd + sha256Hex(body) + "\n") return std::nullopt;
+  std::istringstream in(body);
   std::string line;
   if (!std::getline(in, line) || line != kMagic) return std::nullopt;
   if (!std::getline(in, line) || line.rfind("points ", 0) != 0) return std::nullopt;
@@ -81,7 +88,7 @@ std::optional<std::vector<PointResult>> ResultCache::deserialise(const std::stri
       return std::nullopt;
     }
   }
-  if (!std::getline(in, line) || line != kEnd) return std::nullopt;
+  if (std::getline(in, line)) return std::nullopt;  // lines beyond the points it declares
   return out;
 }
 

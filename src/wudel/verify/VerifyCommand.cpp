@@ -9,6 +9,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/OurLibrary.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -26,16 +27,19 @@ namespace {
 
 int runVerify(RunContext& ctx) {
   const std::string summary = ctx.outDir + "/verify/summary.csv";
+  auto corners = ctx.config.corners();
+  // Every configured corner's merged library, ours and whole, before any check: a missing, damaged or
+  // foreign one stops the proof with its name rather than thinning it.
+  std::vector<Corner> withLib;
+  for (auto& c : corners) {
+    requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c);
+    withLib.push_back(c);
+  }
   // What the configuration's proof must hold, written before any check runs, so that CI fails a
   // summary that lacks a family whichever check stopped short of it.
   makeDirs(ctx.outDir + "/verify");
   writeFileAtomic(ctx.outDir + "/verify/families.csv",
                   familiesCsv(expectedFamilies(ctx.config, [&](const std::string& c) { return ctx.kit->hasShippedLiberty(c); })));
-  auto corners = ctx.config.corners();
-  std::vector<Corner> withLib;
-  for (auto& c : corners)
-    if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
-  if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
 
   verifyToolChecks(ctx, withLib, summary);
   verifyPower(ctx, withLib, summary);

@@ -1,0 +1,7 @@
+# Bad input: a flip-flop (state, found from its feedback loop)
+cells: [inv_1, dfxtp_1]
+processes: [tt]
+vdd: [1.8, 0.4]
+temperatures: [25]
+slews: [0.01, 0.1]
+loads: [0.001, 0.01]
