@@ -98,6 +98,21 @@ void writeEnergy(const std::string& out, bool everyRowFlagged = false) {
   writeFileAtomic(out + "/energy/energy.csv", csv);
 }
 
+// The files every main job writes: without them the report step fails (it names the first missing).
+void writeRunFiles(const std::string& out) {
+  const std::pair<const char*, const char*> files[] = {
+      {"device/params.csv", "device,process,temp_c,w_um\nnfet_01v8,tt,25,0.65\n"},
+      {"device/fits.csv", "device,model,region,median_rel_err,worst_rel_err\nnfet_01v8,square,super,0.1,0.2\n"},
+      {"logic/functions.csv", "cell,pin,function\ninv_1,Y,!A\n"},
+      {"char/tables.csv", "cell,corner,related_pin,pin,table,slew_ns,load_pf,flag\n"},
+      {"char/floor.csv", "cell,process,temp,floor_vdd,worst_vector,flag\n"},
+      {"verify/summary.csv", "name,figure,bound,comparison,pass\n"}};
+  for (auto& [f, text] : files) {
+    makeDirs((fs::path(out) / f).parent_path().string());
+    writeFileAtomic(out + "/" + f, text);
+  }
+}
+
 const Command& reportCommand() {
   for (auto& c : commands())
     if (c.name == "report") return c;
@@ -137,6 +152,7 @@ TEST(Plots, ReportDrawsEachPlotAndLinksOnlyFilesThatExist) {
   writeEnergy(out);
   // A PNG left from an earlier run whose CSV now has no rows must not be linked.
   writeFileAtomic(out + "/errors/hist_shockley.png", "stale");
+  writeRunFiles(out);
 
   ASSERT_EQ(runReport(out), 0);
   expectPng(out + "/errors/hist_alpha_power.png");
@@ -179,6 +195,7 @@ TEST(Plots, AFailingScriptFailsTheStepWithOneLineNamingIt) {
   writeFileAtomic(out + "/errors/hist_alpha_power.csv",
                   "model,edge,region,rel_error_lo,rel_error_hi,count\nalpha_power,fall,sub,-1,-0.9,many\n");
   writeEnergy(out);
+  writeRunFiles(out);  // the step's failure below is the plot's alone
 
   auto plots = plannedPlots(out);
   try {

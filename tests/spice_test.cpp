@@ -109,7 +109,7 @@ TEST(ResultCache, RoundTripsAndRejectsTruncatedEntries) {
     if (e.is_regular_file()) ++files;
   EXPECT_EQ(files, 1u);
   // A corrupt entry reads as a miss.
-  { std::ofstream(cache.pathFor(key)) << "wudel-cache 1\npoints 2\nok 0 0 tphl=1\n"; }
+  { std::ofstream(cache.pathFor(key)) << "wudel-cache 2\npoints 2\nok 0 0 tphl=1\n"; }
   EXPECT_FALSE(cache.get(key));
   fs::remove_all(dir);
 }
@@ -182,6 +182,37 @@ TEST(Engine, InverterAt1v8MeasuresEveryLoadThenHitsTheCache) {
   // A different deck text is a different key.
   auto other = invJob("inv_loads.sp", "1f 5f 51f", 3);
   EXPECT_NE(engine.cacheKey(engine.expand(other, 0)), r.key);
+  fs::remove_all(dir);
+}
+
+// A cache entry cut short, or with one digit changed on disk (it still parses as a number), is
+// measured again and never read: the rerun calls ngspice and gives the first run's values.
+TEST(Engine, ATruncatedOrAlteredCacheEntryIsMeasuredAgain) {
+  auto kit = test::kit();
+  std::string dir = tempDir("engine-damaged");
+  Engine engine(kit, dir + "/cache", dir + "/work", 1);
+  auto job = invJob("inv_loads.sp", "2f 20f", 2);
+  auto first = engine.run(job);
+  ASSERT_EQ(first.ngspiceCalls, 1);
+  const std::string entry = engine.cache().pathFor(first.key);
+  const std::string whole = readFile(entry);
+
+  { std::ofstream(entry, std::ios::trunc) << whole.substr(0, whole.size() / 2); }
+  auto afterCut = engine.run(job);
+  EXPECT_FALSE(afterCut.fromCache);
+  EXPECT_EQ(afterCut.ngspiceCalls, 1);
+  for (size_t i = 0; i < 2; ++i) EXPECT_EQ(afterCut.points[i].values.at("tphl"), first.points[i].values.at("tphl"));
+
+  std::string altered = readFile(entry);
+  const size_t at = altered.find("tphl=") + 6;
+  altered[at] = altered[at] == '1' ? '2' : '1';
+  ASSERT_TRUE(altered != readFile(entry));
+  { std::ofstream(entry, std::ios::trunc) << altered; }
+  auto afterFlip = engine.run(job);
+  EXPECT_FALSE(afterFlip.fromCache);
+  EXPECT_EQ(afterFlip.ngspiceCalls, 1);
+  for (size_t i = 0; i < 2; ++i) EXPECT_EQ(afterFlip.points[i].values.at("tphl"), first.points[i].values.at("tphl"));
+  EXPECT_EQ(readFile(entry), whole) << "the entry written again differs from the first";
   fs::remove_all(dir);
 }
 

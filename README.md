@@ -92,7 +92,31 @@ wudel <subcommand> --config FILE --out DIR [--jobs N]
 `wudel --help` lists the subcommands; `wudel <subcommand> --help` says what each writes.
 `wudel check --config FILE` validates a configuration and prints its corners without writing anything.
 A configuration that is rejected gives one line naming the key and the value, exit status 1, and
-nothing is written.
+nothing is written (every subcommand checks the same before its first deck). What is refused, each
+kind a file of tests/cases/configs/ run through the binary by tests/bad_input_test.cpp:
+
+- a cell the characteriser does not take yet, judged from its transistors, not its name
+  (src/wudel/logic/CellSupport.h): a loop of stages driving each other's gates (flops, latches,
+  clock gates; fah_1's pass-transistor stages too), an output left unresolved at some input vector
+  (tristate ebufn/einvn/einvp), no transistors (fill, tap, diode, the resistor tie conb_1), a
+  transistor body off VPB/VNB (lpflow cells with a supply of their own), no signal port or no input
+  (decaps). Of the kit's 437 sky130_fd_sc_hd cells, 313 are taken;
+- a cell listed twice in any spelling (inv_1 and sky130_fd_sc_hd__inv_1), a temperature, process or
+  Monte Carlo cell or VDD listed twice, a YAML key given twice at any level;
+- an empty list, a number that is not finite (.nan, .inf) or carries a unit ("1.8V"), a count
+  that is zero, negative or fractional (samples, seed, jobs);
+- a slew or load index of one point (char), a chain study of one VDD (compare: compare_vdd, else vdd);
+- a run above the spec's `run.max_table_points` (arcs × slews × loads × corners, a count);
+- a configuration path that is a folder or cannot be read, an --out that names a file.
+
+A VDD below every configured cell's functional floor is known only from the floor decks: char stops
+there, naming the VDD and a cell's reason, before any NLDM deck (char/floor.csv is kept).
+Damaged state: a cache entry ends in the SHA-256 of its body, so a truncated or altered one is
+measured again, never read; verify refuses, by its path, a corner's library that is missing,
+truncated, another corner's, or not written by WUDEL (the kit's own copied in its place); report
+refuses a CSV whose last line has no newline or whose row does not have its header's fields, and
+fails (after writing report.md with "not run" where they belong) when a file every main job writes
+is missing.
 
 ### Configuration (YAML)
 
