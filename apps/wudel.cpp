@@ -10,6 +10,7 @@
 
 #include "wudel/cli/Command.h"
 #include "wudel/config/Config.h"
+#include "wudel/extract/NetlistSource.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
@@ -96,6 +97,8 @@ int main(int argc, char** argv) {
       // Probe that the output folder takes a write now rather than after an hour of simulation.
       writeFileAtomic(outDir + "/.wudel-write-probe", "ok\n");
       std::filesystem::remove(outDir + "/.wudel-write-probe");
+      // The cells' netlist as the configuration chooses it: decks include kit.cellNetlist() alone.
+      kit = netlistSource(kit, ctx.config, outDir, cacheDir);
       engine = std::make_unique<Engine>(kit, cacheDir, outDir + "/work", ctx.config.jobs);
       ctx.engine = engine.get();
       std::signal(SIGINT, onInterrupt);

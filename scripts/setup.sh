@@ -20,7 +20,7 @@ fi
 /usr/bin/python3 -c 'import matplotlib' 2>/dev/null ||
   { echo "setup: /usr/bin/python3 cannot import matplotlib (Debian python3-matplotlib)" >&2; exit 1; }
 
-for tool in ngspice sta yosys; do
+for tool in ngspice sta yosys magic netgen; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:=/opt/pdk}"

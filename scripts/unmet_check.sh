@@ -26,7 +26,9 @@ listed=$(awk -F'|' '/^\|/ { gsub(/\\\|/, ""); print $3 }' "$unmet" | grep -o '`[
 # The accuracy gates' families (check-name prefixes of verify/summary.csv). The independent check
 # of the written entries is one; that of the Monte Carlo's LVF is not while the libraries withhold
 # LVF (it judges a candidate no library carries, and UNMET.md lists it by cell, arc and corner).
-accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent)_'
+# The LVS sign-off of extracted netlists (lvs_) stands with them: a netlist that fails LVS is no
+# netlist of the cell, whatever its tables measure.
+accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent|lvs)_'
 candidate='^independent_lvf_'
 refused=0
 for name in $listed; do

@@ -86,6 +86,7 @@ INSTANTIATE_TEST_SUITE_P(
                       BadCase{"bad_mc_cell.yaml", "monte_carlo.cells", "a21oi_2"},
                       BadCase{"bad_mc_vdd.yaml", "monte_carlo.vdd", "0.55"},
                       BadCase{"bad_mc_key.yaml", "monte_carlo.voltages", "unknown key"},
+                      BadCase{"bad_netlist.yaml", "netlist", "schematic"},
                       BadCase{"does_not_exist.yaml", "does_not_exist.yaml", "cannot read"}),
     [](const ::testing::TestParamInfo<BadCase>& i) {
       std::string n = i.param.file;

@@ -17,6 +17,7 @@
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/TableChecks.h"
 #include "wudel/config/Spec.h"
+#include "wudel/extract/NetlistSource.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/spice/DeckTemplate.h"
@@ -120,6 +121,53 @@ TEST(JustPast, ShippedMedianTwentyFivePercentEitherSign) {
   EXPECT_TRUE(judged(0.7501));
   EXPECT_FALSE(judged(1.2501));
   EXPECT_FALSE(judged(0.7499));
+}
+
+// The same on extracted netlists: the spec's bound for them, under their own row names.
+TEST(JustPast, ShippedMedianTenPercentEitherSignOnExtractedNetlists) {
+  Kit kit = test::kit();
+  const std::string lib = kit.shippedLiberty("tt_025C_1v80");
+  auto shipped = readShippedTables(lib, kInv);
+  auto judged = [&](double scale) {
+    auto ours = libraryTables(lib, kInv);
+    for (auto& row : ours.at(0).tables.at("fall_transition").values)
+      for (auto& p : row) p.value = *p.value * scale;
+    for (auto& c : compareWithShipped(kInv, ours, shipped, spec().bounds.shippedMedianExtracted))
+      if (c.table == "fall_transition") {
+        auto rows = shippedComparisonRows("char_shipped_extracted_tt_025C_1v80_inv_1", c);
+        EXPECT_EQ(rows.size(), 1u);
+        EXPECT_EQ(rows.at(0).bound, spec().bounds.shippedMedianExtracted);
+        EXPECT_EQ(rows.at(0).pass, c.pass);
+        return c.pass;
+      }
+    ADD_FAILURE() << "no fall_transition comparison";
+    return true;
+  };
+  EXPECT_TRUE(judged(1.0999));
+  EXPECT_TRUE(judged(0.9001));
+  EXPECT_FALSE(judged(1.1001));
+  EXPECT_FALSE(judged(0.8999));
+}
+
+// The LVS sign-off's two counts per cell, bound 0: one port out of order, or no unique match, fails.
+TEST(JustPast, OnePortOutOfOrderOrOneLvsMismatchFailsTheCell) {
+  CellSignOff clean;
+  clean.cell = kInv;
+  clean.lvs.ran = clean.lvs.match = true;
+  for (auto& r : signOffRows({clean})) {
+    EXPECT_TRUE(r.pass) << r.name;
+    EXPECT_EQ(r.bound, spec().bounds.problems);
+  }
+  CellSignOff port = clean;
+  port.portDifferences = {"position 1: Y where the schematic has A"};
+  EXPECT_FALSE(signOffRows({port}).at(0).pass);
+  EXPECT_TRUE(signOffRows({port}).at(1).pass);
+  CellSignOff mismatch = clean;
+  mismatch.lvs.match = false;
+  EXPECT_FALSE(signOffRows({mismatch}).at(1).pass);
+  CellSignOff noVerdict = clean;
+  noVerdict.lvs.ran = false;
+  EXPECT_FALSE(signOffRows({noVerdict}).at(1).pass);
 }
 
 TEST(JustPast, OneOpenStaWarningFailsTheLibraryRead) {

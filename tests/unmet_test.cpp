@@ -124,7 +124,8 @@ TEST(UnmetCheck, AnAccuracyGateNamedInTheListFailsCi) {
   for (const std::string gate : {"mult4_path_tt_025C_0v35_fall_rel_error", "heldout_tt_025C_0v35_inv_1_worst_abs_rel_error",
                                  "char_shipped_tt_025C_1v80_inv_1_cell_rise", "paths_tt_025C_0v35_inv5_fo4_worst_abs_rel_error",
                                  "path4_tt_025C_0v35_rise_rel_error", "pocv_inv5_tt_025C_0v35_sigma_rel_error",
-                                 "independent_tt_025C_1v80_a21oi_2_fall_transition_worst_abs_rel_error"}) {
+                                 "independent_tt_025C_1v80_a21oi_2_fall_transition_worst_abs_rel_error",
+                                 "char_shipped_extracted_tt_025C_1v80_inv_1_cell_rise", "lvs_inv_1_netgen_mismatch"}) {
     std::string unmet = "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n"
                         "| a path | `" + gate + "` | 10 % | 37 % | wudel mult |\n";
     auto failing = unmetCheck(kHeader + gate + ",0.37,0.1,le,false\n", unmet);

@@ -47,7 +47,7 @@ struct ShippedComparison {
   bool pass = false;            // every arc's median within bound and nothing missing
 };
 
-// The bound is the spec's for plain netlists (the only netlists there are: UNMET.md, extracted).
+// The bound: the spec's for the netlist the tables were measured on (plain by default).
 // Per arc type of `cell` (always the four), each arc's median |relative error| of our tables looked
 // up at the shipped index points, and the worst of them. A unit slip in our index (loads x1000)
 // shows as an error, not as a silent skip; a table kind none of our arcs has fails with no points.

@@ -134,7 +134,8 @@ Config parseConfig(const std::string& text, const std::string& src) {
   rejectDuplicateKeys(src, root, "");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform"};
+                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform",
+                                              "netlist"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -210,6 +211,11 @@ Config parseConfig(const std::string& text, const std::string& src) {
     c.inputWaveform = iw.as<std::string>();
     if (c.inputWaveform != "driver" && c.inputWaveform != "ramp")
       reject(src, "input_waveform", c.inputWaveform, "must be driver or ramp");
+  }
+  if (auto nl = root["netlist"]) {
+    if (!nl.IsScalar()) reject(src, "netlist", show(nl), "must be plain or extracted");
+    c.netlist = nl.as<std::string>();
+    if (c.netlist != "plain" && c.netlist != "extracted") reject(src, "netlist", c.netlist, "must be plain or extracted");
   }
   if (auto is = root["index_scaling"]) {
     if (!is.IsMap()) reject(src, "index_scaling", show(is), "needs mode and reference_vdd");

@@ -38,6 +38,10 @@ struct Config {
   // kit's own libraries declare (normalized_driver_waveform "ramp"). The shipped-corner
   // comparison always measures ramps as well, to compare like with like.
   std::string inputWaveform = "driver";
+  // The netlist every deck includes for the cells (src/wudel/extract/NetlistSource.h): "plain", the
+  // kit's schematic netlist (no wiring, no junction areas), or "extracted", Magic's extraction of
+  // the kit's layout, each cell's port order checked and LVS'd by Netgen against the schematic.
+  std::string netlist = "plain";
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;

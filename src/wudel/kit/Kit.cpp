@@ -23,6 +23,9 @@ Kit Kit::withCellNetlist(std::string path) const {
 
 std::string Kit::cellNetlist() const {
   if (!cellNetlistOverride_.empty()) return cellNetlistOverride_;
+  return schematicCellNetlist();
+}
+std::string Kit::schematicCellNetlist() const {
   return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }
 std::string Kit::cellCdl() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"; }

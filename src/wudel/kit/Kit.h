@@ -13,6 +13,9 @@ public:
   std::string combinedLib() const;   // libs.tech/combined/sky130.lib.spice (all models go through it)
   std::string spinit() const;        // libs.tech/combined/spinit, copied as .spiceinit beside a deck
   std::string cellNetlist() const;   // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  // The kit's schematic netlist whichever netlist the decks get: what LVS and the port-order check
+  // hold an extraction against.
+  std::string schematicCellNetlist() const;
   std::string cellCdl() const;        // libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl (never overridden)
   std::string libertyDir() const;    // libs.ref/sky130_fd_sc_hd/lib
   std::string shippedLiberty(const std::string& cornerName) const;  // may not exist

@@ -91,6 +91,7 @@ int runReport(RunContext& ctx) {
                                   {"device", "model", "region", "median_rel_err", "worst_rel_err"}, nominalWidth));
   md << section("Delay models against measured chain delays",
                 compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
+  md << section("Cell netlists", netlistSection(ctx.config.netlist, readCsv(o + "/extract/lvs.csv")));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
   md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +

@@ -46,24 +46,54 @@ std::string checksAtAGlance(const CsvTable& summary) {
 std::string shippedPivot(const CsvTable& t) {
   if (t.rows.empty()) return "(none)\n";
   static const std::vector<std::string> tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  std::map<std::pair<std::string, std::string>, std::map<std::string, std::string>> rows;
+  // (corner, cell) -> table -> netlist -> text; a run on extracted netlists holds the plain
+  // netlists' comparison too, and each table cell then reads "plain -> extracted".
+  std::map<std::pair<std::string, std::string>, std::map<std::string, std::map<std::string, std::string>>> rows;
   std::vector<std::pair<std::string, std::string>> order;
+  std::vector<std::string> netlists;
   for (size_t r = 0; r < t.rows.size(); ++r) {
     auto key = std::make_pair(t.at(r, "corner"), t.at(r, "cell"));
     if (!rows.count(key)) order.push_back(key);
+    const std::string netlist = t.at(r, "netlist").empty() ? "plain" : t.at(r, "netlist");
+    if (std::find(netlists.begin(), netlists.end(), netlist) == netlists.end()) netlists.push_back(netlist);
     std::string v = pct(num(t.at(r, "worst_arc_median_rel_error"))) + " " + t.at(r, "worst_arc");
     if (t.at(r, "pass") != "true") v += " (fails)";
-    rows[key][t.at(r, "table")] = v;
+    rows[key][t.at(r, "table")][netlist] = v;
   }
   std::string s = "| corner | cell | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|---|\n";
   for (auto& k : order) {
     s += "| " + k.first + " | " + k.second + " |";
-    for (auto& name : tables) s += " " + (rows[k].count(name) ? rows[k][name] : std::string("-")) + " |";
+    for (auto& name : tables) {
+      std::string cell;
+      for (auto& n : netlists) {
+        auto& byNetlist = rows[k][name];
+        cell += (cell.empty() ? "" : " → ") + (byNetlist.count(n) ? byNetlist[n] : std::string("-"));
+      }
+      s += " " + cell + " |";
+    }
     s += "\n";
   }
-  return s + "\nMedian |error| in % of each cell's worst arc (named), bound " + boundPercent(spec().bounds.shippedMedianPlain) +
+  std::string kinds, bounds;
+  for (auto& n : netlists) {
+    kinds += (kinds.empty() ? "" : " → ") + n;
+    bounds += (bounds.empty() ? "" : ", ") + n + " " +
+              boundPercent(n == "extracted" ? spec().bounds.shippedMedianExtracted : spec().bounds.shippedMedianPlain);
+  }
+  return s + "\nMedian |error| in % of each cell's worst arc (named), netlists " + kinds + ", bound " + bounds +
              " on every arc (configs/spec.yaml); "
              "char/shipped_compare.csv has the median over all arcs' points beside it.\n";
+}
+
+std::string netlistSection(const std::string& netlist, const CsvTable& lvs) {
+  if (netlist != "extracted")
+    return "Plain: the kit's schematic netlist (libs.ref/sky130_fd_sc_hd/spice), transistors only, no junction areas "
+           "and no wiring.\n";
+  std::string s = "Extracted: Magic's extraction of the kit's layout (templates/extract/magic_extract.tcl; devices with "
+                  "junction areas and perimeters, grounded and coupling capacitors), each cell's port order checked "
+                  "against the kit's schematic netlist and LVS'd by Netgen (templates/extract/netgen_setup.tcl) "
+                  "before any deck used it. extract/lvs.csv:\n\n";
+  if (lvs.rows.empty()) return s + "(no extract/lvs.csv: the sign-off did not run)\n";
+  return s + markdownTable(lvs, {"cell", "port_order_differences", "netgen_match", "layout_devices", "schematic_devices", "detail"});
 }
 
 std::string heldOutDigest(const CsvTable& t) {

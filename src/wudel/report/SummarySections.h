@@ -19,6 +19,8 @@ std::string heldOutDigest(const CsvTable& heldout);
 std::string mcDigest(const CsvTable& quantiles);
 // A spec bound as the report prints it: "10 %" for a fraction of 0.10.
 std::string boundPercent(double fraction);
+// Which netlist the decks simulated and, for extracted ones, each cell's sign-off (extract/lvs.csv).
+std::string netlistSection(const std::string& netlist, const CsvTable& lvs);
 // Rows of the summary whose name starts with `prefix`.
 std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix);
 

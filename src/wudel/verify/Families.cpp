@@ -1,16 +1,18 @@
 #include "wudel/verify/Families.h"
 
 #include <algorithm>
+#include <filesystem>
 
+#include "wudel/extract/NetlistSource.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
 #include "wudel/util/Text.h"
 
+namespace fs = std::filesystem;
+
 namespace wudel {
-
-namespace {
-
-}  // namespace
 
 std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::function<bool(const std::string&)>& shipped) {
   std::vector<ExpectedFamily> out;
@@ -57,6 +59,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
     if (hi || lo) add("mult4_path", c.name(), "mult4_path_" + c.name());
   }
   for (auto& cell : cfg.cells) add("netlist", "", "netlist_" + shortCellName(cell) + "_devices");
+  for (auto& f : signOffFamilies(cfg)) out.push_back(f);
   McPlan mc = mcPlan(cfg);
   if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
     auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
@@ -66,6 +69,25 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
         add("independent_lvf", c.name(), "independent_lvf_" + c.name() + "_inv_1_" + s);
   }
   return out;
+}
+
+std::vector<ExpectedFamily> signOffFamilies(const Config& cfg) {
+  std::vector<ExpectedFamily> out;
+  if (cfg.netlist != "extracted") return out;
+  // Every cell the decks simulate: its port order and Netgen's verdict.
+  for (auto& cell : simulatedCells(cfg)) {
+    out.push_back({"lvs", "", "lvs_" + shortCellName(cell) + "_port_order_differences"});
+    out.push_back({"lvs", "", "lvs_" + shortCellName(cell) + "_netgen_mismatch"});
+  }
+  return out;
+}
+
+void mergeFamilies(const std::string& path, const std::vector<ExpectedFamily>& families) {
+  std::string text = fs::exists(path) ? readFile(path) : familiesCsv({});
+  if (text.rfind("family,corner,prefix\n", 0) != 0) throw Error(path + ": not a families list");
+  for (auto& f : families)
+    if (text.find("," + f.prefix + "\n") == std::string::npos) text += f.family + "," + f.corner + "," + f.prefix + "\n";
+  writeFileAtomic(path, text);
 }
 
 std::string familiesCsv(const std::vector<ExpectedFamily>& families) {

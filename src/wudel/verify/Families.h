@@ -18,10 +18,19 @@ struct ExpectedFamily {
 // unshipped corner and cell; independent per corner, cell and entry type; sta_reads, yosys_maps, sta_report_power, path4 and paths (per path and
 // fanout) per corner; pocv at the lowest Monte Carlo corner when the Monte Carlo runs inv_1;
 // mult_yosys_sta per corner and design; mult4_path at each process and temperature's highest and
-// lowest VDD; the table checks once. `shipped` says whether the kit ships a corner's library.
+// lowest VDD; the table checks once; on extracted netlists, the LVS sign-off of every simulated
+// cell (signOffFamilies). `shipped` says whether the kit ships a corner's library.
 std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::function<bool(const std::string&)>& shipped);
+
+// On extracted netlists (`netlist: extracted`), per simulated cell: lvs_<cell>_port_order_differences
+// and lvs_<cell>_netgen_mismatch; none on plain ones.
+std::vector<ExpectedFamily> signOffFamilies(const Config& cfg);
 
 // DIR/verify/families.csv: family,corner,prefix.
 std::string familiesCsv(const std::vector<ExpectedFamily>& families);
+
+// Adds `families` to the families file at `path` (created when absent), each prefix once: a step
+// run on its own (wudel extract) names its rows without dropping those a whole verify listed.
+void mergeFamilies(const std::string& path, const std::vector<ExpectedFamily>& families);
 
 }  // namespace wudel
