@@ -46,6 +46,22 @@ TEST(ReportDigest, ShippedPivotPutsTheFourTablesOfACellOnOneRowAndMarksAFailure)
   EXPECT_NE(md.find("| tt_025C_1v80 | inv_1 | 19.0 A->Y | 30.0 A->Y (fails) | 16.7 A->Y | 7.0 A->Y |"), std::string::npos) << md;
 }
 
+// A run on extracted netlists holds the plain netlists' comparison too: each table cell reads
+// plain -> extracted, with the side of the kit's table and each one's own bound.
+TEST(ReportDigest, ShippedPivotPutsPlainAndExtractedSideBySide) {
+  auto t = table({"netlist", "corner", "cell", "table", "worst_arc_median_rel_error", "worst_arc",
+                  "worst_arc_median_signed_rel_error", "pooled_median_rel_error", "points", "missing", "bound", "pass"},
+                 {{"plain", "tt_025C_1v80", "inv_1", "cell_rise", "0.19", "A->Y", "0.19", "0.19", "49", "0", "0.25", "true"},
+                  {"plain", "tt_025C_1v80", "inv_1", "cell_fall", "0.108", "A->Y", "-0.108", "0.108", "49", "0", "0.25", "true"},
+                  {"extracted", "tt_025C_1v80", "inv_1", "cell_rise", "0.26", "A->Y", "0.26", "0.26", "49", "0", "0.10", "false"},
+                  {"extracted", "tt_025C_1v80", "inv_1", "cell_fall", "0.038", "A->Y", "-0.038", "0.038", "49", "0", "0.10", "true"}});
+  auto md = shippedPivot(t);
+  EXPECT_NE(md.find("| tt_025C_1v80 | inv_1 | 19.0 A->Y slow → 26.0 A->Y slow (fails) | 10.8 A->Y fast → 3.8 A->Y fast | - → - |"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(md.find("netlists plain → extracted, bound plain 25 %, extracted 10 %"), std::string::npos) << md;
+}
+
 TEST(ReportDigest, McDigestShowsTheMiddleGridPointOfEachDelayArc) {
   std::vector<std::string> h = {"cell", "corner", "related_pin", "pin", "timing_sense", "quantity", "slew_ns", "load_pf",
                                 "samples", "flagged", "nominal_ns", "mean_ns", "sigma_ns", "sigma_ci_lo", "sigma_ci_hi",

@@ -172,9 +172,10 @@ std::vector<PromisedPart> promisedParts() {
        [] { return planCovers("configs/first_set.yaml", true, true); }},
       {"Delay quantiles", "configs/first_set.yaml's Monte Carlo plan holds every VDD",
        [] { return planCovers("configs/first_set.yaml", false, true); }},
-      {"Magic-extracted netlists", "src/wudel/kit/ExtractedNetlist.h", fileExists("src/wudel/kit/ExtractedNetlist.h")},
-      {"Shipped-corner median", "a check of extracted netlists' shipped medians in src/wudel/verify",
-       textUnder("src/wudel/verify", "shipped_extracted")},
+      {"Magic-extracted netlists", "src/wudel/extract/NetlistSource.h", fileExists("src/wudel/extract/NetlistSource.h")},
+      {"Shipped-corner median",
+       "extracted netlists' shipped medians a gate of verify/summary.csv, their family in src/wudel/verify/Families.cpp",
+       textUnder("src/wudel/verify", "char_shipped_extracted_")},
       {"sky130_fd_sc_hdll twins", "src/wudel/kit/HdllNetlist.h", fileExists("src/wudel/kit/HdllNetlist.h")},
       {"The driver-versus-wire study", "src/wudel/wire/RcLine.h", fileExists("src/wudel/wire/RcLine.h")},
       {"SPEF and SDF", "src/wudel/wire/Spef.h and src/wudel/wire/Sdf.h",
@@ -198,8 +199,12 @@ std::vector<PromisedPart> promisedParts() {
        textUnder("tests", "MinForMaxCaughtOnEveryEntryType")},
       {"thermal voltage from Celsius in the played-back device", "tests/faults/celsius_vt_playback.patch",
        fileExists("tests/faults/celsius_vt_playback.patch")},
-      {"two pins swapped or one transistor removed", "tests/faults/extracted_pins_swapped.patch",
-       fileExists("tests/faults/extracted_pins_swapped.patch")},
+      {"two pins swapped or one transistor removed",
+       "tests/extract_test.cpp, TwoPinsSwappedInACopyOfAnExtractionFail and ATransistorRemovedFromACopyOfAnExtractionFails",
+       [] {
+         return textUnder("tests", "TwoPinsSwappedInACopyOfAnExtractionFail")() &&
+                textUnder("tests", "ATransistorRemovedFromACopyOfAnExtractionFails")();
+       }},
       // The survivors of the random mutations drawn at f7595ab: each caught when a test plants it
       // into a copy of a written library and a gate fails on it.
       {"nand2_1 B→Y timing_sense flipped at 1.80 V", entryFaults + ", Nand2SenseFlipAt1v80Caught",

@@ -99,7 +99,8 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
                             const std::string& input) {
   const bool ramp = input == "ramp";
   std::vector<SummaryRow> rows;
-  std::string csv = "netlist,corner,cell,table,worst_arc_median_rel_error,worst_arc,pooled_median_rel_error,points,missing,bound,pass\n";
+  std::string csv = "netlist,corner,cell,table,worst_arc_median_rel_error,worst_arc,worst_arc_median_signed_rel_error,"
+                    "pooled_median_rel_error,points,missing,bound,pass\n";
   for (auto& set : sets) {
     const bool extracted = set.netlist == "extracted";
     const double bound = extracted ? spec().bounds.shippedMedianExtracted : spec().bounds.shippedMedianPlain;
@@ -128,9 +129,10 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
           if (gate)
             for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
           char buf[360];
-          std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%.5f,%s,%.5f,%zu,%zu,%.2f,%s\n", set.netlist.c_str(), c.name().c_str(),
+          std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%.5f,%s,%.5f,%.5f,%zu,%zu,%.2f,%s\n", set.netlist.c_str(), c.name().c_str(),
                         shortCellName(cell).c_str(), cmp.table.c_str(), cmp.medianRelError, csvField(cmp.worstArc).c_str(),
-                        cmp.pooledMedianRelError, cmp.points, cmp.missing, cmp.bound, cmp.pass ? "true" : "false");
+                        cmp.worstArcSignedMedian, cmp.pooledMedianRelError, cmp.points, cmp.missing, cmp.bound,
+                        cmp.pass ? "true" : "false");
           csv += buf;
           std::printf("shipped %s %s %s (%s netlist, %s inputs): median |rel err| of the worst arc %.1f %% (%s), of all arcs' %zu points %.1f %%%s\n",
                       c.name().c_str(), shortCellName(cell).c_str(), cmp.table.c_str(), set.netlist.c_str(), input.c_str(),

@@ -148,17 +148,21 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
       any = true;
       const ShippedTable* s = matchShipped(shipped, a, name);
       if (!s) { ++c.missing; continue; }
-      std::vector<double> errs;
+      std::vector<double> errs, signedErrs;
       for (size_t i = 0; i < s->index1.size(); ++i)
         for (size_t j = 0; j < s->index2.size(); ++j) {
           auto v = lookup(ti->second, s->index1[i], s->index2[j]);
           double ref = s->values.at(i).at(j);
           if (!v || ref == 0) { ++c.missing; continue; }
           errs.push_back(std::fabs(*v - ref) / std::fabs(ref));
+          signedErrs.push_back((*v - ref) / std::fabs(ref));
         }
       if (errs.empty()) continue;
       double m = median(errs);
-      if (!worstSet || m > c.medianRelError) c.medianRelError = m, c.worstArc = arcName(a, ours), worstSet = true;
+      if (!worstSet || m > c.medianRelError) {
+        c.medianRelError = m, c.worstArc = arcName(a, ours), worstSet = true;
+        c.worstArcSignedMedian = median(signedErrs);
+      }
       all.insert(all.end(), errs.begin(), errs.end());
     }
     if (!any) {

@@ -41,6 +41,8 @@ struct ShippedComparison {
   // transistor length on one input: a21oi_2's A1 cell_fall 15 % pooled) hides behind the others.
   double medianRelError = 0;
   std::string worstArc;         // "A1->Y", with the sense or `when` where a pin has several arcs
+  // The worst arc's median of (ours - shipped) / |shipped|: positive where our tables are slower.
+  double worstArcSignedMedian = 0;
   double pooledMedianRelError = 0;  // the median over all arcs' points together, reported beside
   size_t points = 0, missing = 0;  // missing: no arc match or a flagged point
   double bound = 0;

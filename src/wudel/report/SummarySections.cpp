@@ -57,6 +57,9 @@ std::string shippedPivot(const CsvTable& t) {
     const std::string netlist = t.at(r, "netlist").empty() ? "plain" : t.at(r, "netlist");
     if (std::find(netlists.begin(), netlists.end(), netlist) == netlists.end()) netlists.push_back(netlist);
     std::string v = pct(num(t.at(r, "worst_arc_median_rel_error"))) + " " + t.at(r, "worst_arc");
+    // Which side of the kit's table: the worst arc's signed median.
+    if (!t.at(r, "worst_arc_median_signed_rel_error").empty())
+      v += num(t.at(r, "worst_arc_median_signed_rel_error")) >= 0 ? " slow" : " fast";
     if (t.at(r, "pass") != "true") v += " (fails)";
     rows[key][t.at(r, "table")][netlist] = v;
   }
@@ -79,9 +82,9 @@ std::string shippedPivot(const CsvTable& t) {
     bounds += (bounds.empty() ? "" : ", ") + n + " " +
               boundPercent(n == "extracted" ? spec().bounds.shippedMedianExtracted : spec().bounds.shippedMedianPlain);
   }
-  return s + "\nMedian |error| in % of each cell's worst arc (named), netlists " + kinds + ", bound " + bounds +
-             " on every arc (configs/spec.yaml); "
-             "char/shipped_compare.csv has the median over all arcs' points beside it.\n";
+  return s + "\nMedian |error| in % of each cell's worst arc (named; slow or fast: the sign of its median error), netlists " +
+             kinds + ", bound " + bounds + " on every arc (configs/spec.yaml; the extracted one is a goal, UNMET.md, "
+             "no gate yet); char/shipped_compare.csv has the median over all arcs' points beside it.\n";
 }
 
 std::string netlistSection(const std::string& netlist, const CsvTable& lvs) {

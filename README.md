@@ -136,11 +136,13 @@ is missing.
 | jobs | ngspice processes at once (default 2) |
 | pdk_root | kit root (default $PDK_ROOT, else /opt/pdk) |
 | cache_dir | result cache (default OUT/cache) |
+| netlist | `plain` (default) or `extracted`: the cells' netlist every deck includes, the kit's schematic netlist or Magic's extraction of the kit's layout, LVS'd by Netgen before any deck uses it (see "Extracted netlists and LVS" below) |
 
 ### Subcommands (in the order `wudel all` runs them)
 
 | subcommand | what it measures and writes |
 |---|---|
+| extract | with `netlist: extracted`: every cell the decks simulate (the configured cells, and inv_1, inv_2, inv_4, inv_8, inv_16, which drive, load and chain them) extracted from the kit's layout by Magic, its port order checked against the kit's schematic netlist and Netgen LVS against it: `extract/cells.spice`, `extract/lvs.csv`, rows `lvs_<cell>_port_order_differences` and `lvs_<cell>_netgen_mismatch` of `verify/summary.csv`; with `plain`, nothing |
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths; Vth (constant current and max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold model: `device/params.csv`, `device/fits.csv` |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
@@ -174,6 +176,55 @@ fails the step with one line naming it and the first line of its stderr (its out
 OUT/work/plots/). Each runs alone on an existing output folder: `/usr/bin/python3 scripts/plot_hist.py OUT/errors`,
 `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png`,
 `/usr/bin/python3 scripts/plot_energy.py OUT/energy`.
+
+## Extracted netlists and LVS
+
+`netlist: extracted` in a configuration gives every deck, through the one netlist file they all
+include (Kit::cellNetlist), Magic's extraction of the kit's layout instead of the kit's schematic
+netlist: the same devices with their drain and source junction areas and perimeters (the schematic
+netlist has none: the models' ad = as = pd = ps = 0) and the grounded and coupling capacitors of the
+cell's wiring. Nothing downstream knows which it got, except the report ("Cell netlists") and the
+shipped-corner comparison, which puts the plain netlist's figures beside the extracted ones. Before
+any subcommand runs (src/wudel/extract/NetlistSource.h), each cell the decks simulate is
+
+1. extracted by Magic in batch in its own run folder (OUT/work/extract/<cell>/magic), by
+   templates/extract/magic_extract.tcl, and cached under CACHE/extract/<key>/ by the hash of the
+   cell's .mag, the tech file, the magicrc, the script and `magic --version`;
+2. held against the kit's schematic netlist: its port order (decks connect by position), and Netgen
+   LVS with the kit's set-up and capacitors ignored (templates/extract/netgen_setup.tcl), whose final
+   result must be "Circuits match uniquely." with no error after it;
+3. written into OUT/extract/cells.spice only when both pass; otherwise the run stops with one line
+   naming the cell, and the failing rows stay in `verify/summary.csv` (`lvs_<cell>_*`, bound 0; an
+   `lvs_` row may never stand on UNMET.md).
+
+By hand, in an empty folder, with the kit's own files:
+
+```sh
+export PDK_ROOT=/opt/pdk
+sed -e 's/{{CELL}}/sky130_fd_sc_hd__nand2_1/g' -e 's/{{OUTPUT}}/nand2_1.spice/g' \
+    templates/extract/magic_extract.tcl > extract.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
+sed "s#{{KIT_SETUP}}#$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl#" \
+    templates/extract/netgen_setup.tcl > netgen_setup.tcl
+netgen -batch lvs "nand2_1.spice sky130_fd_sc_hd__nand2_1" \
+    "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice sky130_fd_sc_hd__nand2_1" \
+    netgen_setup.tcl lvs.report
+grep -A1 'Final result' lvs.report   # "Circuits match uniquely." and no "Property errors" line
+```
+
+Netgen exits 0 whatever its verdict: read the report. The CDL view does not match (its M cards lack
+the sky130_fd_pr__ prefix); the installed flow's `make lvs` does not run as installed.
+tests/extract_test.cpp plants two pins swapped and a transistor removed into copies of committed
+extractions (tests/fixtures/extract/) and shows each fail LVS, and one failing cell among five stop
+the netlist source with its row failing and the others passing.
+
+CI runs the CI set on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
+extract` and `wudel char` into out-ci-extracted, judged by scripts/unmet_check.sh against an empty
+list: every row there must pass), beside the proof on plain netlists (configs/ci.yaml).
+`python3 scripts/extract_gap.py OUT [PLAIN_OUT]` prints what the gap to the kit's tables is made of:
+the capacitance the extraction adds on each pin's net against the measured and shipped pin
+capacitance, the output nets' capacitance and junction areas, and each table's signed median, plain
+and extracted.
 
 ## Scripts that run alone
 
