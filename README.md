@@ -29,7 +29,10 @@ part built and measured. `.ci/run` runs the test command, then `wudel all` on co
 when a proof check of `verify/summary.csv` fails that UNMET.md's `check` column does not name (a
 listed check that passes now is printed so that its row can go: scripts/unmet_check.sh; an accuracy
 gate, against the kit's tables, off the grid, on timed paths or on the statistical path, may never
-be listed: its miss fails CI), then runs the planted faults (below) and prints their table,
+be listed: its miss fails CI, and neither may the LVS sign-off of extracted netlists), then runs
+`wudel extract`, `wudel char` and `wudel report` on configs/ci_extracted.yaml (the CI set on
+extracted netlists at the shipped corner, judged against an empty list: see "Extracted netlists and
+LVS"), then runs the planted faults (below) and prints their table,
 out-faults/faults.csv (a fault not caught fails CI), and prints UNMET.md at the end.
 scripts/unmet_check.sh judges every row itself from its figure, bound and
 `comparison` (le, ge, gt), and fails a summary with no rows, a row that does not parse, a pass column
