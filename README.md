@@ -30,7 +30,7 @@ when a proof check of `verify/summary.csv` fails that UNMET.md's `check` column 
 listed check that passes now is printed so that its row can go: scripts/unmet_check.sh; an accuracy
 gate, against the kit's tables, off the grid, on timed paths or on the statistical path, may never
 be listed: its miss fails CI, and neither may the LVS sign-off of extracted netlists), then runs
-`wudel extract`, `wudel char` and `wudel report` on configs/ci_extracted.yaml (the CI set on
+`wudel extract` and `wudel char` on configs/ci_extracted.yaml (the CI set on
 extracted netlists at the shipped corner, judged against an empty list: see "Extracted netlists and
 LVS"), then runs the planted faults (below) and prints their table,
 out-faults/faults.csv (a fault not caught fails CI), and prints UNMET.md at the end.
@@ -223,7 +223,11 @@ the netlist source with its row failing and the others passing.
 
 CI runs the CI set on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
 extract` and `wudel char` into out-ci-extracted, judged by scripts/unmet_check.sh against an empty
-list: every row there must pass), beside the proof on plain netlists (configs/ci.yaml).
+list: every row there must pass), beside the proof on plain netlists (configs/ci.yaml), and prints
+`bash scripts/shipped_side_by_side.sh out-ci-extracted`: per cell and table the plain and the
+extracted netlist's worst-arc median against the kit's tables, and each cell's LVS verdict
+(samples/shipped_ci_extracted.md). A whole run (`wudel all`) on an extracted configuration puts the
+same comparison side by side in report.md.
 `python3 scripts/extract_gap.py OUT [PLAIN_OUT]` prints what the gap to the kit's tables is made of:
 the capacitance the extraction adds on each pin's net against the measured and shipped pin
 capacitance, the output nets' capacitance and junction areas, and each table's signed median, plain
