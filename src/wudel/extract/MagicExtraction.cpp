@@ -1,5 +1,7 @@
 #include "wudel/extract/MagicExtraction.h"
 
+#include <unistd.h>
+
 #include <filesystem>
 #include <mutex>
 
@@ -26,7 +28,9 @@ const std::string& magicVersion() {
   static std::mutex m;
   std::lock_guard<std::mutex> lock(m);
   if (!version.empty()) return version;
-  ToolRun r = runTool({"magic", "--version"}, fs::temp_directory_path().string() + "/wudel-magic-version", {});
+  // A folder of this process's own: runs that ask at once must not share the tool's log file.
+  const std::string dir = fs::temp_directory_path().string() + "/wudel-magic-version-" + std::to_string(::getpid());
+  ToolRun r = runTool({"magic", "--version"}, dir, {});
   std::string first = r.output.substr(0, r.output.find('\n'));
   if (r.exitCode != 0 || first.empty()) throw Error("magic --version failed (exit " + std::to_string(r.exitCode) + ")");
   version = first;

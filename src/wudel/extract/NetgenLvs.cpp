@@ -1,5 +1,7 @@
 #include "wudel/extract/NetgenLvs.h"
 
+#include <unistd.h>
+
 #include <filesystem>
 #include <mutex>
 #include <regex>
@@ -32,7 +34,9 @@ const std::string& netgenVersion() {
   static std::mutex m;
   std::lock_guard<std::mutex> lock(m);
   if (!version.empty()) return version;
-  ToolRun r = runTool({"netgen", "-batch", "quit"}, fs::temp_directory_path().string() + "/wudel-netgen-version", {});
+  // A folder of this process's own: runs that ask at once must not share the tool's log file.
+  const std::string dir = fs::temp_directory_path().string() + "/wudel-netgen-version-" + std::to_string(::getpid());
+  ToolRun r = runTool({"netgen", "-batch", "quit"}, dir, {});
   std::istringstream in(r.output);
   for (std::string line; std::getline(in, line);)
     if (line.rfind("Netgen ", 0) == 0) {
