@@ -19,6 +19,7 @@ import sys
 from collections import defaultdict
 
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
+CORNER = "tt_025C_1v80"  # the shipped corner the comparison and the pin capacitances are read at
 UNIT = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
@@ -67,7 +68,9 @@ def pin_caps(out):
     caps = {}
     if os.path.exists(path):
         for r in csv.DictReader(open(path)):
-            caps[(r["cell"], r["pin"], r["edge"])] = (float(r["charge_pf"]), float(r["effective_pf"]))
+            # The shipped corner only: a run of more corners holds the others too.
+            if r["corner"] == CORNER:
+                caps[(r["cell"], r["pin"], r["edge"])] = (float(r["charge_pf"]), float(r["effective_pf"]))
     return caps
 
 
@@ -81,7 +84,7 @@ def main():
     if not ours:
         raise SystemExit(f"extract_gap: no {out}/char/pin_capacitance.csv")
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+                       f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{CORNER}.lib")
     names = sorted({c for c, _, _ in ours}, key=lambda c: list(ours).index(next(k for k in ours if k[0] == c)))
     print("| cell | pin | extracted C on the net (fF) | delay-equivalent rise / fall, extracted (fF) |"
           + (" plain (fF) |" if plain else "") + " shipped rise / fall (fF) | extracted / shipped |")
@@ -114,6 +117,8 @@ def main():
     compare = os.path.join(out, "char", "shipped_compare.csv")
     rows = defaultdict(dict)
     for r in csv.DictReader(open(compare)):
+        if r["corner"] != CORNER:
+            continue
         rows[(r["cell"], r["table"])][r["netlist"]] = (float(r["worst_arc_median_signed_rel_error"]), r["worst_arc"])
     print("| cell | table | plain: worst arc's signed median (%) | extracted (%) | extracted - plain (points) |")
     print("|---|---|---|---|---|")
