@@ -3,7 +3,9 @@
 // (two pins swapped, one transistor removed) go into copies of committed extractions
 // (tests/fixtures/extract/) and must fail LVS; a netlist that cannot be compared fails too.
 #include <gtest/gtest.h>
+#include <sys/wait.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -270,4 +272,92 @@ TEST(NetlistSource, ExtractedSignsOffEveryCellAndStopsOnOneThatFailsLvs) {
       EXPECT_EQ(r.name, "lvs_inv_4_netgen_mismatch");
     }
   EXPECT_EQ(failed, 1u);
+}
+
+namespace {
+
+struct ScriptRun {
+  int exitCode = -1;
+  std::string output;
+};
+
+ScriptRun runScript(const std::string& command, const std::string& dir) {
+  const std::string log = dir + "/script.txt";
+  int status = std::system((command + " > " + log + " 2>&1").c_str());
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, readFile(log)};
+}
+
+// A run folder on extracted netlists as `wudel extract` and `wudel char` leave it, with inv_1 alone:
+// the committed extraction, its pin capacitances and both netlists' comparison rows.
+std::string extractedRunFolder(const std::string& name) {
+  const std::string out = test::freshDir(name);
+  makeDirs(out + "/extract");
+  makeDirs(out + "/char");
+  writeFileAtomic(out + "/extract/cells.spice", readFile(fixture(kInv)));
+  writeFileAtomic(out + "/extract/lvs.csv",
+                  "cell,extraction_key,port_order_differences,netgen_ran,netgen_match,layout_devices,schematic_devices,detail\n"
+                  "inv_1,1e17eb179cc4e820,0,true,true,2,2,Circuits match uniquely.\n");
+  writeFileAtomic(out + "/char/pin_capacitance.csv",
+                  "corner,cell,pin,edge,charge_pf,effective_pf,effective_over_charge,driver_slew_ns,pin_slew_ns,lumped_slew_ns,"
+                  "driver_delay_ns,steps,flag\n"
+                  "tt_025C_1v80,inv_1,A,rise,0.0026,0.00239,0.9,0.12,0.11,0.11,0.14,1,\n"
+                  "tt_025C_1v80,inv_1,A,fall,0.0022,0.001107,0.9,0.12,0.05,0.05,0.07,2,\n"
+                  "tt_025C_0v35,inv_1,A,rise,0.0030,0.00300,0.9,0.12,0.11,0.11,0.14,1,\n"
+                  "tt_025C_0v35,inv_1,A,fall,0.0030,0.00300,0.9,0.12,0.05,0.05,0.07,2,\n");
+  writeFileAtomic(out + "/char/shipped_compare.csv",
+                  "netlist,corner,cell,table,worst_arc_median_rel_error,worst_arc,worst_arc_median_signed_rel_error,"
+                  "pooled_median_rel_error,points,missing,bound,pass\n"
+                  "plain,tt_025C_1v80,inv_1,cell_rise,0.19,A->Y,0.19,0.19,49,0,0.25,true\n"
+                  "extracted,tt_025C_1v80,inv_1,cell_rise,0.26,A->Y,0.26,0.26,49,0,0.10,false\n"
+                  "plain,tt_025C_1v80,inv_1,cell_fall,0.108,A->Y,-0.108,0.108,49,0,0.25,true\n"
+                  "extracted,tt_025C_1v80,inv_1,cell_fall,0.038,A->Y,-0.038,0.038,49,0,0.10,true\n");
+  return out;
+}
+
+}  // namespace
+
+// The gap report reads the extraction's capacitors, the measured and the shipped pin capacitance
+// (the shipped corner's rows only) and both netlists' signed medians; a folder without the
+// measured pin capacitances is no report.
+TEST(ExtractGap, PinNetCapacitanceMeasuredAgainstShippedAndBothNetlistsSignedMedians) {
+  const std::string out = extractedRunFolder("extract-gap");
+  auto r = runScript("/usr/bin/python3 " + std::string(WUDEL_SOURCE_DIR) + "/scripts/extract_gap.py " + out, out);
+  ASSERT_EQ(r.exitCode, 0) << r.output;
+  // A's net in the fixture: 0.04506 + 0.0476 + 0.04571 + 0.04768 + 0.13301 fF; shipped 2.390 / 2.214 fF.
+  EXPECT_NE(r.output.find("| inv_1 | A | 0.319 | 2.390 / 1.107 | 2.390 / 2.214 | 1.000 / 0.500 |"), std::string::npos) << r.output;
+  EXPECT_NE(r.output.find("| inv_1 | Y | 0.389 | 0.169 / 1.82 | 0.260 / 2.52 |"), std::string::npos) << r.output;
+  EXPECT_NE(r.output.find("| inv_1 | cell_rise | +19.0 (A->Y) | +26.0 (A->Y) | +7.0 |"), std::string::npos) << r.output;
+  fs::remove(out + "/char/pin_capacitance.csv");
+  EXPECT_NE(runScript("/usr/bin/python3 " + std::string(WUDEL_SOURCE_DIR) + "/scripts/extract_gap.py " + out, out).exitCode, 0);
+}
+
+// The side-by-side table CI prints: both netlists on one row with the extracted one's verdict, and
+// each cell's LVS; a comparison without the netlist column, or a run without a sign-off, fails.
+TEST(ExtractGap, SideBySideTableOfPlainAndExtractedAndItsBrokenInputs) {
+  const std::string out = extractedRunFolder("side-by-side");
+  const std::string script = "bash " + std::string(WUDEL_SOURCE_DIR) + "/scripts/shipped_side_by_side.sh " + out;
+  auto r = runScript(script, out);
+  ASSERT_EQ(r.exitCode, 0) << r.output;
+  EXPECT_NE(r.output.find("| tt_025C_1v80 | inv_1 | cell_rise | A->Y 19.0 % slow | A->Y 26.0 % slow | no (10 %) |"),
+            std::string::npos)
+      << r.output;
+  EXPECT_NE(r.output.find("| tt_025C_1v80 | inv_1 | cell_fall | A->Y 10.8 % fast | A->Y 3.8 % fast | yes (10 %) |"),
+            std::string::npos)
+      << r.output;
+  EXPECT_NE(r.output.find("| inv_1 | 0 | match | 2 / 2 |"), std::string::npos) << r.output;
+  const std::string cmp = readFile(out + "/char/shipped_compare.csv");
+  writeFileAtomic(out + "/char/shipped_compare.csv", cmp.substr(cmp.find('\n') + 1));
+  EXPECT_NE(runScript(script, out).exitCode, 0) << "no header";
+  // One netlist's row missing: the table cannot put the two side by side.
+  std::string onlyPlain;
+  std::istringstream in(cmp);
+  for (std::string l; std::getline(in, l);)
+    if (l.rfind("extracted,", 0) != 0 || l.find("cell_fall") != std::string::npos) onlyPlain += l + "\n";
+  writeFileAtomic(out + "/char/shipped_compare.csv", onlyPlain);
+  auto missing = runScript(script, out);
+  EXPECT_NE(missing.exitCode, 0) << missing.output;
+  EXPECT_NE(missing.output.find("inv_1|cell_rise: plain or extracted missing"), std::string::npos) << missing.output;
+  writeFileAtomic(out + "/char/shipped_compare.csv", cmp);
+  fs::remove(out + "/extract/lvs.csv");
+  EXPECT_NE(runScript(script, out).exitCode, 0) << "no sign-off";
 }
