@@ -13,7 +13,7 @@ of its list of promised parts is neither built nor a row here.
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
 | Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries at five VDDs (samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
-| Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80), on extracted netlists | – (judged beside the gate: `char/shipped_compare.csv`, rows `extracted`, its `pass` column against 10 %, and report.md; the plain netlists' rows of the same run keep the 25 % gate) | 10 % (the goal for extracted netlists) | extracted by Magic and LVS clean by Netgen, the kit's ramp inputs, worst arc's median plain → extracted, at 1263339 by this row's command (the CI set's cells are the same in `.ci/run`'s out-ci-extracted): past 10 %: inv_1 cell_rise 19.0 → 26.0 %, rise_transition 16.3 → 29.8 %; nand2_1 cell_rise 10.3 → 18.0 %, rise_transition 12.1 → 20.8 %; nand3_2 cell_rise 6.5 → 14.0 %, rise_transition 10.6 → 14.1 %; nor4_1 cell_rise 8.5 → 14.9 %, rise_transition 10.4 → 15.1 %; xor2_1 cell_rise 14.4 → 11.0 %, rise_transition 10.6 → 12.2 %, fall_transition 19.4 → 11.4 %; a21oi_2 cell_fall 7.6 → 10.4 %; buf_8 cell_rise 16.8 → 10.3 %, rise_transition 15.4 → 13.0 %; o2bb2ai_1 rise_transition 8.5 → 11.7 %; fa_1 cell_rise 26.5 → 11.2 %, rise_transition 10.6 → 11.9 %, fall_transition 23.0 → 11.0 %; maj3_1 cell_fall 31.1 → 10.1 %; mux2i_4 37.3 → 28.6, 26.5 → 13.5, 39.3 → 26.7, 28.4 → 24.2 % (the four tables); every other table of the 11 cells within 10 %, every fall table of inv_1, nand2_1, nand3_2, nor4_1, buf_8 within 8.1 %. What the gap is made of (`python3 scripts/extract_gap.py OUT`, the same run): the rising outputs lie slow after extraction (signed median of the worst arc +10 … +30 % in 8 of 11 cells), the falling ones within ±11 %. (a) The pull-up: with no parasitic at all (plain) inv_1's cell_rise is already +19.0 % slow and nand2_1's +9.2 %, while their falls are fast (−10.8, −4.3 %): the installed pfet_01v8_hvt drives less than the devices the kit's tables were measured on. (b) Capacitance: extraction makes every table slower, by +2 … +9 points in single-stage cells (inv_1, buf_8, nand2_1) and +20 … +39 in cells with internal nodes (xor2_1, o2bb2ai_1, fa_1, maj3_1), from the wiring's 0.3–3.1 fF per input net, 0.35–1.9 fF per output net and the junction areas the schematic netlist lacks; yet the pin capacitance measured on extracted netlists stays below the kit's shipped rise/fall_capacitance (inv_1 A 2.23 / 1.95 fF against 2.39 / 2.21 fF; 0.85–1.06 of it over the 11 cells' 29 input pins, below it for 51 of their 58 rise and fall values): the kit's tables saw more gate capacitance than the installed models give, a second sign of other device models. (c) Resistance: not extracted (no extresist); it can only slow edges further, so it cannot close the slow gaps (it may close mux2i_4's, whose tables stay fast by 13.5–28.6 %). (d) Thresholds: the kit's own (50 % delay, 20–80 % slew, derate 1.0, read from its header): no part of the gap | `./build/wudel extract --config configs/first_set_extracted.yaml --out OUT && ./build/wudel char --config configs/first_set_extracted.yaml --out OUT` (`char/shipped_compare.csv`, report.md); `python3 scripts/extract_gap.py OUT`; the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
+| Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80), on extracted netlists | – (judged beside the gate: `char/shipped_compare.csv`, rows `extracted`, its `pass` column against 10 %, and report.md; the plain netlists' rows of the same run keep the 25 % gate) | 10 % (the goal for extracted netlists) | extracted by Magic and LVS clean by Netgen, the kit's ramp inputs, worst arc's median plain → extracted, at 0b1de39 by this row's command (the CI set's cells are the same in `.ci/run`'s out-ci-extracted): past 10 %: inv_1 cell_rise 19.0 → 26.0 %, rise_transition 16.3 → 29.8 %; nand2_1 cell_rise 10.3 → 18.0 %, rise_transition 12.1 → 20.8 %; nand3_2 cell_rise 6.5 → 14.0 %, rise_transition 10.6 → 14.1 %; nor4_1 cell_rise 8.5 → 14.9 %, rise_transition 10.4 → 15.1 %; xor2_1 cell_rise 14.4 → 11.0 %, rise_transition 10.6 → 12.2 %, fall_transition 19.4 → 11.4 %; a21oi_2 cell_fall 7.6 → 10.4 %; buf_8 cell_rise 16.8 → 10.3 %, rise_transition 15.4 → 13.0 %; o2bb2ai_1 rise_transition 8.5 → 11.7 %; fa_1 cell_rise 26.5 → 11.2 %, rise_transition 10.6 → 11.9 %, fall_transition 23.0 → 11.0 %; maj3_1 cell_fall 31.1 → 10.1 %; mux2i_4 37.3 → 28.6, 26.5 → 13.5, 39.3 → 26.7, 28.4 → 24.2 % (the four tables); every other table of the 11 cells within 10 %, every fall table of inv_1, nand2_1, nand3_2, nor4_1, buf_8 within 8.1 %. What the gap is made of (`python3 scripts/extract_gap.py OUT`, the same run): the rising outputs lie slow after extraction (signed median of the worst arc +10 … +30 % in 8 of 11 cells), the falling ones within ±11 %. (a) The pull-up: with no parasitic at all (plain) inv_1's cell_rise is already +19.0 % slow and nand2_1's +9.2 %, while their falls are fast (−10.8, −4.3 %): the installed pfet_01v8_hvt drives less than the devices the kit's tables were measured on. (b) Capacitance: extraction makes every table slower, by +2 … +9 points in single-stage cells (inv_1, buf_8, nand2_1) and +20 … +39 in cells with internal nodes (xor2_1, o2bb2ai_1, fa_1, maj3_1), from the wiring's 0.3–3.1 fF per input net, 0.35–1.9 fF per output net and the junction areas the schematic netlist lacks; yet the pin capacitance measured on extracted netlists stays below the kit's shipped rise/fall_capacitance (inv_1 A 2.23 / 1.95 fF against 2.39 / 2.21 fF; 0.85–1.06 of it over the 11 cells' 29 input pins, below it for 51 of their 58 rise and fall values): the kit's tables saw more gate capacitance than the installed models give, a second sign of other device models. (c) Resistance: not extracted (no extresist); it can only slow edges further, so it cannot close the slow gaps (it may close mux2i_4's, whose tables stay fast by 13.5–28.6 %). (d) Thresholds: the kit's own (50 % delay, 20–80 % slew, derate 1.0, read from its header): no part of the gap | `./build/wudel extract --config configs/first_set_extracted.yaml --out OUT && ./build/wudel char --config configs/first_set_extracted.yaml --out OUT` (`char/shipped_compare.csv`, report.md); `python3 scripts/extract_gap.py OUT`; the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check passes | `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci` | every statistic at every LVF point within the independent Monte Carlo's 95 % interval | the independent Monte Carlo of `wudel verify` (400 samples in two decks of 200 copies, seeds 7919 and 104729, the declared edge into a capacitor, `verify/independent_lvf.csv`; `./build/wudel all --config configs/ci.yaml --out OUT` at 998e285): library values outside its 95 % bootstrap interval, of 36 (9 points × 4 quantities), and the range of library / run: at 1.80 V ocv_sigma early 13 (0.79–1.14), late 3 (0.81–1.33), ocv_std_dev 13 (1.02–1.18: the library high everywhere), ocv_mean_shift 21 (the library's negative where the run's is positive: its nominal is not the Monte Carlo's own stimulus), ocv_skewness 29 (up to 7.1×); at 0.35 V early 25 (0.57–1.03), late 2 (0.74–1.42), ocv_std_dev 18 (0.99–1.39), ocv_mean_shift 8, ocv_skewness 18 (up to 7.1×). On the CI set's 15-load grid (the same command, this row's commit): at 1.80 V early 14, late 4, ocv_std_dev 14, ocv_mean_shift 21, ocv_skewness 28; at 0.35 V early 25, late 1, ocv_std_dev 18, ocv_mean_shift 7, ocv_skewness 18 of 36. Earlier, at 56c7777, by decks outside the project: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×, early sigma of fall_transition at 0.35 V 3.9× | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/independent_lvf.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
@@ -35,7 +35,7 @@ of its list of promised parts is neither built nor a row here.
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | last measured by the clean-clone `bash .ci/run` at d80d4d9 on 8 workers: 0.0632 s (518.5 s over 8198 points of the 13 × 15 grid); by the clean-clone `CI=true taskset -c 0,1 bash .ci/run` at 913ad68 (13 × 13): 0.0508 s; by `./build/wudel all --config configs/ci.yaml --jobs 4` on a shared machine: 0.0581 s with the code and 13 × 15 grid of 5eea1e2, 0.0542 s with the 13 × 13 grid at cac5437 (the two added heavy loads are dearer points than the average). The CPU time of 8 parallel processes on this host runs 10–25 % above that of 2, so the row stays until the figure holds at 8 workers with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | Held-out points by rule at every corner: the off-grid direct runs at fixed points (the geometric midpoint of every grid interval in both axes, plus points in the last interval of each axis), shipped corners too, with index points placed where the tables bend | – (today's heldout rows pass on points drawn at random: src/wudel/verify/HeldOut.cpp, offGrid, 2×2 per arc from monte_carlo.seed, at unshipped corners only) | every `heldout` row within the spec's heldout_worst (5 %) at every corner of configs/ci.yaml, on points from a committed rule stated in the README; index points moved where measured interpolation error demands, never a widened bound | at f7595ab with decks of their own (not in the project) under the library's own conditions (declared edge into inv_1 receivers scaled by m), as the issue "Min and max both ways, interpolation off the grid, one failing item among many" reports: index points within 0.36 %; between them bilinear lookup misses direct runs by up to 7.2 % at 1.80 V in the last load interval (a21oi_2 A1 fall_transition, 1.9× over a 1.63× load step) and −4.75 % in the last slew interval (inv_1 cell_fall); no points by rule, none at the shipped corner | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/heldout.csv`); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
-| The main job's shipped-corner medians (configs/first_set.yaml, tt_025C_1v80, plain netlists, each cell and table gated on its worst arc) | – (the main job runs outside CI; in the CI set every cell passes) | every cell's worst-arc median within the spec's 25 % | at a82ae17 (samples/report_first_set.md): mux2i_4 cell_rise 37.3 %, cell_fall 26.5 %, rise_transition 39.3 %, fall_transition 28.4 %; fa_1 cell_rise 26.5 %, cell_fall 33.0 %; maj3_1 cell_fall 31.1 %; the other 8 cells within it. The three cells are still written into the main job's libraries (next rows but one). On extracted netlists at tt_025C_1v80 (configs/first_set_extracted.yaml at 1263339, the row "Shipped-corner median" above): fa_1 and maj3_1 within 25 % (worst 11.9 %), mux2i_4 still past it (cell_rise 28.6 %, rise_transition 26.7 %, fast) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
+| The main job's shipped-corner medians (configs/first_set.yaml, tt_025C_1v80, plain netlists, each cell and table gated on its worst arc) | – (the main job runs outside CI; in the CI set every cell passes) | every cell's worst-arc median within the spec's 25 % | at a82ae17 (samples/report_first_set.md): mux2i_4 cell_rise 37.3 %, cell_fall 26.5 %, rise_transition 39.3 %, fall_transition 28.4 %; fa_1 cell_rise 26.5 %, cell_fall 33.0 %; maj3_1 cell_fall 31.1 %; the other 8 cells within it. The three cells are still written into the main job's libraries (next rows but one). On extracted netlists at tt_025C_1v80 (configs/first_set_extracted.yaml at 0b1de39, the row "Shipped-corner median" above): fa_1 and maj3_1 within 25 % (worst 11.9 %), mux2i_4 still past it (cell_rise 28.6 %, rise_transition 26.7 %, fast) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The main job's off-grid direct runs (the `heldout` rows of configs/first_set.yaml's 17 unshipped corners) | – (outside CI; the CI set's pass) | every cell within the spec's 5 % at every corner | at a82ae17 (samples/report_first_set.md), 21 of 187 cell-corner rows past it: nand3_2 1.60 V 5.06 %, o2bb2ai_1 1.40 V 6.27 %, xor2_1 1.40 V 5.01 %, a21oi_2 1.20 V 11.4 %, mux2i_4 0.90 V 8.14 %, buf_8 0.90 V 11.2 %, mux2i_4 0.70 V 5.43 %, mux2i_4 0.65 V 5.24 %, inv_1 0.40 V 6.63 %, mux2i_4 0.35 V 7.41 %, buf_8 0.35 V 6.03 %, inv_1 0.275 V 145 %, nand3_2 0.275 V 13.8 %, nor4_1 0.275 V 11.6 %, inv_1 0.25 V 22.9 %, nand3_2 0.25 V 5.00006 %, nor4_1 0.25 V 803 %, a21oi_2 0.25 V 10.5 %, o2bb2ai_1 0.25 V 5.05 %, xor2_1 0.25 V 6.72 %, mux2i_4 0.25 V 64.1 %. The largest are relative errors of delays near zero under millisecond input slews (nor4_1 A→Y cell_fall at 0.25 V, slew 4.93 ms: direct 3.10 µs, table −21.8 µs; inv_1 at 0.275 V: direct 13.9 µs, table −6.30 µs, slew 4.68 ms), where the step accuracy test judges a delay against the larger of it and its output transition; the rest are interpolation misses on the 13 × 13 grid, which configs/first_set.yaml keeps (the CI set's last two load intervals got their midpoints for the same kind of miss) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
 | The main job's table check: transitions that fall with load where the output edge sets them | – (outside CI; the CI set has none) | 0 | at a82ae17: 13, all nor4_1 fall_transition at 0.25 V (rows [11] and [12]: the two slowest input slews, 4.5–7.1 ms, loads 0.025–0.111 pF, up to 2.4 % lower at the heavier load), listed in char/load_monotonicity.txt | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
 | The main job's written libraries leave out each cell, arc and corner whose check misses, with its reason in a comment | – | `wudel verify`'s failing rows withhold their cell, arc or corner from lib/ (the writer's withheld list, liberty/Withheld.h, taken from the proof), UNMET.md naming each | not built: only the Monte Carlo's LVF is withheld (for every arc, until an independent check of it passes); the cells and corners of the three rows above are written into the main job's lib/ as measured | the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
