@@ -28,7 +28,7 @@ listed=$(awk -F'|' '/^\|/ { gsub(/\\\|/, ""); print $3 }' "$unmet" | grep -o '`[
 # LVF (it judges a candidate no library carries, and UNMET.md lists it by cell, arc and corner).
 # The LVS sign-off of extracted netlists (lvs_) stands with them: a netlist that fails LVS is no
 # netlist of the cell, whatever its tables measure.
-accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent|lvs)_'
+accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent|lvf_nominal|lvs)_'
 candidate='^independent_lvf_'
 refused=0
 for name in $listed; do

@@ -17,6 +17,9 @@
 * After the last arc, a one-output cell's deck also holds the cell's pin-capacitance edges and
 * leakage operating points at this corner (src/wudel/char/PinCapacitance.h; pin_cap.sp has the
 * method): they set cl to their own load first, and the leakage points' abstol comes last.
+* A Monte Carlo sample (src/wudel/mc/McRun.h) is this deck with section <process>_mm and a seed on
+* the line after .temp: the kit draws the cell's local mismatch from it once, when the netlist is
+* read (the receivers stay nominal, receiver_load.inc), so every point of the deck is one chip.
 * Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = arc base + slew index * (number of loads) + load index:
@@ -30,6 +33,7 @@
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 .temp {{TEMP}}
+{{MISMATCH_SEED}}
 .option {{OPTIONS}}
 .option {{STEP_CONTROL}}
 VDD vdd 0 {{VDD}}

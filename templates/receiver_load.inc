@@ -7,6 +7,11 @@
 * index), when the receiver's input is held at ground, away from the output. An open switch is
 * 1e18 ohm: at ngspice's 1e12 the on-duty receiver's grounding switch drew 0.35 pA from the output
 * at 0.35 V, as much as inv_1 drives early in a slow edge (its delay 3.6x short at 846 us).
+* The receivers are the nominal cell in every section: the wrapper's MC_MM_SWITCH=0 shadows the
+* section's switch for the devices inside it, so under tt_mm (Monte Carlo) only the characterised
+* cell draws a mismatch. A receiver scaled by m would carry one draw for all m copies and put the
+* load's variation into the cell's sigma; with tt the wrapper changes nothing.
+{{RECEIVER_SUBCKT}}
 VRCV vrcv 0 {{VDD}}
 VRS rcv_s 0 0
 SRA1 {{OUT}} rcv_a rcv_s 0 rcv_on

@@ -3,6 +3,8 @@
 // this test's own (its own circuit text and .meas lines), not the characteriser's.
 #include <gtest/gtest.h>
 
+#include "wudel/config/Spec.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -318,9 +320,9 @@ TEST(NldmReceivers, TablePointIntoRealGatesMatchesAnOwnDeckAndIsSlowerThanTheCap
   EXPECT_NEAR(sGates / transition, 1, 0.01) << "table " << sGates << " ns, own " << transition << " ns";
 }
 
-// The Monte Carlo decks drive the same edges as the NLDM tables: the nominal sample (no mismatch) of
-// inv_1 at a grid point agrees with the driver-mode table within 2 % (the ramp-driven nominal of the
-// same point does not need to, and at 0.35 V does not: 10 % and more apart).
+// The Monte Carlo's nominal sample is the NLDM deck (the same edges, receiving gates, window and
+// measurements): at a grid point of inv_1 it equals the driver-mode table within the spec's
+// lvf_nominal, and so does the nominal on the samples' longer window, the mean shift's reference.
 TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   Rig r("mc");
   const Arc a = test::inv1Arc();
@@ -328,15 +330,19 @@ TEST(McDriver, NominalSampleMatchesTheDriverModeTable) {
   const double slew = 0.1224745, load = 0.009520618;
   std::vector<NldmRequest> req = {{a, c, {slew}, {load}}};
   attachDriverEdges(r.engine, r.kit, r.header, req, 1);
+  attachReceiverLoads(r.engine, r.kit, r.netlist, r.header, req, 1, receiverUnitJobs(req, 1));
   auto t = characteriseNldm(r.engine, r.kit, r.netlist, r.header, req, "test");
   const Subckt& cell = r.netlist.cell(a.cell);
   McGrid grid{{slew}, {load}};
-  auto run = runMcCell(r.engine, r.kit, r.header, cell, c, mcArcs(cell), grid, 1, 7, req[0].edges);
-  ASSERT_TRUE(run.nominal.at(0).ok) << run.nominal.at(0).reason;
-  for (const char* q : {"cell_fall", "cell_rise"}) {
+  auto run = runMcCell(r.engine, r.kit, r.netlist, r.header, cell, c, mcArcs(cell), grid, 1, 7, req[0].edges, req[0].receivers);
+  ASSERT_TRUE(run.nldmNominal.at(0).ok) << run.nldmNominal.at(0).reason;
+  for (const char* q : {"cell_fall", "cell_rise", "rise_transition", "fall_transition"}) {
     ASSERT_TRUE(t[0].tables.at(q).values[0][0].value);
-    double table = *t[0].tables.at(q).values[0][0].value, mc = run.nominal[0].values.at(q) / 1e-9;
-    EXPECT_NEAR(mc / table, 1, 0.02) << q << ": MC nominal " << mc << " ns, NLDM " << table << " ns";
+    double table = *t[0].tables.at(q).values[0][0].value;
+    for (auto* nominal : {&run.nldmNominal, &run.nominal}) {
+      double mc = nominal->at(0).values.at(q) / 1e-9;
+      EXPECT_NEAR(mc / table, 1, spec().bounds.lvfNominal) << q << ": MC nominal " << mc << " ns, NLDM " << table << " ns";
+    }
   }
 }
 

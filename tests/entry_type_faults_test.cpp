@@ -170,25 +170,33 @@ TEST_F(EntryTypeFaults, FactorOfTwoCaughtOnEveryEntryType) {
   auto limits = plant("nand2_1", "tt_025C_1v80", "x2_limits", setAttribute(setAttribute(t, "max_capacitance", 2 * 0.1812843), "max_transition", 2 * 1.5));
   EXPECT_FALSE(passes(limits, "max_capacitance_rule_differences"));
   EXPECT_FALSE(passes(limits, "max_transition_rule_differences"));
-  // LVF: 400 lognormal draws, the library written from their own statistics, one statistic doubled.
-  std::mt19937_64 rng(11);
-  std::lognormal_distribution<double> d(std::log(1e-10), 0.25);
+  // LVF: 400 lognormal draws, the library written from the statistics of 100 other draws of the same
+  // distribution, one statistic doubled (the skewness's sign flipped: a factor 2 on a skewness of 1.8
+  // lies inside what 100 samples resolve).
+  const double z = 1.6448536269514722;
+  auto draws = [](int n, unsigned seed) {
+    std::mt19937_64 rng(seed);
+    std::lognormal_distribution<double> d(std::log(1e-10), 0.5);
+    std::vector<double> x(static_cast<size_t>(n));
+    for (auto& v : x) v = d(rng);
+    return x;
+  };
   LvfSamples s;
-  for (int k = 0; k < 400; ++k) s.samples["x"].push_back(d(rng));
-  s.nominal = 0.95e-10;
+  s.samples["x"] = draws(400, 11);
+  s.nominal = 1e-10;
   s.nominalMeasured = true;
-  auto truth = lvfStatistics(s.samples["x"], s.nominal);
+  auto truth = lvfStatistics(draws(100, 12), s.nominal, z);
   for (auto& [stat, v] : truth) {
     std::vector<LvfTable> tables;
     for (auto& [st, value] : truth) {
       LvfTable lt{st, "cell_rise", {}};
       lt.table.index1 = {1e-11, 1e-9};
       lt.table.index2 = {1e-15, 1e-13};
-      double w = st == stat ? 2 * value : value;
+      double w = st != stat ? value : st == "ocv_skewness" ? -value : 2 * value;
       lt.table.values = {{w, w}, {w, w}};
       tables.push_back(lt);
     }
-    auto j = judgeLvf("c", "x", tables, {{1e-10, 1e-14, false}}, {{{"cell_rise", s}}});
+    auto j = judgeLvf("c", "x", tables, {{1e-10, 1e-14, false}}, {{{"cell_rise", s}}}, 100, z);
     int found = 0;
     for (auto& r : j.rows)
       if (r.name == "independent_lvf_c_x_" + stat + "_outside_ci") {

@@ -277,11 +277,19 @@ std::vector<double> skewed(bool right) {
 TEST(Extremes, LvfSigmasOnRightAndLeftSkewedSamples) {
   for (bool right : {true, false}) {
     auto x = skewed(right);
-    auto s = lvfSigmas(x);
-    EXPECT_NEAR(s.early, (x[50] - x[1]) / kLvfZ, 1e-9) << right;
-    EXPECT_NEAR(s.late, (x[99] - x[50]) / kLvfZ, 1e-9) << right;
-    // A right-skewed sample spreads late (slow side), a left-skewed one early.
+    auto s = lvfSigmas(x, 1.6448536269514722);
+    // A right-skewed sample spreads late (slow side), a left-skewed one early. The extreme samples
+    // carry a small weight of the 5 % and 95 % quantiles (Harrell-Davis weighs every sample): moved
+    // 1000 further out, they move each sigma by less than 5 % of that over z.
     EXPECT_EQ(s.late > s.early, right);
+    auto moved = x;
+    moved.front() -= 1000;
+    moved.back() += 1000;
+    auto m = lvfSigmas(moved, 1.6448536269514722);
+    EXPECT_GT(m.early, s.early) << right;
+    EXPECT_GT(m.late, s.late) << right;
+    EXPECT_LT(m.early - s.early, 0.05 * 1000 / 1.6448536269514722) << right;
+    EXPECT_LT(m.late - s.late, 0.05 * 1000 / 1.6448536269514722) << right;
   }
 }
 

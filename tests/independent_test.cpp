@@ -239,21 +239,32 @@ TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
 // the late one) puts its statistic outside.
 namespace {
 
+constexpr double kZ = 1.6448536269514722;  // the spec's sta.pocv_checked_quantile_z
+
+std::vector<double> lognormalDraws(int n, double s, unsigned seed) {
+  std::mt19937_64 rng(seed);
+  std::lognormal_distribution<double> d(std::log(1e-10), s);
+  std::vector<double> x(static_cast<size_t>(n));
+  for (auto& v : x) v = d(rng);
+  return x;
+}
+
+// A run of 400 made-up lognormal delays at one point, and a library whose values are the same
+// statistics of 100 other draws of the same distribution: a correct library, with the sampling
+// error 100 samples have.
 struct LvfCase {
   std::vector<LvfRun> runs{{1e-10, 1e-15, true}};
   std::vector<std::map<std::string, LvfSamples>> samples;
-  std::map<std::string, double> truth;
-  LvfCase() {
-    std::mt19937_64 rng(5);
-    std::lognormal_distribution<double> d(std::log(1e-10), 0.25);
+  std::map<std::string, double> library;
+  explicit LvfCase(double shape = 0.25, unsigned librarySeed = 6) {
     LvfSamples s;
-    for (int k = 0; k < 400; ++k) s.samples["x"].push_back(d(rng));
-    s.nominal = 0.95e-10;
+    s.samples["x"] = lognormalDraws(400, shape, 5);
+    s.nominal = 1e-10;  // the lognormal's median: the nominal of a chip with no mismatch
     s.nominalMeasured = true;
     samples.push_back({{"cell_fall", s}});
-    truth = lvfStatistics(s.samples["x"], s.nominal);
+    library = lvfStatistics(lognormalDraws(100, shape, librarySeed), s.nominal, kZ);
   }
-  std::vector<LvfTable> library(std::map<std::string, double> v) const {
+  static std::vector<LvfTable> tables(const std::map<std::string, double>& v) {
     std::vector<LvfTable> out;
     for (auto& [stat, value] : v) {
       LvfTable t{stat, "cell_fall", {}};
@@ -264,43 +275,159 @@ struct LvfCase {
     }
     return out;
   }
-  bool passes(std::map<std::string, double> v, const std::string& stat) const {
-    auto j = judgeLvf("c", "inv_1", library(v), runs, samples);
-    for (auto& r : j.rows)
+  LvfJudgement judge(const std::map<std::string, double>& v) const { return judgeLvf("c", "inv_1", tables(v), runs, samples, 100, kZ); }
+  bool passes(const std::map<std::string, double>& v, const std::string& stat) const {
+    for (auto& r : judge(v).rows)
       if (r.name == "independent_lvf_c_inv_1_" + stat + "_outside_ci") return r.pass;
     ADD_FAILURE() << "no row for " << stat;
     return false;
+  }
+  // The interval the check puts around the run's value of `stat` (from its CSV line).
+  std::pair<double, double> interval(const std::string& stat) const {
+    std::smatch m;
+    std::string csv = judge(library).csv;
+    std::regex line("c,inv_1," + stat + ",cell_fall,[^,]*,[^,]*,[^,]*,[^,]*,([^,]*),([^,]*),");
+    if (!std::regex_search(csv, m, line)) {
+      ADD_FAILURE() << "no line for " << stat << "\n" << csv;
+      return {0, 0};
+    }
+    return {std::stod(m[1]), std::stod(m[2])};
   }
 };
 
 }  // namespace
 
-TEST(IndependentLvf, CleanInsideEveryIntervalAndEachPlantedFaultOutside) {
-  LvfCase c;
-  for (auto& [stat, v] : c.truth) EXPECT_TRUE(c.passes(c.truth, stat)) << stat;
-  ASSERT_GT(c.truth["ocv_sigma_late"], 1.3 * c.truth["ocv_sigma_early"]) << "the made-up delay is not skewed enough to tell early from late";
-  for (auto stat : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"}) {
-    auto twice = c.truth;
+// A correct library from 100 samples passes at every statistic, at every one of 36 points (the
+// real check's family: k = 3.2), for two shapes and three seeds. At one point (k = 1.96) a factor 2
+// or 1/2 on a sigma or the standard deviation, a mean shift half a standard deviation off, early and
+// late swapped, the skewness's sign flipped and the early sigma written for the late one each fail.
+// A factor 2 on a mean shift of a tenth of a sigma does not, and need not: 100 samples know the
+// mean to a tenth of a sigma.
+TEST(IndependentLvf, CorrectLibraryPassesAndEachPlantedFaultFails) {
+  for (double shape : {0.25, 0.5})
+    for (unsigned seed : {6u, 7u, 8u}) {
+      LvfCase c(shape, seed);
+      std::vector<LvfRun> runs;
+      std::vector<std::map<std::string, LvfSamples>> samples;
+      for (int k = 0; k < 18; ++k)
+        for (bool rises : {true, false}) {
+          runs.push_back({1e-10, 1e-15, rises});
+          samples.push_back(c.samples[0]);
+        }
+      for (auto& r : judgeLvf("c", "inv_1", LvfCase::tables(c.library), runs, samples, 100, kZ).rows)
+        EXPECT_TRUE(r.pass) << r.name << " shape " << shape << " seed " << seed;
+    }
+  LvfCase c(0.25);
+  for (auto stat : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev"}) {
+    auto twice = c.library;
     twice[stat] *= 2;
     EXPECT_FALSE(c.passes(twice, stat)) << "factor 2 on " << stat;
+    auto half = c.library;
+    half[stat] /= 2;
+    EXPECT_FALSE(c.passes(half, stat)) << "factor 1/2 on " << stat;
   }
-  auto swapped = c.truth;
+  auto shifted = c.library;
+  shifted["ocv_mean_shift"] += 0.5 * c.library["ocv_std_dev"];
+  EXPECT_FALSE(c.passes(shifted, "ocv_mean_shift"));
+  LvfCase s(0.5);
+  ASSERT_GT(s.library["ocv_sigma_late"], 1.5 * s.library["ocv_sigma_early"]) << "the made-up delay is not skewed enough to tell early from late";
+  auto swapped = s.library;
   std::swap(swapped["ocv_sigma_early"], swapped["ocv_sigma_late"]);
-  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_early"));
-  EXPECT_FALSE(c.passes(swapped, "ocv_sigma_late"));
-  auto sign = c.truth;
+  EXPECT_FALSE(s.passes(swapped, "ocv_sigma_early"));
+  EXPECT_FALSE(s.passes(swapped, "ocv_sigma_late"));
+  auto sign = s.library;
   sign["ocv_skewness"] *= -1;
-  EXPECT_FALSE(c.passes(sign, "ocv_skewness"));
-  auto minForMax = c.truth;
+  EXPECT_FALSE(s.passes(sign, "ocv_skewness"));
+  auto minForMax = s.library;
   minForMax["ocv_sigma_late"] = minForMax["ocv_sigma_early"];
-  EXPECT_FALSE(c.passes(minForMax, "ocv_sigma_late"));
+  EXPECT_FALSE(s.passes(minForMax, "ocv_sigma_late"));
+}
+
+// Just inside and just past the interval, on either side, for every statistic.
+TEST(IndependentLvf, JustPastTheJointIntervalOnEitherSide) {
+  LvfCase c;
+  for (auto stat : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"}) {
+    auto [lo, hi] = c.interval(stat);
+    ASSERT_LT(lo, hi) << stat;
+    const double w = hi - lo;
+    for (auto [value, pass] : {std::pair<double, bool>{hi - 1e-3 * w, true}, {hi + 1e-3 * w, false},
+                               {lo + 1e-3 * w, true}, {lo - 1e-3 * w, false}}) {
+      auto v = c.library;
+      v[stat] = value;
+      EXPECT_EQ(c.passes(v, stat), pass) << stat << " at " << value << " in [" << lo << ", " << hi << "]";
+    }
+  }
+}
+
+// The interval is the run's value +- k sqrt(se_run^2 + se_library^2), k = Phi^-1(1 - 0.025 / items):
+// without the library's own spread, correct 100-sample libraries fall outside the 400-sample run's
+// own 95 % interval far more often than 5 % (of 100 libraries here, standard deviation, shape
+// 0.25: 16 outside it), and outside the joint one at about 5 %.
+TEST(IndependentLvf, TheLibrarysOwnSpreadBelongsInTheInterval) {
+  EXPECT_NEAR(lvfFamilyK(1), 1.959964, 1e-5);
+  EXPECT_NEAR(lvfFamilyK(36), 3.197, 1e-3);
+  LvfCase c;
+  const auto& x = c.samples[0].at("cell_fall").samples.at("x");
+  auto sp = lvfSpread(x, 1e-10, kZ, 100);
+  int runOnly = 0, joint = 0;
+  for (unsigned seed = 100; seed < 200; ++seed) {
+    auto lib = lvfStatistics(lognormalDraws(100, 0.25, seed), 1e-10, kZ);
+    const double d = std::fabs(lib.at("ocv_std_dev") - sp.value.at("ocv_std_dev"));
+    runOnly += d > 1.959964 * sp.seRun.at("ocv_std_dev");
+    joint += d > 1.959964 * std::hypot(sp.seRun.at("ocv_std_dev"), sp.seLibrary.at("ocv_std_dev"));
+  }
+  EXPECT_GT(runOnly, 10) << "outside the run's own interval, of 100 correct libraries";
+  EXPECT_LT(joint, 10) << "outside the joint interval, of 100 correct libraries";
+  EXPECT_GT(runOnly, 2 * joint);
+}
+
+// Of 36 points, exactly one library value off by a factor 2: the row fails with a count of one,
+// and the CSV names that point.
+TEST(IndependentLvf, OnePointOfManyFailsAndIsNamed) {
+  LvfCase base(0.5);
+  std::vector<LvfRun> runs;
+  std::vector<std::map<std::string, LvfSamples>> samples;
+  const std::vector<double> slews = {1e-11, 1e-10, 1e-9}, loads = {1e-15, 1e-14, 1e-13};
+  for (double sl : slews)
+    for (double ld : loads)
+      for (bool rises : {true, false}) {
+        runs.push_back({sl, ld, rises});
+        samples.push_back(base.samples[0]);
+      }
+  std::vector<LvfTable> tables;
+  for (auto& [stat, value] : base.library) {
+    LvfTable t{stat, "cell_fall", {}};
+    t.table.index1 = slews;
+    t.table.index2 = loads;
+    t.table.values.assign(3, std::vector<double>(3, value));
+    if (stat == "ocv_sigma_late") t.table.values[1][2] *= 2;
+    tables.push_back(t);
+  }
+  auto j = judgeLvf("c", "inv_1", tables, runs, samples, 100, kZ);
+  for (auto& r : j.rows) {
+    if (r.name == "independent_lvf_c_inv_1_ocv_sigma_late_outside_ci") {
+      EXPECT_FALSE(r.pass);
+      EXPECT_EQ(r.figure, 2) << "the point at both input edges";
+    } else {
+      EXPECT_TRUE(r.pass) << r.name;
+    }
+  }
+  std::regex off("c,inv_1,ocv_sigma_late,cell_fall,1e-10,1e-13,[^\n]*false");
+  EXPECT_TRUE(std::regex_search(j.csv, off)) << j.csv;
 }
 
 TEST(IndependentLvf, UnmeasuredSamplesFail) {
   LvfCase c;
   c.samples[0]["cell_fall"].flagged = 1;
-  auto j = judgeLvf("c", "inv_1", c.library(c.truth), c.runs, c.samples);
+  auto j = judgeLvf("c", "inv_1", LvfCase::tables(c.library), c.runs, c.samples, 100, kZ);
   bool failed = false;
   for (auto& r : j.rows) failed = failed || (r.name == "independent_lvf_c_inv_1_points_not_measured" && !r.pass);
+  EXPECT_TRUE(failed);
+  // Samples with no spread on one side of the median cannot be judged: a failing count, not a pass.
+  LvfCase flat;
+  flat.samples[0]["cell_fall"].samples["x"].assign(400, 1e-10);
+  auto k = judgeLvf("c", "inv_1", LvfCase::tables(flat.library), flat.runs, flat.samples, 100, kZ);
+  failed = false;
+  for (auto& r : k.rows) failed = failed || (r.name == "independent_lvf_c_inv_1_points_not_measured" && !r.pass);
   EXPECT_TRUE(failed);
 }

@@ -22,8 +22,11 @@
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/util/Files.h"
 #include "wudel/mc/McRun.h"
+#include "wudel/char/ReceiverLoad.h"
 #include "wudel/mc/Statistics.h"
 #include "wudel/spice/Engine.h"
+#include "wudel/util/Error.h"
+#include "wudel/util/HarrellDavis.h"
 
 using namespace wudel;
 namespace fs = std::filesystem;
@@ -56,7 +59,8 @@ TEST(McStatistics, QuantileType7MatchesItsInterpolationFormula) {
 TEST(McStatistics, LognormalQuantilesAndSkewness) {
   // Lognormal(0, 0.5): median 1, q99 = exp(0.5 z99), skewness (e^s2 + 2) sqrt(e^s2 - 1) = 1.7502.
   auto x = lognormalSample(100000, 0.0, 0.5, 7);
-  auto s = summarize(x);
+  const double z = 1.6448536269514722;
+  auto s = summarize(x, z);
   const auto& lv = reportedQuantileLevels();
   for (size_t i = 0; i < lv.size(); ++i) {
     double expect = std::exp(0.5 * normalQuantile(lv[i]));
@@ -66,16 +70,70 @@ TEST(McStatistics, LognormalQuantilesAndSkewness) {
   EXPECT_NEAR(s.m.mean, std::exp(s2 / 2), 0.005);
   EXPECT_NEAR(s.m.stdDev, std::sqrt((std::exp(s2) - 1) * std::exp(s2)), 0.005);
   EXPECT_NEAR(s.m.skewness, (std::exp(s2) + 2) * std::sqrt(std::exp(s2) - 1), 0.1);
-  // Late sigma from the 99 % quantile exceeds the early one for a right-skewed distribution.
+  // The spreads at z from the median 1 are the lognormal's own: exp(0.5 z) - 1 late and
+  // 1 - exp(-0.5 z) early, over z.
   EXPECT_GT(s.lvf.late, 1.5 * s.lvf.early);
-  // Standard error of q99 at n = 1e5 is sqrt(p(1-p)/n)/f(q99) = 0.019, i.e. 0.008 on late: 3 se.
-  EXPECT_NEAR(s.lvf.late, (std::exp(0.5 * kLvfZ) - 1) / kLvfZ, 0.025);
-  EXPECT_NEAR(s.lvf.early, (1 - std::exp(-0.5 * kLvfZ)) / kLvfZ, 0.01);
+  EXPECT_NEAR(s.lvf.late, (std::exp(0.5 * z) - 1) / z, 0.01);
+  EXPECT_NEAR(s.lvf.early, (1 - std::exp(-0.5 * z)) / z, 0.005);
+}
+
+// The one-sided sigmas of a normal sample are its standard deviation on both sides. From 100
+// samples they scatter less than the sigmas from the 1 % / 99 % quantiles (the extreme samples) and
+// than a shifted lognormal through the 15.87 / 50 / 84.13 % quantiles extrapolated to z, measured
+// here over 200 samples of 100: root-mean-square relative error of the early and late sigma; and
+// the bootstrap interval of the late sigma holds the truth in about 95 % of them.
+TEST(McStatistics, OneSidedSigmasOfNormalSamplesAndTheirIntervals) {
+  const double z = 1.6448536269514722;
+  auto big = lognormalSample(200000, 0, 1e-4, 3);  // nearly normal, sigma 1e-4 around 1
+  for (auto& v : big) v = (v - 1) / 1e-4;
+  std::sort(big.begin(), big.end());
+  auto s = lvfSigmas(big, z);
+  EXPECT_NEAR(s.early, 1, 0.01);
+  EXPECT_NEAR(s.late, 1, 0.01);
+  int covered = 0, trials = 200;
+  double fitSq = 0, extremeSq = 0, lognormalSq = 0;
+  std::mt19937_64 rng(17);
+  std::normal_distribution<double> d(10, 1);
+  for (int t = 0; t < trials; ++t) {
+    std::vector<double> x(100);
+    for (auto& v : x) v = d(rng);
+    std::vector<double> sorted = x;
+    std::sort(sorted.begin(), sorted.end());
+    auto st = lvfStatistics(sorted, 10, z);
+    fitSq += (st.early - 1) * (st.early - 1) + (st.late - 1) * (st.late - 1);
+    const double q50 = quantile(sorted, 0.5), zx = 2.3263478740408408;
+    const double e = (q50 - quantile(sorted, 0.01)) / zx, l = (quantile(sorted, 0.99) - q50) / zx;
+    extremeSq += (e - 1) * (e - 1) + (l - 1) * (l - 1);
+    const double u = quantile(sorted, 0.8413447460685429) - q50, dn = q50 - quantile(sorted, 0.15865525393145705);
+    const double b = std::log(u / dn), a = u / std::expm1(b);
+    const double fe = a * -std::expm1(-b * z) / z, fl = a * std::expm1(b * z) / z;
+    lognormalSq += (fe - 1) * (fe - 1) + (fl - 1) * (fl - 1);
+    if (t < 60) {
+      auto iv = lvfBootstrap(x, 10, z, 400, 100 + t);
+      covered += iv.lo.late <= 1 && 1 <= iv.hi.late;
+    }
+  }
+  const double fitRms = std::sqrt(fitSq / (2 * trials)), extremeRms = std::sqrt(extremeSq / (2 * trials)),
+               lognormalRms = std::sqrt(lognormalSq / (2 * trials));
+  std::printf("one-sided sigma from 100 normal samples, rms relative error: Harrell-Davis at 5/95 %% %.3f, "
+              "1 %%/99 %% quantiles %.3f, lognormal through 15.87/50/84.13 %% %.3f\n", fitRms, extremeRms, lognormalRms);
+  EXPECT_LT(fitRms, extremeRms);
+  EXPECT_LT(fitRms, lognormalRms);
+  EXPECT_GE(covered, 51) << "of 60";
+  // A left skew spreads early wider than late.
+  std::vector<double> left;
+  for (double v : lognormalSample(20000, 0, 0.5, 9)) left.push_back(-v);
+  std::sort(left.begin(), left.end());
+  auto ls = lvfSigmas(left, z);
+  EXPECT_NEAR(ls.early, (std::exp(0.5 * z) - 1) / z, 0.02);
+  EXPECT_NEAR(ls.late, (1 - std::exp(-0.5 * z)) / z, 0.01);
+  // A sample with no spread on one side has no fit: an error, never a number.
+  EXPECT_THROW(lvfSigmas({1, 1, 1, 1, 1}, z), Error);
 }
 
 TEST(McStatistics, NormalQuantileAndOrderStatisticIntervals) {
   EXPECT_NEAR(normalQuantile(0.99865), 3.0, 1e-3);
-  EXPECT_NEAR(normalQuantile(0.01), -kLvfZ, 1e-8);
+  EXPECT_NEAR(normalQuantile(0.01), -2.3263478740408408, 1e-8);
   // Coverage check: over 400 lognormal samples of n = 100 the 95 % interval for q95 holds the
   // true quantile close to 95 % of the time (at least 90 %), and the 0.135 % one has no lower end.
   double trueQ = std::exp(normalQuantile(0.95));
@@ -149,10 +207,11 @@ TEST(McDeck, OneDeckPerSampleAndSeedReproducesSample) {
   Corner corner{"tt", 25.0, 0.6};
   auto arcs = mcArcs(cell);
   Engine engine(kit, dir + "/cache", dir + "/work", 2);
-  auto run = runMcCell(engine, kit, h, cell, corner, arcs, grid, 2, 41);
+  auto run = runMcCell(engine, kit, netlist(), h, cell, corner, arcs, grid, 2, 41);
   ASSERT_EQ(run.samples.size(), 2u);
   EXPECT_EQ(run.seeds, (std::vector<long>{41, 42}));
-  EXPECT_EQ(engine.stats().ngspiceCalls.load(), 4) << "two nominal decks (guess, then the samples' times) + one per sample";
+  EXPECT_EQ(engine.stats().ngspiceCalls.load(), 4 + static_cast<long>(run.outliers.size() ? 1 : 0))
+      << "two nominal decks (the NLDM deck's own window, then the samples') + one per sample";
   for (auto& s : run.samples) {
     ASSERT_EQ(s.size(), 3u * 2u) << "3 arcs x 2 grid points in the one deck";
     for (auto& p : s) ASSERT_TRUE(p.ok) << p.reason;
@@ -165,11 +224,42 @@ TEST(McDeck, OneDeckPerSampleAndSeedReproducesSample) {
   // Rerun seed 41 without the cache: identical numbers.
   std::string dir2 = tempDir("seed2");
   Engine fresh(kit, dir2 + "/cache", dir2 + "/work", 1);
-  auto again = runMcCell(fresh, kit, h, cell, corner, arcs, grid, 1, 41);
+  auto again = runMcCell(fresh, kit, netlist(), h, cell, corner, arcs, grid, 1, 41);
   EXPECT_EQ(fresh.stats().cacheHits.load(), 0);
   ASSERT_EQ(again.samples.size(), 1u);
   for (size_t p = 0; p < again.samples[0].size(); ++p)
     for (auto& q : mcMeasures()) EXPECT_EQ(again.samples[0][p].values.at(q), run.samples[0][p].values.at(q)) << p << q;
+}
+
+// The receiving gates of the NLDM and Monte Carlo decks are nominal devices under tt_mm too: their
+// wrapper's MC_MM_SWITCH=0 shadows the section's, so a sample's variation is the cell's alone. The
+// DC output of a wrapped inv_1 at mid-rail is the same for two seeds and equal to section tt's,
+// where a bare inv_1 beside it differs between the seeds.
+TEST(McDeck, ReceiversStayNominalUnderMismatch) {
+  auto kit = test::kit();
+  const auto& inv = netlist().cell("sky130_fd_sc_hd__inv_1");
+  std::map<std::string, double> wrapped, bare;
+  for (std::string section : {"tt", "tt_mm 1", "tt_mm 2"}) {
+    std::string sec = section.substr(0, section.find(' ')), seed = section.find(' ') == std::string::npos ? "1" : section.substr(section.find(' ') + 1);
+    std::string deck = "* receivers under mismatch\n.lib " + kit.combinedLib() + " " + sec + "\n.include " + kit.cellNetlist() +
+                       "\n.option seed=" + seed + "\n" + nominalReceiverSubckt(inv) + "\nVDD vpwr 0 0.35\nVIN a 0 0.17\n" +
+                       "Xw a yw vpwr 0 " + nominalReceiverSubcktName() + "\nXb a 0 0 vpwr vpwr yb sky130_fd_sc_hd__inv_1\n" +
+                       ".control\nop\nlet w = v(yw)\nlet b = v(yb)\necho \"@@ w $&w\"\necho \"@@ b $&b\"\n.endc\n.end\n";
+    std::string dir = tempDir("rcv-" + sec + seed);
+    writeFileAtomic(dir + "/deck.sp", deck);
+    std::string cmd = "cd " + dir + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > log.txt 2>&1";
+    ASSERT_EQ(std::system(cmd.c_str()), 0) << readFile(dir + "/log.txt");
+    std::string log = readFile(dir + "/log.txt");
+    for (auto [tag, into] : {std::pair<const char*, std::map<std::string, double>*>{"w", &wrapped}, {"b", &bare}}) {
+      auto at = log.find(std::string("@@ ") + tag + " ");
+      ASSERT_NE(at, std::string::npos) << log;
+      (*into)[section] = std::stod(log.substr(at + 5));
+    }
+  }
+  EXPECT_EQ(wrapped["tt_mm 1"], wrapped["tt"]);
+  EXPECT_EQ(wrapped["tt_mm 2"], wrapped["tt"]);
+  EXPECT_NE(bare["tt_mm 1"], bare["tt_mm 2"]);
+  EXPECT_NE(bare["tt_mm 1"], bare["tt"]);
 }
 
 // The LVF groups we write are read by OpenSTA 3.1 in skew_normal mode with no warning, and the
@@ -182,7 +272,7 @@ TEST(McLvf, RoundTripThroughOpenStaSkewNormal) {
   lvf.arc.pin = "Y";
   McGrid grid{{1, 2}, {0.001, 0.01}};
   auto x = lognormalSample(100, 0, 0.4, 3);
-  auto s = summarize(x);
+  auto s = summarize(x, 1.6448536269514722);
   for (std::string q : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
     auto fill = [&](const std::string& g, double v) {
       NldmTable t;
@@ -340,4 +430,21 @@ TEST(McLvf, GroupsGoIntoTheMatchingTimingGroupAndOpenStaReadsThem) {
   writeFileAtomic(out + "/held.lib", held);
   auto r = staReadLiberty(out + "/held.lib", out + "/sta-held");
   EXPECT_TRUE(r.clean()) << r.output;
+}
+
+// The incomplete beta function at values from its closed forms, and Harrell-Davis on a sample whose
+// quantiles are known: I_x(1, 1) = x, I_x(2, 1) = x^2, I_x(a, b) = 1 - I_{1-x}(b, a).
+TEST(McStatistics, IncompleteBetaAndHarrellDavis) {
+  EXPECT_NEAR(regularizedIncompleteBeta(0.3, 1, 1), 0.3, 1e-12);
+  EXPECT_NEAR(regularizedIncompleteBeta(0.3, 2, 1), 0.09, 1e-12);
+  EXPECT_NEAR(regularizedIncompleteBeta(0.7, 2.5, 40), 1 - regularizedIncompleteBeta(0.3, 40, 2.5), 1e-12);
+  EXPECT_NEAR(regularizedIncompleteBeta(0.5, 50.5, 50.5), 0.5, 1e-12);
+  std::vector<double> x;
+  for (int i = 1; i <= 101; ++i) x.push_back(i);
+  EXPECT_NEAR(harrellDavisQuantile(x, 0.5), 51, 1e-9) << "symmetric weights around the middle";
+  auto n = lognormalSample(20000, 0, 1e-3, 4);
+  for (auto& v : n) v = std::log(v) / 1e-3;  // standard normal
+  std::sort(n.begin(), n.end());
+  EXPECT_NEAR(harrellDavisQuantile(n, 0.95), 1.6448536, 0.03);
+  EXPECT_THROW(harrellDavisQuantile(x, 1.0), Error);
 }

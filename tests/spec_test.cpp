@@ -38,6 +38,7 @@ TEST(Spec, BoundsAreThePromisedOnes) {
   EXPECT_EQ(s.bounds.pocv, 0.10);
   EXPECT_EQ(s.bounds.sideInputExcursion, 0.10);
   EXPECT_EQ(s.bounds.stepAccuracy, 0.005);
+  EXPECT_EQ(s.bounds.lvfNominal, 0.005);
   EXPECT_EQ(s.bounds.problems, 0);
   EXPECT_EQ(s.bounds.netlistWidthDifferenceUm, 0);
   EXPECT_EQ(s.bounds.yosysMapCellsMin, 1);

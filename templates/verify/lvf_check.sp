@@ -3,8 +3,12 @@
 * mismatch once per device instance when the netlist is read (section tt_mm, from .option seed),
 * so every copy is a chip instance of its own; with section tt every copy is the nominal one.
 * Each point is one transient for all copies at once: the input edge the library declares for the
-* point's slew, into a capacitor of the point's load (as the Monte Carlo the library's LVF came
-* from drives it: a scaled receiver would carry one draw for all its copies).
+* point's slew, into the load the library's index means: per copy a kit inv_1 receiver, itself
+* loaded by four inv_1, scaled per run to the load's count of inv_1 pins (load over inv_1 A's
+* written rise_capacitance for a rising output, fall_capacitance for a falling one). The receivers
+* are nominal devices in every section (the wrapper's MC_MM_SWITCH=0 shadows the section's for the
+* devices inside it): one receiver scaled by m stands for m receivers, which would each draw their
+* own mismatch, and the library's sigma is the cell's alone.
 *
 * Runs alone with `ngspice -b`: fill each double-braced placeholder, copy combined/spinit beside the
 * deck as .spiceinit. Reports, point k = run x {{COPIES}} + copy: delay, transition (s, the slew
@@ -17,8 +21,7 @@
 .option {{STEP_CONTROL}}
 VPWR vpwr 0 {{VDD}}
 V{{IN}} n_in 0 PWL(0 0 1 0)
-* every copy's load; altermod sets them all per point
-.model cload c(cap=1f)
+{{RECEIVER_SUBCKT}}
 {{COPIES_NETLIST}}
 .control
 stop after {{MAX_TIMEPOINTS}}
@@ -38,6 +41,8 @@ let yend = 0
 * one element more than the copies, since ngspice will not index a one-element vector
 let lvl = vector({{COPIES}} + 1)
 let pass = 0
+let mr = 1
+let mq = 4
 {{RUNS}}
 .endc
 .end

@@ -1,5 +1,11 @@
-* Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F.
-altermod cload cap = {{LOAD}}
+* Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F = {{COUNT}} inv_1 pins.
+let mr = {{COUNT}}
+let mq = 4*mr
+let i = 0
+while i < {{COPIES}}
+  set copy = "$&i"
+{{SCALE_COPY}}  let i = i + 1
+end
 alter @v{{IN}}[pwl] = [ 0 {{V_AFTER}} 1 {{V_AFTER}} ]
 op
 let i = 0

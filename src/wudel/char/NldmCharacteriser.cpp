@@ -82,11 +82,11 @@ DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoa
   // `unit`: ur or uf, the receiver pin's edge in the run; `echoName`: the read-back's measure.
   auto scale = [&](const std::string& load, const char* unit, const std::string& indent, const char* echoName) {
     std::string text = indent + "let ma = " + load + "/" + unit + "\n" + indent + "let mqa = " + f + "*ma\n" +
-                       scaleInstanceLines(*receiver, "xra", "ma", indent) +
-                       scaleInstanceLines(*receiver, "xqa", "mqa", indent);
+                       scaleNominalReceiverLines(*receiver, "xra", "ma", indent) +
+                       scaleNominalReceiverLines(*receiver, "xqa", "mqa", indent);
     // The point reads its scale back from a device: an alter that missed leaves the point flagged.
     if (echoName)
-      text += indent + "let rcv = @" + receiverDeviceName("xra", receiver->transistors.front()) + "[m]\n" + indent +
+      text += indent + "let rcv = @" + nominalReceiverDeviceName("xra", receiver->transistors.front()) + "[m]\n" + indent +
               "echo \"@@ $&k " + echoName + " $&rcv\"";
     return text;
   };
@@ -153,6 +153,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) {
       j.vars = v;
+      j.vars["MISMATCH_SEED"] = "* nominal devices: no mismatch seed";
       j.vars["STEP_CONTROL"] = stepControlOptions(r.corner.vdd, stepControlCurrentScale(netlist.cell(r.arc.cell)));
       j.vars["RECEIVER_LOAD"] = receivers ? receiverCircuit(*receiver, v.at("OUT_NODE"), r.corner.vdd)
                                           : "* capacitor loads only";

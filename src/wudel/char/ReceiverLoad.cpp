@@ -29,6 +29,14 @@ std::string scaleInstanceLines(const Subckt& cell, const std::string& instance, 
   return out;
 }
 
+std::string scaleNominalReceiverLines(const Subckt& cell, const std::string& instance, const std::string& var,
+                                      const std::string& indent) {
+  if (cell.transistors.empty()) throw Error("receiver load: " + cell.name + " has no transistors to scale");
+  std::string out;
+  for (auto& t : cell.transistors) out += indent + "alter @" + nominalReceiverDeviceName(instance, t) + "[m] = " + var + "\n";
+  return out;
+}
+
 std::string receiverInstance(const Subckt& receiver, const std::string& name, const std::string& in,
                              const std::string& out, const std::string& supply) {
   if (receiver.signalPorts() != std::vector<std::string>{"A", "Y"})
@@ -37,9 +45,23 @@ std::string receiverInstance(const Subckt& receiver, const std::string& name, co
                       {{"A", in}, {"Y", out}, {"VPWR", supply}, {"VPB", supply}, {"VGND", "0"}, {"VNB", "0"}});
 }
 
+const char* nominalReceiverSubcktName() { return "wudel_receiver_nominal"; }
+
+std::string nominalReceiverDeviceName(const std::string& instance, const Transistor& t) {
+  return "m." + lower(instance) + ".x1." + lower(t.name) + ".m" + lower(t.model);
+}
+
+std::string nominalReceiverSubckt(const Subckt& receiver) {
+  if (receiver.signalPorts() != std::vector<std::string>{"A", "Y"})
+    throw Error("receiver load: " + receiver.name + " is not an inverter with pins A and Y");
+  return std::string(".subckt ") + nominalReceiverSubcktName() + " A Y VPWR VGND MC_MM_SWITCH=0\n" +
+         cellInstance(receiver, "1", {{"A", "A"}, {"Y", "Y"}, {"VPWR", "VPWR"}, {"VPB", "VPWR"}, {"VGND", "VGND"}, {"VNB", "VGND"}}) +
+         "\n.ends " + nominalReceiverSubcktName();
+}
+
 std::string receiverCircuit(const Subckt& receiver, const std::string& out, double vdd) {
   auto inst = [&](const std::string& name, const std::string& in, const std::string& y) {
-    return receiverInstance(receiver, name, in, y, "vrcv");
+    return "X" + name + " " + in + " " + y + " vrcv 0 " + nominalReceiverSubcktName();
   };
   DeckVars v = {{"OUT", out},
                 {"VDD", deckNumber(vdd)},
@@ -47,7 +69,8 @@ std::string receiverCircuit(const Subckt& receiver, const std::string& out, doub
                 {"FANOUT_A", inst("QA", "rcv_ya", "rcv_qa")},
                 {"RECEIVER_B", inst("RB", "rcv_b", "rcv_yb")},
                 {"FANOUT_B", inst("QB", "rcv_yb", "rcv_qb")},
-                {"FANOUT", std::to_string(kReceiverFanout)}};
+                {"FANOUT", std::to_string(kReceiverFanout)},
+                {"RECEIVER_SUBCKT", nominalReceiverSubckt(receiver)}};
   std::string text = DeckTemplate::load("receiver_load.inc").render(v);
   if (!text.empty() && text.back() == '\n') text.pop_back();
   return text;

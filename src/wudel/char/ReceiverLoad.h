@@ -57,6 +57,16 @@ std::string scaleInstanceLines(const Subckt& cell, const std::string& instance, 
 std::string receiverInstance(const Subckt& receiver, const std::string& name, const std::string& in,
                              const std::string& out, const std::string& supply);
 
+// The receivers of receiver_load.inc are instances of a wrapper subckt around the kit's inverter
+// whose parameter MC_MM_SWITCH=0 shadows the section's: nominal devices under tt_mm too, so that a
+// Monte Carlo sample's variation is the characterised cell's alone (checked in tests/mc_test.cpp).
+const char* nominalReceiverSubcktName();
+std::string nominalReceiverSubckt(const Subckt& receiver);
+// The ngspice name of transistor `t` inside wrapper instance `instance` ("xra").
+std::string nominalReceiverDeviceName(const std::string& instance, const struct Transistor& t);
+std::string scaleNominalReceiverLines(const Subckt& cell, const std::string& instance, const std::string& var,
+                                      const std::string& indent);
+
 // The netlist part of receiver_load.inc for output node `out` at supply `vdd`.
 std::string receiverCircuit(const Subckt& receiver, const std::string& out, double vdd);
 

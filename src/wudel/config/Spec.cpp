@@ -104,6 +104,7 @@ Spec readSpec(const std::string& path) {
     s.bounds.pocv = b.number("pocv");
     s.bounds.sideInputExcursion = b.number("side_input_excursion");
     s.bounds.stepAccuracy = b.number("step_accuracy");
+    s.bounds.lvfNominal = b.number("lvf_nominal");
     s.bounds.problems = b.number("problems");
     s.bounds.netlistWidthDifferenceUm = b.number("netlist_width_difference_um");
     s.bounds.yosysMapCellsMin = b.number("yosys_map_cells_min");

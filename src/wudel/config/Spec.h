@@ -10,7 +10,7 @@ namespace wudel {
 struct Spec {
   struct Bounds {
     double shippedMedianPlain = 0, shippedMedianExtracted = 0, heldOutWorst = 0, pathWorst = 0, pocv = 0;
-    double sideInputExcursion = 0, stepAccuracy = 0, problems = 0, netlistWidthDifferenceUm = 0;
+    double sideInputExcursion = 0, stepAccuracy = 0, lvfNominal = 0, problems = 0, netlistWidthDifferenceUm = 0;
     double yosysMapCellsMin = 0, tableLoadSlack = 0, faultBand = 0, nldmCpuPerPointS = 0;
   } bounds;
   struct Independent {

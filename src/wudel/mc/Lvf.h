@@ -11,8 +11,9 @@ namespace wudel {
 
 // LVF of one arc from local-mismatch Monte Carlo (tt_mm: on-chip variation, which is what
 // ocv_sigma describes), on the MC grid (a subset of the NLDM grid). Keys:
-//   ocv_sigma_cell_rise/early, ocv_sigma_cell_rise/late, ... (sigma_type early | late, from the
-//   1 % / 99 % quantiles, see lvfSigmas), and the moment groups OpenSTA's skew_normal mode reads:
+//   ocv_sigma_cell_rise/early, ocv_sigma_cell_rise/late, ... (sigma_type early | late, one-sided
+//   spreads of a fitted shifted lognormal at the spec's checked quantile, see lvfSigmas in
+//   Statistics.h), and the moment groups OpenSTA's skew_normal mode reads:
 //   ocv_mean_shift_cell_rise (MC mean - nominal), ocv_std_dev_cell_rise, ocv_skewness_cell_rise,
 //   likewise for cell_fall, rise_transition, fall_transition.
 struct ArcLvf {
@@ -25,9 +26,21 @@ struct McCellStats {
   // [arc][point] -> quantity -> summary (absent when fewer than 3 samples measured)
   std::vector<std::vector<std::map<std::string, Summary>>> summaries;
   std::vector<std::vector<std::map<std::string, int>>> flagged;
+  // [arc][point] -> quantity -> the five statistics and their 95 % bootstrap intervals
+  // (library time units), where the LVF tables have a value
+  std::vector<std::vector<std::map<std::string, LvfStatistics>>> statistics;
+  std::vector<std::vector<std::map<std::string, LvfIntervals>>> intervals;
   std::vector<ArcLvf> lvf;
 };
-McCellStats analyse(const McCellRun& run, double timeScale);
+// `lvfZ`: the quantile the one-sided sigmas are fitted for (lvfSigmaZ()).
+McCellStats analyse(const McCellRun& run, double timeScale, double lvfZ);
+double lvfSigmaZ();  // the spec's sta.pocv_checked_quantile_z
+
+// mc/lvf_ci.csv: every LVF statistic with its 95 % bootstrap interval; mc/outliers.csv; and
+// mc/nominal.csv: the nominal sample per point beside the NLDM deck's own window's.
+std::string lvfIntervalsCsv(const std::vector<std::pair<const McCellRun*, const McCellStats*>>& runs, double timeScale);
+std::string outliersCsv(const std::vector<const McCellRun*>& runs, double timeScale);
+std::string nominalCsv(const std::vector<const McCellRun*>& runs, double timeScale);
 
 // The LVF groups of one arc as Liberty text, to go inside its timing() group after the NLDM
 // tables. Every group names `templateName` (a 2-D lu_table_template with variable_1

@@ -4,10 +4,12 @@
 #include <filesystem>
 #include <cstdio>
 #include <fstream>
+#include <memory>
 #include <sstream>
 
 #include "wudel/char/DriverWaveform.h"
 #include "wudel/char/IndexGrid.h"
+#include "wudel/char/ReceiverLoad.h"
 #include "wudel/cli/Command.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
@@ -36,13 +38,18 @@ int runMc(RunContext& ctx) {
   // The corner's own NLDM grid (from char's cached fo4 deck), so LVF points are NLDM points.
   auto grids = cornerGrids(*ctx.engine, *ctx.kit, cfg);
   makeDirs(dir + "/lvf_lib");
-  // LVF enters the written libraries only for a cell, arc and corner whose independent Monte Carlo
-  // check has passed. No such check exists yet, so every arc is withheld and UNMET.md lists LVF by
-  // cell, arc and corner; the groups go to mc/lvf_lib/<corner>.lib, a copy of the merged library
-  // that only the statistical path check reads.
-  const std::vector<Withheld> withheld = {
-      {"*", "lvf", "*", "no independent Monte Carlo check of these sigmas and moments has passed yet (UNMET.md, LVF)"}};
+  // LVF enters the written libraries for the cells whose LVF the independent Monte Carlo check of
+  // `wudel verify` judges (one-input cells: src/wudel/verify/independent/Lvf.h), where a miss fails
+  // the proof; every other cell's is withheld, a comment with the reason in each timing group, and
+  // goes to mc/lvf_lib/<corner>.lib (read by the statistical path check) only.
+  std::vector<Withheld> withheld;
+  for (auto& cellName : plan.cells)
+    if (netlist.cell(cellName).signalPorts().size() != 2)
+      withheld.push_back({cellName, "lvf", "*",
+                          "no independent Monte Carlo check of a cell with more than one input judges its LVF yet (UNMET.md, LVF)"});
   std::vector<McCsvBlock> blocks;
+  std::vector<std::unique_ptr<McCellRun>> runs;
+  std::vector<std::unique_ptr<McCellStats>> allStats;
   std::vector<std::string> notes;
   double cpu = 0;
   int failed = 0;
@@ -67,6 +74,7 @@ int runMc(RunContext& ctx) {
     // The edges the NLDM tables were measured with: the same capture deck as char's (its whole grid,
     // so the engine's cache has it), rows of the LVF subgrid.
     std::optional<InputEdges> edges;
+    std::optional<ReceiverLoad> receivers;
     if (cfg.inputWaveform == "driver") {
       auto w = captureDriverWaveforms(*ctx.engine, *ctx.kit, header, {{corner, nldm.slews}}).at(0);
       edges = inputEdges(w, grid.slews);
@@ -75,34 +83,46 @@ int runMc(RunContext& ctx) {
         ++failed;
         continue;
       }
+      // The receivers' unit: the same pin_cap_eff.sp job as char's at this corner (its cache).
+      try {
+        receivers = measureReceiverUnits(*ctx.engine, *ctx.kit, netlist, header,
+                                         {receiverUnitJob(corner, nldm.slews, nldm.loads)}).at(0);
+      } catch (const Error& e) {
+        notes.push_back(corner.name() + ": no Monte Carlo: " + e.what());
+        ++failed;
+        continue;
+      }
     }
     for (auto& cellName : plan.cells) {
       const Subckt& cell = netlist.cell(cellName);
       auto arcs = mcArcs(cell);
-      McCellRun run;
+      auto run = std::make_unique<McCellRun>();
       try {
-        run = runMcCell(*ctx.engine, *ctx.kit, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed, edges);
+        *run = runMcCell(*ctx.engine, *ctx.kit, netlist, header, cell, corner, arcs, grid, cfg.mc.samples, cfg.mc.seed,
+                         edges, receivers);
       } catch (const Error& e) {
         // One cell's failed nominal must not cost the others their Monte Carlo; exit status says it.
         notes.push_back(cellName + " " + corner.name() + ": no Monte Carlo: " + e.what());
         ++failed;
         continue;
       }
-      auto stats = analyse(run, header.timeScale);
-      blocks.push_back({run, stats});
-      cpu += run.ngspiceCpuSeconds;
-      writeFileAtomic(dir + "/samples/" + corner.name() + "__" + cellName + ".csv", samplesCsv(run, header.timeScale));
+      auto stats = std::make_unique<McCellStats>(analyse(*run, header.timeScale, lvfSigmaZ()));
+      blocks.push_back({*run, *stats});
+      cpu += run->ngspiceCpuSeconds;
+      writeFileAtomic(dir + "/samples/" + corner.name() + "__" + cellName + ".csv", samplesCsv(*run, header.timeScale));
       std::string lib;
-      for (auto& a : stats.lvf)
+      for (auto& a : stats->lvf)
         lib += "/* " + a.arc.relatedPin + " -> " + a.arc.pin + " " + a.arc.timingSense + " */\n" +
                lvfLibertyGroups(a, lvfTemplateName(grid.slews.size(), grid.loads.size()), "  ");
       writeFileAtomic(dir + "/lvf/" + corner.name() + "__" + cellName + ".lvf", lib);
       std::string libDir = ctx.outDir + "/lib/" + corner.name();
-      attachLvfToFile(libDir + "/" + cellName + ".lib", cellName, stats.lvf, &notes, withheld, corner.name());
-      attachLvfToFile(libDir + ".lib", cellName, stats.lvf, &notes, withheld, corner.name());
-      attachLvfToFile(candidate, cellName, stats.lvf, &notes);
-      std::printf("mc %s %s: %d samples, %.0f ngspice cpu s\n", cellName.c_str(), corner.name().c_str(),
-                  cfg.mc.samples, run.ngspiceCpuSeconds);
+      attachLvfToFile(libDir + "/" + cellName + ".lib", cellName, stats->lvf, &notes, withheld, corner.name());
+      attachLvfToFile(libDir + ".lib", cellName, stats->lvf, &notes, withheld, corner.name());
+      attachLvfToFile(candidate, cellName, stats->lvf, &notes);
+      std::printf("mc %s %s: %d samples, %zu outlier value(s) run again tighter, %.0f ngspice cpu s\n", cellName.c_str(),
+                  corner.name().c_str(), cfg.mc.samples, run->outliers.size(), run->ngspiceCpuSeconds);
+      runs.push_back(std::move(run));
+      allStats.push_back(std::move(stats));
     }
   }
   std::string noteText;
@@ -113,6 +133,15 @@ int runMc(RunContext& ctx) {
   writeFileAtomic(dir + "/lvf_notes.txt", noteText.empty() ? "every LVF arc went into its timing group\n" : noteText);
   std::printf("mc: %.0f ngspice cpu s in all (%.0f s on 2 workers)\n", cpu, cpu / 2);
   writeFileAtomic(dir + "/quantiles.csv", quantilesCsv(blocks));
+  std::vector<std::pair<const McCellRun*, const McCellStats*>> pairs;
+  std::vector<const McCellRun*> plain;
+  for (size_t k = 0; k < runs.size(); ++k) {
+    pairs.push_back({runs[k].get(), allStats[k].get()});
+    plain.push_back(runs[k].get());
+  }
+  writeFileAtomic(dir + "/lvf_ci.csv", lvfIntervalsCsv(pairs, header.timeScale));
+  writeFileAtomic(dir + "/outliers.csv", outliersCsv(plain, header.timeScale));
+  writeFileAtomic(dir + "/nominal.csv", nominalCsv(plain, header.timeScale));
   std::printf("wrote %s/quantiles.csv\n", dir.c_str());
   if (failed) std::fprintf(stderr, "mc: %d cell/corner run(s) failed, see %s/lvf_notes.txt\n", failed, dir.c_str());
   return failed ? 1 : 0;
@@ -120,12 +149,15 @@ int runMc(RunContext& ctx) {
 
 const CommandRegistrar reg({"mc", "local-mismatch Monte Carlo: delay quantiles, skew and LVF tables",
                             "Writes mc/quantiles.csv (per cell, arc, edge, VDD, grid point: quantiles, mean, sigma,\n"
-                            "skewness, samples, 95 % intervals), mc/samples/<corner>__<cell>.csv (every sample) and\n"
-                            "mc/lvf/<corner>__<cell>.lvf (the LVF groups of each arc as Liberty text) and mc/lvf_lib/<corner>.lib\n"
-                            "(lib/<corner>.lib written by `wudel char`, run it first, with those groups: read only by the\n"
-                            "statistical path check); the written libraries get, in each arc's timing group, a comment that\n"
-                            "its LVF is withheld until an independent Monte Carlo check passes; mc/lvf_notes.txt lists arcs\n"
-                            "that had no timing group to go into.",
+                            "skewness, samples, 95 % intervals), mc/samples/<corner>__<cell>.csv (every sample),\n"
+                            "mc/lvf_ci.csv (each LVF statistic with its 95 % bootstrap interval), mc/outliers.csv (samples\n"
+                            "beyond 3x their point's median, run again at a tighter step), mc/nominal.csv (the nominal\n"
+                            "sample, which verify holds to the NLDM tables), mc/lvf/<corner>__<cell>.lvf (the LVF groups of\n"
+                            "each arc as Liberty text) and mc/lvf_lib/<corner>.lib (lib/<corner>.lib written by `wudel\n"
+                            "char`, run it first, with every cell's groups: read by the statistical path check). The written\n"
+                            "libraries get the LVF of the cells the independent check of `wudel verify` judges (one-input\n"
+                            "cells); the others' timing groups get a comment that theirs is withheld. mc/lvf_notes.txt\n"
+                            "lists arcs that had no timing group to go into.",
                             runMc, 50});
 
 }  // namespace

@@ -30,8 +30,7 @@ std::string quantilesCsv(const std::vector<McCsvBlock>& blocks) {
         for (auto& [q, sum] : b.stats.summaries[a][p]) {
           const Arc& arc = r.arcs[a];
           size_t idx = r.pointIndex(a, p / nl, p % nl);
-          bool tr = q.find("transition") != std::string::npos;
-          double nominal = r.nominal[idx].values.at(q) * (tr ? r.slewDerate : 1.0) * 1e9;
+          double nominal = r.nominal[idx].values.at(q) * 1e9;
           s << r.cell << "," << r.corner.name() << "," << r.corner.process << "," << g(r.corner.tempC) << ","
             << g(r.corner.vdd) << "," << arc.relatedPin << "," << arc.pin << "," << arc.timingSense << "," << q << ","
             << g(r.grid.slews[p / nl]) << "," << g(r.grid.loads[p % nl]) << "," << sum.n << ","
@@ -55,10 +54,9 @@ std::string samplesCsv(const McCellRun& r, double timeScale) {
       for (size_t k = 0; k < r.samples.size(); ++k) {
         const auto& pt = r.samples[k][idx];
         for (auto& [q, v] : pt.values) {
-          bool tr = q.find("transition") != std::string::npos;
           s << r.corner.name() << "," << r.cell << "," << r.arcs[a].relatedPin << "," << r.arcs[a].pin << ","
             << g(r.grid.slews[p / nl]) << "," << g(r.grid.loads[p % nl]) << "," << r.seeds[k] << "," << q << ","
-            << g(v * (tr ? r.slewDerate : 1.0) / timeScale) << "\n";
+            << g(v / timeScale) << "\n";
         }
       }
     }

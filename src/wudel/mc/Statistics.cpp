@@ -5,6 +5,7 @@
 #include <random>
 
 #include "wudel/util/Error.h"
+#include "wudel/util/HarrellDavis.h"
 
 namespace wudel {
 
@@ -81,12 +82,50 @@ Interval bootstrapStdDevInterval(const std::vector<double>& x, double level, int
   return {quantile(sds, (1 - level) / 2), quantile(sds, 1 - (1 - level) / 2)};
 }
 
-LvfSigmas lvfSigmas(const std::vector<double>& sorted) {
-  double q50 = quantile(sorted, 0.5);
-  return {(q50 - quantile(sorted, kLvfPLow)) / kLvfZ, (quantile(sorted, kLvfPHigh) - q50) / kLvfZ};
+LvfSigmas lvfSigmas(const std::vector<double>& sorted, double z) {
+  const double pLow = 0.5 * std::erfc(z / std::sqrt(2.0));
+  const double q50 = harrellDavisQuantile(sorted, 0.5);
+  const double late = harrellDavisQuantile(sorted, 1 - pLow) - q50, early = q50 - harrellDavisQuantile(sorted, pLow);
+  if (!(late > 0) || !(early > 0)) throw Error("LVF sigmas: no spread on one side of the median");
+  return {early / z, late / z};
 }
 
-Summary summarize(std::vector<double> x) {
+LvfStatistics lvfStatistics(const std::vector<double>& sorted, double nominal, double z) {
+  LvfSigmas sg = lvfSigmas(sorted, z);
+  Moments m = moments(sorted);
+  return {sg.early, sg.late, m.stdDev, m.mean - nominal, m.skewness};
+}
+
+LvfIntervals lvfBootstrap(const std::vector<double>& x, double nominal, double z, int resamples, std::uint64_t seed) {
+  std::mt19937_64 rng(seed);
+  std::uniform_int_distribution<size_t> pick(0, x.size() - 1);
+  std::vector<std::vector<double>> d(5);
+  std::vector<double> r(x.size());
+  for (int b = 0; b < resamples; ++b) {
+    for (auto& v : r) v = x[pick(rng)];
+    std::sort(r.begin(), r.end());
+    LvfStatistics s;
+    try {
+      s = lvfStatistics(r, nominal, z);
+    } catch (const Error&) {
+      continue;  // a resample with tied quantiles has no fit; the interval is of the others
+    }
+    const double v[5] = {s.early, s.late, s.stdDev, s.meanShift, s.skewness};
+    for (int k = 0; k < 5; ++k) d[k].push_back(v[k]);
+  }
+  if (d[0].size() < static_cast<size_t>(resamples) / 2) throw Error("LVF bootstrap: most resamples had no fit");
+  LvfIntervals iv;
+  double* lo[5] = {&iv.lo.early, &iv.lo.late, &iv.lo.stdDev, &iv.lo.meanShift, &iv.lo.skewness};
+  double* hi[5] = {&iv.hi.early, &iv.hi.late, &iv.hi.stdDev, &iv.hi.meanShift, &iv.hi.skewness};
+  for (int k = 0; k < 5; ++k) {
+    std::sort(d[k].begin(), d[k].end());
+    *lo[k] = quantile(d[k], 0.025);
+    *hi[k] = quantile(d[k], 0.975);
+  }
+  return iv;
+}
+
+Summary summarize(std::vector<double> x, double lvfZ) {
   std::sort(x.begin(), x.end());
   Summary s;
   s.n = static_cast<int>(x.size());
@@ -96,7 +135,7 @@ Summary summarize(std::vector<double> x) {
     s.quantileCi.push_back(quantileInterval(x, p));
   }
   s.stdDevCi = bootstrapStdDevInterval(x);
-  s.lvf = lvfSigmas(x);
+  s.lvf = lvfSigmas(x, lvfZ);
   return s;
 }
 

@@ -32,15 +32,32 @@ Moments moments(const std::vector<double>& x);  // n >= 3
 Interval bootstrapStdDevInterval(const std::vector<double>& x, double level = 0.95, int resamples = 2000,
                                  std::uint64_t seed = 12345);
 
-// LVF sigmas from quantiles: early = (q50 - q_lo)/z, late = (q_hi - q50)/z with q_lo, q_hi the
-// Phi(-z), Phi(z) quantiles. We use z = Phi^-1(0.99) = 2.3263 (the 1 % and 99 % quantiles), because
-// at 100 samples the 0.135 % / 99.865 % quantiles are just the extreme samples.
+// LVF one-sided sigmas at z, the quantile the statistical path gate judges (the spec's
+// sta.pocv_checked_quantile_z, 1.645: the 5 % and 95 % quantiles):
+//   early = (Q(0.5) - Q(Phi(-z))) / z,  late = (Q(Phi(z)) - Q(0.5)) / z,
+// each quantile by the Harrell-Davis estimator (util/HarrellDavis.h), so that OpenSTA's
+// early = nominal - z sigma_early and late = nominal + z sigma_late land on the distribution's own
+// quantiles there (the nominal is the median of a delay monotone in the devices' Gaussian
+// parameters). Measured on 200 normal samples of 100 (tests/mc_test.cpp): these scatter less than
+// the 1 % / 99 % quantiles did (the extreme samples of 100) and less than a shifted lognormal through
+// the 15.87 / 50 / 84.13 % quantiles extrapolated to z. Throws wudel::Error when a side has no spread.
 struct LvfSigmas {
   double early = 0, late = 0;
 };
-constexpr double kLvfZ = 2.3263478740408408;
-constexpr double kLvfPLow = 0.01, kLvfPHigh = 0.99;
-LvfSigmas lvfSigmas(const std::vector<double>& sorted);
+LvfSigmas lvfSigmas(const std::vector<double>& sorted, double z);
+
+// The five LVF statistics of one distribution: the sigmas above, the sample standard deviation, the
+// mean less the nominal, the adjusted Fisher-Pearson skewness.
+struct LvfStatistics {
+  double early = 0, late = 0, stdDev = 0, meanShift = 0, skewness = 0;
+};
+LvfStatistics lvfStatistics(const std::vector<double>& sorted, double nominal, double z);
+// 95 % percentile-bootstrap interval of each (fixed seed, `resamples` draws of the sample's size).
+struct LvfIntervals {
+  LvfStatistics lo, hi;
+};
+LvfIntervals lvfBootstrap(const std::vector<double>& x, double nominal, double z, int resamples = 1000,
+                          std::uint64_t seed = 20261217);
 
 // Everything reported for one distribution.
 struct Summary {
@@ -51,7 +68,7 @@ struct Summary {
   Interval stdDevCi;                        // 95 % bootstrap
   LvfSigmas lvf;
 };
-Summary summarize(std::vector<double> x);   // n >= 3
+Summary summarize(std::vector<double> x, double lvfZ);   // n >= 3
 
 double normalQuantile(double p);            // Phi^-1, Acklam's rational approximation (|err| < 1.2e-9)
 

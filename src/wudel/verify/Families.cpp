@@ -61,6 +61,8 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   for (auto& cell : cfg.cells) add("netlist", "", "netlist_" + shortCellName(cell) + "_devices");
   for (auto& f : signOffFamilies(cfg)) out.push_back(f);
   McPlan mc = mcPlan(cfg);
+  for (auto& c : mc.corners)
+    for (auto& cell : mc.cells) add("lvf_nominal", c.name(), "lvf_nominal_" + c.name() + "_" + shortCellName(cell));
   if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
     auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
     add("pocv", low->name(), "pocv_inv5_" + low->name());

@@ -38,6 +38,10 @@ SummaryRow pocvRow(const std::string& name, const std::string& label, double rel
   return judgedRow(name + "_" + label + "_abs_rel_error", std::fabs(relError), spec().bounds.pocv);
 }
 
+SummaryRow lvfNominalRow(const std::string& corner, const std::string& cell, double worstRelError) {
+  return judgedRow("lvf_nominal_" + corner + "_" + cell + "_worst_abs_rel_error", worstRelError, spec().bounds.lvfNominal);
+}
+
 SummaryRow netlistRow(const std::string& name, double widthDifferenceUm) {
   return judgedRow(name, widthDifferenceUm, spec().bounds.netlistWidthDifferenceUm);
 }

@@ -24,6 +24,9 @@ SummaryRow mult4PathRow(const std::string& corner, const std::string& edge, doub
 SummaryRow sideExcursionRow(const std::string& corner, double excursion);
 // <name>_<label>_abs_rel_error of the statistical path (label: mean, q95).
 SummaryRow pocvRow(const std::string& name, const std::string& label, double relError);
+// lvf_nominal_<corner>_<cell>_worst_abs_rel_error: the Monte Carlo's nominal sample against the
+// written NLDM table at the same index points, within the spec's lvf_nominal.
+SummaryRow lvfNominalRow(const std::string& corner, const std::string& cell, double worstRelError);
 // netlist_..._width_difference_um.
 SummaryRow netlistRow(const std::string& name, double widthDifferenceUm);
 // yosys_maps_adder4_<corner>_cells: at least the spec's cells.

@@ -38,9 +38,12 @@ void verifyNetlists(RunContext& ctx, const std::string& summary);
 // The independent check of every Liberty entry type (src/wudel/verify/independent/): rows
 // independent_<corner>_<cell>_<entry>_... and DIR/verify/independent.csv.
 void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
-// The independent Monte Carlo of inv_1 against the Monte Carlo's LVF groups (mc/lvf_lib): rows
+// The independent Monte Carlo of inv_1 against the LVF groups of the written library: rows
 // independent_lvf_<corner>_inv_1_<statistic>_outside_ci and DIR/verify/independent_lvf.csv.
 void verifyIndependentLvf(RunContext& ctx, const std::string& summary);
+// The Monte Carlo's nominal sample against the written NLDM tables (LvfNominal.h): rows
+// lvf_nominal_<corner>_<cell>_worst_abs_rel_error and DIR/verify/lvf_nominal.csv.
+void verifyLvfNominal(RunContext& ctx, const std::string& summary);
 
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);

@@ -51,6 +51,7 @@ int runVerify(RunContext& ctx) {
   verifyNetlists(ctx, summary);
   verifyIndependent(ctx, withLib, summary);
   verifyIndependentLvf(ctx, summary);
+  verifyLvfNominal(ctx, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

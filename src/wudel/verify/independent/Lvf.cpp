@@ -12,6 +12,7 @@
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/StepControl.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/HarrellDavis.h"
 
 namespace wudel::independent {
 
@@ -19,7 +20,6 @@ namespace {
 
 const char* kQuantities[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 const char* kStatistics[] = {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"};
-constexpr double kZ = 2.3263478740408408;  // Phi^-1(0.99)
 
 std::string lower(std::string s) {
   for (auto& ch : s) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
@@ -82,10 +82,11 @@ std::vector<LvfTable> readLvf(const std::string& libPath, const std::string& cel
   return out;
 }
 
-LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, const std::vector<LvfTable>& lvf,
-                  const std::string& process) {
+LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, const LibraryCell& lib,
+                  const std::vector<LvfTable>& lvf, const std::string& process, double unitRiseF, double unitFallF) {
   if (lib.inputs().size() != 1 || lib.outputs().size() != 1) throw Error("independent LVF: " + lib.name + " is not a one-input cell");
   if (lvf.empty()) throw Error("independent LVF: no LVF groups of " + lib.name);
+  if (!(unitRiseF > 0) || !(unitFallF > 0)) throw Error("independent LVF: no inv_1 pin capacitance for the load's unit");
   const std::string in = lib.inputs()[0], out = lib.outputs()[0];
   const TimingGroup* g = lib.timing.empty() ? nullptr : &lib.timing[0];
   if (!g) throw Error("independent LVF: no timing group of " + lib.name);
@@ -96,6 +97,12 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, co
   for (double s : grid.index1)
     for (double l : grid.index2)
       for (bool rises : {true, false}) d.runs.push_back({s, l, rises});
+  // Every copy's receiver and its fanout-of-four load, scaled per run (ngspice's {$copy} names the copy).
+  std::string scale;
+  for (const char* inst : {"xr", "xq"})
+    for (auto& t : receiver.transistors)
+      scale += "  alter @m." + std::string(inst) + "{$copy}.x1." + lower(t.name) + ".m" + lower(t.model) + "[m] = " +
+               (inst[1] == 'r' ? "mr" : "mq") + "\n";
 
   auto runsText = [&](int copies) {
     std::string text;
@@ -115,6 +122,7 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, co
       const double lo = vdd * lib.slewLower, hi = vdd * lib.slewUpper;
       DeckVars v = {{"RUN", std::to_string(r)}, {"IN", lower(in)}, {"IN_EDGE", run.inputRises ? "rises" : "falls"},
                     {"OUT_EDGE", outRises ? "rises" : "falls"}, {"SLEW", deckNumber(run.slew)}, {"LOAD", deckNumber(run.load)},
+                    {"COUNT", deckNumber(run.load / (outRises ? unitRiseF : unitFallF))}, {"SCALE_COPY", scale},
                     {"EDGE", pwl}, {"WINDOW", deckNumber(td + 2 * tedge + 10 * libTime)}, {"COPIES", std::to_string(copies)},
                     {"IN_V", deckNumber(vdd * lib.inputThreshold)}, {"IN_DIR", run.inputRises ? "rise" : "fall"},
                     {"OUT_V", deckNumber(vdd * lib.outputThreshold)}, {"OUT_DIR", outRises ? "rise" : "fall"},
@@ -124,18 +132,24 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, co
     }
     return text;
   };
+  std::map<std::string, std::string> rcvNets = {{"A", "A"}, {"Y", "Y"}, {"VPWR", "VPWR"}, {"VPB", "VPWR"}, {"VGND", "VGND"}, {"VNB", "VGND"}};
+  const std::string rcvSubckt = ".subckt lvfchk_receiver A Y VPWR VGND MC_MM_SWITCH=0\n" + cellInstance(receiver, "1", rcvNets) +
+                                "\n.ends lvfchk_receiver";
   auto deck = [&](const std::string& section, long seed, int copies) {
     std::string netlist;
     for (int c = 0; c < copies; ++c) {
-      std::map<std::string, std::string> nets = {{in, "n_in"}, {out, "y" + std::to_string(c)}};
+      const std::string k = std::to_string(c);
+      std::map<std::string, std::string> nets = {{in, "n_in"}, {out, "y" + k}};
       nets["VPWR"] = nets["VPB"] = "vpwr";
       nets["VGND"] = nets["VNB"] = "0";
-      netlist += cellInstance(cell, std::to_string(c), nets) + "\nC" + std::to_string(c) + " y" + std::to_string(c) + " 0 cload\n";
+      netlist += cellInstance(cell, k, nets) + "\nXr" + k + " y" + k + " r" + k + " vpwr 0 lvfchk_receiver\nXq" + k + " r" + k +
+                 " q" + k + " vpwr 0 lvfchk_receiver\n";
     }
     DeckVars v = {{"CELL", lib.name}, {"VDD", deckNumber(vdd)}, {"SECTION", section}, {"TEMP", deckNumber(lib.tempC)},
                   {"COPIES", std::to_string(copies)}, {"COMBINED_LIB", kit.combinedLib()}, {"CELL_NETLIST", kit.cellNetlist()},
                   {"SEED", std::to_string(seed)}, {"OPTIONS", "{{OPTIONS}}"}, {"STEP_CONTROL", stepControlOptions(vdd, stepControlCurrentScale(cell))},
-                  {"IN", lower(in)}, {"COPIES_NETLIST", netlist}, {"MAX_TIMEPOINTS", "{{MAX_TIMEPOINTS}}"}, {"RUNS", runsText(copies)}};
+                  {"IN", lower(in)}, {"RECEIVER_SUBCKT", rcvSubckt}, {"COPIES_NETLIST", netlist}, {"MAX_TIMEPOINTS", "{{MAX_TIMEPOINTS}}"},
+                  {"RUNS", runsText(copies)}};
     DeckJob j;
     j.label = "independent LVF " + lib.name + " " + section + " seed " + std::to_string(seed);
     j.deck = DeckTemplate::fromText(DeckTemplate::load("verify/lvf_check.sp").render(v), "verify/lvf_check.sp");
@@ -182,7 +196,7 @@ std::vector<std::map<std::string, LvfSamples>> readLvfResults(const std::vector<
   return out;
 }
 
-std::map<std::string, double> lvfStatistics(std::vector<double> x, double nominal) {
+std::map<std::string, double> lvfStatistics(std::vector<double> x, double nominal, double z) {
   std::sort(x.begin(), x.end());
   const double n = static_cast<double>(x.size());
   double mean = 0;
@@ -194,40 +208,76 @@ std::map<std::string, double> lvfStatistics(std::vector<double> x, double nomina
     m3 += (v - mean) * (v - mean) * (v - mean);
   }
   const double sd = std::sqrt(m2 / (n - 1));
-  const double g1 = (m3 / n) / std::pow(m2 / n, 1.5);
-  const double q50 = quantile(x, 0.5);
-  return {{"ocv_sigma_early", (q50 - quantile(x, 0.01)) / kZ},
-          {"ocv_sigma_late", (quantile(x, 0.99) - q50) / kZ},
+  const double g1 = m2 > 0 ? (m3 / n) / std::pow(m2 / n, 1.5) : 0;
+  // Harrell-Davis quantiles at Phi(-z), 1/2 and Phi(z).
+  const double pLow = 0.5 * std::erfc(z / std::sqrt(2.0));
+  const double q50 = harrellDavisQuantile(x, 0.5);
+  const double late = (harrellDavisQuantile(x, 1 - pLow) - q50) / z, early = (q50 - harrellDavisQuantile(x, pLow)) / z;
+  if (!(late > 0) || !(early > 0)) throw Error("independent LVF: no spread on one side of the median");
+  return {{"ocv_sigma_early", early},
+          {"ocv_sigma_late", late},
           {"ocv_std_dev", sd},
           {"ocv_mean_shift", mean - nominal},
           {"ocv_skewness", g1 * std::sqrt(n * (n - 1)) / (n - 2)}};
 }
 
-std::map<std::string, std::pair<double, double>> lvfIntervals(const std::vector<double>& x, double nominal, int resamples) {
+LvfSpread lvfSpread(const std::vector<double>& x, double nominal, double z, int librarySamples, int resamples) {
+  if (x.size() < 3 || librarySamples < 3) throw Error("independent LVF: too few samples to judge");
+  LvfSpread out;
+  out.value = lvfStatistics(x, nominal, z);
   std::mt19937_64 rng(20240917);
   std::uniform_int_distribution<size_t> pick(0, x.size() - 1);
-  std::map<std::string, std::vector<double>> draws;
-  std::vector<double> b(x.size());
-  for (int r = 0; r < resamples; ++r) {
-    for (auto& v : b) v = x[pick(rng)];
-    for (auto& [k, v] : lvfStatistics(b, nominal)) draws[k].push_back(v);
-  }
-  std::map<std::string, std::pair<double, double>> out;
-  for (auto& [k, v] : draws) {
-    std::sort(v.begin(), v.end());
-    out[k] = {quantile(v, 0.025), quantile(v, 0.975)};
+  for (auto* se : {&out.seRun, &out.seLibrary}) {
+    const size_t size = se == &out.seRun ? x.size() : static_cast<size_t>(librarySamples);
+    std::map<std::string, std::vector<double>> draws;
+    std::vector<double> b(size);
+    for (int r = 0; r < resamples; ++r) {
+      for (auto& v : b) v = x[pick(rng)];
+      try {
+        for (auto& [k, v] : lvfStatistics(b, nominal, z)) draws[k].push_back(v);
+      } catch (const Error&) {
+      }
+    }
+    for (auto& [k, v] : draws) {
+      if (v.size() < static_cast<size_t>(resamples) / 2) throw Error("independent LVF: most resamples had no fit");
+      double m = 0, ss = 0;
+      for (double d : v) m += d;
+      m /= static_cast<double>(v.size());
+      for (double d : v) ss += (d - m) * (d - m);
+      (*se)[k] = std::sqrt(ss / static_cast<double>(v.size() - 1));
+    }
   }
   return out;
 }
 
-const char* lvfCsvHeader() { return "corner,cell,statistic,quantity,slew_s,load_f,library,run,ci_low,ci_high,samples,inside\n"; }
+double lvfFamilyK(int items) {
+  if (items < 1) throw Error("independent LVF: no item to judge");
+  // Phi^-1(1 - 0.025 / items) by bisection on the complementary error function.
+  const double tail = 0.025 / items;
+  double lo = 0, hi = 40;
+  for (int i = 0; i < 200; ++i) {
+    double mid = 0.5 * (lo + hi);
+    (0.5 * std::erfc(mid / std::sqrt(2.0)) > tail ? lo : hi) = mid;
+  }
+  return 0.5 * (lo + hi);
+}
+
+const char* lvfCsvHeader() {
+  return "corner,cell,statistic,quantity,slew_s,load_f,library,run,ci_low,ci_high,se_run,se_library,k,samples,inside\n";
+}
 
 LvfJudgement judgeLvf(const std::string& corner, const std::string& cell, const std::vector<LvfTable>& lvf,
-                      const std::vector<LvfRun>& runs, const std::vector<std::map<std::string, LvfSamples>>& samples) {
+                      const std::vector<LvfRun>& runs, const std::vector<std::map<std::string, LvfSamples>>& samples,
+                      int librarySamples, double z) {
   LvfJudgement j;
   const std::string base = "independent_lvf_" + corner + "_" + cell + "_";
-  std::map<std::string, int> outside, judged;
+  std::map<std::string, int> outside, judged, items;
   int unjudged = 0;
+  // The items of each row first: the family the interval's k is for.
+  for (size_t r = 0; r < runs.size(); ++r)
+    for (auto& [q, s] : samples[r])
+      for (auto& t : lvf)
+        if (t.quantity == q) ++items[t.statistic];
   for (size_t r = 0; r < runs.size(); ++r)
     for (auto& [q, s] : samples[r]) {
       auto it = s.samples.find("x");
@@ -235,19 +285,26 @@ LvfJudgement judgeLvf(const std::string& corner, const std::string& cell, const 
         ++unjudged;
         continue;
       }
-      auto stats = lvfStatistics(it->second, s.nominal);
-      auto ci = lvfIntervals(it->second, s.nominal);
+      LvfSpread sp;
+      try {
+        sp = lvfSpread(it->second, s.nominal, z, librarySamples);
+      } catch (const Error&) {
+        ++unjudged;
+        continue;
+      }
       for (auto& t : lvf) {
         if (t.quantity != q) continue;
-        double libv = t.table.at(runs[r].slew, runs[r].load);
-        auto [lo, hi] = ci.at(t.statistic);
-        bool inside = libv >= lo && libv <= hi;
+        const double libv = t.table.at(runs[r].slew, runs[r].load), run = sp.value.at(t.statistic);
+        const double k = lvfFamilyK(items[t.statistic]);
+        const double half = k * std::hypot(sp.seRun.at(t.statistic), sp.seLibrary.at(t.statistic));
+        const double lo = run - half, hi = run + half;
+        bool inside = std::isfinite(libv) && libv >= lo && libv <= hi;
         ++judged[t.statistic];
         if (!inside) ++outside[t.statistic];
-        char buf[512];
-        std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%zu,%s\n", corner.c_str(), cell.c_str(),
-                      t.statistic.c_str(), q.c_str(), runs[r].slew, runs[r].load, libv, stats.at(t.statistic), lo, hi,
-                      it->second.size(), inside ? "true" : "false");
+        char buf[640];
+        std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.4g,%zu,%s\n", corner.c_str(), cell.c_str(),
+                      t.statistic.c_str(), q.c_str(), runs[r].slew, runs[r].load, libv, run, lo, hi, sp.seRun.at(t.statistic),
+                      sp.seLibrary.at(t.statistic), k, it->second.size(), inside ? "true" : "false");
         j.csv += buf;
       }
     }

@@ -15,7 +15,8 @@ struct Subckt;
 namespace wudel::independent {
 
 // The independent Monte Carlo of a one-input cell's LVF (inv_1): copies of the cell in one deck, each
-// its own mismatch draw, at the points of the library's LVF groups, against those groups.
+// its own mismatch draw, at the points of the library's LVF groups, each copy loaded as the
+// library's load index means (inv_1 receivers, nominal devices), against those groups.
 
 // More samples than the Monte Carlo behind the library (100 in configs/ci.yaml), in decks of
 // kLvfCopies copies, each deck its own seed (none of them the Monte Carlo's).
@@ -42,8 +43,11 @@ struct LvfDecks {
   std::vector<DeckJob> jobs;  // kLvfDecks Monte Carlo decks, then the nominal one
   std::vector<LvfRun> runs;
 };
-LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const LibraryCell& lib, const std::vector<LvfTable>& lvf,
-                  const std::string& process);
+// `receiver`: the kit's inv_1 (the load's unit); `unitRiseF` / `unitFallF`: inv_1 A's written
+// rise_capacitance / fall_capacitance, so that a load C is C / unit inv_1 receivers for an output
+// that rises / falls (the library's own statement, which the pin-capacitance rows judge).
+LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, const LibraryCell& lib,
+                  const std::vector<LvfTable>& lvf, const std::string& process, double unitRiseF, double unitFallF);
 
 // Per run and quantity (cell_rise, rise_transition, ...): every sample, and the nominal value.
 struct LvfSamples {
@@ -55,22 +59,35 @@ struct LvfSamples {
 std::vector<std::map<std::string, LvfSamples>> readLvfResults(const std::vector<DeckResult>& results,
                                                               const std::vector<LvfRun>& runs, double slewDerate, bool positive);
 
-// The statistics as the library defines them: early = (q50 - q1%) / z, late = (q99% - q50) / z,
-// z = Phi^-1(0.99) (quantiles by linear interpolation of order statistics); the sample standard
-// deviation; the mean less the nominal; the adjusted Fisher-Pearson skewness.
-std::map<std::string, double> lvfStatistics(std::vector<double> x, double nominal);
-// 95 % percentile-bootstrap interval of each statistic (fixed seed, `resamples` draws).
-std::map<std::string, std::pair<double, double>> lvfIntervals(const std::vector<double>& x, double nominal, int resamples = 2000);
+// The statistics as the library defines them (README, "The independent check"): early and late the
+// spread from the median to the Phi(-z) / Phi(z) quantile over z (Harrell-Davis quantiles), z the
+// spec's sta.pocv_checked_quantile_z; the sample standard deviation; the mean less the nominal; the
+// adjusted Fisher-Pearson skewness. Throws wudel::Error when a side has no spread.
+std::map<std::string, double> lvfStatistics(std::vector<double> x, double nominal, double z);
 
-// Rows independent_lvf_<corner>_<cell>_<statistic>_outside_ci (the count of (point, quantity)
-// whose library value lies outside the run's 95 % interval, bound 0) and a failing count of
-// points the runs could not judge; detail lines for verify/independent_lvf.csv.
+// What 100 (the library's) and 400 (the run's) samples can tell apart. Per statistic: the run's value,
+// its bootstrap standard error (resamples of the run's size) and the standard error a library
+// estimate from `librarySamples` samples has (resamples of that size, drawn from the run's samples:
+// the library's own sampling spread, estimated without anything the library states).
+struct LvfSpread {
+  std::map<std::string, double> value, seRun, seLibrary;
+};
+LvfSpread lvfSpread(const std::vector<double>& x, double nominal, double z, int librarySamples, int resamples = 1000);
+
+// Rows independent_lvf_<corner>_<cell>_<statistic>_outside_ci: the count of (point, quantity) whose
+// library value lies outside run +- k sqrt(seRun^2 + seLibrary^2), bound 0; k = Phi^-1(1 - 0.025 / m)
+// for the m items of the row (Bonferroni: a library whose 100 samples came from the run's
+// distribution fails a row with probability 5 % at most). Without the library's own spread a correct
+// estimate from 100 samples falls outside a 400-sample interval at about 4 in 10 points. A failing
+// count of points the runs could not judge; detail lines for verify/independent_lvf.csv.
 struct LvfJudgement {
   std::vector<SummaryRow> rows;
   std::string csv;
 };
 LvfJudgement judgeLvf(const std::string& corner, const std::string& cell, const std::vector<LvfTable>& lvf,
-                      const std::vector<LvfRun>& runs, const std::vector<std::map<std::string, LvfSamples>>& samples);
+                      const std::vector<LvfRun>& runs, const std::vector<std::map<std::string, LvfSamples>>& samples,
+                      int librarySamples, double z);
+double lvfFamilyK(int items);  // Phi^-1(1 - 0.025 / items)
 const char* lvfCsvHeader();
 
 }  // namespace wudel::independent

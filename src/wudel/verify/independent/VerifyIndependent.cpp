@@ -14,6 +14,7 @@
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/verify/independent/Judge.h"
+#include "wudel/config/Spec.h"
 #include "wudel/verify/independent/Lvf.h"
 #include "wudel/util/Text.h"
 
@@ -114,15 +115,20 @@ void verifyIndependentLvf(RunContext& ctx, const std::string& summary) {
   if (std::find(plan.cells.begin(), plan.cells.end(), inv1) == plan.cells.end()) return;
   for (auto& c : plan.corners) {
     const std::string base = "independent_lvf_" + c.name() + "_inv_1";
-    const std::string libPath = ctx.outDir + "/mc/lvf_lib/" + c.name() + ".lib";
+    // The LVF the written library carries (wudel mc writes it for the one-input cells this judges).
+    const std::string libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
     try {
-      if (!std::filesystem::exists(libPath)) throw Error("no " + libPath + ": run wudel mc first");
+      if (!std::filesystem::exists(libPath)) throw Error("no " + libPath + ": run wudel char and wudel mc first");
       auto lib = readLibraryCell(libPath, inv1);
       auto lvf = readLvf(libPath, inv1);
-      auto d = lvfDecks(*ctx.kit, nl.cell(inv1), lib, lvf, c.process);
+      // The load's unit: inv_1 A's written pin capacitances (a load C is C / unit receivers).
+      const Pin* a = lib.pin("A");
+      if (!a) throw Error("no pin A of inv_1 in " + libPath);
+      auto d = lvfDecks(*ctx.kit, nl.cell(inv1), nl.cell(inv1), lib, lvf, c.process, a->riseCapacitance, a->fallCapacitance);
       auto results = ctx.engine->runAll(d.jobs, "independent LVF " + c.name());
       const bool positive = !lib.timing.empty() && lib.timing[0].sense == "positive_unate";
-      auto j = judgeLvf(c.name(), "inv_1", lvf, d.runs, readLvfResults(results, d.runs, lib.slewDerate, positive));
+      auto j = judgeLvf(c.name(), "inv_1", lvf, d.runs, readLvfResults(results, d.runs, lib.slewDerate, positive),
+                        ctx.config.mc.samples, spec().sta.pocvCheckedZ);
       rows.insert(rows.end(), j.rows.begin(), j.rows.end());
       csv += j.csv;
       for (auto& r : j.rows) std::printf("independent LVF %s inv_1: %s %g\n", c.name().c_str(), r.name.substr(base.size() + 1).c_str(), r.figure);
