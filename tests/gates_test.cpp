@@ -87,13 +87,16 @@ TEST(JustPast, MultiplierPathTenPercentAndSideInputTenPercentOfVdd) {
 
 TEST(JustPast, StatisticalPathTenPercentEitherSign) {
   const std::string name = "pocv_inv5_tt_025C_0v35_rise";
-  for (const char* label : {"mean", "q95"}) {
+  for (const char* label : {"mean", "late_q95", "early_q05"}) {
     EXPECT_TRUE(pocvRow(name, label, 0.0999).pass);
     EXPECT_TRUE(pocvRow(name, label, -0.0999).pass);
     EXPECT_FALSE(pocvRow(name, label, 0.1001).pass);
     EXPECT_FALSE(pocvRow(name, label, -0.1001).pass);
   }
   EXPECT_EQ(pocvRow(name, "mean", 0).bound, spec().bounds.pocv);
+  // An early arrival below zero at any reported quantile is no arrival: a count, failing at one.
+  EXPECT_TRUE(countRow(name + "_negative_early_arrivals", 0).pass);
+  EXPECT_FALSE(countRow(name + "_negative_early_arrivals", 1).pass);
 }
 
 // The kit's own inv_1 tables as ours, every cell_rise value scaled: each arc's median error is the
@@ -288,6 +291,41 @@ TEST(MinNeverForMax, StatisticalPathWithTheEarlyQuantileFails) {
   EXPECT_LT(early.rise.quantileNs[0], early.rise.meanNs);
   EXPECT_FALSE(judge(early.rise));
   EXPECT_FALSE(judge(early.fall));
+  std::filesystem::remove_all(dir);
+}
+
+// The early arrivals must come from OpenSTA's min path: a max report where the early one belongs is
+// refused (no figure), and its figure, had it been taken, misses the lower quantile by far; the min
+// report, against the samples' 5 % quantile, is within the bound in skew_normal mode. In normal mode
+// OpenSTA leaves the mean shift out (early = nominal - z sigma: 5 stages of 1 ns nominal, 0.1 ns of
+// shift and 0.2 ns of std_dev each), which the fixture's shift puts past the bound.
+TEST(MinNeverForMax, StatisticalPathEarlyFromTheLatePathFails) {
+  ASSERT_EQ(std::system("command -v sta >/dev/null 2>&1"), 0) << "OpenSTA (sta) is not on PATH";
+  const std::string dir = test::freshDir("minmax-pocv-early");
+  const std::string lib = fixtureLibrary(dir);
+  // The made-up samples are the late distribution; their mirror about the mean is the early one.
+  std::vector<double> x;
+  for (double v : spiceSamples()) x.push_back(5.5 - (v - 5.5));
+  auto judge = [&](const StaPocvPath& p) {
+    for (auto& f : comparePocvEarly(x, p))
+      if (f.z == spec().sta.pocvCheckedZ) return pocvRow("pocv", "early_q05", f.relError()).pass;
+    ADD_FAILURE() << "no early figure at the spec's quantile";
+    return true;
+  };
+  auto early = staPocvEarly(lib, 1, 0.005, "skew_normal");
+  EXPECT_TRUE(judge(early.rise));
+  EXPECT_TRUE(judge(early.fall));
+  auto normal = staPocvEarly(lib, 1, 0.005, "normal");
+  EXPECT_NEAR(normal.rise.quantileNs[0], 5.0 - spec().sta.pocvCheckedZ * 0.2 * std::sqrt(5.0), 2e-3);
+  EXPECT_FALSE(judge(normal.rise));
+  auto out = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/pocv_path.tcl")}, dir,
+                     {{"WUDEL_LIB", lib}, {"WUDEL_SLEW", "1"}, {"WUDEL_LOAD", "0.005"}, {"WUDEL_PATH_DELAY", "max"},
+                      {"WUDEL_POCV_MODE", spec().sta.pocvMode}, {"WUDEL_QUANTILES", "1.6448536269514722 2.3263478740408408 3"}});
+  EXPECT_THROW(parseStaPocv(out.output, spec().sta.pocvQuantilesZ, "min"), Error);
+  std::string asIfEarly = std::regex_replace(out.output, std::regex("path_type (rise|fall) max"), "path_type $1 min");
+  auto late = parseStaPocv(asIfEarly, spec().sta.pocvQuantilesZ, "min");
+  EXPECT_FALSE(judge(late.rise));
+  EXPECT_FALSE(judge(late.fall));
   std::filesystem::remove_all(dir);
 }
 

@@ -64,8 +64,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   for (auto& c : mc.corners)
     for (auto& cell : mc.cells) add("lvf_nominal", c.name(), "lvf_nominal_" + c.name() + "_" + shortCellName(cell));
   if (std::find(mc.cells.begin(), mc.cells.end(), "sky130_fd_sc_hd__inv_1") != mc.cells.end() && !mc.corners.empty()) {
-    auto low = std::min_element(mc.corners.begin(), mc.corners.end(), [](const Corner& a, const Corner& b) { return a.vdd < b.vdd; });
-    add("pocv", low->name(), "pocv_inv5_" + low->name());
+    for (auto& c : mc.corners) add("pocv", c.name(), "pocv_inv5_" + c.name());
     for (auto& c : mc.corners)
       for (const char* s : {"ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"})
         add("independent_lvf", c.name(), "independent_lvf_" + c.name() + "_inv_1_" + s);

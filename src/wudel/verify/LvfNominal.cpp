@@ -52,6 +52,7 @@ std::vector<LvfNominalPoint> parseLvfNominal(const std::string& csv, const std::
     auto f = fields(line);
     const std::string where = source + " line " + std::to_string(n);
     if (f.size() != 11) throw Error(where + ": " + std::to_string(f.size()) + " fields, not 11");
+    number(f[10], where);  // the samples' window: read for its form, judged by the mean shift's reference alone
     out.push_back({f[0], f[1], f[2], f[3], f[4], f[8], number(f[6], where), number(f[7], where), number(f[9], where)});
   }
   if (out.empty()) throw Error(source + ": no point");

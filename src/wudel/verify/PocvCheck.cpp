@@ -46,7 +46,7 @@ const std::vector<double>& pocvQuantileZ() {
   return spec().sta.pocvQuantilesZ;
 }
 
-StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z) {
+StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z, const std::string& expect, bool moments) {
   StaPocvTiming t;
   bool seen[2] = {false, false};
   for (auto* p : {&t.rise, &t.fall}) p->quantileNs.assign(z.size(), NAN), p->z = z;
@@ -67,32 +67,64 @@ StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>&
       for (size_t i = 0; i < z.size(); ++i)
         if (std::fabs(z[i] - a) < 1e-6) p.quantileNs[i] = b;
   }
-  if (auto problem = pathTypeProblem(output); !problem.empty()) throw Error(problem);
+  if (auto problem = pathTypeProblem(output, expect); !problem.empty()) throw Error(problem);
   for (int e = 0; e < 2; ++e) {
     const StaPocvPath& p = e == 0 ? t.rise : t.fall;
-    if (!seen[e] || p.stages == 0 || !(p.sigmaNs > 0)) throw Error("OpenSTA reported no POCV path for a " + std::string(e ? "fall" : "rise"));
+    if (!seen[e] || (moments && (p.stages == 0 || !(p.sigmaNs > 0))))
+      throw Error("OpenSTA reported no POCV path for a " + std::string(e ? "fall" : "rise"));
     for (double q : p.quantileNs)
       if (std::isnan(q)) throw Error("OpenSTA reported no arrival for a requested sta_pocv_quantile");
   }
   return t;
 }
 
-StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf, const std::string& pathDelay) {
+namespace {
+std::string runPocvTcl(const std::string& lib, double slewNs, double loadPf, const std::string& pathDelay,
+                       const std::string& mode, int* exitCode) {
   std::string zs;
   for (double z : pocvQuantileZ()) zs += (zs.empty() ? "" : " ") + num(z);
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", sourceDir() + "/sta/pocv_path.tcl"},
                    (std::filesystem::temp_directory_path() / ("wudel-pocv-" + std::to_string(::getpid()))).string(),
                    {{"WUDEL_LIB", std::filesystem::absolute(lib).string()}, {"WUDEL_SLEW", num(slewNs)},
                     {"WUDEL_LOAD", num(loadPf)}, {"WUDEL_QUANTILES", zs}, {"WUDEL_PATH_DELAY", pathDelay},
-                    {"WUDEL_POCV_MODE", spec().sta.pocvMode}, {"TMPDIR", "/tmp"}});
+                    {"WUDEL_POCV_MODE", mode}, {"TMPDIR", "/tmp"}});
+  *exitCode = r.exitCode;
+  return r.output;
+}
+StaPocvTiming parsed(const std::string& lib, const std::string& out, int exitCode, const std::string& expect, bool moments) {
   try {
-    if (r.exitCode != 0) throw Error("exit status " + std::to_string(r.exitCode));
-    return parseStaPocv(r.output, pocvQuantileZ());
+    if (exitCode != 0) throw Error("exit status " + std::to_string(exitCode));
+    return parseStaPocv(out, pocvQuantileZ(), expect, moments);
   } catch (const Error& e) {
-    std::string o = r.output;
+    std::string o = out;
     for (auto& ch : o) if (ch == '\n') ch = ' ';
     throw Error(std::string(e.what()) + " with " + lib + ": " + o.substr(0, 300));
   }
+}
+}  // namespace
+
+StaPocvTiming staPocvTiming(const std::string& lib, double slewNs, double loadPf, const std::string& pathDelay,
+                            const std::string& mode) {
+  int code = 0;
+  auto out = runPocvTcl(lib, slewNs, loadPf, pathDelay, mode, &code);
+  return parsed(lib, out, code, spec().sta.pathDelay, mode == "skew_normal");
+}
+
+StaPocvTiming staPocvEarly(const std::string& lib, double slewNs, double loadPf, const std::string& mode) {
+  int code = 0;
+  auto out = runPocvTcl(lib, slewNs, loadPf, "min", mode, &code);
+  return parsed(lib, out, code, "min", mode == "skew_normal");
+}
+
+std::vector<PocvFigure> comparePocvEarly(std::vector<double> x, const StaPocvPath& early) {
+  if (x.size() < 3) throw Error("the statistical path check needs at least 3 measured samples");
+  std::sort(x.begin(), x.end());
+  std::vector<PocvFigure> out;
+  for (size_t i = 0; i < early.z.size(); ++i) {
+    double p = normalCdf(-early.z[i]);
+    out.push_back({"early_quantile", p, early.z[i], quantile(x, p), early.quantileNs.at(i), quantileInterval(x, p)});
+  }
+  return out;
 }
 
 std::vector<PocvFigure> comparePocv(std::vector<double> x, double spiceNominalNs, const StaPocvPath& sta) {

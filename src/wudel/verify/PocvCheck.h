@@ -13,10 +13,10 @@ class Kit;
 class CellNetlist;
 struct LibertyHeader;
 
-// The statistical path check: sta/inv_chain5.v timed by OpenSTA in skew-normal POCV
-// mode with a corner's LVF groups (sta/pocv_path.tcl) against a local-mismatch Monte Carlo of the
-// same chain in ngspice (templates/mc_chain.sp, tt_mm, one deck per sample, fixed seeds), which
-// is the statistical model the LVF tables were measured with.
+// The statistical path check: sta/inv_chain5.v timed by OpenSTA in its POCV modes with a corner's
+// LVF groups (sta/pocv_path.tcl), late (max) and early (min) arrivals, against a local-mismatch
+// Monte Carlo of the same chain in ngspice (templates/mc_chain.sp, tt_mm, one deck per sample,
+// fixed seeds), which is the statistical model the LVF tables were measured with.
 
 // What sta/pocv_path.tcl reports for one input edge (library time unit).
 struct StaPocvPath {
@@ -33,12 +33,18 @@ struct StaPocvTiming {
 const std::vector<double>& pocvQuantileZ();
 
 // Parses the "@@ <edge> ..." lines; throws wudel::Error when an edge or a quantile is missing, or
-// when the report's path type is not the spec's sta.path_delay (an early quantile where the late
-// one belongs: pathTypeProblem).
-StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z);
-// `pathDelay`: what the script is asked for, the spec's unless a test asks for the other.
+// when the report's path type is not `expect` (an early quantile where the late one belongs:
+// pathTypeProblem). `moments`: the report must hold the stages' mean, shift and std_dev lines
+// (skew_normal mode; in normal mode OpenSTA prints a sigma per stage and no moments).
+StaPocvTiming parseStaPocv(const std::string& output, const std::vector<double>& z,
+                           const std::string& expect = spec().sta.pathDelay, bool moments = true);
+// `pathDelay`: what the script is asked for, the spec's unless a test asks for the other; the
+// report must be of the spec's type. `mode`: sta_pocv_mode.
 StaPocvTiming staPocvTiming(const std::string& libertyPath, double slewNs, double loadPf,
-                            const std::string& pathDelay = spec().sta.pathDelay);
+                            const std::string& pathDelay = spec().sta.pathDelay,
+                            const std::string& mode = spec().sta.pocvMode);
+// The early arrivals: the min path, whose report must say min.
+StaPocvTiming staPocvEarly(const std::string& libertyPath, double slewNs, double loadPf, const std::string& mode);
 
 // One quantity compared: SPICE's figure from the samples against STA's.
 struct PocvFigure {
@@ -54,6 +60,9 @@ struct PocvFigure {
 // sample measured: a flagged sample is the slow tail and makes the comparison void, the caller
 // reports it instead). `spiceNominalNs` is the chain without mismatch.
 std::vector<PocvFigure> comparePocv(std::vector<double> spiceNs, double spiceNominalNs, const StaPocvPath& sta);
+// The early arrivals at each z against the samples' 1 - Phi(z) quantile (quantity "early_quantile",
+// p = 1 - Phi(z)).
+std::vector<PocvFigure> comparePocvEarly(std::vector<double> spiceNs, const StaPocvPath& early);
 
 struct PocvChainRun {
   Corner corner;

@@ -28,15 +28,16 @@ std::vector<std::string> linesMatching(const std::string& text, const std::regex
 
 std::string toolScriptPath(const std::string& rel) { return sourceDir() + "/" + rel; }
 
-std::string pathTypeProblem(const std::string& output) {
-  const std::string& want = spec().sta.pathDelay;
+std::string pathTypeProblem(const std::string& output) { return pathTypeProblem(output, spec().sta.pathDelay); }
+
+std::string pathTypeProblem(const std::string& output, const std::string& want) {
   int seen = 0;
   std::istringstream in(output);
   for (std::string line; std::getline(in, line);) {
     if (line.rfind("@@ path_type ", 0) != 0) continue;
     ++seen;
     std::string type = line.substr(line.find_last_of(' ') + 1);
-    if (type != want) return "OpenSTA reported a " + type + " path where the spec's sta.path_delay is " + want;
+    if (type != want) return "OpenSTA reported a " + type + " path where " + want + " belongs (the spec's sta.path_delay: " + spec().sta.pathDelay + ")";
   }
   if (!seen) return "OpenSTA's report names no path type: the " + want + " path cannot be told from another";
   return "";

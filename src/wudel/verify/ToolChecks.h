@@ -41,6 +41,9 @@ YosysMapResult yosysMapAdder(const std::string& libPath, const std::string& work
 // else the problem, in one line. An early (min) arrival standing where the late one belongs would
 // pass a path gate it should fail, so a report of the wrong kind is no figure at all.
 std::string pathTypeProblem(const std::string& output);
+// The same against `want` (min: the statistical path's early arrivals, compared with the Monte
+// Carlo's lower quantile; every other timing is the spec's).
+std::string pathTypeProblem(const std::string& output, const std::string& want);
 
 // The project's script folders (sta/, yosys/) live in the source tree.
 std::string toolScriptPath(const std::string& rel);

@@ -157,7 +157,7 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, co
     j.measures = {"delay", "transition"};
     return j;
   };
-  for (int k = 0; k < kLvfDecks; ++k) d.jobs.push_back(deck(process + "_mm", kLvfSeeds[k], kLvfCopies));
+  for (int k = 0; k < kLvfDecks; ++k) d.jobs.push_back(deck(process + "_mm", lvfSeed(k), kLvfCopies));
   d.jobs.push_back(deck(process, 1, 1));
   return d;
 }

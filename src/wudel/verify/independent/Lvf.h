@@ -19,10 +19,13 @@ namespace wudel::independent {
 // library's load index means (inv_1 receivers, nominal devices), against those groups.
 
 // More samples than the Monte Carlo behind the library (100 in configs/ci.yaml), in decks of
-// kLvfCopies copies, each deck its own seed (none of them the Monte Carlo's).
-constexpr int kLvfDecks = 2;
-constexpr int kLvfCopies = 200;
-constexpr long kLvfSeeds[kLvfDecks] = {7919, 104729};
+// kLvfCopies copies, each deck its own seed (none of them the Monte Carlo's, which are 1 ... 100).
+// Small decks: one transient's cost grows faster than its copies (every copy shares the input and
+// the supply; with receivers, 50 copies took 3.6 s of CPU a run and 200 took 40 s, measured on one
+// run of this deck at 1.80 V), so 20 decks of 20 cost less than 2 of 200.
+constexpr int kLvfDecks = 20;
+constexpr int kLvfCopies = 20;
+inline long lvfSeed(int deck) { return 7919 + 104729L * deck; }
 
 // One LVF group of a timing group: statistic ("ocv_sigma_early", "ocv_sigma_late", "ocv_std_dev",
 // "ocv_mean_shift", "ocv_skewness") of a quantity (cell_rise, ...), values in s.
