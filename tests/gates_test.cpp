@@ -23,6 +23,7 @@
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
 #include "wudel/verify/HeldOut.h"
 #include "wudel/verify/PathGates.h"
@@ -326,6 +327,24 @@ TEST(MinNeverForMax, StatisticalPathEarlyFromTheLatePathFails) {
   auto late = parseStaPocv(asIfEarly, spec().sta.pocvQuantilesZ, "min");
   EXPECT_FALSE(judge(late.rise));
   EXPECT_FALSE(judge(late.fall));
+  std::filesystem::remove_all(dir);
+}
+
+// A library with LVF is timed in each of OpenSTA's modes with no warning; a garbled LVF group (one
+// value short) and a missing library each give problems, never a clean count.
+TEST(JustPast, PocvModesReadCleanOrNamed) {
+  ASSERT_EQ(std::system("command -v sta >/dev/null 2>&1"), 0) << "OpenSTA (sta) is not on PATH";
+  const std::string dir = test::freshDir("pocv-modes");
+  auto t = DeckTemplate::fromText(readFile(test::casePath("pocv/inv_chain.lib.in")), "lib");
+  writeFileAtomic(dir + "/clean.lib", t.render({{"SHIFT", "0.1"}, {"STD", "0.2"}, {"SKEW", "0.5"}}));
+  for (auto& p : staPocvModeProblems(dir + "/clean.lib", 1, 0.005, dir)) ADD_FAILURE() << p;
+  std::string garbled = readFile(dir + "/clean.lib");
+  auto at = garbled.find("ocv_std_dev_cell_rise (t2) { values (\"0.2, 0.2\"");
+  ASSERT_NE(at, std::string::npos);
+  garbled.replace(garbled.find("\"0.2, 0.2\"", at), 10, "\"0.2\"");
+  writeFileAtomic(dir + "/garbled.lib", garbled);
+  EXPECT_FALSE(staPocvModeProblems(dir + "/garbled.lib", 1, 0.005, dir).empty());
+  EXPECT_FALSE(staPocvModeProblems(dir + "/absent.lib", 1, 0.005, dir).empty());
   std::filesystem::remove_all(dir);
 }
 

@@ -41,6 +41,8 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
                             "max_transition_rule_differences"})
         add("independent", n, "independent_" + n + "_" + shortCellName(cell) + "_" + e);
     add("sta_reads", n, "sta_reads_" + n);
+    if (std::find(cfg.cells.begin(), cfg.cells.end(), "sky130_fd_sc_hd__inv_1") != cfg.cells.end())
+      add("sta_pocv_modes", n, "sta_pocv_modes_" + n);
     add("yosys_maps", n, "yosys_maps_adder4_" + n);
     add("sta_report_power", n, "sta_report_power_path4_" + n);
     add("path4", n, "path4_" + n);

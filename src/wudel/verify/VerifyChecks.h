@@ -11,6 +11,9 @@ namespace wudel {
 // Each check of `wudel verify` upserts its rows into the summary file.
 // Tool reads: OpenSTA reads every written Liberty with no error and no warning; Yosys maps a 4-bit adder.
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// A merged library timed in OpenSTA's POCV modes scalar, normal and skew_normal (sta/pocv_path.tcl on
+// five inv_1, max and min paths): each warning, error, failed run or missing path is a problem.
+std::vector<std::string> staPocvModeProblems(const std::string& libPath, double slewNs, double loadPf, const std::string& workDir);
 // Tool reads, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
 void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The path check: sta/path4.v timed by OpenSTA against the transistor-level chain, within the

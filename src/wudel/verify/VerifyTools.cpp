@@ -1,4 +1,7 @@
+#include <algorithm>
 #include <cmath>
+#include <regex>
+#include <sstream>
 #include <cstdio>
 #include <filesystem>
 
@@ -8,6 +11,7 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/util/Error.h"
 #include "wudel/verify/PathCheck.h"
+#include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/VerifyChecks.h"
@@ -36,6 +40,28 @@ void libraryIndex(const std::string& libPath, const std::string& cell, std::vect
   throw Error(libPath + ": cell " + cell + " has no cell_rise table");
 }
 
+std::vector<std::string> staPocvModeProblems(const std::string& lib, double slewNs, double loadPf, const std::string& workDir) {
+  std::vector<std::string> problems;
+  if (!fs::exists(lib)) return {"no " + lib};
+  char zs[64];
+  std::snprintf(zs, sizeof zs, "%.17g", spec().sta.pocvCheckedZ);
+  for (const char* mode : {"scalar", "normal", "skew_normal"})
+    for (const char* pathDelay : {"max", "min"}) {
+      auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/pocv_path.tcl")}, workDir,
+                       {{"WUDEL_LIB", fs::absolute(lib).string()}, {"WUDEL_SLEW", std::to_string(slewNs)},
+                        {"WUDEL_LOAD", std::to_string(loadPf)}, {"WUDEL_QUANTILES", zs},
+                        {"WUDEL_PATH_DELAY", pathDelay}, {"WUDEL_POCV_MODE", mode}, {"TMPDIR", "/tmp"}});
+      const std::string where = std::string(mode) + " " + pathDelay + ": ";
+      if (r.exitCode != 0) problems.push_back(where + "exit status " + std::to_string(r.exitCode));
+      std::istringstream in(r.output);
+      for (std::string line; std::getline(in, line);)
+        if (std::regex_search(line, std::regex("^(Warning|Error)"))) problems.push_back(where + line);
+      if (r.output.find("@@ path_type rise " + std::string(pathDelay)) == std::string::npos)
+        problems.push_back(where + "no path timed");
+    }
+  return problems;
+}
+
 void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   std::string work = ctx.outDir + "/work/tools";
   std::vector<SummaryRow> rows;
@@ -61,6 +87,22 @@ void verifyToolChecks(RunContext& ctx, const std::vector<Corner>& corners, const
     // Two rows: the cells mapped (at least one) and every problem of the map (none), each judged alone.
     rows.push_back(yosysCellsRow(c.name(), y.cellCount));
     rows.push_back(countRow("yosys_maps_adder4_" + c.name() + "_problems", static_cast<double>(y.problems.size())));
+    // The merged library with its LVF timed in each of OpenSTA's modes (five inv_1, late and early):
+    // no warning, no error, no failed run.
+    if (std::find(ctx.config.cells.begin(), ctx.config.cells.end(), "sky130_fd_sc_hd__inv_1") != ctx.config.cells.end()) {
+      std::vector<std::string> problems;
+      std::vector<double> s, l;
+      try {
+        libraryIndex(libs[0], "sky130_fd_sc_hd__inv_1", s, l);
+        const size_t need = spec().sta.betweenIndexPoints[1];
+        if (s.size() < need || l.size() < need) throw Error("inv_1's index has too few points");
+        problems = staPocvModeProblems(libs[0], betweenIndexPoints(s), betweenIndexPoints(l), work);
+      } catch (const Error& e) {
+        problems.push_back(e.what());
+      }
+      for (auto& p : problems) std::fprintf(stderr, "verify: sta POCV modes on %s: %s\n", libs[0].c_str(), p.c_str());
+      rows.push_back(countRow("sta_pocv_modes_" + c.name() + "_problems", static_cast<double>(problems.size())));
+    }
   }
   upsertSummary(summary, rows);
 }
