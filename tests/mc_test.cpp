@@ -448,3 +448,28 @@ TEST(McStatistics, IncompleteBetaAndHarrellDavis) {
   EXPECT_NEAR(harrellDavisQuantile(n, 0.95), 1.6448536, 0.03);
   EXPECT_THROW(harrellDavisQuantile(x, 1.0), Error);
 }
+
+// The fitted skewness of a lognormal sample is the distribution's, and from 100 samples of a
+// lognormal with a heavy tail (shape 0.5, skewness 1.75) it scatters less than the sample's third
+// moment: root-mean-square error over 200 samples of 100, both printed.
+TEST(McStatistics, FittedSkewnessScattersLessThanTheThirdMoment) {
+  const double z = 1.6448536269514722, truth = (std::exp(0.25) + 2) * std::sqrt(std::exp(0.25) - 1);
+  auto big = lognormalSample(100000, 0, 0.5, 21);
+  std::sort(big.begin(), big.end());
+  EXPECT_NEAR(lvfStatistics(big, 1, z).skewness, truth, 0.05);
+  double fitSq = 0, momentSq = 0;
+  for (int t = 0; t < 200; ++t) {
+    auto x = lognormalSample(100, 0, 0.5, 500 + t);
+    std::sort(x.begin(), x.end());
+    auto st = lvfStatistics(x, 1, z);
+    fitSq += (st.skewness - truth) * (st.skewness - truth);
+    double m = moments(x).skewness;
+    momentSq += (m - truth) * (m - truth);
+  }
+  const double fitRms = std::sqrt(fitSq / 200), momentRms = std::sqrt(momentSq / 200);
+  std::printf("skewness from 100 lognormal(0, 0.5) samples, rms error: fitted %.3f, third moment %.3f\n", fitRms, momentRms);
+  EXPECT_LT(fitRms, momentRms);
+  // Symmetric: zero; left skew: the mirror.
+  EXPECT_EQ(lvfFittedSkewness(1, 1, z), 0);
+  EXPECT_NEAR(lvfFittedSkewness(2, 1, z), -lvfFittedSkewness(1, 2, z), 1e-12);
+}

@@ -90,10 +90,16 @@ LvfSigmas lvfSigmas(const std::vector<double>& sorted, double z) {
   return {early / z, late / z};
 }
 
+double lvfFittedSkewness(double early, double late, double z) {
+  if (!(early > 0) || !(late > 0)) throw Error("LVF skewness: no spread on one side of the median");
+  const double s = std::log(late / early) / z, e = std::exp(s * s);
+  return (s < 0 ? -1 : 1) * (e + 2) * std::sqrt(e - 1);
+}
+
 LvfStatistics lvfStatistics(const std::vector<double>& sorted, double nominal, double z) {
   LvfSigmas sg = lvfSigmas(sorted, z);
   Moments m = moments(sorted);
-  return {sg.early, sg.late, m.stdDev, m.mean - nominal, m.skewness};
+  return {sg.early, sg.late, m.stdDev, m.mean - nominal, lvfFittedSkewness(sg.early, sg.late, z)};
 }
 
 LvfIntervals lvfBootstrap(const std::vector<double>& x, double nominal, double z, int resamples, std::uint64_t seed) {

@@ -46,8 +46,15 @@ struct LvfSigmas {
 };
 LvfSigmas lvfSigmas(const std::vector<double>& sorted, double z);
 
+// The skewness of the shifted lognormal through the same three Harrell-Davis quantiles (5, 50, 95 %
+// at z = 1.645): with r = (Q95 - Q50) / (Q50 - Q05), shape s = ln(r) / z, skewness
+// sign(s) (exp(s^2) + 2) sqrt(exp(s^2) - 1) (0 for a symmetric sample, the mirror for a left skew).
+// The sample's third moment is no estimate at 100 samples of a heavy tail: it is its top sample's
+// (inv_1's cell_rise at 0.35 V, seed 18 at 3 x the median, gave 2.1 where 400 other chips give 1.2).
+double lvfFittedSkewness(double early, double late, double z);
+
 // The five LVF statistics of one distribution: the sigmas above, the sample standard deviation, the
-// mean less the nominal, the adjusted Fisher-Pearson skewness.
+// mean less the nominal, the fitted skewness above.
 struct LvfStatistics {
   double early = 0, late = 0, stdDev = 0, meanShift = 0, skewness = 0;
 };

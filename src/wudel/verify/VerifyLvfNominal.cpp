@@ -31,7 +31,7 @@ void verifyLvfNominal(RunContext& ctx, const std::string& summary) {
       const std::string name = shortCellName(cell);
       try {
         if (!why.empty()) throw Error(why);
-        auto lib = independent::readLibraryCell(ctx.outDir + "/lib/" + c.name() + "/" + name + ".lib", cell);
+        auto lib = independent::readLibraryCell(ctx.outDir + "/lib/" + c.name() + "/" + cell + ".lib", cell);
         auto r = judgeLvfNominal(points, lib, c.name(), name, &detail);
         for (auto& row : r)
           std::printf("lvf nominal %s %s: %s %.4g\n", c.name().c_str(), name.c_str(), row.name.c_str(), row.figure);

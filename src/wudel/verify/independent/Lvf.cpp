@@ -202,23 +202,21 @@ std::map<std::string, double> lvfStatistics(std::vector<double> x, double nomina
   double mean = 0;
   for (double v : x) mean += v;
   mean /= n;
-  double m2 = 0, m3 = 0;
-  for (double v : x) {
-    m2 += (v - mean) * (v - mean);
-    m3 += (v - mean) * (v - mean) * (v - mean);
-  }
+  double m2 = 0;
+  for (double v : x) m2 += (v - mean) * (v - mean);
   const double sd = std::sqrt(m2 / (n - 1));
-  const double g1 = m2 > 0 ? (m3 / n) / std::pow(m2 / n, 1.5) : 0;
   // Harrell-Davis quantiles at Phi(-z), 1/2 and Phi(z).
   const double pLow = 0.5 * std::erfc(z / std::sqrt(2.0));
   const double q50 = harrellDavisQuantile(x, 0.5);
   const double late = (harrellDavisQuantile(x, 1 - pLow) - q50) / z, early = (q50 - harrellDavisQuantile(x, pLow)) / z;
   if (!(late > 0) || !(early > 0)) throw Error("independent LVF: no spread on one side of the median");
+  // The skewness of the shifted lognormal through the same three quantiles.
+  const double shape = std::log(late / early) / z, e = std::exp(shape * shape);
   return {{"ocv_sigma_early", early},
           {"ocv_sigma_late", late},
           {"ocv_std_dev", sd},
           {"ocv_mean_shift", mean - nominal},
-          {"ocv_skewness", g1 * std::sqrt(n * (n - 1)) / (n - 2)}};
+          {"ocv_skewness", (shape < 0 ? -1 : 1) * (e + 2) * std::sqrt(e - 1)}};
 }
 
 LvfSpread lvfSpread(const std::vector<double>& x, double nominal, double z, int librarySamples, int resamples) {

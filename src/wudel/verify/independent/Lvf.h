@@ -65,7 +65,8 @@ std::vector<std::map<std::string, LvfSamples>> readLvfResults(const std::vector<
 // The statistics as the library defines them (README, "The independent check"): early and late the
 // spread from the median to the Phi(-z) / Phi(z) quantile over z (Harrell-Davis quantiles), z the
 // spec's sta.pocv_checked_quantile_z; the sample standard deviation; the mean less the nominal; the
-// adjusted Fisher-Pearson skewness. Throws wudel::Error when a side has no spread.
+// skewness of the shifted lognormal through those three quantiles. Throws wudel::Error when a side
+// has no spread.
 std::map<std::string, double> lvfStatistics(std::vector<double> x, double nominal, double z);
 
 // What 100 (the library's) and 400 (the run's) samples can tell apart. Per statistic: the run's value,

@@ -3,8 +3,8 @@
 A C++17 study bench: how sky130_fd_sc_hd combinational cells behave as VDD falls from 1.8 V into
 subthreshold, measured with our own ngspice runs on the installed sky130A kit, and how well the
 square law, the alpha-power law and the variation-aware subthreshold model track them. It writes
-what it measures as Liberty (NLDM, power, leakage; LVF once an independent check of it passes) that
-OpenSTA and Yosys read.
+what it measures as Liberty (NLDM, power, leakage, and LVF for the cells whose Monte Carlo an
+independent check judges) that OpenSTA and Yosys read.
 
 ## The two commands (fresh Debian 13 machine with the kit in $PDK_ROOT, default /opt/pdk)
 
@@ -150,7 +150,7 @@ is missing.
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
-| mc | local-mismatch Monte Carlo, one deck per sample with fixed seeds, on a 3×3 subset of each corner's NLDM grid: `mc/quantiles.csv`, `mc/samples/`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with them, read only by the statistical path check). The written libraries carry no LVF: a library entry goes in only once its check passes, and no independent Monte Carlo check of LVF exists yet, so each arc's timing group holds a comment saying it is withheld (UNMET.md) |
+| mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
@@ -238,9 +238,9 @@ and extracted.
 - `WUDEL_LIB=out/lib/tt_025C_0v40.lib sta -no_init -exit sta/read_liberty.tcl`: read a library in OpenSTA.
 - `WUDEL_LIB=... WUDEL_SLEW=1.0 WUDEL_LOAD=0.01 sta -no_init -no_splash -exit sta/path_delay.tcl`:
   time the proof's four-cell path (sta/path4.v).
-- `WUDEL_LIB=out/mc/lvf_lib/tt_025C_0v35.lib WUDEL_SLEW=45535 WUDEL_LOAD=0.0058 sta -no_init -no_splash -exit sta/pocv_path.tcl`:
-  time five inv_1 in series (sta/inv_chain5.v) with the Monte Carlo's LVF in OpenSTA's skew-normal POCV mode
-  (nominal, mean, sigma and the arrival at sta_pocv_quantile 1.645, 2.326, 3).
+- `WUDEL_LIB=out/mc/lvf_lib/tt_025C_0v35.lib WUDEL_SLEW=45535 WUDEL_LOAD=0.0058 WUDEL_PATH_DELAY=max WUDEL_POCV_MODE=skew_normal WUDEL_QUANTILES="1.6448536 2.3263479 3" sta -no_init -no_splash -exit sta/pocv_path.tcl`:
+  time five inv_1 in series (sta/inv_chain5.v) with the Monte Carlo's LVF in an OpenSTA POCV mode
+  (nominal, mean, sigma and the arrival at each sta_pocv_quantile; WUDEL_PATH_DELAY=min for the early arrivals).
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
 - `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW=0.0284022 WUDEL_LOAD=0.02 sta -no_init -no_splash -exit sta/path_net.tcl`:
@@ -361,9 +361,11 @@ CI set, whose last two intervals got their midpoints after the independent check
 runs found the 13-point tables 6.9 % and 7.6 % off there), so the check judges interpolation on a
 grid picked to meet such runs. configs/first_set.yaml keeps the 13 × 13 grid its committed report
 was measured on (UNMET.md).
-- The Monte Carlo decks (LVF) drive the same edges as the NLDM decks of their corner, into
-  capacitors: a receiver scaled by m carries one mismatch draw for all m copies (the kit's mismatch
-  term does not see `m`), which would put the load's variation into the cell's sigma.
+- The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same receiving gates:
+  those are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
+  whose parameter MC_MM_SWITCH=0 shadows the section's), since a receiver scaled by m carries one
+  mismatch draw for all m copies (the kit's mismatch term does not see `m`), which would put the
+  load's variation into the cell's sigma (`ctest --test-dir build -R McDeck.ReceiversStayNominal`).
 
 `bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
 NLDM decks in both modes and of the capture decks.
@@ -418,15 +420,28 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   timing groups'. **max_capacitance** and **max_transition** against their stated rule (the largest
   load and slew of the grid the cell's tables are on).
 - **LVF** (inv_1, at each Monte Carlo corner; `independent_lvf_<corner>_inv_1_<statistic>_outside_ci`,
-  `verify/independent_lvf.csv`): 400 samples in two decks of 200 copies of the cell
+  `verify/independent_lvf.csv`): 400 samples in twenty decks of 20 copies of the cell
   (templates/verify/lvf_check.sp: the kit draws its local mismatch per device instance when the
-  netlist is read, so each copy is a chip instance of its own; seeds 7919 and 104729, none of the
-  Monte Carlo's), driven by the declared edge into a capacitor at every point of the LVF groups in
-  `mc/lvf_lib/<corner>.lib`, beside a nominal deck (section tt). Each statistic as the library
-  defines it (early/late sigma from the 1 % / 50 % / 99 % quantiles over Φ⁻¹(0.99), the sample
-  standard deviation, the mean less the nominal, the adjusted Fisher–Pearson skewness) with a 95 %
-  percentile-bootstrap interval; a row counts the library values outside it. Nothing is written
-  into the libraries: the LVF stays withheld (UNMET.md).
+  netlist is read, so each copy is a chip instance of its own; seeds 7919 + 104729 k, none of the
+  Monte Carlo's 1 … 100; small decks because a transient's cost grows faster than its copies:
+  with receivers 50 copies took 3.6 s of CPU a run and 200 took 40 s), each copy driven by the
+  declared edge into the load the library's index means (a kit inv_1 receiver loaded by four inv_1,
+  scaled to load / inv_1 A's written rise or fall capacitance, nominal devices as in the tables'
+  decks) at every point of the LVF groups of the written `lib/<corner>.lib`, beside a nominal deck
+  (section tt). Each statistic as the library defines it (section "LVF" below: early/late sigma
+  from Harrell–Davis quantiles at 5 / 50 / 95 %, the sample standard deviation, the mean less the
+  nominal, the adjusted Fisher–Pearson skewness). A library value passes when it lies within
+  k·√(se_run² + se_library²) of the run's value: se_run the bootstrap standard error of the run's
+  400 samples, se_library that of a 100-sample estimate (resamples of the library's sample count,
+  configs' monte_carlo.samples, drawn from the run's samples: what the library's own sampling
+  spread is, estimated without anything the library states), k = Φ⁻¹(1 − 0.025/m) for the m
+  points and quantities of the row (Bonferroni: a correct library fails a row with probability 5 %
+  at most). The 400-sample run's own interval alone is no judge of a 100-sample estimate: correct
+  libraries fall outside it far more often than 5 % (`ctest --test-dir build -R
+  IndependentLvf.TheLibrarysOwnSpread`), which is why every point of inv_1 "missed" before.
+  What the check resolves is what 100 samples know: a factor 2 or ½ on a sigma, early and late
+  swapped, a min written for a max, the skewness's sign (`ctest --test-dir build -R
+  IndependentLvf`), not a few percent.
 
 One arc deck and one statics deck per cell and corner, and three LVF decks per Monte Carlo corner.
 Their ngspice CPU on configs/ci.yaml, both corners together (OUT/calls.csv, labels `independent
