@@ -24,15 +24,13 @@ families="$(dirname "$summary")/families.csv"
 listed=$(awk -F'|' '/^\|/ { gsub(/\\\|/, ""); print $3 }' "$unmet" | grep -o '`[^`]*`' | tr -d '`' | sort -u || true)
 
 # The accuracy gates' families (check-name prefixes of verify/summary.csv). The independent check
-# of the written entries is one; that of the Monte Carlo's LVF is not while the libraries withhold
-# LVF (it judges a candidate no library carries, and UNMET.md lists it by cell, arc and corner).
-# The LVS sign-off of extracted netlists (lvs_) stands with them: a netlist that fails LVS is no
-# netlist of the cell, whatever its tables measure.
+# of the written entries is one, LVF included (the libraries carry what it judges), and so is the
+# Monte Carlo's nominal against the tables. The LVS sign-off of extracted netlists (lvs_) stands with
+# them: a netlist that fails LVS is no netlist of the cell, whatever its tables measure.
 accuracy='^(char_shipped|heldout|path4|paths|mult4_path|pocv|independent|lvf_nominal|lvs)_'
-candidate='^independent_lvf_'
 refused=0
 for name in $listed; do
-  if [[ $name =~ $accuracy ]] && ! [[ $name =~ $candidate ]]; then
+  if [[ $name =~ $accuracy ]]; then
     echo "unmet: $unmet lists the accuracy gate $name: a missed accuracy gate fails CI, it never stands on the list" >&2
     refused=$((refused + 1))
   fi

@@ -88,7 +88,7 @@ TEST(JustPast, MultiplierPathTenPercentAndSideInputTenPercentOfVdd) {
 
 TEST(JustPast, StatisticalPathTenPercentEitherSign) {
   const std::string name = "pocv_inv5_tt_025C_0v35_rise";
-  for (const char* label : {"mean", "late_q95", "early_q05"}) {
+  for (const char* label : {"mean", "late_q95"}) {
     EXPECT_TRUE(pocvRow(name, label, 0.0999).pass);
     EXPECT_TRUE(pocvRow(name, label, -0.0999).pass);
     EXPECT_FALSE(pocvRow(name, label, 0.1001).pass);

@@ -125,7 +125,9 @@ TEST(UnmetCheck, AnAccuracyGateNamedInTheListFailsCi) {
                                  "char_shipped_tt_025C_1v80_inv_1_cell_rise", "paths_tt_025C_0v35_inv5_fo4_worst_abs_rel_error",
                                  "path4_tt_025C_0v35_rise_rel_error", "pocv_inv5_tt_025C_0v35_sigma_rel_error",
                                  "independent_tt_025C_1v80_a21oi_2_fall_transition_worst_abs_rel_error",
-                                 "char_shipped_extracted_tt_025C_1v80_inv_1_cell_rise", "lvs_inv_1_netgen_mismatch"}) {
+                                 "char_shipped_extracted_tt_025C_1v80_inv_1_cell_rise", "lvs_inv_1_netgen_mismatch",
+                                 "independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci",
+                                 "lvf_nominal_tt_025C_0v35_inv_1_worst_abs_rel_error"}) {
     std::string unmet = "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n"
                         "| a path | `" + gate + "` | 10 % | 37 % | wudel mult |\n";
     auto failing = unmetCheck(kHeader + gate + ",0.37,0.1,le,false\n", unmet);
@@ -136,13 +138,6 @@ TEST(UnmetCheck, AnAccuracyGateNamedInTheListFailsCi) {
   }
   auto tool = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\nsta_reads_tt_025C_0v60_3_libs_problems,2,0,le,false\n", kUnmet);
   EXPECT_EQ(tool.exitCode, 0) << tool.output;
-  // The independent check of the Monte Carlo's LVF judges a candidate the libraries withhold: it may
-  // stand on the list by name.
-  const std::string lvf = "independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci";
-  auto candidate = unmetCheck(kHeader + "held_out_worst,0.02,0.05,le,true\n" + lvf + ",29,0,le,false\n",
-                              "| figure | check | goal | measured now | command |\n|---|---|---|---|---|\n"
-                              "| LVF of inv_1 | `" + lvf + "` | 0 | 29 | wudel verify |\n");
-  EXPECT_EQ(candidate.exitCode, 0) << candidate.output;
 }
 
 // The paths that passed before: a summary with only its header, a figure that is not a number, a
@@ -223,7 +218,9 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["heldout"], 7);
   EXPECT_EQ(count["paths"], 12);
   EXPECT_EQ(count["path4"], 2);
-  EXPECT_EQ(count["pocv"], 1);
+  EXPECT_EQ(count["pocv"], 2);
+  EXPECT_EQ(count["sta_pocv_modes"], 2);
+  EXPECT_EQ(count["lvf_nominal"], 2);
   EXPECT_EQ(count["sta_reads"], 2);
   EXPECT_EQ(count["yosys_maps"], 2);
   EXPECT_EQ(count["sta_report_power"], 2);

@@ -24,8 +24,9 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
 // within the spec's path_worst (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
 void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The statistical path: a five-inv_1 chain timed by OpenSTA in its POCV modes, late and early,
-// against its local-mismatch Monte Carlo in ngspice, at every Monte Carlo corner (the spec's mode
-// gated). Writes DIR/verify/pocv_path.csv and pocv_samples.csv.
+// against its local-mismatch Monte Carlo in ngspice, at every Monte Carlo corner (the spec's mode's
+// mean and late arrival gated, early arrivals reported and never negative). Writes
+// DIR/verify/pocv_path.csv and pocv_samples.csv.
 void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
 // The off-grid check: direct ngspice runs at slews and loads the tables never saw (drawn with the

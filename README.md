@@ -452,6 +452,75 @@ for a max into copies of the written inv_1 libraries (samples/, tests/cases/inde
 each entry type's row fail (function, limits and LVF too: LVF on made-up lognormal samples), and
 runs the decks on inv_1 at 0.35 V against the sample library.
 
+## LVF (wudel mc) and what OpenSTA makes of it
+
+- **The samples.** Each Monte Carlo sample of a cell at a corner is the cell's NLDM deck
+  (templates/arc_nldm.sp, one arc_block.inc per arc) on the LVF subgrid — the first, middle and last
+  slew and load of the corner's grid, 3 × 3 — in section `<process>_mm` with `.option seed=N`, N =
+  monte_carlo.seed + i: the same captured input edges, the same nominal receiving gates, the same
+  measurements as the tables. The kit draws the cell's local mismatch once per device instance when
+  the netlist is read, so every point of a sample's deck is one chip. 100 samples in CI (the spec's
+  monte_carlo.ci_samples), 200 in the main job (configs/first_set.yaml).
+- **The nominal sample** is the same deck in section `<process>`, run with the NLDM deck's own
+  stop-time search: it is the NLDM deck, and `wudel verify` holds it to the written tables
+  (`lvf_nominal_<corner>_<cell>_worst_abs_rel_error`, the spec's lvf_nominal, 0.5 %;
+  `mc/nominal.csv`, `verify/lvf_nominal.csv`). The samples run on 4 × that window (16 × for a
+  sample still not settled), and the mean shift is taken against the nominal on their window.
+- **One-sided sigmas**: early = (Q50 − Q5) / z, late = (Q95 − Q50) / z at z = Φ⁻¹(0.95), the quantile
+  the statistical path gate judges (sta.pocv_checked_quantile_z), each quantile by the
+  Harrell–Davis estimator (a weighted mean of every order statistic, src/wudel/util/HarrellDavis.h).
+  The 1 % / 99 % quantiles of 100 samples are the extreme samples; over 200 normal samples of 100
+  the one-sided sigmas scatter by 11.9 % (root mean square) this way, 15.2 % from the 1 % / 99 %
+  quantiles and 20.8 % from a shifted lognormal through the 15.87 / 50 / 84.13 % quantiles
+  extrapolated to z (`ctest --test-dir build -R McStatistics.OneSided`, which prints the three).
+  ocv_std_dev is the sample standard deviation, ocv_mean_shift the mean less the nominal, and
+  ocv_skewness that of the shifted lognormal through the same three quantiles: the third moment of
+  100 samples of a heavy tail is its top sample's (inv_1's cell_rise at 0.35 V: seed 18 at 3 × the
+  median gave a third-moment skewness of 2.1 where the independent check's 400 chips give 1.2; over
+  200 lognormal samples of 100 the fit's error is 0.60 against the third moment's 0.69,
+  `ctest --test-dir build -R McStatistics.FittedSkewness`).
+- **Intervals**: every statistic with its 95 % percentile-bootstrap interval (1000 resamples, fixed
+  seed) in `mc/lvf_ci.csv`.
+- **Outliers**: a sample further from its point's median than twice the median's scale (a
+  transition's median; for a delay the larger of its median and its edge's median transition) is
+  run again at a quarter of the truncation-error tolerance and reltol 1e-4; a value the tighter run
+  gives again within 1 % of that scale stays ("confirmed"), one it does not is replaced, and a
+  sample the tighter run cannot measure is flagged, which leaves the point's LVF out. All are listed
+  in `mc/outliers.csv`. inv_1 at 0.35 V (configs/ci.yaml with cells [inv_1], at 6348f0c): 96 values of
+  15 samples, all fall_transition and its delay's tail (a slow nfet), 94 confirmed, 2 replaced.
+- **Written**: the groups go into the cell's timing groups of `lib/<corner>/<cell>.lib` and
+  `lib/<corner>.lib` for the cells the independent check judges (one-input cells), and OpenSTA times
+  each merged library in its three modes with no warning (`sta_pocv_modes_<corner>_problems`).
+  Every other cell's groups are withheld with a comment and go to `mc/lvf_lib/<corner>.lib` only.
+
+**What OpenSTA 3.1 makes of it** (five inv_1, `verify/pocv_path.csv`; configs/ci.yaml with cells
+[inv_1], `wudel char`, `mc`, `verify` at 6348f0c, 100 Monte Carlo chains per corner): with
+ocv_std_dev present, normal mode takes it for both sides and leaves the mean shift out (early =
+nominal − z σ, late = nominal + z σ, σ summed in quadrature); skew_normal adds the shift and the
+skew term with the late sign on both sides, so a right skew pushes early down too. Error against
+the ngspice chain, (rising input / falling input):
+
+| corner | mode | mean | late 95 % | early 5 % | late 99.865 % | early 0.135 % |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | skew_normal | −0.0 / −0.8 % | +0.1 / −0.4 % | +0.1 / −1.3 % | +2.0 / +0.1 % | −1.4 / −2.1 % |
+| tt_025C_1v80 | normal | (none) | +0.2 / −0.4 % | +0.4 / −1.1 % | +1.6 / −0.3 % | −0.7 / −1.5 % |
+| tt_025C_0v35 | skew_normal | −1.1 / −7.7 % | −5.2 / −4.7 % | −7.5 / −15.2 % | −7.7 / −11.0 % | −60.9 / −62.6 % |
+| tt_025C_0v35 | normal | (none) | −12.5 / −11.7 % | −7.1 / −14.5 % | −23.2 / −25.6 % | −26.1 / −36.0 % |
+
+The gate (`pocv_inv5_<corner>_<edge>_{mean,late_q95}_abs_rel_error`, the spec's pocv bound, 10 %)
+judges skew_normal, the spec's sta.pocv_mode, at every Monte Carlo corner; no early arrival may be
+negative at any reported quantile in either mode (`..._negative_early_arrivals`). The early
+arrivals are reported and not gated: at 0.35 V neither mode gives them (the falling input's 5 %
+arrival −15.2 % in skew_normal, whose skew term moves early the wrong way, −14.5 % in normal, which
+drops the mean shift and uses the standard deviation for the early side); UNMET.md holds the row.
+The 99 % and 99.865 % quantiles of 100 chains are their last one or two samples and are reported
+only. Neither mode can be made right for early arrivals by what one library writes: normal mode
+would read the early/late sigmas only without ocv_std_dev, which skew_normal needs.
+
+Cost on configs/ci.yaml (inv_1, both corners; ngspice CPU from OUT/calls.csv of the runs above):
+Monte Carlo ~0.9 s a sample deck (9 points, both edges, 202 decks with the nominals); the
+independent LVF check 974 s (42 decks of 20 copies); the statistical path's chains 182 s (202 decks).
+
 ## Simulator settings every deck shares
 
 `.option gmin=1e-15` on every rung of the retry ladder: ngspice's default 1e-12 S across every

@@ -14,11 +14,10 @@ of its list of promised parts is neither built nor a row here.
 |---|---|---|---|---|
 | Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries at five VDDs (samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
 | Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80), on extracted netlists | – (judged beside the gate, in char/shipped_compare.csv: its rows of netlist extracted and their pass column against 10 %, and in report.md; the plain netlists' rows of the same run keep the 25 % gate) | 10 % (the goal for extracted netlists) | extracted by Magic and LVS clean by Netgen, the kit's ramp inputs, worst arc's median plain → extracted, at 0b1de39 by this row's command (the CI set's cells are the same in `.ci/run`'s out-ci-extracted): past 10 %: inv_1 cell_rise 19.0 → 26.0 %, rise_transition 16.3 → 29.8 %; nand2_1 cell_rise 10.3 → 18.0 %, rise_transition 12.1 → 20.8 %; nand3_2 cell_rise 6.5 → 14.0 %, rise_transition 10.6 → 14.1 %; nor4_1 cell_rise 8.5 → 14.9 %, rise_transition 10.4 → 15.1 %; xor2_1 cell_rise 14.4 → 11.0 %, rise_transition 10.6 → 12.2 %, fall_transition 19.4 → 11.4 %; a21oi_2 cell_fall 7.6 → 10.4 %; buf_8 cell_rise 16.8 → 10.3 %, rise_transition 15.4 → 13.0 %; o2bb2ai_1 rise_transition 8.5 → 11.7 %; fa_1 cell_rise 26.5 → 11.2 %, rise_transition 10.6 → 11.9 %, fall_transition 23.0 → 11.0 %; maj3_1 cell_fall 31.1 → 10.1 %; mux2i_4 37.3 → 28.6, 26.5 → 13.5, 39.3 → 26.7, 28.4 → 24.2 % (the four tables); every other table of the 11 cells within 10 %, every fall table of inv_1, nand2_1, nand3_2, nor4_1, buf_8 within 8.1 %. What the gap is made of (`python3 scripts/extract_gap.py OUT`, the same run): the rising outputs lie slow after extraction (signed median of the worst arc +10 … +30 % in 8 of 11 cells), the falling ones within ±11 %. (a) The pull-up: with no parasitic at all (plain) inv_1's cell_rise is already +19.0 % slow and nand2_1's +9.2 %, while their falls are fast (−10.8, −4.3 %): the installed pfet_01v8_hvt drives less than the devices the kit's tables were measured on. (b) Capacitance: extraction makes every table slower, by +2 … +9 points in single-stage cells (inv_1, buf_8, nand2_1) and +20 … +39 in cells with internal nodes (xor2_1, o2bb2ai_1, fa_1, maj3_1), from the wiring's 0.3–3.1 fF per input net, 0.35–1.9 fF per output net and the junction areas the schematic netlist lacks; yet the pin capacitance measured on extracted netlists stays below the kit's shipped rise/fall_capacitance (inv_1 A 2.23 / 1.95 fF against 2.39 / 2.21 fF, plain 1.91 / 1.63 fF by `./build/wudel all --config configs/ci.yaml` at 1de0430; 0.85–1.06 of it over the 11 cells' 29 input pins, below it for 51 of their 58 rise and fall values): the kit's tables saw more gate capacitance than the installed models give, a second sign of other device models. (c) Resistance: not extracted (no extresist); it can only slow edges further, so it cannot close the slow gaps (it may close mux2i_4's, whose tables stay fast by 13.5–28.6 %). (d) Thresholds: the kit's own (50 % delay, 20–80 % slew, derate 1.0, read from its header): no part of the gap | `./build/wudel extract --config configs/first_set_extracted.yaml --out OUT && ./build/wudel char --config configs/first_set_extracted.yaml --out OUT` (`char/shipped_compare.csv`, report.md); `python3 scripts/extract_gap.py OUT`; the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
-| LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo) | – | every cell and arc at both CI corners, on a stated subgrid | planned by configs/ci.yaml (`monte_carlo.cells: [inv_1]`, src/wudel/mc/McPlan.h) for inv_1 only, at tt_025C_1v80 and tt_025C_0v35, on a 3×3 subset (first, middle, last slew and load) of the 13×13 grid. None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at tt_025C_1v80 and tt_025C_0v35 | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, and never run (the main job has not reached `wudel mc`: row "The main job end to end"). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| LVF of inv_1 (A→Y: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness) at tt_025C_1v80 and tt_025C_0v35, against an independent Monte Carlo; withheld from every written library (a comment with the reason in the timing group; the groups go to mc/lvf_lib/<corner>.lib, which only the statistical path check reads) until that check passes | `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci` `independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci` | every statistic at every LVF point within the independent Monte Carlo's 95 % interval | the independent Monte Carlo of `wudel verify` (400 samples in two decks of 200 copies, seeds 7919 and 104729, the declared edge into a capacitor, `verify/independent_lvf.csv`; `./build/wudel all --config configs/ci.yaml --out OUT` at 998e285): library values outside its 95 % bootstrap interval, of 36 (9 points × 4 quantities), and the range of library / run: at 1.80 V ocv_sigma early 13 (0.79–1.14), late 3 (0.81–1.33), ocv_std_dev 13 (1.02–1.18: the library high everywhere), ocv_mean_shift 21 (the library's negative where the run's is positive: its nominal is not the Monte Carlo's own stimulus), ocv_skewness 29 (up to 7.1×); at 0.35 V early 25 (0.57–1.03), late 2 (0.74–1.42), ocv_std_dev 18 (0.99–1.39), ocv_mean_shift 8, ocv_skewness 18 (up to 7.1×). On the CI set's 15-load grid (the same command, this row's commit): at 1.80 V early 14, late 4, ocv_std_dev 14, ocv_mean_shift 21, ocv_skewness 28; at 0.35 V early 25, late 1, ocv_std_dev 18, ocv_mean_shift 7, ocv_skewness 18 of 36. Earlier, at 56c7777, by decks outside the project: ocv_std_dev and late sigma of fall_transition at 1.80 V 2.0–2.2×, early sigma of fall_transition at 0.35 V 3.9× | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/independent_lvf.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo), written into every CI library, each cell's judged by the independent Monte Carlo check | – | every cell and arc at both CI corners, on a stated subgrid | inv_1 at tt_025C_1v80 and tt_025C_0v35 on the 3×3 subgrid (first, middle, last slew and load of the 13×15 grid), 100 samples, written into the per-cell and merged libraries and judged by the independent check (every statistic within its interval at both corners, `./build/wudel char`, `mc`, `verify` on configs/ci.yaml with `cells: [inv_1]` at 6348f0c); OpenSTA times the merged libraries in all three modes with no warning (`sta_pocv_modes_*`). None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at either corner (not in `monte_carlo.cells`: each cell's Monte Carlo costs about as much as inv_1's per arc, and the independent check judges one-input cells only, so a multi-input cell's LVF would stay withheld); the Monte Carlo decks hold one cell each, not all cells of a corner | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, 200 samples, and never run (the main job has not reached `wudel mc`: row "The main job end to end"); nand3_2's LVF would be withheld from the libraries (no independent check of a multi-input cell's LVF). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| The statistical path (POCV) figures printed but judged by no gate | – (the mean and the 95 % quantile have their gates, the pocv_inv5 rows) | sigma and the 99.865 % quantile of five inv_1 in OpenSTA's POCV mode within a stated bound of the Monte Carlo chain, at every CI corner, early and late | judged at tt_025C_0v35 only, mean and 95 % quantile; printed, not judged, in samples/report_ci.md (`CI=true taskset -c 0,1 bash .ci/run` at 19cd06b): sigma −25.2 % (rising input) / −20.2 % (falling), 99.865 % quantile −4.6 % / −10.7 %; no statistical path at 1.80 V, none of the four-cell chain | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
+| The statistical path (POCV) figures not yet gated: the early arrivals, sigma and the outer quantiles, and the four-cell chain | – (gated: skew_normal's mean and late 95 % arrival of five inv_1 at both CI corners, the pocv_inv5 mean and late_q95 rows, and no negative early arrival in either mode) | early arrivals at the spec's quantile (5 %) within the spec's pocv bound (10 %, goal 5 %) in a mode OpenSTA has, at every CI corner; the 99.865 % quantiles and sigma within a stated bound; the four-cell chain (inv_1 → nand3_2 → nor4_1 → buf_8) likewise | at 6348f0c (configs/ci.yaml with `cells: [inv_1]`, `wudel char`, `mc`, `verify`; `verify/pocv_path.csv`), rising / falling input: early 5 % at 0.35 V −7.5 / −15.2 % in skew_normal (its skew term moves the early arrival the late way), −7.1 / −14.5 % in normal (ocv_std_dev replaces the early sigma and the mean shift is left out); at 1.80 V within 1.3 % in both; sigma at 0.35 V −27.0 / −21.7 %; early 0.135 % at 0.35 V −60.9 / −62.6 % (skew_normal); late 99.865 % −7.7 / −11.0 %; normal mode's late 95 % at 0.35 V −12.5 / −11.7 %. No four-cell chain: nand3_2, nor4_1 and buf_8 have no LVF (row "LVF of the CI set") | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130, each studied net timed by OpenSTA against ngspice of the same net within 10 % | not built: no wire domain, no RC line deck | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
@@ -38,5 +37,5 @@ of its list of promised parts is neither built nor a row here.
 | The main job's shipped-corner medians (configs/first_set.yaml, tt_025C_1v80, plain netlists, each cell and table gated on its worst arc) | – (the main job runs outside CI; in the CI set every cell passes) | every cell's worst-arc median within the spec's 25 % | at a82ae17 (samples/report_first_set.md): mux2i_4 cell_rise 37.3 %, cell_fall 26.5 %, rise_transition 39.3 %, fall_transition 28.4 %; fa_1 cell_rise 26.5 %, cell_fall 33.0 %; maj3_1 cell_fall 31.1 %; the other 8 cells within it. The three cells are still written into the main job's libraries (next rows but one). On extracted netlists at tt_025C_1v80 (configs/first_set_extracted.yaml at 0b1de39, the row "Shipped-corner median" above): fa_1 and maj3_1 within 25 % (worst 11.9 %), mux2i_4 still past it (cell_rise 28.6 %, rise_transition 26.7 %, fast) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The main job's off-grid direct runs (the `heldout` rows of configs/first_set.yaml's 17 unshipped corners) | – (outside CI; the CI set's pass) | every cell within the spec's 5 % at every corner | at a82ae17 (samples/report_first_set.md), 21 of 187 cell-corner rows past it: nand3_2 1.60 V 5.06 %, o2bb2ai_1 1.40 V 6.27 %, xor2_1 1.40 V 5.01 %, a21oi_2 1.20 V 11.4 %, mux2i_4 0.90 V 8.14 %, buf_8 0.90 V 11.2 %, mux2i_4 0.70 V 5.43 %, mux2i_4 0.65 V 5.24 %, inv_1 0.40 V 6.63 %, mux2i_4 0.35 V 7.41 %, buf_8 0.35 V 6.03 %, inv_1 0.275 V 145 %, nand3_2 0.275 V 13.8 %, nor4_1 0.275 V 11.6 %, inv_1 0.25 V 22.9 %, nand3_2 0.25 V 5.00006 %, nor4_1 0.25 V 803 %, a21oi_2 0.25 V 10.5 %, o2bb2ai_1 0.25 V 5.05 %, xor2_1 0.25 V 6.72 %, mux2i_4 0.25 V 64.1 %. The largest are relative errors of delays near zero under millisecond input slews (nor4_1 A→Y cell_fall at 0.25 V, slew 4.93 ms: direct 3.10 µs, table −21.8 µs; inv_1 at 0.275 V: direct 13.9 µs, table −6.30 µs, slew 4.68 ms), where the step accuracy test judges a delay against the larger of it and its output transition; the rest are interpolation misses on the 13 × 13 grid, which configs/first_set.yaml keeps (the CI set's last two load intervals got their midpoints for the same kind of miss) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
 | The main job's table check: transitions that fall with load where the output edge sets them | – (outside CI; the CI set has none) | 0 | at a82ae17: 13, all nor4_1 fall_transition at 0.25 V (rows [11] and [12]: the two slowest input slews, 4.5–7.1 ms, loads 0.025–0.111 pF, up to 2.4 % lower at the heavier load), listed in char/load_monotonicity.txt | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
-| The main job's written libraries leave out each cell, arc and corner whose check misses, with its reason in a comment | – | `wudel verify`'s failing rows withhold their cell, arc or corner from lib/ (the writer's withheld list, liberty/Withheld.h, taken from the proof), UNMET.md naming each | not built: only the Monte Carlo's LVF is withheld (for every arc, until an independent check of it passes); the cells and corners of the three rows above are written into the main job's lib/ as measured | the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
+| The main job's written libraries leave out each cell, arc and corner whose check misses, with its reason in a comment | – | `wudel verify`'s failing rows withhold their cell, arc or corner from lib/ (the writer's withheld list, liberty/Withheld.h, taken from the proof), UNMET.md naming each | not built: only the Monte Carlo's LVF of multi-input cells is withheld (no independent check judges it); the cells and corners of the three rows above are written into the main job's lib/ as measured | the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
 | The main job's Monte Carlo and the independent check at every corner | – | quantiles, skew and the independent check of every written entry at the main job's corners | the committed report was made at a82ae17, before the independent check existed (its Monte Carlo: inv_1 and nand3_2 at 1.80, 0.55, 0.30 V, 200 samples) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "An independent simulation behind every Liberty entry type and every reported figure" |
