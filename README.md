@@ -443,10 +443,11 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   swapped, a min written for a max, the skewness's sign (`ctest --test-dir build -R
   IndependentLvf`), not a few percent.
 
-One arc deck and one statics deck per cell and corner, and three LVF decks per Monte Carlo corner.
+One arc deck and one statics deck per cell and corner, and 21 LVF decks per Monte Carlo corner.
 Their ngspice CPU on configs/ci.yaml, both corners together (OUT/calls.csv, labels `independent
-...`, as run at 998e285 on this 8-core machine beside other jobs): arcs 22 s, statics 89 s, LVF
-165 s (0.35 V 95 s of it), about 4.6 minutes in all.
+...`, as run at 998e285 on this 8-core machine beside other jobs): arcs 22 s, statics 89 s; the
+LVF decks, since they load their copies with receivers, 974 s (configs/ci.yaml with `cells:
+[inv_1]` at 6348f0c; 165 s at 998e285 with capacitors in two decks of 200).
 tests/independent_test.cpp plants a factor of 2, a rise/fall swap, a swapped sense and a min written
 for a max into copies of the written inv_1 libraries (samples/, tests/cases/independent/) and shows
 each entry type's row fail (function, limits and LVF too: LVF on made-up lognormal samples), and
