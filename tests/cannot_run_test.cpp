@@ -205,6 +205,27 @@ TEST(CannotRun, StatisticalPathWithoutItsLvfOrLibraryFails) {
   expectFailingRow(none.rows(), "pocv_inv5_tt_025C_0v35_no_library");
 }
 
+// Families independent_lvf and lvf_nominal: a library without LVF groups and a run without the Monte
+// Carlo's nominal list, each a failing row; and the POCV modes of a library without inv_1's index.
+TEST(CannotRun, LvfChecksWithoutTheirInputsFail) {
+  const std::string yaml = kAt035 + "monte_carlo: {samples: 4, seed: 1, cells: [inv_1], vdd: [0.35]}\n";
+  MadeUpRun run("cannot-lvf", yaml, smallLibrary(true));
+  verifyIndependentLvf(run.ctx, run.summary);
+  expectFailingRow(run.rows(), "independent_lvf_tt_025C_0v35_inv_1_not_run");
+  MadeUpRun nominal("cannot-lvf-nominal", yaml, smallLibrary(true));
+  verifyLvfNominal(nominal.ctx, nominal.summary);
+  expectFailingRow(nominal.rows(), "lvf_nominal_tt_025C_0v35_inv_1_not_judged");
+  // The list present but the per-cell library absent: still no pass.
+  makeDirs(nominal.ctx.outDir + "/mc");
+  writeFileAtomic(nominal.ctx.outDir + "/mc/nominal.csv",
+                  "corner,cell,related_pin,pin,timing_sense,when,slew_ns,load_pf,quantity,nldm_window_ns,samples_window_ns\n"
+                  "tt_025C_0v35,sky130_fd_sc_hd__inv_1,A,Y,negative_unate,\"\",0.01,0.001,cell_rise,1,1\n");
+  std::filesystem::remove(nominal.summary);
+  verifyLvfNominal(nominal.ctx, nominal.summary);
+  expectFailingRow(nominal.rows(), "lvf_nominal_tt_025C_0v35_inv_1_not_judged");
+  EXPECT_FALSE(staPocvModeProblems(run.ctx.outDir + "/lib/tt_025C_0v35.lib", 0.02, 0.002, run.rig.dir).empty());
+}
+
 // Family sta_reads: the cell count OpenSTA printed was never compared with the library's cells.
 TEST(CannotRun, OpenStaReadingFewerCellsThanTheLibraryHoldsFails) {
   const std::string lib = smallLibrary(true);
