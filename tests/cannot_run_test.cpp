@@ -239,15 +239,17 @@ TEST(CannotRun, OpenStaReadingFewerCellsThanTheLibraryHoldsFails) {
   EXPECT_FALSE(judgeStaRead("", 0, 1).clean()) << "no count printed";
 }
 
-// Families sta_reads and yosys_maps, by the tools themselves: a library cut off in the middle.
+// Families sta_reads, yosys_maps and sta_pocv_modes, by the tools themselves: a library cut off in
+// the middle.
 TEST(CannotRun, ToolReadsOfAGarbledLibraryFail) {
   std::string cut = smallLibrary(true);
   cut.resize(cut.size() / 2);
   MadeUpRun run("cannot-tools", kAt035, cut);
   verifyToolChecks(run.ctx, run.corners, run.summary);
   auto rows = run.rows();
-  ASSERT_EQ(rows.size(), 3u);
+  ASSERT_EQ(rows.size(), 4u);
   for (auto& r : rows) EXPECT_FALSE(r.pass) << r.name << " " << r.figure;
+  EXPECT_EQ(rows[3].name, "sta_pocv_modes_tt_025C_0v35_problems");
   EXPECT_EQ(rows[0].name, "sta_reads_tt_025C_0v35_1_libs_problems");
   EXPECT_EQ(rows[1].name, "yosys_maps_adder4_tt_025C_0v35_cells");
   EXPECT_EQ(rows[2].name, "yosys_maps_adder4_tt_025C_0v35_problems");

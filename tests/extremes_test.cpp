@@ -342,7 +342,7 @@ Config threeVdd(std::vector<double> vdd) {
 }  // namespace
 
 // VDD 1.8, 0.6 and 0.35 listed falling or rising: the Monte Carlo picks the highest (and those
-// nearest 0.55 and 0.30), the statistical path sits at the lowest of them, and the 4x4 path at the
+// nearest 0.55 and 0.30), the statistical path is at every one of them, and the 4x4 path at the
 // highest and the lowest VDD, never the middle one.
 TEST(Extremes, MonteCarloAndFamilyCornersAtTheHighestAndLowestVddInEitherOrder) {
   for (auto vdd : {std::vector<double>{1.8, 0.6, 0.35}, std::vector<double>{0.35, 0.6, 1.8}}) {
@@ -357,7 +357,8 @@ TEST(Extremes, MonteCarloAndFamilyCornersAtTheHighestAndLowestVddInEitherOrder) 
       if (f.family == "pocv") pocv.push_back(f.corner);
       if (f.family == "mult4_path") mult4.push_back(f.corner);
     }
-    EXPECT_EQ(pocv, (std::vector<std::string>{"tt_025C_0v35"})) << vdd.front();
+    std::sort(pocv.begin(), pocv.end());
+    EXPECT_EQ(pocv, (std::vector<std::string>{"tt_025C_0v35", "tt_025C_0v60", "tt_025C_1v80"})) << vdd.front();
     std::sort(mult4.begin(), mult4.end());
     EXPECT_EQ(mult4, (std::vector<std::string>{"tt_025C_0v35", "tt_025C_1v80"})) << vdd.front();
   }
