@@ -446,8 +446,8 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
 One arc deck and one statics deck per cell and corner, and 21 LVF decks per Monte Carlo corner.
 Their ngspice CPU on configs/ci.yaml, both corners together (OUT/calls.csv, labels `independent
 ...`, as run at 998e285 on this 8-core machine beside other jobs): arcs 22 s, statics 89 s; the
-LVF decks, since they load their copies with receivers, 974 s (configs/ci.yaml with `cells:
-[inv_1]` at 6348f0c; 165 s at 998e285 with capacitors in two decks of 200).
+LVF decks, since they load their copies with receivers, 608 s (`./build/wudel all --config
+configs/ci.yaml --jobs 2` at 4858933; 165 s at 998e285 with capacitors in two decks of 200).
 tests/independent_test.cpp plants a factor of 2, a rise/fall swap, a swapped sense and a min written
 for a max into copies of the written inv_1 libraries (samples/, tests/cases/independent/) and shows
 each entry type's row fail (function, limits and LVF too: LVF on made-up lognormal samples), and
@@ -487,15 +487,15 @@ runs the decks on inv_1 at 0.35 V against the sample library.
   run again at a quarter of the truncation-error tolerance and reltol 1e-4; a value the tighter run
   gives again within 1 % of that scale stays ("confirmed"), one it does not is replaced, and a
   sample the tighter run cannot measure is flagged, which leaves the point's LVF out. All are listed
-  in `mc/outliers.csv`. inv_1 at 0.35 V (configs/ci.yaml with cells [inv_1], at 6348f0c): 96 values of
-  15 samples, all fall_transition and its delay's tail (a slow nfet), 94 confirmed, 2 replaced.
+  in `mc/outliers.csv`. inv_1 at 0.35 V (`./build/wudel all --config configs/ci.yaml --jobs 2` at 4858933): 96
+  values of 15 samples, all fall_transition and its delay's tail (a slow nfet), 94 confirmed, 2 replaced.
 - **Written**: the groups go into the cell's timing groups of `lib/<corner>/<cell>.lib` and
   `lib/<corner>.lib` for the cells the independent check judges (one-input cells), and OpenSTA times
   each merged library in its three modes with no warning (`sta_pocv_modes_<corner>_problems`).
   Every other cell's groups are withheld with a comment and go to `mc/lvf_lib/<corner>.lib` only.
 
-**What OpenSTA 3.1 makes of it** (five inv_1, `verify/pocv_path.csv`; configs/ci.yaml with cells
-[inv_1], `wudel char`, `mc`, `verify` at 6348f0c, 100 Monte Carlo chains per corner): with
+**What OpenSTA 3.1 makes of it** (five inv_1, `verify/pocv_path.csv`; `./build/wudel all --config
+configs/ci.yaml --jobs 2` at 4858933, 100 Monte Carlo chains per corner): with
 ocv_std_dev present, normal mode takes it for both sides and leaves the mean shift out (early =
 nominal − z σ, late = nominal + z σ, σ summed in quadrature); skew_normal adds the shift and the
 skew term with the late sign on both sides, so a right skew pushes early down too. Error against
@@ -518,9 +518,12 @@ The 99 % and 99.865 % quantiles of 100 chains are their last one or two samples 
 only. Neither mode can be made right for early arrivals by what one library writes: normal mode
 would read the early/late sigmas only without ocv_std_dev, which skew_normal needs.
 
-Cost on configs/ci.yaml (inv_1, both corners; ngspice CPU from OUT/calls.csv of the runs above):
-Monte Carlo ~0.9 s a sample deck (9 points, both edges, 202 decks with the nominals); the
-independent LVF check 974 s (42 decks of 20 copies); the statistical path's chains 182 s (202 decks).
+Cost on configs/ci.yaml (inv_1, both corners; ngspice CPU from OUT/calls.csv of the run above, 2
+workers on this 8-core machine beside other jobs): the Monte Carlo 143.7 s over 219 decks and 1973
+points, 0.073 s a point (100 samples, 2 nominal decks and the outliers' 15 tighter runs per corner
+among them); the independent LVF check 607.9 s (42 decks of 20 copies); the statistical path's
+chains 85.4 s (202 decks). The whole `wudel all` took 2484 s of ngspice CPU, where a run of main's
+CI check on the same machine took 2161 s (its Monte Carlo 82 s, LVF check and chains at one corner).
 
 ## Simulator settings every deck shares
 
