@@ -168,7 +168,7 @@ int runChar(RunContext& ctx) {
   auto gridsLater = std::async(std::launch::async, [&] { return cornerGrids(*ctx.engine, kit, cfg); });
   std::vector<FloorResult> floors;
   try {
-    floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.processes, cfg.temperatures, cfg.vdd);
+    floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.corners());
   } catch (...) {
     gridsLater.wait();
     throw;
@@ -400,7 +400,16 @@ int runChar(RunContext& ctx) {
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
   std::vector<std::string> leftOut;
-  for (auto& [name, list] : byCorner) writeCornerLibraries(ctx.outDir, h, list.front().corner, list, &leftOut);
+  // A corner the kit ships takes that file's header (its operating conditions, its own defines such
+  // as ss's clk_width), the others the typical one's; the thresholds and derate are the same in all
+  // sixteen (tests/shipped_corners_test.cpp), so the tables were measured by the header they carry.
+  for (auto& [name, list] : byCorner) {
+    const Corner& c = list.front().corner;
+    if (kit.hasShippedLiberty(c.name()))
+      writeCornerLibraries(ctx.outDir, readLibertyHeader(kit.shippedLiberty(c.name())), c, list, &leftOut);
+    else
+      writeCornerLibraries(ctx.outDir, h, c, list, &leftOut);
+  }
   std::string left;
   for (auto& l : leftOut) {
     std::fprintf(stderr, "char: left out of the merged library: %s\n", l.c_str());

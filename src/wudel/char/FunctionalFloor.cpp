@@ -1,6 +1,7 @@
 #include "wudel/char/FunctionalFloor.h"
 
 #include <algorithm>
+#include <map>
 #include <cmath>
 #include <sstream>
 
@@ -308,18 +309,36 @@ std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNe
                                     const std::vector<double>& temperatures, const std::vector<double>& vdds,
                                     const FloorOptions& options) {
   if (vdds.empty()) throw Error("floor: empty VDD grid");
-  std::vector<double> grid = vdds;
-  std::sort(grid.begin(), grid.end(), std::greater<double>());
+  std::vector<Corner> corners;
+  for (auto& proc : processes)
+    for (double t : temperatures)
+      for (double v : vdds) corners.push_back(Corner{proc, t, v});
+  return findFloors(engine, kit, netlist, cells, corners, options);
+}
+
+std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                    const std::vector<std::string>& cells, const std::vector<Corner>& corners,
+                                    const FloorOptions& options) {
+  if (corners.empty()) throw Error("floor: no corner");
+  // (process, temperature) in the order the corners first name them, each with its VDDs, highest first.
+  std::vector<std::pair<std::string, double>> pairs;
+  std::map<std::pair<std::string, double>, std::vector<double>> grids;
+  for (auto& c : corners) {
+    auto key = std::make_pair(c.process, c.tempC);
+    if (!grids.count(key)) pairs.push_back(key);
+    auto& g = grids[key];
+    if (std::none_of(g.begin(), g.end(), [&](double v) { return std::fabs(v - c.vdd) < 1e-9; })) g.push_back(c.vdd);
+  }
+  for (auto& [key, g] : grids) std::sort(g.begin(), g.end(), std::greater<double>());
   std::vector<FloorDeck> decks;
   std::vector<DeckJob> jobs;
   for (auto& cell : cells)
-    for (auto& proc : processes)
-      for (double t : temperatures) {
-        const Subckt& sc = netlist.cell(cell);
-        decks.push_back({cell, proc, t, cellPins(sc), grid, options});
-        if (decks.back().pins.outputs.empty()) throw Error(cell + ": no port drives a drain or source, no output");
-        jobs.push_back(floorJob(kit, sc, decks.back()));
-      }
+    for (auto& key : pairs) {
+      const Subckt& sc = netlist.cell(cell);
+      decks.push_back({cell, key.first, key.second, cellPins(sc), grids.at(key), options});
+      if (decks.back().pins.outputs.empty()) throw Error(cell + ": no port drives a drain or source, no output");
+      jobs.push_back(floorJob(kit, sc, decks.back()));
+    }
   auto deckResults = engine.runAll(jobs, "floor levels and noise margins");
 
   std::vector<FloorResult> results(decks.size());
@@ -376,12 +395,13 @@ bool belowFloor(const std::vector<FloorResult>& floors, const std::string& cell,
 void writeFloorCsv(const std::string& dir, const std::vector<FloorResult>& floors) {
   std::ostringstream out;
   out << "cell,process,temp,floor_vdd,criterion,worst_vector";
+  // Every VDD any row was judged at, highest first: named corners give each (process, temperature)
+  // its own VDDs, and a row leaves the others' columns empty.
   std::vector<double> grid;
   for (auto& f : floors)
-    if (!f.checks.empty()) {
-      for (auto& c : f.checks) grid.push_back(c.vdd);
-      break;
-    }
+    for (auto& c : f.checks)
+      if (std::none_of(grid.begin(), grid.end(), [&](double v) { return std::fabs(v - c.vdd) < 1e-9; })) grid.push_back(c.vdd);
+  std::sort(grid.begin(), grid.end(), std::greater<double>());
   for (double v : grid) out << ",level_pct_" << voltsName(v) << ",nm_mv_" << voltsName(v);
   out << ",flag\n";
   auto quote = [](const std::string& s) {

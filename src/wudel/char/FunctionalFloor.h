@@ -73,6 +73,12 @@ std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNe
                                     const std::vector<double>& temperatures, const std::vector<double>& vdds,
                                     const FloorOptions& options = {});
 
+// The same over corners that are no product (the kit's shipped ones): one deck per cell and
+// (process, temperature) of `corners`, on the VDDs the corners give that pair.
+std::vector<FloorResult> findFloors(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                    const std::vector<std::string>& cells, const std::vector<Corner>& corners,
+                                    const FloorOptions& options = {});
+
 // True when the corner lies below the cell's floor (or the cell has no floor at that process and
 // temperature, or was not judged); `reason` says why. False when the corner is at or above it.
 bool belowFloor(const std::vector<FloorResult>& floors, const std::string& cell, const Corner& corner,

@@ -24,6 +24,7 @@ std::vector<Corner> Config::corners() const {
   for (auto& p : processes)
     for (double t : temperatures)
       for (double v : vdd) out.push_back(Corner{p, t, v});
+  out.insert(out.end(), namedCorners.begin(), namedCorners.end());
   return out;
 }
 
@@ -134,7 +135,8 @@ Config parseConfig(const std::string& text, const std::string& src) {
   rejectDuplicateKeys(src, root, "");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform"};
+                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform",
+                                              "corners", "shipped_corners"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -197,6 +199,41 @@ Config parseConfig(const std::string& text, const std::string& src) {
         reject(src, "compare_temperatures", fmt(t), "outside the spec's " + tempRange());
       for (size_t j = 0; j < i; ++j)
         if (std::fabs(c.compareTemperatures[j] - t) < 1e-9) reject(src, "compare_temperatures", fmt(t), "listed twice");
+    }
+  }
+
+  // Named corners: each one a section of the model library, in the spec's temperatures and the kit's
+  // supply range, and none twice (in either list, or as a point of the product).
+  auto addNamed = [&](const std::string& key, const std::string& name) {
+    Corner k;
+    try {
+      k = parseCornerName(name);
+    } catch (const Error&) {
+      reject(src, key, name, "not a corner name (process_temperature_vdd, as tt_025C_1v80 or ss_n40C_1v28)");
+    }
+    if (std::find(sections.begin(), sections.end(), k.process) == sections.end())
+      reject(src, key, name, "unknown process " + k.process + " (combined/sky130.lib.spice has no such section)");
+    if (k.tempC < spec().tempMinC || k.tempC > spec().tempMaxC) reject(src, key, name, "temperature outside the spec's " + tempRange());
+    if (!(k.vdd > 0) || k.vdd > 1.95) reject(src, key, name, "VDD outside (0, 1.95] V");
+    for (auto& o : c.corners())
+      if (o.name() == k.name()) reject(src, key, name, "listed twice (as a named corner or a point of processes x temperatures x vdd)");
+    c.namedCorners.push_back(k);
+  };
+  if (auto n = root["corners"]) {
+    if (!n.IsSequence() || n.size() == 0) reject(src, "corners", show(n), "needs a non-empty list of corner names");
+    for (auto&& e : n) {
+      if (!e.IsScalar()) reject(src, "corners", show(e), "a corner is a name");
+      addNamed("corners", e.Scalar());
+    }
+  }
+  if (auto n = root["shipped_corners"]) {
+    if (!n.IsScalar() || n.Scalar() != "all") reject(src, "shipped_corners", show(n), "must be all (every corner the kit ships a Liberty file for)");
+    auto shipped = kit.shippedCorners();
+    if (shipped.empty()) reject(src, "shipped_corners", "all", "the kit ships no sky130_fd_sc_hd Liberty file in " + kit.libertyDir());
+    for (auto& name : shipped) {
+      bool have = false;
+      for (auto& o : c.corners()) have |= o.name() == name;
+      if (!have) addNamed("shipped_corners", name);  // the product may hold some of them already
     }
   }
 

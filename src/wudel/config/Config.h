@@ -30,6 +30,11 @@ struct Config {
   std::vector<std::string> processes;  // tt, ss, ff, sf, fs
   std::vector<double> vdd;             // volts, strictly decreasing or increasing
   std::vector<double> temperatures;    // degC, within the spec's temperatures_c (configs/spec.yaml)
+  // Corners named one by one (`corners:` and `shipped_corners: all`), beside the product of
+  // processes x temperatures x vdd: the kit's shipped corners are no such product (ss at -40 C
+  // ships at 1.28 ... 1.76 V, ss at 100 C at 1.40 and 1.60 V). Char, verify and the library writer
+  // take them like any corner; device, compare and the Monte Carlo keep to the product.
+  std::vector<Corner> namedCorners;
   std::vector<double> slews;           // ns, Liberty slew (between slew thresholds)
   std::vector<double> loads;           // pF
   IndexScaling indexScaling;
@@ -49,7 +54,7 @@ struct Config {
   std::string pdkRoot;                 // from the config, else $PDK_ROOT, else /opt/pdk
   std::string cacheDir;                // empty: <out>/cache
 
-  // Every (process, temperature, VDD) of the configuration, process-major.
+  // Every (process, temperature, VDD) of the configuration, process-major, then the named corners.
   std::vector<Corner> corners() const;
   // compareTemperatures, else temperatures.
   std::vector<double> compareTemps() const;

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <algorithm>
 #include <fstream>
 #include <regex>
 
@@ -32,6 +33,19 @@ std::string Kit::shippedLiberty(const std::string& cornerName) const {
 }
 bool Kit::hasShippedLiberty(const std::string& cornerName) const {
   return fs::is_regular_file(shippedLiberty(cornerName));
+}
+
+std::vector<std::string> Kit::shippedCorners() const {
+  static const std::regex re(R"(^sky130_fd_sc_hd__([a-z]+_n?[0-9]+C_[0-9]+v[0-9]+)\.lib$)");
+  std::vector<std::string> out;
+  if (!fs::is_directory(libertyDir())) return out;
+  for (auto& e : fs::directory_iterator(libertyDir())) {
+    std::smatch m;
+    std::string f = e.path().filename().string();
+    if (e.is_regular_file() && std::regex_match(f, m, re)) out.push_back(m[1]);
+  }
+  std::sort(out.begin(), out.end());
+  return out;
 }
 
 std::vector<std::string> Kit::librarySections() const {

@@ -17,6 +17,9 @@ public:
   std::string libertyDir() const;    // libs.ref/sky130_fd_sc_hd/lib
   std::string shippedLiberty(const std::string& cornerName) const;  // may not exist
   bool hasShippedLiberty(const std::string& cornerName) const;
+  // The corners the kit ships a Liberty file for, as found on disk (sky130_fd_sc_hd__<corner>.lib;
+  // the _ccsnoise twins of two of them are the same corners), sorted by name.
+  std::vector<std::string> shippedCorners() const;
   // The process sections of the combined library usable as corners (tt, ss, ff, sf, fs, ...):
   // the mismatch (_mm) and mc sections are for Monte Carlo, not corners.
   std::vector<std::string> processSections() const;
