@@ -126,6 +126,8 @@ is missing.
 | processes | sections of combined/sky130.lib.spice: tt, ss, ff, sf, fs, ... |
 | vdd | volts, strictly monotonic, each in (0, 1.95] |
 | temperatures | degrees C, each in −40 … 125 |
+| corners | corner names (tt_025C_1v80, ss_n40C_1v28, ...), each characterised beside the product of processes × temperatures × vdd: the kit's shipped corners are no product. Char, verify and the library writer take them like any corner; device sweeps, the chain study and the Monte Carlo keep to the product |
+| shipped_corners | `all`: every corner the kit ships a sky130_fd_sc_hd Liberty file for, found on disk (16; the two _ccsnoise files are twins of two of them), added as named corners |
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
@@ -290,6 +292,21 @@ With `input_waveform: driver` (the default) every table point is measured as a r
 - Off-grid runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
   at the off-grid slews, and the receivers' unit is measured by the same job as char's (the
   library's own grid), so it is the same value.
+
+## The kit's shipped corners
+
+The kit ships sky130_fd_sc_hd Liberty at sixteen corners (tt at 25 and 100 C, 1.80 V; ss at
+100 C, 1.40 and 1.60 V and at −40 C, 1.28 … 1.76 V; ff at 100 C, 1.65 and 1.95 V and at −40 C,
+1.56 … 1.95 V). A configuration names them with `corners:` or `shipped_corners: all`. The library
+of a shipped corner is written with that file's own header (its operating_conditions, its
+`define(clk_width, ...)` where ss has one); every other corner takes tt_025C_1v80's. The tables are
+measured by one header's thresholds and slew derate, which is right because the sixteen agree on
+them and on the units (tests/shipped_corners_test.cpp reads each). The floor search runs one deck
+per cell and (process, temperature) on the VDDs the corners give that pair.
+`JOBS=N bash bench/shipped_corners.sh` runs the first set at all sixteen (configs/shipped_corners.yaml,
+ramp inputs on the kit's inv_1 index) and writes samples/report_shipped_corners.md: per corner the
+worst cell's worst-arc median against the bound, per corner and cell the worst table, and the kit's
+tables that fall with load where ours do not.
 
 ## Off-grid points (the `heldout` rows)
 
