@@ -4,7 +4,7 @@
 Per corner, the worst cell's worst-arc median |error| against the kit's table (char/shipped_compare.csv,
 the gate's figure) and the bound; per corner and cell, the worst table's median; then findings about
 the kit: timing tables of the first set that fall with load in the kit's file where ours, on the same
-index, do not. Usage: shipped_corners_table.py OUT PDK_ROOT COMMAND COMMIT
+points, do not (char/shipped_index_tables_plain_ramp.csv where the run wrote it, else char/tables.csv). Usage: shipped_corners_table.py OUT PDK_ROOT COMMAND COMMIT
 """
 import csv
 import os
@@ -109,7 +109,12 @@ def main():
     # on the kit's index) do not.
     ours = defaultdict(dict)
     our_loads = defaultdict(dict)
-    with open(os.path.join(out, "char", "tables.csv")) as f:
+    # Ours on the kit's own points, where the run wrote them (char/shipped_index_tables_plain_ramp.csv);
+    # else the configured grid's tables, which share the kit's index only for cells on inv_1's.
+    ours_csv = os.path.join(out, "char", "shipped_index_tables_plain_ramp.csv")
+    if not os.path.exists(ours_csv):
+        ours_csv = os.path.join(out, "char", "tables.csv")
+    with open(ours_csv) as f:
         for r in csv.DictReader(f):
             key = (r["corner"], r["cell"].replace("sky130_fd_sc_hd__", ""), r["related_pin"], r["pin"], r["table"])
             our_loads[key][int(r["i2"])] = float(r["load_pf"])
@@ -128,8 +133,9 @@ def main():
         for (cell, rel, pin, t), (i2, trows) in sorted(kit_tables(lib, set(cells)).items()):
             mine = ours.get((c, cell, rel, pin, t), {})
             loads = our_loads.get((c, cell, rel, pin, t), {})
-            # Ours on the same points only: a cell whose kit index is not the inv_1 one is not compared.
-            if len(loads) != len(i2) or any(abs(loads.get(j, -1) - x) > 1e-6 * x for j, x in enumerate(i2)):
+            # Ours on the same points only (the kit writes a cell's index to 6 digits, its templates to 8): a
+            # table of ours on other loads is counted apart, never compared.
+            if len(loads) != len(i2) or any(abs(loads.get(j, -1) - x) > 1e-4 * x for j, x in enumerate(i2)):
                 other_index += 1
                 continue
             for (i, j) in falls(trows):
@@ -147,7 +153,8 @@ def main():
     else:
         p("(none)")
     p()
-    p(f"{found} points in all; {other_index} kit tables on another load index than ours were not compared.")
+    p(f"{found} points in all, from {os.path.relpath(ours_csv, out)}; {other_index} kit tables without ours on the")
+    p("same load index were not compared.")
 
 
 if __name__ == "__main__":

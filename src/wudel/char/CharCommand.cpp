@@ -84,6 +84,10 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
   const bool gate = input == "ramp";
   std::vector<SummaryRow> rows;
   std::string csv = "corner,cell,table,worst_arc_median_rel_error,worst_arc,pooled_median_rel_error,points,missing,bound,pass\n";
+  // Our values on the kit's own index points, as tables.csv lays them out (one file per input):
+  // what the medians were taken of, and what bench/shipped_corners_table.py reads beside the kit's
+  // files for its findings about them.
+  std::vector<CellData> onKitIndex;
   for (auto& c : ctx.config.corners()) {
     auto pc = plan.tables.find(c.name());
     if (pc == plan.tables.end()) continue;
@@ -103,6 +107,11 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
             rows.push_back(countRow(base + "_" + t + "_not_characterised", 1));
         continue;
       }
+      CellData d;
+      d.cell = cell;
+      d.corner = c;
+      d.arcs = mine;
+      onKitIndex.push_back(std::move(d));
       for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell))) {
         if (gate)
           for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
@@ -119,6 +128,7 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
     }
   }
   writeFileAtomic(ctx.outDir + (gate ? "/char/shipped_compare.csv" : "/char/shipped_compare_" + input + ".csv"), csv);
+  writeFileAtomic(ctx.outDir + "/char/shipped_index_tables_plain_" + input + ".csv", tablesCsv(onKitIndex));
   if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
 }
 
