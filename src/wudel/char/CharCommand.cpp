@@ -101,6 +101,10 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
   std::vector<SummaryRow> rows;
   std::string csv = "netlist,corner,cell,table,worst_arc_median_rel_error,worst_arc,worst_arc_median_signed_rel_error,"
                     "pooled_median_rel_error,points,missing,bound,pass\n";
+  // Our values on the kit's own index points, as tables.csv lays them out (one file per netlist and
+  // input): what the medians were taken of, and what bench/shipped_corners_table.py reads beside the
+  // kit's files for its findings about them.
+  std::map<std::string, std::vector<CellData>> onKitIndex;
   for (auto& set : sets) {
     const bool extracted = set.netlist == "extracted";
     const double bound = extracted ? spec().bounds.shippedMedianExtracted : spec().bounds.shippedMedianPlain;
@@ -125,6 +129,11 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
               rows.push_back(countRow(base + "_" + t + "_not_characterised", 1));
           continue;
         }
+        CellData d;
+        d.cell = cell;
+        d.corner = c;
+        d.arcs = mine;
+        onKitIndex[set.netlist].push_back(std::move(d));
         for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell), bound)) {
           if (gate)
             for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
@@ -143,6 +152,8 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
     }
   }
   writeFileAtomic(ctx.outDir + (ramp ? "/char/shipped_compare.csv" : "/char/shipped_compare_" + input + ".csv"), csv);
+  for (auto& [netlist, cells] : onKitIndex)
+    writeFileAtomic(ctx.outDir + "/char/shipped_index_tables_" + netlist + "_" + input + ".csv", tablesCsv(cells));
   if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
 }
 
@@ -192,7 +203,7 @@ int runChar(RunContext& ctx) {
   auto gridsLater = std::async(std::launch::async, [&] { return cornerGrids(*ctx.engine, kit, cfg); });
   std::vector<FloorResult> floors;
   try {
-    floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.processes, cfg.temperatures, cfg.vdd);
+    floors = findFloors(*ctx.engine, kit, netlist, cfg.cells, cfg.corners());
   } catch (...) {
     gridsLater.wait();
     throw;
@@ -433,7 +444,16 @@ int runChar(RunContext& ctx) {
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
   std::vector<std::string> leftOut;
-  for (auto& [name, list] : byCorner) writeCornerLibraries(ctx.outDir, h, list.front().corner, list, &leftOut);
+  // A corner the kit ships takes that file's header (its operating conditions, its own defines such
+  // as ss's clk_width), the others the typical one's; the thresholds and derate are the same in all
+  // sixteen (tests/shipped_corners_test.cpp), so the tables were measured by the header they carry.
+  for (auto& [name, list] : byCorner) {
+    const Corner& c = list.front().corner;
+    if (kit.hasShippedLiberty(c.name()))
+      writeCornerLibraries(ctx.outDir, readLibertyHeader(kit.shippedLiberty(c.name())), c, list, &leftOut);
+    else
+      writeCornerLibraries(ctx.outDir, h, c, list, &leftOut);
+  }
   std::string left;
   for (auto& l : leftOut) {
     std::fprintf(stderr, "char: left out of the merged library: %s\n", l.c_str());
