@@ -5,10 +5,14 @@
 * Per VDD the stop time is doubled until n3 has settled to its own DC level (from a DC run of the
 * chain at both input levels) within {{SETTLE_FRACTION}} of VDD at 0.95 of the time to the next
 * edge (and before the end): never a fixed long stop.
+* The law playback (src/wudel/playback/) runs the same deck with a fitted device law standing in
+* for one network's transistors: LAW_DEVICES then holds the law's subckt (templates/playback/) and
+* the played cell, and the stages instantiate that cell; for the kit's chain it is a comment.
 * Runs alone with `ngspice -b`: replace each double-braced placeholder, then  ngspice -b chain.sp
 .lib {{COMBINED_LIB}} {{PROCESS}}
 .include {{CELL_NETLIST}}
 {{PARAMS}}
+{{LAW_DEVICES}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
 VDD vdd 0 {{VDD0}}

@@ -58,6 +58,12 @@ TEST(Spec, IndependentBoundsAreThePromisedOnes) {
   EXPECT_EQ(s.independent.leakageRelError, 0.02);
   EXPECT_EQ(s.independent.internalPowerRelError, 0.08);
   EXPECT_EQ(s.independent.internalPowerSignFloor, 0.1);
+  // The law playback: a device is its law to 1e-3; a played-back chain within 0.25 of its formula
+  // (the subthreshold law's own drain-bias term, 0.205 on the CI grid, rounded up); signs judged
+  // past 5 %.
+  EXPECT_EQ(s.playback.currentFactor, 0.001);
+  EXPECT_EQ(s.playback.delayFactor, 0.25);
+  EXPECT_EQ(s.playback.signFloor, 0.05);
 }
 
 TEST(Spec, MonteCarloAndTemperaturesAreThePromisedOnes) {

@@ -32,7 +32,7 @@ std::string chainStages(const Subckt& cell, const Arc& arc) {
   return o.str();
 }
 
-DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit) {
+DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit, const std::string& lawDevices) {
   if (spec.vdds.empty()) throw Error("compare: chain " + spec.name + " has no VDD");
   DeckJob job;
   job.label = "chain " + spec.name + " " + spec.process + " " + num(spec.tempC) + "C" + (spec.tag.empty() ? "" : " " + spec.tag);
@@ -44,6 +44,7 @@ DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit) {
               {"PROCESS", spec.process},
               {"CELL_NETLIST", kit.cellNetlist()},
               {"PARAMS", spec.params.empty() ? "* no parameter shift" : spec.params},
+              {"LAW_DEVICES", lawDevices.empty() ? "* the kit's transistors: no law device stands in" : lawDevices},
               {"TEMP", num(spec.tempC)},
               {"VDD0", num(spec.vdds.front())},
               {"STAGES", chainStages(cell, spec.arc)},

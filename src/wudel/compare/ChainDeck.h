@@ -39,7 +39,9 @@ struct ChainPoint {
 };
 
 std::string chainStages(const Subckt& cell, const Arc& arc);
-DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit);
+// The chain of `cell` (its ports and name: the kit's cell, or a played cell defined by
+// `lawDevices`, the subckt text the deck carries for it; empty for the kit's transistors).
+DeckJob chainJob(const ChainSpec& spec, const Subckt& cell, const Kit& kit, const std::string& lawDevices = "");
 std::vector<ChainPoint> chainPoints(const ChainSpec& spec, const DeckResult& result);
 
 }  // namespace wudel

@@ -7,12 +7,16 @@
 #include <sstream>
 #include <tuple>
 #include <cmath>
+#include <filesystem>
 
 #include "wudel/cli/Command.h"
 #include "wudel/compare/CompareRun.h"
 #include "wudel/compare/VthShift.h"
 #include "wudel/config/Corner.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/playback/DeviceLaw.h"
+#include "wudel/playback/DevicePlayback.h"
+#include "wudel/playback/PlaybackRun.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -199,6 +203,22 @@ int runCompare(RunContext& ctx) {
     }
   }
 
+  // The device laws played back in ngspice on the thesis's workload: the inv_1 chain at the
+  // reference temperature, nominal (src/wudel/playback/).
+  std::vector<ChainOutcome> playbackChains;
+  for (size_t i = 0; i < plan.size(); ++i)
+    if (plan[i].nominal < 0 && plan[i].spec.tag.empty() && plan[i].spec.arc.cell == inverterChainCells().front())
+      playbackChains.push_back(outcomes[i]);
+  std::vector<PlaybackPoint> playback;
+  std::vector<IvPlaybackPoint> playbackIv;
+  std::string playbackFailure;
+  try {
+    playbackIv = runIvPlayback(playedDevices(playbackChains, devices, netlist), *ctx.engine);
+    playback = runPlayback(playbackChains, devices, netlist, *ctx.kit, *ctx.engine);
+  } catch (const Error& e) {
+    playbackFailure = e.what();  // no playback.csv: verify's playback rows fail for want of it
+  }
+
   std::ostringstream shiftCsv;
   shiftCsv << "process,temp_c,device,target_v,sw_vth0_param,measured_shift_v\n";
   for (auto& [proc, list] : shifts)
@@ -215,8 +235,18 @@ int runCompare(RunContext& ctx) {
   for (DelayModel m : allDelayModels())
     writeFileAtomic(dir + "/hist_" + delayModelName(m) + ".csv", histogramCsv(points, delayModelName(m)));
   writeFileAtomic(dir + "/thesis.md", kThesisNote);
-  if (failures) {
-    std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
+  if (playbackFailure.empty()) {
+    writeFileAtomic(dir + "/playback.csv", playbackCsv(playback));
+    writeFileAtomic(dir + "/playback_iv.csv", ivPlaybackCsv(playbackIv));
+    for (DelayModel m : playedLaws())
+      writeFileAtomic(dir + "/hist_playback_" + delayModelName(m) + ".csv", playbackHistogramCsv(playback, m));
+  } else {
+    std::filesystem::remove(dir + "/playback.csv");
+    std::filesystem::remove(dir + "/playback_iv.csv");
+    std::fprintf(stderr, "wudel compare: the law playback failed: %s\n", playbackFailure.c_str());
+  }
+  if (failures || !playbackFailure.empty()) {
+    if (failures) std::fprintf(stderr, "wudel compare: %d chains without device parameters; first: %s\n", failures, firstFailure.c_str());
     return 1;
   }
   return 0;
@@ -227,7 +257,10 @@ const CommandRegistrar reg(
      "Writes DIR/errors/chains.csv (stage-3 tPHL/tPLH per chain and VDD), DIR/errors/points.csv (every "
      "measured delay against every model's prediction), DIR/errors/summary.csv (median/mean/worst |error| per "
      "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
-     "DIR/errors/thesis.md (the thesis's figures, for a different process). Plot: scripts/plot_hist.py DIR/errors.",
+     "DIR/errors/thesis.md (the thesis's figures, for a different process); the device laws played back in ngspice "
+     "on the inv_1 chain (templates/playback/): DIR/errors/playback.csv, DIR/errors/hist_playback_<law>.csv, and its "
+     "devices at their sweeps' biases, DIR/errors/playback_iv.csv. "
+     "Plot: scripts/plot_hist.py DIR/errors.",
      runCompare, 40});
 
 }  // namespace

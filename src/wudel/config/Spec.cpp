@@ -91,7 +91,7 @@ Spec readSpec(const std::string& path) {
     throw Error("spec " + path + ": " + e.what());
   }
   if (!root.IsMap()) throw Error("spec " + path + ": not a mapping");
-  static const std::set<std::string> top = {"bounds", "independent", "monte_carlo", "temperatures_c", "run", "sta", "header", "limits", "wires"};
+  static const std::set<std::string> top = {"bounds", "independent", "playback", "monte_carlo", "temperatures_c", "run", "sta", "header", "limits", "wires"};
   for (auto it = root.begin(); it != root.end(); ++it)
     if (!top.count(it->first.as<std::string>())) throw Error("spec " + path + ": " + it->first.as<std::string>() + ": unknown key");
   Spec s;
@@ -121,6 +121,13 @@ Spec readSpec(const std::string& path) {
     s.independent.internalPowerRelError = i.number("internal_power_rel_error");
     s.independent.internalPowerSignFloor = i.number("internal_power_sign_floor");
     i.done();
+  }
+  {
+    Section p(path, root, "playback");
+    s.playback.delayFactor = p.number("delay_factor");
+    s.playback.currentFactor = p.number("current_factor");
+    s.playback.signFloor = p.number("sign_floor");
+    p.done();
   }
   {
     Section m(path, root, "monte_carlo");

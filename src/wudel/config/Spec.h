@@ -17,6 +17,10 @@ struct Spec {
     double timingRelError = 0, pinCapRelError = 0, leakageRelError = 0, internalPowerRelError = 0;
     double internalPowerSignFloor = 0;
   } independent;
+  // The device laws played back in ngspice against their formulas (src/wudel/verify/PlaybackGate.h).
+  struct Playback {
+    double delayFactor = 0, currentFactor = 0, signFloor = 0;
+  } playback;
   int mcCiSamples = 0;
   bool mcCiSeedFixed = false;
   double tempMinC = 0, tempMaxC = 0;

@@ -33,7 +33,8 @@ size_t measuredEnergyRows(const CsvTable& t) {
 // The arguments each script takes (scripts/plot_*.py usage lines).
 std::vector<std::string> scriptArgs(const std::string& outDir, const Plot& p) {
   switch (p.kind) {
-    case PlotKind::ErrorHistogram: return {outDir + "/errors"};
+    case PlotKind::ErrorHistogram:
+    case PlotKind::PlaybackHistogram: return {outDir + "/errors"};
     case PlotKind::McDistributions: return {outDir + "/mc/samples", outDir + "/" + p.png};
     case PlotKind::EnergyVsVdd: return {outDir + "/energy"};
   }
@@ -54,8 +55,10 @@ std::vector<Plot> plannedPlots(const std::string& outDir) {
     std::sort(names.begin(), names.end());
     for (auto& n : names) {
       std::string stem = n.substr(0, n.size() - 4);
-      plots.push_back(plot(PlotKind::ErrorHistogram, stem.substr(5) + " delay error histogram", "errors/" + stem + ".png",
-                           "errors/" + n, "plot_hist.py", readCsv(errors + "/" + n).rows.empty()));
+      bool playback = stem.rfind("hist_playback_", 0) == 0;
+      plots.push_back(plot(playback ? PlotKind::PlaybackHistogram : PlotKind::ErrorHistogram,
+                           (playback ? stem.substr(14) + " law played back:" : stem.substr(5)) + " delay error histogram",
+                           "errors/" + stem + ".png", "errors/" + n, "plot_hist.py", readCsv(errors + "/" + n).rows.empty()));
     }
   }
   const std::string samples = outDir + "/mc/samples";

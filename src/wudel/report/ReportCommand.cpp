@@ -10,6 +10,7 @@
 #include "wudel/report/CsvTable.h"
 #include "wudel/report/SummarySections.h"
 #include "wudel/report/MultSection.h"
+#include "wudel/report/PlaybackSection.h"
 #include "wudel/report/Plots.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/spice/NgspiceProcess.h"
@@ -92,6 +93,8 @@ int runReport(RunContext& ctx) {
   md << section("Delay models against measured chain delays",
                 compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
   md << section("Cell netlists", netlistSection(ctx.config.netlist, readCsv(o + "/extract/lvs.csv")));
+  md << section("Device laws played back in ngspice against the kit's transistors",
+                playbackSection(o) + plotMarkdown(o, plots, PlotKind::PlaybackHistogram));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
   md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +

@@ -5,6 +5,7 @@
 
 #include "wudel/extract/NetlistSource.h"
 #include "wudel/mc/McPlan.h"
+#include "wudel/playback/DeviceLaw.h"
 #include "wudel/verify/PathGates.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
@@ -62,6 +63,10 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   }
   for (auto& cell : cfg.cells) add("netlist", "", "netlist_" + shortCellName(cell) + "_devices");
   for (auto& f : signOffFamilies(cfg)) out.push_back(f);
+  // The device laws played back on the inv_1 chain (wudel compare, which `wudel all` runs before verify).
+  for (DelayModel law : playedLaws())
+    for (const char* edge : {"fall", "rise", "nfet_01v8_iv", "pfet_01v8_hvt_iv"})
+      add("playback", "", "playback_" + delayModelName(law) + "_" + edge);
   McPlan mc = mcPlan(cfg);
   for (auto& c : mc.corners)
     for (auto& cell : mc.cells) add("lvf_nominal", c.name(), "lvf_nominal_" + c.name() + "_" + shortCellName(cell));

@@ -19,7 +19,8 @@ struct ExpectedFamily {
 // fanout) per corner; pocv at the lowest Monte Carlo corner when the Monte Carlo runs inv_1;
 // mult_yosys_sta per corner and design; mult4_path at each process and temperature's highest and
 // lowest VDD; the table checks once; on extracted netlists, the LVS sign-off of every simulated
-// cell (signOffFamilies). `shipped` says whether the kit ships a corner's library.
+// cell (signOffFamilies); the law playback per played law and edge (and device). `shipped` says
+// whether the kit ships a corner's library.
 std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::function<bool(const std::string&)>& shipped);
 
 // On extracted netlists (`netlist: extracted`), per simulated cell: lvs_<cell>_port_order_differences

@@ -50,6 +50,10 @@ void verifyIndependentLvf(RunContext& ctx, const std::string& summary);
 // lvf_nominal_<corner>_<cell>_worst_abs_rel_error and DIR/verify/lvf_nominal.csv.
 void verifyLvfNominal(RunContext& ctx, const std::string& summary);
 
+// The device laws played back in ngspice (wudel compare's errors/playback.csv) against their formulas
+// (errors/points.csv): rows playback_<law>_<edge>_<region>_... (PlaybackGate.h) and DIR/verify/playback.csv.
+void verifyPlayback(RunContext& ctx, const std::string& summary);
+
 // index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c);

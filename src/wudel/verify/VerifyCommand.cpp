@@ -52,6 +52,7 @@ int runVerify(RunContext& ctx) {
   verifyIndependent(ctx, withLib, summary);
   verifyIndependentLvf(ctx, summary);
   verifyLvfNominal(ctx, summary);
+  verifyPlayback(ctx, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;
