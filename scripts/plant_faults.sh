@@ -73,11 +73,17 @@ while IFS=, read -r fault patch commands gate; do
   faults+=("$fault"); patch_of+=("$patches/$patch"); commands_of+=("$commands"); gate_of+=("$gate")
 done <"$list"
 [ ${#faults[@]} -gt 0 ] || { echo "plant_faults: $list lists no fault" >&2; exit 2; }
-# The clean run covers every subcommand any fault runs, in the order they first appear.
+# The clean run covers every subcommand any fault runs, in the order `wudel all` runs them (verify
+# reads what compare writes: the law playback), whatever order the list names them in.
 clean_commands=()
+for c in device logic char compare mc verify energy mult report; do
+  for cs in "${commands_of[@]}"; do
+    if [[ " $cs " == *" $c "* ]]; then clean_commands+=("$c"); break; fi
+  done
+done
 for cs in "${commands_of[@]}"; do
   for c in $cs; do
-    [[ " ${clean_commands[*]:-} " == *" $c "* ]] || clean_commands+=("$c")
+    [[ " ${clean_commands[*]} " == *" $c "* ]] || { echo "plant_faults: unknown subcommand $c in $list" >&2; exit 2; }
   done
 done
 

@@ -16,6 +16,8 @@
 #include "wudel/spice/DeckTemplate.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
+#include "wudel/report/PlaybackSection.h"
+#include "wudel/report/Plots.h"
 #include "wudel/verify/PlaybackGate.h"
 
 using namespace wudel;
@@ -355,4 +357,30 @@ TEST(Playback, MissingOrGarbledInputsFailTheGate) {
     EXPECT_EQ(r.name, "playback_alpha_power_rise_no_judged_points");
   }
   EXPECT_EQ(failing, 1);
+}
+
+// The report's section puts the formula's and the played-back median |error| side by side per law,
+// edge and region, and the playback's histograms are plots of their own kind.
+TEST(Playback, ReportSectionAndHistogramsFromTheRunsFiles) {
+  const std::string out = test::freshDir("playback-report");
+  EXPECT_EQ(playbackSection(out), "(not run: no errors/playback.csv)\n");
+  writeCase(out + "/errors", {"0.1", "-0.25", "0.3"});
+  std::vector<PlaybackJudgement> judged;
+  std::string why;
+  playbackGateRows(out + "/errors", judged, why);
+  fs::create_directories(out + "/verify");
+  writeFileAtomic(out + "/verify/playback.csv", playbackJudgementsCsv(judged));
+  std::string md = playbackSection(out);
+  // subthreshold fall sub: formula |errors| 0.1, 0.2, 0.3 (median 20 %), played 0.1, 0.25, 0.3 (25 %).
+  EXPECT_NE(md.find("| subthreshold | fall | sub | 3 | +20 % | +25 % |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| subthreshold | nfet_01v8_iv | sub | 1 |"), std::string::npos) << md;
+  writeFileAtomic(out + "/errors/hist_playback_subthreshold.csv", "model,edge,region,rel_error_lo,rel_error_hi,count\n"
+                                                                  "playback_subthreshold,fall,sub,0,0.1,1\n");
+  writeFileAtomic(out + "/errors/hist_subthreshold.csv", "model,edge,region,rel_error_lo,rel_error_hi,count\n"
+                                                         "subthreshold,fall,sub,0,0.1,1\n");
+  auto plots = plannedPlots(out);
+  ASSERT_EQ(plots.size(), 2u);
+  EXPECT_EQ(plots[0].kind, PlotKind::PlaybackHistogram);
+  EXPECT_EQ(plots[0].png, "errors/hist_playback_subthreshold.png");
+  EXPECT_EQ(plots[1].kind, PlotKind::ErrorHistogram);
 }

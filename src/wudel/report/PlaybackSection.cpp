@@ -68,7 +68,8 @@ std::string playbackSection(const std::string& o) {
     if (!j.at(r, "played_error").empty()) a.play.push_back(std::fabs(std::stod(j.at(r, "played_error"))));
     if (!j.at(r, "factor").empty()) a.worst = std::max(a.worst, std::stod(j.at(r, "factor")));
   }
-  md << "| law | edge | region | points | formula median \\|error\\| | played-back median \\|error\\| | worst factor - 1 | "
+  md << "Medians over the judged points of each row (where the law is played back, calibration left out).\n\n"
+        "| law | edge | region | points | formula median \\|error\\| | played-back median \\|error\\| | worst factor - 1 | "
         "failing points |\n|---|---|---|---|---|---|---|---|\n";
   for (auto& k : order) {
     auto& a = acc[k];

@@ -80,6 +80,7 @@ counted as caught.
 | nand3_2_positive_unate | the writer marks nand3_2's arcs positive_unate | the written senses against the kit's cell (`senses_tt_025C_1v80_nand3_2_differences`), 0 |
 | a21oi_2_A1_double_length | Kit::cellNetlist hands every deck a netlist with a21oi_2's A1 nfets at l = 0.30 µm | the netlist audit against the kit's CDL, A1's gate widths by device kind (`netlist_a21oi_2_A1_gates_width_difference_um`), 0 µm (the shipped-corner comparison sees it below its bound: worst cell_fall arc 24.2 % against 25 %) |
 | celsius_thermal_voltage | the subthreshold delay model evaluates its law with VT from degrees Celsius | compare's errors of the subthreshold model on the inv_1 chain, sub region: distance outside the clean tree's band, both edges, 0 |
+| celsius_thermal_voltage_playback | the played-back subthreshold device (templates/playback/subthreshold.inc) computes VT from degrees Celsius | the device gate of the law playback, the nfet's current against its law at its sweep's sub-region biases (`playback_subthreshold_nfet_01v8_iv_sub_worst_current_factor`), 0.001 |
 
 `bash scripts/plant_faults.sh [--jobs N] [--work DIR] [--csv FILE]` runs them (table: fault, gate,
 figure, tolerance, caught, detail). tests/plant_faults_test.sh (under ctest) shows that the runner
@@ -149,10 +150,10 @@ is missing.
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths; Vth (constant current and max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold model: `device/params.csv`, `device/fits.csv` |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
-| compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` |
+| compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -160,7 +161,7 @@ is missing.
 
 ```
 device/ logic/ char/ errors/ mc/ energy/ mult/ verify/   CSV files of every measured figure
-errors/hist_<model>.png, mc/delay_distributions.png, energy/energy.png   plots (wudel report)
+errors/hist_<model>.png, errors/hist_playback_<law>.png, mc/delay_distributions.png, energy/energy.png   plots (wudel report)
 lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
 report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
@@ -369,6 +370,52 @@ was measured on (UNMET.md).
 
 `bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
 NLDM decks in both modes and of the capture decks.
+
+## Device laws played back in ngspice (the `playback` rows)
+
+The square law, the alpha-power law and the subthreshold law that `wudel device` fits are read by no
+tool; `wudel compare` judges them as formulas (a stage's delay as VDD / Id(VDD)), and plays each back
+in ngspice as a circuit element, so that a wrong sign, a unit slip or a parameter that works in the
+delay ratio but not in a circuit shows:
+
+- **The devices** (templates/playback/shockley.inc, alpha_power.inc, subthreshold.inc): a
+  subcircuit `law_<law> d g s` holding one B source between drain and source whose current is the
+  law's Id(Vgs, Vds) with the fitted parameters (the thesis, Subthreshold Circuit Design and
+  Optimization, sections 5.2.1, 5.2.2 and 5.6), `pol=1` for an nfet and `-1` for a pfet, symmetric
+  in drain and source (the kit's cells write them in either order). The square law carries its own
+  linear branch below Vds = Vgs − Vth; the square and alpha-power laws, which have no current below
+  Vth, carry a leak of 1e-15 S (the decks' gmin) so that no node floats; the subthreshold law takes
+  VT = kT/q from the circuit's temperature in kelvin, its (1 − exp(−Vds/VT)) factor (the fit left
+  out Vds < 0.1 V, where the factor is below 0.98; without it the device drives a node past its
+  rail), and an exponential that runs on straight past an argument of 40 (limexp: a Newton trial
+  step far past the rails overflowed to inf, and a chain at 0.80 V settled on a node at −491 V).
+  templates/playback/law_iv.sp runs one device at listed biases with `ngspice -b`.
+- **The devices at the transistors' biases** (`errors/playback_iv.csv`): each law's device, as an
+  nfet and as its pfet mirror, at the Id-Vgs points (Vds = VDD) of the sweep of each inv_1 device on
+  which device/fits.csv reports the law's sub, near and super errors, against the current the law
+  states, and the kit transistor's current beside both.
+- **The chain** (`errors/playback.csv`): the thesis's workload, the five-stage inv_1 chain of
+  templates/chain.sp over the compare VDD grid, with one network played by the law (the nfets for
+  the falling output, the pfets for the rising one; the other network keeps the kit's transistors,
+  so the played-back edge differs from the kit's by the law alone, as each edge's formula takes that
+  edge's device alone). The law's devices carry current only: the replaced transistors'
+  capacitances are not in the played cell. The square and alpha-power laws play where their formula
+  has a value (VDD above the law's Vth), the subthreshold law in the sub and near regions (above them
+  its current at 1.80 V is of amperes). Each played-back delay is calibrated as the formula is, at the
+  grid VDD nearest the law's reference (1.80 V, 0.30 V): played-back prediction = kit(Vref) ×
+  played(V) / played(Vref); error = (prediction − kit) / kit, beside the formula's on the same kit delay.
+- **The gate** (`wudel verify`, src/wudel/verify/PlaybackGate.h, bounds in configs/spec.yaml's
+  `playback`; `verify/playback.csv` holds every judged point): per law, edge and VDD region, the
+  played-back and the formula's predicted delays within a factor of 1 + `delay_factor` (0.25: the
+  factor the law's own drain-bias dependence opens between its one-bias formula and a step-driven
+  stage, at most 0.205 on the CI grid, the subthreshold law's DIBL term), the two errors of one sign
+  where both reach `sign_floor` (5 %), and a value in both or neither
+  (`playback_<law>_<edge>_<region>_worst_delay_factor`, `_sign_disagreements`,
+  `_points_without_value`); per law, device and region the device's current within
+  `current_factor` (1e-3) of its law's (`playback_<law>_<device>_iv_<region>_worst_current_factor`).
+  A law and edge with no judged point, or a missing or garbled file, is a failing row. The report's
+  section "Device laws played back in ngspice" gives per law, edge and region the formula's and the
+  played-back median |error| and the histograms `errors/hist_playback_<law>.png`.
 
 ## The independent check (the `independent` rows)
 

@@ -21,7 +21,6 @@ of its list of promised parts is neither built nor a row here.
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130, each studied net timed by OpenSTA against ngspice of the same net within 10 % | not built: no wire domain, no RC line deck | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
-| Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The report's figures each from a deck of their own: energy per output edge, the minimum-energy VDD, the path delays | – | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | not built: energy per edge and the minimum-energy VDD come from the per-cell libraries' internal power and leakage (`wudel energy`), which the independent check now judges entry by entry (`independent_<corner>_<cell>_rise_power`, `..._fall_power`, `..._cell_leakage_power`), but no deck computes the figures themselves; the path delays have the path gates | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
@@ -30,7 +29,6 @@ of its list of promised parts is neither built nor a row here.
 | Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`), LVF early and late swapped on made-up samples (`ctest --test-dir build -R IndependentLvf`), nand2_1's rise_power and fall_power at 0.35 V and nand3_2 B's rise and fall capacitance at 0.35 V (`ctest --test-dir build -R EntryTypeFaults`); not on every cell and corner | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
-| Planted fault: thermal voltage from Celsius in the played-back device | – | fails the device playback's gate | not planted: no playback exists | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | last measured by the clean-clone `bash .ci/run` at d80d4d9 on 8 workers: 0.0632 s (518.5 s over 8198 points of the 13 × 15 grid); by the clean-clone `CI=true taskset -c 0,1 bash .ci/run` at 913ad68 (13 × 13): 0.0508 s; by `./build/wudel all --config configs/ci.yaml --jobs 4` on a shared machine: 0.0581 s with the code and 13 × 15 grid of 5eea1e2, 0.0542 s with the 13 × 13 grid at cac5437 (the two added heavy loads are dearer points than the average). The CPU time of 8 parallel processes on this host runs 10–25 % above that of 2, so the row stays until the figure holds at 8 workers with a margin; old / new in one run of `bash bench/point_cost.sh` at 8697d58: 6.7x (0.431 against 0.064 s) | `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | Held-out points by rule at every corner: the off-grid direct runs at fixed points (the geometric midpoint of every grid interval in both axes, plus points in the last interval of each axis), shipped corners too, with index points placed where the tables bend | – (today's heldout rows pass on points drawn at random: src/wudel/verify/HeldOut.cpp, offGrid, 2×2 per arc from monte_carlo.seed, at unshipped corners only) | every `heldout` row within the spec's heldout_worst (5 %) at every corner of configs/ci.yaml, on points from a committed rule stated in the README; index points moved where measured interpolation error demands, never a widened bound | at f7595ab with decks of their own (not in the project) under the library's own conditions (declared edge into inv_1 receivers scaled by m), as the issue "Min and max both ways, interpolation off the grid, one failing item among many" reports: index points within 0.36 %; between them bilinear lookup misses direct runs by up to 7.2 % at 1.80 V in the last load interval (a21oi_2 A1 fall_transition, 1.9× over a 1.63× load step) and −4.75 % in the last slew interval (inv_1 cell_fall); no points by rule, none at the shipped corner | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/heldout.csv`); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
