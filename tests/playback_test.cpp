@@ -305,8 +305,22 @@ TEST(OneOfMany, OneDeviceCurrentJustPastTheBoundIsTheOneNamed) {
   }
   // The thermal voltage from Celsius leaves a subthreshold device e^100 and more off its law.
   writeCase(dir, {"0.1", "-0.2", "0.3"}, "1e-60");
+  bool seen = false;
   for (auto& r : playbackGateRows(dir, judged, why))
-    if (r.name == "playback_subthreshold_nfet_01v8_iv_sub_worst_current_factor") EXPECT_GT(r.figure, 1e40);
+    if (r.name == "playback_subthreshold_nfet_01v8_iv_sub_worst_current_factor") {
+      seen = true;
+      EXPECT_GT(r.figure, 1e40);
+    }
+  EXPECT_TRUE(seen);
+  // A current so far off that the factor is past any double: a failing row, not a crash or a pass.
+  writeCase(dir, {"0.1", "-0.2", "0.3"}, "1e-320");
+  int failing = 0;
+  for (auto& r : playbackGateRows(dir, judged, why)) {
+    if (r.pass) continue;
+    ++failing;
+    EXPECT_EQ(r.name, "playback_subthreshold_nfet_01v8_iv_sub_factor_not_finite");
+  }
+  EXPECT_EQ(failing, 1);
 }
 
 // A check that cannot run fails: a missing or garbled input is a failing row, never a pass.

@@ -74,7 +74,9 @@ std::vector<SummaryRow> playbackRows(const std::vector<PlaybackJudgement>& judge
   for (auto& k : order) {
     auto& a = acc[k];
     const std::string base = "playback_" + std::get<0>(k) + "_" + std::get<1>(k) + "_" + std::get<2>(k);
-    if (a.worst)
+    if (a.worst && !std::isfinite(*a.worst))
+      rows.push_back(countRow(base + "_factor_not_finite", 1));  // a factor past any double: no figure to write
+    else if (a.worst)
       rows.push_back(a.device ? judgedRow(base + "_worst_current_factor", *a.worst, spec().playback.currentFactor)
                               : judgedRow(base + "_worst_delay_factor", *a.worst, spec().playback.delayFactor));
     rows.push_back(countRow(base + "_sign_disagreements", a.sign));
@@ -120,6 +122,8 @@ std::vector<PlaybackJudgement> judgeIvFile(const std::string& ivPath) {
     if (a && b && *a > 0 && *b > 0) {
       double worst = std::max({*a / f, f / *a, *b / f, f / *b}) - 1;
       j.factor = worst;
+      j.valueMissing = false;  // both currents are there, however far apart
+      j.why = j.signDiffers ? "the errors differ in sign" : "";
       j.pass = !j.signDiffers && worst <= spec().playback.currentFactor;
       if (!j.pass && j.why.empty()) j.why = "the device's current differs from the law's by more than the bound";
     }
