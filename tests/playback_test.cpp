@@ -148,6 +148,8 @@ TEST(Playback, PlayedWhereTheLawHasCurrentAndTheSubthresholdLawBelowSuperthresho
   EXPECT_EQ(playedVdds(DelayModel::Shockley, dev, grid, 25), (std::vector<double>{1.80, 1.00, 0.95, 0.85, 0.60}));
   EXPECT_EQ(playedVdds(DelayModel::AlphaPower, dev, grid, 25), (std::vector<double>{1.80, 1.00, 0.95, 0.85}));
   EXPECT_EQ(playedVdds(DelayModel::Subthreshold, dev, grid, 25), (std::vector<double>{0.85, 0.60, 0.30}));
+  // The reference VDD alone (the planted faults' grid for the alpha-power law) is not played.
+  EXPECT_TRUE(playedVdds(DelayModel::AlphaPower, dev, {1.80, 0.60, 0.30}, 25).empty());
 }
 
 // The played-back prediction is calibrated as the formula is: kit(Vref) played(V) / played(Vref).

@@ -31,6 +31,9 @@ std::vector<double> playedVdds(DelayModel law, const EdgeDevice& dev, const std:
     }
     out.push_back(v);
   }
+  // One VDD is the calibration point alone, which predicts nothing (and a one-value `compose` is a
+  // scalar that chain.sp cannot index).
+  if (out.size() < 2) out.clear();
   return out;
 }
 

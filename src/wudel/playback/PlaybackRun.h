@@ -31,7 +31,7 @@ struct PlaybackPoint {
 // The VDDs of `grid` a law is played back at for an edge driven by `dev`: where its formula has a
 // value (the square and alpha-power laws above their fitted Vth); the subthreshold law in the sub
 // and near regions only: above them its current grows as exp(V / (n VT)) far past any transistor's
-// (at 1.80 V the nfet's fit gives amperes), which no deck can follow.
+// (at 1.80 V the nfet's fit gives amperes), which no deck can follow. None when that leaves one VDD.
 std::vector<double> playedVdds(DelayModel law, const EdgeDevice& dev, const std::vector<double>& grid, double tempC);
 
 // The points of one law and edge from the kit chain and the played chain (run at `vdds`, its
