@@ -387,9 +387,13 @@ TEST(Playback, ReportSectionAndHistogramsFromTheRunsFiles) {
   fs::create_directories(out + "/verify");
   writeFileAtomic(out + "/verify/playback.csv", playbackJudgementsCsv(judged));
   std::string md = playbackSection(out);
-  // subthreshold fall sub: formula |errors| 0.1, 0.2, 0.3 (median 20 %), played 0.1, 0.25, 0.3 (25 %).
-  EXPECT_NE(md.find("| subthreshold | fall | sub | 3 | +20 % | +25 % |"), std::string::npos) << md;
-  EXPECT_NE(md.find("| subthreshold | nfet_01v8_iv | sub | 1 |"), std::string::npos) << md;
+  // subthreshold fall sub: formula |errors| 0.1, 0.2, 0.3 (median 20 %), played 0.1, 0.25, 0.3 (25 %);
+  // the worst factor 0.80 / 0.75 - 1 at 0.45 V.
+  EXPECT_NE(md.find("| subthreshold | fall | sub | 3 | 20 % | 25 % | 6.67 % | 0 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| subthreshold | nfet_01v8_iv | sub | 1 | 10 % | 10 % | 0 % | 0 |"), std::string::npos) << md;
+  // The point table holds the chain's points, not the devices'.
+  EXPECT_NE(md.find("| subthreshold | fall | sub | 0.45 | -20 % | -25 % |"), std::string::npos) << md;
+  EXPECT_EQ(md.find("| subthreshold | nfet_01v8_iv | sub | 0.5 |"), std::string::npos) << md;
   writeFileAtomic(out + "/errors/hist_playback_subthreshold.csv", "model,edge,region,rel_error_lo,rel_error_hi,count\n"
                                                                   "playback_subthreshold,fall,sub,0,0.1,1\n");
   writeFileAtomic(out + "/errors/hist_subthreshold.csv", "model,edge,region,rel_error_lo,rel_error_hi,count\n"

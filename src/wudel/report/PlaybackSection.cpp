@@ -24,6 +24,12 @@ std::string percent(double v) {
 
 std::string percentOf(const std::string& v) { return v.empty() ? "-" : percent(std::stod(v)); }
 
+std::string magnitude(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.3g %%", 100 * v);
+  return b;
+}
+
 double median(std::vector<double> v) {
   std::sort(v.begin(), v.end());
   size_t n = v.size();
@@ -74,14 +80,16 @@ std::string playbackSection(const std::string& o) {
   for (auto& k : order) {
     auto& a = acc[k];
     md << "| " << std::get<0>(k) << " | " << std::get<1>(k) << " | " << std::get<2>(k) << " | " << a.points << " | "
-       << (a.formula.empty() ? "-" : percent(median(a.formula))) << " | " << (a.play.empty() ? "-" : percent(median(a.play)))
-       << " | " << percent(a.worst) << " | " << a.failed << " |\n";
+       << (a.formula.empty() ? "-" : magnitude(median(a.formula))) << " | "
+       << (a.play.empty() ? "-" : magnitude(median(a.play))) << " | " << magnitude(a.worst) << " | " << a.failed << " |\n";
   }
-  md << "\nEvery judged point (the calibration points predict themselves and are left out):\n\n"
+  md << "\nEvery judged chain point (the calibration points predict themselves and are left out; the devices' "
+        "points are in verify/playback.csv):\n\n"
         "| law | edge | region | VDD | formula error | played-back error | factor - 1 | pass |\n"
         "|---|---|---|---|---|---|---|---|\n";
   for (size_t r = 0; r < j.rows.size(); ++r)
-    md << "| " << j.at(r, "law") << " | " << j.at(r, "edge") << " | " << j.at(r, "region") << " | " << j.at(r, "vdd") << " | "
+    if (j.at(r, "kind") == "chain")
+      md << "| " << j.at(r, "law") << " | " << j.at(r, "edge") << " | " << j.at(r, "region") << " | " << j.at(r, "vdd") << " | "
        << percentOf(j.at(r, "formula_error")) << " | " << percentOf(j.at(r, "played_error")) << " | "
        << percentOf(j.at(r, "factor")) << " | " << j.at(r, "pass") << " |\n";
   md << "\nDelays as simulated (kit chain and played-back chain, before calibration): errors/playback.csv.\n";

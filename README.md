@@ -415,7 +415,9 @@ delay ratio but not in a circuit shows:
   `current_factor` (1e-3) of its law's (`playback_<law>_<device>_iv_<region>_worst_current_factor`).
   A law and edge with no judged point, or a missing or garbled file, is a failing row. The report's
   section "Device laws played back in ngspice" gives per law, edge and region the formula's and the
-  played-back median |error| and the histograms `errors/hist_playback_<law>.png`.
+  played-back median |error| and the histograms `errors/hist_playback_<law>.png`
+  (samples/playback_ci.md). On the CI set the playback is 12 decks, 9.9 s of ngspice CPU (the six
+  chain decks 9.5 s; OUT/calls.csv, labels `playback`, `./build/wudel all --config configs/ci.yaml` at 9456abb).
 
 ## The independent check (the `independent` rows)
 

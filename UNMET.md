@@ -21,6 +21,8 @@ of its list of promised parts is neither built nor a row here.
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130, each studied net timed by OpenSTA against ngspice of the same net within 10 % | not built: no wire domain, no RC line deck | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
+| The delay formulas of wudel compare against their own laws played back in ngspice (the inv_1 chain, tt, 25 °C, one network played by the law: src/wudel/playback/; the played-back and the formula's predicted delays within the spec's playback.delay_factor, 0.25, the errors of one sign past playback.sign_floor, 5 %) | `playback_shockley_fall_super_worst_delay_factor` `playback_shockley_fall_near_worst_delay_factor` `playback_shockley_fall_sub_worst_delay_factor` `playback_shockley_fall_sub_sign_disagreements` `playback_shockley_rise_sub_worst_delay_factor` `playback_shockley_rise_sub_sign_disagreements` `playback_alpha_power_fall_super_worst_delay_factor` `playback_alpha_power_fall_near_worst_delay_factor` `playback_alpha_power_rise_sub_worst_delay_factor` `playback_subthreshold_fall_near_worst_delay_factor` `playback_subthreshold_fall_sub_worst_delay_factor` `playback_subthreshold_fall_sub_sign_disagreements` `playback_subthreshold_rise_near_worst_delay_factor` `playback_subthreshold_rise_near_sign_disagreements` | every law, edge and VDD region within the bound | at 9456abb (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`, errors/playback.csv, verify/playback.csv): every law's device carries its law (the device rows, to the CSV's six digits); of the chain, within the bound: the rising output of the square law (super 1.40, 1.20 V: factor − 1 0.067, 0.098; near 1.00, 0.95 V: 0.13, 0.14) and of the alpha-power law (super 0.035, 0.052; near 0.095, 0.13), and the subthreshold law's rising output in the sub region (0.85 … 0.35 V: 0.04 … 0.12); the falling output of the subthreshold law at 0.45 and 0.35 V (0.009, 0.007). Past it: the falling output of the square and alpha-power laws at 1.00 and 0.95 V (formula −54 % and −65 % / −56 % and −66 %, played back −17 % and −20 % / −16 % and −18 %: factor − 1 up to 1.29 / 1.41) and near (0.85, 0.80 V: formula −83 … −88 %, played back −12 … −22 %: up to 5.7), the subthreshold law's falling output near (0.85, 0.80 V: formula −94 %, −90 %, played back −2 %, +3 %: 15.4) and at 0.60 V (formula −36 %, played back +13 %), its rising output near (1.00 V: −61 % against −11 %; 0.95 V: −32 % against +6.5 %); the square law's rising output at 0.80 V (+13 % against −12 %) and the alpha-power law's at 0.85 V (+258 % against +183 %: 0.27); the square law's falling output at 0.60 V (−63 % against +50 %). The formula takes the edge's device alone under a step input; the played-back chain keeps the kit's other network, whose edge (the rising input of a falling stage, made by pfet_01v8_hvt, Vth 0.86 V) is slow near and below its threshold, as in the kit's chain: where they part, the formula's error is its missing input edge, not its law (the law's own drain-bias term opens at most 0.205, configs/spec.yaml) | the issue "Delay formulas with the stage's input edge, held to their laws played back in ngspice" |
+| Device laws played back on each listed cell's chain (the CI set's nand2_1, nand3_2, a21oi_2, buf_8, nor4_1 and the other inverter chains inv_2 … inv_16 of wudel compare) | – | each cell's chain played back with each law's devices in place of its transistors, gated as inv_1's | inv_1 only, the thesis's workload (src/wudel/compare/CompareCommand.cpp plays back the nominal inv_1 chain at the reference temperature; src/wudel/playback/PlayedCell.h rewrites any cell whose netlist has no continued line, but no other chain is planned: a stacked device's law has no body effect, and the families of wudel verify name inv_1's devices) | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The report's figures each from a deck of their own: energy per output edge, the minimum-energy VDD, the path delays | – | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | not built: energy per edge and the minimum-energy VDD come from the per-cell libraries' internal power and leakage (`wudel energy`), which the independent check now judges entry by entry (`independent_<corner>_<cell>_rise_power`, `..._fall_power`, `..._cell_leakage_power`), but no deck computes the figures themselves; the path delays have the path gates | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |

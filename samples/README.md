@@ -27,3 +27,7 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   a82ae17: configs/first_set.yaml, 11 cells at 18 VDDs from 1.80 to 0.25 V, 4259 s on 8 workers,
   17,590 s of ngspice CPU, 0 flagged points; 704 of 733 checks passed, the 29 that fail stand on
   UNMET.md). Its plots stay in that run's out/ folder.
+- `playback_ci.md` and `playback/hist_playback_<law>.png`: the law playback of the CI set (the report's
+  section and its three histograms) from `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`
+  at 9456abb: per law, edge and VDD region the formula's and the played-back median |error|, the
+  gate's worst factor and every judged chain point (14 failing rows, UNMET.md).
