@@ -76,7 +76,7 @@ done <"$list"
 # The clean run covers every subcommand any fault runs, in the order `wudel all` runs them (verify
 # reads what compare writes: the law playback), whatever order the list names them in.
 clean_commands=()
-for c in device logic char compare mc verify energy mult report; do
+for c in extract device logic char compare mc verify energy mult report; do
   for cs in "${commands_of[@]}"; do
     if [[ " $cs " == *" $c "* ]]; then clean_commands+=("$c"); break; fi
   done
