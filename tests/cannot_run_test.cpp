@@ -110,11 +110,11 @@ TEST(Summary, APassThatDisagreesWithItsFigureOrNoFigureIsRefused) {
   EXPECT_FALSE(fs::exists(p));
   // The families' comparisons; a figure just past its bound, written exactly, stays past it.
   upsertSummary(p, {{"yosys_maps_adder4_x_cells", 20, 1, true},
-                    {"heldout_needs_a_corner_without_shipped_tables", 1, 0, false},
+                    {"heldout_needs_a_corner_with_a_library", 1, 0, false},
                     {"paths_x_worst_abs_rel_error", 0.1 + 1e-17 + 1e-12, 0.1, false}});
   std::string text = readFile(p);
   EXPECT_NE(text.find("yosys_maps_adder4_x_cells,20,1,ge,true"), std::string::npos) << text;
-  EXPECT_NE(text.find("heldout_needs_a_corner_without_shipped_tables,1,0,le,false"), std::string::npos) << text;
+  EXPECT_NE(text.find("heldout_needs_a_corner_with_a_library,1,0,le,false"), std::string::npos) << text;
   auto rows = readSummary(p);
   ASSERT_EQ(rows.size(), 3u);
   EXPECT_GT(rows[2].figure, 0.1);
@@ -163,13 +163,13 @@ TEST(CannotRun, HeldOutArcMissingFromTheLibraryFails) {
   expectFailingRow(run.rows(), "heldout_tt_025C_0v35_inv_1_no_points");
 }
 
-// Family heldout: no row at all when every corner has a shipped library; a cell missing from the
-// library had no row either.
+// Family heldout: no row at all without a corner to run at; a cell missing from the library had no
+// row either.
 TEST(CannotRun, HeldOutWithoutACornerOrACellFails) {
-  MadeUpRun shipped("cannot-heldout-shipped", std::string("cells: [inv_1]\nprocesses: [tt]\nvdd: [1.80]\ntemperatures: [25]\n") + kGrid,
-                    smallLibrary(true));
-  verifyHeldOut(shipped.ctx, shipped.corners, shipped.summary);
-  expectFailingRow(shipped.rows(), "heldout_needs_a_corner_without_shipped_tables");
+  MadeUpRun none("cannot-heldout-none", std::string("cells: [inv_1]\nprocesses: [tt]\nvdd: [1.80]\ntemperatures: [25]\n") + kGrid,
+                 smallLibrary(true));
+  verifyHeldOut(none.ctx, {}, none.summary);
+  expectFailingRow(none.rows(), "heldout_needs_a_corner_with_a_library");
   MadeUpRun empty("cannot-heldout-cell", kAt035, "library (\"made_up\") {\n}\n");
   verifyHeldOut(empty.ctx, empty.corners, empty.summary);
   expectFailingRow(empty.rows(), "heldout_tt_025C_0v35_inv_1_not_in_library");

@@ -213,9 +213,10 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   auto families = expectedFamilies(cfg, [&](const std::string& c) { return kit.hasShippedLiberty(c); });
   std::map<std::string, int> count;
   for (auto& f : families) ++count[f.family];
-  // 7 cells x 4 tables at the shipped corner, 7 cells at the other; 2 paths x 3 fanouts per corner.
+  // 7 cells x 4 tables at the shipped corner; 7 cells at both corners, the shipped one too; 2 paths x
+  // 3 fanouts per corner.
   EXPECT_EQ(count["char_shipped"], 28);
-  EXPECT_EQ(count["heldout"], 7);
+  EXPECT_EQ(count["heldout"], 14);
   EXPECT_EQ(count["paths"], 12);
   EXPECT_EQ(count["path4"], 2);
   EXPECT_EQ(count["pocv"], 2);

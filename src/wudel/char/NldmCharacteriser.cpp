@@ -16,6 +16,8 @@
 
 namespace wudel {
 
+const char* const kNotAPairedPoint = "not run: a paired request measures slews[k] with loads[k] only";
+
 namespace {
 
 // "A->Y when !B": one arc of a deck's label.
@@ -29,7 +31,23 @@ NldmTable emptyTable(const NldmRequest& r, const std::string& flag) {
   t.index1 = r.slews;
   t.index2 = r.loads;
   t.values.assign(r.slews.size(), std::vector<TablePoint>(r.loads.size(), TablePoint{std::nullopt, flag}));
+  if (r.paired)
+    for (size_t a = 0; a < r.slews.size(); ++a)
+      for (size_t b = 0; b < r.loads.size(); ++b)
+        if (a != b) t.values[a][b].flag = kNotAPairedPoint;
   return t;
+}
+
+// The (slew row, load column) of each point a request's block runs, in the deck's order.
+std::vector<std::pair<size_t, size_t>> runPoints(const NldmRequest& r) {
+  std::vector<std::pair<size_t, size_t>> out;
+  if (r.paired) {
+    for (size_t k = 0; k < r.slews.size(); ++k) out.push_back({k, k});
+    return out;
+  }
+  for (size_t a = 0; a < r.slews.size(); ++a)
+    for (size_t b = 0; b < r.loads.size(); ++b) out.push_back({a, b});
+  return out;
 }
 
 // Fills only the placeholders `vars` names; the rest stay for the deck's shared values and for
@@ -55,7 +73,19 @@ std::string splice(const std::string& text, const std::string& slot, std::string
 // one model load serves all of them.
 std::string deckGroup(const NldmRequest& r) { return r.arc.cell + "|" + r.arc.pin + "|" + r.corner.name(); }
 
-size_t gridPoints(const NldmRequest& r) { return r.slews.size() * r.loads.size(); }
+size_t gridPoints(const NldmRequest& r) { return r.paired ? r.slews.size() : r.slews.size() * r.loads.size(); }
+
+// A paired request's rows each hold one point; the stop-time search runs the last row's edges
+// (stop_time_search.inc), so the largest slew must be last.
+void checkPaired(const NldmRequest& r) {
+  if (!r.paired) return;
+  if (r.slews.size() != r.loads.size() || r.slews.empty())
+    throw Error("nldm: a paired request needs as many slews as loads, and at least one");
+  if (!std::is_sorted(r.slews.begin(), r.slews.end())) throw Error("nldm: a paired request's slews must ascend");
+}
+
+// The load of the point a block runs: the loop's column, or a paired request's row.
+std::string loadAt(const NldmRequest& r) { return r.paired ? "loads[i]" : "loads[j]"; }
 
 // In a deck with the receiver, a block or the statics on the capacitor keep it off duty.
 const char* const kReceiverOffDuty = "alter @vrs[dc] = 0";
@@ -68,7 +98,7 @@ DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoa
   DeckVars v;
   if (!r.receivers) {
     v["LOAD_SETUP"] = receiver ? kReceiverOffDuty : "* the capacitor";
-    v["SET_LOAD_FIRST"] = "    alter cl loads[j]";
+    v["SET_LOAD_FIRST"] = "    alter cl " + loadAt(r);
     v["SET_LOAD_SECOND"] = "* (the same capacitor)";
     v["SET_SETTLE_LOAD_FIRST"] = "  alter cl " + deckNumber(settleLoadF);
     v["SET_SETTLE_LOAD_SECOND"] = "* (the same capacitor)";
@@ -92,8 +122,8 @@ DeckVars loadVars(const NldmRequest& r, const Subckt* receiver, double settleLoa
   };
   const char* first = riseFirst ? "ur" : "uf";
   const char* second = riseFirst ? "uf" : "ur";
-  v["SET_LOAD_FIRST"] = scale("loads[j]", first, "    ", "rcv");
-  v["SET_LOAD_SECOND"] = scale("loads[j]", second, "    ", "rcv2");
+  v["SET_LOAD_FIRST"] = scale(loadAt(r), first, "    ", "rcv");
+  v["SET_LOAD_SECOND"] = scale(loadAt(r), second, "    ", "rcv2");
   v["SET_SETTLE_LOAD_FIRST"] = scale(deckNumber(settleLoadF), first, "  ", nullptr);
   v["SET_SETTLE_LOAD_SECOND"] = scale(deckNumber(settleLoadF), second, "    ", nullptr);
   return v;
@@ -139,9 +169,14 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
                  const std::vector<NldmRequest>& arcs, const std::string& label, std::optional<double> halfWindowS,
                  const StaticsBlock* statics) {
   if (arcs.empty()) throw Error("nldm: a deck needs at least one arc");
-  const std::string block =
+  const std::string search =
+      halfWindowS ? std::string("* half window given\n") : DeckTemplate::load("stop_time_search.inc").text();
+  const std::string block = splice(DeckTemplate::load("arc_block.inc").text(), "{{STOP_TIME_SEARCH}}", search, "arc_block.inc");
+  // A paired request's loop runs one load per slew row, that row's own (loadAt): a grid of n rows
+  // and one column, which the search then sees too (its settle load is given, not the loop's).
+  const std::string pairedBlock =
       splice(DeckTemplate::load("arc_block.inc").text(), "{{STOP_TIME_SEARCH}}",
-             halfWindowS ? std::string("* half window given\n") : DeckTemplate::load("stop_time_search.inc").text(),
+             "* Paired points: slew row i runs with load i alone, not with every load.\nlet nl = 1\n" + search,
              "arc_block.inc");
   const NldmRequest& first = arcs.front();
   DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
@@ -150,6 +185,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
   const Subckt* const receiver = receivers ? &netlist.cell(receiverCell()) : nullptr;
   for (auto& r : arcs) {
     if (deckGroup(r) != deckGroup(first)) throw Error("nldm: arcs of one deck must share cell, output and corner");
+    checkPaired(r);
     DeckVars v = arcCircuitVars(kit, netlist.cell(r.arc.cell), r.arc, r.corner, h);
     if (&r == &first) {
       j.vars = v;
@@ -167,16 +203,18 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
     v["FALL_RAMPS"] = deckNumbers(fr);
     for (auto& [k, x] : edgeRunWaveVars(r.edges, r.slews.size(), r.corner.vdd)) v[k] = x;
     const int points = static_cast<int>(gridPoints(r));
-    // The stop time at the slowest point: largest slew and largest load.
-    for (auto& [k, x] : settleVars(rr.back(), fr.back(), r.loads.back() * h.capScale, r.corner.vdd)) v[k] = x;
-    for (auto& [k, x] : loadVars(r, receiver, r.loads.back() * h.capScale)) v[k] = x;
+    // The stop time at the slowest point: largest slew and largest load (a paired request's largest
+    // load may sit in another row than its largest slew: the window then covers both).
+    const double settleLoad = *std::max_element(r.loads.begin(), r.loads.end()) * h.capScale;
+    for (auto& [k, x] : settleVars(rr.back(), fr.back(), settleLoad, r.corner.vdd)) v[k] = x;
+    for (auto& [k, x] : loadVars(r, receiver, settleLoad)) v[k] = x;
     // The grid's own settle check, also the search's: both at 1 % of VDD.
     v["SETTLE_TOL"] = deckNumber(kSettleFractionOfVdd * r.corner.vdd);
     for (auto& [k, x] : referenceVars(r.referenceStepDivisor, v)) v[k] = x;
     v["POINT_BASE"] = std::to_string(j.points);
     v["SETTLE_POINT"] = std::to_string(j.points + points);
     v["HALF_WINDOW"] = halfWindowS ? deckNumber(*halfWindowS) : "hi";
-    blocks += fillSome(block, v);
+    blocks += fillSome(r.paired ? pairedBlock : block, v);
     for (int p = 0; p < points; ++p) {
       j.pointMeasures.push_back({"d1", "s1", "d2", "s2", "y1", "y2", "vlo", "vhi", "q1", "q2", "qt1", "qt2", "ilo", "ihi"});
       if (r.receivers) {
@@ -250,14 +288,15 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     std::string l = "nldm " + first.arc.cell + " " + first.corner.name();
     // When the deck holds more than one grid, each grid's arcs follow its size ("7x7:").
     bool mixed = std::any_of(groups[key].begin(), groups[key].end(), [&](size_t x) {
-      return requests[x].slews != first.slews || requests[x].loads != first.loads;
+      return requests[x].slews != first.slews || requests[x].loads != first.loads || requests[x].paired != first.paired;
     });
     const NldmRequest* prev = nullptr;
     for (size_t i : groups[key]) {
       const NldmRequest& r = requests[i];
       arcs.push_back(r);
-      if (mixed && (!prev || prev->slews != r.slews || prev->loads != r.loads))
-        l += " " + std::to_string(r.slews.size()) + "x" + std::to_string(r.loads.size()) + ":";
+      if (mixed && (!prev || prev->slews != r.slews || prev->loads != r.loads || prev->paired != r.paired))
+        l += " " + (r.paired ? std::to_string(r.slews.size()) + " paired"
+                             : std::to_string(r.slews.size()) + "x" + std::to_string(r.loads.size())) + ":";
       prev = &r;
       l += " " + arcLabel(r.arc);
     }
@@ -315,60 +354,61 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
       out[i].tables[*name] = emptyTable(r, "");
     for (auto* name : {&e.firstTables[0], &e.secondTables[0]}) out[i].power[powerName(*name)] = emptyTable(r, "");
     double td = *st.halfWindowS / 100;  // as arc_nldm.sp sets it
-    for (size_t a = 0; a < r.slews.size(); ++a)
-      for (size_t b = 0; b < r.loads.size(); ++b) {
-        const PointResult& p = results[i].points.at(a * r.loads.size() + b);
-        auto set = [&](const std::string& table, std::optional<double> v, const std::string& flag) {
-          out[i].tables[table].values[a][b] = TablePoint{v, v ? "" : flag};
-        };
-        std::string flag = p.ok ? "" : p.reason;
-        if (p.ok) {
-          auto& v = p.values;
-          if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
-            flag = "output not within 1% of VDD of its DC level at the stop time";
-          // A charge window that does not end after the edge's start: the settle crossing was not found.
-          if (v.at("qt1") <= td || v.at("qt2") <= td) flag = "no end of the edge's charge (settle crossing not found)";
-          if (r.receivers)
-            for (bool first : {true, false}) {
-              double m = r.loads[b] * h.capScale / r.receivers->unit(first == e.outRisesFirst);
-              double got = v.at(first ? "rcv" : "rcv2");
-              if (std::fabs(got / m - 1) > 1e-5)
-                flag = "receiver load scaled to " + deckNumber(got) + ", not " + deckNumber(m);
-            }
-        }
-        if (!flag.empty()) {
-          for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
-            set(*name, std::nullopt, flag);
-          for (auto* name : {&e.firstTables[0], &e.secondTables[0]})
-            out[i].power[powerName(*name)].values[a][b] = TablePoint{std::nullopt, flag};
-          continue;
-        }
-        set(e.firstTables[0], p.values.at("d1") / h.timeScale, "");
-        set(e.firstTables[1], tableTransition(p.values.at("s1"), h) / h.timeScale, "");
-        set(e.secondTables[0], p.values.at("d2") / h.timeScale, "");
-        set(e.secondTables[1], tableTransition(p.values.at("s2"), h) / h.timeScale, "");
-
-        // Each edge's run integrates from its input edge's start td to the end of its charge
-        // (qt1, qt2); the output crosses its delay threshold at the input's threshold time plus
-        // the delay.
-        double v = r.corner.vdd, load = r.loads[b] * h.capScale;
-        // From each edge's start to the input's threshold crossing.
-        double riseIn = 0, fallIn = 0;
-        if (r.edges) {
-          riseIn = r.edges->crossing(a, true, h.inputThresholdPctRise / 100);
-          fallIn = r.edges->crossing(a, false, 1 - h.inputThresholdPctFall / 100);
-        } else {
-          riseIn = fullSwingRamp(r.slews[a], h, true) * h.timeScale * h.inputThresholdPctRise / 100;
-          fallIn = fullSwingRamp(r.slews[a], h, false) * h.timeScale * (1 - h.inputThresholdPctFall / 100);
-        }
-        EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), p.values.at("qt1"), p.values.at("ilo"),
-                      p.values.at("ihi"), load};
-        EdgeWindow w2{v, p.values.at("q2"), td, td + fallIn + p.values.at("d2"), p.values.at("qt2"), p.values.at("ihi"),
-                      p.values.at("ilo"), load};
-        // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
-        out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};
-        out[i].power[powerName(e.secondTables[0])].values[a][b] = TablePoint{internalEnergy(w2) / h.capScale, ""};
+    const auto points = runPoints(r);
+    for (size_t n = 0; n < points.size(); ++n) {
+      const auto [a, b] = points[n];
+      const PointResult& p = results[i].points.at(n);
+      auto set = [&](const std::string& table, std::optional<double> v, const std::string& flag) {
+        out[i].tables[table].values[a][b] = TablePoint{v, v ? "" : flag};
+      };
+      std::string flag = p.ok ? "" : p.reason;
+      if (p.ok) {
+        auto& v = p.values;
+        if (std::fabs(v.at("y1") - v.at("vhi")) > tol || std::fabs(v.at("y2") - v.at("vlo")) > tol)
+          flag = "output not within 1% of VDD of its DC level at the stop time";
+        // A charge window that does not end after the edge's start: the settle crossing was not found.
+        if (v.at("qt1") <= td || v.at("qt2") <= td) flag = "no end of the edge's charge (settle crossing not found)";
+        if (r.receivers)
+          for (bool first : {true, false}) {
+            double m = r.loads[b] * h.capScale / r.receivers->unit(first == e.outRisesFirst);
+            double got = v.at(first ? "rcv" : "rcv2");
+            if (std::fabs(got / m - 1) > 1e-5)
+              flag = "receiver load scaled to " + deckNumber(got) + ", not " + deckNumber(m);
+          }
       }
+      if (!flag.empty()) {
+        for (auto* name : {&e.firstTables[0], &e.firstTables[1], &e.secondTables[0], &e.secondTables[1]})
+          set(*name, std::nullopt, flag);
+        for (auto* name : {&e.firstTables[0], &e.secondTables[0]})
+          out[i].power[powerName(*name)].values[a][b] = TablePoint{std::nullopt, flag};
+        continue;
+      }
+      set(e.firstTables[0], p.values.at("d1") / h.timeScale, "");
+      set(e.firstTables[1], tableTransition(p.values.at("s1"), h) / h.timeScale, "");
+      set(e.secondTables[0], p.values.at("d2") / h.timeScale, "");
+      set(e.secondTables[1], tableTransition(p.values.at("s2"), h) / h.timeScale, "");
+
+      // Each edge's run integrates from its input edge's start td to the end of its charge
+      // (qt1, qt2); the output crosses its delay threshold at the input's threshold time plus
+      // the delay.
+      double v = r.corner.vdd, load = r.loads[b] * h.capScale;
+      // From each edge's start to the input's threshold crossing.
+      double riseIn = 0, fallIn = 0;
+      if (r.edges) {
+        riseIn = r.edges->crossing(a, true, h.inputThresholdPctRise / 100);
+        fallIn = r.edges->crossing(a, false, 1 - h.inputThresholdPctFall / 100);
+      } else {
+        riseIn = fullSwingRamp(r.slews[a], h, true) * h.timeScale * h.inputThresholdPctRise / 100;
+        fallIn = fullSwingRamp(r.slews[a], h, false) * h.timeScale * (1 - h.inputThresholdPctFall / 100);
+      }
+      EdgeWindow w1{v, p.values.at("q1"), td, td + riseIn + p.values.at("d1"), p.values.at("qt1"), p.values.at("ilo"),
+                    p.values.at("ihi"), load};
+      EdgeWindow w2{v, p.values.at("q2"), td, td + fallIn + p.values.at("d2"), p.values.at("qt2"), p.values.at("ihi"),
+                    p.values.at("ilo"), load};
+      // Library energy unit: capacitive load unit x 1 V^2 (pJ for pf).
+      out[i].power[powerName(e.firstTables[0])].values[a][b] = TablePoint{internalEnergy(w1) / h.capScale, ""};
+      out[i].power[powerName(e.secondTables[0])].values[a][b] = TablePoint{internalEnergy(w2) / h.capScale, ""};
+    }
   }
   return out;
 }

@@ -41,7 +41,14 @@ struct NldmRequest {
   // 0: ngspice's truncation-error control sets the steps (the tables). N > 0: the accuracy check's
   // reference, each run again at a fixed step of 1/N of its own output transition (from the first).
   int referenceStepDivisor = 0;
+  // false: every slew with every load (a table's grid). true: slews[k] with loads[k] only (the
+  // off-grid check's points by rule, HeldOutRule.h), slews ascending and as many as loads, one deck
+  // row each: n runs, not n x n. The result's tables stay n x n (index1 x index2, as every table),
+  // point k on the diagonal [k][k] and the rest flagged kNotAPairedPoint.
+  bool paired = false;
 };
+
+extern const char* const kNotAPairedPoint;
 
 // The deck of `arcs` (same cell, output and corner, each on its own grid; points arc by arc, each arc's grid points
 // then its stop time "tstop"). With halfWindowS the search is left out and no "tstop" point made.

@@ -93,7 +93,7 @@ int runReport(RunContext& ctx) {
                 compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
   md << section("Cell netlists", netlistSection(ctx.config.netlist, readCsv(o + "/extract/lvs.csv")));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
-  md << section("Held-out points (corners without a shipped library)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
+  md << section("Held-out points (every corner)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +
                     boundPercent(spec().bounds.pathWorst) + "; statistical path " + boundPercent(spec().bounds.pocv) + ")",
                 summaryRowsStartingWith(summary, "path") + "\nStatistical path, OpenSTA skew-normal POCV against a SPICE "

@@ -100,7 +100,7 @@ std::string netlistSection(const std::string& netlist, const CsvTable& lvs) {
 }
 
 std::string heldOutDigest(const CsvTable& t) {
-  if (t.rows.empty()) return "(none: every corner has a shipped library, or verify did not run)\n";
+  if (t.rows.empty()) return "(none: verify did not run)\n";
   struct Acc {
     std::vector<double> e;
     size_t flagged = 0;
@@ -133,7 +133,8 @@ std::string heldOutDigest(const CsvTable& t) {
     s += "| " + k.first + " | " + k.second + " | " + std::to_string(a.e.size()) + " | " + std::to_string(a.flagged) +
          " | " + pct(med) + " | " + pct(a.e.empty() ? NAN : a.worst) + " | " + a.where + " |\n";
   }
-  return s + "\nDirect ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound " +
+  return s + "\nDirect ngspice runs at off-grid slews and loads (the interval midpoints on both diagonals of each arc's grid) "
+             "against the library's bilinear lookup; bound " +
              boundPercent(spec().bounds.heldOutWorst) + " worst "
              "(verify/heldout.csv has every point).\n";
 }

@@ -29,8 +29,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       if (shipped(n))
         for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
           add("char_shipped", n, "char_shipped_" + n + "_" + shortCellName(cell) + "_" + t);
-      else
-        add("heldout", n, "heldout_" + n + "_" + shortCellName(cell));
+      add("heldout", n, "heldout_" + n + "_" + shortCellName(cell));
     }
     // The independent check: a row per entry type of every cell (src/wudel/verify/independent/).
     for (auto& cell : cfg.cells)

@@ -15,7 +15,7 @@ struct ExpectedFamily {
 };
 
 // From the configuration alone: char_shipped per shipped corner, cell and table; heldout per
-// unshipped corner and cell; independent per corner, cell and entry type; sta_reads, yosys_maps, sta_report_power, path4 and paths (per path and
+// corner and cell, shipped corners too; independent per corner, cell and entry type; sta_reads, yosys_maps, sta_report_power, path4 and paths (per path and
 // fanout) per corner; pocv at the lowest Monte Carlo corner when the Monte Carlo runs inv_1;
 // mult_yosys_sta per corner and design; mult4_path at each process and temperature's highest and
 // lowest VDD; the table checks once; on extracted netlists, the LVS sign-off of every simulated

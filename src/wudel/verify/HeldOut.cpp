@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <map>
 #include <cmath>
-#include <random>
 
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/DriverWaveform.h"
@@ -11,30 +10,11 @@
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/util/Error.h"
+#include "wudel/verify/HeldOutRule.h"
 
 namespace wudel {
 
 namespace {
-
-// n values log-uniform in (lo, hi), each at least 10 % (in log distance) away from every grid point,
-// so that the lookup really interpolates.
-std::vector<double> offGrid(const std::vector<double>& grid, int n, std::mt19937& rng) {
-  double lo = std::log(grid.front()), hi = std::log(grid.back());
-  std::uniform_real_distribution<double> u(lo, hi);
-  std::vector<double> out;
-  for (int tries = 0; static_cast<int>(out.size()) < n && tries < 10000; ++tries) {
-    double x = u(rng);
-    bool near = false;
-    for (size_t i = 0; i + 1 < grid.size(); ++i) {
-      double a = std::log(grid[i]), b = std::log(grid[i + 1]);
-      if (x >= a && x <= b) near = (x - a) < 0.1 * (b - a) || (b - x) < 0.1 * (b - a);
-    }
-    if (!near) out.push_back(std::exp(x));
-  }
-  if (static_cast<int>(out.size()) < n) throw Error("held-out: could not draw off-grid points");
-  std::sort(out.begin(), out.end());
-  return out;
-}
 
 bool sameTimingGroup(const Arc& x, const Arc& y) {
   return x.cell == y.cell && x.relatedPin == y.relatedPin && x.pin == y.pin && x.when == y.when &&
@@ -78,9 +58,18 @@ std::vector<ArcTables> libraryTables(const std::string& libPath, const std::stri
   return out;
 }
 
+NldmRequest heldOutRequest(const Arc& arc, const Corner& corner, const NldmTable& libraryIndex) {
+  NldmRequest r{arc, corner, {}, {}};
+  r.paired = true;
+  for (auto& p : heldOutRulePoints(libraryIndex.index1, libraryIndex.index2)) {
+    r.slews.push_back(p.slew);
+    r.loads.push_back(p.load);
+  }
+  return r;
+}
+
 std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                       const LibertyHeader& h, const HeldOutPlan& plan) {
-  std::mt19937 rng(plan.seed);
   std::vector<NldmRequest> req;
   // The receivers' unit comes from the job char ran on the library's own grid (the same deck, so
   // the same value): the grid of the first table read.
@@ -92,7 +81,7 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
       if (!w || w->tables.empty()) continue;  // counted by the caller (arcsMissingFromLibrary)
       auto& t = w->tables.begin()->second;
       unitJobs.try_emplace(plan.corner.name(), receiverUnitJob(plan.corner, t.index1, t.index2));
-      req.push_back({a, plan.corner, offGrid(t.index1, plan.perAxis, rng), offGrid(t.index2, plan.perAxis, rng)});
+      req.push_back(heldOutRequest(a, plan.corner, t));
     }
   }
   if (plan.inputWaveform == "driver") {
@@ -119,30 +108,37 @@ std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, c
   std::vector<HeldOutPoint> out;
   for (auto& d : direct) {
     auto* w = sameArc(tables, d.arc);
-    for (auto& [name, dt] : d.tables)
-      for (size_t i = 0; i < dt.index1.size(); ++i)
-        for (size_t j = 0; j < dt.index2.size(); ++j) {
-          HeldOutPoint p;
-          p.cell = d.arc.cell;
-          p.relatedPin = d.arc.relatedPin;
-          p.pin = d.arc.pin;
-          p.when = d.arc.when;
-          p.table = name;
-          p.corner = corner;
-          p.slewNs = dt.index1[i];
-          p.loadPf = dt.index2[j];
-          const TablePoint& m = dt.values[i][j];
-          std::optional<double> look;
-          if (w && w->tables.count(name)) look = lookup(w->tables.at(name), p.slewNs, p.loadPf);
-          if (!m.value) p.flag = "direct run flagged: " + m.flag;
-          else if (!look) p.flag = "no table value in the library";
-          else {
-            p.measured = true;
-            p.directNs = *m.value;
-            p.tableNs = *look;
-          }
-          out.push_back(p);
+    for (auto& [name, dt] : d.tables) {
+      const size_t n = dt.index1.size();
+      bool square = dt.index2.size() == n && dt.values.size() == n;
+      for (auto& row : dt.values) square = square && row.size() == n;
+      if (!square)
+        throw Error("held-out: the direct runs of " + d.arc.cell + " " + d.arc.relatedPin + "->" + d.arc.pin + " " + name +
+                    " are not paired points (" + std::to_string(n) + " slews, " + std::to_string(dt.index2.size()) +
+                    " loads)");
+      for (size_t k = 0; k < n; ++k) {
+        HeldOutPoint p;
+        p.cell = d.arc.cell;
+        p.relatedPin = d.arc.relatedPin;
+        p.pin = d.arc.pin;
+        p.when = d.arc.when;
+        p.table = name;
+        p.corner = corner;
+        p.slewNs = dt.index1[k];
+        p.loadPf = dt.index2[k];
+        const TablePoint& m = dt.values[k][k];
+        std::optional<double> look;
+        if (w && w->tables.count(name)) look = lookup(w->tables.at(name), p.slewNs, p.loadPf);
+        if (!m.value) p.flag = "direct run flagged: " + m.flag;
+        else if (!look) p.flag = "no table value in the library";
+        else {
+          p.measured = true;
+          p.directNs = *m.value;
+          p.tableNs = *look;
         }
+        out.push_back(p);
+      }
+    }
   }
   return out;
 }

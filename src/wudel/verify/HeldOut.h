@@ -3,6 +3,7 @@
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/char/NldmCharacteriser.h"
 #include "wudel/config/Corner.h"
 
 namespace wudel {
@@ -15,9 +16,10 @@ struct LibertyHeader;
 
 // The proof's off-grid check ("held-out" in its row and file names): direct ngspice runs at slews
 // and loads the tables never saw, against the value a table lookup gives from the written Liberty.
-// The points are drawn with the Monte Carlo seed (monte_carlo.seed). They are not held out from
-// every choice: the configurations' 13 x 13 grid was chosen from direct-run misses (configs/ci.yaml),
-// so the check judges interpolation on a grid picked to meet such runs.
+// The points follow a fixed rule on each arc's own index (HeldOutRule.h: interval midpoints on both
+// diagonals of the grid). They are not held out from every choice: the configurations' grids were
+// chosen from direct-run misses (configs/ci.yaml), so the check judges interpolation on a grid
+// picked to meet such runs.
 struct HeldOutPoint {
   std::string cell, relatedPin, pin, when, table;
   Corner corner;
@@ -28,20 +30,22 @@ struct HeldOutPoint {
   double relError() const { return (tableNs - directNs) / directNs; }
 };
 
-// Off-grid points per arc: `perArc` random (slew, load) pairs, log-uniform strictly inside the
-// arc's own index range of the written library and away from its grid points, from a fixed seed.
+// Off-grid points per arc: heldOutRulePoints on the arc's own index of the written library (the
+// index of its first table).
 struct HeldOutPlan {
   Corner corner;
   std::string libPath;                  // the merged library of the corner
   std::vector<std::string> cells;
-  int perAxis = 2;                      // perAxis x perAxis points per arc
   // The related input's edges of the direct runs: "ramp", or "driver" (a kit driver's edges captured
   // afresh at the held-out slews, DriverWaveform.h), as the library's tables were measured.
   std::string inputWaveform = "ramp";
-  unsigned seed = 1;
 };
 
-// Direct measurements of every arc of the plan's cells at its held-out points (one deck per arc).
+// The direct runs of one arc: its rule's points as a paired request (NldmRequest::paired).
+NldmRequest heldOutRequest(const Arc& arc, const Corner& corner, const NldmTable& libraryIndex);
+
+// Direct measurements of every arc of the plan's cells at its held-out points (one block per arc,
+// one deck per cell and output), as paired tables: point k at [k][k].
 // An arc the library lacks has no index to draw points in and is not measured: the caller counts
 // it with arcsMissingFromLibrary.
 std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
@@ -53,7 +57,9 @@ std::vector<ArcTables> libraryTables(const std::string& libPath, const std::stri
 // The arcs of a cell's netlist that have no table in the written library.
 std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& libPath);
 
-// Compares direct measurements with table lookups in `tables` (from libraryTables).
+// Compares direct measurements (paired tables: point k at index1[k], index2[k], values[k][k]) with
+// table lookups in `tables` (from libraryTables). Throws Error on a direct table that is not
+// paired (index1 and index2 of different lengths, or values not that square).
 std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,
                                          const Corner& corner);
 

@@ -29,9 +29,9 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
 // DIR/verify/pocv_path.csv and pocv_samples.csv.
 void verifyPocvPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
-// The off-grid check: direct ngspice runs at slews and loads the tables never saw (drawn with the
-// Monte Carlo seed; see HeldOut.h for what they were not held out from), against the table value,
-// at every corner that has no shipped library. Writes DIR/verify/heldout.csv.
+// The off-grid check: direct ngspice runs at slews and loads the tables never saw (by the rule of
+// HeldOutRule.h; see HeldOut.h for what they were not held out from), against the table value, at
+// every corner of `corners`, shipped ones too. Writes DIR/verify/heldout.csv.
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The written functions and timing senses of every cell against the kit's shipped cell
 // (src/wudel/verify/VerifySenses.cpp).
@@ -50,12 +50,12 @@ void verifyIndependentLvf(RunContext& ctx, const std::string& summary);
 // lvf_nominal_<corner>_<cell>_worst_abs_rel_error and DIR/verify/lvf_nominal.csv.
 void verifyLvfNominal(RunContext& ctx, const std::string& summary);
 
-// index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
-std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners);
+// The configured cells present in a corner's merged library.
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c);
 // Held-out points of `cells` at corner c against the corner's written library.
 std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std::vector<std::string>& cells);
 
+// index_1 and index_2 of the first cell_rise table of `cell` in a Liberty file.
 void libraryIndex(const std::string& libPath, const std::string& cell, std::vector<double>& index1,
                   std::vector<double>& index2);
 

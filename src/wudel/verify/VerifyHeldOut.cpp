@@ -15,16 +15,6 @@
 
 namespace wudel {
 
-namespace {
-}  // namespace
-
-std::vector<Corner> heldOutCorners(const RunContext& ctx, const std::vector<Corner>& corners) {
-  std::vector<Corner> out;
-  for (auto& c : corners)
-    if (!ctx.kit->hasShippedLiberty(c.name())) out.push_back(c);
-  return out;
-}
-
 std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std::vector<std::string>& cells) {
   const Kit& kit = *ctx.kit;
   auto nl = CellNetlist::readFile(kit.cellNetlist());
@@ -33,7 +23,6 @@ std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std
   plan.corner = c;
   plan.libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
   plan.cells = cells;
-  plan.seed = static_cast<unsigned>(ctx.config.mc.seed);
   plan.inputWaveform = ctx.config.inputWaveform;
   auto direct = measureHeldOut(*ctx.engine, kit, nl, h, plan);
   std::vector<ArcTables> written;
@@ -56,14 +45,14 @@ std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c) 
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   std::vector<SummaryRow> rows;
   std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,rel_error,flag\n";
-  auto held = heldOutCorners(ctx, corners);
-  if (held.empty()) {
-    // Every corner has the kit's tables: nothing is off-grid-checked, and the proof says so.
-    std::fprintf(stderr, "verify: held-out not run: every corner has a shipped library\n");
-    rows.push_back(countRow("heldout_needs_a_corner_without_shipped_tables", 1));
+  // Every corner with a library, shipped ones too: the shipped-corner comparison judges the tables
+  // at the kit's index points only, never between them.
+  if (corners.empty()) {
+    std::fprintf(stderr, "verify: held-out not run: no corner has a library\n");
+    rows.push_back(countRow("heldout_needs_a_corner_with_a_library", 1));
   }
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
-  for (auto& c : held) {
+  for (auto& c : corners) {
     const std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
     auto cells = cellsInLibrary(ctx, c);
     for (auto& cell : ctx.config.cells)

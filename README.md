@@ -351,16 +351,28 @@ With `input_waveform: driver` (the default) every table point is measured as a r
 
 ## Off-grid points (the `heldout` rows)
 
-`wudel verify` runs each arc directly at slews and loads drawn log-uniformly inside the library's
-index range and away from its grid points, and holds the library's interpolated value to 5 % of
-that run (`verify/heldout.csv`; rows `heldout_<corner>_<cell>_worst_abs_rel_error`; the report's
-"Held-out points" section). The tables never saw these points, but they are not held out from every
-choice: they are drawn with the Monte Carlo seed (monte_carlo.seed), and the configurations' grids
-were chosen from direct-run misses (the comments in configs/ci.yaml: 13 slews, and 15 loads in the
-CI set, whose last two intervals got their midpoints after the independent check and the held-out
-runs found the 13-point tables 6.9 % and 7.6 % off there), so the check judges interpolation on a
-grid picked to meet such runs. configs/first_set.yaml keeps the 13 × 13 grid its committed report
-was measured on (UNMET.md).
+`wudel verify` runs each arc directly at off-grid slews and loads, at every corner (the kit's shipped
+ones too: the shipped-corner comparison looks our tables up at the kit's index points only), and
+holds the library's interpolated value to 5 % of that run (`verify/heldout.csv`; rows
+`heldout_<corner>_<cell>_worst_abs_rel_error`; the report's "Held-out points" section). The points
+follow a fixed rule on each arc's own index in the written library (src/wudel/verify/HeldOutRule.h),
+never a draw:
+
+- with S slews and L loads (s = S − 1 slew intervals, l = L − 1 load intervals, n = max(s, l)), for
+  k = 0 … n − 1 the slew interval is i = ⌊k·s/n⌋ and the load interval j = ⌊k·l/n⌋; one point sits
+  in intervals (i, j) (the diagonal), one in (i, l − 1 − j) (the anti-diagonal);
+- each at the geometric midpoint of its intervals, √(x_i·x_i+1) in slew and in load;
+- so every slew interval and every load interval is visited on each diagonal, and the last
+  interval of each axis is judged with both the first and the last interval of the other (the four
+  corner cells of the grid); a cell both diagonals reach is run once.
+
+On the CI grid (13 slews × 15 loads) that is 28 points per arc. Each arc's points run in one block
+of its cell's deck, each slew with its own load only (a paired request, NldmCharacteriser.h).
+
+The tables never saw these points, but they are not held out from every choice: the
+configurations' grids were chosen from direct-run misses (the comments in configs/ci.yaml), so the
+check judges interpolation on a grid picked to meet such runs. configs/first_set.yaml keeps the
+13 × 13 grid its committed report was measured on (UNMET.md).
 - The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same receiving gates:
   those are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
   whose parameter MC_MM_SWITCH=0 shadows the section's), since a receiver scaled by m carries one
