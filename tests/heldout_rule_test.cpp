@@ -11,6 +11,7 @@
 #include "wudel/config/Config.h"
 #include "wudel/util/Error.h"
 #include "wudel/verify/HeldOut.h"
+#include "wudel/verify/GateRows.h"
 #include "wudel/verify/HeldOutRule.h"
 
 using namespace wudel;
@@ -74,17 +75,17 @@ TEST(HeldOutRule, PointsOfAGridWithMoreSlewIntervalsFollowTheTestsOwnListing) {
                  {{0, 0}, {0, 2}, {1, 0}, {1, 2}, {2, 1}, {3, 1}, {4, 0}, {4, 2}, {5, 0}, {5, 2}}, slews, loads);
 }
 
-// The CI set's grid (configs/ci.yaml, 13 slews x 15 loads): 28 points, every interval of each axis
+// The CI set's grid (configs/ci.yaml, 15 slews x 17 loads): 32 points, every interval of each axis
 // visited twice, the last interval of each axis with the first and the last of the other, and
 // every point strictly between its grid points at their geometric midpoint.
 TEST(HeldOutRule, OnTheCiGridEveryIntervalTwiceAndTheLastIntervalOfEachAxis) {
   Config cfg = loadConfig(std::string(WUDEL_SOURCE_DIR) + "/configs/ci.yaml");
   const auto& s = cfg.slews;
   const auto& l = cfg.loads;
-  ASSERT_EQ(s.size(), 13u);
-  ASSERT_EQ(l.size(), 15u);
+  ASSERT_EQ(s.size(), 15u);
+  ASSERT_EQ(l.size(), 17u);
   auto p = heldOutRulePoints(s, l);
-  ASSERT_EQ(p.size(), 28u);
+  ASSERT_EQ(p.size(), 32u);
   std::vector<int> perSlew(s.size() - 1), perLoad(l.size() - 1);
   std::set<std::pair<size_t, size_t>> cells;
   for (auto& x : p) {
@@ -146,31 +147,73 @@ TEST(HeldOut, RequestIsPairedOnTheRulesPointsOfTheLibrarysIndex) {
 // Point k of a paired direct table sits at [k][k]: the comparison reads the diagonal (the other
 // entries here hold numbers that would give 50 % and more) against the library's bilinear lookup,
 // whose value the test works out itself: on the 2 x 2 table v(s, c) = 1 + 2 s + 30 c + 40 s c,
-// exact under bilinear interpolation.
+// exact under bilinear interpolation. A transition's error is a share of its direct value; a
+// delay's of the larger of |delay| and the same edge's direct output transition (point 1 here: a
+// delay of 0.05 ns beside a 0.8 ns transition).
 TEST(HeldOut, ComparisonReadsEachPairedPointFromTheDiagonal) {
   auto v = [](double s, double c) { return 1 + 2 * s + 30 * c + 40 * s * c; };
+  auto w = [](double s, double c) { return 0.2 + 0.5 * s + 8 * c; };  // the transition, bilinear too
   const std::vector<double> li1 = {0.1, 1.0}, li2 = {0.01, 0.1};
   ArcTables lib;
   lib.arc = inv1();
-  lib.tables["cell_fall"] =
-      table(li1, li2, {{v(0.1, 0.01), v(0.1, 0.1)}, {v(1.0, 0.01), v(1.0, 0.1)}});
+  lib.tables["cell_fall"] = table(li1, li2, {{v(0.1, 0.01), v(0.1, 0.1)}, {v(1.0, 0.01), v(1.0, 0.1)}});
+  lib.tables["fall_transition"] = table(li1, li2, {{w(0.1, 0.01), w(0.1, 0.1)}, {w(1.0, 0.01), w(1.0, 0.1)}});
   const std::vector<double> ds = {0.2, 0.7}, dc = {0.08, 0.02};  // paired: (0.2, 0.08), (0.7, 0.02)
   ArcTables direct;
   direct.arc = inv1();
-  const double d0 = v(0.2, 0.08) * 1.03, d1 = v(0.7, 0.02) * 0.98;
+  const double d0 = v(0.2, 0.08) * 1.03, d1 = 0.05, t0 = 0.5, t1 = 0.8;
   direct.tables["cell_fall"] = table(ds, dc, {{d0, 3 * d0}, {3 * d1, d1}});
+  direct.tables["fall_transition"] = table(ds, dc, {{t0, 9.0}, {9.0, t1}});
   auto pts = compareHeldOut({direct}, {lib}, Corner{"tt", 25, 0.35});
-  ASSERT_EQ(pts.size(), 2u);
-  EXPECT_EQ(pts[0].slewNs, 0.2);
-  EXPECT_EQ(pts[0].loadPf, 0.08);
-  EXPECT_EQ(pts[1].slewNs, 0.7);
-  EXPECT_EQ(pts[1].loadPf, 0.02);
-  ASSERT_TRUE(pts[0].measured && pts[1].measured);
-  EXPECT_NEAR(pts[0].relError(), 1 / 1.03 - 1, 1e-12);
-  EXPECT_NEAR(pts[1].relError(), 1 / 0.98 - 1, 1e-12);
+  ASSERT_EQ(pts.size(), 4u);
+  const HeldOutPoint *c0 = nullptr, *c1 = nullptr, *f0 = nullptr, *f1 = nullptr;
+  for (auto& p : pts) (p.table == "cell_fall" ? (p.slewNs == 0.2 ? c0 : c1) : (p.slewNs == 0.2 ? f0 : f1)) = &p;
+  ASSERT_TRUE(c0 && c1 && f0 && f1);
+  EXPECT_EQ(c0->loadPf, 0.08);
+  EXPECT_EQ(c1->loadPf, 0.02);
+  for (auto* p : {c0, c1, f0, f1}) ASSERT_TRUE(p->measured) << p->table << " " << p->flag;
+  EXPECT_NEAR(c0->relError(), (v(0.2, 0.08) - d0) / d0, 1e-12) << "a delay larger than its transition: of the delay";
+  EXPECT_NEAR(c1->relError(), (v(0.7, 0.02) - d1) / t1, 1e-12) << "a delay below its transition: of the transition";
+  EXPECT_NEAR(f0->relError(), (w(0.2, 0.08) - t0) / t0, 1e-12);
+  EXPECT_NEAR(f1->relError(), (w(0.7, 0.02) - t1) / t1, 1e-12);
+
+  // A delay whose transition was not measured has nothing to be judged against: flagged, no figure.
+  ArcTables noTransition = direct;
+  noTransition.tables["fall_transition"].values[1][1] = TablePoint{std::nullopt, "not settled"};
+  auto flagged = compareHeldOut({noTransition}, {lib}, Corner{"tt", 25, 0.35});
+  size_t measured = 0;
+  for (auto& p : flagged) {
+    measured += p.measured;
+    if (p.table == "cell_fall" && p.slewNs == 0.7) {
+      EXPECT_FALSE(p.measured);
+    }
+  }
+  EXPECT_EQ(measured, 2u) << "the delay and the transition of the unsettled point both go";
 
   // A direct table that is not square is not paired points: an error, not a partial read.
   ArcTables product = direct;
   product.tables["cell_fall"] = table(ds, {0.02, 0.05, 0.08}, {{1, 2, 3}, {4, 5, 6}});
   EXPECT_THROW(compareHeldOut({product}, {lib}, Corner{"tt", 25, 0.35}), Error);
+}
+
+// The reference of an error, either order of delay and transition; a delay without a positive
+// transition cannot be judged.
+TEST(HeldOut, ADelayIsJudgedAgainstTheLargerOfItAndItsTransition) {
+  EXPECT_EQ(heldOutReference("cell_fall", -0.0048, 0.1), 0.1);
+  EXPECT_EQ(heldOutReference("cell_rise", 0.5, 0.1), 0.5);
+  EXPECT_EQ(heldOutReference("cell_rise", -0.5, 0.1), 0.5);
+  EXPECT_EQ(heldOutReference("fall_transition", 0.3, std::nullopt), 0.3);
+  EXPECT_EQ(heldOutReference("rise_transition", 0.3, 9.0), 0.3) << "a transition is its own reference";
+  EXPECT_THROW(heldOutReference("cell_rise", 0.2, std::nullopt), Error);
+  EXPECT_THROW(heldOutReference("cell_fall", 0.2, 0.0), Error);
+  // Just past the bound either way on the reference: 5.01 % of a 0.8 ns transition beside a
+  // 0.05 ns delay fails the cell's row, 4.99 % passes (the delay's own ratio would be 80 %).
+  HeldOutPoint p;
+  p.table = "cell_fall";
+  p.directNs = 0.05;
+  p.referenceNs = heldOutReference(p.table, p.directNs, 0.8);
+  for (double e : {0.0499, 0.0501, -0.0499, -0.0501}) {
+    p.tableNs = p.directNs + e * 0.8;
+    EXPECT_EQ(heldOutRow("heldout_tt_025C_1v80_nand2_1", {p.relError()}).pass, std::fabs(e) < 0.05) << e;
+  }
 }

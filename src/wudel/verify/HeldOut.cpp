@@ -103,6 +103,13 @@ std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& l
   return out;
 }
 
+double heldOutReference(const std::string& table, double direct, std::optional<double> transition) {
+  if (table.rfind("cell_", 0) != 0) return std::fabs(direct);
+  if (!transition || !(*transition > 0))
+    throw Error("held-out: " + table + " without a positive output transition to judge it against");
+  return std::max(std::fabs(direct), *transition);
+}
+
 std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,
                                          const Corner& corner) {
   std::vector<HeldOutPoint> out;
@@ -129,12 +136,21 @@ std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, c
         const TablePoint& m = dt.values[k][k];
         std::optional<double> look;
         if (w && w->tables.count(name)) look = lookup(w->tables.at(name), p.slewNs, p.loadPf);
+        // A delay's output transition: the same edge's transition table at the same point.
+        std::optional<double> transition;
+        const std::string edgeTransition = name == "cell_rise" ? "rise_transition" : "fall_transition";
+        auto tt = d.tables.find(edgeTransition);
+        if (tt != d.tables.end() && tt->second.values.size() == n && tt->second.values[k].size() == n)
+          transition = tt->second.values[k][k].value;
+        const bool delay = name.rfind("cell_", 0) == 0;
         if (!m.value) p.flag = "direct run flagged: " + m.flag;
         else if (!look) p.flag = "no table value in the library";
+        else if (delay && !(transition && *transition > 0)) p.flag = "no direct output transition to judge the delay against";
         else {
           p.measured = true;
           p.directNs = *m.value;
           p.tableNs = *look;
+          p.referenceNs = heldOutReference(name, *m.value, transition);
         }
         out.push_back(p);
       }

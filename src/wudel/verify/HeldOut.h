@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,8 +28,20 @@ struct HeldOutPoint {
   bool measured = false;
   std::string flag;       // why there is no figure (direct run flagged or table point flagged)
   double directNs = 0, tableNs = 0;
-  double relError() const { return (tableNs - directNs) / directNs; }
+  // What the error is a share of: the direct value, or for a delay (cell_rise, cell_fall) the larger
+  // of |direct delay| and the direct output transition of the same edge at the same point (as the
+  // independent check judges delays): a slow input into a light load crosses the output's
+  // threshold around the input's own, where the delay is near zero or negative and a ratio to it
+  // says nothing of the timing (1.80 V, 1.22 ns into 0.64 fF: nand2_1's cell_fall -4.8 ps; `wudel verify` on
+  // configs/ci.yaml at 93cad42).
+  double referenceNs = 0;
+  double relError() const { return (tableNs - directNs) / referenceNs; }
 };
+
+// The reference of a point's error (HeldOutPoint::referenceNs): `table` the table's name, `direct`
+// its direct value, `transition` the direct output transition of the same edge (needed only for a
+// delay). Throws Error for a delay without a positive transition.
+double heldOutReference(const std::string& table, double direct, std::optional<double> transition);
 
 // Off-grid points per arc: heldOutRulePoints on the arc's own index of the written library (the
 // index of its first table).

@@ -44,7 +44,8 @@ std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c) 
 
 void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   std::vector<SummaryRow> rows;
-  std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,rel_error,flag\n";
+  // rel_error = (table_ns - direct_ns) / reference_ns (HeldOutPoint::referenceNs).
+  std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,reference_ns,rel_error,flag\n";
   // Every corner with a library, shipped ones too: the shipped-corner comparison judges the tables
   // at the kit's index points only, never between them.
   if (corners.empty()) {
@@ -65,9 +66,10 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
     std::map<std::string, size_t> flagged;
     for (auto& p : points) {
       char buf[512];
-      std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.5f,%s\n", c.name().c_str(),
+      std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.5f,%s\n", c.name().c_str(),
                     shortCellName(p.cell).c_str(), p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(),
-                    p.slewNs, p.loadPf, p.directNs, p.tableNs, p.measured ? p.relError() : NAN, p.flag.c_str());
+                    p.slewNs, p.loadPf, p.directNs, p.tableNs, p.referenceNs, p.measured ? p.relError() : NAN,
+                    p.flag.c_str());
       csv += buf;
       if (p.measured) perCell[p.cell].push_back(p.relError());
       else ++flagged[p.cell];

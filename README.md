@@ -366,8 +366,16 @@ never a draw:
   interval of each axis is judged with both the first and the last interval of the other (the four
   corner cells of the grid); a cell both diagonals reach is run once.
 
-On the CI grid (13 slews × 15 loads) that is 28 points per arc. Each arc's points run in one block
+On the CI grid (15 slews × 17 loads) that is 32 points per arc. Each arc's points run in one block
 of its cell's deck, each slew with its own load only (a paired request, NldmCharacteriser.h).
+
+The error of a point is (table − direct) / reference (`verify/heldout.csv`, columns `reference_ns`
+and `rel_error`): the reference of a transition is its direct value; that of a delay (cell_rise,
+cell_fall) the larger of |direct delay| and the direct output transition of the same edge at the
+same point, as the independent check judges delays. A slow input into a light load crosses the
+output's threshold around the input's own, where the delay is near zero or negative (1.80 V, 1.22 ns
+into 0.64 fF: nand2_1's cell_fall −4.8 ps, 40 % off as a ratio to itself, 1.5 % of its 131 ps transition;
+`wudel verify` on configs/ci.yaml at 93cad42), and a ratio to it says nothing of the timing.
 
 The tables never saw these points, but they are not held out from every choice: the
 configurations' grids were chosen from direct-run misses (the comments in configs/ci.yaml), so the
