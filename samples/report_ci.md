@@ -1,25 +1,25 @@
-<!-- The CI set's report as `./build/wudel all --config configs/ci.yaml --out OUT --jobs 4` wrote it
-(the code and configuration of 5eea1e2, on an 8-core machine shared with other runs). Its plots stay
+<!-- The CI set's report as `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` wrote it
+(the code and configuration of 9fe8941, on an 8-core machine shared with other runs). Its plots stay
 in that run's OUT folder. The failing rows it lists are the LVF candidate's, on UNMET.md. -->
 
 # WUDEL report
 
 Configuration `configs/ci.yaml`; 7 cells, 2 corners; ngspice-45 : Circuit level simulation program.
-This run: 637 s wall, 496 decks, 483 ngspice calls, 13 cache hits, 0 flagged points, 1374 s of ngspice CPU.
+This run: 2882 s wall, 505 decks, 491 ngspice calls, 14 cache hits, 0 flagged points, 2126 s of ngspice CPU.
 Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference. Each section is a digest; the CSV named there holds every row.
 
 ## At a glance
 
-Checks passed: 364 of 374 (verify/summary.csv).
+Checks passed: 371 of 381 (verify/summary.csv).
 
 Failing (never widened; reasons in the sections below):
 
 | check | figure | bound |
 |---|---|---|
-| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci | 14 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci | 4 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci | 15 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci | 3 | 0 |
 | independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci | 14 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci | 21 | 0 |
+| independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci | 22 | 0 |
 | independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci | 28 | 0 |
 | independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci | 25 | 0 |
 | independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci | 1 | 0 |
@@ -164,57 +164,64 @@ Every point: errors/points.csv; every (perturbation, model, edge, region) row: e
 
 Median |error| in % of each cell's worst arc (named), bound 25 % on every arc (configs/spec.yaml); char/shipped_compare.csv has the median over all arcs' points beside it.
 
-## Held-out points (corners without a shipped library)
+## Held-out points (every corner)
 
 | corner | cell | points | flagged | median % | worst % | worst at |
 |---|---|---|---|---|---|---|
-| tt_025C_0v35 | inv_1 | 16 | 0 | 0.5 | 1.3 | A->Y cell_fall at 603916 ns, 0.00517577 pF |
-| tt_025C_0v35 | nand2_1 | 32 | 0 | 0.4 | 1.7 | B->Y fall_transition at 52076.4 ns, 0.00193441 pF |
-| tt_025C_0v35 | nand3_2 | 48 | 0 | 0.3 | 3.3 | B->Y rise_transition at 315152 ns, 0.0105956 pF |
-| tt_025C_0v35 | xor2_1 | 64 | 0 | 0.2 | 1.7 | A->X rise_transition at 128704 ns, 0.00290359 pF |
-| tt_025C_0v35 | a21oi_2 | 48 | 0 | 0.2 | 1.8 | B1->Y fall_transition at 7084.73 ns, 0.00114077 pF |
-| tt_025C_0v35 | buf_8 | 16 | 0 | 0.5 | 3.6 | A->X fall_transition at 471421 ns, 0.0121076 pF |
-| tt_025C_0v35 | nor4_1 | 64 | 0 | 0.4 | 1.9 | D->Y rise_transition at 467226 ns, 0.000772383 pF |
+| tt_025C_1v80 | inv_1 | 128 | 0 | 0.3 | 2.7 | A->Y fall_transition at 0.0123217 ns, 0.13337 pF |
+| tt_025C_1v80 | nand2_1 | 256 | 0 | 0.1 | 2.5 | A->Y fall_transition at 0.229117 ns, 0.0767566 pF |
+| tt_025C_1v80 | nand3_2 | 384 | 0 | 0.2 | 2.8 | B->Y fall_transition at 0.0284022 ns, 0.104332 pF |
+| tt_025C_1v80 | xor2_1 | 512 | 0 | 0.1 | 2.9 | B->X fall_transition at 0.937741 ns, 0.13337 pF |
+| tt_025C_1v80 | a21oi_2 | 384 | 0 | 0.2 | 4.6 | A1->Y fall_transition at 0.0123217 ns, 0.160339 pF |
+| tt_025C_1v80 | buf_8 | 128 | 0 | 0.1 | 1.3 | A->X cell_rise at 0.229117 ns, 0.00744773 pF |
+| tt_025C_1v80 | nor4_1 | 512 | 0 | 0.1 | 2.9 | B->Y fall_transition at 0.0123217 ns, 0.13337 pF |
+| tt_025C_0v35 | inv_1 | 128 | 0 | 0.2 | 2.9 | A->Y rise_transition at 129331 ns, 0.00744773 pF |
+| tt_025C_0v35 | nand2_1 | 256 | 0 | 0.2 | 2.9 | B->Y rise_transition at 129331 ns, 0.00744773 pF |
+| tt_025C_0v35 | nand3_2 | 384 | 0 | 0.2 | 2.6 | C->Y rise_transition at 129331 ns, 0.00744773 pF |
+| tt_025C_0v35 | xor2_1 | 512 | 0 | 0.1 | 3.2 | A->X fall_transition at 298116 ns, 0.00278907 pF |
+| tt_025C_0v35 | a21oi_2 | 384 | 0 | 0.2 | 2.4 | A2->Y rise_transition at 298116 ns, 0.00278907 pF |
+| tt_025C_0v35 | buf_8 | 128 | 0 | 0.2 | 3.9 | A->X fall_transition at 298116 ns, 0.104332 pF |
+| tt_025C_0v35 | nor4_1 | 512 | 0 | 0.2 | 2.3 | C->Y fall_transition at 6955.33 ns, 0.000639162 pF |
 
-Direct ngspice runs at off-grid slews and loads against the library's bilinear lookup; bound 5 % worst (verify/heldout.csv has every point).
+Direct ngspice runs at off-grid slews and loads (the interval midpoints on both diagonals of each arc's grid) against the library's bilinear lookup; bound 5 % worst (verify/heldout.csv has every point).
 
 ## Paths: OpenSTA with our libraries against transistor-level ngspice (bound 10 %; statistical path 10 %)
 
 | check | figure | bound | pass |
 |---|---|---|---|
-| path4_tt_025C_1v80_rise_abs_rel_error | 0.007789644601839366 | 0.1 | true |
-| path4_tt_025C_1v80_fall_abs_rel_error | 0.007260221627818181 | 0.1 | true |
-| path4_tt_025C_0v35_rise_abs_rel_error | 0.02220134826171762 | 0.1 | true |
-| path4_tt_025C_0v35_fall_abs_rel_error | 0.009604324427951467 | 0.1 | true |
+| path4_tt_025C_1v80_rise_abs_rel_error | 0.007085100525841865 | 0.1 | true |
+| path4_tt_025C_1v80_fall_abs_rel_error | 0.0076291621098125715 | 0.1 | true |
+| path4_tt_025C_0v35_rise_abs_rel_error | 0.022147642801251956 | 0.1 | true |
+| path4_tt_025C_0v35_fall_abs_rel_error | 0.009705046024829581 | 0.1 | true |
 | paths_tt_025C_1v80_chain_fo1_worst_abs_rel_error | 0.03414054627037339 | 0.1 | true |
-| paths_tt_025C_1v80_chain_fo2_worst_abs_rel_error | 0.0044319156903970215 | 0.1 | true |
-| paths_tt_025C_1v80_chain_fo4_worst_abs_rel_error | 0.026625868880331877 | 0.1 | true |
+| paths_tt_025C_1v80_chain_fo2_worst_abs_rel_error | 0.007804885263601736 | 0.1 | true |
+| paths_tt_025C_1v80_chain_fo4_worst_abs_rel_error | 0.02615392308846306 | 0.1 | true |
 | paths_tt_025C_1v80_inv5_fo1_worst_abs_rel_error | 0.01498959712502365 | 0.1 | true |
 | paths_tt_025C_1v80_inv5_fo2_worst_abs_rel_error | 0.04715388326097433 | 0.1 | true |
 | paths_tt_025C_1v80_inv5_fo4_worst_abs_rel_error | 0.06745010269388552 | 0.1 | true |
 | paths_tt_025C_0v35_chain_fo1_worst_abs_rel_error | 0.02575297289512666 | 0.1 | true |
-| paths_tt_025C_0v35_chain_fo2_worst_abs_rel_error | 0.023901212189779107 | 0.1 | true |
-| paths_tt_025C_0v35_chain_fo4_worst_abs_rel_error | 0.03392551319196883 | 0.1 | true |
+| paths_tt_025C_0v35_chain_fo2_worst_abs_rel_error | 0.023881126534708013 | 0.1 | true |
+| paths_tt_025C_0v35_chain_fo4_worst_abs_rel_error | 0.03365573529899113 | 0.1 | true |
 | paths_tt_025C_0v35_inv5_fo1_worst_abs_rel_error | 0.0348373735250935 | 0.1 | true |
-| paths_tt_025C_0v35_inv5_fo2_worst_abs_rel_error | 0.05644333282783041 | 0.1 | true |
+| paths_tt_025C_0v35_inv5_fo2_worst_abs_rel_error | 0.05529810900216537 | 0.1 | true |
 | paths_tt_025C_0v35_inv5_fo4_worst_abs_rel_error | 0.0517058749451584 | 0.1 | true |
 
 Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):
 
 | corner | a_edge | y_edge | slew_ns | load_pf | samples | flagged | quantity | p | z | spice_ns | spice_ci_lo | spice_ci_hi | sta_ns | rel_error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 86974.2 |  |  | 87532.5 | 0.00641954 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 93201.2 |  |  | 92062.9 | -0.0122129 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22269.3 |  |  | 16156.5 | -0.274498 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130622 | 119283 | 180712 | 125065 | -0.0425455 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 146273 | -0.0643496 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 170678 | -0.0380078 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 86974.3 |  |  | 87532.5 | 0.00641838 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 93201.1 |  |  | 92102.3 | -0.0117904 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22269.3 |  |  | 16160.4 | -0.27432 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130621 | 119283 | 180712 | 125090 | -0.0423422 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 146269 | -0.0643741 |
+| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 170634 | -0.038254 |
 | tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 106725 |  |  | 105207 | -0.0142197 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 119310 |  |  | 110004 | -0.0779967 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22947.7 |  |  | 17762 | -0.225979 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152508 | 145658 | 219054 | 145126 | -0.0484061 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 166601 | -0.0758365 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213819 | 179881 |  | 190991 | -0.106763 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 119310 |  |  | 110018 | -0.0778861 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22947.8 |  |  | 17755.5 | -0.226265 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152507 | 145658 | 219054 | 145116 | -0.0484635 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 166568 | -0.0760218 |
+| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213819 | 179881 |  | 190928 | -0.107059 |
 
 ## Written functions and timing senses against the kit's
 
@@ -239,10 +246,10 @@ Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five i
 
 | cell | corner | arc | quantity | slew ns | load pF | n | nominal ns | mean ns | sigma ns (95 % CI) | skew | q1 ns | q50 ns | q99 ns | q99/q50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.01556 | 100 | 0.1119 | 0.1118 | 0.006062 (0.005081 .. 0.007025) | 0.4502 | 0.09867 | 0.111 | 0.1261 | 1.14 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.01556 | 100 | 0.1941 | 0.194 | 0.004007 (0.003376 .. 0.004626) | 0.6779 | 0.1869 | 0.1936 | 0.2033 | 1.05 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.01556 | 100 | 8.283e+04 | 8.634e+04 | 3.792e+04 (2.309e+04 .. 5.422e+04) | 3.82 | 3.655e+04 | 7.894e+04 | 1.881e+05 | 2.38 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.01556 | 100 | 1.712e+05 | 1.793e+05 | 6.305e+04 (4.66e+04 .. 8.053e+04) | 2.109 | 1.025e+05 | 1.629e+05 | 3.535e+05 | 2.17 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.02542 | 100 | 0.1512 | 0.151 | 0.007241 (0.006064 .. 0.008398) | 0.4557 | 0.1353 | 0.15 | 0.1682 | 1.12 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.02542 | 100 | 0.2718 | 0.2716 | 0.005816 (0.004906 .. 0.006695) | 0.6629 | 0.2611 | 0.2708 | 0.2851 | 1.05 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.02542 | 100 | 9.652e+04 | 1.044e+05 | 5.442e+04 (2.898e+04 .. 8.069e+04) | 4.799 | 4.421e+04 | 9.216e+04 | 2.557e+05 | 2.77 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.02542 | 100 | 2.454e+05 | 2.587e+05 | 1.002e+05 (7.399e+04 .. 1.281e+05) | 2.131 | 1.382e+05 | 2.319e+05 | 5.342e+05 | 2.30 |
 
 Every grid point, transition and quantile with its confidence interval: mc/quantiles.csv.
 
@@ -252,7 +259,7 @@ Every grid point, transition and quantile with its confidence interval: mc/quant
 
 | cell | process | temp_c | min_energy_vdd | energy_per_op_fj | ref_vdd | ref_energy_per_op_fj | min_at_lowest_vdd |
 |---|---|---|---|---|---|---|---|
-| inv_1 | tt | 25 | 0.35 | 0.0468375 | 1.8 | 1.3956 | true |
+| inv_1 | tt | 25 | 0.35 | 0.0468416 | 1.8 | 1.39543 | true |
 | nand2_1 | tt | 25 | 0.35 | 0.0558417 | 1.8 | 1.49492 | true |
 | nand3_2 | tt | 25 | 0.35 | 0.128786 | 1.8 | 3.21303 | true |
 | xor2_1 | tt | 25 | 0.35 | 0.201016 | 1.8 | 2.8832 | true |
@@ -268,24 +275,24 @@ Our array multiplier (designs/mult.v) mapped by Yosys onto each corner's merged 
 
 | corner | cells | critical_ns | total_w | leakage_w | energy_per_op_fj | power_delay_fj | flag |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1653 | 7.42293 | 0.00967135 | 3.53295e-09 | 89737.1 | 71789.7 |  |
-| tt_025C_0v35 | 1653 | 6.69391e+06 | 3.20844e-10 | 2.27823e-11 | 2684.63 | 2147.7 |  |
+| tt_025C_1v80 | 1653 | 7.58599 | 0.00969162 | 3.53295e-09 | 91900.7 | 73520.5 |  |
+| tt_025C_0v35 | 1653 | 6.8907e+06 | 3.21948e-10 | 2.27823e-11 | 2773.06 | 2218.45 |  |
 
 Minimum over the VDD grid:
 
 | design | process | temp_c | min_energy_vdd | energy_per_op_fj | critical_ns | min_pdp_vdd | power_delay_fj | vdd_points | min_at_lowest_vdd |
 |---|---|---|---|---|---|---|---|---|---|
-| mult16 | tt | 25 | 0.35 | 2684.63 | 6.69391e+06 | 0.35 | 2147.7 | 2 | true |
-| mult4 | tt | 25 | 0.35 | 10.3947 | 1.4785e+06 | 0.35 | 8.3158 | 2 | true |
+| mult16 | tt | 25 | 0.35 | 2773.06 | 6.8907e+06 | 0.35 | 2218.45 | 2 | true |
+| mult4 | tt | 25 | 0.35 | 12.8759 | 1.67395e+06 | 0.35 | 10.3007 | 2 | true |
 
 4x4 check: the worst STA path that a held vector sensitises (path_rank 1 = the critical path), OpenSTA against ngspice of the whole mapped netlist at transistor level (bound 10 %; a side input within 10 % of VDD):
 
 | corner | edge | path_rank | sta_critical_ns | spice_ns | sta_ns | rel_error | flag |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 3 | 1.55033 | 1.40575 | 1.4695 | 0.0453516 |  |
-| tt_025C_1v80 | fall | 3 | 1.55033 | 0.922603 | 0.948947 | 0.028554 |  |
-| tt_025C_0v35 | rise | 9 | 1.4785e+06 | 1.30522e+06 | 1.37201e+06 | 0.0511747 |  |
-| tt_025C_0v35 | fall | 9 | 1.4785e+06 | 662250 | 684136 | 0.0330478 |  |
+| tt_025C_1v80 | rise | 3 | 1.71311 | 1.55578 | 1.63239 | 0.0492448 |  |
+| tt_025C_1v80 | fall | 3 | 1.71311 | 0.956216 | 0.98238 | 0.027362 |  |
+| tt_025C_0v35 | rise | 9 | 1.67395e+06 | 1.48567e+06 | 1.56759e+06 | 0.0551433 |  |
+| tt_025C_0v35 | fall | 9 | 1.67395e+06 | 672428 | 694569 | 0.0329269 |  |
 
 The reference documents' c6288 (other processes and simulators: the trend is compared, the numbers never pass marks):
 
