@@ -1,31 +1,17 @@
 <!-- The CI set's report as `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` wrote it
-(the code and configuration of 9fe8941, on an 8-core machine shared with other runs). Its plots stay
-in that run's OUT folder. The failing rows it lists are the LVF candidate's, on UNMET.md. -->
+(the code and configuration of 7e4e979, on an 8-core machine shared with other runs; OUT/cache held
+the cache of an earlier run of this configuration, whence the 168 cache hits). Its plots stay in
+that run's OUT folder. -->
 
 # WUDEL report
 
 Configuration `configs/ci.yaml`; 7 cells, 2 corners; ngspice-45 : Circuit level simulation program.
-This run: 2882 s wall, 505 decks, 491 ngspice calls, 14 cache hits, 0 flagged points, 2126 s of ngspice CPU.
+This run: 1650 s wall, 659 decks, 491 ngspice calls, 168 cache hits, 0 flagged points, 1430 s of ngspice CPU.
 Every figure below was measured by this project's own ngspice runs; shipped Liberty files are only the reference. Each section is a digest; the CSV named there holds every row.
 
 ## At a glance
 
-Checks passed: 371 of 381 (verify/summary.csv).
-
-Failing (never widened; reasons in the sections below):
-
-| check | figure | bound |
-|---|---|---|
-| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_early_outside_ci | 15 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci | 3 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_std_dev_outside_ci | 14 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_mean_shift_outside_ci | 22 | 0 |
-| independent_lvf_tt_025C_1v80_inv_1_ocv_skewness_outside_ci | 28 | 0 |
-| independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_early_outside_ci | 25 | 0 |
-| independent_lvf_tt_025C_0v35_inv_1_ocv_sigma_late_outside_ci | 1 | 0 |
-| independent_lvf_tt_025C_0v35_inv_1_ocv_std_dev_outside_ci | 18 | 0 |
-| independent_lvf_tt_025C_0v35_inv_1_ocv_mean_shift_outside_ci | 7 | 0 |
-| independent_lvf_tt_025C_0v35_inv_1_ocv_skewness_outside_ci | 18 | 0 |
+Checks passed: 393 of 393 (verify/summary.csv).
 
 Flagged table points (never given a value): 0. Cells left out of a merged library: none.
 
@@ -150,19 +136,23 @@ Every point: errors/points.csv; every (perturbation, model, edge, region) row: e
 
 ![subthreshold_thesis delay error histogram](errors/hist_subthreshold_thesis.png)
 
+## Cell netlists
+
+Plain: the kit's schematic netlist (libs.ref/sky130_fd_sc_hd/spice), transistors only, no junction areas and no wiring.
+
 ## Shipped corners: median |error| of our tables against the kit's
 
 | corner | cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | 19.0 A->Y | 10.8 A->Y | 16.3 A->Y | 6.7 A->Y |
-| tt_025C_1v80 | nand2_1 | 10.3 A->Y | 5.4 B->Y | 12.1 A->Y | 5.4 A->Y |
-| tt_025C_1v80 | nand3_2 | 6.5 C->Y | 15.6 C->Y | 10.6 C->Y | 11.1 A->Y |
-| tt_025C_1v80 | xor2_1 | 14.4 B->X positive_unate | 15.0 A->X positive_unate | 10.6 B->X positive_unate | 19.4 A->X positive_unate |
-| tt_025C_1v80 | a21oi_2 | 15.2 A1->Y | 7.6 A2->Y | 11.7 A1->Y | 7.6 A2->Y |
-| tt_025C_1v80 | buf_8 | 16.8 A->X | 12.5 A->X | 15.4 A->X | 17.3 A->X |
-| tt_025C_1v80 | nor4_1 | 8.5 B->Y | 14.9 D->Y | 10.4 A->Y | 12.8 A->Y |
+| tt_025C_1v80 | inv_1 | 19.0 A->Y slow | 10.8 A->Y fast | 16.3 A->Y slow | 6.7 A->Y fast |
+| tt_025C_1v80 | nand2_1 | 10.3 A->Y slow | 5.4 B->Y fast | 12.1 A->Y slow | 5.4 A->Y slow |
+| tt_025C_1v80 | nand3_2 | 6.5 C->Y slow | 15.6 C->Y fast | 10.6 C->Y fast | 11.1 A->Y fast |
+| tt_025C_1v80 | xor2_1 | 14.4 B->X positive_unate fast | 15.0 A->X positive_unate fast | 10.6 B->X positive_unate fast | 19.4 A->X positive_unate fast |
+| tt_025C_1v80 | a21oi_2 | 15.2 A1->Y fast | 7.6 A2->Y fast | 11.7 A1->Y fast | 7.6 A2->Y fast |
+| tt_025C_1v80 | buf_8 | 16.8 A->X fast | 12.5 A->X fast | 15.4 A->X fast | 17.3 A->X fast |
+| tt_025C_1v80 | nor4_1 | 8.5 B->Y fast | 14.9 D->Y fast | 10.4 A->Y fast | 12.8 A->Y fast |
 
-Median |error| in % of each cell's worst arc (named), bound 25 % on every arc (configs/spec.yaml); char/shipped_compare.csv has the median over all arcs' points beside it.
+Median |error| in % of each cell's worst arc (named; slow or fast: the sign of its median error), netlists plain, bound plain 25 % on every arc (configs/spec.yaml; the extracted one is a goal, UNMET.md, no gate yet); char/shipped_compare.csv has the median over all arcs' points beside it.
 
 ## Held-out points (every corner)
 
@@ -208,20 +198,68 @@ Direct ngspice runs at off-grid slews and loads (the interval midpoints on both 
 
 Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):
 
-| corner | a_edge | y_edge | slew_ns | load_pf | samples | flagged | quantity | p | z | spice_ns | spice_ci_lo | spice_ci_hi | sta_ns | rel_error |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 86974.3 |  |  | 87532.5 | 0.00641838 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 93201.1 |  |  | 92102.3 | -0.0117904 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22269.3 |  |  | 16160.4 | -0.27432 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130621 | 119283 | 180712 | 125090 | -0.0423422 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 146269 | -0.0643741 |
-| tt_025C_0v35 | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 170634 | -0.038254 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 106725 |  |  | 105207 | -0.0142197 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 119310 |  |  | 110018 | -0.0778861 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22947.8 |  |  | 17755.5 | -0.226265 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152507 | 145658 | 219054 | 145116 | -0.0484635 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 166568 | -0.0760218 |
-| tt_025C_0v35 | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213819 | 179881 |  | 190928 | -0.107059 |
+| corner | mode | a_edge | y_edge | slew_ns | load_pf | samples | flagged | quantity | p | z | spice_ns | spice_ci_lo | spice_ci_hi | sta_ns | rel_error | gated |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | nominal |  |  | 0.125504 |  |  | 0.125356 | -0.00117925 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | mean |  |  | 0.125242 |  |  | 0.125187 | -0.000442901 | true |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | sigma |  |  | 0.00232467 |  |  | 0.00222958 | -0.0409049 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 0.128831 | 0.128017 | 0.130028 | 0.128993 | 0.00125552 | true |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 0.129816 | 0.129077 |  | 0.130732 | 0.00705505 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 0.129999 | 0.129814 |  | 0.132527 | 0.0194432 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 0.121226 | 0.11948 | 0.121683 | 0.121379 | 0.00125839 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 0.119578 |  | 0.121157 | 0.11964 | 0.000518406 | false |
+| tt_025C_1v80 | skew_normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 0.119493 |  | 0.119579 | 0.117846 | -0.0137851 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 0.128831 | 0.128017 | 0.130028 | 0.129023 | 0.00148838 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 0.129816 | 0.129077 |  | 0.130543 | 0.00559915 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 0.129999 | 0.129814 |  | 0.132045 | 0.0157354 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 0.121226 | 0.11948 | 0.121683 | 0.121688 | 0.00380734 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 0.119578 |  | 0.121157 | 0.120168 | 0.00493393 | false |
+| tt_025C_1v80 | normal | rise | fall | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 0.119493 |  | 0.119579 | 0.118666 | -0.00692282 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | nominal |  |  | 0.140603 |  |  | 0.139946 | -0.00467273 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | mean |  |  | 0.140914 |  |  | 0.13979 | -0.00797495 | true |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | sigma |  |  | 0.00189614 |  |  | 0.00203518 | 0.0733298 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 0.143854 | 0.143307 | 0.146759 | 0.143276 | -0.00401796 | true |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 0.144768 | 0.144292 |  | 0.144881 | 0.000779799 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 0.14649 | 0.144748 |  | 0.146541 | 0.000346438 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 0.138115 | 0.135699 | 0.138533 | 0.136306 | -0.0130999 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 0.136702 |  | 0.137808 | 0.134701 | -0.0146367 | false |
+| tt_025C_1v80 | skew_normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 0.135834 |  | 0.136712 | 0.133041 | -0.0205646 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 0.143854 | 0.143307 | 0.146759 | 0.143293 | -0.00389979 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 0.144768 | 0.144292 |  | 0.144679 | -0.000615536 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 0.14649 | 0.144748 |  | 0.14605 | -0.00300532 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 0.138115 | 0.135699 | 0.138533 | 0.136599 | -0.0109785 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 0.136702 |  | 0.137808 | 0.135212 | -0.0108987 | false |
+| tt_025C_1v80 | normal | fall | rise | 0.0284022 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 0.135834 |  | 0.136712 | 0.133841 | -0.0146751 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 86974.3 |  |  | 87532.5 | 0.00641838 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 93201.1 |  |  | 92242.5 | -0.0102847 | true |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22269.3 |  |  | 16329.2 | -0.266738 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130622 | 119283 | 180712 | 123925 | -0.0512715 | true |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 142706 | -0.0871649 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 163854 | -0.0764706 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 65461.1 | 52171.6 | 69023.6 | 60560.2 | -0.074867 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 54247.2 |  | 57740.4 | 41778.6 | -0.229849 | false |
+| tt_025C_0v35 | skew_normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 52451.8 |  | 54268.2 | 20631.4 | -0.606659 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 130622 | 119283 | 180712 | 114392 | -0.124254 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 156333 | 143405 |  | 125520 | -0.1971 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 177421 | 156087 |  | 136520 | -0.23053 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 65461.1 | 52171.6 | 69023.6 | 60673.4 | -0.0731383 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 54247.2 |  | 57740.4 | 49545.1 | -0.08668 | false |
+| tt_025C_0v35 | normal | rise | fall | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 52451.8 |  | 54268.2 | 38544.9 | -0.265137 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | nominal |  |  | 106724 |  |  | 105207 | -0.0142104 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | mean |  |  | 119310 |  |  | 110263 | -0.0758288 | true |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | sigma |  |  | 22947.8 |  |  | 18090.4 | -0.211672 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152508 | 145658 | 219055 | 145656 | -0.04493 | true |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 166929 | -0.0740197 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213820 | 179881 |  | 190974 | -0.106844 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 88462.2 | 79788.2 | 92072.6 | 74870.1 | -0.153649 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 82655.7 |  | 86279.9 | 53597 | -0.351563 | false |
+| tt_025C_0v35 | skew_normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 80175.3 |  | 82684.7 | 29551.7 | -0.631412 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.95 | 1.64485 | 152508 | 145658 | 219055 | 134964 | -0.115041 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99 | 2.32635 | 180273 | 161636 |  | 147292 | -0.182949 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | quantile | 0.99865 | 3 | 213820 | 179881 |  | 159479 | -0.254145 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.05 | 1.64485 | 88462.2 | 79788.2 | 92072.6 | 75451.3 | -0.147079 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.01 | 2.32635 | 82655.7 |  | 86279.9 | 63122.8 | -0.236317 | false |
+| tt_025C_0v35 | normal | fall | rise | 16032.4 | 0.00170677 | 100 | 0 | early_quantile | 0.0013499 | 3 | 80175.3 |  | 82684.7 | 50936.1 | -0.36469 | false |
 
 ## Written functions and timing senses against the kit's
 
@@ -246,10 +284,10 @@ Statistical path, OpenSTA skew-normal POCV against a SPICE Monte Carlo of five i
 
 | cell | corner | arc | quantity | slew ns | load pF | n | nominal ns | mean ns | sigma ns (95 % CI) | skew | q1 ns | q50 ns | q99 ns | q99/q50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.02542 | 100 | 0.1512 | 0.151 | 0.007241 (0.006064 .. 0.008398) | 0.4557 | 0.1353 | 0.15 | 0.1682 | 1.12 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.02542 | 100 | 0.2718 | 0.2716 | 0.005816 (0.004906 .. 0.006695) | 0.6629 | 0.2611 | 0.2708 | 0.2851 | 1.05 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.02542 | 100 | 9.652e+04 | 1.044e+05 | 5.442e+04 (2.898e+04 .. 8.069e+04) | 4.799 | 4.421e+04 | 9.216e+04 | 2.557e+05 | 2.77 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.02542 | 100 | 2.454e+05 | 2.587e+05 | 1.002e+05 (7.399e+04 .. 1.281e+05) | 2.131 | 1.382e+05 | 2.319e+05 | 5.342e+05 | 2.30 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_fall | 0.1225 | 0.02542 | 100 | 0.1519 | 0.1517 | 0.007285 (0.006102 .. 0.008446) | 0.4519 | 0.1359 | 0.1507 | 0.1689 | 1.12 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | A->Y negative_unate | cell_rise | 0.1225 | 0.02542 | 100 | 0.2795 | 0.2792 | 0.006158 (0.005193 .. 0.007089) | 0.6669 | 0.2682 | 0.2784 | 0.2936 | 1.05 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_fall | 6.913e+04 | 0.02542 | 100 | 9.663e+04 | 1.046e+05 | 5.464e+04 (2.901e+04 .. 8.11e+04) | 4.826 | 4.424e+04 | 9.223e+04 | 2.56e+05 | 2.78 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v35 | A->Y negative_unate | cell_rise | 6.913e+04 | 0.02542 | 100 | 2.492e+05 | 2.643e+05 | 1.073e+05 (7.783e+04 .. 1.389e+05) | 2.287 | 1.39e+05 | 2.353e+05 | 5.611e+05 | 2.38 |
 
 Every grid point, transition and quantile with its confidence interval: mc/quantiles.csv.
 
