@@ -1,8 +1,10 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "wudel/char/CellData.h"
+#include "wudel/char/NldmCharacteriser.h"
 #include "wudel/config/Corner.h"
 
 namespace wudel {
@@ -15,9 +17,10 @@ struct LibertyHeader;
 
 // The proof's off-grid check ("held-out" in its row and file names): direct ngspice runs at slews
 // and loads the tables never saw, against the value a table lookup gives from the written Liberty.
-// The points are drawn with the Monte Carlo seed (monte_carlo.seed). They are not held out from
-// every choice: the configurations' 13 x 13 grid was chosen from direct-run misses (configs/ci.yaml),
-// so the check judges interpolation on a grid picked to meet such runs.
+// The points follow a fixed rule on each arc's own index (HeldOutRule.h: interval midpoints on both
+// diagonals of the grid). They are not held out from every choice: the configurations' grids were
+// chosen from direct-run misses (configs/ci.yaml), so the check judges interpolation on a grid
+// picked to meet such runs.
 struct HeldOutPoint {
   std::string cell, relatedPin, pin, when, table;
   Corner corner;
@@ -25,23 +28,37 @@ struct HeldOutPoint {
   bool measured = false;
   std::string flag;       // why there is no figure (direct run flagged or table point flagged)
   double directNs = 0, tableNs = 0;
-  double relError() const { return (tableNs - directNs) / directNs; }
+  // What the error is a share of: the direct value, or for a delay (cell_rise, cell_fall) the larger
+  // of |direct delay| and the direct output transition of the same edge at the same point (as the
+  // independent check judges delays): a slow input into a light load crosses the output's
+  // threshold around the input's own, where the delay is near zero or negative and a ratio to it
+  // says nothing of the timing (1.80 V, 1.22 ns into 0.64 fF: nand2_1's cell_fall -4.8 ps; `wudel verify` on
+  // configs/ci.yaml at 93cad42).
+  double referenceNs = 0;
+  double relError() const { return (tableNs - directNs) / referenceNs; }
 };
 
-// Off-grid points per arc: `perArc` random (slew, load) pairs, log-uniform strictly inside the
-// arc's own index range of the written library and away from its grid points, from a fixed seed.
+// The reference of a point's error (HeldOutPoint::referenceNs): `table` the table's name, `direct`
+// its direct value, `transition` the direct output transition of the same edge (needed only for a
+// delay). Throws Error for a delay without a positive transition.
+double heldOutReference(const std::string& table, double direct, std::optional<double> transition);
+
+// Off-grid points per arc: heldOutRulePoints on the arc's own index of the written library (the
+// index of its first table).
 struct HeldOutPlan {
   Corner corner;
   std::string libPath;                  // the merged library of the corner
   std::vector<std::string> cells;
-  int perAxis = 2;                      // perAxis x perAxis points per arc
   // The related input's edges of the direct runs: "ramp", or "driver" (a kit driver's edges captured
   // afresh at the held-out slews, DriverWaveform.h), as the library's tables were measured.
   std::string inputWaveform = "ramp";
-  unsigned seed = 1;
 };
 
-// Direct measurements of every arc of the plan's cells at its held-out points (one deck per arc).
+// The direct runs of one arc: its rule's points as a paired request (NldmRequest::paired).
+NldmRequest heldOutRequest(const Arc& arc, const Corner& corner, const NldmTable& libraryIndex);
+
+// Direct measurements of every arc of the plan's cells at its held-out points (one block per arc,
+// one deck per cell and output), as paired tables: point k at [k][k].
 // An arc the library lacks has no index to draw points in and is not measured: the caller counts
 // it with arcsMissingFromLibrary.
 std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
@@ -53,7 +70,9 @@ std::vector<ArcTables> libraryTables(const std::string& libPath, const std::stri
 // The arcs of a cell's netlist that have no table in the written library.
 std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& libPath);
 
-// Compares direct measurements with table lookups in `tables` (from libraryTables).
+// Compares direct measurements (paired tables: point k at index1[k], index2[k], values[k][k]) with
+// table lookups in `tables` (from libraryTables). Throws Error on a direct table that is not
+// paired (index1 and index2 of different lengths, or values not that square).
 std::vector<HeldOutPoint> compareHeldOut(const std::vector<ArcTables>& direct, const std::vector<ArcTables>& tables,
                                          const Corner& corner);
 
