@@ -9,14 +9,17 @@
 # instances of the netlist, so y gets set_load only for the lumped part of its load.
 # Runs alone:
 #   WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_NETLIST=out/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 \
-#   WUDEL_SLEW=0.0284 WUDEL_LOAD=0.02 WUDEL_PATH_DELAY=max sta -no_init -no_splash -exit sta/path_net.tcl
-# (slew in the library's time unit, load in its capacitance unit; WUDEL_PATH_DELAY from
+#   WUDEL_SLEW_RISE=0.0284 WUDEL_SLEW_FALL=0.0284 WUDEL_LOAD=0.02 WUDEL_PATH_DELAY=max \
+#   sta -no_init -no_splash -exit sta/path_net.tcl
+# (a's rising and falling transitions in the library's time unit: equal for the declared edge, as
+# measured at a for a real pre-driver; load in its capacitance unit; WUDEL_PATH_DELAY from
 # configs/spec.yaml, sta.path_delay, as wudel sets it)
 read_liberty $::env(WUDEL_LIB)
 read_verilog $::env(WUDEL_NETLIST)
 link_design $::env(WUDEL_TOP)
 set path_delay $::env(WUDEL_PATH_DELAY)
-set_input_transition $::env(WUDEL_SLEW) [get_ports a]
+set_input_transition -rise $::env(WUDEL_SLEW_RISE) [get_ports a]
+set_input_transition -fall $::env(WUDEL_SLEW_FALL) [get_ports a]
 set_load $::env(WUDEL_LOAD) [get_ports y]
 foreach {port value} {tie1 1 tie0 0} {
   set p [get_ports -quiet $port]

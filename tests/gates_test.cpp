@@ -30,6 +30,7 @@
 #include "wudel/verify/PocvCheck.h"
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/ToolProcess.h"
+#include "wudel/verify/PreDriver.h"
 
 using namespace wudel;
 
@@ -65,6 +66,17 @@ TEST(JustPast, PathGateTenPercentSlowerAndFaster) {
   EXPECT_FALSE(slower.pass);
   EXPECT_EQ(slower.bound, spec().bounds.pathWorst);
   EXPECT_FALSE(pathGateRow(pathEdges(-0.1001)).pass);
+}
+
+// The same bound for the paths with the path's own real pre-driver at a, under their own names.
+TEST(JustPast, PreDriverPathGateTenPercentSlowerAndFaster) {
+  EXPECT_TRUE(preDriverGateRow(pathEdges(0.0999)).pass);
+  EXPECT_TRUE(preDriverGateRow(pathEdges(-0.0999)).pass);
+  auto slower = preDriverGateRow(pathEdges(0.1001));
+  EXPECT_FALSE(slower.pass);
+  EXPECT_EQ(slower.name, "paths_predriver_tt_025C_1v80_inv5_fo4_worst_abs_rel_error");
+  EXPECT_EQ(slower.bound, spec().bounds.pathWorst);
+  EXPECT_FALSE(preDriverGateRow(pathEdges(-0.1001)).pass);
 }
 
 TEST(JustPast, PathFourTenPercentSlowerAndFaster) {

@@ -22,6 +22,7 @@
 #include "wudel/report/SummarySections.h"
 #include "wudel/verify/GateRows.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/verify/PreDriver.h"
 #include "wudel/verify/ToolChecks.h"
 
 using namespace wudel;
@@ -163,6 +164,28 @@ TEST(OneOfMany, PathEdgeJustPastEitherSideFailsThePath) {
       EXPECT_NEAR(row.figure, 0.1001, 1e-9);
     }
   }
+}
+
+// The pre-driver rows of every path and fanout at a corner, one edge of one of them 10.01 % off:
+// that row alone fails, named.
+TEST(OneOfMany, OnePreDriverPathJustPastIsTheOneFailingRow) {
+  std::vector<SummaryRow> rows;
+  for (auto& path : {chainPath(), inv5Path()})
+    for (int f : pathGateFanouts()) {
+      std::vector<PathGateResult> edges;
+      for (const char* edge : {"rise", "fall"}) {
+        bool planted = path.name == "inv5" && f == 2 && std::string(edge) == "fall";
+        auto r = test::pathEdge(edge, planted ? 2 * 1.1001 : 2 * 1.09, 2);
+        r.path = path.name, r.fanout = f, r.driver = "inv_1_fo" + std::to_string(f);
+        edges.push_back(r);
+      }
+      rows.push_back(preDriverGateRow(edges));
+    }
+  ASSERT_EQ(rows.size(), 6u);
+  std::vector<std::string> failed;
+  for (auto& r : rows)
+    if (!r.pass) failed.push_back(r.name);
+  EXPECT_EQ(failed, std::vector<std::string>{"paths_predriver_tt_025C_0v35_inv5_fo2_worst_abs_rel_error"});
 }
 
 // nand3_2 as the kit draws it, one arc's sense written wrong among three: one difference, naming

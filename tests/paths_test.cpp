@@ -17,6 +17,7 @@
 #include "wudel/util/Error.h"
 #include "wudel/config/Spec.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/verify/PreDriver.h"
 #include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/VerifyChecks.h"
 
@@ -167,6 +168,32 @@ TEST(PathGates, Inv5Fanout2At1v80AgainstAWrittenLibrary) {
   auto row = pathGateRow({res[0], res[1]});
   EXPECT_EQ(row.name, "paths_tt_025C_1v80_inv5_fo2_worst_abs_rel_error");
   EXPECT_TRUE(row.pass) << row.figure;
+  // The same path with its own real pre-driver (inv_1 at fanout 2, driven by its like): the ramp
+  // search lands a's slew on the target, or keeps the pre-driver's fastest edge, slower than it;
+  // OpenSTA is given the slew measured at a. With a library that is not there, the row fails.
+  PathGateCase pc{inv5Path(), 2};
+  double half = 4 * std::max(res[0].spiceNs, res[1].spiceNs) * h.timeScale;
+  auto pre = timePreDriverPathGates(engine, kit, cells, h,
+                                    {{{c, lib, slew, {}}, pc, ownPreDriver(pc), half},
+                                     {{c, dir + "/none.lib", slew, {}}, pc, ownPreDriver(pc), half}},
+                                    dir + "/paths_predriver");
+  ASSERT_EQ(pre.size(), 4u);
+  for (size_t i = 0; i < 2; ++i) {
+    auto& r = pre[i];
+    ASSERT_TRUE(r.measured) << r.edge << ": " << r.flag;
+    std::printf("inv5 fo2 pre-driver %s %s: slew at a %.5f ns (target %.5f, reached %d): sta %.5f ns spice %.5f ns (%+.2f %%)\n",
+                r.driver.c_str(), r.edge.c_str(), r.slewNs, r.targetSlewNs, r.reached, r.staNs, r.spiceNs, 100 * r.relError());
+    EXPECT_EQ(r.driver, "inv_1_fo2");
+    if (r.reached) EXPECT_NEAR(r.slewNs / slew, 1, 0.02) << r.edge;
+    else EXPECT_GT(r.slewNs, slew) << r.edge;
+    EXPECT_GT(r.spiceNs, 0.05) << r.edge;
+    EXPECT_LT(r.spiceNs, 0.5) << r.edge;
+    EXPECT_LT(std::fabs(r.relError()), spec().bounds.pathWorst) << r.edge;
+  }
+  EXPECT_TRUE(preDriverGateRow({pre[0], pre[1]}).pass);
+  auto gone = preDriverGateRow({pre[2], pre[3]});
+  EXPECT_EQ(gone.name, "paths_predriver_tt_025C_1v80_inv5_fo2_sta_failed");
+  EXPECT_FALSE(gone.pass);
   // The chain needs cells this library lacks: no deck, a failing row naming them.
   auto missing = timePathGates(engine, kit, cells, h, {{c, lib, slew, {}}}, {{chainPath(), 1}}, dir + "/paths");
   ASSERT_EQ(missing.size(), 2u);

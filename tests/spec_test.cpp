@@ -147,7 +147,7 @@ TEST(Spec, LimitsAndWireCornersAreThePromisedOnes) {
 TEST(Spec, TclScriptsTakeEveryConstraintFromTheSpec) {
   const std::vector<std::string> constraints = {"WUDEL_PATH_DELAY", "WUDEL_ACTIVITY", "WUDEL_DUTY",
                                                 "WUDEL_PERIOD_FACTOR", "WUDEL_QUANTILES", "WUDEL_POCV_MODE",
-                                                "WUDEL_SLEW", "WUDEL_LOAD"};
+                                                "WUDEL_SLEW", "WUDEL_SLEW_RISE", "WUDEL_SLEW_FALL", "WUDEL_LOAD"};
   int timing = 0;
   for (auto& e : std::filesystem::directory_iterator(source("sta"))) {
     if (e.path().extension() != ".tcl") continue;

@@ -218,6 +218,8 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["char_shipped"], 28);
   EXPECT_EQ(count["heldout"], 14);
   EXPECT_EQ(count["paths"], 12);
+  // The same 12 with the path's own real pre-driver at a.
+  EXPECT_EQ(count["paths_predriver"], 12);
   EXPECT_EQ(count["path4"], 2);
   EXPECT_EQ(count["pocv"], 2);
   EXPECT_EQ(count["sta_pocv_modes"], 2);

@@ -47,7 +47,10 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
     add("sta_report_power", n, "sta_report_power_path4_" + n);
     add("path4", n, "path4_" + n);
     for (auto& p : {chainPath(), inv5Path()})
-      for (int f : pathGateFanouts()) add("paths", n, "paths_" + n + "_" + p.name + "_fo" + std::to_string(f));
+      for (int f : pathGateFanouts()) {
+        add("paths", n, "paths_" + n + "_" + p.name + "_fo" + std::to_string(f));
+        add("paths_predriver", n, "paths_predriver_" + n + "_" + p.name + "_fo" + std::to_string(f));
+      }
     for (const char* design : {"mult16", "mult4"}) add("mult_yosys_sta", n, "mult_yosys_sta_" + std::string(design) + "_" + n);
   }
   // wudel mult checks the 4x4 path at the highest and the lowest VDD of each process and temperature.

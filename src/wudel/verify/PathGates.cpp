@@ -214,10 +214,17 @@ double edgeSlewSeconds(const std::vector<std::pair<double, double>>& e, const Li
 
 StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPath, const std::string& top,
                             double slewNs, double loadPf, const std::string& workDir, const std::string& pathDelay) {
+  return staPathNet(lib, netlistPath, top, slewNs, slewNs, loadPf, workDir, pathDelay);
+}
+
+StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPath, const std::string& top,
+                            double slewRiseNs, double slewFallNs, double loadPf, const std::string& workDir,
+                            const std::string& pathDelay) {
   makeDirs(workDir);
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/path_net.tcl")}, workDir,
                    {{"WUDEL_LIB", fs::absolute(lib).string()}, {"WUDEL_NETLIST", fs::absolute(netlistPath).string()},
-                    {"WUDEL_TOP", top}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)},
+                    {"WUDEL_TOP", top}, {"WUDEL_SLEW_RISE", num(slewRiseNs)}, {"WUDEL_SLEW_FALL", num(slewFallNs)},
+                    {"WUDEL_LOAD", num(loadPf)},
                     {"WUDEL_PATH_DELAY", pathDelay}, {"TMPDIR", "/tmp"}});
   StaPathNetTiming t;
   bool rise = false, fall = false;
@@ -352,10 +359,12 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
   return out;
 }
 
-SummaryRow pathGateRow(const std::vector<PathGateResult>& edges) {
+SummaryRow pathGateRow(const std::vector<PathGateResult>& edges) { return pathGateRow("paths", edges); }
+
+SummaryRow pathGateRow(const std::string& family, const std::vector<PathGateResult>& edges) {
   if (edges.empty()) throw Error("pathGateRow: no results");
   auto& f = edges.front();
-  std::string base = "paths_" + f.corner.name() + "_" + f.path + "_fo" + std::to_string(f.fanout);
+  std::string base = family + "_" + f.corner.name() + "_" + f.path + "_fo" + std::to_string(f.fanout);
   for (auto& r : edges) {
     if (r.measured) continue;
     if (!r.missingCells.empty()) return countRow(base + "_missing_" + r.missingCells, 1);

@@ -104,7 +104,10 @@ struct PathGateResult {
   std::string path;
   int fanout = 1;
   std::string edge;             // rise | fall: the edge at a
-  double slewNs = 0;
+  double slewNs = 0;            // at a, what OpenSTA is given (a pre-driver's: measured at a)
+  std::string driver;           // empty: the library's declared edge; else the pre-driver (PreDriver.h)
+  double targetSlewNs = 0;      // a pre-driver's target at a (the declared edge's slewNs)
+  bool reached = true;          // false: the pre-driver's fastest edge was slower than the target
   bool measured = false;        // false: see missingCells / staFailed / flag; no numbers then
   std::string missingCells;     // cells the path needs that the library lacks: "nand3_2_nor4_1"
   bool staFailed = false;       // OpenSTA reported no arrival
@@ -124,6 +127,10 @@ struct StaPathNetTiming {
 StaPathNetTiming staPathNet(const std::string& libertyPath, const std::string& netlistPath,
                             const std::string& top, double slewNs, double loadPf, const std::string& workDir,
                             const std::string& pathDelay = spec().sta.pathDelay);
+// The same with a's rising and falling transitions apart (a real pre-driver makes two slews).
+StaPathNetTiming staPathNet(const std::string& libertyPath, const std::string& netlistPath, const std::string& top,
+                            double slewRiseNs, double slewFallNs, double loadPf, const std::string& workDir,
+                            const std::string& pathDelay);
 
 // Every case at every library: the Verilog under workDir, OpenSTA, then one ngspice deck
 // (templates/path_net.sp) per library and case, all in one engine batch. Results per library,
@@ -139,6 +146,9 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
 // unmeasured edge makes a failing row that says why in its name (..._missing_<cells>,
 // ..._sta_failed, ..._flagged, ..._no_figure when SPICE's delay is zero).
 SummaryRow pathGateRow(const std::vector<PathGateResult>& edges);
+// The same judgement under another name: <family>_<corner>_<path>_fo<F>_... (pathGateRow's family
+// is "paths").
+SummaryRow pathGateRow(const std::string& family, const std::vector<PathGateResult>& edges);
 
 // The edge a written library says its tables were measured with at `slew`, as OpenSTA's
 // write_path_spice drives a path's input: inv_1 A's driver_waveform_rise / _fall. The ramp (an

@@ -13,6 +13,7 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/verify/PreDriver.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
@@ -23,6 +24,18 @@ namespace {
 
 // The slew of every row comes from this cell's index (pathGateInputSlew says which point).
 const char* kSlewCell = "sky130_fd_sc_hd__inv_1";
+
+// sta_ns .. flag of a paths.csv line (or the whole line, with the case's fields first): only what was
+// measured gets a number, OpenSTA's when it ran, ngspice's when the deck did.
+std::string resultCsvLine(const PathGateResult& r, bool tailOnly) {
+  bool staRan = !r.staFailed && r.missingCells.empty() && (r.driver.empty() || r.measured);
+  auto sta = [&](double v) { return staRan ? csvNumber(v) : std::string(); };
+  auto spice = [&](double v) { return r.measured ? csvNumber(v) : std::string(); };
+  std::string head = tailOnly ? "" : csvField(r.corner.name()) + "," + csvField(r.path) + "," + std::to_string(r.fanout) +
+                                         "," + r.edge + "," + csvNumber(r.slewNs) + ",";
+  return head + sta(r.staNs) + "," + spice(r.spiceNs) + "," + spice(r.relError()) + "," + spice(r.spiceSlewNs) + "," +
+         sta(r.staSlewNs) + "," + csvField(r.flag) + "\n";
+}
 
 }  // namespace
 
@@ -91,13 +104,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   std::string csv =
       "corner,path,fanout,edge,slew_ns,sta_ns,spice_ns,rel_error,spice_out_slew_ns,sta_out_slew_ns,flag\n";
   for (auto& r : results) {
-    // Only what was measured gets a number: OpenSTA's when it ran, ngspice's when the deck did.
-    bool staRan = !r.staFailed && r.missingCells.empty();
-    auto sta = [&](double v) { return staRan ? csvNumber(v) : std::string(); };
-    auto spice = [&](double v) { return r.measured ? csvNumber(v) : std::string(); };
-    csv += csvField(r.corner.name()) + "," + csvField(r.path) + "," + std::to_string(r.fanout) + "," + r.edge + "," +
-           csvNumber(r.slewNs) + "," + sta(r.staNs) + "," + spice(r.spiceNs) + "," + spice(r.relError()) + "," +
-           spice(r.spiceSlewNs) + "," + sta(r.staSlewNs) + "," + csvField(r.flag) + "\n";
+    csv += resultCsvLine(r, false);
     if (r.measured)
       std::printf("paths %s %s fo%d %s: slew %.4g ns: sta %.5g ns, spice %.5g ns (%+.2f %%)\n", r.corner.name().c_str(),
                   r.path.c_str(), r.fanout, r.edge.c_str(), r.slewNs, r.staNs, r.spiceNs, 100 * r.relError());
@@ -110,6 +117,72 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   makeDirs(ctx.outDir + "/verify");
   writeFileAtomic(ctx.outDir + "/verify/paths.csv", csv);
   upsertSummary(summary, rows);
+
+  // The same paths with real pre-drivers at a: the gate's own (the path's first cell at the path's
+  // fanout) and the family's lightest and heaviest beside it (reported, not gated).
+  std::vector<SummaryRow> preRows;
+  std::vector<PreDriverRun> runs;
+  std::vector<bool> gated;   // per run: the path's own pre-driver
+  std::vector<PathGateResult> preResults;
+  for (size_t li = 0, k = 0; li < libs.size(); ++li)
+    for (size_t i = 0; i < cases.size(); ++i, k += 2) {
+      auto& rise = results.at(k);
+      auto& fall = results.at(k + 1);
+      PreDriver own = ownPreDriver(cases[i]);
+      // A library that lacks a cell, or that OpenSTA cannot time the path with, fails the
+      // pre-driver's row for the same reason; no deck runs for it.
+      if (!rise.missingCells.empty() || rise.staFailed) {
+        PathGateResult a = rise, b = fall;
+        a.driver = b.driver = own.name();
+        preRows.push_back(preDriverGateRow({a, b}));
+        continue;
+      }
+      // Four path delays: ngspice's with the declared edge where it ran, so that the deck does not
+      // depend on the library's tables (a planted fault in them reuses the clean run's result).
+      double pathNs = rise.measured && fall.measured ? std::max(rise.spiceNs, fall.spiceNs) : std::max(rise.staNs, fall.staNs);
+      double halfGuess = 4 * pathNs * header.timeScale;
+      runs.push_back({libs[li], cases[i], own, halfGuess});
+      gated.push_back(true);
+      for (int f : preDriverFamilyFanouts()) {
+        if (f == own.fanout) continue;
+        runs.push_back({libs[li], cases[i], {own.stage, f}, halfGuess});
+        gated.push_back(false);
+      }
+    }
+  if (!runs.empty())
+    preResults = timePreDriverPathGates(*ctx.engine, *ctx.kit, cells, header, runs, ctx.outDir + "/work/paths_predriver");
+  std::string preCsv =
+      "corner,path,fanout,driver,gated,edge,target_slew_ns,slew_ns,reached,sta_ns,spice_ns,rel_error,spice_out_slew_ns,"
+      "sta_out_slew_ns,flag\n";
+  // Per corner, the worst |error| over every pre-driver: the figure verify's report states.
+  std::map<std::string, std::pair<double, std::string>> worst;
+  for (size_t k = 0; k < runs.size(); ++k) {
+    auto& rise = preResults.at(2 * k);
+    auto& fall = preResults.at(2 * k + 1);
+    for (auto* r : {&rise, &fall}) {
+      preCsv += csvField(r->corner.name()) + "," + csvField(r->path) + "," + std::to_string(r->fanout) + "," +
+                csvField(r->driver) + "," + (gated[k] ? "1" : "0") + "," + r->edge + "," + csvNumber(r->targetSlewNs) + "," +
+                (r->measured ? csvNumber(r->slewNs) : std::string()) + "," +
+                (r->measured ? std::string(r->reached ? "1" : "0") : std::string()) + "," +
+                resultCsvLine(*r, true);
+      if (r->measured) {
+        std::printf("paths predriver %s %s fo%d %s %s: slew %.4g ns (target %.4g): sta %.5g ns, spice %.5g ns (%+.2f %%)\n",
+                    r->corner.name().c_str(), r->path.c_str(), r->fanout, r->driver.c_str(), r->edge.c_str(), r->slewNs,
+                    r->targetSlewNs, r->staNs, r->spiceNs, 100 * r->relError());
+        auto& w = worst[r->corner.name()];
+        if (std::fabs(r->relError()) > std::fabs(w.first))
+          w = {r->relError(), r->path + " fo" + std::to_string(r->fanout) + " " + r->driver + " " + r->edge};
+      } else {
+        std::fprintf(stderr, "verify: paths predriver %s %s fo%d %s %s not measured: %s\n", r->corner.name().c_str(),
+                     r->path.c_str(), r->fanout, r->driver.c_str(), r->edge.c_str(), r->flag.c_str());
+      }
+    }
+    if (gated[k]) preRows.push_back(preDriverGateRow({rise, fall}));
+  }
+  for (auto& [corner, w] : worst)
+    std::printf("paths predriver %s: worst over the family %+.2f %% (%s)\n", corner.c_str(), 100 * w.first, w.second.c_str());
+  writeFileAtomic(ctx.outDir + "/verify/paths_predriver.csv", preCsv);
+  upsertSummary(summary, preRows);
 }
 
 }  // namespace wudel
