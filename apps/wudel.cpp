@@ -26,7 +26,7 @@ void onInterrupt(int) { cancelAllNgspice(); }
 void usage(FILE* f) {
   std::fprintf(f, "usage: wudel <subcommand> [--config FILE] [--out DIR] [--jobs N]\n\nsubcommands:\n");
   for (auto& c : commands()) std::fprintf(f, "  %-9s %s\n", c.name.c_str(), c.summary.c_str());
-  std::fprintf(f, "  %-9s %s\n", "all", "every subcommand above in order (the main job)");
+  std::fprintf(f, "  %-9s %s\n", "all", "every subcommand above in order but the studies (the main job)");
   std::fprintf(f, "\ndefaults: --config configs/first_set.yaml --out out --jobs from the config (2)\n");
 }
 
@@ -123,7 +123,7 @@ int main(int argc, char** argv) {
     // step's status counts (allExitCode): a report that fails after a failing verify fails the job.
     std::vector<StepExit> steps;
     for (auto& c : commands()) {
-      if (c.name == "check") continue;
+      if (c.name == "check" || !c.inAll) continue;
       std::fprintf(stderr, "wudel all: %s\n", c.name.c_str());
       steps.push_back({c.name, c.run(ctx)});
       if (steps.back().code != 0)

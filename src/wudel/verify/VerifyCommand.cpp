@@ -68,6 +68,29 @@ int runVerify(RunContext& ctx) {
   return 0;
 }
 
+// The path gates alone, for studies of many corners (bench/predriver_study.sh) where the rest of
+// the proof is not wanted; the same rows and files as verify's.
+int runPaths(RunContext& ctx) {
+  const std::string summary = ctx.outDir + "/verify/paths_summary.csv";
+  std::vector<Corner> withLib;
+  for (auto& c : ctx.config.corners())
+    if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
+  if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
+  makeDirs(ctx.outDir + "/verify");
+  std::filesystem::remove(summary);
+  verifyPaths(ctx, withLib, summary);
+  int failed = 0;
+  for (auto& r : readSummary(summary)) failed += r.pass ? 0 : 1;
+  std::printf("paths: %d rows failed (%s)\n", failed, summary.c_str());
+  return failed ? kChecksFailedExit : 0;
+}
+
+const CommandRegistrar pathsReg({"paths",
+                                 "study: the path gates alone, declared edge and real pre-drivers (not in all)",
+                                 "Writes DIR/verify/paths.csv, DIR/verify/paths_predriver.csv and their rows in\n"
+                                 "DIR/verify/paths_summary.csv (verify's summary is left alone). Needs DIR/lib.",
+                                 runPaths, 61, false});
+
 const CommandRegistrar reg({"verify",
                             "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), the written senses and the simulated netlists against the kit's",
                             "Writes DIR/verify/summary.csv (name,figure,bound,comparison,pass) and DIR/verify/families.csv\n"
