@@ -30,7 +30,8 @@ VIN in 0 PWL(0 0 1 0)
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
 * and the points it served are flagged with that limit (src/wudel/spice/RetryPolicy.h).
 stop after {{MAX_TIMEPOINTS}}
-* vectors made before the first analysis live in the const plot and survive `destroy all`
+* vectors made before the first analysis live in the const plot and survive `destroy all`; none is
+* named like a node (p1, a, in, ...): inside an analysis's plot that name is the node's voltage
 let vsup = {{VDD}}
 compose targets values {{TARGETS}} 0
 compose lev values {{LEVELS}} 0
@@ -63,8 +64,8 @@ let vs1 = 0
 let vs2 = 0
 let a0 = 0
 let a1 = 0
-let p0 = 0
-let p1 = 0
+let lv0 = 0
+let lv1 = 0
 let lv = 0
 let tl = -1
 let td = 0
@@ -174,12 +175,12 @@ while i < ns
       let dcw[3] = a0
       alter @vin[pwl] = dcw
       op
-      let p0 = v(a)
+      let lv0 = v(a)
       let dcw[1] = a1
       let dcw[3] = a1
       alter @vin[pwl] = dcw
       op
-      let p1 = v(a)
+      let lv1 = v(a)
       alter @vin[pwl] = wave
       let td = r/10
       let maxstep = target/100/{{MAXSTEP_DIVISOR}}
@@ -194,7 +195,7 @@ while i < ns
         destroy all
         let tl = -1
         tran $&maxstep $&tstop 0 $&maxstep
-        let lv = p0 + (p1 - p0) * lev[nlev-1]
+        let lv = lv0 + (lv1 - lv0) * lev[nlev-1]
         meas tran tl when v(a)=$&lv $dir=LAST
         if tl > 0
           let settled = 1
@@ -214,7 +215,7 @@ while i < ns
       echo "@@ $&k ramp $&r"
       let m = 0
       while m < nlev
-        let lv = p0 + (p1 - p0) * lev[m]
+        let lv = lv0 + (lv1 - lv0) * lev[m]
         let tl = -1
         meas tran tl when v(a)=$&lv $dir=LAST
         let tl = tl - td
