@@ -41,9 +41,11 @@ TEST(EdgeFamily, ShapeOfALinearRampAndRefusedTimes) {
   EXPECT_THROW(edgeShape(t), Error);
 }
 
-// A real run at 1.80 V, one slew both edges: inv_1 at fanout 1 (slow ramp, its edge follows its
-// input) and at fanout 8 (fast ramp, its load shapes it) reach the same 20-80 % slew, and the
-// heavier one takes longer from 80 to 99 %: the spread the declared edge must be chosen from.
+// A real run at 1.80 V, one slew both edges: inv_1 at fanout 1 and at fanout 8 reach the same
+// 20-80 % slew, the light one on the slower ramp, and their edges differ where the slew does not
+// look: measured at this commit's parent (0.3 ns): the light one's last 0.9 % takes 2.2 / 0.83
+// slews (rise / fall) against 0.46 / 0.32 (its slow input is still on its way when the output nears
+// the rail), while its 80 -> 99 % is the shorter on the rising edge (0.54 against 0.64).
 TEST(EdgeFamily, LightAndHeavyInv1AtOneSlewDifferInTheirTail) {
   auto kit = test::kit();
   auto cells = CellNetlist::readFile(kit.cellNetlist());
@@ -68,7 +70,8 @@ TEST(EdgeFamily, LightAndHeavyInv1AtOneSlewDifferInTheirTail) {
   // per edge: fo1 first, then fo8 (members in that order, slew, edge)
   for (int e = 0; e < 2; ++e) {
     EXPECT_GT(r[e].rampNs, r[2 + e].rampNs) << r[e].edge << ": the light member needs the slower ramp";
-    EXPECT_LT(r[e].shape.tail, r[2 + e].shape.tail) << r[e].edge << ": the heavy member's tail is longer";
+    EXPECT_GT(r[e].shape.end, 1.5 * r[2 + e].shape.end) << r[e].edge << ": the light member's end is longer";
+    if (e == 0) EXPECT_LT(r[e].shape.tail, r[2 + e].shape.tail) << "rise: the heavy member's 80 -> 99 % is longer";
   }
   std::filesystem::remove_all(dir);
 }

@@ -99,7 +99,12 @@ int runReport(RunContext& ctx) {
   md << section("Held-out points (every corner)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +
                     boundPercent(spec().bounds.pathWorst) + "; statistical path " + boundPercent(spec().bounds.pocv) + ")",
-                summaryRowsStartingWith(summary, "path") + "\nStatistical path, OpenSTA skew-normal POCV against a SPICE "
+                summaryRowsStartingWith(summary, "path") +
+                    "\nThe path gates with real pre-drivers at a (the path's first cell at the path's fanout, "
+                    "driven by its like, gated; the family's lightest and heaviest beside it, reported), "
+                    "worst |error| per corner:\n\n" +
+                    fileOr(o + "/verify/paths_predriver.csv", "verify/paths_predriver.csv") +
+                    preDriverDigest(readCsv(o + "/verify/paths_predriver.csv")) + "\nStatistical path, OpenSTA skew-normal POCV against a SPICE "
                 "Monte Carlo of five inv_1 (rel_error = (sta - spice) / spice; checked: mean and 95 % quantile):\n\n" +
                 fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
                 markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}));

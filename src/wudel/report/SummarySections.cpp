@@ -99,6 +99,41 @@ std::string netlistSection(const std::string& netlist, const CsvTable& lvs) {
   return s + markdownTable(lvs, {"cell", "port_order_differences", "netgen_match", "layout_devices", "schematic_devices", "detail"});
 }
 
+std::string preDriverDigest(const CsvTable& t) {
+  if (t.rows.empty()) return "(none: verify did not run the pre-driver paths)\n";
+  struct Worst {
+    double own = -1, family = -1;
+    std::string ownAt, familyAt;
+    size_t flagged = 0, edges = 0;
+  };
+  std::map<std::string, Worst> w;
+  std::vector<std::string> order;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    const std::string c = t.at(r, "corner");
+    if (!w.count(c)) order.push_back(c);
+    auto& x = w[c];
+    ++x.edges;
+    double e = num(t.at(r, "rel_error"));
+    if (!t.at(r, "flag").empty() || std::isnan(e)) {
+      ++x.flagged;
+      continue;
+    }
+    std::string at = t.at(r, "path") + " fo" + t.at(r, "fanout") + ", " + t.at(r, "driver") + ", " + t.at(r, "edge") +
+                     " input, slew " + t.at(r, "slew_ns") + " ns: " + pct(e) + " %";
+    if (t.at(r, "gated") == "1" && std::fabs(e) > x.own) x.own = std::fabs(e), x.ownAt = at;
+    if (std::fabs(e) > x.family) x.family = std::fabs(e), x.familyAt = at;
+  }
+  std::string s = "| corner | edges | flagged | worst %, own pre-driver (gated) | at | worst %, whole family | at |\n"
+                  "|---|---|---|---|---|---|---|\n";
+  for (auto& c : order) {
+    auto& x = w[c];
+    s += "| " + c + " | " + std::to_string(x.edges) + " | " + std::to_string(x.flagged) + " | " +
+         (x.own < 0 ? "" : pct(x.own)) + " | " + x.ownAt + " | " + (x.family < 0 ? "" : pct(x.family)) + " | " +
+         x.familyAt + " |\n";
+  }
+  return s;
+}
+
 std::string heldOutDigest(const CsvTable& t) {
   if (t.rows.empty()) return "(none: verify did not run)\n";
   struct Acc {

@@ -14,6 +14,10 @@ std::string shippedPivot(const CsvTable& shippedCompare);
 // One row per corner and cell: off-grid points (verify/heldout.csv), flagged, median and worst
 // |error| (%), and where the worst one lies (table, slew, load).
 std::string heldOutDigest(const CsvTable& heldout);
+// One row per corner of verify/paths_predriver.csv: the worst |error| with the path's own
+// pre-driver (the gate) and over the whole family of pre-drivers, each with where it lies, and the
+// flagged edges. The family's worst is a reported figure, not a gate.
+std::string preDriverDigest(const CsvTable& predriver);
 // Monte Carlo delays (cell_rise / cell_fall) per cell, arc and corner at the grid's middle point:
 // nominal, mean, sigma with its confidence interval, skewness, q1 / q50 / q99 and q99/q50.
 std::string mcDigest(const CsvTable& quantiles);
