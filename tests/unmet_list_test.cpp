@@ -188,6 +188,10 @@ std::vector<PromisedPart> promisedParts() {
       {"Per-cell limits", "src/wudel/liberty/CellLimits.h", fileExists("src/wudel/liberty/CellLimits.h")},
       {"cell_footprint", "cell_footprint written by src/wudel/liberty", textUnder("src/wudel/liberty", "cell_footprint")},
       {"Planted faults as patches", "scripts/plant_faults.sh", fileExists("scripts/plant_faults.sh")},
+      // The issue "Edge shape below threshold: ...": items 2 and 4.
+      {"The declared edge chosen by rule", "src/wudel/edge/DeclaredEdgeRule.h", fileExists("src/wudel/edge/DeclaredEdgeRule.h")},
+      {"The held-out check with a family member", "a family member's edge (EdgeMember) in src/wudel/verify",
+       textUnder("src/wudel/verify", "EdgeMember")},
       {"pin capacitance in the wrong unit scale", "tests/faults/pin_capacitance_x1000.patch",
        fileExists("tests/faults/pin_capacitance_x1000.patch")},
       {"a factor of 2", entryFaults + ", FactorOfTwoCaughtOnEveryEntryType", textUnder("tests", "FactorOfTwoCaughtOnEveryEntryType")},

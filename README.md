@@ -155,8 +155,10 @@ is missing.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
+| paths | a study, not run by `all`: the path gates alone (declared edge and real pre-drivers) on the configuration's corners with libraries: `verify/paths.csv`, `verify/paths_predriver.csv` and their rows in `verify/paths_summary.csv` (bench/predriver_study.sh) |
+| edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every other slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
 ## Output layout (under --out, ignored by git)
@@ -348,6 +350,9 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   `"ramp"` group. The shipped-corner comparison always runs the kit's index that way (the kit
   declares ramps: like with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's
   own values at the kit's points go beside it in `char/shipped_compare_driver.csv`.
+- **The declared edge is not yet chosen by rule**: it is the second of two inv_1 stages with equal
+  loads, one member of the family below; choosing it by rule over the family (the edge that
+  minimises the worst delay error over it) stands on UNMET.md.
 - Off-grid runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
   at the off-grid slews, and the receivers' unit is measured by the same job as char's (the
   library's own grid), so it is the same value.
@@ -366,6 +371,36 @@ per cell and (process, temperature) on the VDDs the corners give that pair.
 ramp inputs on the kit's inv_1 index) and writes samples/report_shipped_corners.md: per corner the
 worst cell's worst-arc median against the bound, per corner and cell the worst table, and the kit's
 tables that fall with load where ours do not.
+
+## Real pre-drivers in the path gates (the `paths_predriver` rows)
+
+The path gates above drive a with the library's own declared edge, so by construction they cannot
+see an error of that edge's shape: below threshold the receiving gate's delay follows its input's
+tail, which the 20–80 % slew does not carry. `wudel verify` therefore times every path gate a second
+time with a real pre-driver at a (templates/path_predriver.sp, src/wudel/verify/PreDriver.h): two
+like stages of the path's first cell (inv_1), each node at the path's fanout (the second drives the
+path's first cell and F − 1 more inv_1, the first drives the second and F − 1 more), only the first
+on an ideal ramp. The ramp is searched (at most 16 transients per edge: the fastest ramp, growth ×4
+to a bracket, Illinois regula falsi) until a's 20–80 % time is the path gate's input slew within
+1 %; a pre-driver whose fastest edge is slower keeps that edge (`reached` 0). OpenSTA is given the
+slews measured at a, rising and falling apart (sta/path_net.tcl, `WUDEL_SLEW_RISE` /
+`WUDEL_SLEW_FALL`); the row's worst |error| is judged by the spec's path bound (10 %). Beside each,
+the same cell at fanout 1 (the lightest: the slowest ramp for a slew) and at fanout 8 (the heaviest)
+are timed and reported, not gated: report.md states, per corner, the gate's worst and the whole
+family's, with where each lies. The deck's first window is four path delays of the declared-edge
+run's ngspice (not OpenSTA's), so a planted fault in the tables reuses the clean run's pre-driver
+results.
+
+## The family of real drivers (`wudel edges`)
+
+`wudel edges` (a study, not part of `wudel all`; bench/edge_shapes.sh) measures, per corner with a
+library, the edges of kit cells inv_1, inv_4, buf_1, nand2_1 (A; B = 1) and nor2_1 (A; B = 0) at
+fanouts 1, 2, 4 and 8, each driven by an edge of its own kind (templates/edge_family.sp: two like
+stages, each node loaded by the fanout's inputs of the same cell, the ramp into the first searched to
+every other slew of the corner's inv_1 index), and the library's declared edge at the same slews.
+Each edge's shape is the time from 1 to 20 %, from 80 to 99 % and from 99 to 99.9 % of its swing
+(between the node's own DC levels) over its 20–80 % time: `edges/shapes.csv`; samples/edge_shapes.md
+holds the spread per VDD with its command and commit.
 
 ## Off-grid points (the `heldout` rows)
 
