@@ -28,12 +28,13 @@ int runEdges(RunContext& ctx) {
     std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
     if (!fs::exists(lib)) continue;
     ++corners;
-    // Every other point of the library's own inv_1 slew index (the first and the last among them):
-    // the slews its tables and its declared edge cover.
+    // Every fourth point of the library's own inv_1 slew index, the first and the last among them
+    // (1, 5, 9, 13 of 13): the range its tables and its declared edge cover, at a cost a study can
+    // take (20 members, each edge a search of up to 16 transients).
     std::vector<double> s1, s2, slews;
     libraryIndex(lib, "sky130_fd_sc_hd__inv_1", s1, s2);
-    for (size_t i = 0; i < s1.size(); i += 2) slews.push_back(s1[i]);
-    if (s1.size() % 2 == 0) slews.push_back(s1.back());
+    for (size_t i = 0; i < s1.size(); i += 4) slews.push_back(s1[i]);
+    if ((s1.size() - 1) % 4 != 0) slews.push_back(s1.back());
     auto declared = declaredEdgeShapes(lib, header, c, slews);
     rows.insert(rows.end(), declared.begin(), declared.end());
     auto family = measureEdgeFamily(*ctx.engine, *ctx.kit, cells, header, c, edgeFamily(), slews);

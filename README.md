@@ -158,7 +158,7 @@ is missing.
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | paths | a study, not run by `all`: the path gates alone (declared edge and real pre-drivers) on the configuration's corners with libraries: `verify/paths.csv`, `verify/paths_predriver.csv` and their rows in `verify/paths_summary.csv` (bench/predriver_study.sh) |
-| edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every other slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
+| edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every fourth slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
 ## Output layout (under --out, ignored by git)
@@ -397,7 +397,7 @@ results.
 library, the edges of kit cells inv_1, inv_4, buf_1, nand2_1 (A; B = 1) and nor2_1 (A; B = 0) at
 fanouts 1, 2, 4 and 8, each driven by an edge of its own kind (templates/edge_family.sp: two like
 stages, each node loaded by the fanout's inputs of the same cell, the ramp into the first searched to
-every other slew of the corner's inv_1 index), and the library's declared edge at the same slews.
+every fourth slew of the corner's inv_1 index, its first and last among them), and the library's declared edge at the same slews.
 Each edge's shape is the time from 1 to 20 %, from 80 to 99 % and from 99 to 99.9 % of its swing
 (between the node's own DC levels) over its 20–80 % time: `edges/shapes.csv`; samples/edge_shapes.md
 holds the spread per VDD with its command and commit.
