@@ -183,8 +183,11 @@ TEST(CannotRun, PathGatesWithoutTheDeclaredEdgeFail) {
   EXPECT_THROW(declaredInputEdge(lib, 0.03, run.rig.header, "ramp"), Error) << "no name is no ramp either";
   verifyPaths(run.ctx, run.corners, run.summary);
   auto rows = run.rows();
-  EXPECT_EQ(rows.size(), 6u);
+  // Two paths at three fanouts, each with the declared edge and with its real pre-driver (whose
+  // window comes from the declared-edge run: it cannot run either).
+  EXPECT_EQ(rows.size(), 12u);
   expectFailingRow(rows, "paths_tt_025C_0v35_inv5_fo4_no_declared_edge");
+  expectFailingRow(rows, "paths_predriver_tt_025C_0v35_inv5_fo4_no_declared_edge");
 }
 
 // Family path4: a library without the path's cells.

@@ -81,7 +81,8 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
       // Without inv_1 neither path can be timed: every row of the corner fails naming it.
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
       for (auto& pc : cases)
-        rows.push_back(countRow("paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1", 1));
+        for (const char* family : {"paths_", "paths_predriver_"})
+          rows.push_back(countRow(family + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1", 1));
       continue;
     }
     double slew = pathGateInputSlew(s1);
@@ -90,8 +91,10 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
       edge = declaredInputEdge(lib, slew, header, ctx.config.inputWaveform);
     } catch (const Error& e) {
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
+      // The pre-driver rows need the declared-edge run's delays to size their window: they fail too.
       for (auto& pc : cases)
-        rows.push_back(countRow("paths_" + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge", 1));
+        for (const char* family : {"paths_", "paths_predriver_"})
+          rows.push_back(countRow(family + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge", 1));
       continue;
     }
     libs.push_back({c, lib, slew, edge});
