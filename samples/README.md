@@ -31,3 +31,10 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   section and its three histograms) from `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`
   at 9456abb: per law, edge and VDD region the formula's and the played-back median |error|, the
   gate's worst factor and every judged chain point (14 failing rows, UNMET.md).
+- `predriver_paths.md`: the path gates' paths at fanout 1, 2 and 4 and four VDDs (1.80 … 0.45 V)
+  with a driven by the library's declared edge, by the path's own real pre-driver and by the
+  family's lightest and heaviest inv_1 pre-drivers (`BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh`
+  at commit 99ab2ea), and the CI corners' figures.
+- `edge_shapes.md`: the family of real drivers (inv_1, inv_4, buf_1, nand2_1, nor2_1 at fanouts 1
+  to 8), the shape of each edge at equal 20–80 % slew beside the library's declared edge, per VDD
+  (`BENCH_OUT=OUT JOBS=2 bash bench/edge_shapes.sh` on the libraries of predriver_paths.md).
