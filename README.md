@@ -44,7 +44,7 @@ when a promised part of its list is neither built nor a row.
 
 Every bound a gate judges by, and every constraint the timing runs apply, is written once, in
 configs/spec.yaml: the shipped-corner median (25 % plain netlists, 10 % extracted), held-out worst
-(5 %), path worst (10 %: path4, the path gates, the 4×4 path), the statistical path (10 %), the
+(5 %), path worst (10 %: path4, the path gates with the declared edge and with real pre-drivers, the 4×4 path), the statistical path (10 %), the
 side-input excursion (10 % of VDD), the step accuracy (0.5 %), the counts (0), the Yosys map (≥ 1
 cell), the Monte Carlo of CI (100 samples, fixed seed), the temperatures (−40…125 °C), OpenSTA's
 `-path_delay` (max), POCV mode and quantiles, the clock period factor, activity and duty, the
