@@ -73,8 +73,8 @@ pre-driver is the path's own (inv_1 at the path's fanout); the lightest (fanout 
 | the lightest pre-driver (inv_1 at fanout 1) | -6.5 % (five inv_1 fo4, 1.80 V, rise input) | 2.4 % | 0 of 48 | 7 of 48 |
 | the heaviest pre-driver (inv_1 at fanout 8) | -7.5 % (five inv_1 fo1, 0.90 V, rise input) | 2.5 % | 0 of 48 | 6 of 48 |
 
-At the two CI corners (`./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel paths
---config configs/ci.yaml --out OUT` at 7cd423c; the same rows are `wudel verify`'s), worst |error|:
+At the two CI corners (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` at 2541d59,
+`verify/paths_predriver.csv`; the pre-driver decks took 119 s of its 1958 s of ngspice CPU), worst |error|:
 declared edge 6.7 % (1.80 V, five inv_1 fo4, rising input); own pre-driver 6.05 % (1.80 V, five
 inv_1 fo4, rising) and 4.95 % at 0.35 V (chain fo4, rising); over the family 6.48 % at 1.80 V (five
 inv_1 fo4 driven by inv_1_fo1, rising) and 9.33 % at 0.35 V (five inv_1 fo1 driven by inv_1_fo8,
