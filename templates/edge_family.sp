@@ -6,7 +6,8 @@
 * falling), the ramp's full swing r is searched until a's 20-80 % time is the target within
 * {{SLEW_TOL}} (relative): r = 2 % of the target's own ramp first (the fastest edge this member makes;
 * when it is still slower than the target that edge is kept, reached = 0), then the target's ramp
-* growing x4 to a bracket, then Illinois regula falsi; at most {{MAX_STEPS}} transients per edge, each
+* growing x4 to a bracket (at most {{RAMP_MAX_SHARE}} target slews: beyond, reached = 0 with the edge
+* of the last ramp below it), then Illinois regula falsi; at most {{MAX_STEPS}} transients per edge, each
 * window doubling at most {{MAX_DOUBLINGS}} times until a has passed its upper slew threshold.
 * Crossings are a's last in their direction (a fast ramp kicks the nodes the wrong way first).
 * The final run of each edge: a's own DC levels at the two input levels (below threshold they fall
@@ -152,6 +153,15 @@ while i < ns
           let side = 1
           if phase = 2
             let r = 4*r
+* a buffer restores its edge: a slower ramp hardly slows it; past {{RAMP_MAX_SHARE}} target slews of
+* ramp the member cannot make this slew (its edge at the last ramp is kept, reached = 0)
+            if r > {{RAMP_MAX_SHARE}} * target
+              let r = rlo
+              let s = slo
+              let reached = 0
+              let found = 1
+              break
+            end
           end
         else
           let rhi = r

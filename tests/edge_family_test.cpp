@@ -43,7 +43,7 @@ TEST(EdgeFamily, ShapeOfALinearRampAndRefusedTimes) {
 
 // A real run at 1.80 V, one slew both edges: inv_1 at fanout 1 and at fanout 8 reach the same
 // 20-80 % slew, the light one on the slower ramp, and their edges differ where the slew does not
-// look: measured at this commit's parent (0.3 ns): the light one's last 0.9 % takes 2.2 / 0.83
+// look, as this test prints them (0.3 ns): the light one's last 0.9 % takes 2.2 / 0.83
 // slews (rise / fall) against 0.46 / 0.32 (its slow input is still on its way when the output nears
 // the rail), while its 80 -> 99 % is the shorter on the rising edge (0.54 against 0.64).
 TEST(EdgeFamily, LightAndHeavyInv1AtOneSlewDifferInTheirTail) {

@@ -23,6 +23,10 @@ const std::string kPrefix = "sky130_fd_sc_hd__";
 constexpr double kSlewTolerance = 0.01;
 constexpr int kMaxSteps = 16;
 constexpr int kMaxDoublings = 12;
+// The slowest ramp into the first stage, in target slews (inv_1 at fanout 1 needs 209 for 0.3 ns at
+// 1.80 V, EdgeFamily tests): a buffer's edge hardly follows its input,
+// and a search that kept slowing the ramp only grew its windows.
+constexpr double kRampMaxShare = 1000;
 
 size_t levelIndex(double fraction) {
   const auto& l = driverLevelsMeasured();
@@ -84,7 +88,7 @@ std::vector<EdgeFamilyResult> measureEdgeFamily(Engine& engine, const Kit& kit, 
               {"TARGETS", deckNumbers(targets)}, {"LEVELS", deckNumbers(lev)},
               {"NLEVELS_M1", std::to_string(lev.size() - 1)}, {"SLEW_TOL", deckNumber(kSlewTolerance)},
               {"MAX_STEPS", std::to_string(kMaxSteps)}, {"MAX_DOUBLINGS", std::to_string(kMaxDoublings)},
-              {"SLEW_LO_RISE", deckNumber(h.slewLowerPctRise / 100)}, {"SLEW_HI_RISE", deckNumber(h.slewUpperPctRise / 100)},
+              {"RAMP_MAX_SHARE", deckNumber(kRampMaxShare)}, {"SLEW_LO_RISE", deckNumber(h.slewLowerPctRise / 100)}, {"SLEW_HI_RISE", deckNumber(h.slewUpperPctRise / 100)},
               {"SLEW_LO_FALL", deckNumber(h.slewLowerPctFall / 100)}, {"SLEW_HI_FALL", deckNumber(h.slewUpperPctFall / 100)},
               {"CHAIN", multInstances(n, cells)}};
     j.points = static_cast<int>(2 * slews.size());

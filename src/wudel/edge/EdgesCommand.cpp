@@ -39,10 +39,11 @@ int runEdges(RunContext& ctx) {
     rows.insert(rows.end(), declared.begin(), declared.end());
     auto family = measureEdgeFamily(*ctx.engine, *ctx.kit, cells, header, c, edgeFamily(), slews);
     rows.insert(rows.end(), family.begin(), family.end());
+    // Written after every corner: a study stopped early keeps the corners it finished.
+    makeDirs(ctx.outDir + "/edges");
+    writeFileAtomic(ctx.outDir + "/edges/shapes.csv", edgeFamilyCsv(rows));
   }
   if (corners == 0) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
-  makeDirs(ctx.outDir + "/edges");
-  writeFileAtomic(ctx.outDir + "/edges/shapes.csv", edgeFamilyCsv(rows));
   int flagged = 0;
   for (auto& r : rows) flagged += r.flag.empty() ? 0 : 1;
   std::printf("edges: %zu edges at %d corners, %d flagged: %s/edges/shapes.csv\n", rows.size(), corners, flagged,
