@@ -17,7 +17,7 @@ for measure, what in (("tail", "80 → 99 %"), ("end", "99 → 99.9 %"), ("head"
     print(f"\n### {what} of the swing, over the 20–80 % slew\n")
     print("Family: members whose edge reached the target slew, over every slew of the corner "
           "(min … median … max, and the member at each end); declared: the library's edge over the same slews.\n")
-    print("| VDD | edge | members × slews | family min | median | max | declared min … max | lightest (min) | heaviest (max) |")
+    print("| VDD | edge | members × slews | family min | median | max | declared min … max | shortest: member at slew | longest: member at slew |")
     print("|---|---|---|---|---|---|---|---|---|")
     for (v, edge) in sorted(groups, key=lambda k: (-k[0], k[1] != "rise")):
         g = groups[(v, edge)]
