@@ -14,8 +14,7 @@ of its list of promised parts is neither built nor a row here.
 |---|---|---|---|---|
 | Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | driver-mode libraries at five VDDs (samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
 | Real paths timed with real pre-drivers at their input (the `paths_predriver` rows of `wudel verify`: the path gates' paths and fanouts, a driven by two like stages of the path's first cell at the path's fanout, the ramp into the first searched to the path gate's slew, OpenSTA given the slew measured at a; beside it the same cell at fanout 1 and 8, reported) | – (every gated row within the gate's 10 %) | within 5 % (goal), with the path's own pre-driver and over the whole family | at 2541d59 by `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` (verify/paths_predriver.csv; the same figures as `wudel paths` at 7cd423c): own pre-driver worst 6.05 % (1.80 V, five inv_1 fo4, inv_1_fo4, rising input −6.05 %, falling −5.85 %; 0.35 V within 4.95 %); over the family 9.33 % at 0.35 V (five inv_1 fo1 driven by inv_1_fo8, rising input −9.33 %; also fo2 by inv_1_fo8 −6.36 %, fo2 by inv_1_fo1 −5.74 %) and 6.48 % at 1.80 V (five inv_1 fo4 by inv_1_fo1 −6.48 %, by inv_1_fo8 −5.17 % rising and −5.08 % falling, inv_1_fo1 falling −5.45 %). At four VDDs (samples/predriver_paths.md, `bash bench/predriver_study.sh` at 99ab2ea; every one of 48 entries per driver within 10 %), above 5 %: own pre-driver 8 of 48 (the chain fo4 +6.0 / +8.1 / +7.0 % at 0.90 / 0.60 / 0.45 V, five inv_1 fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo2 −6.0 % at 0.60 V, fo4 −6.0 / −5.8 % at 1.80 V, rising input unless a falling one is given second); inv_1_fo1 7 of 48 (five inv_1 fo2 −5.5 / −6.5 / −6.1 % at 0.90 / 0.60 / 0.45 V, fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo4 −6.5 / −5.4 % at 1.80 V); inv_1_fo8 6 of 48 (five inv_1 fo1 −7.5 / −5.8 % at 0.90 / 0.45 V, fo2 −5.4 % at 0.90 V, fo4 −5.2 / −5.1 % at 1.80 V, the chain fo4 +5.8 % at 0.60 V); the declared edge 5 of 48 | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel paths --config configs/ci.yaml --out OUT`; `bash bench/predriver_study.sh` (five VDDs, samples/predriver_paths.md); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 2) |
-| The declared edge chosen by rule over the family of real drivers: per corner and slew, the edge that minimises the worst delay error over the family on a stated sample of arcs (or the family's median shape, shown as good), the tables measured with it, the library declaring it, the README stating the rule | – | built and measured: the rule in the README, every table and the declared edge from it, the family's worst delay error per corner reported | not built: the declared edge is the second of two inv_1 stages with equal loads (templates/driver_waveform.sp), one member of the family; the family's shapes are measured (samples/edge_shapes.md, `bash bench/edge_shapes.sh`) but nothing chooses among them | the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 2) |
-| The edge family's spread at every VDD of the pre-driver study (samples/edge_shapes.md: inv_1, inv_4, buf_1, nand2_1, nor2_1 at fanouts 1–8, each driven by its like, the shape of each edge at equal slew beside the declared edge) | – | every corner of bench/predriver_study.yaml (1.80, 0.90, 0.60, 0.45 V) measured, 0 flagged | at f66eab5 by this row's command, stopped after 1.80 and 0.90 V (about 15 minutes of two workers per corner): 0.60 and 0.45 V not measured | `BENCH_OUT=OUT JOBS=2 bash bench/edge_shapes.sh` (after `bash bench/predriver_study.sh` on the same OUT); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 1) |
+| The declared edge chosen by rule over the family of real drivers: per corner and slew, the edge that minimises the worst delay error over the family on a stated sample of arcs (or the family's median shape, shown as good), the tables measured with it, the library declaring it, the README stating the rule | – | built and measured: the rule in the README, every table and the declared edge from it, the family's worst delay error per corner reported | not built: the declared edge is the second of two inv_1 stages with equal loads (templates/driver_waveform.sp), one member of the family; the family's shapes are measured at 1.80, 0.90, 0.60 and 0.45 V (samples/edge_shapes.md, `bash bench/edge_shapes.sh` at f66eab5): the declared edge's median 80 → 99 % is longer than every member's but one (buf_1_fo1 at 0.60 V falling), and nothing chooses among them | the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 2) |
 | The held-out check with a family member that is not the declared edge, its worst error reported beside the declared edge's | – | every `heldout` corner also run with a family member's edge (EdgeMember) at the same points, both worst errors in verify's report | not built: the held-out runs replay only the library's declared edge | the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 4) |
 | Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80), on extracted netlists | – (judged beside the gate, in char/shipped_compare.csv: its rows of netlist extracted and their pass column against 10 %, and in report.md; the plain netlists' rows of the same run keep the 25 % gate) | 10 % (the goal for extracted netlists) | extracted by Magic and LVS clean by Netgen, the kit's ramp inputs, worst arc's median plain → extracted, at 0b1de39 by this row's command (the CI set's cells are the same in `.ci/run`'s out-ci-extracted): past 10 %: inv_1 cell_rise 19.0 → 26.0 %, rise_transition 16.3 → 29.8 %; nand2_1 cell_rise 10.3 → 18.0 %, rise_transition 12.1 → 20.8 %; nand3_2 cell_rise 6.5 → 14.0 %, rise_transition 10.6 → 14.1 %; nor4_1 cell_rise 8.5 → 14.9 %, rise_transition 10.4 → 15.1 %; xor2_1 cell_rise 14.4 → 11.0 %, rise_transition 10.6 → 12.2 %, fall_transition 19.4 → 11.4 %; a21oi_2 cell_fall 7.6 → 10.4 %; buf_8 cell_rise 16.8 → 10.3 %, rise_transition 15.4 → 13.0 %; o2bb2ai_1 rise_transition 8.5 → 11.7 %; fa_1 cell_rise 26.5 → 11.2 %, rise_transition 10.6 → 11.9 %, fall_transition 23.0 → 11.0 %; maj3_1 cell_fall 31.1 → 10.1 %; mux2i_4 37.3 → 28.6, 26.5 → 13.5, 39.3 → 26.7, 28.4 → 24.2 % (the four tables); every other table of the 11 cells within 10 %, every fall table of inv_1, nand2_1, nand3_2, nor4_1, buf_8 within 8.1 %. What the gap is made of (`python3 scripts/extract_gap.py OUT`, the same run): the rising outputs lie slow after extraction (signed median of the worst arc +10 … +30 % in 8 of 11 cells), the falling ones within ±11 %. (a) The pull-up: with no parasitic at all (plain) inv_1's cell_rise is already +19.0 % slow and nand2_1's +9.2 %, while their falls are fast (−10.8, −4.3 %): the installed pfet_01v8_hvt drives less than the devices the kit's tables were measured on. (b) Capacitance: extraction makes every table slower, by +2 … +9 points in single-stage cells (inv_1, buf_8, nand2_1) and +20 … +39 in cells with internal nodes (xor2_1, o2bb2ai_1, fa_1, maj3_1), from the wiring's 0.3–3.1 fF per input net, 0.35–1.9 fF per output net and the junction areas the schematic netlist lacks; yet the pin capacitance measured on extracted netlists stays below the kit's shipped rise/fall_capacitance (inv_1 A 2.23 / 1.95 fF against 2.39 / 2.21 fF, plain 1.91 / 1.63 fF by `./build/wudel all --config configs/ci.yaml` at 1de0430; 0.85–1.06 of it over the 11 cells' 29 input pins, below it for 51 of their 58 rise and fall values): the kit's tables saw more gate capacitance than the installed models give, a second sign of other device models. (c) Resistance: not extracted (no extresist); it can only slow edges further, so it cannot close the slow gaps (it may close mux2i_4's, whose tables stay fast by 13.5–28.6 %). (d) Thresholds: the kit's own (50 % delay, 20–80 % slew, derate 1.0, read from its header): no part of the gap | `./build/wudel extract --config configs/first_set_extracted.yaml --out OUT && ./build/wudel char --config configs/first_set_extracted.yaml --out OUT` (`char/shipped_compare.csv`, report.md); `python3 scripts/extract_gap.py OUT`; the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | LVF of the CI set (configs/ci.yaml: ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late, ocv_std_dev, ocv_mean_shift, ocv_skewness, from local-mismatch Monte Carlo), written into every CI library, each cell's judged by the independent Monte Carlo check | – | every cell and arc at both CI corners, on a stated subgrid | inv_1 at tt_025C_1v80 and tt_025C_0v35 on the 3×3 subgrid (first, middle, last slew and load of the 13×15 grid), 100 samples, written into the per-cell and merged libraries and judged by the independent check (every statistic within its interval at both corners, `./build/wudel all --config configs/ci.yaml --jobs 2` at 4858933); OpenSTA times the merged libraries in all three modes with no warning (`sta_pocv_modes_*`). None: nand2_1, nand3_2, xor2_1, a21oi_2, buf_8, nor4_1 at either corner (not in `monte_carlo.cells`: each cell's Monte Carlo costs about as much as inv_1's per arc, and the independent check judges one-input cells only, so a multi-input cell's LVF would stay withheld); the Monte Carlo decks hold one cell each, not all cells of a corner | `./build/wudel mc --config configs/ci.yaml --out OUT`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |

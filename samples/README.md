@@ -37,4 +37,4 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   at commit 99ab2ea), and the CI corners' figures.
 - `edge_shapes.md`: the family of real drivers (inv_1, inv_4, buf_1, nand2_1, nor2_1 at fanouts 1
   to 8), the shape of each edge at equal 20–80 % slew beside the library's declared edge, per VDD
-  (`BENCH_OUT=OUT JOBS=2 bash bench/edge_shapes.sh` on the libraries of predriver_paths.md).
+  (`BENCH_OUT=OUT JOBS=2 bash bench/edge_shapes.sh` at f66eab5 on the libraries of predriver_paths.md).
