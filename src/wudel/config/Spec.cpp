@@ -120,6 +120,10 @@ Spec readSpec(const std::string& path) {
     s.independent.leakageRelError = i.number("leakage_rel_error");
     s.independent.internalPowerRelError = i.number("internal_power_rel_error");
     s.independent.internalPowerSignFloor = i.number("internal_power_sign_floor");
+    s.independent.figureEnergyRelError = i.number("figure_energy_rel_error");
+    s.independent.figureDelayRelError = i.number("figure_delay_rel_error");
+    s.independent.minEnergyVddDifferenceV = i.number("min_energy_vdd_difference_v");
+    s.independent.pathDelayRelError = i.number("path_delay_rel_error");
     i.done();
   }
   {

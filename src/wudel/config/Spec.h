@@ -16,6 +16,8 @@ struct Spec {
   struct Independent {
     double timingRelError = 0, pinCapRelError = 0, leakageRelError = 0, internalPowerRelError = 0;
     double internalPowerSignFloor = 0;
+    // The report's figures against decks of their own (src/wudel/verify/figures/).
+    double figureEnergyRelError = 0, figureDelayRelError = 0, minEnergyVddDifferenceV = 0, pathDelayRelError = 0;
   } independent;
   // The device laws played back in ngspice against their formulas (src/wudel/verify/PlaybackGate.h).
   struct Playback {

@@ -92,7 +92,7 @@ const CommandRegistrar reg(
      "DIR/energy/min_energy.csv (per cell, process and temperature). Stated point: load = 4 x the cell's\n"
      "mean input capacitance, input slew = the cell's own output transition at that load, clock cycle =\n"
      "20 x the cell's delay, activity 0.1: E_op = 0.1 x E_transition + P_leak x T_cycle; EDP = E_op x T_cycle.",
-     runEnergy, 65});
+     runEnergy, 55});
 
 }  // namespace
 }  // namespace wudel

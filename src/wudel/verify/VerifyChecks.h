@@ -49,6 +49,10 @@ void verifyIndependentLvf(RunContext& ctx, const std::string& summary);
 // The Monte Carlo's nominal sample against the written NLDM tables (LvfNominal.h): rows
 // lvf_nominal_<corner>_<cell>_worst_abs_rel_error and DIR/verify/lvf_nominal.csv.
 void verifyLvfNominal(RunContext& ctx, const std::string& summary);
+// The report's figures against decks of their own (src/wudel/verify/figures/): the energy study's
+// figures (energy/energy.csv, energy/min_energy.csv) and the path gates' delays (verify/paths.csv):
+// rows independent_figure_... and DIR/verify/figures.csv.
+void verifyFigures(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 
 // The device laws played back in ngspice (wudel compare's errors/playback.csv) against their formulas
 // (errors/points.csv): rows playback_<law>_<edge>_<region>_... (PlaybackGate.h) and DIR/verify/playback.csv.

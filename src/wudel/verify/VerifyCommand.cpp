@@ -53,6 +53,7 @@ int runVerify(RunContext& ctx) {
   verifyIndependentLvf(ctx, summary);
   verifyLvfNominal(ctx, summary);
   verifyPlayback(ctx, summary);
+  verifyFigures(ctx, withLib, summary);
 
   auto rows = readSummary(summary);
   int failed = 0;

@@ -1,0 +1,31 @@
+* The report's path delays at VDD {{VDD}} V ({{PROCESS}}, {{TEMP}} C), from a deck of their own: every
+* path at every fanout in one circuit, all driven from one input source VA, so that the model library
+* loads once. The paths are described apart from the path gates' netlists and decks; the written
+* library is read only for the edge it declares on inv_1 A (the path's first pin), at the input slew
+* the path gates state in verify/paths.csv.
+*
+* The input rises with the declared edge at {{T_RISE}} s and falls with it at {{T_FALL}} s. The delay of
+* each edge is from the input's threshold crossing to the output's last crossing of its threshold in
+* that half of the cycle; each output is read at the end of each half to see that it settled.
+*
+* Runs alone with `ngspice -b`: fill each double-braced placeholder, copy combined/spinit beside the
+* deck as .spiceinit. Reports per path point: rise, fall (s, by the edge at a), y1, y2 (V, the output
+* at the end of each half).
+.lib {{COMBINED_LIB}} {{PROCESS}}
+.include {{CELL_NETLIST}}
+.temp {{TEMP}}
+.option {{OPTIONS}}
+.option {{STEP_CONTROL}}
+VPWR vpwr 0 {{VDD}}
+VHI vhi 0 {{VDD}}
+VA pa 0 PWL({{INPUT_PWL}})
+{{PATHS}}
+.control
+* Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points.
+stop after {{MAX_TIMEPOINTS}}
+let maxstep = {{T_END}}/400/{{MAXSTEP_DIVISOR}}
+let tsim = 1.01*{{T_END}}
+tran $&maxstep $&tsim 0 $&maxstep
+{{MEASURES}}
+.endc
+.end
