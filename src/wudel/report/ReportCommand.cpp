@@ -114,6 +114,7 @@ int runReport(RunContext& ctx) {
                                   {"cell", "process", "temp_c", "min_energy_vdd", "energy_per_op_fj", "ref_vdd",
                                    "ref_energy_per_op_fj", "min_at_lowest_vdd"}) +
                     plotMarkdown(o, plots, PlotKind::EnergyVsVdd));
+  md << section("The report's figures against decks of their own", figuresDigest(summary));
   md << section("16x16 multiplier against VDD (Yosys, OpenSTA, report_power)", multSection(o));
   md << section("Functional floor",
                 markdownTable(readCsv(o + "/char/floor.csv"), {"cell", "process", "temp", "floor_vdd", "worst_vector", "flag"}));

@@ -178,6 +178,60 @@ std::string mcDigest(const CsvTable& t) {
   return s + "\nEvery grid point, transition and quantile with its confidence interval: mc/quantiles.csv.\n";
 }
 
+std::string figuresDigest(const CsvTable& summary) {
+  static const std::vector<std::pair<std::string, std::string>> kinds = {
+      {"_energy_per_edge_abs_rel_error", "energy per output edge"},
+      {"_energy_per_op_abs_rel_error", "energy per operation"},
+      {"_delay_abs_rel_error", "delay at the energy point"},
+      {"_slew_abs_rel_error", "stated slew of the energy point"},
+      {"_min_energy_vdd_difference_v", "minimum-energy VDD (V)"},
+      {"_min_energy_per_op_abs_rel_error", "energy per operation at the minimum"},
+      {"_ref_energy_per_op_abs_rel_error", "energy per operation at the highest VDD"},
+      {"_spice_delay_worst_abs_rel_error", "path gates' SPICE delay"},
+      {"_error_figure_difference", "path gates' error figure"}};
+  const std::string prefix = "independent_figure_";
+  struct Worst {
+    double figure = -1, bound = 0;
+    std::string where;
+    int rows = 0, failing = 0;
+  };
+  std::map<std::string, Worst> worst;
+  int other = 0;
+  for (size_t r = 0; r < summary.rows.size(); ++r) {
+    const std::string name = summary.at(r, "name");
+    if (name.rfind(prefix, 0) != 0) continue;
+    bool matched = false;
+    for (auto& [suffix, label] : kinds)
+      if (name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0) {
+        auto& w = worst[suffix];
+        double f = num(summary.at(r, "figure"));
+        ++w.rows;
+        w.failing += summary.at(r, "pass") != "true";
+        if (f > w.figure) {
+          w.figure = f;
+          w.bound = num(summary.at(r, "bound"));
+          w.where = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+        }
+        matched = true;
+        break;
+      }
+    if (!matched && summary.at(r, "pass") != "true") ++other;
+  }
+  if (worst.empty() && !other) return "(none: verify did not judge them)\n";
+  std::string s = "| figure | rows | failing | worst | bound | at |\n|---|---|---|---|---|---|\n";
+  for (auto& [suffix, label] : kinds) {
+    if (!worst.count(suffix)) continue;
+    auto& w = worst[suffix];
+    char b[64], c[64];
+    std::snprintf(b, sizeof b, "%.4g", w.figure);
+    std::snprintf(c, sizeof c, "%.4g", w.bound);
+    s += "| " + label + " | " + std::to_string(w.rows) + " | " + std::to_string(w.failing) + " | " + b + " | " + c + " | " + w.where + " |\n";
+  }
+  if (other) s += "\n" + std::to_string(other) + " figure(s) could not be judged (no figure or no run): see \"At a glance\".\n";
+  return s + "\nEach figure against a deck of its own (templates/verify/energy_figure.sp, path_figure.sp): relative errors "
+             "unless a unit is named; every item in verify/figures.csv.\n";
+}
+
 std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix) {
   std::string s;
   for (size_t r = 0; r < summary.rows.size(); ++r)

@@ -21,6 +21,9 @@ std::string mcDigest(const CsvTable& quantiles);
 std::string boundPercent(double fraction);
 // Which netlist the decks simulated and, for extracted ones, each cell's sign-off (extract/lvs.csv).
 std::string netlistSection(const std::string& netlist, const CsvTable& lvs);
+// The report's figures against decks of their own (independent_figure_ rows): per figure, the
+// worst row, its bound and how many rows fail.
+std::string figuresDigest(const CsvTable& summary);
 // Rows of the summary whose name starts with `prefix`.
 std::string summaryRowsStartingWith(const CsvTable& summary, const std::string& prefix);
 

@@ -4,6 +4,7 @@
 #include <filesystem>
 
 #include "wudel/extract/NetlistSource.h"
+#include "wudel/config/Corner.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/playback/DeviceLaw.h"
 #include "wudel/verify/PathGates.h"
@@ -40,6 +41,14 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
                             "function_differences", "timing_sense_differences", "max_capacitance_rule_differences",
                             "max_transition_rule_differences"})
         add("independent", n, "independent_" + n + "_" + shortCellName(cell) + "_" + e);
+    // The report's figures against decks of their own (src/wudel/verify/figures/).
+    for (auto& cell : cfg.cells)
+      for (const char* f : {"energy_per_edge", "energy_per_op", "delay", "slew"})
+        add("independent_figure", n, "independent_figure_" + n + "_" + shortCellName(cell) + "_" + f);
+    for (auto& p : {chainPath(), inv5Path()})
+      for (int f : pathGateFanouts())
+        for (const char* what : {"spice_delay_worst", "error_figure_difference"})
+          add("independent_figure", n, "independent_figure_" + n + "_paths_" + p.name + "_fo" + std::to_string(f) + "_" + what);
     add("sta_reads", n, "sta_reads_" + n);
     if (std::find(cfg.cells.begin(), cfg.cells.end(), "sky130_fd_sc_hd__inv_1") != cfg.cells.end())
       add("sta_pocv_modes", n, "sta_pocv_modes_" + n);
@@ -66,6 +75,16 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
   for (DelayModel law : playedLaws())
     for (const char* edge : {"fall", "rise", "nfet_01v8_iv", "pfet_01v8_hvt_iv"})
       add("playback", "", "playback_" + delayModelName(law) + "_" + edge);
+  // The minimum-energy VDD per cell, process and temperature, over the configured VDDs.
+  std::vector<std::string> processTemps;
+  for (auto& c : corners) {
+    std::string pt = c.process + "_" + tempName(c.tempC);
+    if (std::find(processTemps.begin(), processTemps.end(), pt) == processTemps.end()) processTemps.push_back(pt);
+  }
+  for (auto& pt : processTemps)
+    for (auto& cell : cfg.cells)
+      for (const char* f : {"min_energy_vdd_difference_v", "min_energy_per_op", "ref_energy_per_op"})
+        add("independent_figure", pt, "independent_figure_" + pt + "_" + shortCellName(cell) + "_" + f);
   McPlan mc = mcPlan(cfg);
   for (auto& c : mc.corners)
     for (auto& cell : mc.cells) add("lvf_nominal", c.name(), "lvf_nominal_" + c.name() + "_" + shortCellName(cell));

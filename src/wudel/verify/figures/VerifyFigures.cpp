@@ -84,6 +84,9 @@ void verifyFigures(RunContext& ctx, const std::vector<Corner>& corners, const st
             }
           if (cell == inv1)
             if (auto* a = dc.lib.pin("A")) unitRise = a->riseCapacitance, unitFall = a->fallCapacitance;
+          // One output per copy: a cell with more (fa_1) would need a stated load on each.
+          if (dc.lib.outputs().size() != 1)
+            throw Error(std::to_string(dc.lib.outputs().size()) + " outputs; the energy deck drives one");
           deckCells.push_back(dc);
         } catch (const std::exception& e) {
           r.run.flag = e.what();
