@@ -94,6 +94,7 @@ TEST(SwitchingEnergy, RcDeckGivesCV2FromTheSupplyAndHalfOfItAsInternalEnergy) {
 }
 
 #include "wudel/energy/CellEnergy.h"
+#include "wudel/kit/LibertyAst.h"
 
 namespace {
 
@@ -168,4 +169,35 @@ TEST(CellEnergy, MinimumIsTheLeastEnergyPerOperationAndSaysWhenItIsAtTheLowestVd
   rows.pop_back();
   auto m2 = minimumEnergy(rows);
   EXPECT_TRUE(m2[0].atLowestVdd == (*m2[0].best == 1));
+}
+
+// A related pin with one timing group per sense and no `when` (xor2_1's A and B) writes two
+// internal_power groups alike: the n-th belongs to the n-th timing group. Read as the last for
+// every group, xor2_1's energy per edge was 5.7 % (1.80 V) and 7.3 % (0.35 V) below its own deck's
+// (the report's figures against decks of their own, on the CI set's libraries at e195223).
+TEST(CellEnergy, EachTimingGroupTakesItsOwnInternalPowerGroup) {
+  auto table = [](double v) {
+    return "index_1 (\"0.1, 1\"); index_2 (\"0.01, 0.1\"); values (\"" + std::to_string(v) + ", " + std::to_string(v) +
+           "\", \"" + std::to_string(v) + ", " + std::to_string(v) + "\");";
+  };
+  auto timing = [&](const char* sense) {
+    return std::string("timing () { related_pin : \"A\"; timing_sense : \"") + sense + "\"; cell_rise (t) { " + table(1) +
+           " } cell_fall (t) { " + table(1) + " } rise_transition (t) { " + table(0.5) + " } fall_transition (t) { " +
+           table(0.5) + " } }\n";
+  };
+  auto power = [&](double rise, double fall) {
+    return "internal_power () { related_pin : \"A\"; rise_power (p) { " + table(rise) + " } fall_power (p) { " + table(fall) +
+           " } }\n";
+  };
+  const std::string text = "library (x) {\ncell (sky130_fd_sc_hd__x) {\ncell_leakage_power : 1;\n"
+                           "pin (A) { direction : input; capacitance : 0.002; }\n"
+                           "pin (X) { direction : output;\n" +
+                           power(0.010, 0.002) + power(0.030, 0.006) + timing("positive_unate") + timing("negative_unate") +
+                           "}\n}\n}\n";
+  auto lib = parseLiberty(text, "x.lib");
+  auto d = readCellPower(*lib->child("cell", "sky130_fd_sc_hd__x"));
+  ASSERT_EQ(d.arcs.size(), 2u);
+  EXPECT_DOUBLE_EQ(d.arcs[0].power.at("rise_power").values[0][0].value.value(), 0.010);
+  EXPECT_DOUBLE_EQ(d.arcs[1].power.at("rise_power").values[0][0].value.value(), 0.030);
+  EXPECT_DOUBLE_EQ(d.arcs[1].power.at("fall_power").values[1][1].value.value(), 0.006);
 }

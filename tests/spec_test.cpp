@@ -64,9 +64,10 @@ TEST(Spec, IndependentBoundsAreThePromisedOnes) {
   EXPECT_EQ(s.playback.currentFactor, 0.001);
   EXPECT_EQ(s.playback.delayFactor, 0.25);
   EXPECT_EQ(s.playback.signFloor, 0.05);
-  // The report's figures: energies as internal power, the energy point's delay and slew as timing,
-  // the minimum-energy VDD exactly, a path's SPICE delay within 2 % of a deck of its own.
-  EXPECT_EQ(s.independent.figureEnergyRelError, s.independent.internalPowerRelError);
+  // The report's figures: energies within 3 % (below the 5.7 % of xor2_1's misread internal power),
+  // the energy point's delay and slew as timing, the minimum-energy VDD exactly, a path's SPICE
+  // delay within 2 % of a deck of its own.
+  EXPECT_EQ(s.independent.figureEnergyRelError, 0.03);
   EXPECT_EQ(s.independent.figureDelayRelError, s.independent.timingRelError);
   EXPECT_EQ(s.independent.minEnergyVddDifferenceV, 0);
   EXPECT_EQ(s.independent.pathDelayRelError, 0.02);

@@ -28,7 +28,7 @@ struct Command {
   std::string help;       // what it writes
   std::function<int(RunContext&)> run;
   int order = 0;          // place in `wudel all`: check 0, device 10, logic 20, char 30,
-                          // compare 40, mc 50, verify 60, energy 65, mult 67, report 70
+                          // compare 40, mc 50, energy 55, verify 60, mult 67, report 70
 };
 
 // Exit status 3: the step ran to its end and some of its proof checks failed (they are rows of

@@ -59,6 +59,8 @@ CellPowerData readCellPower(const LibertyGroup& cell) {
       continue;
     }
     // internal_power groups are written one per timing group, in the same order with the same when.
+    // A related pin with a group per sense and no when (xor2_1's A: positive and negative unate)
+    // has two alike: the n-th of them belongs to its n-th timing group, not the last to every one.
     auto timings = pin->children("timing");
     auto powers = pin->children("internal_power");
     for (size_t k = 0; k < timings.size(); ++k) {
@@ -69,10 +71,16 @@ CellPowerData readCellPower(const LibertyGroup& cell) {
       a.arc.when = timings[k]->value("when");
       for (auto* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         if (auto* g = timings[k]->child(t)) a.tables[t] = readTable(*g);
+      size_t nth = 0;
+      for (size_t i = 0; i < k; ++i)
+        nth += timings[i]->value("related_pin") == a.arc.relatedPin && timings[i]->value("when") == a.arc.when;
+      std::vector<const LibertyGroup*> alike;
       for (auto* p : powers)
-        if (p->value("related_pin") == a.arc.relatedPin && p->value("when") == a.arc.when)
-          for (auto* t : {"rise_power", "fall_power"})
-            if (auto* g = p->child(t)) a.power[t] = readTable(*g);
+        if (p->value("related_pin") == a.arc.relatedPin && p->value("when") == a.arc.when) alike.push_back(p);
+      const LibertyGroup* power = alike.size() == 1 ? alike[0] : nth < alike.size() ? alike[nth] : nullptr;
+      if (power)
+        for (auto* t : {"rise_power", "fall_power"})
+          if (auto* g = power->child(t)) a.power[t] = readTable(*g);
       d.arcs.push_back(std::move(a));
     }
   }
