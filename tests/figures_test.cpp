@@ -280,13 +280,15 @@ TEST_F(Figures, PathDelaysSwappedOrMinForMaxFail) {
   }
   for (auto& [corner, list] : runs) EXPECT_EQ(failing(judgePathFigures(corner, reported, list, summary)), 0) << corner;
 
-  // rise and fall swapped in inv5 fo4's rows at 0.35 V: its spice delay row fails, nothing else.
+  // rise and fall swapped in inv5 fo4's rows at 0.35 V: its two rows fail (its SPICE delays, and the
+  // error figure recomputed from them), no other path's.
   auto swapped = reported;
   for (auto& f : swapped)
     if (f.corner == "tt_025C_0v35" && f.path == "inv5" && f.fanout == 4) f.edge = f.edge == "rise" ? "fall" : "rise";
   auto js = judgePathFigures("tt_025C_0v35", swapped, runs["tt_025C_0v35"], summary);
-  EXPECT_EQ(failing(js), 1);
+  EXPECT_EQ(failing(js), 2);
   EXPECT_FALSE(passes(js, "tt_025C_0v35_paths_inv5_fo4_spice_delay_worst_abs_rel_error"));
+  EXPECT_FALSE(passes(js, "tt_025C_0v35_paths_inv5_fo4_error_figure_difference"));
 
   // The best edge written for the worst: each summary figure replaced by the smaller edge's error.
   auto best = summary;
@@ -358,8 +360,8 @@ TEST_F(Figures, Inv1EnergyDeckMeetsTheSampleLibraries) {
     auto d = energyDeck(k, nl.cell(kInv1), {c}, c.lib.pin("A")->riseCapacitance, c.lib.pin("A")->fallCapacitance, "tt");
     // Both sides state the same load: four times the mean input capacitance.
     EXPECT_NEAR(d.cells[0].loadF, e.loadF, 1e-6 * e.loadF);
-    auto r = engine.runAll({d.job}, "figures energy inv_1");
-    readEnergyResults(r[0], d);
+    auto r = engine.runAll({d.cycle, d.leakage}, "figures energy inv_1");
+    readEnergyResults(r[1], r[0], d);
     EnergyCellResult res;
     res.corner = corner;
     res.cell = "inv_1";

@@ -8,6 +8,9 @@
 * each edge is from the input's threshold crossing to the output's last crossing of its threshold in
 * that half of the cycle; each output is read at the end of each half to see that it settled.
 *
+* Time steps: ngspice's truncation-error control at trtol {{TRTOL}} with the NLDM decks' abstol and
+* chgtol for the VDD; the maxstep (a 100th of the run) only keeps the settled stretches sampled.
+*
 * Runs alone with `ngspice -b`: fill each double-braced placeholder, copy combined/spinit beside the
 * deck as .spiceinit. Reports per path point: rise, fall (s, by the edge at a), y1, y2 (V, the output
 * at the end of each half).
@@ -23,7 +26,7 @@ VA pa 0 PWL({{INPUT_PWL}})
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points.
 stop after {{MAX_TIMEPOINTS}}
-let maxstep = {{T_END}}/400/{{MAXSTEP_DIVISOR}}
+let maxstep = {{T_END}}/100/{{MAXSTEP_DIVISOR}}
 let tsim = 1.01*{{T_END}}
 tran $&maxstep $&tsim 0 $&maxstep
 {{MEASURES}}

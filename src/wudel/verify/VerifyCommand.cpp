@@ -70,7 +70,7 @@ int runVerify(RunContext& ctx) {
 }
 
 const CommandRegistrar reg({"verify",
-                            "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), the written senses and the simulated netlists against the kit's",
+                            "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), the written senses and the simulated netlists against the kit's, the independent check, the report's figures against decks of their own",
                             "Writes DIR/verify/summary.csv (name,figure,bound,comparison,pass) and DIR/verify/families.csv\n"
                             "(family,corner,prefix: the rows the configuration's proof must hold); exit 3 when a check fails, 1 when the run fails.",
                             runVerify, 60});

@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <regex>
 
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
@@ -156,7 +157,7 @@ EnergyDeck energyDeck(const Kit& kit, const Subckt& inv1, const std::vector<Ener
 
   std::string leakCircuit, cycleCircuit, leakStates, measures;
   unsigned maxStates = 1;
-  size_t point = 0;
+  size_t point = 0;  // leakage points, then (from 0 again) cycle points
   for (size_t ci = 0; ci < cells.size(); ++ci) {
     CellCycle cc;
     cc.lib = cells[ci].lib;
@@ -187,7 +188,8 @@ EnergyDeck energyDeck(const Kit& kit, const Subckt& inv1, const std::vector<Ener
     point += n;
     d.cells.push_back(std::move(cc));
   }
-  // Cycle copies after every leakage point.
+  const size_t leakPoints = point;
+  point = 0;
   const double vin = vdd * cells[0].lib.inputThreshold, vout = vdd * cells[0].lib.outputThreshold;
   size_t k = 0;
   for (auto& cc : d.cells) {
@@ -270,23 +272,28 @@ EnergyDeck energyDeck(const Kit& kit, const Subckt& inv1, const std::vector<Ener
     }
     leakStates += "destroy all\n";
   }
+  // Time steps: truncation-error control at trtol 1 with the NLDM decks' abstol and chgtol for the
+  // VDD (the template says what that costs in accuracy).
+  const std::string step = std::regex_replace(stepControlOptions(vdd), std::regex("trtol=[^ ]+"), "trtol=1");
   DeckVars v = {{"COMBINED_LIB", kit.combinedLib()}, {"PROCESS", process}, {"CELL_NETLIST", kit.cellNetlist()},
-                {"TEMP", num(tempC)}, {"VDD", num(vdd)}, {"STEP_CONTROL", stepControlOptions(vdd)},
+                {"TEMP", num(tempC)}, {"VDD", num(vdd)}, {"STEP_CONTROL", step}, {"TRTOL", "1"},
                 {"T_RISE", num(d.tRise)}, {"T_FALL", num(d.tFall)}, {"T_END", num(d.tEnd)},
                 {"LEAK_CIRCUIT", leakCircuit}, {"CYCLE_CIRCUIT", cycleCircuit}, {"LEAK_STATES", leakStates},
                 {"CYCLE_MEASURES", measures}, {"OPTIONS", "{{OPTIONS}}"}, {"MAX_TIMEPOINTS", "{{MAX_TIMEPOINTS}}"},
                 {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
-  d.job.label = "figures energy " + std::string(process) + " " + num(vdd) + " V";
-  d.job.deck = DeckTemplate::fromText(DeckTemplate::load("verify/energy_figure.sp").render(v), "verify/energy_figure.sp");
-  d.job.points = static_cast<int>(point);
-  for (auto& cc : d.cells)
-    for (size_t s = 0; s < cc.states.size(); ++s) d.job.pointMeasures.push_back({"leak", "level"});
-  for (size_t p = d.job.pointMeasures.size(); p < point; ++p)
-    d.job.pointMeasures.push_back({"d1", "d2", "s1", "s2", "x1", "x2", "y1", "y2", "q"});
+  const std::string where = std::string(process) + " " + num(vdd) + " V";
+  d.leakage.label = "figures energy leakage " + where;
+  d.leakage.deck = DeckTemplate::fromText(DeckTemplate::load("verify/energy_figure_leakage.sp").render(v), "verify/energy_figure_leakage.sp");
+  d.leakage.points = static_cast<int>(leakPoints);
+  d.leakage.measures = {"leak", "level"};
+  d.cycle.label = "figures energy cycles " + where;
+  d.cycle.deck = DeckTemplate::fromText(DeckTemplate::load("verify/energy_figure.sp").render(v), "verify/energy_figure.sp");
+  d.cycle.points = static_cast<int>(point);
+  d.cycle.measures = {"d1", "d2", "s1", "s2", "x1", "x2", "y1", "y2", "q"};
   return d;
 }
 
-void readEnergyResults(const DeckResult& r, EnergyDeck& d) {
+void readEnergyResults(const DeckResult& leakage, const DeckResult& cycle, EnergyDeck& d) {
   for (auto& cc : d.cells) {
     const double vdd = cc.lib.vdd;
     const auto inputs = cc.lib.inputs();
@@ -295,16 +302,16 @@ void readEnergyResults(const DeckResult& r, EnergyDeck& d) {
     cc.stateMeasured.assign(cc.states.size(), false);
     for (size_t s = 0; s < cc.states.size(); ++s) {
       size_t p = cc.firstLeakPoint + s;
-      if (p >= r.points.size() || !r.points[p].ok) continue;
-      cc.stateLeakW[s] = -vdd * r.points[p].values.at("leak");
-      cc.stateLevel[s] = r.points[p].values.at("level");
+      if (p >= leakage.points.size() || !leakage.points[p].ok) continue;
+      cc.stateLeakW[s] = -vdd * leakage.points[p].values.at("leak");
+      cc.stateLevel[s] = leakage.points[p].values.at("level");
       cc.stateMeasured[s] = true;
     }
     for (size_t k = 0; k < cc.runs.size(); ++k) {
       auto& run = cc.runs[k];
       size_t p = cc.firstCyclePoint + k;
-      if (p >= r.points.size() || !r.points[p].ok) {
-        run.flag = p < r.points.size() ? r.points[p].reason : "no result";
+      if (p >= cycle.points.size() || !cycle.points[p].ok) {
+        run.flag = p < cycle.points.size() ? cycle.points[p].reason : "no result";
         continue;
       }
       auto before = run.sides, after = run.sides;
@@ -315,7 +322,7 @@ void readEnergyResults(const DeckResult& r, EnergyDeck& d) {
         run.flag = "the leakage of its states was not measured";
         continue;
       }
-      auto& v = r.points[p].values;
+      auto& v = cycle.points[p].values;
       // Settled: the output ends each half within 1 % of VDD of the state's own DC level.
       if (std::fabs(v.at("y1") - cc.stateLevel[b]) > 0.01 * vdd || std::fabs(v.at("y2") - cc.stateLevel[a]) > 0.01 * vdd) {
         run.flag = "the output did not settle in a half of the cycle";

@@ -68,11 +68,11 @@ struct CellCycle {
 // The load the run drives: kFanout x the mean `capacitance` of the cell's input pins (F).
 double statedLoad(const independent::LibraryCell& lib);
 
-// One deck for every cell of a corner. `cells` holds each cell's library, its figure row (for the
+// Two decks for every cell of a corner (leakage states, and the cycles). `cells` holds each cell's library, its figure row (for the
 // slew and, as a bound on the window, its delay) and its kit netlist. inv_1's A rise and fall
 // capacitance give the receiver count (the library's load index means inv_1 pins).
 struct EnergyDeck {
-  DeckJob job;
+  DeckJob leakage, cycle;  // templates/verify/energy_figure_leakage.sp, energy_figure.sp
   std::vector<CellCycle> cells;
   double tRise = 0, tFall = 0, tEnd = 0;
 };
@@ -84,8 +84,8 @@ struct EnergyDeckCell {
 EnergyDeck energyDeck(const Kit& kit, const Subckt& inv1, const std::vector<EnergyDeckCell>& cells, double unitRise,
                       double unitFall, const std::string& process);
 
-// Fills states and runs from the engine's result.
-void readEnergyResults(const DeckResult& r, EnergyDeck& d);
+// Fills states and runs from the engine's results of the two decks.
+void readEnergyResults(const DeckResult& leakage, const DeckResult& cycle, EnergyDeck& d);
 
 // What the runs give for a cell's figures, by the stated rule: per timing group the vector of the
 // largest mean delay (a group without `when` holds the slowest), then means over the groups.

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <regex>
 
 #include "wudel/config/Spec.h"
 #include "wudel/kit/CellNetlist.h"
@@ -226,8 +227,10 @@ FigureJudgement verifyPathFigures(RunContext& ctx, const std::vector<Corner>& co
           measures += "echo \"@@ " + pt + " rise $&r" + pk + "\"\necho \"@@ " + pt + " fall $&f" + pk + "\"\n";
           measures += "echo \"@@ " + pt + " y1 $&a" + pk + "\"\necho \"@@ " + pt + " y2 $&b" + pk + "\"\n";
         }
+      // Time steps as the energy figures' deck: trtol 1, the NLDM decks' abstol and chgtol.
+      const std::string step = std::regex_replace(stepControlOptions(vdd), std::regex("trtol=[^ ]+"), "trtol=1");
       DeckVars v = {{"COMBINED_LIB", ctx.kit->combinedLib()}, {"PROCESS", c.process}, {"CELL_NETLIST", ctx.kit->cellNetlist()},
-                    {"TEMP", num(c.tempC)}, {"VDD", num(vdd)}, {"STEP_CONTROL", stepControlOptions(vdd)},
+                    {"TEMP", num(c.tempC)}, {"VDD", num(vdd)}, {"STEP_CONTROL", step}, {"TRTOL", "1"},
                     {"T_RISE", num(tRise)}, {"T_FALL", num(tFall)}, {"T_END", num(tEnd)}, {"INPUT_PWL", pwl},
                     {"PATHS", circuit}, {"MEASURES", measures}, {"OPTIONS", "{{OPTIONS}}"},
                     {"MAX_TIMEPOINTS", "{{MAX_TIMEPOINTS}}"}, {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};

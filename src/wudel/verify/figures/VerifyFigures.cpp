@@ -120,11 +120,12 @@ void verifyFigures(RunContext& ctx, const std::vector<Corner>& corners, const st
   std::vector<size_t> jobOf;
   for (size_t i = 0; i < decks.size(); ++i)
     if (!decks[i].deck.cells.empty()) {
-      jobs.push_back(decks[i].deck.job);
+      jobs.push_back(decks[i].deck.cycle);
+      jobs.push_back(decks[i].deck.leakage);
       jobOf.push_back(i);
     }
   auto done = jobs.empty() ? std::vector<DeckResult>{} : ctx.engine->runAll(jobs, "figures energy");
-  for (size_t j = 0; j < done.size(); ++j) readEnergyResults(done[j], decks[jobOf[j]].deck);
+  for (size_t j = 0; j < jobOf.size(); ++j) readEnergyResults(done[2 * j + 1], done[2 * j], decks[jobOf[j]].deck);
   for (auto& cd : decks) {
     for (auto& r : cd.pending) {
       for (auto& cc : cd.deck.cells)
