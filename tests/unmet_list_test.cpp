@@ -188,6 +188,10 @@ std::vector<PromisedPart> promisedParts() {
       {"Per-cell limits", "src/wudel/liberty/CellLimits.h", fileExists("src/wudel/liberty/CellLimits.h")},
       {"cell_footprint", "cell_footprint written by src/wudel/liberty", textUnder("src/wudel/liberty", "cell_footprint")},
       {"Planted faults as patches", "scripts/plant_faults.sh", fileExists("scripts/plant_faults.sh")},
+      // The energy figures and the path gates' delays have decks of their own; path4, the statistical
+      // path and the multiplier's figures not yet.
+      {"The report's figures each from a deck of their own", "src/wudel/verify/figures/MultFigures.h",
+       fileExists("src/wudel/verify/figures/MultFigures.h")},
       {"pin capacitance in the wrong unit scale", "tests/faults/pin_capacitance_x1000.patch",
        fileExists("tests/faults/pin_capacitance_x1000.patch")},
       {"a factor of 2", entryFaults + ", FactorOfTwoCaughtOnEveryEntryType", textUnder("tests", "FactorOfTwoCaughtOnEveryEntryType")},
