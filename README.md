@@ -155,7 +155,7 @@ is missing.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -610,6 +610,56 @@ points, 0.073 s a point (100 samples, 2 nominal decks and the outliers' 15 tight
 among them); the independent LVF check 607.9 s (42 decks of 20 copies); the statistical path's
 chains 85.4 s (202 decks). The whole `wudel all` took 2484 s of ngspice CPU, where a run of main's
 CI check on the same machine took 2161 s (its Monte Carlo 82 s, LVF check and chains at one corner).
+## The report's figures against decks of their own (the `independent_figure` rows)
+
+`wudel verify` holds figures that report.md prints (the energy study's and the path gates') against
+ngspice runs of decks of their own (templates/verify/energy_figure.sp,
+energy_figure_leakage.sp, path_figure.sp; src/wudel/verify/figures/), which share no deck and no
+measuring code with src/wudel/energy or the path gates: the written files are read as the report
+reads them (`energy/energy.csv`, `energy/min_energy.csv`, `verify/paths.csv`, the path gates' summary
+rows), the libraries only for what they declare. Bounds in configs/spec.yaml, section `independent`;
+every item in `verify/figures.csv`; a digest in report.md. `wudel energy` runs before `wudel verify`
+in `wudel all` so that the figures exist when they are judged; without them each row fails as a
+count (`..._energy_no_figure`, `..._min_energy_no_figure`, `..._no_figure`).
+
+- **The energy study** (per cell and corner, rows `independent_figure_<corner>_<cell>_<figure>_abs_rel_error`):
+  its stated point is rebuilt from its definition (load four times the cell's mean input
+  `capacitance`, from the library; the stated slew; activity 0.1 and 20 delays per cycle, constants
+  of the verify domain's own). One deck per corner holds every cell: per timing group and per input
+  vector that sensitises it, a copy of the cell on its own supply goes through a full cycle of the
+  declared edge (rise, then fall) into the stated load as the library's load index means it (inv_1
+  pins: one kit inv_1 receiver driving four inv_1, copied and scaled by a behavioural source, the
+  count switched between the halves for inv_1 A's rise and fall capacitance). The whole cycle's
+  supply charge less each state's leakage over its time (the second deck: every input state an
+  operating point) is two output edges' energy, with no window cutting a tail. Per group the vector
+  of the largest mean delay (a group without `when` holds the slowest), then the means over groups:
+  energy per edge, delay (input to output thresholds), output transition, and with the mean leakage
+  the energy per operation. Rows: `energy_per_edge` and `energy_per_op` (bound 3 %), `delay` and
+  `slew` (the stated slew against the rule that defines it, the run's own mean output transition
+  held inside the slew index; 5 %).
+- **The minimum-energy VDD** per cell, process and temperature
+  (`independent_figure_<process>_<temp>_<cell>_min_energy_vdd_difference_v`, bound 0 V): the VDD of
+  the runs' least energy per operation over every corner measured (a corner without its run fails
+  the row), and `min_energy_per_op`, `ref_energy_per_op` (3 %) at the runs' own minimum and highest VDD.
+- **Path delays** (per corner, path and fanout, `independent_figure_<corner>_paths_<path>_fo<F>_...`):
+  the two paths described again in the verify domain (a → inv_1 → nand3_2 (A) → nor4_1 (A) → buf_8
+  with the spec's 20 fF, five inv_1; internal nodes loaded by F − 1 more inv_1), every path and
+  fanout in one deck per corner driven by inv_1 A's declared edge at the path gates' stated slew
+  through a full cycle; `spice_delay_worst_abs_rel_error` holds the path gates' SPICE delays of both
+  input edges, `error_figure_difference` the summary's figure (worst |STA − SPICE| / SPICE)
+  recomputed with these delays (bound 2 % each).
+
+Time steps: truncation-error control at trtol 1 with the NLDM decks' abstol and chgtol (against
+trtol 0.1 at 0.35 V every measure moved 0.36 % at most at a third of the CPU). What no deck of its
+own checks yet (path4, the statistical path, the multiplier, the Monte Carlo quantiles, the devices
+and fits, the chain delays, the functional floor) is a row of UNMET.md.
+tests/figures_test.cpp feeds each judgement figures just inside and just past its bound on both
+sides, garbled and missing files, a factor of 2 in one cell's energy among seven (only that row
+fails), the minimum-energy VDD written as the maximum, rise and fall swapped in one path's rows of a
+copy of `verify/paths.csv` and the best edge's error written for the worst; and runs the energy
+decks on inv_1 against the sample libraries. A factor of 2 and a min for a max are caught by every
+row that holds them; a rise/fall swap cannot change the energy study's figures (each is the mean of
+both edges) and is caught in the path delays, wherever the two edges differ by more than the bound.
 
 ## Simulator settings every deck shares
 
