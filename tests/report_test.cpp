@@ -30,11 +30,16 @@ TEST(ReportDigest, FiguresDigestTakesTheWorstRowPerFigureAndCountsFailures) {
                  {{"independent_figure_tt_025C_1v80_inv_1_energy_per_edge_abs_rel_error", "0.01", "0.08", "true"},
                   {"independent_figure_tt_025C_0v35_nand3_2_energy_per_edge_abs_rel_error", "0.5", "0.08", "false"},
                   {"independent_figure_tt_025C_nor4_1_min_energy_vdd_difference_v", "0", "0", "true"},
+                  {"independent_figure_tt_025C_1v80_inv_1_energy_per_op_abs_rel_error", "0.02", "0.03", "true"},
+                  {"independent_figure_tt_025C_inv_1_min_energy_per_op_abs_rel_error", "0.04", "0.03", "false"},
                   {"independent_figure_tt_025C_0v35_buf_8_energy_not_measured", "1", "0", "false"},
                   {"path4_tt_025C_1v80_rise_abs_rel_error", "0.9", "0.1", "false"}});
   auto md = figuresDigest(s);
   EXPECT_NE(md.find("| energy per output edge | 2 | 1 | 0.5 | 0.08 | tt_025C_0v35_nand3_2 |"), std::string::npos) << md;
   EXPECT_NE(md.find("| minimum-energy VDD (V) | 1 | 0 | 0 | 0 | tt_025C_nor4_1 |"), std::string::npos) << md;
+  // A row of the energy per operation at the minimum is its own figure, not the plain one's.
+  EXPECT_NE(md.find("| energy per operation | 1 | 0 | 0.02 | 0.03 | tt_025C_1v80_inv_1 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| energy per operation at the minimum | 1 | 1 | 0.04 | 0.03 | tt_025C_inv_1 |"), std::string::npos) << md;
   EXPECT_NE(md.find("1 figure(s) could not be judged"), std::string::npos) << md;
   EXPECT_EQ(md.find("path4"), std::string::npos) << md;
   EXPECT_NE(figuresDigest(table({"name", "figure", "bound", "pass"}, {})).find("none"), std::string::npos);

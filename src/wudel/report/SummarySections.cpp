@@ -200,22 +200,25 @@ std::string figuresDigest(const CsvTable& summary) {
   for (size_t r = 0; r < summary.rows.size(); ++r) {
     const std::string name = summary.at(r, "name");
     if (name.rfind(prefix, 0) != 0) continue;
-    bool matched = false;
-    for (auto& [suffix, label] : kinds)
-      if (name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0) {
-        auto& w = worst[suffix];
-        double f = num(summary.at(r, "figure"));
-        ++w.rows;
-        w.failing += summary.at(r, "pass") != "true";
-        if (f > w.figure) {
-          w.figure = f;
-          w.bound = num(summary.at(r, "bound"));
-          w.where = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
-        }
-        matched = true;
-        break;
-      }
-    if (!matched && summary.at(r, "pass") != "true") ++other;
+    // The longest suffix that fits: _min_energy_per_op_... also ends like _energy_per_op_....
+    std::string suffix;
+    for (auto& k : kinds)
+      if (name.size() > k.first.size() && name.compare(name.size() - k.first.size(), k.first.size(), k.first) == 0 &&
+          k.first.size() > suffix.size())
+        suffix = k.first;
+    if (suffix.empty()) {
+      if (summary.at(r, "pass") != "true") ++other;
+      continue;
+    }
+    auto& w = worst[suffix];
+    double f = num(summary.at(r, "figure"));
+    ++w.rows;
+    w.failing += summary.at(r, "pass") != "true";
+    if (f > w.figure) {
+      w.figure = f;
+      w.bound = num(summary.at(r, "bound"));
+      w.where = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+    }
   }
   if (worst.empty() && !other) return "(none: verify did not judge them)\n";
   std::string s = "| figure | rows | failing | worst | bound | at |\n|---|---|---|---|---|---|\n";
