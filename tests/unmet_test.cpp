@@ -231,8 +231,8 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   // 7 cells x 17 entry-type rows x 2 corners.
   EXPECT_EQ(count["independent"], 238);
   // The report's figures: 7 cells x 4 energy figures x 2 corners, 2 paths x 3 fanouts x 2 rows x 2
-  // corners, 7 cells x 3 minimum-energy rows at tt, 25 C.
-  EXPECT_EQ(count["independent_figure"], 56 + 24 + 21);
+  // corners, path4's 3 rows x 2 corners, 7 cells x 3 minimum-energy rows at tt, 25 C.
+  EXPECT_EQ(count["independent_figure"], 56 + 24 + 6 + 21);
   // inv_1's five LVF statistics at both Monte Carlo corners.
   EXPECT_EQ(count["independent_lvf"], 10);
   const std::string csv = familiesCsv(families);

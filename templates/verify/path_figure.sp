@@ -1,10 +1,11 @@
-* The report's path delays at VDD {{VDD}} V ({{PROCESS}}, {{TEMP}} C), from a deck of their own: every
-* path at every fanout in one circuit, all driven from one input source VA, so that the model library
-* loads once. The paths are described apart from the path gates' netlists and decks; the written
-* library is read only for the edge it declares on inv_1 A (the path's first pin), at the input slew
-* the path gates state in verify/paths.csv.
+* The report's path delays at VDD {{VDD}} V ({{PROCESS}}, {{TEMP}} C), from a deck of their own: the path
+* gates' two paths at every fanout, driven from one input source VA, and path4, driven from VB, in one
+* circuit, so that the model library loads once. The paths are described apart from the path gates'
+* netlists and decks and from sta/path4.v; the written library is read only for the edge it declares
+* on inv_1 A (the path gates' first pin), at the input slew the path gates state in verify/paths.csv.
+* path4 is timed with an ideal ramp of the slew verify/path4.csv states, into the load it states.
 *
-* The input rises with the declared edge at {{T_RISE}} s and falls with it at {{T_FALL}} s. The delay of
+* Each input rises at {{T_RISE}} s and falls at {{T_FALL}} s. The delay of
 * each edge is from the input's threshold crossing to the output's last crossing of its threshold in
 * that half of the cycle; each output is read at the end of each half to see that it settled.
 *
@@ -22,6 +23,7 @@
 VPWR vpwr 0 {{VDD}}
 VHI vhi 0 {{VDD}}
 VA pa 0 PWL({{INPUT_PWL}})
+VB pb 0 PWL({{PATH4_PWL}})
 {{PATHS}}
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points.

@@ -49,6 +49,8 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       for (int f : pathGateFanouts())
         for (const char* what : {"spice_delay_worst", "error_figure_difference"})
           add("independent_figure", n, "independent_figure_" + n + "_paths_" + p.name + "_fo" + std::to_string(f) + "_" + what);
+    for (const char* what : {"spice_delay_worst", "rise_error_figure_difference", "fall_error_figure_difference"})
+      add("independent_figure", n, "independent_figure_" + n + "_path4_" + what);
     add("sta_reads", n, "sta_reads_" + n);
     if (std::find(cfg.cells.begin(), cfg.cells.end(), "sky130_fd_sc_hd__inv_1") != cfg.cells.end())
       add("sta_pocv_modes", n, "sta_pocv_modes_" + n);

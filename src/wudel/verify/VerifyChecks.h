@@ -17,7 +17,7 @@ std::vector<std::string> staPocvModeProblems(const std::string& libPath, double 
 // Tool reads, power: OpenSTA's report_power on sta/path4.v with each merged library, no warning.
 void verifyPower(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The path check: sta/path4.v timed by OpenSTA against the transistor-level chain, within the
-// spec's path_worst (configs/spec.yaml).
+// spec's path_worst (configs/spec.yaml). Writes DIR/verify/path4.csv.
 void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
 // The path gates, a four-cell chain and five inv_1 at fanout 1, 2 and 4, timed by
 // OpenSTA with each corner's merged library against ngspice of the same netlist, both input edges,

@@ -9,7 +9,9 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/util/Csv.h"
 #include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
 #include "wudel/verify/PathCheck.h"
 #include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/Summary.h"
@@ -111,6 +113,8 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   std::vector<SummaryRow> rows;
+  // What the report's path4 rows are made of, for the figures' own deck (src/wudel/verify/figures/).
+  std::string csv = "corner,edge,slew_ns,load_pf,sta_ns,spice_ns,flag\n";
   for (auto& c : corners) {
     std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
     // An input slew and an output load between the grid points of this corner's own tables.
@@ -135,6 +139,8 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
       continue;
     }
     for (auto& r : res) {
+      csv += c.name() + "," + r.edge + "," + csvNumber(slew) + "," + csvNumber(load) + "," + (r.measured ? csvNumber(r.staNs) : "") +
+             "," + (r.measured ? csvNumber(r.spiceNs) : "") + "," + csvField(r.flag) + "\n";
       if (!r.measured) {
         std::fprintf(stderr, "verify: path4 %s %s flagged: %s\n", c.name().c_str(), r.edge.c_str(), r.flag.c_str());
         rows.push_back(countRow("path4_" + c.name() + "_" + r.edge + "_flagged", 1));
@@ -145,6 +151,8 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
       rows.push_back(path4Row(c.name(), r.edge, r.relError()));
     }
   }
+  makeDirs(ctx.outDir + "/verify");
+  writeFileAtomic(ctx.outDir + "/verify/path4.csv", csv);
   upsertSummary(summary, rows);
 }
 

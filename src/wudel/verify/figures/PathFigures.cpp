@@ -49,27 +49,33 @@ std::string instance(const Subckt& cell, const std::string& name, std::map<std::
 }
 
 std::string rowName(const std::string& corner, const std::string& path, int fanout) {
-  return corner + "_paths_" + path + "_fo" + std::to_string(fanout);
+  return path == "path4" ? corner + "_path4" : corner + "_paths_" + path + "_fo" + std::to_string(fanout);
 }
 
 }  // namespace
 
 bool FigurePath::inverts() const {
   bool inv = false;
-  for (auto& s : stages) inv ^= (s.cell != "buf_8");
+  for (auto& s : stages) inv ^= s.inverts;
   return inv;
 }
 
 std::vector<FigurePath> figurePaths() {
   FigurePath chain{"chain",
-                   {{"inv_1", "A", "Y", {}},
-                    {"nand3_2", "A", "Y", {{"B", true}, {"C", true}}},
-                    {"nor4_1", "A", "Y", {{"B", false}, {"C", false}, {"D", false}}},
-                    {"buf_8", "A", "X", {}}},
-                   spec().sta.chainOutputLoadPf * 1e-12, false};
-  FigurePath inv5{"inv5", {}, 0, true};
-  for (int k = 0; k < 5; ++k) inv5.stages.push_back({"inv_1", "A", "Y", {}});
-  return {chain, inv5};
+                   {{"inv_1", "A", "Y", {}, true},
+                    {"nand3_2", "A", "Y", {{"B", true}, {"C", true}}, true},
+                    {"nor4_1", "A", "Y", {{"B", false}, {"C", false}, {"D", false}}, true},
+                    {"buf_8", "A", "X", {}, false}},
+                   spec().sta.chainOutputLoadPf * 1e-12, false, -1, {1, 2, 4}};
+  FigurePath inv5{"inv5", {}, 0, true, -1, {1, 2, 4}};
+  for (int k = 0; k < 5; ++k) inv5.stages.push_back({"inv_1", "A", "Y", {}, true});
+  FigurePath path4{"path4",
+                   {{"nand3_2", "A", "Y", {{"B", true}, {"C", true}}, true},
+                    {"xor2_1", "A", "X", {{"B", false}}, false},
+                    {"a21oi_2", "A1", "Y", {{"A2", true}, {"B1", false}}, true},
+                    {"buf_8", "A", "X", {}, false}},
+                   0, false, 2, {0}};
+  return {chain, inv5, path4};
 }
 
 std::vector<PathFigure> readPathFigures(const std::string& path) {
@@ -86,6 +92,30 @@ std::vector<PathFigure> readPathFigures(const std::string& path) {
     f.edge = t.at(r, "edge");
     f.fanout = static_cast<int>(number(t, r, "fanout", path));
     f.slewS = number(t, r, "slew_ns", path) * 1e-9;
+    f.measured = !t.at(r, "spice_ns").empty() && !t.at(r, "sta_ns").empty();
+    if (f.measured) {
+      f.staS = number(t, r, "sta_ns", path) * 1e-9;
+      f.spiceS = number(t, r, "spice_ns", path) * 1e-9;
+    }
+    out.push_back(f);
+  }
+  return out;
+}
+
+std::vector<PathFigure> readPath4Figures(const std::string& path) {
+  if (!std::filesystem::exists(path)) throw Error("no " + path + ": the path check did not run");
+  auto t = readCsv(path);
+  if (t.header.empty()) throw Error(path + " is empty");
+  for (const char* c : {"corner", "edge", "slew_ns", "load_pf", "sta_ns", "spice_ns"})
+    if (t.column(c) < 0) throw Error(path + ": no column " + c);
+  std::vector<PathFigure> out;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    PathFigure f;
+    f.corner = t.at(r, "corner");
+    f.path = "path4";
+    f.edge = t.at(r, "edge");
+    f.slewS = number(t, r, "slew_ns", path) * 1e-9;
+    f.loadF = number(t, r, "load_pf", path) * 1e-12;
     f.measured = !t.at(r, "spice_ns").empty() && !t.at(r, "sta_ns").empty();
     if (f.measured) {
       f.staS = number(t, r, "sta_ns", path) * 1e-9;
@@ -119,11 +149,29 @@ FigureJudgement judgePathFigures(const std::string& corner, const std::vector<Pa
       worst = std::max(worst, e);
       worstSta = std::max(worstSta, std::fabs(f->staS - r) / r);
       char buf[400];
-      std::snprintf(buf, sizeof buf, "path_spice_delay,%s,%s_fo%d,%s,%.8g,%.8g,%.6g\n", corner.c_str(), run.path.c_str(), run.fanout,
-                    f->edge.c_str(), f->spiceS, r, e);
+      const std::string item = run.path == "path4" ? run.path : run.path + "_fo" + std::to_string(run.fanout);
+      std::snprintf(buf, sizeof buf, "path_spice_delay,%s,%s,%s,%.8g,%.8g,%.6g\n", corner.c_str(), item.c_str(), f->edge.c_str(),
+                    f->spiceS, r, e);
       j.csv += buf;
     }
     j.rows.push_back({base + "spice_delay_worst_abs_rel_error", worst, bound, worst <= bound});
+    if (run.path == "path4") {
+      // One summary row per edge: |STA - SPICE| / SPICE.
+      for (auto [f, r] : {std::make_pair(rise, run.riseS), std::make_pair(fall, run.fallS)}) {
+        auto it = summaryFigures.find("path4_" + corner + "_" + f->edge + "_abs_rel_error");
+        if (it == summaryFigures.end() || !std::isfinite(it->second)) {
+          j.rows.push_back(countRow(base + f->edge + "_error_figure_missing", 1));
+          continue;
+        }
+        double diff = std::fabs(it->second - std::fabs(f->staS - r) / r);
+        j.rows.push_back({base + f->edge + "_error_figure_difference", diff, bound, diff <= bound});
+        char buf[400];
+        std::snprintf(buf, sizeof buf, "path_error_figure,%s,path4,%s,%.8g,%.8g,%.6g\n", corner.c_str(), f->edge.c_str(),
+                      it->second, std::fabs(f->staS - r) / r, diff);
+        j.csv += buf;
+      }
+      continue;
+    }
     const std::string gate = "paths_" + corner + "_" + run.path + "_fo" + std::to_string(run.fanout) + "_worst_abs_rel_error";
     auto it = summaryFigures.find(gate);
     if (it == summaryFigures.end() || !std::isfinite(it->second)) {
@@ -142,21 +190,25 @@ FigureJudgement judgePathFigures(const std::string& corner, const std::vector<Pa
 
 FigureJudgement verifyPathFigures(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary) {
   FigureJudgement all;
+  // The figures as the path gates and the path check wrote them; a file that is missing or garbled
+  // leaves its paths without a figure, and each of their rows fails as a count.
   std::vector<PathFigure> reported;
   std::map<std::string, double> summaryFigures;
+  for (auto [file, read] : {std::make_pair("/verify/paths.csv", &readPathFigures), std::make_pair("/verify/path4.csv", &readPath4Figures)}) {
+    try {
+      auto rows = read(ctx.outDir + file);
+      reported.insert(reported.end(), rows.begin(), rows.end());
+    } catch (const std::exception& e) {
+      std::fprintf(stderr, "verify: path figures: %s\n", e.what());
+    }
+  }
   try {
-    reported = readPathFigures(ctx.outDir + "/verify/paths.csv");
     for (auto& r : readSummary(summary)) summaryFigures[r.name] = r.figure;
   } catch (const std::exception& e) {
-    std::fprintf(stderr, "verify: path figures not judged: %s\n", e.what());
-    for (auto& c : corners)
-      for (auto& p : figurePaths())
-        for (int f : {1, 2, 4}) all.rows.push_back(countRow("independent_figure_" + rowName(c.name(), p.name, f) + "_no_figure", 1));
-    return all;
+    std::fprintf(stderr, "verify: path figures: %s\n", e.what());
   }
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
   const auto paths = figurePaths();
-  const std::vector<int> fanouts = {1, 2, 4};
   struct Pending {
     Corner corner;
     std::vector<PathRun> runs;
@@ -169,40 +221,54 @@ FigureJudgement verifyPathFigures(RunContext& ctx, const std::vector<Corner>& co
     Pending p;
     p.corner = c;
     for (auto& path : paths)
-      for (int f : fanouts) p.runs.push_back({path.name, f, false, "", 0, 0});
+      for (int f : path.fanouts) p.runs.push_back({path.name, f, false, "", 0, 0});
     try {
-      // The input slew the path gates state for the corner (the same for every row).
-      double slew = 0, scale = 0;
+      // The input slews the path gates and the path check state for the corner (each the same for
+      // every row of its file), path4's load, and the slowest delay either side reports.
+      double gateSlew = 0, slew4 = 0, load4 = 0, scale = 0;
       for (auto& r : reported)
         if (r.corner == c.name()) {
-          slew = r.slewS;
+          (r.path == "path4" ? slew4 : gateSlew) = r.slewS;
+          if (r.path == "path4") load4 = r.loadF;
           if (r.measured) scale = std::max({scale, r.staS, r.spiceS});
         }
-      if (!(slew > 0)) throw Error("verify/paths.csv has no row at " + c.name());
+      if (!(gateSlew > 0) && !(slew4 > 0)) throw Error("neither verify/paths.csv nor verify/path4.csv has a row at " + c.name());
       auto lib = independent::readLibraryCell(ctx.outDir + "/lib/" + c.name() + ".lib", kPrefix + "inv_1");
       auto wave = [&](bool rises) -> const independent::DriverWaveform& {
         auto it = lib.waveforms.find(rises ? lib.riseWaveform : lib.fallWaveform);
         if (it == lib.waveforms.end()) throw Error(lib.name + " declares no driver waveform on A");
         return it->second;
       };
-      const auto rise = independent::declaredEdge(wave(true), slew, lib);
-      const auto fall = independent::declaredEdge(wave(false), slew, lib);
       const double vdd = lib.vdd;
-      const double te = std::max(rise.back().first, fall.back().first);
+      // The path gates' input: inv_1 A's declared edge; path4's: the ideal ramp of its slew
+      // (full swing = slew x derate / the share of the swing between the slew thresholds).
+      std::vector<std::pair<double, double>> rise, fall;
+      if (gateSlew > 0) {
+        rise = independent::declaredEdge(wave(true), gateSlew, lib);
+        fall = independent::declaredEdge(wave(false), gateSlew, lib);
+      }
+      const double ramp = slew4 * lib.slewDerate / (lib.slewUpper - lib.slewLower);
+      const double te = std::max({rise.empty() ? 0 : rise.back().first, fall.empty() ? 0 : fall.back().first, ramp});
       // A half holds the edge twice and ten times the slowest delay either side reports.
       const double lead = 0.05 * te, half = 2 * te + 10 * scale;
       const double tRise = lead, tFall = lead + half, tEnd = lead + 2 * half;
-      std::string pwl = "0 0";
+      std::string pwl = "0 0", pwl4 = "0 0";
       for (auto& [t, s] : rise) pwl += " " + num(tRise + t) + " " + num(vdd * s);
       for (auto& [t, s] : fall) pwl += " " + num(tFall + t) + " " + num(vdd * (1 - s));
+      if (rise.empty()) pwl += " 1 0";
+      if (ramp > 0)
+        pwl4 += " " + num(tRise) + " 0 " + num(tRise + ramp) + " " + num(vdd) + " " + num(tFall) + " " + num(vdd) + " " + num(tFall + ramp) + " 0";
+      else
+        pwl4 += " 1 0";
       std::string circuit, measures;
       const double vin = vdd * lib.inputThreshold, vout = vdd * lib.outputThreshold;
       int k = 0;
       for (auto& path : paths)
-        for (int f : fanouts) {
-          const std::string pk = path.name + std::to_string(f);
-          circuit += "* " + path.name + " at fanout " + std::to_string(f) + "\n";
-          std::string in = "pa";
+        for (int f : path.fanouts) {
+          const bool four = path.name == "path4";
+          const std::string pk = path.name + std::to_string(f), src = four ? "pb" : "pa";
+          circuit += "* " + path.name + (four ? "" : " at fanout " + std::to_string(f)) + "\n";
+          std::string in = src;
           for (size_t s = 0; s < path.stages.size(); ++s) {
             const auto& st = path.stages[s];
             const bool last = s + 1 == path.stages.size();
@@ -210,17 +276,18 @@ FigureJudgement verifyPathFigures(RunContext& ctx, const std::vector<Corner>& co
             std::map<std::string, std::string> nets = {{st.input, in}, {st.output, out}};
             for (auto& [pin, v] : st.held) nets[pin] = v ? "vhi" : "0";
             circuit += instance(nl.cell(kPrefix + st.cell), pk + "_u" + std::to_string(s + 1), nets) + "\n";
-            const int extra = last ? (path.yDrivesFanout ? f : 0) : f - 1;
+            const int extra = last ? (path.yDrivesFanout ? f : 0) : (path.extraLoads >= 0 ? path.extraLoads : f - 1);
             for (int j = 1; j <= extra; ++j)
               circuit += instance(nl.cell(kPrefix + "inv_1"), pk + "_l" + std::to_string(s + 1) + "_" + std::to_string(j),
                                   {{"A", out}, {"Y", out + "_m" + std::to_string(j)}}) + "\n";
             in = out;
           }
-          if (path.loadF > 0) circuit += "C" + pk + " " + pk + "_y 0 " + num(path.loadF) + "\n";
+          const double load = four ? load4 : path.loadF;
+          if (load > 0) circuit += "C" + pk + " " + pk + "_y 0 " + num(load) + "\n";
           const std::string y = "v(" + pk + "_y)";
           const std::string up = path.inverts() ? "fall" : "rise", down = path.inverts() ? "rise" : "fall";
-          measures += "meas tran r" + pk + " trig v(pa) val=" + num(vin) + " rise=1 targ " + y + " val=" + num(vout) + " " + up + "=LAST\n";
-          measures += "meas tran f" + pk + " trig v(pa) val=" + num(vin) + " fall=1 targ " + y + " val=" + num(vout) + " " + down + "=LAST\n";
+          measures += "meas tran r" + pk + " trig v(" + src + ") val=" + num(vin) + " rise=1 targ " + y + " val=" + num(vout) + " " + up + "=LAST\n";
+          measures += "meas tran f" + pk + " trig v(" + src + ") val=" + num(vin) + " fall=1 targ " + y + " val=" + num(vout) + " " + down + "=LAST\n";
           measures += "meas tran a" + pk + " find " + y + " at=" + num(tFall) + "\n";
           measures += "meas tran b" + pk + " find " + y + " at=" + num(tEnd) + "\n";
           const std::string pt = std::to_string(k++);
@@ -232,7 +299,7 @@ FigureJudgement verifyPathFigures(RunContext& ctx, const std::vector<Corner>& co
       DeckVars v = {{"COMBINED_LIB", ctx.kit->combinedLib()}, {"PROCESS", c.process}, {"CELL_NETLIST", ctx.kit->cellNetlist()},
                     {"TEMP", num(c.tempC)}, {"VDD", num(vdd)}, {"STEP_CONTROL", step}, {"TRTOL", "1"},
                     {"T_RISE", num(tRise)}, {"T_FALL", num(tFall)}, {"T_END", num(tEnd)}, {"INPUT_PWL", pwl},
-                    {"PATHS", circuit}, {"MEASURES", measures}, {"OPTIONS", "{{OPTIONS}}"},
+                    {"PATH4_PWL", pwl4}, {"PATHS", circuit}, {"MEASURES", measures}, {"OPTIONS", "{{OPTIONS}}"},
                     {"MAX_TIMEPOINTS", "{{MAX_TIMEPOINTS}}"}, {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
       DeckJob job;
       job.label = "figures paths " + c.name();
