@@ -337,6 +337,47 @@ TEST_F(Figures, PathDelaysSwappedOrMinForMaxFail) {
   EXPECT_THROW(readPathFigures(garbled), Error);
 }
 
+// path4 (verify/path4.csv of the CI set): the clean figures pass; rise and fall swapped fail its
+// SPICE delay row and both edges' error figures; just inside and just past the bound on both sides;
+// a missing summary row or file fails as a count.
+TEST_F(Figures, Path4SwappedEdgesAndBoundsFail) {
+  auto reported = readPath4Figures(caseFile("path4.csv"));
+  ASSERT_EQ(reported.size(), 4u);
+  for (const std::string corner : {"tt_025C_1v80", "tt_025C_0v35"}) {
+    PathRun run{"path4", 0, true, "", 0, 0};
+    std::map<std::string, double> summary;
+    for (auto& f : reported)
+      if (f.corner == corner) {
+        ASSERT_TRUE(f.measured);
+        (f.edge == "rise" ? run.riseS : run.fallS) = f.spiceS;
+        summary["path4_" + corner + "_" + f.edge + "_abs_rel_error"] = std::fabs(f.staS - f.spiceS) / f.spiceS;
+      }
+    auto clean = judgePathFigures(corner, reported, {run}, summary);
+    EXPECT_EQ(clean.rows.size(), 3u);
+    EXPECT_EQ(failing(clean), 0) << corner;
+    auto swapped = reported;
+    for (auto& f : swapped)
+      if (f.corner == corner) f.edge = f.edge == "rise" ? "fall" : "rise";
+    auto js = judgePathFigures(corner, swapped, {run}, summary);
+    EXPECT_FALSE(passes(js, corner + "_path4_spice_delay_worst_abs_rel_error")) << corner;
+    const double b = spec().independent.pathDelayRelError;
+    for (double sign : {1.0, -1.0}) {
+      auto in = run, out = run;
+      in.fallS = run.fallS / (1 + sign * b * 0.99);
+      out.fallS = run.fallS / (1 + sign * b * 1.01);
+      EXPECT_TRUE(passes(judgePathFigures(corner, reported, {in}, summary), "path4_spice_delay_worst_abs_rel_error")) << sign;
+      EXPECT_FALSE(passes(judgePathFigures(corner, reported, {out}, summary), "path4_spice_delay_worst_abs_rel_error")) << sign;
+    }
+    // The error figure of one edge written as the other's: caught where they differ by more than the bound.
+    auto other = summary;
+    std::swap(other["path4_" + corner + "_rise_abs_rel_error"], other["path4_" + corner + "_fall_abs_rel_error"]);
+    const bool apart = std::fabs(summary["path4_" + corner + "_rise_abs_rel_error"] - summary["path4_" + corner + "_fall_abs_rel_error"]) > b;
+    EXPECT_EQ(failing(judgePathFigures(corner, reported, {run}, other)), apart ? 2 : 0) << corner;
+    EXPECT_FALSE(passes(judgePathFigures(corner, reported, {run}, {}), "path4_rise_error_figure_missing"));
+  }
+  EXPECT_THROW(readPath4Figures(dir + "/none.csv"), Error);
+}
+
 // The deck itself: inv_1 at 0.35 V (the sample library) and 1.80 V (a written CI library), the
 // figures as `wudel energy` computes them from the library, against the energy deck's run: every row
 // within its bound.

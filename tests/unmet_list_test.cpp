@@ -188,8 +188,8 @@ std::vector<PromisedPart> promisedParts() {
       {"Per-cell limits", "src/wudel/liberty/CellLimits.h", fileExists("src/wudel/liberty/CellLimits.h")},
       {"cell_footprint", "cell_footprint written by src/wudel/liberty", textUnder("src/wudel/liberty", "cell_footprint")},
       {"Planted faults as patches", "scripts/plant_faults.sh", fileExists("scripts/plant_faults.sh")},
-      // The energy figures and the path gates' delays have decks of their own; path4, the statistical
-      // path and the multiplier's figures not yet.
+      // The energy figures, the path gates' and path4's delays have decks of their own; the
+      // statistical path and the multiplier's figures not yet.
       {"The report's figures each from a deck of their own", "src/wudel/verify/figures/MultFigures.h",
        fileExists("src/wudel/verify/figures/MultFigures.h")},
       {"pin capacitance in the wrong unit scale", "tests/faults/pin_capacitance_x1000.patch",

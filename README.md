@@ -617,7 +617,7 @@ ngspice runs of decks of their own (templates/verify/energy_figure.sp,
 energy_figure_leakage.sp, path_figure.sp; src/wudel/verify/figures/), which share no deck and no
 measuring code with src/wudel/energy or the path gates: the written files are read as the report
 reads them (`energy/energy.csv`, `energy/min_energy.csv`, `verify/paths.csv`, the path gates' summary
-rows), the libraries only for what they declare. Bounds in configs/spec.yaml, section `independent`;
+rows, `verify/path4.csv`), the libraries only for what they declare. Bounds in configs/spec.yaml, section `independent`;
 every item in `verify/figures.csv`; a digest in report.md. `wudel energy` runs before `wudel verify`
 in `wudel all` so that the figures exist when they are judged; without them each row fails as a
 count (`..._energy_no_figure`, `..._min_energy_no_figure`, `..._no_figure`).
@@ -641,26 +641,30 @@ count (`..._energy_no_figure`, `..._min_energy_no_figure`, `..._no_figure`).
   (`independent_figure_<process>_<temp>_<cell>_min_energy_vdd_difference_v`, bound 0 V): the VDD of
   the runs' least energy per operation over every corner measured (a corner without its run fails
   the row), and `min_energy_per_op`, `ref_energy_per_op` (3 %) at the runs' own minimum and highest VDD.
-- **Path delays** (per corner, path and fanout, `independent_figure_<corner>_paths_<path>_fo<F>_...`):
-  the two paths described again in the verify domain (a → inv_1 → nand3_2 (A) → nor4_1 (A) → buf_8
-  with the spec's 20 fF, five inv_1; internal nodes loaded by F − 1 more inv_1), every path and
-  fanout in one deck per corner driven by inv_1 A's declared edge at the path gates' stated slew
-  through a full cycle; `spice_delay_worst_abs_rel_error` holds the path gates' SPICE delays of both
-  input edges, `error_figure_difference` the summary's figure (worst |STA − SPICE| / SPICE)
-  recomputed with these delays (bound 2 % each).
+- **Path delays** (per corner, path and fanout, `independent_figure_<corner>_paths_<path>_fo<F>_...`,
+  and `independent_figure_<corner>_path4_...`): the path gates' two paths described again in the
+  verify domain (a → inv_1 → nand3_2 (A) → nor4_1 (A) → buf_8 with the spec's 20 fF, five inv_1;
+  internal nodes loaded by F − 1 more inv_1), driven by inv_1 A's declared edge at the path gates'
+  stated slew, and path4 (nand3_2 → xor2_1 → a21oi_2 → buf_8, two more inv_1 on each internal node)
+  driven by an ideal ramp of the slew into the load `verify/path4.csv` states (the path check writes
+  its STA and SPICE delays there), all in one deck per corner through a full cycle.
+  `spice_delay_worst_abs_rel_error` holds the reported SPICE delays of both input edges,
+  `error_figure_difference` the summary's figure (|STA − SPICE| / SPICE, the worst edge's for the
+  path gates, each edge's for path4) recomputed with these delays (bound 2 % each).
 
 Time steps: truncation-error control at trtol 1 with the NLDM decks' abstol and chgtol (against
 trtol 0.1 at 0.35 V every measure moved 0.36 % at most at a third of the CPU). Three decks per
 corner; their ngspice CPU on configs/ci.yaml, both corners together (OUT/calls.csv, labels `figures
 ...`, `./build/wudel all --config configs/ci.yaml --jobs 2` at 4ecda95 on this 8-core machine beside
-other jobs): energy cycles 21.0 s, leakage 1.1 s, paths 7.7 s, about 30 s in all. Worst error of
-that run per figure (1.80 V / 0.35 V; `verify/figures.csv`): energy per edge 0.39 % (xor2_1) / 0.25 %
-(a21oi_2), energy per operation 0.39 % / 0.18 %, delay 1.06 % (nor4_1) / 0.38 % (inv_1), stated slew
-0.56 % (xor2_1) / 0.51 % (nor4_1), the path gates' SPICE delays 0.64 % / 0.077 % (chain fo1, falling
-input), their error figures 0.66 / 0.041 points; the minimum-energy VDD the runs' own for every
-cell (0.35 V). What no deck of its
-own checks yet (path4, the statistical path, the multiplier, the Monte Carlo quantiles, the devices
-and fits, the chain delays, the functional floor) is a row of UNMET.md.
+other jobs): energy cycles 21.0 s, leakage 1.1 s, paths 7.7 s (9.1 s with path4, at f65be36),
+about 31 s in all. Worst error of that run per figure (1.80 V / 0.35 V; `verify/figures.csv`):
+energy per edge 0.39 % (xor2_1) / 0.25 % (a21oi_2), energy per operation 0.39 % / 0.18 %, delay
+1.06 % (nor4_1) / 0.38 % (inv_1), stated slew 0.56 % (xor2_1) / 0.51 % (nor4_1), the path gates'
+SPICE delays 0.64 % / 0.077 % (chain fo1, falling input), their error figures 0.66 / 0.041 points;
+path4 (at f65be36) 0.006 % / 0.020 %, its error figures 0.006 / 0.021 points; the minimum-energy
+VDD the runs' own for every cell (0.35 V). What no deck of its
+own checks yet (the statistical path, the multiplier, the Monte Carlo quantiles, the devices and
+fits, the chain delays, the functional floor) is a row of UNMET.md.
 tests/figures_test.cpp feeds each judgement figures just inside and just past its bound on both
 sides, garbled and missing files, a factor of 2 in one cell's energy among seven (only that row
 fails), the minimum-energy VDD written as the maximum, rise and fall swapped in one path's rows of a
