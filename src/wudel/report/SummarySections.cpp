@@ -187,8 +187,8 @@ std::string figuresDigest(const CsvTable& summary) {
       {"_min_energy_vdd_difference_v", "minimum-energy VDD (V)"},
       {"_min_energy_per_op_abs_rel_error", "energy per operation at the minimum"},
       {"_ref_energy_per_op_abs_rel_error", "energy per operation at the highest VDD"},
-      {"_spice_delay_worst_abs_rel_error", "path gates' SPICE delay"},
-      {"_error_figure_difference", "path gates' error figure"}};
+      {"_spice_delay_worst_abs_rel_error", "SPICE delay of the timed paths (path gates, path4)"},
+      {"_error_figure_difference", "error figure of the timed paths (difference of the fractions)"}};
   const std::string prefix = "independent_figure_";
   struct Worst {
     double figure = -1, bound = 0;
