@@ -610,6 +610,7 @@ points, 0.073 s a point (100 samples, 2 nominal decks and the outliers' 15 tight
 among them); the independent LVF check 607.9 s (42 decks of 20 copies); the statistical path's
 chains 85.4 s (202 decks). The whole `wudel all` took 2484 s of ngspice CPU, where a run of main's
 CI check on the same machine took 2161 s (its Monte Carlo 82 s, LVF check and chains at one corner).
+
 ## The report's figures against decks of their own (the `independent_figure` rows)
 
 `wudel verify` holds figures that report.md prints (the energy study's and the path gates') against
