@@ -656,7 +656,7 @@ count (`..._energy_no_figure`, `..._min_energy_no_figure`, `..._no_figure`).
 Time steps: truncation-error control at trtol 1 with the NLDM decks' abstol and chgtol (against
 trtol 0.1 at 0.35 V every measure moved 0.36 % at most at a third of the CPU). Three decks per
 corner; their ngspice CPU on configs/ci.yaml (OUT/calls.csv, labels `figures ...`, `./build/wudel
-all --config configs/ci.yaml --jobs 2` at 34a9a78 on this 8-core machine beside other jobs): energy
+all --config configs/ci.yaml --jobs 2` at 34a9a78, this branch on main's 02bab8f before its rebase onto b3d4859, on this 8-core machine beside other jobs): energy
 cycles 7.3 s (1.80 V) and 6.8 s (0.35 V), leakage 0.4 and 0.5 s, paths 3.8 and 3.3 s: 22.1 s in all. Worst error of that run per figure (1.80 V / 0.35 V; `verify/figures.csv`):
 energy per edge 0.39 % (xor2_1) / 0.25 % (a21oi_2), energy per operation 0.39 % / 0.18 %, delay
 1.06 % (nor4_1) / 0.38 % (inv_1), stated slew 0.56 % (xor2_1) / 0.51 % (nor4_1), the path gates'
