@@ -192,6 +192,10 @@ std::vector<PromisedPart> promisedParts() {
       {"The declared edge chosen by rule", "src/wudel/edge/DeclaredEdgeRule.h", fileExists("src/wudel/edge/DeclaredEdgeRule.h")},
       {"The held-out check with a family member", "a family member's edge (EdgeMember) in src/wudel/verify",
        textUnder("src/wudel/verify", "EdgeMember")},
+      // The energy figures, the path gates' and path4's delays have decks of their own; the
+      // statistical path and the multiplier's figures not yet.
+      {"The report's figures each from a deck of their own", "src/wudel/verify/figures/MultFigures.h",
+       fileExists("src/wudel/verify/figures/MultFigures.h")},
       {"pin capacitance in the wrong unit scale", "tests/faults/pin_capacitance_x1000.patch",
        fileExists("tests/faults/pin_capacitance_x1000.patch")},
       {"a factor of 2", entryFaults + ", FactorOfTwoCaughtOnEveryEntryType", textUnder("tests", "FactorOfTwoCaughtOnEveryEntryType")},
