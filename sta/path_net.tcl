@@ -9,12 +9,15 @@
 # instances of the netlist, so y gets set_load only for the lumped part of its load.
 # Runs alone:
 #   WUDEL_LIB=out/lib/tt_025C_1v80.lib WUDEL_NETLIST=out/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 \
-#   WUDEL_SLEW=0.0284 WUDEL_LOAD=0.02 WUDEL_PATH_DELAY=max sta -no_init -no_splash -exit sta/path_net.tcl
+#   WUDEL_SLEW=0.0284 WUDEL_LOAD=0.02 WUDEL_NET_LOADS="" WUDEL_PATH_DELAY=max sta -no_init -no_splash -exit sta/path_net.tcl
 # (slew in the library's time unit, load in its capacitance unit; WUDEL_PATH_DELAY from
 # configs/spec.yaml, sta.path_delay, as wudel sets it)
 read_liberty $::env(WUDEL_LIB)
 read_verilog $::env(WUDEL_NETLIST)
 link_design $::env(WUDEL_TOP)
+# Wire capacitance on internal nets (the wire-dominated path, src/wudel/verify/WirePath.h): pairs
+# "net pF ..."; empty for nets of gate pins alone.
+foreach {net c} $::env(WUDEL_NET_LOADS) { set_load $c [get_nets $net] }
 set path_delay $::env(WUDEL_PATH_DELAY)
 set_input_transition $::env(WUDEL_SLEW) [get_ports a]
 set_load $::env(WUDEL_LOAD) [get_ports y]

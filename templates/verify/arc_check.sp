@@ -4,11 +4,13 @@
 * Nothing here comes from the characteriser's decks; only the library is read, for what it declares.
 *
 * The input edge: the edge the library declares on the pin (normalized_driver_waveform), for the
-* point's slew, as a PWL source. The load: what the library's load index means, kit inv_1 inputs.
-* A table load C stands for C / (inv_1 A's written rise or fall capacitance) inv_1 pins, so one kit
-* inv_1 (its own output driving four inv_1, a fanout-of-four stage) sees a copy of the output (ELC),
-* and FLC draws its input current, scaled by that count, from the output: m identical receivers.
-* Their supply is VRCV: the cell's supply charge holds their input charge and nothing of their own.
+* point's slew, as a PWL source. The load: what the library states its load index holds (its
+* "load_model" comment). gates: a table load C stands for C / (inv_1 A's written rise or fall
+* capacitance) inv_1 pins, so one kit inv_1 (its own output driving four inv_1, a fanout-of-four
+* stage) sees a copy of the output (ELC), and FLC draws its input current, scaled by that count,
+* from the output: m identical receivers; CLD is then 1e-21 F. Their supply is VRCV: the cell's
+* supply charge holds their input charge and nothing of their own. capacitor: FLC's count is 0 and
+* CLD is C.
 *
 * Runs alone with `ngspice -b`: fill each double-braced placeholder, copy combined/spinit beside the
 * deck as .spiceinit. Reports per point k: delay, transition (s), energy (J, internal), settled.
@@ -25,6 +27,7 @@ ELC lc 0 {{OUT}} 0 1
 VLC lc lr 0
 {{RECEIVER}}
 FLC {{OUT}} 0 VLC 1
+CLD {{OUT}} 0 1e-21
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points.
 stop after {{MAX_TIMEPOINTS}}

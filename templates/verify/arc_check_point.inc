@@ -1,7 +1,8 @@
 * Point {{K}}: {{REL}} {{IN_EDGE}} -> {{OUT}} {{OUT_EDGE}} ({{SENSE}}), {{SIDES}}; slew {{SLEW}} s,
-* load {{LOAD}} F = {{COUNT}} inv_1 pins.
+* load {{LOAD}} F = {{LOAD_KIND}}.
 {{SIDE_LEVELS}}
 alter @flc[gain] = {{COUNT}}
+alter cld {{CAP}}
 let cload = {{LOAD}}
 * Leakage either side of the edge, taken out of its supply charge as Liberty's internal power is.
 alter @v{{REL}}[pwl] = [ 0 {{V_BEFORE}} 1 {{V_BEFORE}} ]

@@ -70,6 +70,9 @@ struct CellData {
   // pin's driver_waveform_rise / _fall.
   std::vector<DriverWaveformTable> driverWaveforms;
   std::string driverWaveformRise, driverWaveformFall;
+  // What its load index was met with: "gates" or "capacitor" (Config::loadModel); the library
+  // states it (liberty/LoadModelNote.h). Empty: not characterised (no tables).
+  std::string loadModel;
   // Set when the corner's VDD is below the cell's functional floor: nothing is characterised.
   std::string belowFloor;
   // Reasons for every flagged point: a cell with any is left out of the merged library.

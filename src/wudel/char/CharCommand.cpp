@@ -170,7 +170,7 @@ struct CornerBatch {
   std::vector<NldmRequest> req;
   size_t ownRequests = 0;
   std::vector<std::pair<size_t, std::optional<FromGrid>>> shipped;  // shipped plan index, from a grid
-  std::vector<std::pair<size_t, FromGrid>> shippedDriver;  // input_waveform: driver, the grid's values
+  std::vector<std::pair<size_t, FromGrid>> shippedOwn;  // tables unlike the kit's: the grid's values
   std::vector<DriverWaveforms> waveforms;                   // driver: each corner's captured edges
   std::vector<PinCapJob> hostedJobs, ownJobs;
   std::vector<size_t> hosted, own;  // into runChar's cells, as the jobs
@@ -251,8 +251,12 @@ int runChar(RunContext& ctx) {
       return characteriseNldm(*ctx.engine, plainKit, plainNetlist, h, shippedPlan.requests, "char plain");
     });
   std::vector<ArcTables> shippedTables(shippedPlan.requests.size());
-  std::vector<ArcTables> shippedDriverTables(shippedPlan.requests.size());
+  std::vector<ArcTables> shippedOwnTables(shippedPlan.requests.size());
   const bool driverMode = cfg.inputWaveform == "driver";
+  const bool gatesLoad = cfg.loadModel == "gates";
+  // The kit's tables are ramps into capacitors: only tables measured so are read at its index.
+  const bool kitLike = !driverMode && !gatesLoad;
+  const std::string ownKind = driverMode ? (gatesLoad ? "driver" : "driver_capacitor") : "ramp_gates";
   std::map<std::string, DriverWaveforms> waveforms;  // corner -> the edges its tables were measured with
 
   // Two batches of corners: those whose grid needs no fo4 delay (the reference VDD's) start as soon
@@ -293,10 +297,11 @@ int runChar(RunContext& ctx) {
         auto rows = gridPositions(b.req[i].slews, s.slews), cols = gridPositions(b.req[i].loads, s.loads);
         if (rows && cols) from = FromGrid{i, *rows, *cols};
       }
-      // The kit declares ramp inputs: with driver edges on the grid, the kit's index runs with
-      // ramps too, and the grid's own (driver) values go beside them in shipped_compare_driver.csv.
-      if (driverMode && from) b.shippedDriver.push_back({n, *from});
-      if (driverMode) from.reset();
+      // The kit declares ramp inputs into capacitors: with driver edges or receiving gates on the
+      // grid, the kit's index runs with ramps into capacitors too, and the grid's own values go
+      // beside them in shipped_compare_<kind>.csv.
+      if (!kitLike && from) b.shippedOwn.push_back({n, *from});
+      if (!kitLike) from.reset();
       if (!from) b.req.push_back(s);
       b.shipped.push_back({n, from});
     }
@@ -306,7 +311,7 @@ int runChar(RunContext& ctx) {
     size_t run = b.ownRequests;
     for (auto& [n, from] : b.shipped)
       shippedTables[n] = from ? subTables(tables.at(from->request), from->rows, from->cols) : tables.at(run++);
-    for (auto& [n, from] : b.shippedDriver) shippedDriverTables[n] = subTables(tables.at(from.request), from.rows, from.cols);
+    for (auto& [n, from] : b.shippedOwn) shippedOwnTables[n] = subTables(tables.at(from.request), from.rows, from.cols);
     for (auto& w : b.waveforms) waveforms.emplace(w.corner.name(), w);
     size_t k = 0;
     for (size_t i : b.cells)
@@ -320,11 +325,10 @@ int runChar(RunContext& ctx) {
     if (auto g = gridWithoutFo4(cfg, c)) early[c.name()] = *g;
   CornerBatch first = plan(early);
   auto firstLater = std::async(std::launch::async, [&] {
-    if (driverMode) {
-      first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
+    if (driverMode) first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
+    if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, first.req, first.ownRequests,
                           receiverUnitJobs(first.req, first.ownRequests));
-    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
   });
   std::map<std::string, CornerGrid> grids;
@@ -360,11 +364,10 @@ int runChar(RunContext& ctx) {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
-    if (driverMode) {
-      second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
+    if (driverMode) second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
+    if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, second.req, second.ownRequests,
                           receiverUnitJobs(second.req, second.ownRequests));
-    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
   std::vector<CellStatics> ownStatics;
@@ -427,8 +430,10 @@ int runChar(RunContext& ctx) {
               "falls listed in char/load_monotonicity.txt\n",
               delayViolations, transitionViolations, rampRows);
 
-  // Every input pin names the edges its tables were measured with (normalized_driver_waveform).
+  // Every input pin names the edges its tables were measured with (normalized_driver_waveform), and
+  // the library the load they were measured into.
   for (auto& d : cells) {
+    d.loadModel = cfg.loadModel;
     if (d.arcs.empty() || d.arcs.front().tables.empty()) continue;
     if (driverMode) {
       auto w = waveforms.find(d.corner.name());
@@ -470,7 +475,7 @@ int runChar(RunContext& ctx) {
     sets.insert(sets.begin(), ShippedSet{"plain", &plainTables});
   }
   writeShippedComparison(ctx, shippedPlan, sets, "ramp");
-  if (driverMode) writeShippedComparison(ctx, shippedPlan, {{cfg.netlist, &shippedDriverTables}}, "driver");
+  if (!kitLike) writeShippedComparison(ctx, shippedPlan, {{cfg.netlist, &shippedOwnTables}}, ownKind);
   return 0;
 }
 

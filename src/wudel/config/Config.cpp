@@ -136,7 +136,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
                                               "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform",
-                                              "netlist", "corners", "shipped_corners"};
+                                              "netlist", "corners", "shipped_corners", "load_model"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
     if (!known.count(k)) reject(src, k, show(kv.second), "unknown key");
@@ -252,6 +252,12 @@ Config parseConfig(const std::string& text, const std::string& src) {
     if (!nl.IsScalar()) reject(src, "netlist", show(nl), "must be plain or extracted");
     c.netlist = nl.as<std::string>();
     if (c.netlist != "plain" && c.netlist != "extracted") reject(src, "netlist", c.netlist, "must be plain or extracted");
+  }
+  if (auto lm = root["load_model"]) {
+    if (!lm.IsScalar()) reject(src, "load_model", show(lm), "must be gates or capacitor");
+    c.loadModel = lm.as<std::string>();
+    if (c.loadModel != "gates" && c.loadModel != "capacitor")
+      reject(src, "load_model", c.loadModel, "must be gates or capacitor");
   }
   if (auto is = root["index_scaling"]) {
     if (!is.IsMap()) reject(src, "index_scaling", show(is), "needs mode and reference_vdd");

@@ -47,6 +47,12 @@ struct Config {
   // kit's schematic netlist (no wiring, no junction areas), or "extracted", Magic's extraction of
   // the kit's layout, each cell's port order checked and LVS'd by Netgen against the schematic.
   std::string netlist = "plain";
+  // What a table's load index (Liberty's total_output_net_capacitance) is met with, in every deck
+  // that measures or re-measures a table point (char, the off-grid runs, the Monte Carlo):
+  // "gates", real receiving gates scaled to the index (src/wudel/char/ReceiverLoad.h: right for a
+  // net of gate pins), or "capacitor", a lumped capacitance of the index value (right for a net that
+  // is mostly wire). Independent of inputWaveform; the library states which one it holds.
+  std::string loadModel = "gates";
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;

@@ -6,6 +6,7 @@
 #include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyHeaderWriter.h"
 #include "wudel/liberty/LibertyText.h"
+#include "wudel/liberty/LoadModelNote.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 
@@ -34,6 +35,15 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
       if (same == waveforms.end()) waveforms.push_back(w);
       else if (!(*same == w)) throw Error("liberty: two different driver waveforms named " + w.name + " at " + corner.name());
     }
+  // The cells of one library were measured into one load model, which the library states.
+  std::string model;
+  for (auto& c : cells) {
+    if (c.loadModel.empty()) continue;
+    if (!model.empty() && model != c.loadModel)
+      throw Error("liberty: cells measured into load models " + model + " and " + c.loadModel + " at " + corner.name());
+    model = c.loadModel;
+  }
+  if (!model.empty()) out += loadModelComment(model);
   out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition, waveforms);
   for (auto& c : cells) out += writeLibertyCell(c, nullptr);
   out += "}\n";

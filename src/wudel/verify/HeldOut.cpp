@@ -84,12 +84,10 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
       req.push_back(heldOutRequest(a, plan.corner, t));
     }
   }
-  if (plan.inputWaveform == "driver") {
-    attachDriverEdges(engine, kit, h, req, req.size());
-    attachReceiverLoads(engine, kit, netlist, h, req, req.size(), unitJobs);
-  } else if (plan.inputWaveform != "ramp") {
-    throw Error("held-out: unknown input waveform " + plan.inputWaveform);
-  }
+  if (plan.inputWaveform == "driver") attachDriverEdges(engine, kit, h, req, req.size());
+  else if (plan.inputWaveform != "ramp") throw Error("held-out: unknown input waveform " + plan.inputWaveform);
+  if (plan.loadModel == "gates") attachReceiverLoads(engine, kit, netlist, h, req, req.size(), unitJobs);
+  else if (plan.loadModel != "capacitor") throw Error("held-out: unknown load model " + plan.loadModel);
   return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
 }
 

@@ -52,6 +52,8 @@ struct HeldOutPlan {
   // The related input's edges of the direct runs: "ramp", or "driver" (a kit driver's edges captured
   // afresh at the held-out slews, DriverWaveform.h), as the library's tables were measured.
   std::string inputWaveform = "ramp";
+  // The load of the direct runs: "capacitor" or "gates" (ReceiverLoad.h), as the tables' (Config::loadModel).
+  std::string loadModel = "capacitor";
 };
 
 // The direct runs of one arc: its rule's points as a paired request (NldmRequest::paired).

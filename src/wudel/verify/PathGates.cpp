@@ -21,6 +21,7 @@
 #include "wudel/verify/ToolChecks.h"
 #include "wudel/verify/ToolProcess.h"
 #include "wudel/verify/GateRows.h"
+#include "wudel/verify/WirePath.h"
 #include "wudel/config/Spec.h"
 #include "wudel/util/Text.h"
 
@@ -70,6 +71,13 @@ std::set<std::string> libraryCells(const std::string& libPath) {
   std::set<std::string> out;
   for (auto* c : lib->children("cell"))
     if (!c->args.empty()) out.insert(c->args[0]);
+  return out;
+}
+
+// The wire capacitors of a path's nets as ngspice lines (F).
+std::string wireCapacitors(const std::vector<std::pair<std::string, double>>& wires, const LibertyHeader& h) {
+  std::string out;
+  for (auto& [net, c] : wires) out += "\nCW_" + net + " " + net + " 0 " + num(c * h.capScale);
   return out;
 }
 
@@ -213,12 +221,15 @@ double edgeSlewSeconds(const std::vector<std::pair<double, double>>& e, const Li
 }
 
 StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPath, const std::string& top,
-                            double slewNs, double loadPf, const std::string& workDir, const std::string& pathDelay) {
+                            double slewNs, double loadPf, const std::string& workDir, const std::string& pathDelay,
+                            const std::vector<std::pair<std::string, double>>& netLoadsPf) {
   makeDirs(workDir);
+  std::string netLoads;
+  for (auto& [net, c] : netLoadsPf) netLoads += (netLoads.empty() ? "" : " ") + net + " " + num(c);
   auto r = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/path_net.tcl")}, workDir,
                    {{"WUDEL_LIB", fs::absolute(lib).string()}, {"WUDEL_NETLIST", fs::absolute(netlistPath).string()},
                     {"WUDEL_TOP", top}, {"WUDEL_SLEW", num(slewNs)}, {"WUDEL_LOAD", num(loadPf)},
-                    {"WUDEL_PATH_DELAY", pathDelay}, {"TMPDIR", "/tmp"}});
+                    {"WUDEL_PATH_DELAY", pathDelay}, {"WUDEL_NET_LOADS", netLoads}, {"TMPDIR", "/tmp"}});
   StaPathNetTiming t;
   bool rise = false, fall = false;
   std::istringstream in(r.output);
@@ -284,10 +295,17 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
       }
       if (!libProblem.empty()) base.staFailed = true, base.flag = libProblem;
       StaPathNetTiming sta;
+      std::vector<std::pair<std::string, double>> wires;
+      if (base.flag.empty() && pc.path.wireLoadFactor > 0) try {
+          wires = wireNetLoads(nets[i], L.libertyPath, pc.path.wireLoadFactor);
+        } catch (const Error& e) {
+          base.staFailed = true;
+          base.flag = flatten(e.what());
+        }
       if (base.flag.empty()) {
         try {
           sta = staPathNet(L.libertyPath, verilogPaths[i], nets[i].module, L.slewNs, pc.path.outputLoadPf,
-                           workDir + "/sta");
+                           workDir + "/sta", spec().sta.pathDelay, wires);
         } catch (const Error& e) {
           base.staFailed = true;
           base.flag = flatten(e.what());
@@ -320,7 +338,7 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
       j.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"PROCESS", L.corner.process}, {"CELL_NETLIST", kit.cellNetlist()},
                 {"TEMP", num(L.corner.tempC)}, {"VDD", num(v)}, {"HALF_GUESS", num(guess)},
                 {"WAVE_BASE", waveBase}, {"WAVE_SHIFT", waveShift}, {"INPUT_FINE", num(inputFine)},
-                {"INSTANCES", multInstances(nets[i], cells)}, {"LOAD", num(pc.path.outputLoadPf * h.capScale)},
+                {"INSTANCES", multInstances(nets[i], cells) + wireCapacitors(wires, h)}, {"LOAD", num(pc.path.outputLoadPf * h.capScale)},
                 {"OUT_AFTER_RISE", inv ? "fall" : "rise"}, {"OUT_AFTER_FALL", inv ? "rise" : "fall"},
                 {"VOUT_AFTER_RISE", num(inv ? voFall : voRise)}, {"VOUT_AFTER_FALL", num(inv ? voRise : voFall)},
                 {"VIN_RISE", num(v * h.inputThresholdPctRise / 100)}, {"VIN_FALL", num(v * h.inputThresholdPctFall / 100)},

@@ -40,6 +40,9 @@ struct PathDescription {
   std::vector<PathStage> stages;       // from port a to port y
   double outputLoadPf = 0;             // lumped at y: set_load in OpenSTA, CY in ngspice
   bool outputDrivesFanout = false;     // y also drives F inv_1 inputs, as an internal node does
+  // Each internal net also carries a lumped capacitance of this many times its gate pins' library
+  // capacitance (wire; WirePath.h): set_load on the net in OpenSTA, a capacitor in ngspice. 0: none.
+  double wireLoadFactor = 0;
   bool inverts() const;                // a -> y
   std::vector<std::string> cells() const;  // every cell the netlist uses (the fanout inv_1 too)
 };
@@ -123,7 +126,8 @@ struct StaPathNetTiming {
 // `pathDelay` is what the script is asked for: the spec's, unless a test asks for the other.
 StaPathNetTiming staPathNet(const std::string& libertyPath, const std::string& netlistPath,
                             const std::string& top, double slewNs, double loadPf, const std::string& workDir,
-                            const std::string& pathDelay = spec().sta.pathDelay);
+                            const std::string& pathDelay = spec().sta.pathDelay,
+                            const std::vector<std::pair<std::string, double>>& netLoadsPf = {});
 
 // Every case at every library: the Verilog under workDir, OpenSTA, then one ngspice deck
 // (templates/path_net.sp) per library and case, all in one engine batch. Results per library,

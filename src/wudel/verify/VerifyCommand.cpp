@@ -9,6 +9,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LoadModelNote.h"
 #include "wudel/liberty/OurLibrary.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
@@ -32,7 +33,11 @@ int runVerify(RunContext& ctx) {
   // foreign one stops the proof with its name rather than thinning it.
   std::vector<Corner> withLib;
   for (auto& c : corners) {
-    requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c);
+    const std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
+    requireOurLibrary(lib, c);
+    // The off-grid runs and the paths' loads follow the configuration: its tables must be of that model.
+    if (std::string model = loadModelOfLibrary(lib); model != ctx.config.loadModel)
+      throw Error(lib + ": measured into load_model " + model + ", but the configuration asks for " + ctx.config.loadModel);
     withLib.push_back(c);
   }
   // What the configuration's proof must hold, written before any check runs, so that CI fails a

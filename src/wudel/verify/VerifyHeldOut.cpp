@@ -24,6 +24,7 @@ std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std
   plan.libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
   plan.cells = cells;
   plan.inputWaveform = ctx.config.inputWaveform;
+  plan.loadModel = ctx.config.loadModel;
   auto direct = measureHeldOut(*ctx.engine, kit, nl, h, plan);
   std::vector<ArcTables> written;
   for (auto& cell : cells) {

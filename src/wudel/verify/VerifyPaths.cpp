@@ -13,6 +13,7 @@
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/verify/WirePath.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
@@ -54,7 +55,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   // Thresholds and derate from the shipped header, as every measurement of the project takes them.
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   std::vector<PathGateCase> cases;
-  for (auto& p : {chainPath(), inv5Path()})
+  for (auto& p : {chainPath(), inv5Path(), chainWirePath()})
     for (int f : pathGateFanouts()) cases.push_back({p, f});
 
   std::vector<SummaryRow> rows;

@@ -1,4 +1,5 @@
 /* Written by WUDEL from its own ngspice runs at tt_025C_0v35; conventions (units, thresholds, derate) from sky130_fd_sc_hd__tt_025C_1v80.lib. */
+/* load_model : gates -- each table point's load index (total_output_net_capacitance) was met by kit inv_1 receivers, each driving four inv_1, scaled to the index in units of inv_1 A's delay-equivalent capacitance; internal power holds the receivers' input charge (their Miller charge too): right for nets of gate pins. */
 library ("sky130_fd_sc_hd__buf_8__wudel_tt_025C_0v35") {
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);

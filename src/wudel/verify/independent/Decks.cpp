@@ -105,12 +105,16 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
           const Table2& st = outRises ? g->riseTransition : g->fallTransition;
           double libTime = (dt.empty() ? 0 : std::fabs(dt.at(p.slew, p.load))) + (st.empty() ? 0 : std::fabs(st.at(p.slew, p.load)));
           double window = td + 2 * tedge + 10 * libTime;
+          // The load the library states its index holds: k = C / unit inv_1 pins, or a capacitor C.
+          const bool gates = lib.loadModel == "gates";
           const double u = outRises ? unit.rise : unit.fall;
           const double lo = vdd * lib.slewLower, hi = vdd * lib.slewUpper;
           DeckVars v = {{"K", std::to_string(out.arcRuns.size())}, {"REL", lower(a.relatedPin)}, {"REL_NODE", "n_" + lower(a.relatedPin)},
                         {"OUT", oNode}, {"IN_EDGE", inRises ? "rise" : "fall"}, {"OUT_EDGE", outRises ? "rise" : "fall"},
                         {"SENSE", a.sense}, {"SIDES", sidesText(sides)}, {"SLEW", num(p.slew)}, {"LOAD", num(p.load)},
-                        {"COUNT", num(p.load / u)}, {"SIDE_LEVELS", sideLevels(sides, vdd)},
+                        {"COUNT", num(gates ? p.load / u : 0)}, {"CAP", num(gates ? 1e-21 : p.load)},
+                        {"LOAD_KIND", gates ? num(p.load / u) + " inv_1 pins" : "a capacitor"},
+                        {"SIDE_LEVELS", sideLevels(sides, vdd)},
                         {"V_BEFORE", num(inRises ? 0 : vdd)}, {"V_AFTER", num(inRises ? vdd : 0)},
                         {"EDGE", edgePwl(edge, td, vdd, inRises)}, {"TD", num(td)}, {"TEDGE", num(tedge)}, {"WINDOW", num(window)},
                         {"IN_V", num(vdd * lib.inputThreshold)}, {"IN_DIR", inRises ? "rise" : "fall"},
@@ -121,7 +125,10 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
           out.arcRuns.push_back(r);
         }
   }
-  if (!(unit.rise > 0 && unit.fall > 0)) throw Error("independent: no receiver unit (inv_1 A's capacitance) at this corner");
+  if (lib.loadModel != "gates" && lib.loadModel != "capacitor")
+    throw Error("independent: " + lib.name + " states no load model it was measured into");
+  if (lib.loadModel == "gates" && !(unit.rise > 0 && unit.fall > 0))
+    throw Error("independent: no receiver unit (inv_1 A's capacitance) at this corner");
   DeckVars av = common;
   av["INPUT_SOURCES"] = sources;
   av["DUT"] = instance(cell, "dut", nets, "vpwr");

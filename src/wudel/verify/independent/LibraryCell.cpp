@@ -5,6 +5,7 @@
 #include <cmath>
 
 #include "wudel/kit/LibertyAst.h"
+#include "wudel/liberty/LoadModelNote.h"
 #include "wudel/util/Error.h"
 
 namespace wudel::independent {
@@ -101,6 +102,8 @@ LibraryCell readLibraryCell(const std::string& libPath, const std::string& cellN
   auto lib = parseLibertyFile(libPath);
   LibraryCell out;
   out.name = cellName;
+  // The load the tables were measured into, from the library's own statement (liberty/LoadModelNote.h).
+  out.loadModel = loadModelOfLibrary(libPath);
   const double t = unitValue(lib->value("time_unit", "1ns"), "s");
   const double w = unitValue(lib->value("leakage_power_unit", "1nW"), "W");
   double c = 1e-12;

@@ -58,6 +58,7 @@ struct LibraryCell {
   std::vector<InternalPower> power;
   std::map<std::string, DriverWaveform> waveforms;          // by driver_waveform_name
   std::string riseWaveform, fallWaveform;                   // the names the input pins declare
+  std::string loadModel;                                    // what the library states its load index holds
 
   const Pin* pin(const std::string& name) const;
   std::vector<std::string> inputs() const;

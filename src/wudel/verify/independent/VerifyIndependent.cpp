@@ -13,6 +13,7 @@
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/mc/McPlan.h"
+#include "wudel/liberty/LoadModelNote.h"
 #include "wudel/verify/independent/Judge.h"
 #include "wudel/config/Spec.h"
 #include "wudel/verify/independent/Lvf.h"
@@ -50,6 +51,12 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
       if (!(unit.rise > 0 && unit.fall > 0)) unitProblem = "inv_1 A has no rise/fall capacitance";
     } catch (const std::exception& e) {
       unitProblem = e.what();
+    }
+    // A library measured into capacitors needs no receiver unit; one that states no model fails
+    // each cell below (readLibraryCell).
+    try {
+      if (loadModelOfLibrary(libPath) == "capacitor") unitProblem.clear();
+    } catch (const std::exception&) {
     }
     for (auto& cell : ctx.config.cells) {
       const std::string base = "independent_" + c.name() + "_" + shortCellName(cell);

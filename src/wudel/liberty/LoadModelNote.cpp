@@ -1,0 +1,45 @@
+#include "wudel/liberty/LoadModelNote.h"
+
+#include <regex>
+
+#include "wudel/util/Error.h"
+#include "wudel/util/Files.h"
+
+namespace wudel {
+
+std::string loadModelComment(const std::string& model) {
+  if (model == "gates")
+    return "/* load_model : gates -- each table point's load index (total_output_net_capacitance) was met by kit "
+           "inv_1 receivers, each driving four inv_1, scaled to the index in units of inv_1 A's delay-equivalent "
+           "capacitance; internal power holds the receivers' input charge (their Miller charge too): right for nets "
+           "of gate pins. */\n";
+  if (model == "capacitor")
+    return "/* load_model : capacitor -- each table point's load index (total_output_net_capacitance) was met by a "
+           "lumped capacitor of the index value; internal power holds no receiver's charge: right for nets that are "
+           "mostly wire. */\n";
+  throw Error("liberty: load model " + model + " is neither gates nor capacitor");
+}
+
+std::string loadModelOfText(const std::string& text, const std::string& where) {
+  // A comment line "/* load_model : <name> ...": searched by its key (libraries are megabytes).
+  static const std::regex line(R"(^/\*\s*load_model\s*:\s*([A-Za-z_]+))");
+  std::string found;
+  for (size_t at = text.find("load_model"); at != std::string::npos; at = text.find("load_model", at + 1)) {
+    size_t start = text.rfind("/*", at);
+    if (start == std::string::npos || at - start > 8) continue;
+    std::smatch m;
+    std::string head = text.substr(start, 64);
+    if (!std::regex_search(head, m, line)) continue;
+    std::string model = m[1].str();
+    if (model != "gates" && model != "capacitor")
+      throw Error(where + ": states load_model " + model + ", neither gates nor capacitor");
+    if (!found.empty() && found != model) throw Error(where + ": states load_model " + found + " and " + model);
+    found = model;
+  }
+  if (found.empty()) throw Error(where + ": states no load_model (a /* load_model : gates|capacitor */ line)");
+  return found;
+}
+
+std::string loadModelOfLibrary(const std::string& path) { return loadModelOfText(readFile(path), path); }
+
+}  // namespace wudel

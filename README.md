@@ -246,7 +246,7 @@ and extracted.
   (nominal, mean, sigma and the arrival at each sta_pocv_quantile; WUDEL_PATH_DELAY=min for the early arrivals).
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
-- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW=0.0284022 WUDEL_LOAD=0.02 sta -no_init -no_splash -exit sta/path_net.tcl`:
+- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW=0.0284022 WUDEL_LOAD=0.02 WUDEL_NET_LOADS="" sta -no_init -no_splash -exit sta/path_net.tcl`:
   time one of the path gates' netlists (written by `wudel verify` under OUT/work/paths/: chain and
   inv5 at fanout 1, 2, 4); templates/path_net.sp is its ngspice twin.
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
