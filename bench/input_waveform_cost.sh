@@ -16,7 +16,9 @@ rm -rf "$out"
 mkdir -p "$out"
 export WUDEL_PROGRESS=0
 for mode in ramp driver; do
-  { cat bench/input_waveform.yaml; echo "input_waveform: $mode"; } > "$out/$mode.yaml"
+  # ramp as the kit has it: into a capacitor; driver: into real receiving gates
+  load=capacitor; [ "$mode" = driver ] && load=gates
+  { cat bench/input_waveform.yaml; echo "input_waveform: $mode"; echo "load_model: $load"; } > "$out/$mode.yaml"
   "$wudel" char --config "$out/$mode.yaml" --out "$out/$mode" --jobs 2 > "$out/$mode.log" 2>&1 ||
     { echo "bench: wudel char ($mode) failed, see $out/$mode.log" >&2; exit 1; }
 done

@@ -17,7 +17,8 @@ mkdir -p "$out"
 export WUDEL_PROGRESS=0
 modes=${MODES:-ramp driver}
 for mode in $modes; do
-  { grep -v '^input_waveform' configs/paths_study.yaml; echo "input_waveform: $mode"; } > "$out/$mode.yaml"
+  load=capacitor; [ "$mode" = driver ] && load=gates   # ramp as the kit has it, into a capacitor
+  { grep -v '^input_waveform\|^load_model' configs/paths_study.yaml; echo "input_waveform: $mode"; echo "load_model: $load"; } > "$out/$mode.yaml"
   "$wudel" char --config "$out/$mode.yaml" --out "$out/$mode" --jobs "$jobs" > "$out/$mode.char.log" 2>&1 ||
     { echo "study: wudel char ($mode) failed, see $out/$mode.char.log" >&2; exit 1; }
   "$wudel" verify --config "$out/$mode.yaml" --out "$out/$mode" --jobs "$jobs" > "$out/$mode.verify.log" 2>&1 || true

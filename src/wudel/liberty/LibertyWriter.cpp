@@ -43,7 +43,7 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
       throw Error("liberty: cells measured into load models " + model + " and " + c.loadModel + " at " + corner.name());
     model = c.loadModel;
   }
-  if (!model.empty()) out += loadModelComment(model);
+  if (!model.empty()) out += loadModelComment(model) + pinCapacitanceComment();
   out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition, waveforms);
   for (auto& c : cells) out += writeLibertyCell(c, nullptr);
   out += "}\n";

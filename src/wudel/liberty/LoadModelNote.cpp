@@ -20,6 +20,13 @@ std::string loadModelComment(const std::string& model) {
   throw Error("liberty: load model " + model + " is neither gates nor capacitor");
 }
 
+std::string pinCapacitanceComment() {
+  return "/* pin_capacitance : delay_equivalent -- rise_capacitance and fall_capacitance are each input pin's "
+         "delay-equivalent capacitance (the capacitor that gives a kit inv_1 driver, with the declared input edge, the "
+         "delay four real pins give it, per pin), not its charge; capacitance is their mean. OpenSTA takes "
+         "rise_capacitance and fall_capacitance for delay and for switching power, not capacitance. */\n";
+}
+
 std::string loadModelOfText(const std::string& text, const std::string& where) {
   // A comment line "/* load_model : <name> ...": searched by its key (libraries are megabytes).
   static const std::regex line(R"(^/\*\s*load_model\s*:\s*([A-Za-z_]+))");

@@ -15,6 +15,15 @@ namespace wudel {
 // the edge); internal power measured into gates holds their Miller charge, measured into a
 // capacitor it holds none. The README, section "Load model", has the figures.
 
+// Which definition the written pin capacitances are (one comment line, ending in a newline):
+// rise_capacitance / fall_capacitance are delay-equivalent (char/EffectiveCapacitance.h), not the
+// pin's charge, and `capacitance` is their mean. OpenSTA 3.1 as installed takes rise_/fall_capacitance
+// for delay and for switching power alike (per net the larger of its rise and fall sums) and reads
+// `capacitance` for neither when both are written: the delay-equivalent values are what its power
+// multiplies by V^2 (seen by report_power on an inv_1 driving an inv_1 with each of the three
+// attributes made 10x in turn: only rise_capacitance, the larger, moved the switching power).
+std::string pinCapacitanceComment();
+
 // The comment line (ends in a newline). Throws wudel::Error for a model other than gates or capacitor.
 std::string loadModelComment(const std::string& model);
 

@@ -7,4 +7,5 @@ temperatures: [25]
 slews: [0.01, 0.1, 1.5]
 loads: [0.0005, 0.01, 0.18]
 input_waveform: ramp
+load_model: capacitor
 jobs: 2

@@ -12,5 +12,6 @@ index_scaling: {mode: fixed}
 # index the driver edges at 0.40 V are all far slower than the slews and their capture alone costs
 # minutes per run (tests/driver_waveform_test.cpp covers the driver mode).
 input_waveform: ramp
+load_model: capacitor
 monte_carlo: {samples: 10, seed: 1}
 jobs: 2
