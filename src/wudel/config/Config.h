@@ -51,8 +51,10 @@ struct Config {
   // that measures or re-measures a table point (char, the off-grid runs, the Monte Carlo):
   // "gates", real receiving gates scaled to the index (src/wudel/char/ReceiverLoad.h: right for a
   // net of gate pins), or "capacitor", a lumped capacitance of the index value (right for a net that
-  // is mostly wire). Independent of inputWaveform; the library states which one it holds.
-  std::string loadModel = "gates";
+  // is mostly wire). Independent of inputWaveform; the library states which one it holds. The
+  // default is the model whose worst path error over gate nets and wire nets is the smaller
+  // (README, section "Load model").
+  std::string loadModel = "capacitor";
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;

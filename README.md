@@ -135,7 +135,8 @@ is missing.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
-| input_waveform | `driver` (default) or `ramp`: the related input's edge and the load in every NLDM and off-grid (heldout) deck: a kit chain's edge into real receiving gates, or an ideal ramp into a capacitor (see "Input edges and loads" below) |
+| input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM, off-grid (heldout) and Monte Carlo deck: a kit chain's edge, or an ideal ramp (see "Input edges and loads" below) |
+| load_model | `gates` (default) or `capacitor`, independent of input_waveform: what each table point's load index is met with in every NLDM, off-grid and Monte Carlo deck: real receiving gates scaled to the index, or a lumped capacitor of the index value; the library states it (`/* load_model : ... */`) and the independent check reads that statement (see "Load model" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
 | compare_temperatures | degrees C (−40 … 125), the chain study's temperatures and the device sweeps' (default: temperatures); char does not run at these |
