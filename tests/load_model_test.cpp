@@ -95,6 +95,19 @@ TEST(LoadModel, TheLibraryStatesItsModelAndAReaderRefusesAnyOtherStatement) {
   EXPECT_THROW(loadModelOfText(loadModelComment("gates") + loadModelComment("capacitor"), "x"), Error);
   // A mention in prose is no statement.
   EXPECT_THROW(loadModelOfText("/* the load_model is unknown */\n", "x"), Error);
+  // verify's refusal of a library of the other model (or of none), by path.
+  const std::string dir = test::freshDir("load-model-require");
+  writeFileAtomic(dir + "/g.lib", loadModelComment("gates") + "library (\"x\") {\n}\n");
+  EXPECT_NO_THROW(requireLoadModel(dir + "/g.lib", "gates"));
+  try {
+    requireLoadModel(dir + "/g.lib", "capacitor");
+    ADD_FAILURE() << "a gates library taken for capacitor";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find(dir + "/g.lib"), std::string::npos) << e.what();
+  }
+  writeFileAtomic(dir + "/n.lib", "library (\"x\") {\n}\n");
+  EXPECT_THROW(requireLoadModel(dir + "/n.lib", "capacitor"), Error);
+  std::filesystem::remove_all(dir);
 }
 
 TEST(LoadModel, TheWriterPutsTheCellsModelInTheLibraryAndRefusesAMix) {

@@ -49,4 +49,9 @@ std::string loadModelOfText(const std::string& text, const std::string& where) {
 
 std::string loadModelOfLibrary(const std::string& path) { return loadModelOfText(readFile(path), path); }
 
+void requireLoadModel(const std::string& path, const std::string& model) {
+  if (std::string has = loadModelOfLibrary(path); has != model)
+    throw Error(path + ": measured into load_model " + has + ", but the configuration asks for " + model);
+}
+
 }  // namespace wudel

@@ -31,5 +31,7 @@ std::string loadModelComment(const std::string& model);
 // there, when it names another model, or when two lines disagree.
 std::string loadModelOfText(const std::string& libertyText, const std::string& where);
 std::string loadModelOfLibrary(const std::string& libertyPath);
+// Throws wudel::Error naming the path when the library states no model or another than `model`.
+void requireLoadModel(const std::string& libertyPath, const std::string& model);
 
 }  // namespace wudel

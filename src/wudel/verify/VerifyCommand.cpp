@@ -33,13 +33,11 @@ int runVerify(RunContext& ctx) {
   // foreign one stops the proof with its name rather than thinning it.
   std::vector<Corner> withLib;
   for (auto& c : corners) {
-    const std::string lib = ctx.outDir + "/lib/" + c.name() + ".lib";
-    requireOurLibrary(lib, c);
-    // The off-grid runs and the paths' loads follow the configuration: its tables must be of that model.
-    if (std::string model = loadModelOfLibrary(lib); model != ctx.config.loadModel)
-      throw Error(lib + ": measured into load_model " + model + ", but the configuration asks for " + ctx.config.loadModel);
+    requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c);
     withLib.push_back(c);
   }
+  // The off-grid runs follow the configuration's load model: its libraries must hold that one.
+  for (auto& c : corners) requireLoadModel(ctx.outDir + "/lib/" + c.name() + ".lib", ctx.config.loadModel);
   // What the configuration's proof must hold, written before any check runs, so that CI fails a
   // summary that lacks a family whichever check stopped short of it.
   makeDirs(ctx.outDir + "/verify");
