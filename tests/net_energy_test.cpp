@@ -18,6 +18,7 @@
 #include <sstream>
 
 #include "TestPaths.h"
+#include "wudel/config/Spec.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/CellInstance.h"
@@ -39,7 +40,9 @@ namespace {
 const std::string kInv1 = "sky130_fd_sc_hd__inv_1";
 constexpr double kTolerance = 0.02;
 constexpr int kReceivers = 4;   // inv_1 pins on the gate net, each driving four inv_1
-constexpr double kActivity = 0.1, kDuty = 0.5, kPeriodSlews = 50;
+// A clock of 50 input slews: long enough for each edge to settle; the energy per cycle does not
+// depend on it, nor on the spec's activity and duty, which OpenSTA's power is run with.
+constexpr double kPeriodSlews = 50;
 
 std::string num(double v) { return deckNumber(v); }
 
@@ -159,12 +162,12 @@ protected:
     auto out = runTool({"sta", "-no_init", "-no_splash", "-exit", toolScriptPath("sta/net_power.tcl")}, dir,
                        {{"WUDEL_LIB", fs::absolute(libPath).string()}, {"WUDEL_NETLIST", vpath}, {"WUDEL_TOP", net + "_net"},
                         {"WUDEL_SLEW", num(slew / lib.timeUnit)}, {"WUDEL_LOAD", net == "gates" ? "0" : num(cap / lib.capUnit)},
-                        {"WUDEL_PERIOD", num(period)}, {"WUDEL_ACTIVITY", num(kActivity)}, {"WUDEL_DUTY", num(kDuty)},
+                        {"WUDEL_PERIOD", num(period)}, {"WUDEL_ACTIVITY", num(spec().sta.activity)}, {"WUDEL_DUTY", num(spec().sta.duty)},
                         {"TMPDIR", "/tmp"}});
     std::smatch m;
     if (!std::regex_search(out.output, m, std::regex(R"(@@ power ([-0-9.eE+]+) ([-0-9.eE+]+))")))
       throw Error("OpenSTA printed no power: " + out.output.substr(0, 400));
-    const double density = kActivity / (period * lib.timeUnit);   // transitions per second
+    const double density = spec().sta.activity / (period * lib.timeUnit);   // transitions per second
     f.staJ = (std::stod(m[1].str()) + std::stod(m[2].str())) * 2 / density;
     std::printf("net energy %s, load_model %s, %s net: ngspice %.6g J, OpenSTA %.6g J per cycle (%+.2f %%)\n",
                 fs::path(libPath).filename().c_str(), lib.loadModel.c_str(), net.c_str(), f.spiceJ, f.staJ, 100 * f.rel());

@@ -156,7 +156,7 @@ is missing.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -308,9 +308,11 @@ reasons, both measured on this kit:
   timed five inv_1 at fanout 4, 0.35 V, 11.4 % (rising input) and 9.3 % (falling) optimistic, and the
   four-cell chain's falling input 10.0 % (UNMET.md at that commit).
 
-With `input_waveform: driver` (the default) every table point is measured as a real circuit has it:
+With `input_waveform: driver` (the default) every table point's input edge is a real driver's; what
+its load index is met with is the key `load_model` (section "Load model" below: `capacitor` by
+default, chosen from the path figures there):
 
-- **The load: real receiving gates** (templates/receiver_load.inc, src/wudel/char/ReceiverLoad.h).
+- **The load with `load_model: gates`: real receiving gates** (templates/receiver_load.inc, src/wudel/char/ReceiverLoad.h).
   A point's load index C is met by kit inv_1 receivers, each loaded by four inv_1 inputs (a fanout-4
   stage), scaled by m = C / (inv_1 A's delay-equivalent capacitance for the edge its pin makes at
   that corner) — `alter @<device>[m]` on every device of the receiver, which is exactly m receivers
@@ -345,13 +347,83 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
   OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
   the waveform), and the path gates drive a path's input with exactly that edge.
-- `input_waveform: ramp` measures with the ideal ramp into a capacitor and declares the kit's
-  `"ramp"` group. The shipped-corner comparison always runs the kit's index that way (the kit
-  declares ramps: like with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's
-  own values at the kit's points go beside it in `char/shipped_compare_driver.csv`.
-- Off-grid runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
-  at the off-grid slews, and the receivers' unit is measured by the same job as char's (the
-  library's own grid), so it is the same value.
+- `input_waveform: ramp` measures with the ideal ramp (into the configured load) and declares the
+  kit's `"ramp"` group. The shipped-corner comparison always runs the kit's index with ramps into
+  capacitors (the kit's own tables: like with like, `char/shipped_compare.csv`, the gate); with driver
+  edges or receiving gates on the grid, the grid's own values at the kit's points go beside it in
+  `char/shipped_compare_<kind>.csv` (driver_capacitor, driver or ramp_gates).
+- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edges are
+  captured afresh at the off-grid slews; with `load_model: gates` the receivers' unit is measured by
+  the same job as char's (the library's own grid), so it is the same value.
+
+## Load model (load_model)
+
+Liberty's index_2 is total_output_net_capacitance: a net of gate pins and a net that is mostly wire
+with the same total. Below threshold a cell drives the two differently (the gates' Miller charge
+comes late in the edge), so one table cannot be right for both; `load_model` says which one the
+tables are measured into, in char, the off-grid runs and the independent check alike:
+
+- `capacitor` (the default): a lumped capacitor of the index value. Internal power holds no
+  receiver's charge.
+- `gates`: kit inv_1 receivers scaled to the index (section above). Internal power holds the
+  receivers' input charge, Miller charge included.
+
+Every written library says which one it holds in a comment line after its first,
+`/* load_model : capacitor -- ... */` (src/wudel/liberty/LoadModelNote.h), and a second line says
+what its pin capacitances are (`/* pin_capacitance : delay_equivalent -- ... */`: rise_capacitance
+and fall_capacitance delay-equivalent, `capacitance` their mean). The independent check reads the
+load from that statement, not from the configuration (a library that states none is not checked:
+its rows fail); `wudel verify` refuses a library whose statement differs from the configuration's
+`load_model`. The Monte Carlo decks measure into capacitors only: `wudel mc` refuses
+`load_model: gates` (UNMET.md).
+
+**Paths.** The path gates (nets of gate pins) and a wire-dominated path, `chain_wire4`: the path
+gates' four-cell chain with each internal net also carrying a capacitor of 4x the library
+`capacitance` of the gate pins on it (set_load on the net in OpenSTA, sta/path_net.tcl with
+`WUDEL_NET_LOADS`; the same capacitors in ngspice; src/wudel/verify/WirePath.h), at fanout 1, 2, 4,
+both input edges; worst |STA − SPICE| / SPICE per path and corner, by `wudel char` and `wudel verify`
+at add0e76 on configs/ci.yaml's grids with its path cells (inv_1, nand3_2, nor4_1, buf_8) and each
+`load_model` (the runs `bash bench/load_model_study.sh` makes; tt, 25 °C):
+
+| path | corner | gates | capacitor |
+|---|---|---|---|
+| chain (gate nets) | 1.80 V | 3.4 % (fo1 fall) | 5.9 % (fo4 fall) |
+| five inv_1 (gate nets) | 1.80 V | 6.7 % (fo4 rise) | 8.1 % (fo4 rise) |
+| chain_wire4 (wire nets) | 1.80 V | 11.0 % (fo4 fall) | 2.5 % (fo4 rise) |
+| chain (gate nets) | 0.35 V | 3.4 % (fo4 fall) | 9.8 % (fo4 fall) |
+| five inv_1 (gate nets) | 0.35 V | 5.6 % (fo2 rise) | 8.0 % (fo4 rise) |
+| chain_wire4 (wire nets) | 0.35 V | 21.2 % (fo4 fall) | 5.8 % (fo1 rise) |
+
+The default is `capacitor` because its worst path over both kinds of net, 9.8 %, is within the path
+gate's 10 % and the gates model's, 21.2 %, is twice it: gate tables time a wire net slow (its falling
+edges: STA 21 % late on the wire chain at 0.35 V, the output slew 46 % long), while capacitor tables
+time a gate net fast by up to 9.8 %, the Miller charge the lumped capacitance leaves out. Both
+figures stand on UNMET.md (the path goal is 5 %). Every path of the table, chain_wire4 included, is a
+path gate of `wudel verify` (rows `paths_<corner>_<path>_fo<F>_worst_abs_rel_error`, 10 %); the three
+chain_wire4 decks per corner cost 36.8 s of ngspice CPU over both corners in the capacitor run above
+(OUT/calls.csv, labels `paths ... chain_wire4_fo<F>`). With gate tables the 0.35 V fanout-1 wire
+deck took 410 s: its settling loop doubled its window 7 times (to 0.81 s).
+
+**Power.** OpenSTA adds switching power C·V² per cycle for the net's capacitance on top of the
+table's internal power, C being, per net, the larger of its rise and fall sums of the pins'
+rise_capacitance / fall_capacitance plus any set_load (checked on the installed OpenSTA: an inv_1
+driving an inv_1, with rise_capacitance, fall_capacitance and capacitance made 10x in turn, moved
+the switching power only for rise_capacitance, the larger; `capacitance` is not read when the other
+two are written). tests/net_energy_test.cpp holds internal + C·V² per input cycle of a driving
+inv_1 against its own supply energy in ngspice, by decks of its own (templates/verify/net_energy.sp,
+sta/net_power.tcl), for a gate net (four inv_1, each into four inv_1) and a capacitor net (the
+same C), at both CI corners (`ctest --test-dir build -R NetEnergy`, at 510ea4c):
+
+| library | net | 1.80 V | 0.35 V |
+|---|---|---|---|
+| capacitor (tests/cases/load_model/) | capacitor | −0.04 % | −0.01 % |
+| capacitor | gates | −6.38 % | −15.19 % |
+| gates (samples/, tests/cases/independent/) | gates | +0.05 % | +0.85 % |
+| gates | capacitor | +6.83 % | +18.90 % |
+
+Each library is within the test's 2 % on the kind of net its tables were measured into (asserted);
+across kinds the miss is the receivers' charge beyond their delay-equivalent capacitance, which the
+capacitor tables leave out and OpenSTA does not add (UNMET.md).
 
 ## The kit's shipped corners
 
@@ -477,7 +549,8 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   a grid cell: the four corner cells and two inside), both input edges.
 - **The edge**: the library's `normalized_driver_waveform` for the pin, rows either side of the
   slew interpolated linearly in slew, the time axis scaled to the exact slew, replayed as a PWL.
-- **The load**: what the library's load index means, inv_1 pins: a load C is C / (inv_1 A's
+- **The load**: what the library states its load index holds (its `/* load_model : ... */` line,
+  never the configuration). `capacitor`: a capacitor of C on the output. `gates`: inv_1 pins: a load C is C / (inv_1 A's
   written rise_capacitance, or fall_capacitance for a falling output) kit inv_1, each driving four
   inv_1. One such receiver sees a copy of the output (a VCVS) on its own supply, and a CCCS draws its
   input current times that count from the output: exactly that many receivers, set per run by
