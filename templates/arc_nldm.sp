@@ -9,8 +9,8 @@
 * Liberty slew x derate / (upper - lower threshold)) or a kit driver's captured edges
 * (input_waveform: driver; templates/driver_waveform.sp), replayed through the same PWL source.
 * Every input has a PWL source, v<node>, that a block sets to a ramp or to a constant level.
-* The load is the capacitor cl (ramps, the kit's index) or, for input_waveform: driver, a real
-* receiving gate scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
+* The load is the capacitor cl (load_model: capacitor, and the kit's index) or, for load_model:
+* gates, a real receiving gate scaled to the point's load (templates/receiver_load.inc, ReceiverLoad.h).
 * Time steps: ngspice's truncation-error control chooses them (the second .option line; its
 * tolerances are tight enough that the tables stay within 0.5 % of a run at a step far finer:
 * tests/step_accuracy_test.cpp), so that a settled output costs few steps and an edge many.

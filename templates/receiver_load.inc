@@ -1,4 +1,4 @@
-* The load of input_waveform: driver tables: real receiving gates, not a capacitor
+* The load of load_model: gates tables: real receiving gates, not a capacitor
 * (src/wudel/char/ReceiverLoad.h has the method and why). A kit inv_1 receiver on its own supply,
 * driving a fanout-of-{{FANOUT}} load (an inv_1 scaled by {{FANOUT}}). Each output edge is a run of its
 * own, and before each run the block scales the receiver (`alter @<device>[m]`) so that it presents

@@ -13,7 +13,7 @@ class CellNetlist;
 struct LibertyHeader;
 struct Subckt;
 
-// The load of the tables of input_waveform: driver: real receiving gates, not a capacitor.
+// The load of the tables of load_model: gates: real receiving gates, not a capacitor.
 //
 // Why: a lumped capacitance can give a driver its delay into real gates (EffectiveCapacitance.h) but
 // not its slew. Below threshold most of a gate's input charge is Miller charge that arrives late in
