@@ -412,7 +412,7 @@ the switching power only for rise_capacitance, the larger; `capacitance` is not 
 two are written). tests/net_energy_test.cpp holds internal + C·V² per input cycle of a driving
 inv_1 against its own supply energy in ngspice, by decks of its own (templates/verify/net_energy.sp,
 sta/net_power.tcl), for a gate net (four inv_1, each into four inv_1) and a capacitor net (the
-same C), at both CI corners (`ctest --test-dir build -R NetEnergy`, at 510ea4c):
+same C), at both CI corners (`ctest --test-dir build -R NetEnergy`, at 3a63538):
 
 | library | net | 1.80 V | 0.35 V |
 |---|---|---|---|
