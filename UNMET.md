@@ -12,7 +12,7 @@ of its list of promised parts is neither built nor a row here.
 
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
-| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, five inv_1, and the wire-dominated chain_wire4 (the chain with 4x its pins' capacitance on each internal net), at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | with the default load_model: capacitor (README, "Load model"; `wudel char` and `wudel verify` at add0e76 on configs/ci.yaml's grids with its path cells, the runs `bash bench/load_model_study.sh` makes): worst per path, 1.80 / 0.35 V: chain 5.9 / 9.8 % (fo4, falling input), five inv_1 8.1 / 8.0 % (fo4, rising input), chain_wire4 2.5 / 5.8 %: gate nets timed fast, the receivers' Miller charge that a lumped capacitance leaves out. Before, with gate-loaded tables (driver-mode libraries at five VDDs, samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `bash bench/load_model_study.sh` (both load models, the CI corners); `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issues "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" and "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
+| Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, five inv_1, and the wire-dominated chain_wire4 (the chain with 4x its pins' capacitance on each internal net), at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | with the default load_model: capacitor (README, "Load model"; `wudel char` and `wudel verify` at add0e76 on configs/ci.yaml's grids with its path cells, the runs `bash bench/load_model_study.sh` makes): worst per path, 1.80 / 0.35 V: chain 5.9 / 9.8 % (fo4, falling input), five inv_1 8.1 / 8.0 % (fo4, rising input), chain_wire4 2.5 / 5.8 %: gate nets timed fast, the receivers' Miller charge that a lumped capacitance leaves out. The CI proof on configs/ci.yaml (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` at 3a63538) gives the same figures. Before, with gate-loaded tables (driver-mode libraries at five VDDs, samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `bash bench/load_model_study.sh` (both load models, the CI corners); `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issues "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" and "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | The other load model's paths: tables measured into real receiving gates (load_model: gates) timing a wire-dominated path | – (gates is not the default; the CI libraries are capacitor tables) | within 5 % on every path gate, wire nets included, with either load model | `wudel char` and `wudel verify` at add0e76 with load_model: gates on configs/ci.yaml's grids and path cells: chain_wire4 worst 11.0 % at 1.80 V (fo4, falling input, STA late) and 21.2 % at 0.35 V (fo4, falling input; fo2 14.5 %, fo1 11.8 %), the output slew 46 % long; its gate-net paths within 6.7 % | `bash bench/load_model_study.sh`; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | Internal power plus OpenSTA's switching power (C·V², C from rise_/fall_capacitance) against the driving cell's supply energy on both kinds of net, with one library | – | within 2 % for a net of gate pins and for a capacitor net, at both CI corners, with the default library | by the decks of tests/net_energy_test.cpp (inv_1 driving four inv_1 each into four inv_1, or the same C as a capacitor; `ctest --test-dir build -R NetEnergy` at 3a63538): the capacitor library −0.04 % / −0.01 % on a capacitor net (1.80 / 0.35 V) but −6.38 % / −15.19 % on a gate net; the gates library +0.05 % / +0.85 % on a gate net but +6.83 % / +18.90 % on a capacitor net. The gate net's receivers draw more charge than their delay-equivalent capacitance (char/pin_capacitance.csv: effective / charge 0.78–1.0 at both corners), and OpenSTA multiplies only rise_capacitance / fall_capacitance by V² (`capacitance` it does not read when those are written): neither internal power nor any written pin capacitance carries the difference (an input-pin internal_power would, not built) | `ctest --test-dir build -R NetEnergy`; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | The Monte Carlo under load_model: gates | – | `wudel mc` measures into the load the tables hold, receiving gates too, without the load's own mismatch in the cell's sigma | not built: the sample decks load every point with a capacitor; `wudel mc` refuses load_model: gates with one line (a receiver scaled by m carries one mismatch draw for all m copies: the kit's mismatch term divides by the device's `mult`, not the `m` an alter sets) | the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
