@@ -3,7 +3,8 @@
 * mismatch once per device instance when the netlist is read (section tt_mm, from .option seed),
 * so every copy is a chip instance of its own; with section tt every copy is the nominal one.
 * Each point is one transient for all copies at once: the input edge the library declares for the
-* point's slew, into the load the library's index means: per copy a kit inv_1 receiver, itself
+* point's slew, into the load the library states its index holds (its load_model line): a
+* capacitor per copy (capacitor), or (gates) per copy a kit inv_1 receiver, itself
 * loaded by four inv_1, scaled per run to the load's count of inv_1 pins (load over inv_1 A's
 * written rise_capacitance for a rising output, fall_capacitance for a falling one). The receivers
 * are nominal devices in every section (the wrapper's MC_MM_SWITCH=0 shadows the section's for the
@@ -42,6 +43,7 @@ let yend = 0
 let lvl = vector({{COPIES}} + 1)
 let pass = 0
 let mr = 1
+let cload = 0
 let mq = 4
 {{RUNS}}
 .endc

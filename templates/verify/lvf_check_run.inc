@@ -1,5 +1,6 @@
-* Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F = {{COUNT}} inv_1 pins.
+* Run {{RUN}}: input {{IN_EDGE}}, output {{OUT_EDGE}}; slew {{SLEW}} s, load {{LOAD}} F {{LOAD_KIND}}.
 let mr = {{COUNT}}
+let cload = {{LOAD}}
 let mq = 4*mr
 let i = 0
 while i < {{COPIES}}

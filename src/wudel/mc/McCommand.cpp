@@ -31,14 +31,6 @@ int runMc(RunContext& ctx) {
   const Config& cfg = ctx.config;
   auto netlist = CellNetlist::readFile(ctx.kit->cellNetlist());
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
-  // The sample decks load every point with a capacitor of the index value (load_model: capacitor).
-  // Tables of real receiving gates would need receivers in them, and a receiver scaled by m carries
-  // one mismatch draw for all m copies (the kit's mismatch term does not see `m`), putting the
-  // load's variation into the cell's sigma: not built (UNMET.md), so refused rather than run on
-  // another load than the tables'.
-  if (cfg.loadModel != "capacitor")
-    throw Error("mc: load_model: " + cfg.loadModel + ": the Monte Carlo decks measure into a capacitor only "
-                "(load_model: capacitor); receiving gates in them are not built (UNMET.md)");
   McPlan plan = mcPlan(cfg);
   std::string dir = ctx.outDir + "/mc";
   makeDirs(dir + "/samples");
@@ -91,7 +83,10 @@ int runMc(RunContext& ctx) {
         ++failed;
         continue;
       }
-      // The receivers' unit: the same pin_cap_eff.sp job as char's at this corner (its cache).
+    }
+    // The load the tables were measured into (load_model): receiving gates take their unit from the
+    // same pin_cap_eff.sp job as char's at this corner (its cache); a capacitor needs none.
+    if (cfg.loadModel == "gates") {
       try {
         receivers = measureReceiverUnits(*ctx.engine, *ctx.kit, netlist, header,
                                          {receiverUnitJob(corner, nldm.slews, nldm.loads)}).at(0);

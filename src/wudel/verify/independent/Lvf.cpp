@@ -86,7 +86,11 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, co
                   const std::vector<LvfTable>& lvf, const std::string& process, double unitRiseF, double unitFallF) {
   if (lib.inputs().size() != 1 || lib.outputs().size() != 1) throw Error("independent LVF: " + lib.name + " is not a one-input cell");
   if (lvf.empty()) throw Error("independent LVF: no LVF groups of " + lib.name);
-  if (!(unitRiseF > 0) || !(unitFallF > 0)) throw Error("independent LVF: no inv_1 pin capacitance for the load's unit");
+  // The load the library states its index holds: receivers of the written unit, or a capacitor.
+  if (lib.loadModel != "gates" && lib.loadModel != "capacitor")
+    throw Error("independent LVF: " + lib.name + " states no load model it was measured into");
+  const bool gates = lib.loadModel == "gates";
+  if (gates && (!(unitRiseF > 0) || !(unitFallF > 0))) throw Error("independent LVF: no inv_1 pin capacitance for the load's unit");
   const std::string in = lib.inputs()[0], out = lib.outputs()[0];
   const TimingGroup* g = lib.timing.empty() ? nullptr : &lib.timing[0];
   if (!g) throw Error("independent LVF: no timing group of " + lib.name);
@@ -99,7 +103,8 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, co
       for (bool rises : {true, false}) d.runs.push_back({s, l, rises});
   // Every copy's receiver and its fanout-of-four load, scaled per run (ngspice's {$copy} names the copy).
   std::string scale;
-  for (const char* inst : {"xr", "xq"})
+  if (!gates) scale = "  alter @cl{$copy}[capacitance] = cload\n";
+  else for (const char* inst : {"xr", "xq"})
     for (auto& t : receiver.transistors)
       scale += "  alter @m." + std::string(inst) + "{$copy}.x1." + lower(t.name) + ".m" + lower(t.model) + "[m] = " +
                (inst[1] == 'r' ? "mr" : "mq") + "\n";
@@ -122,7 +127,8 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, co
       const double lo = vdd * lib.slewLower, hi = vdd * lib.slewUpper;
       DeckVars v = {{"RUN", std::to_string(r)}, {"IN", lower(in)}, {"IN_EDGE", run.inputRises ? "rises" : "falls"},
                     {"OUT_EDGE", outRises ? "rises" : "falls"}, {"SLEW", deckNumber(run.slew)}, {"LOAD", deckNumber(run.load)},
-                    {"COUNT", deckNumber(run.load / (outRises ? unitRiseF : unitFallF))}, {"SCALE_COPY", scale},
+                    {"COUNT", deckNumber(gates ? run.load / (outRises ? unitRiseF : unitFallF) : 0)},
+                    {"LOAD_KIND", gates ? "= " + deckNumber(run.load / (outRises ? unitRiseF : unitFallF)) + " inv_1 pins" : "on a capacitor"}, {"SCALE_COPY", scale},
                     {"EDGE", pwl}, {"WINDOW", deckNumber(td + 2 * tedge + 10 * libTime)}, {"COPIES", std::to_string(copies)},
                     {"IN_V", deckNumber(vdd * lib.inputThreshold)}, {"IN_DIR", run.inputRises ? "rise" : "fall"},
                     {"OUT_V", deckNumber(vdd * lib.outputThreshold)}, {"OUT_DIR", outRises ? "rise" : "fall"},
@@ -142,8 +148,11 @@ LvfDecks lvfDecks(const Kit& kit, const Subckt& cell, const Subckt& receiver, co
       std::map<std::string, std::string> nets = {{in, "n_in"}, {out, "y" + k}};
       nets["VPWR"] = nets["VPB"] = "vpwr";
       nets["VGND"] = nets["VNB"] = "0";
-      netlist += cellInstance(cell, k, nets) + "\nXr" + k + " y" + k + " r" + k + " vpwr 0 lvfchk_receiver\nXq" + k + " r" + k +
-                 " q" + k + " vpwr 0 lvfchk_receiver\n";
+      if (gates)
+        netlist += cellInstance(cell, k, nets) + "\nXr" + k + " y" + k + " r" + k + " vpwr 0 lvfchk_receiver\nXq" + k + " r" + k +
+                   " q" + k + " vpwr 0 lvfchk_receiver\n";
+      else
+        netlist += cellInstance(cell, k, nets) + "\nCl" + k + " y" + k + " 0 1e-15\n";
     }
     DeckVars v = {{"CELL", lib.name}, {"VDD", deckNumber(vdd)}, {"SECTION", section}, {"TEMP", deckNumber(lib.tempC)},
                   {"COPIES", std::to_string(copies)}, {"COMBINED_LIB", kit.combinedLib()}, {"CELL_NETLIST", kit.cellNetlist()},
