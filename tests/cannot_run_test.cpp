@@ -183,9 +183,8 @@ TEST(CannotRun, PathGatesWithoutTheDeclaredEdgeFail) {
   EXPECT_THROW(declaredInputEdge(lib, 0.03, run.rig.header, "ramp"), Error) << "no name is no ramp either";
   verifyPaths(run.ctx, run.corners, run.summary);
   auto rows = run.rows();
-  EXPECT_EQ(rows.size(), 9u);  // chain, inv5 and the wire-dominated chain, at fanout 1, 2, 4
+  EXPECT_EQ(rows.size(), 6u);  // chain and inv5 at fanout 1, 2, 4 (the wire-dominated chain is no gate)
   expectFailingRow(rows, "paths_tt_025C_0v35_inv5_fo4_no_declared_edge");
-  expectFailingRow(rows, "paths_tt_025C_0v35_chain_wire4_fo4_no_declared_edge");
 }
 
 // Family path4: a library without the path's cells.

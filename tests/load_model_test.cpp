@@ -67,7 +67,7 @@ std::vector<double> numbersAfter(const std::string& text, const std::string& key
 }  // namespace
 
 TEST(LoadModel, ConfigTakesGatesOrCapacitorAndNothingElse) {
-  EXPECT_EQ(parseConfig(kBase, "t").loadModel, "capacitor");
+  EXPECT_EQ(parseConfig(kBase, "t").loadModel, "gates");
   EXPECT_EQ(parseConfig(kBase + "load_model: capacitor\n", "t").loadModel, "capacitor");
   EXPECT_EQ(parseConfig(kBase + "load_model: gates\n", "t").loadModel, "gates");
   // Independent of the input edge: a ramp into gates and a driver edge into a capacitor are both taken.

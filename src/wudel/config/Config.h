@@ -52,9 +52,9 @@ struct Config {
   // "gates", real receiving gates scaled to the index (src/wudel/char/ReceiverLoad.h: right for a
   // net of gate pins), or "capacitor", a lumped capacitance of the index value (right for a net that
   // is mostly wire). Independent of inputWaveform; the library states which one it holds. The
-  // default is the model whose worst path error over gate nets and wire nets is the smaller
-  // (README, section "Load model").
-  std::string loadModel = "capacitor";
+  // default stays gates: capacitor tables time wire nets better, but their Monte Carlo LVF misses
+  // the independent check at 1.80 V (README, section "Load model"; UNMET.md).
+  std::string loadModel = "gates";
   // VDDs of the chain study (`wudel compare`); empty: the vdd grid. Chains are cheap next to
   // NLDM tables, so a small sample can still give the study several subthreshold points.
   std::vector<double> compareVdd;

@@ -373,9 +373,9 @@ Every written library says which one it holds in a comment line after its first,
 what its pin capacitances are (`/* pin_capacitance : delay_equivalent -- ... */`: rise_capacitance
 and fall_capacitance delay-equivalent, `capacitance` their mean). The independent check reads the
 load from that statement, not from the configuration (a library that states none is not checked:
-its rows fail); `wudel verify` refuses a library whose statement differs from the configuration's
-`load_model`. The Monte Carlo decks measure into capacitors only: `wudel mc` refuses
-`load_model: gates` (UNMET.md).
+its rows fail; the independent LVF check builds its copies' load from it too); `wudel verify`
+refuses a library whose statement differs from the configuration's `load_model`. The Monte Carlo
+samples (the NLDM decks with local mismatch) take the configuration's load like char.
 
 **Paths.** The path gates (nets of gate pins) and a wire-dominated path, `chain_wire4`: the path
 gates' four-cell chain with each internal net also carrying a capacitor of 4x the library
@@ -472,8 +472,8 @@ The tables never saw these points, but they are not held out from every choice: 
 configurations' grids were chosen from direct-run misses (the comments in configs/ci.yaml), so the
 check judges interpolation on a grid picked to meet such runs. configs/first_set.yaml keeps the
 13 × 13 grid its committed report was measured on (UNMET.md).
-- The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same receiving gates:
-  those are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
+- The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same load (load_model):
+  a capacitor, or the same receiving gates, which are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
   whose parameter MC_MM_SWITCH=0 shadows the section's), since a receiver scaled by m carries one
   mismatch draw for all m copies (the kit's mismatch term does not see `m`), which would put the
   load's variation into the cell's sigma (`ctest --test-dir build -R McDeck.ReceiversStayNominal`).
@@ -585,9 +585,9 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   netlist is read, so each copy is a chip instance of its own; seeds 7919 + 104729 k, none of the
   Monte Carlo's 1 … 100; small decks because a transient's cost grows faster than its copies:
   with receivers 50 copies took 3.6 s of CPU a run and 200 took 40 s), each copy driven by the
-  declared edge into the load the library's index means (a kit inv_1 receiver loaded by four inv_1,
-  scaled to load / inv_1 A's written rise or fall capacitance, nominal devices as in the tables'
-  decks) at every point of the LVF groups of the written `lib/<corner>.lib`, beside a nominal deck
+  declared edge into the load the library states its index holds (a capacitor per copy, or a kit
+  inv_1 receiver loaded by four inv_1, scaled to load / inv_1 A's written rise or fall capacitance,
+  nominal devices as in the tables' decks) at every point of the LVF groups of the written `lib/<corner>.lib`, beside a nominal deck
   (section tt). Each statistic as the library defines it (section "LVF" below: early/late sigma
   from Harrell–Davis quantiles at 5 / 50 / 95 %, the sample standard deviation, the mean less the
   nominal, the adjusted Fisher–Pearson skewness). A library value passes when it lies within
