@@ -55,10 +55,12 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   // Thresholds and derate from the shipped header, as every measurement of the project takes them.
   auto header = readLibertyHeader(ctx.kit->shippedLiberty("tt_025C_1v80"));
   std::vector<PathGateCase> cases;
-  for (auto& p : {chainPath(), inv5Path(), chainWirePath()})
+  for (auto& p : {chainPath(), inv5Path()})
     for (int f : pathGateFanouts()) cases.push_back({p, f});
   // The wire-dominated chain is timed and printed (verify/paths.csv) but is no gate: the default
-  // load model (gates) misses it by up to 21 % at 0.35 V (README, "Load model"; UNMET.md).
+  // load model (gates) misses it by up to 21 % at 0.35 V (README, "Load model"; UNMET.md). At
+  // fanout 2 and 4 only: at fanout 1 its 0.35 V deck took 410 s of ngspice CPU with gate tables.
+  for (int f : {2, 4}) cases.push_back({chainWirePath(), f});
   std::vector<PathGateCase> gatedCases;
   for (auto& pc : cases)
     if (pc.path.wireLoadFactor == 0) gatedCases.push_back(pc);
