@@ -379,7 +379,8 @@ samples (the NLDM decks with local mismatch) take the configuration's load like 
 **Paths.** The path gates (nets of gate pins) and a wire-dominated path, `chain_wire4`: the path
 gates' four-cell chain with each internal net also carrying a capacitor of 4x the library
 `capacitance` of the gate pins on it (set_load on the net in OpenSTA, sta/path_net.tcl with
-`WUDEL_NET_LOADS`; the same capacitors in ngspice; src/wudel/verify/WirePath.h), at fanout 1, 2, 4,
+`WUDEL_NET_LOADS`; the same capacitors in ngspice; src/wudel/verify/WirePath.h), at fanout 1, 2, 4
+(verify times chain_wire4 at 2 and 4 since 0cc124c),
 both input edges; worst |STA − SPICE| / SPICE per path and corner, by `wudel char` and `wudel verify`
 at add0e76 on configs/ci.yaml's grids with its path cells (inv_1, nand3_2, nor4_1, buf_8) and each
 `load_model` (the runs `bash bench/load_model_study.sh` makes; tt, 25 °C):
@@ -402,12 +403,13 @@ configs/ci.yaml --jobs 2` with `load_model: capacitor` at 374ef3d passed every c
 independent Monte Carlo check of inv_1's LVF at 1.80 V, an accuracy gate: the late sigma of
 rise_transition at 1.5 ns and 15.6 fF, 7.34 ps in the library against the check's 5.11 ps and an
 interval up to 6.87 ps (library over check 1.13–1.44, median 1.33, for that statistic at all nine
-points; GATESRATIO with gate tables, where all pass). Until that is understood the tables hold gates, the
-wire-dominated chain is timed and printed in `verify/paths.csv` (and by `wudel verify`'s output) but
-is no gate, and both models' misses stand on UNMET.md (the path goal is 5 %). The three
-chain_wire4 decks per corner cost 36.8 s of ngspice CPU over both corners in the capacitor run above
-(OUT/calls.csv, labels `paths ... chain_wire4_fo<F>`); with gate tables the 0.35 V fanout-1 wire
-deck took 410 s at add0e76: its settling loop doubled its window 7 times (to 0.81 s).
+points; 1.17 median, 0.96–1.26, with gate tables in the same proof at 6ccc373, where every check passes). Until that is understood the tables hold gates, the
+wire-dominated chain is timed at fanout 2 and 4 and printed in `verify/paths.csv` (and by `wudel
+verify`'s output) but is no gate, and both models' misses stand on UNMET.md (the path goal is 5 %).
+Its four decks cost 37.8 s of ngspice CPU over both corners with gate tables (29.7 s with capacitor
+tables) in the runs above (OUT/calls.csv, labels `paths ... chain_wire4_fo<F>`); fanout 1 is left out
+of verify because its 0.35 V deck took 410 s with gate tables at add0e76 (its settling loop doubled
+its window 7 times, to 0.81 s).
 
 **Power.** OpenSTA adds switching power C·V² per cycle for the net's capacitance on top of the
 table's internal power, C being, per net, the larger of its rise and fall sums of the pins'
