@@ -184,7 +184,7 @@ TEST(CannotRun, PathGatesWithoutTheDeclaredEdgeFail) {
   verifyPaths(run.ctx, run.corners, run.summary);
   auto rows = run.rows();
   // Two paths at three fanouts, each with the declared edge and with its real pre-driver (whose
-  // window comes from the declared-edge run: it cannot run either).
+  // window comes from the declared-edge run: it cannot run either); the wire-dominated chain is no gate.
   EXPECT_EQ(rows.size(), 12u);
   expectFailingRow(rows, "paths_tt_025C_0v35_inv5_fo4_no_declared_edge");
   expectFailingRow(rows, "paths_predriver_tt_025C_0v35_inv5_fo4_no_declared_edge");

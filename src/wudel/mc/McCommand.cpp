@@ -83,7 +83,10 @@ int runMc(RunContext& ctx) {
         ++failed;
         continue;
       }
-      // The receivers' unit: the same pin_cap_eff.sp job as char's at this corner (its cache).
+    }
+    // The load the tables were measured into (load_model): receiving gates take their unit from the
+    // same pin_cap_eff.sp job as char's at this corner (its cache); a capacitor needs none.
+    if (cfg.loadModel == "gates") {
       try {
         receivers = measureReceiverUnits(*ctx.engine, *ctx.kit, netlist, header,
                                          {receiverUnitJob(corner, nldm.slews, nldm.loads)}).at(0);

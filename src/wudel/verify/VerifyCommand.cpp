@@ -9,6 +9,7 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/liberty/LoadModelNote.h"
 #include "wudel/liberty/OurLibrary.h"
 #include "wudel/spice/Engine.h"
 #include "wudel/util/Error.h"
@@ -35,6 +36,8 @@ int runVerify(RunContext& ctx) {
     requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c);
     withLib.push_back(c);
   }
+  // The off-grid runs follow the configuration's load model: its libraries must hold that one.
+  for (auto& c : corners) requireLoadModel(ctx.outDir + "/lib/" + c.name() + ".lib", ctx.config.loadModel);
   // What the configuration's proof must hold, written before any check runs, so that CI fails a
   // summary that lacks a family whichever check stopped short of it.
   makeDirs(ctx.outDir + "/verify");

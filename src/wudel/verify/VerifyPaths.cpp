@@ -14,6 +14,7 @@
 #include "wudel/util/Files.h"
 #include "wudel/verify/PathGates.h"
 #include "wudel/verify/PreDriver.h"
+#include "wudel/verify/WirePath.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
@@ -69,6 +70,13 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   std::vector<PathGateCase> cases;
   for (auto& p : {chainPath(), inv5Path()})
     for (int f : pathGateFanouts()) cases.push_back({p, f});
+  // The wire-dominated chain is timed and printed (verify/paths.csv) but is no gate: the default
+  // load model (gates) misses it by up to 21 % at 0.35 V (README, "Load model"; UNMET.md). At
+  // fanout 2 and 4 only: at fanout 1 its 0.35 V deck took 410 s of ngspice CPU with gate tables.
+  for (int f : {2, 4}) cases.push_back({chainWirePath(), f});
+  std::vector<PathGateCase> gatedCases;
+  for (auto& pc : cases)
+    if (pc.path.wireLoadFactor == 0) gatedCases.push_back(pc);
 
   std::vector<SummaryRow> rows;
   std::vector<PathGateLibrary> libs;
@@ -80,7 +88,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
     } catch (const Error& e) {
       // Without inv_1 neither path can be timed: every row of the corner fails naming it.
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
-      for (auto& pc : cases)
+      for (auto& pc : gatedCases)
         for (const char* family : {"paths_", "paths_predriver_"})
           rows.push_back(countRow(family + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_missing_inv_1", 1));
       continue;
@@ -92,7 +100,7 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
     } catch (const Error& e) {
       std::fprintf(stderr, "verify: paths at %s not checked: %s\n", c.name().c_str(), e.what());
       // The pre-driver rows need the declared-edge run's delays to size their window: they fail too.
-      for (auto& pc : cases)
+      for (auto& pc : gatedCases)
         for (const char* family : {"paths_", "paths_predriver_"})
           rows.push_back(countRow(family + c.name() + "_" + pc.path.name + "_fo" + std::to_string(pc.fanout) + "_no_declared_edge", 1));
       continue;
@@ -116,7 +124,8 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
                    r.fanout, r.edge.c_str(), r.flag.c_str());
   }
   // Results come per library, case, then edge: each consecutive pair is one row's two edges.
-  for (size_t i = 0; i + 1 < results.size(); i += 2) rows.push_back(pathGateRow({results[i], results[i + 1]}));
+  for (size_t i = 0; i + 1 < results.size(); i += 2)
+    if (results[i].path != chainWirePath().name) rows.push_back(pathGateRow({results[i], results[i + 1]}));
   makeDirs(ctx.outDir + "/verify");
   writeFileAtomic(ctx.outDir + "/verify/paths.csv", csv);
   upsertSummary(summary, rows);
@@ -129,6 +138,8 @@ void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std:
   std::vector<PathGateResult> preResults;
   for (size_t li = 0, k = 0; li < libs.size(); ++li)
     for (size_t i = 0; i < cases.size(); ++i, k += 2) {
+      // The wire-dominated chain is measured with the declared edge only (it is no gate).
+      if (cases[i].path.wireLoadFactor != 0) continue;
       auto& rise = results.at(k);
       auto& fall = results.at(k + 1);
       PreDriver own = ownPreDriver(cases[i]);

@@ -135,7 +135,8 @@ is missing.
 | slews | ns, Liberty slew (time between the slew thresholds / derate), positive, increasing |
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
-| input_waveform | `driver` (default) or `ramp`: the related input's edge and the load in every NLDM and off-grid (heldout) deck: a kit chain's edge into real receiving gates, or an ideal ramp into a capacitor (see "Input edges and loads" below) |
+| input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM, off-grid (heldout) and Monte Carlo deck: a kit chain's edge, or an ideal ramp (see "Input edges and loads" below) |
+| load_model | `gates` (default) or `capacitor`, independent of input_waveform: what each table point's load index is met with in every NLDM, off-grid and Monte Carlo deck: real receiving gates scaled to the index, or a lumped capacitor of the index value; the library states it (`/* load_model : ... */`) and the independent check reads that statement (see "Load model" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
 | compare_temperatures | degrees C (−40 … 125), the chain study's temperatures and the device sweeps' (default: temperatures); char does not run at these |
@@ -155,7 +156,7 @@ is missing.
 | compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4: every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | paths | a study, not run by `all`: the path gates alone (declared edge and real pre-drivers) on the configuration's corners with libraries: `verify/paths.csv`, `verify/paths_predriver.csv` and their rows in `verify/paths_summary.csv` (bench/predriver_study.sh) |
 | edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every fourth slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
@@ -248,7 +249,7 @@ and extracted.
   (nominal, mean, sigma and the arrival at each sta_pocv_quantile; WUDEL_PATH_DELAY=min for the early arrivals).
 - `WUDEL_LIB=... WUDEL_SLEW=0.1 WUDEL_LOAD=0.01 WUDEL_PERIOD=10 sta -no_init -no_splash -exit sta/power.tcl`:
   OpenSTA's report_power on sta/path4.v (every input toggling with activity 0.1 per clock period).
-- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW_RISE=0.0284022 WUDEL_SLEW_FALL=0.0284022 WUDEL_LOAD=0.02 sta -no_init -no_splash -exit sta/path_net.tcl`:
+- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW_RISE=0.0284022 WUDEL_SLEW_FALL=0.0284022 WUDEL_LOAD=0.02 WUDEL_NET_LOADS="" sta -no_init -no_splash -exit sta/path_net.tcl`:
   time one of the path gates' netlists (written by `wudel verify` under OUT/work/paths/: chain and
   inv5 at fanout 1, 2, 4); templates/path_net.sp is its ngspice twin.
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
@@ -309,9 +310,11 @@ reasons, both measured on this kit:
   timed five inv_1 at fanout 4, 0.35 V, 11.4 % (rising input) and 9.3 % (falling) optimistic, and the
   four-cell chain's falling input 10.0 % (UNMET.md at that commit).
 
-With `input_waveform: driver` (the default) every table point is measured as a real circuit has it:
+With `input_waveform: driver` (the default) every table point's input edge is a real driver's; what
+its load index is met with is the key `load_model` (section "Load model" below: `gates` by
+default, chosen from the figures there):
 
-- **The load: real receiving gates** (templates/receiver_load.inc, src/wudel/char/ReceiverLoad.h).
+- **The load with `load_model: gates`: real receiving gates** (templates/receiver_load.inc, src/wudel/char/ReceiverLoad.h).
   A point's load index C is met by kit inv_1 receivers, each loaded by four inv_1 inputs (a fanout-4
   stage), scaled by m = C / (inv_1 A's delay-equivalent capacitance for the edge its pin makes at
   that corner) — `alter @<device>[m]` on every device of the receiver, which is exactly m receivers
@@ -346,16 +349,93 @@ With `input_waveform: driver` (the default) every table point is measured as a r
   library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
   OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
   the waveform), and the path gates drive a path's input with exactly that edge.
-- `input_waveform: ramp` measures with the ideal ramp into a capacitor and declares the kit's
-  `"ramp"` group. The shipped-corner comparison always runs the kit's index that way (the kit
-  declares ramps: like with like, `char/shipped_compare.csv`, the gate); in driver mode the grid's
-  own values at the kit's points go beside it in `char/shipped_compare_driver.csv`.
+- `input_waveform: ramp` measures with the ideal ramp (into the configured load) and declares the
+  kit's `"ramp"` group. The shipped-corner comparison always runs the kit's index with ramps into
+  capacitors (the kit's own tables: like with like, `char/shipped_compare.csv`, the gate); with driver
+  edges or receiving gates on the grid, the grid's own values at the kit's points go beside it in
+  `char/shipped_compare_<kind>.csv` (driver_capacitor, driver or ramp_gates).
 - **The declared edge is not yet chosen by rule**: it is the second of two inv_1 stages with equal
   loads, one member of the family below; choosing it by rule over the family (the edge that
   minimises the worst delay error over it) stands on UNMET.md.
-- Off-grid runs (wudel verify) use the library's mode: in driver mode the edges are captured afresh
-  at the off-grid slews, and the receivers' unit is measured by the same job as char's (the
-  library's own grid), so it is the same value.
+- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edges are
+  captured afresh at the off-grid slews; with `load_model: gates` the receivers' unit is measured by
+  the same job as char's (the library's own grid), so it is the same value.
+
+## Load model (load_model)
+
+Liberty's index_2 is total_output_net_capacitance: a net of gate pins and a net that is mostly wire
+with the same total. Below threshold a cell drives the two differently (the gates' Miller charge
+comes late in the edge), so one table cannot be right for both; `load_model` says which one the
+tables are measured into, in char, the off-grid runs and the independent check alike:
+
+- `gates` (the default): kit inv_1 receivers scaled to the index (section above). Internal power
+  holds the receivers' input charge, Miller charge included.
+- `capacitor`: a lumped capacitor of the index value. Internal power holds no receiver's charge.
+
+Every written library says which one it holds in a comment line after its first,
+`/* load_model : gates -- ... */` (src/wudel/liberty/LoadModelNote.h), and a second line says
+what its pin capacitances are (`/* pin_capacitance : delay_equivalent -- ... */`: rise_capacitance
+and fall_capacitance delay-equivalent, `capacitance` their mean). The independent check reads the
+load from that statement, not from the configuration (a library that states none is not checked:
+its rows fail; the independent LVF check builds its copies' load from it too); `wudel verify`
+refuses a library whose statement differs from the configuration's `load_model`. The Monte Carlo
+samples (the NLDM decks with local mismatch) take the configuration's load like char.
+
+**Paths.** The path gates (nets of gate pins) and a wire-dominated path, `chain_wire4`: the path
+gates' four-cell chain with each internal net also carrying a capacitor of 4x the library
+`capacitance` of the gate pins on it (set_load on the net in OpenSTA, sta/path_net.tcl with
+`WUDEL_NET_LOADS`; the same capacitors in ngspice; src/wudel/verify/WirePath.h), at fanout 1, 2, 4
+(verify times chain_wire4 at 2 and 4 since 0cc124c),
+both input edges; worst |STA − SPICE| / SPICE per path and corner, by `wudel char` and `wudel verify`
+at add0e76 on configs/ci.yaml's grids with its path cells (inv_1, nand3_2, nor4_1, buf_8) and each
+`load_model` (the runs `bash bench/load_model_study.sh` makes; tt, 25 °C):
+
+| path | corner | gates | capacitor |
+|---|---|---|---|
+| chain (gate nets) | 1.80 V | 3.4 % (fo1 fall) | 5.9 % (fo4 fall) |
+| five inv_1 (gate nets) | 1.80 V | 6.7 % (fo4 rise) | 8.1 % (fo4 rise) |
+| chain_wire4 (wire nets) | 1.80 V | 11.0 % (fo4 fall) | 2.5 % (fo4 rise) |
+| chain (gate nets) | 0.35 V | 3.4 % (fo4 fall) | 9.8 % (fo4 fall) |
+| five inv_1 (gate nets) | 0.35 V | 5.6 % (fo2 rise) | 8.0 % (fo4 rise) |
+| chain_wire4 (wire nets) | 0.35 V | 21.2 % (fo4 fall) | 5.8 % (fo1 rise) |
+
+On paths alone capacitor tables would be the default: their worst over both kinds of net, 9.8 %, is
+within the path gate's 10 %, and the gates model's, 21.2 %, is twice it (gate tables time a wire net
+slow: STA 21 % late on the wire chain at 0.35 V, its output slew 46 % long; capacitor tables time a
+gate net fast by up to 9.8 %, the Miller charge a lumped capacitance leaves out). The default stays
+`gates` because with capacitor tables the whole CI proof does not pass: `./build/wudel all --config
+configs/ci.yaml --jobs 2` with `load_model: capacitor` at 374ef3d passed every check but one, the
+independent Monte Carlo check of inv_1's LVF at 1.80 V, an accuracy gate: the late sigma of
+rise_transition at 1.5 ns and 15.6 fF, 7.34 ps in the library against the check's 5.11 ps and an
+interval up to 6.87 ps (library over check 1.13–1.44, median 1.33, for that statistic at all nine
+points; 1.17 median, 0.96–1.26, with gate tables in the same proof at 6ccc373, where every check passes). Until that is understood the tables hold gates, the
+wire-dominated chain is timed at fanout 2 and 4 and printed in `verify/paths.csv` (and by `wudel
+verify`'s output) but is no gate, and both models' misses stand on UNMET.md (the path goal is 5 %).
+Its four decks cost 37.8 s of ngspice CPU over both corners with gate tables (29.7 s with capacitor
+tables) in the runs above (OUT/calls.csv, labels `paths ... chain_wire4_fo<F>`); fanout 1 is left out
+of verify because its 0.35 V deck took 410 s with gate tables at add0e76 (its settling loop doubled
+its window 7 times, to 0.81 s).
+
+**Power.** OpenSTA adds switching power C·V² per cycle for the net's capacitance on top of the
+table's internal power, C being, per net, the larger of its rise and fall sums of the pins'
+rise_capacitance / fall_capacitance plus any set_load (checked on the installed OpenSTA: an inv_1
+driving an inv_1, with rise_capacitance, fall_capacitance and capacitance made 10x in turn, moved
+the switching power only for rise_capacitance, the larger; `capacitance` is not read when the other
+two are written). tests/net_energy_test.cpp holds internal + C·V² per input cycle of a driving
+inv_1 against its own supply energy in ngspice, by decks of its own (templates/verify/net_energy.sp,
+sta/net_power.tcl), for a gate net (four inv_1, each into four inv_1) and a capacitor net (the
+same C), at both CI corners (`ctest --test-dir build -R NetEnergy`, at 3a63538):
+
+| library | net | 1.80 V | 0.35 V |
+|---|---|---|---|
+| capacitor (tests/cases/load_model/) | capacitor | −0.04 % | −0.01 % |
+| capacitor | gates | −6.38 % | −15.19 % |
+| gates (samples/, tests/cases/independent/) | gates | +0.05 % | +0.85 % |
+| gates | capacitor | +6.83 % | +18.90 % |
+
+Each library is within the test's 2 % on the kind of net its tables were measured into (asserted);
+across kinds the miss is the receivers' charge beyond their delay-equivalent capacitance, which the
+capacitor tables leave out and OpenSTA does not add (UNMET.md).
 
 ## The kit's shipped corners
 
@@ -434,8 +514,8 @@ The tables never saw these points, but they are not held out from every choice: 
 configurations' grids were chosen from direct-run misses (the comments in configs/ci.yaml), so the
 check judges interpolation on a grid picked to meet such runs. configs/first_set.yaml keeps the
 13 × 13 grid its committed report was measured on (UNMET.md).
-- The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same receiving gates:
-  those are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
+- The Monte Carlo decks (LVF) are the NLDM decks of their corner, with the same load (load_model):
+  a capacitor, or the same receiving gates, which are nominal devices in every section (templates/receiver_load.inc wraps them in a subckt
   whose parameter MC_MM_SWITCH=0 shadows the section's), since a receiver scaled by m carries one
   mismatch draw for all m copies (the kit's mismatch term does not see `m`), which would put the
   load's variation into the cell's sigma (`ctest --test-dir build -R McDeck.ReceiversStayNominal`).
@@ -511,7 +591,8 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   a grid cell: the four corner cells and two inside), both input edges.
 - **The edge**: the library's `normalized_driver_waveform` for the pin, rows either side of the
   slew interpolated linearly in slew, the time axis scaled to the exact slew, replayed as a PWL.
-- **The load**: what the library's load index means, inv_1 pins: a load C is C / (inv_1 A's
+- **The load**: what the library states its load index holds (its `/* load_model : ... */` line,
+  never the configuration). `capacitor`: a capacitor of C on the output. `gates`: inv_1 pins: a load C is C / (inv_1 A's
   written rise_capacitance, or fall_capacitance for a falling output) kit inv_1, each driving four
   inv_1. One such receiver sees a copy of the output (a VCVS) on its own supply, and a CCCS draws its
   input current times that count from the output: exactly that many receivers, set per run by
@@ -546,9 +627,9 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
   netlist is read, so each copy is a chip instance of its own; seeds 7919 + 104729 k, none of the
   Monte Carlo's 1 … 100; small decks because a transient's cost grows faster than its copies:
   with receivers 50 copies took 3.6 s of CPU a run and 200 took 40 s), each copy driven by the
-  declared edge into the load the library's index means (a kit inv_1 receiver loaded by four inv_1,
-  scaled to load / inv_1 A's written rise or fall capacitance, nominal devices as in the tables'
-  decks) at every point of the LVF groups of the written `lib/<corner>.lib`, beside a nominal deck
+  declared edge into the load the library states its index holds (a capacitor per copy, or a kit
+  inv_1 receiver loaded by four inv_1, scaled to load / inv_1 A's written rise or fall capacitance,
+  nominal devices as in the tables' decks) at every point of the LVF groups of the written `lib/<corner>.lib`, beside a nominal deck
   (section tt). Each statistic as the library defines it (section "LVF" below: early/late sigma
   from Harrell–Davis quantiles at 5 / 50 / 95 %, the sample standard deviation, the mean less the
   nominal, the adjusted Fisher–Pearson skewness). A library value passes when it lies within
