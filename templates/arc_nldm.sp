@@ -20,6 +20,10 @@
 * A Monte Carlo sample (src/wudel/mc/McRun.h) is this deck with section <process>_mm and a seed on
 * the line after .temp: the kit draws the cell's local mismatch from it once, when the netlist is
 * read (the receivers stay nominal, receiver_load.inc), so every point of the deck is one chip.
+* CELL_NETLIST is the cell library with each cell's parallel fingers merged into one device with
+* m=N (the engine writes it as OUT/netlists/*.parallel-merged.*.spice; src/wudel/kit/ParallelDevices.h):
+* the same circuit, with buf_8's 22 transistors evaluated as 4. A Monte Carlo sample reads the
+* library as written, since each finger draws its own mismatch.
 * Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit beside the deck as
 * .spiceinit, then  ngspice -b arc_nldm.sp
 * Reports, per point k = arc base + slew index * (number of loads) + load index:

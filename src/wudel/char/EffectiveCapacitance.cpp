@@ -173,6 +173,7 @@ DeckJob effectiveCapacitanceDeck(const Kit& kit, const CellNetlist& netlist, con
   DeckJob j;
   j.label = "pin-cap-eff " + job.cell + " " + job.corner.name();
   j.deck = DeckTemplate::load("pin_cap_eff.sp");
+  j.mergeParallelFingers = true;
   j.vars = {{"CELL", job.cell},
             {"COMBINED_LIB", kit.combinedLib()},
             {"PROCESS", job.corner.process},

@@ -180,6 +180,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
              "arc_block.inc");
   const NldmRequest& first = arcs.front();
   DeckJob j{label, DeckTemplate::load("arc_nldm.sp"), {}, 0, {}};
+  j.mergeParallelFingers = true;
   std::string blocks;
   const bool receivers = std::any_of(arcs.begin(), arcs.end(), [](const NldmRequest& r) { return r.receivers.has_value(); });
   const Subckt* const receiver = receivers ? &netlist.cell(receiverCell()) : nullptr;

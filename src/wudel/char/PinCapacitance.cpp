@@ -152,6 +152,7 @@ std::vector<DeckJob> pinCapDecks(const Kit& kit, const CellNetlist& netlist, con
     const StaticsBlock& b = blocks.back();
     double loadF = j.setup.loadPf * header.capScale;
     DeckJob job;
+    job.mergeParallelFingers = true;
     job.label = (leakage ? "pin-cap+leakage " : "pin-cap ") + j.cell + " " + j.corner.name();
     job.deck = DeckTemplate::load("pin_cap.sp");
     std::string loads;

@@ -40,6 +40,10 @@ DeckJob mcSampleDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHe
   const std::string what = seed ? "seed " + std::to_string(seed) : std::string("nominal");
   DeckJob j = nldmDeck(kit, netlist, header, requests, "mc " + requests.front().arc.cell + " " + c.name() + " " + what,
                        halfWindowS);
+  // Every deck of a Monte Carlo run, the nominal one too, reads the netlist as written: its samples
+  // must (each finger draws its own mismatch), and a nominal deck on another netlist than its
+  // samples would put the two netlists' step-control differences into the mean shift.
+  j.mergeParallelFingers = false;
   if (seed) {
     j.vars["PROCESS"] = c.process + "_mm";
     j.vars["MISMATCH_SEED"] = ".option seed=" + std::to_string(seed);

@@ -12,6 +12,7 @@
 #include "wudel/engine/Progress.h"
 #include "wudel/engine/ThreadPool.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/kit/ParallelDevices.h"
 #include "wudel/spice/ModelFiles.h"
 #include "wudel/spice/NgspiceProcess.h"
 #include "wudel/spice/LibrarySection.h"
@@ -39,9 +40,48 @@ std::string Engine::callLogPath() const {
   return (parent.empty() ? fs::path(".") : parent).string() + "/calls.csv";
 }
 
+namespace {
+
+// A deck of a mismatch section (tt_mm, ..., mc) draws each finger's threshold on its own.
+bool drawsMismatch(const DeckVars& vars) {
+  for (const char* k : {"PROCESS", "SECTION"}) {
+    auto it = vars.find(k);
+    if (it != vars.end() && (it->second.find("_mm") != std::string::npos || it->second == "mc")) return true;
+  }
+  return false;
+}
+
+}  // namespace
+
+std::string Engine::mergedNetlist(const std::string& source) const {
+  std::lock_guard<std::mutex> lock(mergedMutex_);
+  auto it = merged_.find(source);
+  if (it != merged_.end()) return it->second;
+  std::string text;
+  try {
+    text = readFile(source);
+  } catch (const Error&) {
+    throw Error("deck reads a cell netlist that cannot be read: " + source);
+  }
+  const ParallelMerge m = mergeParallelDevices(text);
+  fs::path parent = fs::path(workDir_).parent_path();
+  const fs::path dir = (parent.empty() ? fs::path(".") : parent) / "netlists";
+  makeDirs(dir.string());
+  // Named by its content: two runs (or a planted fault's copy of a run) write the same file name.
+  const std::string path = fs::absolute(dir / (fs::path(source).stem().string() + ".parallel-merged." +
+                                               sha256Hex(m.text).substr(0, 16) + ".spice")).lexically_normal().string();
+  writeFileAtomic(path, "* " + source + " with the parallel fingers of each cell merged into one device with m=N\n"
+                        "* (src/wudel/kit/ParallelDevices.h): " + std::to_string(m.devicesBefore) + " transistors written as " +
+                        std::to_string(m.devicesAfter) + ". Nominal decks read it; Monte Carlo decks read the source.\n" + m.text);
+  merged_[source] = path;
+  return path;
+}
+
 std::string Engine::expand(const DeckJob& job, int attempt) const {
   const auto& rung = retryLadder().at(static_cast<size_t>(attempt));
   DeckVars vars = job.vars;
+  if (auto it = vars.find("CELL_NETLIST"); job.mergeParallelFingers && it != vars.end() && !drawsMismatch(vars))
+    it->second = mergedNetlist(it->second);
   vars["OPTIONS"] = rung.options;
   vars["MAXSTEP_DIVISOR"] = std::to_string(rung.maxstepDivisor);
   vars["MAX_TIMEPOINTS"] = std::to_string(job.maxTimePoints);
@@ -53,8 +93,17 @@ std::string Engine::expand(const DeckJob& job, int attempt) const {
 
 std::string Engine::cacheKey(const std::string& deckText) const {
   // Relative includes in a deck resolve against its work folder; decks here use absolute paths.
+  // The key holds what a deck reads, not where it lies: each file it includes stands in the key as
+  // its content's hash, so a run in another folder (a planted fault's copy, whose merged netlist
+  // lies in its own OUT/netlists/) finds the decks it shares with the first.
   auto files = modelFilesRead(deckText, workDir_);
-  return sha256Hex(deckText + "\n--models " + modelFilesHash(files) + "\n--spinit " + sha256Hex(spinitText_) +
+  std::string keyText = deckText;
+  for (auto& f : files) {
+    const std::string h = "sha256:" + modelFileHash(f);
+    for (size_t at = keyText.find(f); at != std::string::npos; at = keyText.find(f, at + h.size()))
+      keyText.replace(at, f.size(), h);
+  }
+  return sha256Hex(keyText + "\n--models " + modelFilesHash(files) + "\n--spinit " + sha256Hex(spinitText_) +
                    "\n--ngspice " + ngspiceVersion());
 }
 

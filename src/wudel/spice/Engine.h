@@ -1,6 +1,7 @@
 #pragma once
 #include <atomic>
 #include <condition_variable>
+#include <map>
 #include <mutex>
 #include <set>
 #include <tuple>
@@ -42,6 +43,12 @@ struct DeckJob {
   // the longest deck starts first whichever batch it is in; the floor decks 1, since every NLDM
   // deck waits on them and the fo4 decks (0) only on part.
   long priority = 0;
+  // The cell netlist ({{CELL_NETLIST}}) with each cell's parallel fingers merged into one device
+  // (kit/ParallelDevices.h): the same circuit at a fraction of the model evaluations. The
+  // characterisation's decks ask for it; every check (verify's decks) reads the netlist as written,
+  // so that a wrong merge would show as a table its check disagrees with. A deck of a mismatch
+  // section gets the netlist as written whatever it asks.
+  bool mergeParallelFingers = false;
 };
 
 struct DeckResult {
@@ -102,6 +109,11 @@ public:
 private:
   std::vector<PointResult> simulate(const DeckJob& job, const std::string& text, int attempt,
                                     DeckResult& result, const std::string& key);
+  // The netlist a nominal deck reads: the one given with its parallel fingers merged
+  // (kit/ParallelDevices.h), written once per source into OUT/netlists/.
+  std::string mergedNetlist(const std::string& source) const;
+  mutable std::mutex mergedMutex_;
+  mutable std::map<std::string, std::string> merged_;  // source path -> merged path
   std::string spinitText_;
   std::string workDir_;
   ResultCache cache_;

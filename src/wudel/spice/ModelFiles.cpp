@@ -87,28 +87,27 @@ std::vector<std::string> modelFilesRead(const std::string& deckText, const std::
   return w.files;
 }
 
-std::string modelFilesHash(const std::vector<std::string>& files) {
+std::string modelFileHash(const std::string& f) {
   static std::mutex mu;
   static std::map<std::string, std::string> memo;  // key: path|size|mtime
-  std::string all;
-  for (auto& f : files) {
-    struct stat st {};
-    if (::stat(f.c_str(), &st) != 0) throw Error("cannot stat model file " + f);
-    std::string key = f + "|" + std::to_string(st.st_size) + "|" + std::to_string(st.st_mtim.tv_sec) + "." +
-                      std::to_string(st.st_mtim.tv_nsec);
-    std::string h;
-    {
-      std::lock_guard<std::mutex> lock(mu);
-      auto it = memo.find(key);
-      if (it != memo.end()) h = it->second;
-    }
-    if (h.empty()) {
-      h = sha256File(f);
-      std::lock_guard<std::mutex> lock(mu);
-      memo[key] = h;
-    }
-    all += f + " " + h + "\n";
+  struct stat st {};
+  if (::stat(f.c_str(), &st) != 0) throw Error("cannot stat model file " + f);
+  std::string key = f + "|" + std::to_string(st.st_size) + "|" + std::to_string(st.st_mtim.tv_sec) + "." +
+                    std::to_string(st.st_mtim.tv_nsec);
+  {
+    std::lock_guard<std::mutex> lock(mu);
+    auto it = memo.find(key);
+    if (it != memo.end()) return it->second;
   }
+  std::string h = sha256File(f);
+  std::lock_guard<std::mutex> lock(mu);
+  memo[key] = h;
+  return h;
+}
+
+std::string modelFilesHash(const std::vector<std::string>& files) {
+  std::string all;
+  for (auto& f : files) all += modelFileHash(f) + "\n";
   return sha256Hex(all);
 }
 
