@@ -321,8 +321,9 @@ std::string writeFailure(const std::string& logStem) {
 // A full disk mid-run, without mounting one: the file size limit (RLIMIT_FSIZE) makes every write
 // past kFull bytes fail with EFBIG in wudel and in the ngspice it starts. Measured on this job
 // (bytes): the floor deck writes deck.sp 3.2-3.4 k, ngspice.log 5.5 k and a cache entry of 4.2 k,
-// all under the limit; each NLDM deck's deck.sp (10.5-18.4 k) and log (31-131 k) is over it, so a
-// cold run fails after one deck has run and been cached. No limit lets every log and cache entry
+// all under the limit; the cell library with its parallel fingers merged, which the NLDM decks read
+// (out/netlists/, 786 k), is over it, as is each NLDM deck's deck.sp (10.5-18.4 k) and log
+// (31-131 k), so a cold run fails after one deck has run and been cached. No limit lets every log and cache entry
 // (17.5 k) through but not the outputs (tables.csv 12.7 k, each Liberty 6.9 k): a rerun served
 // from the cache, which writes no deck, fails on char/tables.csv, written before the Liberty files.
 TEST(Robustness, OutputDiskFullMidRun) {
@@ -331,11 +332,11 @@ TEST(Robustness, OutputDiskFullMidRun) {
   std::string out = root + "/out";
   AdoptOrphans adopt;
 
-  // Cold: the floor deck runs and is cached, the next deck cannot be written.
+  // Cold: the floor deck runs and is cached, the merged netlist the next deck reads cannot be written.
   EXPECT_NE(runWudel({"char", "--config", kConfig, "--out", out}, root + "/cold", {}, kFull), 0);
   std::string failed = writeFailure(root + "/cold");
-  EXPECT_EQ(failed.rfind(out + "/work/", 0), 0u) << failed;
-  EXPECT_NE(failed.find("/deck.sp"), std::string::npos) << failed;
+  EXPECT_EQ(failed.rfind(out + "/netlists/", 0), 0u) << failed;
+  EXPECT_NE(failed.find(".parallel-merged."), std::string::npos) << failed;
   EXPECT_FALSE(fs::exists(failed));
   EXPECT_EQ(cacheEntries(out + "/cache").size(), 1u) << "the floor deck was to be cached whole before the fault";
   EXPECT_FALSE(fs::exists(out + "/char/tables.csv"));

@@ -70,9 +70,18 @@ std::string Engine::mergedNetlist(const std::string& source) const {
   // Named by its content: two runs (or a planted fault's copy of a run) write the same file name.
   const std::string path = fs::absolute(dir / (fs::path(source).stem().string() + ".parallel-merged." +
                                                sha256Hex(m.text).substr(0, 16) + ".spice")).lexically_normal().string();
-  writeFileAtomic(path, "* " + source + " with the parallel fingers of each cell merged into one device with m=N\n"
+  const std::string body = "* " + source + " with the parallel fingers of each cell merged into one device with m=N\n"
                         "* (src/wudel/kit/ParallelDevices.h): " + std::to_string(m.devicesBefore) + " transistors written as " +
-                        std::to_string(m.devicesAfter) + ". Nominal decks read it; Monte Carlo decks read the source.\n" + m.text);
+                        std::to_string(m.devicesAfter) + ". Nominal decks read it; Monte Carlo decks read the source.\n" + m.text;
+  // A run served from the cache writes nothing it already has (an earlier run's copy, same name, same text).
+  bool have = false;
+  if (fs::exists(path)) {
+    try {
+      have = readFile(path) == body;
+    } catch (const Error&) {
+    }
+  }
+  if (!have) writeFileAtomic(path, body);
   merged_[source] = path;
   return path;
 }
