@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The input-waveform study of issue 17: configs/paths_study.yaml characterised with
+# The input-waveform study: configs/paths_study.yaml characterised with
 # input_waveform: ramp and with input_waveform: driver, then `wudel verify` on each; its path gates
 # time a -> inv_1 -> nand3_2 -> nor4_1 -> buf_8 (20 fF) and five inv_1 at fanout 1, 2 and 4, both
 # input edges, OpenSTA against ngspice of the same netlist. Prints one markdown table: per path,

@@ -1,5 +1,6 @@
 #include "wudel/report/CsvTable.h"
 
+#include <cmath>
 #include <filesystem>
 #include <sstream>
 
@@ -87,6 +88,27 @@ std::string markdownTable(const CsvTable& t, const std::vector<std::string>& col
   if (n == 0) return "(none)\n";
   if (skipped) s += "\n(" + std::to_string(skipped) + " more rows in the CSV)\n";
   return s;
+}
+
+double strictNumber(const std::string& s, const std::string& where) {
+  size_t used = 0;
+  double v = 0;
+  try {
+    v = std::stod(s, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (s.empty() || used != s.size() || !std::isfinite(v)) throw Error(where + " \"" + s + "\" is not a number");
+  return v;
+}
+
+std::string CsvTable::text(size_t row, const std::string& col, const std::string& path) const {
+  if (column(col) < 0) throw Error(path + ": no column " + col);
+  return at(row, col);
+}
+
+double CsvTable::number(size_t row, const std::string& col, const std::string& path) const {
+  return strictNumber(text(row, col, path), path + " row " + std::to_string(row + 2) + ": " + col);
 }
 
 }  // namespace wudel

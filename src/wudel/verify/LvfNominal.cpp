@@ -1,3 +1,4 @@
+#include "wudel/report/CsvTable.h"
 #include "wudel/verify/LvfNominal.h"
 
 #include <algorithm>
@@ -21,17 +22,6 @@ std::vector<std::string> fields(const std::string& line) {
   }
   return out;
 }
-double number(const std::string& s, const std::string& where) {
-  size_t used = 0;
-  double v = 0;
-  try {
-    v = std::stod(s, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (used == 0 || used != s.size() || !std::isfinite(v)) throw Error(where + ": \"" + s + "\" is not a number");
-  return v;
-}
 const independent::Table2* table(const independent::TimingGroup& g, const std::string& q) {
   if (q == "cell_rise") return &g.cellRise;
   if (q == "cell_fall") return &g.cellFall;
@@ -52,8 +42,8 @@ std::vector<LvfNominalPoint> parseLvfNominal(const std::string& csv, const std::
     auto f = fields(line);
     const std::string where = source + " line " + std::to_string(n);
     if (f.size() != 11) throw Error(where + ": " + std::to_string(f.size()) + " fields, not 11");
-    number(f[10], where);  // the samples' window: read for its form, judged by the mean shift's reference alone
-    out.push_back({f[0], f[1], f[2], f[3], f[4], f[8], number(f[6], where), number(f[7], where), number(f[9], where)});
+    strictNumber(f[10], where + ":");  // the samples' window: read for its form, judged by the mean shift's reference alone
+    out.push_back({f[0], f[1], f[2], f[3], f[4], f[8], strictNumber(f[6], where + ":"), strictNumber(f[7], where + ":"), strictNumber(f[9], where + ":")});
   }
   if (out.empty()) throw Error(source + ": no point");
   return out;

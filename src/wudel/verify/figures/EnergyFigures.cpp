@@ -26,26 +26,6 @@ std::string lower(std::string s) {
 std::string num(double v) { return deckNumber(v); }
 
 // A column's number; a missing column or a field that is not a whole number throws.
-double field(const CsvTable& t, size_t r, const std::string& col, const std::string& path) {
-  if (t.column(col) < 0) throw Error(path + ": no column " + col);
-  const std::string s = t.at(r, col);
-  size_t used = 0;
-  double v = 0;
-  try {
-    v = std::stod(s, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (s.empty() || used != s.size() || !std::isfinite(v))
-    throw Error(path + " row " + std::to_string(r + 2) + ": " + col + " \"" + s + "\" is not a number");
-  return v;
-}
-
-std::string text(const CsvTable& t, size_t r, const std::string& col, const std::string& path) {
-  if (t.column(col) < 0) throw Error(path + ": no column " + col);
-  return t.at(r, col);
-}
-
 CsvTable readTable(const std::string& path) {
   if (!std::filesystem::exists(path)) throw Error("no " + path + ": run wudel energy first");
   auto t = readCsv(path);
@@ -83,18 +63,18 @@ std::vector<EnergyFigure> readEnergyFigures(const std::string& path) {
   std::vector<EnergyFigure> out;
   for (size_t r = 0; r < t.rows.size(); ++r) {
     EnergyFigure f;
-    f.cell = text(t, r, "cell", path);
-    f.process = text(t, r, "process", path);
-    f.tempC = field(t, r, "temp_c", path);
-    f.vdd = field(t, r, "vdd", path);
-    f.flag = text(t, r, "flag", path);
+    f.cell = t.text(r, "cell", path);
+    f.process = t.text(r, "process", path);
+    f.tempC = t.number(r, "temp_c", path);
+    f.vdd = t.number(r, "vdd", path);
+    f.flag = t.text(r, "flag", path);
     if (f.flag.empty()) {
-      f.loadF = field(t, r, "load_ff", path) * 1e-15;
-      f.slewS = field(t, r, "slew_ns", path) * 1e-9;
-      f.delayS = field(t, r, "delay_ns", path) * 1e-9;
-      f.perEdgeJ = field(t, r, "energy_per_transition_fj", path) * 1e-15;
-      f.leakageW = field(t, r, "leakage_nw", path) * 1e-9;
-      f.perOpJ = field(t, r, "energy_per_op_fj", path) * 1e-15;
+      f.loadF = t.number(r, "load_ff", path) * 1e-15;
+      f.slewS = t.number(r, "slew_ns", path) * 1e-9;
+      f.delayS = t.number(r, "delay_ns", path) * 1e-9;
+      f.perEdgeJ = t.number(r, "energy_per_transition_fj", path) * 1e-15;
+      f.leakageW = t.number(r, "leakage_nw", path) * 1e-9;
+      f.perOpJ = t.number(r, "energy_per_op_fj", path) * 1e-15;
     }
     out.push_back(f);
   }
@@ -106,15 +86,15 @@ std::vector<MinEnergyFigure> readMinEnergyFigures(const std::string& path) {
   std::vector<MinEnergyFigure> out;
   for (size_t r = 0; r < t.rows.size(); ++r) {
     MinEnergyFigure m;
-    m.cell = text(t, r, "cell", path);
-    m.process = text(t, r, "process", path);
-    m.tempC = field(t, r, "temp_c", path);
-    m.found = !text(t, r, "min_energy_vdd", path).empty();
+    m.cell = t.text(r, "cell", path);
+    m.process = t.text(r, "process", path);
+    m.tempC = t.number(r, "temp_c", path);
+    m.found = !t.text(r, "min_energy_vdd", path).empty();
     if (m.found) {
-      m.minVdd = field(t, r, "min_energy_vdd", path);
-      m.minPerOpJ = field(t, r, "energy_per_op_fj", path) * 1e-15;
-      m.refVdd = field(t, r, "ref_vdd", path);
-      m.refPerOpJ = field(t, r, "ref_energy_per_op_fj", path) * 1e-15;
+      m.minVdd = t.number(r, "min_energy_vdd", path);
+      m.minPerOpJ = t.number(r, "energy_per_op_fj", path) * 1e-15;
+      m.refVdd = t.number(r, "ref_vdd", path);
+      m.refPerOpJ = t.number(r, "ref_energy_per_op_fj", path) * 1e-15;
     }
     out.push_back(m);
   }

@@ -27,21 +27,6 @@ const std::string kPrefix = "sky130_fd_sc_hd__";
 
 std::string num(double v) { return deckNumber(v); }
 
-double number(const CsvTable& t, size_t r, const std::string& col, const std::string& path) {
-  if (t.column(col) < 0) throw Error(path + ": no column " + col);
-  const std::string s = t.at(r, col);
-  size_t used = 0;
-  double v = 0;
-  try {
-    v = std::stod(s, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (s.empty() || used != s.size() || !std::isfinite(v))
-    throw Error(path + " row " + std::to_string(r + 2) + ": " + col + " \"" + s + "\" is not a number");
-  return v;
-}
-
 std::string instance(const Subckt& cell, const std::string& name, std::map<std::string, std::string> nets) {
   nets["VPWR"] = nets["VPB"] = "vpwr";
   nets["VGND"] = nets["VNB"] = "0";
@@ -90,12 +75,12 @@ std::vector<PathFigure> readPathFigures(const std::string& path) {
     f.corner = t.at(r, "corner");
     f.path = t.at(r, "path");
     f.edge = t.at(r, "edge");
-    f.fanout = static_cast<int>(number(t, r, "fanout", path));
-    f.slewS = number(t, r, "slew_ns", path) * 1e-9;
+    f.fanout = static_cast<int>(t.number(r, "fanout", path));
+    f.slewS = t.number(r, "slew_ns", path) * 1e-9;
     f.measured = !t.at(r, "spice_ns").empty() && !t.at(r, "sta_ns").empty();
     if (f.measured) {
-      f.staS = number(t, r, "sta_ns", path) * 1e-9;
-      f.spiceS = number(t, r, "spice_ns", path) * 1e-9;
+      f.staS = t.number(r, "sta_ns", path) * 1e-9;
+      f.spiceS = t.number(r, "spice_ns", path) * 1e-9;
     }
     out.push_back(f);
   }
@@ -114,12 +99,12 @@ std::vector<PathFigure> readPath4Figures(const std::string& path) {
     f.corner = t.at(r, "corner");
     f.path = "path4";
     f.edge = t.at(r, "edge");
-    f.slewS = number(t, r, "slew_ns", path) * 1e-9;
-    f.loadF = number(t, r, "load_pf", path) * 1e-12;
+    f.slewS = t.number(r, "slew_ns", path) * 1e-9;
+    f.loadF = t.number(r, "load_pf", path) * 1e-12;
     f.measured = !t.at(r, "spice_ns").empty() && !t.at(r, "sta_ns").empty();
     if (f.measured) {
-      f.staS = number(t, r, "sta_ns", path) * 1e-9;
-      f.spiceS = number(t, r, "spice_ns", path) * 1e-9;
+      f.staS = t.number(r, "sta_ns", path) * 1e-9;
+      f.spiceS = t.number(r, "spice_ns", path) * 1e-9;
     }
     out.push_back(f);
   }

@@ -26,14 +26,6 @@ std::string lower(std::string s) {
   return s;
 }
 
-// Linear interpolation between order statistics at h = (n - 1) p.
-double quantile(const std::vector<double>& sorted, double p) {
-  double h = (sorted.size() - 1) * p;
-  size_t lo = static_cast<size_t>(std::floor(h));
-  size_t hi = std::min(lo + 1, sorted.size() - 1);
-  return sorted[lo] + (h - lo) * (sorted[hi] - sorted[lo]);
-}
-
 std::vector<std::pair<double, double>> edgeOf(const LibraryCell& lib, bool rises, double slew) {
   const std::string& name = rises ? lib.riseWaveform : lib.fallWaveform;
   auto it = lib.waveforms.find(name);
