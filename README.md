@@ -282,6 +282,20 @@ old and new, and the worst difference between their tables; one run of it on 7 w
 (6.7×), Monte Carlo 0.372 → 0.053 s (7.1×), compare chains 1.02 → 0.67 s (1.5×), floors 8.4×,
 delay-equivalent pin capacitance 2.2×.
 
+**Parallel fingers.** A kit cell of drive 2, 4 or 8 repeats each transistor of its drive-1 circuit
+as fingers on the same nodes (buf_8: 22 transistors that are 4 devices; nand3_2 12 that are 6;
+mux2i_4 34 that are 10). The characterisation's nominal decks (NLDM, pin capacitance) read the cell
+library with each such group written once with m=N (src/wudel/kit/ParallelDevices.h; the engine writes
+it to OUT/netlists/), the same circuit with a fraction of the model evaluations; Monte Carlo decks and
+every check of `wudel verify` read the library as written, so a wrong merge would show as a table its
+independent check disagrees with. `./build/wudel char --config configs/ci.yaml --jobs 2` at abf4cc5
+and at 16a50a1 (this change), run side by side on a machine shared with other runs (load 20-23 on 8
+cores): NLDM 0.0922 → 0.0775 s per point (1.19×); buf_8 2.3×, nand3_2 1.4-1.5×, a21oi_2 1.3-1.4×,
+the cells without fingers unchanged; the cells without fingers' tables identical to the digit, the
+merged cells' within 0.13 % (delays, of the larger of delay and transition) and 0.41 % (transitions)
+of the netlist as written, the step-control noise the step-accuracy test bounds at 0.5 %
+(tests/parallel_devices_test.cpp compares buf_8's NLDM deck both ways on every run).
+
 The main job ran end to end on a clean clone at a82ae17 (`bash scripts/run.sh --jobs 8`, 8 workers on
 an 8-core machine shared with other runs): 4259 s from set-up to its report (4226 s in `wudel all`),
 2336 ngspice processes, 17,590 s of ngspice CPU (4.9 CPU hours), 0 flagged points, every one of the
