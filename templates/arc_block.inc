@@ -23,8 +23,23 @@ let tsim = 1.01*th
 let tstep = th/2000
 * ngspice chooses each step from its truncation error ({{STEP_CONTROL}} on the .option line); the
 * maxstep keeps the settled stretch sampled for `find at=th`, and sets ngspice's smallest step
-* (1e-11 x maxstep): at th/50 a 1 ps ramp in a 5 ms window (0.25 V) stopped on "timestep too small".
-let maxstep = th/100/{{MAXSTEP_DIVISOR}}
+* (1e-11 x maxstep). th/25: at th/100 the settled stretch took a hundred steps a run, 8 % of the CPU
+* of xor2_1's and nor4_1's decks on the CI grid (tables the same within 0.35 %). But the smallest
+* step must stay far below the block's fastest edge: at th/50 a 1 ps ramp in a 5 ms window (0.25 V)
+* stopped on "timestep too small", at th/100 it ran; so maxstep is at most 5e7 x that edge (smallest
+* step 2000 x below it), and never below th/100.
+let maxstep = th/25
+let fastest = rramps[0]
+if framps[0] < fastest
+  let fastest = framps[0]
+end
+if maxstep > 5e7*fastest
+  let maxstep = 5e7*fastest
+end
+if maxstep < th/100
+  let maxstep = th/100
+end
+let maxstep = maxstep/{{MAXSTEP_DIVISOR}}
 * the cell's own output levels, which at low VDD are not the rails
 alter @{{IN_SOURCE}}[pwl] = [ 0 0 1 0 ]
 op

@@ -81,6 +81,8 @@ let th = 0
 let td = 0
 let tstep = 0
 let maxstep = 0
+* the block's fastest input edge (start to rail), which bounds its maxstep (arc_block.inc)
+let fastest = 0
 * the receiver's scale (m) and that of its own load, its unit capacitances for the pin's rise (ur)
 * and fall (uf), and the read-back of the scale each run set
 let ma = 0
