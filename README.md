@@ -296,6 +296,14 @@ merged cells' within 0.13 % (delays, of the larger of delay and transition) and 
 of the netlist as written, the step-control noise the step-accuracy test bounds at 0.5 %
 (tests/parallel_devices_test.cpp compares buf_8's NLDM deck both ways on every run).
 
+**The settled stretch.** Each NLDM run's largest step is th/25 of its window (it was th/100, which
+cost a hundred steps a run on an output long settled), bounded so that ngspice's smallest step stays
+2000 times below the block's fastest input edge (templates/arc_block.inc). Measured side by side
+(`./build/wudel char` on xor2_1 and nor4_1, the CI grid, 1.80 and 0.35 V, at 16a50a1 with each
+template): xor2_1 0.1005 → 0.0928 s (1.80 V) and 0.1033 → 0.0956 s (0.35 V) per point, nor4_1
+0.0805 → 0.0691 and 0.0795 → 0.0727 s; tables within 0.12 % (delays) and 0.35 % (transitions) of
+each other, and the step-accuracy test within its 0.5 % (worst transition 0.478 %, energy 0.399 %).
+
 The main job ran end to end on a clean clone at a82ae17 (`bash scripts/run.sh --jobs 8`, 8 workers on
 an 8-core machine shared with other runs): 4259 s from set-up to its report (4226 s in `wudel all`),
 2336 ngspice processes, 17,590 s of ngspice CPU (4.9 CPU hours), 0 flagged points, every one of the

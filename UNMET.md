@@ -42,7 +42,7 @@ of its list of promised parts is neither built nor a row here.
 | Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | `.ci/run` within 60 minutes on 2 cores (CI=true, clean clone, empty HOME) | – | 60 min (hard limit 120) | not measured at 7aa9561: the clean clone on 8 cores took 1756 s (the tests 215 s, `wudel all` on configs/ci.yaml 610 s, the extracted run 66 s, the seven planted faults 865 s); a 2-core run of this commit was not made | `d=$(mktemp -d) && git clone -q . "$d/main" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/main" && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
-| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | measured by the clean-clone `bash .ci/run` at 7aa9561 on 8 workers on an otherwise idle machine: 0.0914 s (1047.2 s over 11456 points: the 15 × 17 grid, the kit's 7 × 7 index at 1.80 V, and 1188 paired held-out points, which deck_cost.sh counts with them; without those, 0.0893 s). At e195223 the clean-clone `.ci/run` on 8 workers measured 0.0585 s on the 13 × 15 grid; how much of the difference the 15 × 17 grid's new points (0.098 and 0.125 pF; 0.065 and 0.89 ns) make is not measured. The dearest decks per point are buf_8's (0.16 s) and xor2_1's (0.10 s). Deck for deck the code of 7aa9561 costs what that of e5c2767 does (nand3_2 and buf_8 on the 13 × 15 grid, run one after the other: 0.0919 against 0.0903 s). Earlier: 0.0508 s on 2 cores (taskset) at 913ad68, 13 × 13 | with parallel fingers merged (README, "Parallel fingers"): `./build/wudel char --config configs/ci.yaml --jobs 2` at 16a50a1 beside the same at abf4cc5, side by side on a machine shared with other runs (load 20-23 on 8 cores): 0.0775 s against 0.0922 s (1.19x; buf_8 2.3x, nand3_2 1.4-1.5x, a21oi_2 1.3-1.4x; xor2_1 0.098-0.105 s and nor4_1 0.080-0.082 s, which have no fingers, are now the dearest and 44 % of the points). The step control is at its accuracy bound (step accuracy test at abf4cc5: transitions 0.493 % at 0.35 V and 0.398 % at 1.80 V against 0.5 %), so a looser trtol is not open; gear, KLU, bypass, per-point windows and breakpoint-free input edges were measured on one nand3_2 arc at 1.80 V and saved 0-6 % or cost more. Before: `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
+| NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | measured by the clean-clone `bash .ci/run` at 7aa9561 on 8 workers on an otherwise idle machine: 0.0914 s (1047.2 s over 11456 points: the 15 × 17 grid, the kit's 7 × 7 index at 1.80 V, and 1188 paired held-out points, which deck_cost.sh counts with them; without those, 0.0893 s). At e195223 the clean-clone `.ci/run` on 8 workers measured 0.0585 s on the 13 × 15 grid; how much of the difference the 15 × 17 grid's new points (0.098 and 0.125 pF; 0.065 and 0.89 ns) make is not measured. The dearest decks per point are buf_8's (0.16 s) and xor2_1's (0.10 s). Deck for deck the code of 7aa9561 costs what that of e5c2767 does (nand3_2 and buf_8 on the 13 × 15 grid, run one after the other: 0.0919 against 0.0903 s). Earlier: 0.0508 s on 2 cores (taskset) at 913ad68, 13 × 13 | with the settled stretch at maxstep th/25 (README, "The settled stretch": 7-14 % less on xor2_1 and nor4_1, which have no fingers) and parallel fingers merged (README, "Parallel fingers"): `./build/wudel char --config configs/ci.yaml --jobs 2` at 16a50a1 beside the same at abf4cc5, side by side on a machine shared with other runs (load 20-23 on 8 cores): 0.0775 s against 0.0922 s (1.19x; buf_8 2.3x, nand3_2 1.4-1.5x, a21oi_2 1.3-1.4x; xor2_1 0.098-0.105 s and nor4_1 0.080-0.082 s, which have no fingers, are now the dearest and 44 % of the points). The step control is at its accuracy bound (step accuracy test at abf4cc5: transitions 0.493 % at 0.35 V and 0.398 % at 1.80 V against 0.5 %), so a looser trtol is not open; gear, KLU, bypass, per-point windows and breakpoint-free input edges were measured on one nand3_2 arc at 1.80 V and saved 0-6 % or cost more. Before: `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job's shipped-corner medians (configs/first_set.yaml, tt_025C_1v80, plain netlists, each cell and table gated on its worst arc) | – (the main job runs outside CI; in the CI set every cell passes) | every cell's worst-arc median within the spec's 25 % | at a82ae17 (samples/report_first_set.md): mux2i_4 cell_rise 37.3 %, cell_fall 26.5 %, rise_transition 39.3 %, fall_transition 28.4 %; fa_1 cell_rise 26.5 %, cell_fall 33.0 %; maj3_1 cell_fall 31.1 %; the other 8 cells within it. The three cells are still written into the main job's libraries (next rows but one). On extracted netlists at tt_025C_1v80 (configs/first_set_extracted.yaml at 0b1de39, the row "Shipped-corner median" above): fa_1 and maj3_1 within 25 % (worst 11.9 %), mux2i_4 still past it (cell_rise 28.6 %, rise_transition 26.7 %, fast) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The main job's off-grid direct runs (the `heldout` rows of configs/first_set.yaml, at all 18 corners since the points follow the README's rule, the shipped tt_025C_1v80 too) | – (outside CI; the CI set's pass) | every cell within the spec's 5 % at every corner | at a82ae17 (samples/report_first_set.md), 21 of 187 cell-corner rows past it: nand3_2 1.60 V 5.06 %, o2bb2ai_1 1.40 V 6.27 %, xor2_1 1.40 V 5.01 %, a21oi_2 1.20 V 11.4 %, mux2i_4 0.90 V 8.14 %, buf_8 0.90 V 11.2 %, mux2i_4 0.70 V 5.43 %, mux2i_4 0.65 V 5.24 %, inv_1 0.40 V 6.63 %, mux2i_4 0.35 V 7.41 %, buf_8 0.35 V 6.03 %, inv_1 0.275 V 145 %, nand3_2 0.275 V 13.8 %, nor4_1 0.275 V 11.6 %, inv_1 0.25 V 22.9 %, nand3_2 0.25 V 5.00006 %, nor4_1 0.25 V 803 %, a21oi_2 0.25 V 10.5 %, o2bb2ai_1 0.25 V 5.05 %, xor2_1 0.25 V 6.72 %, mux2i_4 0.25 V 64.1 %. The largest are relative errors of delays near zero under millisecond input slews (nor4_1 A→Y cell_fall at 0.25 V, slew 4.93 ms: direct 3.10 µs, table −21.8 µs; inv_1 at 0.275 V: direct 13.9 µs, table −6.30 µs, slew 4.68 ms), where the step accuracy test judges a delay against the larger of it and its output transition; the rest are interpolation misses on the 13 × 13 grid, which configs/first_set.yaml keeps (the CI set's last two load intervals got their midpoints for the same kind of miss). Those figures are of points drawn with the Monte Carlo seed (2 × 2 per arc) and of a delay's error as a ratio to the delay; the points by rule (24 per arc on its 13 × 13 grid) and a delay's error as a share of the larger of it and its output transition have not run on this set | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
 | The main job's table check: transitions that fall with load where the output edge sets them | – (outside CI; the CI set has none) | 0 | at a82ae17: 13, all nor4_1 fall_transition at 0.25 V (rows [11] and [12]: the two slowest input slews, 4.5–7.1 ms, loads 0.025–0.111 pF, up to 2.4 % lower at the heavier load), listed in char/load_monotonicity.txt | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
