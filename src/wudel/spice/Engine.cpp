@@ -152,6 +152,9 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
       }
       --waiting_;
       --freeSlots_;
+      // Stamped under the lock that hands out the slots, so that calls.csv's start times are in the
+      // order the slots were given (a thread put aside between the two could stamp a later deck first).
+      startedAt = std::chrono::duration<double>(std::chrono::system_clock::now().time_since_epoch()).count();
     }
     // The next deck in the queue may be waiting already for a slot that is still free.
     slotFreed_.notify_all();
@@ -163,7 +166,6 @@ std::vector<PointResult> Engine::simulate(const DeckJob& job, const std::string&
         e.slotFreed_.notify_all();
       }
     } slot{*this};
-    startedAt = std::chrono::duration<double>(std::chrono::system_clock::now().time_since_epoch()).count();
     po = runNgspice(dir, "deck.sp");
   } catch (const Error&) {
     // A full disk or a missing ngspice must not leave half a work folder behind.
