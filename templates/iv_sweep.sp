@@ -2,6 +2,9 @@
 * width (each behind its own 0 V ammeter VMk), all sharing gate node g and drain node d.
 *   Id-Vgs: gate swept 0..VMAX at each drain bias in VDS_LIST  -> points  j*NP + i
 *   Id-Vds: drain swept 0..VMAX at each gate bias in VGS_LIST  -> points (NVDS + j)*NP + i
+*   Id at Vgs = Vds: gate and drain swept together 0..VMAX      -> points (NVDS + NVGS)*NP + i
+*     (the bias a switching stage's device starts its edge at, VDD on gate and drain; ED makes the
+*     drain follow the gate in this sweep and is off, gain 0, in the two above)
 * A pfet runs with source and bulk at 0 V and negative gate/drain biases (POLARITY = -1); every
 * reported current is POLARITY * i(VMk), i.e. the drain current magnitude, as  @@ <point> w<k> <A>.
 * Runs alone with `ngspice -b`: replace each double-braced placeholder, copy combined/spinit here as .spiceinit,
@@ -11,7 +14,8 @@
 .option {{OPTIONS}}
 * MAXSTEP_DIVISOR ({{MAXSTEP_DIVISOR}}) has no use in a DC deck: the retry ladder's options do the work.
 VG g 0 0
-VD d 0 0
+VD d dx 0
+ED dx 0 g 0 0
 {{DEVICES}}
 .control
 * Bounded by count, never by seconds: each analysis stops after {{MAX_TIMEPOINTS}} written points,
@@ -57,5 +61,16 @@ while j < nvgs
   destroy all
   let j = j + 1
 end
+alter ed gain = 1
+alter vd dc = 0
+alter vg dc = 0
+dc vg 0 $&vend $&vinc
+let i = 0
+while i < np
+  let p = (nvds + nvgs)*np + i
+{{REPORT}}
+  let i = i + 1
+end
+destroy all
 .endc
 .end

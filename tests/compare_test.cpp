@@ -1,7 +1,9 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 
 #include "TestPaths.h"
 #include "wudel/compare/ChainDeck.h"
@@ -15,30 +17,40 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// A Vgs = Vds curve on the sweep's 0.01 V grid from a current law (the oracle's input).
+IvCurve diagonalOf(const std::function<double(double)>& id) {
+  IvCurve c;
+  for (int i = 0; i <= 180; ++i) c.x.push_back(i * 0.01), c.id.push_back(id(i * 0.01));
+  return c;
+}
+
 // tt, 25 C parameters as `wudel device` extracted and fitted them on this kit (params.csv, fits.csv):
-// nfet_01v8 w=0.65 l=0.15 and pfet_01v8_hvt w=1 l=0.15.
+// nfet_01v8 w=0.65 l=0.15 and pfet_01v8_hvt w=1 l=0.15; their Vgs = Vds current here from the
+// subthreshold fit (the oracle needs some current; these tests do not judge its shape).
 EdgeDevice nfet() {
   EdgeDevice d;
   d.model = "sky130_fd_pr__nfet_01v8";
-  d.vthRegion = 0.73881;
-  d.vthShockley = 0.578189;
-  d.vthAlpha = 0.644797;
-  d.alpha = 1.76776;
-  d.m = 1.52189;
-  d.dibl = 0.0547091;
-  d.sub = SubthresholdParams{0.00109042, 0.73881, 1.52571, 0.0427247, 0.65 / 0.15, 25};
+  d.vthRegion = 0.637931;
+  d.vthShockley = 0.594553;
+  d.vthAlpha = 0.747809;
+  d.alpha = 1.37487;
+  d.m = 1.52186;
+  d.dibl = 0.054709;
+  d.sub = SubthresholdParams{6.86217e-05, 0.637931, 1.50303, 0.0694903, 0.65 / 0.15, 25};
+  d.diag = diagonalOf([&](double v) { return d.sub.current(v, v); });
   return d;
 }
 EdgeDevice pfetHvt() {
   EdgeDevice d;
   d.model = "sky130_fd_pr__pfet_01v8_hvt";
-  d.vthRegion = 0.862669;
-  d.vthShockley = 0.730477;
-  d.vthAlpha = 0.81797;
-  d.alpha = 1.71412;
-  d.m = 2.09764;
-  d.dibl = 0.0729217;
-  d.sub = SubthresholdParams{0.000266104, 0.862669, 1.9485, 0.0502346, 1.0 / 0.15, 25};
+  d.vthRegion = 0.817224;
+  d.vthShockley = 0.76836;
+  d.vthAlpha = 0.860734;
+  d.alpha = 1.61865;
+  d.m = 2.09761;
+  d.dibl = 0.0729216;
+  d.sub = SubthresholdParams{0.00012878, 0.817224, 1.76156, 0.0639238, 1.0 / 0.15, 25};
+  d.diag = diagonalOf([&](double v) { return d.sub.current(v, v); });
   return d;
 }
 
@@ -69,6 +81,8 @@ TEST(DelayModels, PredictionsMatchTheLawsClosedFormRatios) {
   d.dibl = 0.05;
   d.m = 1.5;
   d.sub = SubthresholdParams{1e-3, 0.7, 1.4, 0.05, 4, 25};
+  d.vthRegion = 0.7;
+  d.diag = diagonalOf([](double v) { return 1e-9 * std::exp(30 * v); });
   // (1/0.5^2) / (1.8/1.3^2) = 3.75556
   EXPECT_NEAR(*predictDelay(DelayModel::Shockley, d, 1.0, 1.8, 1e-11, 25), 3.755556e-11, 1e-16);
   // (1/0.6^1.5) / (1.8/1.4^1.5) = 1.980125
@@ -77,6 +91,18 @@ TEST(DelayModels, PredictionsMatchTheLawsClosedFormRatios) {
   EXPECT_NEAR(*predictDelay(DelayModel::SubthresholdThesis, d, 0.25, 0.30, 1.0, 25), 1.032967, 1e-5);
   // (0.25/0.30) exp(-(1 + 0.05)(0.25 - 0.30) / (1.4 * 0.0256926)) = 3.586741
   EXPECT_NEAR(*predictDelay(DelayModel::Subthreshold, d, 0.25, 0.30, 1.0, 25), 3.586741, 1e-5);
+  // Oracle: (1.0 / (1e-9 e^30)) / (1.8 / (1e-9 e^54)) = e^24 / 1.8 = 1.4716179e10
+  EXPECT_NEAR(*predictDelay(DelayModel::Oracle, d, 1.0, 1.8, 1.0, 25) / 1.4716179e10, 1.0, 1e-6);
+  // Off the sweep's grid its current is log-linear between the grid points: exact for e^(30 V).
+  // (0.305 e^(-9.15)) / (0.30 e^(-9)) = 0.875053
+  EXPECT_NEAR(*predictDelay(DelayModel::Oracle, d, 0.305, 0.30, 1.0, 25), 0.875053, 1e-6);
+  // Outside the sweep, no current and no value.
+  EXPECT_FALSE(predictDelay(DelayModel::Oracle, d, 1.85, 1.8, 1.0, 25));
+  // Thesis eq. 5.4 with It(VDD) kept, m VT = 0.0385389, lambda = 0.05:
+  //   B(V) = (V/40 + mVT) e^(-V/(40 mVT)) - (V/20 + mVT) e^(-V/(20 mVT)), g = B / (V e^((V - 0.7)/mVT))
+  //   B(0.25) = 1.182639e-3, B(0.30) = 1.619965e-3; g(0.25)/g(0.30) = 3.206106
+  EXPECT_NEAR(*predictDelay(DelayModel::SubthresholdRestored, d, 0.25, 0.30, 1.0, 25), 3.206106, 1e-5);
+  // ... where eq. 5.6 as written, with the current held, gives 1.03297 (above).
   // Above-threshold laws have no value at or below their Vth.
   EXPECT_FALSE(predictDelay(DelayModel::Shockley, d, 0.5, 1.8, 1.0, 25));
   EXPECT_FALSE(predictDelay(DelayModel::AlphaPower, d, 0.3, 1.8, 1.0, 25));
@@ -151,6 +177,48 @@ TEST(ErrorTables, RegionsAndSummaryStatistics) {
   EXPECT_NE(h.find("shockley,fall,sub,-0.2,-0.1,1"), std::string::npos) << h;
 }
 
+// |ln(predicted/measured)| weighs x2 and /2 alike; its median and worst are of predicted points
+// only, and the worst is the greatest whichever order the points come in.
+TEST(ErrorTables, LogErrorTreatsTwiceAndHalfAlike) {
+  auto point = [](double predicted) {
+    ErrorPoint p;
+    p.model = "oracle";
+    p.edge = "rise";
+    p.region = "near";
+    p.measured = 2.0;
+    p.predicted = predicted;
+    return p;
+  };
+  EXPECT_NEAR(*point(4.0).logError(), std::log(2.0), 1e-12);
+  EXPECT_NEAR(*point(1.0).logError(), std::log(2.0), 1e-12);
+  EXPECT_NEAR(*point(1.0).relError(), -0.5, 1e-12) << "the relative error of the same halving is -50 %";
+  for (bool reversed : {false, true}) {
+    std::vector<ErrorPoint> pts = {point(4.0), point(2.2), point(1.0)};
+    if (reversed) std::reverse(pts.begin(), pts.end());
+    ErrorPoint none = point(1.0);
+    none.predicted.reset();
+    pts.push_back(none);
+    auto s = findSummary(summarise(pts), "oracle", "rise", "near");
+    ASSERT_TRUE(s);
+    EXPECT_EQ(s->count, 3);
+    EXPECT_EQ(s->undefined, 1) << "a point without a value is counted apart";
+    EXPECT_NEAR(s->medianLog, std::log(2.0), 1e-12);
+    EXPECT_NEAR(s->worstLog, std::log(2.0), 1e-12);
+    EXPECT_NEAR(s->median, 0.5, 1e-12);
+    EXPECT_NEAR(s->worst, 1.0, 1e-12);
+    std::vector<ErrorPoint> two = {point(2.2), point(8.0)};
+    if (reversed) std::reverse(two.begin(), two.end());
+    auto t = findSummary(summarise(two), "oracle", "rise", "near");
+    EXPECT_NEAR(t->worstLog, std::log(4.0), 1e-12) << "the worst is the greatest, not the least";
+    EXPECT_NEAR(t->medianLog, 0.5 * (std::log(1.1) + std::log(4.0)), 1e-12);
+  }
+  auto csv = summaryCsv(summarise({point(4.0)}));
+  EXPECT_NE(csv.find("worst_factor,median_abs_log_error,worst_abs_log_error\n"), std::string::npos) << csv;
+  EXPECT_NE(csv.find(",oracle,rise,near,1,0,0,1,1,1,2,0.693147,0.693147\n"), std::string::npos) << csv;
+  auto pointsText = pointsCsv({point(1.0)});
+  EXPECT_NE(pointsText.find(",-0.5,0.693147,"), std::string::npos) << pointsText;
+}
+
 TEST(ChainDeck, StagesFollowTheSubcktPortsAndSideInputs) {
   auto netlist = CellNetlist::readFile(test::kit().cellNetlist());
   auto specs = chainSpecs("sky130_fd_sc_hd__nand3_2", netlist, "tt", 25, {1.8});
@@ -197,3 +265,29 @@ TEST(ChainDeck, EachModelIsCalibratedOnExactlyOnePointPerEdge) {
     }
 }
 
+
+// A law is calibrated inside the region it claims: with the devices' threshold moved so that the
+// reference VDD falls outside that region, the law calibrates nothing and predicts nothing, and
+// says why; the oracle, which claims every region, still calibrates.
+TEST(ChainDeck, ALawIsNotCalibratedOutsideItsRegion) {
+  const auto& c = inv1Chain();
+  EdgeDevice n = nfet(), p = pfetHvt();
+  n.vthRegion = p.vthRegion = 1.7;  // 1.80 V is near, not super
+  auto pts = chainErrors(c, n, p);
+  int shockley = 0, oracleCal = 0;
+  for (auto& e : pts) {
+    if (e.model == "shockley") {
+      ++shockley;
+      EXPECT_FALSE(e.predicted) << e.vdd;
+      EXPECT_FALSE(e.calibration);
+      EXPECT_NE(e.reason.find("not in the super region"), std::string::npos) << e.reason;
+    }
+    if (e.model == "oracle" && e.calibration) ++oracleCal;
+  }
+  EXPECT_EQ(shockley, 2 * 5);
+  EXPECT_EQ(oracleCal, 2);
+  n.vthRegion = p.vthRegion = 0.2;  // 0.30 V is near, not sub
+  for (auto& e : chainErrors(c, n, p))
+    if (e.model == "subthreshold" || e.model == "thesis_restored" || e.model == "subthreshold_thesis")
+      EXPECT_FALSE(e.predicted) << e.model << " " << e.vdd;
+}

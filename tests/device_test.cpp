@@ -7,6 +7,7 @@
 #include <random>
 
 #include "TestPaths.h"
+#include "wudel/device/DeviceCsv.h"
 #include "wudel/device/DeviceFits.h"
 #include "wudel/device/DeviceModels.h"
 #include "wudel/device/DeviceRun.h"
@@ -55,19 +56,30 @@ TEST(DeviceFits, ShockleyRecoversKnownParameters) {
   EXPECT_NEAR(fit.vth, truth.vth, 0.005);
 }
 
-TEST(DeviceFits, AlphaPowerRecoversKnownParameters) {
+TEST(DeviceFits, AlphaPowerRecoversKnownParametersFromSaturationThenVd0) {
   AlphaPowerParams truth{3.1e-4, 0.55, 1.32, 0.42, 1.8};
   Noise noise;
-  std::vector<IvPoint> pts;
-  for (double v = 0.6; v <= 1.8 + 1e-9; v += 0.02) pts.push_back({v, 1.8, truth.current(v, 1.8) * noise()});
-  for (double vg : {0.6, 0.9, 1.2, 1.5, 1.8})
-    for (double vd = 0.01; vd <= 1.8 + 1e-9; vd += 0.01) pts.push_back({vg, vd, truth.current(vg, vd) * noise()});
-  auto fit = fitAlphaPower(pts, {1e-4, 0.9, 1.8, 0.3, 1.8});
-  EXPECT_NEAR(fit.id0 / truth.id0, 1.0, 0.02);
-  EXPECT_NEAR(fit.vd0 / truth.vd0, 1.0, 0.03);
-  EXPECT_NEAR(fit.alpha, truth.alpha, 0.03);
-  EXPECT_NEAR(fit.vth, truth.vth, 0.01);
-  EXPECT_EQ(fit.vdd, 1.8) << "VDD is the reference, not a fitted parameter";
+  // Saturation on-currents at Vgs = Vds (vd0' < Vds there): Id0, alpha and Vth.
+  std::vector<IvPoint> on;
+  for (double v = 0.7; v <= 1.8 + 1e-9; v += 0.02) on.push_back({v, v, truth.current(v, v) * noise()});
+  double rms = -1;
+  auto sat = fitAlphaPowerSaturation(on, {1e-4, 0.9, 1.8, 0.3, 1.8}, &rms);
+  EXPECT_NEAR(sat.id0 / truth.id0, 1.0, 0.02);
+  EXPECT_NEAR(sat.alpha, truth.alpha, 0.03);
+  EXPECT_NEAR(sat.vth, truth.vth, 0.01);
+  EXPECT_EQ(sat.vd0, 0.9) << "the saturation fit leaves VD0 alone";
+  EXPECT_EQ(sat.vdd, 1.8) << "VDD is the reference, not a fitted parameter";
+  EXPECT_GT(rms, 0.005) << "the residual's RMS is the 1 % noise it saw";
+  EXPECT_LT(rms, 0.02);
+  // VD0 from the Id-Vds family, the other three held.
+  std::vector<IvPoint> fam;
+  for (double vg : {0.9, 1.2, 1.5, 1.8})
+    for (double vd = 0.01; vd <= 1.8 + 1e-9; vd += 0.01) fam.push_back({vg, vd, truth.current(vg, vd) * noise()});
+  auto full = fitAlphaPowerVd0(fam, sat);
+  EXPECT_NEAR(full.vd0 / truth.vd0, 1.0, 0.03);
+  EXPECT_EQ(full.alpha, sat.alpha);
+  EXPECT_EQ(full.vth, sat.vth);
+  EXPECT_EQ(full.id0, sat.id0);
 }
 
 TEST(DeviceFits, SubthresholdRecoversKnownParameters) {
@@ -121,12 +133,95 @@ TEST(IvExtraction, RecoversSlopeFactorAndDiblFromSyntheticCurves) {
     }
     s.idVgs.push_back(c);
   }
+  for (int i = 0; i <= 180; ++i) {
+    s.idDiag.x.push_back(i * 0.01);
+    s.idDiag.id.push_back(ekvCurrent(i * 0.01, i * 0.01, vth, n, lambda, 20 * iCrit, vt));
+  }
   auto p = extractDeviceParams(s);
+  // The one threshold: where the Vgs = Vds current crosses the criterion, between the two
+  // drain biases' (DIBL lowers it as Vds rises along the line).
+  EXPECT_NEAR(p.vth, constantCurrentVth(s.idDiag, iCrit), 1e-12);
+  EXPECT_LT(p.vth, p.vthCcLow);
+  EXPECT_GT(p.vth, p.vthCcHigh);
+  s.idDiag = {};
+  EXPECT_THROW(extractDeviceParams(s), Error) << "no Vgs = Vds sweep, no threshold";
   EXPECT_NEAR(p.m, n, 0.02 * n);
   EXPECT_NEAR(p.dibl, lambda, 0.002);
   EXPECT_NEAR(p.swing, n * vt * std::log(10.0), 0.002);
   EXPECT_GT(p.vthCcLow, p.vthCcHigh);
   EXPECT_NEAR(p.vthGm, vth, 0.15);
+}
+
+// A synthetic sweep on the default bias plan: each law is fitted on the points of its own window,
+// counted here from the window's rule, and device/fits.csv carries window, count and residual.
+TEST(DeviceFits, EachLawIsFittedOnTheDataItDescribes) {
+  const double vth0 = 0.48, n = 1.31, lambda = 0.045, vt = thermalVoltage(25);
+  IvSweepPlan plan;
+  DeviceSweep s;
+  s.model = "sky130_fd_pr__nfet_01v8", s.process = "tt", s.wUm = 0.65, s.lUm = 0.15, s.tempC = 25;
+  const double ispec = 20 * kCritCurrentPerSquare * s.wUm / s.lUm;
+  // A leakage floor under the channel current: 1e-14 A, as the kit's devices have at Vgs = 0.
+  auto id = [&](double vgs, double vds) { return ekvCurrent(vgs, vds, vth0, n, lambda, ispec, vt) + 1e-14; };
+  auto curve = [&](double fixedV, bool gateSwept, bool diagonal) {
+    IvCurve c;
+    c.fixedV = fixedV;
+    for (int i = 0; i <= 180; ++i) {
+      double v = i * 0.01;
+      c.x.push_back(v);
+      c.id.push_back(diagonal ? id(v, v) : gateSwept ? id(v, fixedV) : id(fixedV, v));
+    }
+    return c;
+  };
+  for (double vd : plan.vdsList) s.idVgs.push_back(curve(vd, true, false));
+  for (double vg : plan.vgsList) s.idVds.push_back(curve(vg, false, false));
+  s.idDiag = curve(0, false, true);
+  auto r = analyseSweep(s);
+  ASSERT_TRUE(r.ok) << r.reason;
+  const double vth = r.params.vth;
+  const DeviceFits& f = r.fits;
+  EXPECT_EQ(f.vth, vth);
+
+  // The floor: 100 x the largest current at Vgs = 0 on the curves at drain biases below Vth.
+  double off = 0;
+  for (auto& c : s.idVgs)
+    if (c.fixedV < vth) off = std::max(off, c.id.front());
+  EXPECT_NEAR(f.floorCurrent, 100 * off, 1e-20);
+
+  int on = 0, sub = 0, vd0 = 0;
+  for (size_t i = 0; i < s.idDiag.x.size(); ++i) {
+    double v = s.idDiag.x[i];
+    on += v >= vth + 0.2;
+    sub += v < vth && v >= 0.1 - 1e-9 && s.idDiag.id[i] >= f.floorCurrent;
+  }
+  for (auto& c : s.idVgs)
+    if (c.fixedV >= 0.1 - 1e-9 && c.fixedV < vth)
+      for (size_t i = 0; i < c.x.size(); ++i) sub += c.x[i] < vth && c.id[i] >= f.floorCurrent;
+  for (auto& c : s.idVds)
+    if (c.fixedV >= vth + 0.2) vd0 += static_cast<int>(c.x.size()) - 1;  // Vds = 0 left out
+  ASSERT_EQ(f.reports.size(), 3u);
+  auto window = [&](const std::string& model, const std::string& name) -> const FitWindow& {
+    for (auto& m : f.reports)
+      if (m.model == model)
+        for (auto& w : m.windows)
+          if (w.name == name) return w;
+    throw Error("no window " + model + " " + name);
+  };
+  EXPECT_EQ(window("shockley", "fit").points, on);
+  EXPECT_EQ(window("alpha_power", "fit").points, on);
+  EXPECT_EQ(window("alpha_power", "fit_vd0").points, vd0);
+  EXPECT_EQ(window("subthreshold", "fit").points, sub);
+  EXPECT_EQ(window("subthreshold", "fit").residual, "log");
+  EXPECT_EQ(window("shockley", "fit").residual, "relative");
+  for (auto* m : {"shockley", "alpha_power", "subthreshold"}) EXPECT_GT(window(m, "fit").rms, 0) << m;
+  EXPECT_EQ(f.subthreshold.vth, vth) << "the subthreshold law's Vth is the one threshold";
+
+  auto csv = deviceFitsCsv({r});
+  EXPECT_NE(csv.find("model,region,bias,vgs_lo_v,vgs_hi_v,points,median_rel_err,worst_rel_err,fit_window,fit_residual,"
+                     "fit_residual_rms"),
+            std::string::npos)
+      << csv;
+  EXPECT_NE(csv.find(",subthreshold,fit,fit points,,," + std::to_string(sub) + ","), std::string::npos) << csv;
+  EXPECT_NE(csv.find(",alpha_power,fit_vd0,fit points,,," + std::to_string(vd0) + ","), std::string::npos) << csv;
 }
 
 TEST(IvExtraction, CurveBelowTheCriterionIsAnError) {
@@ -149,7 +244,8 @@ TEST(IvSweep, GeometriesComeFromTheCellNetlists) {
   auto job = ivSweepJob(plans[2], kit.combinedLib(), "tt", 25);
   EXPECT_NE(job.vars.at("DEVICES").find("sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"), std::string::npos);
   EXPECT_EQ(job.vars.at("POLARITY"), "-1");
-  EXPECT_EQ(job.points, 181 * 13);
+  EXPECT_EQ(job.points, 181 * 17) << "9 drain biases, 7 gate biases and the Vgs = Vds sweep";
+  EXPECT_EQ(plans[2].sweeps(), 17);
 }
 
 // One real deck: nfet_01v8 at tt, 25 C. Plausible ranges for a 0.15 um, 1.8 V device:
@@ -171,7 +267,8 @@ TEST(DeviceSweepSpice, NfetAtTtRoomTemperatureIsPlausible) {
   auto r = analyseSweep(sweeps[0]);
   ASSERT_TRUE(r.ok) << r.reason;
   auto& p = r.params;
-  for (double v : {p.vthCcLow, p.vthCcHigh, p.vthGm}) {
+  EXPECT_FALSE(sweeps[0].idDiag.x.empty());
+  for (double v : {p.vth, p.vthCcLow, p.vthCcHigh, p.vthGm}) {
     EXPECT_GT(v, 0.5);
     EXPECT_LT(v, 0.85);
   }

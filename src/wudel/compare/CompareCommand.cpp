@@ -45,7 +45,11 @@ const char* kThesisNote =
     "| thesis PVT: Vth shift eq. exp((Vt2-Vt1)/(n VT)) | - | sub | figure 5.14 |\n"
     "| thesis PVT: VDD +-50 mV, eq. (V1/V2) exp((V1-V2)/(n VT)) | - | sub | max 26 % |\n"
     "| thesis PVT: temperature 5..25 C, eq. (T1/T2)^(2+UTE) exp(...) | - | sub | max 3 % |\n\n"
-    "Ours are in summary.csv (|rel_error| median/mean/worst per perturbation, model, edge, region).\n";
+    "Ours are in summary.csv (|rel_error| median/mean/worst and |ln(predicted/measured)| median/worst per\n"
+    "perturbation, model, edge, region). subthreshold_thesis is eq. 5.6 as the thesis writes it: its step from\n"
+    "eq. 5.4 to eq. 5.5 holds the current It = mu Cox W/L (m-1) VT^2 exp((VGS-Vth)/(m VT)) constant, though VGS =\n"
+    "VDD. thesis_restored is eq. 5.4 with that dependence kept: our restoration, not the thesis's equation, and no\n"
+    "thesis figure belongs to it.\n";
 
 std::vector<double> shifted(const std::vector<double>& v, double d) {
   std::vector<double> o;
@@ -60,11 +64,22 @@ struct Planned {
   const VthShift* shift = nullptr;
 };
 
-EdgeDevice shiftedBy(EdgeDevice d, double dv) {
+// The edge's device with its threshold moved by dv; its own Vgs = Vds current (the oracle's) moved
+// by the ratio the shifted probe device's current has to the unshifted one's at each bias.
+EdgeDevice shiftedBy(EdgeDevice d, double dv, const IvCurve& unshifted, const IvCurve& shifted) {
   d.vthRegion += dv;
   d.vthShockley += dv;
   d.vthAlpha += dv;
   d.sub.vth += dv;
+  IvCurve moved;
+  for (size_t i = 0; i < d.diag.x.size(); ++i)
+    for (size_t j = 0; j < unshifted.x.size() && j < shifted.x.size(); ++j)
+      if (std::fabs(unshifted.x[j] - d.diag.x[i]) < 1e-9 && std::fabs(shifted.x[j] - d.diag.x[i]) < 1e-9 &&
+          unshifted.id[j] > 0) {
+        moved.x.push_back(d.diag.x[i]);
+        moved.id.push_back(d.diag.id[i] * shifted.id[j] / unshifted.id[j]);
+      }
+  d.diag = moved;
   return d;
 }
 
@@ -193,8 +208,9 @@ int runCompare(RunContext& ctx) {
       if (pert.kind == Perturbation::Vth) {
         pert.dVthFall = plan[i].shift->real.at(fall.model);
         pert.dVthRise = plan[i].shift->real.at(rise.model);
-        fall = shiftedBy(fall, pert.dVthFall);
-        rise = shiftedBy(rise, pert.dVthRise);
+        const VthShift& sh = *plan[i].shift;
+        fall = shiftedBy(fall, pert.dVthFall, sh.diagUnshifted.at(fall.model), sh.diagShifted.at(fall.model));
+        rise = shiftedBy(rise, pert.dVthRise, sh.diagUnshifted.at(rise.model), sh.diagShifted.at(rise.model));
       }
       auto e = chainErrors(o, fall, rise, &pert);
       points.insert(points.end(), e.begin(), e.end());

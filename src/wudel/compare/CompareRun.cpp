@@ -63,13 +63,14 @@ EdgeDevice edgeDevice(const std::vector<DeviceResult>& devices, const Subckt& ce
   if (!best->ok) throw Error("compare: " + model + " w=" + std::to_string(best->sweep.wUm) + " failed: " + best->reason);
   EdgeDevice e;
   e.model = model;
-  e.vthRegion = best->params.vthGm;
+  e.vthRegion = best->params.vth;
   e.vthShockley = best->fits.shockley.vth;
   e.vthAlpha = best->fits.alphaPower.vth;
   e.alpha = best->fits.alphaPower.alpha;
   e.m = best->params.m;
   e.dibl = best->params.dibl;
   e.sub = best->fits.subthreshold;
+  e.diag = best->sweep.idDiag;
   return e;
 }
 
@@ -96,6 +97,12 @@ std::vector<ErrorPoint> chainErrors(const ChainOutcome& chain, const EdgeDevice&
           if (!ref || std::fabs(p.vdd - target) < std::fabs(ref->vdd - target)) ref = &p;
         if (ref && !ref->ok) {
           refReason = "reference point " + std::to_string(ref->vdd) + " V flagged: " + ref->reason;
+          ref = nullptr;
+        }
+        // A law is calibrated inside the region it claims, or not at all.
+        if (ref && !lawRegion(model).empty() && vddRegion(ref->vdd, dev.vthRegion) != lawRegion(model)) {
+          refReason = "reference point " + std::to_string(ref->vdd) + " V lies in the " + vddRegion(ref->vdd, dev.vthRegion) +
+                      " region, not in the " + lawRegion(model) + " region the model claims";
           ref = nullptr;
         }
       }

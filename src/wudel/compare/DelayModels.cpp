@@ -11,8 +11,10 @@ bool representable(double p) { return std::isfinite(p) && p >= std::numeric_limi
 }  // namespace
 
 const std::vector<DelayModel>& allDelayModels() {
-  static const std::vector<DelayModel> all = {DelayModel::Shockley, DelayModel::AlphaPower,
-                                              DelayModel::SubthresholdThesis, DelayModel::Subthreshold};
+  static const std::vector<DelayModel> all = {DelayModel::Shockley,     DelayModel::AlphaPower,
+                                              DelayModel::SubthresholdThesis, DelayModel::SubthresholdRestored,
+                                              DelayModel::Subthreshold, DelayModel::Oracle,
+                                              DelayModel::OracleSub};
   return all;
 }
 
@@ -22,13 +24,43 @@ std::string delayModelName(DelayModel m) {
     case DelayModel::AlphaPower: return "alpha_power";
     case DelayModel::SubthresholdThesis: return "subthreshold_thesis";
     case DelayModel::Subthreshold: return "subthreshold";
+    case DelayModel::SubthresholdRestored: return "thesis_restored";
+    case DelayModel::Oracle: return "oracle";
+    case DelayModel::OracleSub: return "oracle_sub";
   }
   return "?";
 }
 
 double referenceVdd(DelayModel model) {
-  return model == DelayModel::Shockley || model == DelayModel::AlphaPower ? 1.80 : 0.30;
+  return model == DelayModel::Shockley || model == DelayModel::AlphaPower || model == DelayModel::Oracle ? 1.80 : 0.30;
 }
+
+std::string lawRegion(DelayModel model) {
+  switch (model) {
+    case DelayModel::Shockley:
+    case DelayModel::AlphaPower: return "super";
+    case DelayModel::SubthresholdThesis:
+    case DelayModel::SubthresholdRestored:
+    case DelayModel::Subthreshold: return "sub";
+    case DelayModel::Oracle:
+    case DelayModel::OracleSub: return "";
+  }
+  return "";
+}
+
+namespace {
+// Log-linear between the sweep's points (0.01 V apart); empty outside the sweep or where the
+// current is not positive.
+std::optional<double> currentOnDiagonal(const IvCurve& c, double v) {
+  for (size_t i = 0; i + 1 < c.x.size(); ++i) {
+    if (v < c.x[i] - 1e-12 || v > c.x[i + 1] + 1e-12) continue;
+    if (!(c.id[i] > 0) || !(c.id[i + 1] > 0)) return std::nullopt;
+    double t = (v - c.x[i]) / (c.x[i + 1] - c.x[i]);
+    return std::exp((1 - t) * std::log(c.id[i]) + t * std::log(c.id[i + 1]));
+  }
+  return std::nullopt;
+}
+}  // namespace
 
 std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double v, double tempC) {
   switch (model) {
@@ -53,6 +85,21 @@ std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double
       double i = p.current(v, v);
       if (!(i > 0) || !std::isfinite(i)) return std::nullopt;
       return v / i;
+    }
+    case DelayModel::SubthresholdRestored: {
+      const double vt = thermalVoltage(tempC), mvt = dev.m * vt, l = dev.dibl;
+      if (!(l > 0) || !(dev.m > 1)) return std::nullopt;
+      double b = (l * v / 2 + mvt) * std::exp(-l * v / (2 * mvt)) - (l * v + mvt) * std::exp(-l * v / mvt);
+      double it = (dev.m - 1) * vt * vt * std::exp((v - dev.vthRegion) / mvt);
+      double g = b / (l * l * v * it);
+      if (!(g > 0) || !std::isfinite(g)) return std::nullopt;
+      return g;
+    }
+    case DelayModel::Oracle:
+    case DelayModel::OracleSub: {
+      auto i = currentOnDiagonal(dev.diag, v);
+      if (!i) return std::nullopt;
+      return v / *i;
     }
   }
   return std::nullopt;

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "wudel/device/DeviceModels.h"
+#include "wudel/device/IvSweep.h"
 
 namespace wudel {
 
@@ -18,6 +19,7 @@ struct EdgeDevice {
   double m = 0;               // slope factor from the swing
   double dibl = 0;            // V/V, the thesis's lambda
   SubthresholdParams sub;     // n, eta, mu0Cox, vth of the subthreshold fit
+  IvCurve diag;               // the device's own simulated Id at Vgs = Vds (the oracle's current)
 };
 
 // The analytic delay models compared against measured chain delays. Each gives the shape g(VDD)
@@ -28,10 +30,21 @@ enum class DelayModel {
   AlphaPower,         // g = V / (V - Vth)^alpha
   SubthresholdThesis, // thesis eq. 5.6: delay(V2)/delay(V1) = exp(-lambda (V2 - V1) / (2 m VT))
   Subthreshold,       // g = V / Isub(Vgs = Vds = V), Isub = mu0Cox W/L VT^2 exp((V - Vth + eta V)/(n VT))
+  // Thesis eq. 5.4 with its current kept a function of VDD (our restoration: the thesis's eq. 5.5
+  // holds It constant while It = mu Cox W/L (m-1) VT^2 exp((VGS - Vth)/(m VT)) has VGS = VDD):
+  //   g = B(V) / (lambda^2 V It(V)),  B = (lambda V/2 + m VT) e^(-lambda V/(2 m VT)) - (lambda V + m VT) e^(-lambda V/(m VT))
+  SubthresholdRestored,
+  // No law: g = V / Id(V, V) with Id the device's own simulated current at Vgs = Vds = V
+  // (EdgeDevice::diag). delay = C V / I with C constant: what any law of the current can reach.
+  // Calibrated where the above-threshold laws are (Oracle) and where the subthreshold laws are
+  // (OracleSub), so that each law has the floor of its own calibration beside it.
+  Oracle,
+  OracleSub,
 };
 
 const std::vector<DelayModel>& allDelayModels();
-std::string delayModelName(DelayModel m);  // shockley, alpha_power, subthreshold_thesis, subthreshold
+// shockley, alpha_power, subthreshold_thesis, subthreshold, thesis_restored, oracle, oracle_sub
+std::string delayModelName(DelayModel m);
 
 // g(V); empty where the model has no value (above-threshold models at VDD <= Vth).
 std::optional<double> delayShape(DelayModel model, const EdgeDevice& dev, double vdd, double tempC);
@@ -52,8 +65,12 @@ double thesisVthRatio(double dVth, double m, double tempC);
 double thesisVddRatio(double v1, double v2, double m, double tempC);
 double thesisTempRatio(double t1C, double t2C, double vth, double vdd, double m);
 
-// The calibration VDD of each model (volts): the above-threshold laws in their own region,
-// the subthreshold models in theirs.
+// The calibration VDD of each model (volts), inside the region the model claims (lawRegion): the
+// above-threshold laws at the top of the grid, the subthreshold laws at its bottom. The oracle
+// claims every region: oracle is calibrated where the above-threshold laws are, oracle_sub where
+// the subthreshold laws are.
 double referenceVdd(DelayModel model);
+// The VDD region (BiasRegion.h) a model claims to describe; "" for the oracles, which claim all.
+std::string lawRegion(DelayModel model);
 
 }  // namespace wudel

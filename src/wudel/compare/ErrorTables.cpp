@@ -25,21 +25,22 @@ std::vector<double> binEdges() {
 }
 }  // namespace
 
-std::string vddRegion(double vdd, double vth) {
-  if (vdd < vth) return "sub";
-  if (vdd < vth + kNearBand) return "near";
-  return "super";
-}
+std::string vddRegion(double vdd, double vth) { return biasRegion(vdd, vth); }
 
 std::optional<double> ErrorPoint::relError() const {
   if (!predicted || !(measured > 0)) return std::nullopt;
   return (*predicted - measured) / measured;
 }
 
+std::optional<double> ErrorPoint::logError() const {
+  if (!predicted || !(*predicted > 0) || !(measured > 0)) return std::nullopt;
+  return std::fabs(std::log(*predicted / measured));
+}
+
 std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points) {
   using Key = std::tuple<std::string, std::string, std::string, std::string>;
   struct Acc {
-    std::vector<double> errs;
+    std::vector<double> errs, logs;
     double worstFactor = 0;
     int calibration = 0, undefined = 0;
   };
@@ -49,10 +50,12 @@ std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points) {
     for (const std::string& region : {p.region, std::string("all")}) {
       auto& a = acc[Key{p.tag, p.model, p.edge, region}];
       auto e = p.relError();
+      auto l = p.logError();
       if (p.calibration) ++a.calibration;
-      else if (!e) ++a.undefined;
+      else if (!e || !l) ++a.undefined;
       else {
         a.errs.push_back(std::fabs(*e));
+        a.logs.push_back(*l);
         double f = *p.predicted / p.measured;
         a.worstFactor = std::max(a.worstFactor, std::max(f, 1 / f));
       }
@@ -75,6 +78,10 @@ std::vector<ErrorSummary> summarise(const std::vector<ErrorPoint>& points) {
       for (double x : v) sum += x;
       s.mean = sum / n;
       s.worst = v.back();
+      auto l = a.logs;
+      std::sort(l.begin(), l.end());
+      s.medianLog = n % 2 ? l[n / 2] : 0.5 * (l[n / 2 - 1] + l[n / 2]);
+      s.worstLog = l.back();
     }
     out.push_back(s);
   }
@@ -91,26 +98,32 @@ std::optional<ErrorSummary> findSummary(const std::vector<ErrorSummary>& s, cons
 std::string pointsCsv(const std::vector<ErrorPoint>& points) {
   std::ostringstream o;
   o << "chain,cell,arc,corner,perturbation,vdd,edge,region,measured_s,model,reference_vdd,calibration,predicted_s,rel_error,"
-       "reason\n";
+       "abs_log_error,reason\n";
   for (auto& p : points) {
     o << p.chain << "," << p.cell << "," << p.arc << "," << p.corner << "," << p.tag << "," << g(p.vdd) << "," << p.edge
       << "," << p.region << "," << g(p.measured) << "," << p.model << "," << g(p.referenceVdd) << ","
       << (p.calibration ? "true" : "false") << ",";
     auto e = p.relError();
-    o << (p.predicted ? g(*p.predicted) : "") << "," << (e ? g(*e) : "") << "," << quoted(p.reason) << "\n";
+    auto l = p.logError();
+    o << (p.predicted ? g(*p.predicted) : "") << "," << (e ? g(*e) : "") << "," << (l ? g(*l) : "") << "," << quoted(p.reason)
+      << "\n";
   }
   return o.str();
 }
 
 std::string summaryCsv(const std::vector<ErrorSummary>& summary) {
   std::ostringstream o;
+  // count: the predicted points the statistics are of; undefined: points where the model has no
+  // value (left out of every statistic); calibration: the points a model was calibrated on.
   o << "perturbation,model,edge,region,count,calibration,undefined,median_abs_rel_error,mean_abs_rel_error,"
-       "worst_abs_rel_error,worst_factor\n";
+       "worst_abs_rel_error,worst_factor,median_abs_log_error,worst_abs_log_error\n";
   for (auto& s : summary) {
     o << s.tag << "," << s.model << "," << s.edge << "," << s.region << "," << s.count << "," << s.calibration << ","
       << s.undefined << ",";
-    if (s.count) o << g(s.median) << "," << g(s.mean) << "," << g(s.worst) << "," << g(s.worstFactor) << "\n";
-    else o << ",,,\n";
+    if (s.count)
+      o << g(s.median) << "," << g(s.mean) << "," << g(s.worst) << "," << g(s.worstFactor) << "," << g(s.medianLog) << ","
+        << g(s.worstLog) << "\n";
+    else o << ",,,,,\n";
   }
   return o.str();
 }

@@ -3,11 +3,12 @@
 #include <string>
 #include <vector>
 
+#include "wudel/device/BiasRegion.h"
+
 namespace wudel {
 
-// VDD regions bounded by the extracted Vth of the device driving the edge:
+// VDD regions bounded by the one threshold of the device driving the edge (BiasRegion.h):
 //   sub: VDD < Vth,  near: Vth <= VDD < Vth + kNearBand,  super: above.
-constexpr double kNearBand = 0.20;  // V
 std::string vddRegion(double vdd, double vth);
 
 // One measured delay against one model's prediction; predicted empty when the model has no
@@ -26,6 +27,7 @@ struct ErrorPoint {
   // never counted in the error statistics.
   bool calibration = false;
   std::optional<double> relError() const;  // (predicted - measured) / measured
+  std::optional<double> logError() const;  // |ln(predicted / measured)|: x2 and /2 alike
 };
 
 struct ErrorSummary {
@@ -34,6 +36,7 @@ struct ErrorSummary {
   int calibration = 0;  // calibration points, not in the statistics
   int undefined = 0;    // points where the model has no value
   double median = 0, mean = 0, worst = 0;  // of |rel_error|, only when count > 0
+  double medianLog = 0, worstLog = 0;      // of |ln(predicted/measured)|, only when count > 0
   // max(predicted/measured, measured/predicted): |rel_error| saturates at 1 for a prediction
   // far below the measurement, the factor does not.
   double worstFactor = 0;

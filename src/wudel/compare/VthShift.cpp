@@ -36,9 +36,11 @@ DeckJob job(const Kit& kit, const ShiftedDevice& d, const std::string& process, 
   return j;
 }
 
+DeviceSweep sweepOf(const ShiftedDevice& d, const std::string& process, double tempC, const DeckResult& r) {
+  return ivSweepResult(plan(d), process, tempC, r).at(0);
+}
 double vthOf(const ShiftedDevice& d, const std::string& process, double tempC, const DeckResult& r) {
-  auto sweeps = ivSweepResult(plan(d), process, tempC, r);
-  return extractDeviceParams(sweeps.at(0)).vthGm;
+  return extractDeviceParams(sweepOf(d, process, tempC, r)).vth;
 }
 }  // namespace
 
@@ -73,8 +75,12 @@ std::vector<VthShift> measureVthShifts(const Kit& kit, Engine& engine, const std
   }
   auto res = engine.runAll(jobs, "vth shift");
   for (size_t i = 0; i < out.size(); ++i)
-    for (size_t k = 0; k < devices.size(); ++k)
-      out[i].real[devices[k].model] = vthOf(devices[k], process, tempC, res[i * devices.size() + k]) - vth0[k];
+    for (size_t k = 0; k < devices.size(); ++k) {
+      const auto& m = devices[k].model;
+      out[i].real[m] = vthOf(devices[k], process, tempC, res[i * devices.size() + k]) - vth0[k];
+      out[i].diagUnshifted[m] = sweepOf(devices[k], process, tempC, pr[2 * k]).idDiag;
+      out[i].diagShifted[m] = sweepOf(devices[k], process, tempC, res[i * devices.size() + k]).idDiag;
+    }
   return out;
 }
 

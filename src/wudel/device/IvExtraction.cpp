@@ -64,6 +64,8 @@ DeviceParams extractDeviceParams(const DeviceSweep& s) {
   p.iCrit = kCritCurrentPerSquare * s.wUm / s.lUm;
   p.vdsLow = lo.fixedV;
   p.vdsHigh = hi.fixedV;
+  if (s.idDiag.x.empty()) throw Error("device: no Id sweep at Vgs = Vds, which the threshold is read from");
+  p.vth = constantCurrentVth(s.idDiag, p.iCrit);
   p.vthCcLow = constantCurrentVth(lo, p.iCrit);
   p.vthCcHigh = constantCurrentVth(hi, p.iCrit);
   p.vthGm = maxGmVth(lo);

@@ -7,6 +7,8 @@ namespace wudel {
 // Threshold, swing and DIBL of one device sweep. Voltages and currents are magnitudes.
 struct DeviceParams {
   double iCrit = 0;      // A: the constant-current criterion, 100 nA x W/L
+  double vth = 0;        // V: constant-current Vth on the Vgs = Vds sweep, the one threshold that
+                         //    bounds every region of the study (BiasRegion.h)
   double vdsLow = 0, vdsHigh = 0;  // V: the Id-Vgs curves used (lowest and highest drain bias)
   double vthCcLow = 0;   // V: constant-current Vth at vdsLow
   double vthCcHigh = 0;  // V: constant-current Vth at vdsHigh
@@ -19,8 +21,9 @@ struct DeviceParams {
 
 constexpr double kCritCurrentPerSquare = 100e-9;  // A per W/L square
 
-// Throws wudel::Error with the reason when a quantity cannot be extracted (a curve that never
-// reaches the criterion current, too few points in the swing window, ...).
+// vthCcLow, vthCcHigh and vthGm are reported beside vth (device/params.csv); none of them sets a
+// region. Throws wudel::Error with the reason when a quantity cannot be extracted (a curve that
+// never reaches the criterion current, no Vgs = Vds sweep, too few points in the swing window, ...).
 DeviceParams extractDeviceParams(const DeviceSweep& sweep);
 
 // Building blocks, public for tests.

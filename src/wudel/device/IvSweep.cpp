@@ -67,7 +67,7 @@ DeckJob ivSweepJob(const IvSweepPlan& plan, const std::string& combinedLib, cons
               {"NP", std::to_string(plan.pointsPerSweep())},
               {"VDS_LIST", list(plan.vdsList)},
               {"VGS_LIST", list(plan.vgsList)}};
-  job.points = plan.pointsPerSweep() * static_cast<int>(plan.vdsList.size() + plan.vgsList.size());
+  job.points = plan.pointsPerSweep() * plan.sweeps();
   for (size_t k = 0; k < plan.geometries.size(); ++k) job.measures.push_back("w" + std::to_string(k));
   return job;
 }
@@ -75,7 +75,7 @@ DeckJob ivSweepJob(const IvSweepPlan& plan, const std::string& combinedLib, cons
 std::vector<DeviceSweep> ivSweepResult(const IvSweepPlan& plan, const std::string& process, double tempC,
                                        const DeckResult& result) {
   const int np = plan.pointsPerSweep();
-  const size_t nSweeps = plan.vdsList.size() + plan.vgsList.size();
+  const size_t nSweeps = plan.sweeps();
   if (result.points.size() != nSweeps * static_cast<size_t>(np))
     throw Error("device: " + plan.model + " deck returned " + std::to_string(result.points.size()) + " points, expected " +
                 std::to_string(nSweeps * np));
@@ -89,8 +89,9 @@ std::vector<DeviceSweep> ivSweepResult(const IvSweepPlan& plan, const std::strin
     s.lUm = plan.geometries[k].second;
     std::string name = "w" + std::to_string(k);
     for (size_t j = 0; j < nSweeps; ++j) {
+      const size_t nv = plan.vdsList.size(), ng = plan.vgsList.size();
       IvCurve c;
-      c.fixedV = j < plan.vdsList.size() ? plan.vdsList[j] : plan.vgsList[j - plan.vdsList.size()];
+      c.fixedV = j < nv ? plan.vdsList[j] : j < nv + ng ? plan.vgsList[j - nv] : 0;
       for (int i = 0; i < np; ++i) {
         const auto& p = result.points[j * np + i];
         if (!p.ok) {
@@ -100,7 +101,9 @@ std::vector<DeviceSweep> ivSweepResult(const IvSweepPlan& plan, const std::strin
         c.x.push_back(i * plan.vstep);
         c.id.push_back(p.values.at(name));
       }
-      (j < plan.vdsList.size() ? s.idVgs : s.idVds).push_back(std::move(c));
+      if (j < nv) s.idVgs.push_back(std::move(c));
+      else if (j < nv + ng) s.idVds.push_back(std::move(c));
+      else s.idDiag = std::move(c);
     }
     out.push_back(std::move(s));
   }

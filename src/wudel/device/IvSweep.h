@@ -23,6 +23,7 @@ struct DeviceSweep {
   double wUm = 0, lUm = 0;
   std::vector<IvCurve> idVgs;  // one per drain bias, in increasing Vds
   std::vector<IvCurve> idVds;  // one per gate bias, in increasing Vgs
+  IvCurve idDiag;              // Vgs = Vds swept together (fixedV unused): a stage's bias at VDD
   int flaggedPoints = 0;
   std::string flagReason;      // first flagged point's reason
 };
@@ -32,10 +33,13 @@ struct IvSweepPlan {
   std::string model;
   std::vector<std::pair<double, double>> geometries;  // (W, L) in um
   double vmax = 1.8, vstep = 0.01;
-  std::vector<double> vdsList{0.05, 0.1, 0.45, 0.9, 1.35, 1.8};
+  // 0.2 ... 0.6 V: drain biases below the devices' threshold, where a subthreshold stage's Vds lies,
+  // for the subthreshold law's DIBL term.
+  std::vector<double> vdsList{0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.35, 1.8};
   std::vector<double> vgsList{0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8};
 
   int pointsPerSweep() const;
+  int sweeps() const { return static_cast<int>(vdsList.size() + vgsList.size()) + 1; }  // the last: Vgs = Vds
   bool isPfet() const { return model.find("pfet") != std::string::npos; }
 };
 

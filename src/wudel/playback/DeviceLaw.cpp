@@ -18,7 +18,9 @@ const std::vector<DelayModel>& playedLaws() {
 }
 
 std::string lawSubckt(DelayModel law) {
-  if (law == DelayModel::SubthresholdThesis) throw Error("playback: subthreshold_thesis is a delay ratio, not a device law");
+  if (law == DelayModel::SubthresholdThesis || law == DelayModel::SubthresholdRestored || law == DelayModel::Oracle ||
+      law == DelayModel::OracleSub)
+    throw Error("playback: " + delayModelName(law) + " is a delay ratio, not a device law");
   return DeckTemplate::load("playback/" + delayModelName(law) + ".inc").text();
 }
 
@@ -43,7 +45,10 @@ std::string lawInstance(DelayModel law, const Transistor& t, const DeviceFits& f
               " n=" + num(fit.subthreshold.n) + " eta=" + num(fit.subthreshold.eta);
       break;
     case DelayModel::SubthresholdThesis:
-      throw Error("playback: subthreshold_thesis is a delay ratio, not a device law");
+    case DelayModel::SubthresholdRestored:
+    case DelayModel::Oracle:
+    case DelayModel::OracleSub:
+      throw Error("playback: " + delayModelName(law) + " is a delay ratio, not a device law");
   }
   return line;
 }
@@ -67,9 +72,12 @@ double lawDeviceCurrent(DelayModel law, const DeviceFits& fit, double vgs, doubl
       if (x < kLawExpLimit) return p.current(vgs, vds) * factor;
       return p.mu0Cox * p.wOverL * vt * vt * std::exp(kLawExpLimit) * (1 + x - kLawExpLimit) * factor;
     }
-    case DelayModel::SubthresholdThesis: break;
+    case DelayModel::SubthresholdThesis:
+    case DelayModel::SubthresholdRestored:
+    case DelayModel::Oracle:
+    case DelayModel::OracleSub: break;
   }
-  throw Error("playback: subthreshold_thesis is a delay ratio, not a device law");
+  throw Error("playback: " + delayModelName(law) + " is a delay ratio, not a device law");
 }
 
 }  // namespace wudel

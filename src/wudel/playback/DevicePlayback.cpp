@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "wudel/config/Corner.h"
+#include "wudel/device/BiasRegion.h"
 #include "wudel/playback/DeviceLaw.h"
 #include "wudel/spice/DeckNumber.h"
 #include "wudel/spice/DeckTemplate.h"
@@ -28,12 +29,12 @@ std::vector<IvPlaybackPoint> ivPlaybackPlan(DelayModel law, const DeviceResult& 
   if (d.sweep.idVgs.empty()) throw Error("playback: " + d.sweep.model + " has no Id-Vgs curve");
   const IvCurve& sat = d.sweep.idVgs.back();
   const DeviceFits& f = d.fits;
-  const double subHi = f.vthRegions - kNearHalfWidth, superLo = f.vthRegions + kNearHalfWidth;
   std::vector<IvPlaybackPoint> out;
   for (size_t i = 0; i < sat.x.size(); ++i) {
     const double vgs = sat.x[i], id = sat.id[i];
     if (vgs < f.vgsFloor || !(id >= f.floorCurrent)) continue;
-    if (law == DelayModel::Subthreshold && vgs > superLo) continue;
+    const std::string region = biasRegion(vgs, f.vth);
+    if (law == DelayModel::Subthreshold && region == "super") continue;
     if (law == DelayModel::Shockley && vgs <= f.shockley.vth) continue;
     if (law == DelayModel::AlphaPower && vgs <= f.alphaPower.vth) continue;
     IvPlaybackPoint p;
@@ -42,7 +43,7 @@ std::vector<IvPlaybackPoint> ivPlaybackPlan(DelayModel law, const DeviceResult& 
     p.wUm = d.sweep.wUm;
     p.vgs = vgs;
     p.vds = sat.fixedV;
-    p.region = vgs < subHi ? "sub" : vgs <= superLo ? "near" : "super";
+    p.region = region;
     p.transistor = id;
     p.formula = lawDeviceCurrent(law, f, vgs, p.vds, d.sweep.tempC);
     out.push_back(p);

@@ -11,11 +11,11 @@ namespace wudel {
 class Engine;
 
 // A law's device played back at the biases of the kit transistor's own sweep: the Id-Vgs curve at
-// Vds = VDD on which device/fits.csv reports each law's sub, near and super errors. The device
+// Vds = VDD, its Vgs in the regions of the device's one threshold (BiasRegion.h). The device
 // runs in ngspice as an nfet and as its pfet mirror (templates/playback/law_iv.sp); `law` is the
 // current the device states (lawDeviceCurrent: the formula with its stated completions).
 struct IvPlaybackPoint {
-  std::string law, device, region;  // region of Vgs as device/fits.csv draws them
+  std::string law, device, region;  // region of Vgs (BiasRegion.h)
   double wUm = 0, vgs = 0, vds = 0;
   double transistor = 0;            // A, the kit transistor's sweep
   double formula = 0;               // A, the law as stated, evaluated here

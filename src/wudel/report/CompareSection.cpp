@@ -14,7 +14,8 @@ namespace wudel {
 
 namespace {
 
-const std::vector<std::string> kModels = {"shockley", "alpha_power", "subthreshold_thesis", "subthreshold"};
+const std::vector<std::string> kModels = {"oracle", "oracle_sub", "shockley", "alpha_power", "subthreshold", "subthreshold_thesis",
+                                          "thesis_restored"};
 
 // The figures of the thesis (Subthreshold Circuit Design and Optimization), on the thesis's
 // process: quoted beside ours, never pass marks. Its eq. 5.6 is our subthreshold_thesis.
@@ -48,8 +49,29 @@ std::string factor(const std::string& v) {
 }
 
 struct Row {
-  std::string count, calibration, undefined, median, mean, worst, worstFactor;
+  std::string count, calibration, undefined, median, mean, worst, worstFactor, medianLog;
 };
+
+// Where each model was calibrated, from errors/points.csv's nominal calibration points:
+// "model: 1.80 V (super) ..." per distinct VDD and region.
+std::string calibrationLine(const std::string& o) {
+  const std::string path = o + "/errors/points.csv";
+  if (!std::filesystem::exists(path)) return "";
+  CsvTable t = readCsv(path);
+  std::map<std::string, std::set<std::string>> at;
+  for (size_t r = 0; r < t.rows.size(); ++r)
+    if (t.at(r, "perturbation").empty() && t.at(r, "calibration") == "true")
+      at[t.at(r, "model")].insert(t.at(r, "vdd") + " V (" + t.at(r, "edge") + ", " + t.at(r, "region") + ")");
+  std::string s;
+  for (auto& m : kModels) {
+    auto it = at.find(m);
+    if (it == at.end()) continue;
+    s += "- " + m + ":";
+    for (auto& v : it->second) s += " " + v;
+    s += "\n";
+  }
+  return s;
+}
 
 }  // namespace
 
@@ -67,18 +89,28 @@ std::string compareSection(const std::string& o) {
     models.insert(t.at(r, "model"));
     rows[{tag, t.at(r, "model"), t.at(r, "edge"), t.at(r, "region")}] =
         Row{t.at(r, "count"), t.at(r, "calibration"), t.at(r, "undefined"), t.at(r, "median_abs_rel_error"),
-            t.at(r, "mean_abs_rel_error"), t.at(r, "worst_abs_rel_error"), t.at(r, "worst_factor")};
+            t.at(r, "mean_abs_rel_error"), t.at(r, "worst_abs_rel_error"), t.at(r, "worst_factor"),
+            t.at(r, "median_abs_log_error")};
   }
 
   std::ostringstream md;
   md << "Nominal (no perturbation, reference temperature): |relative error| of predicted points only; "
         "`calib.` counts the points each model was calibrated on (they predict themselves and are left out), "
-        "`undef.` the points where the model has no value (VDD at or below its Vth). "
+        "`undef.` the points where the model has no value (VDD at or below its Vth), left out of every statistic. "
+        "`median |ln|` is the median of |ln(predicted/measured)|, which weighs x2 and /2 alike (0.69). "
         "`worst factor` is max(predicted/measured, measured/predicted): |error| cannot exceed 100 % for a "
-        "prediction far below the measurement, the factor can. The thesis column quotes the thesis's own figures "
-        "(on the thesis's process; its eq. 5.6 is subthreshold_thesis): never pass marks.\n\n";
-  md << "| model | edge | region | count | calib. | undef. | median | mean | worst | worst factor | thesis |\n"
-        "|---|---|---|---|---|---|---|---|---|---|---|\n";
+        "prediction far below the measurement, the factor can. Regions: VDD against the constant-current Vth "
+        "(100 nA x W/L) of the edge's device on its Vgs = Vds sweep (device/params.csv vth_v): sub below it, near "
+        "up to 0.2 V above it, super above that. `oracle` is no law: delay ~ C V / Id(V, V) with the device's own "
+        "simulated current, the floor any law of the current can reach. `subthreshold_thesis` is the thesis's "
+        "eq. 5.6 as written; `thesis_restored` is its eq. 5.4 with the current's own dependence on VDD kept (our "
+        "restoration, not the thesis's). The thesis column quotes the thesis's own figures (Subthreshold Circuit "
+        "Design and Optimization, sections 5.6 and 5.8, on the thesis's process): never pass marks.\n\n";
+  md << "Each model is calibrated once per chain and edge, at the grid VDD nearest its reference, inside the region "
+        "it claims (a reference outside it calibrates nothing), and predicts every other VDD:\n\n"
+     << calibrationLine(o) << "\n";
+  md << "| model | edge | region | count | calib. | undef. | median | median \\|ln\\| | mean | worst | worst factor | thesis |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& m : kModels)
     for (const char* edge : {"fall", "rise"})
       for (const char* region : {"super", "near", "sub"}) {
@@ -86,7 +118,8 @@ std::string compareSection(const std::string& o) {
         if (it == rows.end()) continue;
         const Row& x = it->second;
         md << "| " << m << " | " << edge << " | " << region << " | " << x.count << " | " << x.calibration << " | "
-           << x.undefined << " | " << percent(x.median) << " | " << percent(x.mean) << " | " << percent(x.worst) << " | "
+           << x.undefined << " | " << percent(x.median) << " | " << factor(x.medianLog) << " | " << percent(x.mean) << " | "
+           << percent(x.worst) << " | "
            << factor(x.worstFactor) << " | " << thesisNominal(m, edge, region) << " |\n";
       }
 

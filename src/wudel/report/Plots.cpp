@@ -34,6 +34,7 @@ size_t measuredEnergyRows(const CsvTable& t) {
 std::vector<std::string> scriptArgs(const std::string& outDir, const Plot& p) {
   switch (p.kind) {
     case PlotKind::ErrorHistogram:
+    case PlotKind::DelayVsVdd:
     case PlotKind::PlaybackHistogram: return {outDir + "/errors"};
     case PlotKind::McDistributions: return {outDir + "/mc/samples", outDir + "/" + p.png};
     case PlotKind::EnergyVsVdd: return {outDir + "/energy"};
@@ -59,6 +60,23 @@ std::vector<Plot> plannedPlots(const std::string& outDir) {
       plots.push_back(plot(playback ? PlotKind::PlaybackHistogram : PlotKind::ErrorHistogram,
                            (playback ? stem.substr(14) + " law played back:" : stem.substr(5)) + " delay error histogram",
                            "errors/" + stem + ".png", "errors/" + n, "plot_hist.py", readCsv(errors + "/" + n).rows.empty()));
+    }
+    if (fs::is_regular_file(errors + "/points.csv")) {
+      // One figure per chain and edge of the nominal points, in file order.
+      CsvTable t = readCsv(errors + "/points.csv");
+      std::vector<std::pair<std::string, std::string>> seen;
+      for (size_t r = 0; r < t.rows.size(); ++r) {
+        if (!t.at(r, "perturbation").empty()) continue;
+        std::pair<std::string, std::string> k{t.at(r, "chain"), t.at(r, "edge")};
+        if (std::find(seen.begin(), seen.end(), k) != seen.end()) continue;
+        seen.push_back(k);
+        plots.push_back(plot(PlotKind::DelayVsVdd, k.first + " chain, " + k.second + " edge: delay against VDD",
+                             "errors/delay_vdd_" + k.first + "_" + k.second + ".png", "errors/points.csv",
+                             "plot_delay_vdd.py", false));
+      }
+      if (seen.empty())
+        plots.push_back(plot(PlotKind::DelayVsVdd, "delay against VDD", "errors/delay_vdd.png", "errors/points.csv",
+                             "plot_delay_vdd.py", true));
     }
   }
   const std::string samples = outDir + "/mc/samples";
@@ -111,6 +129,8 @@ std::string plotMarkdown(const std::string& outDir, const std::vector<Plot>& plo
       md += "\nNo plot of " + p.input + ": it has no " + (kind == PlotKind::EnergyVsVdd ? "measured " : "") + "rows.\n";
     else if (!p.failure.empty())
       md += "\nNo plot of " + p.input + ": " + p.failure + "\n";
+    else if (fs::exists(outDir + "/" + p.png) && kind == PlotKind::DelayVsVdd)
+      md += "- [" + p.title + "](" + p.png + ")\n";  // one per chain and edge: linked, not inlined
     else if (fs::exists(outDir + "/" + p.png))
       md += "\n![" + p.title + "](" + p.png + ")\n";
   }

@@ -6,7 +6,7 @@ namespace wudel {
 
 // The figures `wudel report` draws from the run's CSV files with scripts/plot_*.py and links from
 // report.md.
-enum class PlotKind { ErrorHistogram, PlaybackHistogram, McDistributions, EnergyVsVdd };
+enum class PlotKind { ErrorHistogram, DelayVsVdd, PlaybackHistogram, McDistributions, EnergyVsVdd };
 
 struct Plot {
   PlotKind kind = PlotKind::ErrorHistogram;
@@ -19,8 +19,9 @@ struct Plot {
 };
 
 // One plot per input that exists under outDir (a step that did not run has none): every
-// errors/hist_<model>.csv (errors/hist_playback_<law>.csv: the law playback's), mc/samples/,
-// energy/energy.csv.
+// errors/hist_<model>.csv (errors/hist_playback_<law>.csv: the law playback's), one per chain and
+// edge of errors/points.csv's nominal points (delay against VDD, errors/delay_vdd_<chain>_<edge>.png),
+// mc/samples/, energy/energy.csv.
 std::vector<Plot> plannedPlots(const std::string& outDir);
 
 // Runs each script that has rows to draw, after removing its old PNGs so that a stale one is

@@ -91,7 +91,9 @@ int runReport(RunContext& ctx) {
                     markdownTable(readCsv(o + "/device/fits.csv"),
                                   {"device", "model", "region", "median_rel_err", "worst_rel_err"}, nominalWidth));
   md << section("Delay models against measured chain delays",
-                compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram));
+                compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram) +
+                    "\nMeasured delay and every model's prediction against VDD, per chain and edge (log delay; "
+                    "squares: the calibration points):\n\n" + plotMarkdown(o, plots, PlotKind::DelayVsVdd));
   md << section("Cell netlists", netlistSection(ctx.config.netlist, readCsv(o + "/extract/lvs.csv")));
   md << section("Device laws played back in ngspice against the kit's transistors",
                 playbackSection(o) + plotMarkdown(o, plots, PlotKind::PlaybackHistogram));
