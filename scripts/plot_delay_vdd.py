@@ -66,7 +66,7 @@ def draw(errors_dir, chain, edge, rows):
         if regions[a] != regions[b]:
             ax.axvline(0.5 * (a + b), color="0.6", lw=0.8, ls=":")
     for v in vs:
-        ax.annotate(regions[v], (v, 1), xycoords=("data", "axes fraction"), fontsize=6, ha="center", va="bottom",
+        ax.annotate(regions[v], (v, 0.01), xycoords=("data", "axes fraction"), fontsize=6, ha="center", va="bottom",
                     color="0.4", rotation=90)
     ax.set_yscale("log")
     lo = min(measured.values())

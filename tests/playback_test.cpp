@@ -398,7 +398,10 @@ TEST(Playback, ReportSectionAndHistogramsFromTheRunsFiles) {
                                                                   "playback_subthreshold,fall,sub,0,0.1,1\n");
   writeFileAtomic(out + "/errors/hist_subthreshold.csv", "model,edge,region,rel_error_lo,rel_error_hi,count\n"
                                                          "subthreshold,fall,sub,0,0.1,1\n");
-  auto plots = plannedPlots(out);
+  auto all = plannedPlots(out);
+  std::vector<Plot> plots;  // the histograms (errors/points.csv brings its delay-against-VDD figures too)
+  for (auto& p : all)
+    if (p.kind != PlotKind::DelayVsVdd) plots.push_back(p);
   ASSERT_EQ(plots.size(), 2u);
   EXPECT_EQ(plots[0].kind, PlotKind::PlaybackHistogram);
   EXPECT_EQ(plots[0].png, "errors/hist_playback_subthreshold.png");

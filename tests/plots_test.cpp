@@ -44,6 +44,26 @@ void writeHistograms(const std::string& out) {
   makeDirs(out + "/errors");
   writeFileAtomic(out + "/errors/hist_alpha_power.csv", histogramCsv(points, "alpha_power"));
   writeFileAtomic(out + "/errors/hist_shockley.csv", histogramCsv(points, "shockley"));
+  // The delay against VDD: chain inv_1, both edges, two models over five VDDs, one calibrated at
+  // 1.8 V, one without a value at 0.3 V, and a perturbed twin that gets no figure of its own.
+  std::vector<ErrorPoint> chain;
+  for (std::string tag : {"", "vdd+50mV"})
+    for (std::string edge : {"fall", "rise"})
+      for (std::string model : {"oracle", "shockley"})
+        for (double v : {1.8, 1.2, 0.8, 0.45, 0.3}) {
+          ErrorPoint p;
+          p.chain = "inv_1";
+          p.tag = tag;
+          p.edge = edge;
+          p.vdd = v;
+          p.region = v > 0.9 ? "super" : v > 0.7 ? "near" : "sub";
+          p.model = model;
+          p.measured = 1e-11 * std::exp(10 * (1.8 - v));
+          p.calibration = v == 1.8;
+          if (!(model == "shockley" && v < 0.4)) p.predicted = p.measured * (v == 1.8 ? 1.0 : 1.2);
+          chain.push_back(p);
+        }
+  writeFileAtomic(out + "/errors/points.csv", pointsCsv(chain));
 }
 
 // What `wudel mc` writes, through its own writer: inv_1 at two VDDs, a 3 x 3 grid, 100 lognormal samples.
@@ -156,6 +176,9 @@ TEST(Plots, ReportDrawsEachPlotAndLinksOnlyFilesThatExist) {
 
   ASSERT_EQ(runReport(out), 0);
   expectPng(out + "/errors/hist_alpha_power.png");
+  expectPng(out + "/errors/delay_vdd_inv_1_fall.png");
+  expectPng(out + "/errors/delay_vdd_inv_1_rise.png");
+  EXPECT_FALSE(fs::exists(out + "/errors/delay_vdd_inv_1_vdd+50mV_fall.png"));
   expectPng(out + "/mc/delay_distributions.png");
   expectPng(out + "/energy/energy.png");
   EXPECT_FALSE(fs::exists(out + "/errors/hist_shockley.png"));
@@ -166,7 +189,8 @@ TEST(Plots, ReportDrawsEachPlotAndLinksOnlyFilesThatExist) {
     EXPECT_FALSE(fs::path(l).is_absolute()) << l;
     EXPECT_TRUE(fs::exists(out + "/" + l)) << "report.md links " << l << ", which does not exist";
   }
-  for (std::string png : {"errors/hist_alpha_power.png", "mc/delay_distributions.png", "energy/energy.png"})
+  for (std::string png : {"errors/hist_alpha_power.png", "errors/delay_vdd_inv_1_fall.png", "errors/delay_vdd_inv_1_rise.png",
+                          "mc/delay_distributions.png", "energy/energy.png"})
     EXPECT_NE(std::find(links.begin(), links.end(), png), links.end()) << png << " not linked:\n" << md;
   EXPECT_NE(md.find("No plot of errors/hist_shockley.csv: it has no rows.\n"), std::string::npos) << md;
   fs::remove_all(out);
@@ -217,5 +241,33 @@ TEST(Plots, AFailingScriptFailsTheStepWithOneLineNamingIt) {
   // The report step writes report.md and then fails.
   EXPECT_EQ(runReport(out), 1);
   EXPECT_TRUE(fs::exists(out + "/report.md"));
+  fs::remove_all(out);
+}
+
+// A garbled delay in errors/points.csv fails the delay-against-VDD figure with one line naming the
+// file and the value, and its figures say why instead of linking a PNG.
+TEST(Plots, AGarbledPointFailsTheDelayFigureNamingIt) {
+  std::string out = freshDir("bad-points");
+  makeDirs(out + "/errors");
+  writeFileAtomic(out + "/errors/points.csv",
+                  "chain,cell,arc,corner,perturbation,vdd,edge,region,measured_s,model,reference_vdd,calibration,"
+                  "predicted_s,rel_error,abs_log_error,reason\n"
+                  "inv_1,sky130_fd_sc_hd__inv_1,A->Y,tt_025C_1v80,,1.8,fall,super,2e-11,oracle,1.8,true,2e-11,0,0,\n"
+                  "inv_1,sky130_fd_sc_hd__inv_1,A->Y,tt_025C_0v30,,0.3,fall,sub,fast,oracle,1.8,false,1e-6,,,\n");
+  auto plots = plannedPlots(out);
+  ASSERT_EQ(plots.size(), 1u);
+  EXPECT_EQ(plots[0].png, "errors/delay_vdd_inv_1_fall.png");
+  try {
+    drawPlots(out, plots);
+    FAIL() << "a garbled points.csv was drawn";
+  } catch (const Error& e) {
+    std::string what = e.what();
+    EXPECT_EQ(what.find('\n'), std::string::npos) << what;
+    EXPECT_EQ(what.rfind("scripts/plot_delay_vdd.py failed (exit 1): plot_delay_vdd: ", 0), 0u) << what;
+    EXPECT_NE(what.find("'fast'"), std::string::npos) << what;
+  }
+  EXPECT_FALSE(fs::exists(out + "/errors/delay_vdd_inv_1_fall.png"));
+  std::string md = plotMarkdown(out, plots, PlotKind::DelayVsVdd);
+  EXPECT_NE(md.find("No plot of errors/points.csv: scripts/plot_delay_vdd.py failed"), std::string::npos) << md;
   fs::remove_all(out);
 }

@@ -83,13 +83,19 @@ int runReport(RunContext& ctx) {
   md << section("Devices (extracted; the cells' main widths)",
                 fileOr(o + "/device/params.csv", "device/params.csv") +
                     markdownTable(readCsv(o + "/device/params.csv"),
-                                  {"device", "process", "temp_c", "w_um", "vth_cc_low_v", "vth_cc_high_v", "vth_gm_v",
-                                   "swing_mv_per_dec", "m", "dibl_v_per_v"},
+                                  {"device", "process", "temp_c", "w_um", "vth_v", "vth_cc_low_v", "vth_cc_high_v",
+                                   "vth_gm_v", "swing_mv_per_dec", "m", "dibl_v_per_v"},
                                   mainWidth));
   md << section("Model fits to the I-V sweeps at 25 C (relative current error; other temperatures in device/fits.csv)",
-                fileOr(o + "/device/fits.csv", "device/fits.csv") +
+                std::string("vth_v, the constant-current threshold (100 nA x W/L) on the Vgs = Vds sweep, is the one "
+                            "threshold that bounds every region of the study. Rows sub, near, super: each law on the "
+                            "Vgs = Vds sweep, the bias the delay formulas take; rows fit and fit_vd0: each fit on its "
+                            "own points (its window in device/fits.csv), with the RMS of the residual it minimised "
+                            "(relative; log for the subthreshold law).\n\n") +
+                    fileOr(o + "/device/fits.csv", "device/fits.csv") +
                     markdownTable(readCsv(o + "/device/fits.csv"),
-                                  {"device", "model", "region", "median_rel_err", "worst_rel_err"}, nominalWidth));
+                                  {"device", "model", "region", "points", "median_rel_err", "worst_rel_err", "fit_residual_rms"},
+                                  nominalWidth));
   md << section("Delay models against measured chain delays",
                 compareSection(o) + plotMarkdown(o, plots, PlotKind::ErrorHistogram) +
                     "\nMeasured delay and every model's prediction against VDD, per chain and edge (log delay; "

@@ -150,10 +150,10 @@ is missing.
 | subcommand | what it measures and writes |
 |---|---|
 | extract | with `netlist: extracted`: every cell the decks simulate (the configured cells, and inv_1, inv_2, inv_4, inv_8, inv_16, which drive, load and chain them) extracted from the kit's layout by Magic, its port order checked against the kit's schematic netlist and Netgen LVS against it: `extract/cells.spice`, `extract/lvs.csv`, rows `lvs_<cell>_port_order_differences` and `lvs_<cell>_netgen_mismatch` of `verify/summary.csv`; with `plain`, nothing |
-| device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths; Vth (constant current and max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold model: `device/params.csv`, `device/fits.csv` |
+| device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths (Id-Vgs at nine drain biases, Id-Vds at seven gate biases, and Id with gate and drain swept together, Vgs = Vds); the one threshold `vth_v` (constant current, 100 nA × W/L, on the Vgs = Vds sweep) with the other extractions beside it (constant current at 0.05 and 1.8 V, max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold law, each on the data it describes, with its window, point count and residual: `device/params.csv`, `device/fits.csv` (see "The delay-law comparison" below) |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
 | char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
-| compare | inverter and cell chains over the VDD grid against the three analytic delay models: `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv`; the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
+| compare | inverter and cell chains over the VDD grid against the analytic delay laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle (the device's own simulated current): `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` (see "The delay-law comparison" below); the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
@@ -166,7 +166,7 @@ is missing.
 
 ```
 device/ logic/ char/ errors/ mc/ energy/ mult/ verify/   CSV files of every measured figure
-errors/hist_<model>.png, errors/hist_playback_<law>.png, mc/delay_distributions.png, energy/energy.png   plots (wudel report)
+errors/hist_<model>.png, errors/delay_vdd_<chain>_<edge>.png, errors/hist_playback_<law>.png, mc/delay_distributions.png, energy/energy.png   plots (wudel report)
 lib/<corner>/<cell>.lib, lib/<corner>.lib  Liberty (corner names as the kit's: tt_025C_0v40)
 report.md                                  the short report
 cache/            measured values per deck, keyed by deck text + model-file hashes + ngspice version
@@ -175,7 +175,9 @@ work/flagged/     deck and log of every deck that still failed after the retries
 
 Plots: `wudel report` (the last step of `wudel all`) draws, before it writes report.md,
 `errors/hist_<model>.png` (the compare step's signed delay-error histograms per edge and VDD region,
-scripts/plot_hist.py), `mc/delay_distributions.png` (every Monte Carlo sample's cell_rise and cell_fall
+scripts/plot_hist.py), `errors/delay_vdd_<chain>_<edge>.png` (per chain and edge, the measured stage
+delay and every model's prediction against VDD on a log scale, the calibration points ringed and the
+VDD regions marked, scripts/plot_delay_vdd.py; linked from report.md's comparison section), `mc/delay_distributions.png` (every Monte Carlo sample's cell_rise and cell_fall
 at the middle slew and load of each cell and corner, scripts/plot_mc.py) and `energy/energy.png`
 (energy per operation against VDD with its dynamic and leakage parts, scripts/plot_energy.py).
 report.md shows each in its section; an input with no rows gets one line saying so instead. The
@@ -183,6 +185,7 @@ scripts run under Debian's `/usr/bin/python3` (python3-matplotlib; `scripts/setu
 line when it cannot import matplotlib; the pyenv python3 on PATH has none); a script that fails
 fails the step with one line naming it and the first line of its stderr (its output in
 OUT/work/plots/). Each runs alone on an existing output folder: `/usr/bin/python3 scripts/plot_hist.py OUT/errors`,
+`/usr/bin/python3 scripts/plot_delay_vdd.py OUT/errors`,
 `/usr/bin/python3 scripts/plot_mc.py OUT/mc/samples OUT/mc/delay_distributions.png`,
 `/usr/bin/python3 scripts/plot_energy.py OUT/energy`.
 
@@ -565,9 +568,9 @@ delay ratio but not in a circuit shows:
   step far past the rails overflowed to inf, and a chain at 0.80 V settled on a node at −491 V).
   templates/playback/law_iv.sp runs one device at listed biases with `ngspice -b`.
 - **The devices at the transistors' biases** (`errors/playback_iv.csv`): each law's device, as an
-  nfet and as its pfet mirror, at the Id-Vgs points (Vds = VDD) of the sweep of each inv_1 device on
-  which device/fits.csv reports the law's sub, near and super errors, against the current the law
-  states, and the kit transistor's current beside both.
+  nfet and as its pfet mirror, at the Id-Vgs points (Vds = VDD) of the sweep of each inv_1 device,
+  in the regions of its Vgs against the device's one threshold, against the current the law states,
+  and the kit transistor's current beside both.
 - **The chain** (`errors/playback.csv`): the thesis's workload, the five-stage inv_1 chain of
   templates/chain.sp over the compare VDD grid, with one network played by the law (the nfets for
   the falling output, the pfets for the rising one; the other network keeps the kit's transistors,
