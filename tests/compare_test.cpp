@@ -3,7 +3,9 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <functional>
+#include <optional>
 
 #include "TestPaths.h"
 #include "wudel/compare/ChainDeck.h"
@@ -11,6 +13,7 @@
 #include "wudel/compare/DelayModels.h"
 #include "wudel/compare/ErrorTables.h"
 #include "wudel/kit/CellNetlist.h"
+#include "wudel/report/CompareSection.h"
 
 using namespace wudel;
 namespace fs = std::filesystem;
@@ -290,4 +293,39 @@ TEST(ChainDeck, ALawIsNotCalibratedOutsideItsRegion) {
   for (auto& e : chainErrors(c, n, p))
     if (e.model == "subthreshold" || e.model == "thesis_restored" || e.model == "subthreshold_thesis")
       EXPECT_FALSE(e.predicted) << e.model << " " << e.vdd;
+}
+
+// The report's comparison section, from the files compare writes: the oracle beside the laws, the
+// undefined count and the |ln| median in every row, and where each model was calibrated.
+TEST(CompareSection, OracleUndefinedLogErrorAndCalibrationPoints) {
+  const std::string out = test::freshDir("compare-section");
+  std::vector<ErrorPoint> pts;
+  auto add = [&](const std::string& model, double vdd, const std::string& region, double measured,
+                 std::optional<double> predicted, bool cal) {
+    ErrorPoint p;
+    p.chain = "inv_1";
+    p.model = model;
+    p.edge = "rise";
+    p.vdd = vdd;
+    p.region = region;
+    p.measured = measured;
+    p.predicted = predicted;
+    p.calibration = cal;
+    p.referenceVdd = cal ? vdd : 0;
+    pts.push_back(p);
+  };
+  add("oracle", 1.8, "super", 1e-11, 1e-11, true);
+  add("oracle", 0.3, "sub", 1e-5, 2e-5, false);  // x2: |ln| 0.693
+  add("shockley", 1.8, "super", 1e-11, 1e-11, true);
+  add("shockley", 0.3, "sub", 1e-5, std::nullopt, false);
+  fs::create_directories(out + "/errors");
+  std::ofstream(out + "/errors/summary.csv") << summaryCsv(summarise(pts));
+  std::ofstream(out + "/errors/points.csv") << pointsCsv(pts);
+  std::string md = compareSection(out);
+  EXPECT_NE(md.find("| oracle | rise | sub | 1 | 0 | 0 | 100 % | 0.693 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| shockley | rise | sub | 0 | 0 | 1 |"), std::string::npos) << md;
+  EXPECT_NE(md.find("- oracle: 1.8 V (rise, super)\n"), std::string::npos) << md;
+  EXPECT_NE(md.find("- shockley: 1.8 V (rise, super)\n"), std::string::npos) << md;
+  EXPECT_LT(md.find("| oracle | rise |"), md.find("| shockley | rise |")) << "the floor first";
+  fs::remove_all(out);
 }

@@ -102,7 +102,8 @@ std::string compareSection(const std::string& o) {
         "prediction far below the measurement, the factor can. Regions: VDD against the constant-current Vth "
         "(100 nA x W/L) of the edge's device on its Vgs = Vds sweep (device/params.csv vth_v): sub below it, near "
         "up to 0.2 V above it, super above that. `oracle` is no law: delay ~ C V / Id(V, V) with the device's own "
-        "simulated current, the floor any law of the current can reach. `subthreshold_thesis` is the thesis's "
+        "simulated current, the floor any law of the current can reach, calibrated where the square and alpha-power "
+        "laws are (`oracle_sub`: where the subthreshold laws are). `subthreshold_thesis` is the thesis's "
         "eq. 5.6 as written; `thesis_restored` is its eq. 5.4 with the current's own dependence on VDD kept (our "
         "restoration, not the thesis's). The thesis column quotes the thesis's own figures (Subthreshold Circuit "
         "Design and Optimization, sections 5.6 and 5.8, on the thesis's process): never pass marks.\n\n";

@@ -548,6 +548,102 @@ check judges interpolation on a grid picked to meet such runs. configs/first_set
 `bash bench/input_waveform_cost.sh` measures, in one run, the ngspice CPU per table point of the
 NLDM decks in both modes and of the capture decks.
 
+## The delay-law comparison (`wudel device`, `wudel compare`)
+
+How well the square law, the alpha-power law and the thesis's subthreshold model (the thesis,
+Subthreshold Circuit Design and Optimization, sections 5.2, 5.3 and 5.6) track sky130 cell chains
+from 1.8 V into subthreshold, each law judged on what it claims and beside a floor that no law of
+the current can pass.
+
+- **One threshold.** Every region of the study (device/fits.csv's rows, the compare VDD regions,
+  the playback's, report.md) is bounded by one Vth per device: the constant-current threshold
+  (100 nA × W/L) on the device's Vgs = Vds sweep, `vth_v` in device/params.csv (src/wudel/device/BiasRegion.h):
+  sub below it, near up to 0.2 V above it, super above that. Why this one: a switching stage's
+  device starts its edge with VDD on gate and drain, so the threshold that says whether a chain
+  at VDD runs in weak or strong inversion is the one on that bias line; the constant-current
+  criterion reads it off the measured current, with no tangent drawn and no law assumed (max gm
+  extrapolates a strong-inversion tangent at Vds = 0.05 V, a bias no stage has). tt, 25 °C:
+  nfet_01v8 0.638 V, pfet_01v8_hvt 0.817 V (max gm at 0.05 V: 0.739, 0.863 V, reported beside it,
+  as are the constant-current values at 0.05 and 1.8 V). The Vth shifts of the PVT study are
+  measured with the same definition.
+- **Each law fitted on the data it describes** (device/fits.csv: a `fit` row per law with its
+  window in words, its point count and the RMS of the residual it minimised): the square law and the
+  alpha-power law's Id0, α and Vth on saturation on-currents, Id at Vgs = Vds in the super region
+  (then the alpha-power law's VD0 alone on the Id-Vds curves at gate biases in that region, row
+  `fit_vd0`); the subthreshold law on Vgs below Vth at every drain bias from 0.1 V up to Vth (the
+  Id-Vgs curves at 0.1, 0.2, 0.3, 0.45, 0.6 V and the Vgs = Vds sweep), above the leakage floor,
+  100 × the current at Vgs = 0 (a few pA: the chains' lowest VDDs run there; the earlier floor,
+  10⁻⁴ × the criterion current, 43–67 pA, cut the sub-region chains' own biases off the fit). The
+  sub, near and super rows judge each law on the Vgs = Vds sweep, the bias the delay formulas take.
+- **The models** (errors/summary.csv, model column): `shockley`, `alpha_power` (delay ∝ V/(V − Vth)^α),
+  `subthreshold` (delay ∝ V / Isub(V, V)); `subthreshold_thesis`, the thesis's eq. 5.6 as written
+  (delay ∝ exp(−λV/(2mVT)): its step from eq. 5.4 to eq. 5.5 holds the current It = μCox W/L (m−1)
+  VT² exp((VGS − Vth)/(m VT)) constant though VGS = VDD); `thesis_restored`, eq. 5.4 with that
+  dependence kept (our restoration, not the thesis's equation; no thesis figure belongs to it);
+  `oracle` and `oracle_sub`, no law: delay ∝ C·V / Id(V, V) with the edge's device's own simulated
+  current (the Vgs = Vds sweep), the floor any law of the current can reach. The thesis's own figures
+  are quoted beside ours in report.md and errors/thesis.md, never used as pass marks.
+- **Calibrated once, inside the law's region**: each model per chain and edge at the grid VDD
+  nearest its reference, the square and alpha-power laws and `oracle` at 1.80 V (super), the
+  subthreshold laws and `oracle_sub` at 0.30 V (sub); a reference that falls outside the law's own
+  region calibrates nothing (each point says why). Every other VDD is predicted; report.md lists
+  the calibration points.
+- **Errors**: per point |rel_error| and |ln(predicted/measured)| (errors/points.csv `abs_log_error`:
+  ×2 and ÷2 alike, 0.69); per model, edge and region the count of predicted points, the `undefined`
+  points where the model has no value (the square and alpha-power laws at or below their Vth), left
+  out of every statistic, median, mean and worst |rel_error|, worst factor, median and worst |ln|.
+- **Plots**: `errors/delay_vdd_<chain>_<edge>.png`, measured delay and every prediction against VDD
+  per chain and edge (scripts/plot_delay_vdd.py), linked from report.md.
+
+On the CI sample (configs/ci.yaml, tt, 25 °C, nominal, 12 chains; median |rel_error|, in brackets
+median |ln|, and the points without a value, left out), printed by `python3 scripts/compare_medians.py
+BEFORE/errors/summary.csv OUT/errors/summary.csv` after `./build/wudel all --config configs/ci.yaml
+--out OUT --jobs 2` at 3f08bf3; "before" is `wudel device` and `wudel compare` of abf4cc5 (whose
+summary already left points without a value out of its medians) on the same 12-VDD grid, its
+regions by the max-gm Vth, so a region's points differ where the two thresholds do (on its own
+11-VDD grid abf4cc5 gave subthreshold fall / rise sub 11.2 % / 109 %):
+
+| model | edge | super before → after | near before → after | sub before → after |
+|---|---|---|---|---|
+| oracle | fall | – → 61.6 % (0.957) | – → 85 % (1.89) | – → 70.3 % (1.21) |
+| oracle | rise | – → 6.05 % (0.0609) | – → 20 % (0.183) | – → 31.2 % (0.271) |
+| oracle_sub | fall | – → 57.4 % (0.546) | – → 54.3 % (0.782) | – → 13.5 % (0.145) |
+| oracle_sub | rise | – → 27.6 % (0.323) | – → 17.4 % (0.191) | – → 7.79 % (0.0811) |
+| shockley | fall | 45.2 % → 51.9 % (0.731) | 85.8 % → 88.5 % (2.16) | 82.4 %, undef. 36 → 483 % (1.76), undef. 36 |
+| shockley | rise | 9.59 % → 16.3 % (0.151) | 14 % → 17.3 % (0.163) | 18.7 %, undef. 60 → 408 % (1.62), undef. 60 |
+| alpha_power | fall | 47.8 % → 61.2 % (0.947) | 84.4 % → 75.5 % (1.41), undef. 12 | 84 %, undef. 48 → – (undef. 48) |
+| alpha_power | rise | 6.67 % → 7.01 % (0.0678) | 13 % → 35.3 % (0.302), undef. 12 | 258 %, undef. 72 → – (undef. 72) |
+| subthreshold | fall | 100 % → 99.9 % (7.92) | 92.5 % → 88.8 % (2.28) | 24.8 % → 6.22 % (0.0637) |
+| subthreshold | rise | 99.9 % → 100 % (10.1) | 51.4 % → 86.8 % (2.02) | 158 % → 40.7 % (0.522) |
+| subthreshold_thesis | fall | 4.4e7 % → 2.7e7 % (12.4) | 2.2e6 % → 9e5 % (8.95) | 3.4e4 % → 3.5e3 % (3.59) |
+| subthreshold_thesis | rise | 7e7 % → 7e7 % (13.5) | 1.4e7 % → 1.2e7 % (11.7) | 2.6e5 % → 1e5 % (6.94) |
+| thesis_restored | fall | – → 99.7 % (7.07) | – → 82.4 % (1.8) | – → 11 % (0.104) |
+| thesis_restored | rise | – → 99.7 % (5.79) | – → 69.7 % (0.529) | – → 321 % (1.44) |
+
+What the numbers say, in physics:
+
+- **Falling outputs follow the pull-up, not the nfet.** tPHL × Ip(V, V)/V of pfet_01v8_hvt stays
+  within a factor 1.44 from 1.80 to 0.30 V on the inv_1 chain (within 4 % from 1.80 to 0.45 V),
+  while tPHL × In(V, V)/V of the nfet that discharges the node spans 6.8×: the nfet is 2–14× stronger
+  than the pfet_01v8_hvt that makes the stage's rising input, so the input's ramp, not the nfet's
+  discharge, sets the 50 %–50 % delay. No law of the nfet's current follows it, not even the nfet's
+  own simulated current (`oracle` fall 62–85 %): the formulas assume a step input.
+- **pfet_01v8_hvt leaves weak inversion about 0.4 V below its threshold.** d ln Id/dV on its
+  Vgs = Vds sweep is 30 /V at 0.25–0.35 V, 27 /V at 0.45 V, 20 /V at 0.60 V and 16 /V at 0.75 V,
+  all below Vth = 0.817 V; one exponential fitted over its sub region runs at (1 + η)/(n VT) =
+  23.5 /V, so the subthreshold law misses the rising chain by a median 41 % (oracle_sub: 7.8 %).
+  The nfet stays exponential (29–27 /V) up to 0.45 V, and the law tracks the falling chain's sub
+  region within 6.2 %.
+- **The square and alpha-power laws have no subthreshold.** Below their fitted Vth they carry no
+  current (undefined), and just above it (V − Vth)^α → 0 sends the delay to infinity: the square
+  law's Vth on Vgs = Vds is 0.595 V for the nfet, 5 mV under the 0.60 V point (483 %).
+- **The thesis's eq. 5.4 has no DIBL in its exponent and takes m from the swing** (2.10 for
+  pfet_01v8_hvt, extracted at Vds = 0.05 V between 0.67 and 67 nA, already in its bend): its slope
+  1/(m VT) is 18.6 /V against the device's 30 /V at 0.30–0.45 V, so `thesis_restored` misses the
+  rising chain by 321 % in sub; on the nfet (m 1.52, 25.6 /V against 29 /V) by 11 %. Eq. 5.6 as
+  written predicts a delay that hardly changes with VDD (λ/(2mVT) is 0.68–0.70 /V against the
+  chains' 20–30 /V): 3.5 × 10³ % (fall) and 10⁵ % (rise) off in sub.
+
 ## Device laws played back in ngspice (the `playback` rows)
 
 The square law, the alpha-power law and the subthreshold law that `wudel device` fits are read by no
