@@ -290,9 +290,13 @@ TEST(ChainDeck, ALawIsNotCalibratedOutsideItsRegion) {
   EXPECT_EQ(shockley, 2 * 5);
   EXPECT_EQ(oracleCal, 2);
   n.vthRegion = p.vthRegion = 0.2;  // 0.30 V is near, not sub
-  for (auto& e : chainErrors(c, n, p))
-    if (e.model == "subthreshold" || e.model == "thesis_restored" || e.model == "subthreshold_thesis")
-      EXPECT_FALSE(e.predicted) << e.model << " " << e.vdd;
+  int subLaws = 0;
+  for (auto& e : chainErrors(c, n, p)) {
+    if (e.model != "subthreshold" && e.model != "thesis_restored" && e.model != "subthreshold_thesis") continue;
+    ++subLaws;
+    EXPECT_FALSE(e.predicted) << e.model << " " << e.vdd;
+  }
+  EXPECT_EQ(subLaws, 3 * 2 * 5);
 }
 
 // The report's comparison section, from the files compare writes: the oracle beside the laws, the

@@ -1,5 +1,6 @@
 // wudel compare: chains of five stages per cell and arc over the VDD grid, measured delays against
-// the Shockley, alpha-power and subthreshold models, errors per model/edge/VDD region.
+// the Shockley, alpha-power and subthreshold models, the thesis's eq. 5.6 (as written and restored)
+// and the oracle, errors per model/edge/VDD region.
 #include <algorithm>
 #include <cstdio>
 #include <map>
@@ -271,8 +272,10 @@ int runCompare(RunContext& ctx) {
 const CommandRegistrar reg(
     {"compare", "five-stage chains per cell/arc over the VDD grid against the delay models",
      "Writes DIR/errors/chains.csv (stage-3 tPHL/tPLH per chain and VDD), DIR/errors/points.csv (every "
-     "measured delay against every model's prediction), DIR/errors/summary.csv (median/mean/worst |error| per "
-     "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
+     "measured delay against every model's prediction, |rel_error| and |ln(predicted/measured)|), DIR/errors/summary.csv "
+     "(count, points without a value, median/mean/worst |error| and median/worst |ln| per model (the square, alpha-power "
+     "and subthreshold laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle, "
+     "the device's own current, calibrated at 1.80 and at 0.30 V), edge and VDD region (the one threshold), nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
      "DIR/errors/thesis.md (the thesis's figures, for a different process); the device laws played back in ngspice "
      "on the inv_1 chain (templates/playback/): DIR/errors/playback.csv, DIR/errors/hist_playback_<law>.csv, and its "
      "devices at their sweeps' biases, DIR/errors/playback_iv.csv. "

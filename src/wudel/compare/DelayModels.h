@@ -12,7 +12,7 @@ namespace wudel {
 // the cell's pfet, pfet_01v8_hvt in the hd cells, for a rising one). All magnitudes.
 struct EdgeDevice {
   std::string model;          // sky130_fd_pr__nfet_01v8, ...
-  double vthRegion = 0;       // V, extracted threshold bounding the VDD regions (max-gm Vth)
+  double vthRegion = 0;       // V, the one threshold bounding the VDD regions (DeviceParams::vth)
   double vthShockley = 0;     // V, Shockley fit
   double vthAlpha = 0;        // V, alpha-power fit
   double alpha = 0;           // alpha-power fit

@@ -26,9 +26,11 @@ int runDevice(RunContext& ctx) {
 }
 
 const CommandRegistrar reg({"device", "I-V sweeps of the cells' devices: Vth, m, DIBL, and model fits",
-                            "Writes DIR/device/params.csv (Vth by constant current and max gm, swing, m, DIBL per "
-                            "device/process/temperature/width) and DIR/device/fits.csv (Shockley, alpha-power and "
-                            "subthreshold fits, with median and worst relative current error per Vgs region).",
+                            "Writes DIR/device/params.csv (vth_v, the one threshold: constant current on the Vgs = Vds "
+                            "sweep; beside it Vth by constant current at two drain biases and by max gm, swing, m, DIBL "
+                            "per device/process/temperature/width) and DIR/device/fits.csv (Shockley, alpha-power and "
+                            "subthreshold fits, each on the data it describes, with its window, point count and residual, "
+                            "and median and worst relative current error per region of Vgs = Vds).",
                             runDevice, 10});
 }  // namespace
 

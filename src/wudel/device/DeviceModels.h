@@ -29,7 +29,7 @@ struct AlphaPowerParams {
 
 // Subthreshold (thesis): Isub = mu0 Cox (W/L) Vt^2 exp((Vgs - Vth + eta Vds)/(n Vt)).
 // mu0Cox and Vth only enter as a product with the exponential, so one of them must be fixed:
-// Vth is fixed to the extracted max-gm threshold and mu0Cox is fitted (an effective value).
+// Vth is fixed to the one extracted threshold (DeviceParams::vth) and mu0Cox is fitted (an effective value).
 struct SubthresholdParams {
   double mu0Cox = 0;  // A/V^2
   double vth = 0;     // V (fixed at fit time)
