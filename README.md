@@ -681,7 +681,9 @@ delay ratio but not in a circuit shows:
   `playback`; `verify/playback.csv` holds every judged point): per law, edge and VDD region, the
   played-back and the formula's predicted delays within a factor of 1 + `delay_factor` (0.25: the
   factor the law's own drain-bias dependence opens between its one-bias formula and a step-driven
-  stage, at most 0.205 on the CI grid, the subthreshold law's DIBL term), the two errors of one sign
+  stage, at most 0.205 on the CI grid with the earlier fits, the subthreshold law's DIBL term; with
+  the law fitted on its own region that term opens 0.275 and 0.304 (configs/spec.yaml), and the
+  bound stays), the two errors of one sign
   where both reach `sign_floor` (5 %), and a value in both or neither
   (`playback_<law>_<edge>_<region>_worst_delay_factor`, `_sign_disagreements`,
   `_points_without_value`); per law, device and region the device's current within
