@@ -598,7 +598,8 @@ the current can pass.
 On the CI sample (configs/ci.yaml, tt, 25 °C, nominal, 12 chains; median |rel_error|, in brackets
 median |ln|, and the points without a value, left out), printed by `python3 scripts/compare_medians.py
 BEFORE/errors/summary.csv OUT/errors/summary.csv` after `./build/wudel all --config configs/ci.yaml
---out OUT --jobs 2` at 5888f22; "before" is `wudel device` and `wudel compare` of abf4cc5 (whose
+--out OUT --jobs 2` at 5888f22 (before this branch's rebase onto 85a41f4; `wudel device` and `wudel
+compare` at 09864cc write the same files); "before" is `wudel device` and `wudel compare` of abf4cc5 (whose
 summary already left points without a value out of its medians) on the same 12-VDD grid, its
 regions by the max-gm Vth, so a region's points differ where the two thresholds do (on its own
 11-VDD grid abf4cc5 gave subthreshold fall / rise sub 11.2 % / 109 %):

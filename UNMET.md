@@ -26,7 +26,7 @@ of its list of promised parts is neither built nor a row here.
 | sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners | not built: nothing in the project reads $PDK_ROOT/sky130_fd_sc_hdll. Read in its CDL (`grep subckt $PDK_ROOT/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl`): 8 of the 10 study cells have a twin (inv_1, nand3_2, nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8; nand2_1 too); fa_1 and maj3_1 have none (hdll has no fa and no maj3 cell) | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130, each studied net timed by OpenSTA against ngspice of the same net within 10 % | not built: no wire domain, no RC line deck | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | SPEF and SDF written and read by OpenSTA in CI | – | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | not built: the project writes no SPEF or SDF | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
-| The delay formulas of wudel compare against their own laws played back in ngspice (the inv_1 chain, tt, 25 °C, one network played by the law: src/wudel/playback/; the played-back and the formula's predicted delays within the spec's playback.delay_factor, 0.25, the errors of one sign past playback.sign_floor, 5 %) | `playback_shockley_fall_super_worst_delay_factor` `playback_shockley_fall_near_worst_delay_factor` `playback_shockley_fall_sub_worst_delay_factor` `playback_shockley_rise_near_worst_delay_factor` `playback_shockley_rise_sub_worst_delay_factor` `playback_alpha_power_fall_super_worst_delay_factor` `playback_alpha_power_fall_super_sign_disagreements` `playback_alpha_power_fall_near_worst_delay_factor` `playback_alpha_power_fall_near_sign_disagreements` `playback_subthreshold_fall_near_worst_delay_factor` `playback_subthreshold_fall_sub_worst_delay_factor` `playback_subthreshold_fall_sub_sign_disagreements` `playback_subthreshold_rise_near_worst_delay_factor` `playback_subthreshold_rise_sub_worst_delay_factor` | every law, edge and VDD region within the bound | at 5888f22 (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`, errors/playback.csv, verify/playback.csv), with each law fitted on its own region and the regions of the one threshold (README, "The delay-law comparison"; nfet_01v8 0.638 V, pfet_01v8_hvt 0.817 V): every law's device carries its law (the device rows, to the CSV's six digits); of the chain, within the bound: the rising output of the square law (super 1.40, 1.20 V: factor − 1 0.077, 0.12; near 1.00, 0.95 V: 0.18, 0.20) and of the alpha-power law (super 0.030, 0.049; near 1.00, 0.95 V: 0.13, 0.19), the subthreshold law's rising output at 0.70 … 0.35 V (0.19 … 0.002), the falling output of the square law at 1.40 and 1.20 V (0.013, 0.14), of the alpha-power law at 1.40 V (0.15) and of the subthreshold law at 0.35 V (0.03). Past it: the falling output of the square and alpha-power laws from 1.00 V (alpha-power from 1.20 V) down to their Vth (formula −52 … −90 %, played back −4 … −20 %: factor − 1 0.74 … 8.9; alpha-power at 0.85 and 0.80 V −79 %, −76 % against +10 %, +31 %: opposite signs) and the square law at 0.60 V, 5 mV above its Vth (+483 % against +296 %: 0.47); the subthreshold law's falling output near (0.80, 0.70 V: −94 %, −82 % against −8 %, 0 %: 14.2, 4.5), at 0.60 V (−53 % against +4 %: 1.2) and at 0.45 V (−5 % against +6 %, opposite signs); its rising output near (1.00, 0.95, 0.85 V: −93, −87, −61 % against −66, −63, −40 %: 4.0, 1.8, 0.53) and at 0.80 V (0.36); the square law's rising output at 0.85 and 0.80 V (+62 % against +24 %: 0.31; +408 % against +274 %: 0.36). The formula takes the edge's device alone under a step input; the played-back chain keeps the kit's other network, whose edge (the rising input of a falling stage, made by pfet_01v8_hvt) is slow near and below threshold, as in the kit's chain (the kit chain's tPHL follows the pfet's current, not the nfet's: README, "The delay-law comparison"): where they part, the formula's error is its missing input edge, not its law. The subthreshold law's own drain-bias term, with its DIBL fitted on drain biases up to Vth, opens 0.275 (nfet_01v8, 0.80 V) and 0.304 (pfet_01v8_hvt, 1.00 V) against 0.30 V, past the bound, which stays (configs/spec.yaml). Before (9456abb, each law fitted on other windows, regions of the max-gm Vth): past the bound the falling output of the square and alpha-power laws near and at 1.00, 0.95 V, the subthreshold law's falling output near and at 0.60 V, its rising output near, the square law's rising output at 0.80 V, the alpha-power law's at 0.85 V | the issue "Delay formulas with the stage's input edge, held to their laws played back in ngspice" |
+| The delay formulas of wudel compare against their own laws played back in ngspice (the inv_1 chain, tt, 25 °C, one network played by the law: src/wudel/playback/; the played-back and the formula's predicted delays within the spec's playback.delay_factor, 0.25, the errors of one sign past playback.sign_floor, 5 %) | `playback_shockley_fall_super_worst_delay_factor` `playback_shockley_fall_near_worst_delay_factor` `playback_shockley_fall_sub_worst_delay_factor` `playback_shockley_rise_near_worst_delay_factor` `playback_shockley_rise_sub_worst_delay_factor` `playback_alpha_power_fall_super_worst_delay_factor` `playback_alpha_power_fall_super_sign_disagreements` `playback_alpha_power_fall_near_worst_delay_factor` `playback_alpha_power_fall_near_sign_disagreements` `playback_subthreshold_fall_near_worst_delay_factor` `playback_subthreshold_fall_sub_worst_delay_factor` `playback_subthreshold_fall_sub_sign_disagreements` `playback_subthreshold_rise_near_worst_delay_factor` `playback_subthreshold_rise_sub_worst_delay_factor` | every law, edge and VDD region within the bound | at 5888f22 (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`, errors/playback.csv, verify/playback.csv; `wudel compare` at 09864cc, after the rebase onto 85a41f4, writes the same errors/playback.csv and playback_iv.csv), with each law fitted on its own region and the regions of the one threshold (README, "The delay-law comparison"; nfet_01v8 0.638 V, pfet_01v8_hvt 0.817 V): every law's device carries its law (the device rows, to the CSV's six digits); of the chain, within the bound: the rising output of the square law (super 1.40, 1.20 V: factor − 1 0.077, 0.12; near 1.00, 0.95 V: 0.18, 0.20) and of the alpha-power law (super 0.030, 0.049; near 1.00, 0.95 V: 0.13, 0.19), the subthreshold law's rising output at 0.70 … 0.35 V (0.19 … 0.002), the falling output of the square law at 1.40 and 1.20 V (0.013, 0.14), of the alpha-power law at 1.40 V (0.15) and of the subthreshold law at 0.35 V (0.03). Past it: the falling output of the square and alpha-power laws from 1.00 V (alpha-power from 1.20 V) down to their Vth (formula −52 … −90 %, played back −4 … −20 %: factor − 1 0.74 … 8.9; alpha-power at 0.85 and 0.80 V −79 %, −76 % against +10 %, +31 %: opposite signs) and the square law at 0.60 V, 5 mV above its Vth (+483 % against +296 %: 0.47); the subthreshold law's falling output near (0.80, 0.70 V: −94 %, −82 % against −8 %, 0 %: 14.2, 4.5), at 0.60 V (−53 % against +4 %: 1.2) and at 0.45 V (−5 % against +6 %, opposite signs); its rising output near (1.00, 0.95, 0.85 V: −93, −87, −61 % against −66, −63, −40 %: 4.0, 1.8, 0.53) and at 0.80 V (0.36); the square law's rising output at 0.85 and 0.80 V (+62 % against +24 %: 0.31; +408 % against +274 %: 0.36). The formula takes the edge's device alone under a step input; the played-back chain keeps the kit's other network, whose edge (the rising input of a falling stage, made by pfet_01v8_hvt) is slow near and below threshold, as in the kit's chain (the kit chain's tPHL follows the pfet's current, not the nfet's: README, "The delay-law comparison"): where they part, the formula's error is its missing input edge, not its law. The subthreshold law's own drain-bias term, with its DIBL fitted on drain biases up to Vth, opens 0.275 (nfet_01v8, 0.80 V) and 0.304 (pfet_01v8_hvt, 1.00 V) against 0.30 V, past the bound, which stays (configs/spec.yaml). Before (9456abb, each law fitted on other windows, regions of the max-gm Vth): past the bound the falling output of the square and alpha-power laws near and at 1.00, 0.95 V, the subthreshold law's falling output near and at 0.60 V, its rising output near, the square law's rising output at 0.80 V, the alpha-power law's at 0.85 V | the issue "Delay formulas with the stage's input edge, held to their laws played back in ngspice" |
 | Device laws played back on each listed cell's chain (the CI set's nand2_1, nand3_2, a21oi_2, buf_8, nor4_1 and the other inverter chains inv_2 … inv_16 of wudel compare) | – | each cell's chain played back with each law's devices in place of its transistors, gated as inv_1's | inv_1 only, the thesis's workload (src/wudel/compare/CompareCommand.cpp plays back the nominal inv_1 chain at the reference temperature; src/wudel/playback/PlayedCell.h rewrites any cell whose netlist has no continued line, but no other chain is planned: a stacked device's law has no body effect, and the families of wudel verify name inv_1's devices) | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners within the plain-netlist bound: the first set's worst-arc median at each of the 16 | – (run outside CI: bench/shipped_corners.sh) | every cell within the spec's 25 % at every shipped corner | at c3a5c34 (samples/report_shipped_corners.md: `wudel char` on configs/shipped_corners.yaml, 16 corners, 11 cells): cells within 25 % per corner: tt_025C_1v80 and tt_100C_1v80 8 of 11; ff 5–8 of 11 (ff_100C_1v65 a21oi_2 rise_transition 40.8 %, ff_n40C_1v56 43.2 %); ss 0–3 of 11 (ss_n40C_1v28 fa_1 cell_fall 55.7 %, ss_100C_1v40 0 of 11). The cause (the models the kit's ss and ff tables were measured with against the ss and ff sections installed) is not found | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The CI sample compares three shipped corners (one tt, one ss, one ff) | – | the shipped comparison of configs/ci.yaml at tt_025C_1v80, an ss and an ff corner, gated | at c3a5c34 the CI cells miss the 25 % bound at ss_n40C_1v60 (buf_8 28.8 %, nand3_2 29.8 %, nor4_1 26.4 %, xor2_1 28.7 %) and at ff_100C_1v95 (a21oi_2 38.3 %, inv_1 30.8 %) (samples/report_shipped_corners.md); an accuracy gate that misses fails CI, so the corners join configs/ci.yaml once the row above is met | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
