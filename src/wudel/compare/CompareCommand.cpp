@@ -1,5 +1,6 @@
 // wudel compare: chains of five stages per cell and arc over the VDD grid, measured delays against
-// the Shockley, alpha-power and subthreshold models, errors per model/edge/VDD region.
+// the Shockley, alpha-power and subthreshold models, the thesis's eq. 5.6 (as written and restored)
+// and the oracle, errors per model/edge/VDD region.
 #include <algorithm>
 #include <cstdio>
 #include <map>
@@ -45,7 +46,11 @@ const char* kThesisNote =
     "| thesis PVT: Vth shift eq. exp((Vt2-Vt1)/(n VT)) | - | sub | figure 5.14 |\n"
     "| thesis PVT: VDD +-50 mV, eq. (V1/V2) exp((V1-V2)/(n VT)) | - | sub | max 26 % |\n"
     "| thesis PVT: temperature 5..25 C, eq. (T1/T2)^(2+UTE) exp(...) | - | sub | max 3 % |\n\n"
-    "Ours are in summary.csv (|rel_error| median/mean/worst per perturbation, model, edge, region).\n";
+    "Ours are in summary.csv (|rel_error| median/mean/worst and |ln(predicted/measured)| median/worst per\n"
+    "perturbation, model, edge, region). subthreshold_thesis is eq. 5.6 as the thesis writes it: its step from\n"
+    "eq. 5.4 to eq. 5.5 holds the current It = mu Cox W/L (m-1) VT^2 exp((VGS-Vth)/(m VT)) constant, though VGS =\n"
+    "VDD. thesis_restored is eq. 5.4 with that dependence kept: our restoration, not the thesis's equation, and no\n"
+    "thesis figure belongs to it.\n";
 
 std::vector<double> shifted(const std::vector<double>& v, double d) {
   std::vector<double> o;
@@ -60,11 +65,22 @@ struct Planned {
   const VthShift* shift = nullptr;
 };
 
-EdgeDevice shiftedBy(EdgeDevice d, double dv) {
+// The edge's device with its threshold moved by dv; its own Vgs = Vds current (the oracle's) moved
+// by the ratio the shifted probe device's current has to the unshifted one's at each bias.
+EdgeDevice shiftedBy(EdgeDevice d, double dv, const IvCurve& unshifted, const IvCurve& shifted) {
   d.vthRegion += dv;
   d.vthShockley += dv;
   d.vthAlpha += dv;
   d.sub.vth += dv;
+  IvCurve moved;
+  for (size_t i = 0; i < d.diag.x.size(); ++i)
+    for (size_t j = 0; j < unshifted.x.size() && j < shifted.x.size(); ++j)
+      if (std::fabs(unshifted.x[j] - d.diag.x[i]) < 1e-9 && std::fabs(shifted.x[j] - d.diag.x[i]) < 1e-9 &&
+          unshifted.id[j] > 0) {
+        moved.x.push_back(d.diag.x[i]);
+        moved.id.push_back(d.diag.id[i] * shifted.id[j] / unshifted.id[j]);
+      }
+  d.diag = moved;
   return d;
 }
 
@@ -193,8 +209,9 @@ int runCompare(RunContext& ctx) {
       if (pert.kind == Perturbation::Vth) {
         pert.dVthFall = plan[i].shift->real.at(fall.model);
         pert.dVthRise = plan[i].shift->real.at(rise.model);
-        fall = shiftedBy(fall, pert.dVthFall);
-        rise = shiftedBy(rise, pert.dVthRise);
+        const VthShift& sh = *plan[i].shift;
+        fall = shiftedBy(fall, pert.dVthFall, sh.diagUnshifted.at(fall.model), sh.diagShifted.at(fall.model));
+        rise = shiftedBy(rise, pert.dVthRise, sh.diagUnshifted.at(rise.model), sh.diagShifted.at(rise.model));
       }
       auto e = chainErrors(o, fall, rise, &pert);
       points.insert(points.end(), e.begin(), e.end());
@@ -255,8 +272,10 @@ int runCompare(RunContext& ctx) {
 const CommandRegistrar reg(
     {"compare", "five-stage chains per cell/arc over the VDD grid against the delay models",
      "Writes DIR/errors/chains.csv (stage-3 tPHL/tPLH per chain and VDD), DIR/errors/points.csv (every "
-     "measured delay against every model's prediction), DIR/errors/summary.csv (median/mean/worst |error| per "
-     "model, edge and VDD region, nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
+     "measured delay against every model's prediction, |rel_error| and |ln(predicted/measured)|), DIR/errors/summary.csv "
+     "(count, points without a value, median/mean/worst |error| and median/worst |ln| per model (the square, alpha-power "
+     "and subthreshold laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle, "
+     "the device's own current, calibrated at 1.80 and at 0.30 V), edge and VDD region (the one threshold), nominal and under VDD +-50 mV, Vth +-30/60 mV and at each compare temperature (calibrated there, and predicted from the 25 C twin), with the thesis's PVT expressions as model thesis_pvt), DIR/errors/vth_shifts.csv (the measured Vth shifts), DIR/errors/hist_<model>.csv and "
      "DIR/errors/thesis.md (the thesis's figures, for a different process); the device laws played back in ngspice "
      "on the inv_1 chain (templates/playback/): DIR/errors/playback.csv, DIR/errors/hist_playback_<law>.csv, and its "
      "devices at their sweeps' biases, DIR/errors/playback_iv.csv. "
