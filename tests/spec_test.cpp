@@ -136,9 +136,13 @@ TEST(Spec, HeaderIsTheKitsShippedHeader) {
 
 TEST(Spec, LimitsAndWireCornersAreThePromisedOnes) {
   const Spec s = readSpec(source("configs/spec.yaml"));
-  EXPECT_EQ(s.limits, (std::map<std::string, std::string>{{"default_max_transition", "largest_grid_slew"},
-                                                          {"max_capacitance", "largest_grid_load"},
-                                                          {"max_transition", "largest_grid_slew"}}));
+  EXPECT_EQ(s.limits.defaultMaxTransition, "largest_grid_slew");
+  EXPECT_EQ(s.limits.maxTransition, "largest_grid_slew");
+  EXPECT_EQ(s.limits.maxCapacitance, "load_at_max_transition");
+  EXPECT_EQ(s.limits.searchTolerance, 0.005);
+  EXPECT_EQ(s.limits.searchPasses, 4);
+  EXPECT_EQ(s.limits.buf8OverInv1Min, 10);
+  EXPECT_EQ(s.independent.maxCapacitanceTransitionRelError, 0.03);
   EXPECT_EQ(s.rcCorner, (std::map<std::string, std::string>{{"ff", "min"}, {"tt", "nom"}, {"ss", "max"}}));
   // Each RC rule the spec pairs is one the kit ships.
   auto kit = test::kit();

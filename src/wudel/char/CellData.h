@@ -44,6 +44,27 @@ struct LeakageState {
   std::string flag;
 };
 
+// max_capacitance and max_transition of one output pin (char/OutputLimits.h has the rule and the search).
+struct LimitSearchStep {
+  double loadPf = 0, transitionNs = 0;
+};
+
+struct EdgeLimit {
+  std::string relatedPin, edge;             // edge: rise_transition | fall_transition
+  std::optional<double> loadPf;             // where its transition reached max_transition
+  std::vector<LimitSearchStep> steps;       // the measured passes, in order
+  std::string flag;
+};
+
+struct PinLimit {
+  std::string pin;
+  double maxTransitionNs = 0;               // the corner's largest index slew
+  std::optional<double> maxCapacitancePf;   // the smallest of `edges`' loads
+  std::string setBy;                        // "A rise_transition": the (arc, edge) that sets it
+  std::vector<EdgeLimit> edges;
+  std::string flag;
+};
+
 // Everything measured for one cell at one corner; the Liberty writer turns it into a cell group.
 // A normalized_driver_waveform group: the input edges a library's tables were measured with, per
 // index slew the times (library unit, from the edge's start) at which the input has completed each
@@ -65,6 +86,8 @@ struct CellData {
   std::vector<PinCapacitance> pinCaps;
   std::vector<LeakageState> leakage;
   std::optional<double> cellLeakage;  // nW, mean over states
+  // Each output's max_capacitance (OutputLimits.h); empty: not searched, and the library states none.
+  std::vector<PinLimit> limits;
   double area = 0;                    // from the shipped Liberty (a layout fact, not a measurement)
   // The input edges of its tables (one group per edge, or one "ramp" for both), named by every input
   // pin's driver_waveform_rise / _fall.

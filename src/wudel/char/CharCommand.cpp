@@ -15,6 +15,7 @@
 #include "wudel/char/Leakage.h"
 #include "wudel/char/PinCapacitance.h"
 #include "wudel/char/NldmCharacteriser.h"
+#include "wudel/char/OutputLimits.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/SubGrid.h"
 #include "wudel/char/TableChecks.h"
@@ -307,6 +308,7 @@ int runChar(RunContext& ctx) {
     }
     return b;
   };
+  std::map<size_t, std::vector<NldmRequest>> tableRequests;  // cell index -> its arcs' requests, edges and loads attached
   auto collect = [&](const CornerBatch& b, const std::vector<ArcTables>& tables) {
     size_t run = b.ownRequests;
     for (auto& [n, from] : b.shipped)
@@ -316,7 +318,10 @@ int runChar(RunContext& ctx) {
     size_t k = 0;
     for (size_t i : b.cells)
       if (cells[i].belowFloor.empty())
-        for (size_t n = 0; n < arcs[cells[i].cell].size(); ++n) cells[i].arcs.push_back(tables.at(k++));
+        for (size_t n = 0; n < arcs[cells[i].cell].size(); ++n) {
+          tableRequests[i].push_back(b.req.at(k));
+          cells[i].arcs.push_back(tables.at(k++));
+        }
     for (size_t n = 0; n < b.hosted.size(); ++n) keepStatics(cells[b.hosted[n]], b.hostedStatics.at(n));
   };
 
@@ -401,6 +406,19 @@ int runChar(RunContext& ctx) {
 
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
 
+  // max_capacitance per output pin by the spec's rule, searched with each arc's own table request.
+  std::vector<LimitJob> limitJobs;
+  for (auto& [i, reqs] : tableRequests)
+    if (!cells[i].arcs.empty()) limitJobs.push_back({&cells[i], reqs});
+  measureOutputLimits(*ctx.engine, kit, netlist, h, limitJobs);
+  writeFileAtomic(ctx.outDir + "/char/limits.csv", limitsCsv(cells));
+  for (auto& d : cells)
+    for (auto& l : d.limits)
+      std::printf("limits %s %s %s: max_transition %g ns, max_capacitance %s\n", d.corner.name().c_str(),
+                  shortCellName(d.cell).c_str(), l.pin.c_str(), l.maxTransitionNs,
+                  l.maxCapacitancePf ? (std::to_string(*l.maxCapacitancePf) + " pF (" + l.setBy + ")").c_str()
+                                     : ("none: " + l.flag).c_str());
+
   // Delays and transitions are counted apart, and transitions that fall with load where the input
   // ramp sets them (TableChecks.h: slew >= 2x the transition) apart again: measured here, a21oi_2
   // B1->Y at 0.35 V and 367 us slew falls 108.9 -> 106.8 us over the load row; the kit's own
@@ -482,7 +500,8 @@ int runChar(RunContext& ctx) {
 const CommandRegistrar reg({"char", "NLDM tables of every cell, arc and corner, and the shipped-corner comparison",
                             "Writes DIR/char/tables.csv (every point, measured or flagged), DIR/char/floor.csv,\n"
                             "DIR/char/pin_capacitance.csv (charge and delay-equivalent pin capacitance),\n"
-                            "DIR/char/shipped_compare.csv, DIR/char/load_monotonicity.txt, DIR/lib/<corner>/<cell>.lib\n"
+                            "DIR/char/shipped_compare.csv, DIR/char/load_monotonicity.txt, DIR/char/limits.csv (the max_capacitance\n"
+                            "search), DIR/lib/<corner>/<cell>.lib\n"
                             "and DIR/lib/<corner>.lib, and rows of DIR/verify/summary.csv.",
                             runChar, 30});
 

@@ -124,6 +124,7 @@ Spec readSpec(const std::string& path) {
     s.independent.figureDelayRelError = i.number("figure_delay_rel_error");
     s.independent.minEnergyVddDifferenceV = i.number("min_energy_vdd_difference_v");
     s.independent.pathDelayRelError = i.number("path_delay_rel_error");
+    s.independent.maxCapacitanceTransitionRelError = i.number("max_capacitance_transition_rel_error");
     i.done();
   }
   {
@@ -188,7 +189,19 @@ Spec readSpec(const std::string& path) {
   }
   {
     Section l(path, root, "limits");
-    for (const char* k : {"default_max_transition", "max_capacitance", "max_transition"}) s.limits[k] = l.text(k);
+    s.limits.defaultMaxTransition = l.text("default_max_transition");
+    s.limits.maxTransition = l.text("max_transition");
+    s.limits.maxCapacitance = l.text("max_capacitance");
+    // The rules the writer and the independent check implement; another name is another rule.
+    if (s.limits.defaultMaxTransition != "largest_grid_slew") l.fail("limits.default_max_transition", "not largest_grid_slew");
+    if (s.limits.maxTransition != "largest_grid_slew") l.fail("limits.max_transition", "not largest_grid_slew");
+    if (s.limits.maxCapacitance != "load_at_max_transition") l.fail("limits.max_capacitance", "not load_at_max_transition");
+    s.limits.searchTolerance = l.number("max_capacitance_search_tolerance");
+    if (!(s.limits.searchTolerance > 0)) l.fail("limits.max_capacitance_search_tolerance", "not positive");
+    double passes = l.number("max_capacitance_search_passes", 1);
+    if (passes != std::floor(passes)) l.fail("limits.max_capacitance_search_passes", "not an integer");
+    s.limits.searchPasses = static_cast<int>(passes);
+    s.limits.buf8OverInv1Min = l.number("max_capacitance_buf_8_over_inv_1_min");
     l.done();
   }
   {

@@ -18,6 +18,9 @@ struct Spec {
     double internalPowerSignFloor = 0;
     // The report's figures against decks of their own (src/wudel/verify/figures/).
     double figureEnergyRelError = 0, figureDelayRelError = 0, minEnergyVddDifferenceV = 0, pathDelayRelError = 0;
+    // The output transition a run measures at the written max_capacitance and the input pins'
+    // max_transition, against the output's written max_transition (char/OutputLimits.h).
+    double maxCapacitanceTransitionRelError = 0;
   } independent;
   // The device laws played back in ngspice against their formulas (src/wudel/verify/PlaybackGate.h).
   struct Playback {
@@ -41,7 +44,15 @@ struct Spec {
     double defaultMaxTransitionShippedNs = 0;
     std::string timingDerate;
   } header;
-  std::map<std::string, std::string> limits;    // default_max_transition, max_capacitance, max_transition -> rule
+  // The limits the writer puts in our libraries: each rule by name (README, "Limits"), the
+  // max_capacitance search's tolerance and count of passes, and the least ratio of buf_8's
+  // max_capacitance to inv_1's at every corner (a gate where both are characterised).
+  struct Limits {
+    std::string defaultMaxTransition, maxTransition, maxCapacitance;
+    double searchTolerance = 0;
+    int searchPasses = 0;
+    double buf8OverInv1Min = 0;
+  } limits;
   std::map<std::string, std::string> rcCorner;  // Liberty process -> the kit's RC rule
 };
 

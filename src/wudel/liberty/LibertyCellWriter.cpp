@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <set>
 
+#include "wudel/char/OutputLimits.h"
+#include "wudel/liberty/CellFootprint.h"
 #include "wudel/liberty/LibertyHeaderWriter.h"
 #include "wudel/liberty/LibertyText.h"
 #include "wudel/util/Error.h"
@@ -123,23 +125,6 @@ void pgPins(std::string& out) {
          "            related_bias_pin : \"VPB\";\n            voltage_name : \"VPWR\";\n        }\n";
 }
 
-double maxSlew(const CellData& c) {
-  double m = 0;
-  for (auto& a : c.arcs)
-    for (auto& [n, t] : a.tables)
-      if (!t.index1.empty()) m = std::max(m, t.index1.back());
-  return m;
-}
-
-double maxLoad(const CellData& c, const std::string& pin) {
-  double m = 0;
-  for (auto& a : c.arcs)
-    if (a.arc.pin == pin)
-      for (auto& [n, t] : a.tables)
-        if (!t.index2.empty()) m = std::max(m, t.index2.back());
-  return m;
-}
-
 void inputPin(std::string& out, const CellData& c, const std::string& pin, std::vector<std::string>* omissions) {
   const PinCapacitance* cap = nullptr;
   for (auto& p : c.pinCaps)
@@ -156,7 +141,7 @@ void inputPin(std::string& out, const CellData& c, const std::string& pin, std::
   if (!c.driverWaveformFall.empty()) out += "            driver_waveform_fall : \"" + c.driverWaveformFall + "\";\n";
   if (!c.driverWaveformRise.empty()) out += "            driver_waveform_rise : \"" + c.driverWaveformRise + "\";\n";
   if (cap && cap->rise && cap->fall) out += "            fall_capacitance : " + libNumber(*cap->fall) + ";\n";
-  double ms = maxSlew(c);
+  double ms = largestTableSlew(c);
   if (ms > 0) out += "            max_transition : " + libNumber(ms) + ";\n";
   out += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
   if (cap && cap->rise && cap->fall) out += "            rise_capacitance : " + libNumber(*cap->rise) + ";\n";
@@ -168,8 +153,22 @@ void outputPin(std::string& out, const CellData& c, const std::string& pin, cons
   out += "        pin (\"" + pin + "\") {\n";
   out += "            direction : \"output\";\n";
   if (!function.empty()) out += "            function : \"" + function + "\";\n";
-  double ml = maxLoad(c, pin);
-  if (ml > 0) out += "            max_capacitance : " + libNumber(ml) + ";\n";
+  // max_capacitance by the spec's rule (char/OutputLimits.h), only where its search found one.
+  const PinLimit* limit = nullptr;
+  for (auto& l : c.limits)
+    if (l.pin == pin) limit = &l;
+  bool timed = false;
+  for (auto& a : c.arcs) timed = timed || a.arc.pin == pin;
+  if (limit && limit->maxCapacitancePf) {
+    out += "            max_capacitance : " + libNumber(*limit->maxCapacitancePf) + ";\n";
+  } else if (timed) {
+    std::string why = !limit ? "not searched" : limit->flag.empty() ? "no value" : limit->flag;
+    out += "            /* max_capacitance left out: " + libCommentSafe(why) + " */\n";
+    if (omissions) omissions->push_back("pin " + pin + " max_capacitance: " + why);
+  }
+  // The output's max_transition is the inputs' (the corner's largest index slew): what it may hand on.
+  double ms = largestTableSlew(c);
+  if (timed && ms > 0) out += "            max_transition : " + libNumber(ms) + ";\n";
   out += "            power_down_function : \"(!VPWR + VGND)\";\n";
   out += "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n";
   for (auto& a : c.arcs)
@@ -206,6 +205,7 @@ std::string writeLibertyCell(const CellData& c, std::vector<std::string>* omissi
     out += "        }\n";
   }
   out += "        area : " + libNumber(c.area) + ";\n";
+  out += "        cell_footprint : \"" + cellFootprint(c.cell) + "\";\n";
   if (c.cellLeakage) out += "        cell_leakage_power : " + libNumber(*c.cellLeakage) + ";\n";
   else if (!c.leakage.empty()) {
     out += "        /* cell_leakage_power left out: not every leakage state was measured */\n";

@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <map>
 
+#include "wudel/liberty/CellFootprint.h"
 #include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyHeaderWriter.h"
 #include "wudel/liberty/LibertyText.h"
@@ -44,6 +46,21 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
     model = c.loadModel;
   }
   if (!model.empty()) out += loadModelComment(model) + pinCapacitanceComment();
+  // In-place swapping (match_footprint) may put any cell of a footprint where another stood: cells
+  // sharing one must have the same output pins and functions.
+  std::map<std::string, const CellData*> byFootprint;
+  for (auto& c : cells) {
+    auto [it, fresh] = byFootprint.emplace(cellFootprint(c.cell), &c);
+    if (fresh) continue;
+    auto pinsAndFunctions = [](const CellData& d) {
+      std::map<std::string, std::string> m;
+      for (auto& f : d.functions) m[f.pin] = f.function;
+      return m;
+    };
+    if (pinsAndFunctions(*it->second) != pinsAndFunctions(c))
+      throw Error("liberty: cell_footprint " + it->first + " of " + it->second->cell + " and " + c.cell +
+                  ", whose functions differ");
+  }
   out += writeLibertyHeader(shipped, corner, libraryName, sizes, maxTransition, waveforms);
   for (auto& c : cells) out += writeLibertyCell(c, nullptr);
   out += "}\n";

@@ -12,6 +12,7 @@
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/mult/MultFlow.h"
+#include "wudel/mult/RepairDesign.h"
 #include "wudel/mult/MultMinimum.h"
 #include "wudel/mult/MultPathCheck.h"
 #include "wudel/util/Csv.h"
@@ -106,6 +107,21 @@ int runMult(RunContext& ctx) {
           if (!r.sta.clean()) r.flag = "OpenSTA did not time or estimate it cleanly";
         } else {
           r.flag = "Yosys did not map it cleanly" + (r.map.problems.empty() ? "" : ": " + r.map.problems.front());
+        }
+        // The resizer on the 16x16 multiplier reads the limits this library writes.
+        if (design == "mult16") {
+          RepairDesignRun rd;
+          if (r.map.mapped) rd = openroadRepairDesign(*ctx.kit, c, lib, netlist, design, r.slewNs, r.loadPf, work + "/openroad");
+          else rd.problems.push_back("not mapped");
+          for (auto& p : rd.problems) std::fprintf(stderr, "mult: openroad repair_design %s on %s: %s\n", design.c_str(), lib.c_str(), p.c_str());
+          for (auto& w : rd.limitWarnings) std::fprintf(stderr, "mult: openroad repair_design %s on %s: %s\n", design.c_str(), lib.c_str(), w.c_str());
+          if (rd.ran)
+            std::printf("mult %s %s: openroad repair_design resized %d, buffers %d, nets repaired %d; after it %d max_slew, %d "
+                        "max_capacitance, %d max_fanout violations; limits at the least-slack pin %g ns, %g pF\n",
+                        design.c_str(), c.name().c_str(), rd.resized, rd.buffers, rd.netsRepaired, rd.slewViolations,
+                        rd.capacitanceViolations, rd.fanoutViolations, rd.slewLimit, rd.capacitanceLimit);
+          summary.push_back(repairDesignRow(c.name(), design, rd));
+          writeFileAtomic(dir + "/" + c.name() + "_" + design + "_repair_design.log", rd.output);
         }
         if (design == "mult4" && r.map.mapped) {
           corners4.push_back(c);

@@ -38,9 +38,14 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
       for (const char* e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
                             "internal_power_wrong_sign", "rise_capacitance", "fall_capacitance", "capacitance",
                             "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector",
-                            "function_differences", "timing_sense_differences", "max_capacitance_rule_differences",
-                            "max_transition_rule_differences"})
+                            "function_differences", "timing_sense_differences", "max_capacitance",
+                            "max_transition_rule_differences", "limits_not_written"})
         add("independent", n, "independent_" + n + "_" + shortCellName(cell) + "_" + e);
+    for (const char* e : {"missing", "rule_differences", "function_differences", "truth_not_measured"})
+      add("independent", n, "independent_" + n + "_cell_footprint_" + e);
+    auto has = [&](const char* cell) { return std::find(cfg.cells.begin(), cfg.cells.end(), cell) != cfg.cells.end(); };
+    if (has("sky130_fd_sc_hd__inv_1") && has("sky130_fd_sc_hd__buf_8"))
+      add("limits", n, "limits_" + n + "_max_capacitance_buf_8_over_inv_1");
     // The report's figures against decks of their own (src/wudel/verify/figures/).
     for (auto& cell : cfg.cells)
       for (const char* f : {"energy_per_edge", "energy_per_op", "delay", "slew"})
@@ -63,6 +68,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
         add("paths_predriver", n, "paths_predriver_" + n + "_" + p.name + "_fo" + std::to_string(f));
       }
     for (const char* design : {"mult16", "mult4"}) add("mult_yosys_sta", n, "mult_yosys_sta_" + std::string(design) + "_" + n);
+    add("openroad_repair_design", n, "openroad_repair_design_" + n + "_mult16_limit_problems");
   }
   // wudel mult checks the 4x4 path at the highest and the lowest VDD of each process and temperature.
   for (auto& c : corners) {

@@ -37,6 +37,7 @@ bool parseNumber(const std::string& s, double& v) {
 std::string summaryComparison(const std::string& name) {
   auto ends = [&](const std::string& s) { return name.size() >= s.size() && name.compare(name.size() - s.size(), s.size(), s) == 0; };
   if (name.rfind("yosys_maps_", 0) == 0 && ends("_cells")) return "ge";
+  if (name.rfind("limits_", 0) == 0 && ends("_max_capacitance_buf_8_over_inv_1")) return "ge";
   return "le";
 }
 

@@ -84,6 +84,43 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   }
   nets[o] = oNode;
   auto point = DeckTemplate::load("verify/arc_check_point.inc");
+  size_t runs = 0;
+  // One run: arc a under `sides`, the input edge, at point p; numbered on from every run before it.
+  auto addRun = [&](const Arc& a, const TimingGroup* g, const std::map<std::string, bool>& sides, bool inRises,
+                    const OffGridPoint& p, std::vector<ArcRun>& list) {
+    ArcRun r;
+    r.relatedPin = a.relatedPin, r.pin = a.pin, r.sense = a.sense, r.sides = sides;
+    r.inputRises = inRises, r.slew = p.slew, r.load = p.load;
+    const bool outRises = r.outputRises();
+    auto edge = declaredEdge(waveform(lib, inRises), p.slew, lib);
+    const double tedge = edge.back().first;
+    const double td = 0.05 * tedge;
+    // The window: long enough for the library's own delay and transition many times over, so
+    // that a library off by a factor of several still leaves the output settled.
+    const Table2& dt = outRises ? g->cellRise : g->cellFall;
+    const Table2& st = outRises ? g->riseTransition : g->fallTransition;
+    double libTime = (dt.empty() ? 0 : std::fabs(dt.at(p.slew, p.load))) + (st.empty() ? 0 : std::fabs(st.at(p.slew, p.load)));
+    double window = td + 2 * tedge + 10 * libTime;
+    // The load the library states its index holds: k = C / unit inv_1 pins, or a capacitor C.
+    const bool gates = lib.loadModel == "gates";
+    const double u = outRises ? unit.rise : unit.fall;
+    const double lo = vdd * lib.slewLower, hi = vdd * lib.slewUpper;
+    DeckVars v = {{"K", std::to_string(runs)}, {"REL", lower(a.relatedPin)}, {"REL_NODE", "n_" + lower(a.relatedPin)},
+                  {"OUT", oNode}, {"IN_EDGE", inRises ? "rise" : "fall"}, {"OUT_EDGE", outRises ? "rise" : "fall"},
+                  {"SENSE", a.sense}, {"SIDES", sidesText(sides)}, {"SLEW", num(p.slew)}, {"LOAD", num(p.load)},
+                  {"COUNT", num(gates ? p.load / u : 0)}, {"CAP", num(gates ? 1e-21 : p.load)},
+                  {"LOAD_KIND", gates ? num(p.load / u) + " inv_1 pins" : "a capacitor"},
+                  {"SIDE_LEVELS", sideLevels(sides, vdd)},
+                  {"V_BEFORE", num(inRises ? 0 : vdd)}, {"V_AFTER", num(inRises ? vdd : 0)},
+                  {"EDGE", edgePwl(edge, td, vdd, inRises)}, {"TD", num(td)}, {"TEDGE", num(tedge)}, {"WINDOW", num(window)},
+                  {"IN_V", num(vdd * lib.inputThreshold)}, {"IN_DIR", inRises ? "rise" : "fall"},
+                  {"OUT_V", num(vdd * lib.outputThreshold)}, {"OUT_DIR", outRises ? "rise" : "fall"},
+                  {"SLEW_FROM_V", num(outRises ? lo : hi)}, {"SLEW_TO_V", num(outRises ? hi : lo)},
+                  {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
+    points += point.render(v) + "\n";
+    list.push_back(r);
+    ++runs;
+  };
   for (auto& a : arcs) {
     const TimingGroup* g = nullptr;
     for (auto& t : lib.timing)
@@ -91,39 +128,21 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
     if (!g || g->cellRise.empty()) continue;  // the judgement counts the arc as missing
     for (auto& p : offGridPoints(g->cellRise))
       for (auto& sides : a.sides)
-        for (bool inRises : {true, false}) {
-          ArcRun r;
-          r.relatedPin = a.relatedPin, r.pin = a.pin, r.sense = a.sense, r.sides = sides;
-          r.inputRises = inRises, r.slew = p.slew, r.load = p.load;
-          const bool outRises = r.outputRises();
-          auto edge = declaredEdge(waveform(lib, inRises), p.slew, lib);
-          const double tedge = edge.back().first;
-          const double td = 0.05 * tedge;
-          // The window: long enough for the library's own delay and transition many times over, so
-          // that a library off by a factor of several still leaves the output settled.
-          const Table2& dt = outRises ? g->cellRise : g->cellFall;
-          const Table2& st = outRises ? g->riseTransition : g->fallTransition;
-          double libTime = (dt.empty() ? 0 : std::fabs(dt.at(p.slew, p.load))) + (st.empty() ? 0 : std::fabs(st.at(p.slew, p.load)));
-          double window = td + 2 * tedge + 10 * libTime;
-          // The load the library states its index holds: k = C / unit inv_1 pins, or a capacitor C.
-          const bool gates = lib.loadModel == "gates";
-          const double u = outRises ? unit.rise : unit.fall;
-          const double lo = vdd * lib.slewLower, hi = vdd * lib.slewUpper;
-          DeckVars v = {{"K", std::to_string(out.arcRuns.size())}, {"REL", lower(a.relatedPin)}, {"REL_NODE", "n_" + lower(a.relatedPin)},
-                        {"OUT", oNode}, {"IN_EDGE", inRises ? "rise" : "fall"}, {"OUT_EDGE", outRises ? "rise" : "fall"},
-                        {"SENSE", a.sense}, {"SIDES", sidesText(sides)}, {"SLEW", num(p.slew)}, {"LOAD", num(p.load)},
-                        {"COUNT", num(gates ? p.load / u : 0)}, {"CAP", num(gates ? 1e-21 : p.load)},
-                        {"LOAD_KIND", gates ? num(p.load / u) + " inv_1 pins" : "a capacitor"},
-                        {"SIDE_LEVELS", sideLevels(sides, vdd)},
-                        {"V_BEFORE", num(inRises ? 0 : vdd)}, {"V_AFTER", num(inRises ? vdd : 0)},
-                        {"EDGE", edgePwl(edge, td, vdd, inRises)}, {"TD", num(td)}, {"TEDGE", num(tedge)}, {"WINDOW", num(window)},
-                        {"IN_V", num(vdd * lib.inputThreshold)}, {"IN_DIR", inRises ? "rise" : "fall"},
-                        {"OUT_V", num(vdd * lib.outputThreshold)}, {"OUT_DIR", outRises ? "rise" : "fall"},
-                        {"SLEW_FROM_V", num(outRises ? lo : hi)}, {"SLEW_TO_V", num(outRises ? hi : lo)},
-                        {"MAXSTEP_DIVISOR", "{{MAXSTEP_DIVISOR}}"}};
-          points += point.render(v) + "\n";
-          out.arcRuns.push_back(r);
-        }
+        for (bool inRises : {true, false}) addRun(a, g, sides, inRises, p, out.arcRuns);
+  }
+  // The limits: every arc, vector and input edge with the input pin's max_transition as its slew,
+  // into the output pin's max_capacitance (the same load model): the slowest output transition
+  // there is the output's max_transition by the rule (char/OutputLimits.h). Pins without both
+  // limits run nothing here, and the judgement counts them.
+  for (auto& a : arcs) {
+    const TimingGroup* g = nullptr;
+    for (auto& t : lib.timing)
+      if (t.relatedPin == a.relatedPin && t.pin == a.pin && t.sense == a.sense) g = &t;
+    const Pin* in = lib.pin(a.relatedPin);
+    const Pin* outPin = lib.pin(a.pin);
+    if (!g || g->cellRise.empty() || !in || !outPin || !(in->maxTransition > 0) || !(outPin->maxCapacitance > 0)) continue;
+    for (auto& sides : a.sides)
+      for (bool inRises : {true, false}) addRun(a, g, sides, inRises, OffGridPoint{in->maxTransition, outPin->maxCapacitance}, out.limitRuns);
   }
   if (lib.loadModel != "gates" && lib.loadModel != "capacitor")
     throw Error("independent: " + lib.name + " states no load model it was measured into");
@@ -143,7 +162,7 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
     keep["MAX_TIMEPOINTS"] = "{{MAX_TIMEPOINTS}}";
     return keep;
   }()), "verify/arc_check.sp");
-  out.arcs.points = static_cast<int>(out.arcRuns.size());
+  out.arcs.points = static_cast<int>(out.arcRuns.size() + out.limitRuns.size());
   out.arcs.measures = {"delay", "transition", "energy", "settled"};
 
   // Leakage and pin capacitance.
@@ -275,9 +294,10 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
   return out;
 }
 
-void readArcResults(const DeckResult& r, std::vector<ArcRun>& runs, double slewDerate) {
-  for (size_t k = 0; k < runs.size(); ++k) {
-    auto& run = runs[k];
+void readArcResults(const DeckResult& r, std::vector<ArcRun>& runs, double slewDerate, size_t first) {
+  for (size_t n = 0; n < runs.size(); ++n) {
+    auto& run = runs[n];
+    const size_t k = first + n;
     if (k >= r.points.size() || !r.points[k].ok) {
       run.flag = k < r.points.size() ? r.points[k].reason : "no result";
       continue;

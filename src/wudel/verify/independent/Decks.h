@@ -50,6 +50,7 @@ struct ReceiverUnit {
 struct CellDecks {
   DeckJob arcs, statics;
   std::vector<ArcRun> arcRuns;         // in point order
+  std::vector<ArcRun> limitRuns;       // after them in the same deck: at each pin's written limits
   std::vector<PinCapRun> capRuns;
   std::vector<LeakageRun> leakRuns;
 };
@@ -59,7 +60,8 @@ CellDecks cellDecks(const Kit& kit, const Subckt& cell, const Subckt& inv1, cons
                     const std::vector<Arc>& arcs, const ReceiverUnit& unit, const std::string& process);
 
 // Fills the runs from the engine's results (a flagged point keeps measured = false and its reason).
-void readArcResults(const DeckResult& r, std::vector<ArcRun>& runs, double slewDerate);
+// `first`: the deck's point number of runs[0] (the limit runs follow the arc runs).
+void readArcResults(const DeckResult& r, std::vector<ArcRun>& runs, double slewDerate, size_t first = 0);
 void readStaticsResults(const DeckResult& r, std::vector<LeakageRun>& leaks, std::vector<PinCapRun>& caps, double vdd);
 
 }  // namespace wudel::independent

@@ -219,25 +219,64 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
     j.rows.push_back({base + "timing_sense_differences", double(senseDiff), 0, senseDiff == 0});
   }
 
-  // max_capacitance and max_transition against their stated rule: the largest load and slew of
-  // the grid the cell's tables are on (src/wudel/liberty/LibertyCellWriter.cpp).
-  int capRule = 0, slewRule = 0;
+  // max_transition by its rule: every input pin of a timing group and every timed output carry the
+  // largest slew of the cell's tables (one corner's cells share its grid), as does the header's
+  // default_max_transition (src/wudel/char/OutputLimits.h).
+  double largestSlew = 0;
+  for (auto& g : lib.timing)
+    if (!g.cellRise.empty()) largestSlew = std::max(largestSlew, g.cellRise.index1.back());
+  int slewRule = 0, limitsMissing = 0;
   auto differs = [](double a, double b) { return !(std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b))); };
-  for (auto& g : lib.timing) {
-    if (g.cellRise.empty()) continue;
-    const Pin* out = lib.pin(g.pin);
-    const Pin* in = lib.pin(g.relatedPin);
-    if (!out || differs(out->maxCapacitance, g.cellRise.index2.back())) ++capRule;
-    if (!in || differs(in->maxTransition, g.cellRise.index1.back())) ++slewRule;
+  std::map<std::string, bool> timedPins;
+  for (auto& g : lib.timing)
+    if (!g.cellRise.empty()) timedPins[g.relatedPin] = false, timedPins[g.pin] = true;
+  for (auto& [name, isOutput] : timedPins) {
+    const Pin* p = lib.pin(name);
+    if (!p || !(p->maxTransition > 0)) {
+      ++limitsMissing;
+      continue;
+    }
+    if (differs(p->maxTransition, largestSlew)) ++slewRule;
+    if (isOutput && !(p->maxCapacitance > 0)) ++limitsMissing;
   }
-  j.rows.push_back({base + "max_capacitance_rule_differences", double(capRule), 0, capRule == 0});
+  if (!(lib.defaultMaxTransition > 0)) ++limitsMissing;
+  else if (differs(lib.defaultMaxTransition, largestSlew)) ++slewRule;
   j.rows.push_back({base + "max_transition_rule_differences", double(slewRule), 0, slewRule == 0});
+  j.rows.push_back({base + "limits_not_written", double(limitsMissing), 0, limitsMissing == 0});
+
+  // max_capacitance by its run: per output, the slowest transition of every arc, vector and edge at
+  // the limits, against the output's max_transition. A faster edge's load written for the slower's
+  // shows as the slower edge past max_transition; a smaller load than the rule's, below it.
+  std::map<std::string, size_t> slowestAt;  // output pin -> index into limitRuns
+  int limitUnmeasured = 0;
+  for (size_t k = 0; k < m.limitRuns.size(); ++k) {
+    auto& r = m.limitRuns[k];
+    if (!r.measured) {
+      ++limitUnmeasured;
+      continue;
+    }
+    auto it = slowestAt.find(r.pin);
+    if (it == slowestAt.end() || r.transition > m.limitRuns[it->second].transition) slowestAt[r.pin] = k;
+  }
+  if (limitUnmeasured) j.rows.push_back({base + "limit_runs_not_measured", double(limitUnmeasured), 0, false});
+  for (auto& [name, isOutput] : timedPins) {
+    if (!isOutput) continue;
+    const Pin* p = lib.pin(name);
+    auto it = slowestAt.find(name);
+    if (!p || !(p->maxTransition > 0) || !(p->maxCapacitance > 0) || it == slowestAt.end()) continue;  // counted above
+    const ArcRun& r = m.limitRuns[it->second];
+    const double e = (r.transition - p->maxTransition) / p->maxTransition;
+    worst["max_capacitance"].add(e);
+    const std::string edge = std::string(r.inputRises ? "in_rise" : "in_fall") + (r.outputRises() ? "_out_rise" : "_out_fall");
+    detail("max_capacitance", r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, p->maxTransition, r.transition, e);
+  }
 
   const std::vector<std::pair<std::string, double>> entries = {
       {"cell_rise", timingRelError()},        {"cell_fall", timingRelError()},         {"rise_transition", timingRelError()},
       {"fall_transition", timingRelError()},  {"rise_power", internalPowerRelError()}, {"fall_power", internalPowerRelError()},
       {"rise_capacitance", pinCapRelError()}, {"fall_capacitance", pinCapRelError()},  {"capacitance", pinCapRelError()},
-      {"leakage_power", leakageRelError()},   {"cell_leakage_power", leakageRelError()}};
+      {"leakage_power", leakageRelError()},   {"cell_leakage_power", leakageRelError()},
+      {"max_capacitance", maxCapacitanceTransitionRelError()}};
   for (auto& [entry, bound] : entries) {
     auto it = worst.find(entry);
     if (it == worst.end() || it->second.count == 0) {

@@ -16,6 +16,8 @@ struct CellMeasurement {
   std::vector<StaValue> sta;  // per arc run
   std::vector<PinCapRun> caps;
   std::vector<LeakageRun> leaks;
+  // At each pin's written limits (Decks.h): the input's max_transition into the output's max_capacitance.
+  std::vector<ArcRun> limitRuns;
 };
 
 struct Judgement {
@@ -29,6 +31,10 @@ struct Judgement {
 // failing counts for what could not be judged: timing groups no vector of the function sensitises,
 // arcs of the function the library lacks, runs ngspice did not measure, internal power of the
 // wrong sign. A timing group without `when` is held against the slowest of its vectors.
+// The limits: max_transition on every pin by its rule (the largest slew of the cell's tables, and
+// the header's default_max_transition the same); max_capacitance by a run: the slowest output
+// transition of the limit runs against the output's max_transition (the spec's
+// max_capacitance_transition_rel_error), and every timed output must carry both limits.
 Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m);
 
 // The header of the detail file.

@@ -119,6 +119,7 @@ LibraryCell readLibraryCell(const std::string& libPath, const std::string& cellN
   out.slewLower = number(*lib, "slew_lower_threshold_pct_rise", 20) / 100;
   out.slewUpper = number(*lib, "slew_upper_threshold_pct_rise", 80) / 100;
   out.slewDerate = number(*lib, "slew_derate_from_library", 1);
+  out.defaultMaxTransition = number(*lib, "default_max_transition", 0) * t;
 
   for (auto* g : lib->children("normalized_driver_waveform")) {
     DriverWaveform dw;
@@ -132,6 +133,7 @@ LibraryCell readLibraryCell(const std::string& libPath, const std::string& cellN
   const LibertyGroup* cell = lib->child("cell", cellName);
   if (!cell) throw Error("independent: no cell " + cellName + " in " + libPath);
   out.cellLeakage = number(*cell, "cell_leakage_power", NAN) * w;
+  out.footprint = cell->value("cell_footprint");
   for (auto* g : cell->children("leakage_power")) out.leakage.push_back({g->value("when"), number(*g, "value", NAN) * w});
   for (auto* p : cell->children("pin")) {
     Pin pin;

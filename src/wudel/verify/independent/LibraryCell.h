@@ -52,6 +52,8 @@ struct LibraryCell {
   double inputThreshold = 0.5, outputThreshold = 0.5;       // of VDD, rise and fall alike here
   double slewLower = 0.2, slewUpper = 0.8, slewDerate = 1;  // as the header states them
   double cellLeakage = 0;                                   // W
+  double defaultMaxTransition = 0;                          // s, the header's (0: not written)
+  std::string footprint;                                    // cell_footprint ("" when not written)
   std::vector<Leakage> leakage;
   std::vector<Pin> pins;
   std::vector<TimingGroup> timing;

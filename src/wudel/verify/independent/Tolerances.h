@@ -22,5 +22,7 @@ inline double leakageRelError() { return spec().independent.leakageRelError; }
 inline double internalPowerRelError() { return spec().independent.internalPowerRelError; }
 // The sign is judged where |run| is at least this share of C VDD^2 / 2.
 inline double internalPowerSignFloor() { return spec().independent.internalPowerSignFloor; }
+// max_capacitance: |slowest transition at the limits - max_transition| / max_transition.
+inline double maxCapacitanceTransitionRelError() { return spec().independent.maxCapacitanceTransitionRelError; }
 
 }  // namespace wudel::independent

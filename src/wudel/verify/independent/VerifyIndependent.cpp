@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
@@ -14,7 +15,9 @@
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/liberty/LoadModelNote.h"
+#include "wudel/verify/independent/Footprints.h"
 #include "wudel/verify/independent/Judge.h"
+#include "wudel/verify/independent/LimitsReport.h"
 #include "wudel/config/Spec.h"
 #include "wudel/verify/independent/Lvf.h"
 #include "wudel/util/Text.h"
@@ -38,9 +41,13 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
   std::string csv = judgementCsvHeader();
   auto nl = CellNetlist::readFile(ctx.kit->cellNetlist());
   const std::string inv1 = "sky130_fd_sc_hd__inv_1";
+  std::map<std::string, std::map<std::string, std::string>> footprints;  // cell -> corner -> cell_footprint
+  std::vector<LimitComparison> limits;
+  std::string footprintCsv = "corner,cell_a,cell_b,same_footprint,same_function\n";
   for (auto& c : corners) {
     const std::string libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
     std::vector<Pending> cells;
+    std::vector<FootprintCell> footprintCells;
     std::vector<DeckJob> jobs;
     ReceiverUnit unit;
     std::string unitProblem;
@@ -92,6 +99,8 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
       try {
         p.m.arcRuns = p.decks.arcRuns;
         readArcResults(results[2 * i], p.m.arcRuns, p.lib.slewDerate);
+        p.m.limitRuns = p.decks.limitRuns;
+        readArcResults(results[2 * i], p.m.limitRuns, p.lib.slewDerate, p.decks.arcRuns.size());
         p.m.caps = p.decks.capRuns;
         p.m.leaks = p.decks.leakRuns;
         readStaticsResults(results[2 * i + 1], p.m.leaks, p.m.caps, p.lib.vdd);
@@ -99,6 +108,10 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
         auto j = judgeCell(p.lib, p.m);
         rows.insert(rows.end(), j.rows.begin(), j.rows.end());
         csv += j.csv;
+        footprintCells.push_back({p.cell, p.lib.footprint, p.lib.inputs(), p.lib.outputs(), p.m.leaks});
+        footprints[p.cell][c.name()] = p.lib.footprint;
+        auto lc = compareLimits(c.name(), p.lib, ctx.kit->shippedLiberty("tt_025C_1v80"));
+        limits.insert(limits.end(), lc.begin(), lc.end());
         for (auto& r : j.rows)
           if (r.name.find("worst_abs_rel_error") != std::string::npos)
             std::printf("independent %s %s: %s %.2f %%\n", c.name().c_str(), p.m.cell.c_str(), r.name.substr(base.size() + 1).c_str(), 100 * r.figure);
@@ -107,8 +120,20 @@ void verifyIndependent(RunContext& ctx, const std::vector<Corner>& corners, cons
         rows.push_back({base + "_not_judged", 1, 0, false});
       }
     }
+    // A cell that could not be judged has no truth table: it is counted among the not measured.
+    for (auto& p : cells)
+      if (std::none_of(footprintCells.begin(), footprintCells.end(), [&](const FootprintCell& f) { return f.cell == p.cell; }))
+        footprintCells.push_back({p.cell, p.lib.footprint, {}, {}, {}});
+    for (auto& r : judgeFootprints(c.name(), footprintCells, &footprintCsv)) rows.push_back(r);
+  }
+  rows.push_back(judgeFootprintsAcrossCorners(footprints));
+  for (auto& r : driveRatioRows(limits)) {
+    rows.push_back(r);
+    std::printf("limits: %s %g (bound >= %g)\n", r.name.c_str(), r.figure, r.bound);
   }
   writeFileAtomic(ctx.outDir + "/verify/independent.csv", csv);
+  writeFileAtomic(ctx.outDir + "/verify/footprints.csv", footprintCsv);
+  writeFileAtomic(ctx.outDir + "/verify/limits.csv", limitsCsv(limits));
   upsertSummary(summary, rows);
 }
 
