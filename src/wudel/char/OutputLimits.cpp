@@ -60,13 +60,13 @@ std::vector<LimitSearchStep> lastRow(const NldmTable& t) {
 // The request of one pass: the table request's largest slew row and its input edge, at `loads`.
 NldmRequest limitRequest(const NldmRequest& table, const std::vector<double>& loads) {
   NldmRequest r = table;
-  r.slews = {table.slews.back()};
+  r.slews.assign(1, table.slews.back());
   r.loads = loads;
   r.paired = false;
   r.referenceStepDivisor = 0;
   if (r.edges && r.edges->flag.empty() && !r.edges->rise.empty() && !r.edges->fall.empty()) {
-    r.edges->rise = {r.edges->rise.back()};
-    r.edges->fall = {r.edges->fall.back()};
+    r.edges->rise.erase(r.edges->rise.begin(), r.edges->rise.end() - 1);
+    r.edges->fall.erase(r.edges->fall.begin(), r.edges->fall.end() - 1);
   }
   return r;
 }
@@ -182,18 +182,26 @@ void measureOutputLimits(Engine& engine, const Kit& kit, const CellNetlist& netl
       s.out->flag = buf;
     }
   for (auto& j : jobs)
-    for (auto& pl : j.cell->limits) {
-      for (auto& e : pl.edges) {
-        if (!e.flag.empty() && pl.flag.empty()) pl.flag = e.relatedPin + " " + e.edge + ": " + e.flag;
-        if (e.loadPf && (!pl.maxCapacitancePf || *e.loadPf < *pl.maxCapacitancePf)) {
-          pl.maxCapacitancePf = e.loadPf;
-          pl.setBy = e.relatedPin + " " + e.edge;
-        }
-      }
-      if (pl.edges.empty()) pl.flag = "no transition table";
-      // The smallest of the loads is the limit only when every edge has one.
-      if (!pl.flag.empty()) pl.maxCapacitancePf.reset(), pl.setBy.clear();
+    for (auto& pl : j.cell->limits) settlePinLimit(pl);
+}
+
+void settlePinLimit(PinLimit& pl) {
+  pl.maxCapacitancePf.reset();
+  pl.setBy.clear();
+  pl.flag.clear();
+  for (auto& e : pl.edges) {
+    if (!e.flag.empty() && pl.flag.empty()) pl.flag = e.relatedPin + " " + e.edge + ": " + e.flag;
+    if (!e.flag.empty() || !e.loadPf) continue;
+    if (!pl.maxCapacitancePf || *e.loadPf < *pl.maxCapacitancePf) {
+      pl.maxCapacitancePf = e.loadPf;
+      pl.setBy = e.relatedPin + " " + e.edge;
     }
+  }
+  if (pl.edges.empty()) pl.flag = "no transition table";
+  for (auto& e : pl.edges)
+    if (e.flag.empty() && !e.loadPf && pl.flag.empty()) pl.flag = e.relatedPin + " " + e.edge + ": no load found";
+  // The smallest of the loads is the limit only when every edge has one.
+  if (!pl.flag.empty()) pl.maxCapacitancePf.reset(), pl.setBy.clear();
 }
 
 std::string limitsCsv(const std::vector<CellData>& cells) {

@@ -47,6 +47,10 @@ std::optional<double> loadAtTransition(const std::vector<LimitSearchStep>& row, 
 // load or the secant leaves the positive loads.
 std::optional<double> secantLoad(const LimitSearchStep& a, const LimitSearchStep& b, double target);
 
+// The pin's limit from its edges': the smallest of their loads, named by the edge that sets it;
+// none, with the first edge's reason, when any edge has no load.
+void settlePinLimit(PinLimit& pin);
+
 // Runs the search for every job (decks of all jobs of a pass run together on the engine's pool)
 // and sets each cell's `limits`.
 void measureOutputLimits(Engine& engine, const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,

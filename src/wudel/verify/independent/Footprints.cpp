@@ -35,7 +35,7 @@ std::vector<SummaryRow> judgeFootprints(const std::string& corner, const std::ve
   for (auto& c : cells) {
     std::smatch m;
     if (c.footprint.empty()) ++missing;
-    else if (!std::regex_match(c.cell, m, drive) || c.footprint != "sky130_fd_sc_hd__" + m[1].str()) ++rule;
+    else if (!std::regex_match(c.cell, m, drive) || c.footprint != m[1].str()) ++rule;
     functions.push_back(measuredFunction(c));
     if (functions.back().empty()) ++unmeasured;
   }
