@@ -48,7 +48,7 @@ inline CellMeasurement measuredAs(const std::string& truthPath, const std::strin
     r.measured = true;
     r.delay = sta[k].delay;
     r.transition = sta[k].transition;
-    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sense);
+    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sides);
     EXPECT_NE(ip, nullptr) << r.relatedPin << " " << r.sense;
     if (!ip) continue;
     r.energy = (r.outputRises() ? ip->risePower : ip->fallPower).at(r.slew, r.load);
@@ -80,9 +80,30 @@ inline CellMeasurement measuredAs(const std::string& truthPath, const std::strin
 }
 
 // The judgement of `libPath` against `m`, OpenSTA looking the library up afresh.
+// The runs at the limits are made here, from the library judged: at each input's max_transition
+// into its output's max_capacitance, the transition OpenSTA looks up in the library's tables (a
+// planted limit moves the point, the clean tables under it stay the truth's; past the last load
+// OpenSTA extrapolates the table's last interval).
 inline Judgement judge(const std::string& libPath, const std::string& cell, CellMeasurement m, const std::string& dir) {
   auto lib = readLibraryCell(libPath, cell);
   m.sta = staLookup(libPath, lib, m.arcRuns, dir);
+  m.limitRuns.clear();
+  for (auto& a : m.arcs) {
+    const Pin* in = lib.pin(a.relatedPin);
+    const Pin* out = lib.pin(a.pin);
+    if (!in || !out || !(in->maxTransition > 0) || !(out->maxCapacitance > 0)) continue;
+    for (bool rises : {true, false}) {
+      ArcRun r;
+      r.relatedPin = a.relatedPin, r.pin = a.pin, r.sense = a.sense, r.sides = a.sides.front();
+      r.inputRises = rises, r.slew = in->maxTransition, r.load = out->maxCapacitance;
+      m.limitRuns.push_back(r);
+    }
+  }
+  auto at = staLookup(libPath, lib, m.limitRuns, dir + "/limits");
+  for (size_t k = 0; k < m.limitRuns.size(); ++k) {
+    m.limitRuns[k].measured = k < at.size() && at[k].found;
+    if (m.limitRuns[k].measured) m.limitRuns[k].transition = at[k].transition;
+  }
   return judgeCell(lib, m);
 }
 

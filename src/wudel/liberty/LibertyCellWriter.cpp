@@ -109,7 +109,8 @@ void internalPowerGroup(std::string& out, const CellData& c, const ArcTables& a,
     if (name != "fall_power" && name != "rise_power")
       throw Error("liberty: " + c.cell + " " + arcLabel(a) + ": unknown power table " + name);
   out += in + "    related_pin : \"" + a.arc.relatedPin + "\";\n";
-  if (!a.arc.when.empty()) out += in + "    when : \"" + a.arc.when + "\";\n";
+  const std::string& when = !a.arc.when.empty() ? a.arc.when : a.arc.powerWhen;
+  if (!when.empty()) out += in + "    when : \"" + when + "\";\n";
   out += in + "}\n";
 }
 

@@ -18,6 +18,11 @@ struct Arc {
   // For non_unate arcs each (arc, when) is written once; `outputRisesWithInput` says which output
   // edge follows a rising input under this side-input state.
   bool outputRisesWithInput = false;
+  // The `when` of this arc's internal_power group where the related pin is non-unate in the
+  // function and the arc has no `when` of its own (xor2_1 A: "!B" for the positive_unate arc, "B"
+  // for the negative): every side state in which the pin switches the output with this arc's sense.
+  // Empty otherwise (one group per related pin stands for all its states).
+  std::string powerWhen;
 };
 
 // Output pin of a cell with its function string (Liberty syntax: & | ! ^ and parentheses).

@@ -106,6 +106,28 @@ std::vector<Arc> enumerateArcs(const Subckt& cell, const std::vector<PinFunction
         }
         a.timingSense = rises ? "positive_unate" : "negative_unate";
         a.sideInputs = sideOf(pins.inputs, slowestRow(cell, pins.inputs, rows, i), i);
+        // A pin non-unate in the function has two arcs, one per sense, each measured under one of
+        // its sensitising states: its internal power group says in which states it holds.
+        if (sense == "non_unate") {
+          std::vector<std::string> others;
+          for (size_t j = 0; j < pins.inputs.size(); ++j)
+            if (j != i) others.push_back(pins.inputs[j]);
+          std::vector<bool> states(size_t(1) << others.size(), false);
+          for (size_t r : rows) {
+            size_t k = 0, bit = 0;
+            for (size_t j = 0; j < pins.inputs.size(); ++j) {
+              if (j == i) continue;
+              if (r >> j & 1) k |= size_t(1) << bit;
+              ++bit;
+            }
+            states[k] = true;
+          }
+          a.powerWhen = minimalSumOfProducts(states, others);
+          // One product needs no parentheses: "!B", as the kit writes a `when`.
+          if (a.powerWhen.size() > 2 && a.powerWhen.front() == '(' && a.powerWhen.back() == ')' &&
+              a.powerWhen.find_first_of("|()", 1) == a.powerWhen.size() - 1)
+            a.powerWhen = a.powerWhen.substr(1, a.powerWhen.size() - 2);
+        }
         arcs.push_back(a);
       }
     }

@@ -36,7 +36,7 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
     // The independent check: a row per entry type of every cell (src/wudel/verify/independent/).
     for (auto& cell : cfg.cells)
       for (const char* e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
-                            "internal_power_wrong_sign", "rise_capacitance", "fall_capacitance", "capacitance",
+                            "internal_power_wrong_sign", "internal_power_when_differences", "rise_capacitance", "fall_capacitance", "capacitance",
                             "leakage_power", "cell_leakage_power", "timing_groups_without_sensitising_vector",
                             "function_differences", "timing_sense_differences", "max_capacitance",
                             "max_transition_rule_differences", "limits_not_written"})

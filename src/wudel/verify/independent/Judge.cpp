@@ -93,7 +93,7 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
       detail(t, r.relatedPin, r.pin, r.sense, edge, r.slew, r.load, ss.transition, m.arcRuns[slowestSlew].transition, es);
     }
     // Internal power: the vector of the slowest delay, against the group of this arc.
-    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sense);
+    const InternalPower* ip = internalPowerOf(lib, r.relatedPin, r.pin, r.sides);
     const std::string pe = up ? "rise_power" : "fall_power";
     const Table2* t = ip ? (up ? &ip->risePower : &ip->fallPower) : nullptr;
     if (!t || t->empty()) {
@@ -110,6 +110,27 @@ Judgement judgeCell(const LibraryCell& lib, const CellMeasurement& m) {
   if (unmeasured) j.rows.push_back({base + "timing_runs_not_measured", double(unmeasured), 0, false});
   if (unlooked) j.rows.push_back({base + "timing_points_without_library_value", double(unlooked), 0, false});
   j.rows.push_back({base + "internal_power_wrong_sign", double(wrongSign), 0, wrongSign == 0});
+
+  // Each sensitising vector of a related pin is covered by exactly one of its internal_power
+  // groups (a group without `when` covers every state): OpenSTA takes a pin's power from the group
+  // whose `when` holds, and a state two groups claim, or none, has no one power.
+  int whenDifferences = 0;
+  for (auto& a : m.arcs)
+    for (auto& sides : a.sides) {
+      int covering = 0;
+      for (auto& p : lib.power) {
+        if (p.relatedPin != a.relatedPin || p.pin != a.pin) continue;
+        bool holds = p.when.empty();
+        try {
+          holds = holds || BoolExpr::parse(p.when).eval(sides);
+        } catch (const std::exception&) {
+          holds = false;
+        }
+        covering += holds ? 1 : 0;
+      }
+      if (covering != 1) ++whenDifferences;
+    }
+  j.rows.push_back({base + "internal_power_when_differences", double(whenDifferences), 0, whenDifferences == 0});
 
   // Pin capacitance.
   int capMissing = 0;

@@ -5,6 +5,7 @@
 #include <cmath>
 
 #include "wudel/kit/LibertyAst.h"
+#include "wudel/logic/BoolExpr.h"
 #include "wudel/liberty/LoadModelNote.h"
 #include "wudel/util/Error.h"
 
@@ -164,6 +165,7 @@ LibraryCell readLibraryCell(const std::string& libPath, const std::string& cellN
       InternalPower g;
       g.relatedPin = ip->value("related_pin");
       g.pin = pin.name;
+      g.when = ip->value("when");
       g.risePower = table(ip->child("rise_power"), t, c, energy);
       g.fallPower = table(ip->child("fall_power"), t, c, energy);
       out.power.push_back(g);
@@ -199,18 +201,24 @@ std::vector<std::pair<double, double>> declaredEdge(const DriverWaveform& w, dou
 }
 
 const InternalPower* internalPowerOf(const LibraryCell& lib, const std::string& relatedPin, const std::string& pin,
-                                     const std::string& sense) {
-  size_t nth = 0, seen = 0;
-  for (auto& g : lib.timing)
-    if (g.relatedPin == relatedPin && g.pin == pin) {
-      if (g.sense == sense) nth = seen;
-      ++seen;
-    }
+                                     const std::map<std::string, bool>& sides) {
   std::vector<const InternalPower*> groups;
   for (auto& p : lib.power)
     if (p.relatedPin == relatedPin && p.pin == pin) groups.push_back(&p);
   if (groups.size() == 1) return groups[0];
-  return nth < groups.size() ? groups[nth] : nullptr;
+  const InternalPower* found = nullptr;
+  for (auto* g : groups) {
+    if (g->when.empty()) return nullptr;
+    bool holds = false;
+    try {
+      holds = BoolExpr::parse(g->when).eval(sides);
+    } catch (const std::exception&) {
+      return nullptr;  // a `when` that does not parse states nothing
+    }
+    if (holds && found) return nullptr;
+    if (holds) found = g;
+  }
+  return found;
 }
 
 }  // namespace wudel::independent

@@ -23,6 +23,7 @@ struct TimingGroup {
 
 struct InternalPower {
   std::string relatedPin, pin;
+  std::string when;                       // "" when the group has none
   Table2 risePower, fallPower;            // J
 };
 
@@ -67,11 +68,12 @@ struct LibraryCell {
   std::vector<std::string> outputs() const;
 };
 
-// The internal_power group of an arc (related pin, output pin, timing sense): a related pin with one
-// group per sense (xor2_1) writes them without `when`, in the order of its timing groups, so the n-th
-// internal_power group of the pin belongs to its n-th timing group. Null when there is none.
+// The internal_power group of an arc (related pin, output pin, timing sense) under the side
+// inputs `sides`: a related pin's one group; where it has more (one per sense: xor2_1, mux2i_4,
+// fa_1), the one whose `when` holds under `sides`. Null when there is none, when two hold, or when a
+// group of several has no `when` (which state it holds in is then unstated).
 const InternalPower* internalPowerOf(const LibraryCell& lib, const std::string& relatedPin, const std::string& pin,
-                                     const std::string& sense);
+                                     const std::map<std::string, bool>& sides);
 
 // Throws wudel::Error when the file does not parse, the cell is absent or a unit is unknown.
 LibraryCell readLibraryCell(const std::string& libPath, const std::string& cell);
