@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Installs the Debian packages the build needs (idempotent), then configures and builds WUDEL.
-# Tools used where they lie (not installed here): ngspice 45, OpenSTA (sta), Yosys, the sky130A kit in $PDK_ROOT.
+# Tools used where they lie (not installed here): ngspice 45, OpenSTA (sta), Yosys, OpenROAD, the sky130A kit in $PDK_ROOT.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -20,7 +20,7 @@ fi
 /usr/bin/python3 -c 'import matplotlib' 2>/dev/null ||
   { echo "setup: /usr/bin/python3 cannot import matplotlib (Debian python3-matplotlib)" >&2; exit 1; }
 
-for tool in ngspice sta yosys magic netgen; do
+for tool in ngspice sta yosys openroad magic netgen; do
   command -v "$tool" >/dev/null || { echo "setup: $tool not on PATH" >&2; exit 1; }
 done
 : "${PDK_ROOT:=/opt/pdk}"

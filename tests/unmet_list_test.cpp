@@ -185,7 +185,9 @@ std::vector<PromisedPart> promisedParts() {
        textUnder("src/wudel/verify", "sigma_abs_rel_error")},
       {"The kit's shipped corners reproduced", "every shipped corner of the kit is a corner of configs/*.yaml",
        everyShippedCornerConfigured},
-      {"Per-cell limits", "src/wudel/liberty/CellLimits.h", fileExists("src/wudel/liberty/CellLimits.h")},
+      {"Per-cell limits", "src/wudel/char/OutputLimits.h", fileExists("src/wudel/char/OutputLimits.h")},
+      {"Per-cell load index", "src/wudel/char/CellLoadIndex.h", fileExists("src/wudel/char/CellLoadIndex.h")},
+      {"Input-pin internal power", "src/wudel/char/InputPinPower.h", fileExists("src/wudel/char/InputPinPower.h")},
       {"cell_footprint", "cell_footprint written by src/wudel/liberty", textUnder("src/wudel/liberty", "cell_footprint")},
       {"Planted faults as patches", "scripts/plant_faults.sh", fileExists("scripts/plant_faults.sh")},
       // The issue "Edge shape below threshold: ...": items 2 and 4.

@@ -18,8 +18,9 @@ Both start with `scripts/setup.sh`, which installs the Debian packages the build
 libjemalloc2 for ngspice's allocator)
 when missing, and builds into build/ through ccache (the tree's root as CCACHE_BASEDIR; the tree's
 path is compiled into util/SourceDir.cpp alone, so a copy of the tree elsewhere reuses every other
-object). ngspice 45, OpenSTA (`sta`) and Yosys are used where they lie;
-all three are required (setup stops without them, and a test never skips for a missing tool).
+object). ngspice 45, OpenSTA (`sta`), Yosys and OpenROAD (`openroad`, for its `repair_design` on the
+mapped multiplier) are used where they lie; all are required (setup stops without them, and a test
+never skips for a missing tool).
 
 **UNMET.md** is the project's one list of what it has promised and not yet delivered: every figure
 not yet measured to its goal and every part not yet built, a row each with its goal, its state now
@@ -152,12 +153,12 @@ is missing.
 | extract | with `netlist: extracted`: every cell the decks simulate (the configured cells, and inv_1, inv_2, inv_4, inv_8, inv_16, which drive, load and chain them) extracted from the kit's layout by Magic, its port order checked against the kit's schematic netlist and Netgen LVS against it: `extract/cells.spice`, `extract/lvs.csv`, rows `lvs_<cell>_port_order_differences` and `lvs_<cell>_netgen_mismatch` of `verify/summary.csv`; with `plain`, nothing |
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths (Id-Vgs at nine drain biases, Id-Vds at seven gate biases, and Id with gate and drain swept together, Vgs = Vds); the one threshold `vth_v` (constant current, 100 nA × W/L, on the Vgs = Vds sweep) with the other extractions beside it (constant current at 0.05 and 1.8 V, max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold law, each on the data it describes, with its window, point count and residual: `device/params.csv`, `device/fits.csv` (see "The delay-law comparison" below) |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
-| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state; Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
+| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state, each output's max_capacitance (searched, `char/limits.csv`); Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the analytic delay laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle (the device's own simulated current): `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` (see "The delay-law comparison" below); the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
 | verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
-| mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
+| mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; OpenROAD's `repair_design` on the mapped 16×16 (sta/repair_design.tcl; the row `openroad_repair_design_<corner>_mult16_limit_problems`, see "Limits, footprints and state-dependent power"); the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | paths | a study, not run by `all`: the path gates alone (declared edge and real pre-drivers) on the configuration's corners with libraries: `verify/paths.csv`, `verify/paths_predriver.csv` and their rows in `verify/paths_summary.csv` (bench/predriver_study.sh) |
 | edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every fourth slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
@@ -695,6 +696,82 @@ delay ratio but not in a circuit shows:
   (samples/playback_ci.md). On the CI set the playback is 12 decks, 9.9 s of ngspice CPU (the six
   chain decks 9.5 s; OUT/calls.csv, labels `playback`, `./build/wudel all --config configs/ci.yaml` at 9456abb).
 
+## Limits, footprints and state-dependent power (what a flow reads besides the tables)
+
+A placement or resizing flow reads more of a library than its delay tables. What each written
+library states, and by which rule (configs/spec.yaml, section `limits`):
+
+- **max_transition**, on every input pin and every output pin, and the header's
+  **default_max_transition**: the corner's largest index slew (with `index_scaling: delay`, the
+  configured largest slew times the corner's fo4 ratio; at the reference 1.80 V, tt, 1.5 ns, the
+  kit's own default). An output may hand on no slower edge than any input accepts.
+- **max_capacitance**, per output pin: the load at which the pin's slowest output transition, over
+  its arcs and both output edges with the largest index slew at the input, reaches max_transition
+  (src/wudel/char/OutputLimits.h). It is measured, not extrapolated: each (arc, output edge) starts
+  from its own table row at the largest slew (interpolated where the row crosses max_transition,
+  else extrapolated from its last two loads), then its arc's NLDM deck runs at that one load (the
+  tables' own input edge and load model: the `load_model` the library states) and the load moves by
+  the secant through its two latest points until the measured transition is within the spec's
+  `max_capacitance_search_tolerance` (0.5 %) of max_transition, at most
+  `max_capacitance_search_passes` (4) passes. The pin's limit is the least of its arcs' and edges'
+  loads; one that does not converge leaves the pin without a limit, flagged in a comment (and the
+  cell out of the merged library, as any flagged entry). Every step is in `char/limits.csv`.
+- **cell_footprint**: the cell's function family, the same for every drive strength of one
+  function, as the header's `in_place_swap_mode : match_footprint` asks: the cell's name less its
+  drive-strength suffix (sky130_fd_sc_hd__a21oi_2 → sky130_fd_sc_hd__a21oi; liberty/CellFootprint.h).
+  The writer refuses a library in which one footprint holds cells of different functions. The kit
+  groups a few families further (bufbuf, clkdlybuf4s*, dlygate4sd* under buf; bufinv, clkinvlp under
+  inv); none is in the first set, whose footprints are the kit's (`ctest --test-dir build -R
+  CellFootprint`).
+- **when on internal_power** where the related pin is non-unate in the function (xor2_1, mux2i_4's
+  S, fa_1): one group per sense, each with the `when` of the states its sense holds in (xor2_1 A:
+  `!B` for the rising output, `B` for the falling), so that OpenSTA takes each state's power from
+  the group measured in it. Input-pin internal power and related_pg_pin are not written (UNMET.md;
+  the kit's header names no related_pg_pin).
+
+What the CI set's rule gives, beside the kit's shipped tt_025C_1v80 values (read as the reference,
+never written; `wudel all --config configs/ci.yaml --jobs 2` at b452220, `char/limits.csv` and
+`verify/limits.csv`):
+
+| cell | ours 1.80 V (pF) | ours 0.35 V (pF) | kit 1.80 V max_capacitance (pF) | set by (ours) |
+|---|---|---|---|---|
+| inv_1 | 0.1127 | 0.0551 | 0.1813 | A, rising output |
+| nand2_1 | 0.1120 | 0.0546 | 0.1666 | B, rising |
+| nand3_2 | 0.1774 | 0.1082 | 0.2600 | A falling (1.80 V), C rising (0.35 V) |
+| xor2_1 | 0.0572 | 0.0242 | 0.0769 | A, rising |
+| a21oi_2 | 0.1114 | 0.0474 | 0.1282 | B1, rising |
+| buf_8 | 0.9680 | 0.4520 | 5.0000 | A, rising |
+| nor4_1 | 0.0269 | 0.0105 | 0.0366 | D, rising |
+
+The kit's max_capacitance is the largest load of each cell's own index, and for most cells that is
+where its rising transition at the largest slew reaches 1.5 ns (inv_1 1.498 ns at 0.1813 pF): the
+same rule. Ours come out lower where our tables are slower than the kit's: they are measured with a
+real driver's edge into real receiving gates (`input_waveform: driver`, `load_model: gates`),
+whose late Miller charge and slow tail lengthen the output edge. buf_8 and buf_16 are the kit's
+exceptions: indexes to 5 pF and 5 ns, max_capacitance 5 pF with a 7.65 ns output transition there;
+in the kit's own buf_8 table the rising transition at 1.5 ns input reaches 1.5 ns at 0.964 pF, 5.3×
+its inv_1's 0.1815 pF by the same reading. buf_8's limit over inv_1's is a gate
+(`limits_<corner>_max_capacitance_buf_8_over_inv_1`, at least the spec's 10): by this rule it is 8.59
+at 1.80 V and 8.21 at 0.35 V, and stands on UNMET.md.
+
+The tables' load axis is still the corner's one grid for every cell (inv_1's shipped index and its
+midpoints): past a cell's last load (buf_8: 0.18 pF against its 0.97 pF limit) STA extrapolates its
+tables; inside it (nor4_1: a limit of 0.027 pF on a grid to 0.18 pF) the grid spends points on loads
+the cell may not drive (UNMET.md, the per-cell load index).
+
+The resizer reads them: `wudel mult` runs OpenROAD's `repair_design` (sta/repair_design.tcl, the
+kit's technology LEF of the corner's RC rule and its cell LEF) on the 16×16 multiplier mapped onto
+each corner's merged library. OpenROAD repairs in silence when a library writes no limits (checked
+on the kit's library with its limits stripped: `ctest --test-dir build -R RepairDesign`), so the row
+`openroad_repair_design_<corner>_mult16_limit_problems` counts its warnings that speak of a limit,
+each limit OpenROAD does not find (its max slew and max capacitance limits at the pin of least
+slack, infinite when no pin has one), and a run that does not finish; bound 0. The log is
+`mult/<corner>_mult16_repair_design.log`.
+
+The independent check judges all four (section below): max_capacitance by a run of its own at the
+written limits, max_transition by its rule, cell_footprint against the cells' measured truth
+tables, and each internal_power group by the vector its `when` holds in.
+
 ## The independent check (the `independent` rows)
 
 `wudel verify` holds every timing, power, capacitance and leakage entry of each configured cell at
@@ -743,8 +820,20 @@ src/wudel/verify/independent/Tolerances.h; detail in `verify/independent.csv`.
 
 - **function and timing_sense** from the cell's own DC truth table (the leakage states' output
   levels): each state against the written function, and the senses the table implies against the
-  timing groups'. **max_capacitance** and **max_transition** against their stated rule (the largest
-  load and slew of the grid the cell's tables are on).
+  timing groups'. **max_transition** on every timed pin and the header's default_max_transition
+  against their rule (the largest slew of the cell's tables). **max_capacitance** by runs of its own
+  in the arc deck: every arc, sensitising vector and input edge with the input pin's max_transition
+  as its slew (the declared edge) into the output's max_capacitance (the stated load model); the
+  slowest output transition there against the output's max_transition, within the spec's
+  `max_capacitance_transition_rel_error` (3 %): a limit ×2 or ½, or a faster edge's load written for
+  the slower's, moves it by tens of percent (`independent_<corner>_<cell>_max_capacitance_worst_abs_rel_error`;
+  a timed pin without its limits: `_limits_not_written`). **cell_footprint** against its rule (the
+  name less its drive strength) and against the cells: two cells of one footprint must have the
+  same pins and the same measured truth table (`independent_<corner>_cell_footprint_*`, and the
+  same footprint at every corner: `independent_cell_footprint_corner_differences`; detail in
+  `verify/footprints.csv`). **internal_power `when`**: each run's power is taken from the group
+  whose `when` holds in the run's vector, and every sensitising vector must be held by exactly one
+  group of its pin (`_internal_power_when_differences`).
 - **LVF** (inv_1, at each Monte Carlo corner; `independent_lvf_<corner>_inv_1_<statistic>_outside_ci`,
   `verify/independent_lvf.csv`): 400 samples in twenty decks of 20 copies of the cell
   (templates/verify/lvf_check.sp: the kit draws its local mismatch per device instance when the
@@ -961,7 +1050,9 @@ STA adds back per output edge as switching energy; rise_power is therefore about
 short-circuit energy and fall_power about −½ C VDD² plus short-circuit energy, as in the kit's own
 tables, and their sum is what a full cycle costs beyond C VDD². Units: the capacitive load unit ×
 1 V² (pJ). Energy drawn from the input's driver is not counted. Input-pin internal power (an input
-toggling with no output change) is not measured: the pins carry none. tests/cases/decks/rc_energy.sp
+toggling with no output change) is not measured: the pins carry none (UNMET.md). A pin non-unate
+in its function has one group per sense, each with its `when` (section "Limits, footprints and
+state-dependent power"). tests/cases/decks/rc_energy.sp
 checks the integration on a known capacitor (C VDD² from the supply within 1 %).
 
 ## How a deck is run
