@@ -126,6 +126,7 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
             when : "A";
         }
         area : 3.7536;
+        cell_footprint : "sky130_fd_sc_hd__inv";
         cell_leakage_power : 7.014915e-06;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -161,7 +162,8 @@ library ("sky130_fd_sc_hd__inv_1__wudel_tt_025C_0v35") {
         pin ("Y") {
             direction : "output";
             function : "(!A)";
-            max_capacitance : 0.1812843;
+            max_capacitance : 0.05507048;
+            max_transition : 846716.8558;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

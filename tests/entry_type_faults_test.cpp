@@ -1,5 +1,6 @@
 // Faults planted per Liberty entry type into copies of written libraries (the CI run's, kept under
-// tests/cases/independent/ and samples/), each shown failing the independent check's row for that
+// tests/cases/independent/ and samples/; their output max_capacitance, max_transition and
+// cell_footprint set by the limits' rule from the CI run at b452220, char/limits.csv), each shown failing the independent check's row for that
 // entry type (IndependentRig.h: the runs are the clean library's own values). The mutations
 // named after a cell are the ones a random draw once planted and no gate saw.
 #include <random>
@@ -95,7 +96,7 @@ TEST_F(EntryTypeFaults, Buf8PinCapacitanceTimes1000Caught) {
 
 TEST_F(EntryTypeFaults, Buf8MaxCapacitanceAtSmallestLoadCaught) {
   auto j = plant("buf_8", "tt_025C_0v35", "b8maxcap", setAttribute(text("buf_8", "tt_025C_0v35"), "max_capacitance", 0.0005));
-  EXPECT_FALSE(passes(j, "max_capacitance_rule_differences"));
+  EXPECT_FALSE(passes(j, "max_capacitance_worst_abs_rel_error"));
 }
 
 TEST_F(EntryTypeFaults, Nand2LeakageStateTimes10Caught) {
@@ -167,9 +168,12 @@ TEST_F(EntryTypeFaults, FactorOfTwoCaughtOnEveryEntryType) {
     auto j = plant("nand2_1", "tt_025C_1v80", "x2_" + entry, planted);
     EXPECT_FALSE(passes(j, entry + "_worst_abs_rel_error")) << entry;
   }
-  auto limits = plant("nand2_1", "tt_025C_1v80", "x2_limits", setAttribute(setAttribute(t, "max_capacitance", 2 * 0.1812843), "max_transition", 2 * 1.5));
-  EXPECT_FALSE(passes(limits, "max_capacitance_rule_differences"));
-  EXPECT_FALSE(passes(limits, "max_transition_rule_differences"));
+  // The limits one at a time: both doubled together nearly keep the transition at the limit at
+  // the limit (the output transition is close to proportional to the load there).
+  auto cap = plant("nand2_1", "tt_025C_1v80", "x2_max_capacitance", setAttribute(t, "max_capacitance", 2 * 0.1120135));
+  EXPECT_FALSE(passes(cap, "max_capacitance_worst_abs_rel_error"));
+  auto slew = plant("nand2_1", "tt_025C_1v80", "x2_max_transition", setAttribute(t, "max_transition", 2 * 1.5));
+  EXPECT_FALSE(passes(slew, "max_transition_rule_differences"));
   // LVF: 400 lognormal draws, the library written from the statistics of 100 other draws of the same
   // distribution, one statistic doubled (the skewness's sign flipped: a factor 2 on a skewness of 1.8
   // lies inside what 100 samples resolve).

@@ -58,9 +58,10 @@ TEST_F(Independent, CleanLibraryPassesEveryEntryAtBothCorners) {
     auto j = judge(path, measuredAs(path, dir), dir + "/clean");
     for (auto& r : j.rows) EXPECT_TRUE(r.pass) << path << " " << r.name << " " << r.figure;
     for (auto e : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power", "rise_capacitance",
-                   "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power"})
+                   "fall_capacitance", "capacitance", "leakage_power", "cell_leakage_power", "max_capacitance"})
       EXPECT_NE(row(j, std::string(e) + "_worst_abs_rel_error"), nullptr) << e;
-    for (auto e : {"function_differences", "timing_sense_differences", "max_capacitance_rule_differences", "max_transition_rule_differences"})
+    for (auto e : {"function_differences", "timing_sense_differences", "limits_not_written", "max_transition_rule_differences",
+                   "internal_power_when_differences"})
       EXPECT_NE(row(j, e), nullptr) << e;
   }
 }
@@ -83,7 +84,8 @@ TEST_F(Independent, FactorOfTwoFailsEachEntryType) {
       {"cap_x2", setAttribute(text, "capacitance", 2 * 0.00114263), "capacitance_worst_abs_rel_error"},
       {"leak_x2", std::regex_replace(text, std::regex("value : 1.00891e-05;"), "value : 2.01782e-05;"), "leakage_power_worst_abs_rel_error"},
       {"cell_leak_x2", setAttribute(text, "cell_leakage_power", 2 * 7.014915e-06), "cell_leakage_power_worst_abs_rel_error"},
-      {"max_capacitance_x2", setAttribute(text, "max_capacitance", 2 * 0.1812843), "max_capacitance_rule_differences"},
+      {"max_capacitance_x2", setAttribute(text, "max_capacitance", 2 * 0.05507048), "max_capacitance_worst_abs_rel_error"},
+      {"max_capacitance_half", setAttribute(text, "max_capacitance", 0.5 * 0.05507048), "max_capacitance_worst_abs_rel_error"},
       {"max_transition_x2", setAttribute(text, "max_transition", 2 * 846716.8558), "max_transition_rule_differences"},
   };
   for (auto& c : cases) {
@@ -145,10 +147,15 @@ TEST_F(Independent, MinWrittenForMaxFails) {
   // Leakage: cell_leakage_power written as the smaller state's instead of the mean over states.
   auto leak = judge(planted(dir, "minleak", setAttribute(text, "cell_leakage_power", 3.94073e-06)), measuredAs(lib035(), dir), dir + "/ml");
   EXPECT_FALSE(passes(leak, "cell_leakage_power_worst_abs_rel_error"));
-  // Limits: max_capacitance written as the smallest load index instead of the largest, and
-  // max_transition as the smallest slew index.
+  // Limits: max_capacitance written as the faster edge's load (the falling output reaches
+  // max_transition at 0.5289 pF, the rising at 0.05507: char/limits.csv of the CI run at b452220)
+  // instead of the least of the two, and as the smallest load index; max_transition as the smallest
+  // slew index.
+  auto faster = judge(planted(dir, "maxcapfall", setAttribute(text, "max_capacitance", 0.52894859)), measuredAs(lib035(), dir), dir + "/mxf");
+  EXPECT_FALSE(passes(faster, "max_capacitance_worst_abs_rel_error"));
+  EXPECT_TRUE(passes(faster, "max_transition_rule_differences"));
   auto caplim = judge(planted(dir, "maxcap", setAttribute(text, "max_capacitance", 0.0005)), measuredAs(lib035(), dir), dir + "/mxc");
-  EXPECT_FALSE(passes(caplim, "max_capacitance_rule_differences"));
+  EXPECT_FALSE(passes(caplim, "max_capacitance_worst_abs_rel_error"));
   EXPECT_TRUE(passes(caplim, "max_transition_rule_differences"));
   auto slewlim = judge(planted(dir, "maxtran", setAttribute(text, "max_transition", 5644.779038)), measuredAs(lib035(), dir), dir + "/mxt");
   EXPECT_FALSE(passes(slewlim, "max_transition_rule_differences"));
@@ -209,7 +216,8 @@ TEST_F(Independent, StaLookupTakesPathsRelativeToTheRunsFolder) {
 }
 
 // The decks themselves, on inv_1 at 0.35 V against the committed sample library: every run is
-// measured and every entry type is judged within its bound (the library's load unit is inv_1's own
+// measured and every entry type is judged within its bound, max_capacitance by the runs at the
+// written limits (the sample's from the CI run at b452220) (the library's load unit is inv_1's own
 // capacitance, so this cell needs no other).
 TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
   Kit k = test::kit();
@@ -226,6 +234,9 @@ TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
   m.caps = d.capRuns;
   m.leaks = d.leakRuns;
   readArcResults(r[0], m.arcRuns, lib.slewDerate);
+  ASSERT_FALSE(d.limitRuns.empty());
+  m.limitRuns = d.limitRuns;
+  readArcResults(r[0], m.limitRuns, lib.slewDerate, d.arcRuns.size());
   readStaticsResults(r[1], m.leaks, m.caps, lib.vdd);
   m.sta = staLookup(lib035(), lib, m.arcRuns, dir + "/sta");
   auto j = judgeCell(lib, m);

@@ -126,6 +126,7 @@ library ("sky130_fd_sc_hd__buf_8__wudel_tt_025C_0v35") {
             when : "A";
         }
         area : 15.0144;
+        cell_footprint : "sky130_fd_sc_hd__buf";
         cell_leakage_power : 7.711555e-05;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -161,7 +162,8 @@ library ("sky130_fd_sc_hd__buf_8__wudel_tt_025C_0v35") {
         pin ("X") {
             direction : "output";
             function : "(A)";
-            max_capacitance : 0.1812843;
+            max_capacitance : 0.45202869;
+            max_transition : 846716.8558;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

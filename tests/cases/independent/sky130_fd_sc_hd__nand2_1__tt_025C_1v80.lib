@@ -134,6 +134,7 @@ library ("sky130_fd_sc_hd__nand2_1__wudel_tt_025C_1v80") {
             when : "A&B";
         }
         area : 3.7536;
+        cell_footprint : "sky130_fd_sc_hd__nand2";
         cell_leakage_power : 0.00148987285;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -180,7 +181,8 @@ library ("sky130_fd_sc_hd__nand2_1__wudel_tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "(!A) | (!B)";
-            max_capacitance : 0.1812843;
+            max_capacitance : 0.1120135;
+            max_transition : 1.5;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
