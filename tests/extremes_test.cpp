@@ -50,7 +50,7 @@ NldmTable grid(const std::vector<double>& slews, const std::vector<double>& load
 ArcTables arc(const std::string& from, const std::string& to, const std::vector<double>& slews,
               const std::vector<double>& loads) {
   ArcTables a;
-  a.arc.cell = "sky130_fd_sc_hd__x";
+  a.arc.cell = "sky130_fd_sc_hd__x_1";
   a.arc.relatedPin = from;
   a.arc.pin = to;
   a.arc.timingSense = "negative_unate";
@@ -61,7 +61,7 @@ ArcTables arc(const std::string& from, const std::string& to, const std::vector<
 // Two outputs; Y's arcs end at different slews and loads, X's loads end below both of Y's.
 CellData twoGridCell(bool reversed) {
   CellData c;
-  c.cell = "sky130_fd_sc_hd__x";
+  c.cell = "sky130_fd_sc_hd__x_1";
   c.corner = kCorner;
   c.functions = {{c.cell, "Y", "!A"}, {c.cell, "X", "A"}};
   c.arcs = {arc("A", "Y", {0.01, 0.5, 1.5}, {0.001, 0.08}), arc("B", "Y", {0.02, 3.0}, {0.002, 0.01, 0.05}),
@@ -77,16 +77,16 @@ double attr(const LibertyGroup* g, const std::string& name) {
 
 }  // namespace
 
-TEST(Extremes, PinLimitsAreTheLargestIndexOfTheirArcsInEitherOrder) {
+TEST(Extremes, PinMaxTransitionIsTheLargestSlewOfTheCellsArcsInEitherOrder) {
   for (bool reversed : {false, true}) {
     auto lib = parseLiberty("library (x) {\n" + writeLibertyCell(twoGridCell(reversed), nullptr) + "}\n", "cell");
-    auto* cell = lib->child("cell", "sky130_fd_sc_hd__x");
+    auto* cell = lib->child("cell", "sky130_fd_sc_hd__x_1");
     ASSERT_NE(cell, nullptr);
-    // Y: loads end at 0.08 (A) and 0.05 (B); X: at 0.03. Slews end at 1.5, 3.0 and 0.2.
-    EXPECT_DOUBLE_EQ(attr(cell->child("pin", "Y"), "max_capacitance"), 0.08) << reversed;
-    EXPECT_DOUBLE_EQ(attr(cell->child("pin", "X"), "max_capacitance"), 0.03) << reversed;
-    EXPECT_DOUBLE_EQ(attr(cell->child("pin", "A"), "max_transition"), 3.0) << reversed;
-    EXPECT_DOUBLE_EQ(attr(cell->child("pin", "B"), "max_transition"), 3.0) << reversed;
+    // Slews end at 1.5, 3.0 and 0.2: every pin, input or output, takes the largest. max_capacitance
+    // is the search's (char/OutputLimits.h; its least-edge choice in both orders in
+    // tests/output_limits_test.cpp), never a grid's last load: none was searched here.
+    for (const char* p : {"A", "B", "Y", "X"}) EXPECT_DOUBLE_EQ(attr(cell->child("pin", p), "max_transition"), 3.0) << p << reversed;
+    for (const char* p : {"Y", "X"}) EXPECT_TRUE(std::isnan(attr(cell->child("pin", p), "max_capacitance"))) << p << reversed;
   }
 }
 
@@ -94,7 +94,7 @@ TEST(Extremes, DefaultMaxTransitionIsTheLibrarysLargestSlewInEitherOrder) {
   Kit kit = test::kit();
   LibertyHeader h = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
   CellData small;
-  small.cell = "sky130_fd_sc_hd__y";
+  small.cell = "sky130_fd_sc_hd__y_1";
   small.corner = kCorner;
   small.functions = {{small.cell, "Y", "!A"}};
   small.arcs = {arc("A", "Y", {0.01, 0.7}, {0.001, 0.02})};

@@ -9,6 +9,7 @@
 
 #include "TestPaths.h"
 #include "wudel/char/CellData.h"
+#include "wudel/char/OutputLimits.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/liberty/LibertyCellWriter.h"
@@ -130,6 +131,13 @@ std::vector<CellData> fixtureCells() {
     fa.arcs.push_back(fixtureArc(fa.cell, p, "SUM", "negative_unate", others[0] + "&!" + others[1], 2.6));
   }
   cells.push_back(fa);
+  // Each output's max_capacitance as a search would leave it (made up: 0.8 of the grid's last load).
+  for (auto& c : cells)
+    for (auto& f : c.functions) {
+      PinLimit p{f.pin, kSlews.back(), std::nullopt, "", {EdgeLimit{"A", "rise_transition", 0.8 * kLoads.back(), {}, ""}}, ""};
+      settlePinLimit(p);
+      c.limits.push_back(p);
+    }
   return cells;
 }
 

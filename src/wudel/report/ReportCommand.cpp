@@ -117,6 +117,10 @@ int runReport(RunContext& ctx) {
                 fileOr(o + "/verify/pocv_path.csv", "verify/pocv_path.csv") +
                 markdownTable(readCsv(o + "/verify/pocv_path.csv"), {}));
   md << section("Written functions and timing senses against the kit's", summaryRowsStartingWith(summary, "senses_"));
+  md << section("Limits: max_capacitance and max_transition by the spec's rule, beside the kit's tt_025C_1v80 values "
+                "(read as the reference, never written; verify/limits.csv, each search step in char/limits.csv)",
+                fileOr(o + "/verify/limits.csv", "verify/limits.csv") + markdownTable(readCsv(o + "/verify/limits.csv"), {}) +
+                    "\n" + summaryRowsStartingWith(summary, "limits_") + summaryRowsStartingWith(summary, "openroad_"));
   md << section("Monte Carlo delay distributions", fileOr(o + "/mc/quantiles.csv", "mc/quantiles.csv") +
                                                        mcDigest(readCsv(o + "/mc/quantiles.csv")) +
                                                        plotMarkdown(o, plots, PlotKind::McDistributions));
