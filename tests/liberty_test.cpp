@@ -89,6 +89,12 @@ CellData fixtureCell(const std::string& shortName, const std::vector<std::string
   c.leakage.push_back({"", 0.0021, ""});
   c.cellLeakage = 0.0021;
   c.area = area;
+  // Each output's max_capacitance as a search would leave it (made up: 0.8 of the grid's last load).
+  for (auto& f : c.functions) {
+    PinLimit p{f.pin, kSlews.back(), std::nullopt, "", {EdgeLimit{"A", "rise_transition", 0.8 * kLoads.back(), {}, ""}}, ""};
+    settlePinLimit(p);
+    c.limits.push_back(p);
+  }
   return c;
 }
 
@@ -131,13 +137,6 @@ std::vector<CellData> fixtureCells() {
     fa.arcs.push_back(fixtureArc(fa.cell, p, "SUM", "negative_unate", others[0] + "&!" + others[1], 2.6));
   }
   cells.push_back(fa);
-  // Each output's max_capacitance as a search would leave it (made up: 0.8 of the grid's last load).
-  for (auto& c : cells)
-    for (auto& f : c.functions) {
-      PinLimit p{f.pin, kSlews.back(), std::nullopt, "", {EdgeLimit{"A", "rise_transition", 0.8 * kLoads.back(), {}, ""}}, ""};
-      settlePinLimit(p);
-      c.limits.push_back(p);
-    }
   return cells;
 }
 

@@ -52,7 +52,9 @@ std::pair<std::string, std::vector<double>> arcDeck(const std::string& libPath) 
   auto d = independent::cellDecks(k, nl.cell(kInv1), nl.cell(kInv1), lib, arcs,
                                   {lib.pin("A")->riseCapacitance * lib.capUnit, lib.pin("A")->fallCapacitance * lib.capUnit}, "tt");
   std::vector<double> loads;
+  // The timing runs, then the runs at the written limits (max_capacitance), in the deck's order.
   for (auto& r : d.arcRuns) loads.push_back(r.load);
+  for (auto& r : d.limitRuns) loads.push_back(r.load);
   return {d.arcs.deck.text(), loads};
 }
 
