@@ -8,6 +8,7 @@
 #include <random>
 
 #include "TestPaths.h"
+#include "wudel/char/OutputLimits.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/mc/Lvf.h"
@@ -358,6 +359,10 @@ TEST(McLvf, GroupsGoIntoTheMatchingTimingGroupAndOpenStaReadsThem) {
     if (k == 0) a.tables["ocv_std_dev_cell_fall"].values[1][2] = {std::nullopt, "3 of 100 samples flagged"};
     lvf.push_back(a);
   }
+  // The output's max_capacitance as a search would leave it (made up; char/OutputLimits.h).
+  PinLimit limit{"X", nldm.slews.back(), std::nullopt, "", {EdgeLimit{"A", "rise_transition", 0.02, {}, ""}}, ""};
+  settlePinLimit(limit);
+  d.limits = {limit};
   auto h = header();
   std::string out = tempDir("attach");
   writeCornerLibraries(out, h, corner, {d}, nullptr);

@@ -230,8 +230,11 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["mult_yosys_sta"], 4);
   EXPECT_EQ(count["mult4_path"], 2);
   EXPECT_EQ(count["table_checks"], 2);
-  // 7 cells x 17 entry-type rows x 2 corners.
-  EXPECT_EQ(count["independent"], 238);
+  // 7 cells x 19 entry-type rows x 2 corners, and the footprint's 4 rows per corner.
+  EXPECT_EQ(count["independent"], 7 * 19 * 2 + 4 * 2);
+  // buf_8's max_capacitance over inv_1's, and OpenROAD's repair_design on the mapped 16x16, per corner.
+  EXPECT_EQ(count["limits"], 2);
+  EXPECT_EQ(count["openroad_repair_design"], 2);
   // The report's figures: 7 cells x 4 energy figures x 2 corners, 2 paths x 3 fanouts x 2 rows x 2
   // corners, path4's 3 rows x 2 corners, 7 cells x 3 minimum-energy rows at tt, 25 C.
   EXPECT_EQ(count["independent_figure"], 56 + 24 + 6 + 21);
