@@ -247,7 +247,7 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel, const std::vector<PinCapJob>& statics,
-                                        std::vector<CellStatics>* staticsOut) {
+                                        std::vector<CellStatics>* staticsOut, const std::string& deckKind) {
   // The power tables are in capacitive load unit x voltage unit^2; only 1V keeps that capScale.
   if (h.voltageUnit != "1V") throw Error("nldm: voltage_unit " + h.voltageUnit + " is not 1V: energy unit unknown");
   std::vector<ArcTables> out(requests.size());
@@ -286,7 +286,7 @@ std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const Ce
     const std::string& key = order[d];
     std::vector<NldmRequest> arcs;
     const NldmRequest& first = requests[groups[key].front()];
-    std::string l = "nldm " + first.arc.cell + " " + first.corner.name();
+    std::string l = deckKind + " " + first.arc.cell + " " + first.corner.name();
     // When the deck holds more than one grid, each grid's arcs follow its size ("7x7:").
     bool mixed = std::any_of(groups[key].begin(), groups[key].end(), [&](size_t x) {
       return requests[x].slews != first.slews || requests[x].loads != first.loads || requests[x].paired != first.paired;

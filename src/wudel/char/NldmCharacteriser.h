@@ -65,10 +65,12 @@ DeckJob nldmDeck(const Kit& kit, const CellNetlist& netlist, const LibertyHeader
 // Points whose output had not settled at the stop time are flagged, never given a value.
 // Each of `statics` (pin capacitance and leakage of a one-output cell at a corner some request is
 // at) runs at the end of the first deck of its cell and corner, a model load less than pin_cap.sp;
-// its results go to *staticsOut in the same order.
+// its results go to *staticsOut in the same order. `deckKind` begins each deck's label (OUT/calls.csv:
+// scripts/deck_cost.sh counts the "nldm" decks' points as table points).
 std::vector<ArcTables> characteriseNldm(Engine& engine, const Kit& kit, const CellNetlist& netlist,
                                         const LibertyHeader& h, const std::vector<NldmRequest>& requests,
                                         const std::string& progressLabel, const std::vector<PinCapJob>& statics = {},
-                                        std::vector<CellStatics>* staticsOut = nullptr);
+                                        std::vector<CellStatics>* staticsOut = nullptr,
+                                        const std::string& deckKind = "nldm");
 
 }  // namespace wudel

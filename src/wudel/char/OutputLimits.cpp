@@ -138,7 +138,9 @@ void measureOutputLimits(Engine& engine, const Kit& kit, const CellNetlist& netl
       reqs.push_back(limitRequest(jobs[key.first].requests[key.second], l));
       keys.push_back(key);
     }
-    auto tables = characteriseNldm(engine, kit, netlist, h, reqs, "char limits pass " + std::to_string(pass));
+    // Labelled apart from the table decks: their points are no table points (scripts/deck_cost.sh).
+    auto tables = characteriseNldm(engine, kit, netlist, h, reqs, "char limits pass " + std::to_string(pass), {}, nullptr,
+                                   "limits");
     for (auto& s : searches) {
       if (!s.open) continue;
       size_t q = std::find(keys.begin(), keys.end(), std::make_pair(s.job, s.arc)) - keys.begin();
