@@ -40,7 +40,7 @@ of its list of promised parts is neither built nor a row here.
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
 | Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`), LVF early and late swapped on made-up samples (`ctest --test-dir build -R IndependentLvf`), nand2_1's rise_power and fall_power at 0.35 V and nand3_2 B's rise and fall capacitance at 0.35 V (`ctest --test-dir build -R EntryTypeFaults`); not on every cell and corner | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
+| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance as the faster output edge's load (the larger of the two the rule takes the least of) and as the smallest index point, max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`; the pin's least edge in both orders: `ctest --test-dir build -R OutputLimits`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | `.ci/run` within 60 minutes on 2 cores (CI=true, clean clone, empty HOME) | – | 60 min (hard limit 120) | not measured at 7aa9561: the clean clone on 8 cores took 1756 s (the tests 215 s, `wudel all` on configs/ci.yaml 610 s, the extracted run 66 s, the seven planted faults 865 s); a 2-core run of this commit was not made | `d=$(mktemp -d) && git clone -q . "$d/main" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/main" && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | measured by the clean-clone `bash .ci/run` at 7aa9561 on 8 workers on an otherwise idle machine: 0.0914 s (1047.2 s over 11456 points: the 15 × 17 grid, the kit's 7 × 7 index at 1.80 V, and 1188 paired held-out points, which deck_cost.sh counts with them; without those, 0.0893 s). At e195223 the clean-clone `.ci/run` on 8 workers measured 0.0585 s on the 13 × 15 grid; how much of the difference the 15 × 17 grid's new points (0.098 and 0.125 pF; 0.065 and 0.89 ns) make is not measured. The dearest decks per point are buf_8's (0.16 s) and xor2_1's (0.10 s). Deck for deck the code of 7aa9561 costs what that of e5c2767 does (nand3_2 and buf_8 on the 13 × 15 grid, run one after the other: 0.0919 against 0.0903 s). Earlier: 0.0508 s on 2 cores (taskset) at 913ad68, 13 × 13 | with the settled stretch at maxstep th/25 (README, "The settled stretch": 7-14 % less on xor2_1 and nor4_1, which have no fingers) and parallel fingers merged (README, "Parallel fingers"): `./build/wudel char --config configs/ci.yaml --jobs 2` at 16a50a1 beside the same at abf4cc5, side by side on a machine shared with other runs (load 20-23 on 8 cores): 0.0775 s against 0.0922 s (1.19x; buf_8 2.3x, nand3_2 1.4-1.5x, a21oi_2 1.3-1.4x; xor2_1 0.098-0.105 s and nor4_1 0.080-0.082 s, which have no fingers, are now the dearest and 44 % of the points). The step control is at its accuracy bound (step accuracy test at abf4cc5: transitions 0.493 % at 0.35 V and 0.398 % at 1.80 V against 0.5 %), so a looser trtol is not open; gear, KLU, bypass, per-point windows and breakpoint-free input edges were measured on one nand3_2 arc at 1.80 V and saved 0-6 % or cost more. Before: `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
