@@ -185,19 +185,22 @@ TEST(CellEnergy, EachTimingGroupTakesItsOwnInternalPowerGroup) {
            " } cell_fall (t) { " + table(1) + " } rise_transition (t) { " + table(0.5) + " } fall_transition (t) { " +
            table(0.5) + " } }\n";
   };
-  auto power = [&](double rise, double fall) {
-    return "internal_power () { related_pin : \"A\"; rise_power (p) { " + table(rise) + " } fall_power (p) { " + table(fall) +
-           " } }\n";
-  };
-  const std::string text = "library (x) {\ncell (sky130_fd_sc_hd__x) {\ncell_leakage_power : 1;\n"
-                           "pin (A) { direction : input; capacitance : 0.002; }\n"
-                           "pin (X) { direction : output;\n" +
-                           power(0.010, 0.002) + power(0.030, 0.006) + timing("positive_unate") + timing("negative_unate") +
-                           "}\n}\n}\n";
-  auto lib = parseLiberty(text, "x.lib");
-  auto d = readCellPower(*lib->child("cell", "sky130_fd_sc_hd__x"));
-  ASSERT_EQ(d.arcs.size(), 2u);
-  EXPECT_DOUBLE_EQ(d.arcs[0].power.at("rise_power").values[0][0].value.value(), 0.010);
-  EXPECT_DOUBLE_EQ(d.arcs[1].power.at("rise_power").values[0][0].value.value(), 0.030);
-  EXPECT_DOUBLE_EQ(d.arcs[1].power.at("fall_power").values[1][1].value.value(), 0.006);
+  // Without `when`, and with the `when` of each sense's states the writer now puts on them.
+  for (auto [whenPositive, whenNegative] : std::vector<std::pair<std::string, std::string>>{{"", ""}, {"!B", "B"}}) {
+    auto power = [&](double rise, double fall, const std::string& when) {
+      return "internal_power () { related_pin : \"A\"; " + (when.empty() ? "" : "when : \"" + when + "\"; ") + "rise_power (p) { " +
+             table(rise) + " } fall_power (p) { " + table(fall) + " } }\n";
+    };
+    const std::string text = "library (x) {\ncell (sky130_fd_sc_hd__x) {\ncell_leakage_power : 1;\n"
+                             "pin (A) { direction : input; capacitance : 0.002; }\n"
+                             "pin (X) { direction : output;\n" +
+                             power(0.010, 0.002, whenPositive) + power(0.030, 0.006, whenNegative) + timing("positive_unate") +
+                             timing("negative_unate") + "}\n}\n}\n";
+    auto lib = parseLiberty(text, "x.lib");
+    auto d = readCellPower(*lib->child("cell", "sky130_fd_sc_hd__x"));
+    ASSERT_EQ(d.arcs.size(), 2u);
+    EXPECT_DOUBLE_EQ(d.arcs[0].power.at("rise_power").values[0][0].value.value(), 0.010) << whenPositive;
+    EXPECT_DOUBLE_EQ(d.arcs[1].power.at("rise_power").values[0][0].value.value(), 0.030) << whenPositive;
+    EXPECT_DOUBLE_EQ(d.arcs[1].power.at("fall_power").values[1][1].value.value(), 0.006) << whenPositive;
+  }
 }

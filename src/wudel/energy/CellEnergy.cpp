@@ -58,9 +58,10 @@ CellPowerData readCellPower(const LibertyGroup& cell) {
       if (auto* c = pin->find("capacitance")) d.inputCaps.push_back(std::stod(c->values.at(0)));
       continue;
     }
-    // internal_power groups are written one per timing group, in the same order with the same when.
-    // A related pin with a group per sense and no when (xor2_1's A: positive and negative unate)
-    // has two alike: the n-th of them belongs to its n-th timing group, not the last to every one.
+    // internal_power groups are written one per timing group, in the same order with the same when,
+    // or, for a related pin with a timing group per sense and no when (xor2_1's A: positive and
+    // negative unate), with the when of each sense's states: the n-th of the pin's groups belongs to
+    // its n-th timing group, not the last to every one.
     auto timings = pin->children("timing");
     auto powers = pin->children("internal_power");
     for (size_t k = 0; k < timings.size(); ++k) {
@@ -77,6 +78,11 @@ CellPowerData readCellPower(const LibertyGroup& cell) {
       std::vector<const LibertyGroup*> alike;
       for (auto* p : powers)
         if (p->value("related_pin") == a.arc.relatedPin && p->value("when") == a.arc.when) alike.push_back(p);
+      // A pin non-unate in the function: timing groups per sense without `when`, their power groups
+      // with the `when` of each sense's states, in the same order.
+      if (alike.empty() && a.arc.when.empty())
+        for (auto* p : powers)
+          if (p->value("related_pin") == a.arc.relatedPin) alike.push_back(p);
       const LibertyGroup* power = alike.size() == 1 ? alike[0] : nth < alike.size() ? alike[nth] : nullptr;
       if (power)
         for (auto* t : {"rise_power", "fall_power"})
