@@ -766,11 +766,19 @@ on the kit's library with its limits stripped: `ctest --test-dir build -R Repair
 `openroad_repair_design_<corner>_mult16_limit_problems` counts its warnings that speak of a limit,
 each limit OpenROAD does not find (its max slew and max capacitance limits at the pin of least
 slack, infinite when no pin has one), and a run that does not finish; bound 0. The log is
-`mult/<corner>_mult16_repair_design.log`.
+`mult/<corner>_mult16_repair_design.log`. On the CI set (`wudel all --config configs/ci.yaml
+--jobs 2` at 4def28d) both corners' rows are 0; at 1.80 V nothing needed repair, at 0.35 V 30 nets
+keep a max_slew and a max_capacitance violation after it (resized 0, buffers 0): xor2_1 outputs
+(limit 0.0242 pF) driving the multiplier's output ports under the script's output load (0.0254 pF,
+the middle of the corner's inv_1 grid), nets `repair_design` leaves to the ports' own buffering.
 
 The independent check judges all four (section below): max_capacitance by a run of its own at the
 written limits, max_transition by its rule, cell_footprint against the cells' measured truth
-tables, and each internal_power group by the vector its `when` holds in.
+tables, and each internal_power group by the vector its `when` holds in. On the CI set (same run)
+the slowest transition of its runs at each written max_capacitance is within 0.34 % of
+max_transition (xor2_1 at 1.80 V; the others within 0.19 %; bound 3 %), every footprint and `when`
+row is 0, and xor2_1's rise_power and fall_power, each taken from the group whose `when` holds,
+are within 0.95 % of its runs.
 
 ## The independent check (the `independent` rows)
 
