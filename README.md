@@ -754,6 +754,14 @@ its inv_1's 0.1815 pF by the same reading. buf_8's limit over inv_1's is a gate
 (`limits_<corner>_max_capacitance_buf_8_over_inv_1`, at least the spec's 10): by this rule it is 8.59
 at 1.80 V and 8.21 at 0.35 V, and stands on UNMET.md.
 
+What it costs on the CI set (`wudel all --config configs/ci.yaml --jobs 2` at b452220, 3218 s in
+all on this shared machine): the search 34 decks, 53 s of ngspice CPU, 38 s of wall after the
+tables (OUT/calls.csv, labels `limits ...`), 2 to 4 passes per edge; the independent check's runs at
+the limits 3 s of CPU in its arc decks (43.7 s against 40.6 s with the limits stripped from the
+libraries); OpenROAD's repair_design about 1 s per corner. On extracted netlists with ramp inputs
+(configs/ci_extracted.yaml, `wudel char` at 4def28d) the limits come out 18–22 % higher (inv_1
+0.1378 pF, buf_8 1.1289 pF: 8.19×).
+
 The tables' load axis is still the corner's one grid for every cell (inv_1's shipped index and its
 midpoints): past a cell's last load (buf_8: 0.18 pF against its 0.97 pF limit) STA extrapolates its
 tables; inside it (nor4_1: a limit of 0.027 pF on a grid to 0.18 pF) the grid spends points on loads
