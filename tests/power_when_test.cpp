@@ -54,8 +54,9 @@ TEST(PowerWhen, EachSenseOfANonUnatePinHoldsInItsOwnStates) {
     for (auto& [pin, n] : groups) EXPECT_EQ(n, 2) << name << " " << pin;
   }
   auto xor2 = cellArcs(netlist().cell("sky130_fd_sc_hd__xor2_1"));
-  for (auto& a : xor2.arcs)
+  for (auto& a : xor2.arcs) {
     if (a.relatedPin == "A") EXPECT_EQ(a.powerWhen, a.timingSense == "positive_unate" ? "!B" : "B");
+  }
   for (auto& a : cellArcs(netlist().cell("sky130_fd_sc_hd__nand2_1")).arcs) EXPECT_TRUE(a.powerWhen.empty());
 }
 
@@ -97,7 +98,7 @@ std::pair<LibraryCell, CellMeasurement> xorCell(const std::string& whenPositive,
   LibraryCell lib;
   lib.name = "x";
   lib.vdd = 1.8;
-  lib.pins = {Pin{"A", "input"}, Pin{"B", "input"}, Pin{"X", "output", "A^B"}};
+  lib.pins = {Pin{"A", "input", ""}, Pin{"B", "input", ""}, Pin{"X", "output", "A^B"}};
   InternalPower pos{"A", "X", whenPositive, flat(1e-14), flat(1e-14)}, neg{"A", "X", whenNegative, flat(3e-14), flat(3e-14)};
   lib.power = {pos, neg};
   CellMeasurement m;
