@@ -55,7 +55,8 @@ TEST(PowerWhen, EachSenseOfANonUnatePinHoldsInItsOwnStates) {
   }
   auto xor2 = cellArcs(netlist().cell("sky130_fd_sc_hd__xor2_1"));
   for (auto& a : xor2.arcs) {
-    if (a.relatedPin == "A") EXPECT_EQ(a.powerWhen, a.timingSense == "positive_unate" ? "!B" : "B");
+    if (a.relatedPin != "A") continue;
+    EXPECT_EQ(a.powerWhen, a.timingSense == "positive_unate" ? "!B" : "B");
   }
   for (auto& a : cellArcs(netlist().cell("sky130_fd_sc_hd__nand2_1")).arcs) EXPECT_TRUE(a.powerWhen.empty());
 }
