@@ -162,7 +162,7 @@ library ("sky130_fd_sc_hd__buf_8__wudel_tt_025C_0v35") {
         pin ("X") {
             direction : "output";
             function : "(A)";
-            max_capacitance : 0.45202869;
+            max_capacitance : 0.45200983;
             max_transition : 846716.8558;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
