@@ -1,6 +1,6 @@
 // Faults planted per Liberty entry type into copies of written libraries (the CI run's, kept under
 // tests/cases/independent/ and samples/; their output max_capacitance, max_transition and
-// cell_footprint set by the limits' rule from the CI run at a52f892, char/limits.csv), each shown failing the independent check's row for that
+// cell_footprint set by the limits' rule from the CI run at c5232f9, char/limits.csv), each shown failing the independent check's row for that
 // entry type (IndependentRig.h: the runs are the clean library's own values). The mutations
 // named after a cell are the ones a random draw once planted and no gate saw.
 #include <random>

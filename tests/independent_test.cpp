@@ -148,7 +148,7 @@ TEST_F(Independent, MinWrittenForMaxFails) {
   auto leak = judge(planted(dir, "minleak", setAttribute(text, "cell_leakage_power", 3.94073e-06)), measuredAs(lib035(), dir), dir + "/ml");
   EXPECT_FALSE(passes(leak, "cell_leakage_power_worst_abs_rel_error"));
   // Limits: max_capacitance written as the faster edge's load (the falling output reaches
-  // max_transition at 0.5289 pF, the rising at 0.05507: char/limits.csv of the CI run at a52f892)
+  // max_transition at 0.5289 pF, the rising at 0.05507: char/limits.csv of the CI run at c5232f9)
   // instead of the least of the two, and as the smallest load index; max_transition as the smallest
   // slew index.
   auto faster = judge(planted(dir, "maxcapfall", setAttribute(text, "max_capacitance", 0.52894859)), measuredAs(lib035(), dir), dir + "/mxf");
@@ -217,7 +217,7 @@ TEST_F(Independent, StaLookupTakesPathsRelativeToTheRunsFolder) {
 
 // The decks themselves, on inv_1 at 0.35 V against the committed sample library: every run is
 // measured and every entry type is judged within its bound, max_capacitance by the runs at the
-// written limits (the sample's from the CI run at a52f892) (the library's load unit is inv_1's own
+// written limits (the sample's from the CI run at c5232f9) (the library's load unit is inv_1's own
 // capacitance, so this cell needs no other).
 TEST_F(Independent, Inv1DecksMeetTheSampleLibrary) {
   Kit k = test::kit();

@@ -730,7 +730,7 @@ library states, and by which rule (configs/spec.yaml, section `limits`):
   the kit's header names no related_pg_pin).
 
 What the CI set's rule gives, beside the kit's shipped tt_025C_1v80 values (read as the reference,
-never written; `wudel all --config configs/ci.yaml --jobs 2` at b452220, `char/limits.csv` and
+never written; `wudel all --config configs/ci.yaml --jobs 2` at c5232f9, `char/limits.csv` and
 `verify/limits.csv`):
 
 | cell | ours 1.80 V (pF) | ours 0.35 V (pF) | kit 1.80 V max_capacitance (pF) | set by (ours) |
@@ -754,13 +754,14 @@ its inv_1's 0.1815 pF by the same reading. buf_8's limit over inv_1's is a gate
 (`limits_<corner>_max_capacitance_buf_8_over_inv_1`, at least the spec's 10): by this rule it is 8.59
 at 1.80 V and 8.21 at 0.35 V, and stands on UNMET.md.
 
-What it costs on the CI set (`wudel all --config configs/ci.yaml --jobs 2` at b452220, 3218 s in
-all on this shared machine): the search 34 decks, 53 s of ngspice CPU, 38 s of wall after the
-tables (OUT/calls.csv, labels `limits ...`), 2 to 4 passes per edge; the independent check's runs at
-the limits 3 s of CPU in its arc decks (43.7 s against 40.6 s with the limits stripped from the
-libraries); OpenROAD's repair_design about 1 s per corner. On extracted netlists with ramp inputs
-(configs/ci_extracted.yaml, `wudel char` at 4def28d) the limits come out 18–22 % higher (inv_1
-0.1378 pF, buf_8 1.1289 pF: 8.19×).
+What it costs on the CI set (`wudel all --config configs/ci.yaml --jobs 2` at c5232f9 on this
+shared machine): the search 34 decks, 48 s of ngspice CPU, 38 s of wall after the tables
+(OUT/calls.csv, labels `limits ...`), 2 to 4 passes per edge; the independent check's runs at the
+limits about 3 s of CPU in its arc decks (43.7 s against 40.6 s with the limits stripped from the
+libraries, measured on this branch before its rebase onto the merged-finger netlists); OpenROAD's
+repair_design about 1 s per corner. On extracted netlists with ramp inputs
+(configs/ci_extracted.yaml, `wudel char` at c5232f9) the limits come out 16–22 % higher (inv_1
+0.1378 pF, buf_8 1.1286 pF: 8.19×).
 
 The tables' load axis is still the corner's one grid for every cell (inv_1's shipped index and its
 midpoints): past a cell's last load (buf_8: 0.18 pF against its 0.97 pF limit) STA extrapolates its
@@ -775,7 +776,7 @@ on the kit's library with its limits stripped: `ctest --test-dir build -R Repair
 each limit OpenROAD does not find (its max slew and max capacitance limits at the pin of least
 slack, infinite when no pin has one), and a run that does not finish; bound 0. The log is
 `mult/<corner>_mult16_repair_design.log`. On the CI set (`wudel all --config configs/ci.yaml
---jobs 2` at 4def28d) both corners' rows are 0; at 1.80 V nothing needed repair, at 0.35 V 30 nets
+--jobs 2` at c5232f9) both corners' rows are 0; at 1.80 V nothing needed repair, at 0.35 V 30 nets
 keep a max_slew and a max_capacitance violation after it (resized 0, buffers 0): xor2_1 outputs
 (limit 0.0242 pF) driving the multiplier's output ports under the script's output load (0.0254 pF,
 the middle of the corner's inv_1 grid), nets `repair_design` leaves to the ports' own buffering.
@@ -784,7 +785,7 @@ The independent check judges all four (section below): max_capacitance by a run 
 written limits, max_transition by its rule, cell_footprint against the cells' measured truth
 tables, and each internal_power group by the vector its `when` holds in. On the CI set (same run)
 the slowest transition of its runs at each written max_capacitance is within 0.34 % of
-max_transition (xor2_1 at 1.80 V; the others within 0.19 %; bound 3 %), every footprint and `when`
+max_transition (xor2_1 at 1.80 V; the others within 0.21 %; bound 3 %), every footprint and `when`
 row is 0, and xor2_1's rise_power and fall_power, each taken from the group whose `when` holds,
 are within 0.95 % of its runs.
 
