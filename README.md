@@ -730,7 +730,7 @@ library states, and by which rule (configs/spec.yaml, section `limits`):
   the kit's header names no related_pg_pin).
 
 What the CI set's rule gives, beside the kit's shipped tt_025C_1v80 values (read as the reference,
-never written; `wudel all --config configs/ci.yaml --jobs 2` at c5232f9, `char/limits.csv` and
+never written; `wudel all --config configs/ci.yaml --jobs 2` at c5232f9 (this branch before its rebase onto 6212c0f), `char/limits.csv` and
 `verify/limits.csv`):
 
 | cell | ours 1.80 V (pF) | ours 0.35 V (pF) | kit 1.80 V max_capacitance (pF) | set by (ours) |

@@ -34,7 +34,7 @@ of its list of promised parts is neither built nor a row here.
 | Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The report's figures each from a deck of their own: those no deck of their own checks yet (the statistical path, the multiplier, the Monte Carlo quantiles, the devices and fits, the model comparison's chain delays, the functional floor) | – (the energy figures, the path gates' and path4's delays have their independent_figure rows, which fail CI on a miss) | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | built for the energy study (energy per output edge, energy per operation, the delay and slew of its point, the minimum-energy VDD, per cell and corner: templates/verify/energy_figure.sp, energy_figure_leakage.sp) and the SPICE delays and error figures of the path gates and of path4 (templates/verify/path_figure.sp), src/wudel/verify/figures/; worst errors at both CI corners in README.md, section "The report's figures against decks of their own" (`./build/wudel all --config configs/ci.yaml --jobs 2` at 34a9a78, this branch before its rebase onto b3d4859). Not built: the statistical path's Monte Carlo (templates/mc_chain.sp, `verify/pocv_path.csv`), the 16x16 and 4x4 multiplier's delay, power, energy per operation, power x delay and minimum-energy VDD (OpenSTA and report_power; the 4x4 path's SPICE delay, templates/mult_path.sp), the Monte Carlo quantiles and skewness of `mc/quantiles.csv` (only inv_1's LVF statistics have the independent Monte Carlo), the extracted device parameters and model fits (`device/params.csv`, `device/fits.csv`), the chain delays the delay models are compared against (templates/chain.sp, `errors/points.csv`), the functional floor (templates/floor.sp) and the logic table (templates/logic_dc.sp): each measured by one deck only; and the energy figures of a cell with two outputs (fa_1 of configs/first_set.yaml: the energy deck drives one output and writes a failing `..._energy_not_measured` row for it) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| buf_8's max_capacitance at least 10× inv_1's at every corner, by the stated rule (the load where the slowest output transition at the largest index slew reaches max_transition) | `limits_tt_025C_1v80_max_capacitance_buf_8_over_inv_1` `limits_tt_025C_0v35_max_capacitance_buf_8_over_inv_1` | ≥ 10 (configs/spec.yaml, limits.max_capacitance_buf_8_over_inv_1_min) | 8.59 at tt_025C_1v80 (buf_8 0.9680 pF, inv_1 0.1127 pF) and 8.21 at tt_025C_0v35 (0.4520 / 0.0551 pF): `./build/wudel all --config configs/ci.yaml --jobs 2` at c5232f9 (char/limits.csv). Both limits are set by the rising output. The kit's own tt_025C_1v80 tables read by the same rule give 5.3× (buf_8's rising transition at 1.5 ns input reaches 1.5 ns at 0.964 pF, inv_1's at 0.1815 pF); the kit's 5.0 pF for buf_8 is the end of its buf_8 index (7.65 ns output transition there), not this rule. On extracted netlists with ramp inputs (configs/ci_extracted.yaml, `./build/wudel char --config configs/ci_extracted.yaml` at c5232f9): 8.19 (1.1286 / 0.1378 pF). A rule that gives buf_8 ten times inv_1's drive on these devices is not known here; the bound is not widened | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 2) |
+| buf_8's max_capacitance at least 10× inv_1's at every corner, by the stated rule (the load where the slowest output transition at the largest index slew reaches max_transition) | `limits_tt_025C_1v80_max_capacitance_buf_8_over_inv_1` `limits_tt_025C_0v35_max_capacitance_buf_8_over_inv_1` | ≥ 10 (configs/spec.yaml, limits.max_capacitance_buf_8_over_inv_1_min) | 8.59 at tt_025C_1v80 (buf_8 0.9680 pF, inv_1 0.1127 pF) and 8.21 at tt_025C_0v35 (0.4520 / 0.0551 pF): `./build/wudel all --config configs/ci.yaml --jobs 2` at c5232f9, this branch before its rebase onto 6212c0f (char/limits.csv). Both limits are set by the rising output. The kit's own tt_025C_1v80 tables read by the same rule give 5.3× (buf_8's rising transition at 1.5 ns input reaches 1.5 ns at 0.964 pF, inv_1's at 0.1815 pF); the kit's 5.0 pF for buf_8 is the end of its buf_8 index (7.65 ns output transition there), not this rule. On extracted netlists with ramp inputs (configs/ci_extracted.yaml, `./build/wudel char --config configs/ci_extracted.yaml` at c5232f9): 8.19 (1.1286 / 0.1378 pF). A rule that gives buf_8 ten times inv_1's drive on these devices is not known here; the bound is not widened | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 2) |
 | Per-cell load index: each cell's load axis scaled to its own drive, spanning light load to its own max_capacitance at every corner | – | every cell's largest table load at its max_capacitance (the rule stated in the README, measured from the cell's own drive) | not built: every cell's tables are on the corner's one grid (inv_1's shipped index and midpoints, to 0.1813 pF). At c5232f9 (`./build/wudel all --config configs/ci.yaml --jobs 2`, char/limits.csv) buf_8's limit lies past its last load (0.968 pF at 1.80 V, 0.452 pF at 0.35 V: OpenSTA extrapolates its tables 5.3× and 2.5× past their end) and nand3_2's at 1.80 V nearly at it (0.177 pF); the others lie inside it (nor4_1 0.027 / 0.0105 pF, xor2_1 0.057 / 0.024 pF: the grid spends its last points on loads the cell may not drive) | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 1) |
 | Input-pin internal power: the energy an input edge draws when the output does not switch (and its share when it does), an internal_power group on each input pin with a `when` per sensitising state, judged by the independent check; report_power on sta/path4.v and the multiplier changed by it, the change reported | – | every input pin of every cell at every corner carries its measured internal_power | not built: input pins carry no internal_power (the kit's neither; its header declares the power_inputs_1 template). Built: `when` on every internal_power group of a pin non-unate in its function (xor2_1, mux2i_4, fa_1), judged by the independent check (`_internal_power_when_differences`, `ctest --test-dir build -R PowerWhen`). related_pg_pin: the kit's header asks for it nowhere and its cells write none, so none is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 4) |
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
