@@ -9,6 +9,7 @@
 
 #include "TestPaths.h"
 #include "wudel/char/CellData.h"
+#include "wudel/char/OutputLimits.h"
 #include "wudel/kit/LibertyAst.h"
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/liberty/LibertyCellWriter.h"
@@ -88,6 +89,12 @@ CellData fixtureCell(const std::string& shortName, const std::vector<std::string
   c.leakage.push_back({"", 0.0021, ""});
   c.cellLeakage = 0.0021;
   c.area = area;
+  // Each output's max_capacitance as a search would leave it (made up: 0.8 of the grid's last load).
+  for (auto& f : c.functions) {
+    PinLimit p{f.pin, kSlews.back(), std::nullopt, "", {EdgeLimit{"A", "rise_transition", 0.8 * kLoads.back(), {}, ""}}, ""};
+    settlePinLimit(p);
+    c.limits.push_back(p);
+  }
   return c;
 }
 

@@ -34,12 +34,13 @@ of its list of promised parts is neither built nor a row here.
 | Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The report's figures each from a deck of their own: those no deck of their own checks yet (the statistical path, the multiplier, the Monte Carlo quantiles, the devices and fits, the model comparison's chain delays, the functional floor) | – (the energy figures, the path gates' and path4's delays have their independent_figure rows, which fail CI on a miss) | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | built for the energy study (energy per output edge, energy per operation, the delay and slew of its point, the minimum-energy VDD, per cell and corner: templates/verify/energy_figure.sp, energy_figure_leakage.sp) and the SPICE delays and error figures of the path gates and of path4 (templates/verify/path_figure.sp), src/wudel/verify/figures/; worst errors at both CI corners in README.md, section "The report's figures against decks of their own" (`./build/wudel all --config configs/ci.yaml --jobs 2` at 34a9a78, this branch before its rebase onto b3d4859). Not built: the statistical path's Monte Carlo (templates/mc_chain.sp, `verify/pocv_path.csv`), the 16x16 and 4x4 multiplier's delay, power, energy per operation, power x delay and minimum-energy VDD (OpenSTA and report_power; the 4x4 path's SPICE delay, templates/mult_path.sp), the Monte Carlo quantiles and skewness of `mc/quantiles.csv` (only inv_1's LVF statistics have the independent Monte Carlo), the extracted device parameters and model fits (`device/params.csv`, `device/fits.csv`), the chain delays the delay models are compared against (templates/chain.sp, `errors/points.csv`), the functional floor (templates/floor.sp) and the logic table (templates/logic_dc.sp): each measured by one deck only; and the energy figures of a cell with two outputs (fa_1 of configs/first_set.yaml: the energy deck drives one output and writes a failing `..._energy_not_measured` row for it) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
-| cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
+| buf_8's max_capacitance at least 10× inv_1's at every corner, by the stated rule (the load where the slowest output transition at the largest index slew reaches max_transition) | `limits_tt_025C_1v80_max_capacitance_buf_8_over_inv_1` `limits_tt_025C_0v35_max_capacitance_buf_8_over_inv_1` | ≥ 10 (configs/spec.yaml, limits.max_capacitance_buf_8_over_inv_1_min) | 8.59 at tt_025C_1v80 (buf_8 0.9680 pF, inv_1 0.1127 pF) and 8.21 at tt_025C_0v35 (0.4520 / 0.0551 pF): `./build/wudel all --config configs/ci.yaml --jobs 2` at c5232f9, this branch before its rebase onto 6212c0f (char/limits.csv). Both limits are set by the rising output. The kit's own tt_025C_1v80 tables read by the same rule give 5.3× (buf_8's rising transition at 1.5 ns input reaches 1.5 ns at 0.964 pF, inv_1's at 0.1815 pF); the kit's 5.0 pF for buf_8 is the end of its buf_8 index (7.65 ns output transition there), not this rule. On extracted netlists with ramp inputs (configs/ci_extracted.yaml, `./build/wudel char --config configs/ci_extracted.yaml` at c5232f9): 8.19 (1.1286 / 0.1378 pF). A rule that gives buf_8 ten times inv_1's drive on these devices is not known here; the bound is not widened | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 2) |
+| Per-cell load index: each cell's load axis scaled to its own drive, spanning light load to its own max_capacitance at every corner | – | every cell's largest table load at its max_capacitance (the rule stated in the README, measured from the cell's own drive) | not built: every cell's tables are on the corner's one grid (inv_1's shipped index and midpoints, to 0.1813 pF). At c5232f9 (`./build/wudel all --config configs/ci.yaml --jobs 2`, char/limits.csv) buf_8's limit lies past its last load (0.968 pF at 1.80 V, 0.452 pF at 0.35 V: OpenSTA extrapolates its tables 5.3× and 2.5× past their end) and nand3_2's at 1.80 V nearly at it (0.177 pF); the others lie inside it (nor4_1 0.027 / 0.0105 pF, xor2_1 0.057 / 0.024 pF: the grid spends its last points on loads the cell may not drive) | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 1) |
+| Input-pin internal power: the energy an input edge draws when the output does not switch (and its share when it does), an internal_power group on each input pin with a `when` per sensitising state, judged by the independent check; report_power on sta/path4.v and the multiplier changed by it, the change reported | – | every input pin of every cell at every corner carries its measured internal_power | not built: input pins carry no internal_power (the kit's neither; its header declares the power_inputs_1 template). Built: `when` on every internal_power group of a pin non-unate in its function (xor2_1, mux2i_4, fa_1), judged by the independent check (`_internal_power_when_differences`, `ctest --test-dir build -R PowerWhen`). related_pg_pin: the kit's header asks for it nowhere and its cells write none, so none is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" (item 4) |
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |
 | Planted fault per entry type: rise and fall swapped | – | caught by each entry type's independent check | planted on a21oi_2's B1 delay and transition tables (tests/faults/swap_rise_fall_a21oi_2_B1.patch, caught by the off-grid direct runs at 0.35 V: 22.3 against 0.05, `bash scripts/plant_faults.sh` at 3ad0dea); and into copies of the written inv_1 libraries, caught by the independent check for delays, transitions and internal power at 0.35 V, rise/fall capacitance at 1.80 V (15 % apart there) and the two leakage states (`ctest --test-dir build -R Independent.RiseFallSwap`), LVF early and late swapped on made-up samples (`ctest --test-dir build -R IndependentLvf`), nand2_1's rise_power and fall_power at 0.35 V and nand3_2 B's rise and fall capacitance at 0.35 V (`ctest --test-dir build -R EntryTypeFaults`); not on every cell and corner | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
-| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance and max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
+| Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance as the faster output edge's load (the larger of the two the rule takes the least of) and as the smallest index point, max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`; the pin's least edge in both orders: `ctest --test-dir build -R OutputLimits`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
 | `.ci/run` within 60 minutes on 2 cores (CI=true, clean clone, empty HOME) | – | 60 min (hard limit 120) | not measured at 7aa9561: the clean clone on 8 cores took 1756 s (the tests 215 s, `wudel all` on configs/ci.yaml 610 s, the extracted run 66 s, the seven planted faults 865 s); a 2-core run of this commit was not made | `d=$(mktemp -d) && git clone -q . "$d/main" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/main" && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | measured by the clean-clone `bash .ci/run` at 7aa9561 on 8 workers on an otherwise idle machine: 0.0914 s (1047.2 s over 11456 points: the 15 × 17 grid, the kit's 7 × 7 index at 1.80 V, and 1188 paired held-out points, which deck_cost.sh counts with them; without those, 0.0893 s). At e195223 the clean-clone `.ci/run` on 8 workers measured 0.0585 s on the 13 × 15 grid; how much of the difference the 15 × 17 grid's new points (0.098 and 0.125 pF; 0.065 and 0.89 ns) make is not measured. The dearest decks per point are buf_8's (0.16 s) and xor2_1's (0.10 s). Deck for deck the code of 7aa9561 costs what that of e5c2767 does (nand3_2 and buf_8 on the 13 × 15 grid, run one after the other: 0.0919 against 0.0903 s). Earlier: 0.0508 s on 2 cores (taskset) at 913ad68, 13 × 13 | with the settled stretch at maxstep th/25 (README, "The settled stretch": 7-14 % less on xor2_1 and nor4_1, which have no fingers) and parallel fingers merged (README, "Parallel fingers"): `./build/wudel char --config configs/ci.yaml --jobs 2` at 16a50a1 beside the same at abf4cc5, side by side on a machine shared with other runs (load 20-23 on 8 cores): 0.0775 s against 0.0922 s (1.19x; buf_8 2.3x, nand3_2 1.4-1.5x, a21oi_2 1.3-1.4x; xor2_1 0.098-0.105 s and nor4_1 0.080-0.082 s, which have no fingers, are now the dearest and 44 % of the points). The step control is at its accuracy bound (step accuracy test at abf4cc5: transitions 0.493 % at 0.35 V and 0.398 % at 1.80 V against 0.5 %), so a looser trtol is not open; gear, KLU, bypass, per-point windows and breakpoint-free input edges were measured on one nand3_2 arc at 1.80 V and saved 0-6 % or cost more. Before: `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
