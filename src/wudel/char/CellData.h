@@ -52,6 +52,8 @@ struct DriverWaveformTable {
   std::string name;
   std::vector<double> slews, levels;
   std::vector<std::vector<double>> times;  // per slew
+  // Comment lines the group carries (how its edge was chosen); not part of the table.
+  std::vector<std::string> notes;
   bool operator==(const DriverWaveformTable& o) const {
     return name == o.name && slews == o.slews && levels == o.levels && times == o.times;
   }

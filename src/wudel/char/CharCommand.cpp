@@ -9,6 +9,7 @@
 
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/DriverWaveform.h"
+#include "wudel/edge/DeclaredEdge.h"
 #include "wudel/char/EffectiveCapacitance.h"
 #include "wudel/char/FunctionalFloor.h"
 #include "wudel/char/IndexGrid.h"
@@ -171,7 +172,8 @@ struct CornerBatch {
   size_t ownRequests = 0;
   std::vector<std::pair<size_t, std::optional<FromGrid>>> shipped;  // shipped plan index, from a grid
   std::vector<std::pair<size_t, FromGrid>> shippedOwn;  // tables unlike the kit's: the grid's values
-  std::vector<DriverWaveforms> waveforms;                   // driver: each corner's captured edges
+  std::vector<DriverWaveforms> waveforms;                   // driver: each corner's declared edges
+  std::vector<EdgeRuleChoice> edgeChoices;                  // driver: the rule's choices behind them
   std::vector<PinCapJob> hostedJobs, ownJobs;
   std::vector<size_t> hosted, own;  // into runChar's cells, as the jobs
   std::vector<CellStatics> hostedStatics;
@@ -258,6 +260,7 @@ int runChar(RunContext& ctx) {
   const bool kitLike = !driverMode && !gatesLoad;
   const std::string ownKind = driverMode ? (gatesLoad ? "driver" : "driver_capacitor") : "ramp_gates";
   std::map<std::string, DriverWaveforms> waveforms;  // corner -> the edges its tables were measured with
+  std::vector<EdgeRuleChoice> edgeChoices;
 
   // Two batches of corners: those whose grid needs no fo4 delay (the reference VDD's) start as soon
   // as the floors are known, beside the fo4 decks; the others once the fo4 delays have scaled theirs.
@@ -313,6 +316,7 @@ int runChar(RunContext& ctx) {
       shippedTables[n] = from ? subTables(tables.at(from->request), from->rows, from->cols) : tables.at(run++);
     for (auto& [n, from] : b.shippedOwn) shippedOwnTables[n] = subTables(tables.at(from.request), from.rows, from.cols);
     for (auto& w : b.waveforms) waveforms.emplace(w.corner.name(), w);
+    edgeChoices.insert(edgeChoices.end(), b.edgeChoices.begin(), b.edgeChoices.end());
     size_t k = 0;
     for (size_t i : b.cells)
       if (cells[i].belowFloor.empty())
@@ -325,10 +329,15 @@ int runChar(RunContext& ctx) {
     if (auto g = gridWithoutFo4(cfg, c)) early[c.name()] = *g;
   CornerBatch first = plan(early);
   auto firstLater = std::async(std::launch::async, [&] {
-    if (driverMode) first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
+    // The load first: the rule that chooses the declared edge judges it with the tables' own load.
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, first.req, first.ownRequests,
                           receiverUnitJobs(first.req, first.ownRequests));
+    if (driverMode) {
+      auto d = attachDeclaredEdges(*ctx.engine, kit, netlist, h, first.req, first.ownRequests);
+      first.waveforms = d.waveforms;
+      first.edgeChoices = d.choices;
+    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
   });
   std::map<std::string, CornerGrid> grids;
@@ -364,10 +373,15 @@ int runChar(RunContext& ctx) {
       Engine& e;
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
-    if (driverMode) second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
+    // The load first: the rule that chooses the declared edge judges it with the tables' own load.
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, second.req, second.ownRequests,
                           receiverUnitJobs(second.req, second.ownRequests));
+    if (driverMode) {
+      auto d = attachDeclaredEdges(*ctx.engine, kit, netlist, h, second.req, second.ownRequests);
+      second.waveforms = d.waveforms;
+      second.edgeChoices = d.choices;
+    }
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
   std::vector<CellStatics> ownStatics;
@@ -400,6 +414,7 @@ int runChar(RunContext& ctx) {
   writeFileAtomic(ctx.outDir + "/char/pin_capacitance.csv", capCsv);
 
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
+  if (driverMode) writeFileAtomic(ctx.outDir + "/char/edge_rule.csv", edgeRuleCsv(edgeChoices));
 
   // Delays and transitions are counted apart, and transitions that fall with load where the input
   // ramp sets them (TableChecks.h: slew >= 2x the transition) apart again: measured here, a21oi_2
@@ -439,6 +454,7 @@ int runChar(RunContext& ctx) {
       auto w = waveforms.find(d.corner.name());
       if (w == waveforms.end()) continue;
       d.driverWaveforms = driverWaveformTables(w->second, h);
+      for (auto& t : d.driverWaveforms) t.notes = edgeRuleNotes(edgeChoices, d.corner.name(), t.name == driverWaveformName(true));
       d.driverWaveformRise = driverWaveformName(true);
       d.driverWaveformFall = driverWaveformName(false);
     } else {

@@ -165,7 +165,7 @@ std::vector<DriverWaveforms> captureDriverWaveforms(Engine& engine, const Kit& k
 std::vector<DriverWaveformTable> driverWaveformTables(const DriverWaveforms& w, const LibertyHeader& h) {
   std::vector<DriverWaveformTable> out;
   for (bool rising : {true, false}) {
-    DriverWaveformTable t{driverWaveformName(rising), w.slews, driverLevelsWritten(), {}};
+    DriverWaveformTable t{driverWaveformName(rising), w.slews, driverLevelsWritten(), {}, {}};
     for (double s : w.slews) {
       std::vector<double> times;
       for (double x : w.edge(s, rising).times) times.push_back(x / h.timeScale);
@@ -177,7 +177,7 @@ std::vector<DriverWaveformTable> driverWaveformTables(const DriverWaveforms& w, 
 }
 
 DriverWaveformTable rampWaveformTable(const std::vector<double>& slews, const LibertyHeader& h) {
-  DriverWaveformTable t{"ramp", slews, {0, 0.5, 1}, {}};
+  DriverWaveformTable t{"ramp", slews, {0, 0.5, 1}, {}, {}};
   for (double s : slews) {
     double ramp = fullSwingRamp(s, h, true);
     t.times.push_back({0, ramp / 2, ramp});

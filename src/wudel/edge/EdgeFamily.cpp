@@ -117,6 +117,7 @@ std::vector<EdgeFamilyResult> measureEdgeFamily(Engine& engine, const Kit& kit, 
           for (size_t l = 0; l < lev.size(); ++l) t.push_back(p.values.at("t" + std::to_string(l)));
           try {
             r.shape = edgeShape(t);
+            for (double x : t) r.times.push_back(x - t.front());
           } catch (const Error& err) {
             r.flag = err.what();
           }

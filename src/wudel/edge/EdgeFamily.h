@@ -44,6 +44,8 @@ struct EdgeFamilyResult {
   bool reached = true;           // false: the member's fastest edge is slower than the target
   double rampNs = 0;             // the ideal ramp into the first stage
   EdgeShape shape;
+  // Seconds from the first level (driverLevelsMeasured()), as measured (not scaled to the target).
+  std::vector<double> times;
   std::string flag;              // why there is no shape
 };
 

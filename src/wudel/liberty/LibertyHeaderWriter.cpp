@@ -71,6 +71,7 @@ void driverWaveforms(std::string& out, const std::vector<DriverWaveformTable>& w
   out += "    }\n";
   for (auto& w : waveforms) {
     out += "    normalized_driver_waveform (\"driver_waveform_template\") {\n";
+    for (auto& n : w.notes) out += "        /* " + n + " */\n";
     out += "        index_1(\"" + libList(w.slews) + "\");\n";
     out += "        index_2(\"" + libList(w.levels) + "\");\n";
     out += "        driver_waveform_name : \"" + w.name + "\";\n";

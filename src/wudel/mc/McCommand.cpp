@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "wudel/char/DriverWaveform.h"
+#include "wudel/edge/DeclaredEdge.h"
 #include "wudel/char/IndexGrid.h"
 #include "wudel/char/ReceiverLoad.h"
 #include "wudel/cli/Command.h"
@@ -71,13 +72,12 @@ int runMc(RunContext& ctx) {
       continue;
     }
     std::filesystem::copy_file(merged, candidate);
-    // The edges the NLDM tables were measured with: the same capture deck as char's (its whole grid,
-    // so the engine's cache has it), rows of the LVF subgrid.
+    // The edges the NLDM tables were measured with: the ones the library declares, at the rows of
+    // the LVF subgrid (index points of its own, so the declared rows themselves).
     std::optional<InputEdges> edges;
     std::optional<ReceiverLoad> receivers;
     if (cfg.inputWaveform == "driver") {
-      auto w = captureDriverWaveforms(*ctx.engine, *ctx.kit, header, {{corner, nldm.slews}}).at(0);
-      edges = inputEdges(w, grid.slews);
+      edges = libraryInputEdges(merged, grid.slews, header);
       if (!edges->flag.empty()) {
         notes.push_back(corner.name() + ": no Monte Carlo: " + edges->flag);
         ++failed;

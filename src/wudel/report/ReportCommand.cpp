@@ -105,6 +105,9 @@ int runReport(RunContext& ctx) {
                 playbackSection(o) + plotMarkdown(o, plots, PlotKind::PlaybackHistogram));
   md << section("Shipped corners: median |error| of our tables against the kit's", shippedPivot(readCsv(o + "/char/shipped_compare.csv")));
   md << section("Held-out points (every corner)", heldOutDigest(readCsv(o + "/verify/heldout.csv")));
+  md << section("Held-out points with a family member's edge",
+                heldOutMemberDigest(readCsv(o + "/verify/heldout.csv"), readCsv(o + "/verify/heldout_member.csv")));
+  md << section("The declared edge by rule over the family of real drivers", edgeRuleDigest(readCsv(o + "/char/edge_rule.csv")));
   md << section("Paths: OpenSTA with our libraries against transistor-level ngspice (bound " +
                     boundPercent(spec().bounds.pathWorst) + "; statistical path " + boundPercent(spec().bounds.pocv) + ")",
                 summaryRowsStartingWith(summary, "path") +

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <tuple>
 #include <vector>
 
 namespace wudel {
@@ -172,6 +173,81 @@ std::string heldOutDigest(const CsvTable& t) {
              "against the library's bilinear lookup; bound " +
              boundPercent(spec().bounds.heldOutWorst) + " worst "
              "(verify/heldout.csv has every point).\n";
+}
+
+std::string heldOutMemberDigest(const CsvTable& declared, const CsvTable& member) {
+  if (member.rows.empty()) return "(none: verify did not run it, or ran in ramp mode)\n";
+  struct Acc {
+    size_t points = 0;
+    double worst = -1;
+    std::string where, name;
+  };
+  auto fold = [](const CsvTable& t, std::map<std::pair<std::string, std::string>, Acc>& acc,
+                 std::vector<std::pair<std::string, std::string>>* order) {
+    for (size_t r = 0; r < t.rows.size(); ++r) {
+      auto key = std::make_pair(t.at(r, "corner"), t.at(r, "cell"));
+      if (order && !acc.count(key)) order->push_back(key);
+      auto& a = acc[key];
+      if (t.column("member") >= 0) a.name = t.at(r, "member");
+      double e = std::fabs(num(t.at(r, "rel_error")));
+      if (!t.at(r, "flag").empty() || std::isnan(e)) continue;
+      ++a.points;
+      if (e > a.worst) {
+        a.worst = e;
+        a.where = t.at(r, "related_pin") + "->" + t.at(r, "pin") + " " + t.at(r, "table") + " at " + t.at(r, "slew_ns") +
+                  " ns, " + t.at(r, "load_pf") + " pF";
+      }
+    }
+  };
+  std::map<std::pair<std::string, std::string>, Acc> d, m;
+  std::vector<std::pair<std::string, std::string>> order;
+  fold(member, m, &order);
+  fold(declared, d, nullptr);
+  std::string s = "| corner | cell | declared edge worst % | member | points | member worst % | member worst at |\n"
+                  "|---|---|---|---|---|---|---|\n";
+  for (auto& k : order) {
+    auto& x = m[k];
+    double dw = d.count(k) && d[k].points ? d[k].worst : NAN;
+    s += "| " + k.first + " | " + k.second + " | " + pct(dw) + " | " + x.name + " | " + std::to_string(x.points) + " | " +
+         pct(x.points ? x.worst : NAN) + " | " + x.where + " |\n";
+  }
+  return s + "\nThe same off-grid points run again with a member of the family of real drivers in place of the "
+             "declared edge (the member the rule never chose at that corner whose worst delay error as a candidate "
+             "is the largest; points whose slew its edge does not reach left out), against the same lookups: "
+             "reported, not gated (verify/heldout_member.csv has every point).\n";
+}
+
+std::string edgeRuleDigest(const CsvTable& t) {
+  if (t.rows.empty()) return "(none: char ran in ramp mode or did not run)\n";
+  struct Acc {
+    std::string members, chosen;
+    double chosenWorst = NAN, median = NAN, chain = NAN;
+  };
+  std::map<std::tuple<std::string, std::string, double>, Acc> acc;
+  std::vector<std::tuple<std::string, std::string, double>> order;
+  for (size_t r = 0; r < t.rows.size(); ++r) {
+    auto key = std::make_tuple(t.at(r, "corner"), t.at(r, "edge"), num(t.at(r, "slew_ns")));
+    if (!acc.count(key)) order.push_back(key);
+    auto& a = acc[key];
+    a.members = t.at(r, "members");
+    const std::string c = t.at(r, "candidate");
+    double w = num(t.at(r, "worst_abs_delay_error"));
+    if (t.at(r, "chosen") == "1") a.chosen = c, a.chosenWorst = w;
+    if (c == "median") a.median = w;
+    if (c == "inv_1_chain") a.chain = w;
+  }
+  std::string s = "| corner | edge | slew ns | members | chosen | its worst % | median's % | former chain edge's % |\n"
+                  "|---|---|---|---|---|---|---|---|\n";
+  for (auto& k : order) {
+    auto& a = acc[k];
+    char slew[32];
+    std::snprintf(slew, sizeof slew, "%.4g", std::get<2>(k));
+    s += "| " + std::get<0>(k) + " | " + std::get<1>(k) + " | " + slew + " | " + a.members + " | " +
+         (a.chosen.empty() ? "– (no member reached)" : a.chosen) + " | " + pct(a.chosenWorst) + " | " + pct(a.median) +
+         " | " + pct(a.chain) + " |\n";
+  }
+  return s + "\nPer rule slew the candidate with the least worst delay error over the family on the sample arcs "
+             "(README, \"Input edges and loads\"); char/edge_rule.csv has every candidate.\n";
 }
 
 std::string mcDigest(const CsvTable& t) {

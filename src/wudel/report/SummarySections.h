@@ -14,6 +14,13 @@ std::string shippedPivot(const CsvTable& shippedCompare);
 // One row per corner and cell: off-grid points (verify/heldout.csv), flagged, median and worst
 // |error| (%), and where the worst one lies (table, slew, load).
 std::string heldOutDigest(const CsvTable& heldout);
+// One row per corner and cell: the worst off-grid |error| with the declared edge (heldout.csv)
+// beside the worst with the family member of verify/heldout_member.csv, its points and where its
+// worst lies. Reported, not gated.
+std::string heldOutMemberDigest(const CsvTable& heldout, const CsvTable& member);
+// One row per corner, edge and rule slew of char/edge_rule.csv: members that reached it, the chosen
+// candidate and its worst delay error over the family, the median's and the former chain edge's.
+std::string edgeRuleDigest(const CsvTable& edgeRule);
 // One row per corner of verify/paths_predriver.csv: the worst |error| with the path's own
 // pre-driver (the gate) and over the whole family of pre-drivers, each with where it lies, and the
 // flagged edges. The family's worst is a reported figure, not a gate.

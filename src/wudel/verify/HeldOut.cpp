@@ -6,6 +6,7 @@
 
 #include "wudel/char/CellArcs.h"
 #include "wudel/char/DriverWaveform.h"
+#include "wudel/edge/DeclaredEdge.h"
 #include "wudel/char/NldmCharacteriser.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/kit/CellNetlist.h"
@@ -68,27 +69,46 @@ NldmRequest heldOutRequest(const Arc& arc, const Corner& corner, const NldmTable
   return r;
 }
 
-std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
-                                      const LibertyHeader& h, const HeldOutPlan& plan) {
+std::vector<NldmRequest> heldOutRequests(const CellNetlist& netlist, const HeldOutPlan& plan,
+                                         std::map<std::string, PinCapJob>* unitJobs) {
   std::vector<NldmRequest> req;
-  // The receivers' unit comes from the job char ran on the library's own grid (the same deck, so
-  // the same value): the grid of the first table read.
-  std::map<std::string, PinCapJob> unitJobs;
   for (auto& cell : plan.cells) {
     auto written = libraryTables(plan.libPath, cell);
     for (auto& a : cellArcs(netlist.cell(cell)).arcs) {
       auto* w = sameArc(written, a);
       if (!w || w->tables.empty()) continue;  // counted by the caller (arcsMissingFromLibrary)
       auto& t = w->tables.begin()->second;
-      unitJobs.try_emplace(plan.corner.name(), receiverUnitJob(plan.corner, t.index1, t.index2));
+      // The receivers' unit comes from the job char ran on the library's own grid (the same deck,
+      // so the same value): the grid of the first table read.
+      if (unitJobs) unitJobs->try_emplace(plan.corner.name(), receiverUnitJob(plan.corner, t.index1, t.index2));
       req.push_back(heldOutRequest(a, plan.corner, t));
     }
   }
-  if (plan.inputWaveform == "driver") attachDriverEdges(engine, kit, h, req, req.size());
-  else if (plan.inputWaveform != "ramp") throw Error("held-out: unknown input waveform " + plan.inputWaveform);
+  return req;
+}
+
+std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const CellNetlist& netlist,
+                                      const LibertyHeader& h, const HeldOutPlan& plan) {
+  std::map<std::string, PinCapJob> unitJobs;
+  std::vector<NldmRequest> req = heldOutRequests(netlist, plan, &unitJobs);
+  if (plan.inputWaveform == "driver") {
+    // The edge the library declares, at each point's slew as OpenSTA reads it: the tables' own.
+    for (auto& r : req) {
+      r.edges = libraryInputEdges(plan.libPath, r.slews, h);
+      if (!r.edges->flag.empty()) throw Error("held-out: " + r.edges->flag);
+    }
+  } else if (plan.inputWaveform != "ramp") {
+    throw Error("held-out: unknown input waveform " + plan.inputWaveform);
+  }
+  attachHeldOutLoads(engine, kit, netlist, h, plan, req, unitJobs);
+  return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
+}
+
+void attachHeldOutLoads(Engine& engine, const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                        const HeldOutPlan& plan, std::vector<NldmRequest>& req,
+                        const std::map<std::string, PinCapJob>& unitJobs) {
   if (plan.loadModel == "gates") attachReceiverLoads(engine, kit, netlist, h, req, req.size(), unitJobs);
   else if (plan.loadModel != "capacitor") throw Error("held-out: unknown load model " + plan.loadModel);
-  return characteriseNldm(engine, kit, netlist, h, req, "held-out " + plan.corner.name());
 }
 
 std::vector<Arc> arcsMissingFromLibrary(const Subckt& cell, const std::string& libPath) {

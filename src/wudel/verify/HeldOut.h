@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -49,8 +50,9 @@ struct HeldOutPlan {
   Corner corner;
   std::string libPath;                  // the merged library of the corner
   std::vector<std::string> cells;
-  // The related input's edges of the direct runs: "ramp", or "driver" (a kit driver's edges captured
-  // afresh at the held-out slews, DriverWaveform.h), as the library's tables were measured.
+  // The related input's edges of the direct runs: "ramp", or "driver" (the edges the library
+  // declares, read at the held-out slews as OpenSTA reads them: DeclaredEdge.h), as the library's
+  // tables were measured.
   std::string inputWaveform = "ramp";
   // The load of the direct runs: "capacitor" or "gates" (ReceiverLoad.h), as the tables' (Config::loadModel).
   std::string loadModel = "capacitor";
@@ -58,6 +60,15 @@ struct HeldOutPlan {
 
 // The direct runs of one arc: its rule's points as a paired request (NldmRequest::paired).
 NldmRequest heldOutRequest(const Arc& arc, const Corner& corner, const NldmTable& libraryIndex);
+
+// The direct runs of every arc of the plan's cells that the library has, as paired requests with no
+// edges and no load attached; each corner's receiver unit job goes into *unitJobs when given.
+std::vector<NldmRequest> heldOutRequests(const CellNetlist& netlist, const HeldOutPlan& plan,
+                                         std::map<std::string, PinCapJob>* unitJobs);
+// The plan's load (load_model) on every request: receivers from unitJobs, or the capacitor.
+void attachHeldOutLoads(Engine& engine, const Kit& kit, const CellNetlist& netlist, const LibertyHeader& h,
+                        const HeldOutPlan& plan, std::vector<NldmRequest>& req,
+                        const std::map<std::string, PinCapJob>& unitJobs);
 
 // Direct measurements of every arc of the plan's cells at its held-out points (one block per arc,
 // one deck per cell and output), as paired tables: point k at [k][k].

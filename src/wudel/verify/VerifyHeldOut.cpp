@@ -8,6 +8,9 @@
 #include "wudel/kit/LibertyHeader.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/HeldOut.h"
+#include "wudel/verify/HeldOutMember.h"
+#include "wudel/util/Csv.h"
+#include "wudel/util/Error.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/verify/VerifyChecks.h"
 #include "wudel/verify/GateRows.h"
@@ -34,6 +37,70 @@ std::vector<HeldOutPoint> runHeldOut(RunContext& ctx, const Corner& c, const std
   return compareHeldOut(direct, written, c);
 }
 
+namespace {
+
+std::string pointRow(const HeldOutPoint& p) {
+  char buf[512];
+  std::snprintf(buf, sizeof buf, "%s,%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.5f,%s\n", shortCellName(p.cell).c_str(),
+                p.relatedPin.c_str(), p.pin.c_str(), p.when.c_str(), p.table.c_str(), p.slewNs, p.loadPf, p.directNs,
+                p.tableNs, p.referenceNs, p.measured ? p.relError() : NAN, p.flag.c_str());
+  return buf;
+}
+
+double worstAbs(const std::vector<HeldOutPoint>& points, const std::string& cell) {
+  double w = -1;
+  for (auto& p : points)
+    if (p.measured && p.cell == cell) w = std::max(w, std::fabs(p.relError()));
+  return w;
+}
+
+}  // namespace
+
+// The held-out points again with a family member's edge (HeldOutMember.h): its rows for
+// verify/heldout_member.csv, its worst per cell printed beside the declared edge's. Reported, not
+// gated; a member run that cannot run or measures no point fails its row.
+std::string heldOutMemberRows(RunContext& ctx, const Corner& c, const std::vector<std::string>& cells,
+                              const std::vector<HeldOutPoint>& declared, std::vector<SummaryRow>& rows) {
+  const Kit& kit = *ctx.kit;
+  auto nl = CellNetlist::readFile(kit.cellNetlist());
+  auto h = readLibertyHeader(kit.shippedLiberty("tt_025C_1v80"));
+  HeldOutPlan plan;
+  plan.corner = c;
+  plan.libPath = ctx.outDir + "/lib/" + c.name() + ".lib";
+  plan.cells = cells;
+  plan.inputWaveform = ctx.config.inputWaveform;
+  plan.loadModel = ctx.config.loadModel;
+  std::string name;
+  HeldOutMemberRun run;
+  try {
+    name = heldOutMemberName(ctx.outDir + "/char/edge_rule.csv", c.name());
+    run = measureHeldOutMember(*ctx.engine, kit, nl, h, plan, ruleFamilyMember(name));
+  } catch (const Error& e) {
+    std::fprintf(stderr, "verify: held-out with a family member at %s not run: %s\n", c.name().c_str(), e.what());
+    rows.push_back(countRow("heldout_member_" + c.name() + "_not_run", 1));
+    return "";
+  }
+  std::vector<ArcTables> written;
+  for (auto& cell : cells) {
+    auto t = libraryTables(plan.libPath, cell);
+    written.insert(written.end(), t.begin(), t.end());
+  }
+  auto points = compareHeldOut(run.direct, written, c);
+  std::string csv;
+  size_t measured = 0;
+  for (auto& p : points) {
+    csv += csvField(c.name()) + "," + csvField(name) + "," + pointRow(p);
+    measured += p.measured ? 1 : 0;
+  }
+  if (measured == 0) rows.push_back(countRow("heldout_member_" + c.name() + "_no_point_measured", 1));
+  for (auto& cell : cells) {
+    double d = worstAbs(declared, cell), m = worstAbs(points, cell);
+    std::printf("held-out %s %s: worst |err| declared edge %.2f %%, %s %.2f %% (%zu points left out: not reached)\n",
+                c.name().c_str(), shortCellName(cell).c_str(), 100 * d, name.c_str(), 100 * m, run.pointsLeftOut);
+  }
+  return csv;
+}
+
 // Cells present in a merged library (a flagged cell is left out of it and is reported by char).
 std::vector<std::string> cellsInLibrary(const RunContext& ctx, const Corner& c) {
   std::vector<std::string> out;
@@ -47,6 +114,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
   std::vector<SummaryRow> rows;
   // rel_error = (table_ns - direct_ns) / reference_ns (HeldOutPoint::referenceNs).
   std::string csv = "corner,cell,related_pin,pin,when,table,slew_ns,load_pf,direct_ns,table_ns,reference_ns,rel_error,flag\n";
+  std::string memberCsv = "corner,member," + csv.substr(std::string("corner,").size());
   // Every corner with a library, shipped ones too: the shipped-corner comparison judges the tables
   // at the kit's index points only, never between them.
   if (corners.empty()) {
@@ -63,6 +131,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
         rows.push_back(countRow("heldout_" + c.name() + "_" + shortCellName(cell) + "_not_in_library", 1));
       }
     auto points = runHeldOut(ctx, c, cells);
+    if (ctx.config.inputWaveform == "driver") memberCsv += heldOutMemberRows(ctx, c, cells, points, rows);
     std::map<std::string, std::vector<double>> perCell;
     std::map<std::string, size_t> flagged;
     for (auto& p : points) {
@@ -98,6 +167,7 @@ void verifyHeldOut(RunContext& ctx, const std::vector<Corner>& corners, const st
     }
   }
   writeFileAtomic(ctx.outDir + "/verify/heldout.csv", csv);
+  if (ctx.config.inputWaveform == "driver") writeFileAtomic(ctx.outDir + "/verify/heldout_member.csv", memberCsv);
   upsertSummary(summary, rows);
 }
 

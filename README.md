@@ -353,17 +353,36 @@ default, chosen from the figures there):
   receivers' whole input charge (their Miller charge included): internal power is the energy the
   cell spends driving gates. Any other receiving pin (nand3_2 A, …) counts as its delay-equivalent
   number of inv_1: its delay is right, its slew is inv_1's.
-- **The edge: the second of two like stages** (templates/driver_waveform.sp, one deck per corner).
-  Two kit inv_1 in a chain, the first driven by an ideal ramp of the slew, each node loaded by f of
-  the same receivers (f continuous, the same m scaling); f is searched — a bounded count: f = 0, a
-  guess from slew ≈ s0 (1 + f), growth to a bracket, Illinois regula falsi, at most 24 transients per
-  edge — until the 20–80 % time at the second node is the index slew × slew_derate_from_library
-  within 0.5 %; the edge's time axis is then scaled to the exact value. One family with one
-  continuous parameter, so neighbouring slews have neighbouring shapes (an earlier bank of drivers
-  and capacitors, switched between slews, did not). A slew faster than the unloaded chain's (f = 0)
-  keeps that edge compressed in time.
-  Crossings are the node's last in their direction: a fast ramp first kicks the node the wrong way
-  and back (Miller charge through both stages).
+- **The edge: chosen by rule over the family of real drivers** (src/wudel/edge/EdgeRule.h,
+  DeclaredEdge.h; `wudel char` runs it per corner on the corner's own grid and load). The rule:
+  - *Rule slews*: every fourth point of the corner's slew index, the first and the last among them
+    (15 slews: points 1, 5, 9, 13 and 15).
+  - *The family*: kit inv_1, nand2_1 (A; B = 1) and nor2_1 (A; B = 0) at fanouts 1, 2, 4 and 8, each
+    the second of two like stages driven by its like (templates/edge_family.sp, "The family of real
+    drivers" below), the ramp into the first searched until the edge's 20–80 % time is the slew within
+    1 %; a member whose edge cannot reach the slew is not in the family there. inv_4 is left out (its
+    edges are inv_1's: samples/edge_shapes.md) and so is buf_1 (a buffer restores its edge and reached
+    few slews there).
+  - *The sample of arcs*: inv_1 A→Y and nand3_2 A→Y (B = C = 1), at the index's first and middle load,
+    with the tables' own load (`load_model`).
+  - *The candidates*: every member that reached the slew, and the family's median shape (level by
+    level the median of the members' times, each scaled to the slew, scaled again to it).
+  - *The error* of a candidate against a member: (d_candidate − d_member) / max(|d_member|,
+    tr_member), d the sample arc's delay driven by that edge (cell_fall for a rising input, cell_rise
+    for a falling one), tr its output transition (as the held-out check judges a delay). A
+    candidate's worst is its largest |error| over the members, arcs and loads.
+  - *The declared edge* at a rule slew, for each edge direction, is the candidate with the least worst
+    error (on a tie the first: members in family order, then the median). Between two rule slews its
+    level times are linear in slew, which is how OpenSTA and the independent check read a
+    `normalized_driver_waveform` between its rows, so the library's own rows and every off-grid slew
+    carry one edge; below the first and above the last rule slew with a choice, that choice's edge
+    scaled in time. A rule slew where no member reached has no choice (the fastest slews below 1.80 V:
+    the members' own fastest edges are slower).
+  `char/edge_rule.csv` holds, per corner, rule slew and edge, every candidate's worst error, the
+  chosen one marked, and beside them (reported, never chosen) `inv_1_chain`, the edge declared before:
+  the second of two inv_1 stages each loaded by receivers that drive four inv_1 (templates/driver_waveform.sp),
+  whose tail is longer than every member's (samples/edge_shapes.md). A flagged member edge or sample
+  point flags every edge of its corner, never a default.
 - **The edge is kept** as the times at which the node completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
   99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
   stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
@@ -371,7 +390,8 @@ default, chosen from the figures there):
   header's thresholds as always.
 - **The library declares it**: `normalized_driver_waveform` groups `wudel_driver_rise` and
   `wudel_driver_fall` (index_1 the corner's slews, index_2 normalized voltage, values in the
-  library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
+  library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin; a
+  comment in each group names the rule's choice at every rule slew and its worst delay error.
   OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
   the waveform), and the path gates drive a path's input with exactly that edge.
 - `input_waveform: ramp` measures with the ideal ramp (into the configured load) and declares the
@@ -379,11 +399,9 @@ default, chosen from the figures there):
   capacitors (the kit's own tables: like with like, `char/shipped_compare.csv`, the gate); with driver
   edges or receiving gates on the grid, the grid's own values at the kit's points go beside it in
   `char/shipped_compare_<kind>.csv` (driver_capacitor, driver or ramp_gates).
-- **The declared edge is not yet chosen by rule**: it is the second of two inv_1 stages with equal
-  loads, one member of the family below; choosing it by rule over the family (the edge that
-  minimises the worst delay error over it) stands on UNMET.md.
-- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edges are
-  captured afresh at the off-grid slews; with `load_model: gates` the receivers' unit is measured by
+- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edge the
+  library declares, read at the off-grid slew as OpenSTA reads it (linear between rows: the rule's
+  own edge there), and so does `wudel mc`; with `load_model: gates` the receivers' unit is measured by
   the same job as char's (the library's own grid), so it is the same value.
 
 ## Load model (load_model)
