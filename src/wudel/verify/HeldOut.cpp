@@ -92,11 +92,9 @@ std::vector<ArcTables> measureHeldOut(Engine& engine, const Kit& kit, const Cell
   std::map<std::string, PinCapJob> unitJobs;
   std::vector<NldmRequest> req = heldOutRequests(netlist, plan, &unitJobs);
   if (plan.inputWaveform == "driver") {
-    // The edge the library declares, at each point's slew as OpenSTA reads it: the tables' own.
-    for (auto& r : req) {
-      r.edges = libraryInputEdges(plan.libPath, r.slews, h);
-      if (!r.edges->flag.empty()) throw Error("held-out: " + r.edges->flag);
-    }
+    // The edge the library declares, at each point's slew as OpenSTA reads it: the tables' own. A
+    // library that declares none flags every point (a failing row), never a ramp in its place.
+    for (auto& r : req) r.edges = libraryInputEdges(plan.libPath, r.slews, h);
   } else if (plan.inputWaveform != "ramp") {
     throw Error("held-out: unknown input waveform " + plan.inputWaveform);
   }
