@@ -1,5 +1,6 @@
-* Driver waveforms at one corner: the input edges the NLDM tables of input_waveform: driver are
-* measured with, and that the library declares (normalized_driver_waveform).
+* Chain edges at one corner: the edge the library declared before the rule (src/wudel/edge/EdgeRule.h)
+* chose it over the family of real drivers, now captured at the rule's slews and judged beside the
+* rule's candidates (inv_1_chain in char/edge_rule.csv), never declared.
 * For each index slew (Liberty slew, {{NSLEWS}} of them, largest first) and each edge of the receiving
 * pin, the pin is the output of the second of two like stages of a chain of the kit's inv_1:
 * stage 1 (xs1), driven by an ideal ramp of the slew, drives node n1; stage 2 (xs2), driven by n1,

@@ -14,7 +14,11 @@ class Kit;
 class CellNetlist;
 struct LibertyHeader;
 
-// The input edges of input_waveform: driver, captured at one corner by templates/driver_waveform.sp:
+// Driver edges and their replay. The edge the library declares is chosen by rule over the family
+// of real drivers (edge/EdgeRule.h, edge/DeclaredEdge.h); this file keeps what any declared edge
+// needs (DriverEdge, DriverWaveforms, the library's groups, InputEdges) and the chain edge declared
+// before the rule, which the rule now judges beside its candidates (inv_1_chain), captured at one
+// corner by templates/driver_waveform.sp:
 // the output of the second of two like stages of a chain of kit inv_1, each stage loading its node
 // with f real inv_1 inputs (each loaded by four inv_1), the first driven by an ideal ramp of the
 // slew; f is searched (a bounded count of transients) until the 20-80 % time at the second node is
