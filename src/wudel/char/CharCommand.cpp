@@ -330,6 +330,9 @@ int runChar(RunContext& ctx) {
   CornerBatch first = plan(early);
   auto firstLater = std::async(std::launch::async, [&] {
     // The load first: the rule that chooses the declared edge judges it with the tables' own load.
+    // The receivers' unit decks are fillers (Engine.h): held, they would wait for a batch that
+    // cannot start before them.
+    ctx.engine->releaseFillers();
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, first.req, first.ownRequests,
                           receiverUnitJobs(first.req, first.ownRequests));
@@ -374,6 +377,9 @@ int runChar(RunContext& ctx) {
       ~Release() { e.releaseFillers(); }
     } release{*ctx.engine};
     // The load first: the rule that chooses the declared edge judges it with the tables' own load.
+    // The receivers' unit decks are fillers (Engine.h): held, they would wait for a batch that
+    // cannot start before them.
+    ctx.engine->releaseFillers();
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, second.req, second.ownRequests,
                           receiverUnitJobs(second.req, second.ownRequests));
