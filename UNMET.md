@@ -33,7 +33,7 @@ of its list of promised parts is neither built nor a row here.
 | Findings about the kit's own tables over every shipped table of the first set (tables that fall with load, or jump by a factor from their neighbours, where ours do not) | – | every kit timing table of the first set at the 16 corners judged against ours on the same points | at c3a5c34 only the kit tables on the configured (inv_1) load index could be compared: 16 of 2048, none falling where ours do not; char writes ours on the kit's own points (char/shipped_index_tables_plain_ramp.csv) from the commit after it, not yet rerun; the factor-from-neighbours test is not built | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | Device laws played back in ngspice against the transistor netlist (the fitted square law, alpha-power law and subthreshold law that no tool reads) | – | each fitted law played back in ngspice against the transistor netlist, gated in CI | not built: the laws are fitted (`device/fits.csv`) and predict chain delays (`wudel compare`), never played back in ngspice | the issue "Every model that no tool reads, played back in ngspice against the transistor netlist" |
 | The kit's shipped corners reproduced: 15 of its 16 | – | our tables at every shipped corner of sky130_fd_sc_hd, each compared with the kit's (median \|error\|) | the kit ships 16 corners (read in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/, two of them also as _ccsnoise files); only tt_025C_1v80 is a corner of a configuration. None: ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95, ss_100C_1v40, ss_100C_1v60, ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60, ss_n40C_1v76, tt_100C_1v80 | the issue "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
-| The report's figures each from a deck of their own: those no deck of their own checks yet (the statistical path, the multiplier, the Monte Carlo quantiles, the devices and fits, the model comparison's chain delays, the functional floor) | – (the energy figures, the path gates' and path4's delays have their independent_figure rows, which fail CI on a miss) | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | built for the energy study (energy per output edge, energy per operation, the delay and slew of its point, the minimum-energy VDD, per cell and corner: templates/verify/energy_figure.sp, energy_figure_leakage.sp) and the SPICE delays and error figures of the path gates and of path4 (templates/verify/path_figure.sp), src/wudel/verify/figures/; worst errors at both CI corners in README.md, section "The report's figures against decks of their own" (`./build/wudel all --config configs/ci.yaml --jobs 2` at 34a9a78, this branch before its rebase onto b3d4859). Not built: the statistical path's Monte Carlo (templates/mc_chain.sp, `verify/pocv_path.csv`), the 16x16 and 4x4 multiplier's delay, power, energy per operation, power x delay and minimum-energy VDD (OpenSTA and report_power; the 4x4 path's SPICE delay, templates/mult_path.sp), the Monte Carlo quantiles and skewness of `mc/quantiles.csv` (only inv_1's LVF statistics have the independent Monte Carlo), the extracted device parameters and model fits (`device/params.csv`, `device/fits.csv`), the chain delays the delay models are compared against (templates/chain.sp, `errors/points.csv`), the functional floor (templates/floor.sp) and the logic table (templates/logic_dc.sp): each measured by one deck only; and the energy figures of a cell with two outputs (fa_1 of configs/first_set.yaml: the energy deck drives one output and writes a failing `..._energy_not_measured` row for it) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| The report's figures each from a deck of their own: those no deck of their own checks yet (the statistical path, the multiplier, the Monte Carlo quantiles, the devices and fits, the model comparison's chain delays, the functional floor) | – (the energy figures, the path gates' and path4's delays have their independent_figure rows, which fail CI on a miss) | each reported figure of `report.md` within a stated bound of an independent ngspice run, a row in `verify/summary.csv` | built for the energy study (energy per output edge, energy per operation, the delay and slew of its point, the minimum-energy VDD, per cell and corner: templates/verify/energy_figure.sp, energy_figure_leakage.sp) and the SPICE delays and error figures of the path gates and of path4 (templates/verify/path_figure.sp), src/wudel/verify/figures/; worst errors at both CI corners in README.md, section "The report's figures against decks of their own" (`./build/wudel all --config configs/ci.yaml --jobs 2` at 34a9a78, this branch before its rebase onto b3d4859). Not built: the statistical path's Monte Carlo (templates/mc_chain.sp, `verify/pocv_path.csv`), the 16x16 and 4x4 multiplier's delay, power, energy per operation, power x delay and minimum-energy VDD (OpenSTA and report_power; the 4x4 path's SPICE delay, templates/mult_path.sp), the Monte Carlo quantiles and skewness of `mc/quantiles.csv` (only inv_1's LVF statistics have the independent Monte Carlo), the extracted device parameters and model fits (`device/params.csv`, `device/fits.csv`), the chain delays the delay models are compared against (templates/chain.sp, `errors/points.csv`), the functional floor (templates/floor.sp) and the logic table (templates/logic_dc.sp): each measured by one deck only; the declared edge's rule (the worst delay error of each candidate over the family, `char/edge_rule.csv`: the sample decks that measure it are the only ones) and the held-out check with a family member (`verify/heldout_member.csv`, its direct runs the held-out decks with the member's edge); and the energy figures of a cell with two outputs (fa_1 of configs/first_set.yaml: the energy deck drives one output and writes a failing `..._energy_not_measured` row for it) | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Per-cell limits: max_capacitance and max_transition from a measured criterion | – | max_capacitance per output pin and max_transition on inputs and outputs from a stated rule (buf_8's limit ≥ 10× inv_1's) | not built: every cell's limits are its grid's largest load and slew (src/wudel/liberty/LibertyCellWriter.cpp), the grid being inv_1's for every cell, so buf_8 gets inv_1's max_capacitance; no max_transition on outputs | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | cell_footprint per cell | – | a cell_footprint per cell (its function family), as the header's `in_place_swap_mode : match_footprint` asks | not built: no cell_footprint is written | the issue "Limits, per-cell load index, footprints and the power a flow asks for" |
 | Planted fault: pin capacitance in the wrong unit scale, ×1000 | – | caught by a value outside its tolerance | planted ÷1000 instead (tests/faults/pin_capacitance_div1000.patch, caught by the path gate, 0.862 against 0.10: `bash scripts/plant_faults.sh` at 3ad0dea); ×1000 is not in the list: the path gate sizes its ngspice window from OpenSTA's delay, and with pin capacitances ×1000 its decks at 1.80 V ran 150–300 s each and were flagged, a runner failure, not a catch (the gate's SPICE reference depends on the STA number it checks) | the issue "A check that cannot run fails: no silent pass, zero or skip anywhere in the proof" |

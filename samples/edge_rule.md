@@ -15,11 +15,13 @@ inv_1 stages into receivers that each drive four inv_1), judged the same way and
 
 At the fastest index slew no member reaches the target (each member's own fastest edge is slower):
 below the first rule slew with a choice the declared edge is that choice's, scaled in time. At the
-second only 2 members reach the rising slew. The family's median shape is the minimax choice at 8 of
-the 24 rule slews and edges, and within 1.7 points of it at 13 more; where it is not, it is up to 13
-points worse (1.80 V, 1.5 ns, rising: 35.3 % against inv_1_fo2's 22.4 %), so the rule chooses among
-the members and the median rather than declaring the median. Against the former chain edge the
-chosen edge halves the worst error at every corner below 1 V.
+second only 2 members reach the rising slew. The family's median shape is the minimax choice at 9 of
+the 24 rule slews and edges with a choice, within 1.8 points of it at 10 more, 2.9–3.4 points worse
+at four, and 12.9 points worse at one (1.80 V, 1.5 ns, rising: 35.3 % against inv_1_fo2's 22.4 %),
+so the rule chooses among the members and the median rather than declaring the median. Per corner
+the chosen edges' worst error over the family is 19.0–24.7 %, the former chain edge's 31.8–53.2 %.
+These are single-stage delays at light loads, where the input's tail weighs most; what they make of
+whole paths is samples/predriver_paths.md.
 
 | corner | edge | slew ns | members | chosen | its worst % | median's % | former chain edge's % |
 |---|---|---|---|---|---|---|---|
