@@ -161,8 +161,6 @@ TEST(CannotRun, HeldOutArcMissingFromTheLibraryFails) {
   verifyHeldOut(run.ctx, run.corners, run.summary);
   expectFailingRow(run.rows(), "heldout_tt_025C_0v35_inv_1_arcs_missing_from_library");
   expectFailingRow(run.rows(), "heldout_tt_025C_0v35_inv_1_no_points");
-  // driver mode with no char/edge_rule.csv: the member run cannot choose its member
-  expectFailingRow(run.rows(), "heldout_member_tt_025C_0v35_not_run");
 }
 
 // Family heldout: in driver mode the direct runs take the edge the library declares; a library that
@@ -172,6 +170,7 @@ TEST(CannotRun, HeldOutWithoutTheDeclaredEdgeFails) {
   verifyHeldOut(run.ctx, run.corners, run.summary);
   expectFailingRow(run.rows(), "heldout_tt_025C_0v35_inv_1_flagged_points");
   expectFailingRow(run.rows(), "heldout_tt_025C_0v35_inv_1_no_points");
+  expectFailingRow(run.rows(), "heldout_member_tt_025C_0v35_not_run");
 }
 
 // Family heldout: no row at all without a corner to run at; a cell missing from the library had no

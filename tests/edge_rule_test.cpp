@@ -9,6 +9,7 @@
 
 #include "TestPaths.h"
 #include "wudel/char/DriverWaveform.h"
+#include "wudel/config/Config.h"
 #include "wudel/edge/DeclaredEdge.h"
 #include "wudel/edge/EdgeRule.h"
 #include "wudel/kit/LibertyHeader.h"
@@ -177,4 +178,22 @@ TEST(EdgeRule, HeldOutMemberIsTheFarthestUnchosen) {
   EXPECT_EQ(ruleFamilyMember("nor2_1_fo4").name(), "nor2_1_fo4");
   EXPECT_THROW(ruleFamilyMember("buf_1_fo1"), Error);
   std::filesystem::remove_all(dir);
+}
+
+// declared_edge: chain by default (the rule's edges make the path gates miss, UNMET.md), rule on
+// request, anything else rejected by name.
+TEST(EdgeRule, ConfigDeclaredEdgeChainByDefaultRuleOnRequest) {
+  const std::string base = "cells: [inv_1]\nprocesses: [tt]\nvdd: [1.8]\ntemperatures: [25]\nslews: [0.01, 0.1]\n"
+                           "loads: [0.001, 0.01]\n";
+  EXPECT_EQ(parseConfig(base, "t").declaredEdge, "chain");
+  EXPECT_EQ(parseConfig(base + "declared_edge: rule\n", "t").declaredEdge, "rule");
+  EXPECT_EQ(parseConfig(base + "declared_edge: chain\n", "t").declaredEdge, "chain");
+  try {
+    parseConfig(base + "declared_edge: median\n", "t");
+    FAIL() << "median accepted";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("declared_edge"), std::string::npos) << e.what();
+  }
+  EXPECT_STREQ(chainHeldOutMember(), "inv_1_fo4");
+  EXPECT_EQ(ruleFamilyMember(chainHeldOutMember()).fanout, 4);
 }

@@ -2,6 +2,7 @@
 // Liberty files through the writer, and the comparison against the kit's shipped corners.
 #include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <future>
 #include <map>
 #include <optional>
@@ -255,6 +256,7 @@ int runChar(RunContext& ctx) {
   std::vector<ArcTables> shippedTables(shippedPlan.requests.size());
   std::vector<ArcTables> shippedOwnTables(shippedPlan.requests.size());
   const bool driverMode = cfg.inputWaveform == "driver";
+  const bool byRule = cfg.declaredEdge == "rule";
   const bool gatesLoad = cfg.loadModel == "gates";
   // The kit's tables are ramps into capacitors: only tables measured so are read at its index.
   const bool kitLike = !driverMode && !gatesLoad;
@@ -336,10 +338,12 @@ int runChar(RunContext& ctx) {
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, first.req, first.ownRequests,
                           receiverUnitJobs(first.req, first.ownRequests));
-    if (driverMode) {
+    if (driverMode && byRule) {
       auto d = attachDeclaredEdges(*ctx.engine, kit, netlist, h, first.req, first.ownRequests);
       first.waveforms = d.waveforms;
       first.edgeChoices = d.choices;
+    } else if (driverMode) {
+      first.waveforms = attachDriverEdges(*ctx.engine, kit, h, first.req, first.ownRequests);
     }
     return characteriseNldm(*ctx.engine, kit, netlist, h, first.req, "char", first.hostedJobs, &first.hostedStatics);
   });
@@ -383,10 +387,12 @@ int runChar(RunContext& ctx) {
     if (gatesLoad)
       attachReceiverLoads(*ctx.engine, kit, netlist, h, second.req, second.ownRequests,
                           receiverUnitJobs(second.req, second.ownRequests));
-    if (driverMode) {
+    if (driverMode && byRule) {
       auto d = attachDeclaredEdges(*ctx.engine, kit, netlist, h, second.req, second.ownRequests);
       second.waveforms = d.waveforms;
       second.edgeChoices = d.choices;
+    } else if (driverMode) {
+      second.waveforms = attachDriverEdges(*ctx.engine, kit, h, second.req, second.ownRequests);
     }
     return characteriseNldm(*ctx.engine, kit, netlist, h, second.req, "char", second.hostedJobs, &second.hostedStatics);
   });
@@ -420,7 +426,8 @@ int runChar(RunContext& ctx) {
   writeFileAtomic(ctx.outDir + "/char/pin_capacitance.csv", capCsv);
 
   writeFileAtomic(ctx.outDir + "/char/tables.csv", tablesCsv(cells));
-  if (driverMode) writeFileAtomic(ctx.outDir + "/char/edge_rule.csv", edgeRuleCsv(edgeChoices));
+  if (driverMode && byRule) writeFileAtomic(ctx.outDir + "/char/edge_rule.csv", edgeRuleCsv(edgeChoices));
+  else std::filesystem::remove(ctx.outDir + "/char/edge_rule.csv");
 
   // Delays and transitions are counted apart, and transitions that fall with load where the input
   // ramp sets them (TableChecks.h: slew >= 2x the transition) apart again: measured here, a21oi_2
@@ -460,7 +467,8 @@ int runChar(RunContext& ctx) {
       auto w = waveforms.find(d.corner.name());
       if (w == waveforms.end()) continue;
       d.driverWaveforms = driverWaveformTables(w->second, h);
-      for (auto& t : d.driverWaveforms) t.notes = edgeRuleNotes(edgeChoices, d.corner.name(), t.name == driverWaveformName(true));
+      if (byRule)
+        for (auto& t : d.driverWaveforms) t.notes = edgeRuleNotes(edgeChoices, d.corner.name(), t.name == driverWaveformName(true));
       d.driverWaveformRise = driverWaveformName(true);
       d.driverWaveformFall = driverWaveformName(false);
     } else {

@@ -135,7 +135,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   rejectDuplicateKeys(src, root, "");
 
   static const std::set<std::string> known = {"cells", "processes", "vdd", "temperatures", "slews", "loads",
-                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform",
+                                              "index_scaling", "monte_carlo", "compare_vdd", "compare_temperatures", "jobs", "pdk_root", "cache_dir", "input_waveform", "declared_edge",
                                               "netlist", "corners", "shipped_corners", "load_model"};
   for (auto&& kv : root) {
     auto k = kv.first.as<std::string>();
@@ -247,6 +247,11 @@ Config parseConfig(const std::string& text, const std::string& src) {
     c.inputWaveform = iw.as<std::string>();
     if (c.inputWaveform != "driver" && c.inputWaveform != "ramp")
       reject(src, "input_waveform", c.inputWaveform, "must be driver or ramp");
+  }
+  if (auto de = root["declared_edge"]) {
+    if (!de.IsScalar()) reject(src, "declared_edge", show(de), "must be chain or rule");
+    c.declaredEdge = de.as<std::string>();
+    if (c.declaredEdge != "chain" && c.declaredEdge != "rule") reject(src, "declared_edge", c.declaredEdge, "must be chain or rule");
   }
   if (auto nl = root["netlist"]) {
     if (!nl.IsScalar()) reject(src, "netlist", show(nl), "must be plain or extracted");

@@ -43,6 +43,12 @@ struct Config {
   // kit's own libraries declare (normalized_driver_waveform "ramp"). The shipped-corner
   // comparison always measures ramps as well, to compare like with like.
   std::string inputWaveform = "driver";
+  // Which edge driver mode declares and measures with: "chain", the second of two inv_1 stages each
+  // loaded by receivers that drive four inv_1 (templates/driver_waveform.sp), or "rule", the edge
+  // chosen by rule over the family of real drivers (src/wudel/edge/EdgeRule.h). The default stays
+  // chain: the rule's family loads each node with gates whose outputs are open, and its edges make
+  // the path gates miss (UNMET.md, samples/predriver_paths.md).
+  std::string declaredEdge = "chain";
   // The netlist every deck includes for the cells (src/wudel/extract/NetlistSource.h): "plain", the
   // kit's schematic netlist (no wiring, no junction areas), or "extracted", Magic's extraction of
   // the kit's layout, each cell's port order checked and LVS'd by Netgen against the schematic.

@@ -23,6 +23,8 @@ constexpr size_t kSlewsPerDeck = 4;
 
 }  // namespace
 
+const char* chainHeldOutMember() { return "inv_1_fo4"; }
+
 std::string heldOutMemberName(const std::string& path, const std::string& corner) {
   CsvTable t = readCsv(path);
   if (t.column("candidate") < 0 || t.column("chosen") < 0 || t.column("worst_abs_delay_error") < 0)

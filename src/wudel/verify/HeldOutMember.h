@@ -19,7 +19,11 @@ struct LibertyHeader;
 // does not reach the slew is left out), against the same table lookups. What the tables cost a
 // real driver that is not the declared edge; reported beside the declared edge's worst, not gated.
 
-// The member for a corner, from char/edge_rule.csv (EdgeRule.h): of the members the rule never
+// The member with the chain edge declared (declared_edge: chain): inv_1 at fanout 4, the chain's own
+// cell and fanout with the family's load (gates whose outputs are open), so that the two differ in
+// the load's own fanout alone.
+const char* chainHeldOutMember();
+// The member for a corner with the rule's edge declared, from char/edge_rule.csv (EdgeRule.h): of the members the rule never
 // chose at that corner, the one whose worst delay error as a candidate is the largest (the family's
 // farthest from the declared edge). Throws Error when the file has no member row for the corner.
 std::string heldOutMemberName(const std::string& edgeRuleCsvPath, const std::string& corner);

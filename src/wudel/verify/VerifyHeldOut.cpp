@@ -72,8 +72,19 @@ std::string heldOutMemberRows(RunContext& ctx, const Corner& c, const std::vecto
   plan.loadModel = ctx.config.loadModel;
   std::string name;
   HeldOutMemberRun run;
+  // Beside a declared-edge run that measured nothing there is nothing to report it against (and a
+  // library whose edges could not be read says nothing of the slews a member must reach).
+  size_t declaredMeasured = 0;
+  for (auto& p : declared) declaredMeasured += p.measured ? 1 : 0;
+  if (declaredMeasured == 0) {
+    std::fprintf(stderr, "verify: held-out with a family member at %s not run: the declared edge's run measured no point\n",
+                 c.name().c_str());
+    rows.push_back(countRow("heldout_member_" + c.name() + "_not_run", 1));
+    return "";
+  }
   try {
-    name = heldOutMemberName(ctx.outDir + "/char/edge_rule.csv", c.name());
+    name = ctx.config.declaredEdge == "rule" ? heldOutMemberName(ctx.outDir + "/char/edge_rule.csv", c.name())
+                                             : std::string(chainHeldOutMember());
     run = measureHeldOutMember(*ctx.engine, kit, nl, h, plan, ruleFamilyMember(name));
   } catch (const Error& e) {
     std::fprintf(stderr, "verify: held-out with a family member at %s not run: %s\n", c.name().c_str(), e.what());

@@ -136,6 +136,7 @@ is missing.
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
 | input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM, off-grid (heldout) and Monte Carlo deck: a kit chain's edge, or an ideal ramp (see "Input edges and loads" below) |
+| declared_edge | `chain` (default) or `rule`, in driver mode: the edge every table is measured with and the library declares: the chain edge, or the edge chosen by rule over the family of real drivers (see "Input edges and loads" below: the rule's edges make the path gates miss, so the default stays the chain) |
 | load_model | `gates` (default) or `capacitor`, independent of input_waveform: what each table point's load index is met with in every NLDM, off-grid and Monte Carlo deck: real receiving gates scaled to the index, or a lumped capacitor of the index value; the library states it (`/* load_model : ... */`) and the independent check reads that statement (see "Load model" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
@@ -353,8 +354,20 @@ default, chosen from the figures there):
   receivers' whole input charge (their Miller charge included): internal power is the energy the
   cell spends driving gates. Any other receiving pin (nand3_2 A, …) counts as its delay-equivalent
   number of inv_1: its delay is right, its slew is inv_1's.
-- **The edge: chosen by rule over the family of real drivers** (src/wudel/edge/EdgeRule.h,
-  DeclaredEdge.h; `wudel char` runs it per corner on the corner's own grid and load). The rule:
+- **The edge, `declared_edge: chain` (the default): the second of two like stages**
+  (templates/driver_waveform.sp, one deck per corner). Two kit inv_1 in a chain, the first driven by
+  an ideal ramp of the slew, each node loaded by f of the same receivers (f continuous, the same m
+  scaling; each receiver drives four inv_1); f is searched (a bounded count: f = 0, a guess, growth
+  to a bracket, Illinois regula falsi, at most 24 transients per edge) until the 20–80 % time at the
+  second node is the index slew × slew_derate_from_library within 0.5 %; the edge's time axis is
+  then scaled to the exact value. A slew faster than the unloaded chain's keeps that edge
+  compressed in time. Crossings are the node's last in their direction.
+- **The edge, `declared_edge: rule`: chosen by rule over the family of real drivers**
+  (src/wudel/edge/EdgeRule.h, DeclaredEdge.h; `wudel char` runs it per corner on the corner's own
+  grid and load). It is built and measured but not the default: its family loads each node with gates
+  whose outputs are open, its edges have shorter tails than the chain's, and the tables measured
+  with them time real paths fast, past the path gates' bound (samples/predriver_paths.md, UNMET.md).
+  The rule:
   - *Rule slews*: every fourth point of the corner's slew index, the first and the last among them
     (15 slews: points 1, 5, 9, 13 and 15).
   - *The family*: kit inv_1, nand2_1 (A; B = 1) and nor2_1 (A; B = 0) at fanouts 1, 2, 4 and 8, each
@@ -379,10 +392,12 @@ default, chosen from the figures there):
     scaled in time. A rule slew where no member reached has no choice (the fastest slews below 1.80 V:
     the members' own fastest edges are slower).
   `char/edge_rule.csv` holds, per corner, rule slew and edge, every candidate's worst error, the
-  chosen one marked, and beside them (reported, never chosen) `inv_1_chain`, the edge declared before:
-  the second of two inv_1 stages each loaded by receivers that drive four inv_1 (templates/driver_waveform.sp),
+  chosen one marked, and beside them (reported, never chosen) `inv_1_chain`, the chain edge above,
   whose tail is longer than every member's (samples/edge_shapes.md). A flagged member edge or sample
-  point flags every edge of its corner, never a default.
+  point flags every edge of its corner, never a default. samples/edge_rule.md has the choices at
+  1.80, 0.90, 0.60 and 0.45 V. The rule costs 12 edge-family decks and two sample decks per corner
+  (at 1.80 V about 420 s of ngspice CPU for 15 slews, at 0.35 V about 180 s), which is why it is a
+  choice of configuration and not run when the chain is declared.
 - **The edge is kept** as the times at which the node completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
   99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
   stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
