@@ -23,10 +23,12 @@ entries over 10 % with the declared edge at a, 16 of 48 with the path's own pre-
 the lightest, 27 of 48 with the heaviest, the worst −21.7 % (five inv_1 fo4, 0.60 V, rising input,
 heaviest pre-driver). The same study with the chain edge declared (at 99ab2ea, before this commit's
 rule) had every one of 48 entries per driver within 10 %: worst −6.7 % (declared), +8.1 % (own),
-−6.5 % (lightest), −7.5 % (heaviest). The rule's family loads each node with gates whose outputs are
-open; inside a path every load switches and drives its own fanout, whose Miller charge arrives late
-in the edge, so the path's own edges have the longer tails the chain edge declares. A declared edge
-that real paths agree with needs a family whose loads drive their own fanout (UNMET.md). five inv_1
+−6.5 % (lightest), −7.5 % (heaviest). Every stage inside a path is timed from tables measured with the declared edge, so the
+internal edges matter as much as a's: the rule's family loads each node with gates whose outputs are
+open, where in a path the next stage drives a loaded node and the chain edge's receivers each drive
+four inv_1; the rule chose shorter tails than the chain's (samples/edge_rule.md), and the tables
+came out fast. This run does not separate the load's fanout from the other differences; a declared
+edge that real paths agree with needs a family whose members' loads are like a path's (UNMET.md). five inv_1
 fo2 at 0.45 V with the declared edge is flagged (its deck stopped at the time-point limit, three
 tries).
 
