@@ -28,7 +28,7 @@ internal edges matter as much as a's: the rule's family loads each node with gat
 open, where in a path the next stage drives a loaded node and the chain edge's receivers each drive
 four inv_1; the rule chose shorter tails than the chain's (samples/edge_rule.md), and the tables
 came out fast. This run does not separate the load's fanout from the other differences; a declared
-edge that real paths agree with needs a family whose members' loads are like a path's (UNMET.md). five inv_1
+edge that real paths agree with needs a family whose members' loads are like a path's (UNMET.md). Five inv_1
 fo2 at 0.45 V with the declared edge is flagged (its deck stopped at the time-point limit, three
 tries).
 
