@@ -189,7 +189,9 @@ std::vector<PromisedPart> promisedParts() {
       {"cell_footprint", "cell_footprint written by src/wudel/liberty", textUnder("src/wudel/liberty", "cell_footprint")},
       {"Planted faults as patches", "scripts/plant_faults.sh", fileExists("scripts/plant_faults.sh")},
       // The issue "Edge shape below threshold: ...": items 2 and 4.
-      {"The declared edge chosen by rule", "src/wudel/edge/DeclaredEdgeRule.h", fileExists("src/wudel/edge/DeclaredEdgeRule.h")},
+      // Built as declared_edge: rule (src/wudel/edge/EdgeRule.h); the part is the rule's edge as the default.
+      {"The declared edge chosen by rule", "Config::declaredEdge defaulting to \"rule\" in src/wudel/config/Config.h",
+       textUnder("src/wudel/config", "declaredEdge = \"rule\"")},
       {"The held-out check with a family member", "a family member's edge (EdgeMember) in src/wudel/verify",
        textUnder("src/wudel/verify", "EdgeMember")},
       // The energy figures, the path gates' and path4's delays have decks of their own; the
