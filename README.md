@@ -557,6 +557,17 @@ never a draw:
   interval of each axis is judged with both the first and the last interval of the other (the four
   corner cells of the grid); a cell both diagonals reach is run once.
 
+In driver mode the same points run a second time with a member of the family of real drivers in
+place of the declared edge (src/wudel/verify/HeldOutMember.h): each direct run is driven by the
+member's own edge at the point's slew (templates/edge_family.sp, scaled in time to the slew exactly;
+a point whose slew the member's rising or falling edge cannot reach is left out), against the same
+lookups. The member is inv_1 at fanout 4 with the chain edge declared (the chain's own cell and
+fanout, its loads' outputs open), and with the rule's edge the member the rule never chose at that
+corner whose worst delay error as a candidate is the largest. Its worst per cell is printed beside
+the declared edge's and goes to report.md ("Held-out points with a family member's edge") and
+`verify/heldout_member.csv`: reported, not gated; a member run that cannot run, or runs beside a
+declared-edge run that measured nothing, fails its row `heldout_member_<corner>_not_run`.
+
 On the CI grid (15 slews × 17 loads) that is 32 points per arc. Each arc's points run in one block
 of its cell's deck, each slew with its own load only (a paired request, NldmCharacteriser.h).
 
