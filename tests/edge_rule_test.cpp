@@ -175,6 +175,8 @@ TEST(EdgeRule, HeldOutMemberIsTheFarthestUnchosen) {
   EXPECT_THROW(heldOutMemberName(a, "tt_025C_0v45"), Error);
   EXPECT_THROW(heldOutMemberName(dir + "/missing.csv", "tt_025C_0v35"), Error);
   EXPECT_THROW(heldOutMemberName(write("d.csv", "garbled\n1,2\n"), "tt_025C_0v35"), Error);
+  EXPECT_THROW(heldOutMemberName(write("e.csv", head + "tt_025C_0v35,0.35,1,rise,3,inv_1_fo8,0.0x9,0\n"), "tt_025C_0v35"),
+               Error);
   EXPECT_EQ(ruleFamilyMember("nor2_1_fo4").name(), "nor2_1_fo4");
   EXPECT_THROW(ruleFamilyMember("buf_1_fo1"), Error);
   std::filesystem::remove_all(dir);

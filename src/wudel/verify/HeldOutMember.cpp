@@ -37,7 +37,7 @@ std::string heldOutMemberName(const std::string& path, const std::string& corner
     const std::string c = t.at(r, "candidate");
     if (!members.count(c)) continue;
     if (t.at(r, "chosen") == "1") chosen.insert(c);
-    double w = std::stod(t.at(r, "worst_abs_delay_error"));
+    double w = t.number(r, "worst_abs_delay_error", path);
     worst[c] = std::max(worst.count(c) ? worst[c] : 0.0, w);
   }
   std::string best;

@@ -106,7 +106,8 @@ std::string heldOutMemberRows(RunContext& ctx, const Corner& c, const std::vecto
   if (measured == 0) rows.push_back(countRow("heldout_member_" + c.name() + "_no_point_measured", 1));
   for (auto& cell : cells) {
     double d = worstAbs(declared, cell), m = worstAbs(points, cell);
-    std::printf("held-out %s %s: worst |err| declared edge %.2f %%, %s %.2f %% (%zu points left out: not reached)\n",
+    std::printf("held-out %s %s: worst |err| declared edge %.2f %%, %s %.2f %% (at this corner %zu direct points left out: "
+                "the member's edge does not reach their slew)\n",
                 c.name().c_str(), shortCellName(cell).c_str(), 100 * d, name.c_str(), 100 * m, run.pointsLeftOut);
   }
   return csv;
