@@ -567,6 +567,16 @@ corner whose worst delay error as a candidate is the largest. Its worst per cell
 the declared edge's and goes to report.md ("Held-out points with a family member's edge") and
 `verify/heldout_member.csv`: reported, not gated; a member run that cannot run, or runs beside a
 declared-edge run that measured nothing, fails its row `heldout_member_<corner>_not_run`.
+Measured by `./build/wudel all --config configs/ci.yaml --jobs 2` at b327725 (this branch before its
+rebase onto 6645b90; the chain declared), worst |error| per cell, declared edge against inv_1_fo4
+(288 direct points per corner left out, the member's edge not reaching the fastest slews): at 1.80 V
+2.45–4.61 % against 30.9–78.7 %, at 0.35 V 1.29–2.29 % against 91.7–128 %. The member's largest
+errors are output transitions at slow inputs and light loads (buf_8's rise_transition at 0.35 V,
+529 µs, 1.0 fF: 17.0 µs direct against the table's 38.9 µs); its delays are off by up to 78.7 % at 1.80 V (xor2_1 B→X cell_rise, 1.22 ns, 0.64 fF: 50.2 ps direct, 92.6 ps table, judged against its 54.0 ps transition) and 91.8 % at 0.35 V (a21oi_2 B1→Y cell_fall, 687 µs, 0.16 pF: 320 µs direct, 613 µs table): at equal
+20–80 % slew the chain's edge and this member's differ most in the tail, and the tables carry the
+chain's. It added 151 s of ngspice CPU to that run (edge-family decks 77 s, held-out decks 74 s),
+about 100 s of its 3004 s wall on a shared machine; the off-grid runs no longer capture edges of
+their own (the library's are read), 28 s less.
 
 On the CI grid (15 slews × 17 loads) that is 32 points per arc. Each arc's points run in one block
 of its cell's deck, each slew with its own load only (a paired request, NldmCharacteriser.h).

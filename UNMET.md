@@ -13,9 +13,8 @@ of its list of promised parts is neither built nor a row here.
 | figure | check | goal | measured now | command |
 |---|---|---|---|---|
 | Real paths timed by OpenSTA with our libraries against ngspice of the same netlists (tt, 25 °C; the path gates of `wudel verify`: a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, five inv_1, and the wire-dominated chain_wire4 (the chain with 4x its pins' capacitance on each internal net, timed and printed, no gate yet), at fanout 1, 2, 4, both input edges, the input driven with the library's declared edge) | – (every row within the gate's 10 %) | within 5 % (goal) | with the default load_model: gates (README, "Load model"; `wudel char` and `wudel verify` at add0e76 on configs/ci.yaml's grids with its path cells, the runs `bash bench/load_model_study.sh` makes): worst per path, 1.80 / 0.35 V: chain 3.4 / 3.4 %, five inv_1 6.7 / 5.6 % (gated); chain_wire4 11.0 / 21.2 % (fo4, falling input; printed in `verify/paths.csv`, no gate: STA late, the wire net's receivers' Miller charge held in tables it does not have). With load_model: capacitor (the same runs): chain 5.9 / 9.8 %, five inv_1 8.1 / 8.0 %, chain_wire4 2.5 / 5.8 %: gate nets timed fast, the Miller charge a lumped capacitance leaves out. Before, with gate-loaded tables (driver-mode libraries at five VDDs, samples/paths_study.md, `JOBS=4 bash bench/paths_study.sh` at f7595ab): every row within 6.7 %; above 5 %: five inv_1 fo4 −6.7 / −6.0 % at 1.80 V and −5.2 % at 0.35 V, fo2 −5.3 % at 0.90 V, −6.1 % at 0.60 V, −5.9 % at 0.45 V, −5.6 % at 0.35 V (rising input); the chain within 4.3 % everywhere. At 4a14a62 on stage u2 of five inv_1 fo4 at 1.80 V, by decks of their own (not kept in the project): the tables hold it to 86.6 ps / 91.3 ps (delay / slew), the replayed edge into four receivers each loaded by four inv_1 gives 85.8 / 90.8; the path's own loads (three of the four inv_1 with open outputs, whose Miller charge comes earlier) give 87.9 / 100.7 (+2.4 % / +11 %), and the path's real input node 93.4 ps: the rest comes with the real input edge and its driver | `bash bench/load_model_study.sh` (both load models, the CI corners); `JOBS=4 bash bench/paths_study.sh` (five VDDs); `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/paths.csv`, the CI corners); the issues "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" and "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
-| Real paths timed with real pre-drivers at their input (the `paths_predriver` rows of `wudel verify`: the path gates' paths and fanouts, a driven by two like stages of the path's first cell at the path's fanout, the ramp into the first searched to the path gate's slew, OpenSTA given the slew measured at a; beside it the same cell at fanout 1 and 8, reported) | – (every gated row within the gate's 10 %) | within 5 % (goal), with the path's own pre-driver and over the whole family | at 2541d59 by `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` (verify/paths_predriver.csv; the same figures as `wudel paths` at 7cd423c): own pre-driver worst 6.05 % (1.80 V, five inv_1 fo4, inv_1_fo4, rising input −6.05 %, falling −5.85 %; 0.35 V within 4.95 %); over the family 9.33 % at 0.35 V (five inv_1 fo1 driven by inv_1_fo8, rising input −9.33 %; also fo2 by inv_1_fo8 −6.36 %, fo2 by inv_1_fo1 −5.74 %) and 6.48 % at 1.80 V (five inv_1 fo4 by inv_1_fo1 −6.48 %, by inv_1_fo8 −5.17 % rising and −5.08 % falling, inv_1_fo1 falling −5.45 %). At four VDDs (samples/predriver_paths.md, `bash bench/predriver_study.sh` at 99ab2ea; every one of 48 entries per driver within 10 %), above 5 %: own pre-driver 8 of 48 (the chain fo4 +6.0 / +8.1 / +7.0 % at 0.90 / 0.60 / 0.45 V, five inv_1 fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo2 −6.0 % at 0.60 V, fo4 −6.0 / −5.8 % at 1.80 V, rising input unless a falling one is given second); inv_1_fo1 7 of 48 (five inv_1 fo2 −5.5 / −6.5 / −6.1 % at 0.90 / 0.60 / 0.45 V, fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo4 −6.5 / −5.4 % at 1.80 V); inv_1_fo8 6 of 48 (five inv_1 fo1 −7.5 / −5.8 % at 0.90 / 0.45 V, fo2 −5.4 % at 0.90 V, fo4 −5.2 / −5.1 % at 1.80 V, the chain fo4 +5.8 % at 0.60 V); the declared edge 5 of 48 | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel paths --config configs/ci.yaml --out OUT`; `bash bench/predriver_study.sh` (five VDDs, samples/predriver_paths.md); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 2) |
-| The declared edge chosen by rule over the family of real drivers: per corner and slew, the edge that minimises the worst delay error over the family on a stated sample of arcs, the tables measured with it, the library declaring it, the README stating the rule | – | built and measured as the default: the rule in the README, every table and the declared edge from it, the family's worst delay error per corner reported, and the CI proof green with it | built as `declared_edge: rule` (README, "Input edges and loads"; src/wudel/edge/EdgeRule.h; `char/edge_rule.csv` and report.md's section), not the default. Its family is inv_1, nand2_1 and nor2_1 at fanouts 1, 2, 4, 8 (loads: gates with open outputs), its sample inv_1 A→Y and nand3_2 A→Y at the index's first and middle load. The chosen edges' worst delay error over the family per corner: 23.5 / 19.0 / 24.7 / 21.6 % at 1.80 / 0.90 / 0.60 / 0.45 V, the chain edge's 44.1 / 31.8 / 53.2 / 51.0 % (samples/edge_rule.md; `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at 6e80de3) and 23.5 / 19.0 % at 1.80 / 0.35 V (the chain edge 47.2 / 92.5 %; `./build/wudel all --config configs/ci.yaml --jobs 2` with `declared_edge: rule` at 6e80de3, stopped after the path gates). But the tables measured with it time real paths fast, past the path bound (10 %): in that CI run paths_tt_025C_1v80_inv5_fo4 −10.81 % (rising input) / −10.33 %, paths_tt_025C_0v35_chain_fo2 −10.25 % (falling), chain_fo4 −12.40 % (falling), inv5_fo4 −16.49 / −14.79 %; at four VDDs 15 of 62 entries past 10 % with the declared edge at a (worst −18.7 %, five inv_1 fo4, 0.45 V, rising), 16 of 48 with the path's own pre-driver, 27 of 48 with the heaviest (worst −21.7 %, 0.60 V) (samples/predriver_paths.md). With the chain edge the same gates pass (rows above). It costs about 700 s of ngspice CPU per CI run (edge-family decks 476 s at 1.80 V and 168 s at 0.35 V, sample decks 52 s, in that run), not spent with the chain | a family whose members' loads are like a path's (each load driving its own fanout, as the chain's receivers do), the rule run over it, then `declared_edge: rule` as the default with the path gates green; `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` (bench/predriver_study.yaml declares the rule's edge); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
-| The held-out check with a family member that is not the declared edge, its worst error reported beside the declared edge's | – | every `heldout` corner also run with a family member's edge (EdgeMember) at the same points, both worst errors in verify's report | not built: the held-out runs replay only the library's declared edge | the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (item 4) |
+| Real paths timed with real pre-drivers at their input (the `paths_predriver` rows of `wudel verify`: the path gates' paths and fanouts, a driven by two like stages of the path's first cell at the path's fanout, the ramp into the first searched to the path gate's slew, OpenSTA given the slew measured at a; beside it the same cell at fanout 1 and 8, reported) | – (every gated row within the gate's 10 %) | within 5 % (goal), with the path's own pre-driver and over the whole family | at 2541d59 by `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` (verify/paths_predriver.csv; the same figures as `wudel paths` at 7cd423c): own pre-driver worst 6.05 % (1.80 V, five inv_1 fo4, inv_1_fo4, rising input −6.05 %, falling −5.85 %; 0.35 V within 4.95 %); over the family 9.33 % at 0.35 V (five inv_1 fo1 driven by inv_1_fo8, rising input −9.33 %; also fo2 by inv_1_fo8 −6.36 %, fo2 by inv_1_fo1 −5.74 %) and 6.48 % at 1.80 V (five inv_1 fo4 by inv_1_fo1 −6.48 %, by inv_1_fo8 −5.17 % rising and −5.08 % falling, inv_1_fo1 falling −5.45 %). At four VDDs (samples/predriver_paths.md, `bash bench/predriver_study.sh` at 99ab2ea; every one of 48 entries per driver within 10 %), above 5 %: own pre-driver 8 of 48 (the chain fo4 +6.0 / +8.1 / +7.0 % at 0.90 / 0.60 / 0.45 V, five inv_1 fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo2 −6.0 % at 0.60 V, fo4 −6.0 / −5.8 % at 1.80 V, rising input unless a falling one is given second); inv_1_fo1 7 of 48 (five inv_1 fo2 −5.5 / −6.5 / −6.1 % at 0.90 / 0.60 / 0.45 V, fo1 −5.1 / −5.4 % at 0.60 / 0.45 V, fo4 −6.5 / −5.4 % at 1.80 V); inv_1_fo8 6 of 48 (five inv_1 fo1 −7.5 / −5.8 % at 0.90 / 0.45 V, fo2 −5.4 % at 0.90 V, fo4 −5.2 / −5.1 % at 1.80 V, the chain fo4 +5.8 % at 0.60 V); the declared edge 5 of 48 | `./build/wudel char --config configs/ci.yaml --out OUT && ./build/wudel paths --config configs/ci.yaml --out OUT`; `bash bench/predriver_study.sh` (five VDDs, samples/predriver_paths.md); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" (a declared edge that real drivers agree with: the rule's edge over the present family makes these paths worse, row "The declared edge chosen by rule" below) |
+| The declared edge chosen by rule over the family of real drivers: per corner and slew, the edge that minimises the worst delay error over the family on a stated sample of arcs, the tables measured with it, the library declaring it, the README stating the rule | – | built and measured as the default: the rule in the README, every table and the declared edge from it, the family's worst delay error per corner reported, and the CI proof green with it | built as `declared_edge: rule` (README, "Input edges and loads"; src/wudel/edge/EdgeRule.h; `char/edge_rule.csv` and report.md's section), not the default. Its family is inv_1, nand2_1 and nor2_1 at fanouts 1, 2, 4, 8 (loads: gates with open outputs), its sample inv_1 A→Y and nand3_2 A→Y at the index's first and middle load. The chosen edges' worst delay error over the family per corner: 23.5 / 19.0 / 24.7 / 21.6 % at 1.80 / 0.90 / 0.60 / 0.45 V, the chain edge's 44.1 / 31.8 / 53.2 / 51.0 % (samples/edge_rule.md; `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at 6e80de3, this branch before its rebase onto 6645b90) and 23.5 / 19.0 % at 1.80 / 0.35 V (the chain edge 47.2 / 92.5 %; `./build/wudel all --config configs/ci.yaml --jobs 2` with `declared_edge: rule` at 6e80de3 (before the rebase), stopped after the path gates). But the tables measured with it time real paths fast, past the path bound (10 %): in that CI run paths_tt_025C_1v80_inv5_fo4 −10.81 % (rising input) / −10.33 %, paths_tt_025C_0v35_chain_fo2 −10.25 % (falling), chain_fo4 −12.40 % (falling), inv5_fo4 −16.49 / −14.79 %; at four VDDs 15 of 62 entries past 10 % with the declared edge at a (worst −18.7 %, five inv_1 fo4, 0.45 V, rising), 16 of 48 with the path's own pre-driver, 27 of 48 with the heaviest (worst −21.7 %, 0.60 V) (samples/predriver_paths.md). With the chain edge the same gates pass (rows above). It costs about 700 s of ngspice CPU per CI run (edge-family decks 476 s at 1.80 V and 168 s at 0.35 V, sample decks 52 s, in that run), not spent with the chain | a family whose members' loads are like a path's (each load driving its own fanout, as the chain's receivers do), the rule run over it, then `declared_edge: rule` as the default with the path gates green; `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` (bench/predriver_study.yaml declares the rule's edge); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
 | Either load model right on both kinds of net: the CI proof with capacitor tables (load_model: capacitor, which times wire nets within 5.8 %), or gate tables timing a wire-dominated path | – (chain_wire4 is printed, no gate; the CI libraries are gate tables) | chain_wire4 a path gate within 5 % (10 % the gate) with the default tables, and the default the model with the smaller worst path error | gate tables (the default) on chain_wire4: 11.0 % at 1.80 V and 21.2 % at 0.35 V (fo4, falling input; fo2 14.5 %, fo1 11.8 %), its output slew 46 % long (`bash bench/load_model_study.sh`'s runs at add0e76). Capacitor tables: every path within 9.8 %, but `./build/wudel all --config configs/ci.yaml --jobs 2` with load_model: capacitor at 374ef3d failed one accuracy gate, independent_lvf_tt_025C_1v80_inv_1_ocv_sigma_late_outside_ci (1 against 0: rise_transition's late sigma at 1.5 ns, 15.6 fF, library 7.34 ps, check 5.11 ps, interval to 6.87 ps; the library over the check by 1.13–1.44 at all nine points), so the default stays gates | `bash bench/load_model_study.sh`; `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` with `load_model: capacitor` added; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | Internal power plus OpenSTA's switching power (C·V², C from rise_/fall_capacitance) against the driving cell's supply energy on both kinds of net, with one library | – | within 2 % for a net of gate pins and for a capacitor net, at both CI corners, with the default library | by the decks of tests/net_energy_test.cpp (inv_1 driving four inv_1 each into four inv_1, or the same C as a capacitor; `ctest --test-dir build -R NetEnergy` at 3a63538): the capacitor library −0.04 % / −0.01 % on a capacitor net (1.80 / 0.35 V) but −6.38 % / −15.19 % on a gate net; the gates library +0.05 % / +0.85 % on a gate net but +6.83 % / +18.90 % on a capacitor net. The gate net's receivers draw more charge than their delay-equivalent capacitance (char/pin_capacitance.csv: effective / charge 0.78–1.0 at both corners), and OpenSTA multiplies only rise_capacitance / fall_capacitance by V² (`capacitance` it does not read when those are written): neither internal power nor any written pin capacitance carries the difference (an input-pin internal_power would, not built) | `ctest --test-dir build -R NetEnergy`; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | Shipped-corner median \|error\| of our tables against the kit's, at the shipped corner the project runs (tt_025C_1v80), on extracted netlists | – (judged beside the gate, in char/shipped_compare.csv: its rows of netlist extracted and their pass column against 10 %, and in report.md; the plain netlists' rows of the same run keep the 25 % gate) | 10 % (the goal for extracted netlists) | extracted by Magic and LVS clean by Netgen, the kit's ramp inputs, worst arc's median plain → extracted, at 0b1de39 by this row's command (the CI set's cells are the same in `.ci/run`'s out-ci-extracted): past 10 %: inv_1 cell_rise 19.0 → 26.0 %, rise_transition 16.3 → 29.8 %; nand2_1 cell_rise 10.3 → 18.0 %, rise_transition 12.1 → 20.8 %; nand3_2 cell_rise 6.5 → 14.0 %, rise_transition 10.6 → 14.1 %; nor4_1 cell_rise 8.5 → 14.9 %, rise_transition 10.4 → 15.1 %; xor2_1 cell_rise 14.4 → 11.0 %, rise_transition 10.6 → 12.2 %, fall_transition 19.4 → 11.4 %; a21oi_2 cell_fall 7.6 → 10.4 %; buf_8 cell_rise 16.8 → 10.3 %, rise_transition 15.4 → 13.0 %; o2bb2ai_1 rise_transition 8.5 → 11.7 %; fa_1 cell_rise 26.5 → 11.2 %, rise_transition 10.6 → 11.9 %, fall_transition 23.0 → 11.0 %; maj3_1 cell_fall 31.1 → 10.1 %; mux2i_4 37.3 → 28.6, 26.5 → 13.5, 39.3 → 26.7, 28.4 → 24.2 % (the four tables); every other table of the 11 cells within 10 %, every fall table of inv_1, nand2_1, nand3_2, nor4_1, buf_8 within 8.1 %. What the gap is made of (`python3 scripts/extract_gap.py OUT`, the same run): the rising outputs lie slow after extraction (signed median of the worst arc +10 … +30 % in 8 of 11 cells), the falling ones within ±11 %. (a) The pull-up: with no parasitic at all (plain) inv_1's cell_rise is already +19.0 % slow and nand2_1's +9.2 %, while their falls are fast (−10.8, −4.3 %): the installed pfet_01v8_hvt drives less than the devices the kit's tables were measured on. (b) Capacitance: extraction makes every table slower, by +2 … +9 points in single-stage cells (inv_1, buf_8, nand2_1) and +20 … +39 in cells with internal nodes (xor2_1, o2bb2ai_1, fa_1, maj3_1), from the wiring's 0.3–3.1 fF per input net, 0.35–1.9 fF per output net and the junction areas the schematic netlist lacks; yet the pin capacitance measured on extracted netlists stays below the kit's shipped rise/fall_capacitance (inv_1 A 2.23 / 1.95 fF against 2.39 / 2.21 fF, plain 1.91 / 1.63 fF by `./build/wudel all --config configs/ci.yaml` at 1de0430; 0.85–1.06 of it over the 11 cells' 29 input pins, below it for 51 of their 58 rise and fall values): the kit's tables saw more gate capacitance than the installed models give, a second sign of other device models. (c) Resistance: not extracted (no extresist); it can only slow edges further, so it cannot close the slow gaps (it may close mux2i_4's, whose tables stay fast by 13.5–28.6 %). (d) Thresholds: the kit's own (50 % delay, 20–80 % slew, derate 1.0, read from its header): no part of the gap | `./build/wudel extract --config configs/first_set_extracted.yaml --out OUT && ./build/wudel char --config configs/first_set_extracted.yaml --out OUT` (`char/shipped_compare.csv`, report.md); `python3 scripts/extract_gap.py OUT`; the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |

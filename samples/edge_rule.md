@@ -1,6 +1,6 @@
 # The declared edge chosen by rule over the family of real drivers
 
-Made by `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at commit 6e80de3 (its `wudel char` on
+Made by `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at commit 6e80de3 (this branch before its rebase onto 6645b90; its `wudel char` on
 bench/predriver_study.yaml: inv_1, nand3_2, nor4_1, buf_8 on the 13 × 13 grid at 1.80, 0.90, 0.60 and
 0.45 V, tt, 25 °C, `input_waveform: driver`, `load_model: gates`), the table by
 `python3 bench/edge_rule_table.py OUT/char/edge_rule.csv`. The rule (README, "Input edges and

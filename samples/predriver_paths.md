@@ -1,6 +1,6 @@
 # Real paths with real pre-drivers at their input, OpenSTA with the rule's libraries against ngspice
 
-Made by `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at commit 6e80de3 (tt, 25 °C;
+Made by `BENCH_OUT=OUT JOBS=2 bash bench/predriver_study.sh` at commit 6e80de3 (this branch before its rebase onto 6645b90; tt, 25 °C;
 bench/predriver_study.yaml: inv_1, nand3_2, nor4_1, buf_8 on the 13 × 13 grid at 1.80, 0.90, 0.60
 and 0.45 V, characterised with `input_waveform: driver` and the edge chosen by rule over the family
 of real drivers, `declared_edge: rule`, whose choices are samples/edge_rule.md; then `wudel paths`,
