@@ -218,7 +218,7 @@ std::string heldOutMemberDigest(const CsvTable& declared, const CsvTable& member
 }
 
 std::string edgeRuleDigest(const CsvTable& t) {
-  if (t.rows.empty()) return "(none: char ran in ramp mode or did not run)\n";
+  if (t.rows.empty()) return "(none: the chain edge is declared, declared_edge: chain, or char ran in ramp mode or did not run)\n";
   struct Acc {
     std::string members, chosen;
     double chosenWorst = NAN, median = NAN, chain = NAN;
