@@ -137,6 +137,7 @@ is missing.
 | loads | pF, positive, increasing |
 | index_scaling | `{mode: fixed \| delay, reference_vdd: V}`: how the index grids follow VDD |
 | input_waveform | `driver` (default) or `ramp`: the related input's edge in every NLDM, off-grid (heldout) and Monte Carlo deck: a kit chain's edge, or an ideal ramp (see "Input edges and loads" below) |
+| declared_edge | `chain` (default) or `rule`, in driver mode: the edge every table is measured with and the library declares: the chain edge, or the edge chosen by rule over the family of real drivers (see "Input edges and loads" below: the rule's edges make the path gates miss, so the default stays the chain) |
 | load_model | `gates` (default) or `capacitor`, independent of input_waveform: what each table point's load index is met with in every NLDM, off-grid and Monte Carlo deck: real receiving gates scaled to the index, or a lumped capacitor of the index value; the library states it (`/* load_model : ... */`) and the independent check reads that statement (see "Load model" below) |
 | monte_carlo | `{samples: N, seed: S, cells: [...], vdd: [...]}`; cells and vdd (optional, each one of the configured ones) choose what gets Monte Carlo, else two cells at three VDDs (src/wudel/mc/McPlan.h) |
 | compare_vdd | volts, strictly decreasing, the chain study's VDD grid (default: vdd); each region needs points besides its calibration point |
@@ -354,17 +355,50 @@ default, chosen from the figures there):
   receivers' whole input charge (their Miller charge included): internal power is the energy the
   cell spends driving gates. Any other receiving pin (nand3_2 A, …) counts as its delay-equivalent
   number of inv_1: its delay is right, its slew is inv_1's.
-- **The edge: the second of two like stages** (templates/driver_waveform.sp, one deck per corner).
-  Two kit inv_1 in a chain, the first driven by an ideal ramp of the slew, each node loaded by f of
-  the same receivers (f continuous, the same m scaling); f is searched — a bounded count: f = 0, a
-  guess from slew ≈ s0 (1 + f), growth to a bracket, Illinois regula falsi, at most 24 transients per
-  edge — until the 20–80 % time at the second node is the index slew × slew_derate_from_library
-  within 0.5 %; the edge's time axis is then scaled to the exact value. One family with one
-  continuous parameter, so neighbouring slews have neighbouring shapes (an earlier bank of drivers
-  and capacitors, switched between slews, did not). A slew faster than the unloaded chain's (f = 0)
-  keeps that edge compressed in time.
-  Crossings are the node's last in their direction: a fast ramp first kicks the node the wrong way
-  and back (Miller charge through both stages).
+- **The edge, `declared_edge: chain` (the default): the second of two like stages**
+  (templates/driver_waveform.sp, one deck per corner). Two kit inv_1 in a chain, the first driven by
+  an ideal ramp of the slew, each node loaded by f of the same receivers (f continuous, the same m
+  scaling; each receiver drives four inv_1); f is searched (a bounded count: f = 0, a guess, growth
+  to a bracket, Illinois regula falsi, at most 24 transients per edge) until the 20–80 % time at the
+  second node is the index slew × slew_derate_from_library within 0.5 %; the edge's time axis is
+  then scaled to the exact value. A slew faster than the unloaded chain's keeps that edge
+  compressed in time. Crossings are the node's last in their direction.
+- **The edge, `declared_edge: rule`: chosen by rule over the family of real drivers**
+  (src/wudel/edge/EdgeRule.h, DeclaredEdge.h; `wudel char` runs it per corner on the corner's own
+  grid and load). It is built and measured but not the default: its family loads each node with gates
+  whose outputs are open, its edges have shorter tails than the chain's, and the tables measured
+  with them time real paths fast, past the path gates' bound (samples/predriver_paths.md, UNMET.md).
+  The rule:
+  - *Rule slews*: every fourth point of the corner's slew index, the first and the last among them
+    (15 slews: points 1, 5, 9, 13 and 15).
+  - *The family*: kit inv_1, nand2_1 (A; B = 1) and nor2_1 (A; B = 0) at fanouts 1, 2, 4 and 8, each
+    the second of two like stages driven by its like (templates/edge_family.sp, "The family of real
+    drivers" below), the ramp into the first searched until the edge's 20–80 % time is the slew within
+    1 %; a member whose edge cannot reach the slew is not in the family there. inv_4 is left out (its
+    edges are inv_1's: samples/edge_shapes.md) and so is buf_1 (a buffer restores its edge and reached
+    few slews there).
+  - *The sample of arcs*: inv_1 A→Y and nand3_2 A→Y (B = C = 1), at the index's first and middle load,
+    with the tables' own load (`load_model`).
+  - *The candidates*: every member that reached the slew, and the family's median shape (level by
+    level the median of the members' times, each scaled to the slew, scaled again to it).
+  - *The error* of a candidate against a member: (d_candidate − d_member) / max(|d_member|,
+    tr_member), d the sample arc's delay driven by that edge (cell_fall for a rising input, cell_rise
+    for a falling one), tr its output transition (as the held-out check judges a delay). A
+    candidate's worst is its largest |error| over the members, arcs and loads.
+  - *The declared edge* at a rule slew, for each edge direction, is the candidate with the least worst
+    error (on a tie the first: members in family order, then the median). Between two rule slews its
+    level times are linear in slew, which is how OpenSTA and the independent check read a
+    `normalized_driver_waveform` between its rows, so the library's own rows and every off-grid slew
+    carry one edge; below the first and above the last rule slew with a choice, that choice's edge
+    scaled in time. A rule slew where no member reached has no choice (the fastest slews below 1.80 V:
+    the members' own fastest edges are slower).
+  `char/edge_rule.csv` holds, per corner, rule slew and edge, every candidate's worst error, the
+  chosen one marked, and beside them (reported, never chosen) `inv_1_chain`, the chain edge above,
+  whose tail is longer than every member's (samples/edge_shapes.md). A flagged member edge or sample
+  point flags every edge of its corner, never a default. samples/edge_rule.md has the choices at
+  1.80, 0.90, 0.60 and 0.45 V. The rule costs 12 edge-family decks and two sample decks per corner
+  (at 1.80 V about 420 s of ngspice CPU for 15 slews, at 0.35 V about 180 s), which is why it is a
+  choice of configuration and not run when the chain is declared.
 - **The edge is kept** as the times at which the node completes 0.1, 1, 2, 5, 10, 20, …, 90, 95, 98,
   99 and 99.9 % of its swing (dense at the ends: the tail near the rail is what slows the next
   stage), written as levels 0 … 1 (a 0.1 % clip at either end), and replayed through the deck's
@@ -372,7 +406,8 @@ default, chosen from the figures there):
   header's thresholds as always.
 - **The library declares it**: `normalized_driver_waveform` groups `wudel_driver_rise` and
   `wudel_driver_fall` (index_1 the corner's slews, index_2 normalized voltage, values in the
-  library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin.
+  library's time unit) and `driver_waveform_rise` / `driver_waveform_fall` on every input pin; a
+  comment in each group names the rule's choice at every rule slew and its worst delay error.
   OpenSTA reads them (its NLDM delay calculation still takes the slew alone; write_path_spice uses
   the waveform), and the path gates drive a path's input with exactly that edge.
 - `input_waveform: ramp` measures with the ideal ramp (into the configured load) and declares the
@@ -380,11 +415,9 @@ default, chosen from the figures there):
   capacitors (the kit's own tables: like with like, `char/shipped_compare.csv`, the gate); with driver
   edges or receiving gates on the grid, the grid's own values at the kit's points go beside it in
   `char/shipped_compare_<kind>.csv` (driver_capacitor, driver or ramp_gates).
-- **The declared edge is not yet chosen by rule**: it is the second of two inv_1 stages with equal
-  loads, one member of the family below; choosing it by rule over the family (the edge that
-  minimises the worst delay error over it) stands on UNMET.md.
-- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edges are
-  captured afresh at the off-grid slews; with `load_model: gates` the receivers' unit is measured by
+- Off-grid runs (wudel verify) use the configuration's edge and load: in driver mode the edge the
+  library declares, read at the off-grid slew as OpenSTA reads it (linear between rows: the rule's
+  own edge there), and so does `wudel mc`; with `load_model: gates` the receivers' unit is measured by
   the same job as char's (the library's own grid), so it is the same value.
 
 ## Load model (load_model)
@@ -524,6 +557,27 @@ never a draw:
 - so every slew interval and every load interval is visited on each diagonal, and the last
   interval of each axis is judged with both the first and the last interval of the other (the four
   corner cells of the grid); a cell both diagonals reach is run once.
+
+In driver mode the same points run a second time with a member of the family of real drivers in
+place of the declared edge (src/wudel/verify/HeldOutMember.h): each direct run is driven by the
+member's own edge at the point's slew (templates/edge_family.sp, scaled in time to the slew exactly;
+a point whose slew the member's rising or falling edge cannot reach is left out), against the same
+lookups. The member is inv_1 at fanout 4 with the chain edge declared (the chain's own cell and
+fanout, its loads' outputs open), and with the rule's edge the member the rule never chose at that
+corner whose worst delay error as a candidate is the largest. Its worst per cell is printed beside
+the declared edge's and goes to report.md ("Held-out points with a family member's edge") and
+`verify/heldout_member.csv`: reported, not gated; a member run that cannot run, or runs beside a
+declared-edge run that measured nothing, fails its row `heldout_member_<corner>_not_run`.
+Measured by `./build/wudel all --config configs/ci.yaml --jobs 2` at b327725 (this branch before its
+rebase onto 6645b90; the chain declared), worst |error| per cell, declared edge against inv_1_fo4
+(288 direct points per corner left out, the member's edge not reaching the fastest slews): at 1.80 V
+2.45–4.61 % against 30.9–78.7 %, at 0.35 V 1.29–2.29 % against 91.7–128 %. The member's largest
+errors are output transitions at slow inputs and light loads (buf_8's rise_transition at 0.35 V,
+529 µs, 1.0 fF: 17.0 µs direct against the table's 38.9 µs); its delays are off by up to 78.7 % at 1.80 V (xor2_1 B→X cell_rise, 1.22 ns, 0.64 fF: 50.2 ps direct, 92.6 ps table, judged against its 54.0 ps transition) and 91.8 % at 0.35 V (a21oi_2 B1→Y cell_fall, 687 µs, 0.16 pF: 320 µs direct, 613 µs table): at equal
+20–80 % slew the chain's edge and this member's differ most in the tail, and the tables carry the
+chain's. It added 151 s of ngspice CPU to that run (edge-family decks 77 s, held-out decks 74 s),
+about 100 s of its 3004 s wall on a shared machine; the off-grid runs no longer capture edges of
+their own (the library's are read), 28 s less.
 
 On the CI grid (15 slews × 17 loads) that is 32 points per arc. Each arc's points run in one block
 of its cell's deck, each slew with its own load only (a paired request, NldmCharacteriser.h).
