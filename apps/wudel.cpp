@@ -83,7 +83,7 @@ int main(int argc, char** argv) {
     ctx.config = loadConfig(configPath);
     if (jobs) ctx.config.jobs = jobs;
     requireForStep(ctx.config, sub);
-    Kit kit(ctx.config.pdkRoot);
+    Kit kit = Kit(ctx.config.pdkRoot).withLibrary(ctx.config.library);
     ctx.kit = &kit;
     ctx.outDir = outDir;
     std::unique_ptr<Engine> engine;

@@ -4,7 +4,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages=(cmake g++ ccache libgtest-dev libyaml-cpp-dev libeigen3-dev libssl-dev python3-matplotlib python3-yaml libjemalloc2)
+packages=(cmake g++ ccache libgtest-dev libyaml-cpp-dev libeigen3-dev libssl-dev zlib1g-dev python3-matplotlib python3-yaml libjemalloc2)
 missing=()
 for p in "${packages[@]}"; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q 'install ok installed' || missing+=("$p")

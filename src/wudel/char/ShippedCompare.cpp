@@ -1,6 +1,7 @@
 #include "wudel/char/ShippedCompare.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <map>
 
@@ -20,6 +21,30 @@ std::string normWhen(std::string s) {
           s.end());
   return s;
 }
+
+}  // namespace
+
+std::optional<std::map<std::string, bool>> whenLiterals(const std::string& when) {
+  const std::string w = normWhen(when);
+  std::map<std::string, bool> out;
+  size_t at = 0;
+  while (at <= w.size()) {
+    size_t end = w.find('&', at);
+    if (end == std::string::npos) end = w.size();
+    std::string lit = w.substr(at, end - at);
+    bool level = true;
+    if (!lit.empty() && lit[0] == '!') level = false, lit = lit.substr(1);
+    if (lit.empty()) return std::nullopt;
+    for (char c : lit)
+      if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return std::nullopt;
+    if (out.count(lit)) return std::nullopt;
+    out[lit] = level;
+    at = end + 1;
+  }
+  return out;
+}
+
+namespace {
 
 // The text of `cell ("name") { ... }` by brace matching.
 std::string cellGroupText(const std::string& text, const std::string& cell, const std::string& path) {
@@ -89,13 +114,17 @@ double shippedCellArea(const std::string& libertyPath, const std::string& cell) 
 const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const ArcTables& arc,
                                  const std::string& table) {
   const ShippedTable* noWhen = nullptr;
+  const ShippedTable* sameSides = nullptr;
   for (auto& s : shipped) {
     if (s.relatedPin != arc.arc.relatedPin || s.pin != arc.arc.pin || s.table != table) continue;
     if (!s.timingSense.empty() && !arc.arc.timingSense.empty() && s.timingSense != arc.arc.timingSense) continue;
     if (normWhen(s.when) == normWhen(arc.arc.when)) return &s;
     if (s.when.empty() && !noWhen) noWhen = &s;
+    // sky130_fd_sc_hdll writes a `when` on arcs that have one sensitising state (nand2_1's A->Y:
+    // "(B)"), where we write none: the same arc when its literals are our side inputs' levels.
+    if (!sameSides && !s.when.empty() && whenLiterals(s.when) == std::optional(arc.arc.sideInputs)) sameSides = &s;
   }
-  return noWhen;
+  return sameSides ? sameSides : noWhen;
 }
 
 std::optional<double> lookup(const NldmTable& t, double slew, double load) {

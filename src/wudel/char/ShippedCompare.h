@@ -25,8 +25,13 @@ std::vector<ShippedTable> readShippedTables(const std::string& libertyPath, cons
 double shippedCellArea(const std::string& libertyPath, const std::string& cell);
 
 // The shipped table an arc is compared with: same related pin, output, table and timing sense (when
-// both carry one), and the same `when` when one exists, else the one without `when`. Null when the
-// kit has none.
+// both carry one), and the same `when` when one exists, else one whose `when` names exactly our
+// side inputs' levels (sky130_fd_sc_hdll writes "(B)" on nand2_1's A->Y, where we write no `when`),
+// else the one without `when`. Null when the kit has none.
+// A `when` that is a conjunction of literals ("!A2&B1", "(B)") as pin -> level; nullopt for any
+// other expression (| ^, a literal twice).
+std::optional<std::map<std::string, bool>> whenLiterals(const std::string& when);
+
 const ShippedTable* matchShipped(const std::vector<ShippedTable>& shipped, const ArcTables& arc,
                                  const std::string& table);
 

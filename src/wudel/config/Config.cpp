@@ -9,6 +9,8 @@
 #include <set>
 #include <sstream>
 
+#include "wudel/kit/CdlNetlist.h"
+#include "wudel/kit/CellLibrary.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/logic/CellSupport.h"
@@ -146,7 +148,24 @@ Config parseConfig(const std::string& text, const std::string& src) {
   c.sourcePath = src;
 
   c.pdkRoot = root["pdk_root"] ? root["pdk_root"].as<std::string>() : defaultPdkRoot();
-  Kit kit(c.pdkRoot);
+  // The library first: the kit's files to check and the shipped corners depend on it.
+  if (auto cells = root["cells"]; cells && cells.IsSequence()) {
+    std::string firstCell;
+    for (auto&& n : cells) {
+      if (!n.IsScalar()) continue;
+      const std::string name = n.Scalar();
+      std::string lib = libraryOfCell(name);
+      if (lib.empty()) lib = "sky130_fd_sc_hd";  // a short name is an hd cell's
+      if (firstCell.empty()) {
+        firstCell = name;
+        c.library = lib;
+      } else if (lib != c.library) {
+        reject(src, "cells", name, "of " + lib + " beside " + firstCell + " of " + c.library +
+                                       " (one configuration characterises one library)");
+      }
+    }
+  }
+  Kit kit = Kit(c.pdkRoot).withLibrary(c.library);
   try {
     kit.check();
   } catch (const Error& e) {
@@ -229,7 +248,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (auto n = root["shipped_corners"]) {
     if (!n.IsScalar() || n.Scalar() != "all") reject(src, "shipped_corners", show(n), "must be all (every corner the kit ships a Liberty file for)");
     auto shipped = kit.shippedCorners();
-    if (shipped.empty()) reject(src, "shipped_corners", "all", "the kit ships no sky130_fd_sc_hd Liberty file in " + kit.libertyDir());
+    if (shipped.empty()) reject(src, "shipped_corners", "all", "the kit ships no " + c.library + " Liberty file in " + kit.libertyDir());
     for (auto& name : shipped) {
       bool have = false;
       for (auto& o : c.corners()) have |= o.name() == name;
@@ -308,13 +327,16 @@ Config parseConfig(const std::string& text, const std::string& src) {
   // Cells last: reading the netlist costs a few hundred ms, and the cheaper checks come first.
   if (!root["cells"] || !root["cells"].IsSequence() || root["cells"].size() == 0)
     reject(src, "cells", root["cells"] ? show(root["cells"]) : "(missing)", "needs a non-empty list");
-  auto netlist = CellNetlist::readFile(kit.cellNetlist());
+  // A library without a SPICE netlist is judged from its CDL (CdlNetlist.h), as the decks will get it.
+  const bool fromCdl = kit.library().spice.empty();
+  auto netlist = fromCdl ? CellNetlist::fromCells(readCdlFile(kit.cellCdl())) : CellNetlist::readFile(kit.cellNetlist());
   std::map<std::string, std::string> spelled;  // full name -> as the file wrote it
   for (auto&& n : root["cells"]) {
     if (!n.IsScalar()) reject(src, "cells", show(n), "a cell is a name");
     auto name = n.as<std::string>();
-    std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
-    if (!netlist.has(full)) reject(src, "cells", name, "unknown cell (not in the kit's sky130_fd_sc_hd netlist)");
+    std::string full = !libraryOfCell(name).empty() ? name : kCellPrefix + name;
+    if (!netlist.has(full))
+      reject(src, "cells", name, "unknown cell (not in the kit's " + c.library + (fromCdl ? " CDL)" : " netlist)"));
     auto [it, fresh] = spelled.emplace(full, name);
     if (!fresh) reject(src, "cells", name, "listed twice (also as " + it->second + ")");
     CellSupport support = combinationalSupport(netlist.cell(full));
@@ -335,7 +357,7 @@ Config parseConfig(const std::string& text, const std::string& src) {
     if (!mcCells.IsSequence() || mcCells.size() == 0) reject(src, "monte_carlo.cells", show(mcCells), "needs a non-empty list");
     for (auto&& n : mcCells) {
       auto name = n.as<std::string>();
-      std::string full = name.rfind(kCellPrefix, 0) == 0 ? name : kCellPrefix + name;
+      std::string full = !libraryOfCell(name).empty() ? name : kCellPrefix + name;
       if (std::find(c.cells.begin(), c.cells.end(), full) == c.cells.end())
         reject(src, "monte_carlo.cells", name, "not one of the configured cells");
       if (std::find(c.mc.cells.begin(), c.mc.cells.end(), full) != c.mc.cells.end())

@@ -27,6 +27,10 @@ struct MonteCarlo {
 struct Config {
   std::string sourcePath;
   std::vector<std::string> cells;      // full names, sky130_fd_sc_hd__inv_1
+  // The cell library the cells belong to (src/wudel/kit/CellLibrary.h), from their names' prefix:
+  // sky130_fd_sc_hd (short names too) or sky130_fd_sc_hdll. One library per configuration: its
+  // headers, shipped tables, CDL and layout serve every cell of the run.
+  std::string library = "sky130_fd_sc_hd";
   std::vector<std::string> processes;  // tt, ss, ff, sf, fs
   std::vector<double> vdd;             // volts, strictly decreasing or increasing
   std::vector<double> temperatures;    // degC, within the spec's temperatures_c (configs/spec.yaml)

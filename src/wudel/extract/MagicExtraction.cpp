@@ -3,8 +3,11 @@
 #include <unistd.h>
 
 #include <filesystem>
+#include <map>
 #include <mutex>
+#include <vector>
 
+#include "wudel/kit/CellLibrary.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/spice/DeckTemplate.h"
@@ -19,8 +22,18 @@ namespace wudel {
 
 MagicInputs magicInputs(const Kit& kit, const std::string& cell) {
   const std::string a = kit.pdkRoot() + "/sky130A";
-  return {a + "/libs.ref/sky130_fd_sc_hd/mag/" + cell + ".mag", a + "/libs.tech/magic/sky130A.tech",
-          a + "/libs.tech/magic/sky130A.magicrc"};
+  const std::string name = libraryOfCell(cell);
+  const CellLibrary lib = cellLibrary(kit.pdkRoot(), name.empty() ? "sky130_fd_sc_hd" : name);
+  MagicInputs in;
+  in.tech = a + "/libs.tech/magic/sky130A.tech";
+  in.magicrc = a + "/libs.tech/magic/sky130A.magicrc";
+  if (lib.magDir.empty()) {
+    in.gds = lib.gds;
+    in.cdl = lib.cdl;
+  } else {
+    in.mag = lib.magDir + "/" + cell + ".mag";
+  }
+  return in;
 }
 
 const std::string& magicVersion() {
@@ -38,15 +51,19 @@ const std::string& magicVersion() {
 }
 
 std::string extractionKey(const MagicInputs& in, const std::string& scriptText, const std::string& version) {
-  return sha256Hex("mag " + sha256File(in.mag) + "\ntech " + sha256File(in.tech) + "\nmagicrc " + sha256File(in.magicrc) +
+  const std::string layout = in.gds.empty() ? "mag " + sha256File(in.mag)
+                                             : "gds " + sha256File(in.gds) + "\ncdl " + sha256File(in.cdl);
+  return sha256Hex(layout + "\ntech " + sha256File(in.tech) + "\nmagicrc " + sha256File(in.magicrc) +
                    "\nscript " + sha256Hex(scriptText) + "\nmagic " + version);
 }
 
 ExtractedCell extractCell(const Kit& kit, const std::string& cell, const std::string& runDir, const std::string& cacheDir) {
   const MagicInputs in = magicInputs(kit, cell);
-  for (auto& f : {in.mag, in.tech, in.magicrc})
+  const std::vector<std::string> inputs =
+      in.gds.empty() ? std::vector<std::string>{in.mag, in.tech, in.magicrc} : std::vector<std::string>{in.gds, in.cdl, in.tech, in.magicrc};
+  for (auto& f : inputs)
     if (!fs::is_regular_file(f)) throw Error("extract " + cell + ": missing file " + f);
-  const DeckTemplate script = DeckTemplate::load("extract/magic_extract.tcl");
+  const DeckTemplate script = DeckTemplate::load(in.script());
   ExtractedCell out;
   out.cell = cell;
   out.key = extractionKey(in, script.text(), magicVersion());
@@ -59,7 +76,9 @@ ExtractedCell extractCell(const Kit& kit, const std::string& cell, const std::st
   fs::remove_all(runDir);
   makeDirs(runDir);
   const std::string spice = cell + ".spice";
-  writeFileAtomic(runDir + "/magic_extract.tcl", script.render({{"CELL", cell}, {"OUTPUT", spice}}));
+  std::map<std::string, std::string> fill = {{"CELL", cell}, {"OUTPUT", spice}};
+  if (!in.gds.empty()) fill.insert({{"GDS", in.gds}, {"CDL", in.cdl}});
+  writeFileAtomic(runDir + "/magic_extract.tcl", script.render(fill));
   ToolRun r = runTool({"magic", "-dnull", "-noconsole", "-rcfile", in.magicrc, "magic_extract.tcl"}, runDir,
                       {{"PDK_ROOT", kit.pdkRoot()}});
   std::string text;

@@ -7,6 +7,7 @@
 #include "wudel/compare/CompareRun.h"
 #include "wudel/extract/MagicExtraction.h"
 #include "wudel/extract/PortOrder.h"
+#include "wudel/kit/CdlToSpice.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/util/Csv.h"
 #include "wudel/util/Error.h"
@@ -65,14 +66,15 @@ std::vector<CellSignOff> signOff(const Kit& kit, const std::vector<std::string>&
   return out;
 }
 
-Kit netlistSource(const Kit& kit, const Config& cfg, const std::string& outDir, const std::string& cacheDir) {
-  if (cfg.netlist == "plain") return kit;
-  if (cfg.netlist != "extracted") throw Error("netlist: unknown source '" + cfg.netlist + "'");
-  const std::vector<std::string> cells = simulatedCells(cfg);
+namespace {
+
+// Extracts `cells` from their layout and signs each off against the kit's schematic: verdicts in
+// OUT/extract/lvs.csv and rows of OUT/verify/summary.csv; throws naming every cell that fails.
+// Returns the extracted subckts, one after another, with their extraction keys.
+std::string extractAndSignOff(const Kit& kit, const std::vector<std::string>& cells, const std::string& outDir,
+                              const std::string& cacheDir, size_t& cached) {
   std::vector<std::string> netlists, keys;
-  std::string combined = "* The run's cell netlists, extracted by Magic from the kit's layout (templates/extract/magic_extract.tcl),\n"
-                         "* each port order checked and LVS'd by Netgen against the kit's schematic (extract/lvs.csv).\n";
-  size_t cached = 0;
+  std::string combined;
   for (auto& cell : cells) {
     ExtractedCell e = extractCell(kit, cell, outDir + "/work/extract/" + shortCellName(cell) + "/magic", cacheDir + "/extract");
     cached += e.fromCache ? 1 : 0;
@@ -94,6 +96,44 @@ Kit netlistSource(const Kit& kit, const Config& cfg, const std::string& outDir, 
     if (!why.empty()) failed += (failed.empty() ? "" : " | ") + shortCellName(v.cell) + ": " + why;
   }
   if (!failed.empty()) throw Error("extracted netlists fail their sign-off (extract/lvs.csv): " + failed);
+  return combined;
+}
+
+}  // namespace
+
+Kit convertedSchematic(const Kit& kit, const std::vector<std::string>& cells, const std::string& outDir) {
+  const CellLibrary hd = cellLibrary(kit.pdkRoot(), "sky130_fd_sc_hd");
+  std::string text = "* The run's schematic netlist: " + hd.spice + " as shipped, then the cells of " + kit.library().name +
+                     "\n* converted from " + kit.library().cdl + " (src/wudel/kit/CdlToSpice.h).\n" + readFile(hd.spice) +
+                     "\n* " + kit.library().name + ", from its CDL\n" +
+                     cdlCellsAsSpice(readFile(kit.library().cdl), cells, kit.library().cdl);
+  makeDirs(outDir + "/netlist");
+  const std::string path = std::filesystem::absolute(outDir + "/netlist/schematic.spice").string();
+  writeFileAtomic(path, text);
+  return kit.withSchematicNetlist(path);
+}
+
+Kit netlistSource(const Kit& shippedKit, const Config& cfg, const std::string& outDir, const std::string& cacheDir) {
+  if (cfg.netlist != "plain" && cfg.netlist != "extracted") throw Error("netlist: unknown source '" + cfg.netlist + "'");
+  Kit kit = shippedKit;
+  size_t cached = 0;
+  if (kit.library().spice.empty()) {
+    // A library that ships its schematic only as CDL: the configured cells converted, and each
+    // signed off (port order, Netgen LVS) against the extraction of the library's layout before a
+    // deck includes it, whichever netlist the decks then get.
+    kit = convertedSchematic(kit, cfg.cells, outDir);
+    if (cfg.netlist == "plain") {
+      extractAndSignOff(kit, cfg.cells, outDir, cacheDir, cached);
+      std::fprintf(stderr, "netlist: plain, %zu cells of %s from its CDL, port order and Netgen LVS against its layout clean: %s\n",
+                   cfg.cells.size(), kit.library().name.c_str(), kit.schematicCellNetlist().c_str());
+      return kit;
+    }
+  }
+  if (cfg.netlist == "plain") return kit;
+  const std::vector<std::string> cells = simulatedCells(cfg);
+  std::string combined = "* The run's cell netlists, extracted by Magic from the kit's layout (templates/extract/magic_extract.tcl),\n"
+                         "* each port order checked and LVS'd by Netgen against the kit's schematic (extract/lvs.csv).\n" +
+                         extractAndSignOff(kit, cells, outDir, cacheDir, cached);
   const std::string path = outDir + "/extract/cells.spice";
   writeFileAtomic(path, combined);
   std::fprintf(stderr, "netlist: extracted, %zu cells (%zu from the cache), port order and Netgen LVS clean: %s\n",

@@ -43,6 +43,12 @@ std::vector<std::string> Subckt::signalPorts() const {
   return out;
 }
 
+CellNetlist CellNetlist::fromCells(std::map<std::string, Subckt> cells) {
+  CellNetlist n;
+  n.cells_ = std::move(cells);
+  return n;
+}
+
 CellNetlist CellNetlist::readFile(const std::string& path) { return parse(wudel::readFile(path), path); }
 
 CellNetlist CellNetlist::parse(const std::string& text, const std::string& sourceName) {

@@ -29,6 +29,8 @@ class CellNetlist {
 public:
   static CellNetlist readFile(const std::string& path);
   static CellNetlist parse(const std::string& text, const std::string& sourceName);
+  // Cells read elsewhere (a CDL view, CdlNetlist.h).
+  static CellNetlist fromCells(std::map<std::string, Subckt> cells);
 
   bool has(const std::string& cell) const { return cells_.count(cell) != 0; }
   // Throws wudel::Error "unknown cell" when absent.

@@ -12,7 +12,19 @@ namespace fs = std::filesystem;
 
 namespace wudel {
 
-Kit::Kit(std::string pdkRoot) : pdkRoot_(std::move(pdkRoot)) {}
+Kit::Kit(std::string pdkRoot) : pdkRoot_(std::move(pdkRoot)), library_(cellLibrary(pdkRoot_, "sky130_fd_sc_hd")) {}
+
+Kit Kit::withLibrary(const std::string& name) const {
+  Kit k = *this;
+  k.library_ = cellLibrary(pdkRoot_, name);
+  return k;
+}
+
+Kit Kit::withSchematicNetlist(std::string path) const {
+  Kit k = *this;
+  k.schematicOverride_ = std::move(path);
+  return k;
+}
 
 std::string Kit::combinedLib() const { return pdkRoot_ + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
 std::string Kit::spinit() const { return pdkRoot_ + "/sky130A/libs.tech/combined/spinit"; }
@@ -27,19 +39,21 @@ std::string Kit::cellNetlist() const {
   return schematicCellNetlist();
 }
 std::string Kit::schematicCellNetlist() const {
-  return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  if (!schematicOverride_.empty()) return schematicOverride_;
+  if (library_.spice.empty())
+    throw Error("kit: " + library_.name + " ships no SPICE netlist; its cells' netlist is its CDL converted by the run's netlist source");
+  return library_.spice;
 }
-std::string Kit::cellCdl() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"; }
-std::string Kit::libertyDir() const { return pdkRoot_ + "/sky130A/libs.ref/sky130_fd_sc_hd/lib"; }
-std::string Kit::shippedLiberty(const std::string& cornerName) const {
-  return libertyDir() + "/sky130_fd_sc_hd__" + cornerName + ".lib";
-}
+std::string Kit::cellCdl() const { return library_.cdl; }
+std::string Kit::libertyDir() const { return library_.libertyDir; }
+std::string Kit::shippedLiberty(const std::string& cornerName) const { return library_.liberty(cornerName); }
 bool Kit::hasShippedLiberty(const std::string& cornerName) const {
   return fs::is_regular_file(shippedLiberty(cornerName));
 }
 
 std::vector<std::string> Kit::shippedCorners() const {
-  static const std::regex re(R"(^sky130_fd_sc_hd__([a-z]+_n?[0-9]+C_[0-9]+v[0-9]+)\.lib$)");
+  const std::regex re("^" + library_.prefix() + R"(([a-z]+_n?[0-9]+C_[0-9]+v[0-9]+))" +
+                      std::regex_replace(library_.libertyExtension, std::regex(R"(\.)"), R"(\.)") + "$");
   std::vector<std::string> out;
   if (!fs::is_directory(libertyDir())) return out;
   for (auto& e : fs::directory_iterator(libertyDir())) {
@@ -71,10 +85,13 @@ std::vector<std::string> Kit::processSections() const {
 }
 
 void Kit::check() const {
-  for (const auto& f : {combinedLib(), spinit(), cellNetlist()})
+  // sky130_fd_sc_hd's netlist and typical Liberty whatever the library: its cells drive and load
+  // every deck. Another library's CDL, layout and typical Liberty besides.
+  const CellLibrary hd = cellLibrary(pdkRoot_, "sky130_fd_sc_hd");
+  std::vector<std::string> files = {combinedLib(), spinit(), hd.spice, hd.liberty("tt_025C_1v80")};
+  if (library_.name != hd.name) files.insert(files.end(), {library_.cdl, library_.gds, library_.liberty("tt_025C_1v80")});
+  for (const auto& f : files)
     if (!fs::is_regular_file(f)) throw Error("kit: missing file " + f + " (PDK_ROOT=" + pdkRoot_ + ")");
-  if (!fs::is_regular_file(shippedLiberty("tt_025C_1v80")))
-    throw Error("kit: missing file " + shippedLiberty("tt_025C_1v80") + " (PDK_ROOT=" + pdkRoot_ + ")");
 }
 
 std::string defaultPdkRoot() {

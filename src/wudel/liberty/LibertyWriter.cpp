@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <filesystem>
 
+#include "wudel/kit/CellLibrary.h"
 #include "wudel/liberty/LibertyCellWriter.h"
 #include "wudel/liberty/LibertyHeaderWriter.h"
 #include "wudel/liberty/LibertyText.h"
@@ -50,7 +51,17 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
   return out;
 }
 
-std::string mergedLibraryName(const Corner& corner) { return "sky130_fd_sc_hd__wudel_" + corner.name(); }
+std::string mergedLibraryName(const Corner& corner, const std::string& cellLibrary) {
+  return cellLibrary + "__wudel_" + corner.name();
+}
+
+std::string headerLibrary(const LibertyHeader& shipped) {
+  // The kit names each file's library <cell library>__<corner>.
+  const std::string lib = libraryOfCell(shipped.libraryName);
+  if (lib.empty()) throw Error("liberty: header of " + shipped.sourcePath + " names library " + shipped.libraryName +
+                               ", of no cell library WUDEL knows");
+  return lib;
+}
 
 std::string cellLibraryName(const std::string& cell, const Corner& corner) {
   return cell + "__wudel_" + corner.name();
@@ -81,7 +92,7 @@ void writeCornerLibraries(const std::string& outDir, const LibertyHeader& shippe
     }
   }
   writeFileAtomic(outDir + "/lib/" + corner.name() + ".lib",
-                  writeLibrary(shipped, corner, merged, mergedLibraryName(corner)));
+                  writeLibrary(shipped, corner, merged, mergedLibraryName(corner, headerLibrary(shipped))));
 }
 
 }  // namespace wudel

@@ -16,7 +16,11 @@ std::string writeLibrary(const LibertyHeader& shipped, const Corner& corner, con
 
 // Library names: sky130_fd_sc_hd__wudel_<corner> for the merged file and
 // <cell>__wudel_<corner> for a per-cell file, so that both can be read into one OpenSTA session.
-std::string mergedLibraryName(const Corner& corner);
+// <cell library>__wudel_<corner>: sky130_fd_sc_hd__wudel_tt_025C_1v80.
+std::string mergedLibraryName(const Corner& corner, const std::string& cellLibrary = "sky130_fd_sc_hd");
+// The cell library whose conventions a shipped header carries (its library name's prefix); throws
+// for a name of no library CellLibrary.h knows.
+std::string headerLibrary(const LibertyHeader& shipped);
 std::string cellLibraryName(const std::string& cell, const Corner& corner);
 
 // Writes outDir/lib/<corner>/<cell>.lib for every cell that was characterised and the merged

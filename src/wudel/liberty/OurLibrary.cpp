@@ -9,7 +9,7 @@
 
 namespace wudel {
 
-void requireOurLibrary(const std::string& path, const Corner& corner) {
+void requireOurLibrary(const std::string& path, const Corner& corner, const std::string& cellLibrary) {
   if (!std::filesystem::is_regular_file(path)) throw Error(path + ": missing: run wudel char first");
   std::ifstream in(path);
   std::string first;
@@ -25,7 +25,7 @@ void requireOurLibrary(const std::string& path, const Corner& corner) {
   } catch (const Error& e) {
     throw Error(path + ": damaged or truncated: " + e.what());
   }
-  const std::string want = mergedLibraryName(corner);
+  const std::string want = mergedLibraryName(corner, cellLibrary);
   const std::string name = lib->args.empty() ? std::string("(unnamed)") : lib->args.front();
   if (lib->type != "library" || name != want)
     throw Error(path + ": " + lib->type + " " + name + " where library " + want + " belongs: refused");

@@ -11,11 +11,34 @@
 #include <sstream>
 #include <thread>
 
+#include <zlib.h>
+
 #include "wudel/util/Error.h"
 
 namespace wudel {
 
+namespace {
+
+// sky130_fd_sc_hdll ships its Liberty gzipped: read as text like any other file.
+std::string readGzip(const std::string& path) {
+  gzFile f = gzopen(path.c_str(), "rb");
+  if (!f) throw Error("cannot read " + path + ": " + std::strerror(errno));
+  std::string out;
+  char buf[1 << 16];
+  int n = 0;
+  while ((n = gzread(f, buf, sizeof buf)) > 0) out.append(buf, static_cast<size_t>(n));
+  int err = 0;
+  const char* msg = gzerror(f, &err);
+  std::string why = n < 0 || err != Z_OK ? std::string(msg ? msg : "gzip error") : "";
+  gzclose(f);
+  if (!why.empty()) throw Error("cannot read " + path + ": " + why);
+  return out;
+}
+
+}  // namespace
+
 std::string readFile(const std::string& path) {
+  if (path.size() > 3 && path.compare(path.size() - 3, 3, ".gz") == 0) return readGzip(path);
   std::ifstream in(path, std::ios::binary);
   if (!in) throw Error("cannot read " + path + ": " + std::strerror(errno));
   std::ostringstream ss;

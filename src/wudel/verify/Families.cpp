@@ -5,6 +5,7 @@
 
 #include "wudel/extract/NetlistSource.h"
 #include "wudel/config/Corner.h"
+#include "wudel/kit/CellLibrary.h"
 #include "wudel/mc/McPlan.h"
 #include "wudel/playback/DeviceLaw.h"
 #include "wudel/verify/PathGates.h"
@@ -104,9 +105,12 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
 
 std::vector<ExpectedFamily> signOffFamilies(const Config& cfg) {
   std::vector<ExpectedFamily> out;
-  if (cfg.netlist != "extracted") return out;
+  // A library whose schematic is its CDL: the configured cells are signed off against their layout
+  // on plain netlists too (NetlistSource.h).
+  const bool fromCdl = cellLibrary(cfg.pdkRoot, cfg.library).spice.empty();
+  if (cfg.netlist != "extracted" && !fromCdl) return out;
   // Every cell the decks simulate: its port order and Netgen's verdict.
-  for (auto& cell : simulatedCells(cfg)) {
+  for (auto& cell : cfg.netlist == "extracted" ? simulatedCells(cfg) : cfg.cells) {
     out.push_back({"lvs", "", "lvs_" + shortCellName(cell) + "_port_order_differences"});
     out.push_back({"lvs", "", "lvs_" + shortCellName(cell) + "_netgen_mismatch"});
   }

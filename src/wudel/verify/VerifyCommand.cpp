@@ -33,7 +33,7 @@ int runVerify(RunContext& ctx) {
   // foreign one stops the proof with its name rather than thinning it.
   std::vector<Corner> withLib;
   for (auto& c : corners) {
-    requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c);
+    requireOurLibrary(ctx.outDir + "/lib/" + c.name() + ".lib", c, ctx.config.library);
     withLib.push_back(c);
   }
   // The off-grid runs follow the configuration's load model: its libraries must hold that one.

@@ -14,7 +14,7 @@ bash scripts/test.sh     # set-up, build, then every test (ctest); .ci/run calls
 ```
 
 Both start with `scripts/setup.sh`, which installs the Debian packages the build needs
-(cmake, g++, ccache, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, python3-matplotlib,
+(cmake, g++, ccache, libgtest-dev, libyaml-cpp-dev, libeigen3-dev, libssl-dev for SHA-256, zlib1g-dev for the gzipped Liberty of sky130_fd_sc_hdll, python3-matplotlib,
 libjemalloc2 for ngspice's allocator)
 when missing, and builds into build/ through ccache (the tree's root as CCACHE_BASEDIR; the tree's
 path is compiled into util/SourceDir.cpp alone, so a copy of the tree elsewhere reuses every other
