@@ -16,7 +16,8 @@ namespace wudel {
 namespace {
 
 int runExtract(RunContext& ctx) {
-  if (ctx.config.netlist != "extracted") {
+  // Plain netlists of a library without a SPICE netlist (sky130_fd_sc_hdll) are signed off too.
+  if (signOffFamilies(ctx.config).empty()) {
     std::printf("extract: netlist plain (the kit's schematic netlist): nothing to extract or sign off\n");
     return 0;
   }
@@ -36,6 +37,8 @@ int runExtract(RunContext& ctx) {
 const CommandRegistrar reg({"extract",
                             "the cells' netlists: plain, or extracted from the kit's layout by Magic and signed off by Netgen",
                             "With netlist: extracted, writes DIR/extract/cells.spice (every simulated cell's extraction),\n"
+                            "and with cells of a library that ships no SPICE netlist (sky130_fd_sc_hdll) the sign-off of\n"
+                            "its converted CDL against its GDS on plain netlists too;\n"
                             "DIR/extract/lvs.csv (port order and Netgen's verdict per cell), rows lvs_<cell>_* of\n"
                             "DIR/verify/summary.csv and their families in DIR/verify/families.csv. The extraction is\n"
                             "cached by the hash of the .mag, the tech file and Magic's version (CACHE/extract).",
