@@ -10,6 +10,7 @@
 
 #include "TestPaths.h"
 #include "wudel/char/ShippedCompare.h"
+#include "wudel/char/SlewRamp.h"
 #include "wudel/config/Config.h"
 #include "wudel/extract/MagicExtraction.h"
 #include "wudel/extract/NetgenLvs.h"
@@ -71,6 +72,19 @@ TEST(CellLibrary, HdllsHeaderIsItsOwnWithAnotherSlewDerate) {
   LibertyHeader ss = readLibertyHeader(hdllKit().shippedLiberty("ss_n40C_1v44"));
   EXPECT_DOUBLE_EQ(ss.ocTemperature, -40);
   EXPECT_DOUBLE_EQ(ss.ocVoltage, 1.44);
+}
+
+// hdll's tables are measured by its own header: the same table slew is a ramp 0.75 as long as hd's,
+// and the same measured 20-80 % time a transition 1/0.75 as large.
+TEST(CellLibrary, HdllsDerateShapesItsRampsAndTransitions) {
+  LibertyHeader ll = readLibertyHeader(hdllKit().shippedLiberty("tt_025C_1v80"));
+  LibertyHeader hd = readLibertyHeader(test::kit().shippedLiberty("tt_025C_1v80"));
+  for (bool rising : {true, false}) {
+    EXPECT_NEAR(fullSwingRamp(0.1, hd, rising), 0.1 / 0.6, 1e-12);
+    EXPECT_NEAR(fullSwingRamp(0.1, ll, rising), 0.1 * 0.75 / 0.6, 1e-12);
+  }
+  EXPECT_NEAR(tableTransition(0.06, hd), 0.06, 1e-12);
+  EXPECT_NEAR(tableTransition(0.06, ll), 0.08, 1e-12);
 }
 
 TEST(CellLibrary, AGzippedFileCutShortIsNotRead) {

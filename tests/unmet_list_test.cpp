@@ -176,7 +176,20 @@ std::vector<PromisedPart> promisedParts() {
       {"Shipped-corner median",
        "extracted netlists' shipped medians a gate of verify/summary.csv, their family in src/wudel/verify/Families.cpp",
        textUnder("src/wudel/verify", "char_shipped_extracted_")},
-      {"sky130_fd_sc_hdll twins", "src/wudel/kit/HdllNetlist.h", fileExists("src/wudel/kit/HdllNetlist.h")},
+      {"sky130_fd_sc_hdll twins",
+       "configs/twins_hdll.yaml holds every first-set cell hdll has a twin of (all but fa_1, maj3_1) at every VDD of "
+       "configs/first_set.yaml",
+       [] {
+         Config first = loadConfig(kSource + "/configs/first_set.yaml"), twins = loadConfig(kSource + "/configs/twins_hdll.yaml");
+         for (auto& c : first.cells) {
+           std::string twin = "sky130_fd_sc_hdll__" + c.substr(c.find("__") + 2);
+           bool none = twin == "sky130_fd_sc_hdll__fa_1" || twin == "sky130_fd_sc_hdll__maj3_1";
+           if (!none && std::find(twins.cells.begin(), twins.cells.end(), twin) == twins.cells.end()) return false;
+         }
+         return twins.vdd == first.vdd;
+       }},
+      {"sky130_fd_sc_hdll in wudel verify", "the path gates name the configuration's library (src/wudel/verify/PathGates.cpp)",
+       [] { return !textUnder("src/wudel/verify", "const std::string kPrefix = \"sky130_fd_sc_hd__\"")(); }},
       {"The driver-versus-wire study", "src/wudel/wire/RcLine.h", fileExists("src/wudel/wire/RcLine.h")},
       {"SPEF and SDF", "src/wudel/wire/Spef.h and src/wudel/wire/Sdf.h",
        [] { return fileExists("src/wudel/wire/Spef.h")() && fileExists("src/wudel/wire/Sdf.h")(); }},

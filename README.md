@@ -126,7 +126,7 @@ is missing.
 
 | key | meaning |
 |---|---|
-| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist |
+| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist. Cells of sky130_fd_sc_hdll are named in full (sky130_fd_sc_hdll__inv_1) and must exist in its CDL; one configuration holds the cells of one library (see "sky130_fd_sc_hdll" below) |
 | processes | sections of combined/sky130.lib.spice: tt, ss, ff, sf, fs, ... |
 | vdd | volts, strictly monotonic, each in (0, 1.95] |
 | temperatures | degrees C, each in −40 … 125 |
@@ -241,6 +241,53 @@ same comparison side by side in report.md.
 the capacitance the extraction adds on each pin's net against the measured and shipped pin
 capacitance, the output nets' capacitance and junction areas, and each table's signed median, plain
 and extracted.
+
+## sky130_fd_sc_hdll (a second cell library)
+
+A configuration whose cells are named `sky130_fd_sc_hdll__*` characterises the high-density,
+low-leakage library beside hd (src/wudel/kit/CellLibrary.h names each library's views). hdll lies
+in $PDK_ROOT/sky130_fd_sc_hdll, not under sky130A/libs.ref: cdl/sky130_fd_sc_hdll.cdl (332 subckts),
+gds/sky130_fd_sc_hdll.gds, lef/, verilog/, and nldm/ with Liberty at tt_025C_1v80, ss_n40C_1v44 and
+ff_100C_1v95 only (.lib.gz, read through zlib); no spice/ and no mag/. Its devices are hd's models
+(nfet_01v8, pfet_01v8_hvt), the pfets mostly at L = 0.18 µm. One configuration holds one library
+(a cell of the other is refused with one line); `shipped_corners: all` gives hdll's three.
+
+- **Netlists from the CDL.** The CDL's M cards name bare models (nfet_01v8) with m= fingers and
+  layout annotations. src/wudel/kit/CdlToSpice.h writes each configured cell as the kit's hd SPICE
+  netlist writes its cells: X cards of sky130_fd_pr__nfet_01v8 / ..._pfet_01v8_hvt with w and l in
+  µm, one card per finger (each finger draws its own mismatch in a Monte Carlo), the annotations
+  dropped; anything but an M card (resistors, diodes) is refused. The run's netlist is
+  OUT/netlist/schematic.spice: hd's SPICE netlist as shipped, then the converted cells.
+- **Signed off against the layout.** Before any deck includes it, each configured hdll cell is
+  extracted by Magic from hdll's GDS (templates/extract/magic_extract_gds.tcl: `gds read`, then
+  `readspice` of the CDL, which puts the ports in the schematic's order, then `load` and `extract`)
+  and held against its converted CDL: port order and Netgen LVS, rows `lvs_<cell>_*` of
+  `verify/summary.csv`, `extract/lvs.csv`, whatever the `netlist` key says (`wudel extract` prints
+  the verdicts and names their families). With `netlist: extracted` the decks get the extraction,
+  as for hd. **sky130_fd_sc_hdll__a21oi_2 does not LVS:** its layout draws the A1–A2 nfet stack
+  twice, each with its own midpoint, where the CDL's m=2 devices share one (Netgen merges parallel
+  devices but not split stacks); the run stops on it, so the twin configurations leave it out
+  (UNMET.md).
+- **Conventions from hdll's own Liberty.** Thresholds, derate, units and each shipped corner's
+  operating conditions come from hdll's file of that corner, and a corner it does not ship takes its
+  typical file's: hdll's `slew_derate_from_library` is 0.75 where hd's is 1.0 (thresholds 20/80 %
+  in both), so an hdll table slew of s ns is an input edge of 0.75 s ns between the thresholds, and
+  its transitions are the 20–80 % time / 0.75. The merged library is
+  `sky130_fd_sc_hdll__wudel_<corner>` (lib/<corner>.lib), the per-cell ones
+  lib/<corner>/sky130_fd_sc_hdll__<cell>.lib; cell areas are hdll's shipped ones.
+- **The same bench.** The decks' drivers, receivers, fanout loads and chains stay hd cells (kit inv_1
+  and its chain): both libraries' cells are measured in the same surroundings. hdll's shipped
+  tables write a `when` on arcs with one sensitising state (nand2_1's A→Y: "(B)") where ours write
+  none; the comparison pairs them when the `when`'s literals are our side inputs' levels.
+- **Not yet on hdll:** `wudel verify`'s path gates, path4, report_power, the multiplier, the
+  independent check and the report's figures name hd cells (inv_1, nand3_2, nor4_1, buf_8) or read
+  inv_1's capacitance from the library under test; on an hdll library they fail as missing, and the
+  CI sample runs `wudel extract` and `wudel char` only (UNMET.md).
+
+The twins of the first set: configs/twins_hdll.yaml (hdll) and configs/twins_hd.yaml (the same hd
+cells, VDD grid and index grids); `python3 bench/twin_table.py HD_OUT HDLL_OUT 1.80 0.55 0.35` prints
+hd against hdll per VDD and cell (delay and transition at one physical input edge, leakage, energy
+per edge, area). CI runs configs/ci_hdll.yaml (hdll's inv_1 and nand2_1 at 1.80 and 0.35 V).
 
 ## Scripts that run alone
 
