@@ -88,9 +88,15 @@ std::string shippedPivot(const CsvTable& t) {
 }
 
 std::string netlistSection(const std::string& netlist, const CsvTable& lvs) {
-  if (netlist != "extracted")
+  // A plain run of a library without a SPICE netlist (sky130_fd_sc_hdll) signs its converted CDL off too.
+  if (netlist != "extracted" && lvs.rows.empty())
     return "Plain: the kit's schematic netlist (libs.ref/sky130_fd_sc_hd/spice), transistors only, no junction areas "
            "and no wiring.\n";
+  if (netlist != "extracted")
+    return "Plain: the library's CDL converted to the kit's device subckts (src/wudel/kit/CdlToSpice.h; netlist/"
+           "schematic.spice), transistors only, no junction areas and no wiring, each cell signed off against Magic's "
+           "extraction of the library's GDS (port order, Netgen LVS) before any deck used it. extract/lvs.csv:\n\n" +
+           markdownTable(lvs, {"cell", "port_order_differences", "netgen_match", "layout_devices", "schematic_devices", "detail"});
   std::string s = "Extracted: Magic's extraction of the kit's layout (templates/extract/magic_extract.tcl; devices with "
                   "junction areas and perimeters, grounded and coupling capacitors), each cell's port order checked "
                   "against the kit's schematic netlist and LVS'd by Netgen (templates/extract/netgen_setup.tcl) "
