@@ -103,3 +103,136 @@ at 7–8 % more energy per edge and up to 1.33× the area (nand2_1); at 0.55 and
 1.5–1.9× slower (transitions 1.8–2.1×) and leak the same (0.98–0.99). A saving at 1.80 V that low
 VDD takes away is what hdll's longer pfets (L = 0.18 µm against 0.15 µm) would give through less
 drain-induced barrier lowering at a high drain bias; that reading is not measured apart here.
+
+## On extracted netlists (against hdll's tables, the converted CDL beside it)
+
+```sh
+./build/wudel extract --config configs/twins_hdll_extracted.yaml --out out-twins-hdll-extracted --jobs 2
+./build/wudel char    --config configs/twins_hdll_extracted.yaml --out out-twins-hdll-extracted --jobs 2   # 1400 s, 2051 s ngspice CPU, 13,708 points
+bash scripts/shipped_side_by_side.sh out-twins-hdll-extracted
+```
+
+The same sources (e841563). Each hdll twin extracted from hdll's GDS and each hd inverter the decks
+use from hd's .mag, all signed off (port order, Netgen) before any deck; the kit's ramp inputs into
+capacitors on the shipped inv_1 index, 7 x 7. Two decks at ss_n40C_1v44 (xor2_1, o2bb2ai_1) failed
+a first attempt ("timestep too small") and passed on a retry rung (work/flagged/ keeps the failed
+attempts); no point of the tables is flagged. Within the extracted goal (10 %): tt_025C_1v80 12 of
+32 tables (worst inv_1 rise_transition 27.2 %), ff_100C_1v95 8 of 32 (worst nor4_1 cell_rise
+33.3 %), ss_n40C_1v44 1 of 32 (worst inv_1 rise_transition 47.0 %). As on hd (UNMET.md, the row
+"Shipped-corner median ... on extracted netlists"), extraction slows the rising tables further past
+hdll's and brings the falling ones closer.
+
+| corner | cell | table | plain: worst arc, median \|error\| | extracted: worst arc, median \|error\| | extracted within its bound |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | cell_rise | A->Y 16.2 % slow | A->Y 24.8 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | cell_fall | A->Y 11.6 % fast | A->Y 4.1 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | rise_transition | A->Y 16.1 % slow | A->Y 27.2 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | fall_transition | A->Y 8.0 % fast | A->Y 2.1 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_2 | cell_rise | C->Y 6.9 % slow | C->Y 12.8 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_2 | cell_fall | C->Y 17.0 % fast | B->Y 4.4 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_2 | rise_transition | B->Y 10.5 % fast | C->Y 10.7 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand3_2 | fall_transition | B->Y 14.1 % fast | B->Y 6.8 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nor4_1 | cell_rise | D->Y 8.6 % fast | D->Y 16.2 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nor4_1 | cell_fall | D->Y 16.3 % fast | B->Y 2.4 % slow | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nor4_1 | rise_transition | C->Y 9.0 % fast | D->Y 15.1 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nor4_1 | fall_transition | B->Y 14.5 % fast | A->Y 2.5 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_rise | A2_N->Y 15.4 % fast | B1->Y 11.3 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_fall | B1->Y 12.9 % fast | A1_N->Y 7.1 % slow | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o2bb2ai_1 | rise_transition | A2_N->Y 11.3 % fast | B1->Y 11.4 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__o2bb2ai_1 | fall_transition | A2_N->Y 16.5 % fast | B2->Y 5.3 % slow | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__xor2_1 | cell_rise | B->X positive_unate 15.6 % fast | B->X negative_unate 11.4 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__xor2_1 | cell_fall | A->X positive_unate 14.4 % fast | B->X positive_unate 10.5 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__xor2_1 | rise_transition | A->X positive_unate 13.0 % fast | B->X positive_unate 10.0 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__xor2_1 | fall_transition | A->X positive_unate 22.8 % fast | A->X negative_unate 12.2 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_4 | cell_rise | S->Y negative_unate 27.9 % fast | A0->Y 18.7 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_4 | cell_fall | A1->Y 27.3 % fast | A1->Y 14.5 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_4 | rise_transition | S->Y positive_unate 41.5 % fast | S->Y negative_unate 26.0 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__mux2i_4 | fall_transition | A1->Y 32.3 % fast | S->Y negative_unate 26.7 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_8 | cell_rise | A->X 16.8 % fast | A->X 7.9 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_8 | cell_fall | A->X 14.8 % fast | A->X 3.6 % fast | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_8 | rise_transition | A->X 24.5 % fast | A->X 15.8 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__buf_8 | fall_transition | A->X 23.4 % fast | A->X 10.2 % fast | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | cell_rise | A->Y 10.0 % slow | B->Y 16.7 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | cell_fall | A->Y 6.5 % fast | A->Y 6.0 % slow | yes (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | rise_transition | B->Y 13.0 % slow | B->Y 18.6 % slow | no (10 %) |
+| tt_025C_1v80 | sky130_fd_sc_hdll__nand2_1 | fall_transition | A->Y 6.4 % fast | A->Y 8.0 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__inv_1 | cell_rise | A->Y 24.1 % slow | A->Y 33.2 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__inv_1 | cell_fall | A->Y 5.6 % fast | A->Y 4.6 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__inv_1 | rise_transition | A->Y 17.8 % slow | A->Y 29.9 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__inv_1 | fall_transition | A->Y 6.4 % fast | A->Y 1.3 % fast | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand3_2 | cell_rise | C->Y 10.3 % slow | C->Y 19.7 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand3_2 | cell_fall | C->Y 9.9 % fast | C->Y 8.9 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand3_2 | rise_transition | C->Y 13.2 % fast | C->Y 12.0 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand3_2 | fall_transition | B->Y 11.0 % fast | B->Y 2.5 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nor4_1 | cell_rise | A->Y 12.5 % slow | A->Y 33.3 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nor4_1 | cell_fall | C->Y 12.6 % slow | C->Y 10.5 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nor4_1 | rise_transition | D->Y 13.0 % slow | A->Y 31.9 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nor4_1 | fall_transition | B->Y 12.5 % fast | A->Y 3.6 % fast | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_rise | B2->Y 8.6 % slow | B1->Y 25.3 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_fall | B2->Y 11.6 % slow | A1_N->Y 16.4 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__o2bb2ai_1 | rise_transition | B1->Y 11.2 % slow | B1->Y 25.0 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__o2bb2ai_1 | fall_transition | B2->Y 10.4 % fast | B2->Y 12.3 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__xor2_1 | cell_rise | B->X positive_unate 15.3 % slow | B->X positive_unate 23.5 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__xor2_1 | cell_fall | B->X negative_unate 14.8 % slow | B->X negative_unate 21.0 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__xor2_1 | rise_transition | A->X positive_unate 15.0 % fast | B->X positive_unate 19.5 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__xor2_1 | fall_transition | A->X negative_unate 15.4 % fast | A->X negative_unate 18.7 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_4 | cell_rise | A0->Y 24.6 % fast | A0->Y 15.8 % fast | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_4 | cell_fall | S->Y negative_unate 21.4 % fast | S->Y positive_unate 14.6 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_4 | rise_transition | S->Y positive_unate 37.1 % fast | S->Y negative_unate 23.8 % fast | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__mux2i_4 | fall_transition | A1->Y 29.0 % fast | S->Y negative_unate 24.2 % fast | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__buf_8 | cell_rise | A->X 10.1 % fast | A->X 6.4 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__buf_8 | cell_fall | A->X 7.1 % fast | A->X 6.6 % slow | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__buf_8 | rise_transition | A->X 19.0 % fast | A->X 11.3 % fast | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__buf_8 | fall_transition | A->X 19.6 % fast | A->X 6.6 % fast | yes (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | cell_rise | B->Y 14.8 % slow | B->Y 24.3 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | cell_fall | A->Y 14.6 % slow | A->Y 17.9 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | rise_transition | A->Y 15.3 % slow | B->Y 25.8 % slow | no (10 %) |
+| ff_100C_1v95 | sky130_fd_sc_hdll__nand2_1 | fall_transition | B->Y 13.7 % slow | B->Y 16.5 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_1 | cell_rise | A->Y 18.0 % slow | A->Y 34.5 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_1 | cell_fall | A->Y 25.4 % fast | A->Y 21.6 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_1 | rise_transition | A->Y 32.6 % slow | A->Y 47.0 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__inv_1 | fall_transition | A->Y 24.5 % fast | A->Y 22.2 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand3_2 | cell_rise | C->Y 7.3 % slow | C->Y 20.4 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand3_2 | cell_fall | B->Y 31.8 % fast | A->Y 25.5 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand3_2 | rise_transition | C->Y 14.9 % slow | C->Y 23.5 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand3_2 | fall_transition | C->Y 31.7 % fast | A->Y 28.8 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nor4_1 | cell_rise | D->Y 6.7 % fast | A->Y 14.1 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nor4_1 | cell_fall | D->Y 26.8 % fast | A->Y 18.3 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nor4_1 | rise_transition | A->Y 11.9 % fast | C->Y 14.3 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nor4_1 | fall_transition | A->Y 22.9 % fast | A->Y 10.6 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_rise | A2_N->Y 27.2 % fast | A1_N->Y 10.9 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__o2bb2ai_1 | cell_fall | B1->Y 28.6 % fast | B1->Y 21.0 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__o2bb2ai_1 | rise_transition | A2_N->Y 17.3 % fast | B2->Y 9.8 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__o2bb2ai_1 | fall_transition | A2_N->Y 32.7 % fast | B1->Y 24.0 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__xor2_1 | cell_rise | A->X positive_unate 18.5 % fast | B->X negative_unate 21.1 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__xor2_1 | cell_fall | B->X positive_unate 25.6 % fast | A->X negative_unate 14.6 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__xor2_1 | rise_transition | B->X negative_unate 17.6 % fast | A->X positive_unate 24.6 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__xor2_1 | fall_transition | A->X positive_unate 34.3 % fast | A->X negative_unate 14.4 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_4 | cell_rise | S->Y positive_unate 29.3 % fast | S->Y positive_unate 14.8 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_4 | cell_fall | A1->Y 34.7 % fast | A1->Y 26.9 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_4 | rise_transition | S->Y positive_unate 34.9 % fast | A0->Y 15.2 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__mux2i_4 | fall_transition | S->Y negative_unate 38.4 % fast | S->Y negative_unate 35.9 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__buf_8 | cell_rise | A->X 25.0 % fast | A->X 16.1 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__buf_8 | cell_fall | A->X 23.4 % fast | A->X 10.0 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__buf_8 | rise_transition | A->X 23.9 % fast | A->X 13.9 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__buf_8 | fall_transition | A->X 30.1 % fast | A->X 11.6 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand2_1 | cell_rise | A->Y 11.4 % slow | B->Y 23.6 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand2_1 | cell_fall | B->Y 25.5 % fast | A->Y 20.3 % fast | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand2_1 | rise_transition | B->Y 17.1 % slow | B->Y 27.9 % slow | no (10 %) |
+| ss_n40C_1v44 | sky130_fd_sc_hdll__nand2_1 | fall_transition | B->Y 23.3 % fast | A->Y 19.0 % fast | no (10 %) |
+
+| cell | port order differences | Netgen | devices (layout / schematic, parallel fingers merged) |
+|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | 0 | match | 2 / 2 |
+| sky130_fd_sc_hdll__nand3_2 | 0 | match | 6 / 6 |
+| sky130_fd_sc_hdll__nor4_1 | 0 | match | 8 / 8 |
+| sky130_fd_sc_hdll__o2bb2ai_1 | 0 | match | 10 / 10 |
+| sky130_fd_sc_hdll__xor2_1 | 0 | match | 10 / 10 |
+| sky130_fd_sc_hdll__mux2i_4 | 0 | match | 10 / 10 |
+| sky130_fd_sc_hdll__buf_8 | 0 | match | 4 / 4 |
+| sky130_fd_sc_hdll__nand2_1 | 0 | match | 4 / 4 |
+| inv_1 | 0 | match | 2 / 2 |
+| inv_2 | 0 | match | 2 / 2 |
+| inv_4 | 0 | match | 2 / 2 |
+| inv_8 | 0 | match | 2 / 2 |
+| inv_16 | 0 | match | 2 / 2 |
