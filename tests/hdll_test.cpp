@@ -21,10 +21,12 @@
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
 #include "wudel/kit/LibertyHeader.h"
+#include "wudel/kit/LibertyAst.h"
 #include "wudel/liberty/LibertyWriter.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/verify/Summary.h"
+#include "wudel/verify/ToolChecks.h"
 
 namespace fs = std::filesystem;
 using namespace wudel;
@@ -172,6 +174,72 @@ TEST(HdllLiberty, TheMergedLibraryIsNamedAfterTheHeadersLibrary) {
   EXPECT_EQ(mergedLibraryName(c), "sky130_fd_sc_hd__wudel_tt_025C_0v35");
   h.libraryName = "other_lib__tt_025C_1v80";
   EXPECT_THROW(headerLibrary(h), Error);
+}
+
+namespace {
+
+NldmTable rampTable(double base, double perSlew, double perLoad) {
+  NldmTable t;
+  t.index1 = {0.5, 1.2, 3.0};
+  t.index2 = {0.0005, 0.004, 0.03};
+  for (double sl : t.index1) {
+    std::vector<TablePoint> row;
+    for (double c : t.index2) row.push_back({base + perSlew * sl + perLoad * c, ""});
+    t.values.push_back(row);
+  }
+  return t;
+}
+
+// An hdll cell as char hands it to the writer: made-up tables (the writer's job is under test, not
+// the numbers), hdll's name.
+CellData hdllCell(const std::string& name, const std::vector<std::string>& inputs, const std::string& out,
+                  const std::string& function, const std::string& sense, const Corner& c) {
+  CellData d;
+  d.cell = "sky130_fd_sc_hdll__" + name;
+  d.corner = c;
+  d.functions = {{d.cell, out, function}};
+  d.area = 5.0;
+  d.leakage = {{"", 0.002, ""}};
+  d.cellLeakage = 0.002;
+  for (auto& in : inputs) {
+    d.pinCaps.push_back({in, 0.0018, 0.0017, ""});
+    ArcTables a;
+    a.arc.cell = d.cell;
+    a.arc.relatedPin = in;
+    a.arc.pin = out;
+    a.arc.timingSense = sense;
+    a.tables["cell_rise"] = rampTable(0.9, 0.2, 90.0);
+    a.tables["cell_fall"] = rampTable(0.7, 0.15, 60.0);
+    a.tables["rise_transition"] = rampTable(1.2, 0.1, 140.0);
+    a.tables["fall_transition"] = rampTable(0.8, 0.08, 100.0);
+    a.power["rise_power"] = rampTable(1e-4, 1e-5, 0.08);
+    a.power["fall_power"] = rampTable(1e-4, 1e-5, -0.08);
+    d.arcs.push_back(a);
+  }
+  return d;
+}
+
+}  // namespace
+
+// hdll's libraries carry hdll's own header, named after hdll, and OpenSTA reads them with no
+// warning; a library of hd's header with hdll's cells would carry derate 1.0.
+TEST(HdllLiberty, TheWrittenLibraryCarriesHdllsHeaderAndOpenStaReadsIt) {
+  const std::string dir = test::freshDir("hdll-lib");
+  Corner c{"tt", 25, 0.40};
+  std::vector<CellData> cells = {hdllCell("inv_1", {"A"}, "Y", "!A", "negative_unate", c),
+                                 hdllCell("nand2_1", {"A", "B"}, "Y", "(!A) | (!B)", "negative_unate", c)};
+  std::vector<std::string> leftOut;
+  writeCornerLibraries(dir, readLibertyHeader(hdllKit().shippedLiberty("tt_025C_1v80")), c, cells, &leftOut);
+  EXPECT_TRUE(leftOut.empty());
+  auto lib = parseLibertyFile(dir + "/lib/tt_025C_0v40.lib");
+  ASSERT_FALSE(lib->args.empty());
+  EXPECT_EQ(lib->args.front(), "sky130_fd_sc_hdll__wudel_tt_025C_0v40");
+  EXPECT_EQ(lib->value("slew_derate_from_library"), "0.7500000000");
+  auto r = staReadLiberty(dir + "/lib/tt_025C_0v40.lib", dir + "/sta");
+  EXPECT_TRUE(r.clean()) << r.output;
+  EXPECT_EQ(r.cellCount, 2) << r.output;
+  auto one = staReadLiberty(dir + "/lib/tt_025C_0v40/sky130_fd_sc_hdll__nand2_1.lib", dir + "/sta1");
+  EXPECT_TRUE(one.clean()) << one.output;
 }
 
 TEST(HdllShipped, AWhenOfOurSideInputsMatchesAnArcWithoutOne) {
