@@ -1,8 +1,12 @@
 # sky130_fd_sc_hdll twins of the first set beside their hd cells
 
 Runs made for this sample (out folders not committed), each with the binary built from the sources
-of e841563 (src/, apps/ and templates/ are the same for `wudel char` and `wudel energy` up to the
-commit that holds this file):
+of e841563: this branch before its rebase onto main at 2f2e406 (rebased, the same change is
+5a464fb). src/, apps/ and templates/ were the same for `wudel char` and `wudel energy` up to the
+last commit before that rebase. Main's merging of parallel fingers into one device (m=N) in the
+nominal decks came with the rebase: CI's hdll sample (configs/ci_hdll.yaml, inv_1 and nand2_1, which
+have no fingers) gives the same tables to the last digit before and after it; the twins with
+fingers (nand3_2, mux2i_4, buf_8, ...) were not run again.
 
 ```sh
 ./build/wudel char   --config configs/twins_hdll.yaml --out out-twins-hdll --jobs 2   # 2492 s, 4041 s ngspice CPU, 28,586 points, 0 flagged
