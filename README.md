@@ -287,7 +287,7 @@ ff_100C_1v95 only (.lib.gz, read through zlib); no spice/ and no mag/. Its devic
 The twins of the first set: configs/twins_hdll.yaml (hdll) and configs/twins_hd.yaml (the same hd
 cells, VDD grid and index grids); `python3 bench/twin_table.py HD_OUT HDLL_OUT 1.80 0.55 0.35` prints
 hd against hdll per VDD and cell (delay and transition at one physical input edge, leakage, energy
-per edge, area); samples/hdll_twins.md holds both runs at the sources of e841563 (the branch before its rebase onto 2f2e406), the table at 1.80,
+per edge, area); samples/hdll_twins.md holds both runs at the sources of e841563 (this branch before its rebases onto main), the table at 1.80,
 0.55 and 0.35 V among them. CI runs configs/ci_hdll.yaml (hdll's inv_1 and nand2_1 at 1.80 and
 0.35 V: `wudel extract` and `wudel char`, 42 s at --jobs 2 on this machine at load 20 (46 s of ngspice CPU),
 judged against an empty list; the shipped comparison's rows of both cells must be there).

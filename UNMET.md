@@ -23,9 +23,9 @@ of its list of promised parts is neither built nor a row here.
 | LVF of the main job (configs/first_set.yaml, the same groups) | – | every cell and arc at all 18 VDDs, on a stated subgrid | planned by configs/first_set.yaml (`monte_carlo: {cells: [inv_1, nand3_2], vdd: [1.80, 0.55, 0.30]}`, src/wudel/mc/McPlan.h) for inv_1 and nand3_2 at tt_025C_1v80, tt_025C_0v55, tt_025C_0v30, on a 3×3 subset of the 13×13 grid, 200 samples, and never run (the main job has not reached `wudel mc`: row "The main job end to end"); nand3_2's LVF would be withheld from the libraries (no independent check of a multi-input cell's LVF). None: nor4_1, a21oi_2, o2bb2ai_1, xor2_1, mux2i_4, fa_1, maj3_1, buf_8, nand2_1 at any of the 18 VDDs; inv_1 and nand3_2 at 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.65, 0.60, 0.50, 0.45, 0.40, 0.35, 0.275, 0.25 V; no corner at another process or temperature | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | Delay quantiles (1, 5, 25, 50, 75, 95, 99 %) and skewness at every VDD of the main job (the design notes, section "Analytic models") | – | `mc/quantiles.csv` rows for every cell of the Monte Carlo at each of the 18 VDDs of configs/first_set.yaml | planned at the Monte Carlo VDDs only (1.80, 0.55, 0.30 V), and never run (the main job has not reached `wudel mc`); none at the other 15 VDDs | `bash scripts/run.sh --jobs 8`; the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
 | The statistical path (POCV) figures not yet gated: the early arrivals, sigma and the outer quantiles, and the four-cell chain | – (gated: skew_normal's mean and late 95 % arrival of five inv_1 at both CI corners, the pocv_inv5 mean and late_q95 rows, and no negative early arrival in either mode) | early arrivals at the spec's quantile (5 %) within the spec's pocv bound (10 %, goal 5 %) in a mode OpenSTA has, at every CI corner; the 99.865 % quantiles and sigma within a stated bound; the four-cell chain (inv_1 → nand3_2 → nor4_1 → buf_8) likewise | at 4858933 (`./build/wudel all --config configs/ci.yaml --jobs 2`; `verify/pocv_path.csv`), rising / falling input: early 5 % at 0.35 V −7.5 / −15.2 % in skew_normal (its skew term moves the early arrival the late way), −7.1 / −14.5 % in normal (ocv_std_dev replaces the early sigma and the mean shift is left out); at 1.80 V within 1.3 % in both; sigma at 0.35 V −27.0 / −21.7 %; early 0.135 % at 0.35 V −60.9 / −62.6 % (skew_normal); late 99.865 % −7.7 / −11.0 %; normal mode's late 95 % at 0.35 V −12.5 / −11.7 %. No four-cell chain: nand3_2, nor4_1 and buf_8 have no LVF (row "LVF of the CI set") | `./build/wudel verify --config configs/ci.yaml --out OUT` (`verify/pocv_path.csv`); the issue "LVF for every cell at every corner, early and late both right in OpenSTA" |
-| sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners (the 18 VDDs of configs/first_set.yaml) and hdll's three shipped corners, a21oi_2 among them | at e841563 (this branch before its rebase onto 2f2e406; samples/hdll_twins.md) by `./build/wudel char --config configs/twins_hdll.yaml --out OUT --jobs 2` (2492 s, 4041 s of ngspice CPU, 28,586 points, 0 flagged; samples/hdll_twins.md): 8 twins (inv_1, nand3_2, nor4_1, o2bb2ai_1, xor2_1, mux2i_4, buf_8, nand2_1) at ff_100C_1v95, ss_n40C_1v44, tt_025C_1v80 and tt 0.90, 0.55, 0.35 V, every one above its functional floor, per-cell and merged libraries (OpenSTA reads each merged library with no warning; Yosys maps adder4 onto each, 20 cells). Not yet: the other 14 VDDs of the first set (1.60 … 1.00, 0.80 … 0.60, 0.50 … 0.40, 0.30 … 0.25 V); a21oi_2 (row "sky130_fd_sc_hdll__a21oi_2"). fa_1 and maj3_1 have no twin (hdll has no fa, ha or maj cell) | `./build/wudel char --config configs/twins_hdll.yaml --out OUT` with the first set's `vdd`; the issue "sky130_fd_sc_hdll twins beside their hd cells" |
+| sky130_fd_sc_hdll twins of the first-set cells, characterised beside their hd cells | – | a library per hdll twin at the main job's corners (the 18 VDDs of configs/first_set.yaml) and hdll's three shipped corners, a21oi_2 among them | at e841563 (this branch before its rebases onto main; samples/hdll_twins.md) by `./build/wudel char --config configs/twins_hdll.yaml --out OUT --jobs 2` (2492 s, 4041 s of ngspice CPU, 28,586 points, 0 flagged; samples/hdll_twins.md): 8 twins (inv_1, nand3_2, nor4_1, o2bb2ai_1, xor2_1, mux2i_4, buf_8, nand2_1) at ff_100C_1v95, ss_n40C_1v44, tt_025C_1v80 and tt 0.90, 0.55, 0.35 V, every one above its functional floor, per-cell and merged libraries (OpenSTA reads each merged library with no warning; Yosys maps adder4 onto each, 20 cells). Not yet: the other 14 VDDs of the first set (1.60 … 1.00, 0.80 … 0.60, 0.50 … 0.40, 0.30 … 0.25 V); a21oi_2 (row "sky130_fd_sc_hdll__a21oi_2"). fa_1 and maj3_1 have no twin (hdll has no fa, ha or maj cell) | `./build/wudel char --config configs/twins_hdll.yaml --out OUT` with the first set's `vdd`; the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | sky130_fd_sc_hdll__a21oi_2 signed off and characterised | – (its LVS rows fail in any run that names it, and the run stops: an LVS row never stands on this list) | hdll's a21oi_2 netlist LVS clean against its layout, then characterised like its twins | Netgen "Netlists do not match" (tests/hdll_test.cpp, HdllNetlistSource.PlainNetlistsAreSignedOffAgainstTheGdsAndA21oi2Fails, at e841563): after merging parallel devices the extraction of hdll's GDS keeps 5 nfets where the converted CDL keeps 3: the layout draws the A1–A2 nfet stack twice, each with its own midpoint (a_123_47#, a_315_47#), where the CDL's MMNA0 / MMNA1 (m=2) share one (sndA1); Netgen merges parallel devices, not split stacks. Reading m=N as N stacks (tried before e841563: every internal net that only drains and sources of m=N devices touch split N ways) failed nand3_2 and mux2i_4, whose layouts share their midpoints, and a21oi_2 too, whose pfet midpoint its layout shares | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
-| sky130_fd_sc_hdll in wudel verify: every family of the proof on an hdll library | – | `wudel verify` on an hdll configuration runs the path gates, path4, report_power and the multiplier on hdll cells, the independent check and the report's figures, as on hd | not built: they name hd cells (inv_1, nand3_2, nor4_1, buf_8) or read inv_1's receiver capacitance from the library under test. `./build/wudel char` then `./build/wudel verify` on an hdll configuration of inv_1 and nand2_1 (1.80 and 0.35 V, the 7-point grids; at 80ba440, this branch's first commit before its rebase onto 2f2e406, outside any committed command) wrote 95 rows, 70 failing as missing (paths_*_missing_inv_1, path4_missing_cells, independent_*_not_run_without_inv_1_capacitance, the energy and path figures); what runs on hdll: sta_reads, senses, the netlist audit against hdll's CDL, heldout, the LVS sign-off. CI therefore runs `wudel extract` and `wudel char` on configs/ci_hdll.yaml only | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
+| sky130_fd_sc_hdll in wudel verify: every family of the proof on an hdll library | – | `wudel verify` on an hdll configuration runs the path gates, path4, report_power and the multiplier on hdll cells, the independent check and the report's figures, as on hd | not built: they name hd cells (inv_1, nand3_2, nor4_1, buf_8) or read inv_1's receiver capacitance from the library under test. `./build/wudel char` then `./build/wudel verify` on an hdll configuration of inv_1 and nand2_1 (1.80 and 0.35 V, the 7-point grids; at 80ba440, this branch's first commit before its rebases onto main, outside any committed command) wrote 95 rows, 70 failing as missing (paths_*_missing_inv_1, path4_missing_cells, independent_*_not_run_without_inv_1_capacitance, the energy and path figures); what runs on hdll: sta_reads, senses, the netlist audit against hdll's CDL, heldout, the LVS sign-off. CI therefore runs `wudel extract` and `wudel char` on configs/ci_hdll.yaml only | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The hdll twins' shipped-corner medians (configs/twins_hdll.yaml, plain netlists, against hdll's own tables) | – (outside CI; CI's hdll sample, inv_1 and nand2_1, is within the gate) | every cell's worst-arc median within the spec's 25 % at hdll's three shipped corners | at e841563 (samples/hdll_twins.md, `char/shipped_compare.csv`): tt_025C_1v80: mux2i_4 cell_rise 27.9 %, cell_fall 27.3 %, rise_transition 41.5 %, fall_transition 32.3 % (hd's mux2i_4 misses too, row "The main job's shipped-corner medians"), the other 7 within 24.5 %; ff_100C_1v95: mux2i_4 rise_transition 37.1 %, fall_transition 29.0 %, the rest within 24.6 %; ss_n40C_1v44: 17 tables past it, cell_fall of 7 of 8 cells (25.5 … 34.7 %), fall_transition of nand3_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8 (30.1 … 38.4 %), inv_1 and mux2i_4 rise_transition (32.6, 34.9 %), o2bb2ai_1 and mux2i_4 cell_rise (27.2, 29.3 %): as hd's ss corners (row "The kit's shipped corners within the plain-netlist bound") | `./build/wudel char --config configs/twins_hdll.yaml --out OUT`; the issues "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" and "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
 | The hdll twins' shipped-corner medians on extracted netlists (configs/twins_hdll_extracted.yaml: Magic's extraction of hdll's GDS, signed off against the converted CDL) | – (judged beside the gate in `char/shipped_compare.csv`, as hd's extracted rows) | 10 % (the goal for extracted netlists) at hdll's three shipped corners | at e841563's sources by `./build/wudel extract --config configs/twins_hdll_extracted.yaml --out OUT && ./build/wudel char --config configs/twins_hdll_extracted.yaml --out OUT` (samples/hdll_twins.md): within 10 %: tt_025C_1v80 12 of 32 tables (worst inv_1 rise_transition 27.2 %, slow), ff_100C_1v95 8 of 32 (nor4_1 cell_rise 33.3 %), ss_n40C_1v44 1 of 32 (inv_1 rise_transition 47.0 %); the rising tables slow, as hd's | the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The twin table in the report: hd against hdll per VDD and cell (delay, transition at a stated point, leakage, energy per edge, area) | – | report.md holds the twin table of the first set at every VDD of the main job | a bench script over two runs, not the report: `python3 bench/twin_table.py HD_OUT HDLL_OUT 1.80 0.55 0.35` (samples/hdll_twins.md, the 8 twins at 1.80, 0.55 and 0.35 V); `wudel report` knows one run, one library | the issue "sky130_fd_sc_hdll twins beside their hd cells" |

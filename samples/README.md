@@ -40,7 +40,7 @@ holds it; a figure quoted below is read from the sample itself unless its run is
   (`BENCH_OUT=OUT JOBS=2 bash bench/edge_shapes.sh` at f66eab5 on the libraries of predriver_paths.md).
 - `hdll_twins.md`: the sky130_fd_sc_hdll twins of the first set beside their hd cells, from
   `./build/wudel char` and `./build/wudel energy` on configs/twins_hdll.yaml and configs/twins_hd.yaml
-  with the sources of e841563, before this branch's rebase onto 2f2e406 (commands and costs in the file): the LVS sign-off of hdll's converted
+  with the sources of e841563, before this branch's rebases onto main (commands and costs in the file): the LVS sign-off of hdll's converted
   CDL against its GDS, the shipped comparison at hdll's three corners, the libraries' reads in
   OpenSTA and Yosys, and the twin table at 1.80, 0.55 and 0.35 V (`python3 bench/twin_table.py`).
 - `sky130_fd_sc_hdll__inv_1__tt_025C_0v35.lib`: hdll's inv_1 at tt, 25 C, 0.35 V, a per-cell library

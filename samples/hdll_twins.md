@@ -1,12 +1,13 @@
 # sky130_fd_sc_hdll twins of the first set beside their hd cells
 
 Runs made for this sample (out folders not committed), each with the binary built from the sources
-of e841563: this branch before its rebase onto main at 2f2e406 (rebased, the same change is
-5a464fb). src/, apps/ and templates/ were the same for `wudel char` and `wudel energy` up to the
-last commit before that rebase. Main's merging of parallel fingers into one device (m=N) in the
-nominal decks came with the rebase: CI's hdll sample (configs/ci_hdll.yaml, inv_1 and nand2_1, which
-have no fingers) gives the same tables to the last digit before and after it; the twins with
-fingers (nand3_2, mux2i_4, buf_8, ...) were not run again.
+of e841563: this branch before its rebases onto main (2f2e406, then 36f8ad6). src/, apps/ and
+templates/ were the same for `wudel char` and `wudel energy` up to the last commit before them.
+Main brought, with those rebases, its merging of parallel fingers into one device (m=N) in the
+nominal decks and its NLDM step bound; CI's hdll sample (configs/ci_hdll.yaml, inv_1 and nand2_1 at
+1.80 and 0.35 V) run before and after gives tables within 0.19 % (timing, 588 points) and 0.11 %
+(internal power), and the same shipped-comparison medians within 0.3 points; the twins were not run
+again.
 
 ```sh
 ./build/wudel char   --config configs/twins_hdll.yaml --out out-twins-hdll --jobs 2   # 2492 s, 4041 s ngspice CPU, 28,586 points, 0 flagged
