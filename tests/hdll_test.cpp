@@ -9,6 +9,7 @@
 #include <iterator>
 
 #include "TestPaths.h"
+#include "wudel/char/OutputLimits.h"
 #include "wudel/char/ShippedCompare.h"
 #include "wudel/char/SlewRamp.h"
 #include "wudel/config/Config.h"
@@ -216,6 +217,10 @@ CellData hdllCell(const std::string& name, const std::vector<std::string>& input
     a.power["fall_power"] = rampTable(1e-4, 1e-5, -0.08);
     d.arcs.push_back(a);
   }
+  // The output's max_capacitance as the limit search would leave it (made up: 0.8 of the last load).
+  PinLimit p{out, 3.0, std::nullopt, "", {EdgeLimit{inputs.front(), "rise_transition", 0.8 * 0.03, {}, ""}}, ""};
+  settlePinLimit(p);
+  d.limits.push_back(p);
   return d;
 }
 
