@@ -150,6 +150,15 @@ TEST(Spec, LimitsAndWireCornersAreThePromisedOnes) {
     EXPECT_TRUE(std::filesystem::exists(kit.pdkRoot() + "/sky130A/libs.tech/openlane/rules.openrcx.sky130A." + rc +
                                         ".spef_extractor"))
         << process << " -> " << rc;
+  EXPECT_EQ(s.wires.ladderConvergence, 0.002);
+  EXPECT_EQ(s.wires.ladderMaxSegments, 256);
+  EXPECT_EQ(s.wires.pathLayer, "met1");
+  EXPECT_EQ(s.wires.pathLengthUm, 1000);
+  // Each corner pair names a tech LEF the wire domain reads its layers from.
+  for (auto& [process, rc] : s.rcCorner)
+    EXPECT_TRUE(std::filesystem::exists(kit.pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__" + rc +
+                                        ".tlef"))
+        << process << " -> " << rc;
 }
 
 // Every constraint reaches the scripts by environment from the spec: none has a default of its own
@@ -181,7 +190,7 @@ TEST(Spec, TclScriptsTakeEveryConstraintFromTheSpec) {
       EXPECT_NE(text.find("$::env(WUDEL_PATH_DELAY)"), std::string::npos) << name;
     }
   }
-  EXPECT_EQ(timing, 5) << "path_delay, path_net, pocv_path, mult and mult_path time paths";
+  EXPECT_EQ(timing, 6) << "path_delay, path_net, pocv_path, mult, mult_path and wire_path time paths";
 }
 
 // A spec that lacks a key, names one unknown, or holds an impossible value is refused, naming it:

@@ -207,6 +207,10 @@ Spec readSpec(const std::string& path) {
   {
     Section w(path, root, "wires");
     s.rcCorner = w.words("rc_corner");
+    s.wires.ladderConvergence = w.number("ladder_convergence");
+    s.wires.ladderMaxSegments = static_cast<int>(w.number("ladder_max_segments", 1));
+    s.wires.pathLayer = w.text("path_layer");
+    s.wires.pathLengthUm = w.number("path_length_um");
     w.done();
   }
   return s;

@@ -54,6 +54,12 @@ struct Spec {
     double buf8OverInv1Min = 0;
   } limits;
   std::map<std::string, std::string> rcCorner;  // Liberty process -> the kit's RC rule
+  struct Wires {
+    double ladderConvergence = 0;   // relative change of the driven wire's delay when N doubles
+    int ladderMaxSegments = 0;
+    std::string pathLayer;
+    double pathLengthUm = 0;
+  } wires;
 };
 
 // <source tree>/configs/spec.yaml

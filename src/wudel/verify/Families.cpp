@@ -9,6 +9,8 @@
 #include "wudel/mc/McPlan.h"
 #include "wudel/playback/DeviceLaw.h"
 #include "wudel/verify/PathGates.h"
+#include "wudel/config/Spec.h"
+#include "wudel/wire/WirePathGate.h"
 #include "wudel/util/Error.h"
 #include "wudel/util/Files.h"
 #include "wudel/util/Text.h"
@@ -68,6 +70,17 @@ std::vector<ExpectedFamily> expectedFamilies(const Config& cfg, const std::funct
         add("paths", n, "paths_" + n + "_" + p.name + "_fo" + std::to_string(f));
         add("paths_predriver", n, "paths_predriver_" + n + "_" + p.name + "_fo" + std::to_string(f));
       }
+    // The wire path, at a corner whose process the spec pairs with an RC corner.
+    if (spec().rcCorner.count(c.process)) {
+      WireSpec w;
+      w.layer = spec().wires.pathLayer;
+      w.lengthUm = spec().wires.pathLengthUm;
+      const std::string wp = wirePathDescription(kWirePathDriver, w).name;
+      add("wire_paths", n, "wire_paths_" + n + "_" + wp + "_fo1");
+      add("wire_spef", n, "wire_spef_" + n + "_" + wp + "_read_problems");
+      add("wire_sdf", n, "wire_sdf_" + n + "_" + wp + "_write_problems");
+      add("wire_sdf", n, "wire_sdf_" + n + "_" + wp + "_read_problems");
+    }
     for (const char* design : {"mult16", "mult4"}) add("mult_yosys_sta", n, "mult_yosys_sta_" + std::string(design) + "_" + n);
     add("openroad_repair_design", n, "openroad_repair_design_" + n + "_mult16_limit_problems");
   }

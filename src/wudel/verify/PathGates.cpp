@@ -255,6 +255,52 @@ StaPathNetTiming staPathNet(const std::string& lib, const std::string& netlistPa
   return t;
 }
 
+DeckJob pathNetJob(const Kit& kit, const LibertyHeader& h, const Corner& corner, const InputEdge& edge,
+                   const std::string& instances, double outputLoadPf, bool inv, double staMaxNs, const std::string& label) {
+  static const DeckTemplate deck = DeckTemplate::load("path_net.sp");
+  const double v = corner.vdd;
+  // Rising edge from t=0; falling edge shifted by the deck's HALF (wshift), values in volts.
+  std::string waveBase, waveShift;
+  for (auto& [t, f] : edge.rise) waveBase += num(t) + " " + num(f * v) + " ", waveShift += "0 0 ";
+  for (auto& [t, f] : edge.fall) waveBase += num(t) + " " + num((1 - f) * v) + " ", waveShift += "1 0 ";
+  double edgeEnd = std::max(edge.rise.back().first, edge.fall.back().first);
+  double inputFine = std::min(edgeSlewSeconds(edge.rise, h, true), edgeSlewSeconds(edge.fall, h, false));
+  // Four STA delays settle most paths on the first try; twice the edge keeps the first settling
+  // probe (0.9 HALF) after the rising edge has ended, whatever the delay.
+  double guess = staMaxNs * h.timeScale * 4 + 2 * edgeEnd;
+  double voRise = v * h.outputThresholdPctRise / 100, voFall = v * h.outputThresholdPctFall / 100;
+  DeckJob j;
+  j.label = label;
+  j.deck = deck;
+  j.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"PROCESS", corner.process}, {"CELL_NETLIST", kit.cellNetlist()},
+        {"TEMP", num(corner.tempC)}, {"VDD", num(v)}, {"HALF_GUESS", num(guess)},
+        {"WAVE_BASE", waveBase}, {"WAVE_SHIFT", waveShift}, {"INPUT_FINE", num(inputFine)},
+        {"INSTANCES", instances}, {"LOAD", num(outputLoadPf * h.capScale)},
+        {"OUT_AFTER_RISE", inv ? "fall" : "rise"}, {"OUT_AFTER_FALL", inv ? "rise" : "fall"},
+        {"VOUT_AFTER_RISE", num(inv ? voFall : voRise)}, {"VOUT_AFTER_FALL", num(inv ? voRise : voFall)},
+        {"VIN_RISE", num(v * h.inputThresholdPctRise / 100)}, {"VIN_FALL", num(v * h.inputThresholdPctFall / 100)},
+        {"SLEW_LO_RISE", num(v * h.slewLowerPctRise / 100)}, {"SLEW_HI_RISE", num(v * h.slewUpperPctRise / 100)},
+        {"SLEW_LO_FALL", num(v * h.slewLowerPctFall / 100)}, {"SLEW_HI_FALL", num(v * h.slewUpperPctFall / 100)}};
+  j.points = 1;
+  j.measures = {"tpd_in_rise", "tpd_in_fall", "slew_y_rise", "slew_y_fall"};
+  return j;
+}
+
+void readPathNetPoint(const PointResult& p, bool inverts, const LibertyHeader& h, PathGateResult& rise, PathGateResult& fall) {
+  for (int e = 0; e < 2; ++e) {
+    auto& r = e == 0 ? rise : fall;
+    if (!p.ok) {
+      r.flag = flatten(p.reason);
+      continue;
+    }
+    r.measured = true;
+    r.spiceNs = p.values.at(e == 0 ? "tpd_in_rise" : "tpd_in_fall") / h.timeScale;
+    // y's edge after this input edge: the path's sense decides which of y's transitions it is.
+    bool yRises = (e == 0) != inverts;
+    r.spiceSlewNs = p.values.at(yRises ? "slew_y_rise" : "slew_y_fall") / h.timeScale / h.slewDerate;
+  }
+}
+
 std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const CellNetlist& cells,
                                           const LibertyHeader& h, const std::vector<PathGateLibrary>& libs,
                                           const std::vector<PathGateCase>& cases, const std::string& workDir) {
@@ -267,7 +313,6 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
     verilogPaths.push_back(workDir + "/" + nets.back().module + ".v");
     writeFileAtomic(verilogPaths.back(), pathVerilog(nets.back()));
   }
-  auto deck = DeckTemplate::load("path_net.sp");
   std::vector<PathGateResult> out;
   std::vector<DeckJob> jobs;
   std::vector<size_t> jobRow;   // out index of the job's rise row (fall follows)
@@ -282,7 +327,6 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
     } catch (const Error& e) {
       libProblem = e.what();
     }
-    const double v = L.corner.vdd;
     for (size_t i = 0; i < cases.size(); ++i) {
       auto& pc = cases[i];
       PathGateResult base;
@@ -328,52 +372,17 @@ std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const 
       }
       if (!base.flag.empty()) continue;
 
-      // Rising edge from t=0; falling edge shifted by the deck's HALF (wshift), values in volts.
-      std::string waveBase, waveShift;
-      for (auto& [t, f] : edge.rise) waveBase += num(t) + " " + num(f * v) + " ", waveShift += "0 0 ";
-      for (auto& [t, f] : edge.fall) waveBase += num(t) + " " + num((1 - f) * v) + " ", waveShift += "1 0 ";
-      double edgeEnd = std::max(edge.rise.back().first, edge.fall.back().first);
-      double inputFine = std::min(edgeSlewSeconds(edge.rise, h, true), edgeSlewSeconds(edge.fall, h, false));
-      // Four STA delays settle most paths on the first try; twice the edge keeps the first settling
-      // probe (0.9 HALF) after the rising edge has ended, whatever the delay.
-      double guess = std::max(sta.riseNs, sta.fallNs) * h.timeScale * 4 + 2 * edgeEnd;
-      bool inv = pc.path.inverts();
-      double voRise = v * h.outputThresholdPctRise / 100, voFall = v * h.outputThresholdPctFall / 100;
-      DeckJob j;
-      j.label = "paths " + L.corner.name() + " " + nets[i].module;
-      j.deck = deck;
-      j.vars = {{"COMBINED_LIB", kit.combinedLib()}, {"PROCESS", L.corner.process}, {"CELL_NETLIST", kit.cellNetlist()},
-                {"TEMP", num(L.corner.tempC)}, {"VDD", num(v)}, {"HALF_GUESS", num(guess)},
-                {"WAVE_BASE", waveBase}, {"WAVE_SHIFT", waveShift}, {"INPUT_FINE", num(inputFine)},
-                {"INSTANCES", multInstances(nets[i], cells) + wireCapacitors(wires, h)}, {"LOAD", num(pc.path.outputLoadPf * h.capScale)},
-                {"OUT_AFTER_RISE", inv ? "fall" : "rise"}, {"OUT_AFTER_FALL", inv ? "rise" : "fall"},
-                {"VOUT_AFTER_RISE", num(inv ? voFall : voRise)}, {"VOUT_AFTER_FALL", num(inv ? voRise : voFall)},
-                {"VIN_RISE", num(v * h.inputThresholdPctRise / 100)}, {"VIN_FALL", num(v * h.inputThresholdPctFall / 100)},
-                {"SLEW_LO_RISE", num(v * h.slewLowerPctRise / 100)}, {"SLEW_HI_RISE", num(v * h.slewUpperPctRise / 100)},
-                {"SLEW_LO_FALL", num(v * h.slewLowerPctFall / 100)}, {"SLEW_HI_FALL", num(v * h.slewUpperPctFall / 100)}};
-      j.points = 1;
-      j.measures = {"tpd_in_rise", "tpd_in_fall", "slew_y_rise", "slew_y_fall"};
+      DeckJob j = pathNetJob(kit, h, L.corner, edge, multInstances(nets[i], cells) + wireCapacitors(wires, h),
+                             pc.path.outputLoadPf, pc.path.inverts(), std::max(sta.riseNs, sta.fallNs),
+                             "paths " + L.corner.name() + " " + nets[i].module);
       jobs.push_back(std::move(j));
       jobRow.push_back(row);
       jobCase.push_back(i);
     }
   }
   auto results = engine.runAll(jobs, "path gates");
-  for (size_t k = 0; k < jobs.size(); ++k) {
-    auto& p = results[k].points.at(0);
-    for (int e = 0; e < 2; ++e) {
-      auto& r = out[jobRow[k] + e];
-      if (!p.ok) {
-        r.flag = flatten(p.reason);
-        continue;
-      }
-      r.measured = true;
-      r.spiceNs = p.values.at(e == 0 ? "tpd_in_rise" : "tpd_in_fall") / h.timeScale;
-      // y's edge after this input edge: the path's sense decides which of y's transitions it is.
-      bool yRises = (e == 0) != cases[jobCase[k]].path.inverts();
-      r.spiceSlewNs = p.values.at(yRises ? "slew_y_rise" : "slew_y_fall") / h.timeScale / h.slewDerate;
-    }
-  }
+  for (size_t k = 0; k < jobs.size(); ++k)
+    readPathNetPoint(results[k].points.at(0), cases[jobCase[k]].path.inverts(), h, out[jobRow[k]], out[jobRow[k] + 1]);
   return out;
 }
 

@@ -6,6 +6,8 @@
 
 #include "wudel/config/Corner.h"
 #include "wudel/mult/GateNetlist.h"
+#include "wudel/spice/Engine.h"
+#include "wudel/spice/MeasureLog.h"
 #include "wudel/verify/Summary.h"
 #include "wudel/config/Spec.h"
 
@@ -144,6 +146,17 @@ StaPathNetTiming staPathNet(const std::string& libertyPath, const std::string& n
 std::vector<PathGateResult> timePathGates(Engine& engine, const Kit& kit, const CellNetlist& cells,
                                           const LibertyHeader& header, const std::vector<PathGateLibrary>& libraries,
                                           const std::vector<PathGateCase>& cases, const std::string& workDir);
+
+// One templates/path_net.sp deck: a driven by `edge` (both directions), `instances` the deck's
+// lines between a and y (X lines of the kit's subckts, wire capacitors or RC ladders), y loaded by
+// `outputLoadPf` (library unit) besides them; `staMaxNs`, the larger of OpenSTA's two arrivals,
+// sizes the first window. Measures tpd_in_rise / _fall and slew_y_rise / _fall.
+DeckJob pathNetJob(const Kit& kit, const LibertyHeader& header, const Corner& corner, const InputEdge& edge,
+                   const std::string& instances, double outputLoadPf, bool inverts, double staMaxNs,
+                   const std::string& label);
+// That deck's point into the rise and fall results (measured, spiceNs, spiceSlewNs), or their flag.
+void readPathNetPoint(const PointResult& point, bool inverts, const LibertyHeader& header, PathGateResult& rise,
+                      PathGateResult& fall);
 
 // The summary row of one (corner, path, fanout) from its two edges' results:
 // paths_<corner>_<path>_fo<F>_worst_abs_rel_error, figure = the worst |relError| of the edges,

@@ -23,6 +23,11 @@ void verifyPath(RunContext& ctx, const std::vector<Corner>& corners, const std::
 // OpenSTA with each corner's merged library against ngspice of the same netlist, both input edges,
 // within the spec's path_worst (src/wudel/verify/PathGates.h). Writes DIR/verify/paths.csv.
 void verifyPaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+// The wire paths (src/wudel/wire/WirePathGate.h): inv_1 driving the spec's wire into inv_1, the
+// wire from SPEF in OpenSTA against its RC ladder in ngspice, within the spec's path_worst, and
+// OpenSTA's read_spef, write_sdf and read_sdf without a warning. Writes DIR/verify/wire_paths.csv.
+void verifyWirePaths(RunContext& ctx, const std::vector<Corner>& corners, const std::string& summary);
+
 // The statistical path: a five-inv_1 chain timed by OpenSTA in its POCV modes, late and early,
 // against its local-mismatch Monte Carlo in ngspice, at every Monte Carlo corner (the spec's mode's
 // mean and late arrival gated, early arrivals reported and never negative). Writes

@@ -48,6 +48,7 @@ int runVerify(RunContext& ctx) {
   verifyPower(ctx, withLib, summary);
   verifyPath(ctx, withLib, summary);
   verifyPaths(ctx, withLib, summary);
+  verifyWirePaths(ctx, withLib, summary);
   verifyPocvPath(ctx, withLib, summary);
   verifyHeldOut(ctx, withLib, summary);
   verifySenses(ctx, withLib, summary);
@@ -94,6 +95,28 @@ const CommandRegistrar pathsReg({"paths",
                                  "Writes DIR/verify/paths.csv, DIR/verify/paths_predriver.csv and their rows in\n"
                                  "DIR/verify/paths_summary.csv (verify's summary is left alone). Needs DIR/lib.",
                                  runPaths, 61, false});
+
+// The wire paths alone: the same rows and file as verify's, for a run of the wire check on its own.
+int runWires(RunContext& ctx) {
+  const std::string summary = ctx.outDir + "/verify/wires_summary.csv";
+  std::vector<Corner> withLib;
+  for (auto& c : ctx.config.corners())
+    if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
+  if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
+  makeDirs(ctx.outDir + "/verify");
+  std::filesystem::remove(summary);
+  verifyWirePaths(ctx, withLib, summary);
+  int failed = 0;
+  for (auto& r : readSummary(summary)) failed += r.pass ? 0 : 1;
+  std::printf("wires: %d rows failed (%s)\n", failed, summary.c_str());
+  return failed ? kChecksFailedExit : 0;
+}
+
+const CommandRegistrar wiresReg({"wires",
+                                 "study: the wire paths alone, SPEF and SDF through OpenSTA against ngspice (not in all)",
+                                 "Writes DIR/verify/wire_paths.csv and its rows in DIR/verify/wires_summary.csv\n"
+                                 "(verify's summary is left alone). Needs DIR/lib.",
+                                 runWires, 63, false});
 
 const CommandRegistrar reg({"verify",
                             "the proof: tool reads, shipped-corner medians, held-out runs, the path checks (nominal, statistical), the written senses and the simulated netlists against the kit's, the independent check, the report's figures against decks of their own",

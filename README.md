@@ -158,9 +158,10 @@ is missing.
 | compare | inverter and cell chains over the VDD grid against the analytic delay laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle (the device's own simulated current): `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` (see "The delay-law comparison" below); the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
-| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
+| verify | the proof: OpenSTA/Yosys read every library, OpenSTA's report_power on sta/path4.v with each merged library, off-grid direct runs (the `heldout` rows, with the library's input edges; see "Off-grid points" below), the path check, the path gates (a → inv_1 → nand3_2(A) → nor4_1(A) → buf_8 with 20 fF, and five inv_1, at fanout 1, 2 and 4 (beside them, printed and not gated, the chain again with a capacitor of 4x its pins' capacitance on each internal net at fanout 2 and 4: chain_wire4, a wire-dominated path, see "Load model"): every internal node also drives F−1 more inv_1; both input edges, the path's input driven with the edge the library declares; OpenSTA against ngspice of the same netlist, worst error per path, fanout and corner within 10 %: `verify/paths.csv`; the same paths with the input driven by a real pre-driver, rows `paths_predriver_<corner>_<path>_fo<F>_worst_abs_rel_error`, same bound, `verify/paths_predriver.csv`; see "Real pre-drivers in the path gates" below), every cell's written functions and timing senses against the kit's cell (`senses_<corner>_<cell>_differences`), the netlist every deck simulates against the kit's CDL view of each cell, per input the gate width of each device kind and the cell's devices in all (`netlist_<cell>_<pin>_gates_width_difference_um`, `netlist_<cell>_devices_width_difference_um`, 0 µm), the independent check of every timing, power, capacitance and leakage entry (`verify/independent.csv`; see "The independent check" below), the report's energy figures and path delays against decks of their own (`verify/figures.csv`; see "The report's figures against decks of their own" below), the wire path (a buf_8 driving 1 mm of met1 into inv_1, the wire from SPEF in OpenSTA against its RC ladder in ngspice, within 10 %, and OpenSTA's read_spef, write_sdf and read_sdf without a warning: `verify/wire_paths.csv`; see "Wires" below), the statistical (POCV) path: `verify/summary.csv` (name, figure, bound, comparison, pass; exit 3 if a check fails, 1 if the run fails) the device laws played back in ngspice against their formulas (`playback_<law>_...`, `verify/playback.csv`; see "Device laws played back in ngspice" below), and `verify/families.csv` (the rows the configuration's proof must hold) |
 | mult | our 16×16 and 4×4 array multipliers (designs/mult.v) mapped by Yosys onto each corner's merged library (yosys/map_mult.tcl), timed and estimated by OpenSTA (sta/mult.tcl: input slew and output load at the middle of the corner's inv_1 grid, clock period 1.25 × the critical path, every input activity 0.1, duty 0.5): delay, power (dynamic/leakage), energy per operation = power × period, power × delay, and the minimum-energy VDD: `mult/mult16.csv`, `mult/mult4.csv`, `mult/min_energy.csv`; OpenROAD's `repair_design` on the mapped 16×16 (sta/repair_design.tcl; the row `openroad_repair_design_<corner>_mult16_limit_problems`, see "Limits, footprints and state-dependent power"); the 4×4's worst sensitisable STA path against ngspice of the whole mapped netlist at transistor level (templates/mult_path.sp) at the highest and lowest VDD, with a vector free of hazards (every side input of a path gate known in a ternary simulation with the switching input X, and in the same ngspice run within 10 % of VDD of its level: a `_side_input_excursion` row), STA path-based (each stage's input slew from the path's own arc: sta/mult_path.tcl, report_dcalc and set_assigned_transition) as the gate and graph-based beside it: `mult/path4x4.csv` and rows in `verify/summary.csv` (bound 10 %) |
 | paths | a study, not run by `all`: the path gates alone (declared edge and real pre-drivers) on the configuration's corners with libraries: `verify/paths.csv`, `verify/paths_predriver.csv` and their rows in `verify/paths_summary.csv` (bench/predriver_study.sh) |
+| wires | a check run alone, not by `all` (verify runs the same): the wire path (buf_8 → 1 mm of met1 → inv_1) through OpenSTA with SPEF, its SDF written and read back, against ngspice of the same RC ladder: `verify/wire_paths.csv` and its rows in `verify/wires_summary.csv` (see "Wires" below) |
 | edges | a study, not run by `all`: the family of real drivers (see "The family of real drivers" below) at every fourth slew of each corner's inv_1 index, beside the library's declared edge: `edges/shapes.csv` (bench/edge_shapes.sh) |
 | report | draws the plots (below) with Debian's `/usr/bin/python3` and scripts/plot_*.py, then writes `report.md`, the final numbers, linking each plot in its section; exit 1 when a plot script fails (report.md is still written) |
 
@@ -307,6 +308,8 @@ judged against an empty list; the shipped comparison's rows of both cells must b
 - `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/paths/chain_fo2.v WUDEL_TOP=chain_fo2 WUDEL_SLEW_RISE=0.0284022 WUDEL_SLEW_FALL=0.0284022 WUDEL_LOAD=0.02 WUDEL_NET_LOADS="" sta -no_init -no_splash -exit sta/path_net.tcl`:
   time one of the path gates' netlists (written by `wudel verify` under OUT/work/paths/: chain and
   inv5 at fanout 1, 2, 4); templates/path_net.sp is its ngspice twin.
+- `WUDEL_LIB=OUT/lib/tt_025C_1v80.lib WUDEL_NETLIST=OUT/work/wires/wire_buf_8_met1_1000um_fo1.v WUDEL_TOP=wire_buf_8_met1_1000um_fo1 WUDEL_SPEF=OUT/work/wires/tt_025C_1v80/wire_buf_8_met1_1000um_fo1.spef WUDEL_SDF=/tmp/wire.sdf WUDEL_SLEW_RISE=0.0284022 WUDEL_SLEW_FALL=0.0284022 WUDEL_LOAD=0 WUDEL_PATH_DELAY=max sta -no_init -no_splash -exit sta/wire_path.tcl`:
+  time the wire path with its SPEF, write its SDF and read it back (files written by `wudel verify`).
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... yosys -c yosys/map_adder.tcl`: map a 4-bit adder onto a library.
 - `TERM=xterm TMPDIR=/tmp WUDEL_LIB=... WUDEL_TOP=mult16 WUDEL_NETLIST_OUT=/tmp/mult16.v yosys -c yosys/map_mult.tcl`,
   then `WUDEL_LIB=... WUDEL_NETLIST=/tmp/mult16.v WUDEL_TOP=mult16 WUDEL_SLEW=0.05 WUDEL_LOAD=0.005 sta -no_init -no_splash -exit sta/mult.tcl`:
@@ -579,6 +582,42 @@ are timed and reported, not gated: report.md states, per corner, the gate's wors
 family's, with where each lies. The deck's first window is four path delays of the declared-edge
 run's ngspice (not OpenSTA's), so a planted fault in the tables reuses the clean run's pre-driver
 results.
+
+## Wires (the `wire_paths`, `wire_spef` and `wire_sdf` rows)
+
+Wires are a domain of their own (src/wudel/wire/), as OpenSTA keeps parasitics apart from Liberty.
+A wire is a layer, a width (the layer's default unless given), a length and an RC corner (min, nom,
+max); configs/spec.yaml pairs the RC corners with Liberty processes as flows do (`wires.rc_corner`:
+ff with min, tt with nom, ss with max). Its R and C per µm are read at run time from the kit's tech
+LEF of that corner (libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__<rc>.tlef, LayerRc.h):
+R = RPERSQ / width, C = CPERSQDIST · width + 2 · EDGECAPACITANCE (both long edges; the ends left
+out); no value of the kit is written in the project. In those files only RPERSQ differs between
+the corners; the capacitance is the same in all three. The OpenRCX rules
+(libs.tech/openlane/rules.openrcx.sky130A.<rc>.calibre), whose capacitance does differ by corner and
+by the neighbour's spacing, are not read: no document of their columns' units is on this machine
+(UNMET.md).
+
+The wire is an N-segment π ladder (RcLadder.h): each segment R/N with C/2N at both ends. N is the
+convergence count of the spec: N = 1, 2, 4, … until doubling N changes the wire's 50 % delay by
+less than `wires.ladder_convergence` (0.2 %), that delay from an ideal step into the wire with no
+load (the case where the ladder's coarseness shows most), integrated in C++; no N up to
+`wires.ladder_max_segments` (256) reaching it is an error. The same ladder is written as ngspice
+lines and as SPEF (`*DESIGN_FLOW "PIN_CAP NONE"`: the receivers' pins come from Liberty).
+
+`wudel verify` times one wire path per corner (WirePathGate.h): a → buf_8 → 1 mm of met1 (the
+spec's `wires.path_layer`, `wires.path_length_um`) → inv_1 → y → one inv_1. OpenSTA reads the
+Verilog, our library of the corner and the SPEF of the paired RC corner (sta/wire_path.tcl), times
+both input edges, writes the path's SDF (write_sdf) and reads it back (read_sdf) and times again;
+ngspice runs the same cells with the same ladder between buf_8's X and inv_1's A
+(templates/path_net.sp, the path gates' deck and input edge: the library's declared edge at inv_1's
+between-index slew). Rows: `wire_paths_<corner>_<path>_fo1_worst_abs_rel_error` (the spec's path
+bound, 10 %), and `wire_spef_<corner>_<path>_read_problems`, `wire_sdf_<corner>_<path>_write_problems`,
+`wire_sdf_<corner>_<path>_read_problems` (every Warning or Error line of that step; a step OpenSTA
+never reached counts 1). `verify/wire_paths.csv` holds every figure, the SDF's arrival beside the
+SPEF's. The driver is buf_8, not inv_1: inv_1 into the same wire at 0.35 V makes an edge at the
+receiver past the CI grid's largest slew, and OpenSTA extrapolates the receiver's tables (see
+UNMET.md for the figure). `wudel wires --config C --out DIR` runs this check alone
+(`verify/wires_summary.csv`).
 
 ## The family of real drivers (`wudel edges`)
 
