@@ -285,7 +285,9 @@ TEST(Wire, StaOutputProblemsFallToTheirStep) {
 
 namespace {
 
-WirePathResult measuredPath(double staNs, double spiceNs) {
+// Both edges measured at spiceNs; OpenSTA exact on one edge and staNs on the other (fall unless
+// `offEdgeRises`), so that the row must take the worse edge whichever it is.
+WirePathResult measuredPath(double staNs, double spiceNs, bool offEdgeRises = false) {
   WirePathResult r;
   r.sta.ran = true;
   for (auto* e : {&r.rise, &r.fall}) {
@@ -297,7 +299,7 @@ WirePathResult measuredPath(double staNs, double spiceNs) {
   }
   r.rise.edge = "rise";
   r.fall.edge = "fall";
-  r.fall.staNs = staNs;
+  (offEdgeRises ? r.rise : r.fall).staNs = staNs;
   return r;
 }
 
@@ -314,9 +316,10 @@ const SummaryRow* row(const std::vector<SummaryRow>& rows, const std::string& pr
 // OpenSTA did not get that far.
 TEST(Wire, PathRowsJustInsideAndJustPastTheirBounds) {
   const double b = spec().bounds.pathWorst;
+  for (bool rises : {false, true})
   for (double sign : {1.0, -1.0}) {
-    auto inside = wirePathRows(measuredPath(1 + sign * b * 0.999, 1));
-    auto past = wirePathRows(measuredPath(1 + sign * b * 1.001, 1));
+    auto inside = wirePathRows(measuredPath(1 + sign * b * 0.999, 1, rises));
+    auto past = wirePathRows(measuredPath(1 + sign * b * 1.001, 1, rises));
     const std::string name = "wire_paths_tt_025C_1v80_wire_met1_1000um_fo1_worst_abs_rel_error";
     ASSERT_TRUE(row(inside, name) && row(past, name));
     EXPECT_TRUE(row(inside, name)->pass);
@@ -364,7 +367,12 @@ TEST(Wire, OpenStaReadsOurSpefAndSdfAndRefusesAGarbledSpef) {
   EXPECT_NEAR(t.sdf.riseNs, t.spef.riseNs, 1e-3 * t.spef.riseNs);
   EXPECT_NEAR(t.sdf.fallNs, t.spef.fallNs, 1e-3 * t.spef.fallNs);
   // Garbled: a resistor with no value, and a net the design lacks.
-  for (auto& bad : {replaced(spef, "*RES\n1 u1:Y n1:1 ", "*RES\n1 u1:Y n1:1 x"), replaced(spef, "*D_NET n1 ", "*D_NET n9 ")}) {
+  // The first resistor's value made a word.
+  size_t res = spef.find("*RES\n");
+  ASSERT_NE(res, std::string::npos);
+  size_t valueAt = spef.rfind(' ', spef.find('\n', res + 5)) + 1;
+  std::string badValue = spef.substr(0, valueAt) + "x" + spef.substr(valueAt);
+  for (auto& bad : {badValue, replaced(spef, "*D_NET n1 ", "*D_NET n9 ")}) {
     writeFileAtomic(dir + "/bad.spef", bad);
     auto g = staWirePath(lib, dir + "/p.v", net.module, dir + "/bad.spef", dir + "/bad.sdf", 0.03, 0.03, 0, dir + "/sta_bad");
     WirePathResult r;

@@ -123,6 +123,8 @@ LayerRc parseLayerRc(const std::string& text, const std::string& src, const std:
       closed = true;
       break;
     }
+    // A layer holds no LAYER statement: one here is the next block, this one left unclosed.
+    if (w[0] == "LAYER") break;
     if (w[0] == "WIDTH") once(width, s), rc.defaultWidthUm = positive(src, s, 1);
     else if (w[0] == "EDGECAPACITANCE") once(edge, s), rc.edgeCPerUm = positive(src, s, 1);
     else if (w[0] == "RESISTANCE") {
