@@ -17,9 +17,8 @@ struct LibertyHeader;
 // layer and length, -> u2 (inv_1) -> y, y driving one inv_1 (ly_1). OpenSTA reads the wire from SPEF, ngspice simulates the same RC
 // ladder between u1's output and u2's input; both netlists come from one PathDescription
 // (pathNetlist at fanout 1), the deck's with u2's A moved to the ladder's far node.
-// The driver of verify's wire path. Why buf_8 and not inv_1: inv_1 into 1 mm of met1 makes a
-// millisecond edge at 0.35 V, past the CI grid's largest slew, where OpenSTA extrapolates the
-// receiver's tables (README, "Wires").
+// The driver of verify's wire path. Why buf_8 and not inv_1: inv_1 into 1 mm of met1 misses the
+// path bound at 0.35 V with the default gate tables (UNMET.md, "inv_1 as the wire path's driver").
 constexpr const char* kWirePathDriver = "buf_8";
 // Name wire_<driver>_<layer>_<length>um. Throws wudel::Error for a driver neither inv_* nor buf_*.
 PathDescription wirePathDescription(const std::string& driverCell, const WireSpec& wire);
