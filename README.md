@@ -615,7 +615,7 @@ bound, 10 %), and `wire_spef_<corner>_<path>_read_problems`, `wire_sdf_<corner>_
 `wire_sdf_<corner>_<path>_read_problems` (every Warning or Error line of that step; a step OpenSTA
 never reached counts 1). `verify/wire_paths.csv` holds every figure, the SDF's arrival beside the
 SPEF's. Measured (`./build/wudel char --config configs/ci.yaml --out OUT --jobs 2 && ./build/wudel
-wires --config configs/ci.yaml --out OUT --jobs 2` at 0e97d0c): the ladder has 8 segments; the path
+wires --config configs/ci.yaml --out OUT --jobs 2` at 254e06f): the ladder has 8 segments; the path
 within −0.9 % / −0.1 % of ngspice at 1.80 V (rising / falling input), +2.8 % / −1.2 % at 0.35 V; no
 problem line in any OpenSTA step; the check adds 2 ngspice decks (1.6 s of ngspice CPU, 2 s wall
 with 2 workers) and two OpenSTA runs to `wudel verify`. The driver is buf_8, not inv_1: inv_1 into

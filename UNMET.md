@@ -29,9 +29,9 @@ of its list of promised parts is neither built nor a row here.
 | The hdll twins' shipped-corner medians on extracted netlists (configs/twins_hdll_extracted.yaml: Magic's extraction of hdll's GDS, signed off against the converted CDL) | – (judged beside the gate in `char/shipped_compare.csv`, as hd's extracted rows) | 10 % (the goal for extracted netlists) at hdll's three shipped corners | at e841563's sources by `./build/wudel extract --config configs/twins_hdll_extracted.yaml --out OUT && ./build/wudel char --config configs/twins_hdll_extracted.yaml --out OUT` (samples/hdll_twins.md): within 10 %: tt_025C_1v80 12 of 32 tables (worst inv_1 rise_transition 27.2 %, slow), ff_100C_1v95 8 of 32 (nor4_1 cell_rise 33.3 %), ss_n40C_1v44 1 of 32 (inv_1 rise_transition 47.0 %); the rising tables slow, as hd's | the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The twin table in the report: hd against hdll per VDD and cell (delay, transition at a stated point, leakage, energy per edge, area) | – | report.md holds the twin table of the first set at every VDD of the main job | a bench script over two runs, not the report: `python3 bench/twin_table.py HD_OUT HDLL_OUT 1.80 0.55 0.35` (samples/hdll_twins.md, the 8 twins at 1.80, 0.55 and 0.35 V); `wudel report` knows one run, one library | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130 (Subthreshold Circuit Design and Optimization, chapter 8): wire lengths 100 µm to 5 mm on a stated layer, VDD from 1.80 V to the lowest the cells work at; driver delay against the wire's share; k repeaters (inv or buf of our set) against one tapered driver chain (1…20× the smallest), delay and power-delay product per configuration, the best per VDD and length; `wire/*.csv`, a plot per study in the run, a report section that says at which VDD repeaters stop paying, the thesis's claims quoted beside it; each studied net written as SPEF and timed by OpenSTA against ngspice within 10 % | the RC lines are built (src/wudel/wire/LayerRc.h, RcLadder.h: R and C per µm from the tech LEF of the RC corner, an N-segment π ladder at the spec's convergence count) and one net is tied back to our cells (the wire path of `wudel verify`, rows `wire_paths_...`: see the wire-path row below); the study itself is not built: no length or VDD sweep, no repeaters, no tapered chain, no energy, no `wire/*.csv`, no plot, no report section | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
-| SPEF and SDF written and read by OpenSTA in CI | – (gated: `wire_spef_<corner>_<path>_read_problems`, `wire_sdf_<corner>_<path>_write_problems` and `_read_problems` of the wire path at both CI corners) | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | for the one wire path of `wudel verify` (buf_8 → 1 mm of met1 → inv_1, RC nom, tt 1.80 V and 0.35 V): 0 problems in each step, and the path within 0.9 % / 2.8 % of ngspice at 1.80 / 0.35 V (`./build/wudel char --config configs/ci.yaml --out OUT --jobs 2 && ./build/wudel wires --config configs/ci.yaml --out OUT --jobs 2` at 0e97d0c); the study's nets are not written (no study), nor any SPEF at the other pairs (ss with max, ff with min: the CI set is tt) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
+| SPEF and SDF written and read by OpenSTA in CI | – (gated: `wire_spef_<corner>_<path>_read_problems`, `wire_sdf_<corner>_<path>_write_problems` and `_read_problems` of the wire path at both CI corners) | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | for the one wire path of `wudel verify` (buf_8 → 1 mm of met1 → inv_1, RC nom, tt 1.80 V and 0.35 V): 0 problems in each step, and the path within 0.9 % / 2.8 % of ngspice at 1.80 / 0.35 V (`./build/wudel char --config configs/ci.yaml --out OUT --jobs 2 && ./build/wudel wires --config configs/ci.yaml --out OUT --jobs 2` at 254e06f); the study's nets are not written (no study), nor any SPEF at the other pairs (ss with max, ff with min: the CI set is tt) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | The wire path at the spec's other corner–RC pairs | – | the wire path's rows (`wire_paths`, `wire_spef`, `wire_sdf`) at ss with the max RC corner and ff with min (`wires.rc_corner` of configs/spec.yaml), at 1.80 V and the lowest VDD, within the path bound (10 %) | tt with nom only: configs/ci.yaml is tt, and no configuration with libraries at ss or ff runs `wudel verify` in CI | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
-| inv_1 as the wire path's driver | – | inv_1 → 1 mm of met1 → inv_1 → inv_1 timed by OpenSTA with SPEF within the path bound (10 %) at both CI corners, as the issue's path names inv_1 first | inv_1 misses at 0.35 V: −15.3 % with a rising input (OpenSTA early; u1's falling output into the wire), +8.7 % with a falling one, where u1's rising edge at the receiver (1.27 ms, OpenSTA's) is past the grid's largest slew (0.85 ms); at 1.80 V +2.1 % / +5.8 %. Not separated by stage: the wire is a lumped 85 fF there (893 Ω against a driver of megaohms), the kind of net the default gate tables time wrong (the load-model rows above). So the gated path is driven by buf_8 (within 2.8 %). Measured by the same commands as the SPEF row with `kWirePathDriver` set to "inv_1" in src/wudel/wire/WirePathGate.h (a copy of 0e97d0c, on its libraries) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads"; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
+| inv_1 as the wire path's driver | – | inv_1 → 1 mm of met1 → inv_1 → inv_1 timed by OpenSTA with SPEF within the path bound (10 %) at both CI corners, as the issue's path names inv_1 first | inv_1 misses at 0.35 V: −15.3 % with a rising input (OpenSTA early; u1's falling output into the wire), +8.7 % with a falling one, where u1's rising edge at the receiver (1.27 ms, OpenSTA's) is past the grid's largest slew (0.85 ms); at 1.80 V +2.1 % / +5.8 %. Not separated by stage: the wire is a lumped 85 fF there (893 Ω against a driver of megaohms), the kind of net the default gate tables time wrong (the load-model rows above). So the gated path is driven by buf_8 (within 2.8 %). Measured by the same commands as the SPEF row with `kWirePathDriver` set to "inv_1" in src/wudel/wire/WirePathGate.h (a copy of 0e97d0c, on its libraries; 254e06f writes the same tables, with per-cell limits added, by which inv_1's max_capacitance at 0.35 V is 55 fF, below this wire's 85 fF) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads"; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | The kit's OpenRCX rules as the wire's R and C | – | R and C per µm of a wire read from libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre (capacitance by RC corner and by the neighbour's spacing, coupling), against the tech LEF where both speak | not read (LayerRc.h reads the tech LEF). The tech LEFs give each corner its sheet resistance but one capacitance for all three corners, so the RC corner moves only R; the rules files' columns (per line: spacing, then three values) have no document of their units on this machine, and their met1 resistance column does not stand between the corners in the ratio of the LEFs' RPERSQ (read by hand at 127fd22; no value copied) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | A planted fault in the wire domain | – | a patch in tests/faults/ (e.g. the SPEF's capacitances written in fF under `*C_UNIT 1 PF`) caught by the wire path's gate in scripts/plant_faults.sh | not built: the wire path's gate is tested just inside and just past its bound on both edges (tests/wire_test.cpp, PathRowsJustInsideAndJustPastTheirBounds) and a garbled SPEF fails its row (OpenStaReadsOurSpefAndSdfAndRefusesAGarbledSpef), but no patch plants a wire fault | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | The delay formulas of wudel compare against their own laws played back in ngspice (the inv_1 chain, tt, 25 °C, one network played by the law: src/wudel/playback/; the played-back and the formula's predicted delays within the spec's playback.delay_factor, 0.25, the errors of one sign past playback.sign_floor, 5 %) | `playback_shockley_fall_super_worst_delay_factor` `playback_shockley_fall_near_worst_delay_factor` `playback_shockley_fall_sub_worst_delay_factor` `playback_shockley_rise_near_worst_delay_factor` `playback_shockley_rise_sub_worst_delay_factor` `playback_alpha_power_fall_super_worst_delay_factor` `playback_alpha_power_fall_super_sign_disagreements` `playback_alpha_power_fall_near_worst_delay_factor` `playback_alpha_power_fall_near_sign_disagreements` `playback_subthreshold_fall_near_worst_delay_factor` `playback_subthreshold_fall_sub_worst_delay_factor` `playback_subthreshold_fall_sub_sign_disagreements` `playback_subthreshold_rise_near_worst_delay_factor` `playback_subthreshold_rise_sub_worst_delay_factor` | every law, edge and VDD region within the bound | at 5888f22 (`./build/wudel all --config configs/ci.yaml --out OUT --jobs 2`, errors/playback.csv, verify/playback.csv; `wudel compare` at 09864cc, after the rebase onto 85a41f4, writes the same errors/playback.csv and playback_iv.csv), with each law fitted on its own region and the regions of the one threshold (README, "The delay-law comparison"; nfet_01v8 0.638 V, pfet_01v8_hvt 0.817 V): every law's device carries its law (the device rows, to the CSV's six digits); of the chain, within the bound: the rising output of the square law (super 1.40, 1.20 V: factor − 1 0.077, 0.12; near 1.00, 0.95 V: 0.18, 0.20) and of the alpha-power law (super 0.030, 0.049; near 1.00, 0.95 V: 0.13, 0.19), the subthreshold law's rising output at 0.70 … 0.35 V (0.19 … 0.002), the falling output of the square law at 1.40 and 1.20 V (0.013, 0.14), of the alpha-power law at 1.40 V (0.15) and of the subthreshold law at 0.35 V (0.03). Past it: the falling output of the square and alpha-power laws from 1.00 V (alpha-power from 1.20 V) down to their Vth (formula −52 … −90 %, played back −4 … −20 %: factor − 1 0.74 … 8.9; alpha-power at 0.85 and 0.80 V −79 %, −76 % against +10 %, +31 %: opposite signs) and the square law at 0.60 V, 5 mV above its Vth (+483 % against +296 %: 0.47); the subthreshold law's falling output near (0.80, 0.70 V: −94 %, −82 % against −8 %, 0 %: 14.2, 4.5), at 0.60 V (−53 % against +4 %: 1.2) and at 0.45 V (−5 % against +6 %, opposite signs); its rising output near (1.00, 0.95, 0.85 V: −93, −87, −61 % against −66, −63, −40 %: 4.0, 1.8, 0.53) and at 0.80 V (0.36); the square law's rising output at 0.85 and 0.80 V (+62 % against +24 %: 0.31; +408 % against +274 %: 0.36). The formula takes the edge's device alone under a step input; the played-back chain keeps the kit's other network, whose edge (the rising input of a falling stage, made by pfet_01v8_hvt) is slow near and below threshold, as in the kit's chain (the kit chain's tPHL follows the pfet's current, not the nfet's: README, "The delay-law comparison"): where they part, the formula's error is its missing input edge, not its law. The subthreshold law's own drain-bias term, with its DIBL fitted on drain biases up to Vth, opens 0.275 (nfet_01v8, 0.80 V) and 0.304 (pfet_01v8_hvt, 1.00 V) against 0.30 V, past the bound, which stays (configs/spec.yaml). Before (9456abb, each law fitted on other windows, regions of the max-gm Vth): past the bound the falling output of the square and alpha-power laws near and at 1.00, 0.95 V, the subthreshold law's falling output near and at 0.60 V, its rising output near, the square law's rising output at 0.80 V, the alpha-power law's at 0.85 V | the issue "Delay formulas with the stage's input edge, held to their laws played back in ngspice" |
