@@ -80,6 +80,7 @@ INSTANTIATE_TEST_SUITE_P(
         BadRun{"bad_cell_diode.yaml", "check", "cells: diode_2", "no transistors"},
         BadRun{"bad_cell_extra_supply.yaml", "check", "cells: lpflow_clkbufkapwr_1", "KAPWR"},
         BadRun{"bad_cell_not_a_name.yaml", "check", "cells: {nand2_1: 2}", "a cell is a name"},
+        BadRun{"bad_cells_keyword.yaml", "check", "cells: all_cells", "a list of cell names, or all_combinational"},
         BadRun{"bad_duplicate_key.yaml", "char", "vdd: [1.8, 0.6]", "key given twice"},
         BadRun{"bad_duplicate_nested_key.yaml", "check", "monte_carlo.samples: 20", "key given twice"},
         BadRun{"bad_empty_cells.yaml", "check", "cells: []", "non-empty list"},

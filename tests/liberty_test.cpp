@@ -382,6 +382,28 @@ TEST(LibertyWriter, CellBelowItsFloorGetsNoFileAndAReason) {
   EXPECT_TRUE(fs::exists(out + "/lib/tt_025C_0v40/sky130_fd_sc_hd__fa_1.lib"));
 }
 
+// A cell whose model missed its check (the shipped-corner median) ships in no library: no per-cell
+// file (a stale one is removed), not in the merged one, its reason in the list; the others stay.
+TEST(LibertyWriter, WithheldCellGetsNoLibraryAndItsReason) {
+  TempDir out("withheld");
+  auto cells = fixtureCells();
+  writeCornerLibraries(out, shippedHeader(), kCorner, cells, nullptr);
+  const std::string stale = out + "/lib/tt_025C_0v40/sky130_fd_sc_hd__nand3_2.lib";
+  ASSERT_TRUE(fs::exists(stale));
+  ASSERT_EQ(cells[1].cell, "sky130_fd_sc_hd__nand3_2");
+  cells[1].withheld = "withheld: its shipped-corner median misses the spec's 25 % on plain netlists: cell_fall 29.0 % (A->Y)";
+  std::vector<std::string> leftOut;
+  writeCornerLibraries(out, shippedHeader(), kCorner, cells, &leftOut);
+  ASSERT_EQ(leftOut.size(), 1u);
+  EXPECT_NE(leftOut[0].find("sky130_fd_sc_hd__nand3_2 tt_025C_0v40: withheld"), std::string::npos) << leftOut[0];
+  EXPECT_NE(leftOut[0].find("cell_fall 29.0 %"), std::string::npos) << leftOut[0];
+  EXPECT_FALSE(fs::exists(stale));
+  auto merged = parseLibertyFile(out + "/lib/tt_025C_0v40.lib");
+  EXPECT_EQ(merged->child("cell", "sky130_fd_sc_hd__nand3_2"), nullptr);
+  EXPECT_EQ(merged->children("cell").size(), cells.size() - 1);
+  EXPECT_TRUE(fs::exists(out + "/lib/tt_025C_0v40/sky130_fd_sc_hd__inv_1.lib"));
+}
+
 TEST(LibertyWriter, RefusesACellFromAnotherCorner) {
   auto cells = fixtureCells();
   cells[2].corner.vdd = 0.45;

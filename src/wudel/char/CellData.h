@@ -100,6 +100,9 @@ struct CellData {
   std::string loadModel;
   // Set when the corner's VDD is below the cell's functional floor: nothing is characterised.
   std::string belowFloor;
+  // Set when a check of the cell's model missed its bound (the shipped-corner median on plain
+  // netlists): the cell is left out of every library it would stand in, with this reason.
+  std::string withheld;
   // Reasons for every flagged point: a cell with any is left out of the merged library.
   std::vector<std::string> flags() const;
 };

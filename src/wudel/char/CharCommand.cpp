@@ -1,6 +1,7 @@
 // wudel char: NLDM tables of every configured cell, arc and corner; DIR/char/tables.csv, the
 // Liberty files through the writer, and the comparison against the kit's shipped corners.
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <future>
@@ -98,8 +99,11 @@ bool gatedNetlist(const std::string& netlist) { return netlist == "plain"; }
 // Each set is judged against the spec's bound for its netlist (shipped_median_plain or
 // shipped_median_extracted); the gated one (plain) writes rows char_shipped_<corner>_<cell>_<table>,
 // which a run on extracted netlists keeps from its plain decks beside the extracted ones.
-void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std::vector<ShippedSet>& sets,
-                            const std::string& input) {
+// Returns, for the gated set, each cell whose comparison misses its bound, with the tables that miss
+// (their worst arc's median): such a cell is withheld from the libraries.
+std::map<std::string, std::string> writeShippedComparison(RunContext& ctx, const ShippedPlan& plan,
+                                                          const std::vector<ShippedSet>& sets, const std::string& input) {
+  std::map<std::string, std::string> missed;
   const bool ramp = input == "ramp";
   std::vector<SummaryRow> rows;
   std::string csv = "netlist,corner,cell,table,worst_arc_median_rel_error,worst_arc,worst_arc_median_signed_rel_error,"
@@ -137,7 +141,9 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
         d.corner = c;
         d.arcs = mine;
         onKitIndex[set.netlist].push_back(std::move(d));
-        for (auto& cmp : compareWithShipped(cell, mine, pc->second.at(cell), bound)) {
+        const auto comparisons = compareWithShipped(cell, mine, pc->second.at(cell), bound);
+        if (auto why = shippedMissReason(comparisons); gate && !why.empty()) missed[cell] = why;
+        for (auto& cmp : comparisons) {
           if (gate)
             for (auto& r : shippedComparisonRows(base, cmp)) rows.push_back(r);
           char buf[360];
@@ -158,6 +164,7 @@ void writeShippedComparison(RunContext& ctx, const ShippedPlan& plan, const std:
   for (auto& [netlist, cells] : onKitIndex)
     writeFileAtomic(ctx.outDir + "/char/shipped_index_tables_" + netlist + "_" + input + ".csv", tablesCsv(cells));
   if (!rows.empty()) upsertSummary(ctx.outDir + "/verify/summary.csv", rows);
+  return missed;
 }
 
 // A shipped index read from the configured grid's tables of request `request` (its rows and columns).
@@ -193,6 +200,10 @@ int runChar(RunContext& ctx) {
   LibertyHeader h = readLibertyHeader(kit.shippedLiberty(kHeaderCorner));
   CellNetlist netlist = CellNetlist::readFile(kit.cellNetlist());
   makeDirs(ctx.outDir + "/char");
+  // The cells of `cells: all_combinational` that the characteriser does not take yet, by name.
+  std::string notTaken = "cell,reason\n";
+  for (auto& l : cfg.leftOut) notTaken += shortCellName(l.cell) + "," + csvField(l.reason) + "\n";
+  writeFileAtomic(ctx.outDir + "/char/cells_left_out.csv", notTaken);
 
   std::map<std::string, std::vector<PinFunction>> functions;
   std::map<std::string, std::vector<Arc>> arcs;
@@ -494,6 +505,24 @@ int runChar(RunContext& ctx) {
       d.driverWaveformRise = d.driverWaveformFall = "ramp";
     }
   }
+  // The shipped-corner comparison before any library is written: a cell whose median misses the
+  // plain-netlist bound is withheld from every corner's libraries (its rows fail the proof as well).
+  // On extracted netlists the plain netlists' tables at the same shipped points go beside them, with
+  // their own bound and rows (the kit's schematic netlist, the same ramp decks).
+  std::vector<ShippedSet> sets = {{cfg.netlist, &shippedTables}};
+  std::vector<ArcTables> plainTables;
+  if (plainLater.valid()) {
+    plainTables = plainLater.get();
+    sets.insert(sets.begin(), ShippedSet{"plain", &plainTables});
+  }
+  const auto missed = writeShippedComparison(ctx, shippedPlan, sets, "ramp");
+  if (!kitLike) writeShippedComparison(ctx, shippedPlan, {{cfg.netlist, &shippedOwnTables}}, ownKind);
+  for (auto& d : cells)
+    if (auto m = missed.find(d.cell); m != missed.end())
+      d.withheld = "withheld: its shipped-corner median misses the spec's " +
+                   std::to_string(static_cast<int>(std::lround(100 * spec().bounds.shippedMedianPlain))) +
+                   " % on plain netlists: " + m->second;
+
   std::map<std::string, std::vector<CellData>> byCorner;
   for (auto& d : cells) byCorner[d.corner.name()].push_back(d);
   std::vector<std::string> leftOut;
@@ -513,17 +542,6 @@ int runChar(RunContext& ctx) {
     left += l + "\n";
   }
   writeFileAtomic(ctx.outDir + "/char/left_out.txt", left);
-
-  // On extracted netlists the plain netlists' tables at the same shipped points go beside them, with
-  // their own bound and rows (the kit's schematic netlist, the same ramp decks).
-  std::vector<ShippedSet> sets = {{cfg.netlist, &shippedTables}};
-  std::vector<ArcTables> plainTables;
-  if (plainLater.valid()) {
-    plainTables = plainLater.get();
-    sets.insert(sets.begin(), ShippedSet{"plain", &plainTables});
-  }
-  writeShippedComparison(ctx, shippedPlan, sets, "ramp");
-  if (!kitLike) writeShippedComparison(ctx, shippedPlan, {{cfg.netlist, &shippedOwnTables}}, ownKind);
   return 0;
 }
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <map>
 
 #include "wudel/kit/LibertyAst.h"
@@ -213,6 +214,20 @@ std::vector<SummaryRow> shippedComparisonRows(const std::string& base, const Shi
   if (c.missing > 0 || c.points == 0)
     rows.push_back(countRow(base + "_" + c.table + "_missing_points", static_cast<double>(std::max<size_t>(c.missing, 1))));
   return rows;
+}
+
+std::string shippedMissReason(const std::vector<ShippedComparison>& comparisons) {
+  std::string out;
+  for (auto& c : comparisons) {
+    if (c.pass) continue;
+    char why[160];
+    std::snprintf(why, sizeof why, "%s %.1f %% (%s", c.table.c_str(), 100 * c.medianRelError,
+                  c.worstArc.empty() ? "no arc" : c.worstArc.c_str());
+    std::string part = why;
+    if (c.missing) part += ", " + std::to_string(c.missing) + " points missing";
+    out += (out.empty() ? "" : ", ") + part + ")";
+  }
+  return out;
 }
 
 }  // namespace wudel

@@ -62,6 +62,11 @@ std::vector<ShippedComparison> compareWithShipped(const std::string& cell, const
                                                   const std::vector<ShippedTable>& shipped,
                                                   double bound = spec().bounds.shippedMedianPlain);
 
+// Why a cell's model is withheld from the libraries: every table of its comparison that misses its
+// bound, as "cell_fall 29.0 % (S0->X)", joined by ", " in the comparison's order; empty when every
+// table passes. A table with points missing misses too (a comparison it could not make is no pass).
+std::string shippedMissReason(const std::vector<ShippedComparison>& comparisons);
+
 // The summary rows of one comparison, named `base`_<table>: the median against its bound when it
 // has points, and a failing `_missing_points` row counting the points it could not take.
 std::vector<SummaryRow> shippedComparisonRows(const std::string& base, const ShippedComparison& c);

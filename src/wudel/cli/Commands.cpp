@@ -13,11 +13,15 @@ std::vector<Command>& registry() {
 
 int runCheck(RunContext& ctx) {
   for (auto& c : ctx.config.corners()) std::printf("%s\n", c.name().c_str());
+  // cells: all_combinational names the cells it leaves out, on stderr beside the corners.
+  for (auto& l : ctx.config.leftOut) std::fprintf(stderr, "left out: %s: %s\n", l.cell.c_str(), l.reason.c_str());
+  if (!ctx.config.leftOut.empty())
+    std::fprintf(stderr, "cells: %zu taken, %zu left out\n", ctx.config.cells.size(), ctx.config.leftOut.size());
   return 0;
 }
 
 const CommandRegistrar regCheck({"check", "validate the configuration and the kit, then print the corners",
-                                 "Writes nothing; prints one line per corner.", runCheck, 0});
+                                 "Writes nothing; prints one line per corner (and on stderr each cell all_combinational leaves out).", runCheck, 0});
 }  // namespace
 
 CommandRegistrar::CommandRegistrar(Command c) {

@@ -13,6 +13,8 @@
 #include "wudel/kit/CellLibrary.h"
 #include "wudel/kit/CellNetlist.h"
 #include "wudel/kit/Kit.h"
+#include "wudel/kit/LibertyAst.h"
+#include "wudel/kit/ShippedCells.h"
 #include "wudel/logic/CellSupport.h"
 #include "wudel/logic/SwitchLevel.h"
 #include "wudel/util/Error.h"
@@ -122,6 +124,27 @@ void checkIndexGrid(const std::string& src, const std::string& key, const std::v
     if (!(g[i] > 0)) reject(src, key, fmt(g[i]), "must be positive");
     if (i && !(g[i] > g[i - 1])) reject(src, key, fmt(g[i]), "grid must be strictly increasing");
   }
+}
+
+// `cells: all_combinational`: the kit's shipped typical library names the cells it times without
+// state (ShippedCells.h); the netlist says which of them the characteriser takes (CellSupport.h).
+// The others are kept with their reason in Config::leftOut, so that one cell the project cannot
+// take yet never stops the run for the rest and none is dropped without its name.
+void resolveAllCombinational(const std::string& src, const Kit& kit, const CellNetlist& netlist, Config& c) {
+  const std::string reference = "tt_025C_1v80";
+  if (!kit.hasShippedLiberty(reference))
+    reject(src, "cells", kAllCombinational, "the kit ships no " + kit.shippedLiberty(reference) + " to name the cells");
+  auto library = parseLibertyFile(kit.shippedLiberty(reference));
+  for (auto& full : shippedCombinationalCells(*library)) {
+    if (!netlist.has(full)) {
+      c.leftOut.push_back({full, "not in the kit's netlist"});
+      continue;
+    }
+    CellSupport support = combinationalSupport(netlist.cell(full));
+    if (support.supported) c.cells.push_back(full);
+    else c.leftOut.push_back({full, support.reason});
+  }
+  if (c.cells.empty()) reject(src, "cells", kAllCombinational, "the kit's library names no cell the characteriser takes");
 }
 
 }  // namespace
@@ -330,13 +353,19 @@ Config parseConfig(const std::string& text, const std::string& src) {
   if (root["cache_dir"]) c.cacheDir = root["cache_dir"].as<std::string>();
 
   // Cells last: reading the netlist costs a few hundred ms, and the cheaper checks come first.
-  if (!root["cells"] || !root["cells"].IsSequence() || root["cells"].size() == 0)
-    reject(src, "cells", root["cells"] ? show(root["cells"]) : "(missing)", "needs a non-empty list");
   // A library without a SPICE netlist is judged from its CDL (CdlNetlist.h), as the decks will get it.
   const bool fromCdl = kit.library().spice.empty();
   auto netlist = fromCdl ? CellNetlist::fromCells(readCdlFile(kit.cellCdl())) : CellNetlist::readFile(kit.cellNetlist());
+  if (root["cells"] && root["cells"].IsScalar()) {
+    if (root["cells"].Scalar() != kAllCombinational)
+      reject(src, "cells", show(root["cells"]), std::string("a list of cell names, or ") + kAllCombinational);
+    resolveAllCombinational(src, kit, netlist, c);
+  } else if (!root["cells"] || !root["cells"].IsSequence() || root["cells"].size() == 0) {
+    reject(src, "cells", root["cells"] ? show(root["cells"]) : "(missing)", "needs a non-empty list");
+  }
   std::map<std::string, std::string> spelled;  // full name -> as the file wrote it
   for (auto&& n : root["cells"]) {
+    if (!root["cells"].IsSequence()) break;  // all_combinational, resolved above
     if (!n.IsScalar()) reject(src, "cells", show(n), "a cell is a name");
     auto name = n.as<std::string>();
     std::string full = !libraryOfCell(name).empty() ? name : kCellPrefix + name;

@@ -24,6 +24,17 @@ struct MonteCarlo {
   std::vector<double> vdd;
 };
 
+// `cells: all_combinational`: every cell the kit's shipped tt_025C_1v80 library times without state.
+constexpr const char* kAllCombinational = "all_combinational";
+
+// A cell of `cells: all_combinational` that the characteriser does not take yet, with the reason its
+// netlist gives (src/wudel/logic/CellSupport.h). No step runs it; char lists it in
+// DIR/char/cells_left_out.csv and `wudel check` prints it.
+struct LeftOutCell {
+  std::string cell;    // full name
+  std::string reason;  // one line
+};
+
 struct Config {
   std::string sourcePath;
   std::vector<std::string> cells;      // full names, sky130_fd_sc_hd__inv_1
@@ -31,6 +42,7 @@ struct Config {
   // sky130_fd_sc_hd (short names too) or sky130_fd_sc_hdll. One library per configuration: its
   // headers, shipped tables, CDL and layout serve every cell of the run.
   std::string library = "sky130_fd_sc_hd";
+  std::vector<LeftOutCell> leftOut;    // all_combinational's cells the characteriser does not take yet
   std::vector<std::string> processes;  // tt, ss, ff, sf, fs
   std::vector<double> vdd;             // volts, strictly decreasing or increasing
   std::vector<double> temperatures;    // degC, within the spec's temperatures_c (configs/spec.yaml)

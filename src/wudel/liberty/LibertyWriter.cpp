@@ -90,6 +90,13 @@ void writeCornerLibraries(const std::string& outDir, const LibertyHeader& shippe
   makeDirs(cornerDir);
   std::vector<CellData> merged;
   for (auto& c : cells) {
+    if (!c.withheld.empty()) {
+      // A model its check found wrong ships in no library, per-cell or merged.
+      std::error_code ec;
+      std::filesystem::remove(cornerDir + "/" + c.cell + ".lib", ec);
+      if (leftOut) leftOut->push_back(c.cell + " " + corner.name() + ": " + c.withheld);
+      continue;
+    }
     std::vector<std::string> omissions;
     writeLibertyCell(c, &omissions);  // collects what the cell group would leave out
     std::string path = cornerDir + "/" + c.cell + ".lib";

@@ -25,8 +25,9 @@ std::string cellLibraryName(const std::string& cell, const Corner& corner);
 
 // Writes outDir/lib/<corner>/<cell>.lib for every cell that was characterised and the merged
 // outDir/lib/<corner>.lib holding only the cells without any flagged point. A cell below its
-// functional floor gets no per-cell file (there is nothing to time). Every cell left out of the
-// merged library is appended to *leftOut as "<cell> <corner>: <reason>".
+// functional floor gets no per-cell file (there is nothing to time), nor does a withheld cell (its
+// model missed a check). Every cell left out of the merged library is appended to *leftOut as
+// "<cell> <corner>: <reason>".
 void writeCornerLibraries(const std::string& outDir, const LibertyHeader& shipped, const Corner& corner,
                           const std::vector<CellData>& cells, std::vector<std::string>* leftOut);
 

@@ -127,7 +127,7 @@ is missing.
 
 | key | meaning |
 |---|---|
-| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist. Cells of sky130_fd_sc_hdll are named in full (sky130_fd_sc_hdll__inv_1) and must exist in its CDL; one configuration holds the cells of one library (see "sky130_fd_sc_hdll" below) |
+| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist. Cells of sky130_fd_sc_hdll are named in full (sky130_fd_sc_hdll__inv_1) and must exist in its CDL; one configuration holds the cells of one library (see "sky130_fd_sc_hdll" below). Or `all_combinational`: every cell the kit's shipped sky130_fd_sc_hd tt_025C_1v80 library times without state (a timing group, no ff, latch or statetable: 345), those the characteriser takes run (313), each of the others left out by name with its netlist's reason (`wudel check` prints them on stderr, `wudel char` writes char/cells_left_out.csv); one such cell never stops the run for the rest |
 | processes | sections of combined/sky130.lib.spice: tt, ss, ff, sf, fs, ... |
 | vdd | volts, strictly monotonic, each in (0, 1.95] |
 | temperatures | degrees C, each in −40 … 125 |
@@ -154,7 +154,7 @@ is missing.
 | extract | with `netlist: extracted`: every cell the decks simulate (the configured cells, and inv_1, inv_2, inv_4, inv_8, inv_16, which drive, load and chain them) extracted from the kit's layout by Magic, its port order checked against the kit's schematic netlist and Netgen LVS against it: `extract/cells.spice`, `extract/lvs.csv`, rows `lvs_<cell>_port_order_differences` and `lvs_<cell>_netgen_mismatch` of `verify/summary.csv`; with `plain`, nothing |
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths (Id-Vgs at nine drain biases, Id-Vds at seven gate biases, and Id with gate and drain swept together, Vgs = Vds); the one threshold `vth_v` (constant current, 100 nA × W/L, on the Vgs = Vds sweep) with the other extractions beside it (constant current at 0.05 and 1.8 V, max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold law, each on the data it describes, with its window, point count and residual: `device/params.csv`, `device/fits.csv` (see "The delay-law comparison" below) |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
-| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state, each output's max_capacitance (searched, `char/limits.csv`); Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
+| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state, each output's max_capacitance (searched, `char/limits.csv`); Liberty per cell and merged per corner; the comparison with the kit's shipped corners, made before any library is written: a cell whose worst-arc median misses the plain-netlist bound (25 %) is withheld from every corner's libraries, per cell and merged, and `char/left_out.txt` names it with the tables that miss (its rows fail the proof as well): `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the analytic delay laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle (the device's own simulated current): `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` (see "The delay-law comparison" below); the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
