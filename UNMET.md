@@ -57,3 +57,4 @@ of its list of promised parts is neither built nor a row here.
 | The main job's table check: transitions that fall with load where the output edge sets them | – (outside CI; the CI set has none) | 0 | at a82ae17: 13, all nor4_1 fall_transition at 0.25 V (rows [11] and [12]: the two slowest input slews, 4.5–7.1 ms, loads 0.025–0.111 pF, up to 2.4 % lower at the heavier load), listed in char/load_monotonicity.txt | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Edge shape below threshold: a declared driver that real drivers agree with, and real pre-drivers in the path gates" |
 | The main job's written libraries leave out each cell, arc and corner whose check misses, with its reason in a comment | – | `wudel verify`'s failing rows withhold their cell, arc or corner from lib/ (the writer's withheld list, liberty/Withheld.h, taken from the proof), UNMET.md naming each | not built: only the Monte Carlo's LVF of multi-input cells is withheld (no independent check judges it); the cells and corners of the three rows above are written into the main job's lib/ as measured | the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
 | The main job's Monte Carlo and the independent check at every corner | – | quantiles, skew and the independent check of every written entry at the main job's corners | the committed report was made at a82ae17, before the independent check existed (its Monte Carlo: inv_1 and nand3_2 at 1.80, 0.55, 0.30 V, 200 samples) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "An independent simulation behind every Liberty entry type and every reported figure" |
+| The sky130_fd_sc_hd cells with timing that the characteriser does not take yet (configs/hd_comb.yaml's `cells: all_combinational` leaves them out by name) | – | every one of the kit's 345 timed cells without state characterised at tt, 25 °C, 1.80 / 0.60 / 0.35 V, or left out for a reason a later issue removes | 32 left out at 7fbbf5d (`./build/wudel check --config configs/hd_comb.yaml`, src/wudel/logic/CellSupport.h, each reason from the netlist): 13 tristate outputs, "output Z is undetermined at A=0 TE_B=1" (TE=0 for einvp): ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, einvn_2, einvn_4, einvn_8, einvp_1, einvp_2, einvp_4, einvp_8; 11 cells whose KAPWR supply pin reads as an output left undetermined: lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_isobufsrckapwr_16; 7 with a transistor body on a supply of their own (VPWRIN or LOWLVPWR): lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4; fah_1, whose pass-transistor stages form a loop of stages driving each other's gates | `./build/wudel check --config configs/hd_comb.yaml` (prints them); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 2: tristate cells and cells with extra power pins come in a later issue) |
