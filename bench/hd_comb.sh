@@ -5,6 +5,7 @@
 # one set of libraries and comparisons; samples/report_hd_comb.md from it (bench/hd_comb_table.py).
 # Each step's wall and CPU go to OUT/times.csv. A chunk that fails is named and the others go on.
 # Usage: JOBS=N CHUNK=C bash bench/hd_comb.sh [OUT]   (defaults: JOBS=3, CHUNK=20, OUT=out-hd)
+#        FINAL_ONLY=1 bash bench/hd_comb.sh OUT       (after a run stopped early: the finished chunks)
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-out-hd}
@@ -21,18 +22,41 @@ step() {  # name, then the command
   echo "$name,$rc,$(tail -1 "$out/time.tmp")" >> "$out/times.csv"
   return $rc
 }
-step logic ./build/wudel logic --config configs/hd_comb.yaml --out "$out" --jobs "$jobs" \
-  > "$out/logic.stdout" 2> "$out/logic.stderr" || { echo "hd_comb: logic failed, see $out/logic.stderr" >&2; exit 1; }
-for c in $(python3 bench/hd_comb_chunks.py "$out" "$chunk"); do
-  n=$(basename "$c" .yaml)
-  [ -f "$out/chunks/$n/done" ] && continue
-  if step "char_chunk_$n" ./build/wudel char --config "$c" --out "$out/chunks/$n" --jobs "$jobs" \
-      > "$out/chunks/$n.stdout" 2> "$out/chunks/$n.stderr"; then
-    touch "$out/chunks/$n/done"
-  else
-    echo "hd_comb: chunk $n failed, see $out/chunks/$n.stderr" >&2
-  fi
-done
-step char ./build/wudel char --config configs/hd_comb.yaml --out "$out" --jobs "$jobs" \
-  > "$out/char.stdout" 2> "$out/char.stderr"
-echo "hd_comb: char exit $? ($out/char.stderr); report: python3 bench/hd_comb_table.py $out"
+if [ -z "${FINAL_ONLY:-}" ]; then
+  step logic ./build/wudel logic --config configs/hd_comb.yaml --out "$out" --jobs "$jobs" \
+    > "$out/logic.stdout" 2> "$out/logic.stderr" || { echo "hd_comb: logic failed, see $out/logic.stderr" >&2; exit 1; }
+  for c in $(python3 bench/hd_comb_chunks.py "$out" "$chunk"); do
+    n=$(basename "$c" .yaml)
+    [ -f "$out/chunks/$n/done" ] && continue
+    if step "char_chunk_$n" ./build/wudel char --config "$c" --out "$out/chunks/$n" --jobs "$jobs" \
+        > "$out/chunks/$n.stdout" 2> "$out/chunks/$n.stderr"; then
+      touch "$out/chunks/$n/done"
+    else
+      echo "hd_comb: chunk $n failed, see $out/chunks/$n.stderr" >&2
+    fi
+  done
+fi
+# The cells all_combinational leaves out, as `wudel check` names them.
+./build/wudel check --config configs/hd_comb.yaml > /dev/null 2> "$out/check.txt"
+# Every chunk done: the whole configuration from the cache. A run stopped early (FINAL_ONLY=1 after
+# it): the cells of the finished chunks alone (OUT/done.yaml), the others named as not run.
+config=configs/hd_comb.yaml
+if ls "$out"/chunks/*.yaml | while read -r c; do [ -f "${c%.yaml}/done" ] || echo missing; done | grep -q missing; then
+  config="$out/done.yaml"
+  python3 - "$out" > "$config" <<'PY'
+import glob, os, re, sys
+out = sys.argv[1]
+cells = []
+for c in sorted(glob.glob(os.path.join(out, "chunks", "*.yaml"))):
+    if os.path.exists(c[:-5] + "/done"):
+        cells += re.search(r"^cells: \[(.*)\]$", open(c).read(), re.M).group(1).split(", ")
+if not cells:
+    sys.exit("hd_comb: no chunk finished")
+src = open(glob.glob(os.path.join(out, "chunks", "00.yaml"))[0]).read()
+print("# The cells of the finished chunks of configs/hd_comb.yaml (bench/hd_comb.sh)")
+print("cells: [%s]" % ", ".join(cells))
+print("".join(l for l in src.splitlines(True) if not l.startswith("#") and not l.startswith("cells:")), end="")
+PY
+fi
+step char ./build/wudel char --config "$config" --out "$out" --jobs "$jobs" > "$out/char.stdout" 2> "$out/char.stderr"
+echo "hd_comb: char on $config exit $? ($out/char.stderr); report: python3 bench/hd_comb_table.py $out ..."

@@ -43,7 +43,14 @@ for r in rows(need(os.path.join(out, "logic", "functions.csv"))):
     if r["cell"] not in taken_logic:
         taken_logic.append(r["cell"])
 logic_fail = sorted({short(r["cell"]) for r in rows(os.path.join(out, "logic", "functions.csv")) if r["pass"] != "1"})
+# The cells all_combinational leaves out: char/cells_left_out.csv of a whole run, else `wudel check`'s
+# lines (OUT/check.txt) when the final char ran on the finished chunks alone.
 not_taken = rows(need(os.path.join(out, "char", "cells_left_out.csv")))
+if not not_taken:
+    for line in open(need(os.path.join(out, "check.txt"))):
+        m = re.match(r"left out: (\S+): (.*)", line.strip())
+        if m:
+            not_taken.append({"cell": short(m.group(1)), "reason": m.group(2)})
 
 # Cells written per corner: the merged libraries' cell groups.
 corners = []
@@ -102,6 +109,10 @@ for c in corners:
     w("| %s | %d | %d | %d |\n" % (c, len(done[c]), lo, len(taken_logic) - len(configured)))
 w("\n")
 
+not_run = [short(c) for c in taken_logic if c not in configured]
+if not_run:
+    w("Not run (%d; taken, proved by logic, not characterised in this run):\n\n%s.\n\n" % (len(not_run), ", ".join(not_run)))
+
 w("## Cells left out\n\n")
 w("Not taken by the characteriser (%d; src/wudel/logic/CellSupport.h, the netlist's reason):\n\n" % len(not_taken))
 w("| cell | reason |\n|---|---|\n")
@@ -121,7 +132,7 @@ w("\n")
 w("## The shipped comparison at 1.80 V, per family\n\n")
 w("Median |ours − kit| / |kit| over each arc's points at the kit's own index (ramp inputs into a\n"
   "capacitor, as the kit measured), the worst arc of each table, as `char/shipped_compare.csv` holds it and\n"
-  "the gate judges it (the spec's 25 %% on plain netlists). Per family: the cell and table with the\n"
+  "the gate judges it (the spec's 25 % on plain netlists). Per family: the cell and table with the\n"
   "largest median, and how many of the family's characterised cells are within the bound.\n\n")
 fam = defaultdict(list)
 for cell, rs in by_cell.items():
@@ -133,7 +144,7 @@ for f in sorted(fam):
     cell, r = max(((cell, r) for cell, rs in fam[f] for r in rs), key=lambda x: float(x[1]["worst_arc_median_rel_error"]))
     m = float(r["worst_arc_median_rel_error"])
     worst_all.append(m)
-    w("| %s | %d | %d | %s | %s | %.1f %% | %s |\n" % (f, len(fam[f]), within, cell, r["table"], 100 * m, r["worst_arc"]))
+    w("| %s | %d | %d | %s | %s | %.2f %% | %s |\n" % (f, len(fam[f]), within, cell, r["table"], 100 * m, r["worst_arc"]))
 w("\n%d families, %d cells compared; %d cells within the bound in every table.\n\n"
   % (len(fam), len(by_cell), sum(1 for rs in by_cell.values() if all(r["pass"] == "true" for r in rs))))
 
