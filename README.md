@@ -233,7 +233,8 @@ tests/extract_test.cpp plants two pins swapped and a transistor removed into cop
 extractions (tests/fixtures/extract/) and shows each fail LVS, and one failing cell among five stop
 the netlist source with its row failing and the others passing.
 
-CI runs the CI set on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
+CI runs the CI set's seven path and mapping cells (not the five added one of each kind: a2111oi_0,
+mux2_1, ha_1, clkbuf_1, dlygate4sd3_1) on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
 extract` and `wudel char` into out-ci-extracted, judged by scripts/unmet_check.sh against an empty
 list: every row there must pass), beside the proof on plain netlists (configs/ci.yaml), and prints
 `bash scripts/shipped_side_by_side.sh out-ci-extracted`: per cell and table the plain and the
@@ -563,6 +564,35 @@ per cell and (process, temperature) on the VDDs the corners give that pair.
 ramp inputs on the kit's inv_1 index) and writes samples/report_shipped_corners.md: per corner the
 worst cell's worst-arc median against the bound, per corner and cell the worst table, and the kit's
 tables that fall with load where ours do not.
+
+## Every combinational cell of sky130_fd_sc_hd (configs/hd_comb.yaml)
+
+`cells: all_combinational` asks for every cell the kit's shipped tt_025C_1v80 library times without
+state (345 of its 428 cells: 69 hold state, 14 have no timing), resolved by `wudel` from that library
+(src/wudel/kit/ShippedCells.h) and the kit's netlist (src/wudel/logic/CellSupport.h): 313 are taken;
+the 32 others (13 tristate cells, 11 with a KAPWR supply pin, 7 with a body on a supply of their own,
+fah_1) are left out by name with their netlist's reason, never stopping the run for the rest, and
+stand on UNMET.md. configs/hd_comb.yaml runs them at tt, 25 °C: 1.80 V on the kit's inv_1 7 × 7 index
+(the shipped comparison then needs no interpolation for the cells on that index) and 0.60 and 0.35 V
+on the same index scaled by the fanout-of-one delay. A cell whose shipped-corner median misses the
+plain-netlist bound is withheld from every library (the char row above).
+`JOBS=3 bash bench/hd_comb.sh` runs `wudel logic` on all of them, then `wudel char` in chunks of 20
+cells (bench/hd_comb_chunks.py: each family's smallest cell first, one result cache), then `wudel char`
+on the whole configuration from that cache; `FINAL_ONLY=1 bash bench/hd_comb.sh OUT` after a run
+stopped early takes the finished chunks alone; `python3 bench/hd_comb_table.py OUT COMMAND COMMIT`
+writes samples/report_hd_comb.md.
+
+What it costs, measured at 7fbbf5d (before the NLDM decks' settled-stretch step of 6599caa) on a
+machine shared with four other runs (load average 15–27 on 8 cores): `wudel logic` on all 313 cells,
+231 s wall on 3 workers, 124 s of ngspice CPU (313 decks); `wudel char` on the first chunk (20 cells,
+85 arcs, the smallest cell of each a* family), 3841 s wall on 3 workers, 3086 s of ngspice CPU: NLDM
+1793 s over 18,854 points (0.095 s per point), the delay-equivalent pin capacitance 1254 s (63 decks,
+20 s each, as much as 66 s for a222oi_1 at 0.60 V: 0.70 of the NLDM decks' CPU on this 7 × 7 grid),
+floors, driver edges and fo4 decks 39 s; 51 s of ngspice CPU per cell and corner. The whole set by
+arithmetic from these, not a run: NLDM 1106 arcs / 85 × 1793 s ≈ 23,300 s, pin capacitance
+313 / 20 × 1254 s ≈ 19,600 s, about 43,000 s of ngspice CPU (12 CPU hours): about 6 h wall on 2
+idle workers, 4 h on 3, 1.5 h on 8; on the loaded machine the first chunk's pace gives about 17 h on 3.
+samples/report_hd_comb.md states what the committed run covered.
 
 ## Real pre-drivers in the path gates (the `paths_predriver` rows)
 
