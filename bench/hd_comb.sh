@@ -59,4 +59,17 @@ print("".join(l for l in src.splitlines(True) if not l.startswith("#") and not l
 PY
 fi
 step char ./build/wudel char --config "$config" --out "$out" --jobs "$jobs" > "$out/char.stdout" 2> "$out/char.stderr"
-echo "hd_comb: char on $config exit $? ($out/char.stderr); report: python3 bench/hd_comb_table.py $out ..."
+echo "hd_comb: char on $config exit $? ($out/char.stderr)"
+# Each merged library read by OpenSTA (its own Warning/Error lines counted) and a 4-bit adder mapped
+# onto it by Yosys (yosys/map_adder.tcl: the cells of the map counted): OUT/tools.csv.
+echo "corner,sta_exit,sta_cells,sta_problems,yosys_exit,yosys_map_cells" > "$out/tools.csv"
+for lib in "$out"/lib/*.lib; do
+  c=$(basename "$lib" .lib)
+  WUDEL_LIB=$lib sta -no_init -exit sta/read_liberty.tcl > "$out/sta_$c.txt" 2>&1
+  src=$?
+  TERM=xterm TMPDIR=/tmp WUDEL_LIB=$lib yosys -c yosys/map_adder.tcl > "$out/yosys_$c.txt" 2>&1
+  yrc=$?
+  echo "$c,$src,$(grep -c '^wudel: cell ' "$out/sta_$c.txt"),$(grep -ci 'warning\|error' "$out/sta_$c.txt"),$yrc,$(awk '/Number of cells:/ { n = $4 } $NF == "cells" && $1 ~ /^[0-9]+$/ { n = $1 } END { print n + 0 }' "$out/yosys_$c.txt")" >> "$out/tools.csv"
+done
+cat "$out/tools.csv"
+echo "hd_comb: report: python3 bench/hd_comb_table.py $out COMMAND COMMIT [STATE]"

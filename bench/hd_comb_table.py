@@ -113,6 +113,13 @@ not_run = [short(c) for c in taken_logic if c not in configured]
 if not_run:
     w("Not run (%d; taken, proved by logic, not characterised in this run):\n\n%s.\n\n" % (len(not_run), ", ".join(not_run)))
 
+w("OpenSTA reads each merged library and Yosys maps a 4-bit adder onto it (yosys/adder4.v; OUT/tools.csv):\n\n")
+w("| corner | OpenSTA exit | cells read | Warning/Error lines | Yosys exit | cells in the adder's map |\n|---|---|---|---|---|---|\n")
+for r in rows(need(os.path.join(out, "tools.csv"))):
+    w("| %s | %s | %s | %s | %s | %s |\n" % (r["corner"], r["sta_exit"], r["sta_cells"], r["sta_problems"], r["yosys_exit"],
+                                          r["yosys_map_cells"]))
+w("\n")
+
 w("## Cells left out\n\n")
 w("Not taken by the characteriser (%d; src/wudel/logic/CellSupport.h, the netlist's reason):\n\n" % len(not_taken))
 w("| cell | reason |\n|---|---|\n")
