@@ -41,7 +41,11 @@ fi
 # Every chunk done: the whole configuration from the cache. A run stopped early (FINAL_ONLY=1 after
 # it): the cells of the finished chunks alone (OUT/done.yaml), the others named as not run.
 config=configs/hd_comb.yaml
-if ls "$out"/chunks/*.yaml | while read -r c; do [ -f "${c%.yaml}/done" ] || echo missing; done | grep -q missing; then
+unfinished=0
+for c in "$out"/chunks/*.yaml; do
+  [ -f "${c%.yaml}/done" ] || unfinished=$((unfinished + 1))
+done
+if [ "$unfinished" -gt 0 ]; then
   config="$out/done.yaml"
   python3 - "$out" > "$config" <<'PY'
 import glob, os, re, sys
