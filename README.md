@@ -594,6 +594,18 @@ arithmetic from these, not a run: NLDM 1106 arcs / 85 × 1793 s ≈ 23,300 s, pi
 idle workers, 4 h on 3, 1.5 h on 8; on the loaded machine the first chunk's pace gives about 17 h on 3.
 samples/report_hd_comb.md states what the committed run covered.
 
+The CI set (configs/ci.yaml) holds a clock buffer (clkbuf_1) and a delay cell (dlygate4sd3_1) beside
+the path cells. Measured at 7fbbf5d on the shared machine with `./build/wudel all --config
+configs/ci.yaml --out OUT --jobs 2`: the seven cells before, cold, 5777 s wall and 2978 s of ngspice
+CPU; the two add 259 s of ngspice CPU (+8.7 %: dlygate4sd3_1 207 s, clkbuf_1 52 s, the decks that name
+them, in a run warm from the seven's cache; the device sweeps and energy-figure decks of the new set,
+60.5 s, take the place of the seven's own), about 2 minutes of wall on 2 idle cores; that nine-cell
+run fails no check UNMET.md does not list (scripts/unmet_check.sh). Three kinds tried
+beside them miss a gate and stay out (UNMET.md, "The CI set with one cell of each kind"): a2111oi_0's
+off-grid runs (6.02 % at 1.80 V), mux2_1's shipped median (cell_fall 26.2 %) and ha_1's two outputs,
+which the independent check and the energy figures do not take; with them the five would have added
+1626 s (+55 %).
+
 ## Real pre-drivers in the path gates (the `paths_predriver` rows)
 
 The path gates above drive a with the library's own declared edge, so by construction they cannot
