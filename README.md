@@ -582,16 +582,18 @@ on the whole configuration from that cache; `FINAL_ONLY=1 bash bench/hd_comb.sh 
 stopped early takes the finished chunks alone; `python3 bench/hd_comb_table.py OUT COMMAND COMMIT`
 writes samples/report_hd_comb.md.
 
-What it costs, measured at 7fbbf5d (before the NLDM decks' settled-stretch step of 6599caa) on a
-machine shared with four other runs (load average 15–27 on 8 cores): `wudel logic` on all 313 cells,
-231 s wall on 3 workers, 124 s of ngspice CPU (313 decks); `wudel char` on the first chunk (20 cells,
-85 arcs, the smallest cell of each a* family), 3841 s wall on 3 workers, 3086 s of ngspice CPU: NLDM
-1793 s over 18,854 points (0.095 s per point), the delay-equivalent pin capacitance 1254 s (63 decks,
-20 s each, as much as 66 s for a222oi_1 at 0.60 V: 0.70 of the NLDM decks' CPU on this 7 × 7 grid),
-floors, driver edges and fo4 decks 39 s; 51 s of ngspice CPU per cell and corner. The whole set by
-arithmetic from these, not a run: NLDM 1106 arcs / 85 × 1793 s ≈ 23,300 s, pin capacitance
-313 / 20 × 1254 s ≈ 19,600 s, about 43,000 s of ngspice CPU (12 CPU hours): about 6 h wall on 2
-idle workers, 4 h on 3, 1.5 h on 8; on the loaded machine the first chunk's pace gives about 17 h on 3.
+What it costs, measured at 7fbbf5d (16a50a1 with `cells: all_combinational`, before the NLDM decks'
+settled-stretch step of 6599caa) on a machine shared with four other runs (load average 15–27 on 8
+cores), 3 workers: `wudel logic` on all 313 cells, 231 s wall, 124 s of ngspice CPU (313 decks);
+`wudel char` on the first two chunks (40 cells, 132 arcs: the smallest cell of each family from a2111o
+to clkinvlp), 3841 + 1611 s wall, 3086 + 1564 s of ngspice CPU: NLDM 2784 s over 29,046 points
+(0.096 s per point), the delay-equivalent pin capacitance 1810 s (122 decks, 15 s each, as much as 66 s
+for a222oi_1 at 0.60 V: 0.65 of the NLDM decks' CPU on this 7 × 7 grid), floors, driver edges and fo4
+decks 56 s; 58 s of ngspice CPU per cell and corner. The whole set by arithmetic from these, not a
+run: NLDM 1106 arcs / 132 × 2784 s ≈ 23,300 s, pin capacitance 313 / 40 × 1810 s ≈ 14,200 s, the rest
+≈ 600 s: about 38,000 s of ngspice CPU (10.6 CPU hours), about 5.3 h wall on 2 idle workers, 3.5 h on
+3, 1.3 h on 8; at the loaded machine's pace of the two chunks (40 cells in 5452 s on 3 workers) about
+12 h on 3.
 samples/report_hd_comb.md states what the committed run covered.
 
 The CI set (configs/ci.yaml) holds a clock buffer (clkbuf_1) and a delay cell (dlygate4sd3_1) beside

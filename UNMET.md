@@ -50,7 +50,7 @@ of its list of promised parts is neither built nor a row here.
 | Planted fault per entry type: a swapped timing sense | – | caught on every cell and corner | planted on nand3_2 (tests/faults/nand3_2_positive_unate.patch, caught by the written senses against the kit's cell at 1.80 V: 6 differences against 0, `bash scripts/plant_faults.sh` at 3ad0dea); into a copy of the written inv_1 library at 0.35 V, caught by the independent check's timing groups without a sensitising vector and its DC truth table's senses, and fall_power's sign flipped caught by its sign row (`ctest --test-dir build -R Independent.SwappedSense`); the independent check judges every cell's senses at both CI corners (`independent_<corner>_<cell>_timing_sense_differences`), but the fault is planted on inv_1 only | the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | Planted fault per entry type: a min written for a max | – | caught by each entry type's independent check and by every gate that takes a worst | planted into copies of the written inv_1 libraries and caught by the independent check: timing tables from the faster of two sensitising vectors (a group without `when` must hold the slower), cell_leakage_power as the smaller state's, capacitance as the smaller of rise and fall, max_capacitance as the faster output edge's load (the larger of the two the rule takes the least of) and as the smallest index point, max_transition as the smallest index point (`ctest --test-dir build -R Independent.MinWrittenForMax`; the pin's least edge in both orders: `ctest --test-dir build -R OutputLimits`), LVF's early sigma written for the late one on made-up samples (`ctest --test-dir build -R IndependentLvf`); not in the path gates or any other gate that takes a worst | the issue "Min and max both ways, interpolation off the grid, one failing item among many" |
 | NLDM step accuracy at the main job's lowest VDD, 0.25 V (tables within 0.5 % of a run at a fixed maxstep of 1/200 of each edge's output transition; at 1.80 and 0.35 V tests/step_accuracy_test.cpp holds it) | – | every value of the sample within 0.5 % | at a82fe5b, by this row's command: 6 of the 7 CI cells within it (delay 0.11 % of the larger of delay and output transition, transition 0.12 %, energy 0.45 %); nand3_2's reference run at the fastest point ([0][0]) stops before the end of its charge window (`meas tran qb find qs at=1.37e-3 failed`, every rung), so its values have no reference | tests/step_accuracy_test.cpp with `vdd: [1.80, 0.25]` and the 0.35 V corner left out (`ctest --test-dir build -R StepAccuracy`) |
-| `.ci/run` within 60 minutes on 2 cores (CI=true, clean clone, empty HOME) | – | 60 min (hard limit 120) | not measured at 7aa9561: the clean clone on 8 cores took 1756 s (the tests 215 s, `wudel all` on configs/ci.yaml 610 s, the extracted run 66 s, the seven planted faults 865 s); a 2-core run of this commit was not made | `d=$(mktemp -d) && git clone -q . "$d/main" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/main" && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
+| `.ci/run` within 60 minutes on 2 cores (CI=true, clean clone, empty HOME) | – | 60 min (hard limit 120) | not measured at 7aa9561: the clean clone on 8 cores took 1756 s (the tests 215 s, `wudel all` on configs/ci.yaml 610 s, the extracted run 66 s, the seven planted faults 865 s); a 2-core run of this commit was not made. `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` alone at 7fbbf5d (16a50a1 with `cells: all_combinational`), on 2 workers of the 8-core machine shared with four other runs (load average 15–27): 5777 s wall (past the 60 minutes by itself, on a loaded host rather than an idle 2-core machine), 2978 s of ngspice CPU; clkbuf_1 and dlygate4sd3_1, added to the CI set then, add 259 s of ngspice CPU to it (the row "The CI set with one cell of each kind" below) | `d=$(mktemp -d) && git clone -q . "$d/main" && ln -s "$PWD/../shared" "$d/shared" && (cd "$d/main" && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run)`; the issue "The main job end to end, four times cheaper per table point, with its report committed" |
 | NLDM decks of the CI set at 0.061 s of ngspice CPU per table point or less | – (printed by .ci/run from OUT/calls.csv) | <= 0.061 s (the first release's 0.243 s / 4) | measured by the clean-clone `bash .ci/run` at 7aa9561 on 8 workers on an otherwise idle machine: 0.0914 s (1047.2 s over 11456 points: the 15 × 17 grid, the kit's 7 × 7 index at 1.80 V, and 1188 paired held-out points, which deck_cost.sh counts with them; without those, 0.0893 s). At e195223 the clean-clone `.ci/run` on 8 workers measured 0.0585 s on the 13 × 15 grid; how much of the difference the 15 × 17 grid's new points (0.098 and 0.125 pF; 0.065 and 0.89 ns) make is not measured. The dearest decks per point are buf_8's (0.16 s) and xor2_1's (0.10 s). Deck for deck the code of 7aa9561 costs what that of e5c2767 does (nand3_2 and buf_8 on the 13 × 15 grid, run one after the other: 0.0919 against 0.0903 s). Earlier: 0.0508 s on 2 cores (taskset) at 913ad68, 13 × 13 | with the settled stretch at maxstep th/25 (README, "The settled stretch": 7-14 % less on xor2_1 and nor4_1, which have no fingers) and parallel fingers merged (README, "Parallel fingers"): `./build/wudel char --config configs/ci.yaml --jobs 2` at 16a50a1 beside the same at abf4cc5, side by side on a machine shared with other runs (load 20-23 on 8 cores): 0.0775 s against 0.0922 s (1.19x; buf_8 2.3x, nand3_2 1.4-1.5x, a21oi_2 1.3-1.4x; xor2_1 0.098-0.105 s and nor4_1 0.080-0.082 s, which have no fingers, are now the dearest and 44 % of the points). The step control is at its accuracy bound (step accuracy test at abf4cc5: transitions 0.493 % at 0.35 V and 0.398 % at 1.80 V against 0.5 %), so a looser trtol is not open; gear, KLU, bypass, per-point windows and breakpoint-free input edges were measured on one nand3_2 arc at 1.80 V and saved 0-6 % or cost more. Before: `./build/wudel char --config configs/ci.yaml --out OUT --jobs 8 && bash scripts/deck_cost.sh OUT/calls.csv` |
 | The main job's shipped-corner medians (configs/first_set.yaml, tt_025C_1v80, plain netlists, each cell and table gated on its worst arc) | – (the main job runs outside CI; in the CI set every cell passes) | every cell's worst-arc median within the spec's 25 % | at a82ae17 (samples/report_first_set.md): mux2i_4 cell_rise 37.3 %, cell_fall 26.5 %, rise_transition 39.3 %, fall_transition 28.4 %; fa_1 cell_rise 26.5 %, cell_fall 33.0 %; maj3_1 cell_fall 31.1 %; the other 8 cells within it. The three cells are still written into the main job's libraries (next rows but one). On extracted netlists at tt_025C_1v80 (configs/first_set_extracted.yaml at 0b1de39, the row "Shipped-corner median" above): fa_1 and maj3_1 within 25 % (worst 11.9 %), mux2i_4 still past it (cell_rise 28.6 %, rise_transition 26.7 %, fast) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The main job's off-grid direct runs (the `heldout` rows of configs/first_set.yaml, at all 18 corners since the points follow the README's rule, the shipped tt_025C_1v80 too) | – (outside CI; the CI set's pass) | every cell within the spec's 5 % at every corner | at a82ae17 (samples/report_first_set.md), 21 of 187 cell-corner rows past it: nand3_2 1.60 V 5.06 %, o2bb2ai_1 1.40 V 6.27 %, xor2_1 1.40 V 5.01 %, a21oi_2 1.20 V 11.4 %, mux2i_4 0.90 V 8.14 %, buf_8 0.90 V 11.2 %, mux2i_4 0.70 V 5.43 %, mux2i_4 0.65 V 5.24 %, inv_1 0.40 V 6.63 %, mux2i_4 0.35 V 7.41 %, buf_8 0.35 V 6.03 %, inv_1 0.275 V 145 %, nand3_2 0.275 V 13.8 %, nor4_1 0.275 V 11.6 %, inv_1 0.25 V 22.9 %, nand3_2 0.25 V 5.00006 %, nor4_1 0.25 V 803 %, a21oi_2 0.25 V 10.5 %, o2bb2ai_1 0.25 V 5.05 %, xor2_1 0.25 V 6.72 %, mux2i_4 0.25 V 64.1 %. The largest are relative errors of delays near zero under millisecond input slews (nor4_1 A→Y cell_fall at 0.25 V, slew 4.93 ms: direct 3.10 µs, table −21.8 µs; inv_1 at 0.275 V: direct 13.9 µs, table −6.30 µs, slew 4.68 ms), where the step accuracy test judges a delay against the larger of it and its output transition; the rest are interpolation misses on the 13 × 13 grid, which configs/first_set.yaml keeps (the CI set's last two load intervals got their midpoints for the same kind of miss). Those figures are of points drawn with the Monte Carlo seed (2 × 2 per arc) and of a delay's error as a ratio to the delay; the points by rule (24 per arc on its 13 × 13 grid) and a delay's error as a share of the larger of it and its output transition have not run on this set | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "Min and max both ways, interpolation off the grid, one failing item among many" (item 4) |
@@ -58,7 +58,7 @@ of its list of promised parts is neither built nor a row here.
 | The main job's written libraries leave out each cell, arc and corner whose check misses, with its reason in a comment | – | `wudel verify`'s failing rows withhold their cell, arc or corner from lib/ (the writer's withheld list, liberty/Withheld.h, taken from the proof), UNMET.md naming each | not built: only the Monte Carlo's LVF of multi-input cells is withheld (no independent check judges it); the cells and corners of the three rows above are written into the main job's lib/ as measured | the issue "Accuracy gates that fail CI when missed, and no library entry written that misses its check" |
 | The main job's Monte Carlo and the independent check at every corner | – | quantiles, skew and the independent check of every written entry at the main job's corners | the committed report was made at a82ae17, before the independent check existed (its Monte Carlo: inv_1 and nand3_2 at 1.80, 0.55, 0.30 V, 200 samples) | `bash scripts/run.sh --jobs 8` (samples/report_first_set.md, `verify/summary.csv` of its out/); the issue "An independent simulation behind every Liberty entry type and every reported figure" |
 | The sky130_fd_sc_hd cells with timing that the characteriser does not take yet (configs/hd_comb.yaml's `cells: all_combinational` leaves them out by name) | – | every one of the kit's 345 timed cells without state characterised at tt, 25 °C, 1.80 / 0.60 / 0.35 V, or left out for a reason a later issue removes | 32 left out at 7fbbf5d (`./build/wudel check --config configs/hd_comb.yaml`, src/wudel/logic/CellSupport.h, each reason from the netlist): 13 tristate outputs, "output Z is undetermined at A=0 TE_B=1" (TE=0 for einvp): ebufn_1, ebufn_2, ebufn_4, ebufn_8, einvn_0, einvn_1, einvn_2, einvn_4, einvn_8, einvp_1, einvp_2, einvp_4, einvp_8; 11 cells whose KAPWR supply pin reads as an output left undetermined: lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_4, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_isobufsrckapwr_16; 7 with a transistor body on a supply of their own (VPWRIN or LOWLVPWR): lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_4; fah_1, whose pass-transistor stages form a loop of stages driving each other's gates | `./build/wudel check --config configs/hd_comb.yaml` (prints them); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 2: tristate cells and cells with extra power pins come in a later issue) |
-| Every combinational cell of sky130_fd_sc_hd characterised at tt, 25 °C, 1.80 V (the kit's 7 × 7 index), 0.60 and 0.35 V (configs/hd_comb.yaml, `cells: all_combinational`): the 273 taken cells not yet run | – (outside CI) | every one of the 313 cells the characteriser takes in the libraries at all three corners, or left out by name with its measured reason | at 7fbbf5d (samples/report_hd_comb.md, `JOBS=3 bash bench/hd_comb.sh out-hd` stopped after 2 of its 16 chunks, then `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd`): 40 cells characterised (each family's smallest of a2111o … clkinvlp), 34 of them in the merged libraries at 1.80 and 0.60 V and 33 at 0.35 V, OpenSTA reading each with no warning, Yosys mapping a 4-bit adder onto each; logic proved all 313 (231 s wall on 3 workers). Not run: a2111o_2, a2111o_4, a2111oi_1, a2111oi_2, a2111oi_4, a211o_2, a211o_4, a211oi_2, a211oi_4, a21bo_2, a21bo_4, a21boi_1, a21boi_2, a21boi_4, a21o_2, a21o_4, a21oi_2, a21oi_4, a221o_2, a221o_4, a221oi_2, a221oi_4, a22o_2, a22o_4, a22oi_2, a22oi_4, a2bb2o_2, a2bb2o_4, a2bb2oi_2, a2bb2oi_4, a311o_2, a311o_4, a311oi_2, a311oi_4, a31o_2, a31o_4, a31oi_2, a31oi_4, a32o_2, a32o_4, a32oi_2, a32oi_4, a41o_2, a41o_4, a41oi_2, a41oi_4, and2_1, and2_2, and2_4, and2b_2, and2b_4, and3_2, and3_4, and3b_2, and3b_4, and4_2, and4_4, and4b_2, and4b_4, and4bb_2, and4bb_4, buf_12, buf_16, buf_2, buf_4, buf_6, buf_8, bufbuf_16, bufinv_16, clkbuf_16, clkbuf_2, clkbuf_4, clkbuf_8, clkdlybuf4s15_2, clkdlybuf4s18_2, clkdlybuf4s25_2, clkdlybuf4s50_2, clkinv_16, clkinv_2, clkinv_4, clkinv_8, clkinvlp_4, dlygate4sd1_1, dlygate4sd2_1, dlygate4sd3_1, dlymetal6s2s_1, dlymetal6s4s_1, dlymetal6s6s_1, fa_1, fa_2, fa_4, fahcin_1, fahcon_1, ha_1, ha_2, ha_4, inv_1, inv_12, inv_16, inv_2, inv_4, inv_6, inv_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_4, lpflow_isobufsrc_8, maj3_1, maj3_2, maj3_4, mux2_1, mux2_2, mux2_4, mux2_8, mux2i_1, mux2i_2, mux2i_4, mux4_1, mux4_2, mux4_4, nand2_1, nand2_2, nand2_4, nand2_8, nand2b_1, nand2b_2, nand2b_4, nand3_1, nand3_2, nand3_4, nand3b_1, nand3b_2, nand3b_4, nand4_1, nand4_2, nand4_4, nand4b_1, nand4b_2, nand4b_4, nand4bb_1, nand4bb_2, nand4bb_4, nor2_1, nor2_2, nor2_4, nor2_8, nor2b_1, nor2b_2, nor2b_4, nor3_1, nor3_2, nor3_4, nor3b_1, nor3b_2, nor3b_4, nor4_1, nor4_2, nor4_4, nor4b_1, nor4b_2, nor4b_4, nor4bb_1, nor4bb_2, nor4bb_4, o2111a_1, o2111a_2, o2111a_4, o2111ai_1, o2111ai_2, o2111ai_4, o211a_1, o211a_2, o211a_4, o211ai_1, o211ai_2, o211ai_4, o21a_1, o21a_2, o21a_4, o21ai_0, o21ai_1, o21ai_2, o21ai_4, o21ba_1, o21ba_2, o21ba_4, o21bai_1, o21bai_2, o21bai_4, o221a_1, o221a_2, o221a_4, o221ai_1, o221ai_2, o221ai_4, o22a_1, o22a_2, o22a_4, o22ai_1, o22ai_2, o22ai_4, o2bb2a_1, o2bb2a_2, o2bb2a_4, o2bb2ai_1, o2bb2ai_2, o2bb2ai_4, o311a_1, o311a_2, o311a_4, o311ai_0, o311ai_1, o311ai_2, o311ai_4, o31a_1, o31a_2, o31a_4, o31ai_1, o31ai_2, o31ai_4, o32a_1, o32a_2, o32a_4, o32ai_1, o32ai_2, o32ai_4, o41a_1, o41a_2, o41a_4, o41ai_1, o41ai_2, o41ai_4, or2_0, or2_1, or2_2, or2_4, or2b_1, or2b_2, or2b_4, or3_1, or3_2, or3_4, or3b_1, or3b_2, or3b_4, or4_1, or4_2, or4_4, or4b_1, or4b_2, or4b_4, or4bb_1, or4bb_2, or4bb_4, probe_p_8, probec_p_8, xnor2_1, xnor2_2, xnor2_4, xnor3_1, xnor3_2, xnor3_4, xor2_1, xor2_2, xor2_4, xor3_1, xor3_2, xor3_4 (the issue measured mux4_1 cell_fall 29.0 % and xnor3_1 cell_fall 31.8 % against the kit at f7595ab: both among them). The whole set costs about 12 CPU hours by arithmetic from the run (README, "Every combinational cell of sky130_fd_sc_hd") | `JOBS=3 bash bench/hd_comb.sh out-hd` (it resumes at the first unfinished chunk); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" |
+| Every combinational cell of sky130_fd_sc_hd characterised at tt, 25 °C, 1.80 V (the kit's 7 × 7 index), 0.60 and 0.35 V (configs/hd_comb.yaml, `cells: all_combinational`): the 273 taken cells not yet run | – (outside CI) | every one of the 313 cells the characteriser takes in the libraries at all three corners, or left out by name with its measured reason | at 7fbbf5d (samples/report_hd_comb.md, `JOBS=3 bash bench/hd_comb.sh out-hd` stopped after 2 of its 16 chunks, then `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd`): 40 cells characterised (each family's smallest of a2111o … clkinvlp), 34 of them in the merged libraries at 1.80 and 0.60 V and 33 at 0.35 V, OpenSTA reading each with no warning, Yosys mapping a 4-bit adder onto each; logic proved all 313 (231 s wall on 3 workers). Not run: a2111o_2, a2111o_4, a2111oi_1, a2111oi_2, a2111oi_4, a211o_2, a211o_4, a211oi_2, a211oi_4, a21bo_2, a21bo_4, a21boi_1, a21boi_2, a21boi_4, a21o_2, a21o_4, a21oi_2, a21oi_4, a221o_2, a221o_4, a221oi_2, a221oi_4, a22o_2, a22o_4, a22oi_2, a22oi_4, a2bb2o_2, a2bb2o_4, a2bb2oi_2, a2bb2oi_4, a311o_2, a311o_4, a311oi_2, a311oi_4, a31o_2, a31o_4, a31oi_2, a31oi_4, a32o_2, a32o_4, a32oi_2, a32oi_4, a41o_2, a41o_4, a41oi_2, a41oi_4, and2_1, and2_2, and2_4, and2b_2, and2b_4, and3_2, and3_4, and3b_2, and3b_4, and4_2, and4_4, and4b_2, and4b_4, and4bb_2, and4bb_4, buf_12, buf_16, buf_2, buf_4, buf_6, buf_8, bufbuf_16, bufinv_16, clkbuf_16, clkbuf_2, clkbuf_4, clkbuf_8, clkdlybuf4s15_2, clkdlybuf4s18_2, clkdlybuf4s25_2, clkdlybuf4s50_2, clkinv_16, clkinv_2, clkinv_4, clkinv_8, clkinvlp_4, dlygate4sd1_1, dlygate4sd2_1, dlygate4sd3_1, dlymetal6s2s_1, dlymetal6s4s_1, dlymetal6s6s_1, fa_1, fa_2, fa_4, fahcin_1, fahcon_1, ha_1, ha_2, ha_4, inv_1, inv_12, inv_16, inv_2, inv_4, inv_6, inv_8, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_16, lpflow_isobufsrc_2, lpflow_isobufsrc_4, lpflow_isobufsrc_8, maj3_1, maj3_2, maj3_4, mux2_1, mux2_2, mux2_4, mux2_8, mux2i_1, mux2i_2, mux2i_4, mux4_1, mux4_2, mux4_4, nand2_1, nand2_2, nand2_4, nand2_8, nand2b_1, nand2b_2, nand2b_4, nand3_1, nand3_2, nand3_4, nand3b_1, nand3b_2, nand3b_4, nand4_1, nand4_2, nand4_4, nand4b_1, nand4b_2, nand4b_4, nand4bb_1, nand4bb_2, nand4bb_4, nor2_1, nor2_2, nor2_4, nor2_8, nor2b_1, nor2b_2, nor2b_4, nor3_1, nor3_2, nor3_4, nor3b_1, nor3b_2, nor3b_4, nor4_1, nor4_2, nor4_4, nor4b_1, nor4b_2, nor4b_4, nor4bb_1, nor4bb_2, nor4bb_4, o2111a_1, o2111a_2, o2111a_4, o2111ai_1, o2111ai_2, o2111ai_4, o211a_1, o211a_2, o211a_4, o211ai_1, o211ai_2, o211ai_4, o21a_1, o21a_2, o21a_4, o21ai_0, o21ai_1, o21ai_2, o21ai_4, o21ba_1, o21ba_2, o21ba_4, o21bai_1, o21bai_2, o21bai_4, o221a_1, o221a_2, o221a_4, o221ai_1, o221ai_2, o221ai_4, o22a_1, o22a_2, o22a_4, o22ai_1, o22ai_2, o22ai_4, o2bb2a_1, o2bb2a_2, o2bb2a_4, o2bb2ai_1, o2bb2ai_2, o2bb2ai_4, o311a_1, o311a_2, o311a_4, o311ai_0, o311ai_1, o311ai_2, o311ai_4, o31a_1, o31a_2, o31a_4, o31ai_1, o31ai_2, o31ai_4, o32a_1, o32a_2, o32a_4, o32ai_1, o32ai_2, o32ai_4, o41a_1, o41a_2, o41a_4, o41ai_1, o41ai_2, o41ai_4, or2_0, or2_1, or2_2, or2_4, or2b_1, or2b_2, or2b_4, or3_1, or3_2, or3_4, or3b_1, or3b_2, or3b_4, or4_1, or4_2, or4_4, or4b_1, or4b_2, or4b_4, or4bb_1, or4bb_2, or4bb_4, probe_p_8, probec_p_8, xnor2_1, xnor2_2, xnor2_4, xnor3_1, xnor3_2, xnor3_4, xor2_1, xor2_2, xor2_4, xor3_1, xor3_2, xor3_4 (the issue measured mux4_1 cell_fall 29.0 % and xnor3_1 cell_fall 31.8 % against the kit at f7595ab: both among them). The whole set costs about 10.6 CPU hours of ngspice by arithmetic from the run (README, "Every combinational cell of sky130_fd_sc_hd") | `JOBS=3 bash bench/hd_comb.sh out-hd` (it resumes at the first unfinished chunk); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" |
 | hd cells withheld from the libraries: their shipped-corner median (tt_025C_1v80, plain netlists, worst arc) above the spec's 25 % | – (outside CI; the run's char_shipped rows of these cells fail in its verify/summary.csv) | each within 25 % on plain netlists (10 % extracted) and written | at 7fbbf5d (samples/report_hd_comb.md, char/left_out.txt of `bash bench/hd_comb.sh`): and2b_1 cell_fall 31.8 % (A_N->X), and3b_1 cell_fall 29.0 % (A_N->X), and4b_1 cell_fall 33.9 % (A_N->X), and4bb_1 cell_fall 33.1 % (B_N->X), bufbuf_8 rise_transition 28.3 % and fall_transition 29.7 % (A->X), bufinv_8 rise_transition 27.9 % and fall_transition 29.5 % (A->Y); every other table of the six within 25 %. The inverted inputs' falls and the two-stage _8 buffers' transitions miss; the 34 other cells within 25 % (worst a222oi_1 cell_fall 24.99 %) | `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd` (char/shipped_compare.csv); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | clkdlybuf4s50_1 at 0.35 V | – | a library at every hd_comb corner | below its functional floor at 0.35 V (floor 0.60 V: output level 0 % of VDD at !A -> X, no gain above 1 from A; char/floor.csv at 7fbbf5d, samples/report_hd_comb.md): no table, no library at tt_025C_0v35 | `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd` (char/floor.csv); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" |
 | The proof on the hd_comb libraries: the held-out direct runs at 0.60 and 0.35 V on every family's smallest cell, the independent check, the written senses and the netlist audit (`wudel verify`) | – | every family's smallest cell within the held-out 5 % at 0.60 and 0.35 V; each written entry judged | not run: bench/hd_comb.sh runs logic and char (the shipped comparison, OpenSTA's read, a Yosys map) and no `wudel verify`; verify has no notion of a withheld cell (a cell left out of the merged library is judged as missing) | `./build/wudel verify --config configs/hd_comb.yaml --out OUT` after `bash bench/hd_comb.sh OUT`; the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 3) |

@@ -1,6 +1,6 @@
 # Every combinational cell of sky130_fd_sc_hd at tt, 25 °C: 1.80, 0.60 and 0.35 V
 
-Made by `JOBS=3 bash bench/hd_comb.sh out-hd` at 7fbbf5d (the chunks' and the final char's decks the same as 16a50a1's) (configs/hd_comb.yaml: `cells: all_combinational`, the kit's inv_1 7 × 7 index at
+Made by `JOBS=3 bash bench/hd_comb.sh out-hd` at 7fbbf5d (16a50a1 with this branch's first change, before its rebase onto 2368755: the decks are 16a50a1's) (configs/hd_comb.yaml: `cells: all_combinational`, the kit's inv_1 7 × 7 index at
 1.80 V, scaled by the fanout-of-one delay at 0.60 and 0.35 V; plain netlists, the project's default
 driver edges and receiving gates; the shipped comparison with the kit's ramps into capacitors), on a
 machine shared with four other runs (load average 15-27 on 8 cores).
