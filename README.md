@@ -127,7 +127,7 @@ is missing.
 
 | key | meaning |
 |---|---|
-| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist. Cells of sky130_fd_sc_hdll are named in full (sky130_fd_sc_hdll__inv_1) and must exist in its CDL; one configuration holds the cells of one library (see "sky130_fd_sc_hdll" below) |
+| cells | cell names, with or without the sky130_fd_sc_hd__ prefix; must exist in the kit's netlist. Cells of sky130_fd_sc_hdll are named in full (sky130_fd_sc_hdll__inv_1) and must exist in its CDL; one configuration holds the cells of one library (see "sky130_fd_sc_hdll" below). Or `all_combinational`: every cell the kit's shipped sky130_fd_sc_hd tt_025C_1v80 library times without state (a timing group, no ff, latch or statetable: 345), those the characteriser takes run (313), each of the others left out by name with its netlist's reason (`wudel check` prints them on stderr, `wudel char` writes char/cells_left_out.csv); one such cell never stops the run for the rest |
 | processes | sections of combined/sky130.lib.spice: tt, ss, ff, sf, fs, ... |
 | vdd | volts, strictly monotonic, each in (0, 1.95] |
 | temperatures | degrees C, each in −40 … 125 |
@@ -154,7 +154,7 @@ is missing.
 | extract | with `netlist: extracted`: every cell the decks simulate (the configured cells, and inv_1, inv_2, inv_4, inv_8, inv_16, which drive, load and chain them) extracted from the kit's layout by Magic, its port order checked against the kit's schematic netlist and Netgen LVS against it: `extract/cells.spice`, `extract/lvs.csv`, rows `lvs_<cell>_port_order_differences` and `lvs_<cell>_netgen_mismatch` of `verify/summary.csv`; with `plain`, nothing |
 | device | I-V sweeps of nfet_01v8, pfet_01v8, pfet_01v8_hvt at the cells' widths (Id-Vgs at nine drain biases, Id-Vds at seven gate biases, and Id with gate and drain swept together, Vgs = Vds); the one threshold `vth_v` (constant current, 100 nA × W/L, on the Vgs = Vds sweep) with the other extractions beside it (constant current at 0.05 and 1.8 V, max gm), slope factor m, DIBL; Levenberg–Marquardt fits of the square law, alpha-power law and subthreshold law, each on the data it describes, with its window, point count and residual: `device/params.csv`, `device/fits.csv` (see "The delay-law comparison" below) |
 | logic | each cell's function from its transistors, proved on every input vector in ngspice at 1.8 V and the lowest VDD; timing arcs: `logic/functions.csv`, `logic/arcs.csv` |
-| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state, each output's max_capacitance (searched, `char/limits.csv`); Liberty per cell and merged per corner; the comparison with the kit's shipped corners: `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
+| char | functional floor, NLDM tables (one deck per cell, output and corner, stop time searched per arc until the output settles), pin capacitance, leakage per state, each output's max_capacitance (searched, `char/limits.csv`); Liberty per cell and merged per corner; the comparison with the kit's shipped corners, made before any library is written: a cell whose worst-arc median misses the plain-netlist bound (25 %) is withheld from every corner's libraries, per cell and merged, and `char/left_out.txt` names it with the tables that miss (its rows fail the proof as well): `char/*.csv`, `lib/<corner>/<cell>.lib`, `lib/<corner>.lib` |
 | compare | inverter and cell chains over the VDD grid against the analytic delay laws, the thesis's eq. 5.6 as written and with its current's VDD term restored, and the oracle (the device's own simulated current): `errors/points.csv`, `errors/hist_<model>.csv`, `errors/summary.csv` (see "The delay-law comparison" below); the fitted laws played back in ngspice (see "Device laws played back in ngspice" below): `errors/playback.csv`, `errors/playback_iv.csv`, `errors/hist_playback_<law>.csv` |
 | mc | local-mismatch Monte Carlo on a 3×3 subset of each corner's NLDM grid (first, middle and last slew and load): each sample is the cell's NLDM deck itself (templates/arc_nldm.sp, the same edges, receiving gates and measurements) in section tt_mm with a fixed seed, one deck per sample holding every arc and point (see "LVF" below): `mc/quantiles.csv`, `mc/samples/`, `mc/lvf_ci.csv` (each LVF statistic with its 95 % bootstrap interval), `mc/outliers.csv`, `mc/nominal.csv`; LVF groups in `mc/lvf/` and in `mc/lvf_lib/<corner>.lib` (the merged library with every planned cell's groups, read by the statistical path check). The written libraries, per cell and merged, carry the LVF of the cells the independent check of `wudel verify` judges (one-input cells); every other cell's timing groups hold a comment saying theirs is withheld (UNMET.md) |
 | energy | per cell and corner, from the per-cell libraries: energy per output edge (internal + C VDD²/2), leakage (cell_leakage_power), delay, energy-delay product, at a stated point (load 4 × the cell's mean input capacitance, input slew = the cell's own output transition there, clock cycle 20 delays, activity 0.1); the minimum-energy VDD of E_op = 0.1 × E_edge + P_leak × T_cycle among the configured VDDs: `energy/energy.csv`, `energy/min_energy.csv` |
@@ -233,7 +233,8 @@ tests/extract_test.cpp plants two pins swapped and a transistor removed into cop
 extractions (tests/fixtures/extract/) and shows each fail LVS, and one failing cell among five stop
 the netlist source with its row failing and the others passing.
 
-CI runs the CI set on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
+CI runs the CI set's seven path and mapping cells (not the five added one of each kind: a2111oi_0,
+mux2_1, ha_1, clkbuf_1, dlygate4sd3_1) on extracted netlists at the shipped corner (configs/ci_extracted.yaml: `wudel
 extract` and `wudel char` into out-ci-extracted, judged by scripts/unmet_check.sh against an empty
 list: every row there must pass), beside the proof on plain netlists (configs/ci.yaml), and prints
 `bash scripts/shipped_side_by_side.sh out-ci-extracted`: per cell and table the plain and the
@@ -563,6 +564,49 @@ per cell and (process, temperature) on the VDDs the corners give that pair.
 ramp inputs on the kit's inv_1 index) and writes samples/report_shipped_corners.md: per corner the
 worst cell's worst-arc median against the bound, per corner and cell the worst table, and the kit's
 tables that fall with load where ours do not.
+
+## Every combinational cell of sky130_fd_sc_hd (configs/hd_comb.yaml)
+
+`cells: all_combinational` asks for every cell the kit's shipped tt_025C_1v80 library times without
+state (345 of its 428 cells: 69 hold state, 14 have no timing), resolved by `wudel` from that library
+(src/wudel/kit/ShippedCells.h) and the kit's netlist (src/wudel/logic/CellSupport.h): 313 are taken;
+the 32 others (13 tristate cells, 11 with a KAPWR supply pin, 7 with a body on a supply of their own,
+fah_1) are left out by name with their netlist's reason, never stopping the run for the rest, and
+stand on UNMET.md. configs/hd_comb.yaml runs them at tt, 25 °C: 1.80 V on the kit's inv_1 7 × 7 index
+(the shipped comparison then needs no interpolation for the cells on that index) and 0.60 and 0.35 V
+on the same index scaled by the fanout-of-one delay. A cell whose shipped-corner median misses the
+plain-netlist bound is withheld from every library (the char row above).
+`JOBS=3 bash bench/hd_comb.sh` runs `wudel logic` on all of them, then `wudel char` in chunks of 20
+cells (bench/hd_comb_chunks.py: each family's smallest cell first, one result cache), then `wudel char`
+on the whole configuration from that cache; `FINAL_ONLY=1 bash bench/hd_comb.sh OUT` after a run
+stopped early takes the finished chunks alone; `python3 bench/hd_comb_table.py OUT COMMAND COMMIT`
+writes samples/report_hd_comb.md.
+
+What it costs, measured at 7fbbf5d (16a50a1 with `cells: all_combinational`, before the NLDM decks'
+settled-stretch step of 6599caa) on a machine shared with four other runs (load average 15–27 on 8
+cores), 3 workers: `wudel logic` on all 313 cells, 231 s wall, 124 s of ngspice CPU (313 decks);
+`wudel char` on the first two chunks (40 cells, 132 arcs: the smallest cell of each family from a2111o
+to clkinvlp), 3841 + 1611 s wall, 3086 + 1564 s of ngspice CPU: NLDM 2784 s over 29,046 points
+(0.096 s per point), the delay-equivalent pin capacitance 1810 s (122 decks, 15 s each, as much as 66 s
+for a222oi_1 at 0.60 V: 0.65 of the NLDM decks' CPU on this 7 × 7 grid), floors, driver edges and fo4
+decks 56 s; 58 s of ngspice CPU per cell and corner. The whole set by arithmetic from these, not a
+run: NLDM 1106 arcs / 132 × 2784 s ≈ 23,300 s, pin capacitance 313 / 40 × 1810 s ≈ 14,200 s, the rest
+≈ 600 s: about 38,000 s of ngspice CPU (10.6 CPU hours), about 5.3 h wall on 2 idle workers, 3.5 h on
+3, 1.3 h on 8; at the loaded machine's pace of the two chunks (40 cells in 5452 s on 3 workers) about
+12 h on 3.
+samples/report_hd_comb.md states what the committed run covered.
+
+The CI set (configs/ci.yaml) holds a clock buffer (clkbuf_1) and a delay cell (dlygate4sd3_1) beside
+the path cells. Measured at 7fbbf5d on the shared machine with `./build/wudel all --config
+configs/ci.yaml --out OUT --jobs 2`: the seven cells before, cold, 5777 s wall and 2978 s of ngspice
+CPU; the two add 259 s of ngspice CPU (+8.7 %: dlygate4sd3_1 207 s, clkbuf_1 52 s, the decks that name
+them, in a run warm from the seven's cache; the device sweeps and energy-figure decks of the new set,
+60.5 s, take the place of the seven's own), about 2 minutes of wall on 2 idle cores; that nine-cell
+run fails no check UNMET.md does not list (scripts/unmet_check.sh). Three kinds tried
+beside them miss a gate and stay out (UNMET.md, "The CI set with one cell of each kind"): a2111oi_0's
+off-grid runs (6.02 % at 1.80 V), mux2_1's shipped median (cell_fall 26.2 %) and ha_1's two outputs,
+which the independent check and the energy figures do not take; with them the five would have added
+1626 s (+55 %).
 
 ## Real pre-drivers in the path gates (the `paths_predriver` rows)
 
