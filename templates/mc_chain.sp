@@ -51,7 +51,10 @@ while tries < 8
   meas tran yl1 find v(y) at=$&n1
   meas tran yl2 find v(y) at=$&t1
   meas tran yh1 find v(y) at=$&n2
-  meas tran yh2 find v(y) at=$&tstop
+  * at 0.999 of the window: `$&` writes 6 digits, and tstop written so rounds up past the
+  * run's last point as often as not (`find at=` then fails as out of interval)
+  let tlast = 0.999 * tstop
+  meas tran yh2 find v(y) at=$&tlast
   if abs(yl2 - yl1) < 0.005 * vdd
     if abs(yh2 - yh1) < 0.005 * vdd
       let settled = 1

@@ -50,7 +50,10 @@ while tries < 8
   meas tran yh1 find v(y) at=$&n1
   meas tran yh2 find v(y) at=$&t1
   meas tran yl1 find v(y) at=$&n2
-  meas tran yl2 find v(y) at=$&tstop
+  * at 0.999 of the window: `$&` writes 6 digits, and tstop written so rounds up past the
+  * run's last point as often as not (`find at=` then fails as out of interval)
+  let tlast = 0.999 * tstop
+  meas tran yl2 find v(y) at=$&tlast
   if abs(yh2 - yh1) < 0.005 * vdd
     if abs(yl2 - yl1) < 0.005 * vdd
       let settled = 1
@@ -86,7 +89,10 @@ if settled = 1
     tran $&finestep $&tstop 0 $&finestep
   end
   meas tran yh2 find v(y) at=$&t1
-  meas tran yl2 find v(y) at=$&tstop
+  * at 0.999 of the window: `$&` writes 6 digits, and tstop written so rounds up past the
+  * run's last point as often as not (`find at=` then fails as out of interval)
+  let tlast = 0.999 * tstop
+  meas tran yl2 find v(y) at=$&tlast
   meas tran tpd_rise trig v(a) val={{VIN_RISE}} rise=1 targ v(y) val={{VOUT_RISE}} rise=1
   meas tran tpd_fall trig v(a) val={{VIN_FALL}} fall=1 targ v(y) val={{VOUT_FALL}} fall=1
   meas tran slew_rise trig v(y) val={{SLEW_LO_RISE}} rise=1 targ v(y) val={{SLEW_HI_RISE}} rise=1
