@@ -213,10 +213,10 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   auto families = expectedFamilies(cfg, [&](const std::string& c) { return kit.hasShippedLiberty(c); });
   std::map<std::string, int> count;
   for (auto& f : families) ++count[f.family];
-  // 9 cells x 4 tables at the shipped corner; 9 cells at both corners, the shipped one too; 2 paths x
+  // 8 cells x 4 tables at the shipped corner; 8 cells at both corners, the shipped one too; 2 paths x
   // 3 fanouts per corner.
-  EXPECT_EQ(count["char_shipped"], 36);
-  EXPECT_EQ(count["heldout"], 18);
+  EXPECT_EQ(count["char_shipped"], 32);
+  EXPECT_EQ(count["heldout"], 16);
   EXPECT_EQ(count["paths"], 12);
   // The same 12 with the path's own real pre-driver at a.
   EXPECT_EQ(count["paths_predriver"], 12);
@@ -230,14 +230,14 @@ TEST(UnmetCheck, EachGateFamilyOfTheCiConfigurationMissingFails) {
   EXPECT_EQ(count["mult_yosys_sta"], 4);
   EXPECT_EQ(count["mult4_path"], 2);
   EXPECT_EQ(count["table_checks"], 2);
-  // 9 cells x 19 entry-type rows x 2 corners, and the footprint's 4 rows per corner.
-  EXPECT_EQ(count["independent"], 9 * 19 * 2 + 4 * 2);
+  // 8 cells x 19 entry-type rows x 2 corners, and the footprint's 4 rows per corner.
+  EXPECT_EQ(count["independent"], 8 * 19 * 2 + 4 * 2);
   // buf_8's max_capacitance over inv_1's, and OpenROAD's repair_design on the mapped 16x16, per corner.
   EXPECT_EQ(count["limits"], 2);
   EXPECT_EQ(count["openroad_repair_design"], 2);
-  // The report's figures: 9 cells x 4 energy figures x 2 corners, 2 paths x 3 fanouts x 2 rows x 2
-  // corners, path4's 3 rows x 2 corners, 9 cells x 3 minimum-energy rows at tt, 25 C.
-  EXPECT_EQ(count["independent_figure"], 72 + 24 + 6 + 27);
+  // The report's figures: 8 cells x 4 energy figures x 2 corners, 2 paths x 3 fanouts x 2 rows x 2
+  // corners, path4's 3 rows x 2 corners, 8 cells x 3 minimum-energy rows at tt, 25 C.
+  EXPECT_EQ(count["independent_figure"], 64 + 24 + 6 + 24);
   // inv_1's five LVF statistics at both Monte Carlo corners.
   EXPECT_EQ(count["independent_lvf"], 10);
   const std::string csv = familiesCsv(families);

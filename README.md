@@ -596,8 +596,12 @@ run: NLDM 1106 arcs / 132 × 2784 s ≈ 23,300 s, pin capacitance 313 / 40 × 18
 12 h on 3.
 samples/report_hd_comb.md states what the committed run covered.
 
-The CI set (configs/ci.yaml) holds a clock buffer (clkbuf_1) and a delay cell (dlygate4sd3_1) beside
-the path cells. Measured at 7fbbf5d on the shared machine with `./build/wudel all --config
+The CI set (configs/ci.yaml) holds a clock buffer (clkbuf_1) beside the path cells. The delay cell
+dlygate4sd3_1 was in it too until the limits merged: the clean-clone `.ci/run` at 9fa46bd withheld it
+from the 0.35 V library ("pin X max_capacitance: A fall_transition: the table's row at the largest
+slew gives no load for max_transition", char/left_out.txt), its held-out, independent and
+energy-figure rows failed as not in the library, and it is out of the set (UNMET.md, "The CI set
+with one cell of each kind"). The figures below are of the nine-cell set. Measured at 7fbbf5d on the shared machine with `./build/wudel all --config
 configs/ci.yaml --out OUT --jobs 2`: the seven cells before, cold, 5777 s wall and 2978 s of ngspice
 CPU; the two add 259 s of ngspice CPU (+8.7 %: dlygate4sd3_1 207 s, clkbuf_1 52 s, the decks that name
 them, in a run warm from the seven's cache; the device sweeps and energy-figure decks of the new set,

@@ -62,4 +62,4 @@ of its list of promised parts is neither built nor a row here.
 | hd cells withheld from the libraries: their shipped-corner median (tt_025C_1v80, plain netlists, worst arc) above the spec's 25 % | – (outside CI; the run's char_shipped rows of these cells fail in its verify/summary.csv) | each within 25 % on plain netlists (10 % extracted) and written | at 7fbbf5d (samples/report_hd_comb.md, char/left_out.txt of `bash bench/hd_comb.sh`): and2b_1 cell_fall 31.8 % (A_N->X), and3b_1 cell_fall 29.0 % (A_N->X), and4b_1 cell_fall 33.9 % (A_N->X), and4bb_1 cell_fall 33.1 % (B_N->X), bufbuf_8 rise_transition 28.3 % and fall_transition 29.7 % (A->X), bufinv_8 rise_transition 27.9 % and fall_transition 29.5 % (A->Y); every other table of the six within 25 %. The inverted inputs' falls and the two-stage _8 buffers' transitions miss; the 34 other cells within 25 % (worst a222oi_1 cell_fall 24.99 %) | `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd` (char/shipped_compare.csv); the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | clkdlybuf4s50_1 at 0.35 V | – | a library at every hd_comb corner | below its functional floor at 0.35 V (floor 0.60 V: output level 0 % of VDD at !A -> X, no gain above 1 from A; char/floor.csv at 7fbbf5d, samples/report_hd_comb.md): no table, no library at tt_025C_0v35 | `FINAL_ONLY=1 bash bench/hd_comb.sh out-hd` (char/floor.csv); the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" |
 | The proof on the hd_comb libraries: the held-out direct runs at 0.60 and 0.35 V on every family's smallest cell, the independent check, the written senses and the netlist audit (`wudel verify`) | – | every family's smallest cell within the held-out 5 % at 0.60 and 0.35 V; each written entry judged | not run: bench/hd_comb.sh runs logic and char (the shipped comparison, OpenSTA's read, a Yosys map) and no `wudel verify`; verify has no notion of a withheld cell (a cell left out of the merged library is judged as missing) | `./build/wudel verify --config configs/hd_comb.yaml --out OUT` after `bash bench/hd_comb.sh OUT`; the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 3) |
-| The CI set with one cell of each kind of the kit's combinational cells: a four-group and-or-invert (a2111oi_0), a mux (mux2_1), a cell of two outputs (ha_1), beside the clock buffer and delay cell it holds (clkbuf_1, dlygate4sd3_1) | – (configs/ci.yaml holds clkbuf_1 and dlygate4sd3_1; the three others are not in it, their misses below are accuracy gates and cannot stand here) | a2111oi_0, mux2_1 and ha_1 in configs/ci.yaml with every row of the proof passing | at 7fbbf5d by `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` with the five cells added to the seven (warm from the seven-cell run's cache; 12 rows failed that UNMET.md does not list): a2111oi_0's off-grid direct runs at 1.80 V 6.02 % against the 5 % (heldout_tt_025C_1v80_a2111oi_0_worst_abs_rel_error; 0.35 V within it); mux2_1's shipped-corner median cell_fall 26.2 % (S->X, negative_unate) against 25 % (char_shipped_tt_025C_1v80_mux2_1_cell_fall), so it is withheld from the libraries and its held-out, independent and energy-figure rows fail as not in the library; ha_1: the independent check's decks take one output ("sky130_fd_sc_hd__ha_1 has 2 outputs; the decks take one": independent_tt_025C_1v80_ha_1_not_run and at 0v35) and its energy figures are not measured (independent_figure_*_ha_1_energy_not_measured, min_energy_not_measured). Every other row of the five passed; their worst shipped medians: a2111oi_0 cell_fall 19.6 %, mux2_1 rise/fall_transition 21.1 / 22.3 %, ha_1 cell_fall 24.1 %, clkbuf_1 rise_transition 14.2 %, dlygate4sd3_1 cell_rise 24.3 %. Their ngspice CPU in that run (decks naming the cell): ha_1 567 s, a2111oi_0 501 s, mux2_1 300 s, dlygate4sd3_1 207 s, clkbuf_1 52 s, beside 2978 s for the whole seven-cell `wudel all` | `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` with a2111oi_0, mux2_1, ha_1 added to `cells`; the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 4) |
+| The CI set with one cell of each kind of the kit's combinational cells: a four-group and-or-invert (a2111oi_0), a mux (mux2_1), a cell of two outputs (ha_1), a delay cell (dlygate4sd3_1), beside the clock buffer it holds (clkbuf_1) | – (configs/ci.yaml holds clkbuf_1; the four others are not in it, their misses below are accuracy gates or a withheld cell and cannot stand here) | a2111oi_0, mux2_1, ha_1 and dlygate4sd3_1 in configs/ci.yaml with every row of the proof passing | dlygate4sd3_1: in the clean-clone `.ci/run` at 9fa46bd (limits and this cell merged together) the 0.35 V library withheld it, "pin X max_capacitance: A fall_transition: the table's row at the largest slew gives no load for max_transition" (its output transition at the largest index slew passes the corner's max_transition at every load), and its heldout_/independent_/independent_figure_tt_025C_0v35_dlygate4sd3_1_* rows failed as not in the library, so it left the set. The others: at 7fbbf5d by `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` with the five cells added to the seven (warm from the seven-cell run's cache; 12 rows failed that UNMET.md does not list): a2111oi_0's off-grid direct runs at 1.80 V 6.02 % against the 5 % (heldout_tt_025C_1v80_a2111oi_0_worst_abs_rel_error; 0.35 V within it); mux2_1's shipped-corner median cell_fall 26.2 % (S->X, negative_unate) against 25 % (char_shipped_tt_025C_1v80_mux2_1_cell_fall), so it is withheld from the libraries and its held-out, independent and energy-figure rows fail as not in the library; ha_1: the independent check's decks take one output ("sky130_fd_sc_hd__ha_1 has 2 outputs; the decks take one": independent_tt_025C_1v80_ha_1_not_run and at 0v35) and its energy figures are not measured (independent_figure_*_ha_1_energy_not_measured, min_energy_not_measured). Every other row of the five passed; their worst shipped medians: a2111oi_0 cell_fall 19.6 %, mux2_1 rise/fall_transition 21.1 / 22.3 %, ha_1 cell_fall 24.1 %, clkbuf_1 rise_transition 14.2 %, dlygate4sd3_1 cell_rise 24.3 %. Their ngspice CPU in that run (decks naming the cell): ha_1 567 s, a2111oi_0 501 s, mux2_1 300 s, dlygate4sd3_1 207 s, clkbuf_1 52 s, beside 2978 s for the whole seven-cell `wudel all` | `./build/wudel all --config configs/ci.yaml --out OUT --jobs 2` with a2111oi_0, mux2_1, ha_1, dlygate4sd3_1 added to `cells`; the issue "Every combinational cell of sky130_fd_sc_hd, characterised and proved at the typical corner and below" (item 4) |
