@@ -26,10 +26,10 @@ of its list of promised parts is neither built nor a row here.
 | sky130_fd_sc_hdll__a21oi_2 signed off and characterised | – (its LVS rows fail in any run that names it, and the run stops: an LVS row never stands on this list) | hdll's a21oi_2 netlist LVS clean against its layout, then characterised like its twins | Netgen "Netlists do not match" (tests/hdll_test.cpp, HdllNetlistSource.PlainNetlistsAreSignedOffAgainstTheGdsAndA21oi2Fails, at e841563): after merging parallel devices the extraction of hdll's GDS keeps 5 nfets where the converted CDL keeps 3: the layout draws the A1–A2 nfet stack twice, each with its own midpoint (a_123_47#, a_315_47#), where the CDL's MMNA0 / MMNA1 (m=2) share one (sndA1); Netgen merges parallel devices, not split stacks. Reading m=N as N stacks (tried before e841563: every internal net that only drains and sources of m=N devices touch split N ways) failed nand3_2 and mux2i_4, whose layouts share their midpoints, and a21oi_2 too, whose pfet midpoint its layout shares | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | sky130_fd_sc_hdll in wudel verify: every family of the proof on an hdll library | – | `wudel verify` on an hdll configuration runs the path gates, path4, report_power and the multiplier on hdll cells, the independent check and the report's figures, as on hd | not built: they name hd cells (inv_1, nand3_2, nor4_1, buf_8) or read inv_1's receiver capacitance from the library under test. `./build/wudel char` then `./build/wudel verify` on an hdll configuration of inv_1 and nand2_1 (1.80 and 0.35 V, the 7-point grids; at 80ba440, this branch's first commit before its rebases onto main, outside any committed command) wrote 95 rows, 70 failing as missing (paths_*_missing_inv_1, path4_missing_cells, independent_*_not_run_without_inv_1_capacitance, the energy and path figures); what runs on hdll: sta_reads, senses, the netlist audit against hdll's CDL, heldout, the LVS sign-off. CI therefore runs `wudel extract` and `wudel char` on configs/ci_hdll.yaml only | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The hdll twins' shipped-corner medians (configs/twins_hdll.yaml, plain netlists, against hdll's own tables) | – (outside CI; CI's hdll sample, inv_1 and nand2_1, is within the gate) | every cell's worst-arc median within the spec's 25 % at hdll's three shipped corners | at e841563 (samples/hdll_twins.md, `char/shipped_compare.csv`): tt_025C_1v80: mux2i_4 cell_rise 27.9 %, cell_fall 27.3 %, rise_transition 41.5 %, fall_transition 32.3 % (hd's mux2i_4 misses too, row "The main job's shipped-corner medians"), the other 7 within 24.5 %; ff_100C_1v95: mux2i_4 rise_transition 37.1 %, fall_transition 29.0 %, the rest within 24.6 %; ss_n40C_1v44: 17 tables past it, cell_fall of 7 of 8 cells (25.5 … 34.7 %), fall_transition of nand3_2, o2bb2ai_1, xor2_1, mux2i_4, buf_8 (30.1 … 38.4 %), inv_1 and mux2i_4 rise_transition (32.6, 34.9 %), o2bb2ai_1 and mux2i_4 cell_rise (27.2, 29.3 %): as hd's ss corners (row "The kit's shipped corners within the plain-netlist bound") | `./build/wudel char --config configs/twins_hdll.yaml --out OUT`; the issues "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" and "Every shipped corner of sky130_fd_sc_hd reproduced and compared" |
-| The hdll twins' shipped-corner medians on extracted netlists (configs/twins_hdll_extracted.yaml: Magic's extraction of hdll's GDS, signed off against the converted CDL) | – (judged beside the gate in `char/shipped_compare.csv`, as hd's extracted rows) | 10 % (the goal for extracted netlists) at hdll's three shipped corners | at e841563's sources by `./build/wudel extract --config configs/twins_hdll_extracted.yaml --out OUT && ./build/wudel char --config configs/twins_hdll_extracted.yaml --out OUT` (samples/hdll_twins.md): within 10 %: tt_025C_1v80 12 of 32 tables (worst inv_1 rise_transition 27.2 %, slow), ff_100C_1v95 8 of 32 (nor4_1 cell_rise 33.3 %), ss_n40C_1v44 1 of 32 (inv_1 rise_transition 47.0 %); the rising tables slow, as hd's | the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
+| The hdll twins' shipped-corner medians on extracted netlists (configs/twins_hdll_extracted.yaml: Magic's extraction of hdll's GDS, signed off against the converted CDL) | – (judged beside the gate in char/shipped_compare.csv, as hd's extracted rows) | 10 % (the goal for extracted netlists) at hdll's three shipped corners | at e841563's sources by `./build/wudel extract --config configs/twins_hdll_extracted.yaml --out OUT && ./build/wudel char --config configs/twins_hdll_extracted.yaml --out OUT` (samples/hdll_twins.md): within 10 %: tt_025C_1v80 12 of 32 tables (worst inv_1 rise_transition 27.2 %, slow), ff_100C_1v95 8 of 32 (nor4_1 cell_rise 33.3 %), ss_n40C_1v44 1 of 32 (inv_1 rise_transition 47.0 %); the rising tables slow, as hd's | the issue "Rising edges against the kit's tables: the pull-up the shipped libraries were measured with" |
 | The twin table in the report: hd against hdll per VDD and cell (delay, transition at a stated point, leakage, energy per edge, area) | – | report.md holds the twin table of the first set at every VDD of the main job | a bench script over two runs, not the report: `python3 bench/twin_table.py HD_OUT HDLL_OUT 1.80 0.55 0.35` (samples/hdll_twins.md, the 8 twins at 1.80, 0.55 and 0.35 V); `wudel report` knows one run, one library | the issue "sky130_fd_sc_hdll twins beside their hd cells" |
 | The driver-versus-wire study: RC lines of the kit's RC corners tied to measured cell delays | – | the thesis's interconnect study on sky130 (Subthreshold Circuit Design and Optimization, chapter 8): wire lengths 100 µm to 5 mm on a stated layer, VDD from 1.80 V to the lowest the cells work at; driver delay against the wire's share; k repeaters (inv or buf of our set) against one tapered driver chain (1…20× the smallest), delay and power-delay product per configuration, the best per VDD and length; `wire/*.csv`, a plot per study in the run, a report section that says at which VDD repeaters stop paying, the thesis's claims quoted beside it; each studied net written as SPEF and timed by OpenSTA against ngspice within 10 % | the RC lines are built (src/wudel/wire/LayerRc.h, RcLadder.h: R and C per µm from the tech LEF of the RC corner, an N-segment π ladder at the spec's convergence count) and one net is tied back to our cells (the wire path of `wudel verify`, rows `wire_paths_...`: see the wire-path row below); the study itself is not built: no length or VDD sweep, no repeaters, no tapered chain, no energy, no `wire/*.csv`, no plot, no report section | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
-| SPEF and SDF written and read by OpenSTA in CI | – (gated: `wire_spef_<corner>_<path>_read_problems`, `wire_sdf_<corner>_<path>_write_problems` and `_read_problems` of the wire path at both CI corners) | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | for the one wire path of `wudel verify` (buf_8 → 1 mm of met1 → inv_1, RC nom, tt 1.80 V and 0.35 V): 0 problems in each step, and the path within 0.9 % / 2.8 % of ngspice at 1.80 / 0.35 V (`./build/wudel char --config configs/ci.yaml --out OUT --jobs 2 && ./build/wudel wires --config configs/ci.yaml --out OUT --jobs 2` at 254e06f); the study's nets are not written (no study), nor any SPEF at the other pairs (ss with max, ff with min: the CI set is tt) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
+| SPEF and SDF written and read by OpenSTA in CI | – (gated: wire_spef_<corner>_<path>_read_problems, wire_sdf_<corner>_<path>_write_problems and _read_problems of the wire path at both CI corners) | OpenSTA reads every SPEF (read_spef) and SDF (write_sdf, read_sdf) we write with no error and no warning, a row each in `verify/summary.csv` | for the one wire path of `wudel verify` (buf_8 → 1 mm of met1 → inv_1, RC nom, tt 1.80 V and 0.35 V): 0 problems in each step, and the path within 0.9 % / 2.8 % of ngspice at 1.80 / 0.35 V (`./build/wudel char --config configs/ci.yaml --out OUT --jobs 2 && ./build/wudel wires --config configs/ci.yaml --out OUT --jobs 2` at 254e06f); the study's nets are not written (no study), nor any SPEF at the other pairs (ss with max, ff with min: the CI set is tt) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | The wire path at the spec's other corner–RC pairs | – | the wire path's rows (`wire_paths`, `wire_spef`, `wire_sdf`) at ss with the max RC corner and ff with min (`wires.rc_corner` of configs/spec.yaml), at 1.80 V and the lowest VDD, within the path bound (10 %) | tt with nom only: configs/ci.yaml is tt, and no configuration with libraries at ss or ff runs `wudel verify` in CI | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
 | inv_1 as the wire path's driver | – | inv_1 → 1 mm of met1 → inv_1 → inv_1 timed by OpenSTA with SPEF within the path bound (10 %) at both CI corners, as the issue's path names inv_1 first | inv_1 misses at 0.35 V: −15.3 % with a rising input (OpenSTA early; u1's falling output into the wire), +8.7 % with a falling one, where u1's rising edge at the receiver (1.27 ms, OpenSTA's) is past the grid's largest slew (0.85 ms); at 1.80 V +2.1 % / +5.8 %. Not separated by stage: the wire is a lumped 85 fF there (893 Ω against a driver of megaohms), the kind of net the default gate tables time wrong (the load-model rows above). So the gated path is driven by buf_8 (within 2.8 %). Measured by the same commands as the SPEF row with `kWirePathDriver` set to "inv_1" in src/wudel/wire/WirePathGate.h (a copy of 0e97d0c, on its libraries; 254e06f writes the same tables, with per-cell limits added, by which inv_1's max_capacitance at 0.35 V is 55 fF, below this wire's 85 fF) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads"; the issue "Load below threshold: Liberty's capacitance index timed right for wires as well as for gates" |
 | The kit's OpenRCX rules as the wire's R and C | – | R and C per µm of a wire read from libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre (capacitance by RC corner and by the neighbour's spacing, coupling), against the tech LEF where both speak | not read (LayerRc.h reads the tech LEF). The tech LEFs give each corner its sheet resistance but one capacitance for all three corners, so the RC corner moves only R; the rules files' columns (per line: spacing, then three values) have no document of their units on this machine, and their met1 resistance column does not stand between the corners in the ratio of the LEFs' RPERSQ (read by hand at 127fd22; no value copied) | the issue "Driver versus wire: the thesis's interconnect study on sky130, with SPEF and SDF that OpenSTA reads" |
