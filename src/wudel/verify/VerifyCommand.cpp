@@ -73,22 +73,27 @@ int runVerify(RunContext& ctx) {
   return 0;
 }
 
-// The path gates alone, for studies of many corners (bench/predriver_study.sh) where the rest of
-// the proof is not wanted; the same rows and files as verify's.
-int runPaths(RunContext& ctx) {
-  const std::string summary = ctx.outDir + "/verify/paths_summary.csv";
+// One family of verify's checks alone, on the corners whose merged library char wrote, into a
+// summary of its own (verify's is left alone): `paths` and `wires`.
+template <class Check>
+int runAlone(RunContext& ctx, const std::string& name, Check check) {
+  const std::string summary = ctx.outDir + "/verify/" + name + "_summary.csv";
   std::vector<Corner> withLib;
   for (auto& c : ctx.config.corners())
     if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
   if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
   makeDirs(ctx.outDir + "/verify");
   std::filesystem::remove(summary);
-  verifyPaths(ctx, withLib, summary);
+  check(ctx, withLib, summary);
   int failed = 0;
   for (auto& r : readSummary(summary)) failed += r.pass ? 0 : 1;
-  std::printf("paths: %d rows failed (%s)\n", failed, summary.c_str());
+  std::printf("%s: %d rows failed (%s)\n", name.c_str(), failed, summary.c_str());
   return failed ? kChecksFailedExit : 0;
 }
+
+// The path gates alone, for studies of many corners (bench/predriver_study.sh) where the rest of
+// the proof is not wanted; the same rows and files as verify's.
+int runPaths(RunContext& ctx) { return runAlone(ctx, "paths", verifyPaths); }
 
 const CommandRegistrar pathsReg({"paths",
                                  "study: the path gates alone, declared edge and real pre-drivers (not in all)",
@@ -97,20 +102,7 @@ const CommandRegistrar pathsReg({"paths",
                                  runPaths, 61, false});
 
 // The wire paths alone: the same rows and file as verify's, for a run of the wire check on its own.
-int runWires(RunContext& ctx) {
-  const std::string summary = ctx.outDir + "/verify/wires_summary.csv";
-  std::vector<Corner> withLib;
-  for (auto& c : ctx.config.corners())
-    if (fs::exists(ctx.outDir + "/lib/" + c.name() + ".lib")) withLib.push_back(c);
-  if (withLib.empty()) throw Error("no merged library under " + ctx.outDir + "/lib: run wudel char first");
-  makeDirs(ctx.outDir + "/verify");
-  std::filesystem::remove(summary);
-  verifyWirePaths(ctx, withLib, summary);
-  int failed = 0;
-  for (auto& r : readSummary(summary)) failed += r.pass ? 0 : 1;
-  std::printf("wires: %d rows failed (%s)\n", failed, summary.c_str());
-  return failed ? kChecksFailedExit : 0;
-}
+int runWires(RunContext& ctx) { return runAlone(ctx, "wires", verifyWirePaths); }
 
 const CommandRegistrar wiresReg({"wires",
                                  "study: the wire paths alone, SPEF and SDF through OpenSTA against ngspice (not in all)",
